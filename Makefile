@@ -1,0 +1,31 @@
+# fantail-adpll build, tests and sign-off
+
+.PHONY: all model tables rtl-check test signoff pending loop-full clean
+
+all: model rtl-check
+
+model:
+	$(MAKE) -C model
+
+tables:
+	$(MAKE) -C tables
+
+rtl-check:
+	bash benches/logic/run.sh synth
+
+test: model
+	$(MAKE) -C model test
+	bash benches/logic/run.sh test
+
+signoff: all
+	signoff run signoff/adpll.toml
+
+pending:
+	@cat signoff/pending
+
+# full transistor settle of the phase step, about an hour a run
+loop-full: model
+	bash benches/loop.sh --full
+
+clean:
+	rm -rf build
