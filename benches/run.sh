@@ -60,7 +60,7 @@ fi
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
   cp "$SIGNOFF_NETLIST" "$dir/cells.spice"
 else
-  cat "$root"/cells/*.sp > "$dir/cells.spice"
+  cat /dev/null "$root"/cells/*.sp > "$dir/cells.spice" 2>/dev/null || true
 fi
 cat /dev/null "$root"/top/*.sp > "$dir/top.spice" 2>/dev/null || : > "$dir/top.spice"
 
