@@ -1,0 +1,19 @@
+.subckt iref vbn vbp vdd vss
+
+* beta multiplier
+xmp1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit pmos, 50 ua
+xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit pmos, diode for vbp
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit nmos, diode for vbn
+xmn2 vbp vbn degeneration vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 4x unit, beta ratio 4
+xrs degeneration vss vss sky130_fd_pr__res_high_po_0p69 l=2.95 ; about 1.9 kohm, sets 50 ua at tt
+
+* start-up
+xms1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long l, weak pull-up
+xms2 kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overrides xms1 once vbn is up
+xms3 vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls vbp down from the zero state
+
+* Both gate lines run to a few hundred mirror gates across the chip, so each
+* carries 3.2 pF of MIM to hold it against drain kickback.
+xcp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pf to vdd
+xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pf to vss
+.ends iref
