@@ -1,0 +1,362 @@
+#include "loop.hpp"
+
+#include "Vadpll_ctrl.h"
+#include "verilated.h"
+
+#include <cmath>
+#include <cstdlib>
+#include <deque>
+#include <memory>
+#include <queue>
+#include <sstream>
+#include <stdexcept>
+
+namespace fantail {
+
+namespace {
+
+enum class Kind { reference_rise, reference_fall, feedback_rise, feedback_fall, codes };
+
+struct Event {
+    double time;
+    long sequence;
+    Kind kind;
+    int coarse = 0;
+    int fine = 0;
+    int i1 = 0;
+};
+
+struct Later {
+    bool operator()(const Event& a, const Event& b) const {
+        return a.time != b.time ? a.time > b.time : a.sequence > b.sequence;
+    }
+};
+
+class Simulation {
+public:
+    explicit Simulation(const LoopSettings& settings);
+    LoopRun run();
+
+private:
+    double rise_time(long period) const;
+    void schedule(Event event);
+    void evaluate(double time);
+    void on_dco_edge(double time);
+    void output_edge(double time);
+    void first_cell_edge();
+    void capture(long period, double time);
+
+    const LoopSettings& settings_;
+    DcoLaw law_;
+    double ref_period_;
+    long last_period_;
+
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vadpll_ctrl> logic_;
+    std::priority_queue<Event, std::vector<Event>, Later> queue_;
+    long sequence_ = 0;
+
+    Oscillator dco_;
+    int requested_coarse_ = -1, requested_fine_ = -1, requested_i1_ = -1;
+    int applied_fine_ = 0, applied_coarse_ = 0, applied_i1_ = 0;
+
+    bool held_ = false;
+    int countdown_ = 0;
+    int cycle_ = 0;
+    int modulus_ = 32;
+    bool feedback_ = false;
+    std::deque<double> feedback_edges_;
+    RippleCounter counter_;
+
+    bool last_div_rst_ = false;
+    bool last_lock_ = false;
+    bool last_cnt_en_ = false;
+    double window_start_ = 0.0;
+    bool window_pending_ = false;
+    CountWindow pending_{};
+
+    std::size_t next_start_write_ = 0;
+    std::size_t next_lock_write_ = 0;
+    long write_period_ = -1;
+
+    LoopRun result_;
+};
+
+Simulation::Simulation(const LoopSettings& settings)
+    : settings_(settings),
+      law_(settings.dco),
+      ref_period_(1.0 / settings.ref_frequency),
+      last_period_(settings.run_periods - 1),
+      context_(std::make_unique<VerilatedContext>()),
+      logic_(std::make_unique<Vadpll_ctrl>(context_.get())),
+      dco_(settings.dco.frequency, 0.0, 0.0) {}
+
+double Simulation::rise_time(long period) const {
+    double time = static_cast<double>(period) * ref_period_;
+    if (settings_.step_period >= 0 && period >= settings_.step_period) time += settings_.step;
+    return time;
+}
+
+void Simulation::schedule(Event event) {
+    event.sequence = sequence_++;
+    queue_.push(event);
+}
+
+void Simulation::evaluate(double time) {
+    logic_->count = counter_.value();
+    logic_->fb = feedback_;
+    logic_->eval();
+
+    // code changes
+    if (logic_->coarse != requested_coarse_ || logic_->fine != requested_fine_ ||
+        logic_->i1 != requested_i1_) {
+        requested_coarse_ = logic_->coarse;
+        requested_fine_ = logic_->fine;
+        requested_i1_ = logic_->i1;
+        Event event{time + settings_.code_delay, 0, Kind::codes};
+        event.coarse = requested_coarse_;
+        event.fine = requested_fine_;
+        event.i1 = requested_i1_;
+        schedule(event);
+    }
+
+    // divider reset
+    bool div_rst = logic_->div_rst;
+    if (div_rst && !last_div_rst_) {
+        held_ = true;
+        countdown_ = 0;
+        cycle_ = 0;
+    } else if (!div_rst && last_div_rst_) {
+        held_ = false;
+        countdown_ = settings_.release_cycles;
+    }
+    last_div_rst_ = div_rst;
+
+    // self-test window
+    if (logic_->cnt_clr) counter_.clear();
+    bool cnt_en = logic_->cnt_en;
+    if (cnt_en && !last_cnt_en_) window_start_ = time;
+    if (!cnt_en && last_cnt_en_) {
+        pending_.end = time;
+        pending_.periods = std::lround((time - window_start_) / ref_period_);
+        window_pending_ = true;
+    }
+    last_cnt_en_ = cnt_en;
+
+    // lock and the writes that follow it
+    bool lock = logic_->lock;
+    if (lock && !last_lock_) {
+        result_.lock_rises.push_back(time);
+        if (write_period_ < 0)
+            write_period_ = std::lround(time / ref_period_) + settings_.write_delay_periods;
+    }
+    last_lock_ = lock;
+}
+
+void Simulation::first_cell_edge() {
+    counter_.clock(logic_->cnt_en);
+    if (logic_->cnt_clr) counter_.clear();
+}
+
+void Simulation::output_edge(double time) {
+    cycle_ = 0;
+    if (settings_.sample_cycle == 0) modulus_ = divider_modulus(logic_->p, logic_->ext);
+    schedule({time + settings_.divider_delay, 0, Kind::feedback_rise});
+    first_cell_edge();
+}
+
+void Simulation::on_dco_edge(double time) {
+    if (held_) return;
+    if (countdown_ > 0) {
+        if (--countdown_ == 0) output_edge(time);
+        return;
+    }
+
+    ++cycle_;
+    if (cycle_ == settings_.sample_cycle) modulus_ = divider_modulus(logic_->p, logic_->ext);
+    if (cycle_ >= modulus_) {
+        output_edge(time);
+        return;
+    }
+    if (cycle_ % 2 == 0 && cycle_ <= modulus_ - 2) first_cell_edge();
+    if (cycle_ == modulus_ / 2) schedule({time + settings_.divider_delay, 0, Kind::feedback_fall});
+}
+
+void Simulation::capture(long period, double time) {
+    double start = rise_time(period);
+    double armed = start - settings_.tdc_rearm;
+    while (!feedback_edges_.empty() && feedback_edges_.front() < start - ref_period_)
+        feedback_edges_.pop_front();
+
+    // an edge inside the reset window is lost, so the next capture sees either the
+    // following edge or none at all, and none reads as full-scale late
+    double delay = INFINITY;
+    double nearest = NAN;
+    for (double edge : feedback_edges_) {
+        if (edge >= armed && edge <= time && std::isinf(delay)) delay = edge - start;
+        if (std::fabs(edge - start) < 0.5 * ref_period_ &&
+            (std::isnan(nearest) || std::fabs(edge - start) < std::fabs(nearest)))
+            nearest = edge - start;
+    }
+    std::uint32_t word = tdc_word(settings_.tdc, delay);
+
+    logic_->tdc_q = word;
+    logic_->clk_ref = 0;
+    evaluate(time);
+
+    result_.periods.push_back({start, ones(word) - 16, applied_coarse_, applied_fine_, applied_i1_,
+                               static_cast<bool>(logic_->lock), nearest});
+}
+
+LoopRun Simulation::run() {
+    logic_->clk_ref = 0;
+    logic_->we = 0;
+    logic_->addr = 0;
+    logic_->wdata = 0;
+    logic_->tdc_q = 0;
+
+    // drive a falling edge on rst_n so that an asynchronous reset acts before the first clock
+    logic_->rst_n = 1;
+    logic_->eval();
+    logic_->rst_n = 0;
+    evaluate(0.0);
+
+    applied_coarse_ = requested_coarse_;
+    applied_fine_ = requested_fine_;
+    applied_i1_ = requested_i1_;
+    dco_ = Oscillator(law_.frequency(applied_coarse_, applied_fine_, applied_i1_), 0.0, 0.0);
+    queue_ = {};
+    result_.codes.push_back({0.0, applied_coarse_, applied_fine_, applied_i1_});
+    if (!held_) {
+        cycle_ = settings_.initial_cycle;
+        modulus_ = divider_modulus(logic_->p, logic_->ext);
+    }
+
+    // reference edges
+    for (long period = 0; period <= last_period_; ++period) {
+        schedule({rise_time(period), 0, Kind::reference_rise});
+        schedule({rise_time(period) + 0.5 * ref_period_, 0, Kind::reference_fall});
+    }
+
+    // event loop, DCO edges first on a tie
+    long rise_count = 0, fall_count = 0;
+    while (!queue_.empty()) {
+        double edge = settings_.dco_dead ? INFINITY : dco_.next_edge();
+        if (edge <= queue_.top().time) {
+            dco_.take_edge();
+            on_dco_edge(edge);
+            continue;
+        }
+
+        Event event = queue_.top();
+        queue_.pop();
+        dco_.advance(event.time);
+
+        switch (event.kind) {
+        case Kind::reference_rise: {
+            long period = rise_count++;
+            if (period == settings_.reset_periods) {
+                logic_->rst_n = 1;
+                result_.release_time = event.time;
+            }
+            if (window_pending_) {
+                pending_.count = counter_.value();
+                pending_.modulus = modulus_;
+                pending_.lock = logic_->lock;
+                result_.windows.push_back(pending_);
+                window_pending_ = false;
+            }
+
+            // one register write a period, sampled on the next falling edge
+            logic_->we = 0;
+            const RegisterWrite* write = nullptr;
+            if (period >= settings_.reset_periods + settings_.write_delay_periods &&
+                next_start_write_ < settings_.writes_at_start.size())
+                write = &settings_.writes_at_start[next_start_write_++];
+            else if (write_period_ >= 0 && period >= write_period_ &&
+                     next_lock_write_ < settings_.writes_after_lock.size())
+                write = &settings_.writes_after_lock[next_lock_write_++];
+            if (write) {
+                logic_->addr = write->address;
+                logic_->wdata = write->data;
+                logic_->we = 1;
+            }
+            logic_->clk_ref = 1;
+            evaluate(event.time);
+            break;
+        }
+        case Kind::reference_fall:
+            capture(fall_count++, event.time);
+            break;
+        case Kind::feedback_rise:
+            feedback_ = true;
+            feedback_edges_.push_back(event.time);
+            evaluate(event.time);
+            break;
+        case Kind::feedback_fall:
+            feedback_ = false;
+            evaluate(event.time);
+            break;
+        case Kind::codes:
+            applied_coarse_ = event.coarse;
+            applied_fine_ = event.fine;
+            applied_i1_ = event.i1;
+            dco_.retune(event.time, law_.frequency(event.coarse, event.fine, event.i1));
+            result_.codes.push_back({event.time, event.coarse, event.fine, event.i1});
+            break;
+        }
+        if (fall_count > last_period_ && event.kind == Kind::reference_fall) break;
+    }
+
+    result_.final_frequency = dco_.frequency();
+    result_.final_modulus = modulus_;
+    result_.lol = logic_->lol;
+    result_.calfail = logic_->calfail;
+    logic_->final();
+    return result_;
+}
+
+}  // namespace
+
+LoopRun simulate(const LoopSettings& settings) {
+    if (!(settings.ref_frequency > 0)) throw std::invalid_argument("reference frequency must be positive");
+    if (settings.run_periods <= settings.reset_periods)
+        throw std::invalid_argument("run_periods must exceed reset_periods");
+    if (settings.reset_periods < 1) throw std::invalid_argument("reset_periods must be at least 1");
+    if (settings.sample_cycle < 0 || settings.sample_cycle > 7)
+        throw std::invalid_argument("div_sample_cycle must be 0 to 7");
+    if (settings.release_cycles < 1) throw std::invalid_argument("div_release_cycles must be at least 1");
+    if (settings.initial_cycle < 0 || settings.initial_cycle > 15)
+        throw std::invalid_argument("div_initial_cycle must be 0 to 15");
+    if (!(settings.tdc.step > 0)) throw std::invalid_argument("tdc_step_ps must be positive");
+    if (settings.code_delay < 0 || settings.divider_delay < 0 || settings.tdc_rearm < 0)
+        throw std::invalid_argument("delays must not be negative");
+    if (settings.tdc_rearm >= 0.5 / settings.ref_frequency - 0.5e-9)
+        throw std::invalid_argument("tdc_rearm_ps leaves no reset window");
+
+    Simulation simulation(settings);
+    return simulation.run();
+}
+
+std::vector<RegisterWrite> parse_writes(const std::string& text) {
+    std::vector<RegisterWrite> writes;
+    if (text == "none") return writes;
+    std::istringstream stream(text);
+    std::string item;
+    while (stream >> item) {
+        auto colon = item.find(':');
+        if (colon == std::string::npos) throw std::invalid_argument("write '" + item + "' is not ADDR:DATA");
+        std::string address = item.substr(0, colon), data = item.substr(colon + 1);
+        char* end = nullptr;
+        unsigned long a = std::strtoul(address.c_str(), &end, 0);
+        bool bad = address.empty() || *end != '\0';
+        unsigned long d = std::strtoul(data.c_str(), &end, 0);
+        bad = bad || data.empty() || *end != '\0' || a > 15 || d > 255;
+        if (bad) throw std::invalid_argument("write '" + item + "' needs ADDR 0-15 and DATA 0-255");
+        writes.push_back({static_cast<unsigned>(a), static_cast<unsigned>(d)});
+    }
+    if (writes.empty()) throw std::invalid_argument("no register write in '" + text + "' (use none)");
+    return writes;
+}
+
+}  // namespace fantail

@@ -1,0 +1,81 @@
+#pragma once
+
+#include "loop_parts.hpp"
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace fantail {
+
+struct RegisterWrite {
+    unsigned address;
+    unsigned data;
+};
+
+struct LoopSettings {
+    double ref_frequency;
+    double step;
+    long step_period;
+    long reset_periods;
+    long run_periods;
+
+    DcoSettings dco;
+    double code_delay;
+    bool dco_dead;
+
+    int sample_cycle;
+    int release_cycles;
+    double divider_delay;
+    int initial_cycle;
+
+    TdcSettings tdc;
+    double tdc_rearm;
+
+    std::vector<RegisterWrite> writes_at_start;
+    std::vector<RegisterWrite> writes_after_lock;
+    long write_delay_periods;
+};
+
+struct PeriodLog {
+    double time;
+    int error;
+    int coarse;
+    int fine;
+    int i1;
+    bool lock;
+    double feedback_minus_reference;
+};
+
+struct CountWindow {
+    double end;
+    long periods;
+    unsigned count;
+    int modulus;
+    bool lock;
+};
+
+struct CodeChange {
+    double time;
+    int coarse;
+    int fine;
+    int i1;
+};
+
+struct LoopRun {
+    std::vector<PeriodLog> periods;
+    std::vector<CountWindow> windows;
+    std::vector<CodeChange> codes;
+    std::vector<double> lock_rises;
+    double release_time = 0.0;
+    double final_frequency = 0.0;
+    int final_modulus = 0;
+    bool lol = false;
+    bool calfail = false;
+};
+
+LoopRun simulate(const LoopSettings& settings);
+
+std::vector<RegisterWrite> parse_writes(const std::string& text);
+
+}  // namespace fantail

@@ -1,0 +1,90 @@
+#pragma once
+
+#include <cstdint>
+#include <vector>
+
+namespace fantail {
+
+struct DcoSettings {
+    double frequency;
+    double coarse_ref;
+    double fine_ref;
+    double i1_ref;
+    double i1_offset;
+    double coarse_step;
+    double kdco;
+    double fine_range;
+    double pair_shift;
+};
+
+// The fine term follows kdco*u/(1 - curvature*u), a capacitance reflected as 1/Cs, and the
+// whole shift of the degenerated pair scales as I1 squared.
+class DcoLaw {
+public:
+    explicit DcoLaw(const DcoSettings& settings);
+
+    double frequency(int coarse, int fine, int i1) const;
+    double fine_shift(double fine) const;
+    double curvature() const { return curvature_; }
+
+private:
+    double span(double curvature) const;
+    double root(double from, double limit) const;
+
+    DcoSettings settings_;
+    double curvature_ = 0.0;
+};
+
+class Oscillator {
+public:
+    Oscillator(double frequency, double start_time, double start_phase);
+
+    double next_edge() const;
+    void advance(double time);
+    void retune(double time, double frequency);
+    void take_edge();
+    double frequency() const { return frequency_; }
+
+private:
+    double frequency_;
+    double time_;
+    double phase_;
+};
+
+int divider_modulus(unsigned p, unsigned ext);
+
+struct TdcSettings {
+    double step;
+    double offset;
+};
+
+constexpr int tdc_stages = 32;
+
+// thermometer word for a stop edge delay after the start edge; an absent stop edge
+// (infinite delay) reads all ones
+std::uint32_t tdc_word(const TdcSettings& settings, double delay);
+int ones(std::uint32_t word);
+
+class RippleCounter {
+public:
+    void clock(bool enable);
+    void clear() { value_ = 0; }
+    unsigned value() const { return value_; }
+
+private:
+    bool enable_sync_ = false;
+    unsigned value_ = 0;
+};
+
+struct LoopResponse {
+    double bandwidth;
+    double peaking_db;
+};
+
+// reference-to-feedback impulse response of the sampled loop with a PI filter whose code
+// acts latency periods after the edge that it was computed from
+std::vector<double> linear_impulse(double alpha, double rho, double latency, std::size_t length);
+
+LoopResponse response_from_impulse(const std::vector<double>& impulse, double sample_rate);
+
+}  // namespace fantail

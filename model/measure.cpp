@@ -1,0 +1,305 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+namespace fantail {
+
+namespace {
+
+std::vector<std::string> split(const std::string& line) {
+    std::istringstream stream(line);
+    std::vector<std::string> tokens;
+    std::string token;
+    while (stream >> token) tokens.push_back(token);
+    return tokens;
+}
+
+bool is_number(const std::string& text) {
+    if (text.empty()) return false;
+    char* end = nullptr;
+    errno = 0;
+    std::strtod(text.c_str(), &end);
+    return end == text.c_str() + text.size() && errno != ERANGE;
+}
+
+std::string where(const std::string& path, std::size_t line) {
+    return path + ":" + std::to_string(line) + ": ";
+}
+
+bool blank(const std::string& line) {
+    return line.find_first_not_of(" \t\r") == std::string::npos;
+}
+
+double interpolate(const Waveform& wave, double t) {
+    auto upper = std::upper_bound(wave.time.begin(), wave.time.end(), t);
+    if (upper == wave.time.begin()) return wave.value.front();
+    if (upper == wave.time.end()) return wave.value.back();
+    std::size_t i = static_cast<std::size_t>(upper - wave.time.begin());
+    double t0 = wave.time[i - 1], t1 = wave.time[i];
+    if (t1 == t0) return wave.value[i];
+    return wave.value[i - 1] + (wave.value[i] - wave.value[i - 1]) * (t - t0) / (t1 - t0);
+}
+
+}  // namespace
+
+double parse_number(const std::string& text) {
+    if (!is_number(text)) throw MeasureError("not a number: '" + text + "'");
+    double value = std::strtod(text.c_str(), nullptr);
+    if (!std::isfinite(value)) throw MeasureError("not a finite number: '" + text + "'");
+    return value;
+}
+
+std::vector<Waveform> read_wrdata(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw MeasureError("cannot open " + path);
+
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(file, line)) lines.push_back(line);
+    while (!lines.empty() && blank(lines.back())) lines.pop_back();
+    if (lines.empty()) throw MeasureError(path + ": no data");
+
+    std::vector<Waveform> vectors;
+    std::size_t first = 0;
+    std::vector<std::string> header = split(lines[0]);
+    bool named = !header.empty() &&
+                 std::none_of(header.begin(), header.end(), is_number);
+    if (named) {
+        if (header.size() % 2 != 0)
+            throw MeasureError(where(path, 1) + "header has an odd number of columns");
+        first = 1;
+    }
+
+    std::size_t columns = 0;
+    for (std::size_t row = first; row < lines.size(); ++row) {
+        std::vector<std::string> tokens = split(lines[row]);
+        if (tokens.empty()) throw MeasureError(where(path, row + 1) + "blank line inside the data");
+        if (columns == 0) {
+            columns = tokens.size();
+            if (columns % 2 != 0)
+                throw MeasureError(where(path, row + 1) + "expected time and value pairs");
+            if (named && header.size() != columns)
+                throw MeasureError(where(path, row + 1) + "column count differs from the header");
+            vectors.resize(columns / 2);
+            for (std::size_t v = 0; v < vectors.size(); ++v)
+                vectors[v].name = named ? header[2 * v + 1] : std::to_string(v);
+        }
+        if (tokens.size() != columns)
+            throw MeasureError(where(path, row + 1) + "expected " + std::to_string(columns) +
+                               " columns, found " + std::to_string(tokens.size()));
+
+        std::vector<double> numbers;
+        for (const std::string& token : tokens) {
+            try {
+                numbers.push_back(parse_number(token));
+            } catch (const MeasureError& error) {
+                throw MeasureError(where(path, row + 1) + error.what());
+            }
+        }
+
+        double t = numbers[0];
+        for (std::size_t v = 0; v < vectors.size(); ++v) {
+            double tv = numbers[2 * v];
+            if (std::fabs(tv - t) > 1e-9 * std::max(std::fabs(t), 1e-15))
+                throw MeasureError(where(path, row + 1) + "time columns disagree");
+            if (!vectors[v].time.empty() && tv < vectors[v].time.back())
+                throw MeasureError(where(path, row + 1) + "time goes backwards");
+            vectors[v].time.push_back(tv);
+            vectors[v].value.push_back(numbers[2 * v + 1]);
+        }
+    }
+
+    if (vectors.empty() || vectors[0].time.size() < 2)
+        throw MeasureError(path + ": fewer than two points");
+    return vectors;
+}
+
+const Waveform& pick_vector(const std::vector<Waveform>& vectors, const std::string& key) {
+    bool digits = !key.empty() && std::all_of(key.begin(), key.end(), ::isdigit);
+    if (digits) {
+        std::size_t index = std::stoul(key);
+        if (index >= vectors.size())
+            throw MeasureError("vector " + key + " is past the last of " +
+                               std::to_string(vectors.size()));
+        return vectors[index];
+    }
+    for (const Waveform& wave : vectors)
+        if (wave.name == key) return wave;
+    throw MeasureError("no vector named '" + key + "'");
+}
+
+Edge parse_edge(const std::string& text) {
+    if (text == "rising") return Edge::rising;
+    if (text == "falling") return Edge::falling;
+    throw MeasureError("edge must be rising or falling, not '" + text + "'");
+}
+
+std::vector<double> crossings(const Waveform& wave, const CrossingOptions& options) {
+    if (options.hysteresis < 0) throw MeasureError("negative hysteresis");
+    double sign = options.edge == Edge::rising ? 1.0 : -1.0;
+    double level = sign * options.level;
+
+    std::vector<double> edges;
+    bool armed = false;
+    for (std::size_t i = 0; i + 1 < wave.time.size(); ++i) {
+        double v0 = sign * wave.value[i], v1 = sign * wave.value[i + 1];
+        if (v0 < level - options.hysteresis) armed = true;
+        if (!(armed && v0 < level && v1 >= level)) continue;
+
+        double t0 = wave.time[i], t1 = wave.time[i + 1];
+        double t = t1 == t0 ? t1 : t0 + (level - v0) / (v1 - v0) * (t1 - t0);
+        armed = false;
+        if (t >= options.from && t <= options.to) edges.push_back(t);
+    }
+    return edges;
+}
+
+PeriodEstimate period_from_crossings(const std::vector<double>& edges) {
+    if (edges.size() < 2) throw MeasureError("fewer than two crossings");
+    std::size_t cycles = edges.size() - 1;
+    double period = (edges.back() - edges.front()) / static_cast<double>(cycles);
+    if (!(period > 0)) throw MeasureError("crossings do not advance");
+    return {cycles, period, 1.0 / period};
+}
+
+std::vector<PhaseSample> phase_errors(const std::vector<double>& reference,
+                                      const std::vector<double>& feedback) {
+    if (reference.size() < 2) throw MeasureError("fewer than two reference edges");
+    if (feedback.empty()) throw MeasureError("no feedback edge");
+
+    std::vector<PhaseSample> samples;
+    for (std::size_t k = 0; k < reference.size(); ++k) {
+        double r = reference[k];
+        double half = 0.5 * (k + 1 < reference.size() ? reference[k + 1] - r
+                                                      : r - reference[k - 1]);
+        auto next = std::lower_bound(feedback.begin(), feedback.end(), r);
+        double best = std::numeric_limits<double>::infinity();
+        if (next != feedback.end()) best = *next - r;
+        if (next != feedback.begin() && std::fabs(*(next - 1) - r) < std::fabs(best))
+            best = *(next - 1) - r;
+
+        // a reference edge with no feedback edge within half a period is skipped, as
+        // happens while the divider is held in reset
+        if (std::fabs(best) < half) samples.push_back({r, best});
+    }
+    if (samples.empty()) throw MeasureError("no feedback edge near any reference edge");
+    return samples;
+}
+
+std::vector<PeriodRecord> read_period_trace(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw MeasureError("cannot open " + path);
+
+    std::vector<PeriodRecord> records;
+    std::string line;
+    std::size_t row = 0;
+    while (std::getline(file, line)) {
+        ++row;
+        if (!line.empty() && line[0] == '#') continue;
+        std::vector<std::string> tokens = split(line);
+        if (tokens.size() != 5)
+            throw MeasureError(where(path, row) + "expected 5 columns");
+
+        PeriodRecord record{};
+        try {
+            record.time = parse_number(tokens[0]);
+            double error = parse_number(tokens[1]);
+            double fine = parse_number(tokens[2]);
+            double lock = parse_number(tokens[3]);
+            if (error != std::floor(error) || fine != std::floor(fine) ||
+                (lock != 0 && lock != 1))
+                throw MeasureError("e, fine and lock must be integers, lock 0 or 1");
+            record.error = static_cast<int>(error);
+            record.fine = static_cast<int>(fine);
+            record.lock = lock == 1;
+        } catch (const MeasureError& error) {
+            throw MeasureError(where(path, row) + error.what());
+        }
+
+        // nan marks a period without a feedback edge and is kept
+        if (tokens[4] == "nan") {
+            record.feedback_minus_reference = std::numeric_limits<double>::quiet_NaN();
+        } else {
+            try {
+                record.feedback_minus_reference = parse_number(tokens[4]) * 1e-12;
+            } catch (const MeasureError& error) {
+                throw MeasureError(where(path, row) + error.what());
+            }
+        }
+        records.push_back(record);
+    }
+    if (records.empty()) throw MeasureError(path + ": no data");
+    return records;
+}
+
+bool lock_decision(const std::vector<PeriodRecord>& records, const LockCriteria& criteria) {
+    if (criteria.periods < 2) throw MeasureError("lock decision needs at least two periods");
+    if (criteria.error_bound < 0) throw MeasureError("negative error bound");
+    if (!(criteria.dco_period > 0)) throw MeasureError("DCO period must be positive");
+    if (records.size() < criteria.periods) return false;
+
+    std::size_t begin = records.size() - criteria.periods;
+    for (std::size_t k = begin; k < records.size(); ++k) {
+        const PeriodRecord& record = records[k];
+        if (!record.lock || std::abs(record.error) > criteria.error_bound) return false;
+        if (std::isnan(record.feedback_minus_reference)) return false;
+        if (k > begin) {
+            double jump = record.feedback_minus_reference - records[k - 1].feedback_minus_reference;
+            if (std::fabs(jump) >= 0.5 * criteria.dco_period) return false;
+        }
+    }
+    return true;
+}
+
+long count_error(long count, long window, long ndiv) {
+    if (count < 0) throw MeasureError("negative count");
+    if (window <= 0) throw MeasureError("window must be positive");
+    if (ndiv < 2) throw MeasureError("division ratio must be at least 2");
+    return std::labs(count - window * (ndiv / 2));
+}
+
+double mean_power(const Waveform& voltage, const Waveform& current, const PowerWindow& window) {
+    if (!(window.to > window.from)) throw MeasureError("empty power window");
+    for (const Waveform* wave : {&voltage, &current})
+        if (window.from < wave->time.front() || window.to > wave->time.back())
+            throw MeasureError("power window is outside vector " + wave->name);
+
+    std::vector<double> times{window.from, window.to};
+    for (const Waveform* wave : {&voltage, &current})
+        for (double t : wave->time)
+            if (t > window.from && t < window.to) times.push_back(t);
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end()), times.end());
+
+    // both traces are piecewise linear, so their product is quadratic between knots and
+    // Simpson's rule is exact
+    double energy = 0.0;
+    for (std::size_t i = 0; i + 1 < times.size(); ++i) {
+        double t0 = times[i], t1 = times[i + 1], tm = 0.5 * (t0 + t1);
+        double p0 = interpolate(voltage, t0) * interpolate(current, t0);
+        double pm = interpolate(voltage, tm) * interpolate(current, tm);
+        double p1 = interpolate(voltage, t1) * interpolate(current, t1);
+        energy += (t1 - t0) / 6.0 * (p0 + 4.0 * pm + p1);
+    }
+    double power = energy / (window.to - window.from);
+    return window.load_current ? power : -power;
+}
+
+WorstPick worst_of(const std::vector<double>& values, Worst direction) {
+    if (values.empty()) throw MeasureError("no values to pick from");
+    WorstPick pick{values[0], 0};
+    for (std::size_t i = 0; i < values.size(); ++i) {
+        if (!std::isfinite(values[i]))
+            throw MeasureError("value " + std::to_string(i) + " is not finite");
+        bool worse = direction == Worst::largest ? values[i] > pick.value : values[i] < pick.value;
+        if (worse) pick = {values[i], i};
+    }
+    return pick;
+}
+
+}  // namespace fantail

@@ -1,0 +1,100 @@
+#pragma once
+
+#include <cstddef>
+#include <limits>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace fantail {
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Waveform {
+    std::string name;
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+// every vector of an ngspice wrdata file, in file order
+std::vector<Waveform> read_wrdata(const std::string& path);
+
+// a vector picked by index ("0", "1", ...) or by its header name
+const Waveform& pick_vector(const std::vector<Waveform>& vectors, const std::string& key);
+
+enum class Edge { rising, falling };
+
+Edge parse_edge(const std::string& text);
+
+constexpr double no_limit = std::numeric_limits<double>::infinity();
+
+struct CrossingOptions {
+    double level = 0.0;
+    Edge edge = Edge::rising;
+    double hysteresis = 0.0;
+    double from = -no_limit;
+    double to = no_limit;
+};
+
+std::vector<double> crossings(const Waveform& wave, const CrossingOptions& options);
+
+struct PeriodEstimate {
+    std::size_t cycles;
+    double period;
+    double frequency;
+};
+
+PeriodEstimate period_from_crossings(const std::vector<double>& edges);
+
+struct PhaseSample {
+    double reference;
+    double error;
+};
+
+// feedback edge minus the nearest reference edge, one sample a reference period
+std::vector<PhaseSample> phase_errors(const std::vector<double>& reference,
+                                      const std::vector<double>& feedback);
+
+struct PeriodRecord {
+    double time;
+    int error;
+    int fine;
+    bool lock;
+    double feedback_minus_reference;
+};
+
+std::vector<PeriodRecord> read_period_trace(const std::string& path);
+
+struct LockCriteria {
+    std::size_t periods;
+    int error_bound;
+    double dco_period;
+};
+
+bool lock_decision(const std::vector<PeriodRecord>& records, const LockCriteria& criteria);
+
+long count_error(long count, long window, long ndiv);
+
+struct PowerWindow {
+    double from;
+    double to;
+    bool load_current = false;
+};
+
+// mean of -v*i (ngspice source convention) or of v*i with load_current
+double mean_power(const Waveform& voltage, const Waveform& current, const PowerWindow& window);
+
+enum class Worst { largest, smallest };
+
+struct WorstPick {
+    double value;
+    std::size_t index;
+};
+
+WorstPick worst_of(const std::vector<double>& values, Worst direction);
+
+double parse_number(const std::string& text);
+
+}  // namespace fantail

@@ -1,0 +1,241 @@
+#include "measure.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace fantail;
+
+namespace {
+
+const char* usage =
+    "usage: measure COMMAND [options]\n"
+    "  crossings --file F --vector V --level X [--edge rising|falling] [--hysteresis H]\n"
+    "            [--from T] [--to T] [--out FILE]\n"
+    "  frequency --file F --vector V --level X [--edge ...] [--hysteresis H] [--from T] [--to T]\n"
+    "  phase     --file F --ref V --fb V --level X [--edge ...] [--hysteresis H]\n"
+    "            [--from T] [--to T] [--out FILE]\n"
+    "  lock      --trace FILE --periods K --bound B --dco-period-ps P\n"
+    "  count     --count C --window W --ndiv N\n"
+    "  power     --file F --voltage V --current V --from T --to T [--load-current]\n"
+    "  worst     --largest|--smallest [--name NAME] VALUE...\n";
+
+struct Arguments {
+    std::string command;
+    std::map<std::string, std::string> options;
+    std::set<std::string> flags;
+    std::vector<std::string> values;
+};
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+Arguments parse(int argc, char** argv, const std::set<std::string>& flag_names) {
+    if (argc < 2) throw UsageError("no command");
+    Arguments arguments;
+    arguments.command = argv[1];
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) {
+            arguments.values.push_back(word);
+            continue;
+        }
+        std::string name = word.substr(2);
+        if (flag_names.count(name)) {
+            arguments.flags.insert(name);
+            continue;
+        }
+        if (i + 1 >= argc) throw UsageError("option " + word + " needs a value");
+        if (arguments.options.count(name)) throw UsageError("option " + word + " given twice");
+        arguments.options[name] = argv[++i];
+    }
+    return arguments;
+}
+
+class Options {
+public:
+    Options(const Arguments& arguments, std::set<std::string> allowed, std::set<std::string> flags)
+        : arguments_(arguments) {
+        for (const auto& entry : arguments.options)
+            if (!allowed.count(entry.first)) throw UsageError("unknown option --" + entry.first);
+        for (const auto& flag : arguments.flags)
+            if (!flags.count(flag)) throw UsageError("unknown option --" + flag);
+    }
+
+    bool has(const std::string& name) const { return arguments_.options.count(name) != 0; }
+
+    std::string text(const std::string& name) const {
+        auto found = arguments_.options.find(name);
+        if (found == arguments_.options.end()) throw UsageError("missing --" + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const { return parse_number(text(name)); }
+
+    double number(const std::string& name, double fallback) const {
+        return has(name) ? number(name) : fallback;
+    }
+
+    long integer(const std::string& name) const {
+        double value = number(name);
+        if (value != std::floor(value)) throw UsageError("--" + name + " must be an integer");
+        return static_cast<long>(value);
+    }
+
+    bool flag(const std::string& name) const { return arguments_.flags.count(name) != 0; }
+
+private:
+    const Arguments& arguments_;
+};
+
+void print(const char* name, double value) { std::printf("%s = %.10g\n", name, value); }
+
+CrossingOptions crossing_options(const Options& options) {
+    CrossingOptions crossing;
+    crossing.level = options.number("level");
+    crossing.edge = options.has("edge") ? parse_edge(options.text("edge")) : Edge::rising;
+    crossing.hysteresis = options.number("hysteresis", 0.0);
+    crossing.from = options.number("from", -no_limit);
+    crossing.to = options.number("to", no_limit);
+    return crossing;
+}
+
+std::ofstream open_output(const std::string& path) {
+    std::ofstream out(path);
+    if (!out) throw MeasureError("cannot write " + path);
+    return out;
+}
+
+const std::set<std::string> crossing_keys{"file", "vector", "level", "edge", "hysteresis", "from", "to"};
+
+void run_crossings(const Arguments& arguments) {
+    std::set<std::string> keys = crossing_keys;
+    keys.insert("out");
+    Options options(arguments, keys, {});
+    auto vectors = read_wrdata(options.text("file"));
+    auto edges = crossings(pick_vector(vectors, options.text("vector")), crossing_options(options));
+
+    if (options.has("out")) {
+        std::ofstream out = open_output(options.text("out"));
+        char line[32];
+        for (double t : edges) {
+            std::snprintf(line, sizeof line, "%.12e\n", t);
+            out << line;
+        }
+    }
+    print("crossings", static_cast<double>(edges.size()));
+    if (edges.empty()) throw MeasureError("no crossing");
+    print("first_crossing_s", edges.front());
+    print("last_crossing_s", edges.back());
+}
+
+void run_frequency(const Arguments& arguments) {
+    Options options(arguments, crossing_keys, {});
+    auto vectors = read_wrdata(options.text("file"));
+    auto edges = crossings(pick_vector(vectors, options.text("vector")), crossing_options(options));
+    PeriodEstimate estimate = period_from_crossings(edges);
+    print("cycles", static_cast<double>(estimate.cycles));
+    print("period_ps", estimate.period * 1e12);
+    print("freq_mhz", estimate.frequency * 1e-6);
+}
+
+void run_phase(const Arguments& arguments) {
+    std::set<std::string> keys = crossing_keys;
+    keys.erase("vector");
+    keys.insert({"ref", "fb", "out"});
+    Options options(arguments, keys, {});
+    auto vectors = read_wrdata(options.text("file"));
+    CrossingOptions crossing = crossing_options(options);
+    auto reference = crossings(pick_vector(vectors, options.text("ref")), crossing);
+    auto feedback = crossings(pick_vector(vectors, options.text("fb")), crossing);
+    auto samples = phase_errors(reference, feedback);
+
+    if (options.has("out")) {
+        std::ofstream out = open_output(options.text("out"));
+        char line[96];
+        for (const PhaseSample& sample : samples) {
+            std::snprintf(line, sizeof line, "%.12e %.6f\n", sample.reference, sample.error * 1e12);
+            out << line;
+        }
+    }
+
+    double sum = 0.0;
+    std::vector<double> magnitudes;
+    for (const PhaseSample& sample : samples) {
+        sum += sample.error;
+        magnitudes.push_back(std::fabs(sample.error));
+    }
+    WorstPick worst = worst_of(magnitudes, Worst::largest);
+    print("periods", static_cast<double>(samples.size()));
+    print("phase_error_last_ps", samples.back().error * 1e12);
+    print("phase_error_mean_ps", sum / static_cast<double>(samples.size()) * 1e12);
+    print("phase_error_worst_ps", samples[worst.index].error * 1e12);
+}
+
+void run_lock(const Arguments& arguments) {
+    Options options(arguments, {"trace", "periods", "bound", "dco-period-ps"}, {});
+    long periods = options.integer("periods");
+    long bound = options.integer("bound");
+    if (periods < 2 || bound < 0) throw UsageError("--periods must be at least 2, --bound at least 0");
+    LockCriteria criteria{static_cast<std::size_t>(periods), static_cast<int>(bound),
+                          options.number("dco-period-ps") * 1e-12};
+    auto records = read_period_trace(options.text("trace"));
+    print("locked", lock_decision(records, criteria) ? 1 : 0);
+}
+
+void run_count(const Arguments& arguments) {
+    Options options(arguments, {"count", "window", "ndiv"}, {});
+    print("count_error", static_cast<double>(count_error(
+        options.integer("count"), options.integer("window"), options.integer("ndiv"))));
+}
+
+void run_power(const Arguments& arguments) {
+    Options options(arguments, {"file", "voltage", "current", "from", "to"}, {"load-current"});
+    auto vectors = read_wrdata(options.text("file"));
+    PowerWindow window{options.number("from"), options.number("to"), options.flag("load-current")};
+    double power = mean_power(pick_vector(vectors, options.text("voltage")),
+                              pick_vector(vectors, options.text("current")), window);
+    print("power_mw", power * 1e3);
+}
+
+void run_worst(const Arguments& arguments) {
+    Options options(arguments, {"name"}, {"largest", "smallest"});
+    if (options.flag("largest") == options.flag("smallest"))
+        throw UsageError("give exactly one of --largest and --smallest");
+    std::vector<double> values;
+    for (const std::string& text : arguments.values) values.push_back(parse_number(text));
+    WorstPick pick = worst_of(values, options.flag("largest") ? Worst::largest : Worst::smallest);
+    std::string name = options.has("name") ? options.text("name") : "worst";
+    print(name.c_str(), pick.value);
+    print("worst_index", static_cast<double>(pick.index));
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        Arguments arguments = parse(argc, argv, {"largest", "smallest", "load-current"});
+        if (arguments.command != "worst" && !arguments.values.empty())
+            throw UsageError("unexpected argument '" + arguments.values.front() + "'");
+
+        const std::map<std::string, void (*)(const Arguments&)> commands{
+            {"crossings", run_crossings}, {"frequency", run_frequency}, {"phase", run_phase},
+            {"lock", run_lock},           {"count", run_count},         {"power", run_power},
+            {"worst", run_worst}};
+        auto command = commands.find(arguments.command);
+        if (command == commands.end()) throw UsageError("unknown command '" + arguments.command + "'");
+        command->second(arguments);
+        return 0;
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "measure: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "measure: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,151 @@
+#!/usr/bin/env bash
+set -uo pipefail
+
+root=$1
+build=$2
+cases=$root/tests/cases
+measure=$root/build/bin/measure
+model=$build/stub/adpll_model
+scratch=$build/tests/scratch
+rm -rf "$scratch" && mkdir -p "$scratch"
+cd "$scratch"
+
+log=$scratch/results.txt
+: > "$log"
+
+record() {
+  echo "$1 $2" | tee -a "$log"
+}
+
+# figure NAME from the output of a tool
+figure() {
+  sed -n "s/^$1 = //p" <<< "$2"
+}
+
+close_to() {
+  if [ "$2" = nan ]; then [ "$1" = nan ]; return; fi
+  [[ $1 =~ ^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]] || return 1
+  awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(a != "" && d <= tol) }'
+}
+
+expect_ok() {
+  local name=$1; shift
+  if output=$("$@" 2> "$scratch/stderr"); then record pass "$name"; else record fail "$name"; fi
+}
+
+expect_failure() {
+  local name=$1; shift
+  if "$@" > /dev/null 2>&1; then record fail "$name"; else record pass "$name"; fi
+}
+
+expect_figure() {
+  local name=$1 key=$2 target=$3 tolerance=$4
+  local value
+  value=$(figure "$key" "$output")
+  if close_to "$value" "$target" "$tolerance"; then record pass "$name"; else record fail "$name ($key = $value)"; fi
+}
+
+# unit tests
+"$build/tests/test_measure" "$cases" | tee -a "$log"
+"$build/tests/test_parts" | tee -a "$log"
+
+# measure tool
+tone=$cases/tone.wrdata
+expect_ok "measure frequency runs" "$measure" frequency --file "$tone" --vector 'v(a)' --level 0
+expect_figure "measure frequency of the 1 MHz tone" freq_mhz 1 1e-4
+expect_figure "measure period of the 1 MHz tone" period_ps 1e6 100
+expect_ok "measure falling crossings run" "$measure" crossings --file "$tone" --vector 0 --level 0 --edge falling
+expect_figure "tone falls first at 0.5 us" first_crossing_s 5e-7 1e-10
+expect_ok "measure phase runs" "$measure" phase --file "$tone" --ref 'v(a)' --fb 'v(b)' --level 0 --out phase.txt
+expect_figure "delayed tone reads +100 ns" phase_error_last_ps 1e5 100
+expect_ok "measure phase with swapped inputs runs" "$measure" phase --file "$tone" --ref 'v(b)' --fb 'v(a)' --level 0
+expect_figure "swapped inputs read -100 ns" phase_error_last_ps -1e5 100
+expect_ok "measure power runs" "$measure" power --file "$tone" --voltage 'v(s)' --current 'i(vdd)' --from 0 --to 2e-6
+expect_figure "1.8 V into 180 ohm is 18 mW" power_mw 18 1e-6
+expect_ok "measure count runs" "$measure" count --count 479 --window 32 --ndiv 31
+expect_figure "479 counts over 32 periods at N = 31 is one off" count_error 1 0
+expect_ok "measure worst largest runs" "$measure" worst --largest --name lock_us 3.5 9.25 1
+expect_figure "largest of 3.5 9.25 1" lock_us 9.25 0
+expect_ok "measure worst smallest runs" "$measure" worst --smallest 1 9.25 3.5
+expect_figure "smallest of 1 9.25 3.5" worst 1 0
+expect_figure "smallest is the first value" worst_index 0 0
+expect_ok "measure lock runs" "$measure" lock --trace "$cases/model_trace.txt" --periods 2 --bound 2 --dco-period-ps 260
+expect_figure "two good periods are locked" locked 1 0
+expect_ok "measure lock over three periods runs" "$measure" lock --trace "$cases/model_trace.txt" --periods 3 --bound 2 --dco-period-ps 260
+expect_figure "period without lock breaks the decision" locked 0 0
+
+for name in garbled short_line nan empty; do
+  expect_failure "measure rejects $name input" "$measure" frequency --file "$cases/$name.wrdata" --vector 0 --level 0
+done
+expect_failure "measure rejects a missing file" "$measure" frequency --file "$cases/missing.wrdata" --vector 0 --level 0
+expect_failure "measure rejects a garbled trace" "$measure" lock --trace "$cases/garbled_trace.txt" --periods 2 --bound 2 --dco-period-ps 260
+expect_failure "measure rejects an unknown option" "$measure" frequency --file "$tone" --vector 0 --level 0 --colour red
+expect_failure "measure rejects an unknown command" "$measure" jitter --file "$tone"
+expect_failure "measure rejects a missing option" "$measure" frequency --file "$tone" --vector 0
+expect_failure "measure rejects a bad edge" "$measure" frequency --file "$tone" --vector 0 --level 0 --edge up
+expect_failure "measure rejects a garbled value" "$measure" worst --largest 1 2x 3
+expect_failure "measure rejects a tone with no crossing" "$measure" frequency --file "$tone" --vector 'v(s)' --level 0
+
+# loop model around the stub logic
+params=$cases/model_stub.params
+expect_ok "model runs" "$model" "$params" --trace trace.txt --step-out step.txt
+expect_figure "model locks" locked 1 0
+expect_figure "lock point is 16 tdc steps" fb_minus_ref_ps 160 5
+expect_figure "self-test count within one" count_error 0 1
+expect_figure "step of 100 ps starts at -100 ps" step_first_ps -100 2
+expect_figure "stub acts 1.5 periods after the step plus the code delay" step_latency_periods 1.524 0.001
+expect_figure "small-signal bandwidth" bw_mhz 1.014 0.01
+expect_ok "model trace passes the lock decision" "$measure" lock --trace trace.txt --periods 32 --bound 2 --dco-period-ps 260.4
+expect_figure "model trace is locked" locked 1 0
+
+expect_ok "model with an early-offset tdc runs" "$model" "$params" --set tdc_offset_ps=30
+expect_figure "tdc offset keeps lock" locked 1 0
+expect_figure "tdc offset moves the lock point late" fb_minus_ref_ps 190 5
+expect_ok "model with a fast dco runs" "$model" "$params" --set dco_freq_hz=3.8416e9 --set ref_step_ps=0
+expect_figure "fast dco still locks" locked 1 0
+
+# an edge inside the tdc reset window reads full-scale late
+expect_ok "model with a late divider release runs" "$model" "$params" --set div_release_cycles=39 --set run_periods=40 --set ref_step_ps=0 --trace window.txt
+window=$(awk '!/^#/ && $5 != "nan" && $5 > -3600 && $5 < -1100 { n++; if ($2 != 16) bad++ } END { print n + 0, bad + 0 }' window.txt)
+if [ "${window% *}" -gt 0 ] && [ "${window#* }" -eq 0 ]; then record pass "edge in the reset window reads 32 ones"; else record fail "edge in the reset window reads 32 ones ($window)"; fi
+first=$(awk '!/^#/ { print $3; exit }' window.txt)
+if [ "$first" = 512 ]; then record pass "preset fine code holds from the first period"; else record fail "preset fine code holds from the first period ($first)"; fi
+
+expect_ok "model with a dead oscillator runs" "$model" "$params" --set dco_dead=1
+expect_figure "dead oscillator does not lock" locked 0 0
+expect_figure "dead oscillator gives no step response" step_first_ps nan 0
+
+expect_ok "model with register writes at start runs" "$model" "$params" --set "writes_at_start=7:8 0:0x0a" --set "writes_after_lock=none"
+expect_figure "self-test started at reset runs before lock" count_windows 1 0
+expect_figure "no self-test in lock leaves count_error unknown" count_error nan 0
+
+# a reversed fine gain must not lock
+expect_ok "model with reversed fine gain runs" "$model" "$params" --set dco_kdco_hz=-10e3 --set dco_fine_range_hz=-10.7e6
+expect_figure "reversed fine gain does not lock" locked 0 0
+
+# loop model around the project logic
+project=$root/build/bin/adpll_model
+typical=$root/model/typical.params
+expect_ok "project model runs at N = 32" "$project" "$typical"
+expect_figure "project model locks at N = 32" locked 1 0
+expect_figure "project self-test at N = 32" count_error 0 1
+expect_ok "project model runs at N = 31" "$project" "$typical" --set dco_freq_hz=3.72e9 \
+  --set "writes_at_start=0:0x00" --set "writes_after_lock=7:32 0:0x08"
+expect_figure "project model locks at N = 31" locked 1 0
+expect_figure "project self-test at N = 31" count_error 0 1
+expect_figure "project step response keeps its sign at N = 31" step_first_ps -100 2
+
+expect_failure "model rejects an unknown key" "$model" "$params" --set colour=1
+expect_failure "model rejects a garbled value" "$model" "$params" --set tdc_step_ps=10ps
+expect_failure "model rejects an unknown option" "$model" "$params" --speed 2
+expect_failure "model rejects a missing file" "$model" "$cases/missing.params"
+grep -v '^tdc_step_ps' "$params" > short.params
+expect_failure "model rejects a missing key" "$model" short.params
+expect_ok "small-signal check runs" "$model" --small-signal --alpha 0.044 --rho 2.2e-4 --latency 1
+expect_figure "small-signal check gives 1.00 MHz" bw_mhz 1.003 0.01
+expect_figure "small-signal check gives 0.68 dB" peaking_db 0.684 0.02
+
+passed=$(grep -c '^pass ' "$log")
+failed=$(grep -c '^fail ' "$log")
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

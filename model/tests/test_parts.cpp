@@ -1,0 +1,146 @@
+#include "check.hpp"
+#include "loop_parts.hpp"
+#include "params.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <string>
+
+using namespace fantail;
+using check::expect;
+using check::near;
+using check::throws;
+
+namespace {
+
+DcoSettings typical() {
+    return {3.84e9, 256, 512, 28, 34, 1.4e6, 10e3, 10.7e6, 24e6};
+}
+
+void test_dco_law() {
+    DcoLaw law(typical());
+    expect(near(law.frequency(256, 512, 28), 3.84e9, 1e-3), "reference code gives the reference frequency");
+    expect(near(law.frequency(256, 513, 28) - law.frequency(256, 512, 28), 10e3, 100),
+           "one fine code at the reference is Kdco");
+    expect(near(law.frequency(256, 1023, 28) - law.frequency(256, 0, 28), 10.7e6, 1.0),
+           "fine codes 0 to 1023 span the fine range");
+    expect(law.frequency(256, 900, 28) - law.frequency(256, 899, 28) >
+               law.frequency(256, 100, 28) - law.frequency(256, 99, 28),
+           "fine gain grows with code");
+    expect(near(law.frequency(257, 512, 28) - law.frequency(256, 512, 28), 1.4e6, 1e-3),
+           "one coarse code is one coarse step");
+
+    double gain = (40.0 + 34.0) / (28.0 + 34.0);
+    expect(near(law.frequency(256, 512, 40) - 3.84e9, (gain * gain - 1.0) * 24e6, 1e-3),
+           "pair shift scales as I1 squared");
+    double step28 = law.frequency(256, 513, 28) - law.frequency(256, 512, 28);
+    double step40 = law.frequency(256, 513, 40) - law.frequency(256, 512, 40);
+    expect(near(step40 / step28, gain * gain, 1e-6), "fine step scales as I1 squared");
+
+    DcoSettings linear = typical();
+    linear.fine_range = 1023 * 10e3;
+    expect(near(DcoLaw(linear).curvature(), 0.0, 1e-9), "range of 1023 Kdco is a linear bank");
+    DcoSettings impossible = typical();
+    impossible.fine_range = 0.5 * 1023 * 10e3;
+    expect(throws([&] { DcoLaw law(impossible); }), "fine range below 1023 Kdco at mid-code fails");
+}
+
+void test_oscillator() {
+    Oscillator dco(4e9, 0.0, 0.0);
+    expect(near(dco.next_edge(), 0.25e-9, 1e-21), "first edge after one period");
+    dco.take_edge();
+    dco.retune(0.25e-9 + 0.125e-9, 2e9);
+    expect(near(dco.next_edge(), 0.375e-9 + 0.25e-9, 1e-21), "retune mid-cycle keeps the phase");
+    dco.take_edge();
+    expect(near(dco.next_edge(), 0.625e-9 + 0.5e-9, 1e-21), "period follows the new frequency");
+    expect(throws([] { Oscillator(0.0, 0.0, 0.0); }), "zero frequency fails");
+}
+
+void test_divider() {
+    expect(divider_modulus(0b00000, 0b1000) == 32, "p 00000 ext 1000 is N = 32");
+    expect(divider_modulus(0b01111, 0b0100) == 31, "p 01111 ext 0100 is N = 31");
+    expect(divider_modulus(0b00000, 0b0100) == 16, "four cells with p 0 is 16");
+    expect(divider_modulus(0b11111, 0b1000) == 63, "five cells with p 11111 is 63");
+    expect(divider_modulus(0b10000, 0b0100) == 16, "p4 is ignored with four cells");
+}
+
+void test_tdc() {
+    TdcSettings tdc{10e-12, 0.0};
+    expect(ones(tdc_word(tdc, 160e-12)) == 16, "16 steps late reads 16 ones");
+    expect(ones(tdc_word(tdc, 201e-12)) == 20, "20 steps reads 20 ones");
+    expect(ones(tdc_word(tdc, 120e-12)) == 12, "12 steps reads 12 ones");
+    expect(tdc_word(tdc, -50e-12) == 0, "early stop reads no ones");
+    expect(tdc_word(tdc, 1e-9) == 0xffffffffu, "stop past the range saturates");
+    expect(tdc_word(tdc, INFINITY) == 0xffffffffu, "missing stop reads full-scale late");
+    expect(tdc_word(tdc, 95e-12) == 0x1ffu, "word is a thermometer from stage 0");
+    TdcSettings offset{10e-12, 20e-12};
+    expect(ones(tdc_word(offset, 180e-12)) == 16, "offset shifts the code");
+}
+
+void test_counter() {
+    RippleCounter counter;
+    for (int i = 0; i < 5; ++i) counter.clock(false);
+    for (int i = 0; i < 10; ++i) counter.clock(true);
+    for (int i = 0; i < 5; ++i) counter.clock(false);
+    expect(counter.value() == 10, "ten clocks with enable count ten");
+    counter.clear();
+    expect(counter.value() == 0, "clear empties the counter");
+    for (int i = 0; i < 4096; ++i) counter.clock(true);
+    expect(counter.value() == 4095, "counter wraps at 12 bits");
+}
+
+void test_small_signal() {
+    LoopResponse nominal = response_from_impulse(linear_impulse(0.044, 2.2e-4, 1.0, 20000), 120e6);
+    expect(near(nominal.bandwidth, 1.003e6, 0.01e6), "alpha 0.044 and rho 2.2e-4 give 1.00 MHz");
+    expect(near(nominal.peaking_db, 0.684, 0.02), "peaking about 0.68 dB");
+    LoopResponse later = response_from_impulse(linear_impulse(0.044, 2.2e-4, 2.0, 20000), 120e6);
+    expect(near(later.bandwidth, 1.058e6, 0.01e6), "one more period of latency widens the loop");
+    LoopResponse doubled = response_from_impulse(linear_impulse(0.088, 4.4e-4, 1.0, 20000), 120e6);
+    expect(doubled.bandwidth > 1.8e6 && doubled.bandwidth < 2.6e6, "twice the gain roughly doubles the bandwidth");
+    expect(throws([] { linear_impulse(0.044, 2.2e-4, -1.0, 100); }), "negative latency fails");
+}
+
+void test_params() {
+    std::string path = "test_parts.params";
+    Params params({"a", "b"}, {"c"});
+    std::ofstream(path) << "a = 1.5\n# note\n\nb = 2 # trailing\nc = x y\n";
+    params.load(path);
+    params.require_all();
+    expect(params.number("a") == 1.5 && params.integer("b") == 2 && params.text("c") == "x y",
+           "parameter file reads");
+    params.set("a=3", "--set");
+    expect(params.number("a") == 3.0, "override replaces a key");
+    expect(throws([&] { params.set("z=3", "--set"); }), "override of an unknown key fails");
+
+    std::ofstream(path) << "a = 1\nb = 2\nc = x\nd = 4\n";
+    expect(throws([&] { Params({"a", "b"}, {"c"}).load(path); }), "unknown key fails");
+    std::ofstream(path) << "a = 1\nc = x\n";
+    expect(throws([&] {
+               Params partial({"a", "b"}, {"c"});
+               partial.load(path);
+               partial.require_all();
+           }),
+           "missing key fails");
+    std::ofstream(path) << "a = 1\na = 2\n";
+    expect(throws([&] { Params({"a", "b"}, {"c"}).load(path); }), "repeated key fails");
+    std::ofstream(path) << "a = 1x\n";
+    expect(throws([&] { Params({"a", "b"}, {"c"}).load(path); }), "garbled number fails");
+    std::ofstream(path) << "a 1\n";
+    expect(throws([&] { Params({"a", "b"}, {"c"}).load(path); }), "line without = fails");
+    std::remove(path.c_str());
+    expect(throws([&] { Params({"a"}, {}).load(path); }), "missing file fails");
+}
+
+}  // namespace
+
+int main() {
+    test_dco_law();
+    test_oscillator();
+    test_divider();
+    test_tdc();
+    test_counter();
+    test_small_signal();
+    test_params();
+    return check::failures == 0 ? 0 : 1;
+}

@@ -1,0 +1,272 @@
+# Loop model and measurements
+
+The loop model (`build/bin/adpll_model`) is an event-driven simulator built around the Verilated
+`adpll_ctrl`. The logic runs exactly as written, and the DCO, divider, TDC and counter around it
+are behavioural blocks whose parameters come from a key = value file. The measurement tool
+(`build/bin/measure`) holds the figures that the benches take from ngspice output. Both are
+C++17, built by `make -C model` into `build/bin/`, and tested by `make -C model test`.
+
+## Loop model
+
+### Events
+
+The reference is a clock at `ref_freq_hz`. From period `ref_step_period` on, both of its edges
+move by `ref_step_ps`. `rst_n` is held low for the first `reset_periods` periods and released on
+a rising edge. The logic is evaluated on both reference edges, on both feedback edges (for the
+feedback-domain watchdog) and at the start. Every register in the logic is clocked on the falling
+edge, where the TDC word and the counter value are presented to it.
+
+The DCO phase is integrated exactly between events, since the frequency is constant between code
+changes. A change of `coarse`, `fine` or `i1` at the logic's output reaches the DCO
+`dco_code_delay_ps` later. DCO rising edges are taken one at a time, so a 20 us run takes well
+under a second.
+
+### DCO
+
+The frequency is
+
+f = dco_freq_hz + (coarse - dco_coarse_ref) * dco_coarse_step_hz + g^2 * (S + F(fine)) - S
+
+where S is `dco_pair_shift_hz` and g = (i1 + dco_i1_offset) / (dco_i1_ref + dco_i1_offset) is
+I1 relative to the reference code. The whole contribution of the degenerated pair, not only the
+fine term, scales as I1 squared. A retrim therefore moves the frequency at a fixed code, as the
+plan expects of the band search after a trim.
+
+The fine term is F(fine) = Kdco * u / (1 - c * u) with u = fine - dco_fine_ref, which is the
+shape of a capacitance reflected as 1/Cs when each code removes one unit from Cs. The slope at
+the reference code is `dco_kdco_hz`. The curvature c is solved so that codes 0 to 1023 span
+`dco_fine_range_hz`, and a positive c (local gain growing with code) is taken where one exists.
+A range equal to 1023 Kdco gives a linear bank. With the reference code near mid-range, a range
+much below 1023 Kdco has no solution and is refused. Kdco and the range may both be negative,
+which models a fine bank whose control is inverted.
+
+`dco_dead = 1` stops the oscillator (no DCO edge at all).
+
+### Divider
+
+| behaviour | parameter |
+|---|---|
+| held with no output while `div_rst` is high | |
+| first output edge on the k-th DCO edge after `div_rst` falls | `div_release_cycles` |
+| p and ext read once a period, on this DCO cycle after the output edge (0 to 7) | `div_sample_cycle` |
+| feedback edge after the DCO edge | `div_delay_ps` |
+| cycle count at time zero when `div_rst` starts low | `div_initial_cycle` |
+
+The modulus is N = 2^k + sum(p_i 2^i) over the k active cells, where k is two more than the index
+of the highest set bit of ext (ext = 1000 gives five cells, 0100 gives four). A period read as
+N = 32 is exactly 32 DCO cycles long. The feedback pulse falls after N/2 cycles.
+
+### TDC
+
+The word has 32 stages, and stage i reads one when the feedback edge comes later than the
+reference edge by more than `tdc_offset_ps` + (i + 0.5) `tdc_step_ps`. The loop therefore settles
+with the feedback edge 16 steps (plus the offset) after the reference edge. The word is presented
+at the falling edge. The TDC is in reset from 0.5 ns after the falling edge until `tdc_rearm_ps`
+before the next rising edge. A feedback edge inside that window is lost, and a capture that finds
+no feedback edge since the end of the last reset reads 32 ones (full-scale late). A feedback edge
+after the end of reset and before the reference edge reads all zeros.
+
+### Counter
+
+The counter is clocked by the first cell, on every even DCO cycle of a divider period up to N - 2,
+which gives floor(N/2) clocks a period. Its enable is resynchronised on that clock by one flop, so
+the first clock after `cnt_en` rises is not counted and the first clock after it falls is.
+`cnt_clr` clears it while high. It is 12 bits wide and is not clocked during the release count
+after `div_rst`.
+
+A self-test window is recorded when `cnt_en` falls. Its length W is the time `cnt_en` was high in
+reference periods, and the count is read on the next rising edge. `count_error` is
+|count - W floor(N/2)| for the last window that ended in lock.
+
+### Register port
+
+`writes_at_start` and `writes_after_lock` are lists of ADDR:DATA writes (decimal or 0x hex), or
+`none`. One write is made a period, presented on the rising edge and taken by the logic on the
+next falling edge. The start list begins `write_delay_periods` after `rst_n` rises, because the
+logic's reset synchroniser holds the registers for two more falling edges. The lock list begins
+`write_delay_periods` after the first rise of `lock`. With the project register map, `7:32 0:0x0a`
+runs a 32-period self-test at N = 32, `0:0x00` at start selects N = 31 and `7:32 0:0x08` tests it.
+
+## Running the model
+
+```
+adpll_model PARAMS [--trace FILE] [--step-out FILE] [--set KEY=VALUE]...
+adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]
+```
+
+`--set` replaces a key of the file and may be repeated. An unknown option, a missing or unknown
+key, a repeated key, a garbled number or an invalid setting exits non-zero (2 for the command
+line, 1 otherwise). `model/typical.params` holds the plan's figures at tt. Its divider and TDC
+timing and its code delay are placeholders until the block benches are fitted.
+
+### Parameter file
+
+Every key is required. A `#` starts a comment.
+
+| key | unit | meaning |
+|---|---|---|
+| ref_freq_hz | Hz | reference frequency |
+| ref_step_ps | ps | reference phase step (0 for none) |
+| ref_step_period | | period index at which the step applies |
+| reset_periods | | periods with `rst_n` low |
+| run_periods | | periods simulated, reset included |
+| dco_freq_hz | Hz | frequency at the reference code |
+| dco_coarse_ref, dco_fine_ref, dco_i1_ref | | reference code |
+| dco_i1_offset | | I1 is proportional to i1 + offset (34 fixed units in `i1dac`) |
+| dco_coarse_step_hz | Hz | coarse step |
+| dco_kdco_hz | Hz | fine step at the reference code |
+| dco_fine_range_hz | Hz | f(fine 1023) - f(fine 0) at the reference coarse and I1 |
+| dco_pair_shift_hz | Hz | frequency added by the degenerated pair at the reference code |
+| dco_code_delay_ps | ps | logic output to DCO frequency |
+| dco_dead | 0 or 1 | oscillator stopped |
+| div_sample_cycle | cycles | see Divider |
+| div_release_cycles | cycles | see Divider |
+| div_delay_ps | ps | DCO edge to feedback edge |
+| div_initial_cycle | cycles | see Divider |
+| tdc_step_ps | ps | TDC step |
+| tdc_offset_ps | ps | extra delay of the stop path |
+| tdc_rearm_ps | ps | end of the TDC reset before the rising edge |
+| lock_periods | periods | window K of the lock decision |
+| lock_bound | steps | bound on \|e\| in the lock decision and the settle time |
+| write_delay_periods | periods | see Register port |
+| writes_at_start, writes_after_lock | | see Register port |
+| loop_kp, loop_ki | codes per step | filter gains for the small-signal check |
+| loop_latency_periods | periods | edge to code change for the small-signal check |
+
+### Outputs
+
+The figures are printed as `name = value`, and a figure that cannot be formed prints `nan`.
+
+| figure | meaning |
+|---|---|
+| locked | lock decision over the last `lock_periods` periods |
+| lock_us | last rise of `lock`, from the release of `rst_n` |
+| settle_us | time from the release of `rst_n` until \|e\| stays within `lock_bound` (up to the step) |
+| fb_minus_ref_ps | mean feedback-minus-reference time over the lock window |
+| lol, calfail | logic outputs at the end |
+| final_coarse, final_fine, final_i1, final_freq_mhz | DCO codes and frequency at the end |
+| count_windows, count, count_window, count_error | self-test, see Counter |
+| step_periods, step_first_ps | length and first sample of the step response |
+| step_overshoot_pct | largest excursion past zero as a share of the step |
+| step_settle_us | time from the step until \|e\| stays within `lock_bound` |
+| step_latency_periods | step edge to the first fine change of at least half the proportional kick |
+| bw_step_mhz, peaking_step_db | closed loop from the step response (see Small-signal check) |
+| alpha, rho | Kp G/(f0 fref) and Ki G/(f0 fref) with G = Kdco/step |
+| bw_mhz, peaking_db | small-signal check at alpha, rho and `loop_latency_periods` |
+
+The trace (`--trace`) has one line a reference period, after a `#` header:
+`time_s e fine lock fb_minus_ref_ps`. The time is that of the reference rising edge, e is the
+TDC reading minus 16, fine is the code at the DCO, and fb_minus_ref_ps is the nearest feedback
+edge minus the reference edge, or `nan` when no feedback edge lies within half a period. The step
+file (`--step-out`) has `period time_s phase_error_ps` from the step on, where the phase error is
+the feedback-minus-reference time less its mean over the 16 periods before the step. A reference
+step of +S starts the response at -S.
+
+## Small-signal check
+
+The check simulates the sampled loop's impulse response from reference phase to feedback phase,
+with a PI filter whose integrator includes the current error and whose code acts L periods after
+the edge it was computed from. The magnitude of its transform gives the -3 dB bandwidth and the
+peaking. These are model figures.
+
+| alpha | rho | L (periods) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|
+| 0.044 x 0.76 | 2.2e-4 x 0.76 | 1 | 0.772 | 0.85 |
+| 0.044 | 2.2e-4 | 1 | 1.003 | 0.68 |
+| 0.044 x 1.24 | 2.2e-4 x 1.24 | 1 | 1.243 | 0.57 |
+| 0.044 x 0.76 | 2.2e-4 x 0.76 | 1.524 | 0.787 | 0.86 |
+| 0.044 | 2.2e-4 | 1.524 | 1.030 | 0.69 |
+| 0.044 x 1.24 | 2.2e-4 x 1.24 | 1.524 | 1.286 | 0.58 |
+| 0.0427 x 0.76 | 2.13e-4 x 0.76 | 1.524 | 0.765 | 0.88 |
+| 0.0427 | 2.13e-4 | 1.524 | 0.999 | 0.71 |
+| 0.0427 x 1.24 | 2.13e-4 x 1.24 | 1.524 | 1.245 | 0.60 |
+
+The plan's figures (1.00 MHz, 0.68 dB, 0.77 to 1.24 MHz) are those of L = 1, a code that acts
+from the next reference edge on. The project logic captures the TDC on a falling edge and
+updates the fine code on the next falling edge. The model measures 1.524 periods from the step
+edge to the new code at the DCO (`step_latency_periods`, with a code delay of 200 ps). At that
+latency the nominal gains give 1.03 MHz, and the +24% end of the gain tolerance gives 1.29 MHz,
+which is outside the specification's 1.25 MHz. Gains 3% lower (alpha = 0.0427, rho = 2.13e-4,
+or G* 3% lower) restore 1.00 MHz and 0.76 to 1.245 MHz with at most 0.88 dB of peaking, which
+leaves little margin at the upper end.
+
+The event model's own response to a step of ten TDC steps agrees with the linear response to
+within 7.4% of the step over 800 periods (tt placeholders, project logic). Its bandwidth from
+that step (`bw_step_mhz`) is 0.99 MHz at N = 32. Its peaking (`peaking_step_db`, about 0.1 dB)
+is not a small-signal figure, because the integrator stops once |e| is below half a step, which
+removes most of the linear response's 8% overshoot.
+
+## Measurements
+
+`measure` reads ngspice `wrdata` files: a pair of columns (time, value) for each vector, with an
+optional header of names as written under `set wr_vecnames`. A vector is picked by its index
+from 0 or by its header name (`v(out)`). A missing or empty file, a line with another column
+count, a token that is not a finite number, time columns that disagree within a line, time going
+backwards, or fewer than two points is an error.
+
+```
+measure crossings --file F --vector V --level X [--edge rising|falling] [--hysteresis H]
+                  [--from T] [--to T] [--out FILE]
+measure frequency --file F --vector V --level X [--edge ...] [--hysteresis H] [--from T] [--to T]
+measure phase     --file F --ref V --fb V --level X [--edge ...] [--hysteresis H]
+                  [--from T] [--to T] [--out FILE]
+measure lock      --trace FILE --periods K --bound B --dco-period-ps P
+measure count     --count C --window W --ndiv N
+measure power     --file F --voltage V --current V --from T --to T [--load-current]
+measure worst     --largest|--smallest [--name NAME] VALUE...
+```
+
+| command | figures | rule |
+|---|---|---|
+| crossings | crossings, first_crossing_s, last_crossing_s | linear interpolation between samples; with hysteresis H a new crossing needs the signal to pass level - H (rising) or level + H (falling) first; no crossing is an error |
+| frequency | cycles, period_ps, freq_mhz | (last - first crossing) / (crossings - 1) |
+| phase | periods, phase_error_last_ps, phase_error_mean_ps, phase_error_worst_ps | for each reference edge, the nearest feedback edge minus it, positive for a late feedback edge; a reference edge with no feedback edge within half a period is skipped; `--out` writes `time_s error_ps` lines |
+| lock | locked | over the last K lines of a model trace: lock held, \|e\| <= B, every fb_minus_ref present and no jump of half a DCO period or more between periods |
+| count | count_error | \|C - W floor(N/2)\| |
+| power | power_mw | mean of -v i over the window, the ngspice convention for a supply source's current; `--load-current` takes +v i |
+| worst | NAME (default worst), worst_index | first largest or smallest value |
+
+The window (`--from`, `--to`, in seconds) keeps crossings inside it. A usage error exits with 2
+and a measurement error with 1.
+
+## Tests
+
+`make -C model test` builds a second copy of the model around `model/tests/adpll_ctrl_stub.sv`,
+a plain PI controller with the project's ports, self-test registers and gains, so that the
+model's own tests do not depend on the calibration sequencer. The last lines run the model
+around the project logic at N = 32 and N = 31 with `model/typical.params`.
+
+| group | what is checked |
+|---|---|
+| reader | the four vectors and header names of an ngspice file (`tests/cases/tone.wrdata`, made by `tests/cases/tone.sp`); garbled, short-line, nan, empty and missing files fail |
+| crossings | a 1 MHz tone rises through zero at 1, 2 and 3 us and falls at 0.5 us; 0.5 is crossed at 1/12 us; a ramp crosses exactly; hysteresis drops chatter |
+| period | 1 us and 1 MHz from the tone |
+| phase | feedback 50 ps late reads +50 ps and 30 ps early reads -30 ps; the ngspice tone delayed by 100 ns reads +100 ns and -100 ns with the inputs swapped |
+| lock | lock flag, \|e\| bound, slips of 0.6 and 0.4 DCO period, missing edge, short trace |
+| count and power | 479 counts over 32 periods at N = 31 is one off; 1.8 V into 180 ohm is 18 mW; ramps on unlike grids integrate exactly |
+| worst | largest and smallest in both orders |
+| parts | DCO law (reference, Kdco, range, coarse step, I1 squared), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
+| small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
+| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock |
+
+## Not modelled
+
+The model carries no noise, so it gives no jitter figure. It applies a reference phase step and
+no frequency step. It has no comparison of model and circuit step responses, and no fit of its
+parameters from the block benches. The first-cell clock is not counted during the release count,
+and the divider's first period after release ignores p and ext.
+
+## Failures met
+
+**Codes of zero before the first clock.** The first runs started the DCO at fine code 0, because
+the initial evaluation with `rst_n` already low gave no falling edge on it and the asynchronous
+reset never acted. The model now drives `rst_n` high and then low before time zero.
+
+**Register writes lost in reset.** A write made on the first falling edge after `rst_n` rose was
+dropped, because the logic's reset synchroniser still held the registers, so N = 31 was never
+selected and the DCO ran at 3.72 GHz against N = 32. Writes at start now wait
+`write_delay_periods` after the release.
+
+**Concave fine bank.** With the reference code at 512, both signs of curvature met the fine range,
+and the smaller root was the concave one, whose local gain falls with code. The positive root is
+now taken first.
