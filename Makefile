@@ -2,7 +2,7 @@
 
 .PHONY: all model tables rtl-check test signoff pending loop-full clean
 
-all: model rtl-check
+all: model
 
 model:
 	$(MAKE) -C model
@@ -11,11 +11,11 @@ tables:
 	$(MAKE) -C tables
 
 rtl-check:
-	bash benches/logic/run.sh synth
+	bash benches/logic/run.sh
 
 test: model
 	$(MAKE) -C model test
-	bash benches/logic/run.sh test
+	bash benches/logic/run.sh
 
 signoff: all
 	signoff run signoff/adpll.toml

@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+# Runs the logic checks and prints their figures as "name = value".
+#   benches/logic/run.sh
+# RUN_DIR overrides the build folder (build/logic).
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+here=$root/benches/logic
+dir=${RUN_DIR:-$root/build/logic}
+mkdir -p "$dir"
+cd "$dir"
+
+core=()
+for file in "$root"/rtl/adpll_*.sv; do
+  case $(basename "$file") in
+    adpll_cosim*) ;;
+    *) core+=("$file") ;;
+  esac
+done
+
+figure() {
+  local value
+  value=$(sed -n "s/^$1 = \([0-9][0-9.]*\)$/\1/p" "$2" | tail -n 1)
+  if [ -z "$value" ]; then
+    echo "run.sh: $1 missing from $2" >&2
+    exit 1
+  fi
+  echo "$value"
+}
+
+# icarus benches
+for bench in reset_tb filter_tb loop_tb; do
+  iverilog -g2012 -s "$bench" -o "$bench.vvp" "$here/$bench.sv" "${core[@]}" > "$bench.build.log" 2>&1
+  vvp -n "$bench.vvp" > "$bench.log" 2>&1
+done
+unknown=$(figure unknown_outputs reset_tb.log)
+filter_failures=$(figure failures filter_tb.log)
+loop_failures=$(figure failures loop_tb.log)
+
+# the cosim wrapper in ngspice, with the split ports that ivlng needs
+iverilog -g2012 -s adpll_cosim_ivl -o adpll.vvp \
+  "$root/rtl/adpll_cosim_ivl.sv" "$root/rtl/adpll_cosim.sv" "${core[@]}" > cosim.build.log 2>&1
+ngspice -b "$here/cosim_tb.cir" > cosim_tb.log 2>&1
+cosim_failures=$(figure cosim_failures cosim_tb.log)
+
+# lint and synthesis
+lint_warnings=0
+if ! verilator --lint-only -Wall --top-module adpll_ctrl "${core[@]}" > lint.log 2>&1; then
+  lint_warnings=$(grep -c '^%Warning' lint.log || true)
+  [ "$lint_warnings" -gt 0 ] || lint_warnings=1
+fi
+yosys -p "read_slang ${core[*]} --top adpll_ctrl; synth -top adpll_ctrl; stat" > synth.log 2>&1
+latches=$(grep -cE 'Latch inferred|\$_DLATCH' synth.log || true)
+
+echo "unknown_outputs = $unknown"
+echo "failures = $((filter_failures + loop_failures + cosim_failures))"
+echo "filter_failures = $filter_failures"
+echo "loop_failures = $loop_failures"
+echo "cosim_failures = $cosim_failures"
+echo "lint_warnings = $lint_warnings"
+echo "latches = $latches"
+grep -E '^(n = |phase step|self-test|half-period|stop and|relock|dead)' loop_tb.log | sed 's/^/# /'

@@ -1,0 +1,41 @@
+`timescale 1ps/1ps
+
+module adpll_cosim #(
+  parameter logic [8:0] PRESET_COARSE = 9'd256,
+  parameter logic [9:0] PRESET_FINE   = 10'd512,
+  parameter logic [5:0] PRESET_I1     = 6'd28,
+  parameter logic       PRESET_N32    = 1'b1,
+  parameter logic [7:0] PRESET_CTRL   = 8'h00,
+  parameter logic [4:0] PRESET_ALIGN  = 5'd0
+) (
+  input  logic [46+13:0] din,
+  output logic [47:0]    dout
+);
+
+  adpll_ctrl #(
+    .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_I1(PRESET_I1),
+    .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN)
+  ) ctrl (
+    .clk_ref (din[0]),
+    .rst_n   (din[1]),
+    .fb      (din[2]),
+    .tdc_q   (din[34:3]),
+    .count   (din[46:35]),
+    .addr    (din[50:47]),
+    .wdata   (din[58:51]),
+    .we      (din[59]),
+    .rdata   (dout[47:40]),
+    .calfail (dout[39]),
+    .lol     (dout[38]),
+    .lock    (dout[37]),
+    .cnt_clr (dout[36]),
+    .cnt_en  (dout[35]),
+    .div_rst (dout[34]),
+    .ext     (dout[33:30]),
+    .p       (dout[29:25]),
+    .i1      (dout[24:19]),
+    .fine    (dout[18:9]),
+    .coarse  (dout[8:0])
+  );
+
+endmodule

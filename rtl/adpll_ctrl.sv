@@ -1,0 +1,90 @@
+module adpll_ctrl #(
+  parameter logic [8:0] PRESET_COARSE = 9'd256,
+  parameter logic [9:0] PRESET_FINE   = 10'd512,
+  parameter logic [5:0] PRESET_I1     = 6'd28,
+  parameter logic       PRESET_N32    = 1'b1,     // 1: N = 32, 0: N = 31
+  parameter logic [7:0] PRESET_CTRL   = 8'h00,    // reset value of the control register
+  parameter logic [4:0] PRESET_ALIGN  = 5'd0      // extra DCO cycles in the first divider period after release
+) (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic [31:0] tdc_q,
+  /* verilator lint_off UNUSEDSIGNAL */
+  // fb is kept for the feedback-domain watchdog, which is not built yet
+  input  logic        fb,
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [11:0] count,
+  input  logic [3:0]  addr,
+  input  logic [7:0]  wdata,
+  input  logic        we,
+  output logic [7:0]  rdata,
+  output logic [8:0]  coarse,
+  output logic [9:0]  fine,
+  output logic [5:0]  i1,
+  output logic [4:0]  p,
+  output logic [3:0]  ext,
+  output logic        div_rst,
+  output logic        cnt_en,
+  output logic        cnt_clr,
+  output logic        lock,
+  output logic        lol,
+  output logic        calfail
+);
+
+  logic              reset_n;
+  logic signed [5:0] error;
+  logic              saturated, quiet;
+  logic [2:0]        state;
+  logic              release_now, slip, filter_load, filter_run;
+  logic [1:0]        shift;
+  logic              hold, n32_select, test_start, lol_clear;
+  /* verilator lint_off UNUSEDSIGNAL */
+  // the manual bit only steers the calibration states, which are passed over for now
+  logic              manual;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [9:0]        start_fine;
+  logic [7:0]        window, kp, ki, bias_wait;
+  logic [4:0]        align_offset;
+  logic              test_done, test_pass;
+  logic [11:0]       test_count;
+
+  adpll_reset_sync reset_sync (
+    .clk(clk_ref), .rst_n, .rst_sync_n(reset_n)
+  );
+
+  adpll_tdc_decode tdc_decode (
+    .clk(clk_ref), .rst_n(reset_n), .tdc_q, .error, .saturated, .quiet
+  );
+
+  adpll_sequencer sequencer (
+    .clk(clk_ref), .rst_n(reset_n), .hold, .bias_wait, .lol_clear, .saturated, .quiet,
+    .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift,
+    .lock, .lol, .calfail
+  );
+
+  adpll_loop_filter loop_filter (
+    .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),
+    .start_code(start_fine), .error, .shift, .kp, .ki, .reset_code(PRESET_FINE), .fine
+  );
+
+  adpll_divider_control divider_control (
+    .clk(clk_ref), .rst_n(reset_n), .n32_select, .follow(div_rst), .release_now,
+    .align_offset, .slip, .reset_n32(PRESET_N32), .p, .ext
+  );
+
+  adpll_self_test self_test (
+    .clk(clk_ref), .rst_n(reset_n), .start(test_start), .window, .n32(ext[3]), .count,
+    .cnt_clr, .cnt_en, .done(test_done), .pass(test_pass), .result(test_count)
+  );
+
+  adpll_registers #(
+    .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_I1(PRESET_I1),
+    .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN)
+  ) registers (
+    .clk(clk_ref), .rst_n(reset_n), .addr, .wdata, .we, .rdata,
+    .state, .lock, .lol, .calfail, .test_done, .test_pass, .test_count, .fine,
+    .hold, .n32_select, .manual, .test_start, .lol_clear, .coarse, .start_fine, .i1,
+    .window, .kp, .ki, .bias_wait, .align_offset
+  );
+
+endmodule

@@ -1,0 +1,133 @@
+module adpll_registers #(
+  parameter logic [8:0] PRESET_COARSE = 9'd256,
+  parameter logic [9:0] PRESET_FINE   = 10'd512,
+  parameter logic [5:0] PRESET_I1     = 6'd28,
+  parameter logic       PRESET_N32    = 1'b1,
+  parameter logic [7:0] PRESET_CTRL   = 8'h00,
+  parameter logic [4:0] PRESET_ALIGN  = 5'd0
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  addr,
+  input  logic [7:0]  wdata,
+  input  logic        we,
+  output logic [7:0]  rdata,
+
+  input  logic [2:0]  state,
+  input  logic        lock,
+  input  logic        lol,
+  input  logic        calfail,
+  input  logic        test_done,
+  input  logic        test_pass,
+  input  logic [11:0] test_count,
+  input  logic [9:0]  fine,
+
+  output logic        hold,
+  output logic        n32_select,
+  output logic        manual,
+  output logic        test_start,
+  output logic        lol_clear,
+  output logic [8:0]  coarse,
+  output logic [9:0]  start_fine,
+  output logic [5:0]  i1,
+  output logic [7:0]  window,
+  output logic [7:0]  kp,
+  output logic [7:0]  ki,
+  output logic [7:0]  bias_wait,
+  output logic [4:0]  align_offset
+);
+
+  localparam logic [3:0] CONTROL     = 4'd0;
+  localparam logic [3:0] STATUS      = 4'd1;
+  localparam logic [3:0] COARSE_LOW  = 4'd2;
+  localparam logic [3:0] COARSE_HIGH = 4'd3;
+  localparam logic [3:0] FINE_LOW    = 4'd4;
+  localparam logic [3:0] FINE_HIGH   = 4'd5;
+  localparam logic [3:0] I1_CODE     = 4'd6;
+  localparam logic [3:0] WINDOW      = 4'd7;
+  localparam logic [3:0] COUNT_LOW   = 4'd8;
+  localparam logic [3:0] COUNT_HIGH  = 4'd9;
+  localparam logic [3:0] KP_GAIN     = 4'd10;
+  localparam logic [3:0] KI_GAIN     = 4'd11;
+  localparam logic [3:0] BIAS_WAIT   = 4'd12;
+  localparam logic [3:0] ALIGN       = 4'd13;
+  localparam logic [3:0] LIVE_LOW    = 4'd14;
+  localparam logic [3:0] LIVE_HIGH   = 4'd15;
+
+  logic [7:0] staged;
+  logic [1:0] live_high;
+  logic [7:0] read_value;
+
+  // writes
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      hold         <= PRESET_CTRL[0];
+      n32_select   <= PRESET_N32;
+      manual       <= PRESET_CTRL[2];
+      test_start   <= 1'b0;
+      lol_clear    <= 1'b0;
+      coarse       <= PRESET_COARSE;
+      start_fine   <= PRESET_FINE;
+      i1           <= PRESET_I1;
+      window       <= 8'd8;
+      kp           <= 8'd20;
+      ki           <= 8'd102;
+      bias_wait    <= 8'd4;
+      align_offset <= PRESET_ALIGN;
+      staged       <= 8'd0;
+    end else begin
+      test_start <= we && addr == CONTROL && wdata[3];
+      lol_clear  <= we && addr == CONTROL && wdata[4];
+      if (we)
+        case (addr)
+          CONTROL: begin
+            hold       <= wdata[0];
+            n32_select <= wdata[1];
+            manual     <= wdata[2];
+          end
+          COARSE_LOW:  staged       <= wdata;
+          COARSE_HIGH: coarse       <= {wdata[0], staged};
+          FINE_LOW:    staged       <= wdata;
+          FINE_HIGH:   start_fine   <= {wdata[1:0], staged};
+          I1_CODE:     i1           <= wdata[5:0];
+          WINDOW:      window       <= (wdata < 8'd8) ? 8'd8 : wdata;
+          KP_GAIN:     kp           <= wdata;
+          KI_GAIN:     ki           <= wdata;
+          BIAS_WAIT:   bias_wait    <= wdata;
+          ALIGN:       align_offset <= wdata[4:0];
+          default: ;
+        endcase
+    end
+
+  // registered reads, with the high byte of the live fine code held when the low byte is read
+  always_comb
+    case (addr)
+      CONTROL:     read_value = {5'd0, manual, n32_select, hold};
+      STATUS:      read_value = {test_pass, test_done, calfail, lol, lock, state};
+      COARSE_LOW:  read_value = coarse[7:0];
+      COARSE_HIGH: read_value = {7'd0, coarse[8]};
+      FINE_LOW:    read_value = start_fine[7:0];
+      FINE_HIGH:   read_value = {6'd0, start_fine[9:8]};
+      I1_CODE:     read_value = {2'd0, i1};
+      WINDOW:      read_value = window;
+      COUNT_LOW:   read_value = test_count[7:0];
+      COUNT_HIGH:  read_value = {4'd0, test_count[11:8]};
+      KP_GAIN:     read_value = kp;
+      KI_GAIN:     read_value = ki;
+      BIAS_WAIT:   read_value = bias_wait;
+      ALIGN:       read_value = {3'd0, align_offset};
+      LIVE_LOW:    read_value = fine[7:0];
+      LIVE_HIGH:   read_value = {6'd0, live_high};
+      default:     read_value = 8'd0;
+    endcase
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      rdata     <= 8'd0;
+      live_high <= PRESET_FINE[9:8];
+    end else begin
+      rdata <= read_value;
+      if (addr == LIVE_LOW) live_high <= fine[9:8];
+    end
+
+endmodule

@@ -1,0 +1,35 @@
+module adpll_tdc_decode (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic [31:0]       tdc_q,
+  output logic signed [5:0] error,
+  output logic              saturated,
+  output logic              quiet
+);
+
+  logic [31:0] captured;
+  logic [1:0]  sum2 [16];
+  logic [2:0]  sum4 [8];
+  logic [3:0]  sum8 [4];
+  logic [4:0]  sum16 [2];
+  logic [5:0]  ones;
+
+  // capture at the falling edge, before the tdc reset
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) captured <= 32'h0000_ffff;
+    else        captured <= tdc_q;
+
+  // population count, so a bubble moves the result by one step at most
+  always_comb begin
+    for (int i = 0; i < 16; i++) sum2[i]  = {1'b0, captured[2*i]} + {1'b0, captured[2*i+1]};
+    for (int i = 0; i < 8; i++)  sum4[i]  = {1'b0, sum2[2*i]} + {1'b0, sum2[2*i+1]};
+    for (int i = 0; i < 4; i++)  sum8[i]  = {1'b0, sum4[2*i]} + {1'b0, sum4[2*i+1]};
+    for (int i = 0; i < 2; i++)  sum16[i] = {1'b0, sum8[2*i]} + {1'b0, sum8[2*i+1]};
+    ones = {1'b0, sum16[0]} + {1'b0, sum16[1]};
+  end
+
+  assign error     = $signed(ones) - 6'sd16;
+  assign saturated = (ones == 6'd0) || (ones == 6'd32);
+  assign quiet     = (error >= -6'sd2) && (error <= 6'sd2);
+
+endmodule

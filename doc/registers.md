@@ -1,0 +1,141 @@
+# adpll_ctrl registers and pins
+
+The logic has sixteen 8-bit registers on a 4-bit address. The register port is in the reference domain, and every register of the logic is clocked on the falling edge of `clk_ref`. A write is taken on the falling edge at which `we` is high, with `addr` and `wdata` stable around that edge. `rdata` is registered, so it shows the register at `addr` from the falling edge after `addr` is presented, with the value held before any write on that edge.
+
+## Register map
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0 | control | 4:0 | read/write | see below | sequencer control |
+| 1 | status | 7:0 | read | 0 | state and flags |
+| 2 | coarse low | 7:0 | read/write | PRESET_COARSE[7:0] | coarse code bits 7 to 0 |
+| 3 | coarse high | 0 | read/write | PRESET_COARSE[8] | coarse code bit 8 |
+| 4 | fine low | 7:0 | read/write | PRESET_FINE[7:0] | start code of the fine integrator, bits 7 to 0 |
+| 5 | fine high | 1:0 | read/write | PRESET_FINE[9:8] | start code, bits 9 and 8 |
+| 6 | i1 | 5:0 | read/write | PRESET_I1 | I1 DAC code |
+| 7 | window | 7:0 | read/write | 8 | self-test window W in reference periods |
+| 8 | count low | 7:0 | read | 0 | counter reading of the last self-test, bits 7 to 0 |
+| 9 | count high | 3:0 | read | 0 | counter reading, bits 11 to 8 |
+| 10 | kp | 7:0 | read/write | 20 | proportional gain in fine codes per TDC step |
+| 11 | ki | 7:0 | read/write | 102 | integral gain in 1/1024 fine code per TDC step |
+| 12 | bias wait | 7:0 | read/write | 4 | reference periods with `div_rst` high after reset or hold |
+| 13 | align | 4:0 | read/write | PRESET_ALIGN | extra DCO cycles in the first divider period after release |
+| 14 | live fine low | 7:0 | read | PRESET_FINE[7:0] | fine code at the output, bits 7 to 0 |
+| 15 | live fine high | 1:0 | read | PRESET_FINE[9:8] | fine code bits 9 and 8, as they were when address 14 was last presented |
+
+Unused bits read as zero. A write to a low byte (address 2 or 4) is held until the matching high byte is written, and both bytes then reach the code on the same edge. The low byte reads back the code, not the held byte. A window below 8 is stored as 8. A bias wait of 0 or 1 both give one period. The coarse and I1 codes drive their outputs directly, so a write reaches the DCO on the next falling edge. The fine start code is loaded into the integrator while the sequencer is in bias.
+
+### Control (address 0)
+
+| bit | name | reset | function |
+|---|---|---|---|
+| 0 | hold | PRESET_CTRL[0] | 1 holds the sequencer in bias with `div_rst` high and clears lock and calfail. Writing 0 starts the sequence. |
+| 1 | n32 | PRESET_N32 | 1 selects N = 32, 0 selects N = 31. It is taken while `div_rst` is high. |
+| 2 | manual | PRESET_CTRL[2] | 1 starts from the register codes without calibration. It has no effect until the calibration states are built. |
+| 3 | self-test | 0 | writing 1 starts a self-test. Reads as 0. |
+| 4 | lol clear | 0 | writing 1 clears lol. Reads as 0. |
+
+### Status (address 1)
+
+| bits | name | function |
+|---|---|---|
+| 2:0 | state | sequencer state, encoded as below |
+| 3 | lock | copy of the lock pin |
+| 4 | lol | copy of the lol pin |
+| 5 | calfail | copy of the calfail pin |
+| 6 | self-test done | set when a self-test has finished, cleared when one starts |
+| 7 | self-test pass | set when the last count was within one of W floor(N/2) |
+
+| state | encoding | built |
+|---|---|---|
+| bias | 0 | yes |
+| band | 1 | no, passed over |
+| align | 2 | yes |
+| refine | 3 | no, passed over |
+| acquire | 4 | yes |
+| measure | 5 | no, passed over |
+| retrim | 6 | no, passed over |
+| locked | 7 | yes |
+
+## Pins
+
+Every output is a register output, or a decode of one register (`ext`), so each output changes only after a falling edge of `clk_ref`. The async reset sets every output at once. The reset is released inside the logic on the second falling edge after `rst_n` rises.
+
+| pin | direction | width | timing | function |
+|---|---|---|---|---|
+| clk_ref | input | 1 | | buffered reference, logic on its falling edge |
+| rst_n | input | 1 | asynchronous | reset, active low |
+| tdc_q | input | 32 | sampled at the falling edge | vernier thermometer word |
+| fb | input | 1 | | retimed divider output, unused until the watchdog exists |
+| count | input | 12 | sampled two falling edges after `cnt_en` falls | counter reading |
+| addr, wdata, we | input | 4, 8, 1 | sampled at the falling edge | register port |
+| rdata | output | 8 | falling edge after `addr` | register read data |
+| coarse | output | 9 | falling edge | coarse code |
+| fine | output | 10 | falling edge | fine code |
+| i1 | output | 6 | falling edge | I1 code |
+| p | output | 5 | falling edge, held one period | p[0] to div_cml, p[1] to p[4] to the TSPC cells 2 to 5 |
+| ext | output | 4 | falling edge | ext[0] to ext[3] to the TSPC cells 2 to 5, 1 makes that cell the last |
+| div_rst | output | 1 | falling edge | divider and retime reset, active high |
+| cnt_en | output | 1 | falling edge | counter gate, high for W periods |
+| cnt_clr | output | 1 | falling edge | counter clear, high for one period |
+| lock | output | 1 | falling edge | lock flag |
+| lol | output | 1 | falling edge | loss of lock, sticky until cleared |
+| calfail | output | 1 | falling edge | calibration failed |
+
+The divider settings are:
+
+| N | cells | ext | p |
+|---|---|---|---|
+| 32 | 5 | 1000 | 00000 |
+| 31 | 4 | 0100 | 01111 |
+| 32, slip | 5 | 1000 | 00001 (one period of 33) |
+| 31, slip | 4 | 0100 | 01110 (one period of 30) |
+| 32, first period | 5 | 1000 | align (32 + align cycles) |
+| 31, first period | 4 | 0100 | 15 - min(31 - align, 15), or 01111 for align 0 |
+
+## Co-simulation vectors
+
+`rtl/adpll_cosim.sv` carries the pins of `adpll_ctrl` on one input vector and one output vector, with a timescale of 1 ps. Its parameters are those of `adpll_ctrl`.
+
+| din bits | signal |
+|---|---|
+| 0 | clk_ref |
+| 1 | rst_n |
+| 2 | fb |
+| 34:3 | tdc_q[31:0] |
+| 46:35 | count[11:0] |
+| 50:47 | addr[3:0] |
+| 58:51 | wdata[7:0] |
+| 59 | we |
+
+| dout bits | signal |
+|---|---|
+| 8:0 | coarse[8:0] |
+| 18:9 | fine[9:0] |
+| 24:19 | i1[5:0] |
+| 29:25 | p[4:0] |
+| 33:30 | ext[3:0] |
+| 34 | div_rst |
+| 35 | cnt_en |
+| 36 | cnt_clr |
+| 37 | lock |
+| 38 | lol |
+| 39 | calfail |
+| 47:40 | rdata[7:0] |
+
+ngspice's Icarus shim (`ivlng`, ngspice 45) keeps each port in one 32-bit word. A d_cosim port of 33 bits hung ngspice in a test, while 32 bits passed. The Icarus deck therefore uses `rtl/adpll_cosim_ivl.sv`, which wraps `adpll_cosim` with the vectors split at bit 32 (`din_high`, `din_low`, `dout_high`, `dout_low`). The shim takes the ports in declaration order and each port with its most significant bit first, so the d_cosim instance lists the nodes in the same order for both modules:
+
+```
+adut [din59 din58 ... din1 din0] [dout47 dout46 ... dout1 dout0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["adpll.vvp"] delay=10p
+```
+
+The `delay` parameter of d_cosim defaults to 1 ns and must be set. The vvp file is built with the wrapper first, because the other files carry no timescale of their own:
+
+```
+iverilog -g2012 -s adpll_cosim_ivl -o adpll.vvp rtl/adpll_cosim_ivl.sv rtl/adpll_cosim.sv \
+  rtl/adpll_ctrl.sv rtl/adpll_reset_sync.sv rtl/adpll_tdc_decode.sv rtl/adpll_sequencer.sv \
+  rtl/adpll_loop_filter.sv rtl/adpll_divider_control.sv rtl/adpll_self_test.sv rtl/adpll_registers.sv
+```
+
+A parameter is set with `-P adpll_cosim_ivl.PRESET_ALIGN=14`, for example. The source of the Verilator shim (`vlnggen`) sets each bit with a shift of a 32-bit integer, so it cannot serve ports above 32 bits either, and it reorders ports. Neither wrapper has been run through it.
