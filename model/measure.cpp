@@ -302,4 +302,77 @@ WorstPick worst_of(const std::vector<double>& values, Worst direction) {
     return pick;
 }
 
+double value_at(const Waveform& wave, double time) {
+    if (wave.time.size() < 2) throw MeasureError("vector " + wave.name + " has too few points");
+    if (!(time >= wave.time.front() && time <= wave.time.back()))
+        throw MeasureError("time outside vector " + wave.name);
+    auto upper = std::lower_bound(wave.time.begin(), wave.time.end(), time);
+    std::size_t k = static_cast<std::size_t>(upper - wave.time.begin());
+    if (k == 0) return wave.value.front();
+    double t0 = wave.time[k - 1], t1 = wave.time[k];
+    if (t1 == t0) return wave.value[k];
+    return wave.value[k - 1] + (wave.value[k] - wave.value[k - 1]) * (time - t0) / (t1 - t0);
+}
+
+long word_at(const std::vector<const Waveform*>& bits, double time, const Levels& levels) {
+    if (bits.empty()) throw MeasureError("no bit vector");
+    if (bits.size() > 30) throw MeasureError("more than 30 bits");
+    if (!(levels.low < levels.high)) throw MeasureError("low level must lie below high level");
+    long word = 0;
+    for (std::size_t k = 0; k < bits.size(); ++k) {
+        double value = value_at(*bits[k], time);
+        if (value >= levels.high)
+            word |= 1L << k;
+        else if (value > levels.low)
+            throw MeasureError("bit " + std::to_string(k) + " (" + bits[k]->name + ") is undecided");
+    }
+    return word;
+}
+
+StepCorrection step_correction(const std::vector<PhaseSample>& samples, double step_time,
+                               std::size_t before, std::size_t after) {
+    if (before < 1 || after < 2) throw MeasureError("need one sample before and two after the step");
+    auto first = std::find_if(samples.begin(), samples.end(),
+                              [&](const PhaseSample& sample) { return sample.reference >= step_time; });
+    std::size_t index = static_cast<std::size_t>(first - samples.begin());
+    if (index < before) throw MeasureError("too few samples before the step");
+    if (samples.size() - index < after) throw MeasureError("too few samples after the step");
+
+    double sum = 0.0;
+    for (std::size_t k = index - before; k < index; ++k) sum += samples[k].error;
+    double settled = sum / static_cast<double>(before);
+    double start = samples[index].error;
+    double end = samples[index + after - 1].error;
+
+    StepCorrection result;
+    result.jump = start - settled;
+    result.recovery = end - start;
+    if (result.jump == 0.0) throw MeasureError("no jump at the step");
+    // a correction must move back against the jump by a tenth of it at least
+    result.right_sign = result.recovery * result.jump < 0.0 &&
+                        std::fabs(result.recovery) >= 0.1 * std::fabs(result.jump);
+    return result;
+}
+
+std::vector<PhaseSample> read_phase_trace(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw MeasureError("cannot open " + path);
+    std::vector<PhaseSample> samples;
+    std::string line;
+    std::size_t row = 0;
+    while (std::getline(file, line)) {
+        ++row;
+        std::istringstream fields(line);
+        std::string time, error, extra;
+        if (!(fields >> time >> error) || (fields >> extra))
+            throw MeasureError(path + ":" + std::to_string(row) + ": expected time and error");
+        double t = parse_number(time), e = parse_number(error) * 1e-12;
+        if (!samples.empty() && t <= samples.back().reference)
+            throw MeasureError(path + ":" + std::to_string(row) + ": time does not increase");
+        samples.push_back({t, e});
+    }
+    if (samples.empty()) throw MeasureError(path + " holds no sample");
+    return samples;
+}
+
 }  // namespace fantail

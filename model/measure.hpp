@@ -86,6 +86,30 @@ struct PowerWindow {
 // mean of -v*i (ngspice source convention) or of v*i with load_current
 double mean_power(const Waveform& voltage, const Waveform& current, const PowerWindow& window);
 
+// value of a waveform at one instant, linearly interpolated
+double value_at(const Waveform& wave, double time);
+
+struct Levels {
+    double low;
+    double high;
+};
+
+// word from bit waveforms, lsb first, read at one instant; a bit between the levels is an error
+long word_at(const std::vector<const Waveform*>& bits, double time, const Levels& levels);
+
+struct StepCorrection {
+    double jump;
+    double recovery;
+    bool right_sign;
+};
+
+// phase samples around a reference step: the jump of the first sample after step_time against
+// the mean of the samples before it, and the recovery from that sample to the last one
+StepCorrection step_correction(const std::vector<PhaseSample>& samples, double step_time,
+                               std::size_t before, std::size_t after);
+
+std::vector<PhaseSample> read_phase_trace(const std::string& path);
+
 enum class Worst { largest, smallest };
 
 struct WorstPick {

@@ -5,6 +5,7 @@
 #include <fstream>
 #include <map>
 #include <set>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -22,6 +23,8 @@ const char* usage =
     "  lock      --trace FILE --periods K --bound B --dco-period-ps P\n"
     "  count     --count C --window W --ndiv N\n"
     "  power     --file F --voltage V --current V --from T --to T [--load-current]\n"
+    "  word      --file F --bits V0,V1,... --at T --low X --high Y\n"
+    "  correction --phase FILE --step-time T [--before K] [--after K]\n"
     "  worst     --largest|--smallest [--name NAME] VALUE...\n";
 
 struct Arguments {
@@ -203,6 +206,42 @@ void run_power(const Arguments& arguments) {
     print("power_mw", power * 1e3);
 }
 
+std::vector<std::string> split_list(const std::string& text) {
+    std::vector<std::string> items;
+    std::string item;
+    std::istringstream stream(text);
+    while (std::getline(stream, item, ',')) {
+        if (item.empty()) throw UsageError("empty name in list '" + text + "'");
+        items.push_back(item);
+    }
+    if (items.empty()) throw UsageError("empty list");
+    return items;
+}
+
+void run_word(const Arguments& arguments) {
+    Options options(arguments, {"file", "bits", "at", "low", "high"}, {});
+    auto vectors = read_wrdata(options.text("file"));
+    std::vector<const Waveform*> bits;
+    for (const std::string& key : split_list(options.text("bits")))
+        bits.push_back(&pick_vector(vectors, key));
+    Levels levels{options.number("low"), options.number("high")};
+    print("word", static_cast<double>(word_at(bits, options.number("at"), levels)));
+}
+
+void run_correction(const Arguments& arguments) {
+    Options options(arguments, {"phase", "step-time", "before", "after"}, {});
+    long before = options.has("before") ? options.integer("before") : 3;
+    long after = options.has("after") ? options.integer("after") : 6;
+    if (before < 1 || after < 2) throw UsageError("--before must be at least 1, --after at least 2");
+    auto samples = read_phase_trace(options.text("phase"));
+    StepCorrection result = step_correction(samples, options.number("step-time"),
+                                            static_cast<std::size_t>(before),
+                                            static_cast<std::size_t>(after));
+    print("step_jump_ps", result.jump * 1e12);
+    print("step_recovery_ps", result.recovery * 1e12);
+    print("correction_ok", result.right_sign ? 1 : 0);
+}
+
 void run_worst(const Arguments& arguments) {
     Options options(arguments, {"name"}, {"largest", "smallest"});
     if (options.flag("largest") == options.flag("smallest"))
@@ -226,6 +265,7 @@ int main(int argc, char** argv) {
         const std::map<std::string, void (*)(const Arguments&)> commands{
             {"crossings", run_crossings}, {"frequency", run_frequency}, {"phase", run_phase},
             {"lock", run_lock},           {"count", run_count},         {"power", run_power},
+            {"word", run_word},           {"correction", run_correction},
             {"worst", run_worst}};
         auto command = commands.find(arguments.command);
         if (command == commands.end()) throw UsageError("unknown command '" + arguments.command + "'");

@@ -221,6 +221,70 @@ void test_worst() {
     expect(throws([] { worst_of({1.0, NAN}, Worst::smallest); }), "nan value fails");
 }
 
+void test_word() {
+    Waveform b0 = sampled(1e-6, 1e-8, [](double) { return 1.8; });
+    Waveform b1 = sampled(1e-6, 1e-8, [](double) { return 0.0; });
+    Waveform b2 = sampled(1e-6, 1e-8, [](double t) { return t < 5e-7 ? 0.0 : 1.8; });
+    Waveform b3 = sampled(1e-6, 1e-8, [](double) { return 1.75; });
+    Waveform middle = sampled(1e-6, 1e-8, [](double) { return 0.9; });
+    Levels levels{0.3, 1.5};
+    expect(word_at({&b0, &b1, &b2, &b3}, 8e-7, levels) == 13, "word reads 1101 lsb first as 13");
+    expect(word_at({&b3, &b2, &b1, &b0}, 8e-7, levels) == 11, "word in the other order reads 11");
+    expect(word_at({&b0, &b1, &b2, &b3}, 2e-7, levels) == 9, "word follows a bit that changes later");
+    expect(throws([&] { word_at({&b0, &middle}, 5e-7, levels); }), "an undecided bit fails");
+    expect(throws([&] { word_at({&b0}, 2e-6, levels); }), "a time past the data fails");
+    expect(throws([&] { word_at({}, 5e-7, levels); }), "no bits fails");
+    expect(throws([&] { word_at({&b0}, 5e-7, Levels{1.5, 0.3}); }), "swapped levels fail");
+    expect(near(value_at(sampled(1e-6, 1e-7, ramp), 2.5e-7), 0.25, 1e-12),
+           "value between points is interpolated");
+}
+
+std::vector<PhaseSample> stepped(double jump, double decay) {
+    std::vector<PhaseSample> samples;
+    double error = 0.0;
+    for (int k = 0; k < 20; ++k) {
+        if (k == 8) error = jump;
+        else if (k > 8) error *= decay;
+        samples.push_back({k * 8.333e-9, 5e-12 + error});
+    }
+    return samples;
+}
+
+void test_correction() {
+    double step_time = 8 * 8.333e-9 - 1e-12;
+    StepCorrection early = step_correction(stepped(-100e-12, 0.8), step_time, 3, 6);
+    expect(near(early.jump, -100e-12, 1e-15), "a late reference reads a jump of -100 ps");
+    expect(early.recovery > 0.0 && early.right_sign, "recovery against a negative jump is right");
+    StepCorrection late = step_correction(stepped(100e-12, 0.8), step_time, 3, 6);
+    expect(late.jump > 0.0 && late.recovery < 0.0 && late.right_sign,
+           "recovery against a positive jump is right");
+    expect(!step_correction(stepped(-100e-12, 1.2), step_time, 3, 6).right_sign,
+           "a growing error is the wrong sign");
+    expect(!step_correction(stepped(-100e-12, 0.995), step_time, 3, 6).right_sign,
+           "a recovery under a tenth of the jump is not a correction");
+    expect(throws([&] { step_correction(stepped(-100e-12, 0.8), 1e-12, 3, 6); }),
+           "a step with too few samples before fails");
+    expect(throws([&] { step_correction(stepped(-100e-12, 0.8), 18 * 8.333e-9, 3, 6); }),
+           "a step with too few samples after fails");
+    expect(throws([&] { step_correction(stepped(0.0, 0.8), step_time, 3, 6); }),
+           "no jump fails");
+
+    std::string path = "test_measure_phase.txt";
+    std::ofstream(path) << "1e-9 5.0\n2e-9 6.0\n";
+    auto samples = read_phase_trace(path);
+    expect(samples.size() == 2 && near(samples[1].error, 6e-12, 1e-18), "phase trace reads ps");
+    std::ofstream(path) << "1e-9 5.0\n1e-9 6.0\n";
+    expect(throws([&] { read_phase_trace(path); }), "phase trace rejects a repeated time");
+    std::ofstream(path) << "1e-9 5.0 7\n";
+    expect(throws([&] { read_phase_trace(path); }), "phase trace rejects an extra column");
+    std::ofstream(path) << "1e-9 x\n";
+    expect(throws([&] { read_phase_trace(path); }), "phase trace rejects a garbled number");
+    std::ofstream(path) << "";
+    expect(throws([&] { read_phase_trace(path); }), "phase trace rejects an empty file");
+    std::remove(path.c_str());
+    expect(throws([&] { read_phase_trace("no_such_phase.txt"); }), "phase trace rejects a missing file");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -237,5 +301,7 @@ int main(int argc, char** argv) {
     test_count();
     test_power();
     test_worst();
+    test_word();
+    test_correction();
     return check::failures == 0 ? 0 : 1;
 }
