@@ -1,0 +1,172 @@
+# DCO
+
+The DCO is a top-fed cross-coupled NMOS LC oscillator. A PMOS source at the coil centre tap
+supplies a fixed current Itop, which sets the tank amplitude. Part of that current flows through
+the main pair (`dco_core`) with grounded sources, and the rest, I1, flows through the
+degenerated pair in `dco_fine`. The coarse bank (`dco_coarse`) switches MIM capacitance across
+the tank. The fine bank sits between the sources of the degenerated pair, where its capacitance
+Cs reaches the tank as a small negative capacitance of about I1²/(2ω0²CsA²). Both codes raise
+the frequency as they increase, because a set bit removes a unit of capacitance.
+
+The coil is not part of any cell. `top/dco.sp` holds it as a pi model, together with the `dco`
+subcircuit that wires the coil, the three cells and the estimated loads of the divider and
+buffer inputs.
+
+## Tank
+
+| element | value |
+|---|---|
+| coil | two coupled halves of 0.5 nH (k = 0.5), 1.52 nH differential |
+| series loss | 1.62 Ω in each half |
+| oxide and substrate | 40 fF in series with 600 Ω from each side to ground |
+| coil Q | 10.0 at 3.8 GHz (AC of the coil alone) |
+| load estimate on ta and tb | 40 fF a side (`cwloada`, `cwloadb`) for the divider and buffer inputs |
+| centring capacitor | MIM 18.6 × 18.6 µm across the tank, in `dco_coarse` |
+
+The load estimate must be replaced by the input capacitance that `div_cml` and `buf_cml`
+report. Every 10 fF a side lowers the band by about 0.2% (8 MHz, or 5 coarse codes).
+
+## Core
+
+The top source is 80 unit PMOS devices on vbp (nominally 4.0 mA, 3.88 mA measured at tt because
+its drain sits near 1.0 V). The main pair is deliberately narrow (8/0.15 µm each). Its higher
+gate voltage lifts the tank common mode to about 1.0 V, which gives the fine pair's current
+sinks about 0.3 V of drain voltage. The degenerated pair uses nfet_01v8_lvt (80/0.15 µm each)
+for the same reason.
+
+## Coarse bank
+
+The nine bits are binary weighted. Bit k holds 2^k tiles on each side of the tank in series
+with an NMOS switch of 2^k identical 0.42/0.15 µm fingers. The LSB tile is a 1 × 1 µm MIM
+(2.6 fF). Larger bits are 1 µm wide strips (bits 1 to 4) or repeated 32-tile strips (bits 5 to
+8). This keeps the MIM edge term in proportion to the weight, so the steps stay monotonic when
+the MIM width offset moves at the cap corners. The switch fingers use unshared diffusion for the
+same reason. The plates between MIM and switch are tied to vss through 90 kΩ, so a closed switch
+sees the full supply as gate drive. An open switch sees its plates swing about 0.3 V below
+ground, which the junctions tolerate.
+
+Each coarse input drives one inverter whose output is the switch gate, so a low bit closes the
+switch and puts the unit into the tank.
+
+## Fine bank
+
+Cs is a fixed MIM (15 × 15 µm), 15 thermometer units and one varactor pair, all between the
+pair's sources sa and sb.
+
+| code bits | element |
+|---|---|
+| f9..f6 | 15 units, each a 4.2 × 4.2 µm MIM per side with a 4/0.15 µm switch, decoded to thermometer inside the cell |
+| f5..f0 | R-2R ladder (25 kΩ units) on the inverted bits, feeding the gates of two cap_var_lvt varactors (w = 1, l = 0.18, vm = 25) whose wells sit on sa and sb |
+
+Unit k is switched out once the upper code reaches k. The ladder output runs from 0.99 V at
+lower code 0 down to 0.35 V at code 63, which is where the varactor turns for a source level
+near 0.33 V. Its span is about 0.8 of one unit at tt, so each upper-code transition leaves a
+gap of about 0.1 MHz and never a reversal. The I1 sinks are mirrored from a diode-connected
+400/0.5 µm NMOS on the i1 pin, half to each source.
+
+## Ports and interface
+
+| pin | cell | notes |
+|---|---|---|
+| ta, tb | all | tank, common mode about 1.0 V, highest voltage 1.27 to 1.40 V at the lock codes |
+| ct | dco_core | coil centre tap |
+| vbp | dco_core | gate of 80 unit PMOS devices (640/0.5 µm), about 2.7 pF of gate load on iref |
+| c0..c8 | dco_coarse | one inverter gate each (0.42/0.84 µm for c0..c4, 1/2 µm for c5..c8) |
+| f0..f9 | dco_fine | one inverter gate each (2/4 µm for f0..f5, 0.42/0.84 µm for f6..f9) |
+| i1 | dco_fine | diode input, 0.76 V at 2.5 mA, current flows in from the I1 DAC |
+
+The ladder output impedance is about 9 kΩ, so a change of the lower fine bits settles within
+a few nanoseconds. The upper fine bits and the coarse bits switch MIM units directly.
+
+## Results
+
+The figures below are schematic, with I1 = 2.5 mA from an ideal source and fine code 512. Each
+column of the first table is `benches/run.sh benches/dco_tb.sp CORNER coarse=CODE fine=512
+i1=2.5m`, and the band table is `benches/run.sh benches/dco_band_tb.sp CORNER fine=512 i1=2.5m`,
+which also finds the coarse codes nearest each output frequency. Frequency is taken over 30
+cycles after 8 ns.
+
+| figure | tt 3.72 | tt 3.84 | ss 3.72 | ss 3.84 | ff 3.72 | ff 3.84 |
+|---|---|---|---|---|---|---|
+| coarse code | 227 | 298 | 352 | 412 | 56 | 144 |
+| frequency (GHz) | 3.7198 | 3.8408 | 3.7195 | 3.8413 | 3.7199 | 3.8404 |
+| fine range R (MHz) | 10.44 | 9.51 | 11.66 | 9.63 | 10.06 | 9.32 |
+| average fine step (kHz) | 10.2 | 9.3 | 11.4 | 9.4 | 9.8 | 9.1 |
+| Kdco at mid code (kHz a code) | 10.0 | 9.1 | 11.5 | 9.5 | 9.5 | 8.8 |
+| coarse step (MHz) | 1.70 | 1.73 | 2.00 | 2.15 | 1.20 | 1.34 |
+| amplitude, differential peak (V) | 0.73 | 0.81 | 0.66 | 0.77 | 0.78 | 0.84 |
+| highest tank voltage (V) | 1.33 | 1.36 | 1.35 | 1.40 | 1.27 | 1.30 |
+| Itop (mA) | 3.88 | 3.88 | 3.86 | 3.87 | 3.90 | 3.90 |
+| power (mW) | 7.11 | 7.12 | 6.70 | 6.71 | 7.53 | 7.54 |
+| start-up to 90% (ns) | 2.97 | 2.87 | 3.51 | 3.14 | 2.95 | 2.60 |
+
+| band | tt | ss | ff |
+|---|---|---|---|
+| coarse code 0 (GHz) | 3.392 | 3.180 | 3.648 |
+| coarse code 511 (GHz) | 4.270 | 4.060 | 4.492 |
+
+Both signs are positive at every point run. At ss with coarse code 0 the amplitude falls to
+0.28 V and start-up takes 8.1 ns, because the fully switched-in bank has a Q near 15. At ff with
+coarse code 511 the highest tank voltage is 1.47 V, which is the largest seen.
+
+Kdco is the slope between fine codes 256 and 768, which is the step the calibration uses. The
+fine step is R/1023. Start-up is the time from the kick to 90% of the final amplitude. Power is
+the DCO supply alone. The I1 branch (2.5 mA into the diode) is drawn by the I1 DAC and is not
+included.
+
+`benches/dco_fine_codes_tb.sp` checks the fine decoder and ladder at DC. At tt, ss and ff every
+upper code switches exactly the expected units, and the ladder falls by 7.0 to 10.8 mV at every
+lower step.
+
+## Limits
+
+The coarse range does not cover 3.45 to 4.15 GHz at ss and ff. MIM capacitance moves about
+±11.5% between the cap corners, so covering both ends at both corners needs a switched range
+of about 0.72 pF. Steps of 2 MHz at 3.84 GHz allow at most 1.19 fF a code, which is 0.61 pF over
+511 codes. A tenth coarse bit, or a larger step where the bank is far from the output
+frequencies, is needed. Both output frequencies are inside the band at every corner run.
+
+I1 must stay below 0.7 Itop, which is 2.7 mA with this Itop. DAC codes above 33 exceed it.
+
+The I1 branch itself draws I1 from the supply (4.5 mW at 2.5 mA) on top of the 7.1 mW of the
+DCO, against 0.5 mW budgeted for iref and the I1 DAC together. A DAC that delivers a fraction
+of I1 into a smaller diode would remove most of it.
+
+The amplitude falls towards the bottom of the band, because the bank loss grows as units are
+switched in. It is 0.28 V at ss with coarse code 0, so the divider must be checked at that
+swing. A wider coarse switch raises the bank Q but costs switched range.
+
+## Design notes
+
+### Coarse switches without gate drive
+
+The first bank held the switch plates at the tank common mode through resistors, with lvt
+switches. With the source near 1.0 V and the body at ground, body effect left the closed
+switches with little overdrive. The bank gave much less capacitance than drawn, and the
+oscillator ran in a parasitic mode at 7 GHz with 0.2 V of swing. The plates now go to ground
+through 90 kΩ and the switches are nfet_01v8 with full gate drive.
+
+### Varactor control at a low impedance
+
+With the varactor gates held by an ideal source, the LSB tuning was not monotonic. The varactors
+then act as capacitance from each source to ground, and single-ended capacitance at the sources
+raises the frequency while differential Cs lowers it. The ladder output impedance of about
+9 kΩ isolates the even-mode current. The same test showed that long varactor fingers
+(l = 0.5 µm) have a Q near 2 at 3.8 GHz, so the fingers are now 0.18 µm long.
+
+### Fine sinks in triode
+
+With a wide main pair (20 µm) the tank common mode sat at 0.75 V and the pair's sources at
+0.06 to 0.15 V, which left the I1 sinks in triode. Narrowing the main pair to 8 µm and using lvt
+devices in the degenerated pair lifted the sources to about 0.33 V.
+
+### Fine range too wide
+
+The first fine bank gave R = 16 MHz at tt with I1 = 2.5 mA. The fixed part of Cs was enlarged
+from 0.32 to 0.46 pF, which brought R to 10 MHz.
+
+### Operating point failure in the varactor model
+
+The first Newton pass of the operating point evaluates the varactor's log(cosh()) at a
+hundred volts and prints an error, which `benches/run.sh` treats as fatal. The DCO benches set
+`noopiter`, so the operating point starts with gmin stepping.
