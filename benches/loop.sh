@@ -75,7 +75,11 @@ echo "fit_tdc_offset_ps = $tdc_offset"
 
 # settling run: the model from the preset codes, a phase step in lock, then lock held
 n32=$(( ndiv == 32 ? 1 : 0 ))
-if [ "$n32" = 1 ]; then start_writes=none; test_writes="7:8 0:0x0a"; else start_writes="0:0x00"; test_writes="7:8 0:0x08"; fi
+# the model's logic has its default presets, so the fitted codes are written under hold
+control=$((n32 * 2))
+start_writes="0:$((control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_start % 256))"
+start_writes="$start_writes 5:$((fine_start / 256)) 6:$i1_code 0:$control"
+test_writes="7:8 0:$((control + 8))"
 step_ps=$(awk -v s="$tdc_step" 'BEGIN { printf "%.3f", 10 * s }')
 "$bin/adpll_model" "$root/model/typical.params" --trace "$dir/model_trace.txt" \
   --set dco_freq_hz="$f_mid" --set dco_fine_ref="$fine_start" --set dco_coarse_ref="$coarse" \
@@ -98,11 +102,13 @@ mkdir -p "$tr"
 iverilog -g2012 -s adpll_cosim_ivl -o "$tr/adpll.vvp" \
   -Padpll_cosim_ivl.PRESET_COARSE="$coarse" -Padpll_cosim_ivl.PRESET_FINE="$fine_lock" \
   -Padpll_cosim_ivl.PRESET_I1="$i1_code" -Padpll_cosim_ivl.PRESET_N32="$n32" \
-  -Padpll_cosim_ivl.PRESET_ALIGN="$align" \
-  "$root/rtl/adpll_cosim_ivl.sv" "$root/rtl/adpll_cosim.sv" "${core[@]}"
+  -Padpll_cosim_ivl.PRESET_ALIGN="$align" -Padpll_cosim_ivl.PRESET_WAIT=1 \
+  "$root/rtl/adpll_cosim_ivl.sv" "$root/rtl/adpll_cosim.sv" "${core[@]}" > "$tr/iverilog.log" 2>&1 \
+  || { cat "$tr/iverilog.log" >&2; exit 1; }
 
-if [ "$full" = 1 ]; then periods=400; step_period=200; else periods=26; step_period=18; fi
-test_period=8
+# a bias wait of one period, the self-test written at period 3, the step at period 9
+if [ "$full" = 1 ]; then periods=400; step_period=200; else periods=16; step_period=9; fi
+test_period=3
 period=8.3333e-9
 awk -v n="$periods" -v t="$period" -v k="$step_period" -v s="$step_ps" -v v="$vdd" \
   -v w="$test_period" -v n32="$n32" 'BEGIN {
@@ -119,13 +125,13 @@ awk -v n="$periods" -v t="$period" -v k="$step_period" -v s="$step_ps" -v v="$vd
   print line ")"
   print "rsource source ref 50"
   print "cwpad ref 0 0.5p $ wire estimate"
-  # reset released after one period
-  printf "vrst rst_n 0 pwl(0 0 %.6e 0 %.6e %s)\n", 1.2 * t, 1.2 * t + 100e-12, v
+  # reset released before the second falling edge
+  printf "vrst rst_n 0 pwl(0 0 %.6e 0 %.6e %s)\n", 0.6 * t, 0.6 * t + 100e-12, v
   # self-test start: control = n32 and self-test, written at one falling edge
   data = n32 * 2 + 8
   start = w * t + 1e-9 + 0.1e-9
   stop = start + t
-  printf "vwe we 0 pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)\n", start, start + 50e-12, v, stop, stop + 50e-12
+  printf "vwe we 0 pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)\n", start, start + 50e-12, v, stop, v, stop + 50e-12
   for (b = 0; b < 4; b++) printf "vaddr%d addr%d 0 0\n", b, b
   for (b = 0; b < 8; b++) {
     level = (int(data / 2 ^ b) % 2) ? v : 0

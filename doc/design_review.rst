@@ -98,3 +98,155 @@ Findings on the plan
      - minor
      - The lock pin is lock and not lol, and lol is sticky until cleared.
      - Stop-and-return case of the logic bench. Status: open, the watchdog is not built.
+
+Cases from the second review of the plan
+----------------------------------------
+
+These cases were found by reading the plan, and each was held against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R-1
+     - In lock at the slow corner the phase wanders across the 14 ps dead zone of the TDC, so
+       the edge drifts by one step before the integrator moves one code. The result is a
+       triangle near 65 kHz of about 4 ps rms, which a jitter figure from linear noise
+       transfer does not show.
+     - serious
+     - Dither of one TDC step ahead of the TDC start, and a jitter row taken from the
+       time-domain model with TDC and code quantization.
+     - Row ``jitter``. Status: not built yet, listed in the pending list.
+   * - R-2
+     - Retime sampled a ripple output whose delay through three or four TSPC cells varies by
+       more than its timing window over the corners.
+     - serious
+     - Retime takes its data from the second cell's modulus output, so one cell delay
+       counts.
+     - Divider bench at tt, ss and ff (setup and hold margins). Status: RETIME_STATUS
+   * - R-3
+     - Align could not place the first feedback edge inside the TDC's range, because div_rst
+       is released asynchronously to the DCO.
+     - serious
+     - After release the feedback slips by one DCO cycle (a period of N + 1 at N = 32, N − 1
+       at N = 31) while the TDC reads saturated, with the filter held.
+     - Logic bench ``benches/logic/loop_tb.sv`` and the transistor loop run. Status: fixed
+       in the logic.
+   * - R-4
+     - Eight ramps of 4.44 TDC steps each read alike, so the measured gain is 0.90 or 1.125
+       of G* and a correct trim is rejected.
+     - serious
+     - Measure over 128 periods with a constant offset of 4 codes, so the ramp ends sweep
+       one whole TDC step.
+     - Row ``bandwidth``. Status: not built yet (measure and retrim), listed.
+   * - R-5
+     - The TDC step drifts with temperature after the trim, so a part trimmed cold and warmed
+       in lock loses about 21% of its loop gain.
+     - serious
+     - Rings of slow and fast TDC stages counted in lock scale Kp and Ki, and a bandwidth run
+       is trimmed at −40 °C and measured at 125 °C.
+     - Row ``bandwidth``. Status: not built yet, listed.
+
+Review of the amendments
+------------------------
+
+Adopting R-2 and R-3, and verifying the loop by a settling run in the model and a short
+transistor run, changed the plan. The amended plan was reviewed again in the same way, and its
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - A-1
+     - With retime fed from the second cell's modulus output, the same first-cell edge
+       launches and captures, so hold is one TSPC delay, about 40 to 70 ps at the fast
+       corner, against the 130 ps that the margin rule asks for.
+     - serious
+     - Capture on the opposite edge, or retime a signal that div_cml reclocks at the DCO
+       rate, and state the margins as absolute times that include the duty-cycle error.
+     - Divider bench margins at tt, ss and ff. Status: RETIME_STATUS_A1
+   * - A-2
+     - At the fast corner the TDC's unsaturated span (31 steps of 7 ps, 217 ps) is shorter
+       than a DCO period (260 ps), so about one start in six slips past the window forever
+       and ends in calfail.
+     - serious
+     - A fine-code offset of about 1 MHz while slipping, so the edge creeps across the gap,
+       or a TDC of more stages.
+     - Model cold start over release phases at ff. Status: open, listed.
+   * - A-3
+     - A slip decided from a reading taken before the last slip reached the TDC overshoots
+       the window and livelocks.
+     - serious
+     - Judge only a reading taken after the slip has reached the TDC.
+     - The logic slips at most every third period (``benches/logic/loop_tb.sv``). Status:
+       handled in the logic.
+   * - A-4
+     - One-direction slipping needs up to 31 slips, too many for a short transistor run, and
+       slips inside the self-test gate spoil the count.
+     - serious
+     - PRESET_ALIGN from the fit, so that a few slips land the edge, and the self-test gate
+       after the first unsaturated reading.
+     - Transistor loop run. Status: ALIGN_STATUS
+   * - A-5
+     - The two runs cannot check the model-agreement row, and a loop-gain error of 2 passes
+       a short window.
+     - serious
+     - A start in the locked state at nominal gain, a step in lock, and at least 30 periods
+       of response compared with the model.
+     - Row ``model_agreement``. Status: not built yet, listed.
+   * - A-6
+     - PRESET_ALIGN applied through p1 to p4 is sampled by cells 3 and 4 near the reference
+       falling edge, so the first period can be off by several DCO cycles.
+     - minor
+     - Apply the align count through p0 and p1 alone, or as a release counted in first-cell
+       periods.
+     - Divider bench with the program bits' sampling times. Status: open, listed.
+   * - A-7
+     - A slip inside refine's slope reading moves the coarse code the wrong way.
+     - minor
+     - Take the slope only over periods with neither saturation nor a slip.
+     - Refine, when built. Status: not built yet, listed.
+   * - A-8
+     - A transistor run started with ``uic`` leaves iref and the I1 DAC unsettled, and the
+       DCO starts megahertz off.
+     - minor
+     - The operating point is kept and only the tank nodes get an initial condition.
+     - ``benches/loop_tb.sp``. Status: done.
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - B-1
+     - The logic's real delay from a TDC reading to the fine code is 1.52 reference periods,
+       not the one period that the gains assume. At the high end of the gain tolerance the
+       bandwidth is then 1.29 MHz, above 1.25 MHz.
+     - serious
+     - Gains about 3% lower, or a trim target G* 3% lower, which gives 0.76 to 1.245 MHz.
+     - Small-signal check of ``build/bin/adpll_model``. Status: open until the trim is
+       built, listed under the bandwidth row.
+   * - B-2
+     - Gear shifting scales Kp and Ki by the same factor, so the integral time constant
+       stays near 200 periods and lock is declared while the integrator still settles.
+     - minor
+     - Scale Ki by the square of the gear.
+     - Logic loop bench. Status: open.

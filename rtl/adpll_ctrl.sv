@@ -4,7 +4,8 @@ module adpll_ctrl #(
   parameter logic [5:0] PRESET_I1     = 6'd28,
   parameter logic       PRESET_N32    = 1'b1,     // 1: N = 32, 0: N = 31
   parameter logic [7:0] PRESET_CTRL   = 8'h00,    // reset value of the control register
-  parameter logic [4:0] PRESET_ALIGN  = 5'd0      // extra DCO cycles in the first divider period after release
+  parameter logic [4:0] PRESET_ALIGN  = 5'd0,     // extra DCO cycles in the first divider period after release
+  parameter logic [7:0] PRESET_WAIT   = 8'd4      // reference periods of bias wait
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -79,7 +80,8 @@ module adpll_ctrl #(
 
   adpll_registers #(
     .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_I1(PRESET_I1),
-    .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN)
+    .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN),
+    .PRESET_WAIT(PRESET_WAIT)
   ) registers (
     .clk(clk_ref), .rst_n(reset_n), .addr, .wdata, .we, .rdata,
     .state, .lock, .lol, .calfail, .test_done, .test_pass, .test_count, .fine,

@@ -4,7 +4,8 @@ module adpll_registers #(
   parameter logic [5:0] PRESET_I1     = 6'd28,
   parameter logic       PRESET_N32    = 1'b1,
   parameter logic [7:0] PRESET_CTRL   = 8'h00,
-  parameter logic [4:0] PRESET_ALIGN  = 5'd0
+  parameter logic [4:0] PRESET_ALIGN  = 5'd0,
+  parameter logic [7:0] PRESET_WAIT   = 8'd4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -72,7 +73,7 @@ module adpll_registers #(
       window       <= 8'd8;
       kp           <= 8'd20;
       ki           <= 8'd102;
-      bias_wait    <= 8'd4;
+      bias_wait    <= PRESET_WAIT;
       align_offset <= PRESET_ALIGN;
       staged       <= 8'd0;
     end else begin

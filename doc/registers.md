@@ -18,7 +18,7 @@ The logic has sixteen 8-bit registers on a 4-bit address. The register port is i
 | 9 | count high | 3:0 | read | 0 | counter reading, bits 11 to 8 |
 | 10 | kp | 7:0 | read/write | 20 | proportional gain in fine codes per TDC step |
 | 11 | ki | 7:0 | read/write | 102 | integral gain in 1/1024 fine code per TDC step |
-| 12 | bias wait | 7:0 | read/write | 4 | reference periods with `div_rst` high after reset or hold |
+| 12 | bias wait | 7:0 | read/write | PRESET_WAIT (4) | reference periods with `div_rst` high after reset or hold |
 | 13 | align | 4:0 | read/write | PRESET_ALIGN | extra DCO cycles in the first divider period after release |
 | 14 | live fine low | 7:0 | read | PRESET_FINE[7:0] | fine code at the output, bits 7 to 0 |
 | 15 | live fine high | 1:0 | read | PRESET_FINE[9:8] | fine code bits 9 and 8, as they were when address 14 was last presented |
