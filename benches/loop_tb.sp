@@ -29,7 +29,7 @@ rsample sample 0 1k
 * the tank starts from an imbalance, so the operating point is kept
 .ic v(xip.ta)=1.1 v(xip.tb)=0.7
 
-.options method=trap noopiter
+.options method=trap noopiter klu
 .control
 save v(ref) v(xip.refb) v(xip.fb) v(xip.ta) v(xip.tb) v(vdd) i(vsupply) v(lock) v(calfail)
 + v(xip.cnt_en) v(xip.cnt_clr) v(xip.div_rst) v(xip.p0)
