@@ -1,0 +1,39 @@
+# Closing the loop
+
+The loop was closed in three steps. First the C++ model ran around the Verilated controller
+with the plan's block figures, and locked at N = 31 and 32 with the self-test count exact.
+Then the model was fitted at tt to short block runs (`benches/dco_freq_tb.sp` at two fine
+codes, `benches/tdc_tb.sp` at two delays), and the fitted model gave the lock code that the
+transistor run starts from. Last the whole IP ran in ngspice from `top/adpll.sp`, with every
+analog block as transistors and the controller in d_cosim through Icarus.
+
+The plan asked for the blocks to be swapped onto transistors one at a time, each with its own
+lock transient. That was not done. There is no behavioural version of each block in ngspice,
+so every transistor block entered the loop in the same run.
+
+## Run time
+
+The whole IP has about 2,500 MOSFETs, of which the TDC holds about 1,200, and ngspice solves
+about 11,900 equations. On one thread a time point costs about 100 ms with the default sparse
+solver and about 64 ms with KLU (two reference periods at tt, 3,435 time points, 345 s and
+219 s). The time step stays near its 5 ps limit, so a reference period is about 1,700 time
+points, or about 110 s with KLU. A 3 µs settle would take about 11 hours, which is why the
+loop bench uses the two-run form and why `make loop-full` is kept out of CI.
+
+LOOP_RESULTS
+
+## Failures met
+
+### The model started from its own presets
+
+The first settling run of the fitted model never locked and ended in calfail. The Verilated
+controller carries its default presets (coarse 256), while the fit was made at coarse 298, so
+the model's DCO ran 58 MHz low and the align slip never found the TDC's range. The loop bench
+now writes the fitted codes through the register port under hold before the sequence starts.
+
+### The first transistor run was far too slow
+
+The first transistor run of 26 reference periods took over an hour on one thread. The time per
+point was ten times the plan's estimate, because the plan counted devices but not the kit's
+internal nodes. KLU, a bias wait of one period (a new preset) and a run of 16 periods bring it
+to about half an hour.
