@@ -35,13 +35,12 @@ ff 1.89")
 ref_hz=120e6
 target_hz=$(awk -v n="$ndiv" -v r="$ref_hz" 'BEGIN { printf "%.6e", n * r }')
 
-# fit: dco frequency at two fine codes either side of the preset
+# fit: dco frequency at two fine codes either side of the preset, in the loop's bias and loads
 fine_low=$((fine_start - 128))
 fine_high=$((fine_start + 128))
-i1_amps=$(awk -v k="$i1_code" 'BEGIN { printf "%.4e", (34 + k) * 40e-6 }')
 for code in $fine_low $fine_high; do
-  RUN_DIR=$dir/dco_$code "$root/benches/run.sh" benches/dco_freq_tb.sp "$corner" \
-    coarse="$coarse" fine="$code" i1="$i1_amps" > "$dir/dco_$code.txt"
+  RUN_DIR=$dir/dco_$code "$root/benches/run.sh" benches/dco_fit_tb.sp "$corner" \
+    coarse="$coarse" fine="$code" i1code="$i1_code" ndiv="$ndiv" > "$dir/dco_$code.txt"
 done
 f_low=$(awk '{ print $1 * 1e9 }' <<< "$(figure f_ghz "$dir/dco_$fine_low.txt")")
 f_high=$(awk '{ print $1 * 1e9 }' <<< "$(figure f_ghz "$dir/dco_$fine_high.txt")")
@@ -106,8 +105,8 @@ iverilog -g2012 -s adpll_cosim_ivl -o "$tr/adpll.vvp" \
   "$root/rtl/adpll_cosim_ivl.sv" "$root/rtl/adpll_cosim.sv" "${core[@]}" > "$tr/iverilog.log" 2>&1 \
   || { cat "$tr/iverilog.log" >&2; exit 1; }
 
-# a bias wait of one period, the self-test written at period 3, the step at period 9
-if [ "$full" = 1 ]; then periods=400; step_period=200; else periods=16; step_period=9; fi
+# a bias wait of one period, the self-test written at period 3, the step at period 10
+if [ "$full" = 1 ]; then periods=400; step_period=200; else periods=17; step_period=10; fi
 test_period=3
 period=8.3333e-9
 awk -v n="$periods" -v t="$period" -v k="$step_period" -v s="$step_ps" -v v="$vdd" \
@@ -143,7 +142,7 @@ RUN_DIR=$tr "$root/benches/run.sh" benches/loop_tb.sp "$corner" periods="$period
 
 # step time per transistor time point
 steps=$(sed -n 's/^Transient timepoints *= *\([0-9]*\).*/\1/p' "$tr/run.log" | tail -n 1)
-seconds=$(sed -n 's/^Transient time *= *\([0-9.]*\).*/\1/p' "$tr/run.log" | tail -n 1)
+seconds=$(sed -n 's/^Transient analysis time *= *\([0-9.]*\).*/\1/p' "$tr/run.log" | tail -n 1)
 [ -n "$steps" ] && [ -n "$seconds" ] || { echo "loop.sh: no run statistics in $tr/run.log" >&2; exit 1; }
 echo "transistor_timepoints = $steps"
 echo "transistor_cpu_s = $seconds"

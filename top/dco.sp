@@ -22,8 +22,4 @@ xcoil ta tb ct coil
 xcore ta tb ct vbp vdd vss dco_core
 xcoarse ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss dco_coarse
 xfine ta tb f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vdd vss dco_fine
-
-* divider and buffer inputs, an estimate until those blocks report their own
-cwloada ta vss 40f $ wire estimate
-cwloadb tb vss 40f $ wire estimate
 .ends dco
