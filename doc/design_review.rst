@@ -128,7 +128,9 @@ These cases were found by reading the plan, and each was held against the design
      - serious
      - Retime takes its data from the second cell's modulus output, so one cell delay
        counts.
-     - Divider bench at tt, ss and ff (setup and hold margins). Status: RETIME_STATUS
+     - ``benches/div_retime_tb.sp`` at tt, ss and ff. The second cell's output moves by
+       103 ps over ss to ff, against 264 ps and 346 ps for ripples through three and four
+       cells. Status: fixed, retime takes the second cell's modulus output.
    * - R-3
      - Align could not place the first feedback edge inside the TDC's range, because div_rst
        is released asynchronously to the DCO.
@@ -175,7 +177,10 @@ findings are below.
      - serious
      - Capture on the opposite edge, or retime a signal that div_cml reclocks at the DCO
        rate, and state the margins as absolute times that include the duty-cycle error.
-     - Divider bench margins at tt, ss and ff. Status: RETIME_STATUS_A1
+     - ``benches/div_retime_tb.sp``. Retime captures on the falling edge of the first cell's
+       output through a clock path that copies the second cell's clock-to-output path.
+       Setup and hold margins are 40.6% and 38.2% at tt, 39.8% and 33.5% at ss, 42.9% and
+       39.8% at ff (N = 32). Status: fixed.
    * - A-2
      - At the fast corner the TDC's unsaturated span (31 steps of 7 ps, 217 ps) is shorter
        than a DCO period (260 ps), so about one start in six slips past the window forever
@@ -197,7 +202,9 @@ findings are below.
      - serious
      - PRESET_ALIGN from the fit, so that a few slips land the edge, and the self-test gate
        after the first unsaturated reading.
-     - Transistor loop run. Status: ALIGN_STATUS
+     - Transistor loop run. PRESET_ALIGN is 14 at N = 32, taken from a tt transistor run, and
+       N = 31 lands after slips. The self-test is still written at a fixed period. Status:
+       partly handled, see the loop notes.
    * - A-5
      - The two runs cannot check the model-agreement row, and a loop-gain error of 2 passes
        a short window.
@@ -250,3 +257,33 @@ Findings while building
      - minor
      - Scale Ki by the square of the gear.
      - Logic loop bench. Status: open.
+   * - B-3
+     - In the first divider cell the modulus input reaches the swallow switches 15 ps after
+       the input edge that decides the swallow at tt (80 ps before it at ff), so a part
+       between the corners can divide by 30 or 32 where 31 is set.
+     - serious
+     - A CML flip-flop in div_cml that samples the swallow one input cycle later.
+     - ``benches/div_cml_tb.sp``. Status: open, listed.
+   * - B-4
+     - The coarse bank spans 3.39 to 4.27 GHz at tt but 3.18 to 4.06 GHz at ss and 3.65 to
+       4.49 GHz at ff, so 3.45 to 4.15 GHz is not covered at ss and ff. Both output
+       frequencies are inside the band at every corner.
+     - minor
+     - A tenth coarse bit, or larger steps far from the output frequencies.
+     - ``benches/dco_band_tb.sp``. Status: open, listed.
+   * - B-5
+     - The I1 DAC sources I1 itself into the mirror diode, which adds vdd times I1 (4.5 mW)
+       against a budget of 0.5 mW, and DAC codes above 33 exceed 0.7 Itop.
+     - minor
+     - A DAC that delivers a fraction of I1 into a smaller diode, and a larger Itop or a
+       smaller I1 range.
+     - Power row. Status: open, listed.
+   * - B-6
+     - The DCO benches and the IP both carried an estimate of the divider and buffer loads,
+       so the IP ran 49 MHz below the fitted DCO and the loop could not pull in.
+     - serious
+     - The estimate left the DCO level. The DCO benches load the tank with the measured
+       input capacitance, and the loop's fit runs the DCO with the real iref, I1 DAC, divider
+       and buffer (``benches/dco_fit_tb.sp``).
+     - Loop bench. Status: fixed.
+

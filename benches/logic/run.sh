@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Runs the logic checks and prints their figures as "name = value".
-#   benches/logic/run.sh
+#   benches/logic/run.sh [reset]     (reset: the Icarus reset test alone)
 # RUN_DIR overrides the build folder (build/logic).
 set -euo pipefail
 
@@ -29,11 +29,17 @@ figure() {
 }
 
 # icarus benches
-for bench in reset_tb filter_tb loop_tb; do
+benches="reset_tb filter_tb loop_tb"
+[ "${1:-}" = reset ] && benches=reset_tb
+for bench in $benches; do
   iverilog -g2012 -s "$bench" -o "$bench.vvp" "$here/$bench.sv" "${core[@]}" > "$bench.build.log" 2>&1
   vvp -n "$bench.vvp" > "$bench.log" 2>&1
 done
 unknown=$(figure unknown_outputs reset_tb.log)
+if [ "${1:-}" = reset ]; then
+  echo "unknown_outputs = $unknown"
+  exit 0
+fi
 filter_failures=$(figure failures filter_tb.log)
 loop_failures=$(figure failures loop_tb.log)
 

@@ -48,8 +48,44 @@ RESULTS
 
 ## Blocks
 
-BLOCKS
+Schematic figures of each block on its own bench, with the run that made them. Each bench is
+run with `benches/run.sh BENCH CORNER`.
+
+| block | figure | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| DCO | coarse band (GHz) | 3.39 to 4.27 | 3.18 to 4.06 | 3.65 to 4.49 | `dco_band_tb.sp` |
+| DCO | fine range R at 3.84 GHz, I1 = 2.5 mA (MHz) | 9.51 | 9.63 | 9.32 | `dco_tb.sp` |
+| DCO | Kdco at mid code, 3.84 GHz (kHz a code) | 9.14 | 9.53 | 8.81 | `dco_tb.sp` |
+| DCO | coarse step at 3.84 GHz (MHz) | 1.73 | 2.15 | 1.34 | `dco_tb.sp` |
+| DCO | amplitude at 3.84 GHz, differential peak (V) | 0.81 | 0.77 | 0.84 | `dco_tb.sp` |
+| DCO | Itop (mA) | 3.88 | 3.87 | 3.90 | `dco_tb.sp` |
+| iref | unit current (µA) | 49.9 | 53.2 | 48.2 | `iref_tb.sp` |
+| i1dac | I1 at code 0 and 63 (mA) | 1.36, 3.89 | 1.38, 3.90 | 1.35, 3.86 | `i1dac_tb.sp` |
+| buf_cml | single-ended swing into the sampling switch (V) | 0.89 | 0.85 | 0.85 | `buf_cml_tb.sp` |
+| buf_cml | power (mW) | 8.2 | 7.0 | 9.0 | `buf_cml_tb.sp` |
+| tdc | step (ps) | 9.72 | 13.24 | 7.90 | `tdc_tb.sp` sweep |
+| tdc | stop delay at count 16 (ps) | 174 | 257 | 133 | `tdc_tb.sp` sweep |
+| divider | division at N = 31 and 32 | 31.00, 32.00 | 31.00, 32.00 | 31.00, 32.00 | `div_tb.sp` |
+| divider | input edge to feedback edge (ps) | 757 | 989 | 609 | `div_tb.sp` |
+| retime | setup and hold margin, N = 32 (% of period) | 40.6, 38.2 | 39.8, 33.5 | 42.9, 39.8 | `div_retime_tb.sp` |
+| counter | count for W = 8 at N = 32 | 128 | 128 | 128 | `counter_tb.sp` |
+
+Both codes raise the frequency at every point run, and the DCO's highest tank voltage is
+1.47 V (ff, coarse 511). The sizing comments in the cells quote the tables that
+`make tables` writes into `build/tables/`.
 
 ## Known limits of this release
 
-LIMITS
+- The loop is closed on transistors at tt alone. The ss and ff corners have block figures but
+  no loop presets yet.
+- Band search, refine, the gain measurement, the I1 trim and the watchdog are not built, so the
+  bandwidth, lock time and loss-of-lock figures are not available.
+- No phase noise, jitter or spur figure exists yet. The transistor runs are noiseless, and
+  their phase errors are never random jitter.
+- The coarse band does not cover 3.45 to 4.15 GHz at ss and ff, though both output
+  frequencies are inside it (design review B-4).
+- The first divider cell's modulus timing has little margin between tt and ff (design review
+  B-3).
+- The I1 DAC draws I1 itself from the supply (design review B-5).
+
+Every open item is listed in `signoff/pending` with its reason.
