@@ -31,7 +31,26 @@ proves lock and frequency on silicon.
 
 ## Results
 
-RESULTS_TABLE
+Figures of this release. "Schematic" figures come from ngspice on the hand-written cells with
+estimated wire loads; "model" figures come from the C++ loop model fitted at the corner. Nothing
+is drawn yet, so no figure is extracted. The datasheet lists the block figures at every corner.
+
+| figure | value | limit | run | kind |
+|---|---|---|---|---|
+| lock at tt, N = 31 and 32 | LOCK_TT | locked | loop bench, both runs | model and schematic |
+| settling run: lock flag held, phase step settled | LOCK_MODEL | locked | loop bench, settling run at tt | model, fitted at tt |
+| transistor run: correction after a 10-step reference phase step | CORRECTION | right sign | loop bench, transistor run at tt | schematic |
+| self-test count, W = 8 | COUNTS | W·⌊N/2⌋ ± 1 | loop bench, transistor run at tt | schematic |
+| supply power, buffer loaded (logic not included) | POWER | ≤ 90 mW | loop bench, transistor run at tt | schematic |
+| time per transistor time point | STEPTIME | | loop bench, transistor run at tt | schematic |
+| DCO fine range R at 3.84 GHz | 9.5 MHz | | `benches/dco_tb.sp` at tt | schematic |
+| average fine step at 3.84 GHz | 9.3 kHz | ≤ 50 kHz | `benches/dco_tb.sp` at tt | schematic |
+| TDC step | 9.7 ps (tt), 13.2 ps (ss) | < 15 ps at ss | `benches/tdc_tb.sp` sweep | schematic |
+| closed-loop bandwidth and peaking at nominal gain | 1.02 MHz, 0.70 dB | 0.75 to 1.25 MHz, ≤ 1 dB | `build/bin/adpll_model` small-signal check | model |
+
+Band search, the I1 trim, the watchdog, phase noise, jitter, spur, the layout of the fine bank
+and the corners ss and ff of the loop are not built. Each is listed in `signoff/pending`, and
+CI prints that list.
 
 ## Set-up
 
