@@ -56,8 +56,9 @@ Findings on the plan
      - serious
      - Every divider cell and retime take div_rst. Acquisition ends on \|e\| <= 2 with a
        time-out, and gear shifting speeds it.
-     - The transistor loop run releases div_rst and aligns by slipping. Status: see the loop
-       bench.
+     - The loop bench's transistor run releases div_rst, lengthens the first period by the
+       align count and slips. At tt the first edge landed in range at N = 31 and after one
+       slip at N = 32. Status: met at tt.
    * - DR-6
      - The gain measurement clipped at 2G* and the trim ended far above the bandwidth.
      - serious
@@ -91,8 +92,9 @@ Findings on the plan
      - serious
      - Two-run form: a behavioural settle fitted at the corner, then 20 reference periods on
        transistors from lock with W = 8.
-     - The loop bench prints the time per step and the CPU time of each run. Status: see
-       the datasheet.
+     - The loop bench prints the time per point and the CPU time of each run: 59 ms a point
+       with KLU, about 1,700 s for 17 reference periods at tt. A 3 µs settle would take
+       about 11 hours. Status: recorded; the two-run form is used.
    * - DR-11
      - Lock stayed high after the reference stopped, and a returning reference hid the slip.
      - minor

@@ -331,22 +331,26 @@ long word_at(const std::vector<const Waveform*>& bits, double time, const Levels
 
 StepCorrection step_correction(const std::vector<PhaseSample>& samples, double step_time,
                                std::size_t before, std::size_t after) {
-    if (before < 1 || after < 2) throw MeasureError("need one sample before and two after the step");
+    if (before < 2 || after < 2) throw MeasureError("need two samples before and two after the step");
     auto first = std::find_if(samples.begin(), samples.end(),
                               [&](const PhaseSample& sample) { return sample.reference >= step_time; });
     std::size_t index = static_cast<std::size_t>(first - samples.begin());
     if (index < before) throw MeasureError("too few samples before the step");
     if (samples.size() - index < after) throw MeasureError("too few samples after the step");
 
-    double sum = 0.0;
-    for (std::size_t k = index - before; k < index; ++k) sum += samples[k].error;
-    double settled = sum / static_cast<double>(before);
-    double start = samples[index].error;
-    double end = samples[index + after - 1].error;
+    // the loop may still be moving when the step comes, so the step is judged against the
+    // trend of the samples before it, carried on a period at a time
+    std::size_t last_before = index - 1;
+    double slope = (samples[last_before].error - samples[index - before].error) /
+                   static_cast<double>(before - 1);
+    auto trend = [&](std::size_t k) {
+        return samples[last_before].error + slope * static_cast<double>(k - last_before);
+    };
+    std::size_t last = index + after - 1;
 
     StepCorrection result;
-    result.jump = start - settled;
-    result.recovery = end - start;
+    result.jump = samples[index].error - trend(index);
+    result.recovery = (samples[last].error - trend(last)) - result.jump;
     if (result.jump == 0.0) throw MeasureError("no jump at the step");
     // a correction must move back against the jump by a tenth of it at least
     result.right_sign = result.recovery * result.jump < 0.0 &&

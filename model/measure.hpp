@@ -103,8 +103,8 @@ struct StepCorrection {
     bool right_sign;
 };
 
-// phase samples around a reference step: the jump of the first sample after step_time against
-// the mean of the samples before it, and the recovery from that sample to the last one
+// phase samples around a reference step: the jump of the first sample after step_time from the
+// trend of the samples before it, and how far the last sample has moved back towards that trend
 StepCorrection step_correction(const std::vector<PhaseSample>& samples, double step_time,
                                std::size_t before, std::size_t after);
 

@@ -268,6 +268,27 @@ void test_correction() {
            "a step with too few samples after fails");
     expect(throws([&] { step_correction(stepped(0.0, 0.8), step_time, 3, 6); }),
            "no jump fails");
+    expect(throws([&] { step_correction(stepped(-100e-12, 0.8), step_time, 1, 6); }),
+           "a single sample before the step fails");
+
+    // the loop still pulling the edge earlier by 10 ps a period when the step comes
+    auto drifting = [](double after_slope) {
+        std::vector<PhaseSample> samples;
+        for (int k = 0; k < 16; ++k) {
+            double error = 280e-12 - 10e-12 * k;
+            if (k >= 8) error = 200e-12 - 100e-12 + after_slope * (k - 8);
+            samples.push_back({k * 8.333e-9, error});
+        }
+        return samples;
+    };
+    StepCorrection turned = step_correction(drifting(8e-12), step_time, 2, 6);
+    expect(near(turned.jump, -100e-12, 1e-15), "jump is taken from the trend before the step");
+    expect(turned.right_sign && near(turned.recovery, 90e-12, 1e-15),
+           "a trend that turns back after the step is a correction");
+    expect(!step_correction(drifting(-10e-12), step_time, 2, 6).right_sign,
+           "a trend carried on unchanged is no correction");
+    expect(!step_correction(drifting(-14e-12), step_time, 2, 6).right_sign,
+           "a trend that speeds away is the wrong sign");
 
     std::string path = "test_measure_phase.txt";
     std::ofstream(path) << "1e-9 5.0\n2e-9 6.0\n";

@@ -37,12 +37,12 @@ is drawn yet, so no figure is extracted. The datasheet lists the block figures a
 
 | figure | value | limit | run | kind |
 |---|---|---|---|---|
-| lock at tt, N = 31 and 32 | LOCK_TT | locked | loop bench, both runs | model and schematic |
-| settling run: lock flag held, phase step settled | LOCK_MODEL | locked | loop bench, settling run at tt | model, fitted at tt |
-| transistor run: correction after a 10-step reference phase step | CORRECTION | right sign | loop bench, transistor run at tt | schematic |
-| self-test count, W = 8 | COUNTS | W·⌊N/2⌋ ± 1 | loop bench, transistor run at tt | schematic |
-| supply power, buffer loaded (logic not included) | POWER | ≤ 90 mW | loop bench, transistor run at tt | schematic |
-| time per transistor time point | STEPTIME | | loop bench, transistor run at tt | schematic |
+| lock at tt, N = 31 and 32 | 1 at N = 31 and 32 | locked | loop bench, both runs | model and schematic |
+| settling run: lock flag held, phase step settled | lock at 1.75 µs, step settled in 0.22 and 0.27 µs | locked | loop bench, settling run at tt | model, fitted at tt |
+| transistor run: correction after a 10-step reference phase step | right sign at N = 31 and 32 | right sign | loop bench, transistor run at tt | schematic |
+| self-test count, W = 8 | 120 and 128 (exact) | W·⌊N/2⌋ ± 1 | loop bench, transistor run at tt | schematic |
+| supply power, buffer loaded (logic not included) | 25.1 and 25.4 mW | ≤ 90 mW | loop bench, transistor run at tt | schematic |
+| time per transistor time point | 59 ms | | loop bench, transistor run at tt | schematic |
 | DCO fine range R at 3.84 GHz | 9.5 MHz | | `benches/dco_tb.sp` at tt | schematic |
 | average fine step at 3.84 GHz | 9.3 kHz | ≤ 50 kHz | `benches/dco_tb.sp` at tt | schematic |
 | TDC step | 9.7 ps (tt), 13.2 ps (ss) | < 15 ps at ss | `benches/tdc_tb.sp` sweep | schematic |

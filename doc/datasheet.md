@@ -44,7 +44,17 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-RESULTS
+Loop figures from the loop bench at tt (two runs, see the design notes on closing the loop).
+
+| figure | N = 31 | N = 32 | limit | kind |
+|---|---|---|---|---|
+| locked (settling run and transistor run) | 1 | 1 | 1 | model and schematic |
+| lock from the preset codes (µs) | 1.75 | 1.75 | | model, fitted at tt |
+| self-test count, W = 8 | 120 | 128 | W·⌊N/2⌋ ± 1 | schematic |
+| supply power, buffer loaded, logic excluded (mW) | 25.1 | 25.4 | ≤ 90 | schematic |
+| small-signal bandwidth and peaking at nominal gain | 1.02 MHz, 0.70 dB | | 0.75 to 1.25 MHz, ≤ 1 dB | model, plan's gain |
+
+The transistor runs are noiseless, so their phase error is no measure of random jitter.
 
 ## Blocks
 

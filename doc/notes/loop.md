@@ -20,7 +20,35 @@ solver and about 64 ms with KLU (two reference periods at tt, 3,435 time points,
 points, or about 110 s with KLU. A 3 µs settle would take about 11 hours, which is why the
 loop bench uses the two-run form and why `make loop-full` is kept out of CI.
 
-LOOP_RESULTS
+## The loop bench at tt
+
+Figures of `benches/loop.sh` at tt under `signoff run` in CI. The settling run is the model
+fitted at tt, and the transistor run is the whole IP on the schematic.
+
+| figure | N = 31 | N = 32 |
+|---|---|---|
+| fitted Kdco at the preset (kHz a code) | 10.27 | 9.26 |
+| fitted fine lock code | 505 | 460 |
+| fitted TDC step (ps) | 9.41 | 9.41 |
+| settling run locked, lock after (µs) | 1, 1.75 | 1, 1.75 |
+| settling run, phase step settled after (µs) | 0.22 | 0.27 |
+| transistor run, first feedback edge after the reference (ps) | 286 | −194, one slip to 86 |
+| transistor run, jump at the 10-step phase step (ps) | −94 | −90 |
+| transistor run, recovery against the trend after 6 periods (ps) | 57 | 18 |
+| transistor run, self-test count for W = 8 (expected) | 120 (120) | 128 (128) |
+| transistor run, supply power (mW) | 25.1 | 25.4 |
+| transistor run, time points and CPU time (s) | 28,672, 1,697 | 28,650, 1,712 |
+| time per point (ms) | 59.2 | 59.8 |
+
+Both transistor runs start in acquisition, at four times the loop gains, and the first edge
+lands 8 to 12 TDC steps from the centre. The fine code is therefore at its rail when the step
+comes, and the phase is still moving by about 10 ps a period. The step is judged against
+that trend, carried on period by period (`measure correction`). The first version of that
+measurement compared the last sample with the first after the step, and it read the N = 31
+run as uncorrected because the edge was still drifting the other way when the step came.
+
+The power excludes the logic, which runs in d_cosim.
+
 
 ## Failures met
 
@@ -36,4 +64,4 @@ now writes the fitted codes through the register port under hold before the sequ
 The first transistor run of 26 reference periods took over an hour on one thread. The time per
 point was ten times the plan's estimate, because the plan counted devices but not the kit's
 internal nodes. KLU, a bias wait of one period (a new preset) and a run of 16 periods bring it
-to about half an hour.
+to about half an hour (59 ms a point, 17 periods).
