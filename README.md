@@ -58,7 +58,7 @@ On a fresh machine of the project's kind, two commands from the project's root d
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the model and checks the logic, then runs the sign-off (the main job) |
+| `make signoff` | builds the model, then runs the sign-off (the main job) |
 | `make test` | builds and runs the project's own tests (measurements, model, logic reset) |
 
 `bash .ci/run` does both on a clean clone and prints the pending list. `make tables` writes
