@@ -9,8 +9,8 @@ Cs reaches the tank as a small negative capacitance of about I1²/(2ω0²CsA²).
 the frequency as they increase, because a set bit removes a unit of capacitance.
 
 The coil is not part of any cell. `top/dco.sp` holds it as a pi model, together with the `dco`
-subcircuit that wires the coil, the three cells and the estimated loads of the divider and
-buffer inputs.
+subcircuit that wires the coil and the three cells. The divider and buffer inputs are not part
+of it, because the whole IP connects the real blocks.
 
 ## Tank
 
@@ -20,11 +20,20 @@ buffer inputs.
 | series loss | 1.62 Ω in each half |
 | oxide and substrate | 40 fF in series with 600 Ω from each side to ground |
 | coil Q | 10.0 at 3.8 GHz (AC of the coil alone) |
-| load estimate on ta and tb | 40 fF a side (`cwloada`, `cwloadb`) for the divider and buffer inputs |
+| bench load on ta and tb | 61 fF a side in the DCO benches, the divider's 35 fF and the buffer's 26 fF |
 | centring capacitor | MIM 18.6 × 18.6 µm across the tank, in `dco_coarse` |
 
-The load estimate must be replaced by the input capacitance that `div_cml` and `buf_cml`
-report. Every 10 fF a side lowers the band by about 0.2% (8 MHz, or 5 coarse codes).
+Every 10 fF a side lowers the band by about 0.2% (8 MHz, or 5 coarse codes). The results
+below were taken with an earlier estimate of 40 fF a side, which is why the loop's presets at
+tt are coarse 235 and 305 rather than 227 and 298. The loop's own fit
+(`benches/dco_fit_tb.sp`) runs the DCO with the real iref, I1 DAC, divider and buffer.
+
+### Load estimate counted twice
+
+The first whole-IP run kept the 40 fF estimate inside the `dco` subcircuit while the real
+divider and buffer were also connected. The DCO ran 49 MHz below the fitted frequency, beyond
+the fine range, and the loop could not pull in. The estimate left `top/dco.sp` and now sits in
+the DCO benches only.
 
 ## Core
 
