@@ -28,12 +28,6 @@ below were taken with an earlier estimate of 40 fF a side, which is why the loop
 tt are coarse 235 and 305 rather than 227 and 298. The loop's own fit
 (`benches/dco_fit_tb.sp`) runs the DCO with the real iref, I1 DAC, divider and buffer.
 
-### Load estimate counted twice
-
-The first whole-IP run kept the 40 fF estimate inside the `dco` subcircuit while the real
-divider and buffer were also connected. The DCO ran 49 MHz below the fitted frequency, beyond
-the fine range, and the loop could not pull in. The estimate left `top/dco.sp` and now sits in
-the DCO benches only.
 
 ## Core
 
@@ -179,3 +173,10 @@ from 0.32 to 0.46 pF, which brought R to 10 MHz.
 The first Newton pass of the operating point evaluates the varactor's log(cosh()) at a
 hundred volts and prints an error, which `benches/run.sh` treats as fatal. The DCO benches set
 `noopiter`, so the operating point starts with gmin stepping.
+
+### Load estimate counted twice
+
+The first whole-IP run kept the 40 fF estimate inside the `dco` subcircuit while the real
+divider and buffer were also connected. The DCO ran 49 MHz below the fitted frequency, beyond
+the fine range, and the loop could not pull in. The estimate left `top/dco.sp` and now sits in
+the DCO benches only.
