@@ -37,8 +37,8 @@ fitted at tt, and the transistor run is the whole IP on the schematic.
 | transistor run, recovery against the trend after 6 periods (ps) | 57 | 18 |
 | transistor run, self-test count for W = 8 (expected) | 120 (120) | 128 (128) |
 | transistor run, supply power (mW) | 25.1 | 25.4 |
-| transistor run, time points and CPU time (s) | 28,672, 1,697 | 28,650, 1,712 |
-| time per point (ms) | 59.2 | 59.8 |
+| transistor run, time points and CPU time (s) | 28,672, 1,635 | 28,650, 1,652 |
+| time per point (ms) | 57.0 | 57.6 |
 
 Both transistor runs start in acquisition, at four times the loop gains, and the first edge
 lands 8 to 12 TDC steps from the centre. The fine code is therefore at its rail when the step
@@ -64,4 +64,4 @@ now writes the fitted codes through the register port under hold before the sequ
 The first transistor run of 26 reference periods took over an hour on one thread. The time per
 point was ten times the plan's estimate, because the plan counted devices but not the kit's
 internal nodes. KLU, a bias wait of one period (a new preset) and a run of 16 periods bring it
-to about half an hour (59 ms a point, 17 periods).
+to about half an hour (57 to 60 ms a point, 17 periods).
