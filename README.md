@@ -42,7 +42,7 @@ is drawn yet, so no figure is extracted. The datasheet lists the block figures a
 | transistor run: correction after a 10-step reference phase step | right sign at N = 31 and 32 | right sign | loop bench, transistor run at tt | schematic |
 | self-test count, W = 8 | 120 and 128 (exact) | W·⌊N/2⌋ ± 1 | loop bench, transistor run at tt | schematic |
 | supply power, buffer loaded (logic not included) | 25.1 and 25.4 mW | ≤ 90 mW | loop bench, transistor run at tt | schematic |
-| time per transistor time point | 59 ms | | loop bench, transistor run at tt | schematic |
+| time per transistor time point | 57 to 60 ms | | loop bench, transistor run at tt | schematic |
 | DCO fine range R at 3.84 GHz | 9.5 MHz | | `benches/dco_tb.sp` at tt | schematic |
 | average fine step at 3.84 GHz | 9.3 kHz | ≤ 50 kHz | `benches/dco_tb.sp` at tt | schematic |
 | TDC step | 9.7 ps (tt), 13.2 ps (ss) | < 15 ps at ss | `benches/tdc_tb.sp` sweep | schematic |
