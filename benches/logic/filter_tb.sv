@@ -105,21 +105,7 @@ module filter_tb;
     expect_equal("p", p, slip_expected ? 5'b00001 : 5'b00000);
   end
 
-  task automatic write_register(logic [3:0] where, logic [7:0] value);
-    @(posedge clk_ref);
-    addr = where;
-    wdata = value;
-    we = 1'b1;
-    @(posedge clk_ref);
-    we = 1'b0;
-  endtask
-
-  task automatic read_register(logic [3:0] where, output logic [7:0] value);
-    @(posedge clk_ref);
-    addr = where;
-    @(posedge clk_ref);
-    value = rdata;
-  endtask
+  `include "register_port.svh"
 
   task automatic push(int error, int mark);
     plan.push_back(error);

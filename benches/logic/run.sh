@@ -32,7 +32,7 @@ figure() {
 benches="reset_tb filter_tb loop_tb"
 [ "${1:-}" = reset ] && benches=reset_tb
 for bench in $benches; do
-  iverilog -g2012 -s "$bench" -o "$bench.vvp" "$here/$bench.sv" "${core[@]}" > "$bench.build.log" 2>&1
+  iverilog -g2012 -I "$here" -s "$bench" -o "$bench.vvp" "$here/$bench.sv" "${core[@]}" > "$bench.build.log" 2>&1
   vvp -n "$bench.vvp" > "$bench.log" 2>&1
 done
 unknown=$(figure unknown_outputs reset_tb.log)

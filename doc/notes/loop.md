@@ -65,3 +65,10 @@ The first transistor run of 26 reference periods took over an hour on one thread
 point was ten times the plan's estimate, because the plan counted devices but not the kit's
 internal nodes. KLU, a bias wait of one period (a new preset) and a run of 16 periods bring it
 to about half an hour (57 to 60 ms a point, 17 periods).
+
+### Only the bench's own cell came from sign-off
+
+The first CI run of the loop bench failed with an unknown subcircuit `iref`. Under sign-off,
+`$SIGNOFF_NETLIST` holds only the cell that the bench names (`dco_fine`, extracted once it is
+drawn), not all twelve. `benches/run.sh` now takes that cell from sign-off and every other cell
+from `cells/`.
