@@ -19,6 +19,7 @@ test: model
 
 signoff: all
 	signoff run signoff/adpll.toml
+	signoff run signoff/dco_fine.toml
 
 pending:
 	@cat signoff/pending

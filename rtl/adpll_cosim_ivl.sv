@@ -9,7 +9,10 @@ module adpll_cosim_ivl #(
   parameter logic       PRESET_N32    = 1'b1,
   parameter logic [7:0] PRESET_CTRL   = 8'h00,
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,
-  parameter logic [7:0] PRESET_WAIT   = 8'd4
+  parameter logic [7:0] PRESET_WAIT   = 8'd4,
+  parameter logic [7:0] PRESET_KP     = 8'd20,
+  parameter logic [7:0] PRESET_KI     = 8'd102,
+  parameter logic       PRESET_LOCKED = 1'b0
 ) (
   input  logic [59:32] din_high,
   input  logic [31:0]  din_low,
@@ -20,7 +23,8 @@ module adpll_cosim_ivl #(
   adpll_cosim #(
     .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_I1(PRESET_I1),
     .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN),
-    .PRESET_WAIT(PRESET_WAIT)
+    .PRESET_WAIT(PRESET_WAIT), .PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI),
+    .PRESET_LOCKED(PRESET_LOCKED)
   ) cosim (
     .din  ({din_high, din_low}),
     .dout ({dout_high, dout_low})

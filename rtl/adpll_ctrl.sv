@@ -5,7 +5,10 @@ module adpll_ctrl #(
   parameter logic       PRESET_N32    = 1'b1,     // 1: N = 32, 0: N = 31
   parameter logic [7:0] PRESET_CTRL   = 8'h00,    // reset value of the control register
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,     // extra DCO cycles in the first divider period after release
-  parameter logic [7:0] PRESET_WAIT   = 8'd4      // reference periods of bias wait
+  parameter logic [7:0] PRESET_WAIT   = 8'd4,     // reference periods of bias wait
+  parameter logic [7:0] PRESET_KP     = 8'd20,
+  parameter logic [7:0] PRESET_KI     = 8'd102,
+  parameter logic       PRESET_LOCKED = 1'b0      // 1: release straight into lock at gear x1, for transistor runs
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -57,7 +60,7 @@ module adpll_ctrl #(
     .clk(clk_ref), .rst_n(reset_n), .tdc_q, .error, .saturated, .quiet
   );
 
-  adpll_sequencer sequencer (
+  adpll_sequencer #(.START_LOCKED(PRESET_LOCKED)) sequencer (
     .clk(clk_ref), .rst_n(reset_n), .hold, .bias_wait, .lol_clear, .saturated, .quiet,
     .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift,
     .lock, .lol, .calfail
@@ -81,7 +84,7 @@ module adpll_ctrl #(
   adpll_registers #(
     .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_I1(PRESET_I1),
     .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN),
-    .PRESET_WAIT(PRESET_WAIT)
+    .PRESET_WAIT(PRESET_WAIT), .PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI)
   ) registers (
     .clk(clk_ref), .rst_n(reset_n), .addr, .wdata, .we, .rdata,
     .state, .lock, .lol, .calfail, .test_done, .test_pass, .test_count, .fine,

@@ -5,7 +5,9 @@ module adpll_registers #(
   parameter logic       PRESET_N32    = 1'b1,
   parameter logic [7:0] PRESET_CTRL   = 8'h00,
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,
-  parameter logic [7:0] PRESET_WAIT   = 8'd4
+  parameter logic [7:0] PRESET_WAIT   = 8'd4,
+  parameter logic [7:0] PRESET_KP     = 8'd20,
+  parameter logic [7:0] PRESET_KI     = 8'd102
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -71,8 +73,8 @@ module adpll_registers #(
       start_fine   <= PRESET_FINE;
       i1           <= PRESET_I1;
       window       <= 8'd8;
-      kp           <= 8'd20;
-      ki           <= 8'd102;
+      kp           <= PRESET_KP;
+      ki           <= PRESET_KI;
       bias_wait    <= PRESET_WAIT;
       align_offset <= PRESET_ALIGN;
       staged       <= 8'd0;

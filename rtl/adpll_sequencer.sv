@@ -1,4 +1,6 @@
-module adpll_sequencer (
+module adpll_sequencer #(
+  parameter logic START_LOCKED = 1'b0
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       hold,
@@ -56,7 +58,7 @@ module adpll_sequencer (
   assign slip        = decide && saturated && !lock && slip_count != 7'(SLIP_LIMIT);
   assign release_now = !hold && state == BIAS && {1'b0, bias_count} + 9'd1 >= {1'b0, bias_wait};
   assign filter_load = hold || state == BIAS;
-  assign filter_run  = lock || (decide && !saturated);
+  assign filter_run  = (lock && align_wait == 2'd0) || (decide && !saturated);
 
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'(LOCK_QUIET)) ? quiet_count : quiet_count + 7'd1;
 
@@ -103,9 +105,16 @@ module adpll_sequencer (
       // bias wait, then release the dividers
       if (state == BIAS) begin
         if (release_now) begin
-          state      <= ALIGN;
           div_rst    <= 1'b0;
           align_wait <= 2'd2;
+          // a transistor run starts from codes and a phase found beforehand, already in lock
+          if (START_LOCKED) begin
+            state      <= LOCKED;
+            lock       <= 1'b1;
+            gear_count <= 8'(2 * GEAR_PERIODS);
+          end else begin
+            state      <= ALIGN;
+          end
         end else begin
           bias_count <= bias_count + 8'd1;
         end
@@ -142,7 +151,7 @@ module adpll_sequencer (
       if (state == LOCKED && !calfail) begin
         if (!lock && quiet_next == 7'(LOCK_QUIET))
           lock <= 1'b1;
-        if (lock)
+        if (lock && align_wait == 2'd0)
           loss_count <= saturated ? loss_count + 4'd1 : 4'd0;
         if (lock && saturated && loss_count == 4'(LOSS_COUNT - 1)) begin
           lock <= 1'b0;
