@@ -313,7 +313,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - The transistor run starts in lock and is compared with the model on the same step.
      - Loop bench: drift before the step printed and bounded, row ``model_agreement`` at
-       every corner and N. Status: STATUS_L1
+       every corner and N. Status: open, listed.
    * - L-2
      - The trim law and the model's DCO law assumed R ∝ I1². Measured, R grows about as
        I1^0.8 (6.6, 9.6 and 12.8 MHz at 1.5, 2.5 and 3.5 mA) and the frequency moves about
@@ -322,13 +322,13 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - Trim law I1·(G*/G)^(1/k) with k fitted at the corner, the model's DCO law fitted at
        three I1 codes, and a band search or refine after every I1 change.
      - Model bench fit at three I1 codes per corner, rows ``lock_time`` and ``bandwidth``.
-       Status: STATUS_L2
+       Status: open, listed.
    * - L-3
      - The loop bench named only dco_fine in its cell list and took the other blocks from
        the schematics, so another drawn block would have been simulated as its schematic.
      - minor
      - The model and loop benches list every leaf cell.
-     - ``signoff/adpll.toml``. Status: STATUS_L3
+     - ``signoff/adpll.toml``. Status: open, listed.
    * - L-4
      - The trapezoidal rule reads an LC tank low by (ωh)²/12 (3.8103, 3.8240 and
        3.8275 GHz at maximum steps of 10, 5 and 2.5 ps), so a fit at one step and a loop at
@@ -336,7 +336,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - Every DCO run that sets a lock code uses the loop deck's maximum step, and absolute
        band figures name their step.
-     - Loop bench drift before the step. Status: STATUS_L4
+     - Loop bench drift before the step. Status: open, listed.
    * - L-5
      - At the fitted lock code the whole IP's tank ran 4.4 MHz (N = 32) and 1.4 MHz (N = 31)
        below the fit, the edge drifted 5 to 10 ps a period, and the lock flag never rose,
@@ -344,7 +344,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - The lock code comes from the loop's own netlist at its own step, and the run fails
        above 0.1 step a period of drift before the step.
-     - Loop bench at every corner and N. Status: STATUS_L5
+     - Loop bench at every corner and N. Status: open, listed.
    * - L-6
      - The first divider cell loads the tank by an amount that depends on its state (8.6 MHz
        between reset and running at tt), so a load that follows the swallow pattern repeats
@@ -358,7 +358,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - The decode adds d/8, and the dither span tracks the TDC step.
      - TDC bench prints the widest gap between dithered thresholds at each corner (under a
-       quarter step). Status: STATUS_P1
+       quarter step). Status: open, listed.
    * - P-2
      - The logic's 1.5-period latency gives 1.28 MHz at +24% of gain, and equal Cs units
        give a local fine gain of −22% to +34% over the tracking window, so tracking can leave
@@ -366,7 +366,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - α and ρ scaled by about 0.965, and the fine gain held across the tracking window.
      - Rows ``bandwidth`` and ``peaking`` at both ends of the tracking window. Status:
-       STATUS_P2
+       open, listed.
    * - P-3
      - Under the measured law the trim needs I1 of about 1.6 to 3.9 mA, beyond a 2:1 DAC,
        so a slow part ends at the DAC's end and in calfail.
@@ -374,7 +374,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - A start-up and amplitude bound at the largest I1 code, and a DAC that covers the trim
        with margin.
      - Model bench prints the trimmed I1 code at each corner; DCO bench at the largest
-       code. Status: STATUS_P3
+       code. Status: open, listed.
    * - P-4
      - A start within one step cannot come from fitted figures, because the tank runs about
        0.1% slow against a bench with another step, and a release near a DCO edge moves the
@@ -382,7 +382,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - Lock code and reference placement from a transistor run of the loop's own netlist at
        the loop's step, with div_rst released at mid-cycle.
-     - Loop bench at every corner and N. Status: STATUS_P4
+     - Loop bench at every corner and N. Status: open, listed.
    * - P-5
      - The largest gap between trajectories cannot see a gain error: over 10 periods gains of
        1.2, 1.5 and 2 times nominal give gaps of 6%, 14% and 26% of the step.
@@ -390,20 +390,20 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - The agreement figure is the larger of that gap and the error of the loop gain fitted
        from edge times.
      - Row ``model_agreement``; ``measure`` tests at gains of 1.2 and 0.8. Status:
-       STATUS_P5
+       open, listed.
    * - P-6
      - The lock-time table left out the 16 periods that end acquisition, the align before
        each refine and the locked state's periods, so three passes take about 17.8 µs.
      - minor
      - Table corrected, 20 µs still holds.
-     - Row ``lock_time``. Status: STATUS_P6
+     - Row ``lock_time``. Status: open, listed.
    * - P-7
      - Summing the ends of 8-period ramps measures G to about 3.5% rms in 128 periods.
      - minor
      - Least-squares slope over every reading.
-     - Logic bench with the model at 0.7 and 1.4 G*. Status: STATUS_P7
+     - Logic bench with the model at 0.7 and 1.4 G*. Status: open, listed.
    * - P-8
      - The I1 DAC sources all of I1 into a 1:1 mirror and spends 4.5 mW against 0.5 mW.
      - minor
      - A 1:8 mirror.
-     - Row ``power``. Status: STATUS_P8
+     - Row ``power``. Status: open, listed.
