@@ -13,10 +13,7 @@ module adpll_ctrl #(
   input  logic        clk_ref,
   input  logic        rst_n,
   input  logic [31:0] tdc_q,
-  /* verilator lint_off UNUSEDSIGNAL */
-  // fb is kept for the feedback-domain watchdog, which is not built yet
   input  logic        fb,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic [11:0] count,
   input  logic [3:0]  addr,
   input  logic [7:0]  wdata,
@@ -51,6 +48,7 @@ module adpll_ctrl #(
   logic [4:0]        align_offset;
   logic              test_done, test_pass;
   logic [11:0]       test_count;
+  logic              locked, lol_loop, lost;
 
   adpll_reset_sync reset_sync (
     .clk(clk_ref), .rst_n, .rst_sync_n(reset_n)
@@ -62,9 +60,17 @@ module adpll_ctrl #(
 
   adpll_sequencer #(.START_LOCKED(PRESET_LOCKED)) sequencer (
     .clk(clk_ref), .rst_n(reset_n), .hold, .bias_wait, .lol_clear, .saturated, .quiet,
-    .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift,
-    .lock, .lol, .calfail
+    .lost, .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift,
+    .lock(locked), .lol(lol_loop), .calfail
   );
+
+  adpll_watchdog watchdog (
+    .clk(clk_ref), .rst_n(reset_n), .fb, .clear(lol_clear), .lost
+  );
+
+  // the pin shows lock only while no loss is flagged, even if the reference has stopped
+  assign lol  = lol_loop || lost;
+  assign lock = locked && !lol;
 
   adpll_loop_filter loop_filter (
     .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),

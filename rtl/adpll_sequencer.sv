@@ -8,6 +8,7 @@ module adpll_sequencer #(
   input  logic       lol_clear,
   input  logic       saturated,
   input  logic       quiet,
+  input  logic       lost,
   output logic [2:0] state,
   output logic       div_rst,
   output logic       release_now,
@@ -49,6 +50,7 @@ module adpll_sequencer #(
   logic [7:0] gear_count;
   logic [9:0] acquire_count;
   logic       running, decide, enter_acquire;
+  logic       lost_taken;
 
   assign running = (state == ALIGN || state == ACQUIRE || state == LOCKED) && !calfail;
 
@@ -63,7 +65,8 @@ module adpll_sequencer #(
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'(LOCK_QUIET)) ? quiet_count : quiet_count + 7'd1;
 
   assign enter_acquire = (state == ALIGN && decide && !saturated)
-                      || (state == LOCKED && lock && saturated && loss_count == 4'(LOSS_COUNT - 1));
+                      || (state == LOCKED && lock && saturated && loss_count == 4'(LOSS_COUNT - 1))
+                      || (state == LOCKED && lock && lost && !lost_taken);
 
   always_comb
     if (gear_count < 8'(GEAR_PERIODS))          shift = 2'd2;
@@ -85,6 +88,7 @@ module adpll_sequencer #(
       lock          <= 1'b0;
       lol           <= 1'b0;
       calfail       <= 1'b0;
+      lost_taken    <= 1'b0;
     end else if (hold) begin
       state         <= BIAS;
       div_rst       <= 1'b1;
@@ -99,8 +103,10 @@ module adpll_sequencer #(
       lock          <= 1'b0;
       calfail       <= 1'b0;
       if (lol_clear) lol <= 1'b0;
+      lost_taken    <= lost;
     end else begin
       if (lol_clear) lol <= 1'b0;
+      lost_taken <= lost;
 
       // bias wait, then release the dividers
       if (state == BIAS) begin
@@ -157,6 +163,8 @@ module adpll_sequencer #(
           lock <= 1'b0;
           lol  <= 1'b1;
         end
+        // the watchdog has already flagged the loss, so only restart the acquisition
+        if (lock && lost && !lost_taken) lock <= 1'b0;
       end
 
       // the update made on leaving align already counts as the first of the fast gear

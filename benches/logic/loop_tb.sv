@@ -153,6 +153,18 @@ module loop_tb;
 
   `include "register_port.svh"
 
+  real lol_time = -1.0, stop_time = 0.0;
+  always @(posedge lol) if (lol_time < 0.0) lol_time = $realtime;
+
+  task automatic wait_relock(int limit, output int periods);
+    periods = 0;
+    while (!dut.locked && !calfail && periods < limit) begin
+      @(negedge clk_ref);
+      #1.0;
+      periods++;
+    end
+  endtask
+
   task automatic wait_lock(int limit, output int periods);
     periods = 0;
     while (!lock && !calfail && periods < limit) begin
@@ -261,32 +273,35 @@ module loop_tb;
     end
     $display("half-period jump: lol after %0d periods", periods);
     check("lol after eight saturated periods", lol && !lock && periods >= 8 && periods <= 12);
-    wait_lock(3000, periods);
+    wait_relock(3000, periods);
     $display("relock after %0d periods", periods);
-    check("relock after loss", lock);
+    check("relock after loss", dut.locked);
+    check("lock pin low while lol is set", !lock);
     check("lol sticky", lol);
     write_register(4'd0, 8'h12);
     @(negedge clk_ref);
     #1.0 check("lol cleared", !lol);
+    check("lock pin follows once lol is cleared", lock);
 
-    // the reference stops for 240.5 periods and returns; lock is held during the stop until the watchdog exists
+    // the reference stops for 240.5 periods and returns, and the watchdog flags it from the feedback
     wait_lock(3000, periods);
     @(posedge clk_ref);
+    stop_time = $realtime + HALF_REF_PS;
+    lol_time = -1.0;
     reference_shift = 240.5 * 2.0 * HALF_REF_PS;
     #(2.0 * HALF_REF_PS + 1.0e6);
-    $display("reference stopped: lock = %b, lol = %b during the stop", lock, lol);
+    $display("reference stopped: lock = %b, lol = %b during the stop, lol %0.1f periods after the last edge",
+             lock, lol, (lol_time - stop_time) / (2.0 * HALF_REF_PS));
+    check("lock low during the stop", !lock);
+    check("lol within 64 periods of the stop", lol_time > stop_time && lol_time - stop_time <= 64.0 * 2.0 * HALF_REF_PS);
     @(posedge clk_ref);
-    periods = 0;
-    while (!lol && periods < 40) begin
-      @(negedge clk_ref);
-      #1.0;
-      periods++;
-    end
-    $display("stop and return: lol %0d periods after the reference returned", periods);
-    check("lol after the reference returns", lol && !lock && periods <= 12);
-    wait_lock(3000, periods);
-    check("relock after the reference returns", lock);
+    repeat (20) @(negedge clk_ref);
+    check("lol sticky after the reference returns", lol && !lock);
+    wait_relock(3000, periods);
+    check("relock after the reference returns", dut.locked);
     write_register(4'd0, 8'h12);
+    @(negedge clk_ref);
+    #1.0 check("lock pin after the stop and lol clear", lock && !lol);
 
     // n = 31, where the shortened first period is short enough that the next one also takes it
     restart(1'b0, 5'd23, -1.0e6);

@@ -65,4 +65,4 @@ echo "loop_failures = $loop_failures"
 echo "cosim_failures = $cosim_failures"
 echo "lint_warnings = $lint_warnings"
 echo "latches = $latches"
-grep -E '^(n = |phase step|self-test|half-period|stop and|relock|dead)' loop_tb.log | sed 's/^/# /'
+grep -E '^(n = |phase step|self-test|half-period|reference stopped|relock|dead)' loop_tb.log | sed 's/^/# /'
