@@ -28,7 +28,7 @@ const std::set<std::string> numeric_keys{
     "dco_i1_ref",        "dco_i1_offset",     "dco_coarse_step_hz", "dco_kdco_hz",
     "dco_fine_range_hz", "dco_pair_shift_hz", "dco_code_delay_ps",  "dco_dead",  "div_sample_cycle",
     "div_release_cycles", "div_delay_ps",     "div_initial_cycle",  "tdc_step_ps",
-    "tdc_offset_ps",     "tdc_rearm_ps",      "lock_periods",       "lock_bound",
+    "tdc_offset_ps",     "tdc_rearm_ps",      "tdc_dither_step_ps",      "lock_periods",       "lock_bound",
     "write_delay_periods", "loop_kp",         "loop_ki",            "loop_latency_periods"};
 
 const std::set<std::string> text_keys{"writes_at_start", "writes_after_lock"};
@@ -65,6 +65,7 @@ LoopSettings settings_from(const Params& params) {
 
     settings.tdc = {params.number("tdc_step_ps") * 1e-12, params.number("tdc_offset_ps") * 1e-12};
     settings.tdc_rearm = params.number("tdc_rearm_ps") * 1e-12;
+    settings.dither_step = params.number("tdc_dither_step_ps") * 1e-12;
 
     settings.writes_at_start = parse_writes(params.text("writes_at_start"));
     settings.writes_after_lock = parse_writes(params.text("writes_after_lock"));

@@ -60,6 +60,7 @@ private:
     int requested_coarse_ = -1, requested_fine_ = -1, requested_i1_ = -1;
     int applied_fine_ = 0, applied_coarse_ = 0, applied_i1_ = 0;
 
+    int dither_ = 0;
     bool held_ = false;
     int countdown_ = 0;
     int cycle_ = 0;
@@ -183,9 +184,10 @@ void Simulation::on_dco_edge(double time) {
 }
 
 void Simulation::capture(long period, double time) {
-    double start = rise_time(period);
-    double armed = start - settings_.tdc_rearm;
-    while (!feedback_edges_.empty() && feedback_edges_.front() < start - ref_period_)
+    double reference = rise_time(period);
+    double start = reference + dither_ * settings_.dither_step;
+    double armed = reference - settings_.tdc_rearm;
+    while (!feedback_edges_.empty() && feedback_edges_.front() < reference - ref_period_)
         feedback_edges_.pop_front();
 
     // an edge inside the reset window is lost, so the next capture sees either the
@@ -194,9 +196,9 @@ void Simulation::capture(long period, double time) {
     double nearest = NAN;
     for (double edge : feedback_edges_) {
         if (edge >= armed && edge <= time && std::isinf(delay)) delay = edge - start;
-        if (std::fabs(edge - start) < 0.5 * ref_period_ &&
-            (std::isnan(nearest) || std::fabs(edge - start) < std::fabs(nearest)))
-            nearest = edge - start;
+        if (std::fabs(edge - reference) < 0.5 * ref_period_ &&
+            (std::isnan(nearest) || std::fabs(edge - reference) < std::fabs(nearest)))
+            nearest = edge - reference;
     }
     std::uint32_t word = tdc_word(settings_.tdc, delay);
 
@@ -204,8 +206,8 @@ void Simulation::capture(long period, double time) {
     logic_->clk_ref = 0;
     evaluate(time);
 
-    result_.periods.push_back({start, ones(word) - 16, applied_coarse_, applied_fine_, applied_i1_,
-                               static_cast<bool>(logic_->lock), nearest});
+    result_.periods.push_back({reference, ones(word) - 16, dither_, applied_coarse_, applied_fine_,
+                               applied_i1_, static_cast<bool>(logic_->lock), nearest});
 }
 
 LoopRun Simulation::run() {
@@ -283,6 +285,9 @@ LoopRun Simulation::run() {
             }
             logic_->clk_ref = 1;
             evaluate(event.time);
+
+            // the dither code set at the last falling edge delays this tdc start
+            dither_ = logic_->dither;
             break;
         }
         case Kind::reference_fall:

@@ -31,6 +31,7 @@ struct LoopSettings {
 
     TdcSettings tdc;
     double tdc_rearm;
+    double dither_step;
 
     std::vector<RegisterWrite> writes_at_start;
     std::vector<RegisterWrite> writes_after_lock;
@@ -40,6 +41,7 @@ struct LoopSettings {
 struct PeriodLog {
     double time;
     int error;
+    int dither;
     int coarse;
     int fine;
     int i1;

@@ -13,7 +13,7 @@ module adpll_cosim #(
   parameter logic       PRESET_LOCKED = 1'b0
 ) (
   input  logic [46+13:0] din,
-  output logic [47:0]    dout
+  output logic [50:0]    dout
 );
 
   adpll_ctrl #(
@@ -30,6 +30,7 @@ module adpll_cosim #(
     .addr    (din[50:47]),
     .wdata   (din[58:51]),
     .we      (din[59]),
+    .dither  (dout[50:48]),
     .rdata   (dout[47:40]),
     .calfail (dout[39]),
     .lol     (dout[38]),

@@ -16,7 +16,7 @@ module adpll_cosim_ivl #(
 ) (
   input  logic [59:32] din_high,
   input  logic [31:0]  din_low,
-  output logic [47:32] dout_high,
+  output logic [50:32] dout_high,
   output logic [31:0]  dout_low
 );
 

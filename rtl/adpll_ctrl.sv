@@ -29,11 +29,13 @@ module adpll_ctrl #(
   output logic        cnt_clr,
   output logic        lock,
   output logic        lol,
-  output logic        calfail
+  output logic        calfail,
+  output logic [2:0]  dither
 );
 
   logic              reset_n;
-  logic signed [5:0] error;
+  logic signed [8:0] error;
+  logic [2:0]        dither_applied;
   logic              saturated, quiet;
   logic [2:0]        state;
   logic              release_now, slip, filter_load, filter_run;
@@ -54,8 +56,12 @@ module adpll_ctrl #(
     .clk(clk_ref), .rst_n, .rst_sync_n(reset_n)
   );
 
+  adpll_dither dither_source (
+    .clk(clk_ref), .rst_n(reset_n), .dither, .applied(dither_applied)
+  );
+
   adpll_tdc_decode tdc_decode (
-    .clk(clk_ref), .rst_n(reset_n), .tdc_q, .error, .saturated, .quiet
+    .clk(clk_ref), .rst_n(reset_n), .tdc_q, .dither(dither_applied), .error, .saturated, .quiet
   );
 
   adpll_sequencer #(.START_LOCKED(PRESET_LOCKED)) sequencer (

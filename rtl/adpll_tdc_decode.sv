@@ -2,7 +2,8 @@ module adpll_tdc_decode (
   input  logic              clk,
   input  logic              rst_n,
   input  logic [31:0]       tdc_q,
-  output logic signed [5:0] error,
+  input  logic [2:0]        dither,
+  output logic signed [8:0] error,
   output logic              saturated,
   output logic              quiet
 );
@@ -28,8 +29,9 @@ module adpll_tdc_decode (
     ones = {1'b0, sum16[0]} + {1'b0, sum16[1]};
   end
 
-  assign error     = $signed(ones) - 6'sd16;
+  // error in eighths of a step; the delayed start shortened the reading, so the dither is added back
+  assign error     = ($signed({3'd0, ones}) - 9'sd16) * 9'sd8 + $signed({6'd0, dither});
   assign saturated = (ones == 6'd0) || (ones == 6'd32);
-  assign quiet     = (error >= -6'sd2) && (error <= 6'sd2);
+  assign quiet     = (error >= -9'sd20) && (error <= 9'sd20);
 
 endmodule

@@ -14,13 +14,13 @@ adut [
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero rstn clk
 + ] [
-+ q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32
++ q50 q49 q48 q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32
 + q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + ] logic
 .model logic d_cosim simulation="ivlng" sim_args=["adpll.vvp"] delay=10p
 
-aout [q8 q18 q21 q19 q33 q34 q25 q39 q42 q44 q40] [coarse8 fine9 i1_2 i1_0 ext3 div_rst p0 calfail rdata2 rdata4 rdata0] to_analog
+aout [q8 q18 q21 q19 q33 q34 q25 q39 q42 q44 q40 q48 q50] [coarse8 fine9 i1_2 i1_0 ext3 div_rst p0 calfail rdata2 rdata4 rdata0 dither0 dither2] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=10p t_fall=10p
 
 .control

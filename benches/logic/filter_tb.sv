@@ -18,6 +18,7 @@ module filter_tb;
   logic [4:0]  p;
   logic [3:0]  ext;
   logic        div_rst, cnt_en, cnt_clr, lock, lol, calfail;
+  logic [2:0]  dither;
 
   int failures = 0;
 
@@ -35,13 +36,14 @@ module filter_tb;
   int     kp = 20, ki = 102;
   int     updates = 0, period_index = -1;
   int     captured = 0, first_decision = -1;
+  int     dither_at_rise = 0, captured_dither = 0;
   int     slip_wait = 0;
   bit     slip_expected = 0, started = 0;
   int     top_clamps = 0, bottom_clamps = 0;
 
   adpll_ctrl dut (
     .clk_ref, .rst_n, .tdc_q, .fb(1'b0), .count, .addr, .wdata, .we, .rdata,
-    .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail
+    .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
   );
 
   always #(PERIOD / 2.0) clk_ref = ~clk_ref;
@@ -55,6 +57,7 @@ module filter_tb;
 
   // tdc valid 3 ns after the rising edge, reset 0.5 ns after the falling edge
   always @(posedge clk_ref) begin
+    dither_at_rise = dither;
     #3.0 tdc_q = thermometer(error_now, bubble_now);
   end
 
@@ -75,11 +78,13 @@ module filter_tb;
 
   // model step at each falling edge, from the reading captured at the previous one
   always @(negedge clk_ref) if (started) begin
-    int shift, previous;
+    int shift, previous, eighths;
     bit saturated;
     period_index++;
     previous = captured;
+    eighths = 8 * previous + captured_dither;
     captured = error_now;
+    captured_dither = dither_at_rise;
     saturated = previous == 16 || previous == -16;
     slip_expected = 0;
     if (mark_now != 0) marked[mark_now] = period_index;
@@ -87,8 +92,8 @@ module filter_tb;
       if (saturated && slip_wait == 0 && !lock) slip_expected = 1;
       if (lock || (!saturated && slip_wait == 0)) begin
         shift = updates < 96 ? 2 : (updates < 192 ? 1 : 0);
-        integ = clamp(integ + ((ki * previous) << shift), 0, (1 << 20) - 1);
-        fine_model = clamp((integ + (((kp * previous) << shift) << 10) + 512) >>> 10, 0, 1023);
+        integ = clamp(integ + ((ki * eighths) << shift), 0, (1 << 23) - 1);
+        fine_model = clamp((integ + (((kp * eighths) << shift) << 10) + 4096) >>> 13, 0, 1023);
       end
       slip_wait = slip_expected ? 2 : (slip_wait > 0 ? slip_wait - 1 : 0);
       if (updates > 0 || !saturated) updates++;
@@ -123,7 +128,7 @@ module filter_tb;
 
   initial begin
     logic [7:0] value;
-    integ = 64'd512 << 10;
+    integ = 64'd512 << 13;
     fine_model = 512;
 
     #1 rst_n = 1'b0;
@@ -148,7 +153,7 @@ module filter_tb;
     write_register(4'd7, 8'd3);
     read_register(4'd7, value);   expect_equal("window floor", value, 8);
     read_register(4'd4, value);   expect_equal("fine start low", value, 8'hf4);
-    integ = 64'h1f4 << 10;
+    integ = 64'h1f4 << 13;
     fine_model = 'h1f4;
 
     repeat (8) @(posedge clk_ref);
@@ -169,7 +174,7 @@ module filter_tb;
     repeat (30) push(7, 0);
     repeat (15) push(0, 0);
     push(9, 0);
-    repeat (40) push(15, 0);
+    repeat (20) push(15, 0);
     repeat (60) push(-15, 0);
     repeat (40) push(-1, 0);
     run_plan();

@@ -23,12 +23,13 @@ module loop_tb;
   logic [4:0]  p;
   logic [3:0]  ext;
   logic        div_rst, cnt_en, cnt_clr, lock, lol, calfail;
+  logic [2:0]  dither;
 
   int failures = 0;
 
   adpll_ctrl dut (
     .clk_ref, .rst_n, .tdc_q, .fb, .count, .addr, .wdata, .we, .rdata,
-    .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail
+    .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
   );
 
   // reference with phase steps
@@ -111,12 +112,14 @@ module loop_tb;
   end
 
   // vernier tdc: valid 3 ns after the rising edge, reset 0.5 ns after the falling edge
-  int reading = 0;
+  int reading = 0, reading8 = 0;
   always @(posedge clk_ref) begin
     real start;
+    logic [2:0] dither_at_start;
     real delay;
     int  ones;
-    start = $realtime;
+    dither_at_start = dither;
+    start = $realtime + real'(dither) * STEP_PS / 8.0;
     #3000.0;
     delay = last_feedback - start;
     if (delay >= 0.0)
@@ -126,6 +129,7 @@ module loop_tb;
     else
       ones = 32;
     reading = ones - 16;
+    reading8 = 8 * reading + int'(dither_at_start);
     tdc_q = (ones == 32) ? 32'hffff_ffff : (32'd1 << ones) - 32'd1;
   end
 
@@ -133,12 +137,12 @@ module loop_tb;
     #500.0 tdc_q = 32'd0;
   end
 
-  // lock must follow at least 64 consecutive readings within two steps
+  // lock must follow at least 64 consecutive readings within 2.5 steps, in eighths
   int  quiet_run = 0, quiet_before = 0;
   bit  lock_before = 1'b0;
   always @(negedge clk_ref) begin
     quiet_before = quiet_run;
-    quiet_run = (reading >= -2 && reading <= 2) ? quiet_run + 1 : 0;
+    quiet_run = (reading8 >= -20 && reading8 <= 20) ? quiet_run + 1 : 0;
     #1.0;
     if (lock && !lock_before) check("64 quiet readings before lock", quiet_before >= 64);
     lock_before = lock;

@@ -25,8 +25,11 @@ module adpll_ctrl #(
     output logic cnt_clr,
     output logic lock,
     output logic lol,
-    output logic calfail
+    output logic calfail,
+    output logic [2:0] dither
 );
+
+  assign dither = 3'd0;
 
   // fixed gains: kp = 20, ki = 102/1024
   localparam int KP = 20;
