@@ -26,7 +26,7 @@ VFLAGS := --cc --build -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module adpll_c
 MEASURE_OBJS := $(BUILD)/obj/measure.o
 PARTS_OBJS := $(BUILD)/obj/loop_parts.o $(BUILD)/obj/params.o $(MEASURE_OBJS)
 
-.PHONY: all test clean
+.PHONY: all test clean logic-bench
 
 all: $(BIN)/measure $(BIN)/adpll_model
 
@@ -82,3 +82,13 @@ test: all $(BUILD)/tests/test_measure $(BUILD)/tests/test_parts $(BUILD)/stub/ad
 
 clean:
 	rm -rf $(BUILD) $(BIN)/measure $(BIN)/adpll_model
+
+# logic bench: the model around the project logic, with its own cases
+$(BUILD)/logic/logic_bench.o: logic_bench.cpp adpll_model.cpp loop.hpp loop_parts.hpp measure.hpp params.hpp
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(BIN)/logic_bench: $(BUILD)/logic/logic_bench.o $(BUILD)/logic/loop.o $(PARTS_OBJS) $(BUILD)/logic/stamp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(BUILD)/logic/Vadpll_ctrl__ALL.a $(BUILD)/logic/libverilated.a -pthread -o $@
+
+logic-bench: $(BIN)/logic_bench

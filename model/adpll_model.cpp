@@ -261,6 +261,8 @@ int run_small_signal(const std::vector<std::string>& words) {
 
 }  // namespace
 
+// the logic bench includes this file for its parameter handling and brings its own main
+#ifndef ADPLL_MODEL_NO_MAIN
 int main(int argc, char** argv) {
     try {
         std::vector<std::string> words(argv + 1, argv + argc);
@@ -293,3 +295,4 @@ int main(int argc, char** argv) {
         return 1;
     }
 }
+#endif

@@ -24,6 +24,7 @@ struct Event {
     int coarse = 0;
     int fine = 0;
     int i1 = 0;
+    long period = 0;
 };
 
 struct Later {
@@ -45,6 +46,7 @@ private:
     void output_edge(double time);
     void first_cell_edge();
     void capture(long period, double time);
+    void bench_edge(long period, double time);
 
     const LoopSettings& settings_;
     DcoLaw law_;
@@ -71,6 +73,9 @@ private:
 
     bool last_div_rst_ = false;
     bool last_lock_ = false;
+    bool last_lol_ = false;
+    bool bench_rst_n_ = true;
+    double dco_offset_ = 0.0;
     bool last_cnt_en_ = false;
     double window_start_ = 0.0;
     bool window_pending_ = false;
@@ -152,6 +157,10 @@ void Simulation::evaluate(double time) {
             write_period_ = std::lround(time / ref_period_) + settings_.write_delay_periods;
     }
     last_lock_ = lock;
+
+    bool lol = logic_->lol;
+    if (lol && !last_lol_) result_.lol_rises.push_back(time);
+    last_lol_ = lol;
 }
 
 void Simulation::first_cell_edge() {
@@ -210,6 +219,40 @@ void Simulation::capture(long period, double time) {
                                applied_i1_, static_cast<bool>(logic_->lock), nearest});
 }
 
+void Simulation::bench_edge(long period, double time) {
+    BenchPort port{};
+    port.period = period;
+    port.time = time;
+    port.rdata = logic_->rdata;
+    port.coarse = logic_->coarse;
+    port.fine = logic_->fine;
+    port.i1 = logic_->i1;
+    port.dither = logic_->dither;
+    port.div_rst = logic_->div_rst;
+    port.lock = logic_->lock;
+    port.lol = logic_->lol;
+    port.calfail = logic_->calfail;
+    port.rst_n = period >= settings_.reset_periods && bench_rst_n_;
+    port.we = logic_->we;
+    port.addr = logic_->addr;
+    port.wdata = logic_->wdata;
+    port.dco_offset = dco_offset_;
+
+    settings_.on_rise(port);
+
+    if (period >= settings_.reset_periods) {
+        bench_rst_n_ = port.rst_n;
+        logic_->rst_n = port.rst_n;
+    }
+    logic_->we = port.we;
+    logic_->addr = port.addr & 15u;
+    logic_->wdata = port.wdata & 255u;
+    if (port.dco_offset != dco_offset_) {
+        dco_offset_ = port.dco_offset;
+        dco_.retune(time, law_.frequency(applied_coarse_, applied_fine_, applied_i1_) + dco_offset_);
+    }
+}
+
 LoopRun Simulation::run() {
     logic_->clk_ref = 0;
     logic_->we = 0;
@@ -236,12 +279,16 @@ LoopRun Simulation::run() {
 
     // reference edges
     for (long period = 0; period <= last_period_; ++period) {
-        schedule({rise_time(period), 0, Kind::reference_rise});
-        schedule({rise_time(period) + 0.5 * ref_period_, 0, Kind::reference_fall});
+        if (period >= settings_.gap_start && period < settings_.gap_start + settings_.gap_periods)
+            continue;
+        Event rise{rise_time(period), 0, Kind::reference_rise};
+        Event fall{rise_time(period) + 0.5 * ref_period_, 0, Kind::reference_fall};
+        rise.period = fall.period = period;
+        schedule(rise);
+        schedule(fall);
     }
 
     // event loop, DCO edges first on a tie
-    long rise_count = 0, fall_count = 0;
     while (!queue_.empty()) {
         double edge = settings_.dco_dead ? INFINITY : dco_.next_edge();
         if (edge <= queue_.top().time) {
@@ -256,9 +303,9 @@ LoopRun Simulation::run() {
 
         switch (event.kind) {
         case Kind::reference_rise: {
-            long period = rise_count++;
+            long period = event.period;
             if (period == settings_.reset_periods) {
-                logic_->rst_n = 1;
+                logic_->rst_n = bench_rst_n_;
                 result_.release_time = event.time;
             }
             if (window_pending_) {
@@ -283,6 +330,7 @@ LoopRun Simulation::run() {
                 logic_->wdata = write->data;
                 logic_->we = 1;
             }
+            if (settings_.on_rise) bench_edge(period, event.time);
             logic_->clk_ref = 1;
             evaluate(event.time);
 
@@ -291,7 +339,7 @@ LoopRun Simulation::run() {
             break;
         }
         case Kind::reference_fall:
-            capture(fall_count++, event.time);
+            capture(event.period, event.time);
             break;
         case Kind::feedback_rise:
             feedback_ = true;
@@ -306,11 +354,11 @@ LoopRun Simulation::run() {
             applied_coarse_ = event.coarse;
             applied_fine_ = event.fine;
             applied_i1_ = event.i1;
-            dco_.retune(event.time, law_.frequency(event.coarse, event.fine, event.i1));
+            dco_.retune(event.time, law_.frequency(event.coarse, event.fine, event.i1) + dco_offset_);
             result_.codes.push_back({event.time, event.coarse, event.fine, event.i1});
             break;
         }
-        if (fall_count > last_period_ && event.kind == Kind::reference_fall) break;
+        if (event.period == last_period_ && event.kind == Kind::reference_fall) break;
     }
 
     result_.final_frequency = dco_.frequency();

@@ -2,6 +2,7 @@
 
 #include "loop_parts.hpp"
 
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -11,6 +12,21 @@ namespace fantail {
 struct RegisterWrite {
     unsigned address;
     unsigned data;
+};
+
+// Register port, reset and DCO offset at one reference rising edge, for benches that act on
+// the logic while it runs. Outputs are those present before the edge.
+struct BenchPort {
+    long period;
+    double time;
+
+    unsigned rdata, coarse, fine, i1, dither;
+    bool div_rst, lock, lol, calfail;
+
+    bool rst_n;
+    bool we;
+    unsigned addr, wdata;
+    double dco_offset;
 };
 
 struct LoopSettings {
@@ -36,6 +52,12 @@ struct LoopSettings {
     std::vector<RegisterWrite> writes_at_start;
     std::vector<RegisterWrite> writes_after_lock;
     long write_delay_periods;
+
+    // reference edges left out (none when gap_periods is 0)
+    long gap_start = -1;
+    long gap_periods = 0;
+
+    std::function<void(BenchPort&)> on_rise;
 };
 
 struct PeriodLog {
@@ -69,6 +91,7 @@ struct LoopRun {
     std::vector<CountWindow> windows;
     std::vector<CodeChange> codes;
     std::vector<double> lock_rises;
+    std::vector<double> lol_rises;
     double release_time = 0.0;
     double final_frequency = 0.0;
     int final_modulus = 0;

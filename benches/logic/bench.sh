@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# Sign-off logic bench: the Icarus reset test and the cases of the logic closed around the loop
+# model at tt. Prints failures, lol_periods and unknown_outputs as "name = value".
+# RUN_DIR overrides the build folder (build/logic_bench).
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+dir=${RUN_DIR:-$root/build/logic_bench}
+mkdir -p "$dir"
+
+# reset test
+RUN_DIR=$dir/reset bash "$root/benches/logic/run.sh" reset > "$dir/reset.txt"
+unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$dir/reset.txt")
+if [ -z "$unknown" ]; then
+  echo "bench.sh: the reset test printed no unknown_outputs" >&2
+  exit 1
+fi
+
+# the model around the verilated logic, with the model's own tt parameters
+make -C "$root/model" logic-bench > "$dir/build.log" 2>&1
+"$root/build/bin/logic_bench" "$root/model/typical.params" > "$dir/cases.txt"
+failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$dir/cases.txt")
+lol_periods=$(sed -n 's/^lol_periods = \([0-9][0-9.]*\)$/\1/p' "$dir/cases.txt")
+if [ -z "$failures" ]; then
+  echo "bench.sh: the logic bench printed no failures figure" >&2
+  exit 1
+fi
+
+sed -n 's/^case /# case /p' "$dir/cases.txt"
+echo "unknown_outputs = $unknown"
+echo "failures = $failures"
+if [ -n "$lol_periods" ]; then
+  echo "lol_periods = $lol_periods"
+else
+  echo "bench.sh: no lol_periods, the reference-stop case found no loss of lock" >&2
+fi

@@ -1,0 +1,509 @@
+#define ADPLL_MODEL_NO_MAIN
+#include "adpll_model.cpp"
+
+#include <deque>
+#include <functional>
+#include <sstream>
+
+namespace {
+
+// register map
+constexpr unsigned control_register = 0, status_register = 1;
+constexpr unsigned hold_bit = 0x01, n32_bit = 0x02, lol_clear_bit = 0x10, page_bit = 0x80;
+constexpr unsigned locked_state = 7;
+
+// page 1
+constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measured_low = 5,
+                   measured_high = 6, band_step_register = 7, refine_gain_register = 8,
+                   result_register = 9;
+
+// reset values of the logic
+constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
+constexpr unsigned target_reset = 2921, band_step_reset = 140, refine_gain_reset = 105;
+constexpr unsigned exponent_reset = 51;
+
+// sum of the squared measurement weights times 128 (the fine step over two)
+constexpr double measure_scale = 172032.0;
+
+struct Observation {
+    long period;
+    double time;
+    unsigned coarse, fine, i1;
+    bool div_rst, lock, lol, calfail;
+    int state;  // -1 when the status was not on the port
+};
+
+// register operations, one a period, in the order given
+class Port {
+public:
+    void write(unsigned address, unsigned data) { operations_.push_back({address, data, nullptr, 0}); }
+    void read(unsigned address, unsigned* into) { operations_.push_back({address, 0, into, 0}); }
+    void reset(int periods) { operations_.push_back({0, 0, nullptr, periods}); }
+    bool idle() const { return operations_.empty() && !reading_ && low_ == 0; }
+
+    void step(BenchPort& port) {
+        port.we = false;
+        if (reading_) {
+            *reading_ = port.rdata;
+            reading_ = nullptr;
+        }
+        if (low_ > 0) {
+            port.rst_n = --low_ == 0;
+            return;
+        }
+        port.addr = status_register;
+        if (operations_.empty()) return;
+
+        Operation next = operations_.front();
+        operations_.pop_front();
+        if (next.reset_periods > 0) {
+            port.rst_n = false;
+            low_ = next.reset_periods;
+        } else if (next.into) {
+            port.addr = next.address;
+            reading_ = next.into;
+        } else {
+            port.addr = next.address;
+            port.wdata = next.data;
+            port.we = true;
+        }
+    }
+
+    // status is on rdata when the last period presented its address
+    int status(const BenchPort& port) const { return last_status_ ? static_cast<int>(port.rdata) : -1; }
+    void note_address(const BenchPort& port) { last_status_ = port.addr == status_register && !port.we; }
+
+private:
+    struct Operation {
+        unsigned address, data;
+        unsigned* into;
+        int reset_periods;
+    };
+    std::deque<Operation> operations_;
+    unsigned* reading_ = nullptr;
+    int low_ = 0;
+    bool last_status_ = false;
+};
+
+struct Case {
+    explicit Case(const LoopSettings& base) : settings(base) {}
+
+    LoopSettings settings;
+    Port port;
+    std::vector<Observation> seen;
+    std::function<void(Case&, BenchPort&)> action;
+    LoopRun run;
+    long start = 0;
+
+    const Observation* at(long period) const {
+        for (const Observation& o : seen)
+            if (o.period == period) return &o;
+        return nullptr;
+    }
+};
+
+class Bench {
+public:
+    explicit Bench(const Params& params) : params_(params), base_(settings_from(params)) {
+        base_.writes_at_start.clear();
+        base_.writes_after_lock.clear();
+        exponent_code_ = fitted_exponent();
+    }
+
+    void run_all();
+
+private:
+    unsigned fitted_exponent() const;
+    void setup(Case& c, unsigned control, long coarse) const;
+    void execute(Case& c) const;
+    void report(const std::string& name, bool pass, const std::string& detail);
+    double target_kdco(int modulus) const;
+    double fine_gain(const DcoSettings& dco, int coarse, int fine, int i1) const;
+
+    void cold_start(int modulus, long coarse);
+    void trim(double ratio);
+    void dead_oscillator();
+    void reference_stop();
+    void drift();
+    void hold_in_sequence();
+    void reset_in_sequence();
+    void read_back();
+
+    const Params& params_;
+    LoopSettings base_;
+    unsigned exponent_code_ = exponent_reset;
+    int failures_ = 0;
+
+public:
+    double lol_periods = NAN;
+    int failures() const { return failures_; }
+};
+
+// k of the model's own law, R proportional to I1^k, from the fine gain at two I1 codes
+unsigned Bench::fitted_exponent() const {
+    double offset = base_.dco.i1_offset;
+    int low = 20, high = 40;
+    double gain_low = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, low);
+    double gain_high = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, high);
+    double k = std::log(gain_high / gain_low) / std::log((high + offset) / (low + offset));
+    return static_cast<unsigned>(std::lround(std::clamp(k, 0.25, 3.9) * 64.0));
+}
+
+double Bench::fine_gain(const DcoSettings& dco, int coarse, int fine, int i1) const {
+    DcoLaw law(dco);
+    int low = std::max(0, fine - 256), high = std::min(1023, fine + 256);
+    return (law.frequency(coarse, high, i1) - law.frequency(coarse, low, i1)) / (high - low);
+}
+
+// Kdco that the trim aims at: the gain target in eighths of a step a period for each code
+double Bench::target_kdco(int modulus) const {
+    double eighths = target_reset / measure_scale;
+    double ref = base_.ref_frequency;
+    return eighths / 8.0 * base_.tdc.step * modulus * ref * ref;
+}
+
+void Bench::setup(Case& c, unsigned control, long coarse) const {
+    c.port.write(control_register, control | hold_bit);
+    if (coarse >= 0) {
+        c.port.write(2, static_cast<unsigned>(coarse) & 0xff);
+        c.port.write(3, static_cast<unsigned>(coarse) >> 8);
+    }
+    c.port.write(control_register, control | hold_bit | page_bit);
+    c.port.write(exponent_register, exponent_code_);
+    c.port.write(control_register, control);
+}
+
+void Bench::execute(Case& c) const {
+    c.settings.on_rise = [&c](BenchPort& port) {
+        if (port.period >= c.settings.reset_periods + c.start) {
+            if (c.action) c.action(c, port);
+            c.port.step(port);
+        }
+        c.seen.push_back({port.period, port.time, port.coarse, port.fine, port.i1, port.div_rst,
+                          port.lock, port.lol, port.calfail, c.port.status(port) >= 0 ? static_cast<int>(port.rdata & 7u) : -1});
+        c.port.note_address(port);
+    };
+    c.run = simulate(c.settings);
+}
+
+void Bench::report(const std::string& name, bool pass, const std::string& detail) {
+    if (!pass) ++failures_;
+    std::printf("case %s: %s, %s\n", name.c_str(), pass ? "pass" : "FAIL", detail.c_str());
+}
+
+std::string format(const char* pattern, double a, double b = 0, double c = 0, double d = 0) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+bool held_lock(const LoopRun& run, std::size_t periods, double dco_period) {
+    std::vector<PeriodRecord> records;
+    for (const PeriodLog& period : run.periods)
+        records.push_back({period.time, period.error, period.fine, period.lock, period.feedback_minus_reference});
+    return lock_decision(records, {periods, 2, dco_period});
+}
+
+double first_lock_us(const LoopRun& run) {
+    return run.lock_rises.empty() ? NAN : (run.lock_rises.front() - run.release_time) * 1e6;
+}
+
+void Bench::cold_start(int modulus, long coarse) {
+    Case c(base_);
+    c.settings.run_periods = 3000;
+    c.settings.step_period = -1;
+    c.start = 4;
+    setup(c, modulus == 32 ? n32_bit : 0, coarse);
+    execute(c);
+
+    double lock_us = first_lock_us(c.run);
+    double target = modulus * base_.ref_frequency;
+    bool locked = held_lock(c.run, 64, 1.0 / target);
+    bool pass = locked && !c.run.calfail && !c.run.lol && lock_us <= 20.0;
+    report("cold_start_n" + std::to_string(modulus) + "_coarse" + std::to_string(coarse), pass,
+           format("lock %.2f us, coarse %.0f, fine %.0f, i1 %.0f", lock_us, c.run.periods.back().coarse,
+                  c.run.periods.back().fine, c.run.periods.back().i1) +
+               (c.run.calfail ? ", calfail" : "") + (locked ? "" : ", not locked at the end"));
+}
+
+void Bench::trim(double ratio) {
+    Case c(base_);
+    c.settings.dco.kdco *= ratio;
+    c.settings.dco.fine_range *= ratio;
+    c.settings.run_periods = 3000;
+    c.settings.step_period = -1;
+    c.start = 4;
+    setup(c, n32_bit, -1);
+    unsigned measured_low_byte = 0, measured_high_byte = 0, result = 0;
+    bool asked = false;
+    c.action = [&](Case& self, BenchPort& port) {
+        if (!asked && port.period > 2900 && self.port.idle()) {
+            asked = true;
+            self.port.write(control_register, n32_bit | page_bit);
+            self.port.read(measured_low, &measured_low_byte);
+            self.port.read(measured_high, &measured_high_byte);
+            self.port.read(result_register, &result);
+            self.port.write(control_register, n32_bit);
+        }
+    };
+    execute(c);
+
+    const PeriodLog& last = c.run.periods.back();
+    double gain = fine_gain(c.settings.dco, last.coarse, last.fine, last.i1);
+    double error = gain / target_kdco(32) - 1.0;
+    double measured = (measured_high_byte << 8 | measured_low_byte) / static_cast<double>(target_reset);
+    bool locked = held_lock(c.run, 64, 1.0 / (32 * base_.ref_frequency));
+    bool pass = locked && !c.run.calfail && std::fabs(error) <= 0.08 && first_lock_us(c.run) <= 20.0;
+    report("trim_" + format("%.1f", ratio) + "_gstar", pass,
+           format("lock %.2f us, i1 %.0f, gain after trim %+.1f%% of target, last reading %.3f of target",
+                  first_lock_us(c.run), last.i1, error * 100.0, measured) +
+               format(", passes %.0f", result & 3u) + (c.run.calfail ? ", calfail" : ""));
+}
+
+void Bench::dead_oscillator() {
+    Case c(base_);
+    c.settings.dco_dead = true;
+    c.settings.run_periods = 1500;
+    c.settings.step_period = -1;
+    execute(c);
+
+    long calfail_period = -1;
+    bool lock_seen = false, status_calfail = false;
+    for (const Observation& o : c.seen) {
+        if (o.calfail && calfail_period < 0) calfail_period = o.period - c.settings.reset_periods;
+        lock_seen = lock_seen || o.lock;
+    }
+    const Observation& last = c.seen.back();
+    status_calfail = last.state >= 0 && last.calfail;
+    bool pass = calfail_period > 0 && !lock_seen && status_calfail;
+    report("dead_oscillator", pass, format("calfail %.0f periods after reset", calfail_period));
+}
+
+void Bench::reference_stop() {
+    Case c(base_);
+    const long gap = 2400, length = 200;
+    c.settings.run_periods = gap + length + 1400;
+    c.settings.step_period = -1;
+    c.settings.gap_start = gap;
+    c.settings.gap_periods = length;
+    c.start = 4;
+    setup(c, n32_bit, -1);
+    bool cleared = false;
+    c.action = [&](Case& self, BenchPort& port) {
+        if (!cleared && port.period >= gap + length + 150) {
+            cleared = true;
+            self.port.write(control_register, n32_bit | lol_clear_bit);
+        }
+    };
+    execute(c);
+
+    double last_edge = gap - 1;
+    double ref_period = 1.0 / base_.ref_frequency;
+    double lol_time = NAN;
+    for (double t : c.run.lol_rises)
+        if (t > last_edge * ref_period) {
+            lol_time = t;
+            break;
+        }
+    const Observation* before = c.at(gap - 1);
+    const Observation* back = c.at(gap + length);
+    const Observation* later = c.at(gap + length + 100);
+    const Observation* end = &c.seen.back();
+    lol_periods = (lol_time - last_edge * ref_period) / ref_period;
+    bool pass = before && before->lock && !std::isnan(lol_time) && lol_periods <= 64.0 && back && back->lol &&
+                !back->lock && later && later->lol && !later->lock && !end->lol && end->lock;
+    report("reference_stop", pass,
+           format("lol %.1f periods after the last reference edge", lol_periods) +
+               (before && before->lock ? "" : ", no lock before the stop") +
+               (later && later->lol ? ", lol sticky" : ", lol not sticky") +
+               (end->lock && !end->lol ? ", relocked after clear" : ", no lock after clear"));
+}
+
+void Bench::drift() {
+    Case c(base_);
+    const long from = 2400, length = 1800;
+    const double slope = -0.6e12;  // hertz a second, 9 MHz over the ramp
+    c.settings.run_periods = from + length + 400;
+    c.settings.step_period = -1;
+    c.start = 4;
+    setup(c, n32_bit, -1);
+    c.action = [&](Case&, BenchPort& port) {
+        if (port.period >= from && port.period <= from + length)
+            port.dco_offset = slope * (port.time - from / base_.ref_frequency);
+    };
+    execute(c);
+
+    int moves = 0;
+    bool lock_kept = true, rail = false, saturated = false;
+    for (std::size_t k = 1; k < c.seen.size(); ++k) {
+        const Observation& o = c.seen[k];
+        if (o.period < from) continue;
+        if (o.coarse != c.seen[k - 1].coarse) ++moves;
+        lock_kept = lock_kept && o.lock && !o.lol;
+        rail = rail || o.fine == 0 || o.fine == 1023;
+    }
+    for (const PeriodLog& p : c.run.periods)
+        if (p.time >= from / base_.ref_frequency && std::abs(p.error) >= 16) saturated = true;
+    bool pass = lock_kept && moves >= 2 && !rail && !saturated;
+    report("temperature_drift", pass,
+           format("%.0f band moves over a 9 MHz drift", moves) + (lock_kept ? ", lock held" : ", lock lost") +
+               (rail ? ", fine code at a rail" : "") + (saturated ? ", tdc saturated" : ""));
+}
+
+void Bench::hold_in_sequence() {
+    Case c(base_);
+    const long hold_at = 60, hold_periods = 30;
+    c.settings.run_periods = 3200;
+    c.settings.step_period = -1;
+    c.start = 4;
+    setup(c, n32_bit, -1);
+    bool held = false, released = false;
+    c.action = [&](Case& self, BenchPort& port) {
+        if (!held && port.period >= hold_at) {
+            held = true;
+            self.port.write(control_register, n32_bit | hold_bit);
+        }
+        if (!released && port.period >= hold_at + hold_periods) {
+            released = true;
+            self.port.write(control_register, n32_bit);
+        }
+    };
+    execute(c);
+
+    bool quiet = true;
+    for (long p = hold_at + 3; p < hold_at + hold_periods; ++p) {
+        const Observation* o = c.at(p);
+        if (!o || !o->div_rst || o->lock || o->calfail || (o->state >= 0 && o->state != 0)) quiet = false;
+    }
+    bool locked = held_lock(c.run, 64, 1.0 / (32 * base_.ref_frequency));
+    bool pass = quiet && locked && !c.run.calfail;
+    report("hold_in_sequence", pass,
+           std::string(quiet ? "bias held" : "not held in bias") + (locked ? ", lock after release" : ", no lock after release"));
+}
+
+void Bench::reset_in_sequence() {
+    Case c(base_);
+    const long reset_at = 400;
+    c.settings.run_periods = 3400;
+    c.settings.step_period = -1;
+    c.start = 4;
+    setup(c, n32_bit, 100);
+    bool done = false;
+    c.action = [&](Case& self, BenchPort& port) {
+        if (!done && port.period >= reset_at) {
+            done = true;
+            self.port.reset(3);
+        }
+    };
+    execute(c);
+
+    const Observation* o = nullptr;
+    for (long p = reset_at; p < reset_at + 4 && !o; ++p) {
+        const Observation* candidate = c.at(p + 1);
+        if (candidate && candidate->div_rst) o = candidate;
+    }
+    bool cleared = o && o->coarse == preset_coarse && o->fine == preset_fine && o->i1 == preset_i1 && !o->lock &&
+                   !o->lol && !o->calfail;
+    bool locked = held_lock(c.run, 64, 1.0 / (32 * base_.ref_frequency));
+    bool pass = cleared && locked && !c.run.calfail;
+    report("reset_in_sequence", pass,
+           std::string(cleared ? "reset values" : "outputs not at reset values") + (locked ? ", lock after release" : ", no lock after release"));
+}
+
+void Bench::read_back() {
+    Case c(base_);
+    c.settings.run_periods = 120;
+    c.settings.step_period = -1;
+    c.start = 4;
+
+    struct Check {
+        const char* name;
+        unsigned page, address, expected;
+        unsigned value = 0;
+    };
+    std::vector<Check> checks{
+        {"kp reset", 0, 10, 20},           {"ki reset", 0, 11, 102},
+        {"window reset", 0, 7, 8},         {"i1 reset", 0, 6, preset_i1},
+        {"exponent reset", 1, exponent_register, exponent_reset},
+        {"target low reset", 1, target_low, target_reset & 0xff},
+        {"target high reset", 1, target_high, target_reset >> 8},
+        {"band step reset", 1, band_step_register, band_step_reset},
+        {"refine gain reset", 1, refine_gain_register, refine_gain_reset},
+    };
+    std::vector<Check> written{
+        {"kp", 0, 10, 0x5a},         {"ki", 0, 11, 0xa5},         {"window", 0, 7, 0x93},
+        {"i1", 0, 6, 0x2d},          {"bias wait", 0, 12, 0x11},  {"align", 0, 13, 0x15},
+        {"coarse low", 0, 2, 0xc3},  {"coarse high", 0, 3, 0x01}, {"fine low", 0, 4, 0x3c},
+        {"fine high", 0, 5, 0x02},   {"exponent", 1, exponent_register, 0x66},
+        {"target low", 1, target_low, 0x34}, {"target high", 1, target_high, 0x12},
+        {"band step", 1, band_step_register, 0x77}, {"refine gain", 1, refine_gain_register, 0x48},
+    };
+
+    unsigned page = 0;
+    auto select = [&](unsigned wanted) {
+        if (wanted != page) c.port.write(control_register, n32_bit | hold_bit | (wanted ? page_bit : 0));
+        page = wanted;
+    };
+    c.port.write(control_register, n32_bit | hold_bit);
+    for (Check& check : checks) {
+        select(check.page);
+        c.port.read(check.address, &check.value);
+    }
+    for (Check& check : written) {
+        select(check.page);
+        c.port.write(check.address, check.expected);
+    }
+    for (Check& check : written) {
+        select(check.page);
+        c.port.read(check.address, &check.value);
+    }
+    unsigned control_value = 0;
+    c.port.read(control_register, &control_value);
+    execute(c);
+
+    std::string misses;
+    for (const std::vector<Check>* list : {&checks, &written})
+        for (const Check& check : *list)
+            if (check.value != check.expected)
+                misses += std::string(" ") + check.name + format(" reads %.0f, not %.0f;", check.value, check.expected);
+    unsigned wanted_control = n32_bit | hold_bit | (page ? page_bit : 0);
+    if (control_value != wanted_control) misses += format(" control reads %.0f, not %.0f;", control_value, wanted_control);
+    if (!c.port.idle()) misses += " port operations left over;";
+    report("register_read_back", misses.empty(),
+           misses.empty() ? format("%.0f registers", checks.size() + written.size() + 1) : misses.substr(1));
+}
+
+void Bench::run_all() {
+    for (long coarse : {0L, 256L, 511L}) cold_start(32, coarse);
+    for (long coarse : {0L, 170L, 511L}) cold_start(31, coarse);
+    trim(0.7);
+    trim(1.4);
+    dead_oscillator();
+    reference_stop();
+    drift();
+    hold_in_sequence();
+    reset_in_sequence();
+    read_back();
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic_bench PARAMS\n");
+        return 2;
+    }
+    try {
+        Params params(numeric_keys, text_keys);
+        params.load(argv[1]);
+        params.require_all();
+        Bench bench(params);
+        bench.run_all();
+        std::printf("failures = %d\n", bench.failures());
+        if (!std::isnan(bench.lol_periods)) std::printf("lol_periods = %.1f\n", bench.lol_periods);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+}
