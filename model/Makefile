@@ -84,10 +84,11 @@ clean:
 	rm -rf $(BUILD) $(BIN)/measure $(BIN)/adpll_model
 
 # logic bench: the model around the project logic, with its own cases
-$(BUILD)/logic/logic_bench.o: logic_bench.cpp adpll_model.cpp loop.hpp loop_parts.hpp measure.hpp params.hpp
-	$(CXX) $(CXXFLAGS) -c $< -o $@
+$(BUILD)/obj/logic_bench.o: logic_bench.cpp adpll_model.cpp loop.hpp loop_parts.hpp measure.hpp params.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Wno-unused-function -Wno-unused-variable -c $< -o $@
 
-$(BIN)/logic_bench: $(BUILD)/logic/logic_bench.o $(BUILD)/logic/loop.o $(PARTS_OBJS) $(BUILD)/logic/stamp
+$(BIN)/logic_bench: $(BUILD)/obj/logic_bench.o $(BUILD)/logic/loop.o $(PARTS_OBJS) $(BUILD)/logic/stamp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(BUILD)/logic/Vadpll_ctrl__ALL.a $(BUILD)/logic/libverilated.a -pthread -o $@
 

@@ -19,11 +19,11 @@ constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measu
 
 // reset values of the logic
 constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
-constexpr unsigned target_reset = 2921, band_step_reset = 140, refine_gain_reset = 105;
+constexpr unsigned target_reset = 5842, band_step_reset = 140, refine_gain_reset = 105;
 constexpr unsigned exponent_reset = 51;
 
 // sum of the squared measurement weights times 128 (the fine step over two)
-constexpr double measure_scale = 172032.0;
+constexpr double measure_scale = 344064.0;
 
 struct Observation {
     long period;

@@ -8,7 +8,8 @@ module adpll_ctrl #(
   parameter logic [7:0] PRESET_WAIT   = 8'd4,     // reference periods of bias wait
   parameter logic [7:0] PRESET_KP     = 8'd20,
   parameter logic [7:0] PRESET_KI     = 8'd102,
-  parameter logic       PRESET_LOCKED = 1'b0      // 1: release straight into lock at gear x1, for transistor runs
+  parameter logic       PRESET_LOCKED = 1'b0,     // 1: release straight into lock at gear x1, for transistor runs
+  parameter logic [7:0] PRESET_K      = 8'd51     // trim exponent k in 1/64, R proportional to I1^k
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -40,12 +41,22 @@ module adpll_ctrl #(
   logic [2:0]        state;
   logic              release_now, slip, filter_load, filter_run;
   logic [1:0]        shift;
-  logic              hold, n32_select, test_start, lol_clear;
-  /* verilator lint_off UNUSEDSIGNAL */
-  // the manual bit only steers the calibration states, which are passed over for now
-  logic              manual;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic [9:0]        start_fine;
+  logic [2:0]        shift_integral;
+  logic              hold, n32_select, test_start, lol_clear, manual;
+  logic [9:0]        start_fine, load_code, integral_code;
+  logic [8:0]        coarse_set;
+  logic [5:0]        i1_set, i1_next;
+  logic              coarse_write, i1_write;
+  logic [7:0]        exponent, band_step, refine_gain;
+  logic [15:0]       target, measured;
+  logic              adjust, count_start, count_done;
+  logic signed [9:0] adjust_codes, offset;
+  logic              measure_start, measure_active, measure_done, measure_rejected;
+  logic              trim_start, trim_busy, trim_done;
+  logic [1:0]        passes;
+  logic              converged;
+  logic [3:0]        cause;
+  logic [5:0]        band_code;
   logic [7:0]        window, kp, ki, bias_wait;
   logic [4:0]        align_offset;
   logic              test_done, test_pass;
@@ -64,10 +75,26 @@ module adpll_ctrl #(
     .clk(clk_ref), .rst_n(reset_n), .tdc_q, .dither(dither_applied), .error, .saturated, .quiet
   );
 
-  adpll_sequencer #(.START_LOCKED(PRESET_LOCKED)) sequencer (
-    .clk(clk_ref), .rst_n(reset_n), .hold, .bias_wait, .lol_clear, .saturated, .quiet,
-    .lost, .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift,
-    .lock(locked), .lol(lol_loop), .calfail
+  adpll_sequencer #(
+    .START_LOCKED(PRESET_LOCKED), .RESET_COARSE(PRESET_COARSE), .RESET_I1(PRESET_I1)
+  ) sequencer (
+    .clk(clk_ref), .rst_n(reset_n), .hold, .manual, .bias_wait, .lol_clear, .saturated, .quiet,
+    .error, .lost, .n32(ext[3]), .fine(integral_code), .coarse_set, .coarse_write, .i1_set, .i1_write,
+    .band_step, .refine_gain, .target, .count_done, .count(test_count), .measure_active,
+    .measure_done, .measure_rejected, .measured, .trim_busy, .trim_done, .i1_next,
+    .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift, .shift_integral,
+    .adjust, .adjust_codes, .count_start, .measure_start, .trim_start, .coarse, .i1, .passes,
+    .converged, .cause, .band_code, .lock(locked), .lol(lol_loop), .calfail
+  );
+
+  adpll_gain_measure gain_measure (
+    .clk(clk_ref), .rst_n(reset_n), .start(measure_start), .error, .saturated,
+    .active(measure_active), .offset, .done(measure_done), .rejected(measure_rejected), .measured
+  );
+
+  adpll_trim trim (
+    .clk(clk_ref), .rst_n(reset_n), .start(trim_start), .measured, .target, .exponent, .i1,
+    .busy(trim_busy), .done(trim_done), .i1_next
   );
 
   adpll_watchdog watchdog (
@@ -78,9 +105,14 @@ module adpll_ctrl #(
   assign lol  = lol_loop || lost;
   assign lock = locked && !lol;
 
+  // calibration starts from mid-code, a manual or preset start from the register
+  assign load_code = (manual || PRESET_LOCKED) ? start_fine : 10'd512;
+
   adpll_loop_filter loop_filter (
     .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),
-    .start_code(start_fine), .error, .shift, .kp, .ki, .reset_code(PRESET_FINE), .fine
+    .start_code(load_code), .error, .shift, .shift_integral,
+    .excite(measure_start || measure_active), .offset, .adjust, .adjust_codes,
+    .kp, .ki, .reset_code(PRESET_FINE), .fine, .integral_code
   );
 
   adpll_divider_control divider_control (
@@ -89,19 +121,23 @@ module adpll_ctrl #(
   );
 
   adpll_self_test self_test (
-    .clk(clk_ref), .rst_n(reset_n), .start(test_start), .window, .n32(ext[3]), .count,
-    .cnt_clr, .cnt_en, .done(test_done), .pass(test_pass), .result(test_count)
+    .clk(clk_ref), .rst_n(reset_n), .start(test_start), .search(count_start), .window,
+    .n32(ext[3]), .count, .cnt_clr, .cnt_en, .done(test_done), .finished(count_done),
+    .pass(test_pass), .result(test_count)
   );
 
   adpll_registers #(
     .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_I1(PRESET_I1),
     .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN),
-    .PRESET_WAIT(PRESET_WAIT), .PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI)
+    .PRESET_WAIT(PRESET_WAIT), .PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI),
+    .PRESET_K(PRESET_K)
   ) registers (
     .clk(clk_ref), .rst_n(reset_n), .addr, .wdata, .we, .rdata,
-    .state, .lock, .lol, .calfail, .test_done, .test_pass, .test_count, .fine,
-    .hold, .n32_select, .manual, .test_start, .lol_clear, .coarse, .start_fine, .i1,
-    .window, .kp, .ki, .bias_wait, .align_offset
+    .state, .lock, .lol, .calfail, .test_done, .test_pass, .test_count, .fine, .coarse, .i1,
+    .measured, .passes, .converged, .cause, .band_code,
+    .hold, .n32_select, .manual, .test_start, .lol_clear, .coarse_set, .coarse_write,
+    .start_fine, .i1_set, .i1_write, .window, .kp, .ki, .bias_wait, .align_offset,
+    .exponent, .target, .band_step, .refine_gain
   );
 
 endmodule

@@ -6,10 +6,16 @@ module adpll_loop_filter (
   input  logic [9:0]        start_code,
   input  logic signed [8:0] error,
   input  logic [1:0]        shift,
+  input  logic [2:0]        shift_integral,
+  input  logic              excite,
+  input  logic signed [9:0] offset,
+  input  logic              adjust,
+  input  logic signed [9:0] adjust_codes,
   input  logic [7:0]        kp,
   input  logic [7:0]        ki,
   input  logic [9:0]        reset_code,
-  output logic [9:0]        fine
+  output logic [9:0]        fine,
+  output logic [9:0]        integral_code
 );
 
   localparam int FRACTION = 13;
@@ -19,12 +25,17 @@ module adpll_loop_filter (
   logic [22:0]        integ;
   logic signed [31:0] integ_step, integ_sum, integ_next;
   logic signed [31:0] prop_step, fine_sum;
-  logic [9:0]         fine_next;
+  logic [9:0]         fine_next, fine_excited, fine_adjusted;
+  logic signed [31:0] held_sum, adjusted, fine_shifted, held_code;
 
   // the error is in eighths of a step, so ki (2^-10 code a step) is 2^-13 code an eighth and
   // kp (a code a step) is 2^10 units of 2^-13 code an eighth
+  // the integrator's own code, without the proportional part, for band decisions
+  assign held_code     = ($signed({9'd0, integ}) + HALF) >>> FRACTION;
+  assign integral_code = (held_code > 32'sd1023) ? 10'd1023 : held_code[9:0];
+
   always_comb begin
-    integ_step = (32'(error) * $signed({1'b0, ki})) <<< shift;
+    integ_step = (32'(error) * $signed({1'b0, ki})) <<< shift_integral;
     prop_step  = ((32'(error) * $signed({1'b0, kp})) <<< shift) <<< (FRACTION - 3);
 
     integ_sum  = $signed({9'd0, integ}) + integ_step;
@@ -36,6 +47,21 @@ module adpll_loop_filter (
     if (fine_sum < 0)              fine_next = 10'd0;
     else if (fine_sum > 32'sd1023) fine_next = 10'd1023;
     else                           fine_next = fine_sum[9:0];
+
+    // code held by the integrator plus the measurement offset
+    held_sum = held_code + 32'(offset);
+    if (held_sum < 0)              fine_excited = 10'd0;
+    else if (held_sum > 32'sd1023) fine_excited = 10'd1023;
+    else                           fine_excited = held_sum[9:0];
+
+    // band move: the integrator takes the code that the coarse step removed or added
+    adjusted = $signed({9'd0, integ}) + (32'(adjust_codes) <<< FRACTION);
+    if (adjusted < 0)              adjusted = '0;
+    else if (adjusted > INTEG_MAX) adjusted = INTEG_MAX;
+    fine_shifted = $signed({22'd0, fine}) + 32'(adjust_codes);
+    if (fine_shifted < 0)              fine_adjusted = 10'd0;
+    else if (fine_shifted > 32'sd1023) fine_adjusted = 10'd1023;
+    else                               fine_adjusted = fine_shifted[9:0];
   end
 
   always_ff @(negedge clk or negedge rst_n)
@@ -45,6 +71,11 @@ module adpll_loop_filter (
     end else if (load) begin
       integ <= {start_code, 13'd0};
       fine  <= start_code;
+    end else if (adjust) begin
+      integ <= adjusted[22:0];
+      fine  <= fine_adjusted;
+    end else if (excite) begin
+      fine  <= fine_excited;
     end else if (run) begin
       integ <= integ_next[22:0];
       fine  <= fine_next;

@@ -2,12 +2,14 @@ module adpll_self_test (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        search,
   input  logic [7:0]  window,
   input  logic        n32,
   input  logic [11:0] count,
   output logic        cnt_clr,
   output logic        cnt_en,
   output logic        done,
+  output logic        finished,
   output logic        pass,
   output logic [11:0] result
 );
@@ -37,14 +39,16 @@ module adpll_self_test (
       cnt_clr   <= 1'b0;
       cnt_en    <= 1'b0;
       done      <= 1'b0;
+      finished  <= 1'b0;
       pass      <= 1'b0;
       result    <= 12'd0;
     end else begin
+      finished <= 1'b0;
       case (step)
         IDLE:
-          if (start) begin
+          if (start || search) begin
             step    <= CLEAR;
-            length  <= window;
+            length  <= search ? 8'd32 : window;
             cnt_clr <= 1'b1;
             done    <= 1'b0;
             pass    <= 1'b0;
@@ -68,8 +72,9 @@ module adpll_self_test (
           if (!settled) begin
             settled <= 1'b1;
           end else begin
-            step   <= IDLE;
-            done   <= 1'b1;
+            step     <= IDLE;
+            done     <= 1'b1;
+            finished <= 1'b1;
             pass   <= difference == 13'd0 || difference == 13'd1 || difference == 13'h1fff;
             result <= count;
           end

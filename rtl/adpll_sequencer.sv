@@ -1,38 +1,71 @@
 module adpll_sequencer #(
-  parameter logic START_LOCKED = 1'b0
+  parameter logic       START_LOCKED = 1'b0,
+  parameter logic [8:0] RESET_COARSE = 9'd256,
+  parameter logic [5:0] RESET_I1     = 6'd28
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       hold,
-  input  logic [7:0] bias_wait,
-  input  logic       lol_clear,
-  input  logic       saturated,
-  input  logic       quiet,
-  input  logic       lost,
-  output logic [2:0] state,
-  output logic       div_rst,
-  output logic       release_now,
-  output logic       slip,
-  output logic       filter_load,
-  output logic       filter_run,
-  output logic [1:0] shift,
-  output logic       lock,
-  output logic       lol,
-  output logic       calfail
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              hold,
+  input  logic              manual,
+  input  logic [7:0]        bias_wait,
+  input  logic              lol_clear,
+  input  logic              saturated,
+  input  logic              quiet,
+  input  logic signed [8:0] error,
+  input  logic              lost,
+  input  logic              n32,
+  input  logic [9:0]        fine,
+
+  input  logic [8:0]        coarse_set,
+  input  logic              coarse_write,
+  input  logic [5:0]        i1_set,
+  input  logic              i1_write,
+  input  logic [7:0]        band_step,
+  input  logic [7:0]        refine_gain,
+  input  logic [15:0]       target,
+
+  input  logic              count_done,
+  input  logic [11:0]       count,
+  input  logic              measure_active,
+  input  logic              measure_done,
+  input  logic              measure_rejected,
+  input  logic [15:0]       measured,
+  input  logic              trim_busy,
+  input  logic              trim_done,
+  input  logic [5:0]        i1_next,
+
+  output logic [2:0]        state,
+  output logic              div_rst,
+  output logic              release_now,
+  output logic              slip,
+  output logic              filter_load,
+  output logic              filter_run,
+  output logic [1:0]        shift,
+  output logic [2:0]        shift_integral,
+  output logic              adjust,
+  output logic signed [9:0] adjust_codes,
+  output logic              count_start,
+  output logic              measure_start,
+  output logic              trim_start,
+  output logic [8:0]        coarse,
+  output logic [5:0]        i1,
+  output logic [1:0]        passes,
+  output logic              converged,
+  output logic [3:0]        cause,
+  output logic [5:0]        band_code,
+  output logic              lock,
+  output logic              lol,
+  output logic              calfail
 );
 
   localparam logic [2:0] BIAS    = 3'd0;
-  localparam logic [2:0] ALIGN   = 3'd2;
-  localparam logic [2:0] ACQUIRE = 3'd4;
-  localparam logic [2:0] LOCKED  = 3'd7;
-
-  // calibration states, passed over until band search, refine and trim exist
-  /* verilator lint_off UNUSEDPARAM */
   localparam logic [2:0] BAND    = 3'd1;
+  localparam logic [2:0] ALIGN   = 3'd2;
   localparam logic [2:0] REFINE  = 3'd3;
+  localparam logic [2:0] ACQUIRE = 3'd4;
   localparam logic [2:0] MEASURE = 3'd5;
   localparam logic [2:0] RETRIM  = 3'd6;
-  /* verilator lint_on UNUSEDPARAM */
+  localparam logic [2:0] LOCKED  = 3'd7;
 
   localparam int GEAR_PERIODS  = 96;
   localparam int SLIP_LIMIT    = 64;
@@ -40,6 +73,26 @@ module adpll_sequencer #(
   localparam int LOCK_QUIET    = 64;
   localparam int LOSS_COUNT    = 8;
   localparam int ACQUIRE_LIMIT = 1023;
+  localparam int TRIM_PASSES   = 3;
+  localparam int REFINE_TRIES  = 4;
+  localparam int MEASURE_TRIES = 3;
+  localparam int TRACK_WAIT    = 16;
+
+  // fine code windows: the measurement needs room for its steps of -252 and +260, and band
+  // tracking keeps the code in the central 60% of the bank
+  localparam logic [9:0] MEASURE_LOW  = 10'd256;
+  localparam logic [9:0] MEASURE_HIGH = 10'd763;
+  localparam logic [9:0] TRACK_LOW    = 10'd205;
+  localparam logic [9:0] TRACK_HIGH   = 10'd818;
+
+  // calfail causes, read back on page 1
+  localparam logic [3:0] NO_COUNT      = 4'd1;
+  localparam logic [3:0] SEARCH_END    = 4'd2;
+  localparam logic [3:0] I1_END        = 4'd3;
+  localparam logic [3:0] TIME_OUT      = 4'd4;
+  localparam logic [3:0] SLIPS         = 4'd5;
+  localparam logic [3:0] REFINE_FAILED = 4'd6;
+  localparam logic [3:0] MEASURE_FAILED = 4'd7;
 
   logic [7:0] bias_count;
   logic [1:0] align_wait;
@@ -49,8 +102,28 @@ module adpll_sequencer #(
   logic [3:0] loss_count;
   logic [7:0] gear_count;
   logic [9:0] acquire_count;
-  logic       running, decide, enter_acquire;
+  logic       running, decide, enter_acquire, loss;
   logic       lost_taken;
+
+  logic       calibrating, realign, band_done, searched_again, trimmed;
+  logic [2:0] band_bit;
+  logic [1:0] band_wait;
+  logic       counting;
+  logic [3:0] refine_step;
+  logic [2:0] refine_tries;
+  logic signed [8:0] refine_first;
+  logic [1:0] measure_tries;
+  logic [4:0] track_wait;
+  logic [5:0] trial, decided, next_bit;
+  logic       finished, move_down, move_up, settled;
+  logic [11:0] count_target;
+
+  logic signed [8:0]  refine_slope;
+  logic signed [18:0] refine_product;
+  logic signed [9:0]  coarse_move;
+  logic signed [10:0] coarse_moved;
+  logic               in_measure_window, below_track, above_track;
+  logic [16:0]        gain_error;
 
   assign running = (state == ALIGN || state == ACQUIRE || state == LOCKED) && !calfail;
 
@@ -58,71 +131,206 @@ module adpll_sequencer #(
   assign decide = running && align_wait == 2'd0 && slip_wait == 2'd0;
 
   assign slip        = decide && saturated && !lock && slip_count != 7'(SLIP_LIMIT);
-  assign release_now = !hold && state == BIAS && {1'b0, bias_count} + 9'd1 >= {1'b0, bias_wait};
+  assign release_now = !hold && state == BIAS && (realign || {1'b0, bias_count} + 9'd1 >= {1'b0, bias_wait});
   assign filter_load = hold || state == BIAS;
-  assign filter_run  = (lock && align_wait == 2'd0) || (decide && !saturated);
+
+  // the filter stays at mid-code from align into refine while calibrating
+  assign filter_run = state != MEASURE && !adjust &&
+                      ((lock && align_wait == 2'd0) ||
+                       (decide && !saturated && !(state == ALIGN && calibrating)));
 
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'(LOCK_QUIET)) ? quiet_count : quiet_count + 7'd1;
 
-  assign enter_acquire = (state == ALIGN && decide && !saturated)
-                      || (state == LOCKED && lock && saturated && loss_count == 4'(LOSS_COUNT - 1))
-                      || (state == LOCKED && lock && lost && !lost_taken);
+  assign loss = (state == LOCKED && lock && saturated && loss_count == 4'(LOSS_COUNT - 1))
+             || (state == LOCKED && lock && lost && !lost_taken);
 
+  assign enter_acquire = (state == ALIGN && decide && !saturated && !calibrating) || loss;
+
+  // Ki follows the square of the gear so that each gear keeps its damping
   always_comb
-    if (gear_count < 8'(GEAR_PERIODS))          shift = 2'd2;
-    else if (gear_count < 8'(2 * GEAR_PERIODS)) shift = 2'd1;
-    else                                        shift = 2'd0;
+    if (gear_count < 8'(GEAR_PERIODS)) begin
+      shift          = 2'd2;
+      shift_integral = 3'd4;
+    end else if (gear_count < 8'(2 * GEAR_PERIODS)) begin
+      shift          = 2'd1;
+      shift_integral = 3'd2;
+    end else begin
+      shift          = 2'd0;
+      shift_integral = 3'd0;
+    end
+
+  // band search counts W = 32 periods, floor(N/2) a period at the target
+  assign count_target = n32 ? 12'd512 : 12'd480;
+  assign count_start  = state == BAND && !counting && band_wait == 2'd0 && !calfail;
+  assign decided      = (count > count_target) ? (trial & ~(6'd1 << band_bit)) : trial;
+  assign next_bit     = (band_bit == 3'd0) ? 6'd0 : (6'd1 << (band_bit - 3'd1));
+
+  // refine: coarse codes = slope in eighths a period times refine_gain / 256
+  always_comb begin
+    refine_slope   = error - refine_first;
+    refine_product = 19'(refine_slope) * $signed({11'd0, refine_gain});
+    if (refine_step == 4'd2) coarse_move = 10'((refine_product + 19'sd256) >>> 9);
+    else                     coarse_move = 10'((refine_product + 19'sd1024) >>> 11);
+    coarse_moved = $signed({2'b00, coarse}) + 11'(coarse_move);
+  end
+
+  assign in_measure_window = fine >= MEASURE_LOW && fine <= MEASURE_HIGH;
+  assign below_track       = fine < TRACK_LOW;
+  assign above_track       = fine > TRACK_HIGH;
+
+  // within 5% of the target
+  assign gain_error = (measured > target) ? 17'(measured - target) : 17'(target - measured);
+  assign converged  = trimmed;
+
+  // band moves, with the integrator offset by the band step: in lock when the code leaves the
+  // central 60%, and at the end of a calibrating acquisition outside the central half
+  assign settled   = gear_count == 8'(2 * GEAR_PERIODS) && quiet_next >= 7'(ACQUIRE_QUIET);
+  assign move_down = (state == LOCKED) ? below_track : fine < MEASURE_LOW;
+  assign move_up   = (state == LOCKED) ? above_track : fine > MEASURE_HIGH;
+  assign adjust    = !calfail && track_wait == 5'd0 &&
+                     (state == LOCKED || (state == ACQUIRE && calibrating && !finished && settled)) &&
+                     ((move_down && coarse != 9'd0) || (move_up && coarse != 9'd511));
+  assign adjust_codes = move_down ? $signed({2'b00, band_step}) : -$signed({2'b00, band_step});
+
+  assign measure_start = state == MEASURE && !measure_active && !measure_done;
+  assign trim_start    = state == RETRIM && !trim_busy && !trim_done;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      state         <= BIAS;
-      div_rst       <= 1'b1;
-      bias_count    <= 8'd0;
-      align_wait    <= 2'd0;
-      slip_wait     <= 2'd0;
-      slip_count    <= 7'd0;
-      quiet_count   <= 7'd0;
-      loss_count    <= 4'd0;
-      gear_count    <= 8'd0;
-      acquire_count <= 10'd0;
-      lock          <= 1'b0;
-      lol           <= 1'b0;
-      calfail       <= 1'b0;
-      lost_taken    <= 1'b0;
+      state          <= BIAS;
+      div_rst        <= 1'b1;
+      bias_count     <= 8'd0;
+      align_wait     <= 2'd0;
+      slip_wait      <= 2'd0;
+      slip_count     <= 7'd0;
+      quiet_count    <= 7'd0;
+      loss_count     <= 4'd0;
+      gear_count     <= 8'd0;
+      acquire_count  <= 10'd0;
+      lock           <= 1'b0;
+      lol            <= 1'b0;
+      calfail        <= 1'b0;
+      lost_taken     <= 1'b0;
+      calibrating    <= 1'b0;
+      realign        <= 1'b0;
+      band_done      <= 1'b0;
+      searched_again <= 1'b0;
+      trimmed        <= 1'b0;
+      finished       <= 1'b0;
+      band_bit       <= 3'd5;
+      band_wait      <= 2'd0;
+      counting       <= 1'b0;
+      trial          <= 6'd0;
+      band_code      <= 6'd0;
+      refine_step    <= 4'd0;
+      refine_tries   <= 3'd0;
+      refine_first   <= 9'sd0;
+      measure_tries  <= 2'd0;
+      track_wait     <= 5'd0;
+      passes         <= 2'd0;
+      cause          <= 4'd0;
+      coarse         <= RESET_COARSE;
+      i1             <= RESET_I1;
     end else if (hold) begin
-      state         <= BIAS;
-      div_rst       <= 1'b1;
-      bias_count    <= 8'd0;
-      align_wait    <= 2'd0;
-      slip_wait     <= 2'd0;
-      slip_count    <= 7'd0;
-      quiet_count   <= 7'd0;
-      loss_count    <= 4'd0;
-      gear_count    <= 8'd0;
-      acquire_count <= 10'd0;
-      lock          <= 1'b0;
-      calfail       <= 1'b0;
+      state          <= BIAS;
+      div_rst        <= 1'b1;
+      bias_count     <= 8'd0;
+      align_wait     <= 2'd0;
+      slip_wait      <= 2'd0;
+      slip_count     <= 7'd0;
+      quiet_count    <= 7'd0;
+      loss_count     <= 4'd0;
+      gear_count     <= 8'd0;
+      acquire_count  <= 10'd0;
+      lock           <= 1'b0;
+      calfail        <= 1'b0;
+      calibrating    <= 1'b0;
+      realign        <= 1'b0;
+      band_done      <= 1'b0;
+      searched_again <= 1'b0;
+      trimmed        <= 1'b0;
+      finished       <= 1'b0;
+      counting       <= 1'b0;
+      refine_tries   <= 3'd0;
+      measure_tries  <= 2'd0;
+      passes         <= 2'd0;
+      cause          <= 4'd0;
+      coarse         <= coarse_set;
+      i1             <= i1_set;
       if (lol_clear) lol <= 1'b0;
-      lost_taken    <= lost;
+      lost_taken     <= lost;
     end else begin
       if (lol_clear) lol <= 1'b0;
       lost_taken <= lost;
+      if (coarse_write) coarse <= coarse_set;
+      if (i1_write)     i1     <= i1_set;
 
-      // bias wait, then release the dividers
+      // bias wait with the register codes, then release the dividers
       if (state == BIAS) begin
+        if (!calibrating) begin
+          if (!coarse_write) coarse <= coarse_set;
+          if (!i1_write)     i1     <= i1_set;
+        end
         if (release_now) begin
           div_rst    <= 1'b0;
           align_wait <= 2'd2;
+          realign    <= 1'b0;
+          bias_count <= 8'd0;
           // a transistor run starts from codes and a phase found beforehand, already in lock
           if (START_LOCKED) begin
             state      <= LOCKED;
             lock       <= 1'b1;
             gear_count <= 8'(2 * GEAR_PERIODS);
+            finished   <= 1'b1;
+          end else if (manual) begin
+            state <= ALIGN;
+          end else if (!band_done) begin
+            state       <= BAND;
+            calibrating <= 1'b1;
+            band_bit    <= 3'd5;
+            trial       <= 6'b100000;
+            coarse      <= 9'b100000_100;
+            band_wait   <= 2'd2;
+            counting    <= 1'b0;
           end else begin
-            state      <= ALIGN;
+            state <= ALIGN;
           end
         end else begin
           bias_count <= bias_count + 8'd1;
+        end
+      end
+
+      // band search over the upper six coarse bits, the lower three at mid-bin
+      if (state == BAND && !calfail) begin
+        if (band_wait != 2'd0) begin
+          band_wait <= band_wait - 2'd1;
+        end else if (!counting) begin
+          counting <= 1'b1;
+        end else if (count_done) begin
+          counting <= 1'b0;
+          if (count == 12'd0) begin
+            calfail <= 1'b1;
+            cause   <= NO_COUNT;
+          end else begin
+            if (band_bit == 3'd0) begin
+              band_code <= decided;
+              if (decided == 6'd0 || decided == 6'd63) begin
+                calfail <= 1'b1;
+                cause   <= SEARCH_END;
+              end else begin
+                coarse    <= {decided, 3'b100};
+                band_done <= 1'b1;
+                state     <= BIAS;
+                div_rst   <= 1'b1;
+                realign   <= 1'b1;
+              end
+            end else begin
+              trial     <= decided | next_bit;
+              coarse    <= {decided | next_bit, 3'b100};
+              band_bit  <= band_bit - 3'd1;
+              band_wait <= 2'd2;
+            end
+          end
         end
       end
 
@@ -136,8 +344,54 @@ module adpll_sequencer #(
           slip_count <= 7'd0;
         else if (slip)
           slip_count <= slip_count + 7'd1;
-        if (decide && saturated && !lock && slip_count == 7'(SLIP_LIMIT))
+        if (decide && saturated && !lock && slip_count == 7'(SLIP_LIMIT)) begin
           calfail <= 1'b1;
+          cause   <= SLIPS;
+        end
+      end
+
+      // first reading inside the tdc range starts refine
+      if (state == ALIGN && decide && !saturated && calibrating) begin
+        state        <= REFINE;
+        refine_step  <= 4'd1;
+        refine_first <= error;
+      end
+
+      // tdc slope over 2 periods, then over 8 periods after the first coarse move; a saturated
+      // reading in either window aligns again, so a slip never enters a slope
+      if (state == REFINE && !calfail) begin
+        refine_step <= refine_step + 4'd1;
+        if (saturated) begin
+          refine_tries <= refine_tries + 3'd1;
+          if (refine_tries == 3'(REFINE_TRIES - 1)) begin
+            if (searched_again) begin
+              calfail <= 1'b1;
+              cause   <= REFINE_FAILED;
+            end else begin
+              searched_again <= 1'b1;
+              band_done      <= 1'b0;
+              refine_tries   <= 3'd0;
+              state          <= BIAS;
+              div_rst        <= 1'b1;
+              realign        <= 1'b1;
+            end
+          end else begin
+            state <= ALIGN;
+          end
+        end else if (refine_step == 4'd2 || refine_step == 4'd12) begin
+          if (coarse_moved < 0)            coarse <= 9'd0;
+          else if (coarse_moved > 11'sd511) coarse <= 9'd511;
+          else                              coarse <= coarse_moved[8:0];
+          if (refine_step == 4'd12) begin
+            state         <= ACQUIRE;
+            quiet_count   <= 7'd0;
+            gear_count    <= 8'd0;
+            acquire_count <= 10'd0;
+            track_wait    <= 5'(TRACK_WAIT);
+          end
+        end else if (refine_step == 4'd4) begin
+          refine_first <= error;
+        end
       end
 
       // acquisition with gear shifting
@@ -145,15 +399,67 @@ module adpll_sequencer #(
         quiet_count <= quiet_next;
         if (gear_count != 8'(2 * GEAR_PERIODS)) gear_count <= gear_count + 8'd1;
       end
+      if (track_wait != 5'd0) track_wait <= track_wait - 5'd1;
       if (state == ACQUIRE && !calfail) begin
         acquire_count <= acquire_count + 10'd1;
-        if (acquire_count == 10'(ACQUIRE_LIMIT))
+        if (acquire_count == 10'(ACQUIRE_LIMIT)) begin
           calfail <= 1'b1;
-        else if (gear_count == 8'(2 * GEAR_PERIODS) && quiet_next >= 7'(ACQUIRE_QUIET))
-          state <= LOCKED;
+          cause   <= TIME_OUT;
+        end else if (settled) begin
+          if (!calibrating || finished) begin
+            state <= LOCKED;
+          end else if (in_measure_window) begin
+            state <= MEASURE;
+          end else if (adjust) begin
+            coarse      <= move_down ? coarse - 9'd1 : coarse + 9'd1;
+            track_wait  <= 5'(TRACK_WAIT);
+            quiet_count <= 7'd0;
+          end
+        end
       end
 
-      // lock and loss of lock
+      // gain measurement with the filter held
+      if (state == MEASURE && measure_done) begin
+        if (measure_rejected) begin
+          measure_tries <= measure_tries + 2'd1;
+          if (measure_tries == 2'(MEASURE_TRIES - 1)) begin
+            calfail <= 1'b1;
+            cause   <= MEASURE_FAILED;
+          end else begin
+            state         <= ACQUIRE;
+            quiet_count   <= 7'd0;
+            acquire_count <= 10'd0;
+          end
+        end else begin
+          measure_tries <= 2'd0;
+          if (20 * int'(gain_error) <= int'(target) || passes == 2'(TRIM_PASSES)) begin
+            trimmed     <= 20 * int'(gain_error) <= int'(target);
+            finished    <= 1'b1;
+            state       <= LOCKED;
+            quiet_count <= 7'd0;
+          end else begin
+            state <= RETRIM;
+          end
+        end
+      end
+
+      // new I1, then align, refine, acquire and measure again
+      if (state == RETRIM && trim_done) begin
+        if (i1_next == 6'd0 || i1_next == 6'd63) begin
+          calfail <= 1'b1;
+          cause   <= I1_END;
+          i1      <= i1_next;
+        end else begin
+          i1           <= i1_next;
+          passes       <= passes + 2'd1;
+          refine_tries <= 3'd0;
+          state        <= BIAS;
+          div_rst      <= 1'b1;
+          realign      <= 1'b1;
+        end
+      end
+
+      // lock, band tracking and loss of lock
       if (state == LOCKED && !calfail) begin
         if (!lock && quiet_next == 7'(LOCK_QUIET))
           lock <= 1'b1;
@@ -165,6 +471,10 @@ module adpll_sequencer #(
         end
         // the watchdog has already flagged the loss, so only restart the acquisition
         if (lock && lost && !lost_taken) lock <= 1'b0;
+        if (adjust) begin
+          coarse     <= move_down ? coarse - 9'd1 : coarse + 9'd1;
+          track_wait <= 5'(TRACK_WAIT);
+        end
       end
 
       // the update made on leaving align already counts as the first of the fast gear

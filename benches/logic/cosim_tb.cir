@@ -36,6 +36,9 @@ meas tran ext3_v find v(ext3) at=100n
 meas tran rdata2_v find v(rdata2) at=100n
 meas tran rdata4_v find v(rdata4) at=100n
 meas tran rdata0_v find v(rdata0) at=100n
+meas tran dither0_v find v(dither0) at=15n
+meas tran dither2_v find v(dither2) at=15n
+meas tran dither0_fall when v(dither0)=0.9 fall=1
 let release_ns = release_ns * 1e9
 let slip_ns = slip_ns * 1e9
 let calfail_ns = calfail_ns * 1e9
@@ -53,6 +56,9 @@ if coarse8_v < 0.9 or fine9_v < 0.9 or i1_2_v < 0.9 or i1_0_v > 0.9 or ext3_v < 
   let failures = failures + 1
 end
 if rdata2_v < 0.9 or rdata4_v < 0.9 or rdata0_v > 0.9
+  let failures = failures + 1
+end
+if dither0_v < 0.9 or dither2_v > 0.9 or dither0_fall < 20n
   let failures = failures + 1
 end
 echo "cosim_release_ns = $&release_ns"

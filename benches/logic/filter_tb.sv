@@ -41,7 +41,7 @@ module filter_tb;
   bit     slip_expected = 0, started = 0;
   int     top_clamps = 0, bottom_clamps = 0;
 
-  adpll_ctrl dut (
+  adpll_ctrl #(.PRESET_CTRL(8'h04)) dut (
     .clk_ref, .rst_n, .tdc_q, .fb(1'b0), .count, .addr, .wdata, .we, .rdata,
     .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
   );
@@ -92,7 +92,7 @@ module filter_tb;
       if (saturated && slip_wait == 0 && !lock) slip_expected = 1;
       if (lock || (!saturated && slip_wait == 0)) begin
         shift = updates < 96 ? 2 : (updates < 192 ? 1 : 0);
-        integ = clamp(integ + ((ki * eighths) << shift), 0, (1 << 23) - 1);
+        integ = clamp(integ + ((ki * eighths) << (2 * shift)), 0, (1 << 23) - 1);
         fine_model = clamp((integ + (((kp * eighths) << shift) << 10) + 4096) >>> 13, 0, 1023);
       end
       slip_wait = slip_expected ? 2 : (slip_wait > 0 ? slip_wait - 1 : 0);
@@ -143,11 +143,13 @@ module filter_tb;
     read_register(4'd6, value);   expect_equal("i1 reset", value, 28);
     read_register(4'd2, value);   expect_equal("coarse low reset", value, 0);
     read_register(4'd3, value);   expect_equal("coarse high reset", value, 1);
-    read_register(4'd0, value);   expect_equal("control reset", value, 8'h02);
+    read_register(4'd0, value);   expect_equal("control reset", value, 8'h06);
+
+    // the manual bit keeps the start-up of release, align and acquire without calibration
     expect_equal("ext for n = 32", ext, 4'b1000);
 
     // hold the loop while the start code is written, then let it run
-    write_register(4'd0, 8'h03);
+    write_register(4'd0, 8'h07);
     write_register(4'd4, 8'hf4);
     write_register(4'd5, 8'h01);
     write_register(4'd7, 8'd3);
@@ -159,7 +161,7 @@ module filter_tb;
     repeat (8) @(posedge clk_ref);
     expect_equal("div_rst held while hold is set", div_rst, 1);
     error_now = 3;
-    write_register(4'd0, 8'h02);
+    write_register(4'd0, 8'h06);
 
     // release, then two readings are passed over
     @(negedge div_rst);
@@ -174,8 +176,8 @@ module filter_tb;
     repeat (30) push(7, 0);
     repeat (15) push(0, 0);
     push(9, 0);
-    repeat (20) push(15, 0);
-    repeat (60) push(-15, 0);
+    repeat (10) push(15, 0);
+    repeat (100) push(-15, 0);
     repeat (40) push(-1, 0);
     run_plan();
 

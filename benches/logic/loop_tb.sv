@@ -27,7 +27,8 @@ module loop_tb;
 
   int failures = 0;
 
-  adpll_ctrl dut (
+  // the behavioural dco has no coarse or I1 code, so the logic runs in manual mode without calibration
+  adpll_ctrl #(.PRESET_CTRL(8'h04)) dut (
     .clk_ref, .rst_n, .tdc_q, .fb, .count, .addr, .wdata, .we, .rdata,
     .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
   );
@@ -203,7 +204,7 @@ module loop_tb;
   task automatic self_test(int window, int per_period);
     logic [7:0] low, high, status;
     write_register(4'd7, 8'(window));
-    write_register(4'd0, 8'h0a | (per_period == 16 ? 8'h02 : 8'h00));
+    write_register(4'd0, 8'h0c | (per_period == 16 ? 8'h02 : 8'h00));
     repeat (window + 8) @(posedge clk_ref);
     read_register(4'd1, status);
     read_register(4'd8, low);
@@ -216,11 +217,11 @@ module loop_tb;
   endtask
 
   task automatic restart(logic n32, logic [4:0] align, real offset_hz);
-    write_register(4'd0, {6'd0, n32, 1'b1});
+    write_register(4'd0, {5'd1, n32, 1'b1});
     write_register(4'd13, {3'd0, align});
     free_hz = (n32 ? 32.0 : 31.0) * REF_HZ + offset_hz;
     slips_seen = 0;
-    write_register(4'd0, {6'd0, n32, 1'b0});
+    write_register(4'd0, {5'd1, n32, 1'b0});
   endtask
 
   initial begin
@@ -282,7 +283,7 @@ module loop_tb;
     check("relock after loss", dut.locked);
     check("lock pin low while lol is set", !lock);
     check("lol sticky", lol);
-    write_register(4'd0, 8'h12);
+    write_register(4'd0, 8'h16);
     @(negedge clk_ref);
     #1.0 check("lol cleared", !lol);
     check("lock pin follows once lol is cleared", lock);
@@ -303,7 +304,7 @@ module loop_tb;
     check("lol sticky after the reference returns", lol && !lock);
     wait_relock(3000, periods);
     check("relock after the reference returns", dut.locked);
-    write_register(4'd0, 8'h12);
+    write_register(4'd0, 8'h16);
     @(negedge clk_ref);
     #1.0 check("lock pin after the stop and lol clear", lock && !lol);
 

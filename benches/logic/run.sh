@@ -9,6 +9,7 @@ here=$root/benches/logic
 dir=${RUN_DIR:-$root/build/logic}
 mkdir -p "$dir"
 cd "$dir"
+rm -f ./*.vvp ./*.log
 
 core=()
 for file in "$root"/rtl/adpll_*.sv; do
@@ -43,8 +44,9 @@ fi
 filter_failures=$(figure failures filter_tb.log)
 loop_failures=$(figure failures loop_tb.log)
 
-# the cosim wrapper in ngspice, with the split ports that ivlng needs
-iverilog -g2012 -s adpll_cosim_ivl -o adpll.vvp \
+# the cosim wrapper in ngspice, with the split ports that ivlng needs, in manual mode so that
+# a saturated tdc gives slips and the slip limit rather than a band search
+iverilog -g2012 -s adpll_cosim_ivl -o adpll.vvp -Padpll_cosim_ivl.PRESET_CTRL=4 \
   "$root/rtl/adpll_cosim_ivl.sv" "$root/rtl/adpll_cosim.sv" "${core[@]}" > cosim.build.log 2>&1
 ngspice -b "$here/cosim_tb.cir" > cosim_tb.log 2>&1
 cosim_failures=$(figure cosim_failures cosim_tb.log)

@@ -1,0 +1,72 @@
+module adpll_gain_measure (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic signed [8:0] error,
+  input  logic              saturated,
+  output logic              active,
+  output logic signed [9:0] offset,
+  output logic              done,
+  output logic              rejected,
+  output logic [15:0]       measured
+);
+
+  localparam int READINGS = 128;
+
+  logic [7:0]          step;
+  logic [7:0]          edge_index;
+  logic [3:0]          position;
+  logic signed [4:0]   weight;
+  logic signed [19:0]  sum;
+  logic                spoiled;
+
+  // offset for the edge about to come: +260 then -252 codes, eight periods each, which is a
+  // fine step of 256 with a constant 4 codes so the ramp ends sweep a whole tdc step
+  assign edge_index = active ? step : 8'd0;
+  always_comb
+    if (!(active || start) || edge_index >= 8'(READINGS)) offset = 10'sd0;
+    else if (!edge_index[3])                           offset = 10'sd260;
+    else                                               offset = -10'sd252;
+
+  // least-squares weight of the reading of rising edge k = step - 1, a centred copy of the
+  // phase ramp that the offsets make (twice its value in units of 128 codes, less 8)
+  assign position = 4'(step - 8'd2);
+  always_comb
+    if (!position[3]) weight = 5'(2 * int'(position) - 7);
+    else              weight = 5'(23 - 2 * int'(position));
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      active   <= 1'b0;
+      step     <= 8'd0;
+      sum      <= 20'sd0;
+      spoiled  <= 1'b0;
+      done     <= 1'b0;
+      rejected <= 1'b0;
+      measured <= 16'd0;
+    end else begin
+      done <= 1'b0;
+      if (start && !active) begin
+        active  <= 1'b1;
+        step    <= 8'd1;
+        sum     <= 20'sd0;
+        spoiled <= 1'b0;
+      end else if (active) begin
+        step <= step + 8'd1;
+
+        // readings of rising edges 1 to 128 are on the decode at edges 2 to 129
+        if (step >= 8'd2) begin
+          sum <= sum - 20'(weight) * 20'(error);
+          if (saturated) spoiled <= 1'b1;
+        end
+        if (step == 8'(READINGS + 1)) begin
+          active   <= 1'b0;
+          done     <= 1'b1;
+          rejected <= spoiled || saturated;
+          if (sum - 20'(weight) * 20'(error) < 0) measured <= 16'd0;
+          else                                    measured <= 16'(sum - 20'(weight) * 20'(error));
+        end
+      end
+    end
+
+endmodule
