@@ -15,7 +15,7 @@ constexpr unsigned locked_state = 7;
 // page 1
 constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measured_low = 5,
                    measured_high = 6, band_step_register = 7, refine_gain_register = 8,
-                   result_register = 9;
+                   result_register = 9, band_live_register = 11;
 
 // reset values of the logic
 constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
@@ -122,6 +122,7 @@ private:
 
     void cold_start(int modulus, long coarse);
     void trim(double ratio);
+    void band_step();
     void dead_oscillator();
     void reference_stop();
     void drift();
@@ -258,6 +259,32 @@ void Bench::trim(double ratio) {
            format("lock %.2f us, i1 %.0f, gain after trim %+.1f%% of target, last reading %.3f of target",
                   first_lock_us(c.run), last.i1, error * 100.0, measured) +
                format(", passes %.0f", result & 3u) + (c.run.calfail ? ", calfail" : ""));
+}
+
+void Bench::band_step() {
+    Case c(base_);
+    c.settings.run_periods = 1500;
+    c.settings.step_period = -1;
+    c.start = 4;
+    setup(c, n32_bit, -1);
+    unsigned measured = 0;
+    bool asked = false;
+    c.action = [&](Case& self, BenchPort& port) {
+        if (!asked && port.period > 1400 && self.port.idle()) {
+            asked = true;
+            self.port.write(control_register, n32_bit | page_bit);
+            self.port.read(band_live_register, &measured);
+            self.port.write(control_register, n32_bit);
+        }
+    };
+    execute(c);
+
+    const PeriodLog& last = c.run.periods.back();
+    DcoLaw law(c.settings.dco);
+    double band = law.frequency(last.coarse + 1, last.fine, last.i1) - law.frequency(last.coarse, last.fine, last.i1);
+    double expected = band / fine_gain(c.settings.dco, last.coarse, last.fine, last.i1);
+    bool pass = asked && measured > 0 && std::fabs(measured / expected - 1.0) <= 0.1 && !c.run.calfail;
+    report("band_step", pass, format("measured %.0f fine codes a coarse code, %.1f from the model law", measured, expected));
 }
 
 void Bench::dead_oscillator() {
@@ -438,6 +465,7 @@ void Bench::read_back() {
         {"target low", 1, target_low, 0x34}, {"target high", 1, target_high, 0x12},
         {"band step", 1, band_step_register, 0x77}, {"refine gain", 1, refine_gain_register, 0x48},
     };
+    checks.push_back({"band step measured before calibration", 1, band_live_register, 0});
 
     unsigned page = 0;
     auto select = [&](unsigned wanted) {
@@ -478,6 +506,7 @@ void Bench::run_all() {
     for (long coarse : {0L, 170L, 511L}) cold_start(31, coarse);
     trim(0.7);
     trim(1.4);
+    band_step();
     dead_oscillator();
     reference_stop();
     drift();

@@ -48,7 +48,10 @@ module adpll_ctrl #(
   logic [5:0]        i1_set, i1_next;
   logic              coarse_write, i1_write;
   logic [7:0]        exponent, band_step, refine_gain;
-  logic [15:0]       target, measured;
+  logic [15:0]       target, measured, gain_value;
+  logic [7:0]        band_live;
+  logic signed [1:0] coarse_offset;
+  logic              measure_coarse;
   logic              adjust, count_start, count_done;
   logic signed [9:0] adjust_codes, offset;
   logic              measure_start, measure_active, measure_done, measure_rejected;
@@ -81,19 +84,20 @@ module adpll_ctrl #(
     .clk(clk_ref), .rst_n(reset_n), .hold, .manual, .bias_wait, .lol_clear, .saturated, .quiet,
     .error, .lost, .n32(ext[3]), .fine(integral_code), .coarse_set, .coarse_write, .i1_set, .i1_write,
     .band_step, .refine_gain, .target, .count_done, .count(test_count), .measure_active,
-    .measure_done, .measure_rejected, .measured, .trim_busy, .trim_done, .i1_next,
+    .measure_done, .measure_rejected, .measured, .coarse_offset, .trim_busy, .trim_done, .i1_next,
     .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift, .shift_integral,
-    .adjust, .adjust_codes, .count_start, .measure_start, .trim_start, .coarse, .i1, .passes,
+    .adjust, .adjust_codes, .count_start, .measure_start, .measure_coarse, .gain_value,
+    .band_live, .trim_start, .coarse, .i1, .passes,
     .converged, .cause, .band_code, .lock(locked), .lol(lol_loop), .calfail
   );
 
   adpll_gain_measure gain_measure (
-    .clk(clk_ref), .rst_n(reset_n), .start(measure_start), .error, .saturated,
-    .active(measure_active), .offset, .done(measure_done), .rejected(measure_rejected), .measured
+    .clk(clk_ref), .rst_n(reset_n), .start(measure_start), .coarse_mode(measure_coarse), .error,
+    .saturated, .active(measure_active), .offset, .coarse_offset, .done(measure_done), .rejected(measure_rejected), .measured
   );
 
   adpll_trim trim (
-    .clk(clk_ref), .rst_n(reset_n), .start(trim_start), .measured, .target, .exponent, .i1,
+    .clk(clk_ref), .rst_n(reset_n), .start(trim_start), .measured(gain_value), .target, .exponent, .i1,
     .busy(trim_busy), .done(trim_done), .i1_next
   );
 
@@ -134,7 +138,7 @@ module adpll_ctrl #(
   ) registers (
     .clk(clk_ref), .rst_n(reset_n), .addr, .wdata, .we, .rdata,
     .state, .lock, .lol, .calfail, .test_done, .test_pass, .test_count, .fine, .coarse, .i1,
-    .measured, .passes, .converged, .cause, .band_code,
+    .measured(gain_value), .band_live, .passes, .converged, .cause, .band_code,
     .hold, .n32_select, .manual, .test_start, .lol_clear, .coarse_set, .coarse_write,
     .start_fine, .i1_set, .i1_write, .window, .kp, .ki, .bias_wait, .align_offset,
     .exponent, .target, .band_step, .refine_gain

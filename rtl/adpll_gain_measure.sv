@@ -2,10 +2,12 @@ module adpll_gain_measure (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              start,
+  input  logic              coarse_mode,
   input  logic signed [8:0] error,
   input  logic              saturated,
   output logic              active,
   output logic signed [9:0] offset,
+  output logic signed [1:0] coarse_offset,
   output logic              done,
   output logic              rejected,
   output logic [15:0]       measured
@@ -19,14 +21,24 @@ module adpll_gain_measure (
   logic signed [4:0]   weight;
   logic signed [19:0]  sum;
   logic                spoiled;
+  logic                mode, sweep_coarse;
 
   // offset for the edge about to come: +260 then -252 codes, eight periods each, which is a
   // fine step of 256 with a constant 4 codes so the ramp ends sweep a whole tdc step
-  assign edge_index = active ? step : 8'd0;
+  // with coarse_mode the coarse code takes the steps of one code and the fine code keeps the 4
+  assign edge_index   = active ? step : 8'd0;
+  assign sweep_coarse = active ? mode : coarse_mode;
   always_comb
-    if (!(active || start) || edge_index >= 8'(READINGS)) offset = 10'sd0;
-    else if (!edge_index[3])                           offset = 10'sd260;
-    else                                               offset = -10'sd252;
+    if (!(active || start) || edge_index >= 8'(READINGS)) begin
+      offset        = 10'sd0;
+      coarse_offset = 2'sd0;
+    end else if (sweep_coarse) begin
+      offset        = 10'sd4;
+      coarse_offset = edge_index[3] ? -2'sd1 : 2'sd1;
+    end else begin
+      offset        = edge_index[3] ? -10'sd252 : 10'sd260;
+      coarse_offset = 2'sd0;
+    end
 
   // least-squares weight of the reading of rising edge k = step - 1, a centred copy of the
   // phase ramp that the offsets make (twice its value in units of 128 codes, less 8)
@@ -38,6 +50,7 @@ module adpll_gain_measure (
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       active   <= 1'b0;
+      mode     <= 1'b0;
       step     <= 8'd0;
       sum      <= 20'sd0;
       spoiled  <= 1'b0;
@@ -48,6 +61,7 @@ module adpll_gain_measure (
       done <= 1'b0;
       if (start && !active) begin
         active  <= 1'b1;
+        mode    <= coarse_mode;
         step    <= 8'd1;
         sum     <= 20'sd0;
         spoiled <= 1'b0;

@@ -28,6 +28,7 @@ module adpll_registers #(
   input  logic [8:0]  coarse,
   input  logic [5:0]  i1,
   input  logic [15:0] measured,
+  input  logic [7:0]  band_live,
   input  logic [1:0]  passes,
   input  logic        converged,
   input  logic [3:0]  cause,
@@ -81,6 +82,7 @@ module adpll_registers #(
   localparam logic [3:0] REFINE_GAIN   = 4'd8;
   localparam logic [3:0] RESULT        = 4'd9;
   localparam logic [3:0] BAND_CODE     = 4'd10;
+  localparam logic [3:0] BAND_LIVE     = 4'd11;
 
   localparam logic [15:0] TARGET_RESET      = 16'd5842;
   localparam logic [7:0]  BAND_STEP_RESET   = 8'd140;
@@ -168,6 +170,7 @@ module adpll_registers #(
         REFINE_GAIN:   read_value = refine_gain;
         RESULT:        read_value = {cause, 1'b0, converged, passes};
         BAND_CODE:     read_value = {2'd0, band_code};
+        BAND_LIVE:     read_value = band_live;
         default:       read_value = 8'd0;
       endcase
     else

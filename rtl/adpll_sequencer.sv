@@ -30,6 +30,7 @@ module adpll_sequencer #(
   input  logic              measure_done,
   input  logic              measure_rejected,
   input  logic [15:0]       measured,
+  input  logic signed [1:0] coarse_offset,
   input  logic              trim_busy,
   input  logic              trim_done,
   input  logic [5:0]        i1_next,
@@ -46,6 +47,9 @@ module adpll_sequencer #(
   output logic signed [9:0] adjust_codes,
   output logic              count_start,
   output logic              measure_start,
+  output logic              measure_coarse,
+  output logic [15:0]       gain_value,
+  output logic [7:0]        band_live,
   output logic              trim_start,
   output logic [8:0]        coarse,
   output logic [5:0]        i1,
@@ -124,6 +128,14 @@ module adpll_sequencer #(
   logic signed [10:0] coarse_moved;
   logic               in_measure_window, below_track, above_track;
   logic [16:0]        gain_error;
+  logic [8:0]         band_base;
+  logic               band_valid, dividing;
+  logic [3:0]         divide_count;
+  logic [24:0]        remainder, divisor;
+  logic [8:0]         quotient;
+  logic [7:0]         band_used;
+  logic               bit_fits;
+  logic [8:0]         quotient_next;
 
   assign running = (state == ALIGN || state == ACQUIRE || state == LOCKED) && !calfail;
 
@@ -190,9 +202,13 @@ module adpll_sequencer #(
   assign adjust    = !calfail && track_wait == 5'd0 &&
                      (state == LOCKED || (state == ACQUIRE && calibrating && !finished && settled)) &&
                      ((move_down && coarse != 9'd0) || (move_up && coarse != 9'd511));
-  assign adjust_codes = move_down ? $signed({2'b00, band_step}) : -$signed({2'b00, band_step});
+  assign bit_fits      = remainder >= divisor;
+  assign quotient_next = quotient | (bit_fits ? (9'd1 << divide_count) : 9'd0);
+  assign band_used     = band_valid ? band_live : band_step;
+  assign adjust_codes = move_down ? $signed({2'b00, band_used}) : -$signed({2'b00, band_used});
 
   assign measure_start = state == MEASURE && !measure_active && !measure_done;
+  assign measure_coarse = finished;
   assign trim_start    = state == RETRIM && !trim_busy && !trim_done;
 
   always_ff @(negedge clk or negedge rst_n)
@@ -231,6 +247,15 @@ module adpll_sequencer #(
       cause          <= 4'd0;
       coarse         <= RESET_COARSE;
       i1             <= RESET_I1;
+      gain_value     <= 16'd0;
+      band_live      <= 8'd0;
+      band_valid     <= 1'b0;
+      band_base      <= RESET_COARSE;
+      dividing       <= 1'b0;
+      divide_count   <= 4'd0;
+      remainder      <= 25'd0;
+      divisor        <= 25'd0;
+      quotient       <= 9'd0;
     end else if (hold) begin
       state          <= BIAS;
       div_rst        <= 1'b1;
@@ -257,6 +282,8 @@ module adpll_sequencer #(
       cause          <= 4'd0;
       coarse         <= coarse_set;
       i1             <= i1_set;
+      band_valid     <= 1'b0;
+      dividing       <= 1'b0;
       if (lol_clear) lol <= 1'b0;
       lost_taken     <= lost;
     end else begin
@@ -430,16 +457,48 @@ module adpll_sequencer #(
             quiet_count   <= 7'd0;
             acquire_count <= 10'd0;
           end
+        end else if (finished) begin
+          // band step in fine codes, 256 times the ratio of the two readings, found by division
+          state       <= LOCKED;
+          quiet_count <= 7'd0;
+          if (measured != 16'd0) begin
+            dividing     <= 1'b1;
+            divide_count <= 4'd8;
+            remainder    <= {1'b0, measured, 8'd0} + {10'd0, gain_value[15:1]};
+            divisor      <= {1'b0, gain_value, 8'd0};
+            quotient     <= 9'd0;
+          end
         end else begin
           measure_tries <= 2'd0;
+          gain_value    <= measured;
           if (20 * int'(gain_error) <= int'(target) || passes == 2'(TRIM_PASSES)) begin
-            trimmed     <= 20 * int'(gain_error) <= int'(target);
-            finished    <= 1'b1;
-            state       <= LOCKED;
-            quiet_count <= 7'd0;
+            // the last gain reading stands; the coarse band step is measured next
+            trimmed    <= 20 * int'(gain_error) <= int'(target);
+            finished   <= 1'b1;
+            band_base  <= coarse;
           end else begin
             state <= RETRIM;
           end
+        end
+      end
+
+      // coarse steps of the band measurement
+      if (state == MEASURE && finished && (measure_start || measure_active))
+        coarse <= 9'($signed({1'b0, band_base}) + 10'(coarse_offset));
+
+      // restoring division, one quotient bit a period
+      if (dividing) begin
+        if (bit_fits) remainder <= remainder - divisor;
+        quotient <= quotient_next;
+        divisor  <= divisor >> 1;
+        if (divide_count == 4'd0) begin
+          dividing <= 1'b0;
+          if (quotient_next != 9'd0 && quotient_next <= 9'd255) begin
+            band_live  <= quotient_next[7:0];
+            band_valid <= 1'b1;
+          end
+        end else begin
+          divide_count <= divide_count - 4'd1;
         end
       end
 
