@@ -205,6 +205,17 @@ bool held_lock(const LoopRun& run, std::size_t periods, double dco_period) {
     return lock_decision(records, {periods, 2, dco_period});
 }
 
+// mean feedback-minus-reference time over the last periods, against 16 tdc steps
+double lock_point_error(const LoopRun& run, std::size_t periods, double step) {
+    double sum = 0.0;
+    std::size_t count = 0;
+    for (std::size_t k = run.periods.size() - std::min(periods, run.periods.size()); k < run.periods.size(); ++k) {
+        sum += run.periods[k].feedback_minus_reference;
+        ++count;
+    }
+    return count == 0 ? NAN : (sum / count - 16.0 * step) / step;
+}
+
 double first_lock_us(const LoopRun& run) {
     return run.lock_rises.empty() ? NAN : (run.lock_rises.front() - run.release_time) * 1e6;
 }
@@ -220,10 +231,12 @@ void Bench::cold_start(int modulus, long coarse) {
     double lock_us = first_lock_us(c.run);
     double target = modulus * base_.ref_frequency;
     bool locked = held_lock(c.run, 64, 1.0 / target);
-    bool pass = locked && !c.run.calfail && !c.run.lol && lock_us <= 20.0;
+    double offset = lock_point_error(c.run, 256, base_.tdc.step);
+    bool pass = locked && !c.run.calfail && !c.run.lol && lock_us <= 20.0 && std::fabs(offset) <= 0.25;
     report("cold_start_n" + std::to_string(modulus) + "_coarse" + std::to_string(coarse), pass,
            format("lock %.2f us, coarse %.0f, fine %.0f, i1 %.0f", lock_us, c.run.periods.back().coarse,
                   c.run.periods.back().fine, c.run.periods.back().i1) +
+               format(", lock point %+.2f steps from 16", offset) +
                (c.run.calfail ? ", calfail" : "") + (locked ? "" : ", not locked at the end"));
 }
 
