@@ -1,20 +1,20 @@
 # adpll_ctrl registers and pins
 
-The logic has sixteen 8-bit registers on a 4-bit address. The register port is in the reference domain, and every register of the logic is clocked on the falling edge of `clk_ref`. A write is taken on the falling edge at which `we` is high, with `addr` and `wdata` stable around that edge. `rdata` is registered, so it shows the register at `addr` from the falling edge after `addr` is presented, with the value held before any write on that edge.
+The logic has 8-bit registers on a 4-bit address, in two pages. Addresses 0 (control) and 1 (status) are the same on both pages, and bit 7 of the control register selects the page of addresses 2 to 15. The register port is in the reference domain, and every register of the logic is clocked on the falling edge of `clk_ref`. A write is taken on the falling edge at which `we` is high, with `addr` and `wdata` stable around that edge. `rdata` is registered, so it shows the register at `addr` from the falling edge after `addr` is presented, with the value held before any write on that edge.
 
-## Register map
+## Register map, page 0
 
 | address | name | bits | access | reset | function |
 |---|---|---|---|---|---|
-| 0 | control | 4:0 | read/write | see below | sequencer control |
+| 0 | control | 7, 4:0 | read/write | see below | sequencer control and page |
 | 1 | status | 7:0 | read | 0 | state and flags |
-| 2 | coarse low | 7:0 | read/write | PRESET_COARSE[7:0] | coarse code bits 7 to 0 |
-| 3 | coarse high | 0 | read/write | PRESET_COARSE[8] | coarse code bit 8 |
+| 2 | coarse low | 7:0 | read/write | PRESET_COARSE[7:0] | coarse code bits 7 to 0 (reads the live code) |
+| 3 | coarse high | 0 | read/write | PRESET_COARSE[8] | coarse code bit 8 (reads the live code) |
 | 4 | fine low | 7:0 | read/write | PRESET_FINE[7:0] | start code of the fine integrator, bits 7 to 0 |
 | 5 | fine high | 1:0 | read/write | PRESET_FINE[9:8] | start code, bits 9 and 8 |
-| 6 | i1 | 5:0 | read/write | PRESET_I1 | I1 DAC code |
+| 6 | i1 | 5:0 | read/write | PRESET_I1 | I1 DAC code (reads the live code) |
 | 7 | window | 7:0 | read/write | 8 | self-test window W in reference periods |
-| 8 | count low | 7:0 | read | 0 | counter reading of the last self-test, bits 7 to 0 |
+| 8 | count low | 7:0 | read | 0 | counter reading of the last self-test or band search step, bits 7 to 0 |
 | 9 | count high | 3:0 | read | 0 | counter reading, bits 11 to 8 |
 | 10 | kp | 7:0 | read/write | 20 | proportional gain in fine codes per TDC step |
 | 11 | ki | 7:0 | read/write | 102 | integral gain in 1/1024 fine code per TDC step |
@@ -23,17 +23,18 @@ The logic has sixteen 8-bit registers on a 4-bit address. The register port is i
 | 14 | live fine low | 7:0 | read | PRESET_FINE[7:0] | fine code at the output, bits 7 to 0 |
 | 15 | live fine high | 1:0 | read | PRESET_FINE[9:8] | fine code bits 9 and 8, as they were when address 14 was last presented |
 
-Unused bits read as zero. A write to a low byte (address 2 or 4) is held until the matching high byte is written, and both bytes then reach the code on the same edge. The low byte reads back the code, not the held byte. A window below 8 is stored as 8. A bias wait of 0 or 1 both give one period. The coarse and I1 codes drive their outputs directly, so a write reaches the DCO on the next falling edge. The fine start code is loaded into the integrator while the sequencer is in bias.
+Unused bits and unused addresses read as zero. A write to a low byte (address 2 or 4, or 3 on page 1) is held until the matching high byte is written, and both bytes then reach the register on the same edge. The low byte reads back the register, not the held byte. A window below 8 is stored as 8. A bias wait of 0 or 1 both give one period. The coarse and I1 registers reach their outputs while the sequencer is in bias, and a write at any other time replaces the live code on the next falling edge. Calibration then moves the live codes. The fine start code is loaded into the integrator in bias in manual mode and with PRESET_LOCKED, and mid-code (512) is loaded for a calibration.
 
 ### Control (address 0)
 
 | bit | name | reset | function |
 |---|---|---|---|
-| 0 | hold | PRESET_CTRL[0] | 1 holds the sequencer in bias with `div_rst` high and clears lock and calfail. Writing 0 starts the sequence. |
+| 0 | hold | PRESET_CTRL[0] | 1 holds the sequencer in bias with `div_rst` high and the register codes at the outputs, and clears lock, calfail and the calibration. Writing 0 starts the sequence. |
 | 1 | n32 | PRESET_N32 | 1 selects N = 32, 0 selects N = 31. It is taken while `div_rst` is high. |
-| 2 | manual | PRESET_CTRL[2] | 1 starts from the register codes without calibration. It has no effect until the calibration states are built. |
+| 2 | manual | PRESET_CTRL[2] | 1 starts from the register codes with align and acquisition, without calibration. It is taken at the release after bias. |
 | 3 | self-test | 0 | writing 1 starts a self-test. Reads as 0. |
 | 4 | lol clear | 0 | writing 1 clears lol. Reads as 0. |
+| 7 | page | PRESET_CTRL[7] | selects page 0 or page 1 for addresses 2 to 15 |
 
 ### Status (address 1)
 
@@ -46,27 +47,69 @@ Unused bits read as zero. A write to a low byte (address 2 or 4) is held until t
 | 6 | self-test done | set when a self-test has finished, cleared when one starts |
 | 7 | self-test pass | set when the last count was within one of W floor(N/2) |
 
-| state | encoding | built |
+| state | encoding |
+|---|---|
+| bias | 0 |
+| band | 1 |
+| align | 2 |
+| refine | 3 |
+| acquire | 4 |
+| measure | 5 |
+| retrim | 6 |
+| locked | 7 |
+
+### Page 1
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 2 | trim exponent | 7:0 | read/write | PRESET_K (51) | k of the law R proportional to I1^k, in 1/64 |
+| 3 | gain target low | 7:0 | read/write | 5842 | target of the gain reading, bits 7 to 0 |
+| 4 | gain target high | 7:0 | read/write | 5842 | target of the gain reading, bits 15 to 8 |
+| 5 | gain low | 7:0 | read | 0 | last accepted gain reading, bits 7 to 0 |
+| 6 | gain high | 7:0 | read | 0 | gain reading bits 15 to 8, as they were when address 5 was last presented |
+| 7 | band step | 7:0 | read/write | 140 | fine codes a coarse code, used for band moves until one is measured |
+| 8 | refine gain | 7:0 | read/write | 105 | coarse codes for each eighth of a TDC step a period, in 1/256 |
+| 9 | result | 7:4, 2, 1:0 | read | 0 | calfail cause, trim converged, retrims made |
+| 10 | band code | 5:0 | read | 0 | result of the last band search (coarse bits 8 to 3) |
+| 11 | measured band step | 7:0 | read | 0 | band step from the last calibration, 0 until one is measured |
+
+The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the target is 0.978 G*, which places the loop gains 3.5% below the plan's to allow for the latency of 1.5 periods. The band step and refine gain resets are those of the DCO at tt (1.4 MHz coarse step, 10 kHz fine step, 10 ps TDC step).
+
+| calfail cause | code |
+|---|---|
+| counter read zero in the band search | 1 |
+| band search ended at either end | 2 |
+| retrim reached I1 code 0 or 63 | 3 |
+| acquisition time-out | 4 |
+| slip limit | 5 |
+| refine saturated after the second band search | 6 |
+| three gain readings rejected in a row | 7 |
+
+## Parameters
+
+| parameter | default | function |
 |---|---|---|
-| bias | 0 | yes |
-| band | 1 | no, passed over |
-| align | 2 | yes |
-| refine | 3 | no, passed over |
-| acquire | 4 | yes |
-| measure | 5 | no, passed over |
-| retrim | 6 | no, passed over |
-| locked | 7 | yes |
+| PRESET_COARSE, PRESET_FINE, PRESET_I1 | 256, 512, 28 | reset codes |
+| PRESET_N32 | 1 | reset value of n32 |
+| PRESET_CTRL | 0 | reset value of the control register (hold, manual, page) |
+| PRESET_ALIGN | 0 | reset value of the align register |
+| PRESET_WAIT | 4 | reset value of the bias wait |
+| PRESET_KP, PRESET_KI | 20, 102 | reset gains. Both at 0 hold the fine code. |
+| PRESET_K | 51 | reset trim exponent |
+| PRESET_LOCKED | 0 | 1 goes from bias straight to the locked state with lock asserted and gear 1x, from the preset codes, passing over the two readings after release |
+
+With PRESET_LOCKED the sequencer skips calibration, but band tracking stays active in lock and moves the coarse code if the integrator's code leaves 205 to 818.
 
 ## Pins
 
-Every output is a register output, or a decode of one register (`ext`), so each output changes only after a falling edge of `clk_ref`. The async reset sets every output at once. The reset is released inside the logic on the second falling edge after `rst_n` rises.
+Every output is a register output, or a decode of registers (`ext`, `lock`, `lol`), so each output changes only after a falling edge of `clk_ref`, except that lol rises from the feedback domain when the reference is lost. The lock pin is the sequencer's lock and not lol. The async reset sets every output at once. The reset is released inside the logic on the second falling edge after `rst_n` rises.
 
 | pin | direction | width | timing | function |
 |---|---|---|---|---|
 | clk_ref | input | 1 | | buffered reference, logic on its falling edge |
 | rst_n | input | 1 | asynchronous | reset, active low |
 | tdc_q | input | 32 | sampled at the falling edge | vernier thermometer word |
-| fb | input | 1 | | retimed divider output, unused until the watchdog exists |
+| fb | input | 1 | rising edge | retimed divider output, clock of the watchdog |
 | count | input | 12 | sampled two falling edges after `cnt_en` falls | counter reading |
 | addr, wdata, we | input | 4, 8, 1 | sampled at the falling edge | register port |
 | rdata | output | 8 | falling edge after `addr` | register read data |
@@ -79,8 +122,9 @@ Every output is a register output, or a decode of one register (`ext`), so each 
 | cnt_en | output | 1 | falling edge | counter gate, high for W periods |
 | cnt_clr | output | 1 | falling edge | counter clear, high for one period |
 | lock | output | 1 | falling edge | lock flag |
-| lol | output | 1 | falling edge | loss of lock, sticky until cleared |
+| lol | output | 1 | falling edge, or rising edge of `fb` | loss of lock, sticky until cleared |
 | calfail | output | 1 | falling edge | calibration failed |
+| dither | output | 3 | falling edge | TDC start delay d to `ref_buf` (d0 the LSB), d/8 of a step |
 
 The divider settings are:
 
@@ -122,11 +166,12 @@ The divider settings are:
 | 38 | lol |
 | 39 | calfail |
 | 47:40 | rdata[7:0] |
+| 50:48 | dither[2:0] |
 
-ngspice's Icarus shim (`ivlng`, ngspice 45) keeps each port in one 32-bit word. A d_cosim port of 33 bits hung ngspice in a test, while 32 bits passed. The Icarus deck therefore uses `rtl/adpll_cosim_ivl.sv`, which wraps `adpll_cosim` with the vectors split at bit 32 (`din_high`, `din_low`, `dout_high`, `dout_low`). The shim takes the ports in declaration order and each port with its most significant bit first, so the d_cosim instance lists the nodes in the same order for both modules:
+ngspice's Icarus shim (`ivlng`, ngspice 45) keeps each port in one 32-bit word. A d_cosim port of 33 bits hung ngspice in a test, while 32 bits passed. The Icarus deck therefore uses `rtl/adpll_cosim_ivl.sv`, which wraps `adpll_cosim` with the vectors split at bit 32 (`din_high` [59:32], `din_low`, `dout_high` [50:32], `dout_low`). The shim takes the ports in declaration order and each port with its most significant bit first, so the d_cosim instance lists the nodes in the same order for both modules:
 
 ```
-adut [din59 din58 ... din1 din0] [dout47 dout46 ... dout1 dout0] logic
+adut [din59 din58 ... din1 din0] [dout50 dout49 ... dout1 dout0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["adpll.vvp"] delay=10p
 ```
 
@@ -134,8 +179,9 @@ The `delay` parameter of d_cosim defaults to 1 ns and must be set. The vvp file 
 
 ```
 iverilog -g2012 -s adpll_cosim_ivl -o adpll.vvp rtl/adpll_cosim_ivl.sv rtl/adpll_cosim.sv \
-  rtl/adpll_ctrl.sv rtl/adpll_reset_sync.sv rtl/adpll_tdc_decode.sv rtl/adpll_sequencer.sv \
-  rtl/adpll_loop_filter.sv rtl/adpll_divider_control.sv rtl/adpll_self_test.sv rtl/adpll_registers.sv
+  rtl/adpll_ctrl.sv rtl/adpll_reset_sync.sv rtl/adpll_dither.sv rtl/adpll_tdc_decode.sv \
+  rtl/adpll_sequencer.sv rtl/adpll_loop_filter.sv rtl/adpll_gain_measure.sv rtl/adpll_trim.sv \
+  rtl/adpll_watchdog.sv rtl/adpll_divider_control.sv rtl/adpll_self_test.sv rtl/adpll_registers.sv
 ```
 
 A parameter is set with `-P adpll_cosim_ivl.PRESET_ALIGN=14`, for example. The source of the Verilator shim (`vlnggen`) sets each bit with a shift of a 32-bit integer, so it cannot serve ports above 32 bits either, and it reorders ports. Neither wrapper has been run through it.

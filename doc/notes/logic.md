@@ -1,46 +1,116 @@
 # Logic
 
-`adpll_ctrl` decodes the TDC, runs the PI filter and the start-up sequence, drives the divider settings and the counter gate, and holds the register block. Every register is clocked on the falling edge of `clk_ref`, so the TDC word is captured before its reset and every code changes half a period away from the TDC measurement. The register map and pins are in `doc/registers.md`.
+`adpll_ctrl` decodes the TDC, runs the PI filter, calibrates the DCO, watches for loss of lock, drives the divider settings, the counter gate and the TDC dither, and holds the register block. Every register in the reference domain is clocked on the falling edge of `clk_ref`, so the TDC word is captured before its reset and every code changes half a period away from the TDC measurement. The watchdog alone has flip-flops clocked by the feedback edge. The register map and pins are in `doc/registers.md`.
 
 | file | module | function |
 |---|---|---|
 | rtl/adpll_ctrl.sv | adpll_ctrl | top level |
 | rtl/adpll_reset_sync.sv | adpll_reset_sync | asynchronous assertion, release on the second falling edge |
-| rtl/adpll_tdc_decode.sv | adpll_tdc_decode | capture register and population count |
-| rtl/adpll_loop_filter.sv | adpll_loop_filter | PI filter and fine code register |
-| rtl/adpll_sequencer.sv | adpll_sequencer | states, slips, gears, lock, lol and calfail |
+| rtl/adpll_dither.sv | adpll_dither | LFSR for the TDC start delay, and the code applied to each reading |
+| rtl/adpll_tdc_decode.sv | adpll_tdc_decode | capture register, population count, error in eighths of a step |
+| rtl/adpll_loop_filter.sv | adpll_loop_filter | PI filter, fine code register, measurement offsets and band moves |
+| rtl/adpll_sequencer.sv | adpll_sequencer | states, band search, refine, gears, lock, band tracking, lol and calfail |
+| rtl/adpll_gain_measure.sv | adpll_gain_measure | code steps and least-squares reading of the loop gain |
+| rtl/adpll_trim.sv | adpll_trim | new I1 code from the gain reading |
+| rtl/adpll_watchdog.sv | adpll_watchdog | feedback-domain watchdog |
 | rtl/adpll_divider_control.sv | adpll_divider_control | p and ext |
-| rtl/adpll_self_test.sv | adpll_self_test | counter gate and count check |
-| rtl/adpll_registers.sv | adpll_registers | register port |
+| rtl/adpll_self_test.sv | adpll_self_test | counter gate and count check, also used by the band search |
+| rtl/adpll_registers.sv | adpll_registers | register port, two pages |
 | rtl/adpll_cosim.sv | adpll_cosim | one input and one output vector |
 | rtl/adpll_cosim_ivl.sv | adpll_cosim_ivl | the same, split at bit 32 for ivlng |
 
-## TDC decode and filter
+## TDC decode and dither
 
-The TDC word is captured unchanged at the falling edge and decoded in the following period. The error is the number of ones minus 16, so a bubble moves it by one step at most. A reading of 0 or 32 ones (|e| = 16) is saturated, and |e| <= 2 is quiet.
+The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xace1) steps on every falling edge, and its low three bits are the `dither` pins. The code d is therefore steady at the next rising edge, where `ref_buf` delays the TDC start by d/8 of a step. The word of that rising edge is captured at the next falling edge together with the d that delayed it, and decoded in the following period as
 
-The integrator holds 20 bits, 10 of them fractional. On each update
+e8 = 8 (ones - 16) + d
 
-integ = clamp(integ + (Ki e << g), 0, 2^20 - 1)
+in eighths of a step. A later start shortens the measured interval, which is why d is added back. A bubble still moves the count by one step at most. A reading of 0 or 32 ones is saturated. A reading is quiet when |e8| <= 20, which keeps the window of the undithered decode (|e| <= 2 steps, or 2.5 steps of phase).
 
-fine = clamp((integ + (Kp e << g) 2^10 + 2^9) >> 10, 0, 1023)
+## Filter
 
-where g is 2, 1 or 0 for the gears. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held, `fine` and the integrator keep their values. The integrator is loaded with the fine start code while the sequencer is in bias.
+The integrator holds 23 bits, 13 of them fractional. Kp stays in fine codes per step and Ki in 1/1024 code per step, so on each update
+
+integ = clamp(integ + (Ki e8 << 2g), 0, 2^23 - 1)
+
+fine = clamp((integ + (Kp e8 << g) 2^10 + 2^12) >> 13, 0, 1023)
+
+where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held, `fine` and the integrator keep their values. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
 
 ## Sequence
 
-After reset, or when hold is cleared, the sequencer waits the bias count with `div_rst` high, then releases the dividers on a falling edge and enters align. The two readings after release are passed over. From then on a saturated reading before lock requests a slip, and the filter is held for it. The divider takes p at its next output edge, so a slip first shows in the third reading after it, and the two readings in between are not acted on. Slips therefore come every third period. The first unsaturated reading in align starts acquire, and that reading is the first filter update.
+After reset, or when hold is cleared, the sequencer waits the bias count with `div_rst` high and the register codes at the outputs, then releases the dividers on a falling edge. With the manual bit set it goes straight to align and acquire, and with PRESET_LOCKED it goes straight to the locked state with lock asserted, gear 1x and the preset codes. Otherwise it calibrates.
+
+| state | encoding | action |
+|---|---|---|
+| bias | 0 | `div_rst` high for the bias wait, or for one period before each align during calibration |
+| band | 1 | binary search of coarse bits 8 to 3 by counter, bits 2 to 0 at 100 and the fine code at 512 |
+| align | 2 | slips until a reading is unsaturated |
+| refine | 3 | TDC slope over 2 periods, a coarse move, slope over 8 periods, another coarse move |
+| acquire | 4 | filter with gears until 16 quiet readings at 1x |
+| measure | 5 | gain reading with the filter held, then a band-step reading once the gain is accepted |
+| retrim | 6 | new I1 code, then align, refine, acquire and measure again |
+| locked | 7 | lock after 64 quiet readings, band tracking, loss of lock |
+
+### Band search
+
+Each step sets a trial code, waits two periods, and gates the counter for W = 32 periods through the self-test sequence. At the target the counter reads W floor(N/2) (512 at N = 32, 480 at N = 31), and a trial bit is kept when the count does not exceed that. One count is 7.5 MHz, and a step takes 37 periods, so the search takes 222 periods. A count of zero sets calfail, and so does a result of 0 or 63, which means that the target lies outside the coarse range. The result is placed at mid-bin (bits 2 to 0 at 100), and the dividers are reset for one period before align.
+
+### Align and refine
+
+After release the filter is held while a saturated reading requests a slip. The divider takes p at its next output edge, so a slip first shows in the third reading after it, and the two readings in between are not acted on. Slips therefore come every third period. During calibration the first unsaturated reading starts refine with the filter still at mid-code.
+
+Refine takes the TDC slope from that reading and the one two periods later, and moves the coarse code by slope x refine gain / 256, rounded (refine gain in coarse codes for each eighth of a step a period, 105 at tt). It then takes the slope between the readings 2 and 10 periods after that move, which see only the new code, and moves the coarse code again. A saturated reading anywhere in refine returns to align, so a slip never enters a slope. After four returns the band search runs once more, and after a further four calfail is set.
+
+### Acquisition
 
 | rule | value |
 |---|---|
-| gears from the first update | 4x for 96 periods, 2x for 96, then 1x |
+| gears from the first update | 4x for 96 periods, 2x for 96, then 1x (Ki 16x, 4x, 1x) |
 | acquire ends | at 1x with 16 quiet readings in a row |
 | acquire time-out (calfail) | 1024 periods |
 | slips before calfail | 64 without an unsaturated reading |
-| lock | 64 quiet readings in a row, in the locked state |
-| loss of lock | 8 saturated readings in a row in lock, which clears lock, sets lol and restarts acquire with the gears |
 
-Before lock a saturated reading holds the filter and requests a slip, in align, acquire and locked alike. In lock every reading reaches the filter, saturated or not, and no slip is made. calfail stops the sequencer where it is, with the filter held, until hold is set or the logic is reset. lol is cleared only by the register port or by reset.
+Ki follows the square of the gear. With equal gears the integral time constant stays near 200 periods in every gear, and in the N = 32 case of the loop bench lock came at fine 375 (later 388 with the dither) against a settled code of 362, with the error at up to 2 steps for the next 200 periods while the integrator caught up. With Ki at 16x and 4x the same case locks at fine 359 and settles at 362.4.
+
+When a calibrating acquisition ends with the integrator's code outside 256 to 763, the coarse code moves by one toward the middle, the integrator and the fine code take the band step the other way, and the acquisition goes on. Inside that window the gain measurement starts.
+
+### Gain measurement and retrim
+
+The filter is held at the integrator's code c0, and the fine code is set to c0 + 260 for 8 periods and c0 - 252 for 8 periods, 16 times over (128 periods). The constant 4 codes make the ramp ends sweep a whole TDC step over the window. The phase then follows a triangle of 8 periods a side on top of an offset and a drift. The reading of rising edge k (k = 1 to 128, counted from the first step) is weighted by
+
+c(k) = 2i - 7 for i < 8, 23 - 2i for i >= 8, with i = (k - 1) mod 16
+
+which is the triangle less its mean. Over whole cycles the weights are orthogonal to a constant and to a ramp, so
+
+M = -sum c(k) e8(k)
+
+is the least-squares estimate of the gain times sum c(k) X(k) = 344,064 codes, where X(k) is the triangle in codes. At G* (1.0 kHz/ps at N = 32, scaled by N/32) M is 5973 at either N, and the same run with random phase reads it to 1.9% rms. A window with any saturated reading is rejected and acquisition runs again, and a third rejection sets calfail.
+
+The target of M is 5842, which is G* x 0.978. With Kp = 20 and Ki = 102 this gives alpha = 0.0425 and rho = 2.11e-4, that is the plan's gains scaled by 0.965 and 0.961 for the logic's latency of 1.5 periods. When |M / target - 1| > 5%, retrim sets
+
+I1 <- I1 (target / M)^(1/k)
+
+with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. A new code of 0 or 63 sets calfail. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
+
+Once the gain is accepted, the same measurement runs with the coarse code stepped by ±1 around its value and the fine code at c0 + 4. The band step in fine codes is then 256 times the ratio of the two readings, found by a restoring division in nine periods. It replaces the band step register for band moves, and reads back on page 1.
+
+### Lock, band tracking and loss of lock
+
+In the locked state 64 quiet readings in a row set lock. In lock every reading reaches the filter, saturated or not, and no slip is made. Before lock a saturated reading holds the filter and requests a slip, in align, acquire and locked alike.
+
+When the integrator's code leaves 205 to 818 (the central 60% of the bank), the coarse code moves by one toward it and the integrator and fine code take the measured band step the other way, at most once in 16 periods. The decision uses the integrator's code, so a proportional kick after a phase step does not move the band.
+
+Loss of lock is flagged two ways, and the lock pin is lock and not lol.
+
+| detector | rule |
+|---|---|
+| saturation in lock | 8 saturated readings in a row clear lock, set lol and restart acquisition |
+| watchdog | no reference toggle seen for 48 feedback edges sets lol |
+
+The watchdog toggles a flip-flop on every falling edge of the reference, passes it through two flip-flops clocked by the feedback edge, and counts feedback edges since the toggle last moved. On the 48th edge it sets `starved`, which reaches the pin at once, because the reference clock may be gone. A two-flop copy in the reference domain takes it over when the reference returns, and `starved` is released only after that copy is seen, so lol never drops in between. lol is then sticky until the register port clears it or reset. When the reference returns, a locked sequencer drops lock and acquires again. The feedback must run faster than half the reference for the toggle to be seen, which the coarse range guarantees.
+
+calfail stops the sequencer where it is, with the filter held, until hold is set or the logic is reset. Its cause reads back on page 1.
 
 ## Divider settings
 
@@ -50,51 +120,106 @@ On release the align setting is held for exactly one reference period. With N = 
 
 ## Self-test
 
-Writing the self-test bit starts the sequence on the next falling edge: `cnt_clr` for one period, then `cnt_en` for W periods. The count is read two falling edges after `cnt_en` falls, to let the resynchronised gate and the ripple counter settle, and it passes when it lies within one of W floor(N/2) (16 W at N = 32, 15 W at N = 31). W is taken when the test starts.
+Writing the self-test bit starts the sequence on the next falling edge: `cnt_clr` for one period, then `cnt_en` for W periods. The count is read two falling edges after `cnt_en` falls, to let the resynchronised gate and the ripple counter settle, and it passes when it lies within one of W floor(N/2) (16 W at N = 32, 15 W at N = 31). W is taken when the test starts. The band search uses the same sequence with W = 32, so after a calibration the count registers and the self-test flags show its last step until a self-test is run.
 
 ## Testbenches
 
-`benches/logic/run.sh` builds and runs everything below in `build/logic/` (or `RUN_DIR`) with Icarus and ngspice from the PATH, and prints the figures. It exits non-zero when a bench fails to build or run, or prints no figure.
+`benches/logic/run.sh` builds and runs the Icarus benches, the cosim deck, lint and synthesis in `build/logic/` (or `RUN_DIR`) and prints the figures. It exits non-zero when a bench fails to build or run, or prints no figure. `benches/logic/bench.sh` is the sign-off bench `logic`: it runs the reset test and the logic bench, and prints `unknown_outputs`, `failures` and `lol_periods`.
 
 | bench | checks |
 |---|---|
 | reset_tb.sv | every output bit of two instances (N = 32 with defaults, N = 31 held) is known at reset, with reset held and on both edges of 64 periods after release |
-| filter_tb.sv | the fine code against an arithmetic model on every period: latency, rounding, gears, clamps of code and integrator, bubbles, gain registers, slips and filter hold on saturated readings, lock after exactly 64 quiet readings, lol after exactly 8 saturated readings in lock, register reset values and the window floor |
-| loop_tb.sv | closed loop with a behavioural DCO (10 kHz a code), divider, TDC (10 ps steps, reset window, full-scale late) and counter: release with slips, lock, frequency pull-in, a phase step, self-test at both N, loss of lock, reference stop and return, relock, lol clear, aligned releases at both N and the dead oscillator |
-| cosim_tb.cir | `adpll_cosim_ivl` in ngspice through ivlng: release, slip and calfail times and one bit of each output field and of the address |
+| filter_tb.sv | in manual mode, the fine code against an arithmetic model on every period: latency, rounding, eighths and dither, gears, clamps of code and integrator, bubbles, gain registers, slips and filter hold on saturated readings, lock after exactly 64 quiet readings, lol after exactly 8 saturated readings in lock, register reset values and the window floor |
+| loop_tb.sv | in manual mode, closed loop with a behavioural DCO (10 kHz a code), divider, dithered TDC (10 ps steps, reset window, full-scale late) and counter: release with slips, lock, frequency pull-in, a phase step, self-test at both N, loss of lock, reference stop and return, relock, lol clear, aligned releases at both N and the dead oscillator |
+| cosim_tb.cir | `adpll_cosim_ivl` in ngspice through ivlng, in manual mode: release, slip and calfail times and one bit of each output field, the dither included, and of the address |
+| model/logic_bench.cpp | the Verilated logic in the loop model with `model/typical.params`, one line a case (below) |
 
-Lint is `verilator --lint-only -Wall`, which is clean. The two waivers are the unused `fb` pin and manual bit, and the encodings of the states not built yet. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (247 flip-flops, 1934 cells before mapping).
+The behavioural DCO of `loop_tb.sv` has no coarse or I1 code, so that bench and the filter bench run in manual mode, and the calibration is checked by the logic bench alone.
 
-| figure from run.sh | value |
+Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (566 flip-flops, 8800 cells before mapping). The trim's path of two logarithms, a multiplication and a comparison is the longest in one period, and has not been timed.
+
+### Logic bench
+
+The bench writes the trim exponent of the model's own DCO law (k = 2, from its fine gain at two I1 codes) before each calibration. A cold start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs of reset and a lock point within a quarter step of 16 steps. A trim passes when the true gain at the final codes (the model law's slope over ±256 codes) is within 8% of the target, which allows the 5% rule and the reading's noise.
+
+| case | checks |
+|---|---|
+| cold start, N = 32 from coarse 0, 256, 511 and N = 31 from 0, 170, 511 | band search, refine, trim and lock as above |
+| trim at 0.7 and 1.4 G* | Kdco and fine range scaled before trim |
+| band step | measured band step within 10% of the model law's coarse step over its fine slope |
+| dead oscillator | calfail, no lock, status reads calfail |
+| reference stop | gap of 200 periods 2400 periods after reset: lol within 64 periods of the last rising edge, lock pin low, lol sticky 100 periods after the return, relock after lol clear |
+| temperature drift | DCO drifting by -9 MHz over 1800 periods in lock: at least two band moves, lock held, fine code off its rails, no saturated reading |
+| hold in sequence | hold during the band search holds bias with `div_rst` high and no lock, and the release locks |
+| reset in sequence | `rst_n` low for 3 periods in calibration gives the reset codes, and the release locks |
+| register read-back | reset values and written values of every read/write register on both pages, and the control register |
+
+## Results
+
+Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from behavioural models and the C++ loop model at tt (`model/typical.params`), not from a circuit.
+
+| figure | value |
 |---|---|
 | unknown_outputs | 0 |
 | failures (filter, loop and cosim benches) | 0 |
+| failures (logic bench) | 0 |
+| lol_periods | 51.0 |
 | lint_warnings | 0 |
 | latches | 0 |
 
-The loop bench prints these figures, which come from its behavioural models and not from a circuit.
-
-| case | result |
+| loop_tb.sv case | result |
 |---|---|
-| N = 32, align 0, DCO 1.5 MHz high | 15 slips, lock 241 periods after release at fine 375, mean fine 363.4 after 600 more periods (362 expected) |
-| phase step of 10 TDC steps in lock | peak \|e\| 10, within 2 steps after 30 periods, lock held |
+| N = 32, align 0, DCO 1.5 MHz high | 15 slips, lock 241 periods after release at fine 359, mean fine 362.4 after 600 more periods (362 expected) |
+| phase step of 10 TDC steps in lock | peak \|e\| 11, within 2 steps after 32 periods |
 | self-test, N = 32 | W = 8 reads 128, W = 200 reads 3200 |
 | half-period jump of the reference | lol after 10 periods, relock after 194 |
-| reference stopped for 240.5 periods | lock stays high during the stop, lol 9 periods after the reference returns |
+| reference stopped for 240.5 periods | lock low, lol 50.5 periods after the last edge |
 | N = 31, align 23, DCO 1 MHz low | 1 slip, lock after 199 periods |
-| self-test, N = 31 | W = 8 reads 120 |
 | N = 32, align 14, DCO 0.5 MHz high | 1 slip, lock after 203 periods |
-| dead oscillator | calfail 195 periods after release |
+| dead oscillator in manual mode | calfail 195 periods after release |
+
+| logic bench case | lock (µs) | end codes (coarse, fine, I1) | result |
+|---|---|---|---|
+| N = 32 from coarse 0, 256, 511 | 6.72, 6.72, 6.52 | 256, 512, 28 | no retrim, lock point +0.01 step |
+| N = 31 from coarse 0 | 10.37 | 172, 497, 25 | one retrim |
+| N = 31 from coarse 170 | 16.30 | 172, 415, 26 | three retrims, gain reading outside 5% twice more |
+| N = 31 from coarse 511 | 9.60 | 172, 578, 24 | one retrim |
+| trim at 0.7 G* | 15.27 | 248, 507, 41 | three retrims, true gain +6.6%, last reading +8.3% |
+| trim at 1.4 G* | 11.11 | 261, 526, 18 | one retrim, true gain +2.9% |
+| band step | | | 149 codes measured, 145.9 from the law |
+| dead oscillator | | | calfail 45 periods after reset (count of zero) |
+| temperature drift | | | 5 band moves, lock held |
+
+The gain readings scatter by 2 to 3% at one code, against 1.9% from quantization alone, and the model's fine bank is curved, so the true gain moves with the lock code. A part near the 5% edge can therefore take two or three retrims, as in the N = 31 case from coarse 170.
 
 ## Not built
 
-Band search, refine, gain measurement and retrim are not built. Their states have encodings and are passed over, and the manual bit has no effect yet. The feedback-domain watchdog is not built either, so lock stays high while the reference is stopped and lol is raised only once the reference returns. The specification's loss-of-lock row (lol within 64 reference periods of losing the reference) cannot be met until the watchdog exists, and the bench prints no figure for it.
-
-## Gear shifting and the integrator
-
-The gears scale Kp and Ki together, so the integral time constant Kp/Ki stays at about 200 periods in every gear. After a frequency offset the proportional path holds the phase error at one or two steps while the integrator catches up, and the lock rule can be met before it has. In the N = 32 case above, lock came at fine 375 with 362 as the settled code, and the error sat at up to 2 steps for the next 200 periods while the integrator settled. In a modified copy that scaled Ki by the square of the gear (16x, 4x, 1x), which keeps the damping of each gear, the same case locked at fine 367 and stayed within 1 step. The logic follows the plan's equal gears.
+| item | state |
+|---|---|
+| fine offset while slipping, for a TDC span shorter than a DCO period at ff | not built |
+| align count through p0 and p1 alone | not built, the align offset still goes through p1 to p4 |
+| band search after a retrim from a predicted shift | replaced by the return to the band search when refine sees saturation |
+| trim of the dither span from the mean reading against d | not built |
+| TDC step drift rings | not built |
 
 ## Design failures
+
+### Gain reading twice too large
+
+The first measurement target took the sum of squared weights over half a cycle, so the target and every reading's scale were off by 2, and the trim drove I1 down to code 4 while the reading agreed with the target. The weights of a whole cycle are -7 to 7 and 7 to -7, whose squares sum to 336, which gives 344,064 for 128 periods. A check of the estimator against the exact phase of the offsets, with random start phase and drift, now gives 5977 against 5973.
+
+### Band moves on a proportional kick
+
+Band tracking first looked at the fine code. After a phase step of 10 TDC steps the proportional part alone took the code below 205, the band moved, and the loop bench took 275 periods to settle instead of 32. The decisions now use the integrator's code.
+
+### Watchdog set and cleared from two clocks
+
+The first watchdog set a reference-domain flip-flop asynchronously from the feedback domain. Yosys with `read_slang` refused it (multiple asynchronous loads). The feedback-domain flag now drives the pin through an OR with its reference-domain copy, and is released only after the copy has it.
+
+### Stale Icarus output
+
+Icarus 12 does not take an unpacked array parameter, and the failed build left the previous run's vvp files, which `run.sh` would have run again. The table is now a function with a case, and `run.sh` deletes its vvp and log files before building.
+
 
 ### Wide d_cosim port hung ngspice
 

@@ -59,7 +59,8 @@ N = 32 is exactly 32 DCO cycles long. The feedback pulse falls after N/2 cycles.
 ### TDC
 
 The word has 32 stages, and stage i reads one when the feedback edge comes later than the
-reference edge by more than `tdc_offset_ps` + (i + 0.5) `tdc_step_ps`. The loop therefore settles
+TDC start by more than `tdc_offset_ps` + (i + 0.5) `tdc_step_ps`. The start is the reference
+edge delayed by d `tdc_dither_step_ps`, where d is the logic's `dither` output at that edge. The loop therefore settles
 with the feedback edge 16 steps (plus the offset) after the reference edge. The word is presented
 at the falling edge. The TDC is in reset from 0.5 ns after the falling edge until `tdc_rearm_ps`
 before the next rising edge. A feedback edge inside that window is lost, and a capture that finds
@@ -86,6 +87,23 @@ next falling edge. The start list begins `write_delay_periods` after `rst_n` ris
 logic's reset synchroniser holds the registers for two more falling edges. The lock list begins
 `write_delay_periods` after the first rise of `lock`. With the project register map, `7:32 0:0x0a`
 runs a 32-period self-test at N = 32, `0:0x00` at start selects N = 31 and `7:32 0:0x08` tests it.
+
+### Bench port
+
+`LoopSettings` carries two more fields for benches written in C++, which the parameter file does
+not set. `gap_start` and `gap_periods` leave out both edges of the reference periods in that
+range, so the logic sees no clock while the DCO and divider run on. `on_rise` is called at every
+reference rising edge with the logic's outputs as they stand before the edge. It may make one
+register access, set a frequency offset that is added to the DCO law from that edge on, and,
+once `rst_n` has been released, drive it low again. Rises of lol are kept with their times,
+as rises of lock are.
+
+### Logic bench
+
+`build/bin/logic_bench PARAMS` (`make -C model logic-bench`) runs the cases of the logic bench
+through the bench port and prints one line a case, then `failures` and `lol_periods`. It reads the
+parameter file exactly as `adpll_model` does, because it includes that program's source with its
+`main` left out. The cases are listed in the logic notes.
 
 ## Running the model
 
@@ -126,6 +144,7 @@ Every key is required. A `#` starts a comment.
 | tdc_step_ps | ps | TDC step |
 | tdc_offset_ps | ps | extra delay of the stop path |
 | tdc_rearm_ps | ps | end of the TDC reset before the rising edge |
+| tdc_dither_step_ps | ps | TDC start delay for each unit of the dither code (a step over 8) |
 | lock_periods | periods | window K of the lock decision |
 | lock_bound | steps | bound on \|e\| in the lock decision and the settle time |
 | write_delay_periods | periods | see Register port |
@@ -257,6 +276,10 @@ parameters from the block benches. The first-cell clock is not counted during th
 and the divider's first period after release ignores p and ext.
 
 ## Failures met
+
+**Logic bench object deleted.** The logic bench's object file was first built into the folder of
+the Verilated library, whose rule empties that folder when the RTL changes, so the first link
+after an RTL edit failed. The object now lives with the other objects.
 
 **Codes of zero before the first clock.** The first runs started the DCO at fine code 0, because
 the initial evaluation with `rst_n` already low gave no falling edge on it and the asynchronous
