@@ -135,6 +135,14 @@ expect_figure "project model locks at N = 31" locked 1 0
 expect_figure "project self-test at N = 31" count_error 0 1
 expect_figure "project step response keeps its sign at N = 31" step_first_ps -100 2
 
+# the logic adds the dither back, so the lock point moves only when the model's delay is not d/8 of a step
+expect_ok "project model with the dither delay runs" "$project" "$typical"
+expect_figure "dithered lock point at 16 steps" fb_minus_ref_ps 160 1.5
+expect_ok "project model without the dither delay runs" "$project" "$typical" --set tdc_dither_step_ps=0
+expect_figure "undelayed start moves the lock point 3.5/8 step early" fb_minus_ref_ps 155.6 1.5
+expect_ok "project model with twice the dither delay runs" "$project" "$typical" --set tdc_dither_step_ps=2.5
+expect_figure "doubled delay moves the lock point 3.5/8 step late" fb_minus_ref_ps 164.4 1.5
+
 expect_failure "model rejects an unknown key" "$model" "$params" --set colour=1
 expect_failure "model rejects a garbled value" "$model" "$params" --set tdc_step_ps=10ps
 expect_failure "model rejects an unknown option" "$model" "$params" --speed 2

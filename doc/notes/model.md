@@ -266,7 +266,7 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | worst | largest and smallest in both orders |
 | parts | DCO law (reference, Kdco, range, coarse step, I1 squared), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
-| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock |
+| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
 
 ## Not modelled
 
