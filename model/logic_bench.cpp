@@ -276,14 +276,14 @@ void Bench::trim(double ratio) {
 
 void Bench::band_step() {
     Case c(base_);
-    c.settings.run_periods = 1500;
+    c.settings.run_periods = 3000;
     c.settings.step_period = -1;
     c.start = 4;
     setup(c, n32_bit, -1);
     unsigned measured = 0;
     bool asked = false;
     c.action = [&](Case& self, BenchPort& port) {
-        if (!asked && port.period > 1400 && self.port.idle()) {
+        if (!asked && port.period > 2900 && self.port.idle()) {
             asked = true;
             self.port.write(control_register, n32_bit | page_bit);
             self.port.read(band_live_register, &measured);

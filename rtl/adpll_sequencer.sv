@@ -119,7 +119,7 @@ module adpll_sequencer #(
   logic [1:0] measure_tries;
   logic [4:0] track_wait;
   logic [5:0] trial, decided, next_bit;
-  logic       finished, move_down, move_up, settled;
+  logic       finished, band_pending, move_down, move_up, settled;
   logic [11:0] count_target;
 
   logic signed [8:0]  refine_slope;
@@ -208,7 +208,7 @@ module adpll_sequencer #(
   assign adjust_codes = move_down ? $signed({2'b00, band_used}) : -$signed({2'b00, band_used});
 
   assign measure_start = state == MEASURE && !measure_active && !measure_done;
-  assign measure_coarse = finished;
+  assign measure_coarse = band_pending;
   assign trim_start    = state == RETRIM && !trim_busy && !trim_done;
 
   always_ff @(negedge clk or negedge rst_n)
@@ -233,6 +233,7 @@ module adpll_sequencer #(
       searched_again <= 1'b0;
       trimmed        <= 1'b0;
       finished       <= 1'b0;
+      band_pending   <= 1'b0;
       band_bit       <= 3'd5;
       band_wait      <= 2'd0;
       counting       <= 1'b0;
@@ -275,6 +276,7 @@ module adpll_sequencer #(
       searched_again <= 1'b0;
       trimmed        <= 1'b0;
       finished       <= 1'b0;
+      band_pending   <= 1'b0;
       counting       <= 1'b0;
       refine_tries   <= 3'd0;
       measure_tries  <= 2'd0;
@@ -433,7 +435,10 @@ module adpll_sequencer #(
           calfail <= 1'b1;
           cause   <= TIME_OUT;
         end else if (settled) begin
-          if (!calibrating || finished) begin
+          if (band_pending) begin
+            state     <= MEASURE;
+            band_base <= coarse;
+          end else if (!calibrating || finished) begin
             state <= LOCKED;
           end else if (in_measure_window) begin
             state <= MEASURE;
@@ -447,7 +452,12 @@ module adpll_sequencer #(
 
       // gain measurement with the filter held
       if (state == MEASURE && measure_done) begin
-        if (measure_rejected) begin
+        if (measure_rejected && band_pending) begin
+          // the band step register stands in for a band reading that saturated
+          band_pending <= 1'b0;
+          state        <= LOCKED;
+          quiet_count  <= 7'd0;
+        end else if (measure_rejected) begin
           measure_tries <= measure_tries + 2'd1;
           if (measure_tries == 2'(MEASURE_TRIES - 1)) begin
             calfail <= 1'b1;
@@ -457,10 +467,11 @@ module adpll_sequencer #(
             quiet_count   <= 7'd0;
             acquire_count <= 10'd0;
           end
-        end else if (finished) begin
+        end else if (band_pending) begin
           // band step in fine codes, 256 times the ratio of the two readings, found by division
-          state       <= LOCKED;
-          quiet_count <= 7'd0;
+          band_pending <= 1'b0;
+          state        <= LOCKED;
+          quiet_count  <= 7'd0;
           if (measured != 16'd0) begin
             dividing     <= 1'b1;
             divide_count <= 4'd8;
@@ -472,10 +483,13 @@ module adpll_sequencer #(
           measure_tries <= 2'd0;
           gain_value    <= measured;
           if (20 * int'(gain_error) <= int'(target) || passes == 2'(TRIM_PASSES)) begin
-            // the last gain reading stands; the coarse band step is measured next
-            trimmed    <= 20 * int'(gain_error) <= int'(target);
-            finished   <= 1'b1;
-            band_base  <= coarse;
+            // the last gain reading stands; the loop settles again before the band step is read
+            trimmed       <= 20 * int'(gain_error) <= int'(target);
+            finished      <= 1'b1;
+            band_pending  <= 1'b1;
+            state         <= ACQUIRE;
+            quiet_count   <= 7'd0;
+            acquire_count <= 10'd0;
           end else begin
             state <= RETRIM;
           end
@@ -483,7 +497,7 @@ module adpll_sequencer #(
       end
 
       // coarse steps of the band measurement
-      if (state == MEASURE && finished && (measure_start || measure_active))
+      if (state == MEASURE && band_pending && (measure_start || measure_active))
         coarse <= 9'($signed({1'b0, band_base}) + 10'(coarse_offset));
 
       // restoring division, one quotient bit a period
