@@ -23,9 +23,7 @@ module adpll_gain_measure (
   logic                spoiled;
   logic                mode, sweep_coarse;
 
-  // offset for the edge about to come: +260 then -252 codes, eight periods each, which is a
-  // fine step of 256 with a constant 4 codes so the ramp ends sweep a whole tdc step
-  // with coarse_mode the coarse code takes the steps of one code and the fine code keeps the 4
+  // code steps for the coming edge; the constant 4 codes make the ramp ends sweep a whole tdc step
   assign edge_index   = active ? step : 8'd0;
   assign sweep_coarse = active ? mode : coarse_mode;
   always_comb
@@ -40,8 +38,7 @@ module adpll_gain_measure (
       coarse_offset = 2'sd0;
     end
 
-  // least-squares weight of the reading of rising edge k = step - 1, a centred copy of the
-  // phase ramp that the offsets make (twice its value in units of 128 codes, less 8)
+  // least-squares weight of reading step - 1
   assign position = 4'(step - 8'd2);
   always_comb
     if (!position[3]) weight = 5'(2 * int'(position) - 7);

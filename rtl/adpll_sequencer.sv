@@ -82,14 +82,13 @@ module adpll_sequencer #(
   localparam int MEASURE_TRIES = 3;
   localparam int TRACK_WAIT    = 16;
 
-  // fine code windows: the measurement needs room for its steps of -252 and +260, and band
-  // tracking keeps the code in the central 60% of the bank
+  // fine code windows
   localparam logic [9:0] MEASURE_LOW  = 10'd256;
   localparam logic [9:0] MEASURE_HIGH = 10'd763;
   localparam logic [9:0] TRACK_LOW    = 10'd205;
   localparam logic [9:0] TRACK_HIGH   = 10'd818;
 
-  // calfail causes, read back on page 1
+  // calfail causes
   localparam logic [3:0] NO_COUNT      = 4'd1;
   localparam logic [3:0] SEARCH_END    = 4'd2;
   localparam logic [3:0] I1_END        = 4'd3;
@@ -171,13 +170,13 @@ module adpll_sequencer #(
       shift_integral = 3'd0;
     end
 
-  // band search counts W = 32 periods, floor(N/2) a period at the target
+  // band search
   assign count_target = n32 ? 12'd512 : 12'd480;
   assign count_start  = state == BAND && !counting && band_wait == 2'd0 && !calfail;
   assign decided      = (count > count_target) ? (trial & ~(6'd1 << band_bit)) : trial;
   assign next_bit     = (band_bit == 3'd0) ? 6'd0 : (6'd1 << (band_bit - 3'd1));
 
-  // refine: coarse codes = slope in eighths a period times refine_gain / 256
+  // refine coarse move
   always_comb begin
     refine_slope   = error - refine_first;
     refine_product = 19'(refine_slope) * $signed({11'd0, refine_gain});
@@ -190,12 +189,11 @@ module adpll_sequencer #(
   assign below_track       = fine < TRACK_LOW;
   assign above_track       = fine > TRACK_HIGH;
 
-  // within 5% of the target
+  // gain error
   assign gain_error = (measured > target) ? 17'(measured - target) : 17'(target - measured);
   assign converged  = trimmed;
 
-  // band moves, with the integrator offset by the band step: in lock when the code leaves the
-  // central 60%, and at the end of a calibrating acquisition outside the central half
+  // band moves
   assign settled   = gear_count == 8'(2 * GEAR_PERIODS) && quiet_next >= 7'(ACQUIRE_QUIET);
   assign move_down = (state == LOCKED) ? below_track : fine < MEASURE_LOW;
   assign move_up   = (state == LOCKED) ? above_track : fine > MEASURE_HIGH;
@@ -294,7 +292,7 @@ module adpll_sequencer #(
       if (coarse_write) coarse <= coarse_set;
       if (i1_write)     i1     <= i1_set;
 
-      // bias wait with the register codes, then release the dividers
+      // bias wait and release
       if (state == BIAS) begin
         if (!calibrating) begin
           if (!coarse_write) coarse <= coarse_set;
@@ -329,7 +327,7 @@ module adpll_sequencer #(
         end
       end
 
-      // band search over the upper six coarse bits, the lower three at mid-bin
+      // band search steps
       if (state == BAND && !calfail) begin
         if (band_wait != 2'd0) begin
           band_wait <= band_wait - 2'd1;
@@ -379,15 +377,14 @@ module adpll_sequencer #(
         end
       end
 
-      // first reading inside the tdc range starts refine
+      // align into refine
       if (state == ALIGN && decide && !saturated && calibrating) begin
         state        <= REFINE;
         refine_step  <= 4'd1;
         refine_first <= error;
       end
 
-      // tdc slope over 2 periods, then over 8 periods after the first coarse move; a saturated
-      // reading in either window aligns again, so a slip never enters a slope
+      // refine; a saturated reading aligns again, so a slip never enters a slope
       if (state == REFINE && !calfail) begin
         refine_step <= refine_step + 4'd1;
         if (saturated) begin
@@ -450,7 +447,7 @@ module adpll_sequencer #(
         end
       end
 
-      // gain measurement with the filter held
+      // gain and band readings
       if (state == MEASURE && measure_done) begin
         if (measure_rejected && band_pending) begin
           // the band step register stands in for a band reading that saturated
@@ -468,7 +465,7 @@ module adpll_sequencer #(
             acquire_count <= 10'd0;
           end
         end else if (band_pending) begin
-          // band step in fine codes, 256 times the ratio of the two readings, found by division
+          // band step from the two readings
           band_pending <= 1'b0;
           state        <= LOCKED;
           quiet_count  <= 7'd0;
@@ -483,7 +480,7 @@ module adpll_sequencer #(
           measure_tries <= 2'd0;
           gain_value    <= measured;
           if (20 * int'(gain_error) <= int'(target) || passes == 2'(TRIM_PASSES)) begin
-            // the last gain reading stands; the loop settles again before the band step is read
+            // settle again before the band reading
             trimmed       <= 20 * int'(gain_error) <= int'(target);
             finished      <= 1'b1;
             band_pending  <= 1'b1;
@@ -496,11 +493,11 @@ module adpll_sequencer #(
         end
       end
 
-      // coarse steps of the band measurement
+      // band reading steps
       if (state == MEASURE && band_pending && (measure_start || measure_active))
         coarse <= 9'($signed({1'b0, band_base}) + 10'(coarse_offset));
 
-      // restoring division, one quotient bit a period
+      // restoring division
       if (dividing) begin
         if (bit_fits) remainder <= remainder - divisor;
         quotient <= quotient_next;
@@ -516,7 +513,7 @@ module adpll_sequencer #(
         end
       end
 
-      // new I1, then align, refine, acquire and measure again
+      // retrim
       if (state == RETRIM && trim_done) begin
         if (i1_next == 6'd0 || i1_next == 6'd63) begin
           calfail <= 1'b1;
