@@ -133,6 +133,8 @@ module adpll_sequencer #(
   logic [24:0]        remainder, divisor;
   logic [8:0]         quotient;
   logic [7:0]         band_used;
+  logic [5:0]         i1_chosen;
+  logic               previous_low, gain_low;
   logic               bit_fits;
   logic [8:0]         quotient_next;
 
@@ -205,6 +207,12 @@ module adpll_sequencer #(
   assign band_used     = band_valid ? band_live : band_step;
   assign adjust_codes = move_down ? $signed({2'b00, band_used}) : -$signed({2'b00, band_used});
 
+  // a reading on the other side of the target from the last one takes half the step, which
+  // damps the cycle that a gain depending on the lock code can set up between two codes
+  assign gain_low  = gain_value < target;
+  assign i1_chosen = (passes != 2'd0 && gain_low != previous_low)
+                   ? 6'((7'(i1) + 7'(i1_next) + 7'd1) >> 1) : i1_next;
+
   assign measure_start = state == MEASURE && !measure_active && !measure_done;
   assign measure_coarse = band_pending;
   assign trim_start    = state == RETRIM && !trim_busy && !trim_done;
@@ -250,6 +258,7 @@ module adpll_sequencer #(
       band_live      <= 8'd0;
       band_valid     <= 1'b0;
       band_base      <= RESET_COARSE;
+      previous_low   <= 1'b0;
       dividing       <= 1'b0;
       divide_count   <= 4'd0;
       remainder      <= 25'd0;
@@ -515,12 +524,13 @@ module adpll_sequencer #(
 
       // retrim
       if (state == RETRIM && trim_done) begin
-        if (i1_next == 6'd0 || i1_next == 6'd63) begin
+        previous_low <= gain_low;
+        if (i1_chosen == 6'd0 || i1_chosen == 6'd63) begin
           calfail <= 1'b1;
           cause   <= I1_END;
-          i1      <= i1_next;
+          i1      <= i1_chosen;
         end else begin
-          i1           <= i1_next;
+          i1           <= i1_chosen;
           passes       <= passes + 2'd1;
           refine_tries <= 3'd0;
           state        <= BIAS;

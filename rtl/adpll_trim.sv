@@ -38,63 +38,99 @@ module adpll_trim (
     endcase
   endfunction
 
-  // log2 in units of 1/4096, from the leading one, a table of 64 and linear interpolation
-  /* verilator lint_off UNUSEDSIGNAL */
-  function automatic logic signed [20:0] log2_fixed(input logic [16:0] value);
-    logic [16:0] normal;
-    logic [4:0]  lead;
-    logic [6:0]  index;
-    logic [5:0]  part;
-    logic [12:0] low, high;
-    lead = 5'd0;
-    for (int b = 0; b < 17; b++)
-      if (value[b]) lead = 5'(b);
-    normal = value << (5'd16 - lead);
-    index  = {1'b0, normal[15:10]};
-    part   = normal[9:4];
-    low    = log_table(index);
-    high   = log_table(index + 7'd1);
-    return 21'(signed'({1'b0, lead, 12'd0})) + 21'(signed'({1'b0, low}))
-         + 21'(signed'({1'b0, ((13'(high - low) * 13'(part)) >> 6)}));
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
+  localparam logic [2:0] IDLE     = 3'd0;
+  localparam logic [2:0] TARGET   = 3'd1;
+  localparam logic [2:0] MEASURED = 3'd2;
+  localparam logic [2:0] PRESENT  = 3'd3;
+  localparam logic [2:0] TRIAL    = 3'd4;
+  localparam logic [2:0] COMPARE  = 3'd5;
 
+  logic [2:0]          step;
+  logic                looked_up;
+  logic [16:0]         operand;
+  logic [11:0]         mantissa, mantissa_found;
+  logic [4:0]          lead, lead_found;
+  logic [12:0]         low, high;
+  logic signed [20:0]  log_value, target_log, ratio_log, present_log, trial_log;
   logic [5:0]          trial, candidate;
   logic [2:0]          bit_index;
-  logic signed [20:0]  ratio_log, trial_log, present_log;
   logic signed [31:0]  scaled, wanted;
+
+  // one logarithm at a time, in two periods to keep each path short
+  assign candidate = trial | (6'd1 << bit_index);
+  always_comb
+    case (step)
+      TARGET:   operand = {1'b0, target};
+      MEASURED: operand = {1'b0, measured};
+      PRESENT:  operand = 17'(2 * (int'(i1) + I1_OFFSET));
+      default:  operand = 17'(2 * (int'(candidate) + I1_OFFSET) - 1);
+    endcase
+
+  // leading one, then log2 in units of 1/4096 from a table of 64 and linear interpolation
+  always_comb begin
+    lead_found = 5'd0;
+    for (int b = 0; b < 17; b++)
+      if (operand[b]) lead_found = 5'(b);
+    mantissa_found = 12'((operand << (5'd16 - lead_found)) >> 4);
+    low       = log_table({1'b0, mantissa[11:6]});
+    high      = log_table({1'b0, mantissa[11:6]} + 7'd1);
+    log_value = 21'(signed'({1'b0, lead, 12'd0})) + 21'(signed'({1'b0, low}))
+              + 21'(signed'({1'b0, ((13'(high - low) * 13'(mantissa[5:0])) >> 6)}));
+  end
 
   // a code is kept when the I1 halfway below it still gives no more gain than the target asks,
   // so the search ends on the nearest code to I1 (target/measured)^(1/k)
-  assign ratio_log   = log2_fixed({1'b0, target}) - log2_fixed({1'b0, measured});
-  assign present_log = log2_fixed(17'(2 * (int'(i1) + I1_OFFSET)));
-  assign candidate   = trial | (6'd1 << bit_index);
-  assign trial_log   = log2_fixed(17'(2 * (int'(candidate) + I1_OFFSET) - 1));
-  assign scaled      = 32'(trial_log - present_log) * $signed({24'd0, exponent});
-  assign wanted      = 32'(ratio_log) <<< 6;
+  assign scaled = 32'(trial_log - present_log) * $signed({24'd0, exponent});
+  assign wanted = 32'(ratio_log) <<< 6;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      busy      <= 1'b0;
-      done      <= 1'b0;
-      trial     <= 6'd0;
-      bit_index <= 3'd5;
-      i1_next   <= 6'd0;
+      busy        <= 1'b0;
+      done        <= 1'b0;
+      step        <= IDLE;
+      looked_up   <= 1'b0;
+      lead        <= 5'd0;
+      mantissa    <= 12'd0;
+      target_log  <= 21'sd0;
+      ratio_log   <= 21'sd0;
+      present_log <= 21'sd0;
+      trial_log   <= 21'sd0;
+      trial       <= 6'd0;
+      bit_index   <= 3'd5;
+      i1_next     <= 6'd0;
     end else begin
       done <= 1'b0;
-      if (start && !busy) begin
-        busy      <= 1'b1;
-        trial     <= 6'd0;
-        bit_index <= 3'd5;
-      end else if (busy) begin
+      if (step == IDLE) begin
+        if (start) begin
+          busy      <= 1'b1;
+          step      <= TARGET;
+          looked_up <= 1'b0;
+          trial     <= 6'd0;
+          bit_index <= 3'd5;
+        end
+      end else if (step == COMPARE) begin
         if (scaled <= wanted) trial <= candidate;
         if (bit_index == 3'd0) begin
           busy    <= 1'b0;
           done    <= 1'b1;
+          step    <= IDLE;
           i1_next <= (scaled <= wanted) ? candidate : trial;
         end else begin
           bit_index <= bit_index - 3'd1;
+          step      <= TRIAL;
         end
+      end else if (!looked_up) begin
+        lead      <= lead_found;
+        mantissa  <= mantissa_found;
+        looked_up <= 1'b1;
+      end else begin
+        looked_up <= 1'b0;
+        case (step)
+          TARGET:   begin target_log  <= log_value;              step <= MEASURED; end
+          MEASURED: begin ratio_log   <= target_log - log_value; step <= PRESENT;  end
+          PRESENT:  begin present_log <= log_value;              step <= TRIAL;    end
+          default:  begin trial_log   <= log_value;              step <= COMPARE;  end
+        endcase
       end
     end
 

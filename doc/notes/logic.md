@@ -91,7 +91,7 @@ The target of M is 5842, which is G* x 0.978. With Kp = 20 and Ki = 102 this giv
 
 I1 <- I1 (target / M)^(1/k)
 
-with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. A new code of 0 or 63 sets calfail. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
+with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. One logarithm is formed at a time over two periods, so the trim takes 24 periods and no path holds more than one table lookup and one multiplication. When a reading falls on the other side of the target from the reading before it, the retrim takes half the step that the law gives. The gain of a curved bank moves with the lock code, and without that damping two I1 codes that lock 150 fine codes apart can each send the trim to the other. A new code of 0 or 63 sets calfail. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
 
 Once the gain is accepted, the loop acquires again at 1x until 16 quiet readings, and the same measurement runs with the coarse code stepped by ±1 around its value and the fine code at c0 + 4. The band step in fine codes is then 256 times the ratio of the two readings, found by a restoring division in nine periods. It replaces the band step register for band moves, and reads back on page 1. A band reading that saturates is dropped, and the register value stays in use.
 
@@ -136,7 +136,7 @@ Writing the self-test bit starts the sequence on the next falling edge: `cnt_clr
 
 The behavioural DCO of `loop_tb.sv` has no coarse or I1 code, so that bench and the filter bench run in manual mode, and the calibration is checked by the logic bench alone.
 
-Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (566 flip-flops, 8800 cells before mapping). The trim's path of two logarithms, a multiplication and a comparison is the longest in one period, and has not been timed.
+Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (566 flip-flops, 8800 cells before mapping). No path has been timed yet. The longest are the filter update and the trim's logarithm (a table lookup and a 13 by 6 multiplication).
 
 ### Logic bench
 
@@ -181,18 +181,18 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | logic bench case | lock (µs) | end codes (coarse, fine, I1) | result |
 |---|---|---|---|
 | N = 32 from coarse 0, 256, 511 | 6.95, 6.95, 6.92 | 256, 512, 28 | no retrim, lock point within 0.02 step |
-| N = 31 from coarse 0 | 10.46 | 172, 497, 25 | one retrim |
-| N = 31 from coarse 170 | 16.41 | 172, 415, 26 | three retrims, gain reading outside 5% twice more |
-| N = 31 from coarse 511 | 9.89 | 172, 579, 24 | one retrim |
-| trim at 0.7 G* | 15.70 | 248, 507, 41 | three retrims, true gain +6.6%, last reading +8.3% |
-| trim at 1.4 G* | 11.29 | 261, 526, 18 | one retrim, true gain +2.9% |
-| band step | | | 139 codes measured, 146.2 from the law |
+| N = 31 from coarse 0 | 16.75 | 171, 408, 28 | three retrims |
+| N = 31 from coarse 170 | 10.77 | 172, 497, 25 | one retrim |
+| N = 31 from coarse 511 | 13.04 | 171, 488, 27 | two retrims |
+| trim at 0.7 G* | 10.10 | I1 39 | one retrim, true gain +4.9%, last reading +3.2% |
+| trim at 1.4 G* | 11.47 | I1 18 | one retrim, true gain +2.9%, last reading +2.3% |
+| band step | | | 141 codes measured, 146.2 from the law |
 | dead oscillator | | | calfail 45 periods after reset (count of zero) |
 | temperature drift | | | 5 band moves, lock held |
 
-The gain readings scatter by 2 to 3% at one code, against 1.9% from quantization alone, and the model's fine bank is curved, so the true gain moves with the lock code. A part near the 5% edge can therefore take two or three retrims, as in the N = 31 case from coarse 170.
+The gain readings scatter by 2 to 3% at one code, against 1.9% from quantization alone, and the model's fine bank is curved, so the true gain moves with the lock code. At N = 31 the DCO's gain is 3.2% above G*, a part near the 5% edge can take two or three retrims, as in the N = 31 case from coarse 0.
 
-The same bench was also run with the DCO's frequency at the reference code moved by -6 to +11.2 MHz in steps of a coarse code, which moves the target across a whole band-search bin. It is not a case of the bench. Every cold start locked, within 6.9 to 16.5 µs. The trim at 0.7 G* with +11.2 MHz ended after three retrims at a true gain 9.1% below the target, because I1 codes 37 and 40 locked 150 fine codes apart on the curved bank and read 0.89 and 1.10 of the target. The trim limit of three passes then leaves the last reading standing, with the result register showing the trim as not converged.
+The same bench was also run with the DCO's frequency at the reference code moved by -6 to +11.2 MHz in steps of a coarse code, which moves the target across a whole band-search bin. It is not a case of the bench. Every case passed. The cold starts locked within 6.9 to 16.8 µs and the trims within 9.9 to 17.1 µs, and the true gain after trim lay between -7.0% and +6.6% of the target.
 
 ## Not built
 
@@ -217,6 +217,10 @@ Band tracking first looked at the fine code. After a phase step of 10 TDC steps 
 ### Watchdog set and cleared from two clocks
 
 The first watchdog set a reference-domain flip-flop asynchronously from the feedback domain. Yosys with `read_slang` refused it (multiple asynchronous loads). The feedback-domain flag now drives the pin through an OR with its reference-domain copy, and is released only after the copy has it.
+
+### Trim cycling between two codes
+
+Before the damping, the trim at 0.7 G* with the target 8.4 to 9.8 MHz above the reference code cycled between I1 codes 37 and 40, which locked 150 fine codes apart and read 0.91 and 1.10 of the target, and ended after three retrims 9.1% low. Going back to the midpoint of the last two codes on a change of side instead overshot a trim at 1.4 G* (from 17 back to 23) and ended 13% high. Half the law's step on a change of side passes both.
 
 ### Band reading saturated
 
