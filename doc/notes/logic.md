@@ -190,7 +190,7 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | dead oscillator | | | calfail 45 periods after reset (count of zero) |
 | temperature drift | | | 5 band moves, lock held |
 
-The gain readings scatter by 2 to 3% at one code, against 1.9% from quantization alone, and the model's fine bank is curved, so the true gain moves with the lock code. At N = 31 the DCO's gain is 3.2% above G*, a part near the 5% edge can take two or three retrims, as in the N = 31 case from coarse 0.
+The gain readings scatter by 2 to 3% at one code, against 1.9% from quantization alone, and the model's fine bank is curved, so the true gain moves with the lock code. At N = 31 the model's DCO gain is 5.5% above the target before trim, near the 5% edge, and a calibration there can take two or three retrims, as in the case from coarse 0.
 
 The same bench was also run with the DCO's frequency at the reference code moved by -6 to +11.2 MHz in steps of a coarse code, which moves the target across a whole band-search bin. It is not a case of the bench. Every case passed. The cold starts locked within 6.9 to 16.8 µs and the trims within 9.9 to 17.1 µs, and the true gain after trim lay between -7.0% and +6.6% of the target.
 
