@@ -225,7 +225,18 @@ void Bench::cold_start(int modulus, long coarse) {
     c.settings.run_periods = 3000;
     c.settings.step_period = -1;
     c.start = 4;
-    setup(c, modulus == 32 ? n32_bit : 0, coarse);
+    unsigned control = modulus == 32 ? n32_bit : 0;
+    setup(c, control, coarse);
+    unsigned result = 0;
+    bool asked = false;
+    c.action = [&](Case& self, BenchPort& port) {
+        if (!asked && port.period > 2900 && self.port.idle()) {
+            asked = true;
+            self.port.write(control_register, control | page_bit);
+            self.port.read(result_register, &result);
+            self.port.write(control_register, control);
+        }
+    };
     execute(c);
 
     double lock_us = first_lock_us(c.run);
@@ -236,7 +247,7 @@ void Bench::cold_start(int modulus, long coarse) {
     report("cold_start_n" + std::to_string(modulus) + "_coarse" + std::to_string(coarse), pass,
            format("lock %.2f us, coarse %.0f, fine %.0f, i1 %.0f", lock_us, c.run.periods.back().coarse,
                   c.run.periods.back().fine, c.run.periods.back().i1) +
-               format(", lock point %+.2f steps from 16", offset) +
+               format(", lock point %+.2f steps from 16, retrims %.0f", offset, result & 3u) +
                (c.run.calfail ? ", calfail" : "") + (locked ? "" : ", not locked at the end"));
 }
 

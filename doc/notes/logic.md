@@ -71,7 +71,7 @@ Refine takes the TDC slope from that reading and the one two periods later, and 
 | acquire time-out (calfail) | 1024 periods |
 | slips before calfail | 64 without an unsaturated reading |
 
-Ki follows the square of the gear. With equal gears the integral time constant stays near 200 periods in every gear, and in the N = 32 case of the loop bench lock came at fine 375 (later 388 with the dither) against a settled code of 362, with the error at up to 2 steps for the next 200 periods while the integrator caught up. With Ki at 16x and 4x the same case locks at fine 359 and settles at 362.4.
+The square law for Ki comes from the loop bench. With equal gears the integral time constant stays near 200 periods in every gear, and in the N = 32 case of the loop bench lock came at fine 375 (later 388 with the dither) against a settled code of 362, with the error at up to 2 steps for the next 200 periods while the integrator caught up. With Ki at 16x and 4x the same case locks at fine 359 and settles at 362.4.
 
 When a calibrating acquisition ends with the integrator's code outside 256 to 763, the coarse code moves by one toward the middle, the integrator and the fine code take the band step the other way, and the acquisition goes on. Inside that window the gain measurement starts.
 
@@ -116,7 +116,7 @@ calfail stops the sequencer where it is, with the filter held, until hold is set
 
 p and ext change only on falling edges, and each setting is held for a whole reference period. The logic assumes that the divider loads p and ext once a period, a few DCO cycles after its output edge, as the loop model does. A slip set on falling edge m is then taken by the period that starts at the next feedback edge.
 
-On release the align setting is held for exactly one reference period. With N = 32 the first divider period is 32 + align cycles, provided that the divider's first output edge and its load of p both come within that period. With N = 31 the four cells can only shorten a period, so the offset is taken modulo 31 as a shortening of 31 - align cycles, limited to 15. A shortened period can end early enough that the next period also loads the same setting, which doubles the shortening. The align value must therefore be set from the divider bench. In the logic bench, with the first output two DCO cycles after release and p loaded two cycles after each output edge, align 14 lands N = 32 within one slip and align 23 lands N = 31 within one slip.
+On release the align setting is held for exactly one reference period. With N = 32 the first divider period is 32 + align cycles, provided that the divider's first output edge and its load of p both come within that period. With N = 31 the four cells can only shorten a period, so the offset is taken modulo 31 as a shortening of 31 - align cycles, limited to 15. A shortened period can end early enough that the next period also loads the same setting, which doubles the shortening. The align value must therefore be set from the divider bench. In `loop_tb.sv`, with the first output two DCO cycles after release and p loaded two cycles after each output edge, align 14 lands N = 32 within one slip and align 23 lands N = 31 within one slip.
 
 ## Self-test
 
