@@ -204,6 +204,10 @@ The same bench was also run with the DCO's frequency at the reference code moved
 | trim of the dither span from the mean reading against d | not built |
 | TDC step drift rings | not built |
 
+### Calibration with a 7 ps TDC step
+
+The logic bench was also run with `tdc_step_ps = 7` and `tdc_dither_step_ps = 0.875`, the TDC of the fast corner in an otherwise typical model, which puts the gain before trim at 1.43 G*. It is not a case of the bench, and six of its fifteen cases fail (cold start at N = 32 from coarse 511, trim at 1.4 G*, band step, reference stop, drift and reset in sequence). Two faults show. The gain reading is rejected three times in a row (calfail cause 7), because the held code is some 30 codes from the loop's mean code and the phase drifts by about 0.8 eighths a period into saturation. After a rejected reading the phase starts saturated, and the slips, each a DCO period of 260 ps against a TDC span of 224 ps, step over the window until the slip limit, which is the fault of the fine offset while slipping listed above. Two changes were tried in copies and dropped, because neither passed both the typical and the 7 ps runs: a triangle centred on the start phase (a half step first, readings 5 to 132), and holding the loop's mean code over 16 periods instead of the integrator's.
+
 ## Design failures
 
 ### Gain reading twice too large
