@@ -52,7 +52,8 @@ module adpll_ctrl #(
   logic [7:0]        band_live;
   logic signed [1:0] coarse_offset;
   logic              measure_coarse;
-  logic              adjust, count_start, count_done;
+  logic              adjust, count_start, count_done, hold_code;
+  logic signed [9:0] creep;
   logic signed [9:0] adjust_codes, offset;
   logic              measure_start, measure_active, measure_done, measure_rejected;
   logic              trim_start, trim_busy, trim_done;
@@ -86,7 +87,7 @@ module adpll_ctrl #(
     .band_step, .refine_gain, .target, .count_done, .count(test_count), .measure_active,
     .measure_done, .measure_rejected, .measured, .coarse_offset, .trim_busy, .trim_done, .i1_next,
     .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift, .shift_integral,
-    .adjust, .adjust_codes, .count_start, .measure_start, .measure_coarse, .gain_value,
+    .hold_code, .creep, .adjust, .adjust_codes, .count_start, .measure_start, .measure_coarse, .gain_value,
     .band_live, .trim_start, .coarse, .i1, .passes,
     .converged, .cause, .band_code, .lock(locked), .lol(lol_loop), .calfail
   );
@@ -115,7 +116,7 @@ module adpll_ctrl #(
   adpll_loop_filter loop_filter (
     .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),
     .start_code(load_code), .error, .shift, .shift_integral,
-    .excite(measure_start || measure_active), .offset, .adjust, .adjust_codes,
+    .excite(measure_start || measure_active), .offset, .hold_code, .creep, .adjust, .adjust_codes,
     .kp, .ki, .reset_code(PRESET_FINE), .fine, .integral_code
   );
 

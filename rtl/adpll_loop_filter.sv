@@ -9,6 +9,8 @@ module adpll_loop_filter (
   input  logic [2:0]        shift_integral,
   input  logic              excite,
   input  logic signed [9:0] offset,
+  input  logic              hold_code,
+  input  logic signed [9:0] creep,
   input  logic              adjust,
   input  logic signed [9:0] adjust_codes,
   input  logic [7:0]        kp,
@@ -25,8 +27,8 @@ module adpll_loop_filter (
   logic [22:0]        integ;
   logic signed [31:0] integ_step, integ_sum, integ_next;
   logic signed [31:0] prop_step, fine_sum;
-  logic [9:0]         fine_next, fine_excited, fine_adjusted;
-  logic signed [31:0] held_sum, adjusted, fine_shifted, held_code;
+  logic [9:0]         fine_next, fine_excited, fine_adjusted, fine_crept;
+  logic signed [31:0] held_sum, adjusted, fine_shifted, held_code, crept_sum;
 
   // the error is in eighths of a step, so ki (2^-10 code a step) is 2^-13 code an eighth and
   // kp (a code a step) is 2^10 units of 2^-13 code an eighth
@@ -54,6 +56,11 @@ module adpll_loop_filter (
     else if (held_sum > 32'sd1023) fine_excited = 10'd1023;
     else                           fine_excited = held_sum[9:0];
 
+    crept_sum = held_code + 32'(creep);
+    if (crept_sum < 0)              fine_crept = 10'd0;
+    else if (crept_sum > 32'sd1023) fine_crept = 10'd1023;
+    else                            fine_crept = crept_sum[9:0];
+
     // band move: the integrator takes the code that the coarse step removed or added
     adjusted = $signed({9'd0, integ}) + (32'(adjust_codes) <<< FRACTION);
     if (adjusted < 0)              adjusted = '0;
@@ -79,6 +86,8 @@ module adpll_loop_filter (
     end else if (run) begin
       integ <= integ_next[22:0];
       fine  <= fine_next;
+    end else if (hold_code) begin
+      fine  <= fine_crept;
     end
 
 endmodule

@@ -43,6 +43,8 @@ module adpll_sequencer #(
   output logic              filter_run,
   output logic [1:0]        shift,
   output logic [2:0]        shift_integral,
+  output logic              hold_code,
+  output logic signed [9:0] creep,
   output logic              adjust,
   output logic signed [9:0] adjust_codes,
   output logic              count_start,
@@ -82,6 +84,10 @@ module adpll_sequencer #(
   localparam int MEASURE_TRIES = 3;
   localparam int TRACK_WAIT    = 16;
 
+  // fine offset while slipping, about 1 MHz, so that the edge creeps across a tdc span shorter
+  // than a dco period instead of stepping over it on every slip
+  localparam logic signed [9:0] CREEP = 10'sd100;
+
   // fine code windows
   localparam logic [9:0] MEASURE_LOW  = 10'd256;
   localparam logic [9:0] MEASURE_HIGH = 10'd763;
@@ -107,6 +113,7 @@ module adpll_sequencer #(
   logic [9:0] acquire_count;
   logic       running, decide, enter_acquire, loss;
   logic       lost_taken;
+  logic       slipping;
 
   logic       calibrating, realign, band_done, searched_again, trimmed;
   logic [2:0] band_bit;
@@ -151,6 +158,10 @@ module adpll_sequencer #(
   assign filter_run = state != MEASURE && !adjust &&
                       ((lock && align_wait == 2'd0) ||
                        (decide && !saturated && !(state == ALIGN && calibrating)));
+
+  // slipping and refine hold the integrator's code, slipping with the creep added
+  assign hold_code = slipping || state == REFINE;
+  assign creep     = slipping ? CREEP : 10'sd0;
 
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'(LOCK_QUIET)) ? quiet_count : quiet_count + 7'd1;
 
@@ -233,6 +244,7 @@ module adpll_sequencer #(
       lol            <= 1'b0;
       calfail        <= 1'b0;
       lost_taken     <= 1'b0;
+      slipping       <= 1'b0;
       calibrating    <= 1'b0;
       realign        <= 1'b0;
       band_done      <= 1'b0;
@@ -277,6 +289,7 @@ module adpll_sequencer #(
       acquire_count  <= 10'd0;
       lock           <= 1'b0;
       calfail        <= 1'b0;
+      slipping       <= 1'b0;
       calibrating    <= 1'b0;
       realign        <= 1'b0;
       band_done      <= 1'b0;
@@ -380,6 +393,8 @@ module adpll_sequencer #(
           slip_count <= 7'd0;
         else if (slip)
           slip_count <= slip_count + 7'd1;
+        if (slip)                     slipping <= 1'b1;
+        else if (decide && !saturated) slipping <= 1'b0;
         if (decide && saturated && !lock && slip_count == 7'(SLIP_LIMIT)) begin
           calfail <= 1'b1;
           cause   <= SLIPS;

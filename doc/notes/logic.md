@@ -35,7 +35,7 @@ integ = clamp(integ + (Ki e8 << 2g), 0, 2^23 - 1)
 
 fine = clamp((integ + (Kp e8 << g) 2^10 + 2^12) >> 13, 0, 1023)
 
-where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held, `fine` and the integrator keep their values. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
+where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The creep carries the edge across a TDC span shorter than a DCO period (31 steps of 7 ps at the fast corner against 260 ps), which a slip of one DCO period alone can step over on every try. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
 
 ## Sequence
 
@@ -71,7 +71,7 @@ Refine takes the TDC slope from that reading and the one two periods later, and 
 | acquire time-out (calfail) | 1024 periods |
 | slips before calfail | 64 without an unsaturated reading |
 
-The square law for Ki comes from the loop bench. With equal gears the integral time constant stays near 200 periods in every gear, and in the N = 32 case of the loop bench lock came at fine 375 (later 388 with the dither) against a settled code of 362, with the error at up to 2 steps for the next 200 periods while the integrator caught up. With Ki at 16x and 4x the same case locks at fine 359 and settles at 362.4.
+The square law for Ki comes from the loop bench. With equal gears the integral time constant stays near 200 periods in every gear, and in the N = 32 case of the loop bench lock came at fine 375 (later 388 with the dither) against a settled code of 362, with the error at up to 2 steps for the next 200 periods while the integrator caught up. With Ki at 16x and 4x the same case locked at fine 359 and settled at 362.4 (365 and 362.1 with the creep while slipping).
 
 When a calibrating acquisition ends with the integrator's code outside 256 to 763, the coarse code moves by one toward the middle, the integrator and the fine code take the band step the other way, and the acquisition goes on. Inside that window the gain measurement starts.
 
@@ -169,7 +169,7 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 
 | loop_tb.sv case | result |
 |---|---|
-| N = 32, align 0, DCO 1.5 MHz high | 15 slips, lock 241 periods after release at fine 359, mean fine 362.4 after 600 more periods (362 expected) |
+| N = 32, align 0, DCO 1.5 MHz high | 15 slips, lock 241 periods after release at fine 365, mean fine 362.1 after 600 more periods (362 expected) |
 | phase step of 10 TDC steps in lock | peak \|e\| 11, within 2 steps after 32 periods |
 | self-test, N = 32 | W = 8 reads 128, W = 200 reads 3200 |
 | half-period jump of the reference | lol after 10 periods, relock after 194 |
@@ -181,24 +181,23 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | logic bench case | lock (µs) | end codes (coarse, fine, I1) | result |
 |---|---|---|---|
 | N = 32 from coarse 0, 256, 511 | 6.95, 6.95, 6.92 | 256, 512, 28 | no retrim, lock point within 0.02 step |
-| N = 31 from coarse 0 | 16.75 | 171, 408, 28 | three retrims |
-| N = 31 from coarse 170 | 10.77 | 172, 497, 25 | one retrim |
+| N = 31 from coarse 0 | 10.63 | 172, 497, 25 | one retrim |
+| N = 31 from coarse 170 | 10.73 | 172, 579, 24 | one retrim |
 | N = 31 from coarse 511 | 13.04 | 171, 488, 27 | two retrims |
-| trim at 0.7 G* | 10.10 | I1 39 | one retrim, true gain +4.9%, last reading +3.2% |
-| trim at 1.4 G* | 11.47 | I1 18 | one retrim, true gain +2.9%, last reading +2.3% |
+| trim at 0.7 G* | 13.90 | I1 38 | two retrims, true gain -2.1%, last reading -0.8% |
+| trim at 1.4 G* | 11.47 | I1 18 | one retrim, true gain +2.9%, last reading +1.8% |
 | band step | | | 141 codes measured, 146.2 from the law |
 | dead oscillator | | | calfail 45 periods after reset (count of zero) |
 | temperature drift | | | 5 band moves, lock held |
 
-The gain readings scatter by 2 to 3% at one code, against 1.9% from quantization alone, and the model's fine bank is curved, so the true gain moves with the lock code. At N = 31 the model's DCO gain is 5.5% above the target before trim, near the 5% edge, and a calibration there can take two or three retrims, as in the case from coarse 0.
+The gain readings scatter by 2 to 3% at one code, against 1.9% from quantization alone, and the model's fine bank is curved, so the true gain moves with the lock code. At N = 31 the model's DCO gain is 5.5% above the target before trim, near the 5% edge, and a calibration there can take two or three retrims, as in the case from coarse 511.
 
-The same bench was also run with the DCO's frequency at the reference code moved by -6 to +11.2 MHz in steps of a coarse code, which moves the target across a whole band-search bin. It is not a case of the bench. Every case passed. The cold starts locked within 6.9 to 16.8 µs and the trims within 9.9 to 17.1 µs, and the true gain after trim lay between -7.0% and +6.6% of the target.
+The same bench was also run with the DCO's frequency at the reference code moved by -6 to +11.2 MHz in steps of a coarse code, which moves the target across a whole band-search bin. It is not a case of the bench. Every case passed. The cold starts locked within 6.9 to 16.1 µs and the trims within 9.9 to 17.6 µs, and the true gain after trim lay between -5.8% and +4.9% of the target.
 
 ## Not built
 
 | item | state |
 |---|---|
-| fine offset while slipping, for a TDC span shorter than a DCO period at ff | not built |
 | align count through p0 and p1 alone | not built, the align offset still goes through p1 to p4 |
 | band search after a retrim from a predicted shift | replaced by the return to the band search when refine sees saturation |
 | trim of the dither span from the mean reading against d | not built |
@@ -206,7 +205,15 @@ The same bench was also run with the DCO's frequency at the reference code moved
 
 ### Calibration with a 7 ps TDC step
 
-The logic bench was also run with `tdc_step_ps = 7` and `tdc_dither_step_ps = 0.875`, the TDC of the fast corner in an otherwise typical model, which puts the gain before trim at 1.43 G*. It is not a case of the bench, and six of its fifteen cases fail (cold start at N = 32 from coarse 511, trim at 1.4 G*, band step, reference stop, drift and reset in sequence). Two faults show. The gain reading is rejected three times in a row (calfail cause 7), because the held code is some 30 codes from the loop's mean code and the phase drifts by about 0.8 eighths a period into saturation. After a rejected reading the phase starts saturated, and the slips, each a DCO period of 260 ps against a TDC span of 224 ps, step over the window until the slip limit, which is the fault of the fine offset while slipping listed above. Two changes were tried in copies and dropped, because neither passed both the typical and the 7 ps runs: a triangle centred on the start phase (a half step first, readings 5 to 132), and holding the loop's mean code over 16 periods instead of the integrator's.
+The logic bench was also run with `tdc_step_ps = 7` and `tdc_dither_step_ps = 0.875`, the TDC of the fast corner in an otherwise typical model, which puts the gain before trim at 1.43 G*. It is not a case of the bench. Before the creep while slipping, six of its fifteen cases failed, and with it three fail:
+
+| case | fault |
+|---|---|
+| cold start at N = 31 from coarse 0 | a gain reading saturates, and the acquisition after it ends at the slip limit (calfail cause 5) |
+| trim at 1.4 G* (2 G* with this TDC) | three retrims end at I1 code 6 with the true gain 30% low, the readings at codes 751, 593 and 258 of the curved bank being 1.16, 0.90 and 0.69 of the target |
+| reset in sequence | three gain readings saturate in a row after the first retrim (calfail cause 7) |
+
+The readings saturate because the held code is some 30 codes from the loop's mean code, and the phase drifts by about 0.8 eighths a period. Two changes were tried in copies and dropped, because neither passed both the typical and the 7 ps runs: a triangle centred on the start phase (a half step first, readings 5 to 132), and holding the loop's mean code over 16 periods instead of the integrator's.
 
 ## Design failures
 
@@ -221,6 +228,10 @@ Band tracking first looked at the fine code. After a phase step of 10 TDC steps 
 ### Watchdog set and cleared from two clocks
 
 The first watchdog set a reference-domain flip-flop asynchronously from the feedback domain. Yosys with `read_slang` refused it (multiple asynchronous loads). The feedback-domain flag now drives the pin through an OR with its reference-domain copy, and is released only after the copy has it.
+
+### Slips stepping over a short TDC span
+
+With a 7 ps TDC step the span of 224 ps is shorter than a DCO period. In the run at that step six of the fifteen cases ended in calfail, five of them after three saturated gain readings (cause 7), and a copy of the logic with a centred triangle ended at the slip limit (cause 5) after a saturated reading, its slips stepping over the span. The creep of 100 codes while slipping moves the edge by about 2 ps a period between slips, and with it three cases of that run fail. Why the gain readings saturate less often with the creep has not been traced.
 
 ### Trim cycling between two codes
 
