@@ -136,7 +136,7 @@ Writing the self-test bit starts the sequence on the next falling edge: `cnt_clr
 
 The behavioural DCO of `loop_tb.sv` has no coarse or I1 code, so that bench and the filter bench run in manual mode, and the calibration is checked by the logic bench alone.
 
-Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (566 flip-flops, 8800 cells before mapping). No path has been timed yet. The longest are the filter update and the trim's logarithm (a table lookup and a 13 by 6 multiplication).
+Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (659 flip-flops, 8129 cells before mapping). No path has been timed yet. The longest are the filter update and the trim's logarithm (a table lookup and a 13 by 6 multiplication).
 
 ### Logic bench
 
