@@ -14,13 +14,13 @@ adut [
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero rstn clk
 + ] [
-+ q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32
++ q50 q49 q48 q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32
 + q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + ] logic
 .model logic d_cosim simulation="ivlng" sim_args=["adpll.vvp"] delay=10p
 
-aout [q8 q18 q21 q19 q33 q34 q25 q39 q42 q44 q40] [coarse8 fine9 i1_2 i1_0 ext3 div_rst p0 calfail rdata2 rdata4 rdata0] to_analog
+aout [q8 q18 q21 q19 q33 q34 q25 q39 q42 q44 q40 q48 q50] [coarse8 fine9 i1_2 i1_0 ext3 div_rst p0 calfail rdata2 rdata4 rdata0 dither0 dither2] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=10p t_fall=10p
 
 .control
@@ -36,6 +36,9 @@ meas tran ext3_v find v(ext3) at=100n
 meas tran rdata2_v find v(rdata2) at=100n
 meas tran rdata4_v find v(rdata4) at=100n
 meas tran rdata0_v find v(rdata0) at=100n
+meas tran dither0_v find v(dither0) at=15n
+meas tran dither2_v find v(dither2) at=15n
+meas tran dither0_fall when v(dither0)=0.9 fall=1
 let release_ns = release_ns * 1e9
 let slip_ns = slip_ns * 1e9
 let calfail_ns = calfail_ns * 1e9
@@ -53,6 +56,9 @@ if coarse8_v < 0.9 or fine9_v < 0.9 or i1_2_v < 0.9 or i1_0_v > 0.9 or ext3_v < 
   let failures = failures + 1
 end
 if rdata2_v < 0.9 or rdata4_v < 0.9 or rdata0_v > 0.9
+  let failures = failures + 1
+end
+if dither0_v < 0.9 or dither2_v > 0.9 or dither0_fall < 20n
   let failures = failures + 1
 end
 echo "cosim_release_ns = $&release_ns"

@@ -23,12 +23,14 @@ module loop_tb;
   logic [4:0]  p;
   logic [3:0]  ext;
   logic        div_rst, cnt_en, cnt_clr, lock, lol, calfail;
+  logic [2:0]  dither;
 
   int failures = 0;
 
-  adpll_ctrl dut (
+  // the behavioural dco has no coarse or I1 code, so the logic runs in manual mode without calibration
+  adpll_ctrl #(.PRESET_CTRL(8'h04)) dut (
     .clk_ref, .rst_n, .tdc_q, .fb, .count, .addr, .wdata, .we, .rdata,
-    .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail
+    .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
   );
 
   // reference with phase steps
@@ -111,12 +113,14 @@ module loop_tb;
   end
 
   // vernier tdc: valid 3 ns after the rising edge, reset 0.5 ns after the falling edge
-  int reading = 0;
+  int reading = 0, reading8 = 0;
   always @(posedge clk_ref) begin
     real start;
+    logic [2:0] dither_at_start;
     real delay;
     int  ones;
-    start = $realtime;
+    dither_at_start = dither;
+    start = $realtime + real'(dither) * STEP_PS / 8.0;
     #3000.0;
     delay = last_feedback - start;
     if (delay >= 0.0)
@@ -126,6 +130,7 @@ module loop_tb;
     else
       ones = 32;
     reading = ones - 16;
+    reading8 = 8 * reading + int'(dither_at_start);
     tdc_q = (ones == 32) ? 32'hffff_ffff : (32'd1 << ones) - 32'd1;
   end
 
@@ -133,12 +138,12 @@ module loop_tb;
     #500.0 tdc_q = 32'd0;
   end
 
-  // lock must follow at least 64 consecutive readings within two steps
+  // lock must follow at least 64 consecutive readings within 2.5 steps, in eighths
   int  quiet_run = 0, quiet_before = 0;
   bit  lock_before = 1'b0;
   always @(negedge clk_ref) begin
     quiet_before = quiet_run;
-    quiet_run = (reading >= -2 && reading <= 2) ? quiet_run + 1 : 0;
+    quiet_run = (reading8 >= -20 && reading8 <= 20) ? quiet_run + 1 : 0;
     #1.0;
     if (lock && !lock_before) check("64 quiet readings before lock", quiet_before >= 64);
     lock_before = lock;
@@ -152,6 +157,18 @@ module loop_tb;
   endtask
 
   `include "register_port.svh"
+
+  real lol_time = -1.0, stop_time = 0.0;
+  always @(posedge lol) if (lol_time < 0.0) lol_time = $realtime;
+
+  task automatic wait_relock(int limit, output int periods);
+    periods = 0;
+    while (!dut.locked && !calfail && periods < limit) begin
+      @(negedge clk_ref);
+      #1.0;
+      periods++;
+    end
+  endtask
 
   task automatic wait_lock(int limit, output int periods);
     periods = 0;
@@ -187,7 +204,7 @@ module loop_tb;
   task automatic self_test(int window, int per_period);
     logic [7:0] low, high, status;
     write_register(4'd7, 8'(window));
-    write_register(4'd0, 8'h0a | (per_period == 16 ? 8'h02 : 8'h00));
+    write_register(4'd0, 8'h0c | (per_period == 16 ? 8'h02 : 8'h00));
     repeat (window + 8) @(posedge clk_ref);
     read_register(4'd1, status);
     read_register(4'd8, low);
@@ -200,11 +217,11 @@ module loop_tb;
   endtask
 
   task automatic restart(logic n32, logic [4:0] align, real offset_hz);
-    write_register(4'd0, {6'd0, n32, 1'b1});
+    write_register(4'd0, {5'd1, n32, 1'b1});
     write_register(4'd13, {3'd0, align});
     free_hz = (n32 ? 32.0 : 31.0) * REF_HZ + offset_hz;
     slips_seen = 0;
-    write_register(4'd0, {6'd0, n32, 1'b0});
+    write_register(4'd0, {5'd1, n32, 1'b0});
   endtask
 
   initial begin
@@ -261,32 +278,35 @@ module loop_tb;
     end
     $display("half-period jump: lol after %0d periods", periods);
     check("lol after eight saturated periods", lol && !lock && periods >= 8 && periods <= 12);
-    wait_lock(3000, periods);
+    wait_relock(3000, periods);
     $display("relock after %0d periods", periods);
-    check("relock after loss", lock);
+    check("relock after loss", dut.locked);
+    check("lock pin low while lol is set", !lock);
     check("lol sticky", lol);
-    write_register(4'd0, 8'h12);
+    write_register(4'd0, 8'h16);
     @(negedge clk_ref);
     #1.0 check("lol cleared", !lol);
+    check("lock pin follows once lol is cleared", lock);
 
-    // the reference stops for 240.5 periods and returns; lock is held during the stop until the watchdog exists
+    // the reference stops for 240.5 periods and returns, and the watchdog flags it from the feedback
     wait_lock(3000, periods);
     @(posedge clk_ref);
+    stop_time = $realtime + HALF_REF_PS;
+    lol_time = -1.0;
     reference_shift = 240.5 * 2.0 * HALF_REF_PS;
     #(2.0 * HALF_REF_PS + 1.0e6);
-    $display("reference stopped: lock = %b, lol = %b during the stop", lock, lol);
+    $display("reference stopped: lock = %b, lol = %b during the stop, lol %0.1f periods after the last edge",
+             lock, lol, (lol_time - stop_time) / (2.0 * HALF_REF_PS));
+    check("lock low during the stop", !lock);
+    check("lol within 64 periods of the stop", lol_time > stop_time && lol_time - stop_time <= 64.0 * 2.0 * HALF_REF_PS);
     @(posedge clk_ref);
-    periods = 0;
-    while (!lol && periods < 40) begin
-      @(negedge clk_ref);
-      #1.0;
-      periods++;
-    end
-    $display("stop and return: lol %0d periods after the reference returned", periods);
-    check("lol after the reference returns", lol && !lock && periods <= 12);
-    wait_lock(3000, periods);
-    check("relock after the reference returns", lock);
-    write_register(4'd0, 8'h12);
+    repeat (20) @(negedge clk_ref);
+    check("lol sticky after the reference returns", lol && !lock);
+    wait_relock(3000, periods);
+    check("relock after the reference returns", dut.locked);
+    write_register(4'd0, 8'h16);
+    @(negedge clk_ref);
+    #1.0 check("lock pin after the stop and lol clear", lock && !lol);
 
     // n = 31, where the shortened first period is short enough that the next one also takes it
     restart(1'b0, 5'd23, -1.0e6);
