@@ -21,6 +21,7 @@ constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measu
 constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
 constexpr unsigned target_reset = 5842, band_step_reset = 140, refine_gain_reset = 105;
 constexpr unsigned exponent_reset = 51;
+constexpr double kp_reset = 20, ki_reset = 102;
 
 // sum of the squared measurement weights times 128 (the fine step over two)
 constexpr double measure_scale = 344064.0;
@@ -108,9 +109,11 @@ public:
         base_.writes_at_start.clear();
         base_.writes_after_lock.clear();
         exponent_code_ = fitted_exponent();
+        alpha_per_code_ = target_kdco(32) / (base_.tdc.step * 32 * base_.ref_frequency * base_.ref_frequency);
     }
 
     void run_all();
+    void sweep(long stride);
 
 private:
     unsigned fitted_exponent() const;
@@ -130,9 +133,26 @@ private:
     void reset_in_sequence();
     void read_back();
 
+    struct Start {
+        int modulus;
+        long coarse;
+        int release_cycles;
+        double target_shift;
+    };
+    struct Outcome {
+        bool pass;
+        double lock_us, gain_ratio, bandwidth, peaking, window_bandwidth_low, window_bandwidth_high,
+            window_peaking;
+        double reading, local_ratio;
+        unsigned coarse, fine, i1, retrims;
+    };
+    Outcome sweep_start(const Start& start) const;
+    LoopResponse response_at(double gain_ratio) const;
+
     const Params& params_;
     LoopSettings base_;
     unsigned exponent_code_ = exponent_reset;
+    double alpha_per_code_ = 0.0;  // alpha for one code a step at the target gain
     int failures_ = 0;
 
 public:
@@ -205,15 +225,15 @@ bool held_lock(const LoopRun& run, std::size_t periods, double dco_period) {
     return lock_decision(records, {periods, 2, dco_period});
 }
 
-// mean feedback-minus-reference time over the last periods, against 16 tdc steps
-double lock_point_error(const LoopRun& run, std::size_t periods, double step) {
+// mean feedback-minus-reference time over the last periods, against 16 tdc steps and the offset
+double lock_point_error(const LoopRun& run, std::size_t periods, const TdcSettings& tdc) {
     double sum = 0.0;
     std::size_t count = 0;
     for (std::size_t k = run.periods.size() - std::min(periods, run.periods.size()); k < run.periods.size(); ++k) {
         sum += run.periods[k].feedback_minus_reference;
         ++count;
     }
-    return count == 0 ? NAN : (sum / count - 16.0 * step) / step;
+    return count == 0 ? NAN : (sum / count - tdc.offset - 16.0 * tdc.step) / tdc.step;
 }
 
 double first_lock_us(const LoopRun& run) {
@@ -242,7 +262,7 @@ void Bench::cold_start(int modulus, long coarse) {
     double lock_us = first_lock_us(c.run);
     double target = modulus * base_.ref_frequency;
     bool locked = held_lock(c.run, 64, 1.0 / target);
-    double offset = lock_point_error(c.run, 256, base_.tdc.step);
+    double offset = lock_point_error(c.run, 256, base_.tdc);
     bool pass = locked && !c.run.calfail && !c.run.lol && lock_us <= 20.0 && std::fabs(offset) <= 0.25;
     report("cold_start_n" + std::to_string(modulus) + "_coarse" + std::to_string(coarse), pass,
            format("lock %.2f us, coarse %.0f, fine %.0f, i1 %.0f", lock_us, c.run.periods.back().coarse,
@@ -308,7 +328,8 @@ void Bench::band_step() {
     double band = law.frequency(last.coarse + 1, last.fine, last.i1) - law.frequency(last.coarse, last.fine, last.i1);
     double expected = band / fine_gain(c.settings.dco, last.coarse, last.fine, last.i1);
     bool pass = asked && measured > 0 && std::fabs(measured / expected - 1.0) <= 0.1 && !c.run.calfail;
-    report("band_step", pass, format("measured %.0f fine codes a coarse code, %.1f from the model law", measured, expected));
+    report("band_step", pass, format("measured %.0f fine codes a coarse code, %.1f from the model law", measured, expected) +
+                                  format(" at coarse %.0f, fine %.0f, i1 %.0f", last.coarse, last.fine, last.i1));
 }
 
 void Bench::dead_oscillator() {
@@ -525,6 +546,108 @@ void Bench::read_back() {
            misses.empty() ? format("%.0f registers", checks.size() + written.size() + 1) : misses.substr(1));
 }
 
+// closed loop at the logic's gains with the loop gain at gain_ratio of the trim target
+LoopResponse Bench::response_at(double gain_ratio) const {
+    double alpha = kp_reset * alpha_per_code_ * gain_ratio;
+    double rho = ki_reset / 1024.0 * alpha_per_code_ * gain_ratio;
+    return response_from_impulse(linear_impulse(alpha, rho, params_.number("loop_latency_periods"), 4000),
+                                 base_.ref_frequency);
+}
+
+Bench::Outcome Bench::sweep_start(const Start& start) const {
+    Case c(base_);
+    c.settings.run_periods = 3000;
+    c.settings.step_period = -1;
+    c.settings.release_cycles = start.release_cycles;
+    c.settings.dco.frequency += start.target_shift * base_.dco.coarse_step;
+    c.start = 4;
+    unsigned control = start.modulus == 32 ? n32_bit : 0;
+    setup(c, control, start.coarse);
+    unsigned low_byte = 0, high_byte = 0, result = 0;
+    bool asked = false;
+    c.action = [&](Case& self, BenchPort& port) {
+        if (!asked && port.period > 2900 && self.port.idle()) {
+            asked = true;
+            self.port.write(control_register, control | page_bit);
+            self.port.read(measured_low, &low_byte);
+            self.port.read(measured_high, &high_byte);
+            self.port.read(result_register, &result);
+            self.port.write(control_register, control);
+        }
+    };
+    execute(c);
+
+    const PeriodLog& last = c.run.periods.back();
+    Outcome outcome{};
+    outcome.reading = (high_byte << 8 | low_byte) / static_cast<double>(target_reset);
+    outcome.retrims = result & 3u;
+    outcome.coarse = last.coarse;
+    outcome.fine = last.fine;
+    outcome.i1 = last.i1;
+    outcome.lock_us = first_lock_us(c.run);
+    bool locked = held_lock(c.run, 64, 1.0 / (start.modulus * base_.ref_frequency));
+
+    // gain over the +-256 codes that the measurement steps, and the local gain over 16 codes at
+    // the lock code and at the ends of the band-tracking window
+    outcome.gain_ratio = fine_gain(c.settings.dco, last.coarse, last.fine, last.i1) / target_kdco(start.modulus);
+    DcoLaw law(c.settings.dco);
+    auto local_ratio = [&](int code) {
+        return (law.frequency(last.coarse, code + 8, last.i1) - law.frequency(last.coarse, code - 8, last.i1)) / 16.0 /
+               target_kdco(start.modulus);
+    };
+    outcome.local_ratio = local_ratio(static_cast<int>(last.fine));
+    LoopResponse at_lock = response_at(outcome.local_ratio);
+    outcome.bandwidth = at_lock.bandwidth;
+    outcome.peaking = at_lock.peaking_db;
+    double window_peaking = 0.0;
+    for (int edge : {205, 818}) {
+        LoopResponse response = response_at(local_ratio(edge));
+        (edge == 205 ? outcome.window_bandwidth_low : outcome.window_bandwidth_high) = response.bandwidth;
+        window_peaking = std::max(window_peaking, response.peaking_db);
+    }
+    outcome.window_peaking = window_peaking;
+    outcome.pass = locked && !c.run.calfail && !c.run.lol && outcome.lock_us <= 20.0 &&
+                   std::fabs(outcome.gain_ratio - 1.0) <= 0.05;
+    return outcome;
+}
+
+// cold starts from every stride-th coarse code at both N, four divider release counts and four target
+// positions across a coarse step, one line a start and the worst figures last
+void Bench::sweep(long stride) {
+    int starts = 0, misses = 0;
+    double worst_lock = 0.0, gain_low = INFINITY, gain_high = 0.0, low_bandwidth = INFINITY, high_bandwidth = 0.0, worst_peaking = 0.0;
+    double window_low = INFINITY, window_high = 0.0, window_peaking = 0.0;
+    for (int modulus : {31, 32})
+        for (long coarse = 0; coarse < 512; coarse += stride)
+            for (int release : {14, 19, 24, 30})
+                for (double shift : {0.0, 0.25, 0.5, 0.75}) {
+                    Outcome o = sweep_start({modulus, coarse, release, shift});
+                    ++starts;
+                    if (!o.pass) ++misses;
+                    std::printf("start n%d coarse %ld release %d shift %.2f: %s, lock %.2f us, codes %u %u %u, "
+                                "gain %.3f, local %.3f, reading %.3f, retrims %u, bw %.3f MHz, peaking %.2f dB, window bw %.3f to %.3f MHz\n",
+                                modulus, coarse, release, shift, o.pass ? "pass" : "FAIL", o.lock_us, o.coarse,
+                                o.fine, o.i1, o.gain_ratio, o.local_ratio, o.reading, o.retrims, o.bandwidth * 1e-6, o.peaking,
+                                o.window_bandwidth_low * 1e-6, o.window_bandwidth_high * 1e-6);
+                    worst_lock = std::isnan(o.lock_us) ? INFINITY : std::max(worst_lock, o.lock_us);
+                    gain_low = std::min(gain_low, o.gain_ratio);
+                    gain_high = std::max(gain_high, o.gain_ratio);
+                    low_bandwidth = std::min(low_bandwidth, o.bandwidth);
+                    high_bandwidth = std::max(high_bandwidth, o.bandwidth);
+                    worst_peaking = std::max(worst_peaking, o.peaking);
+                    window_low = std::min({window_low, o.window_bandwidth_low, o.window_bandwidth_high});
+                    window_high = std::max({window_high, o.window_bandwidth_low, o.window_bandwidth_high});
+                    window_peaking = std::max(window_peaking, o.window_peaking);
+                }
+    std::printf("sweep_starts = %d\nsweep_misses = %d\n", starts, misses);
+    std::printf("worst_lock_us = %.2f\ngain_ratio = %.3f to %.3f\n", worst_lock, gain_low, gain_high);
+    std::printf("bw_lock_mhz = %.3f to %.3f\npeaking_lock_db = %.2f\n", low_bandwidth * 1e-6, high_bandwidth * 1e-6,
+                worst_peaking);
+    std::printf("bw_window_mhz = %.3f to %.3f\npeaking_window_db = %.2f\n", window_low * 1e-6, window_high * 1e-6,
+                window_peaking);
+    failures_ += misses;
+}
+
 void Bench::run_all() {
     for (long coarse : {0L, 256L, 511L}) cold_start(32, coarse);
     for (long coarse : {0L, 170L, 511L}) cold_start(31, coarse);
@@ -542,18 +665,42 @@ void Bench::run_all() {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench PARAMS\n");
+    std::vector<std::string> words(argv + 1, argv + argc);
+    std::string path;
+    std::vector<std::string> sets;
+    bool sweeping = false;
+    long stride = 32;
+    for (std::size_t i = 0; i < words.size(); ++i) {
+        if (words[i] == "--sweep") {
+            sweeping = true;
+        } else if (words[i] == "--stride" && i + 1 < words.size()) {
+            stride = std::atol(words[++i].c_str());
+        } else if (words[i] == "--set" && i + 1 < words.size()) {
+            sets.push_back(words[++i]);
+        } else if (words[i].rfind("--", 0) != 0 && path.empty()) {
+            path = words[i];
+        } else {
+            path.clear();
+            break;
+        }
+    }
+    if (path.empty() || stride < 1) {
+        std::fprintf(stderr, "usage: logic_bench PARAMS [--sweep [--stride CODES]] [--set KEY=VALUE]...\n");
         return 2;
     }
     try {
         Params params(numeric_keys, text_keys);
-        params.load(argv[1]);
+        params.load(path);
+        for (const std::string& assignment : sets) params.set(assignment, "--set");
         params.require_all();
         Bench bench(params);
-        bench.run_all();
+        if (sweeping) {
+            bench.sweep(stride);
+        } else {
+            bench.run_all();
+            if (!std::isnan(bench.lol_periods)) std::printf("lol_periods = %.1f\n", bench.lol_periods);
+        }
         std::printf("failures = %d\n", bench.failures());
-        if (!std::isnan(bench.lol_periods)) std::printf("lol_periods = %.1f\n", bench.lol_periods);
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());

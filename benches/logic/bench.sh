@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
 # Sign-off logic bench: the Icarus reset test and the cases of the logic closed around the loop
 # model at tt. Prints failures, lol_periods and unknown_outputs as "name = value".
+#   benches/logic/bench.sh [PARAMS]     (another model parameter file, tests/cases/model_ss.params)
 # RUN_DIR overrides the build folder (build/logic_bench).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
+params=$(realpath "${1:-$root/model/typical.params}")
 dir=${RUN_DIR:-$root/build/logic_bench}
 mkdir -p "$dir"
 
@@ -16,9 +18,9 @@ if [ -z "$unknown" ]; then
   exit 1
 fi
 
-# the model around the verilated logic, with the model's own tt parameters
+# the model around the verilated logic
 make -C "$root/model" logic-bench > "$dir/build.log" 2>&1
-"$root/build/bin/logic_bench" "$root/model/typical.params" > "$dir/cases.txt"
+"$root/build/bin/logic_bench" "$params" > "$dir/cases.txt"
 failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$dir/cases.txt")
 lol_periods=$(sed -n 's/^lol_periods = \([0-9][0-9.]*\)$/\1/p' "$dir/cases.txt")
 if [ -z "$failures" ]; then
