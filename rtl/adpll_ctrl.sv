@@ -54,7 +54,8 @@ module adpll_ctrl #(
   logic              measure_coarse;
   logic              adjust, count_start, count_done, hold_code;
   logic signed [9:0] creep;
-  logic signed [9:0] adjust_codes, offset;
+  logic signed [9:0] adjust_codes, offset, correction;
+  logic              correct;
   logic              measure_start, measure_active, measure_done, measure_rejected;
   logic              trim_start, trim_busy, trim_done;
   logic [1:0]        passes;
@@ -94,7 +95,7 @@ module adpll_ctrl #(
 
   adpll_gain_measure gain_measure (
     .clk(clk_ref), .rst_n(reset_n), .start(measure_start), .coarse_mode(measure_coarse), .error,
-    .saturated, .active(measure_active), .offset, .coarse_offset, .done(measure_done), .rejected(measure_rejected), .measured
+    .saturated, .active(measure_active), .offset, .coarse_offset, .correct, .correction, .done(measure_done), .rejected(measure_rejected), .measured
   );
 
   adpll_trim trim (
@@ -116,7 +117,7 @@ module adpll_ctrl #(
   adpll_loop_filter loop_filter (
     .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),
     .start_code(load_code), .error, .shift, .shift_integral,
-    .excite(measure_start || measure_active), .offset, .hold_code, .creep, .adjust, .adjust_codes,
+    .excite(measure_start || measure_active), .offset, .correct, .correction, .hold_code, .creep, .adjust, .adjust_codes,
     .kp, .ki, .reset_code(PRESET_FINE), .fine, .integral_code
   );
 

@@ -8,6 +8,8 @@ module adpll_gain_measure (
   output logic              active,
   output logic signed [9:0] offset,
   output logic signed [1:0] coarse_offset,
+  output logic              correct,
+  output logic signed [9:0] correction,
   output logic              done,
   output logic              rejected,
   output logic [15:0]       measured
@@ -20,6 +22,7 @@ module adpll_gain_measure (
   logic [3:0]          position;
   logic signed [4:0]   weight;
   logic signed [19:0]  sum;
+  logic signed [19:0]  ramp, ramp_next;
   logic                spoiled;
   logic                mode, sweep_coarse;
 
@@ -44,12 +47,21 @@ module adpll_gain_measure (
     if (!position[3]) weight = 5'(2 * int'(position) - 7);
     else              weight = 5'(23 - 2 * int'(position));
 
+  // A curved bank makes the mean frequency of the steps differ from that of the held code, and the
+  // phase drifts (about 30 codes' worth in the model at tt). The slope of each 16 readings moves
+  // the held code by 0.37 of the drift at G* as the next cycle starts. The weights of every cycle
+  // are orthogonal to a ramp, so a slope that changes at a cycle boundary leaves the sum intact.
+  assign ramp_next  = ramp + 20'(5'(2 * int'(position) - 15)) * 20'(error);
+  assign correct    = active && !mode && step >= 8'd2 && position == 4'd15 && step != 8'(READINGS + 1);
+  assign correction = 10'((ramp_next + 20'sd16) >>> 5);
+
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       active   <= 1'b0;
       mode     <= 1'b0;
       step     <= 8'd0;
       sum      <= 20'sd0;
+      ramp     <= 20'sd0;
       spoiled  <= 1'b0;
       done     <= 1'b0;
       rejected <= 1'b0;
@@ -61,13 +73,15 @@ module adpll_gain_measure (
         mode    <= coarse_mode;
         step    <= 8'd1;
         sum     <= 20'sd0;
+        ramp    <= 20'sd0;
         spoiled <= 1'b0;
       end else if (active) begin
         step <= step + 8'd1;
 
         // readings of rising edges 1 to 128 are on the decode at edges 2 to 129
         if (step >= 8'd2) begin
-          sum <= sum - 20'(weight) * 20'(error);
+          sum  <= sum - 20'(weight) * 20'(error);
+          ramp <= (position == 4'd15) ? 20'sd0 : ramp_next;
           if (saturated) spoiled <= 1'b1;
         end
         if (step == 8'(READINGS + 1)) begin

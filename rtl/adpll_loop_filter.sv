@@ -9,6 +9,8 @@ module adpll_loop_filter (
   input  logic [2:0]        shift_integral,
   input  logic              excite,
   input  logic signed [9:0] offset,
+  input  logic              correct,
+  input  logic signed [9:0] correction,
   input  logic              hold_code,
   input  logic signed [9:0] creep,
   input  logic              adjust,
@@ -29,6 +31,7 @@ module adpll_loop_filter (
   logic signed [31:0] prop_step, fine_sum;
   logic [9:0]         fine_next, fine_excited, fine_adjusted, fine_crept;
   logic signed [31:0] held_sum, adjusted, fine_shifted, held_code, crept_sum;
+  logic signed [31:0] corrected, corrected_code;
 
   // the error is in eighths of a step, so ki (2^-10 code a step) is 2^-13 code an eighth and
   // kp (a code a step) is 2^10 units of 2^-13 code an eighth
@@ -50,8 +53,12 @@ module adpll_loop_filter (
     else if (fine_sum > 32'sd1023) fine_next = 10'd1023;
     else                           fine_next = fine_sum[9:0];
 
-    // code held by the integrator plus the measurement offset
-    held_sum = held_code + 32'(offset);
+    // code held by the integrator, moved against the drift once a cycle, plus the measurement offset
+    corrected = $signed({9'd0, integ}) + (correct ? (32'(correction) <<< FRACTION) : 32'sd0);
+    if (corrected < 0)              corrected = '0;
+    else if (corrected > INTEG_MAX) corrected = INTEG_MAX;
+    corrected_code = (corrected + HALF) >>> FRACTION;
+    held_sum = corrected_code + 32'(offset);
     if (held_sum < 0)              fine_excited = 10'd0;
     else if (held_sum > 32'sd1023) fine_excited = 10'd1023;
     else                           fine_excited = held_sum[9:0];
@@ -82,6 +89,7 @@ module adpll_loop_filter (
       integ <= adjusted[22:0];
       fine  <= fine_adjusted;
     end else if (excite) begin
+      integ <= corrected[22:0];
       fine  <= fine_excited;
     end else if (run) begin
       integ <= integ_next[22:0];
