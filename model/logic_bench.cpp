@@ -268,7 +268,7 @@ void Bench::cold_start(int modulus, long coarse) {
            format("lock %.2f us, coarse %.0f, fine %.0f, i1 %.0f", lock_us, c.run.periods.back().coarse,
                   c.run.periods.back().fine, c.run.periods.back().i1) +
                format(", lock point %+.2f steps from 16, retrims %.0f", offset, result & 3u) +
-               (c.run.calfail ? ", calfail" : "") + (locked ? "" : ", not locked at the end"));
+               (c.run.calfail ? format(", calfail cause %.0f", result >> 4) : "") + (locked ? "" : ", not locked at the end"));
 }
 
 void Bench::trim(double ratio) {

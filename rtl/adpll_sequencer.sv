@@ -84,8 +84,9 @@ module adpll_sequencer #(
   localparam int MEASURE_TRIES = 3;
   localparam int TRACK_WAIT    = 16;
 
-  // fine offset while slipping, about 1 MHz, so that the edge creeps across a tdc span shorter
-  // than a dco period instead of stepping over it on every slip
+  // Fine offset while slipping, about 1 MHz, so that the edge creeps across a tdc span shorter
+  // than a dco period instead of stepping over it on every slip. Its sign turns from the 32nd slip,
+  // because a dco that runs low by the creep would otherwise hold the edge still.
   localparam logic signed [9:0] CREEP = 10'sd100;
 
   // fine code windows
@@ -161,7 +162,7 @@ module adpll_sequencer #(
 
   // slipping and refine hold the integrator's code, slipping with the creep added
   assign hold_code = slipping || state == REFINE;
-  assign creep     = slipping ? CREEP : 10'sd0;
+  assign creep     = !slipping ? 10'sd0 : slip_count[5] ? -CREEP : CREEP;
 
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'(LOCK_QUIET)) ? quiet_count : quiet_count + 7'd1;
 

@@ -39,6 +39,7 @@ module filter_tb;
   int     dither_at_rise = 0, captured_dither = 0;
   int     slip_wait = 0;
   bit     slip_expected = 0, started = 0, slipping = 0;
+  int     slips_in_row = 0;
   int     top_clamps = 0, bottom_clamps = 0;
 
   adpll_ctrl #(.PRESET_CTRL(8'h04)) dut (
@@ -90,15 +91,18 @@ module filter_tb;
     if (mark_now != 0) marked[mark_now] = period_index;
     if (period_index >= first_decision) begin
       if (saturated && slip_wait == 0 && !lock) slip_expected = 1;
-      // while slipping the fine code is the integrator's plus 100 codes of creep
+      // while slipping the fine code is the integrator's plus 100 codes of creep, or minus 100
+      // from the 32nd slip in a row on
       if (lock || (!saturated && slip_wait == 0)) begin
         shift = updates < 96 ? 2 : (updates < 192 ? 1 : 0);
         integ = clamp(integ + ((ki * eighths) << (2 * shift)), 0, (1 << 23) - 1);
         fine_model = clamp((integ + (((kp * eighths) << shift) << 10) + 4096) >>> 13, 0, 1023);
         slipping = 0;
       end else if (slipping) begin
-        fine_model = clamp(((integ + 4096) >>> 13) + 100, 0, 1023);
+        fine_model = clamp(((integ + 4096) >>> 13) + (slips_in_row[5] ? -100 : 100), 0, 1023);
       end
+      if (!saturated) slips_in_row = 0;
+      else if (slip_expected) slips_in_row++;
       if (slip_expected) slipping = 1;
       slip_wait = slip_expected ? 2 : (slip_wait > 0 ? slip_wait - 1 : 0);
       if (updates > 0 || !saturated) updates++;
