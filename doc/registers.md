@@ -73,7 +73,7 @@ Unused bits and unused addresses read as zero. A write to a low byte (address 2 
 | 10 | band code | 5:0 | read | 0 | result of the last band search (coarse bits 8 to 3) |
 | 11 | measured band step | 7:0 | read | 0 | band step from the last calibration, 0 until one is measured |
 
-The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the target is 0.978 G*, which places the loop gains 3.5% below the plan's to allow for the latency of 1.5 periods. The band step and refine gain resets are those of the DCO at tt (1.4 MHz coarse step, 10 kHz fine step, 10 ps TDC step).
+The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the target is 0.978 G*, which places the loop gains 3.5% below the plan's to allow for the latency of 1.5 periods. The band step and refine gain resets are those of the DCO at tt (1.4 MHz coarse step, 10 kHz fine step, 10 ps TDC step). The schematic figures at ss and ff give a refine gain of 91 and 87, and the reset value serves at both corners in the logic bench, because refine makes a second move.
 
 | calfail cause | code |
 |---|---|
