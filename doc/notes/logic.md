@@ -35,7 +35,7 @@ integ = clamp(integ + (Ki e8 << 2g), 0, 2^23 - 1)
 
 fine = clamp((integ + (Kp e8 << g) 2^10 + 2^12) >> 13, 0, 1023)
 
-where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The creep carries the edge across a TDC span shorter than a DCO period (31 steps of 7 ps at the fast corner against 260 ps), which a slip of one DCO period alone can step over on every try. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
+where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The creep carries the edge across a TDC span shorter than a DCO period (31 steps of 7 ps at the fast corner against 260 ps), which a slip of one DCO period alone can step over on every try. From the 32nd slip in a row the creep is -100 codes instead, because a DCO that runs 100 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
 
 ## Sequence
 
@@ -87,6 +87,12 @@ M = -sum c(k) e8(k)
 
 is the least-squares estimate of the gain times sum c(k) X(k) = 344,064 codes, where X(k) is the triangle in codes. At G* (1.0 kHz/ps at N = 32, scaled by N/32) M is 5973 at either N, and the same run with random phase reads it to 1.9% rms. A window with any saturated reading is rejected and acquisition runs again, and a third rejection sets calfail.
 
+On a curved bank the mean frequency of the two steps is not that of the held code, and the phase drifts through the window. In the model at tt the drift is worth about 27 codes (one eighth of a step a period at a 7 ps step), and a bank whose step grows 2.5 times across its range drifts further. The weights remove the drift from M, but it can carry the phase out of the TDC's range. After each cycle of 16 readings, the held code is therefore moved by
+
+r = (sum (2i - 15) e8(k) + 16) >> 5
+
+over the readings of that cycle, as the next cycle starts. This removes 0.37 of the drift at G*, 0.74 at 2 G*. The weights of each cycle are orthogonal to a constant and a ramp of their own, so a slope that changes at a cycle boundary does not enter M. The band reading holds its code without this correction.
+
 The target of M is 5842, which is G* x 0.978. With Kp = 20 and Ki = 102 this gives alpha = 0.0425 and rho = 2.11e-4, that is the plan's gains scaled by 0.965 and 0.961 for the logic's latency of 1.5 periods. When |M / target - 1| > 5%, retrim sets
 
 I1 <- I1 (target / M)^(1/k)
@@ -132,15 +138,17 @@ Writing the self-test bit starts the sequence on the next falling edge: `cnt_clr
 | filter_tb.sv | in manual mode, the fine code against an arithmetic model on every period: latency, rounding, eighths and dither, gears, clamps of code and integrator, bubbles, gain registers, slips and filter hold on saturated readings, lock after exactly 64 quiet readings, lol after exactly 8 saturated readings in lock, register reset values and the window floor |
 | loop_tb.sv | in manual mode, closed loop with a behavioural DCO (10 kHz a code), divider, dithered TDC (10 ps steps, reset window, full-scale late) and counter: release with slips, lock, frequency pull-in, a phase step, self-test at both N, loss of lock, reference stop and return, relock, lol clear, aligned releases at both N and the dead oscillator |
 | cosim_tb.cir | `adpll_cosim_ivl` in ngspice through ivlng, in manual mode: release, slip and calfail times and one bit of each output field, the dither included, and of the address |
-| model/logic_bench.cpp | the Verilated logic in the loop model with `model/typical.params`, one line a case (below) |
+| model/logic_bench.cpp | the Verilated logic in the loop model with a parameter file (`model/typical.params` in sign-off), one line a case (below) |
 
 The behavioural DCO of `loop_tb.sv` has no coarse or I1 code, so that bench and the filter bench run in manual mode, and the calibration is checked by the logic bench alone.
 
-Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (659 flip-flops, 8129 cells before mapping). No path has been timed yet. The longest are the filter update and the trim's logarithm (a table lookup and a 13 by 6 multiplication).
+Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (674 flip-flops, 8676 cells before mapping). No path has been timed yet. The longest are the filter update and the trim's logarithm (a table lookup and a 13 by 6 multiplication).
 
 ### Logic bench
 
-The bench writes the trim exponent of the model's own DCO law (k = 2, from its fine gain at two I1 codes) before each calibration. A cold start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs of reset and a lock point within a quarter step of 16 steps. A trim passes when the true gain at the final codes (the model law's slope over ±256 codes) is within 8% of the target, which allows the 5% rule and the reading's noise.
+`build/bin/logic_bench PARAMS` runs the cases on any parameter file of the loop model, and `benches/logic/bench.sh PARAMS` does the same after the reset test. Without an argument the sign-off bench uses `model/typical.params`. `tests/cases/model_ss.params` and `tests/cases/model_ff.params` hold the schematic figures of the DCO, TDC and divider at ss and ff, and each key names its run. `--set KEY=VALUE` replaces a key, as in `adpll_model`.
+
+The bench writes the trim exponent of the model's own DCO law (k = 2, from its fine gain at two I1 codes) before each calibration. A cold start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs of reset and a lock point within a quarter step of 16 steps past the TDC offset. A trim passes when the true gain at the final codes (the model law's slope over ±256 codes) is within 8% of the target, which allows the 5% rule and the reading's noise.
 
 | case | checks |
 |---|---|
@@ -154,9 +162,11 @@ The bench writes the trim exponent of the model's own DCO law (k = 2, from its f
 | reset in sequence | `rst_n` low for 3 periods in calibration gives the reset codes, and the release locks |
 | register read-back | reset values and written values of every read/write register on both pages, and the control register |
 
+`logic_bench PARAMS --sweep` runs cold starts instead of the cases: every 32nd coarse code (`--stride` sets another), both N, div_release_cycles of 14, 19, 24 and 30, and the DCO's frequency moved by 0, 1/4, 1/2 and 3/4 of a coarse step, 512 starts in all. A start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs and the true gain within 5% of the target. Each line gives the bandwidth and peaking of the sampled loop (Kp = 20, Ki = 102, latency 1.524 periods) at the true gain, and the bandwidth at the local gain (over 16 codes) at both ends of the band-tracking window, 205 and 818.
+
 ## Results
 
-Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from behavioural models and the C++ loop model at tt (`model/typical.params`), not from a circuit.
+Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from behavioural models and the C++ loop model, not from a circuit. The first table is at tt (`model/typical.params`).
 
 | figure | value |
 |---|---|
@@ -178,21 +188,48 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | N = 32, align 14, DCO 0.5 MHz high | 1 slip, lock after 203 periods |
 | dead oscillator in manual mode | calfail 195 periods after release |
 
-| logic bench case | lock (µs) | end codes (coarse, fine, I1) | result |
+The logic bench at the three parameter files gives the figures below (`benches/logic/bench.sh PARAMS`, model runs). The tt file is the plan's figures, and the ss and ff files are the schematic block figures. Every case passes at all three.
+
+| logic bench case | tt | ss | ff |
 |---|---|---|---|
-| N = 32 from coarse 0, 256, 511 | 6.95, 6.95, 6.92 | 256, 512, 28 | no retrim, lock point within 0.02 step |
-| N = 31 from coarse 0 | 10.63 | 172, 497, 25 | one retrim |
-| N = 31 from coarse 170 | 10.73 | 172, 579, 24 | one retrim |
-| N = 31 from coarse 511 | 13.04 | 171, 488, 27 | two retrims |
-| trim at 0.7 G* | 13.90 | I1 38 | two retrims, true gain -2.1%, last reading -0.8% |
-| trim at 1.4 G* | 11.47 | I1 18 | one retrim, true gain +2.9%, last reading +1.8% |
-| band step | | | 141 codes measured, 146.2 from the law |
-| dead oscillator | | | calfail 45 periods after reset (count of zero) |
-| temperature drift | | | 5 band moves, lock held |
+| N = 32 from coarse 0, 256, 511, lock (µs) | 6.95, 7.00, 7.00 | 10.60, 17.60, 10.69 | 11.65, 10.82, 18.60 |
+| N = 32, retrims | 0, 0, 0 | 1, 3, 1 | 1, 1, 3 |
+| N = 31 from coarse 0, 170, 511, lock (µs) | 13.75, 13.86, 10.01 | 14.03, 10.76, 10.50 | 17.66, 14.03, 7.29 |
+| N = 31, retrims | 2, 2, 1 | 2, 1, 1 | 3, 2, 0 |
+| end codes at N = 32 (coarse, I1) | 256, 28 | 410, 33 to 34 | 145, 24 to 26 |
+| end codes at N = 31 (coarse, I1) | 171 to 172, 24 to 27 | 354, 31 to 32 | 55 to 56, 25 to 28 |
+| trim at 0.7 G*, gain after trim (retrims) | -2.1% (1) | -2.1% (1) | -1.8% (3) |
+| trim at 1.4 G*, gain after trim (retrims) | -7.4% (1) | +2.7% (3) | -5.1% (1) |
+| band step measured, from the law (fine codes) | 148, 138.4 | 168, 171.4 | 167, 158.6 |
+| dead oscillator, calfail after reset (periods) | 45 | 45 | 45 |
+| temperature drift, band moves | 4 | 3 | 5 |
 
-The gain readings scatter by 2 to 3% at one code, against 1.9% from quantization alone, and the model's fine bank is curved, so the true gain moves with the lock code. At N = 31 the model's DCO gain is 5.5% above the target before trim, near the 5% edge, and a calibration there can take two or three retrims, as in the case from coarse 511.
+The gain after trim is the model law's slope over ±256 codes at the final codes, against the target. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to, and the model's convex bank moves the true gain with the lock code, so the trim at 1.4 G* at tt ends at -7.4% after one reading of 0.958.
 
-The same bench was also run with the DCO's frequency at the reference code moved by -6 to +11.2 MHz in steps of a coarse code, which moves the target across a whole band-search bin. It is not a case of the bench. Every case passed. The cold starts locked within 6.9 to 16.1 µs and the trims within 9.9 to 17.6 µs, and the true gain after trim lay between -5.8% and +4.9% of the target.
+The ff file has the TDC step of the schematic run (7.90 ps). With the step forced to 7 ps (`--set tdc_step_ps=7 --set tdc_dither_step_ps=0.875`) the typical file passes every case, and the ff file fails four. There the trim at 0.7 G* ends 11.7% high after three retrims and locks at 23.6 µs. The reference stop and temperature drift cases find no lock at 20 µs, and the reset in sequence holds no lock at the end of its run. The cause of the last three was not traced.
+
+### Cold-start sweep
+
+`logic_bench PARAMS --sweep` at each parameter file (model runs). The tt sweep takes every 64th coarse code, the others every 32nd. The gain is the model law's slope over ±256 codes at the final codes against the target, and the bandwidth and peaking come from the local gain.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cold starts | 256 | 512 | 512 |
+| misses | 46 | 14 | 162 |
+| no lock at the end (slip limit) | 0 | 0 | 6 |
+| worst lock (µs) | 19.36 | 18.95 | 20.32 |
+| starts with 0, 1, 2, 3 retrims | 148, 53, 34, 21 | 0, 448, 51, 13 | 161, 187, 60, 104 |
+| gain after trim, locked starts | 0.864 to 1.147 | 0.944 to 1.063 | 0.900 to 1.234 |
+| starts beyond 5% | 47 | 14 | 154 |
+| I1 code at the end | 24 to 31 | 30 to 35 | 23 to 30 |
+| bandwidth at the lock code (MHz) | 0.851 to 1.128 | 0.938 to 1.056 | 0.887 to 1.220 |
+| peaking at the lock code (dB) | 0.81 | 0.74 | 0.78 |
+| bandwidth at fine 205 and 818 (MHz) | 0.730 to 1.486 | 0.896 to 1.111 | 0.733 to 1.453 |
+| peaking at fine 205 and 818 (dB) | 0.91 | 0.77 | 0.91 |
+
+Every start locks within 20 µs at tt and ss. At ff two starts lock at 20.05 and 20.32 µs after three retrims, and six end at the slip limit, all with div_release_cycles = 24. In those the edge steps across the window on every wrap of the slips, because the TDC span (31 steps of 7.90 ps, 245 ps) leaves a gap of 15 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those six has not been traced.
+
+The remaining misses are gains beyond 5%. The readings scatter by about 2% rms, and the models' banks are convex, so the local gain at the ends of the tracking window is about 20% below and 30% above its value at mid-code at tt and ff (nearly flat at ss, whose file gives a nearly linear bank). A retrim also shifts the lock code, by some 35 fine codes an I1 code at ff, which on a convex bank moves the gain the other way from the I1 step. The trim then hunts, and 104 of the ff starts stop at three retrims. The bandwidth at the lock code stays within 0.851 to 1.220 MHz at every corner. At the ends of the tracking window it leaves 0.75 to 1.25 MHz at tt and ff, which is the bank's curvature that the review found (P-2) and which gains scheduled on the code would have to correct. Neither is built.
 
 ## Not built
 
@@ -203,19 +240,25 @@ The same bench was also run with the DCO's frequency at the reference code moved
 | trim of the dither span from the mean reading against d | not built |
 | TDC step drift rings | not built |
 
-### Calibration with a 7 ps TDC step
-
-The logic bench was also run with `tdc_step_ps = 7` and `tdc_dither_step_ps = 0.875`, the TDC of the fast corner in an otherwise typical model, which puts the gain before trim at 1.43 G*. It is not a case of the bench. Before the creep while slipping, six of its fifteen cases failed, and with it three fail:
-
-| case | fault |
-|---|---|
-| cold start at N = 31 from coarse 0 | a gain reading saturates, and the acquisition after it ends at the slip limit (calfail cause 5) |
-| trim at 1.4 G* (2 G* with this TDC) | three retrims end at I1 code 6 with the true gain 30% low, the readings at codes 751, 593 and 258 of the curved bank being 1.16, 0.90 and 0.69 of the target |
-| reset in sequence | three gain readings saturate in a row after the first retrim (calfail cause 7) |
-
-The readings saturate because the held code is some 30 codes from the loop's mean code, and the phase drifts by about 0.8 eighths a period. Two changes were tried in copies and dropped, because neither passed both the typical and the 7 ps runs: a triangle centred on the start phase (a half step first, readings 5 to 132), and holding the loop's mean code over 16 periods instead of the integrator's.
-
 ## Design failures
+
+### Gain reading drifting out of range
+
+With `tdc_step_ps = 7` in an otherwise typical model (1.43 G* before trim), three cases failed. A cold start at N = 31 from coarse 0 ended at the slip limit after a saturated gain reading (cause 5), the trim at 1.4 G* ended 30% low after three retrims, and reset in sequence saw three saturated gain readings in a row (cause 7). The notes first put the drift down to a held code some 30 codes from the loop's mean code. The model's trace shows otherwise: before the reading the loop sat at fine 408 with e near -1, the held code was 408, and the phase still fell by about one eighth a period. The drift comes from the bank's curvature, because the mean frequency of codes 668 and 156 lies some 27 codes above that of 408.
+
+Three changes were tried and dropped. A triangle centred on the start phase and a held code taken from the loop's mean over 16 periods each failed either the typical or the 7 ps run. Loading the integrator with a running mean of the fine code at the start of the reading, with the mean carried across band moves and frozen during the reading, failed seven cases of the 7 ps run, among them three calfails. The slope correction once a cycle passes all fifteen cases of the 7 ps run as well as tt, ss and ff.
+
+Applied to the band reading as well, the correction read 177 fine codes a coarse code at ff against 158.6 from the law at the final codes, and the band step case failed. It is applied to the gain reading alone. The cause was not traced.
+
+The correction moves the centre of the steps by the code that cancels the drift, some 20 codes below the lock code at tt. On the model's convex bank the reading is then 1.6% lower than the slope over ±256 codes around the lock code (mean over 512 cold starts), where it was 0.2% higher before.
+
+### Tighter gain acceptance
+
+To bring more trims within 5%, the acceptance was narrowed to 3% in a copy. Over 128 cold starts each at tt and ff it gave 23 and 49 misses against 20 and 40 with 5%, with more starts at three retrims (30 and 48 against 11 and 23). The misses come from the trim's hunting on a convex bank and not from the acceptance window, so the copy was dropped.
+
+### Creep held still by a low DCO
+
+With the ff file and the TDC step forced to 7 ps, two cold starts at N = 32 ended at the slip limit (cause 5). The trace showed 64 slips at fine 612 (the integrator's 512 plus the creep) with every reading at +16 or -16, the edge stepping across the window one way and then back. The DCO ran close to 100 codes low at code 512, so the creep cancelled its error and the edge never moved against the slips. A creep whose sign turned every 16 slips failed four cases of the 7 ps typical run, because the edge then retraces its path and covers no more than one stretch of 16 slips. The sign now turns once, at the 32nd slip, and both cold starts lock.
 
 ### Gain reading twice too large
 
@@ -231,7 +274,7 @@ The first watchdog set a reference-domain flip-flop asynchronously from the feed
 
 ### Slips stepping over a short TDC span
 
-With a 7 ps TDC step the span of 224 ps is shorter than a DCO period. In the run at that step six of the fifteen cases ended in calfail, five of them after three saturated gain readings (cause 7), and a copy of the logic with a centred triangle ended at the slip limit (cause 5) after a saturated reading, its slips stepping over the span. The creep of 100 codes while slipping moves the edge by about 2 ps a period between slips, and with it three cases of that run fail. Why the gain readings saturate less often with the creep has not been traced.
+With a 7 ps TDC step the span of 224 ps is shorter than a DCO period. In the run at that step six of the fifteen cases ended in calfail, five of them after three saturated gain readings (cause 7), and a copy of the logic with a centred triangle ended at the slip limit (cause 5) after a saturated reading, its slips stepping over the span. The creep of 100 codes while slipping moves the edge by about 2 ps a period between slips, and with it three cases of that run failed. Those three came from the drift of the gain reading, below.
 
 ### Trim cycling between two codes
 
