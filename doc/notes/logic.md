@@ -210,26 +210,26 @@ The ff file has the TDC step of the schematic run (7.90 ps). With the step force
 
 ### Cold-start sweep
 
-`logic_bench PARAMS --sweep` at each parameter file (model runs). The tt sweep takes every 64th coarse code, the others every 32nd. The gain is the model law's slope over ±256 codes at the final codes against the target, and the bandwidth and peaking come from the local gain.
+The sweep below was run with `logic_bench PARAMS --sweep` at each parameter file, in the loop model. The gain is the model law's slope over ±256 codes at the final codes against the target, and the bandwidth and peaking come from the local gain.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold starts | 256 | 512 | 512 |
-| misses | 46 | 14 | 162 |
-| no lock at the end (slip limit) | 0 | 0 | 6 |
-| worst lock (µs) | 19.36 | 18.95 | 20.32 |
-| starts with 0, 1, 2, 3 retrims | 148, 53, 34, 21 | 0, 448, 51, 13 | 161, 187, 60, 104 |
-| gain after trim, locked starts | 0.864 to 1.147 | 0.944 to 1.063 | 0.900 to 1.234 |
-| starts beyond 5% | 47 | 14 | 154 |
+| cold starts | 512 | 512 | 512 |
+| misses | 106 | 14 | 162 |
+| no lock at the end (calfail while slipping) | 0 | 0 | 6 |
+| worst lock (µs) | 20.82 | 18.95 | 20.32 |
+| starts with 0, 1, 2, 3 retrims | 307, 103, 58, 44 | 0, 448, 51, 13 | 161, 187, 60, 104 |
+| gain after trim, locked starts | 0.864 to 1.157 | 0.944 to 1.063 | 0.900 to 1.234 |
+| starts beyond 5% | 106 | 14 | 154 |
 | I1 code at the end | 24 to 31 | 30 to 35 | 23 to 30 |
-| bandwidth at the lock code (MHz) | 0.851 to 1.128 | 0.938 to 1.056 | 0.887 to 1.220 |
+| bandwidth at the lock code (MHz) | 0.851 to 1.139 | 0.938 to 1.056 | 0.887 to 1.220 |
 | peaking at the lock code (dB) | 0.81 | 0.74 | 0.78 |
-| bandwidth at fine 205 and 818 (MHz) | 0.730 to 1.486 | 0.896 to 1.111 | 0.733 to 1.453 |
+| bandwidth at fine 205 and 818 (MHz) | 0.730 to 1.487 | 0.896 to 1.111 | 0.733 to 1.453 |
 | peaking at fine 205 and 818 (dB) | 0.91 | 0.77 | 0.91 |
 
-Every start locks within 20 µs at tt and ss. At ff two starts lock at 20.05 and 20.32 µs after three retrims, and six end at the slip limit, all with div_release_cycles = 24. In those the edge steps across the window on every wrap of the slips, because the TDC span (31 steps of 7.90 ps, 245 ps) leaves a gap of 15 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those six has not been traced.
+Every start locks within 20 µs at ss. One start at tt locks at 20.82 µs and two at ff at 20.05 and 20.32 µs, all after three retrims. Six starts at ff end in calfail while slipping, all with div_release_cycles = 24. In those the edge steps across the window on every wrap of the slips, because the TDC span (31 steps of 7.90 ps, 245 ps) leaves a gap of 15 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those six has not been traced.
 
-The remaining misses are gains beyond 5%. The readings scatter by about 2% rms, and the models' banks are convex, so the local gain at the ends of the tracking window is about 20% below and 30% above its value at mid-code at tt and ff (nearly flat at ss, whose file gives a nearly linear bank). A retrim also shifts the lock code, by some 35 fine codes an I1 code at ff, which on a convex bank moves the gain the other way from the I1 step. The trim then hunts, and 104 of the ff starts stop at three retrims. The bandwidth at the lock code stays within 0.851 to 1.220 MHz at every corner. At the ends of the tracking window it leaves 0.75 to 1.25 MHz at tt and ff, which is the bank's curvature that the review found (P-2) and which gains scheduled on the code would have to correct. Neither is built.
+The remaining misses are gains beyond 5%. The readings scatter by about 2% rms, and the models' banks are convex, so the local gain at the ends of the tracking window is about 20% below and 30% above its value at mid-code at tt and ff (nearly flat at ss, whose file gives a nearly linear bank). A retrim also shifts the lock code, by some 35 fine codes an I1 code at ff, which on a convex bank moves the gain the other way from the I1 step. The trim then hunts, and 104 of the ff starts stop at three retrims. The bandwidth at the lock code stays within 0.851 to 1.220 MHz and the peaking below 0.82 dB at every corner. At the ends of the tracking window it leaves 0.75 to 1.25 MHz at tt and ff, which is the bank's curvature that the review found (P-2) and which gains scheduled on the code would have to correct. Neither is built.
 
 ## Not built
 
@@ -239,6 +239,8 @@ The remaining misses are gains beyond 5%. The readings scatter by about 2% rms, 
 | band search after a retrim from a predicted shift | replaced by the return to the band search when refine sees saturation |
 | trim of the dither span from the mean reading against d | not built |
 | TDC step drift rings | not built |
+| Kp and Ki scheduled on the fine code | not built, the loop gain follows the bank's local slope across the tracking window |
+| trim law that allows for the lock code's shift with I1 | not built, k is taken at a fixed code |
 
 ## Design failures
 
@@ -246,11 +248,11 @@ The remaining misses are gains beyond 5%. The readings scatter by about 2% rms, 
 
 With `tdc_step_ps = 7` in an otherwise typical model (1.43 G* before trim), three cases failed. A cold start at N = 31 from coarse 0 ended at the slip limit after a saturated gain reading (cause 5), the trim at 1.4 G* ended 30% low after three retrims, and reset in sequence saw three saturated gain readings in a row (cause 7). The notes first put the drift down to a held code some 30 codes from the loop's mean code. The model's trace shows otherwise: before the reading the loop sat at fine 408 with e near -1, the held code was 408, and the phase still fell by about one eighth a period. The drift comes from the bank's curvature, because the mean frequency of codes 668 and 156 lies some 27 codes above that of 408.
 
-Three changes were tried and dropped. A triangle centred on the start phase and a held code taken from the loop's mean over 16 periods each failed either the typical or the 7 ps run. Loading the integrator with a running mean of the fine code at the start of the reading, with the mean carried across band moves and frozen during the reading, failed seven cases of the 7 ps run, among them three calfails. The slope correction once a cycle passes all fifteen cases of the 7 ps run as well as tt, ss and ff.
+Three changes were tried and dropped. A triangle centred on the start phase and a held code taken from the loop's mean over 16 periods each failed either the typical or the 7 ps run. Loading the integrator with a running mean of the fine code at the start of the reading, with the mean carried across band moves and frozen during the reading, failed seven cases of the 7 ps run. The slope correction once a cycle passes all fifteen cases of the 7 ps run as well as tt, ss and ff.
 
 Applied to the band reading as well, the correction read 177 fine codes a coarse code at ff against 158.6 from the law at the final codes, and the band step case failed. It is applied to the gain reading alone. The cause was not traced.
 
-The correction moves the centre of the steps by the code that cancels the drift, some 20 codes below the lock code at tt. On the model's convex bank the reading is then 1.6% lower than the slope over ±256 codes around the lock code (mean over 512 cold starts), where it was 0.2% higher before.
+The correction moves the centre of the steps by the code that cancels the drift, some 20 codes below the lock code at tt. On the model's convex bank the reading is then 1.6% lower than the slope over ±256 codes around the lock code (mean over 512 cold starts at tt), where it was 0.2% higher before.
 
 ### Tighter gain acceptance
 
