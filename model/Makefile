@@ -28,7 +28,7 @@ PARTS_OBJS := $(BUILD)/obj/loop_parts.o $(BUILD)/obj/params.o $(MEASURE_OBJS)
 
 .PHONY: all test clean
 
-all: $(BIN)/measure $(BIN)/adpll_model
+all: $(BIN)/measure $(BIN)/adpll_model $(BIN)/adpll_model_locked
 
 $(BUILD)/obj/%.o: %.cpp $(wildcard *.hpp)
 	@mkdir -p $(dir $@)
@@ -48,6 +48,12 @@ $(BUILD)/logic/stamp: $(LOGIC_DEPS)
 	$(VERILATOR) $(VFLAGS) --Mdir $(dir $@) $(LOGIC) > $(dir $@)verilator.log
 	@touch $@
 
+# the logic again with PRESET_LOCKED, so a run can start in lock like the transistor run
+$(BUILD)/locked/stamp: $(LOGIC_DEPS)
+	@rm -rf $(dir $@) && mkdir -p $(dir $@)
+	$(VERILATOR) $(VFLAGS) -GPRESET_LOCKED=1 --Mdir $(dir $@) $(LOGIC) > $(dir $@)verilator.log
+	@touch $@
+
 $(BUILD)/stub/stamp: $(STUB)
 	@rm -rf $(dir $@) && mkdir -p $(dir $@)
 	$(VERILATOR) $(VFLAGS) --Mdir $(dir $@) $(STUB) > $(dir $@)verilator.log
@@ -58,6 +64,9 @@ VL_INCLUDES = -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/incl
 $(BUILD)/logic/loop.o: loop.cpp loop.hpp loop_parts.hpp $(BUILD)/logic/stamp
 	$(CXX) $(CXXFLAGS) -I$(BUILD)/logic $(VL_INCLUDES) -c $< -o $@
 
+$(BUILD)/locked/loop.o: loop.cpp loop.hpp loop_parts.hpp $(BUILD)/locked/stamp
+	$(CXX) $(CXXFLAGS) -I$(BUILD)/locked $(VL_INCLUDES) -c $< -o $@
+
 $(BUILD)/stub/loop.o: loop.cpp loop.hpp loop_parts.hpp $(BUILD)/stub/stamp
 	$(CXX) $(CXXFLAGS) -I$(BUILD)/stub $(VL_INCLUDES) -c $< -o $@
 
@@ -67,6 +76,9 @@ $(BIN)/adpll_model: $(BUILD)/obj/adpll_model.o $(BUILD)/logic/loop.o $(PARTS_OBJ
 ifeq ($(LOGIC),$(STUB))
 	@echo "warning: $(RTL_TOP) not found, adpll_model is built around the test stub"
 endif
+
+$(BIN)/adpll_model_locked: $(BUILD)/obj/adpll_model.o $(BUILD)/locked/loop.o $(PARTS_OBJS) $(BUILD)/locked/stamp
+	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(BUILD)/locked/Vadpll_ctrl__ALL.a $(BUILD)/locked/libverilated.a -pthread -o $@
 
 $(BUILD)/stub/adpll_model: $(BUILD)/obj/adpll_model.o $(BUILD)/stub/loop.o $(PARTS_OBJS) $(BUILD)/stub/stamp
 	$(CXX) $(CXXFLAGS) $(filter %.o,$^) $(BUILD)/stub/Vadpll_ctrl__ALL.a $(BUILD)/stub/libverilated.a -pthread -o $@
@@ -81,4 +93,4 @@ test: all $(BUILD)/tests/test_measure $(BUILD)/tests/test_parts $(BUILD)/stub/ad
 	@bash tests/run.sh $(ROOT) $(BUILD)
 
 clean:
-	rm -rf $(BUILD) $(BIN)/measure $(BIN)/adpll_model
+	rm -rf $(BUILD) $(BIN)/measure $(BIN)/adpll_model $(BIN)/adpll_model_locked

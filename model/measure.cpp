@@ -329,32 +329,86 @@ long word_at(const std::vector<const Waveform*>& bits, double time, const Levels
     return word;
 }
 
-StepCorrection step_correction(const std::vector<PhaseSample>& samples, double step_time,
-                               std::size_t before, std::size_t after) {
-    if (before < 2 || after < 2) throw MeasureError("need two samples before and two after the step");
+StepResponse step_response(const std::vector<PhaseSample>& samples, double step_time, double step,
+                           std::size_t before, std::size_t after) {
+    if (before < 2 || after < 4) throw MeasureError("need two samples before the step and four after");
+    if (!(step > 0)) throw MeasureError("step must be positive");
     auto first = std::find_if(samples.begin(), samples.end(),
                               [&](const PhaseSample& sample) { return sample.reference >= step_time; });
     std::size_t index = static_cast<std::size_t>(first - samples.begin());
     if (index < before) throw MeasureError("too few samples before the step");
     if (samples.size() - index < after) throw MeasureError("too few samples after the step");
 
-    // the loop may still be moving when the step comes, so the step is judged against the
-    // trend of the samples before it, carried on a period at a time
-    std::size_t last_before = index - 1;
-    double slope = (samples[last_before].error - samples[index - before].error) /
-                   static_cast<double>(before - 1);
-    auto trend = [&](std::size_t k) {
-        return samples[last_before].error + slope * static_cast<double>(k - last_before);
-    };
-    std::size_t last = index + after - 1;
+    // every sample used must be one reference period from the last, so a lost edge fails
+    std::size_t begin = index - before, end = index + after;
+    double period = samples[begin + 1].reference - samples[begin].reference;
+    for (std::size_t k = begin + 1; k < end; ++k) {
+        double spacing = samples[k].reference - samples[k - 1].reference;
+        if (!(std::fabs(spacing - period) <= 0.1 * period))
+            throw MeasureError("phase samples are not one period apart near the step");
+    }
 
-    StepCorrection result;
-    result.jump = samples[index].error - trend(index);
-    result.recovery = (samples[last].error - trend(last)) - result.jump;
-    if (result.jump == 0.0) throw MeasureError("no jump at the step");
-    // a correction must move back against the jump by a tenth of it at least
-    result.right_sign = result.recovery * result.jump < 0.0 &&
-                        std::fabs(result.recovery) >= 0.1 * std::fabs(result.jump);
+    // least-squares line through the samples before the step
+    double mean_k = 0.0, mean_e = 0.0;
+    for (std::size_t k = begin; k < index; ++k) {
+        mean_k += static_cast<double>(k);
+        mean_e += samples[k].error;
+    }
+    mean_k /= static_cast<double>(before);
+    mean_e /= static_cast<double>(before);
+    double sxy = 0.0, sxx = 0.0;
+    for (std::size_t k = begin; k < index; ++k) {
+        double dk = static_cast<double>(k) - mean_k;
+        sxy += dk * (samples[k].error - mean_e);
+        sxx += dk * dk;
+    }
+
+    StepResponse result;
+    result.step_index = index;
+    result.drift = sxy / sxx;
+    for (std::size_t k = index; k < end; ++k)
+        result.response.push_back(samples[k].error -
+                                  (mean_e + result.drift * (static_cast<double>(k) - mean_k)));
+
+    // the largest change from one period to the next, less the drift, the step's own excepted
+    result.largest_jump = 0.0;
+    for (std::size_t k = begin + 1; k < end; ++k) {
+        double change = samples[k].error - samples[k - 1].error - result.drift + (k == index ? step : 0.0);
+        result.largest_jump = std::max(result.largest_jump, std::fabs(change));
+    }
+
+    // a reference step of +S moves the feedback phase by -S until the loop acts
+    if (std::fabs(result.response[0] + step) > 0.5 * step)
+        throw MeasureError("the first sample after the step is not a step of the given size");
+
+    double sum_cr = 0.0, sum_rr = 0.0;
+    for (std::size_t j = 2; j < after; ++j) {
+        double correction = result.response[j] - result.response[j - 1];
+        sum_cr += correction * result.response[j - 2];
+        sum_rr += result.response[j - 2] * result.response[j - 2];
+    }
+    result.gain = -sum_cr / sum_rr;
+    return result;
+}
+
+Agreement compare_responses(const std::vector<PhaseSample>& model, double model_step_time,
+                            const std::vector<PhaseSample>& circuit, double circuit_step_time,
+                            double step, std::size_t before, std::size_t after) {
+    Agreement result;
+    result.model = step_response(model, model_step_time, step, before, after);
+    result.circuit = step_response(circuit, circuit_step_time, step, before, after);
+    if (!(result.model.gain > 0)) throw MeasureError("the model does not correct the step");
+
+    result.gap = 0.0;
+    for (std::size_t j = 0; j < after; ++j)
+        result.gap = std::max(result.gap,
+                              std::fabs(result.model.response[j] - result.circuit.response[j]) / step);
+    result.gain_error = result.circuit.gain / result.model.gain - 1.0;
+    result.error = std::max(result.gap, std::fabs(result.gain_error));
+
+    // the circuit must move back against the step by a tenth of it at least
+    double first = result.circuit.response.front(), last = result.circuit.response.back();
+    result.right_sign = (last - first) * first < 0.0 && std::fabs(last - first) >= 0.1 * std::fabs(first);
     return result;
 }
 

@@ -97,16 +97,32 @@ struct Levels {
 // word from bit waveforms, lsb first, read at one instant; a bit between the levels is an error
 long word_at(const std::vector<const Waveform*>& bits, double time, const Levels& levels);
 
-struct StepCorrection {
-    double jump;
-    double recovery;
+struct StepResponse {
+    std::size_t step_index;
+    double drift;
+    std::vector<double> response;
+    double gain;
+    double largest_jump;
+};
+
+// one phase trace around a reference step: the drift of the samples before it, the response from
+// the step on less that line, and the loop gain fitted from each period's correction against the
+// reading two periods earlier
+StepResponse step_response(const std::vector<PhaseSample>& samples, double step_time, double step,
+                           std::size_t before, std::size_t after);
+
+struct Agreement {
+    StepResponse model;
+    StepResponse circuit;
+    double gap;
+    double gain_error;
+    double error;
     bool right_sign;
 };
 
-// phase samples around a reference step: the jump of the first sample after step_time from the
-// trend of the samples before it, and how far the last sample has moved back towards that trend
-StepCorrection step_correction(const std::vector<PhaseSample>& samples, double step_time,
-                               std::size_t before, std::size_t after);
+Agreement compare_responses(const std::vector<PhaseSample>& model, double model_step_time,
+                            const std::vector<PhaseSample>& circuit, double circuit_step_time,
+                            double step, std::size_t before, std::size_t after);
 
 std::vector<PhaseSample> read_phase_trace(const std::string& path);
 

@@ -24,7 +24,8 @@ const char* usage =
     "  count     --count C --window W --ndiv N\n"
     "  power     --file F --voltage V --current V --from T --to T [--load-current]\n"
     "  word      --file F --bits V0,V1,... --at T --low X --high Y\n"
-    "  correction --phase FILE --step-time T [--before K] [--after K]\n"
+    "  agreement --model FILE --circuit FILE --model-step-time T --circuit-step-time T\n"
+    "            --step-ps S --tdc-step-ps D --before K --after K\n"
     "  worst     --largest|--smallest [--name NAME] VALUE...\n";
 
 struct Arguments {
@@ -228,17 +229,32 @@ void run_word(const Arguments& arguments) {
     print("word", static_cast<double>(word_at(bits, options.number("at"), levels)));
 }
 
-void run_correction(const Arguments& arguments) {
-    Options options(arguments, {"phase", "step-time", "before", "after"}, {});
-    long before = options.has("before") ? options.integer("before") : 3;
-    long after = options.has("after") ? options.integer("after") : 6;
-    if (before < 1 || after < 2) throw UsageError("--before must be at least 1, --after at least 2");
-    auto samples = read_phase_trace(options.text("phase"));
-    StepCorrection result = step_correction(samples, options.number("step-time"),
-                                            static_cast<std::size_t>(before),
-                                            static_cast<std::size_t>(after));
-    print("step_jump_ps", result.jump * 1e12);
-    print("step_recovery_ps", result.recovery * 1e12);
+void run_agreement(const Arguments& arguments) {
+    Options options(arguments, {"model", "circuit", "model-step-time", "circuit-step-time", "step-ps",
+                                "tdc-step-ps", "before", "after"}, {});
+    long before = options.integer("before");
+    long after = options.integer("after");
+    double step = options.number("step-ps") * 1e-12;
+    double tdc_step = options.number("tdc-step-ps") * 1e-12;
+    if (before < 2 || after < 4) throw UsageError("--before must be at least 2, --after at least 4");
+    if (!(step > 0) || !(tdc_step > 0)) throw UsageError("--step-ps and --tdc-step-ps must be positive");
+    auto model = read_phase_trace(options.text("model"));
+    auto circuit = read_phase_trace(options.text("circuit"));
+    Agreement result = compare_responses(model, options.number("model-step-time"), circuit,
+                                         options.number("circuit-step-time"), step,
+                                         static_cast<std::size_t>(before),
+                                         static_cast<std::size_t>(after));
+    print("drift_steps", result.circuit.drift / tdc_step);
+    print("model_drift_steps", result.model.drift / tdc_step);
+    print("step_first_ps", result.circuit.response.front() * 1e12);
+    print("step_last_ps", result.circuit.response.back() * 1e12);
+    print("model_step_last_ps", result.model.response.back() * 1e12);
+    print("largest_jump_ps", result.circuit.largest_jump * 1e12);
+    print("gap_pct", result.gap * 100.0);
+    print("model_gain", result.model.gain);
+    print("circuit_gain", result.circuit.gain);
+    print("gain_error_pct", result.gain_error * 100.0);
+    print("model_error_pct", result.error * 100.0);
     print("correction_ok", result.right_sign ? 1 : 0);
 }
 
@@ -265,7 +281,7 @@ int main(int argc, char** argv) {
         const std::map<std::string, void (*)(const Arguments&)> commands{
             {"crossings", run_crossings}, {"frequency", run_frequency}, {"phase", run_phase},
             {"lock", run_lock},           {"count", run_count},         {"power", run_power},
-            {"word", run_word},           {"correction", run_correction},
+            {"word", run_word},           {"agreement", run_agreement},
             {"worst", run_worst}};
         auto command = commands.find(arguments.command);
         if (command == commands.end()) throw UsageError("unknown command '" + arguments.command + "'");

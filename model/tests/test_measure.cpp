@@ -239,56 +239,73 @@ void test_word() {
            "value between points is interpolated");
 }
 
-std::vector<PhaseSample> stepped(double jump, double decay) {
-    std::vector<PhaseSample> samples;
-    double error = 0.0;
-    for (int k = 0; k < 20; ++k) {
-        if (k == 8) error = jump;
-        else if (k > 8) error *= decay;
-        samples.push_back({k * 8.333e-9, 5e-12 + error});
+// a sampled loop that corrects each period by gain times the reading two periods before,
+// with a step of 100 ps at period 8 and a drift of 0.5 ps a period throughout
+std::vector<PhaseSample> loop_trace(double gain, double offset = 0.0) {
+    const double period = 8.333e-9, drift = 0.5e-12;
+    std::vector<double> phase(24, 0.0);
+    for (int k = 1; k < 24; ++k) {
+        double reading = k >= 2 ? phase[k - 2] - drift * (k - 2) : 0.0;
+        phase[k] = phase[k - 1] + drift - gain * reading;
+        if (k == 8) phase[k] -= 100e-12;
     }
+    std::vector<PhaseSample> samples;
+    for (int k = 0; k < 24; ++k)
+        samples.push_back({k * period + (k >= 8 ? 100e-12 : 0.0), 150e-12 + offset + phase[k]});
     return samples;
 }
 
-void test_correction() {
-    double step_time = 8 * 8.333e-9 - 1e-12;
-    StepCorrection early = step_correction(stepped(-100e-12, 0.8), step_time, 3, 6);
-    expect(near(early.jump, -100e-12, 1e-15), "a late reference reads a jump of -100 ps");
-    expect(early.recovery > 0.0 && early.right_sign, "recovery against a negative jump is right");
-    StepCorrection late = step_correction(stepped(100e-12, 0.8), step_time, 3, 6);
-    expect(late.jump > 0.0 && late.recovery < 0.0 && late.right_sign,
-           "recovery against a positive jump is right");
-    expect(!step_correction(stepped(-100e-12, 1.2), step_time, 3, 6).right_sign,
-           "a growing error is the wrong sign");
-    expect(!step_correction(stepped(-100e-12, 0.995), step_time, 3, 6).right_sign,
-           "a recovery under a tenth of the jump is not a correction");
-    expect(throws([&] { step_correction(stepped(-100e-12, 0.8), 1e-12, 3, 6); }),
-           "a step with too few samples before fails");
-    expect(throws([&] { step_correction(stepped(-100e-12, 0.8), 18 * 8.333e-9, 3, 6); }),
-           "a step with too few samples after fails");
-    expect(throws([&] { step_correction(stepped(0.0, 0.8), step_time, 3, 6); }),
-           "no jump fails");
-    expect(throws([&] { step_correction(stepped(-100e-12, 0.8), step_time, 1, 6); }),
-           "a single sample before the step fails");
+void test_agreement() {
+    const double step_time = 7.5 * 8.333e-9, step = 100e-12;
+    auto nominal = loop_trace(0.044);
 
-    // the loop still pulling the edge earlier by 10 ps a period when the step comes
-    auto drifting = [](double after_slope) {
-        std::vector<PhaseSample> samples;
-        for (int k = 0; k < 16; ++k) {
-            double error = 280e-12 - 10e-12 * k;
-            if (k >= 8) error = 200e-12 - 100e-12 + after_slope * (k - 8);
-            samples.push_back({k * 8.333e-9, error});
-        }
-        return samples;
-    };
-    StepCorrection turned = step_correction(drifting(8e-12), step_time, 2, 6);
-    expect(near(turned.jump, -100e-12, 1e-15), "jump is taken from the trend before the step");
-    expect(turned.right_sign && near(turned.recovery, 90e-12, 1e-15),
-           "a trend that turns back after the step is a correction");
-    expect(!step_correction(drifting(-10e-12), step_time, 2, 6).right_sign,
-           "a trend carried on unchanged is no correction");
-    expect(!step_correction(drifting(-14e-12), step_time, 2, 6).right_sign,
-           "a trend that speeds away is the wrong sign");
+    StepResponse alone = step_response(nominal, step_time, step, 6, 12);
+    expect(alone.step_index == 8, "response starts at the step");
+    expect(near(alone.drift, 0.5e-12, 1e-16), "drift before the step is 0.5 ps a period");
+    expect(near(alone.response[0], -100e-12, 1e-15), "a later reference reads -100 ps");
+    expect(near(alone.gain, 0.044, 1e-9), "gain fitted from the corrections");
+    expect(near(alone.largest_jump, 0.044 * 100e-12, 1e-15), "largest jump leaves the step out");
+    auto slipped = nominal;
+    for (std::size_t k = 14; k < slipped.size(); ++k) slipped[k].error += 260e-12;
+    expect(near(step_response(slipped, step_time, step, 6, 12).largest_jump, 260e-12, 10e-12),
+           "a cycle slip is the largest jump");
+
+    Agreement high = compare_responses(nominal, step_time, loop_trace(0.044 * 1.2), step_time, step, 6, 12);
+    expect(near(high.gain_error, 0.2, 1e-6), "loop gain 1.2 times the model's reads +20%");
+    expect(near(high.error, 0.2, 1e-6) && high.gap < 0.2, "gain error is the larger at 1.2");
+    expect(high.right_sign, "a correcting circuit has the right sign");
+    Agreement low = compare_responses(nominal, step_time, loop_trace(0.044 * 0.8), step_time, step, 6, 12);
+    expect(near(low.gain_error, -0.2, 1e-6) && near(low.error, 0.2, 1e-6),
+           "loop gain 0.8 times the model's reads -20%");
+
+    Agreement swapped_high = compare_responses(loop_trace(0.044 * 1.2), step_time, nominal, step_time, step, 6, 12);
+    expect(near(swapped_high.gain_error, 1.0 / 1.2 - 1.0, 1e-6), "inputs swapped at 1.2 read -16.7%");
+    Agreement swapped_low = compare_responses(loop_trace(0.044 * 0.8), step_time, nominal, step_time, step, 6, 12);
+    expect(near(swapped_low.gain_error, 0.25, 1e-6), "inputs swapped at 0.8 read +25%");
+    expect(near(high.gap, swapped_high.gap, 1e-12), "gap is the same in both orders");
+
+    // a constant offset cancels, a late bump after the step is a gap
+    Agreement shifted = compare_responses(nominal, step_time, loop_trace(0.044, 30e-12), step_time, step, 6, 12);
+    expect(near(shifted.error, 0.0, 1e-9), "a constant phase offset is no error");
+    // a fast loop has settled by the last sample, so a bump there leaves the fitted gain alone
+    auto fast = loop_trace(0.5);
+    auto bumped = fast;
+    bumped[19].error += 30e-12;
+    Agreement bump = compare_responses(fast, step_time, bumped, step_time, step, 6, 12);
+    expect(near(bump.gap, 0.3, 1e-6) && bump.gap > std::fabs(bump.gain_error) && near(bump.error, bump.gap, 1e-12),
+           "a 30 ps gap is 30% and the larger");
+
+    expect(!compare_responses(nominal, step_time, loop_trace(-0.01), step_time, step, 6, 12).right_sign,
+           "a growing error is the wrong sign");
+    expect(throws([&] { compare_responses(loop_trace(0.0), step_time, nominal, step_time, step, 6, 12); }),
+           "a model that does not correct fails");
+    expect(throws([&] { step_response(nominal, step_time, 50e-12, 6, 12); }), "a step of the wrong size fails");
+    expect(throws([&] { step_response(nominal, step_time, step, 9, 12); }), "too few samples before fails");
+    expect(throws([&] { step_response(nominal, step_time, step, 6, 17); }), "too few samples after fails");
+    expect(throws([&] { step_response(nominal, 30 * 8.333e-9, step, 6, 12); }), "a step past the end fails");
+    auto gapped = nominal;
+    gapped.erase(gapped.begin() + 12);
+    expect(throws([&] { step_response(gapped, step_time, step, 6, 12); }), "a lost edge fails");
 
     std::string path = "test_measure_phase.txt";
     std::ofstream(path) << "1e-9 5.0\n2e-9 6.0\n";
@@ -323,6 +340,6 @@ int main(int argc, char** argv) {
     test_power();
     test_worst();
     test_word();
-    test_correction();
+    test_agreement();
     return check::failures == 0 ? 0 : 1;
 }
