@@ -2,8 +2,8 @@
 # Runs one ngspice deck at one corner in a folder of its own.
 #   benches/run.sh DECK [CORNER] [NAME=VALUE ...]
 # The deck includes header.spice, cells.spice and top.spice, which are written
-# beside it. Under signoff the header comes from SIGNOFF_HEADER and the bench's
-# own cell from SIGNOFF_NETLIST; elsewhere they are made here from the kit and cells/.
+# beside it. Under signoff the header and cells come from SIGNOFF_HEADER and
+# SIGNOFF_NETLIST; elsewhere they are made here from the kit and cells/.
 # RUN_DIR overrides the folder, VDD and TEMP override the corner's values.
 set -euo pipefail
 
@@ -58,12 +58,8 @@ else
 fi
 
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-  # signoff gives the bench's own cell, extracted once drawn; the other cells come from cells/
+  # every cell comes as signoff gives it, extracted once drawn, so the bench lists them all
   cp "$SIGNOFF_NETLIST" "$dir/cells.spice"
-  for file in "$root"/cells/*.sp; do
-    cell=$(basename "$file" .sp)
-    grep -qiE "^\.subckt +$cell( |$)" "$SIGNOFF_NETLIST" || cat "$file" >> "$dir/cells.spice"
-  done
 else
   cat /dev/null "$root"/cells/*.sp > "$dir/cells.spice" 2>/dev/null || true
 fi
