@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# The loop bench, in two runs at one corner and one N:
-#   1. the settling run: the C++ model around the Verilated logic, with the DCO and TDC fitted
-#      to short block runs at this corner, from the preset codes through a phase step to lock;
-#   2. the transistor run: the whole IP in ngspice with the logic in d_cosim, from the fitted
-#      lock codes, with the self-test gated for W = 8 and the same phase step.
-#   benches/loop.sh [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
-#   benches/loop.sh --full [CORNER [NDIV]]   runs the whole settle on transistors instead
+# benches/loop.sh [--full] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -16,7 +10,8 @@ ndiv=${SIGNOFF_NDIV:-${2:-32}}
 dir=${SIGNOFF_DIR:-$root/build/run/loop-$corner-$ndiv}
 mkdir -p "$dir"
 bin=$root/build/bin
-[ -x "$bin/adpll_model" ] && [ -x "$bin/measure" ] || make -s -C "$root/model" >&2
+[ -x "$bin/adpll_model" ] && [ -x "$bin/adpll_model_locked" ] && [ -x "$bin/measure" ] \
+  || make -s -C "$root/model" >&2
 
 figure() {
   local value
@@ -25,39 +20,73 @@ figure() {
   echo "$value"
 }
 
-preset=$(awk -v c="$corner" -v n="$ndiv" '$1 == c && $2 == n { print $3, $4, $5, $6 }' \
+calc() {
+  awk "BEGIN { $1 }" < /dev/null
+}
+
+# cpu seconds of every child so far, from the times builtin of this shell
+cpu_now() {
+  times > "$dir/times.txt"
+  cpu=$(awk 'NR == 2 { split($1, user, "m"); split($2, kernel, "m");
+    printf "%.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$dir/times.txt")
+}
+
+preset=$(awk -v c="$corner" -v n="$ndiv" '$1 == c && $2 == n { print $3, $4, $5 }' \
   "$root/benches/loop_presets.txt")
 [ -n "$preset" ] || { echo "loop.sh: no preset for $corner N = $ndiv" >&2; exit 1; }
-read -r coarse fine_start i1_code align <<< "$preset"
+read -r coarse fine_start i1_code <<< "$preset"
 vdd=$(awk -v c="$corner" '$1 == c { print $2 }' <<< "tt 1.8
 ss 1.71
 ff 1.89")
-ref_hz=120e6
-target_hz=$(awk -v n="$ndiv" -v r="$ref_hz" 'BEGIN { printf "%.6e", n * r }')
+half=$(calc "print $vdd / 2")
+n32=$(( ndiv == 32 ? 1 : 0 ))
+period=8.333333e-9
+target_hz=$(calc "printf \"%.6e\", $ndiv * 120e6")
+dco_period=$(calc "printf \"%.6e\", 1 / $target_hz")
 
-# fit: dco frequency at two fine codes either side of the preset, in the loop's bias and loads
+# reference timing: rising edges 1 ns into each period, div_rst released after falling edge 2
+first_rise=1e-9
+release_edge=$(calc "printf \"%.6e\", $first_rise + 2.5 * $period")
+# source edge to div_rst at the divider: 50 ohm, ref_buf, the logic bridges (254 ps at tt)
+release_delay=254e-12
+release_guess=$(calc "printf \"%.6e\", $release_edge + $release_delay")
+first_period=3
+test_period=4
+window=8
+if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=8; after=10; fi
+before=$((step_period - first_period))
+last_period=$((step_period + after - 1))
+
+cpu_now
+cpu_start=$cpu
+
+# fits: dco at two fine codes with the divider released as in the loop, and the tdc at two delays
 fine_low=$((fine_start - 128))
 fine_high=$((fine_start + 128))
+fit_stop=$(calc "printf \"%.6e\", $release_guess + 5e-9")
 for code in $fine_low $fine_high; do
   RUN_DIR=$dir/dco_$code "$root/benches/run.sh" benches/dco_fit_tb.sp "$corner" \
-    coarse="$coarse" fine="$code" i1code="$i1_code" ndiv="$ndiv" > "$dir/dco_$code.txt"
+    coarse="$coarse" fine="$code" i1code="$i1_code" ndiv="$ndiv" release="$release_guess" \
+    stop="$fit_stop" > /dev/null
 done
-f_low=$(awk '{ print $1 * 1e9 }' <<< "$(figure f_ghz "$dir/dco_$fine_low.txt")")
-f_high=$(awk '{ print $1 * 1e9 }' <<< "$(figure f_ghz "$dir/dco_$fine_high.txt")")
-read -r kdco f_mid fine_lock <<< "$(awk -v lo="$f_low" -v hi="$f_high" -v s="$fine_start" \
-  -v t="$target_hz" 'BEGIN { k = (hi - lo) / 256; m = (hi + lo) / 2;
-  printf "%.6e %.6e %d\n", k, m, s + (t - m) / k + 0.5 }')"
-echo "fit_kdco_khz = $(awk -v k="$kdco" 'BEGIN { print k / 1e3 }')"
-echo "fit_f_mid_mhz = $(awk -v f="$f_mid" 'BEGIN { print f / 1e6 }')"
-echo "fit_fine_lock = $fine_lock"
-if awk -v k="$kdco" 'BEGIN { exit !(k <= 0) }'; then
+fit_from=$(calc "printf \"%.6e\", $release_guess + 1e-9")
+for code in $fine_low $fine_high; do
+  "$bin/measure" frequency --file "$dir/dco_$code/tank.wrdata" --vector 0 --level 0 \
+    --from "$fit_from" --to "$fit_stop" > "$dir/dco_$code.txt"
+done
+f_low=$(calc "print $(figure freq_mhz "$dir/dco_$fine_low.txt") * 1e6")
+f_high=$(calc "print $(figure freq_mhz "$dir/dco_$fine_high.txt") * 1e6")
+read -r kdco fine_fit <<< "$(calc "k = ($f_high - $f_low) / 256; m = ($f_high + $f_low) / 2;
+  printf \"%.6e %d\n\", k, $fine_start + ($target_hz - m) / k + 0.5")"
+echo "fit_kdco_khz = $(calc "print $kdco / 1e3")"
+echo "fit_fine_lock = $fine_fit"
+if calc "exit !($kdco <= 0)"; then
   echo "loop.sh: the fine code does not raise the frequency at $corner" >&2; exit 1
 fi
-if [ "$fine_lock" -lt 64 ] || [ "$fine_lock" -gt 960 ]; then
-  echo "loop.sh: fine lock code $fine_lock outside the preset band at $corner" >&2; exit 1
+if [ "$fine_fit" -lt 64 ] || [ "$fine_fit" -gt 960 ]; then
+  echo "loop.sh: fine lock code $fine_fit outside the preset band at $corner" >&2; exit 1
 fi
 
-# fit: tdc step and the delay at which it reads 16
 for delay in 100 250; do
   RUN_DIR=$dir/tdc_$delay "$root/benches/run.sh" benches/tdc_tb.sp "$corner" \
     delay_ps="$delay" > "$dir/tdc_$delay.txt"
@@ -66,121 +95,247 @@ count_low=$(figure count "$dir/tdc_100.txt")
 count_high=$(figure count "$dir/tdc_250.txt")
 delay_low=$(figure pin_delay_ps "$dir/tdc_100.txt")
 delay_high=$(figure pin_delay_ps "$dir/tdc_250.txt")
-read -r tdc_step tdc_offset <<< "$(awk -v a="$count_low" -v b="$count_high" -v x="$delay_low" \
-  -v y="$delay_high" 'BEGIN { if (b <= a) exit 1; s = (y - x) / (b - a);
-  printf "%.4f %.4f\n", s, x + (16 - a) * s }')" || { echo "loop.sh: tdc count does not rise with delay" >&2; exit 1; }
+read -r tdc_step setpoint_ps <<< "$(calc "a = $count_low; b = $count_high; if (b <= a) exit 1;
+  s = ($delay_high - $delay_low) / (b - a); printf \"%.4f %.4f\n\", s, $delay_low + (16 - a) * s")" \
+  || { echo "loop.sh: tdc count does not rise with delay" >&2; exit 1; }
 echo "fit_tdc_step_ps = $tdc_step"
-echo "fit_tdc_offset_ps = $tdc_offset"
+echo "fit_setpoint_ps = $setpoint_ps"
+step_ps=$(calc "printf \"%.3f\", 10 * $tdc_step")
 
-# settling run: the model from the preset codes, a phase step in lock, then lock held
-n32=$(( ndiv == 32 ? 1 : 0 ))
-# the model's logic has its default presets, so the fitted codes are written under hold
-control=$((n32 * 2))
-start_writes="0:$((control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_start % 256))"
-start_writes="$start_writes 5:$((fine_start / 256)) 6:$i1_code 0:$control"
-test_writes="7:8 0:$((control + 8))"
-step_ps=$(awk -v s="$tdc_step" 'BEGIN { printf "%.3f", 10 * s }')
-"$bin/adpll_model" "$root/model/typical.params" --trace "$dir/model_trace.txt" \
-  --set dco_freq_hz="$f_mid" --set dco_fine_ref="$fine_start" --set dco_coarse_ref="$coarse" \
-  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set tdc_step_ps="$tdc_step" \
-  --set ref_step_ps="$step_ps" --set writes_at_start="$start_writes" \
-  --set writes_after_lock="$test_writes" > "$dir/model.txt"
-model_locked=$(figure locked "$dir/model.txt")
-echo "model_locked = $model_locked"
-echo "model_lock_us = $(figure lock_us "$dir/model.txt")"
-echo "model_step_settle_us = $(figure step_settle_us "$dir/model.txt")"
-echo "model_count_error = $(figure count_error "$dir/model.txt")"
+# release at the crest of the tank swing, a quarter cycle from either zero crossing, since the
+# first divider cell's latches take both; the tank before the release is interpolated to the fit code
+for code in $fine_low $fine_high; do
+  "$bin/measure" crossings --file "$dir/dco_$code/tank.wrdata" --vector 0 --level 0 \
+    --from "$(calc "print $release_guess - 2e-9")" --to "$release_guess" \
+    --out "$dir/dco_$code.edges" > /dev/null
+done
+crest_shift() {
+  # last rising zero crossing before the release, the cycle, and the shift onto the crest
+  calc "t = $1; p = $2; r = $3; x = (r - t) / p - 0.25; x -= int(x); if (x < 0) x += 1;
+    if (x > 0.5) x -= 1; printf \"%.6e\", -x * p"
+}
+read -r edge_low <<< "$(tail -n 1 "$dir/dco_$fine_low.edges")"
+read -r edge_high <<< "$(tail -n 1 "$dir/dco_$fine_high.edges")"
+edge_fit=$(calc "d = $edge_high - $edge_low; if (d > $dco_period / 2) d -= $dco_period;
+  if (d < -$dco_period / 2) d += $dco_period; printf \"%.6e\", $edge_low + d * ($fine_fit - $fine_low) / 256")
+shift_held=$(crest_shift "$edge_fit" "$dco_period" "$release_guess")
 
-# transistor run: logic compiled with the fitted codes
+# logic builds: the held run keeps the fine code, the transistor run closes the loop
 core=()
 for file in "$root"/rtl/adpll_*.sv; do
   case $(basename "$file") in adpll_cosim*) ;; *) core+=("$file") ;; esac
 done
+build_logic() {
+  local out=$1 fine=$2 gains=$3
+  mkdir -p "$out"
+  iverilog -g2012 -s adpll_cosim_ivl -o "$out/adpll.vvp" \
+    -Padpll_cosim_ivl.PRESET_COARSE="$coarse" -Padpll_cosim_ivl.PRESET_FINE="$fine" \
+    -Padpll_cosim_ivl.PRESET_I1="$i1_code" -Padpll_cosim_ivl.PRESET_N32="$n32" \
+    -Padpll_cosim_ivl.PRESET_WAIT=1 -Padpll_cosim_ivl.PRESET_LOCKED=1 $gains \
+    "$root/rtl/adpll_cosim_ivl.sv" "$root/rtl/adpll_cosim.sv" "${core[@]}" > "$out/iverilog.log" 2>&1 \
+    || { cat "$out/iverilog.log" >&2; exit 1; }
+}
+
+# reference: shifted before the release onto the crest, placed after it on the setpoint,
+# with the step and the self-test write
+stimulus() {
+  local shift_before=$1 shift_after=$2 last=$3 step=$4 test=$5
+  awk -v t="$period" -v r0="$first_rise" -v a="$shift_before" -v b="$shift_after" -v n="$last" \
+    -v k="$step_period" -v s="$step" -v v="$vdd" -v w="$test" -v n32="$n32" -v f="$first_period" 'BEGIN {
+    edge = 200e-12
+    line = "vref source 0 pwl(0 " v sprintf(" %.6e %s %.6e 0", 0.5e-9, v, 0.5e-9 + edge)
+    for (i = 0; i <= n; i++) {
+      rise[i] = r0 + i * t + a + (i >= f ? b : 0) + (i >= k ? s * 1e-12 : 0)
+      fall = rise[i] + t / 2
+      line = line sprintf(" %.6e 0 %.6e %s %.6e %s %.6e 0", rise[i], rise[i] + edge, v, fall, v, fall + edge)
+    }
+    print line ")"
+    print "rsource source ref 50"
+    print "cwpad ref 0 0.5p $ wire estimate"
+    printf "vrst rst_n 0 pwl(0 0 %.6e 0 %.6e %s)\n", 0.6 * t, 0.6 * t + 100e-12, v
+    for (j = 0; j < 4; j++) printf "vaddr%d addr%d 0 0\n", j, j
+    data = w >= 0 ? n32 * 2 + 8 : 0
+    if (w >= 0) {
+      start = rise[w] + 0.1e-9
+      stop = rise[w + 1] + 0.1e-9
+      printf "vwe we 0 pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)\n", start, start + 50e-12, v, stop, v, stop + 50e-12
+    } else {
+      print "vwe we 0 0"
+    }
+    for (j = 0; j < 8; j++) printf "vwdata%d wdata%d 0 %s\n", j, j, (int(data / 2 ^ j) % 2) ? v : 0
+  }'
+}
+
+cpu_now
+cpu_fits=$(calc "print $cpu - $cpu_start")
+
+# held run: the loop's own netlist with the fine code held, from the release to the second
+# feedback edge
+held=$dir/held
+build_logic "$held" "$fine_fit" "-Padpll_cosim_ivl.PRESET_KP=0 -Padpll_cosim_ivl.PRESET_KI=0"
+held_stop=$(calc "printf \"%.6e\", $release_guess + $shift_held + $period + 1e-9")
+stimulus "$shift_held" 0 4 0 -1 > "$held/stimulus.spice"
+RUN_DIR=$held "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
+  periods="$(calc "print $held_stop / $period")" > /dev/null
+
+"$bin/measure" crossings --file "$held/fine.wrdata" --vector 10 --level "$half" \
+  --edge falling > "$held/release.txt"
+release_held=$(figure first_crossing_s "$held/release.txt")
+if ! calc "exit !($release_held > $release_edge && $release_held < $release_edge + 1e-9)"; then
+  echo "loop.sh: div_rst fell at $release_held s, not after reference falling edge 2" >&2; exit 1
+fi
+"$bin/measure" crossings --file "$held/tank.wrdata" --vector 0 --level 0 \
+  --from "$(calc "print $release_held - 1e-9")" --to "$release_held" --out "$held/tank.edges" > /dev/null
+read -r edge_held <<< "$(tail -n 1 "$held/tank.edges")"
+"$bin/measure" frequency --file "$held/tank.wrdata" --vector 0 --level 0 \
+  --from "$(calc "print $release_held + 1e-9")" > "$held/frequency.txt"
+f_held=$(calc "print $(figure freq_mhz "$held/frequency.txt") * 1e6")
+"$bin/measure" crossings --file "$held/edges.wrdata" --vector 1 --level "$half" \
+  --from "$release_held" --out "$held/fb.edges" > /dev/null
+read -r fb_held <<< "$(head -n 1 "$held/fb.edges")"
+"$bin/measure" crossings --file "$held/edges.wrdata" --vector 0 --level "$half" \
+  --from "$release_held" --out "$held/refb.edges" > /dev/null
+read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
+cpu_now
+cpu_held=$(calc "print $cpu - $cpu_start - $cpu_fits")
+echo "held_release_phase = $(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")"
+echo "held_freq_mhz = $(calc "printf \"%.4f\", $f_held / 1e6")"
+
+fine_lock=$(calc "printf \"%d\", $fine_fit + ($target_hz - $f_held) / $kdco + ($target_hz > $f_held ? 0.5 : -0.5)")
+echo "fine_lock = $fine_lock"
+if [ "$fine_lock" -lt 0 ] || [ "$fine_lock" -gt 1023 ]; then
+  echo "loop.sh: lock code $fine_lock is off the fine bank at $corner" >&2; exit 1
+fi
+
+# placement: the release moves onto the crest by what the held run missed it by, and the
+# reference after it goes 16 steps ahead of the first feedback edge, corrected for the phase the
+# new code gains by then
+shift_main=$(calc "printf \"%.6e\", $shift_held + $(crest_shift "$edge_held" "$dco_period" "$release_held")")
+refb_delay=$(calc "printf \"%.6e\", $refb_held - ($first_rise + $first_period * $period + $shift_held)")
+fb_main=$(calc "printf \"%.6e\", $fb_held * (1 - $kdco * ($fine_lock - $fine_fit) / $f_held)")
+shift_after=$(calc "x = $fb_main - $setpoint_ps * 1e-12 - $refb_delay - ($first_rise + $first_period * $period + $shift_main);
+  x -= $period * int(x / $period); if (x < 0) x += $period; printf \"%.6e\", x")
+
+# transistor run from lock through the phase step
 tr=$dir/transistor
-mkdir -p "$tr"
-iverilog -g2012 -s adpll_cosim_ivl -o "$tr/adpll.vvp" \
-  -Padpll_cosim_ivl.PRESET_COARSE="$coarse" -Padpll_cosim_ivl.PRESET_FINE="$fine_lock" \
-  -Padpll_cosim_ivl.PRESET_I1="$i1_code" -Padpll_cosim_ivl.PRESET_N32="$n32" \
-  -Padpll_cosim_ivl.PRESET_ALIGN="$align" -Padpll_cosim_ivl.PRESET_WAIT=1 \
-  "$root/rtl/adpll_cosim_ivl.sv" "$root/rtl/adpll_cosim.sv" "${core[@]}" > "$tr/iverilog.log" 2>&1 \
-  || { cat "$tr/iverilog.log" >&2; exit 1; }
+build_logic "$tr" "$fine_lock" ""
+stimulus "$shift_main" "$shift_after" $((last_period + 1)) "$step_ps" "$test_period" > "$tr/stimulus.spice"
+stop=$(calc "printf \"%.6e\", $first_rise + $last_period * $period + $shift_main + $shift_after + $step_ps * 1e-12 + 1.5e-9")
+RUN_DIR=$tr "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
+  periods="$(calc "print $stop / $period")" > /dev/null
 
-# a bias wait of one period, the self-test written at period 3, the step at period 10
-if [ "$full" = 1 ]; then periods=400; step_period=200; else periods=17; step_period=10; fi
-test_period=3
-period=8.3333e-9
-awk -v n="$periods" -v t="$period" -v k="$step_period" -v s="$step_ps" -v v="$vdd" \
-  -v w="$test_period" -v n32="$n32" 'BEGIN {
-  edge = 200e-12
-  # reference through 50 ohm, falling first so the first rising edge follows a low half
-  line = "vref source 0 pwl(0 " v
-  for (i = 0; i <= n; i++) {
-    shift = (i >= k) ? s * 1e-12 : 0
-    rise = i * t + 1e-9 + shift
-    fall = rise + t / 2
-    if (i == 0) line = line sprintf(" %.6e %s %.6e 0", 0.5e-9, v, 0.5e-9 + edge)
-    line = line sprintf(" %.6e 0 %.6e %s %.6e %s %.6e 0", rise, rise + edge, v, fall, v, fall + edge)
-  }
-  print line ")"
-  print "rsource source ref 50"
-  print "cwpad ref 0 0.5p $ wire estimate"
-  # reset released before the second falling edge
-  printf "vrst rst_n 0 pwl(0 0 %.6e 0 %.6e %s)\n", 0.6 * t, 0.6 * t + 100e-12, v
-  # self-test start: control = n32 and self-test, written at one falling edge
-  data = n32 * 2 + 8
-  start = w * t + 1e-9 + 0.1e-9
-  stop = start + t
-  printf "vwe we 0 pwl(0 0 %.6e 0 %.6e %s %.6e %s %.6e 0)\n", start, start + 50e-12, v, stop, v, stop + 50e-12
-  for (b = 0; b < 4; b++) printf "vaddr%d addr%d 0 0\n", b, b
-  for (b = 0; b < 8; b++) {
-    level = (int(data / 2 ^ b) % 2) ? v : 0
-    printf "vwdata%d wdata%d 0 %s\n", b, b, level
-  }
-}' > "$tr/stimulus.spice"
+cpu_now
+cpu_main=$(calc "print $cpu - $cpu_start - $cpu_fits - $cpu_held")
 
-RUN_DIR=$tr "$root/benches/run.sh" benches/loop_tb.sp "$corner" periods="$periods" > "$tr/figures.txt"
+"$bin/measure" crossings --file "$tr/fine.wrdata" --vector 10 --level "$half" \
+  --edge falling > "$tr/release.txt"
+release=$(figure first_crossing_s "$tr/release.txt")
+"$bin/measure" crossings --file "$tr/tank.wrdata" --vector 0 --level 0 \
+  --from "$(calc "print $release - 1e-9")" --to "$release" --out "$tr/tank.edges" > /dev/null
+read -r edge_main <<< "$(tail -n 1 "$tr/tank.edges")"
+echo "release_phase = $(calc "x = ($release - $edge_main) / $dco_period; printf \"%.3f\", x - int(x)")"
 
-# step time per transistor time point
-steps=$(sed -n 's/^Transient timepoints *= *\([0-9]*\).*/\1/p' "$tr/run.log" | tail -n 1)
-seconds=$(sed -n 's/^Transient analysis time *= *\([0-9.]*\).*/\1/p' "$tr/run.log" | tail -n 1)
-[ -n "$steps" ] && [ -n "$seconds" ] || { echo "loop.sh: no run statistics in $tr/run.log" >&2; exit 1; }
-echo "transistor_timepoints = $steps"
-echo "transistor_cpu_s = $seconds"
-echo "step_time_ms = $(awk -v s="$seconds" -v n="$steps" 'BEGIN { printf "%.3f", 1e3 * s / n }')"
-
-# phase of each feedback edge and the correction after the step
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 "$bin/measure" phase --file "$tr/edges.wrdata" --ref 0 --fb 1 --level "$half" \
   --out "$tr/phase.txt" > "$tr/phase_figures.txt"
-step_time=$(awk -v t="$period" -v k="$step_period" 'BEGIN { printf "%.6e", k * t + 1e-9 - t / 2 }')
-"$bin/measure" correction --phase "$tr/phase.txt" --step-time "$step_time" --before 2 --after 6 \
-  > "$tr/correction.txt"
-correction_ok=$(figure correction_ok "$tr/correction.txt")
-echo "transistor_step_jump_ps = $(figure step_jump_ps "$tr/correction.txt")"
-echo "transistor_step_recovery_ps = $(figure step_recovery_ps "$tr/correction.txt")"
-echo "transistor_correction_ok = $correction_ok"
+read -r _ first_phase <<< "$(head -n 1 "$tr/phase.txt")"
+first_edge_steps=$(calc "printf \"%.3f\", ($first_phase - $setpoint_ps) / $tdc_step")
+echo "first_edge_steps = $first_edge_steps"
+
+# lock flag at every reference edge after the release, and the flags at the end
+lock_held=1
+for ((i = first_period; i <= last_period; i++)); do
+  at=$(calc "printf \"%.6e\", $first_rise + ($i + 0.25) * $period + $shift_main + $shift_after")
+  word=$("$bin/measure" word --file "$tr/fine.wrdata" --bits 12 --at "$at" \
+    --low "$(calc "print 0.2 * $vdd")" --high "$(calc "print 0.8 * $vdd")" | sed -n 's/^word = //p')
+  [ "$word" = 1 ] || lock_held=0
+done
+echo "lock_held = $lock_held"
+
+# model started in lock from the same codes, with its feedback edge moved onto the circuit's
+n32_control=$((n32 * 2))
+writes="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_lock % 256))"
+writes="$writes 5:$((fine_lock / 256)) 6:$i1_code 0:$n32_control"
+model_args=(--set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse"
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")"
+  --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
+  --set writes_at_start="$writes" --set writes_after_lock=none --set ref_step_ps=0
+  --set run_periods=40 --set ref_step_period=39)
+"$bin/adpll_model_locked" "$root/model/typical.params" "${model_args[@]}" \
+  --trace "$dir/model_probe.txt" > "$dir/model_probe_figures.txt"
+read -r model_first model_phase <<< "$(awk '!/^#/ { k++ } !/^#/ && $5 != "nan" { print k - 1, $5; exit }' \
+  "$dir/model_probe.txt")"
+[ -n "$model_first" ] || { echo "loop.sh: the model in lock gives no feedback edge" >&2; exit 1; }
+release_cycles=$(awk '$1 == "div_release_cycles" { print $3 }' "$root/model/typical.params")
+divider_delay=$(awk '$1 == "div_delay_ps" { print $3 }' "$root/model/typical.params")
+read -r release_cycles divider_delay <<< "$(calc "d = ($first_phase - $model_phase) * 1e-12 / $dco_period;
+  c = int(d); if (d < c) c -= 1; printf \"%d %.3f\n\", $release_cycles + c, $divider_delay + (d - c) * $dco_period * 1e12")"
+model_step=$((model_first + before))
+"$bin/adpll_model_locked" "$root/model/typical.params" "${model_args[@]}" \
+  --set div_release_cycles="$release_cycles" --set div_delay_ps="$divider_delay" \
+  --set ref_step_ps="$step_ps" --set ref_step_period="$model_step" \
+  --set run_periods=$((model_step + after + 2)) --trace "$dir/model_lock_trace.txt" > "$dir/model_lock.txt"
+awk '!/^#/ && $5 != "nan" { print $1, $5 }' "$dir/model_lock_trace.txt" > "$dir/model_phase.txt"
+
+"$bin/measure" agreement --model "$dir/model_phase.txt" --circuit "$tr/phase.txt" \
+  --model-step-time "$(calc "print ($model_step - 0.5) * $period")" \
+  --circuit-step-time "$(calc "print $first_rise + ($step_period - 0.5) * $period + $shift_main + $shift_after")" \
+  --step-ps "$step_ps" --tdc-step-ps "$tdc_step" --before "$before" --after "$after" > "$dir/agreement.txt"
+drift=$(figure drift_steps "$dir/agreement.txt")
+correction_ok=$(figure correction_ok "$dir/agreement.txt")
+largest_jump=$(figure largest_jump_ps "$dir/agreement.txt")
+echo "drift_steps = $drift"
+echo "model_drift_steps = $(figure model_drift_steps "$dir/agreement.txt")"
+echo "step_first_ps = $(figure step_first_ps "$dir/agreement.txt")"
+echo "step_last_ps = $(figure step_last_ps "$dir/agreement.txt")"
+echo "model_step_last_ps = $(figure model_step_last_ps "$dir/agreement.txt")"
+echo "largest_jump_ps = $largest_jump"
+echo "gap_pct = $(figure gap_pct "$dir/agreement.txt")"
+echo "gain_error_pct = $(figure gain_error_pct "$dir/agreement.txt")"
+echo "correction_ok = $correction_ok"
+echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
+
+# settling run: the model from the preset codes through acquisition, the step and lock
+"$bin/adpll_model" "$root/model/typical.params" \
+  --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse" \
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set tdc_step_ps="$tdc_step" \
+  --set ref_step_ps="$step_ps" \
+  --set writes_at_start="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_start % 256)) 5:$((fine_start / 256)) 6:$i1_code 0:$n32_control" \
+  --set writes_after_lock="7:$window 0:$((n32_control + 8))" > "$dir/model.txt"
+model_locked=$(figure locked "$dir/model.txt")
+echo "model_locked = $model_locked"
+echo "model_lock_us = $(figure lock_us "$dir/model.txt")"
+echo "model_count_error = $(figure count_error "$dir/model.txt")"
 
 # self-test count: the counter outputs one reference period after the gate closes
 "$bin/measure" crossings --file "$tr/count.wrdata" --vector 12 --level "$half" --edge falling \
   > "$tr/gate.txt"
-gate_end=$(figure first_crossing_s "$tr/gate.txt")
-read_at=$(awk -v g="$gate_end" 'BEGIN { printf "%.6e", g + 3e-9 }')
-low=$(awk -v v="$vdd" 'BEGIN { print 0.2 * v }')
-high=$(awk -v v="$vdd" 'BEGIN { print 0.8 * v }')
+read_at=$(calc "printf \"%.6e\", $(figure first_crossing_s "$tr/gate.txt") + 3e-9")
 "$bin/measure" word --file "$tr/count.wrdata" --bits 0,1,2,3,4,5,6,7,8,9,10,11 --at "$read_at" \
-  --low "$low" --high "$high" > "$tr/word.txt"
+  --low "$(calc "print 0.2 * $vdd")" --high "$(calc "print 0.8 * $vdd")" > "$tr/word.txt"
 count=$(figure word "$tr/word.txt")
-"$bin/measure" count --count "$count" --window 8 --ndiv "$ndiv" > "$tr/count_error.txt"
-count_error=$(figure count_error "$tr/count_error.txt")
+"$bin/measure" count --count "$count" --window "$window" --ndiv "$ndiv" > "$tr/count_error.txt"
 echo "transistor_count = $count"
-echo "count_error = $count_error"
+echo "count_error = $(figure count_error "$tr/count_error.txt")"
 
-# supply power over the second half of the run
 "$bin/measure" power --file "$tr/supply.wrdata" --voltage 0 --current 1 \
-  --from "$(awk -v t="$period" -v n="$periods" 'BEGIN { print t * n / 2 }')" \
-  --to "$(awk -v t="$period" -v n="$periods" 'BEGIN { print t * n - 1e-9 }')" > "$tr/power.txt"
+  --from "$(calc "print $stop / 2")" --to "$(calc "print $stop - 0.5e-9")" > "$tr/power.txt"
 echo "power_mw = $(figure power_mw "$tr/power.txt")"
 
+# cpu time of each part and of a transistor time point
+points=$(sed -n 's/^Transient timepoints *= *\([0-9]*\).*/\1/p' "$tr/run.log" | tail -n 1)
+cpu_now
+echo "cpu_fits_s = $cpu_fits"
+echo "cpu_held_s = $cpu_held"
+echo "cpu_transistor_s = $cpu_main"
+echo "transistor_timepoints = $points"
+echo "cpu_model_and_measures_s = $(calc "print $cpu - $cpu_start - $cpu_fits - $cpu_held - $cpu_main")"
+echo "step_time_ms = $(calc "printf \"%.3f\", 1e3 * $cpu_main / $points")"
+
 locked=0
-if [ "$model_locked" = 1 ] && [ "$correction_ok" = 1 ] && [ "$count_error" -le 1 ]; then locked=1; fi
+if [ "$lock_held" = 1 ] && [ "$model_locked" = 1 ] && [ "$correction_ok" = 1 ] \
+  && calc "d = $drift; if (d < 0) d = -d; exit !(d <= 0.1)" \
+  && calc "d = $first_edge_steps; if (d < 0) d = -d; exit !(d <= 1)" \
+  && calc "exit !($largest_jump < 0.5 * $dco_period * 1e12)"; then
+  locked=1
+fi
 echo "locked = $locked"

@@ -46,7 +46,8 @@ wrdata count.wrdata v(xip.count0) v(xip.count1) v(xip.count2) v(xip.count3) v(xi
 + v(xip.count11) v(xip.cnt_en)
 wrdata fine.wrdata v(xip.f0) v(xip.f1) v(xip.f2) v(xip.f3) v(xip.f4) v(xip.f5) v(xip.f6)
 + v(xip.f7) v(xip.f8) v(xip.f9) v(xip.div_rst) v(xip.p0) v(lock) v(calfail)
-wrdata tank.wrdata v(xip.ta) v(xip.tb)
+let vd = v(xip.ta)-v(xip.tb)
+wrdata tank.wrdata vd
 rusage all
 .endc
 .end
