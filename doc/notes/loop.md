@@ -1,54 +1,116 @@
 # Closing the loop
 
-The loop was closed in three steps. First the C++ model ran around the Verilated controller
-with the plan's block figures, and locked at N = 31 and 32 with the self-test count exact.
-Then the model was fitted at tt to short block runs (`benches/dco_freq_tb.sp` at two fine
-codes, `benches/tdc_tb.sp` at two delays), and the fitted model gave the lock code that the
-transistor run starts from. Last the whole IP ran in ngspice from `top/adpll.sp`, with every
-analog block as transistors and the controller in d_cosim through Icarus.
+The loop is verified in two runs at each corner and N, both made by `benches/loop.sh`. The
+settling run is the C++ model, fitted at the corner, from the preset codes through acquisition,
+the phase step and lock. The transistor run is the whole IP in ngspice from `top/adpll.sp`, with
+every analog block on transistors and the controller in d_cosim through Icarus. It starts in lock
+and takes a phase step of ten TDC steps on the reference, and the model is run from the same
+codes, phase and step for the agreement figure. Under signoff the bench lists every leaf cell,
+so `$SIGNOFF_NETLIST` carries each block as signoff gives it, and `benches/run.sh` takes nothing
+from `cells/`.
 
 The plan asked for the blocks to be swapped onto transistors one at a time, each with its own
 lock transient. That was not done. There is no behavioural version of each block in ngspice,
 so every transistor block entered the loop in the same run.
 
+## Fits
+
+The DCO is fitted at the preset coarse and I1 codes, at fine codes 384 and 640, by
+`benches/dco_fit_tb.sp`. The bench holds the DCO, divider, counter, output buffer and sampling
+load as the loop has them, at the loop deck's maximum step of 5 ps. Its code, I1 and divider
+reset inputs start at zero and switch 31 ps into the run, and div_rst is released at the time
+the loop releases it, because the loop's logic bridges do the same (see Fit bench against the
+loop). The frequency is taken from 1 to 5 ns after the release. The TDC step and the pin delay
+at which it reads 16 (the setpoint) come from `benches/tdc_tb.sp` at delays of 100 and 250 ps.
+
+The coarse and I1 presets in `benches/loop_presets.txt` put the loop's frequency at fine code 512
+within 5 MHz of the output at tt and ss. The fine code is found at run time.
+
+## Starting in lock
+
+The logic is compiled with PRESET_LOCKED = 1, so at the release of div_rst after a bias wait of
+one period the sequencer enters the locked state with lock asserted and gear x1, and passes over
+the two readings that follow. The lock code and the reference placement come from a held run:
+the loop's own netlist and step, with PRESET_KP = PRESET_KI = 0, from the fitted code to the
+first feedback edge after the release.
+
+div_rst falls 254 ps after the reference's second falling edge at tt (50 Ω source, `ref_buf`
+and the logic bridges). The reference before the release is shifted so that the release lands
+on the crest of the tank swing, a quarter cycle from either zero crossing, because the first
+divider cell's latches are clocked by both. The tank phase at the release is interpolated from
+the two fit runs, which hold the divider until the same time. The held run gives the tank
+frequency with the divider running, the release phase it actually met, the first feedback
+edge and the delay of the buffered reference.
+
+The transistor run then uses:
+
+- the lock code, from the held frequency and the fitted Kdco,
+- a pre-release shift corrected by the release phase that the held run measured,
+- a reference after the release placed so that the first buffered reference edge leads the
+  first feedback edge by the setpoint, with the feedback edge moved by the phase that the new
+  code gains by then,
+- the self-test (W = 8) written at the falling edge of period 4, and the step at period 8.
+
+The run lasts to period 17, which leaves five readings before the step and ten after it.
+
+## Judgement
+
+`measure agreement` reads the feedback-minus-reference edge times of the transistor run and of
+the model. Both are started in lock from the same codes (the model from the held frequency and
+the fitted Kdco), and the model's release is moved so that its first feedback edge falls at the
+transistor's first phase. For each trace a line is fitted through the readings before the step.
+Its slope is the drift (`drift_steps`, in TDC steps a period), and the response is the phase
+less that line. The loop gain is fitted by least squares from each period's correction against
+the response two periods earlier. `model_error_pct` is the larger of the largest gap between
+the two responses, as a share of the step, and the error of the transistor's loop gain against
+the model's.
+
+| figure | rule |
+|---|---|
+| locked | 1 when lock is high at every reference edge from period 3, no period-to-period phase change (less drift, the step excepted) reaches half a DCO period, \|drift_steps\| <= 0.1, the first edge lies within one step of the setpoint, the response moves back against the step by a tenth of it at least, and the settling run locked |
+| count_error | \|count - 8 floor(N/2)\| for the self-test window |
+| model_error_pct | larger of gap_pct and \|gain_error_pct\| |
+| power_mw | supply power over the second half of the run, logic excluded |
+
+The bench also prints the fit, held-run and placement figures, the CPU time of each part
+(`cpu_fits_s`, `cpu_held_s`, `cpu_transistor_s`, `cpu_model_and_measures_s`) and the time per
+transistor point.
+
+## Fit bench against the loop
+
+In the CI run of the first loop the whole IP's tank at N = 32, coarse 305 and fine 460 ran at
+3843.9 MHz while div_rst held the divider and 3835.0 to 3835.8 MHz after the release at 22 ns,
+where the fit bench gave 3840.0 MHz with the divider running. Short runs of the fit bench at tt
+and a 5 ps step, each differing from it in one thing, located the difference. Frequencies are
+from zero crossings of the tank in the windows given (schematic).
+
+| run | 8 to 16 ns | 23 to 31 ns |
+|---|---|---|
+| fit bench, divider running from the start | 3839.85 | 3839.09 |
+| counter on the first cell's output | 3839.85 | 3839.10 |
+| `ref_buf` and TDC on fb, reference running | 3839.87 | 3839.11 |
+| 0.5 Ω supply resistance | 3839.99 | 3839.24 |
+| divider held until 22.087 ns | 3849.60 | 3839.23 |
+| held until 22.087 ns, codes, I1 and div_rst from zero at 31 ps | 3843.80 | 3835.00 |
+| same, I1 code alone from zero | 3847.41 | 3837.92 |
+| same, coarse code alone from zero | 3845.99 | 3836.40 |
+| whole IP, held run (loop deck, fine code held) | 3843.87 | 3835.04 |
+
+The loads and the supply move the tank by less than 0.15 MHz. The difference is the start. In
+the loop the d_cosim bridges hold every logic output at zero through the operating point, so the
+coarse code, the I1 code and div_rst all step from zero to their values 31 ps into the run. The
+I1 DAC and the coarse bank's plate nodes then settle for tens of nanoseconds, which leaves the
+tank 5.8 MHz low with the divider held and 4.2 MHz low with it running, against a bench whose
+codes are steady from the operating point. The measurement window adds to this, because the
+bench's tank still drifts by about −0.05 MHz a nanosecond at 30 ns. With its inputs started from
+zero and div_rst released at the loop's time, the fit bench agrees with the loop within
+0.07 MHz, about 0.02 TDC steps a period.
+
 ## Run time
 
 The whole IP has about 2,500 MOSFETs, of which the TDC holds about 1,200, and ngspice solves
-about 11,900 equations. On one thread a time point costs about 100 ms with the default sparse
-solver and about 64 ms with KLU (two reference periods at tt, 3,435 time points, 345 s and
-219 s). The time step stays near its 5 ps limit, so a reference period is about 1,700 time
-points, or about 110 s with KLU. A 3 µs settle would take about 11 hours, which is why the
-loop bench uses the two-run form and why `make loop-full` is kept out of CI.
-
-## The loop bench at tt
-
-Figures of `benches/loop.sh` at tt under `signoff run` in CI. The settling run is the model
-fitted at tt, and the transistor run is the whole IP on the schematic.
-
-| figure | N = 31 | N = 32 |
-|---|---|---|
-| fitted Kdco at the preset (kHz a code) | 10.27 | 9.26 |
-| fitted fine lock code | 505 | 460 |
-| fitted TDC step (ps) | 9.41 | 9.41 |
-| settling run locked, lock after (µs) | 1, 1.75 | 1, 1.75 |
-| settling run, phase step settled after (µs) | 0.22 | 0.27 |
-| transistor run, first feedback edge after the reference (ps) | 286 | −194, one slip to 86 |
-| transistor run, jump at the 10-step phase step (ps) | −94 | −90 |
-| transistor run, recovery against the trend after 6 periods (ps) | 57 | 18 |
-| transistor run, self-test count for W = 8 (expected) | 120 (120) | 128 (128) |
-| transistor run, supply power (mW) | 25.1 | 25.4 |
-| transistor run, time points and CPU time (s) | 28,672, 1,635 | 28,650, 1,652 |
-| time per point (ms) | 57.0 | 57.6 |
-
-Both transistor runs start in acquisition, at four times the loop gains, and the first edge
-lands 8 to 12 TDC steps from the centre. The fine code is therefore at its rail when the step
-comes, and the phase is still moving by about 10 ps a period. The step is judged against
-that trend, carried on period by period (`measure correction`). The first version of that
-measurement compared the last sample with the first after the step, and it read the N = 31
-run as uncorrected because the edge was still drifting the other way when the step came.
-
-The power excludes the logic, which runs in d_cosim.
-
+about 11,900 equations. With KLU a time point cost 57 ms in the first CI run, and the time step
+stays near its 5 ps limit, so a reference period is about 1,700 points or 100 s.
 
 ## Failures met
 
@@ -63,12 +125,22 @@ now writes the fitted codes through the register port under hold before the sequ
 
 The first transistor run of 26 reference periods took over an hour on one thread. The time per
 point was ten times the plan's estimate, because the plan counted devices but not the kit's
-internal nodes. KLU, a bias wait of one period (a new preset) and a run of 16 periods bring it
-to about half an hour (57 to 60 ms a point, 17 periods).
+internal nodes. KLU and a bias wait of one period (a new preset) brought it to about half an
+hour for 17 periods.
 
 ### Only the bench's own cell came from sign-off
 
-The first CI run of the loop bench failed with an unknown subcircuit `iref`. Under sign-off,
-`$SIGNOFF_NETLIST` holds only the cell that the bench names (`dco_fine`, extracted once it is
-drawn), not all twelve. `benches/run.sh` now takes that cell from sign-off and every other cell
-from `cells/`.
+The first CI run of the loop bench failed with an unknown subcircuit `iref`, because
+`$SIGNOFF_NETLIST` held only the cell that the bench named. `benches/run.sh` then took the other
+cells from `cells/`, which would have simulated any drawn block other than `dco_fine` as its
+schematic. The bench now lists every leaf cell, and `benches/run.sh` takes all of them from
+signoff.
+
+### The first transistor runs started in acquisition
+
+The first transistor runs started in acquisition at four times the loop gains, from a lock code
+fitted on a bench whose tank ran 4.4 MHz (N = 32) and 1.4 MHz (N = 31) above the loop's. The
+edge drifted by 5 to 10 ps a period, the fine code ran from rail to rail, the lock flag never
+rose, and the step was judged against the phase trend before it. Such a judgement passes a loop
+whose gain is wrong by a factor of two. The run now starts in lock from a held run of its own
+netlist and is judged on its drift, its lock flag and its agreement with the model.

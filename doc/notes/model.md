@@ -213,6 +213,9 @@ measure phase     --file F --ref V --fb V --level X [--edge ...] [--hysteresis H
 measure lock      --trace FILE --periods K --bound B --dco-period-ps P
 measure count     --count C --window W --ndiv N
 measure power     --file F --voltage V --current V --from T --to T [--load-current]
+measure word      --file F --bits V0,V1,... --at T --low X --high Y
+measure agreement --model FILE --circuit FILE --model-step-time T --circuit-step-time T
+                  --step-ps S --tdc-step-ps D --before K --after K
 measure worst     --largest|--smallest [--name NAME] VALUE...
 ```
 
@@ -225,6 +228,8 @@ measure worst     --largest|--smallest [--name NAME] VALUE...
 | count | count_error | \|C - W floor(N/2)\| |
 | power | power_mw | mean of -v i over the window, the ngspice convention for a supply source's current; `--load-current` takes +v i |
 | worst | NAME (default worst), worst_index | first largest or smallest value |
+| word | word | bits read at one instant, lsb first; a bit between the levels is an error |
+| agreement | drift_steps, model_drift_steps, step_first_ps, step_last_ps, model_step_last_ps, largest_jump_ps, gap_pct, model_gain, circuit_gain, gain_error_pct, model_error_pct, correction_ok | two phase traces (`time_s error_ps`) around a reference step of S; a least-squares line through the K readings before the step gives the drift, and the response is the phase less that line; the loop gain is the least-squares ratio of each period's correction to the response two periods earlier; gain_error is circuit over model less one; model_error is the larger of the largest gap (as a share of S) and \|gain_error\|; the readings used must be one period apart and the first after the step within S/2 of -S |
 
 The window (`--from`, `--to`, in seconds) keeps crossings inside it. A usage error exits with 2
 and a measurement error with 1.
@@ -245,6 +250,7 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | lock | lock flag, \|e\| bound, slips of 0.6 and 0.4 DCO period, missing edge, short trace |
 | count and power | 479 counts over 32 periods at N = 31 is one off; 1.8 V into 180 ohm is 18 mW; ramps on unlike grids integrate exactly |
 | worst | largest and smallest in both orders |
+| agreement | a loop at 1.2 and 0.8 times the model's gain reads +20% and -20%, and -16.7% and +25% with the inputs swapped; a constant offset is no error; a late bump of 30 ps is a 30% gap; a cycle slip is the largest jump; a model that does not correct, a step of the wrong size, a lost edge and short traces fail |
 | parts | DCO law (reference, Kdco, range, coarse step, I1 squared), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
 | model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock |
