@@ -79,8 +79,12 @@ fi
 cp "$root/$deck" "$dir/deck.sp" 2>/dev/null || cp "$deck" "$dir/deck.sp"
 cd "$dir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }
-if grep -Eqi '^(error|.*fatal)|could not find|simulation interrupted|no such' run.log; then
-  grep -Ei '^(error|.*fatal)|could not find|simulation interrupted|no such' run.log | head -5 >&2
+# the fine bank's varactor can report a cosh out of range during gmin stepping; a stepping
+# that fails still prints its own errors, so only that message is passed over
+errors=$(grep -Ei '^(error|.*fatal)|could not find|simulation interrupted|no such' run.log \
+  | grep -v 'out of range for cosh' || true)
+if [ -n "$errors" ]; then
+  head -5 <<< "$errors" >&2
   exit 1
 fi
 grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' run.log || true
