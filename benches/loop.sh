@@ -244,7 +244,7 @@ echo "first_edge_steps = $first_edge_steps"
 # lock flag at every reference edge after the release, and the flags at the end
 lock_held=1
 for ((i = first_period; i <= last_period; i++)); do
-  at=$(calc "printf \"%.6e\", $first_rise + ($i + 0.25) * $period + $shift_main + $shift_after")
+  at=$(calc "printf \"%.6e\", $first_rise + 1e-9 + $i * $period + $shift_main + $shift_after")
   word=$("$bin/measure" word --file "$tr/fine.wrdata" --bits 12 --at "$at" \
     --low "$(calc "print 0.2 * $vdd")" --high "$(calc "print 0.8 * $vdd")" | sed -n 's/^word = //p')
   [ "$word" = 1 ] || lock_held=0
