@@ -297,8 +297,8 @@ echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 # settling run: the model from the preset codes through acquisition, the step and lock
 "$bin/adpll_model" "$root/model/typical.params" \
   --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse" \
-  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set tdc_step_ps="$tdc_step" \
-  --set ref_step_ps="$step_ps" \
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")" \
+  --set tdc_step_ps="$tdc_step" --set ref_step_ps="$step_ps" \
   --set writes_at_start="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_start % 256)) 5:$((fine_start / 256)) 6:$i1_code 0:$n32_control" \
   --set writes_after_lock="7:$window 0:$((n32_control + 8))" > "$dir/model.txt"
 model_locked=$(figure locked "$dir/model.txt")
