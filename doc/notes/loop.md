@@ -34,7 +34,7 @@ the two readings that follow. The lock code and the reference placement come fro
 the loop's own netlist and step, with PRESET_KP = PRESET_KI = 0, from the fitted code to the
 first feedback edge after the release.
 
-div_rst falls 254 ps after the reference's second falling edge at tt (50 Ω source, `ref_buf`
+div_rst falls 254 ps after the third falling edge of the reference at tt (50 Ω source, `ref_buf`
 and the logic bridges). The reference before the release is shifted so that the release lands
 on the crest of the tank swing, a quarter cycle from either zero crossing, because the first
 divider cell's latches are clocked by both. The tank phase at the release is interpolated from
@@ -106,11 +106,75 @@ bench's tank still drifts by about −0.05 MHz a nanosecond at 30 ns. With its i
 zero and div_rst released at the loop's time, the fit bench agrees with the loop within
 0.07 MHz, about 0.02 TDC steps a period.
 
+## Results
+
+Figures of `benches/loop.sh` on the schematic. The tt runs were made by `signoff sim` for both N
+and ss by the script directly. Those runs stopped after the transistor run on two bench faults
+(see Failures met), so the figures after the transistor run were taken by the corrected script
+from the same simulation output. Only the ss N = 32 run went through in one piece. The settling
+and agreement figures marked model are from the C++ model fitted in the same run.
+
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | kind |
+|---|---|---|---|---|---|
+| fitted Kdco (kHz a code) | 10.26 | 9.29 | 12.42 | 10.00 | schematic |
+| fitted lock code, lock code after the held run | 567, 568 | 412, 417 | 524, 539 | 464, 472 | schematic |
+| TDC step, setpoint (ps) | 9.41, 175.1 | 9.41, 175.1 | 12.52, 251.2 | 12.52, 251.2 | schematic |
+| release phase, held and transistor run (cycles) | 0.255, 0.250 | 0.255, 0.251 | 0.293, 0.254 | 0.300, 0.252 | schematic |
+| first feedback edge from the setpoint (steps) | −0.005 | −0.018 | 0.007 | 0.012 | schematic |
+| drift before the step (steps a period) | 0.013 | −0.076 | 0.136 | 0.044 | schematic |
+| lock flag held, largest jump (ps) | yes, 3.9 | yes, 1.7 | yes, 7.1 | yes, 3.4 | schematic |
+| response at the step, after 10 periods (ps) | −94.1, −67.0 | −95.2, −88.5 | −123.0, −71.2 | −125.1, −102.0 | schematic |
+| model response after 10 periods (ps) | −62.5 | −65.8 | −87.2 | −94.7 | model |
+| gap_pct, gain_error_pct | 4.7, −16.0 | 24.2, −74.7 | 12.8, +39.4 | 5.8, −25.4 | both |
+| model_error_pct (limit 20) | 16.0 | 74.7 | 39.4 | 25.4 | both |
+| settling run locked, lock after (µs) | 1, 1.75 | 1, 1.75 | 1, 1.75 | 1, 1.75 | model |
+| self-test count for W = 8, count_error | 120, 0 | 128, 0 | 120, 0 | 128, 0 | schematic |
+| power_mw (logic excluded) | 25.24 | 25.44 | 24.11 | 24.34 | schematic |
+| locked | 1 | 0 | 0 | 1 | both |
+
+At tt N = 32 the response moved back by 6.7 ps against a 95 ps step, under the tenth that
+counts as a correction, so the run is not locked. At ss N = 31 the drift before the step is
+0.136 steps a period. The model agreement is met at tt N = 31 alone. ff did not run (see Failures
+met).
+
+The misses have one main cause. The tank frequency, taken period by period in the transistor
+runs, is still moving long after the start:
+
+| period | 3 | 5 | 7 | 9 | 11 | 13 | 15 |
+|---|---|---|---|---|---|---|---|
+| tt 31 (MHz − 3700) | 20.00 | 20.03 | 20.04 | 18.39 | 18.29 | 18.40 | 18.38 |
+| tt 32 (MHz − 3800) | 40.15 | 40.50 | 40.79 | 40.46 | 39.69 | 39.85 | 39.98 |
+| ss 31 (MHz − 3700) | 19.61 | 18.95 | 18.55 | 16.50 | 16.04 | 16.36 | 16.49 |
+| ss 32 (MHz − 3800) | 39.88 | 39.77 | 39.76 | 39.27 | 38.25 | 38.31 | 38.40 |
+
+At tt N = 32 the tank rises by about 0.15 MHz a period before the step and 0.07 MHz a period
+after it, and at ss N = 31 it falls by about 0.2 MHz a period. This is the settling of the I1 DAC
+and the coarse plates from the zero start described under Fit bench against the loop, whose
+direction and size depend on the coarse code. A frequency ramp bends the phase quadratically,
+which the straight line through the readings before the step cannot remove, so it appears in
+the fitted gain. The proportional step also moved the tank by 70 to 83% of what the fitted Kdco
+gives (1.31 MHz for 201 codes at tt N = 32, 1.65 MHz for 200 codes at tt N = 31), because the
+kick takes the code about 200 codes below the fit's range of 384 to 640, where the fine bank's
+local gain is lower. The model is fitted with a linear bank.
+
 ## Run time
 
 The whole IP has about 2,500 MOSFETs, of which the TDC holds about 1,200, and ngspice solves
 about 11,900 equations. With KLU a time point cost 57 ms in the first CI run, and the time step
 stays near its 5 ps limit, so a reference period is about 1,700 points or 100 s.
+
+CPU time of each part, from ngspice's own count, on the design machine with eight cores shared
+by several runs:
+
+| part | tt 31 | tt 32 | ss 31 | ss 32 |
+|---|---|---|---|---|
+| two DCO fit runs, 5,438 points each (s) | 489 | 486 | 391 | 381 |
+| held run (s), points | 517, 6,408 | 528, 6,421 | 548, 6,381 | 552, 6,402 |
+| transistor run (s), points | 2,941, 29,233 | 3,062, 30,054 | 2,626, 29,230 | 2,700, 30,052 |
+| time per transistor point (ms) | 100.6 | 101.9 | 89.8 | 89.9 |
+
+The TDC fits and the model runs add under 40 s. A bench run took 58 to 68 minutes of CPU there,
+which is about 40 minutes at the CI run's 57 ms a point.
 
 ## Failures met
 
@@ -135,6 +199,45 @@ The first CI run of the loop bench failed with an unknown subcircuit `iref`, bec
 cells from `cells/`, which would have simulated any drawn block other than `dco_fine` as its
 schematic. The bench now lists every leaf cell, and `benches/run.sh` takes all of them from
 signoff.
+
+### The lock flag was read past the end of the run
+
+The first runs of the bench from lock stopped after the transistor run with "time outside
+vector", because the lock flag was read a quarter period after each reference edge and the run
+ends 1.5 ns after the last one. It is now read 1 ns after each edge.
+
+### The settling run refused the fitted Kdco at ss
+
+At ss N = 31 the fitted Kdco (12.4 kHz a code) spans more than the parameter file's fine range
+of 10.7 MHz over 1023 codes, which the model's curved fine law cannot meet, and the settling run
+stopped. The settling run now uses a linear bank at the fitted Kdco, as the run from lock does.
+
+### Operating point at ss
+
+At ss the loop deck's gmin stepping prints "out of range for cosh" from the fine bank's
+varactor once and then completes. `benches/run.sh` treated every error line as fatal, so it
+now passes over that message alone. A stepping that fails prints its own errors, which still
+stop the run.
+
+### No operating point at ff
+
+At ff the operating point of `benches/dco_fit_tb.sp` does not converge, with codes from zero as
+in the loop or steady from the start, at coarse 155. Dynamic and true gmin stepping and source
+stepping fail on the varactor's cosh. Runs without KLU, with 50 gmin and source steps, with
+rshunt = 1e9, with a nodeset in place of the tank's initial condition, without the output buffer
+and without the initial condition all failed the same way. The ff presets in
+`benches/loop_presets.txt` are therefore the DCO bench's coarse codes moved by the load estimate
+and have not been run, and the loop bench fails at ff in its first fit.
+
+### The tank still settles during the transistor run
+
+The misses of tt N = 32 and ss N = 31 and the agreement at three of the four points come from
+the tank's drift after the zero start (see Results). The held run reads the frequency a few
+nanoseconds after the release, and the tank moves by up to 1.2 MHz in the five periods before
+the step. Holding the code, I1 and div_rst nets at their preset values through the operating
+point (an initial condition on those nets in the loop deck, with the fit bench started the same
+way) would remove the settling at its source. A longer bias wait would cost about 100 s a period
+and the settling lasts longer than 100 ns. Neither has been run.
 
 ### The first transistor runs started in acquisition
 
