@@ -91,7 +91,7 @@ from zero crossings of the tank in the windows given (schematic).
 | `ref_buf` and TDC on fb, reference running | 3839.87 | 3839.11 |
 | 0.5 Ω supply resistance | 3839.99 | 3839.24 |
 | divider held until 22.087 ns | 3849.60 | 3839.23 |
-| held until 22.087 ns, codes, I1 and div_rst from zero at 31 ps | 3843.80 | 3835.00 |
+| held until 22.087 ns, with the counter and supply resistance, codes, I1 and div_rst from zero at 31 ps | 3843.80 | 3835.00 |
 | same, I1 code alone from zero | 3847.41 | 3837.92 |
 | same, coarse code alone from zero | 3845.99 | 3836.40 |
 | whole IP, held run (loop deck, fine code held) | 3843.87 | 3835.04 |
@@ -148,14 +148,14 @@ runs, is still moving long after the start:
 | ss 32 (MHz − 3800) | 39.88 | 39.77 | 39.76 | 39.27 | 38.25 | 38.31 | 38.40 |
 
 At tt N = 32 the tank rises by about 0.15 MHz a period before the step and 0.07 MHz a period
-after it, and at ss N = 31 it falls by about 0.2 MHz a period. This is the settling of the I1 DAC
+after it, and at ss N = 31 it falls by about 0.25 MHz a period. This is the settling of the I1 DAC
 and the coarse plates from the zero start described under Fit bench against the loop, whose
 direction and size depend on the coarse code. A frequency ramp bends the phase quadratically,
 which the straight line through the readings before the step cannot remove, so it appears in
-the fitted gain. The proportional step also moved the tank by 70 to 83% of what the fitted Kdco
+the fitted gain. The proportional step also moved the tank by 70 to 80% of what the fitted Kdco
 gives (1.31 MHz for 201 codes at tt N = 32, 1.65 MHz for 200 codes at tt N = 31), because the
-kick takes the code about 200 codes below the fit's range of 384 to 640, where the fine bank's
-local gain is lower. The model is fitted with a linear bank.
+kick takes the code 200 codes down, to the bottom of the fit's range of 384 to 640 or below it,
+where the fine bank's local gain is lower. The model is fitted with a linear bank.
 
 ## Run time
 
