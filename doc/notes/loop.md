@@ -148,9 +148,10 @@ runs, is still moving long after the start:
 | ss 32 (MHz − 3800) | 39.88 | 39.77 | 39.76 | 39.27 | 38.25 | 38.31 | 38.40 |
 
 At tt N = 32 the tank rises by about 0.15 MHz a period before the step and 0.07 MHz a period
-after it, and at ss N = 31 it falls by about 0.25 MHz a period. This is the settling of the I1 DAC
-and the coarse plates from the zero start described under Fit bench against the loop, whose
-direction and size depend on the coarse code. A frequency ramp bends the phase quadratically,
+after it, and at ss N = 31 it falls by about 0.25 MHz a period. The tank's operating point is still settling after the oscillation starts. The fit bench
+shows the same with its codes steady from the operating point (−1.0 MHz from 12 to 35 ns in
+the first table), and the zero start of the codes and I1 changes its size and sign, which
+differ with the coarse code. A frequency ramp bends the phase quadratically,
 which the straight line through the readings before the step cannot remove, so it appears in
 the fitted gain. The proportional step also moved the tank by 70 to 80% of what the fitted Kdco
 gives (1.31 MHz for 201 codes at tt N = 32, 1.65 MHz for 200 codes at tt N = 31), because the
@@ -232,12 +233,13 @@ and have not been run, and the loop bench fails at ff in its first fit.
 ### The tank still settles during the transistor run
 
 The misses of tt N = 32 and ss N = 31 and the agreement at three of the four points come from
-the tank's drift after the zero start (see Results). The held run reads the frequency a few
+the tank's drift after the start (see Results). The held run reads the frequency a few
 nanoseconds after the release, and the tank moves by up to 1.2 MHz in the five periods before
-the step. Holding the code, I1 and div_rst nets at their preset values through the operating
-point (an initial condition on those nets in the loop deck, with the fit bench started the same
-way) would remove the settling at its source. A longer bias wait would cost about 100 s a period
-and the settling lasts longer than 100 ns. Neither has been run.
+the step. The drift is there with steady codes too, so holding the logic's outputs at their
+presets through the operating point would change it but not remove it. The slow nodes are to be
+found with the same one-change runs as the fit bench (the coarse plates' 90 kΩ bias is the first
+suspect). A bias wait long enough to outlast the settling would cost about 100 s a period, and
+the settling lasts longer than 100 ns. None of this has been run.
 
 ### The first transistor runs started in acquisition
 
