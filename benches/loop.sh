@@ -169,8 +169,7 @@ stimulus() {
 cpu_now
 cpu_fits=$(calc "print $cpu - $cpu_start")
 
-# held run: the loop's own netlist with the fine code held, from the release to the second
-# feedback edge
+# held run: the loop's own netlist with the fine code held, to just past the first feedback edge
 held=$dir/held
 build_logic "$held" "$fine_fit" "-Padpll_cosim_ivl.PRESET_KP=0 -Padpll_cosim_ivl.PRESET_KI=0"
 held_stop=$(calc "printf \"%.6e\", $release_guess + $shift_held + $period + 1e-9")
@@ -241,7 +240,7 @@ read -r _ first_phase <<< "$(head -n 1 "$tr/phase.txt")"
 first_edge_steps=$(calc "printf \"%.3f\", ($first_phase - $setpoint_ps) / $tdc_step")
 echo "first_edge_steps = $first_edge_steps"
 
-# lock flag at every reference edge after the release, and the flags at the end
+# lock flag at every reference edge after the release
 lock_held=1
 for ((i = first_period; i <= last_period; i++)); do
   at=$(calc "printf \"%.6e\", $first_rise + 1e-9 + $i * $period + $shift_main + $shift_after")
