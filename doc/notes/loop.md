@@ -236,10 +236,12 @@ The misses of tt N = 32 and ss N = 31 and the agreement at three of the four poi
 the tank's drift after the start (see Results). The held run reads the frequency a few
 nanoseconds after the release, and the tank moves by up to 1.2 MHz in the five periods before
 the step. The drift is there with steady codes too, so holding the logic's outputs at their
-presets through the operating point would change it but not remove it. The slow nodes are to be
-found with the same one-change runs as the fit bench (the coarse plates' 90 kΩ bias is the first
-suspect). A bias wait long enough to outlast the settling would cost about 100 s a period, and
-the settling lasts longer than 100 ns. None of this has been run.
+presets through the operating point would change it but not remove it. A fit bench run at tt
+(coarse 305, fine 460, codes steady) on a copy of the cells with the coarse plates' bias
+resistors cut from 90 to 9 kΩ moved by −0.04 MHz from 23 to 39 ns, against −0.27 MHz with
+90 kΩ, so the plates' bias sets the long tail of the settling. A shorter plate time constant is
+a change to `dco_coarse`, and a bias wait long enough to outlast the settling would cost about
+100 s a period. Neither has been made.
 
 ### The first transistor runs started in acquisition
 
