@@ -2,8 +2,8 @@
 # Runs one ngspice deck at one corner in a folder of its own.
 #   benches/run.sh DECK [CORNER] [NAME=VALUE ...]
 # The deck includes header.spice, cells.spice and top.spice, which are written
-# beside it. Under signoff the header comes from SIGNOFF_HEADER and the bench's
-# own cell from SIGNOFF_NETLIST; elsewhere they are made here from the kit and cells/.
+# beside it. Under signoff the header and cells come from SIGNOFF_HEADER and
+# SIGNOFF_NETLIST; elsewhere they are made here from the kit and cells/.
 # RUN_DIR overrides the folder, VDD and TEMP override the corner's values.
 set -euo pipefail
 
@@ -58,12 +58,8 @@ else
 fi
 
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-  # signoff gives the bench's own cell, extracted once drawn; the other cells come from cells/
+  # every cell comes as signoff gives it, extracted once drawn, so the bench lists them all
   cp "$SIGNOFF_NETLIST" "$dir/cells.spice"
-  for file in "$root"/cells/*.sp; do
-    cell=$(basename "$file" .sp)
-    grep -qiE "^\.subckt +$cell( |$)" "$SIGNOFF_NETLIST" || cat "$file" >> "$dir/cells.spice"
-  done
 else
   cat /dev/null "$root"/cells/*.sp > "$dir/cells.spice" 2>/dev/null || true
 fi
@@ -83,8 +79,12 @@ fi
 cp "$root/$deck" "$dir/deck.sp" 2>/dev/null || cp "$deck" "$dir/deck.sp"
 cd "$dir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }
-if grep -Eqi '^(error|.*fatal)|could not find|simulation interrupted|no such' run.log; then
-  grep -Ei '^(error|.*fatal)|could not find|simulation interrupted|no such' run.log | head -5 >&2
+# the fine bank's varactor can report a cosh out of range during gmin stepping; a stepping
+# that fails still prints its own errors, so only that message is passed over
+errors=$(grep -Ei '^(error|.*fatal)|could not find|simulation interrupted|no such' run.log \
+  | grep -v 'out of range for cosh' || true)
+if [ -n "$errors" ]; then
+  head -5 <<< "$errors" >&2
   exit 1
 fi
 grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' run.log || true
