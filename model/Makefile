@@ -77,8 +77,19 @@ $(BUILD)/tests/test_measure: $(BUILD)/tests/test_measure.o $(MEASURE_OBJS)
 $(BUILD)/tests/test_parts: $(BUILD)/tests/test_parts.o $(PARTS_OBJS)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
+# dco law fit
+all: $(BIN)/dco_fit
+test: $(BUILD)/tests/test_fit
+
+$(BIN)/dco_fit: $(BUILD)/obj/dco_fit_main.o $(BUILD)/obj/dco_fit.o $(PARTS_OBJS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BUILD)/tests/test_fit: $(BUILD)/tests/test_fit.o $(BUILD)/obj/dco_fit.o $(PARTS_OBJS)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
 test: all $(BUILD)/tests/test_measure $(BUILD)/tests/test_parts $(BUILD)/stub/adpll_model
 	@bash tests/run.sh $(ROOT) $(BUILD)
 
 clean:
-	rm -rf $(BUILD) $(BIN)/measure $(BIN)/adpll_model
+	rm -rf $(BUILD) $(BIN)/measure $(BIN)/adpll_model $(BIN)/dco_fit

@@ -26,7 +26,8 @@ const std::set<std::string> numeric_keys{
     "ref_freq_hz",       "ref_step_ps",       "ref_step_period",    "reset_periods",
     "run_periods",       "dco_freq_hz",       "dco_coarse_ref",     "dco_fine_ref",
     "dco_i1_ref",        "dco_i1_offset",     "dco_coarse_step_hz", "dco_kdco_hz",
-    "dco_fine_range_hz", "dco_pair_shift_hz", "dco_code_delay_ps",  "dco_dead",  "div_sample_cycle",
+    "dco_fine_range_hz", "dco_i1_exponent",   "dco_i1_shift_hz",    "dco_i1_shift_curve_hz",
+    "dco_range_coarse_slope", "dco_code_delay_ps", "dco_dead",        "div_sample_cycle",
     "div_release_cycles", "div_delay_ps",     "div_initial_cycle",  "tdc_step_ps",
     "tdc_offset_ps",     "tdc_rearm_ps",      "lock_periods",       "lock_bound",
     "write_delay_periods", "loop_kp",         "loop_ki",            "loop_latency_periods"};
@@ -52,7 +53,8 @@ LoopSettings settings_from(const Params& params) {
                     params.number("dco_fine_ref"),      params.number("dco_i1_ref"),
                     params.number("dco_i1_offset"),     params.number("dco_coarse_step_hz"),
                     params.number("dco_kdco_hz"),       params.number("dco_fine_range_hz"),
-                    params.number("dco_pair_shift_hz")};
+                    params.number("dco_i1_exponent"),   params.number("dco_i1_shift_hz"),
+                    params.number("dco_i1_shift_curve_hz"), params.number("dco_range_coarse_slope")};
     settings.code_delay = params.number("dco_code_delay_ps") * 1e-12;
     long dead = params.integer("dco_dead");
     if (dead != 0 && dead != 1) throw ParamError("dco_dead must be 0 or 1");

@@ -9,8 +9,6 @@ namespace fantail {
 
 namespace {
 
-constexpr int fine_top = 1023;
-
 double magnitude_db(const std::vector<double>& impulse, double normalised_frequency) {
     std::complex<double> sum = 0.0;
     double w = 2.0 * M_PI * normalised_frequency;
@@ -29,6 +27,17 @@ DcoLaw::DcoLaw(const DcoSettings& settings) : settings_(settings) {
         throw std::invalid_argument("fine reference code outside 0 to 1023");
     if (!(settings.i1_ref + settings.i1_offset > 0))
         throw std::invalid_argument("I1 at the reference code must be positive");
+    if (!(settings.i1_offset > 0)) throw std::invalid_argument("I1 at code 0 must be positive");
+    if (!std::isfinite(settings.i1_exponent) || !std::isfinite(settings.i1_shift) ||
+        !std::isfinite(settings.i1_shift_curve) || !std::isfinite(settings.range_coarse_slope) ||
+        !std::isfinite(settings.coarse_step))
+        throw std::invalid_argument("DCO law coefficients must be finite");
+    for (int coarse : {0, coarse_top}) {
+        if (!(1.0 - 2.0 * settings.coarse_step * (coarse - settings.coarse_ref) / settings.frequency > 0))
+            throw std::invalid_argument("coarse step too large for the coarse range");
+        if (!(1.0 + settings.range_coarse_slope * (coarse - settings.coarse_ref) > 0))
+            throw std::invalid_argument("fine range would change sign over the coarse range");
+    }
 
     // the curvature must keep 1 - c*u positive over the bank. A positive root is taken
     // where there is one, because a bank of removable units in Cs only steepens with code.
@@ -80,11 +89,31 @@ double DcoLaw::fine_shift(double fine) const {
     return settings_.kdco * u / (1.0 - curvature_ * u);
 }
 
+// a bank of removable units gives f = f0 (1 - 2 step (c - cref) / f0)^-1/2, whose slope at
+// the reference code is the coarse step
+double DcoLaw::coarse_frequency(double coarse) const {
+    double share = 2.0 * settings_.coarse_step * (coarse - settings_.coarse_ref) / settings_.frequency;
+    return settings_.frequency / std::sqrt(1.0 - share);
+}
+
+double DcoLaw::current_ratio(double i1) const {
+    return (i1 + settings_.i1_offset) / (settings_.i1_ref + settings_.i1_offset);
+}
+
+double DcoLaw::fine_scale(double coarse, double i1) const {
+    return std::pow(current_ratio(i1), settings_.i1_exponent) *
+           (1.0 + settings_.range_coarse_slope * (coarse - settings_.coarse_ref));
+}
+
 double DcoLaw::frequency(int coarse, int fine, int i1) const {
-    double gain = (i1 + settings_.i1_offset) / (settings_.i1_ref + settings_.i1_offset);
-    double pair = settings_.pair_shift + fine_shift(fine);
-    return settings_.frequency + (coarse - settings_.coarse_ref) * settings_.coarse_step +
-           gain * gain * pair - settings_.pair_shift;
+    double change = current_ratio(i1) - 1.0;
+    double shift = settings_.i1_shift * change + settings_.i1_shift_curve * change * change;
+    return coarse_frequency(coarse) + shift + fine_scale(coarse, i1) * fine_shift(fine);
+}
+
+double DcoLaw::fine_gain(int coarse, double fine, int i1) const {
+    double denominator = 1.0 - curvature_ * (fine - settings_.fine_ref);
+    return fine_scale(coarse, i1) * settings_.kdco / (denominator * denominator);
 }
 
 Oscillator::Oscillator(double frequency, double start_time, double start_phase)

@@ -14,22 +14,33 @@ struct DcoSettings {
     double coarse_step;
     double kdco;
     double fine_range;
-    double pair_shift;
+    double i1_exponent;
+    double i1_shift;
+    double i1_shift_curve;
+    double range_coarse_slope;
 };
 
-// The fine term follows kdco*u/(1 - curvature*u), a capacitance reflected as 1/Cs, and the
-// whole shift of the degenerated pair scales as I1 squared.
+constexpr int coarse_top = 511;
+constexpr int fine_top = 1023;
+
+// The fine term follows kdco*u/(1 - curvature*u), a capacitance reflected as 1/Cs. It scales
+// as the fitted power of I1 and linearly with the coarse code; the frequency at the reference
+// fine code moves with I1 by a fitted quadratic.
 class DcoLaw {
 public:
     explicit DcoLaw(const DcoSettings& settings);
 
     double frequency(int coarse, int fine, int i1) const;
+    double fine_gain(int coarse, double fine, int i1) const;
     double fine_shift(double fine) const;
     double curvature() const { return curvature_; }
 
 private:
     double span(double curvature) const;
     double root(double from, double limit) const;
+    double coarse_frequency(double coarse) const;
+    double current_ratio(double i1) const;
+    double fine_scale(double coarse, double i1) const;
 
     DcoSettings settings_;
     double curvature_ = 0.0;

@@ -48,6 +48,7 @@ expect_figure() {
 # unit tests
 "$build/tests/test_measure" "$cases" | tee -a "$log"
 "$build/tests/test_parts" | tee -a "$log"
+"$build/tests/test_fit" | tee -a "$log"
 
 # measure tool
 tone=$cases/tone.wrdata

@@ -15,7 +15,7 @@ using check::throws;
 namespace {
 
 DcoSettings typical() {
-    return {3.84e9, 256, 512, 28, 34, 1.4e6, 10e3, 10.7e6, 24e6};
+    return {3.84e9, 256, 512, 28, 34, 1.4e6, 10e3, 10.7e6, 0.8, 20e6, -4e6, -1e-3};
 }
 
 void test_dco_law() {
@@ -23,20 +23,34 @@ void test_dco_law() {
     expect(near(law.frequency(256, 512, 28), 3.84e9, 1e-3), "reference code gives the reference frequency");
     expect(near(law.frequency(256, 513, 28) - law.frequency(256, 512, 28), 10e3, 100),
            "one fine code at the reference is Kdco");
+    expect(near(law.fine_gain(256, 512, 28), 10e3, 1e-6), "local fine gain at the reference is Kdco");
     expect(near(law.frequency(256, 1023, 28) - law.frequency(256, 0, 28), 10.7e6, 1.0),
            "fine codes 0 to 1023 span the fine range");
     expect(law.frequency(256, 900, 28) - law.frequency(256, 899, 28) >
                law.frequency(256, 100, 28) - law.frequency(256, 99, 28),
            "fine gain grows with code");
-    expect(near(law.frequency(257, 512, 28) - law.frequency(256, 512, 28), 1.4e6, 1e-3),
-           "one coarse code is one coarse step");
+    expect(near(law.fine_gain(256, 899.5, 28), law.frequency(256, 900, 28) - law.frequency(256, 899, 28), 1.0),
+           "local fine gain matches the step at code 900");
 
-    double gain = (40.0 + 34.0) / (28.0 + 34.0);
-    expect(near(law.frequency(256, 512, 40) - 3.84e9, (gain * gain - 1.0) * 24e6, 1e-3),
-           "pair shift scales as I1 squared");
-    double step28 = law.frequency(256, 513, 28) - law.frequency(256, 512, 28);
-    double step40 = law.frequency(256, 513, 40) - law.frequency(256, 512, 40);
-    expect(near(step40 / step28, gain * gain, 1e-6), "fine step scales as I1 squared");
+    // coarse bank
+    expect(near(0.5 * (law.frequency(257, 512, 28) - law.frequency(255, 512, 28)), 1.4e6, 1.0),
+           "slope at the reference coarse code is one coarse step");
+    double low = 3.84e9 / std::sqrt(1.0 + 2.0 * 1.4e6 * 256 / 3.84e9);
+    expect(near(law.frequency(0, 512, 28), low, 1.0),
+           "coarse code 0 follows the removable-unit law");
+    double range_high = law.frequency(356, 1023, 28) - law.frequency(356, 0, 28);
+    expect(near(range_high, 10.7e6 * (1.0 - 0.1), 1.0), "fine range falls by 10% over 100 coarse codes");
+
+    // I1
+    double ratio = (40.0 + 34.0) / (28.0 + 34.0);
+    double range40 = law.frequency(256, 1023, 40) - law.frequency(256, 0, 40);
+    expect(near(range40 / 10.7e6, std::pow(ratio, 0.8), 1e-9), "fine range scales as I1^0.8");
+    expect(std::fabs(range40 / 10.7e6 - ratio * ratio) > 0.1, "fine range does not scale as I1 squared");
+    expect(near(law.fine_gain(256, 512, 40) / 10e3, std::pow(ratio, 0.8), 1e-9), "Kdco scales as I1^0.8");
+    double change = ratio - 1.0;
+    expect(near(law.frequency(256, 512, 40) - 3.84e9, 20e6 * change - 4e6 * change * change, 1e-3),
+           "frequency at a fixed code moves with I1 by the fitted shift");
+    expect(law.frequency(256, 512, 40) > law.frequency(256, 512, 28), "more I1 raises the frequency at a fixed code");
 
     DcoSettings linear = typical();
     linear.fine_range = 1023 * 10e3;
@@ -44,6 +58,15 @@ void test_dco_law() {
     DcoSettings impossible = typical();
     impossible.fine_range = 0.5 * 1023 * 10e3;
     expect(throws([&] { DcoLaw law(impossible); }), "fine range below 1023 Kdco at mid-code fails");
+    DcoSettings wide = typical();
+    wide.coarse_step = 20e6;
+    expect(throws([&] { DcoLaw law(wide); }), "coarse step beyond the bank's reach fails");
+    DcoSettings unbounded = typical();
+    unbounded.i1_exponent = NAN;
+    expect(throws([&] { DcoLaw law(unbounded); }), "an exponent that is not a number fails");
+    DcoSettings flipped = typical();
+    flipped.range_coarse_slope = 0.01;
+    expect(throws([&] { DcoLaw law(flipped); }), "a range that changes sign over the coarse codes fails");
 }
 
 void test_oscillator() {

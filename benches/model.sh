@@ -1,0 +1,294 @@
+#!/usr/bin/env bash
+# The model bench at one corner: DCO, TDC and divider runs on the netlists that sign-off gives,
+# the fitted C++ model, and the calibration run in the model.
+#   benches/model.sh [CORNER]     (under signoff: SIGNOFF_CORNER, SIGNOFF_DIR)
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+corner=${SIGNOFF_CORNER:-${1:-tt}}
+dir=${SIGNOFF_DIR:-$root/build/run/model-$corner}
+mkdir -p "$dir"
+bin=$root/build/bin
+[ -x "$bin/adpll_model" ] && [ -x "$bin/measure" ] && [ -x "$bin/dco_fit" ] || make -s -C "$root/model" >&2
+params=$root/model/typical.params
+parallel=${MODEL_PARALLEL:-3}
+failed=0
+
+figure() {
+  local value
+  value=$(sed -n "s/^$1 = \(.*\)$/\1/p" "$2" | tail -n 1)
+  [ -n "$value" ] || { echo "model.sh: no $1 in $2" >&2; exit 1; }
+  echo "$value"
+}
+
+# a figure that cannot be formed is reported and fails the bench at the end
+report() {
+  if [[ $2 =~ ^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]; then
+    echo "$1 = $2"
+  else
+    echo "model.sh: $1 could not be formed ($2)" >&2
+    failed=1
+  fi
+}
+
+calc() {
+  awk "BEGIN { printf \"%.12g\", $1 }"
+}
+
+read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 305
+ss 1.71 419
+ff 1.89 151")"
+[ -n "$guess" ] || { echo "model.sh: unknown corner $corner" >&2; exit 2; }
+key() { sed -n "s/^$1 *= *\([^ #]*\).*/\1/p" "$params"; }
+ref_hz=$(key ref_freq_hz)
+kp=$(key loop_kp)
+ki=$(key loop_ki)
+latency=$(key loop_latency_periods)
+
+# dco runs: one transient a list of coarse:fine states at one i1 code, 5.5 ns a state and the
+# last 2 ns of each measured. The sources of the degenerated pair take about 3 ns to settle
+# after a large code change at low I1.
+max_step=5p
+i1_codes="8 28 48"
+i1_ref=28
+fine_ref=512
+startup_ns=4
+state_ns=5.5
+settle_ns=3.5
+
+schedule() {
+  awk -v startup="$startup_ns" -v length_ns="$state_ns" -v settle="$settle_ns" -v states="$1" \
+    -v vdd="$vdd" 'BEGIN {
+    n = split(states, list, " ")
+    for (j = 1; j <= n; j++) { split(list[j], pair, ":"); coarse[j] = pair[1]; fine[j] = pair[2] }
+    for (j = 1; j <= n + 1; j++) begin[j] = (j == 1) ? 0 : startup + (j - 1) * length_ns
+    printf ".param stop_time=%gn window_from=%gn window_to=%gn\n", begin[n + 1], begin[2] - length_ns + settle, begin[2]
+    for (b = 0; b < 19; b++) {
+      name = (b < 9) ? "c" b : "f" (b - 9)
+      bit = (b < 9) ? b : b - 9
+      line = "v" name " s" name " 0 pwl(0"
+      for (j = 1; j <= n; j++) {
+        code = (b < 9) ? coarse[j] : fine[j]
+        level = (int(code / 2 ^ bit) % 2) ? vdd : 0
+        line = line ((j > 1) ? sprintf(" %gn %s", begin[j] + 0.05, level) : " " level)
+        if (j < n) line = line sprintf(" %gn %s", begin[j + 1], level)
+      }
+      print line ")"
+      print "r" name " s" name " " name " 100"
+    }
+    for (j = 1; j <= n; j++)
+      printf "* state %d %d %g %g\n", coarse[j], fine[j], (begin[j + 1] - length_ns + settle) * 1e-9, begin[j + 1] * 1e-9
+  }'
+}
+
+pids=()
+names=()
+launch() {
+  local name=$1 deck=$2; shift 2
+  mkdir -p "$dir/$name"
+  while [ "${#pids[@]}" -ge "$parallel" ]; do settle_one; done
+  RUN_DIR=$dir/$name "$root/benches/run.sh" "$deck" "$corner" "$@" > "$dir/$name/figures.txt" 2> "$dir/$name/errors.txt" &
+  pids+=("$!")
+  names+=("$name")
+}
+settle_one() {
+  local pid=${pids[0]} name=${names[0]}
+  pids=("${pids[@]:1}")
+  names=("${names[@]:1}")
+  if ! wait "$pid"; then
+    echo "model.sh: run $name failed" >&2
+    cat "$dir/$name/errors.txt" >&2
+    exit 1
+  fi
+}
+settle_all() { while [ "${#pids[@]}" -gt 0 ]; do settle_one; done; }
+
+dco_run() {
+  local name=$1 i1=$2 ndiv=$3 states=$4
+  mkdir -p "$dir/$name"
+  schedule "$states" > "$dir/$name/schedule.spice"
+  launch "$name" benches/dco_law_tb.sp i1code="$i1" ndiv="$ndiv" max_step="$max_step"
+}
+
+# "coarse fine i1 frequency_hz" for every state of a run
+dco_points() {
+  local name=$1 i1=$2 coarse fine from to frequency
+  while read -r _ _ coarse fine from to; do
+    frequency=$("$bin/measure" frequency --file "$dir/$name/tank.wrdata" --vector 0 --level 0 \
+      --from "$from" --to "$to" | sed -n 's/^freq_mhz = //p')
+    [ -n "$frequency" ] || { echo "model.sh: no frequency in $name at $coarse:$fine" >&2; exit 1; }
+    echo "$coarse $fine $i1 $(calc "$frequency * 1e6")"
+  done < <(grep '^\* state' "$dir/$name/schedule.spice")
+}
+
+point() {
+  awk -v c="$2" -v f="$3" '$1 == c && $2 == f { print $4 }' "$1"
+}
+
+start=$(date +%s)
+
+# law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1
+low_band=$((guess - 70))
+for i1 in $i1_codes; do
+  states="$guess:512 $guess:256 $guess:768 $guess:0 $guess:1023"
+  [ "$i1" = "$i1_ref" ] && states="$states $low_band:0 $low_band:512 $low_band:1023"
+  dco_run "law_i1_$i1" "$i1" 32 "$states"
+done
+settle_all
+echo "dco_max_step_ps = $(figure max_step_ps "$dir/law_i1_$i1_ref/figures.txt")"
+
+: > "$dir/points.txt"
+for i1 in $i1_codes; do dco_points "law_i1_$i1" "$i1" >> "$dir/points.txt"; done
+"$bin/dco_fit" "$dir/points.txt" --coarse-ref "$guess" --i1-ref "$i1_ref" --fine-ref "$fine_ref" \
+  --params-out "$dir/law.params" > "$dir/fit.txt"
+cat "$dir/fit.txt"
+law=()
+while read -r name _ value; do law+=(--set "$name=$value"); done < "$dir/law.params"
+divider_ps=$(figure input_to_fb_ps "$dir/law_i1_$i1_ref/figures.txt")
+echo "div_delay_ps = $divider_ps"
+
+# tdc step and offset from a sweep of the stop delay
+launch tdc benches/tdc_tb.sp delay_ps=-30 step_ps=11 points=40
+settle_all
+tdc_step=$(figure step_ps "$dir/tdc/figures.txt")
+tdc_offset=$(figure offset_ps "$dir/tdc/figures.txt")
+report tdc_step_ps "$tdc_step"
+echo "tdc_offset_ps = $tdc_offset"
+[ "$(figure monotonic "$dir/tdc/figures.txt")" = 1 ] || { echo "model.sh: tdc not monotonic" >&2; failed=1; }
+
+model() {
+  "$bin/adpll_model" "$params" "${law[@]}" --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$tdc_offset" \
+    --set div_delay_ps="$divider_ps" --set ref_step_ps=0 --set writes_after_lock=none "$@"
+}
+
+# cold start from coarse code START with the law moved by SHIFT of a coarse step
+cold_start() {
+  local ndiv=$1 start=$2 offset=$3 out=$4; shift 4
+  local control=$(( ndiv == 32 ? 2 : 0 ))
+  local writes="0:$((control + 1)) 2:$((start % 256)) 3:$((start / 256)) 0:$control"
+  local frequency step
+  frequency=$(sed -n 's/^dco_freq_hz = //p' "$dir/law.params")
+  step=$(sed -n 's/^dco_coarse_step_hz = //p' "$dir/law.params")
+  model --set run_periods=4000 --set writes_at_start="$writes" \
+    --set dco_freq_hz="$(calc "$frequency + $offset * $step")" "$@" > "$out"
+}
+
+# calibration from the band nearest each output
+declare -A trimmed band_code
+for ndiv in 31 32; do
+  target=$(calc "$ndiv * $ref_hz")
+  "$bin/dco_fit" law "$dir/law.params" --i1 "$i1_ref" --target "$target" > "$dir/band_$ndiv.txt"
+  band_code[$ndiv]=$(figure band "$dir/band_$ndiv.txt")
+  cold_start "$ndiv" "${band_code[$ndiv]}" 0 "$dir/calibration_$ndiv.txt"
+  trimmed[$ndiv]=$(figure final_i1 "$dir/calibration_$ndiv.txt")
+  echo "calibration_${ndiv}_locked = $(figure locked "$dir/calibration_$ndiv.txt")"
+  echo "calibration_${ndiv}_calfail = $(figure calfail "$dir/calibration_$ndiv.txt")"
+  echo "trimmed_i1_$ndiv = ${trimmed[$ndiv]}"
+  echo "final_coarse_$ndiv = $(figure final_coarse "$dir/calibration_$ndiv.txt")"
+done
+
+# loop gain after trim at both ends of the band-tracking window
+for ndiv in 31 32; do
+  "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --target "$(calc "$ndiv * $ref_hz")" \
+    > "$dir/trimmed_band_$ndiv.txt"
+  band=$(figure band "$dir/trimmed_band_$ndiv.txt")
+  for end in 205 818; do
+    "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --coarse "$band" --fine "$end" \
+      > "$dir/gain_${ndiv}_$end.txt"
+    gain=$(figure fine_gain_hz "$dir/gain_${ndiv}_$end.txt")
+    scale="$gain / ($tdc_step * 1e-12) / ($ndiv * $ref_hz * $ref_hz)"
+    "$bin/adpll_model" --small-signal --alpha "$(calc "$kp * $scale")" --rho "$(calc "$ki * $scale")" \
+      --latency "$latency" --ref-hz "$ref_hz" > "$dir/loop_${ndiv}_$end.txt"
+    echo "kdco_khz_${ndiv}_$end = $(calc "$gain / 1e3")"
+    echo "bw_mhz_${ndiv}_$end = $(figure bw_mhz "$dir/loop_${ndiv}_$end.txt")"
+    echo "peaking_db_${ndiv}_$end = $(figure peaking_db "$dir/loop_${ndiv}_$end.txt")"
+  done
+done
+for what in bw_mhz peaking_db; do
+  for ndiv in 31 32; do
+    for end in 205 818; do report "$what" "$(figure "$what" "$dir/loop_${ndiv}_$end.txt")"; done
+  done
+done
+
+# dead oscillator
+cold_start 32 "${band_code[32]}" 0 "$dir/dead.txt" --set dco_dead=1
+report dead_calfail "$(figure calfail "$dir/dead.txt")"
+
+# cold starts: coarse codes across the bank, both n, targets across a coarse step
+lock_times=()
+unlocked=0
+for ndiv in 31 32; do
+  for start_code in 0 64 128 192 256 320 384 448 511; do
+    for offset in 0 0.3 0.55 0.8; do
+      out=$dir/cold_${ndiv}_${start_code}_$offset.txt
+      cold_start "$ndiv" "$start_code" "$offset" "$out"
+      if [ "$(figure locked "$out")" = 1 ]; then
+        lock_times+=("$(figure lock_us "$out")")
+      else
+        unlocked=$((unlocked + 1))
+      fi
+    done
+  done
+done
+echo "cold_starts_unlocked = $unlocked"
+if [ "$unlocked" -eq 0 ]; then
+  report lock_us "$(sed -n 's/^lock_us = //p' <<< "$("$bin/measure" worst --largest --name lock_us "${lock_times[@]}")")"
+else
+  report lock_us "none"
+fi
+
+# bands at the trimmed i1, the band holding each output and its neighbours
+for ndiv in 31 32; do
+  band=$(figure band "$dir/trimmed_band_$ndiv.txt")
+  dco_run "overlap_$ndiv" "${trimmed[$ndiv]}" "$ndiv" "$band:0 $band:1023 $((band - 1)):1023 $((band + 1)):0"
+done
+settle_all
+for ndiv in 31 32; do
+  name=overlap_$ndiv
+  dco_points "$name" "${trimmed[$ndiv]}" > "$dir/$name/points.txt"
+  band=$(figure band "$dir/trimmed_band_$ndiv.txt")
+  bottom=$(point "$dir/$name/points.txt" "$band" 0)
+  top=$(point "$dir/$name/points.txt" "$band" 1023)
+  below=$(point "$dir/$name/points.txt" $((band - 1)) 1023)
+  above=$(point "$dir/$name/points.txt" $((band + 1)) 0)
+  target=$(calc "$ndiv * $ref_hz")
+  range=$(calc "$top - $bottom")
+  echo "band_$ndiv = $band"
+  echo "band_${ndiv}_holds = $(calc "($bottom <= $target && $target <= $top) ? 1 : 0")"
+  echo "fine_range_mhz_$ndiv = $(calc "$range / 1e6")"
+  echo "coarse_step_mhz_$ndiv = $(calc "($above - $bottom + $top - $below) / 2e6")"
+  overlap=$(calc "(($top - $above < $below - $bottom) ? $top - $above : $below - $bottom) / $range * 100")
+  report "overlap_$((ndiv * 120))_pct" "$overlap"
+done
+
+# fine step from the bank's admittance at each output's frequency and amplitude
+coil_h=1.52e-9
+for ndiv in 31 32; do
+  name=overlap_$ndiv
+  tank=$(calc "$ndiv * $ref_hz")
+  amplitude=$(figure amplitude_v "$dir/$name/figures.txt")
+  common=$(figure common_mode_v "$dir/$name/figures.txt")
+  for fine in 0 1023; do
+    launch "admittance_${ndiv}_$fine" benches/fine_admittance_tb.sp i1code="${trimmed[$ndiv]}" fine="$fine" \
+      freq="$tank" amplitude="$amplitude" common="$common"
+  done
+done
+settle_all
+for ndiv in 31 32; do
+  tank=$(calc "$ndiv * $ref_hz")
+  low=$(figure capacitance_ff "$dir/admittance_${ndiv}_0/figures.txt")
+  high=$(figure capacitance_ff "$dir/admittance_${ndiv}_1023/figures.txt")
+  # a differential tank of L and C moves by -f dC / 2C, with C = 1 / (w^2 L)
+  tank_ff=$(calc "1e15 / ((2 * 3.14159265358979 * $tank) ^ 2 * $coil_h)")
+  echo "fine_bank_change_ff_$ndiv = $(calc "$low - $high")"
+  echo "tank_capacitance_ff_$ndiv = $tank_ff"
+  report fine_step_khz "$(calc "$tank * ($low - $high) / (2 * $tank_ff) / 1023 / 1e3")"
+done
+
+# cpu time of this script and every run it waited for
+read -r -a stat < /proc/$$/stat
+ticks=$(getconf CLK_TCK)
+echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $ticks")"
+echo "wall_s = $(( $(date +%s) - start ))"
+
+exit "$failed"

@@ -1,0 +1,122 @@
+#include "check.hpp"
+#include "dco_fit.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <string>
+
+using namespace fantail;
+using check::expect;
+using check::near;
+using check::throws;
+
+namespace {
+
+DcoSettings known_law(double exponent) {
+    return {3.84e9, 305, 512, 28, 34, 1.7e6, 9.5e3, 10.2e6, exponent, 6e6, -2e6, -1.2e-3};
+}
+
+const FitReference reference{305, 512, 28, 34.0};
+
+std::vector<DcoPoint> runs_of(const DcoSettings& settings) {
+    DcoLaw law(settings);
+    std::vector<DcoPoint> points;
+    for (int i1 : {4, 28, 52})
+        for (int fine : {512, 256, 768, 0, 1023}) points.push_back({305, fine, i1, law.frequency(305, fine, i1)});
+    for (int fine : {0, 512, 1023}) points.push_back({235, fine, 28, law.frequency(235, fine, 28)});
+    return points;
+}
+
+std::vector<DcoPoint> without(std::vector<DcoPoint> points, int coarse, int fine, int i1) {
+    points.erase(std::remove_if(points.begin(), points.end(),
+                                [&](const DcoPoint& p) { return p.coarse == coarse && p.fine == fine && p.i1 == i1; }),
+                 points.end());
+    return points;
+}
+
+void test_known_law() {
+    DcoSettings truth = known_law(0.8);
+    DcoFit fit = fit_dco(runs_of(truth), reference);
+    expect(near(fit.settings.i1_exponent, 0.8, 1e-6), "exponent 0.8 is recovered");
+    expect(near(fit.settings.kdco, 9.5e3, 1.0), "Kdco at the reference code is recovered");
+    expect(near(fit.settings.fine_range, 10.2e6, 1.0), "fine range is recovered");
+    expect(near(fit.settings.coarse_step, 1.7e6, 1.0), "coarse step is recovered");
+    expect(near(fit.settings.i1_shift, 6e6, 10.0) && near(fit.settings.i1_shift_curve, -2e6, 100.0),
+           "shift with I1 at a fixed code is recovered");
+    expect(near(fit.settings.range_coarse_slope, -1.2e-3, 1e-9), "range slope over coarse codes is recovered");
+    expect(fit.residual < 1.0, "fitted law meets every run within 1 Hz");
+    expect(fit.currents.size() == 3 && near(fit.currents[0].fine_range / fit.currents[1].fine_range,
+                                             std::pow(38.0 / 62.0, 0.8), 1e-9),
+           "fine range at I1 code 4 against code 28 is (38/62)^0.8");
+    expect(near(fit.kdco_exponent, 0.8, 0.01), "Kdco follows the same exponent");
+
+    DcoFit square = fit_dco(runs_of(known_law(2.0)), reference);
+    expect(near(square.settings.i1_exponent, 2.0, 1e-6), "a square law is fitted as 2, not assumed");
+    DcoFit weak = fit_dco(runs_of(known_law(0.4)), reference);
+    expect(near(weak.settings.i1_exponent, 0.4, 1e-6), "half the exponent is fitted as 0.4");
+}
+
+void test_order() {
+    DcoSettings truth = known_law(0.8);
+    DcoLaw law(truth);
+    auto points = runs_of(truth);
+    std::vector<DcoPoint> near_code;
+    for (int fine : {0, 512, 1023}) near_code.push_back({300, fine, 28, law.frequency(300, fine, 28) + 3e5});
+
+    auto after = points;
+    after.insert(after.end(), near_code.begin(), near_code.end());
+    auto before = near_code;
+    before.insert(before.end(), points.begin(), points.end());
+    std::reverse(before.begin(), before.end());
+    DcoFit first = fit_dco(after, reference), second = fit_dco(before, reference);
+    expect(near(first.settings.coarse_step, 1.7e6, 1.0) && near(second.settings.coarse_step, 1.7e6, 1.0),
+           "the farthest coarse code sets the step in either order");
+}
+
+void test_bad_runs() {
+    auto points = runs_of(known_law(0.8));
+    expect(throws([&] { fit_dco(without(points, 305, 1023, 52), reference); }),
+           "an I1 code without fine 1023 leaves two codes and fails");
+    expect(throws([&] { fit_dco(without(points, 305, 0, 28), reference); }), "missing reference point fails");
+    expect(throws([&] {
+               auto second = without(without(without(points, 235, 0, 28), 235, 512, 28), 235, 1023, 28);
+               fit_dco(second, reference);
+           }),
+           "no second coarse code fails");
+    auto twice = points;
+    twice.push_back(points.front());
+    expect(throws([&] { fit_dco(twice, reference); }), "a point given twice fails");
+    auto inverted = points;
+    for (DcoPoint& point : inverted)
+        if (point.i1 == 52 && point.fine == 1023) point.frequency -= 30e6;
+    expect(throws([&] { fit_dco(inverted, reference); }), "a fine range that changes sign fails");
+}
+
+void test_reader() {
+    std::string path = "test_fit_points.txt";
+    std::ofstream(path) << "# coarse fine i1 frequency_hz\n305 512 28 3.84e9\n\n235 0 28 3.71e9 # low band\n";
+    auto points = read_points(path);
+    expect(points.size() == 2 && points[1].coarse == 235 && points[1].frequency == 3.71e9, "point file reads");
+
+    for (const char* text : {"305 512 28 3.84e9x\n", "305 512 28\n", "305 512 28 3.84e9 1\n", "305 1024 28 3.84e9\n",
+                             "305 512.5 28 3.84e9\n", "305 512 64 3.84e9\n", "305 512 28 -3.84e9\n",
+                             "305 512 28 nan\n", "# nothing\n"}) {
+        std::ofstream(path) << text;
+        std::string line(text);
+        expect(throws([&] { read_points(path); }), "garbled point file fails: " + line.substr(0, line.size() - 1));
+    }
+    std::remove(path.c_str());
+    expect(throws([&] { read_points(path); }), "missing point file fails");
+}
+
+}  // namespace
+
+int main() {
+    test_known_law();
+    test_order();
+    test_bad_runs();
+    test_reader();
+    return check::failures == 0 ? 0 : 1;
+}
