@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# The model bench at one corner: DCO, TDC and divider runs on the netlists that sign-off gives,
-# the fitted C++ model, and the calibration run in the model.
-#   benches/model.sh [CORNER]     (under signoff: SIGNOFF_CORNER, SIGNOFF_DIR)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

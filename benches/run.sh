@@ -2,8 +2,9 @@
 # Runs one ngspice deck at one corner in a folder of its own.
 #   benches/run.sh DECK [CORNER] [NAME=VALUE ...]
 # The deck includes header.spice, cells.spice and top.spice, which are written
-# beside it. Under signoff the header comes from SIGNOFF_HEADER and the bench's
-# own cell from SIGNOFF_NETLIST; elsewhere they are made here from the kit and cells/.
+# beside it. Under signoff the header comes from SIGNOFF_HEADER and every cell that
+# SIGNOFF_NETLIST holds from there, the rest from cells/; elsewhere they are made here
+# from the kit and cells/.
 # RUN_DIR overrides the folder, VDD and TEMP override the corner's values.
 set -euo pipefail
 
@@ -25,7 +26,7 @@ vdd=${VDD:-$vdd}
 temp=${TEMP:-$temp}
 
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
-  cp "$SIGNOFF_HEADER" "$dir/header.spice"
+  [ "$SIGNOFF_HEADER" -ef "$dir/header.spice" ] || cp "$SIGNOFF_HEADER" "$dir/header.spice"
 else
   kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
   {
@@ -58,12 +59,15 @@ else
 fi
 
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-  # signoff gives the bench's own cell, extracted once drawn; the other cells come from cells/
-  cp "$SIGNOFF_NETLIST" "$dir/cells.spice"
+  # signoff gives the cells that the bench lists, extracted once drawn; any other cell comes
+  # from cells/. The copy is built aside, because signoff's own netlist may be this very file.
+  cp "$SIGNOFF_NETLIST" "$dir/cells.spice.new"
   for file in "$root"/cells/*.sp; do
     cell=$(basename "$file" .sp)
-    grep -qiE "^\.subckt +$cell( |$)" "$SIGNOFF_NETLIST" || cat "$file" >> "$dir/cells.spice"
+    grep -qiE "^[[:space:]]*\.subckt[[:space:]]+$cell([[:space:]]|$)" "$SIGNOFF_NETLIST" \
+      || cat "$file" >> "$dir/cells.spice.new"
   done
+  mv "$dir/cells.spice.new" "$dir/cells.spice"
 else
   cat /dev/null "$root"/cells/*.sp > "$dir/cells.spice" 2>/dev/null || true
 fi
