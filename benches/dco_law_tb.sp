@@ -2,7 +2,7 @@ dco law: a schedule of coarse and fine codes at one i1 code, in the loop's bias 
 .include header.spice
 .include cells.spice
 .include top.spice
-.param i1code=28 ndiv=32 max_step=5p
+.param i1code=28 ndiv=32 max_step=5p divider=0
 .param stop_time=20n window_from=5n window_to=8n
 .include params.spice
 .include schedule.spice
@@ -12,6 +12,7 @@ dco law: a schedule of coarse and fine codes at one i1 code, in the loop's bias 
 .csparam from_time={window_from}
 .csparam to_time={window_to}
 .csparam supply_voltage={vdd}
+.csparam divider_delay={divider}
 
 vsupply vdd 0 {vdd}
 
@@ -73,6 +74,7 @@ echo "max_step_ps = $&step_ps"
 let vd = v(ta)-v(tb)
 let vcm = (v(ta)+v(tb))/2
 wrdata tank.wrdata vd
+wrdata divider.wrdata v(o1) v(fb)
 
 * amplitude and common mode in the first window
 meas tran vmax max vd from=$&from_time to=$&to_time
@@ -83,15 +85,17 @@ echo "amplitude_v = $&amplitude"
 echo "common_mode_v = $&common"
 
 * tank edge to feedback edge, traced back one stage at a time as in the divider bench
-let half = supply_voltage/2
-meas tran tfb when v(fb)=$&half rise=last
-meas tran tck when v(xdiv.xretime.clk)=$&half rise=last to=tfb
-meas tran tc4 when v(xdiv.xretime.c4)=$&half fall=last to=tck
-meas tran to1f when v(o1)=$&half fall=last to=tc4
-let q1d = v(xdiv.xcell1.q1p)-v(xdiv.xcell1.q1n)
-meas tran tq1 when q1d=0 fall=last to=to1f
-meas tran tin when vd=0 rise=last to=tq1
-let input_to_fb_ps = (tfb-tin)*1e12
-echo "input_to_fb_ps = $&input_to_fb_ps"
+if divider_delay > 0
+  let half = supply_voltage/2
+  meas tran tfb when v(fb)=$&half rise=last
+  meas tran tck when v(xdiv.xretime.clk)=$&half rise=last to=tfb
+  meas tran tc4 when v(xdiv.xretime.c4)=$&half fall=last to=tck
+  meas tran to1f when v(o1)=$&half fall=last to=tc4
+  let q1d = v(xdiv.xcell1.q1p)-v(xdiv.xcell1.q1n)
+  meas tran tq1 when q1d=0 fall=last to=to1f
+  meas tran tin when vd=0 rise=last to=tq1
+  let input_to_fb_ps = (tfb-tin)*1e12
+  echo "input_to_fb_ps = $&input_to_fb_ps"
+end
 .endc
 .end

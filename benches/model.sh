@@ -42,15 +42,16 @@ kp=$(key loop_kp)
 ki=$(key loop_ki)
 latency=$(key loop_latency_periods)
 
-# dco runs: one transient a list of coarse:fine states at one i1 code, 5.5 ns a state and the
-# last 2 ns of each measured. The sources of the degenerated pair take about 3 ns to settle
-# after a large code change at low I1.
+# dco runs: one transient a list of coarse:fine states at one i1 code, 5 ns a state and the
+# last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle, and
+# the bias keeps drifting by tens of kHz a nanosecond long after start-up, so the law runs
+# end on their first state again and the fit removes the drift between the two.
 max_step=5p
 i1_codes="8 28 48"
 i1_ref=28
 fine_ref=512
-startup_ns=4
-state_ns=5.5
+startup_ns=6
+state_ns=5
 settle_ns=3.5
 
 schedule() {
@@ -101,25 +102,25 @@ settle_one() {
 settle_all() { while [ "${#pids[@]}" -gt 0 ]; do settle_one; done; }
 
 dco_run() {
-  local name=$1 i1=$2 ndiv=$3 states=$4
+  local name=$1 i1=$2 ndiv=$3 states=$4 divider=${5:-0}
   mkdir -p "$dir/$name"
   schedule "$states" > "$dir/$name/schedule.spice"
-  launch "$name" benches/dco_law_tb.sp i1code="$i1" ndiv="$ndiv" max_step="$max_step"
+  launch "$name" benches/dco_law_tb.sp i1code="$i1" ndiv="$ndiv" max_step="$max_step" divider="$divider"
 }
 
-# "coarse fine i1 frequency_hz" for every state of a run
+# "coarse fine i1 frequency_hz time_s" for every state of a run
 dco_points() {
   local name=$1 i1=$2 coarse fine from to frequency
   while read -r _ _ coarse fine from to; do
     frequency=$("$bin/measure" frequency --file "$dir/$name/tank.wrdata" --vector 0 --level 0 \
       --from "$from" --to "$to" | sed -n 's/^freq_mhz = //p')
     [ -n "$frequency" ] || { echo "model.sh: no frequency in $name at $coarse:$fine" >&2; exit 1; }
-    echo "$coarse $fine $i1 $(calc "$frequency * 1e6")"
+    echo "$coarse $fine $i1 $(calc "$frequency * 1e6") $(calc "($from + $to) / 2")"
   done < <(grep '^\* state' "$dir/$name/schedule.spice")
 }
 
 point() {
-  awk -v c="$2" -v f="$3" '$1 == c && $2 == f { print $4 }' "$1"
+  awk -v c="$2" -v f="$3" '$1 == c && $2 == f { print $4; exit }' "$1"
 }
 
 start=$(date +%s)
@@ -127,10 +128,13 @@ start=$(date +%s)
 # law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1
 low_band=$((guess - 70))
 for i1 in $i1_codes; do
-  states="$guess:512 $guess:256 $guess:768 $guess:0 $guess:1023"
+  states="$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023 $guess:512"
   [ "$i1" = "$i1_ref" ] && states="$states $low_band:0 $low_band:512 $low_band:1023"
-  dco_run "law_i1_$i1" "$i1" 32 "$states"
+  dco_run "law_i1_$i1" "$i1" 32 "$states" "$(( i1 == i1_ref ))"
 done
+# tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
+# met at a different phase of the step
+launch tdc benches/tdc_tb.sp delay_ps=20 step_ps=41 points=7
 settle_all
 echo "dco_max_step_ps = $(figure max_step_ps "$dir/law_i1_$i1_ref/figures.txt")"
 
@@ -144,17 +148,16 @@ while read -r name _ value; do law+=(--set "$name=$value"); done < "$dir/law.par
 divider_ps=$(figure input_to_fb_ps "$dir/law_i1_$i1_ref/figures.txt")
 echo "div_delay_ps = $divider_ps"
 
-# tdc step and offset from a sweep of the stop delay
-launch tdc benches/tdc_tb.sp delay_ps=-30 step_ps=11 points=40
-settle_all
 tdc_step=$(figure step_ps "$dir/tdc/figures.txt")
 tdc_offset=$(figure offset_ps "$dir/tdc/figures.txt")
 report tdc_step_ps "$tdc_step"
 echo "tdc_offset_ps = $tdc_offset"
 [ "$(figure monotonic "$dir/tdc/figures.txt")" = 1 ] || { echo "model.sh: tdc not monotonic" >&2; failed=1; }
 
+# the bench's offset is the pin delay that reads 16, the model's the delay before the first stage
 model() {
-  "$bin/adpll_model" "$params" "${law[@]}" --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$tdc_offset" \
+  "$bin/adpll_model" "$params" "${law[@]}" --set tdc_step_ps="$tdc_step" \
+    --set tdc_offset_ps="$(calc "$tdc_offset - 16 * $tdc_step")" \
     --set div_delay_ps="$divider_ps" --set ref_step_ps=0 --set writes_after_lock=none "$@"
 }
 

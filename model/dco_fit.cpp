@@ -170,7 +170,8 @@ std::vector<DcoPoint> read_points(const std::string& path) {
         if (tokens.empty()) continue;
 
         std::string where = path + ":" + std::to_string(row);
-        if (tokens.size() != 4) throw FitError(where + ": expected coarse fine i1 frequency_hz");
+        if (tokens.size() != 4 && tokens.size() != 5)
+            throw FitError(where + ": expected coarse fine i1 frequency_hz [time_s]");
         DcoPoint point{parse_code(tokens[0], coarse_top, where), parse_code(tokens[1], fine_top, where),
                        parse_code(tokens[2], 63, where), 0.0};
         try {
@@ -179,13 +180,58 @@ std::vector<DcoPoint> read_points(const std::string& path) {
             throw FitError(where + ": " + error.what());
         }
         if (!(point.frequency > 0)) throw FitError(where + ": frequency must be positive");
+        if (tokens.size() == 5) {
+            try {
+                point.time = parse_number(tokens[4]);
+            } catch (const MeasureError& error) {
+                throw FitError(where + ": " + error.what());
+            }
+            if (point.time < 0) throw FitError(where + ": time must not be negative");
+        }
         points.push_back(point);
     }
     if (points.empty()) throw FitError(path + ": no points");
     return points;
 }
 
-DcoFit fit_dco(const std::vector<DcoPoint>& points, const FitReference& reference) {
+std::vector<DcoPoint> remove_drift(const std::vector<DcoPoint>& points, std::map<int, double>& drift) {
+    drift.clear();
+    std::map<int, std::pair<const DcoPoint*, const DcoPoint*>> pairs;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        for (std::size_t j = i + 1; j < points.size(); ++j) {
+            const DcoPoint &a = points[i], &b = points[j];
+            if (a.coarse != b.coarse || a.fine != b.fine || a.i1 != b.i1) continue;
+            if (std::isnan(a.time) || std::isnan(b.time) || a.time == b.time)
+                throw FitError("point coarse " + std::to_string(a.coarse) + " fine " + std::to_string(a.fine) +
+                               " i1 " + std::to_string(a.i1) + " repeated without two distinct times");
+            if (pairs.count(a.i1)) throw FitError("more than one repeated point at I1 code " + std::to_string(a.i1));
+            pairs[a.i1] = a.time < b.time ? std::make_pair(&a, &b) : std::make_pair(&b, &a);
+        }
+    }
+
+    std::map<int, double> origin;
+    for (const auto& [i1, pair] : pairs) {
+        drift[i1] = (pair.second->frequency - pair.first->frequency) / (pair.second->time - pair.first->time);
+        origin[i1] = pair.first->time;
+    }
+    std::vector<DcoPoint> corrected;
+    for (const DcoPoint& point : points) {
+        auto found = pairs.find(point.i1);
+        if (found != pairs.end() && &point == found->second.second) continue;
+        DcoPoint moved = point;
+        if (found != pairs.end()) {
+            if (std::isnan(point.time))
+                throw FitError("a point at I1 code " + std::to_string(point.i1) + " has no time to correct");
+            moved.frequency -= drift[point.i1] * (point.time - origin[point.i1]);
+        }
+        corrected.push_back(moved);
+    }
+    return corrected;
+}
+
+DcoFit fit_dco(const std::vector<DcoPoint>& raw_points, const FitReference& reference) {
+    std::map<int, double> drift;
+    std::vector<DcoPoint> points = remove_drift(raw_points, drift);
     PointTable table(points);
     const int c0 = reference.coarse, f0 = reference.fine, i0 = reference.i1;
     if (f0 <= 0 || f0 >= fine_top) throw FitError("reference fine code must lie inside the bank");
@@ -200,6 +246,7 @@ DcoFit fit_dco(const std::vector<DcoPoint>& points, const FitReference& referenc
 
     // range, gain and frequency at each I1 code
     DcoFit fit{};
+    fit.drift = drift;
     std::vector<double> ratios, ranges, kdcos;
     bool every_kdco = true;
     for (int i1 : table.currents(c0)) {

@@ -2,6 +2,7 @@
 
 #include "loop_parts.hpp"
 
+#include <cmath>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -18,6 +19,7 @@ struct DcoPoint {
     int fine;
     int i1;
     double frequency;
+    double time = NAN;
 };
 
 struct FitReference {
@@ -38,13 +40,18 @@ struct CurrentFigures {
 struct DcoFit {
     DcoSettings settings;
     std::vector<CurrentFigures> currents;
+    std::map<int, double> drift;
     double kdco_exponent;
     double curvature;
     double residual;
 };
 
-// lines of "coarse fine i1 frequency_hz", # starts a comment
+// lines of "coarse fine i1 frequency_hz [time_s]", # starts a comment
 std::vector<DcoPoint> read_points(const std::string& path);
+
+// A point repeated at one I1 code at a later time gives a linear drift in Hz/s, and every
+// timed point of that code is moved back to the time of the first of the pair.
+std::vector<DcoPoint> remove_drift(const std::vector<DcoPoint>& points, std::map<int, double>& drift);
 
 DcoFit fit_dco(const std::vector<DcoPoint>& points, const FitReference& reference);
 

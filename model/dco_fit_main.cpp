@@ -131,6 +131,7 @@ int main(int argc, char** argv) {
             print("kdco_khz_i1_" + code, figures.kdco * 1e-3);
             print("freq_mhz_i1_" + code, figures.frequency * 1e-6);
         }
+        for (const auto& [i1, rate] : fit.drift) print("drift_khz_per_ns_i1_" + std::to_string(i1), rate * 1e-12);
         print("k", law.i1_exponent);
         print("k_kdco", fit.kdco_exponent);
         print("fit_kdco_khz", law.kdco * 1e-3);

@@ -75,6 +75,45 @@ void test_order() {
            "the farthest coarse code sets the step in either order");
 }
 
+// runs as the bench takes them: one transient an I1 code, 5 ns a state, drifting at a rate
+std::vector<DcoPoint> timed_runs(const DcoSettings& settings, double rate) {
+    DcoLaw law(settings);
+    std::vector<DcoPoint> points;
+    for (int i1 : {4, 28, 52}) {
+        double time = 10e-9;
+        auto add = [&](int coarse, int fine) {
+            points.push_back({coarse, fine, i1, law.frequency(coarse, fine, i1) + rate * time, time});
+            time += 5e-9;
+        };
+        for (int fine : {512, 0, 256, 768, 1023, 512}) add(305, fine);
+        if (i1 == 28)
+            for (int fine : {0, 512, 1023}) add(235, fine);
+    }
+    return points;
+}
+
+void test_drift() {
+    DcoSettings truth = known_law(0.8);
+    double rate = -40e3 / 1e-9;
+    DcoFit fit = fit_dco(timed_runs(truth, rate), reference);
+    expect(fit.drift.size() == 3 && near(fit.drift.at(28), rate, 1e3), "a drift of -40 kHz/ns is found at each I1 code");
+    expect(near(fit.settings.i1_exponent, 0.8, 1e-6) && near(fit.settings.fine_range, 10.2e6, 10.0),
+           "drift is removed before the law is fitted");
+    expect(near(fit.settings.coarse_step, 1.7e6, 10.0), "drift is removed from the second coarse code");
+    expect(fit.residual < 1e4, "corrected runs meet the law");
+
+    auto untimed = timed_runs(truth, rate);
+    for (DcoPoint& point : untimed) point.time = NAN;
+    expect(throws([&] { fit_dco(untimed, reference); }), "a repeated point without times fails");
+    auto same_time = timed_runs(truth, rate);
+    same_time[5].time = same_time[0].time;
+    expect(throws([&] { fit_dco(same_time, reference); }), "a repeat at the same time fails");
+    auto third = timed_runs(truth, rate);
+    third.push_back(third[0]);
+    third.back().time = 90e-9;
+    expect(throws([&] { fit_dco(third, reference); }), "a point taken three times fails");
+}
+
 void test_bad_runs() {
     auto points = runs_of(known_law(0.8));
     expect(throws([&] { fit_dco(without(points, 305, 1023, 52), reference); }),
@@ -87,7 +126,7 @@ void test_bad_runs() {
            "no second coarse code fails");
     auto twice = points;
     twice.push_back(points.front());
-    expect(throws([&] { fit_dco(twice, reference); }), "a point given twice fails");
+    expect(throws([&] { fit_dco(twice, reference); }), "a point given twice without times fails");
     auto inverted = points;
     for (DcoPoint& point : inverted)
         if (point.i1 == 52 && point.fine == 1023) point.frequency -= 30e6;
@@ -96,11 +135,12 @@ void test_bad_runs() {
 
 void test_reader() {
     std::string path = "test_fit_points.txt";
-    std::ofstream(path) << "# coarse fine i1 frequency_hz\n305 512 28 3.84e9\n\n235 0 28 3.71e9 # low band\n";
+    std::ofstream(path) << "# coarse fine i1 frequency_hz\n305 512 28 3.84e9\n\n235 0 28 3.71e9 2e-8 # low band\n";
     auto points = read_points(path);
     expect(points.size() == 2 && points[1].coarse == 235 && points[1].frequency == 3.71e9, "point file reads");
+    expect(std::isnan(points[0].time) && points[1].time == 2e-8, "time column is optional");
 
-    for (const char* text : {"305 512 28 3.84e9x\n", "305 512 28\n", "305 512 28 3.84e9 1\n", "305 1024 28 3.84e9\n",
+    for (const char* text : {"305 512 28 3.84e9x\n", "305 512 28\n", "305 512 28 3.84e9 1 2\n", "305 512 28 3.84e9 -1e-9\n", "305 1024 28 3.84e9\n",
                              "305 512.5 28 3.84e9\n", "305 512 64 3.84e9\n", "305 512 28 -3.84e9\n",
                              "305 512 28 nan\n", "# nothing\n"}) {
         std::ofstream(path) << text;
@@ -116,6 +156,7 @@ void test_reader() {
 int main() {
     test_known_law();
     test_order();
+    test_drift();
     test_bad_runs();
     test_reader();
     return check::failures == 0 ? 0 : 1;
