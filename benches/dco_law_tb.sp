@@ -2,7 +2,7 @@ dco law: a schedule of coarse and fine codes at one i1 code, in the loop's bias 
 .include header.spice
 .include cells.spice
 .include top.spice
-.param i1code=28 ndiv=32 max_step=5p divider=0
+.param i1code=28 ndiv=32 max_step=5p trace_divider=0
 .param stop_time=20n window_from=5n window_to=8n
 .include params.spice
 .include schedule.spice
@@ -12,7 +12,7 @@ dco law: a schedule of coarse and fine codes at one i1 code, in the loop's bias 
 .csparam from_time={window_from}
 .csparam to_time={window_to}
 .csparam supply_voltage={vdd}
-.csparam divider_delay={divider}
+.csparam divider_delay={trace_divider}
 
 vsupply vdd 0 {vdd}
 

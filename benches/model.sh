@@ -105,7 +105,7 @@ dco_run() {
   local name=$1 i1=$2 ndiv=$3 states=$4 divider=${5:-0}
   mkdir -p "$dir/$name"
   schedule "$states" > "$dir/$name/schedule.spice"
-  launch "$name" benches/dco_law_tb.sp i1code="$i1" ndiv="$ndiv" max_step="$max_step" divider="$divider"
+  launch "$name" benches/dco_law_tb.sp i1code="$i1" ndiv="$ndiv" max_step="$max_step" trace_divider="$divider"
 }
 
 # "coarse fine i1 frequency_hz time_s" for every state of a run
