@@ -1,7 +1,7 @@
 dco_fine admittance between ta and tb at the tank frequency and amplitude
 .include header.spice
 .include cells.spice
-.param i1code=28 fine=512 freq=3.84e9 amplitude=0.8 common=1.0 settle_cycles=8 cycles=12 max_step=1p
+.param i1code=28 fine=512 freq=3.84e9 amplitude=0.8 common=1.0 settle_cycles=6 cycles=10 max_step=2p
 .include params.spice
 
 .csparam tank_freq={freq}

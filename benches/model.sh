@@ -119,10 +119,6 @@ dco_points() {
   done < <(grep '^\* state' "$dir/$name/schedule.spice")
 }
 
-point() {
-  awk -v c="$2" -v f="$3" '$1 == c && $2 == f { print $4; exit }' "$1"
-}
-
 start=$(date +%s)
 
 # law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1
@@ -237,28 +233,25 @@ else
   report lock_us "none"
 fi
 
-# bands at the trimmed i1, the band holding each output and its neighbours
+# bands at the trimmed i1, the band holding each output and its neighbours, in an order that
+# keeps each overlap's two states adjacent, and the first state again for the drift
 for ndiv in 31 32; do
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
-  dco_run "overlap_$ndiv" "${trimmed[$ndiv]}" "$ndiv" "$band:0 $band:1023 $((band - 1)):1023 $((band + 1)):0"
+  dco_run "overlap_$ndiv" "${trimmed[$ndiv]}" "$ndiv" \
+    "$band:0 $((band + 1)):0 $band:1023 $((band - 1)):1023 $band:0"
 done
 settle_all
 for ndiv in 31 32; do
   name=overlap_$ndiv
-  dco_points "$name" "${trimmed[$ndiv]}" > "$dir/$name/points.txt"
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
-  bottom=$(point "$dir/$name/points.txt" "$band" 0)
-  top=$(point "$dir/$name/points.txt" "$band" 1023)
-  below=$(point "$dir/$name/points.txt" $((band - 1)) 1023)
-  above=$(point "$dir/$name/points.txt" $((band + 1)) 0)
-  target=$(calc "$ndiv * $ref_hz")
-  range=$(calc "$top - $bottom")
+  dco_points "$name" "${trimmed[$ndiv]}" > "$dir/$name/points.txt"
+  "$bin/dco_fit" overlap "$dir/$name/points.txt" --coarse "$band" --target "$(calc "$ndiv * $ref_hz")" \
+    > "$dir/$name/overlap.txt"
   echo "band_$ndiv = $band"
-  echo "band_${ndiv}_holds = $(calc "($bottom <= $target && $target <= $top) ? 1 : 0")"
-  echo "fine_range_mhz_$ndiv = $(calc "$range / 1e6")"
-  echo "coarse_step_mhz_$ndiv = $(calc "($above - $bottom + $top - $below) / 2e6")"
-  overlap=$(calc "(($top - $above < $below - $bottom) ? $top - $above : $below - $bottom) / $range * 100")
-  report "overlap_$((ndiv * 120))_pct" "$overlap"
+  for what in holds fine_range_mhz coarse_step_mhz drift_khz_per_ns; do
+    echo "band_${ndiv}_$what = $(figure "$what" "$dir/$name/overlap.txt")"
+  done
+  report "overlap_$((ndiv * 120))_pct" "$(figure overlap_pct "$dir/$name/overlap.txt")"
 done
 
 # fine step from the bank's admittance at each output's frequency and amplitude

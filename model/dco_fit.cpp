@@ -317,4 +317,28 @@ DcoFit fit_dco(const std::vector<DcoPoint>& raw_points, const FitReference& refe
     return fit;
 }
 
+BandOverlap band_overlap(const std::vector<DcoPoint>& raw_points, int coarse, double target) {
+    if (coarse < 1 || coarse >= coarse_top) throw FitError("band " + std::to_string(coarse) + " has no two neighbours");
+    std::map<int, double> drift;
+    std::vector<DcoPoint> points = remove_drift(raw_points, drift);
+    PointTable table(points);
+    std::set<int> currents;
+    for (const DcoPoint& point : points) currents.insert(point.i1);
+    if (currents.size() != 1) throw FitError("band overlap needs runs at exactly one I1 code");
+    int i1 = *currents.begin();
+
+    double bottom = table.at(coarse, 0, i1), top = table.at(coarse, fine_top, i1);
+    double below = table.at(coarse - 1, fine_top, i1), above = table.at(coarse + 1, 0, i1);
+    double range = top - bottom;
+    if (!(range > 0)) throw FitError("band " + std::to_string(coarse) + " has no positive fine range");
+
+    BandOverlap result{};
+    result.fine_range = range;
+    result.coarse_step = 0.5 * ((above - bottom) + (top - below));
+    result.share = std::min(top - above, below - bottom) / range;
+    result.holds = bottom <= target && target <= top;
+    result.drift = drift.empty() ? 0.0 : drift.begin()->second;
+    return result;
+}
+
 }  // namespace fantail

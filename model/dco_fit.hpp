@@ -55,4 +55,17 @@ std::vector<DcoPoint> remove_drift(const std::vector<DcoPoint>& points, std::map
 
 DcoFit fit_dco(const std::vector<DcoPoint>& points, const FitReference& reference);
 
+struct BandOverlap {
+    double fine_range;
+    double coarse_step;
+    double share;
+    bool holds;
+    double drift;
+};
+
+// Overlap of band c with its neighbours at one I1 code, from fine 0 and 1023 of band c, fine
+// 1023 of band c - 1 and fine 0 of band c + 1: the smaller of the two overlaps as a share of
+// the fine range of band c. holds is true when the target lies within band c.
+BandOverlap band_overlap(const std::vector<DcoPoint>& points, int coarse, double target);
+
 }  // namespace fantail

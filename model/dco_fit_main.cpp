@@ -14,7 +14,8 @@ namespace {
 
 const char* usage =
     "usage: dco_fit POINTS --coarse-ref C --i1-ref I [--fine-ref F] [--i1-offset O] [--params-out FILE]\n"
-    "       dco_fit law PARAMS --i1 I [--coarse C --fine F] [--target HZ]\n";
+    "       dco_fit law PARAMS --i1 I [--coarse C --fine F] [--target HZ]\n"
+    "       dco_fit overlap POINTS --coarse C --target HZ\n";
 
 const std::set<std::string> law_keys{
     "dco_freq_hz",     "dco_coarse_ref", "dco_fine_ref",    "dco_i1_ref",
@@ -94,6 +95,32 @@ int evaluate_law(const std::vector<std::string>& words) {
     return 0;
 }
 
+int overlap(const std::vector<std::string>& words) {
+    std::string path;
+    double coarse = NAN, target = NAN;
+    for (std::size_t i = 0; i < words.size(); ++i) {
+        if (words[i].rfind("--", 0) != 0) {
+            if (!path.empty()) throw UsageError("more than one point file");
+            path = words[i];
+            continue;
+        }
+        if (i + 1 >= words.size()) throw UsageError("option " + words[i] + " needs a value");
+        if (words[i] == "--coarse") coarse = whole(words[i], words[i + 1]);
+        else if (words[i] == "--target") target = parse_number(words[i + 1]);
+        else throw UsageError("unknown option " + words[i]);
+        ++i;
+    }
+    if (path.empty() || std::isnan(coarse) || std::isnan(target))
+        throw UsageError("overlap needs a point file, --coarse and --target");
+    BandOverlap band = band_overlap(read_points(path), static_cast<int>(coarse), target);
+    print("fine_range_mhz", band.fine_range * 1e-6);
+    print("coarse_step_mhz", band.coarse_step * 1e-6);
+    print("drift_khz_per_ns", band.drift * 1e-12);
+    print("holds", band.holds ? 1 : 0);
+    print("overlap_pct", band.share * 100.0);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -101,6 +128,8 @@ int main(int argc, char** argv) {
         std::vector<std::string> words(argv + 1, argv + argc);
         if (!words.empty() && words[0] == "law")
             return evaluate_law(std::vector<std::string>(words.begin() + 1, words.end()));
+        if (!words.empty() && words[0] == "overlap")
+            return overlap(std::vector<std::string>(words.begin() + 1, words.end()));
         std::string path, params_out;
         FitReference reference{-1, 512, -1, 34.0};
         for (std::size_t i = 0; i < words.size(); ++i) {

@@ -133,6 +133,48 @@ void test_bad_runs() {
     expect(throws([&] { fit_dco(inverted, reference); }), "a fine range that changes sign fails");
 }
 
+void test_overlap() {
+    DcoSettings truth = known_law(0.8);
+    DcoLaw law(truth);
+    auto runs = [&](double low_shift, double high_shift) {
+        std::vector<DcoPoint> points;
+        double time = 10e-9;
+        auto add = [&](int coarse, int fine, double shift) {
+            points.push_back({coarse, fine, 28, law.frequency(coarse, fine, 28) + shift - 30e12 * time, time});
+            time += 5e-9;
+        };
+        add(305, 0, 0.0);
+        add(306, 0, high_shift);
+        add(305, 1023, 0.0);
+        add(304, 1023, low_shift);
+        add(305, 0, 0.0);
+        return points;
+    };
+
+    double range = law.frequency(305, 1023, 28) - law.frequency(305, 0, 28);
+    double upper = law.frequency(305, 1023, 28) - law.frequency(306, 0, 28);
+    double lower = law.frequency(304, 1023, 28) - law.frequency(305, 0, 28);
+    BandOverlap even = band_overlap(runs(0.0, 0.0), 305, 3.84e9);
+    expect(near(even.share, std::min(upper, lower) / range, 1e-6), "overlap of a drifting run matches the law");
+    expect(near(even.share, 1.0 - 1.7e6 / 10.2e6, 0.02), "overlap is about one less the step over the range");
+    expect(near(even.coarse_step, 1.7e6, 2e4) && near(even.drift, -30e12, 1e9), "coarse step and drift of the run");
+    expect(even.holds, "3.84 GHz lies within the reference band");
+
+    BandOverlap high = band_overlap(runs(0.0, 2e6), 305, 3.84e9);
+    BandOverlap low = band_overlap(runs(-2e6, 0.0), 305, 3.84e9);
+    expect(near(high.share, (upper - 2e6) / range, 1e-6), "a higher neighbour above sets the overlap");
+    expect(near(low.share, (lower - 2e6) / range, 1e-6), "a lower neighbour below sets the overlap");
+    expect(!band_overlap(runs(0.0, 0.0), 305, 3.9e9).holds, "3.9 GHz lies outside the band");
+
+    auto missing = runs(0.0, 0.0);
+    missing.erase(missing.begin() + 1);
+    expect(throws([&] { band_overlap(missing, 305, 3.84e9); }), "a missing neighbour fails");
+    auto mixed = runs(0.0, 0.0);
+    mixed[1].i1 = 30;
+    expect(throws([&] { band_overlap(mixed, 305, 3.84e9); }), "runs at two I1 codes fail");
+    expect(throws([&] { band_overlap(runs(0.0, 0.0), 511, 3.84e9); }), "the top band has no upper neighbour");
+}
+
 void test_reader() {
     std::string path = "test_fit_points.txt";
     std::ofstream(path) << "# coarse fine i1 frequency_hz\n305 512 28 3.84e9\n\n235 0 28 3.71e9 2e-8 # low band\n";
@@ -158,6 +200,7 @@ int main() {
     test_order();
     test_drift();
     test_bad_runs();
+    test_overlap();
     test_reader();
     return check::failures == 0 ? 0 : 1;
 }
