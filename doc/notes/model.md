@@ -25,20 +25,30 @@ under a second.
 
 The frequency is
 
-f = dco_freq_hz + (coarse - dco_coarse_ref) * dco_coarse_step_hz + g^2 * (S + F(fine)) - S
+f = Fc(coarse) + a d + b d² + (I/Iref)^k (1 + m (coarse - dco_coarse_ref)) F(fine)
 
-where S is `dco_pair_shift_hz` and g = (i1 + dco_i1_offset) / (dco_i1_ref + dco_i1_offset) is
-I1 relative to the reference code. The whole contribution of the degenerated pair, not only the
-fine term, scales as I1 squared. A retrim therefore moves the frequency at a fixed code, as the
-plan expects of the band search after a trim.
+where I is proportional to i1 + `dco_i1_offset`, d = I/Iref - 1 is the change of I1 relative to
+the reference code, k is `dco_i1_exponent`, a and b are `dco_i1_shift_hz` and
+`dco_i1_shift_curve_hz`, and m is `dco_range_coarse_slope`. No power of I1 is built in. The fine
+range and Kdco follow the fitted k, and the frequency at a fixed code follows the fitted
+quadratic, which is how the pair's amplitude-dependent capacitance moves the tank when I1 is
+trimmed. The degenerated pair commutates fully, so the square law of small-signal gm does not
+hold.
 
-The fine term is F(fine) = Kdco * u / (1 - c * u) with u = fine - dco_fine_ref, which is the
-shape of a capacitance reflected as 1/Cs when each code removes one unit from Cs. The slope at
-the reference code is `dco_kdco_hz`. The curvature c is solved so that codes 0 to 1023 span
+The coarse bank removes units of capacitance from the tank, so
+
+Fc(c) = f0 / sqrt(1 - 2 s (c - dco_coarse_ref) / f0)
+
+with f0 = `dco_freq_hz` and s = `dco_coarse_step_hz`, the local step at the reference code.
+
+The fine term is F(fine) = Kdco u / (1 - c u) with u = fine - dco_fine_ref, which is the shape of
+a capacitance reflected as 1/Cs when each code removes one unit from Cs. The slope at the
+reference code is `dco_kdco_hz`. The curvature c is solved so that codes 0 to 1023 span
 `dco_fine_range_hz`, and a positive c (local gain growing with code) is taken where one exists.
 A range equal to 1023 Kdco gives a linear bank. With the reference code near mid-range, a range
 much below 1023 Kdco has no solution and is refused. Kdco and the range may both be negative,
-which models a fine bank whose control is inverted.
+which models a fine bank whose control is inverted. A law whose coarse term or fine range would
+change sign anywhere in the coarse range is refused.
 
 `dco_dead = 1` stops the oscillator (no DCO edge at all).
 
@@ -96,8 +106,9 @@ adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]
 
 `--set` replaces a key of the file and may be repeated. An unknown option, a missing or unknown
 key, a repeated key, a garbled number or an invalid setting exits non-zero (2 for the command
-line, 1 otherwise). `model/typical.params` holds the plan's figures at tt. Its divider and TDC
-timing and its code delay are placeholders until the block benches are fitted.
+line, 1 otherwise). `model/typical.params` holds figures at tt. Its DCO law is the model
+bench's fit at tt with the reference moved to the preset codes at 3.84 GHz. Its divider and TDC
+timing and its code delay are placeholders.
 
 ### Parameter file
 
@@ -116,7 +127,9 @@ Every key is required. A `#` starts a comment.
 | dco_coarse_step_hz | Hz | coarse step |
 | dco_kdco_hz | Hz | fine step at the reference code |
 | dco_fine_range_hz | Hz | f(fine 1023) - f(fine 0) at the reference coarse and I1 |
-| dco_pair_shift_hz | Hz | frequency added by the degenerated pair at the reference code |
+| dco_i1_exponent | | k, the fine range and Kdco scale as I1^k |
+| dco_i1_shift_hz, dco_i1_shift_curve_hz | Hz | a and b, the shift a d + b d² at a fixed code |
+| dco_range_coarse_slope | 1/code | m, relative change of the fine range per coarse code |
 | dco_code_delay_ps | ps | logic output to DCO frequency |
 | dco_dead | 0 or 1 | oscillator stopped |
 | div_sample_cycle | cycles | see Divider |
@@ -196,6 +209,128 @@ that step (`bw_step_mhz`) is 0.99 MHz at N = 32. Its peaking (`peaking_step_db`,
 is not a small-signal figure, because the integrator stops once |e| is below half a step, which
 removes most of the linear response's 8% overshoot.
 
+## DCO law fit
+
+`build/bin/dco_fit` fits the DCO law to transient runs of the DCO in the loop's own bias and
+loads (`benches/dco_law_tb.sp`: iref, I1 DAC, DCO, running divider, output buffer and sampling
+switch, codes through 100 Ω). Each run holds one I1 code and steps through a list of coarse and
+fine codes, 5 ns a state, and the last 1.5 ns of each state is measured by `measure frequency`.
+Every run uses the trapezoidal rule at a 5 ps maximum step, the step of the loop deck, because
+the rule reads the tank low by (ωh)²/12.
+
+```
+dco_fit POINTS --coarse-ref C --i1-ref I [--fine-ref F] [--i1-offset O] [--params-out FILE]
+dco_fit law PARAMS --i1 I [--coarse C --fine F] [--target HZ]
+```
+
+POINTS has one line a state, `coarse fine i1 frequency_hz [time_s]`. The fit needs
+
+| runs | codes |
+|---|---|
+| reference coarse and I1 code | fine 0, 256, 512, 768 and 1023 |
+| two more I1 codes, same coarse code | fine 0, 512 and 1023 (256 and 768 for Kdco) |
+| a second coarse code, reference I1 | fine 0, 512 and 1023 |
+
+and forms the law in this order:
+
+1. A state repeated at one I1 code gives a linear drift, which is removed from every timed state
+   of that code. The bias is still settling tens of nanoseconds after start-up (see the results
+   below), so each law run ends on its first state.
+2. Kdco and the curvature come from a least-squares fit of f = f0 + Kdco u/(1 - c u) over the
+   fine codes at the reference. The range is f(1023) - f(0) measured.
+3. k is the least-squares slope of ln R against ln I over the I1 codes. The same slope of Kdco
+   (between codes 256 and 768) is printed as `k_kdco` as a check.
+4. a and b are the least-squares fit of f(512) - f(512 at the reference I1) against d and d².
+5. The coarse step solves the removable-unit law between the reference and the coarse code
+   farthest from it, and m is the relative change of R between the two.
+
+`--params-out` writes the twelve `dco_` keys of the law, which are passed to `adpll_model` with
+`--set`. The largest gap between the law and any state is printed as `fit_residual_khz`. A
+missing point, fewer than three I1 codes, a range that changes sign, a repeat without two
+distinct times, a third repeat or a garbled line exits with 1. `dco_fit law` evaluates a fitted
+law: the frequency and local fine gain at a code, or the coarse code whose frequency at the
+reference fine code is nearest a target, and the fine code nearest the target within it.
+
+## Model bench
+
+`benches/model.sh` is the sign-off bench `model`. It lists every leaf cell, so every block comes
+from `$SIGNOFF_NETLIST` (extracted once drawn). At its corner it runs, three ngspice runs at a
+time:
+
+| run | deck | result |
+|---|---|---|
+| law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
+| TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
+| calibration in the model from the fitted band of each output | | trimmed I1, final codes |
+| bands at the trimmed I1: the band holding each output, fine 0 and 1023, and its neighbours | `dco_law_tb.sp` | overlap, fine range, coarse step |
+| fine bank alone at fine 0 and 1023, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
+
+The band guess is the code of the 3.84 GHz band at the corner (305 at tt, 419 at ss, 151 at
+ff). The fit moves the reference with the measured frequency, so the guess needs only to lie
+within a few bands.
+
+The figures are
+
+| figure | rule |
+|---|---|
+| overlap_3720_pct, overlap_3840_pct | smaller of f(c, 1023) - f(c+1, 0) and f(c-1, 1023) - f(c, 0), as a share of f(c, 1023) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
+| fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
+| tdc_step_ps | TDC sweep |
+| bw_mhz, peaking_db | small-signal check at both N and at fine codes 205 and 818 (the ends of the central 60% that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`; each of the four values is printed |
+| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release; 4,000 periods each |
+| dead_calfail | calfail of a cold start with `dco_dead = 1` |
+
+The trimmed I1 is the `final_i1` of the calibration run at each N. Where a cold start does not
+lock, `lock_us` cannot be formed, and the bench prints the count of such starts and exits with 1
+after every other figure. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
+of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
+CPU time with that of every run it waited for (`cpu_s`).
+
+### Results
+
+Figures of `signoff sim signoff/adpll.toml model` at tt and ss, and of `benches/model.sh ff` at
+ff, all on the schematic. The law figures are DCO runs (schematic), and the loop figures are
+the model fitted at the same corner. R and Kdco are taken on the 3.84 GHz band (coarse 305, 419
+and 151), and f(512) is read 9.5 ns after start-up, before the bias has settled (see Failures
+met).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| R at I1 codes 8, 28, 48 (MHz) | 7.06, 9.68, 12.71 | 7.98, 10.26, 12.64 | 6.07, 9.19, 12.70 |
+| Kdco at I1 codes 8, 28, 48 (kHz a code) | 6.86, 9.29, 12.36 | 7.62, 9.86, 12.15 | 5.62, 8.61, 12.36 |
+| f(512) at I1 codes 8, 28, 48 (MHz) | 3834.82, 3840.53, 3845.18 | 3849.38, 3848.57, 3846.76 | 3827.77, 3837.52, 3847.16 |
+| drift at I1 codes 8, 28, 48 (kHz/ns) | -88, -46, +9 | -219, -158, -67 | -24, +2, +29 |
+| k from R (from Kdco) | 0.87 (0.87) | 0.69 (0.70) | 1.10 (1.17) |
+| largest gap between law and runs (kHz) | 334 | 623 | 318 |
+| TDC step (ps), offset at count 16 (ps) | 9.90, 173.7 | 12.81, 252.6 | 7.84, 134.0 |
+| tank edge to feedback edge (ps) | 744 | 960 | 605 |
+| trimmed I1 code at N = 31 and 32 | 28, 28 (no trim in the logic) | 28, 28 | 28, 28 |
+| band holding 3.72 and 3.84 GHz | 235, 305 | 353, 415 | 66, 153 |
+| overlap at 3.72 and 3.84 GHz (%) | 84.5, 82.1 | 84.7, 77.2 | |
+| R of those bands (MHz) | 10.55, 9.56 | 12.46, 10.40 | |
+| coarse step there (MHz) | 1.59, 1.70 | 1.85, 1.96 | |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 10.97, 9.97 | 13.20, 10.96 | |
+| bandwidth, N = 31 at codes 205 and 818, N = 32 at 205 and 818 (MHz) | 0.90, 1.45, 0.76, 1.20 | 0.84, 1.24, 0.66, 0.97 | 0.91, 1.65, 0.84, 1.52 |
+| peaking, same order (dB) | 0.77, 0.53, 0.89, 0.61 | 0.82, 0.59, 0.99, 0.73 | 0.76, 0.48, 0.81, 0.51 |
+| cold starts locked | 0 of 72 | 0 of 72 | 4 of 72 |
+| dead oscillator ends in calfail | 1 | 1 | 1 |
+| CPU time of the bench (s) | 1745 | 1651 | |
+
+The logic has no band search and no I1 trim yet, so every figure "at the trimmed I1" is at the
+preset code 28, and a cold start locks only where it begins within the fine range of the band.
+`lock_us` cannot be formed, and the bench exits with 1, so sign-off reads none of its rows.
+The dead oscillator ends in calfail through the acquisition time-out.
+
+The fine gain of the fitted law is 1.6 to 1.8 times larger at code 818 than at code 205, and the
+band of 3.72 GHz has a larger R than that of 3.84 GHz. With the gains and latency of the logic
+the bandwidth then spans 0.66 to 1.65 MHz over the corners, N and the ends of the tracking
+window, which the specification's 0.75 to 1.25 MHz does not allow.
+
+The fine step from the admittance is 6 to 9% above R/1023 of the overlap runs, because the tank
+capacitance is taken from the coil's 1.52 nH alone. The CPU time at tt and ss is that of a run
+with one ngspice run at a time on a shared machine. It is 26 to 29 minutes, against an aim of
+20, and the wall time with three runs at a time was 15 minutes at tt.
+
 ## Measurements
 
 `measure` reads ngspice `wrdata` files: a pair of columns (time, value) for each vector, with an
@@ -245,15 +380,17 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | lock | lock flag, \|e\| bound, slips of 0.6 and 0.4 DCO period, missing edge, short trace |
 | count and power | 479 counts over 32 periods at N = 31 is one off; 1.8 V into 180 ohm is 18 mW; ramps on unlike grids integrate exactly |
 | worst | largest and smallest in both orders |
-| parts | DCO law (reference, Kdco, range, coarse step, I1 squared), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
+| parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
+| fit | a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs; the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
 | model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock |
 
 ## Not modelled
 
 The model carries no noise, so it gives no jitter figure. It applies a reference phase step and
-no frequency step. It has no comparison of model and circuit step responses, and no fit of its
-parameters from the block benches. The first-cell clock is not counted during the release count,
+no frequency step. It has no comparison of model and circuit step responses. The DCO law has one
+fine-bank shape at every I1 code and coarse code, scaled as described above, and the divider
+release count is not fitted. The first-cell clock is not counted during the release count,
 and the divider's first period after release ignores p and ext.
 
 ## Failures met
@@ -270,3 +407,29 @@ selected and the DCO ran at 3.72 GHz against N = 32. Writes at start now wait
 **Concave fine bank.** With the reference code at 512, both signs of curvature met the fine range,
 and the smaller root was the concave one, whose local gain falls with code. The positive root is
 now taken first.
+
+**Start-up and bias drift in the DCO runs.** The first law runs measured each state over its
+last 3.5 ns, after 2 ns of settling and 3 ns of start-up. At tt the reference state read
+3840.75 MHz where the 16 ns run of `dco_fit_tb.sp` read 3840.40 MHz, and a 45 ns run at one code
+showed the tank still falling by 40 to 60 kHz/ns at 44 ns. The rate depends on I1 (-88, -46 and
++9 kHz/ns at codes 8, 28 and 48 at tt, 10 to 35 ns after start-up). Its source was not traced.
+The law runs now begin measuring after 6 ns, end on their first state again, and the fit
+removes a linear drift from each run. A transistor run that starts from the operating point
+drifts in the same way, by about 0.4 MHz a reference period at code 28.
+
+**Slow settling at low I1.** At I1 code 4 the states that followed a change adding fine units
+kept moving by 0.8 MHz over 5 ns. The law uses codes 8, 28 and 48, and each state settles for
+3.5 ns before it is measured.
+
+**Cost of the TDC sweep.** A sweep of 40 delays 11 ps apart used over 21 minutes of CPU at tt
+and was stopped. Seven delays 41 ps apart give 9.90 ps at tt, against 9.72 ps from the 91-point
+sweep in the TDC notes.
+
+**Overlap runs without a drift reference.** The first overlap runs took their four states in a
+plain order, and the coarse step read 1.34 and 1.48 MHz at tt, low by the drift between states
+15 ns apart. The states are now ordered so that the two states of each overlap are adjacent, the
+first state is repeated, and `dco_fit overlap` removes the drift.
+
+**A deck parameter named after a subcircuit.** ngspice refused `dco_law_tb.sp` with a parameter
+called `divider`, the name of the divider subcircuit. It is now `trace_divider`.
+
