@@ -433,3 +433,8 @@ first state is repeated, and `dco_fit overlap` removes the drift.
 **A deck parameter named after a subcircuit.** ngspice refused `dco_law_tb.sp` with a parameter
 called `divider`, the name of the divider subcircuit. It is now `trace_divider`.
 
+
+**Varactor overflow at ff.** The first model bench at ff stopped on its first law run, because
+the varactor's log(cosh()) overflowed inside dynamic gmin stepping and `benches/run.sh` treats
+every ngspice error as fatal. True gmin stepping then found the operating point. `run.sh` now
+passes over that one error when true gmin stepping has completed, and fails on it otherwise.
