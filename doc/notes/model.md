@@ -306,15 +306,15 @@ met).
 | tank edge to feedback edge (ps) | 744 | 960 | 605 |
 | trimmed I1 code at N = 31 and 32 | 28, 28 (no trim in the logic) | 28, 28 | 28, 28 |
 | band holding 3.72 and 3.84 GHz | 235, 305 | 353, 415 | 66, 153 |
-| overlap at 3.72 and 3.84 GHz (%) | 84.5, 82.1 | 84.7, 77.2 | |
-| R of those bands (MHz) | 10.55, 9.56 | 12.46, 10.40 | |
-| coarse step there (MHz) | 1.59, 1.70 | 1.85, 1.96 | |
-| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 10.97, 9.97 | 13.20, 10.96 | |
+| overlap at 3.72 and 3.84 GHz (%) | 84.5, 82.1 | 84.7, 77.2 | 86.1, 83.9 |
+| R of those bands (MHz) | 10.55, 9.56 | 12.46, 10.40 | 9.68, 9.11 |
+| coarse step there (MHz) | 1.59, 1.70 | 1.85, 1.96 | 1.25, 1.41 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 10.97, 9.97 | 13.20, 10.96 | 9.41, 8.85 |
 | bandwidth, N = 31 at codes 205 and 818, N = 32 at 205 and 818 (MHz) | 0.90, 1.45, 0.76, 1.20 | 0.84, 1.24, 0.66, 0.97 | 0.91, 1.65, 0.84, 1.52 |
 | peaking, same order (dB) | 0.77, 0.53, 0.89, 0.61 | 0.82, 0.59, 0.99, 0.73 | 0.76, 0.48, 0.81, 0.51 |
 | cold starts locked | 0 of 72 | 0 of 72 | 4 of 72 |
 | dead oscillator ends in calfail | 1 | 1 | 1 |
-| CPU time of the bench (s) | 1745 | 1651 | |
+| CPU time of the bench (s) | 1745 | 1651 | 1857 |
 
 The logic has no band search and no I1 trim yet, so every figure "at the trimmed I1" is at the
 preset code 28, and a cold start locks only where it begins within the fine range of the band.
@@ -328,7 +328,7 @@ window, which the specification's 0.75 to 1.25 MHz does not allow.
 
 The fine step from the admittance is 6 to 9% above R/1023 of the overlap runs, because the tank
 capacitance is taken from the coil's 1.52 nH alone. The CPU time at tt and ss is that of a run
-with one ngspice run at a time on a shared machine. It is 26 to 29 minutes, against an aim of
+with one ngspice run at a time on a shared machine. It is 26 to 31 minutes, against an aim of
 20, and the wall time with three runs at a time was 15 minutes at tt.
 
 ## Measurements
