@@ -326,8 +326,9 @@ band of 3.72 GHz has a larger R than that of 3.84 GHz. With the gains and latenc
 the bandwidth then spans 0.66 to 1.65 MHz over the corners, N and the ends of the tracking
 window, which the specification's 0.75 to 1.25 MHz does not allow.
 
-The fine step from the admittance is 6 to 9% above R/1023 of the overlap runs, because the tank
-capacitance is taken from the coil's 1.52 nH alone. The CPU time at tt and ss is that of a run
+The fine step from the admittance is 6 to 9% above R/1023 of the overlap runs at tt and ss and
+within 1% of it at ff. The tank capacitance in that conversion is taken from the coil's 1.52 nH
+alone. The CPU time at tt and ss is that of a run
 with one ngspice run at a time on a shared machine. It is 26 to 31 minutes, against an aim of
 20, and the wall time with three runs at a time was 15 minutes at tt.
 
