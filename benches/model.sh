@@ -160,7 +160,7 @@ model() {
     --set div_delay_ps="$divider_ps" --set ref_step_ps=0 --set writes_after_lock=none "$@"
 }
 
-# cold start from coarse code START with the law moved by SHIFT of a coarse step
+# cold start from a coarse code, with the law moved by a share of a coarse step
 cold_start() {
   local ndiv=$1 start=$2 offset=$3 out=$4; shift 4
   local control=$(( ndiv == 32 ? 2 : 0 ))

@@ -413,7 +413,10 @@ now taken first.
 last 3.5 ns, after 2 ns of settling and 3 ns of start-up. At tt the reference state read
 3840.75 MHz where the 16 ns run of `dco_fit_tb.sp` read 3840.40 MHz, and a 45 ns run at one code
 showed the tank still falling by 40 to 60 kHz/ns at 44 ns. The rate depends on I1 (-88, -46 and
-+9 kHz/ns at codes 8, 28 and 48 at tt, 10 to 35 ns after start-up). Its source was not traced.
++9 kHz/ns at codes 8, 28 and 48 at tt, 10 to 35 ns after start-up). A copy of the law deck with
+an ideal 50 uA reference and an ideal I1 source (not kept) fell by 1.75 MHz from 5 to 44 ns at
+code 28, as the real bias did (1.71 MHz), so the drift comes from the DCO or its loads and not
+from iref or the I1 DAC. It was not traced further.
 The law runs now begin measuring after 6 ns, end on their first state again, and the fit
 removes a linear drift from each run. A transistor run that starts from the operating point
 drifts in the same way, by about 0.4 MHz a reference period at code 28.
