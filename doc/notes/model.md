@@ -221,6 +221,7 @@ the rule reads the tank low by (ωh)²/12.
 ```
 dco_fit POINTS --coarse-ref C --i1-ref I [--fine-ref F] [--i1-offset O] [--params-out FILE]
 dco_fit law PARAMS --i1 I [--coarse C --fine F] [--target HZ]
+dco_fit overlap POINTS --coarse C --target HZ
 ```
 
 POINTS has one line a state, `coarse fine i1 frequency_hz [time_s]`. The fit needs
@@ -234,8 +235,8 @@ POINTS has one line a state, `coarse fine i1 frequency_hz [time_s]`. The fit nee
 and forms the law in this order:
 
 1. A state repeated at one I1 code gives a linear drift, which is removed from every timed state
-   of that code. The bias is still settling tens of nanoseconds after start-up (see the results
-   below), so each law run ends on its first state.
+   of that code. The bias is still settling tens of nanoseconds after start-up (see Failures met),
+   so each law run ends on its first state.
 2. Kdco and the curvature come from a least-squares fit of f = f0 + Kdco u/(1 - c u) over the
    fine codes at the reference. The range is f(1023) - f(0) measured.
 3. k is the least-squares slope of ln R against ln I over the I1 codes. The same slope of Kdco
@@ -250,6 +251,8 @@ missing point, fewer than three I1 codes, a range that changes sign, a repeat wi
 distinct times, a third repeat or a garbled line exits with 1. `dco_fit law` evaluates a fitted
 law: the frequency and local fine gain at a code, or the coarse code whose frequency at the
 reference fine code is nearest a target, and the fine code nearest the target within it.
+`dco_fit overlap` takes the runs of one band and its two neighbours at one I1 code, removes their
+drift in the same way, and prints the overlap, the fine range and the coarse step.
 
 ## Model bench
 
@@ -262,7 +265,7 @@ time:
 | law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
 | TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
 | calibration in the model from the fitted band of each output | | trimmed I1, final codes |
-| bands at the trimmed I1: the band holding each output, fine 0 and 1023, and its neighbours | `dco_law_tb.sp` | overlap, fine range, coarse step |
+| the band holding each output at the trimmed I1 (fine 0 and 1023) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
 | fine bank alone at fine 0 and 1023, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
 
 The band guess is the code of the 3.84 GHz band at the corner (305 at tt, 419 at ss, 151 at
@@ -276,8 +279,8 @@ The figures are
 | overlap_3720_pct, overlap_3840_pct | smaller of f(c, 1023) - f(c+1, 0) and f(c-1, 1023) - f(c, 0), as a share of f(c, 1023) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
 | fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
-| bw_mhz, peaking_db | small-signal check at both N and at fine codes 205 and 818 (the ends of the central 60% that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`; each of the four values is printed |
-| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release; 4,000 periods each |
+| bw_mhz, peaking_db | small-signal check at both N and at fine codes 205 and 818 (the ends of the central 60% that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
+| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release. Each runs 4,000 periods. |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
 The trimmed I1 is the `final_i1` of the calibration run at each N. Where a cold start does not
