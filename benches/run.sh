@@ -2,7 +2,7 @@
 # Runs one ngspice deck at one corner in a folder of its own.
 #   benches/run.sh DECK [CORNER] [NAME=VALUE ...]
 # The deck includes header.spice, cells.spice and top.spice, which are written
-# beside it. Under signoff the header and cells come from SIGNOFF_HEADER and
+# beside it. Under signoff the header and every cell come from SIGNOFF_HEADER and
 # SIGNOFF_NETLIST; elsewhere they are made here from the kit and cells/.
 # RUN_DIR overrides the folder, VDD and TEMP override the corner's values.
 set -euo pipefail
@@ -25,7 +25,7 @@ vdd=${VDD:-$vdd}
 temp=${TEMP:-$temp}
 
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
-  cp "$SIGNOFF_HEADER" "$dir/header.spice"
+  [ "$SIGNOFF_HEADER" -ef "$dir/header.spice" ] || cp "$SIGNOFF_HEADER" "$dir/header.spice"
 else
   kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
   {
@@ -58,8 +58,10 @@ else
 fi
 
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-  # every cell comes as signoff gives it, extracted once drawn, so the bench lists them all
-  cp "$SIGNOFF_NETLIST" "$dir/cells.spice"
+  # every cell comes as signoff gives it, extracted once drawn, so each bench lists them all.
+  # The copy is made aside, because signoff's own netlist may be this very file.
+  cp "$SIGNOFF_NETLIST" "$dir/cells.spice.new"
+  mv "$dir/cells.spice.new" "$dir/cells.spice"
 else
   cat /dev/null "$root"/cells/*.sp > "$dir/cells.spice" 2>/dev/null || true
 fi
@@ -79,12 +81,16 @@ fi
 cp "$root/$deck" "$dir/deck.sp" 2>/dev/null || cp "$deck" "$dir/deck.sp"
 cd "$dir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }
-# the fine bank's varactor can report a cosh out of range during gmin stepping; a stepping
-# that fails still prints its own errors, so only that message is passed over
-errors=$(grep -Ei '^(error|.*fatal)|could not find|simulation interrupted|no such' run.log \
-  | grep -v 'out of range for cosh' || true)
-if [ -n "$errors" ]; then
-  head -5 <<< "$errors" >&2
+# The varactor model's log(cosh()) overflows inside a failed dynamic gmin stepping at some
+# corners. That error is passed over once true gmin stepping has found the operating point.
+errors='^(error|.*fatal)|could not find|simulation interrupted|no such'
+if grep -q '^Note: True gmin stepping completed' run.log; then
+  problems=$(grep -Ei "$errors" run.log | grep -v 'out of range for cosh' || true)
+else
+  problems=$(grep -Ei "$errors" run.log || true)
+fi
+if [ -n "$problems" ]; then
+  head -5 <<< "$problems" >&2
   exit 1
 fi
 grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' run.log || true
