@@ -156,15 +156,21 @@ echo "tdc_offset_ps = $tdc_offset"
 # the bench's offset is the pin delay that reads 16, the model's the delay before the first stage
 model() {
   "$bin/adpll_model" "$params" "${law[@]}" --set tdc_step_ps="$tdc_step" \
+    --set tdc_dither_step_ps="$(calc "$tdc_step / 8")" \
     --set tdc_offset_ps="$(calc "$tdc_offset - 16 * $tdc_step")" \
     --set div_delay_ps="$divider_ps" --set ref_step_ps=0 --set writes_after_lock=none "$@"
 }
+
+trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
+echo "trim_exponent_64 = $trim_exponent"
 
 # cold start from a coarse code, with the law moved by a share of a coarse step
 cold_start() {
   local ndiv=$1 start=$2 offset=$3 out=$4; shift 4
   local control=$(( ndiv == 32 ? 2 : 0 ))
-  local writes="0:$((control + 1)) 2:$((start % 256)) 3:$((start / 256)) 0:$control"
+  # the fitted trim exponent goes to page 1 first, in 1/64
+  local writes="0:$((128 + control + 1)) 2:$trim_exponent 0:$((control + 1))"
+  writes="$writes 2:$((start % 256)) 3:$((start / 256)) 0:$control"
   local frequency step
   frequency=$(sed -n 's/^dco_freq_hz = //p' "$dir/law.params")
   step=$(sed -n 's/^dco_coarse_step_hz = //p' "$dir/law.params")
@@ -213,14 +219,19 @@ done
 cold_start 32 "${band_code[32]}" 0 "$dir/dead.txt" --set dco_dead=1
 report dead_calfail "$(figure calfail "$dir/dead.txt")"
 
-# cold starts: coarse codes across the bank, both n, targets across a coarse step
+# cold starts: coarse codes across the bank, both n, targets across a coarse step, and the
+# divider's release phase alternated across them
 lock_times=()
 unlocked=0
+starts=0
 for ndiv in 31 32; do
   for start_code in 0 64 128 192 256 320 384 448 511; do
     for offset in 0 0.3 0.55 0.8; do
+      # two divider release counts, taken in turn
+      starts=$((starts + 1))
+      release=$(( starts % 2 == 0 ? 16 : 24 ))
       out=$dir/cold_${ndiv}_${start_code}_$offset.txt
-      cold_start "$ndiv" "$start_code" "$offset" "$out"
+      cold_start "$ndiv" "$start_code" "$offset" "$out" --set div_release_cycles="$release"
       if [ "$(figure locked "$out")" = 1 ]; then
         lock_times+=("$(figure lock_us "$out")")
       else
