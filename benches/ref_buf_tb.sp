@@ -1,9 +1,8 @@
 ref_buf testbench
 .include header.spice
 .include cells.spice
+.param period=8.3333n edge=200p dither=0
 .include params.spice
-
-.param period=8.3333n edge=200p
 .csparam supply_voltage={vdd}
 vsupply vdd 0 {vdd}
 
@@ -12,7 +11,15 @@ vref source 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
 rsource source in 50
 cpad in 0 0.5p
 
-xbuf in out vdd 0 ref_buf
+* dither code through 100 ohm
+vd0 sd0 0 {vdd*(floor(dither/1)-2*floor(dither/2))}
+vd1 sd1 0 {vdd*(floor(dither/2)-2*floor(dither/4))}
+vd2 sd2 0 {vdd*(floor(dither/4)-2*floor(dither/8))}
+rd0 sd0 d0 100
+rd1 sd1 d1 100
+rd2 sd2 d2 100
+
+xbuf in d0 d1 d2 out vdd 0 ref_buf
 
 * tdc start inverter and one bridge gate
 xnload1 l1 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,7 +2,7 @@ tdc testbench
 .include header.spice
 .include cells.spice
 .param period=8.3333n edge=200p
-.param delay_ps=160 step_ps=0 points=2 tmax=20p
+.param delay_ps=160 step_ps=0 points=2 tmax=20p dither=0
 .include params.spice
 
 .csparam supply_voltage={vdd}
@@ -19,7 +19,13 @@ vtdc vdd_tdc 0 {vdd}
 vref source 0 pulse({vdd} 0 {period/2-3.9n} {edge} {edge} {period/2-edge} {period})
 rsource source in 50
 cpad in 0 0.5p
-xbuf in start vdd 0 ref_buf
+vd0 sd0 0 {vdd*(floor(dither/1)-2*floor(dither/2))}
+vd1 sd1 0 {vdd*(floor(dither/2)-2*floor(dither/4))}
+vd2 sd2 0 {vdd*(floor(dither/4)-2*floor(dither/8))}
+rd0 sd0 d0 100
+rd1 sd1 d1 100
+rd2 sd2 d2 100
+xbuf in d0 d1 d2 start vdd 0 ref_buf
 cwstart start 0 5f
 
 * stop from a cmos inverter, 50 ps later to make up for the ref_buf delay

@@ -16,7 +16,7 @@ xcount o1 cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7
 + count10 count11 vdd vss counter
 
 * reference and tdc
-xref ref refb vdd vss ref_buf
+xref ref dith0 dith1 dith2 refb vdd vss ref_buf
 xtdc refb fb
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24
 + q25 q26 q27 q28 q29 q30 q31
@@ -46,6 +46,7 @@ alogic [
 + q_d27 q_d26 q_d25 q_d24 q_d23 q_d22 q_d21 q_d20 q_d19 q_d18 q_d17 q_d16 q_d15 q_d14 q_d13
 + q_d12 q_d11 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 fb_d rst_n_d ref_d
 + ] [
++ dither_d2 dither_d1 dither_d0
 + rdata_d7 rdata_d6 rdata_d5 rdata_d4 rdata_d3 rdata_d2 rdata_d1 rdata_d0 calfail_d lol_d
 + lock_d cnt_clr_d cnt_en_d div_rst_d ext_d3 ext_d2 ext_d1 ext_d0
 + p_d4 p_d3 p_d2 p_d1 p_d0 i1_d5 i1_d4 i1_d3 i1_d2 i1_d1 i1_d0 fine_d9 fine_d8 fine_d7
@@ -53,12 +54,14 @@ alogic [
 + coarse_d5 coarse_d4 coarse_d3 coarse_d2 coarse_d1 coarse_d0
 + ] adpll_logic
 afromlogic [
++ dither_d2 dither_d1 dither_d0
 + rdata_d7 rdata_d6 rdata_d5 rdata_d4 rdata_d3 rdata_d2 rdata_d1 rdata_d0 calfail_d lol_d
 + lock_d cnt_clr_d cnt_en_d div_rst_d ext_d3 ext_d2 ext_d1 ext_d0 p_d4 p_d3 p_d2 p_d1 p_d0
 + i1_d5 i1_d4 i1_d3 i1_d2 i1_d1 i1_d0 fine_d9 fine_d8 fine_d7 fine_d6 fine_d5 fine_d4 fine_d3
 + fine_d2 fine_d1 fine_d0 coarse_d8 coarse_d7 coarse_d6 coarse_d5 coarse_d4 coarse_d3
 + coarse_d2 coarse_d1 coarse_d0
 + ] [
++ dith2 dith1 dith0
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 calfail lol lock cnt_clr cnt_en
 + div_rst ext3 ext2 ext1 ext0 p4 p3 p2 p1 p0 i1c5 i1c4 i1c3 i1c2 i1c1 i1c0 f9 f8 f7 f6 f5 f4
 + f3 f2 f1 f0 c8 c7 c6 c5 c4 c3 c2 c1 c0
