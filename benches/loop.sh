@@ -257,6 +257,7 @@ writes="$writes 5:$((fine_lock / 256)) 6:$i1_code 0:$n32_control"
 model_args=(--set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse"
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")"
   --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
+  --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")"
   --set writes_at_start="$writes" --set writes_after_lock=none --set ref_step_ps=0
   --set run_periods=40 --set ref_step_period=39)
 "$bin/adpll_model_locked" "$root/model/typical.params" "${model_args[@]}" \
@@ -297,7 +298,8 @@ echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 "$bin/adpll_model" "$root/model/typical.params" \
   --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse" \
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")" \
-  --set tdc_step_ps="$tdc_step" --set ref_step_ps="$step_ps" \
+  --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")" \
+  --set ref_step_ps="$step_ps" \
   --set writes_at_start="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_start % 256)) 5:$((fine_start / 256)) 6:$i1_code 0:$n32_control" \
   --set writes_after_lock="7:$window 0:$((n32_control + 8))" > "$dir/model.txt"
 model_locked=$(figure locked "$dir/model.txt")
