@@ -81,7 +81,7 @@ let start_tap = vector(256)
 let stop_tap = vector(32)
 let start_pin = vector(8)
 
-* tap arrival times at each dither code; flop k samples start tap k+1 on stop tap k+1
+* tap arrival times at each dither code
 foreach code 0 1 2 3 4 5 6 7
   let level0 = supply_voltage*($code % 2)
   let level1 = supply_voltage*(floor($code/2) % 2)

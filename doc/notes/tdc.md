@@ -2,26 +2,50 @@
 
 ## Reference buffer
 
-`ref_buf` squares the 120 MHz reference for the TDC start input and the logic clock. The pad
-arrives through 50 Ω with edges of about 200 ps, and two inverters (3/6 µm, then 4/8 µm, all at
-L = 0.15 µm) turn it into edges near 30 ps. The output is in phase with the input.
+`ref_buf` squares the 120 MHz reference for the TDC start input and the logic clock, and
+delays the TDC start by d·Δ/8, where d is the 3-bit dither code from the logic and Δ is the TDC
+step. The pad arrives through 50 Ω with edges of about 200 ps. Four inverters at L = 0.15 µm
+turn it into edges near 30 ps, and the output is in phase with the input.
+
+| stage | devices (n/p, µm) | job |
+|---|---|---|
+| input | 3/6 | sharpens the pad edge |
+| dither | 5/10 | drives the node `dith`, which carries the switched loads |
+| restore | 3/6 | gives the output stage the same input edge at every code |
+| output | 4/8 | drives the TDC start, the bridge and the wire |
+
+Each dither load is a copy of the TDC flop's data input (a 0.42/0.84 µm inverter gate) behind
+a minimum transmission gate. Bit d0 switches one load, d1 two and d2 four. The loads are the
+same kind of gate that sets the vernier step, and the 5/10 µm driver is sized so that one load
+adds about Δ/8 at tt, so the added delay follows Δ over the corners (see the dither results). Each
+bit passes through an inverter inside the cell, and a set bit adds its loads. An idle load is
+held low by a small NMOS, because a floating load gate drew about 0.15 mW of crowbar current.
 
 | port | direction | load or drive |
 |---|---|---|
 | in | input | gates of 3 µm NMOS and 6 µm PMOS, about 15 fF |
+| d0, d1, d2 | input | one 0.42/0.84 µm inverter gate each (d0 is the LSB) |
 | out | output | TDC start inverter (1/2 µm), one bridge gate and about 5 fF of wire |
 | vdd, vss | supply | |
 
-Schematic figures from `benches/run.sh benches/ref_buf_tb.sp CORNER`. The delay is taken
-between the 50% points of the pad and of the output, averaged over both edges. Rise and fall
-times are 10% to 90%.
+Schematic figures from `benches/run.sh benches/ref_buf_tb.sp CORNER dither=D`. The delay is
+taken between the 50% points of the pad and of the output, averaged over both edges. Rise and
+fall times are 10% to 90%.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| delay (ps) | 77 | 90 | 64 |
-| rise (ps) | 34 | 40 | 29 |
-| fall (ps) | 25 | 32 | 21 |
-| power at 120 MHz (mW) | 0.017 | 0.016 | 0.019 |
+| delay at d = 0 (ps) | 130 | 158 | 107 |
+| delay at d = 7 (ps) | 141 | 169 | 115 |
+| rise at d = 0 and 7 (ps) | 31 | 37 and 38 | 25 and 26 |
+| fall at d = 0 and 7 (ps) | 21 and 22 | 29 and 30 | 17 |
+| power at 120 MHz, d = 0 and 7 (mW) | 0.037 and 0.048 | 0.035 and 0.045 | 0.040 and 0.051 |
+
+The first cut, without the dither, had a delay of 77 ps and edges of 34 and 25 ps at tt.
+The step in the TDC sweep table below was measured on that cut. The dither bench gives 13.73 ps
+at ss from the tap times of the present cell, under the specification's 15 ps. The
+two added stages cost about 50 ps of delay, which moves the TDC offset by the same amount and
+is taken up by the loop's alignment. The restoring stage is the same as the input stage, so the
+output edges are within 4 ps of the first cut.
 
 ## TDC
 
@@ -110,6 +134,45 @@ The bench drives start from `ref_buf` fed through 50 Ω with 200 ps edges, and s
 1/2 µm inverter fed with 50 ps edges. Every output is loaded with a 1/2 µm inverter, which
 stands for one bridge gate. Mismatch and noise were not simulated.
 
+### Dither
+
+In lock an undithered TDC is a dead zone of one step. The logic therefore sets a new 3-bit code
+d on every reference falling edge, `ref_buf` delays the next start edge by about d·Δ/8, and the
+decode adds d/8 back. Every threshold of the TDC then appears at eight positions an eighth of a
+step apart. A span short of one step leaves a gap with no threshold, which acts as a smaller
+dead zone, and the widest such gap must stay under a quarter step at every corner.
+
+`benches/tdc_dither_tb.sp` runs the TDC behind `ref_buf` once at each code d and records the
+times at which the start edge reaches every start tap and the stop edge every stop tap. Flop k
+samples start tap k+1 on stop tap k+1, so its threshold in stop delay is the difference of the
+two arrival times, up to a constant that the flop adds to every threshold alike. For every one
+of the 256 thresholds of the eight codes that lies between codes 1 and 30, the bench finds the
+next threshold above it, and it prints the widest such gap as a share of the mean step at
+d = 0. The span is the mean shift at d = 7
+times 8/7, so a span of 1.0 places the eight copies exactly an eighth of a step apart.
+
+```
+benches/run.sh benches/tdc_dither_tb.sp CORNER
+```
+
+| figure (schematic) | tt | ss | ff |
+|---|---|---|---|
+| mean step from the tap times (ps) | 10.19 | 13.73 | 8.09 |
+| `dither_gap_steps` | 0.169 | 0.143 | 0.189 |
+| `dither_span_steps` | 1.27 | 1.09 | 1.33 |
+| smallest and largest shift of one code (steps) | 0.157 and 0.161 | 0.134 and 0.138 | 0.159 and 0.173 |
+
+The span is above one at every corner, so the copies of one threshold overlap the next
+threshold slightly instead of leaving a gap before it. The widest gap is then set by the code
+step of 0.13 to 0.17 step and by the TDC's own code widths, not by the span. The span moves from
+1.09 at ss to 1.33 at ff because Δ grows faster towards ss than the delay of a switched gate
+load. The gap would reach a quarter step at a span near
+0.86 or, on the other side, near 2.
+
+The mean step from the tap times is 5% above the step of the count sweep at tt. The gap and
+the span are ratios of times from the same run, so they do not depend on which of the two
+steps is used.
+
 ## Failures met
 
 ### Reset ending after the next start edge
@@ -127,3 +190,16 @@ a stop delay of 160 ps. The start stages took 76 to 87 ps before the stop edge o
 start edge and 62 ps after, because the open master adds the latch node to the tap load until
 the flop samples. The data input now passes through a minimum inverter, the same as the clock
 input, and the start stage delay is uniform along the line.
+
+### Idle dither loads drew crowbar current
+
+In the first dither stage an idle load was simply cut off by its transmission gate, so its gate
+floated. `ref_buf_tb.sp` at tt read 0.18 mW at d = 0 against 0.047 mW at d = 7, because the
+floating gates settled near mid-rail and the load inverters conducted. A minimum NMOS now holds
+an idle load low, and the buffer draws 0.037 mW at d = 0.
+
+### Dither bench that never applied the code
+
+The first `tdc_dither_tb.sp` set the code and then called `reset` before each transient. The
+reset reloads the circuit and undoes the change, so every run had d = 0 and the bench printed a
+span of 0 and a gap of one step. The code is now set after the previous run with no reset.
