@@ -197,7 +197,7 @@ for ndiv in 31 32; do
   "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --target "$(calc "$ndiv * $ref_hz")" \
     > "$dir/trimmed_band_$ndiv.txt"
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
-  for end in 205 818; do
+  for end in 384 639; do
     "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --coarse "$band" --fine "$end" \
       > "$dir/gain_${ndiv}_$end.txt"
     gain=$(figure fine_gain_hz "$dir/gain_${ndiv}_$end.txt")
@@ -211,7 +211,7 @@ for ndiv in 31 32; do
 done
 for what in bw_mhz peaking_db; do
   for ndiv in 31 32; do
-    for end in 205 818; do report "$what" "$(figure "$what" "$dir/loop_${ndiv}_$end.txt")"; done
+    for end in 384 639; do report "$what" "$(figure "$what" "$dir/loop_${ndiv}_$end.txt")"; done
   done
 done
 

@@ -600,9 +600,9 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
     outcome.bandwidth = at_lock.bandwidth;
     outcome.peaking = at_lock.peaking_db;
     double window_peaking = 0.0;
-    for (int edge : {205, 818}) {
+    for (int edge : {384, 639}) {
         LoopResponse response = response_at(local_ratio(edge));
-        (edge == 205 ? outcome.window_bandwidth_low : outcome.window_bandwidth_high) = response.bandwidth;
+        (edge == 384 ? outcome.window_bandwidth_low : outcome.window_bandwidth_high) = response.bandwidth;
         window_peaking = std::max(window_peaking, response.peaking_db);
     }
     outcome.window_peaking = window_peaking;

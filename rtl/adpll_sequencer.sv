@@ -92,8 +92,10 @@ module adpll_sequencer #(
   // fine code windows
   localparam logic [9:0] MEASURE_LOW  = 10'd256;
   localparam logic [9:0] MEASURE_HIGH = 10'd763;
-  localparam logic [9:0] TRACK_LOW    = 10'd205;
-  localparam logic [9:0] TRACK_HIGH   = 10'd818;
+  // tracking keeps the code in the central quarter, where the local fine gain stays within
+  // about 10% of mid-code; a band step is at most 220 codes, so a move always lands inside
+  localparam logic [9:0] TRACK_LOW    = 10'd384;
+  localparam logic [9:0] TRACK_HIGH   = 10'd639;
 
   // calfail causes
   localparam logic [3:0] NO_COUNT      = 4'd1;
