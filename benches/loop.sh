@@ -201,6 +201,10 @@ echo "held_release_phase = $(calc "x = ($release_held - $edge_held) / $dco_perio
 echo "held_freq_mhz = $(calc "printf \"%.4f\", $f_held / 1e6")"
 
 fine_lock=$(calc "printf \"%d\", $fine_fit + ($target_hz - $f_held) / $kdco + ($target_hz > $f_held ? 0.5 : -0.5)")
+# band tracking stays on in lock, so a code outside its window would move the band in the run
+if [ "$fine_lock" -lt 384 ] || [ "$fine_lock" -gt 639 ]; then
+  echo "loop.sh: lock code $fine_lock outside the band-tracking window at $corner" >&2; exit 1
+fi
 echo "fine_lock = $fine_lock"
 if [ "$fine_lock" -lt 0 ] || [ "$fine_lock" -gt 1023 ]; then
   echo "loop.sh: lock code $fine_lock is off the fine bank at $corner" >&2; exit 1

@@ -98,7 +98,7 @@ The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the t
 | PRESET_K | 51 | reset trim exponent |
 | PRESET_LOCKED | 0 | 1 goes from bias straight to the locked state with lock asserted and gear 1x, from the preset codes, passing over the two readings after release |
 
-With PRESET_LOCKED the sequencer skips calibration, but band tracking stays active in lock and moves the coarse code if the integrator's code leaves 205 to 818.
+With PRESET_LOCKED the sequencer skips calibration, but band tracking stays active in lock and moves the coarse code if the integrator's code leaves 384 to 639.
 
 ## Pins
 

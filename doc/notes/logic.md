@@ -105,7 +105,7 @@ Once the gain is accepted, the loop acquires again at 1x until 16 quiet readings
 
 In the locked state 64 quiet readings in a row set lock. In lock every reading reaches the filter, saturated or not, and no slip is made. Before lock a saturated reading holds the filter and requests a slip, in align, acquire and locked alike.
 
-When the integrator's code leaves 205 to 818 (the central 60% of the bank), the coarse code moves by one toward it and the integrator and fine code take the measured band step the other way, at most once in 16 periods. The decision uses the integrator's code, so a proportional kick after a phase step does not move the band.
+When the integrator's code leaves 384 to 639 (the central quarter of the bank), the coarse code moves by one toward it and the integrator and fine code take the measured band step the other way, at most once in 16 periods. The decision uses the integrator's code, so a proportional kick after a phase step does not move the band.
 
 Loss of lock is flagged two ways, and the lock pin is lock and not lol.
 
@@ -162,7 +162,7 @@ The bench writes the trim exponent of the model's own DCO law (k = 2, from its f
 | reset in sequence | `rst_n` low for 3 periods in calibration gives the reset codes, and the release locks |
 | register read-back | reset values and written values of every read/write register on both pages, and the control register |
 
-`logic_bench PARAMS --sweep` runs cold starts instead of the cases: every 32nd coarse code (`--stride` sets another), both N, div_release_cycles of 14, 19, 24 and 30, and the DCO's frequency moved by 0, 1/4, 1/2 and 3/4 of a coarse step, 512 starts in all. A start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs and the true gain within 5% of the target. Each line gives the bandwidth and peaking of the sampled loop (Kp = 20, Ki = 102, latency 1.524 periods) at the true gain, and the bandwidth at the local gain (over 16 codes) at both ends of the band-tracking window, 205 and 818.
+`logic_bench PARAMS --sweep` runs cold starts instead of the cases: every 32nd coarse code (`--stride` sets another), both N, div_release_cycles of 14, 19, 24 and 30, and the DCO's frequency moved by 0, 1/4, 1/2 and 3/4 of a coarse step, 512 starts in all. A start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs and the true gain within 5% of the target. Each line gives the bandwidth and peaking of the sampled loop (Kp = 20, Ki = 102, latency 1.524 periods) at the true gain, and the bandwidth at the local gain (over 16 codes) at both ends of the band-tracking window, which were 205 and 818 when the sweeps below were run.
 
 ## Results
 
