@@ -48,8 +48,10 @@ Findings on the plan
      - serious
      - Coarse step at most 0.45 of the smallest fine range, a TDC-slope refine after align,
        and a railed fine code moves the band or sets calfail.
-     - Row ``lock_time`` with the target swept across one coarse step. Status: open, band
-       search and refine are not built.
+     - Row ``lock_time`` with the target swept across one coarse step. Status: built.
+       Band search by counter, refine by TDC slope, and a refine that returns to the
+       band search; row ``lock_time`` in the model bench sweeps start codes, both N, two
+       divider release counts and four target positions across a coarse step.
    * - DR-5
      - No divider cell had a reset, so align could not act and acquisition began at a random
        phase far outside the TDC's range.
@@ -64,15 +66,19 @@ Findings on the plan
      - serious
      - Alternate steps of 256 codes every 8 periods, started only at \|e\| <= 2 in the
        central half, saturated windows rejected, repeated until within 5%.
-     - Logic bench with the model at 0.5 G* and 2 G*. Status: open, measure and retrim are
-       not built.
+     - Logic bench with the model at 0.5 G* and 2 G*. Status: built. Alternate steps of
+       256 codes every 8 periods, a least-squares reading over 128 periods, saturated
+       windows rejected; the logic bench passes the case at 1.4 G*, and the case at 0.7
+       G* fails at the I1 DAC's end (P-3), listed.
    * - DR-7
      - G changed after its last measurement, because a later I1 or band change moved the
        local fine gain.
      - serious
      - Every I1 or band change is followed by a refine and a new measurement, and the last
        measurement is at the final code.
-     - Model cold starts with the code forced to 0.2 and 0.8 of its range. Status: open.
+     - Model cold starts with the code forced to 0.2 and 0.8 of its range. Status:
+       built. Every I1 or band change is followed by align, refine, acquisition and a
+       new reading, so the last reading is at the final code.
    * - DR-8
      - Gains set from the continuous-time approximation gave 1.09 MHz nominal and 1.35 MHz at
        the high end of the gain tolerance.
@@ -85,7 +91,7 @@ Findings on the plan
        19.5 us.
      - serious
      - Gear shifting, refine, square-root trim law, counter search only where needed.
-     - Row ``lock_time``. Status: open.
+     - Row ``lock_time``. Status: row ``lock_time`` in the model bench.
    * - DR-10
      - A 600,000-step transistor settle takes hours, and the CI's CPU time exceeded its
        budget.
@@ -99,7 +105,9 @@ Findings on the plan
      - Lock stayed high after the reference stopped, and a returning reference hid the slip.
      - minor
      - The lock pin is lock and not lol, and lol is sticky until cleared.
-     - Stop-and-return case of the logic bench. Status: open, the watchdog is not built.
+     - Stop-and-return case of the logic bench. Status: fixed. The watchdog runs on
+       feedback edges, and lol rises 51 reference periods after the reference stops
+       (logic bench, row ``loss_of_lock``).
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -123,7 +131,8 @@ These cases were found by reading the plan, and each was held against the design
      - serious
      - Dither of one TDC step ahead of the TDC start, and a jitter row taken from the
        time-domain model with TDC and code quantization.
-     - Row ``jitter``. Status: not built yet, listed in the pending list.
+     - Row ``jitter``. Status: dither built (P-1); the jitter row from the time-domain
+       model is not built yet, listed.
    * - R-2
      - Retime sampled a ripple output whose delay through three or four TSPC cells varies by
        more than its timing window over the corners.
@@ -147,7 +156,8 @@ These cases were found by reading the plan, and each was held against the design
      - serious
      - Measure over 128 periods with a constant offset of 4 codes, so the ramp ends sweep
        one whole TDC step.
-     - Row ``bandwidth``. Status: not built yet (measure and retrim), listed.
+     - Row ``bandwidth``. Status: built as a least-squares reading over every dithered
+       reading (P-7).
    * - R-5
      - The TDC step drifts with temperature after the trim, so a part trimmed cold and warmed
        in lock loses about 21% of its loop gain.
@@ -190,7 +200,10 @@ findings are below.
      - serious
      - A fine-code offset of about 1 MHz while slipping, so the edge creeps across the gap,
        or a TDC of more stages.
-     - Model cold start over release phases at ff. Status: open, listed.
+     - Model cold start over release phases at ff. Status: partly fixed. A fine creep of
+       100 codes while slipping carries the edge across the gap, and turns sign from the
+       32nd slip; in the logic bench sweep on the ff figures 6 of 512 cold starts still
+       end in calfail while slipping, listed.
    * - A-3
      - A slip decided from a reading taken before the last slip reached the TDC overshoots
        the window and livelocks.
@@ -213,7 +226,7 @@ findings are below.
      - serious
      - A start in the locked state at nominal gain, a step in lock, and at least 30 periods
        of response compared with the model.
-     - Row ``model_agreement``. Status: not built yet, listed.
+     - Row ``model_agreement``. Status: built (L-1, P-5).
    * - A-6
      - PRESET_ALIGN applied through p1 to p4 is sampled by cells 3 and 4 near the reference
        falling edge, so the first period can be off by several DCO cycles.
@@ -225,7 +238,8 @@ findings are below.
      - A slip inside refine's slope reading moves the coarse code the wrong way.
      - minor
      - Take the slope only over periods with neither saturation nor a slip.
-     - Refine, when built. Status: not built yet, listed.
+     - Refine, when built. Status: fixed. A saturated reading anywhere in refine returns
+       to align, so a slip never enters a slope.
    * - A-8
      - A transistor run started with ``uic`` leaves iref and the I1 DAC unsettled, and the
        DCO starts megahertz off.
@@ -251,14 +265,15 @@ Findings while building
        bandwidth is then 1.29 MHz, above 1.25 MHz.
      - serious
      - Gains about 3% lower, or a trim target G* 3% lower, which gives 0.76 to 1.245 MHz.
-     - Small-signal check of ``build/bin/adpll_model``. Status: open until the trim is
-       built, listed under the bandwidth row.
+     - Small-signal check of ``build/bin/adpll_model``. Status: built as the gain target
+       of 0.978 G* (P-2).
    * - B-2
      - Gear shifting scales Kp and Ki by the same factor, so the integral time constant
        stays near 200 periods and lock is declared while the integrator still settles.
      - minor
      - Scale Ki by the square of the gear.
-     - Logic loop bench. Status: open.
+     - Logic loop bench. Status: fixed. The integral path scales with the square of the
+       gear.
    * - B-3
      - In the first divider cell the modulus input reaches the swallow switches 15 ps after
        the input edge that decides the swallow at tt (80 ps before it at ff), so a part
@@ -313,7 +328,9 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - The transistor run starts in lock and is compared with the model on the same step.
      - Loop bench: drift before the step printed and bounded, row ``model_agreement`` at
-       every corner and N. Status: open, listed.
+       every corner and N. Status: built. The transistor run starts in lock at gear x1
+       and prints its drift before the step; the agreement figure is listed where it
+       misses (see the loop notes).
    * - L-2
      - The trim law and the model's DCO law assumed R ∝ I1². Measured, R grows about as
        I1^0.8 (6.6, 9.6 and 12.8 MHz at 1.5, 2.5 and 3.5 mA) and the frequency moves about
@@ -321,14 +338,17 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - Trim law I1·(G*/G)^(1/k) with k fitted at the corner, the model's DCO law fitted at
        three I1 codes, and a band search or refine after every I1 change.
-     - Model bench fit at three I1 codes per corner, rows ``lock_time`` and ``bandwidth``.
-       Status: open, listed.
+     - Model bench fit at three I1 codes per corner, rows ``lock_time`` and
+       ``bandwidth``. Status: built. The logic retrims by (G*/G)^(1/k) with k in a
+       register, and the model bench fits the DCO law at I1 codes 8, 28 and 48 and
+       writes k to the logic (k = 0.87 at tt).
    * - L-3
      - The loop bench named only dco_fine in its cell list and took the other blocks from
        the schematics, so another drawn block would have been simulated as its schematic.
      - minor
      - The model and loop benches list every leaf cell.
-     - ``signoff/adpll.toml``. Status: open, listed.
+     - ``signoff/adpll.toml``. Status: fixed. The model and loop benches list all twelve
+       leaf cells, and ``benches/run.sh`` takes every cell from sign-off's netlist.
    * - L-4
      - The trapezoidal rule reads an LC tank low by (ωh)²/12 (3.8103, 3.8240 and
        3.8275 GHz at maximum steps of 10, 5 and 2.5 ps), so a fit at one step and a loop at
@@ -336,7 +356,8 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - Every DCO run that sets a lock code uses the loop deck's maximum step, and absolute
        band figures name their step.
-     - Loop bench drift before the step. Status: open, listed.
+     - Loop bench drift before the step. Status: fixed. The lock code and the model's
+       DCO law come from runs at the loop deck's 5 ps step.
    * - L-5
      - At the fitted lock code the whole IP's tank ran 4.4 MHz (N = 32) and 1.4 MHz (N = 31)
        below the fit, the edge drifted 5 to 10 ps a period, and the lock flag never rose,
@@ -344,7 +365,12 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - The lock code comes from the loop's own netlist at its own step, and the run fails
        above 0.1 step a period of drift before the step.
-     - Loop bench at every corner and N. Status: open, listed.
+     - Loop bench at every corner and N. Status: cause found and built. The logic
+       bridges hold every code at zero through the operating point, so the codes and I1
+       settle after the start; the fit bench now starts the same way and agrees with the
+       loop's held run within 0.07 MHz at tt. The tank still drifts by up to 0.25 MHz a
+       period after the start, so the drift limit and the agreement row miss at some
+       corners, listed.
    * - L-6
      - The first divider cell loads the tank by an amount that depends on its state (8.6 MHz
        between reset and running at tt), so a load that follows the swallow pattern repeats
@@ -357,8 +383,12 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
        0.39 of each step with no threshold, about 1.6 ps rms at ss.
      - serious
      - The decode adds d/8, and the dither span tracks the TDC step.
-     - TDC bench prints the widest gap between dithered thresholds at each corner (under a
-       quarter step). Status: open, listed.
+     - TDC bench prints the widest gap between dithered thresholds at each corner (under
+       a quarter step). Status: fixed. The decode adds d/8, and ``ref_buf`` switches
+       copies of the TDC flop's input gate, so the span is 1.27, 1.09 and 1.33 steps and
+       the widest gap 0.169, 0.143 and 0.189 step at tt, ss and ff
+       (``benches/tdc_dither_tb.sp``, schematic). The gap is not printed by a sign-off
+       bench yet.
    * - P-2
      - The logic's 1.5-period latency gives 1.28 MHz at +24% of gain, and equal Cs units
        give a local fine gain of −22% to +34% over the tracking window, so tracking can leave
@@ -366,7 +396,10 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - α and ρ scaled by about 0.965, and the fine gain held across the tracking window.
      - Rows ``bandwidth`` and ``peaking`` at both ends of the tracking window. Status:
-       open, listed.
+       built. The gain target is 0.978 G* for the 1.5-period latency, and band tracking
+       keeps the code in the central quarter (384 to 639), where the fitted local gain
+       stays within about 10% of mid-code. Rows ``bandwidth`` and ``peaking`` in the
+       model bench.
    * - P-3
      - Under the measured law the trim needs I1 of about 1.6 to 3.9 mA, beyond a 2:1 DAC,
        so a slow part ends at the DAC's end and in calfail.
@@ -374,7 +407,8 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - A start-up and amplitude bound at the largest I1 code, and a DAC that covers the trim
        with margin.
      - Model bench prints the trimmed I1 code at each corner; DCO bench at the largest
-       code. Status: open, listed.
+       code. Status: open. With the first-cut DAC (34 fixed units, 1:1) a part at 0.7 G*
+       ends at I1 code 63 and calfail in the logic bench at tt, listed.
    * - P-4
      - A start within one step cannot come from fitted figures, because the tank runs about
        0.1% slow against a bench with another step, and a release near a DCO edge moves the
@@ -382,7 +416,11 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - serious
      - Lock code and reference placement from a transistor run of the loop's own netlist at
        the loop's step, with div_rst released at mid-cycle.
-     - Loop bench at every corner and N. Status: open, listed.
+     - Loop bench at every corner and N. Status: built. The held run gives the lock code
+       and the reference placement, and div_rst is released at the crest of the tank
+       swing, a quarter cycle from either zero crossing, because the first divider cell
+       is clocked by both. The first feedback edge landed within 0.02 step of the
+       setpoint at tt and ss.
    * - P-5
      - The largest gap between trajectories cannot see a gain error: over 10 periods gains of
        1.2, 1.5 and 2 times nominal give gaps of 6%, 14% and 26% of the step.
@@ -390,20 +428,23 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - The agreement figure is the larger of that gap and the error of the loop gain fitted
        from edge times.
      - Row ``model_agreement``; ``measure`` tests at gains of 1.2 and 0.8. Status:
-       open, listed.
+       built. ``measure agreement`` reads +20% and −20% for loops at 1.2 and 0.8 times
+       the model's gain (model tests).
    * - P-6
      - The lock-time table left out the 16 periods that end acquisition, the align before
        each refine and the locked state's periods, so three passes take about 17.8 µs.
      - minor
      - Table corrected, 20 µs still holds.
-     - Row ``lock_time``. Status: open, listed.
+     - Row ``lock_time``. Status: row ``lock_time`` in the model bench.
    * - P-7
      - Summing the ends of 8-period ramps measures G to about 3.5% rms in 128 periods.
      - minor
      - Least-squares slope over every reading.
-     - Logic bench with the model at 0.7 and 1.4 G*. Status: open, listed.
+     - Logic bench with the model at 0.7 and 1.4 G*. Status: built. The gain reading is
+       a least-squares slope over every dithered reading
+       (``rtl/adpll_gain_measure.sv``), checked by the logic bench at 0.7 and 1.4 G*.
    * - P-8
      - The I1 DAC sources all of I1 into a 1:1 mirror and spends 4.5 mW against 0.5 mW.
      - minor
      - A 1:8 mirror.
-     - Row ``power``. Status: open, listed.
+     - Row ``power``. Status: open, the DAC still sources I1 into a 1:1 mirror, listed.
