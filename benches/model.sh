@@ -161,6 +161,7 @@ model() {
     --set div_delay_ps="$divider_ps" --set ref_step_ps=0 --set writes_after_lock=none "$@"
 }
 
+run_periods=4000
 trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
 echo "trim_exponent_64 = $trim_exponent"
 
@@ -174,7 +175,7 @@ cold_start() {
   local frequency step
   frequency=$(sed -n 's/^dco_freq_hz = //p' "$dir/law.params")
   step=$(sed -n 's/^dco_coarse_step_hz = //p' "$dir/law.params")
-  model --set run_periods=4000 --set writes_at_start="$writes" \
+  model --set run_periods="$run_periods" --set writes_at_start="$writes" \
     --set dco_freq_hz="$(calc "$frequency + $offset * $step")" "$@" > "$out"
 }
 
@@ -235,17 +236,17 @@ for ndiv in 31 32; do
       if [ "$(figure locked "$out")" = 1 ]; then
         lock_times+=("$(figure lock_us "$out")")
       else
+        # a start that never locks counts as the whole run, which fails the row and keeps the
+        # other figures of the corner readable
         unlocked=$((unlocked + 1))
+        lock_times+=("$(calc "$run_periods / $ref_hz * 1e6")")
+        echo "cold start unlocked: N = $ndiv, coarse $start_code, offset $offset, release $release, calfail $(figure calfail "$out"), i1 $(figure final_i1 "$out")"
       fi
     done
   done
 done
 echo "cold_starts_unlocked = $unlocked"
-if [ "$unlocked" -eq 0 ]; then
-  report lock_us "$(sed -n 's/^lock_us = //p' <<< "$("$bin/measure" worst --largest --name lock_us "${lock_times[@]}")")"
-else
-  report lock_us "none"
-fi
+report lock_us "$(sed -n 's/^lock_us = //p' <<< "$("$bin/measure" worst --largest --name lock_us "${lock_times[@]}")")"
 
 # bands at the trimmed i1, the band holding each output and its neighbours, in an order that
 # keeps each overlap's two states adjacent, and the first state again for the drift

@@ -299,12 +299,12 @@ The figures are
 | fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
 | bw_mhz, peaking_db | small-signal check at both N and at fine codes 384 and 639 (the ends of the central quarter that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
-| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release. Each runs 4,000 periods. |
+| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent is written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
-The trimmed I1 is the `final_i1` of the calibration run at each N. Where a cold start does not
-lock, `lock_us` cannot be formed, and the bench prints the count of such starts and exits with 1
-after every other figure. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
+The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold start that does
+not lock is printed with its codes, its calfail and its last I1 code, and their count is
+`cold_starts_unlocked`. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
 of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
 CPU time with that of every run it waited for (`cpu_s`).
 
