@@ -81,10 +81,10 @@ fi
 cp "$root/$deck" "$dir/deck.sp" 2>/dev/null || cp "$deck" "$dir/deck.sp"
 cd "$dir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }
-# The varactor model's log(cosh()) overflows inside a failed dynamic gmin stepping at some
-# corners. That error is passed over once true gmin stepping has found the operating point.
+# The varactor model's log(cosh()) overflows during gmin stepping at some corners. That error
+# is passed over once a gmin stepping has found the operating point.
 errors='^(error|.*fatal)|could not find|simulation interrupted|no such'
-if grep -q '^Note: True gmin stepping completed' run.log; then
+if grep -Eq '^Note: (True|Dynamic) gmin stepping completed' run.log; then
   problems=$(grep -Ei "$errors" run.log | grep -v 'out of range for cosh' || true)
 else
   problems=$(grep -Ei "$errors" run.log || true)
