@@ -30,14 +30,28 @@ pins of adpll_ctrl, section Register map).
 
 ## Operation
 
-After reset the controller holds the dividers in reset for the bias wait, loads the preset
-coarse, fine and I1 codes from its registers, and releases the divider at a falling edge of the
-reference. The first divider period is lengthened by the align count, and while the TDC then
-reads saturated the feedback is slipped by one DCO cycle every third period with the filter
-held. Acquisition runs the filter at four and then two times its gains for 96 periods each.
-Lock is flagged after 64 consecutive periods with |e| ≤ 2, and eight consecutive saturated
-periods in lock clear lock and set lol. Band search, refine, the gain measurement, the I1 trim
-and the feedback-domain watchdog are not in this release.
+After reset the controller holds the dividers in reset for the bias wait, then calibrates from
+the register codes. A binary search of the upper six coarse bits counts first-cell periods over
+32 reference periods at mid fine code. The dividers are released with the align count, and
+while the TDC reads saturated the feedback slips by one DCO cycle every third period with a
+small fine creep. Refine reads the TDC slope over 2 and then 8 periods and moves the coarse code
+to the nearest band. Acquisition runs the filter at four and then two times its gains for 96
+periods each. The gain is then read by stepping the fine code ±256 every 8 periods with the
+filter held and fitting a least-squares slope over 128 dithered readings, and while it is more
+than 5% from its target the I1 code is retrimmed by (G*/G)^(1/k) and the sequence from align
+runs again, at most three times. Lock is flagged after 64 consecutive periods with |e| ≤ 2. In
+lock, band tracking moves the coarse code by one when the integrator's code leaves 384 to 639,
+and offsets the integrator by the band step measured at calibration.
+
+Loss of lock is flagged when the reference stops (a watchdog on feedback edges) or after eight
+consecutive saturated readings, and lol stays set until it is cleared through the register
+port. calfail is set for a count of zero, a search that ends at either end of the coarse range,
+an I1 code at either end of the DAC, an acquisition time-out or the slip limit, and its cause
+can be read back. The manual bit skips calibration and starts from the register codes.
+
+The TDC start is delayed by d·Δ/8, where d is a pseudo-random 3-bit code from the controller,
+and the decode adds d/8 back, so the error is carried in eighths of a step and the TDC has no
+dead zone in lock.
 
 The self-test gates the ripple counter on the first divider cell for W reference periods (8 to
 255) and expects W·⌊N/2⌋ within one count.
