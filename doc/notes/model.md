@@ -310,49 +310,46 @@ CPU time with that of every run it waited for (`cpu_s`).
 
 ### Results
 
-Figures of `signoff sim signoff/adpll.toml model` at tt and ss, and of `benches/model.sh ff` at
-ff, all on the schematic. The law figures are DCO runs (schematic), and the loop figures are
-the model fitted at the same corner. R and Kdco are taken on the 3.84 GHz band (coarse 305, 419
-and 151), and f(512) is read 9.5 ns after start-up, before the bias has settled (see Failures
-met).
+Figures of the model bench in the CI run of this release (`signoff run signoff/adpll.toml`, one
+run a corner). The law figures and the TDC step come from DCO and TDC runs on the schematic, and
+the trim, bandwidth, lock and calfail figures come from the model fitted at the same corner. R
+and Kdco are taken on the 3.84 GHz band, and f(512) is read 9.5 ns after start-up, before the
+bias has settled (see Failures met).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | R at I1 codes 8, 28, 48 (MHz) | 7.06, 9.68, 12.71 | 7.98, 10.26, 12.64 | 6.07, 9.19, 12.70 |
 | Kdco at I1 codes 8, 28, 48 (kHz a code) | 6.86, 9.29, 12.36 | 7.62, 9.86, 12.15 | 5.62, 8.61, 12.36 |
 | f(512) at I1 codes 8, 28, 48 (MHz) | 3834.82, 3840.53, 3845.18 | 3849.38, 3848.57, 3846.76 | 3827.77, 3837.52, 3847.16 |
-| drift at I1 codes 8, 28, 48 (kHz/ns) | -88, -46, +9 | -219, -158, -67 | -24, +2, +29 |
-| k from R (from Kdco) | 0.87 (0.87) | 0.69 (0.70) | 1.10 (1.17) |
+| k from R (from Kdco), written to the logic in 1/64 | 0.87 (0.87), 56 | 0.69 (0.70), 44 | 1.10 (1.17), 71 |
 | largest gap between law and runs (kHz) | 334 | 623 | 318 |
-| TDC step (ps), offset at count 16 (ps) | 9.90, 173.7 | 12.81, 252.6 | 7.84, 134.0 |
+| TDC step (ps), offset at count 16 (ps) | 9.53, 174.6 | 12.42, 244.9 | 7.84, 135.0 |
 | tank edge to feedback edge (ps) | 744 | 960 | 605 |
-| trimmed I1 code at N = 31 and 32 | 28, 28 (no trim in the logic) | 28, 28 | 28, 28 |
-| band holding 3.72 and 3.84 GHz | 235, 305 | 353, 415 | 66, 153 |
-| overlap at 3.72 and 3.84 GHz (%) | 84.5, 82.1 | 84.7, 77.2 | 86.1, 83.9 |
-| R of those bands (MHz) | 10.55, 9.56 | 12.46, 10.40 | 9.68, 9.11 |
-| coarse step there (MHz) | 1.59, 1.70 | 1.85, 1.96 | 1.25, 1.41 |
-| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 10.97, 9.97 | 13.20, 10.96 | 9.41, 8.85 |
-| bandwidth, N = 31 at codes 205 and 818, N = 32 at 205 and 818 (MHz) | 0.90, 1.45, 0.76, 1.20 | 0.84, 1.24, 0.66, 0.97 | 0.91, 1.65, 0.84, 1.52 |
-| peaking, same order (dB) | 0.77, 0.53, 0.89, 0.61 | 0.82, 0.59, 0.99, 0.73 | 0.76, 0.48, 0.81, 0.51 |
-| cold starts locked | 0 of 72 | 0 of 72 | 4 of 72 |
+| trimmed I1 code at N = 31 and 32 | 21, 28 | 28, 53 | 20, 28 |
+| band holding 3.72 and 3.84 GHz after calibration | 236, 305 | 353, 416 | 69, 153 |
+| overlap at 3.72 and 3.84 GHz (%) | 82.1, 82.1 | 84.7, 84.1 | 83.3, 83.9 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 10.10, 9.97 | 13.20, 12.40 | 8.32, 8.85 |
+| local Kdco at fine 384 and 639, N = 31 then 32 (kHz a code) | 8.63, 10.47, 8.29, 10.06 | 11.34, 13.36, 11.50, 13.54 | 6.78, 8.58, 7.56, 9.56 |
+| bandwidth, same order (MHz) | 0.949, 1.153, 0.884, 1.071 | 0.957, 1.129, 0.940, 1.108 | 0.907, 1.149, 0.979, 1.245 |
+| peaking, same order (dB) | 0.74, 0.63, 0.78, 0.67 | 0.73, 0.64, 0.74, 0.65 | 0.76, 0.63, 0.72, 0.59 |
+| cold starts that lock, of 72 | 72 | 68 | 72 |
+| worst lock time (µs) | 20.24 | 33.3 (no lock) | 24.83 |
 | dead oscillator ends in calfail | 1 | 1 | 1 |
-| CPU time of the bench (s) | 1745 | 1651 | 1857 |
+| CPU and wall time of the bench (s) | 1572, 989 | 1469, 939 | 1611, 997 |
 
-The logic has no band search and no I1 trim yet, so every figure "at the trimmed I1" is at the
-preset code 28, and a cold start locks only where it begins within the fine range of the band.
-`lock_us` cannot be formed, and the bench exits with 1, so sign-off reads none of its rows.
-The dead oscillator ends in calfail through the acquisition time-out.
+The four starts at ss that do not lock are at N = 32 (coarse 64, 128 and 511 with the target a
+third or a half of a coarse step up). Each retrim asks for more I1 than code 63 gives, and the
+logic sets calfail at the DAC's end. This is the case of design review P-3, and the trimmed code
+of 53 at N = 32 shows how little room is left. The lock time misses at tt and ff by starts that
+need three retrims.
 
-The fine gain of the fitted law is 1.6 to 1.8 times larger at code 818 than at code 205, and the
-band of 3.72 GHz has a larger R than that of 3.84 GHz. With the gains and latency of the logic
-the bandwidth then spans 0.66 to 1.65 MHz over the corners, N and the ends of the tracking
-window, which the specification's 0.75 to 1.25 MHz does not allow.
+The bandwidth is met at every corner, N and both ends of the tracking window, with no margin at
+ff (1.245 MHz at N = 32 and fine 639). Before the tracking window was narrowed to 384 to 639
+the same fitted laws gave up to 1.45 MHz at tt and 1.52 MHz at ff at fine 818.
 
 The fine step from the admittance is 6 to 9% above R/1023 of the overlap runs at tt and ss and
 within 1% of it at ff. The tank capacitance in that conversion is taken from the coil's 1.52 nH
-alone. The CPU time at tt and ss is that of a run
-with one ngspice run at a time on a shared machine. It is 26 to 31 minutes, against an aim of
-20, and the wall time with three runs at a time was 15 minutes at tt.
+alone.
 
 ## Measurements
 
