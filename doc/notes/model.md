@@ -340,8 +340,9 @@ bias has settled (see Failures met).
 The four starts at ss that do not lock are at N = 32 (coarse 64, 128 and 511 with the target a
 third or a half of a coarse step up). Each retrim asks for more I1 than code 63 gives, and the
 logic sets calfail at the DAC's end. This is the case of design review P-3, and the trimmed code
-of 53 at N = 32 shows how little room is left. The lock time misses at tt and ff by starts that
-need three retrims.
+of 53 at N = 32 shows how little room is left. The worst starts at tt and ff are both at N = 32
+(from coarse 320 at tt and coarse 0 at ff). The model does not print the number of retrims, so
+where their time goes is not traced yet.
 
 The bandwidth is met at every corner, N and both ends of the tracking window, with no margin at
 ff (1.245 MHz at N = 32 and fine 639). Before the tracking window was narrowed to 384 to 639
