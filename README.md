@@ -31,25 +31,34 @@ proves lock and frequency on silicon.
 
 ## Results
 
-Figures of this release. "Schematic" figures come from ngspice on the hand-written cells with
-estimated wire loads; "model" figures come from the C++ loop model fitted at the corner. Nothing
-is drawn yet, so no figure is extracted. The datasheet lists the block figures at every corner.
+Figures of this release. Schematic figures come from ngspice on the hand-written cells with
+estimated wire loads, and model figures come from the C++ loop model fitted at the corner to
+block runs made in the same bench. Nothing is drawn yet, so no figure is extracted. The model
+bench's figures are those of the CI run of this release, and the loop figures those of the runs
+recorded in the loop notes. The datasheet and the design notes give every corner.
 
-| figure | value | limit | run | kind |
-|---|---|---|---|---|
-| lock at tt, N = 31 and 32 | 1 at N = 31 and 32 | locked | loop bench, both runs | model and schematic |
-| settling run: lock flag held, phase step settled | lock at 1.75 µs, step settled in 0.22 and 0.27 µs | locked | loop bench, settling run at tt | model, fitted at tt |
-| transistor run: correction after a 10-step reference phase step | right sign at N = 31 and 32 | right sign | loop bench, transistor run at tt | schematic |
-| self-test count, W = 8 | 120 and 128 (exact) | W·⌊N/2⌋ ± 1 | loop bench, transistor run at tt | schematic |
-| supply power, buffer loaded (logic not included) | 25.1 and 25.4 mW | ≤ 90 mW | loop bench, transistor run at tt | schematic |
-| time per transistor time point | 57 to 60 ms | | loop bench, transistor run at tt | schematic |
-| DCO fine range R at 3.84 GHz | 9.5 MHz | | `benches/dco_tb.sp` at tt | schematic |
-| average fine step at 3.84 GHz | 9.3 kHz | ≤ 50 kHz | `benches/dco_tb.sp` at tt | schematic |
-| TDC step | 9.7 ps (tt), 13.2 ps (ss) | < 15 ps at ss | `benches/tdc_tb.sp` sweep | schematic |
-| closed-loop bandwidth and peaking at nominal gain | 1.02 MHz, 0.70 dB | 0.75 to 1.25 MHz, ≤ 1 dB | `build/bin/adpll_model` small-signal check | model |
+| figure | tt | ss | ff | limit | run | kind |
+|---|---|---|---|---|---|---|
+| band overlap at 3.72 and 3.84 GHz (% of R) | 82.1, 82.1 | 84.7, 84.1 | 83.3, 83.9 | ≥ 30 | model bench | schematic |
+| average fine step from the bank's admittance (kHz) | 10.1 | 13.2 | 8.9 | ≤ 50 | model bench | schematic |
+| TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | model bench | schematic |
+| widest gap between dithered TDC thresholds (steps) | 0.169 | 0.143 | 0.189 | < 0.25 | `benches/tdc_dither_tb.sp` | schematic |
+| bandwidth after trim, worst of N and the tracking window (MHz) | 0.88 to 1.15 | 0.94 to 1.13 | 0.91 to 1.245 | 0.75 to 1.25 | model bench | model |
+| peaking after trim (dB) | 0.78 | 0.74 | 0.76 | ≤ 1 | model bench | model |
+| worst cold start to lock (µs) | 20.24 | no lock in 4 of 72 | 24.83 | ≤ 20 | model bench | model |
+| dead oscillator ends in calfail | 1 | 1 | 1 | 1 | model bench | model |
+| lol after the reference stops (periods) | 51 | | | ≤ 64 | logic bench | model |
+| logic bench cases failed | 1 of 15 | | | 0 | logic bench | model |
+| outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
 
-Band search, the I1 trim, the watchdog, phase noise, jitter, spur, the layout of the fine bank
-and the corners ss and ff of the loop are not built. Each is listed in `signoff/pending`, and
+The transistor loop runs start in lock and take a phase step of ten TDC steps. In the runs
+recorded in the loop notes, count_error was 0 at tt and ss, the supply power 24.1 to 25.4 mW
+(logic excluded), and the agreement with the model 16.0% at tt and N = 31 and 25 to 75%
+elsewhere, because the tank still drifts after the start. At ff the loop deck finds no
+operating point on the fine bank's varactor.
+
+Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
+four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
 CI prints that list.
 
 ## Set-up
