@@ -57,8 +57,8 @@ recorded in the loop notes, count_error was 0 at tt and ss, the supply power 24.
 elsewhere, because the tank still drifts after the start. At ff the loop deck finds no
 operating point on the fine bank's varactor.
 
-Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
-four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
+Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and three of
+the four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
 CI prints that list.
 
 ## Set-up
