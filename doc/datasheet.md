@@ -8,7 +8,7 @@ by gm²/(2ω0C)². A 32-stage vernier TDC measures the phase of the retimed divi
 the reference, and a proportional-integral filter closes the loop at the reference rate.
 
 Every figure below names the run that made it and says whether it is a schematic figure from
-transistors or a model figure. This release is a first cut. Nothing is drawn yet, so no figure
+transistors or a model figure. Nothing is drawn yet, so no figure
 is from an extracted layout.
 
 ## Pins
@@ -58,17 +58,29 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Loop figures from the loop bench at tt (two runs, see the design notes on closing the loop).
+Figures of the model bench in the CI run of this release. The oscillator and TDC figures come
+from schematic runs at the corner, and the loop figures from the C++ model fitted to them.
 
-| figure | N = 31 | N = 32 | limit | kind |
-|---|---|---|---|---|
-| locked (settling run and transistor run) | 1 | 1 | 1 | model and schematic |
-| lock from the preset codes (µs) | 1.75 | 1.75 | | model, fitted at tt |
-| self-test count, W = 8 | 120 | 128 | W·⌊N/2⌋ ± 1 | schematic |
-| supply power, buffer loaded, logic excluded (mW) | 25.1 | 25.4 | ≤ 90 | schematic |
-| small-signal bandwidth and peaking at nominal gain | 1.02 MHz, 0.70 dB | | 0.75 to 1.25 MHz, ≤ 1 dB | model, plan's gain |
+| figure | tt | ss | ff | limit | kind |
+|---|---|---|---|---|---|
+| trim exponent k (R ∝ I1^k) | 0.87 | 0.69 | 1.10 | | schematic |
+| trimmed I1 code, N = 31 and 32 | 21, 28 | 28, 53 | 20, 28 | 1 to 62 | model |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 82.1, 82.1 | 84.7, 84.1 | 83.3, 83.9 | ≥ 30 | schematic |
+| average fine step (kHz) | 10.1, 10.0 | 13.2, 12.4 | 8.3, 8.9 | ≤ 50 | schematic |
+| TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | schematic |
+| bandwidth after trim (MHz) | 0.88 to 1.15 | 0.94 to 1.13 | 0.91 to 1.245 | 0.75 to 1.25 | model |
+| peaking after trim (dB) | 0.78 | 0.74 | 0.76 | ≤ 1 | model |
+| worst cold start to lock (µs) | 20.24 | 4 of 72 starts end in calfail | 24.83 | ≤ 20 | model |
+| dead oscillator ends in calfail | yes | yes | yes | yes | model |
 
-The transistor runs are noiseless, so their phase error is no measure of random jitter.
+The bandwidth and peaking are taken at both N and at both ends of the band-tracking window
+(fine 384 and 639). The logic bench at tt gives lol 51 reference periods after the reference
+stops, and 14 of its 15 cases pass. The case that fails is a part at 0.7 G* before trim, which
+reaches the end of the I1 DAC.
+
+The transistor runs of the loop start in lock and are compared with the model on a phase step of
+ten TDC steps. Their figures are in the design notes on closing the loop. The runs are
+noiseless, so their phase error is no measure of random jitter.
 
 ## Blocks
 
@@ -88,6 +100,8 @@ run with `benches/run.sh BENCH CORNER`.
 | buf_cml | single-ended swing into the sampling switch (V) | 0.89 | 0.85 | 0.85 | `buf_cml_tb.sp` |
 | buf_cml | power (mW) | 8.2 | 7.0 | 9.0 | `buf_cml_tb.sp` |
 | tdc | step (ps) | 9.72 | 13.24 | 7.90 | `tdc_tb.sp` sweep |
+| ref_buf and tdc | dither span (steps) and widest gap between dithered thresholds (step) | 1.27, 0.169 | 1.09, 0.143 | 1.33, 0.189 | `tdc_dither_tb.sp` |
+| ref_buf | delay at dither code 0 and 7 (ps) | 130, 141 | 158, 169 | 107, 115 | `ref_buf_tb.sp` |
 | tdc | stop delay at count 16 (ps) | 174 | 257 | 133 | `tdc_tb.sp` sweep |
 | divider | division at N = 31 and 32 | 31.00, 32.00 | 31.00, 32.00 | 31.00, 32.00 | `div_tb.sp` |
 | divider | input edge to feedback edge (ps) | 757 | 989 | 609 | `div_tb.sp` |
@@ -100,16 +114,16 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
 
 ## Known limits of this release
 
-- The loop is closed on transistors at tt alone. The ss and ff corners have block figures but
-  no loop presets yet.
-- Band search, refine, the gain measurement, the I1 trim and the watchdog are not built, so the
-  bandwidth, lock time and loss-of-lock figures are not available.
-- No phase noise, jitter or spur figure exists yet. The transistor runs are noiseless, and
-  their phase errors are never random jitter.
+- The I1 DAC's top code does not reach the trim at ss (N = 32) or from 0.7 G* at tt, and it
+  sources I1 into a 1:1 mirror (design review P-3, P-8).
+- The cold start takes more than 20 µs at tt and ff in the worst case.
+- The tank drifts for tens of nanoseconds after the start, which spoils the short transistor
+  runs' agreement with the model at some corners, and at ff the loop deck finds no operating
+  point.
+- No phase noise, jitter or spur figure exists yet.
 - The coarse band does not cover 3.45 to 4.15 GHz at ss and ff, though both output
   frequencies are inside it (design review B-4).
 - The first divider cell's modulus timing has little margin between tt and ff (design review
   B-3).
-- The I1 DAC draws I1 itself from the supply (design review B-5).
 
 Every open item is listed in `signoff/pending` with its reason.
