@@ -158,6 +158,37 @@ gives (1.31 MHz for 201 codes at tt N = 32, 1.65 MHz for 200 codes at tt N = 31)
 kick takes the code 200 codes down, to the bottom of the fit's range of 384 to 640 or below it,
 where the fine bank's local gain is lower. The model is fitted with a linear bank.
 
+### Results in CI
+
+Figures of the loop bench in the CI run of this release, with the dithered reference buffer, the
+calibrating logic started with PRESET_LOCKED and band tracking in the central quarter. The ff
+runs stop in the first fit, where the DCO deck finds no operating point (see Failures met).
+
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | kind |
+|---|---|---|---|---|---|
+| TDC step from the two-point fit (ps) | 9.91 | 9.91 | 16.44 | 16.44 | schematic |
+| lock code after the held run | 568 | 415 | 614 | 562 | schematic |
+| first feedback edge from the setpoint (steps) | 0.025 | 0.014 | 0.150 | 0.165 | schematic |
+| drift before the step (steps a period) | −0.003 | −0.082 | 0.113 | 0.046 | schematic |
+| lock flag held | yes | yes | yes | yes | schematic |
+| response at the step, after 10 periods (ps) | −91.7, −65.7 | −92.6, −87.0 | −156.8, −103.6 | −157.1, −137.8 | schematic |
+| model response after 10 periods (ps) | −67.3 | −71.1 | −124.5 | −133.1 | model |
+| gap_pct, gain_error_pct | 7.6, −9.8 | 18.2, −71.9 | 12.8, +43.5 | 5.7, −30.3 | both |
+| model_error_pct (limit 20) | 9.8 | 71.9 | 43.5 | 30.3 | both |
+| settling run locked | 1 | 1 | 1 | 0 | model |
+| count_error (W = 8) | 0 | 0 | 0 | 0 | schematic |
+| power_mw (logic excluded) | 25.26 | 25.47 | 24.75 | 26.36 | schematic |
+| CPU of the fits, held run and transistor run (s) | 536, 508, 2225 | 520, 513, 2288 | 508, 469, 2110 | 503, 473, 2207 |  |
+| locked | 1 | 0 | 0 | 0 | both |
+
+At tt N = 32 the tank rose from 3840.02 to 3840.77 MHz over the five periods before the step
+with the fine code steady, and after the proportional kick of about 200 codes it sat only
+0.1 MHz below the target and rose again by about 0.1 MHz a period. The feedback phase therefore
+did not come back within ten periods, and row lock_typical is missed. At ss the two-point TDC
+fit is wrong, because the buffered reference is now about 60 ps slower and the stop delay of
+100 ps reads a count of 0. The step of 16.4 ps against 12.4 ps from the model bench's sweep
+moves the setpoint and the model's step, so the ss figures above are not a fair test yet.
+
 ## Run time
 
 The whole IP has about 2,500 MOSFETs, of which the TDC holds about 1,200, and ngspice solves
