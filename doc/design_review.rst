@@ -368,9 +368,11 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - Loop bench at every corner and N. Status: cause found and built. The logic
        bridges hold every code at zero through the operating point, so the codes and I1
        settle after the start; the fit bench now starts the same way and agrees with the
-       loop's held run within 0.07 MHz at tt. The tank still drifts by up to 0.25 MHz a
-       period after the start, so the drift limit and the agreement row miss at some
-       corners, listed.
+       loop's held run within 0.07 MHz at tt. The tank itself keeps settling for tens of
+       nanoseconds after the oscillation starts (0.1 to 0.25 MHz a period), so in CI the
+       run at tt and N = 32 did not correct the step within ten periods and row
+       ``lock_typical`` is missed; the drift and agreement misses at the other corners
+       are listed.
    * - L-6
      - The first divider cell loads the tank by an amount that depends on its state (8.6 MHz
        between reset and running at tt), so a load that follows the swallow pattern repeats
@@ -419,8 +421,8 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - Loop bench at every corner and N. Status: built. The held run gives the lock code
        and the reference placement, and div_rst is released at the crest of the tank
        swing, a quarter cycle from either zero crossing, because the first divider cell
-       is clocked by both. The first feedback edge landed within 0.02 step of the
-       setpoint at tt and ss.
+       is clocked by both. The first feedback edge landed within 0.025 step of the
+       setpoint at tt in CI.
    * - P-5
      - The largest gap between trajectories cannot see a gain error: over 10 periods gains of
        1.2, 1.5 and 2 times nominal give gaps of 6%, 14% and 26% of the step.

@@ -34,8 +34,7 @@ proves lock and frequency on silicon.
 Figures of this release. Schematic figures come from ngspice on the hand-written cells with
 estimated wire loads, and model figures come from the C++ loop model fitted at the corner to
 block runs made in the same bench. Nothing is drawn yet, so no figure is extracted. The model
-bench's figures are those of the CI run of this release, and the loop figures those of the runs
-recorded in the loop notes. The datasheet and the design notes give every corner.
+bench's figures are those of the CI run of this release. The datasheet and the design notes give every corner.
 
 | figure | tt | ss | ff | limit | run | kind |
 |---|---|---|---|---|---|---|
@@ -51,11 +50,12 @@ recorded in the loop notes. The datasheet and the design notes give every corner
 | logic bench cases failed | 1 of 15 | | | 0 | logic bench | model |
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
 
-The transistor loop runs start in lock and take a phase step of ten TDC steps. In the runs
-recorded in the loop notes, count_error was 0 at tt and ss, the supply power 24.1 to 25.4 mW
-(logic excluded), and the agreement with the model 16.0% at tt and N = 31 and 25 to 75%
-elsewhere, because the tank still drifts after the start. At ff the loop deck finds no
-operating point on the fine bank's varactor.
+The transistor loop runs start in lock and take a phase step of ten TDC steps. In the CI run
+of this release count_error was 0 at tt and ss, the supply power 24.7 to 26.4 mW (logic
+excluded), and the agreement with the model 9.8% at tt and N = 31. At tt and N = 32 the tank
+was still rising by about 0.1 MHz a period after the start, the phase did not come back within
+ten periods of the step, and the row for lock at the typical corner is missed. At ff the loop
+deck finds no operating point on the fine bank's varactor. The loop notes give every figure.
 
 Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and three of
 the four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
