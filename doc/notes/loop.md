@@ -282,3 +282,11 @@ edge drifted by 5 to 10 ps a period, the fine code ran from rail to rail, the lo
 rose, and the step was judged against the phase trend before it. Such a judgement passes a loop
 whose gain is wrong by a factor of two. The run now starts in lock from a held run of its own
 netlist and is judged on its drift, its lock flag and its agreement with the model.
+
+### Held run refused for the varactor's message
+
+The first loop runs on the merged benches stopped after the held run at tt, because
+`benches/run.sh` passed over the varactor's cosh message only when true gmin stepping had found
+the operating point, and the whole IP's operating point comes from dynamic gmin stepping. The
+message is now passed over once either gmin stepping completes, and a stepping that fails still
+stops the run.

@@ -422,6 +422,11 @@ and the divider's first period after release ignores p and ext.
 
 ## Failures met
 
+**Phase step during calibration.** With the fitted DCO law at tt the calibration took 16 µs,
+and the model tests put the reference phase step at period 1200 (10 µs), in the middle of the
+trim, so the step response and the lock point read 7 ps and 4 ps off. The step is now at period
+3000 of 4000 in `model/typical.params`.
+
 **Logic bench object deleted.** The logic bench's object file was first built into the folder of
 the Verilated library, whose rule empties that folder when the RTL changes, so the first link
 after an RTL edit failed. The object now lives with the other objects.
