@@ -114,6 +114,9 @@ cwoutn outn 0 50f $ wire estimate
 rsample sample 0 1k
 
 .ic v(ta)=1.1 v(tb)=0.7
+* the counter's toggle stages are bistable at the operating point, and at ff and -40 c gmin
+* stepping does not settle them; they start cleared, as after clr
+.ic v(k0)=0 v(k1)=0 v(k2)=0 v(k3)=0 v(k4)=0 v(k5)=0 v(k6)=0 v(k7)=0 v(k8)=0 v(k9)=0 v(k10)=0 v(k11)=0
 
 .options method=trap noopiter klu
 .control

@@ -87,14 +87,24 @@ if [ "$fine_fit" -lt 64 ] || [ "$fine_fit" -gt 960 ]; then
   echo "loop.sh: fine lock code $fine_fit outside the preset band at $corner" >&2; exit 1
 fi
 
-for delay in 100 250; do
+# two delays inside the thermometer's range at the corner: the slow reference buffer of ss moves
+# the count's zero about 30 ps later than at tt, where a delay of 100 ps reads 3
+read -r tdc_low tdc_high <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 100 250
+ss 175 325
+ff 100 250")"
+for delay in $tdc_low $tdc_high; do
   RUN_DIR=$dir/tdc_$delay "$root/benches/run.sh" benches/tdc_tb.sp "$corner" \
     delay_ps="$delay" > "$dir/tdc_$delay.txt"
 done
-count_low=$(figure count "$dir/tdc_100.txt")
-count_high=$(figure count "$dir/tdc_250.txt")
-delay_low=$(figure pin_delay_ps "$dir/tdc_100.txt")
-delay_high=$(figure pin_delay_ps "$dir/tdc_250.txt")
+count_low=$(figure count "$dir/tdc_$tdc_low.txt")
+count_high=$(figure count "$dir/tdc_$tdc_high.txt")
+delay_low=$(figure pin_delay_ps "$dir/tdc_$tdc_low.txt")
+delay_high=$(figure pin_delay_ps "$dir/tdc_$tdc_high.txt")
+for count in $count_low $count_high; do
+  if [ "$count" -lt 1 ] || [ "$count" -gt 30 ]; then
+    echo "loop.sh: tdc count $count at the end of the thermometer, so the fit would be wrong" >&2; exit 1
+  fi
+done
 read -r tdc_step setpoint_ps <<< "$(calc "a = $count_low; b = $count_high; if (b <= a) exit 1;
   s = ($delay_high - $delay_low) / (b - a); printf \"%.4f %.4f\n\", s, $delay_low + (16 - a) * s")" \
   || { echo "loop.sh: tdc count does not rise with delay" >&2; exit 1; }

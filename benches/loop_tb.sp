@@ -28,6 +28,9 @@ rsample sample 0 1k
 
 * the tank starts from an imbalance, so the operating point is kept
 .ic v(xip.ta)=1.1 v(xip.tb)=0.7
+* the counter's toggle stages are bistable at the operating point, and at ff and -40 c gmin
+* stepping does not settle them; they start cleared, as after clr
+.ic v(xip.count0)=0 v(xip.count1)=0 v(xip.count2)=0 v(xip.count3)=0 v(xip.count4)=0 v(xip.count5)=0 v(xip.count6)=0 v(xip.count7)=0 v(xip.count8)=0 v(xip.count9)=0 v(xip.count10)=0 v(xip.count11)=0
 
 .options method=trap noopiter klu
 .control

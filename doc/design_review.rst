@@ -450,3 +450,51 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - minor
      - A 1:8 mirror.
      - Row ``power``. Status: open, the DAC still sources I1 into a 1:1 mirror, listed.
+
+Findings of the loop bench at the corners
+-----------------------------------------
+
+The CI run of the loop bench at every corner was read, and short runs of
+``benches/dco_fit_tb.sp`` on the schematic traced each miss to its cause (DCO and bias notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - T-1
+     - The plates of coarse bits 6 to 8 were held through 90 kΩ against up to 586 fF of MIM
+       (up to 53 ns), and the open switches rectify the swing, so the tank crept up for about
+       100 ns after start-up.
+     - serious
+     - 45, 22 and 11 kΩ on bits 6, 7 and 8, every plate under 7 ns.
+     - Loop bench: ``drift_steps`` before the step; row ``lock_typical``. Status: see T-2.
+   * - T-2
+     - vbp was the beta multiplier's 50 µA diode under about 9 pF of mirror gates. The tank's
+       start-up kick took some 60 ns to leave it, and the tank climbed 0.1 to 0.17 MHz a
+       reference period through the transistor run, as fast as the loop corrects a 10-step
+       step, so row ``lock_typical`` was missed at tt and N = 32.
+     - serious
+     - vbp from an 8-unit diode on its own NMOS mirror (400 µA), outside the multiplier.
+     - Loop bench: ``drift_steps``; rows ``lock_typical`` and ``model_agreement``. Status:
+       built; the DCO alone settles within 0.03 MHz a period from 33 ns at tt.
+   * - T-3
+     - At ff and −40 °C the loop's fit deck found no operating point. The varactor model
+       printed the errors, but the cause is the counter's twelve bistable toggle stages, which
+       gmin stepping cannot settle at that leakage; without the counter the point is found.
+     - serious
+     - The fit and loop decks start the counter's outputs cleared by ``.ic``, as after clr.
+     - Loop bench at ff; rows ``lock_corners``, ``count_selftest``, ``model_agreement``.
+       Status: built; the fit deck finds its operating point at ff.
+   * - T-4
+     - At ss the slower reference buffer moves the TDC's zero about 30 ps later, so the two-point
+       fit at 100 and 250 ps read a count of 0 at its first delay and the setpoint and the step
+       came out wrong.
+     - serious
+     - Delays chosen per corner (ss 175 and 325 ps), and the bench fails when a count lies at
+       either end of the thermometer.
+     - Loop bench at ss. Status: built.

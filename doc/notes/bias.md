@@ -6,6 +6,8 @@ The reference is a beta multiplier. A pair of unit PMOS devices (w=8 l=0.5) mirr
 
 The start-up circuit is a weak pull-up (pfet w=0.42 l=8) on a node that turns on an NMOS from vbp to vss. In the zero-current state vbn is low, the node is pulled high and vbp is pulled down until current flows. Once vbn is up, an NMOS on vbn holds the node at about 16 mV, so the start-up device is off in normal operation.
 
+vbp is not the multiplier's own diode. The DCO's top source and the I1 DAC hang about 9 pF of gate on it, and on the multiplier's 50 uA diode the tank's start-up kick took some 60 ns to die away, because the multiplier's positive feedback slows its recovery (see "Tank drift after start-up" in the DCO notes). The multiplier's PMOS diode now sits on an inner node, vbpc, and vbp is an 8-unit PMOS diode fed by an 8-unit NMOS on vbn (400 uA), which settles vbp in a few nanoseconds and keeps the kick out of the multiplier. The mirror's drain sits at vbp rather than at vbn, which puts a few per cent of channel-length error on the PMOS unit current; the DCO's amplitude and the I1 trim absorb it.
+
 Both outputs feed a few hundred mirror gates in other blocks (the DCO top source, the I1 DAC and the CML tails). Each carries 3.2 pF of MIM (40 x 40 um), vbp to vdd and vbn to vss, to hold it against drain kickback from those mirrors.
 
 | port | direction | function |
@@ -19,13 +21,13 @@ The testbench ramps the supply from 0 to vdd in 1 us and loads vbp with 200 unit
 
 | corner | iunit_p_ua | iunit_n_ua | power_mw | started | start_us |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 49.9 | 50.4 | 0.185 | 1 | 1.00 |
-| ss, 1.71 V, 125 C | 53.2 | 53.6 | 0.186 | 1 | 1.08 |
-| ff, 1.89 V, -40 C | 48.2 | 48.7 | 0.188 | 1 | 0.95 |
-| ss, 1.71 V, -40 C | 32.8 | 33.1 | 0.116 | 1 | 0.92 |
-| ff, 1.71 V, 125 C | 76.2 | 76.7 | 0.267 | 1 | 1.04 |
+| tt, 1.8 V, 27 C | 47.3 | 50.4 | 0.884 | 1 | 0.94 |
+| ss, 1.71 V, 125 C | 50.8 | 53.6 | 0.900 | 1 | 0.97 |
+| ff, 1.89 V, -40 C | 45.3 | 48.7 | 0.888 | 1 | 0.91 |
+| ss, 1.71 V, -40 C | 30.4 | 33.1 | 0.550 | 1 | 1.00 |
+| ff, 1.71 V, 125 C | 71.0 | 76.7 | 1.264 | 1 | 0.93 |
 
-These are schematic figures from `benches/iref_tb.sp`. The last two rows were run with the corner's models and the supply and temperature overridden (`TEMP=-40`, and `VDD=1.71 TEMP=125`). The current of a constant-gm reference follows 1/(mobility x R^2), so it tracks the corner's temperature far more than its process. Over the two nominal corners it stays within 7% of 50 uA, and over the crossings it spans 33 to 77 uA. A block that needs an absolute current, such as a CML tail, must carry margin for that span.
+These are schematic figures from `benches/iref_tb.sp`, run again with the vbp output branch (the PMOS unit current is 5% lower than the NMOS one, the mirror's channel-length error; the power includes the 400 uA branch). The last two rows were run with the corner's models and the supply and temperature overridden (`TEMP=-40`, and `VDD=1.71 TEMP=125`). The current of a constant-gm reference follows 1/(mobility x R^2), so it tracks the corner's temperature far more than its process. Over the nominal corners it stays within 10% of 50 uA, and over the crossings it spans 30 to 77 uA. A block that needs an absolute current, such as a CML tail, must carry margin for that span.
 
 ## i1dac
 

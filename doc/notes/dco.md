@@ -44,9 +44,11 @@ with an NMOS switch of 2^k identical 0.42/0.15 µm fingers. The LSB tile is a 1 
 (2.6 fF). Larger bits are 1 µm wide strips (bits 1 to 4) or repeated 32-tile strips (bits 5 to
 8). This keeps the MIM edge term in proportion to the weight, so the steps stay monotonic when
 the MIM width offset moves at the cap corners. The switch fingers use unshared diffusion for the
-same reason. The plates between MIM and switch are tied to vss through 90 kΩ, so a closed switch
-sees the full supply as gate drive. An open switch sees its plates swing about 0.3 V below
-ground, which the junctions tolerate.
+same reason. The plates between MIM and switch are tied to vss through xhigh_po resistors, so a
+closed switch sees the full supply as gate drive. An open switch sees its plates swing about
+0.3 V below ground, which the junctions tolerate. The resistor of bits 0 to 5 is 90 kΩ; bits 6,
+7 and 8 use 45, 22 and 11 kΩ, so that every plate settles with a time constant under 7 ns (see
+"Tank drift after start-up" below). An open bit-8 plate then costs about 3% of the tank's loss.
 
 Each coarse input drives one inverter whose output is the switch gate, so a low bit closes the
 switch and puts the unit into the tank.
@@ -180,3 +182,26 @@ The first whole-IP run kept the 40 fF estimate inside the `dco` subcircuit while
 divider and buffer were also connected. The DCO ran 49 MHz below the fitted frequency, beyond
 the fine range, and the loop could not pull in. The estimate left `top/dco.sp` and now sits in
 the DCO benches only.
+
+### Tank drift after start-up
+
+The loop bench at tt and N = 32 failed in CI because the tank kept climbing 0.1 to 0.17 MHz a
+reference period for the whole run, about as fast as the loop corrects a 10-step phase step.
+Runs of `benches/dco_fit_tb.sp` at tt (coarse 307, fine 415, I1 code 28, divider released at
+22.09 ns, 60 to 120 ns long, schematic) found two causes:
+
+- The plates of coarse bits 6 to 8 were held through 90 kΩ against 147 to 586 fF of MIM, time
+  constants of 13 to 53 ns, and the open switches' junctions rectify the swing, so the plates
+  crept for about 100 ns. With 45, 22 and 11 kΩ the late part of the drift halved (0.08 to
+  0.04 MHz a period between 80 and 120 ns). Biasing the open plates at vdd/2 through a switched
+  inverter was tried as well and was worse (0.3 MHz a period): the 125 kΩ divider that made
+  vdd/2 recharged every plate's MIM with a time constant of over 100 ns.
+- The DCO's top source and the I1 DAC hang about 9 pF of gate on vbp, which was the 50 µA diode
+  inside the beta multiplier. The tank's start-up pulled vbp down 7 mV and the multiplier's
+  positive feedback loop brought it back over some 60 ns. With vbp and vbn held by ideal
+  sources the tank settled within 0.03 MHz a period by 30 ns. vbp now comes from an 8-unit
+  diode on its own NMOS mirror (400 µA), outside the multiplier (see the bias notes).
+
+With both changes the same run settles within 0.08 and then 0.03 MHz a period after 33 ns and
+stays within 0.03 MHz to 60 ns. Both changes move the bands up: the coarse presets of the loop
+bench went down by two codes at tt (3.84 GHz: 307 to 305).
