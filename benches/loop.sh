@@ -268,7 +268,11 @@ echo "lock_held = $lock_held"
 n32_control=$((n32 * 2))
 writes="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_lock % 256))"
 writes="$writes 5:$((fine_lock / 256)) 6:$i1_code 0:$n32_control"
-model_args=(--set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse"
+# the bench fits the DCO at the preset coarse code alone, so the model holds the fine range
+# constant over coarse codes (the tt slope of typical.params, taken 240 codes away from its
+# reference at ff, would turn the range's sign); these runs stay on the preset code or the next
+law_args=(--set dco_range_coarse_slope=0)
+model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse"
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")"
   --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
   --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")"
@@ -309,7 +313,7 @@ echo "correction_ok = $correction_ok"
 echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 
 # settling run: the model from the preset codes through acquisition, the step and lock
-"$bin/adpll_model" "$root/model/typical.params" \
+"$bin/adpll_model" "$root/model/typical.params" "${law_args[@]}" \
   --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse" \
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")" \
   --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")" \

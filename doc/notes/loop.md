@@ -21,7 +21,10 @@ load as the loop has them, at the loop deck's maximum step of 5 ps. Its code, I1
 reset inputs start at zero and switch 31 ps into the run, and div_rst is released at the time
 the loop releases it, because the loop's logic bridges do the same (see Fit bench against the
 loop). The frequency is taken from 1 to 5 ns after the release. The TDC step and the pin delay
-at which it reads 16 (the setpoint) come from `benches/tdc_tb.sp` at delays of 100 and 250 ps.
+at which it reads 16 (the setpoint) come from `benches/tdc_tb.sp` at two delays, 100 and 250 ps
+at tt and ff and 175 and 325 ps at ss, where the slower reference buffer moves the count's zero
+about 30 ps later. The bench fails if either count lies at an end of the thermometer (0 or 31
+and above), since the line through them would then be wrong.
 
 The coarse and I1 presets in `benches/loop_presets.txt` put the loop's frequency at fine code 512
 within 5 MHz of the output at tt and ss. The fine code is found at run time.
@@ -261,6 +264,12 @@ and without the initial condition all failed the same way. The ff presets in
 `benches/loop_presets.txt` are therefore the DCO bench's coarse codes moved by the load estimate
 and have not been run, and the loop bench fails at ff in its first fit.
 
+The varactor only printed the errors. The same deck finds its operating point at ff once the
+counter is taken out: its twelve toggle stages are bistable at the operating point, and at
+−40 °C the leakage is too small for gmin stepping to settle them. The fit and loop decks now
+start the counter's outputs at zero by `.ic`, as after its clear, and the fit deck's operating
+point at ff comes from true gmin stepping (design review T-3).
+
 ### The tank still settles during the transistor run
 
 The misses of tt N = 32 and ss N = 31 and the agreement at three of the four points come from
@@ -273,6 +282,12 @@ resistors cut from 90 to 9 kΩ moved by −0.04 MHz from 23 to 39 ns, against �
 90 kΩ, so the plates' bias sets the long tail of the settling. A shorter plate time constant is
 a change to `dco_coarse`, and a bias wait long enough to outlast the settling would cost about
 100 s a period. Neither has been made.
+
+In the next release both causes were found and fixed in the circuits (design review T-1 and
+T-2, and "Tank drift after start-up" in the DCO notes): the plates of coarse bits 6 to 8 now
+settle in under 7 ns, and vbp comes from its own 8-unit diode rather than from inside the beta
+multiplier, which took some 60 ns to recover from the tank's start-up. The loop bench's drift
+before the step is now 0.005 to 0.05 steps a period at tt and ss.
 
 ### The first transistor runs started in acquisition
 
