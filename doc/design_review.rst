@@ -329,8 +329,8 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - The transistor run starts in lock and is compared with the model on the same step.
      - Loop bench: drift before the step printed and bounded, row ``model_agreement`` at
        every corner and N. Status: built. The transistor run starts in lock at gear x1
-       and prints its drift before the step; the agreement figure is listed where it
-       misses (see the loop notes).
+       and prints its drift before the step; in the runs of this release before CI the
+       agreement was 6.8 to 10.6% at every corner and N (loop notes).
    * - L-2
      - The trim law and the model's DCO law assumed R ∝ I1². Measured, R grows about as
        I1^0.8 (6.6, 9.6 and 12.8 MHz at 1.5, 2.5 and 3.5 mA) and the frequency moves about
@@ -369,10 +369,10 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
        bridges hold every code at zero through the operating point, so the codes and I1
        settle after the start; the fit bench now starts the same way and agrees with the
        loop's held run within 0.07 MHz at tt. The tank itself keeps settling for tens of
-       nanoseconds after the oscillation starts (0.1 to 0.25 MHz a period), so in CI the
-       run at tt and N = 32 did not correct the step within ten periods and row
-       ``lock_typical`` is missed; the drift and agreement misses at the other corners
-       are listed.
+       nanoseconds after the oscillation starts (0.1 to 0.25 MHz a period), so in the
+       previous release's CI run tt and N = 32 did not correct the step within ten periods.
+       That settling is fixed (T-1, T-2): the drift before the step is now 0.005 to 0.054
+       step a period at every corner and N.
    * - L-6
      - The first divider cell loads the tank by an amount that depends on its state (8.6 MHz
        between reset and running at tt), so a load that follows the swallow pattern repeats
@@ -472,7 +472,8 @@ The CI run of the loop bench at every corner was read, and short runs of
        100 ns after start-up.
      - serious
      - 45, 22 and 11 kΩ on bits 6, 7 and 8, every plate under 7 ns.
-     - Loop bench: ``drift_steps`` before the step; row ``lock_typical``. Status: see T-2.
+     - Loop bench: ``drift_steps`` before the step; row ``lock_typical``. Status: built;
+       with 45, 22 and 11 kΩ the drift from 80 to 120 ns halved, and the rest was T-2.
    * - T-2
      - vbp was the beta multiplier's 50 µA diode under about 9 pF of mirror gates. The tank's
        start-up kick took some 60 ns to leave it, and the tank climbed 0.1 to 0.17 MHz a
@@ -481,7 +482,9 @@ The CI run of the loop bench at every corner was read, and short runs of
      - serious
      - vbp from an 8-unit diode on its own NMOS mirror (400 µA), outside the multiplier.
      - Loop bench: ``drift_steps``; rows ``lock_typical`` and ``model_agreement``. Status:
-       built; the DCO alone settles within 0.03 MHz a period from 33 ns at tt.
+       built; the DCO alone settles within 0.03 MHz a period from 33 ns at tt, and the loop
+       bench runs of this release lock at every corner and N with a drift of 0.005 to
+       0.054 step a period.
    * - T-3
      - At ff and −40 °C the loop's fit deck found no operating point. The varactor model
        printed the errors, but the cause is the counter's twelve bistable toggle stages, which
@@ -489,7 +492,8 @@ The CI run of the loop bench at every corner was read, and short runs of
      - serious
      - The fit and loop decks start the counter's outputs cleared by ``.ic``, as after clr.
      - Loop bench at ff; rows ``lock_corners``, ``count_selftest``, ``model_agreement``.
-       Status: built; the fit deck finds its operating point at ff.
+       Status: built; the fit and loop decks find their operating points at ff, and the
+       runs of this release lock at ff for both N.
    * - T-4
      - At ss the slower reference buffer moves the TDC's zero about 30 ps later, so the two-point
        fit at 100 and 250 ps read a count of 0 at its first delay and the setpoint and the step
@@ -497,4 +501,13 @@ The CI run of the loop bench at every corner was read, and short runs of
      - serious
      - Delays chosen per corner (ss 175 and 325 ps), and the bench fails when a count lies at
        either end of the thermometer.
-     - Loop bench at ss. Status: built.
+     - Loop bench at ss. Status: built; the fit reads 13.6 ps at ss and both runs lock.
+   * - T-5
+     - The loop bench gave its model the fine range's slope over coarse codes from the tt fit
+       about code 305; at ff the preset for 3.72 GHz is code 65, and that slope turned the
+       range's sign within the coarse range, so the model refused to run.
+     - minor
+     - The loop bench, which fits one coarse code, holds the fine range constant over coarse
+       codes in its model runs.
+     - Loop bench at ff and N = 31. Status: built; the run's model figures were taken again
+       from the same simulation output and it locks.

@@ -78,24 +78,36 @@ The bandwidth and peaking are taken at both N and at both ends of the band-track
 stops, and 14 of its 15 cases pass. The case that fails is a part at 0.7 G* before trim, which
 reaches the end of the I1 DAC.
 
-The transistor runs of the loop start in lock and are compared with the model on a phase step of
-ten TDC steps. Their figures are in the design notes on closing the loop. The runs are
-noiseless, so their phase error is no measure of random jitter.
+The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
+logic in Icarus through d_cosim) start in lock and are compared with the model on a phase step
+of ten TDC steps. Figures of the runs made on this release before its CI run, one a corner and
+N; the design notes on closing the loop give every figure. The runs are noiseless, so their
+phase error is no measure of random jitter.
+
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit | kind |
+|---|---|---|---|---|---|---|---|---|
+| locked (lock held, step corrected, drift under 0.1 step a period) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | both |
+| drift before the step (steps a period) | −0.032 | −0.050 | 0.040 | 0.005 | −0.054 | −0.035 | ±0.1 | schematic |
+| model_error_pct | 9.4 | 8.3 | 7.7 | 6.8 | 9.2 | 10.6 | ≤ 20 | both |
+| count_error of the self-test (W = 8) | 0 | 0 | 0 | 0 | 0 | 0 | ≤ 1 | schematic |
+| supply power, logic excluded (mW) | 25.1 | 25.3 | 24.1 | 24.3 | 26.0 | 26.2 | ≤ 90 at tt | schematic |
 
 ## Blocks
 
 Schematic figures of each block on its own bench, with the run that made them. Each bench is
-run with `benches/run.sh BENCH CORNER`.
+run with `benches/run.sh BENCH CORNER`. The DCO rows from `dco_tb.sp` were made before the
+coarse plates and vbp were changed to settle after start-up (DCO notes) and were not run again;
+the band, iref and loop figures are of this release.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| DCO | coarse band (GHz) | 3.39 to 4.27 | 3.18 to 4.06 | 3.65 to 4.49 | `dco_band_tb.sp` |
+| DCO | coarse band (GHz) | 3.38 to 4.25 | 3.17 to 4.04 | 3.63 to 4.47 | `dco_band_tb.sp` |
 | DCO | fine range R at 3.84 GHz, I1 = 2.5 mA (MHz) | 9.51 | 9.63 | 9.32 | `dco_tb.sp` |
 | DCO | Kdco at mid code, 3.84 GHz (kHz a code) | 9.14 | 9.53 | 8.81 | `dco_tb.sp` |
 | DCO | coarse step at 3.84 GHz (MHz) | 1.73 | 2.15 | 1.34 | `dco_tb.sp` |
 | DCO | amplitude at 3.84 GHz, differential peak (V) | 0.81 | 0.77 | 0.84 | `dco_tb.sp` |
 | DCO | Itop (mA) | 3.88 | 3.87 | 3.90 | `dco_tb.sp` |
-| iref | unit current (µA) | 49.9 | 53.2 | 48.2 | `iref_tb.sp` |
+| iref | PMOS and NMOS unit current (µA) | 47.3, 50.4 | 50.8, 53.6 | 45.3, 48.7 | `iref_tb.sp` |
 | i1dac | I1 at code 0 and 63 (mA) | 1.36, 3.89 | 1.38, 3.90 | 1.35, 3.86 | `i1dac_tb.sp` |
 | buf_cml | single-ended swing into the sampling switch (V) | 0.89 | 0.85 | 0.85 | `buf_cml_tb.sp` |
 | buf_cml | power (mW) | 8.2 | 7.0 | 9.0 | `buf_cml_tb.sp` |

@@ -107,8 +107,15 @@ cycles after 8 ns.
 
 | band | tt | ss | ff |
 |---|---|---|---|
-| coarse code 0 (GHz) | 3.392 | 3.180 | 3.648 |
-| coarse code 511 (GHz) | 4.270 | 4.060 | 4.492 |
+| coarse code 0 (GHz) | 3.381 | 3.171 | 3.634 |
+| coarse code 511 (GHz) | 4.249 | 4.042 | 4.468 |
+| coarse code nearest 3.72 GHz | 236 | 360 | 67 |
+| coarse code nearest 3.84 GHz | 306 | 419 | 155 |
+| coarse step there, 3.72 and 3.84 GHz (MHz) | 1.58, 1.72 | 2.01, 2.01 | 1.47, 1.57 |
+
+The band table was run again after the plate and bias change of "Tank drift after start-up"
+(`benches/dco_band_tb.sp` at each corner, schematic). The first table is from the bank before
+that change and was not run again; the change moves the bands by one or two coarse codes.
 
 Both signs are positive at every point run. At ss with coarse code 0 the amplitude falls to
 0.28 V and start-up takes 8.1 ns, because the fully switched-in bank has a Q near 15. At ff with

@@ -111,6 +111,35 @@ zero and div_rst released at the loop's time, the fit bench agrees with the loop
 
 ## Results
 
+Figures of `benches/loop.sh` on the schematic, one run a corner and N made by the script
+directly on this release before its CI run, with the coarse plates and vbp changed to settle
+after start-up (DCO notes, design review T-1 to T-4). The model figures are from the C++ model
+fitted in the same run. The model-side figures were taken again from the same simulation output
+after the bench stopped at ff N = 31 (see "The model's fine range turned sign at ff" below); the
+transistor figures are those of the runs.
+
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | kind |
+|---|---|---|---|---|---|---|---|
+| fitted Kdco (kHz a code) | 9.95 | 9.07 | 12.01 | 9.98 | 8.83 | 8.37 | schematic |
+| TDC step from the two-point fit (ps) | 9.91 | 9.91 | 13.64 | 13.64 | 7.89 | 7.89 | schematic |
+| lock code after the held run | 489 | 502 | 546 | 551 | 451 | 500 | schematic |
+| first feedback edge from the setpoint (steps) | −0.013 | 0.030 | 0.030 | 0.042 | 0.014 | 0.091 | schematic |
+| drift before the step (steps a period) | −0.032 | −0.050 | 0.040 | 0.005 | −0.054 | −0.035 | schematic |
+| lock flag held, largest jump (ps) | yes, 10.4 | yes, 9.9 | yes, 12.5 | yes, 11.3 | yes, 8.9 | yes, 9.0 | schematic |
+| response at the step, after 10 periods (ps) | −91.5, −66.0 | −91.7, −69.0 | −127.4, −94.1 | −127.9, −102.0 | −72.5, −47.2 | −72.0, −48.1 | schematic |
+| model response after 10 periods (ps) | −68.2 | −71.8 | −100.3 | −105.7 | −51.8 | −54.1 | model |
+| gap_pct, gain_error_pct | 8.4, −9.4 | 8.0, −8.3 | 7.7, +0.9 | 6.8, −6.7 | 9.2, +1.0 | 10.6, +6.5 | both |
+| model_error_pct (limit 20) | 9.4 | 8.3 | 7.7 | 6.8 | 9.2 | 10.6 | both |
+| settling run locked, lock after (µs) | 1, 13.5 | 1, 7.8 | 1, 6.8 | 1, 9.8 | 1, 9.9 | 1, 9.7 | model |
+| self-test count for W = 8, count_error | 120, 0 | 128, 0 | 120, 0 | 128, 0 | 120, 0 | 128, 0 | schematic |
+| power_mw (logic excluded) | 25.12 | 25.32 | 24.12 | 24.33 | 26.03 | 26.19 | schematic |
+| CPU of the fits, held run and transistor run (s) | 571, 564, 2504 | 494, 531, 2634 | 551, 543, 2380 | 548, 526, 2470 | not kept | 638, 669, 2718 | |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | both |
+
+The six runs ran side by side with a model bench on the eight cores.
+
+## Results of the first closed loop
+
 Figures of `benches/loop.sh` on the schematic. The tt runs were made by `signoff sim` for both N
 and ss by the script directly. Those runs stopped after the transistor run on two bench faults
 (see Failures met), so the figures after the transistor run were taken by the corrected script
@@ -161,9 +190,9 @@ gives (1.31 MHz for 201 codes at tt N = 32, 1.65 MHz for 200 codes at tt N = 31)
 kick takes the code 200 codes down, to the bottom of the fit's range of 384 to 640 or below it,
 where the fine bank's local gain is lower. The model is fitted with a linear bank.
 
-### Results in CI
+### The previous release in CI
 
-Figures of the loop bench in the CI run of this release, with the dithered reference buffer, the
+Figures of the loop bench in the CI run of the previous release, with the dithered reference buffer, the
 calibrating logic started with PRESET_LOCKED and band tracking in the central quarter. The ff
 runs stop in the first fit, where the DCO deck finds no operating point (see Failures met).
 
@@ -305,3 +334,13 @@ The first loop runs on the merged benches stopped after the held run at tt, beca
 the operating point, and the whole IP's operating point comes from dynamic gmin stepping. The
 message is now passed over once either gmin stepping completes, and a stepping that fails still
 stops the run.
+
+### The model's fine range turned sign at ff
+
+The first run of the corrected bench at ff and N = 31 stopped after the transistor run, in the
+model. The bench sets the model's coarse reference to the preset code, 65 at ff for 3.72 GHz,
+but took the fine range's slope over coarse codes from `model/typical.params`, a fit at tt about
+code 305; 446 codes above 65 that slope turns the range's sign, which the model refuses. The
+bench fits the DCO at one coarse code only, and its runs stay on that code or the next, so the
+model now holds the fine range constant over coarse codes there. The figures were taken again
+by the corrected script from the same simulation output.
