@@ -210,5 +210,6 @@ Runs of `benches/dco_fit_tb.sp` at tt (coarse 307, fine 415, I1 code 28, divider
   diode on its own NMOS mirror (400 µA), outside the multiplier (see the bias notes).
 
 With both changes the same run settles within 0.08 and then 0.03 MHz a period after 33 ns and
-stays within 0.03 MHz to 60 ns. Both changes move the bands up: the coarse presets of the loop
-bench went down by two codes at tt (3.84 GHz: 307 to 305).
+stays within 0.03 MHz to 60 ns. Both changes move the bands, so the loop bench's presets were
+chosen again by fit runs at fine code 512 (coarse 236 and 305 at tt, 360 and 419 at ss, 65 and
+150 at ff, for 3.72 and 3.84 GHz), which put every lock code between 451 and 551.
