@@ -63,14 +63,14 @@ from schematic runs at the corner, and the loop figures from the C++ model fitte
 
 | figure | tt | ss | ff | limit | kind |
 |---|---|---|---|---|---|
-| trim exponent k (R ∝ I1^k) | 0.87 | 0.69 | 1.10 | | schematic |
-| trimmed I1 code, N = 31 and 32 | 21, 28 | 28, 53 | 20, 28 | 1 to 62 | model |
-| band overlap at 3.72 and 3.84 GHz (% of R) | 82.1, 82.1 | 84.7, 84.1 | 83.3, 83.9 | ≥ 30 | schematic |
-| average fine step (kHz) | 10.1, 10.0 | 13.2, 12.4 | 8.3, 8.9 | ≤ 50 | schematic |
+| trim exponent k (R ∝ I1^k) | 0.81 | 0.59 | 1.08 | | schematic |
+| trimmed I1 code, N = 31 and 32 | 16, 28 | 21, 48 | 17, 25 | 1 to 62 | model |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 81.5, 81.6 | 85.4, 85.7 | 81.6, 79.1 | ≥ 30 | schematic |
+| average fine step (kHz) | 9.4, 10.0 | 12.2, 12.6 | 8.0, 8.5 | ≤ 50 | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | schematic |
-| bandwidth after trim (MHz) | 0.88 to 1.15 | 0.94 to 1.13 | 0.91 to 1.245 | 0.75 to 1.25 | model |
-| peaking after trim (dB) | 0.78 | 0.74 | 0.76 | ≤ 1 | model |
-| worst cold start to lock (µs) | 20.24 | 4 of 72 starts end in calfail | 24.83 | ≤ 20 | model |
+| bandwidth after trim (MHz) | 0.87 to 1.09 | 0.95 to 1.08 | 0.81 to 1.15 | 0.75 to 1.25 | model |
+| peaking after trim (dB) | 0.79 | 0.74 | 0.84 | ≤ 1 | model |
+| worst cold start to lock (µs) | 20.92 | 2 of 72 starts end in calfail | 23.64 | ≤ 20 | model |
 | dead oscillator ends in calfail | yes | yes | yes | yes | model |
 
 The bandwidth and peaking are taken at both N and at both ends of the band-tracking window

@@ -310,46 +310,51 @@ CPU time with that of every run it waited for (`cpu_s`).
 
 ### Results
 
-Figures of the model bench in the CI run of this release (`signoff run signoff/adpll.toml`, one
-run a corner). The law figures and the TDC step come from DCO and TDC runs on the schematic, and
+Figures of the model bench in the CI run of this release (`signoff run signoff/adpll.toml` in
+`.ci/run` on a clean clone, one run a corner). The law figures and the TDC step come from DCO and TDC runs on the schematic, and
 the trim, bandwidth, lock and calfail figures come from the model fitted at the same corner. R
 and Kdco are taken on the 3.84 GHz band, and f(512) is read 9.5 ns after start-up, before the
 bias has settled (see Failures met).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| R at I1 codes 8, 28, 48 (MHz) | 7.06, 9.68, 12.71 | 7.98, 10.26, 12.64 | 6.07, 9.19, 12.70 |
-| Kdco at I1 codes 8, 28, 48 (kHz a code) | 6.86, 9.29, 12.36 | 7.62, 9.86, 12.15 | 5.62, 8.61, 12.36 |
-| f(512) at I1 codes 8, 28, 48 (MHz) | 3834.82, 3840.53, 3845.18 | 3849.38, 3848.57, 3846.76 | 3827.77, 3837.52, 3847.16 |
-| k from R (from Kdco), written to the logic in 1/64 | 0.87 (0.87), 56 | 0.69 (0.70), 44 | 1.10 (1.17), 71 |
-| largest gap between law and runs (kHz) | 334 | 623 | 318 |
+| R at I1 codes 8, 28, 48 (MHz) | 7.33, 9.79, 12.64 | 8.58, 10.73, 12.81 | 6.05, 8.98, 12.47 |
+| Kdco at I1 codes 8, 28, 48 (kHz a code) | 7.04, 9.38, 12.23 | 8.20, 10.28, 12.33 | 5.61, 8.38, 12.09 |
+| f(512) at I1 codes 8, 28, 48 (MHz) | 3831.96, 3841.08, 3848.66 | 3842.30, 3845.33, 3846.79 | 3828.82, 3840.87, 3852.31 |
+| k from R (from Kdco), written to the logic in 1/64 | 0.81 (0.82), 52 | 0.60 (0.61), 38 | 1.08 (1.14), 69 |
+| largest gap between law and runs (kHz) | 800 | 2008 | 490 |
 | TDC step (ps), offset at count 16 (ps) | 9.53, 174.6 | 12.42, 244.9 | 7.84, 135.0 |
 | tank edge to feedback edge (ps) | 744 | 960 | 605 |
-| trimmed I1 code at N = 31 and 32 | 21, 28 | 28, 53 | 20, 28 |
-| band holding 3.72 and 3.84 GHz after calibration | 236, 305 | 353, 416 | 69, 153 |
-| overlap at 3.72 and 3.84 GHz (%) | 82.1, 82.1 | 84.7, 84.1 | 83.3, 83.9 |
-| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 10.10, 9.97 | 13.20, 12.40 | 8.32, 8.85 |
-| local Kdco at fine 384 and 639, N = 31 then 32 (kHz a code) | 8.63, 10.47, 8.29, 10.06 | 11.34, 13.36, 11.50, 13.54 | 6.78, 8.58, 7.56, 9.56 |
-| bandwidth, same order (MHz) | 0.949, 1.153, 0.884, 1.071 | 0.957, 1.129, 0.940, 1.108 | 0.907, 1.149, 0.979, 1.245 |
-| peaking, same order (dB) | 0.74, 0.63, 0.78, 0.67 | 0.73, 0.64, 0.74, 0.65 | 0.76, 0.63, 0.72, 0.59 |
-| cold starts that lock, of 72 | 72 | 68 | 72 |
-| worst lock time (µs) | 20.24 | 33.3 (no lock) | 24.83 |
+| trimmed I1 code at N = 31 and 32 | 16, 28 | 21, 48 | 17, 25 |
+| band holding 3.72 and 3.84 GHz after calibration | 238, 304 | 356, 416 | 70, 152 |
+| overlap at 3.72 and 3.84 GHz (%) | 81.5, 81.6 | 85.4, 85.7 | 81.6, 79.1 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 9.41, 10.03 | 12.17, 12.59 | 8.00, 8.53 |
+| local Kdco at fine 384 and 639, N = 31 then 32 (kHz a code) | 7.91, 9.55, 8.43, 10.18 | 11.25, 12.75, 11.61, 13.16 | 6.05, 7.74, 6.94, 8.87 |
+| bandwidth, same order (MHz) | 0.871, 1.050, 0.899, 1.085 | 0.949, 1.076, 0.949, 1.076 | 0.812, 1.035, 0.899, 1.151 |
+| peaking, same order (dB) | 0.79, 0.68, 0.77, 0.66 | 0.74, 0.67, 0.74, 0.67 | 0.84, 0.69, 0.77, 0.63 |
+| cold starts that lock, of 72 | 72 | 70 | 72 |
+| worst lock time (µs) | 20.92 | 33.33 (no lock) | 23.64 |
 | dead oscillator ends in calfail | 1 | 1 | 1 |
-| CPU and wall time of the bench (s) | 1572, 989 | 1469, 939 | 1611, 997 |
+| CPU and wall time of the bench (s) | 1766, 1103 | 1648, 1034 | 1849, 966 |
 
-The four starts at ss that do not lock are at N = 32 (coarse 64, 128 and 511 with the target a
-third or a half of a coarse step up). Each retrim asks for more I1 than code 63 gives, and the
-logic sets calfail at the DAC's end. This is the case of design review P-3, and the trimmed code
-of 53 at N = 32 shows how little room is left. The worst starts at tt and ff are both at N = 32
-(from coarse 320 at tt and coarse 0 at ff). The model does not print the number of retrims, so
-where their time goes is not traced yet.
+The two starts at ss that do not lock are at N = 32 (coarse 192 and 320, with the target 0.3 of
+a coarse step up). Each retrim asks for more I1 than code 63 gives, and the logic sets calfail
+at the DAC's end. This is the case of design review P-3, and the trimmed code of 48 at N = 32
+shows how little room is left. The model does not print the number of retrims, so where the
+worst starts' time goes is not traced yet.
 
-The bandwidth is met at every corner, N and both ends of the tracking window, with no margin at
-ff (1.245 MHz at N = 32 and fine 639). Before the tracking window was narrowed to 384 to 639
-the same fitted laws gave up to 1.45 MHz at tt and 1.52 MHz at ff at fine 818.
+The bandwidth is met at every corner, N and both ends of the tracking window, the largest being
+1.151 MHz at ff (N = 32, fine 639). Before the tracking window was narrowed to 384 to 639 the
+same fitted laws gave up to 1.45 MHz at tt and 1.52 MHz at ff at fine 818.
 
-The fine step from the admittance is 6 to 9% above R/1023 of the overlap runs at tt and ss and
-within 1% of it at ff. The tank capacitance in that conversion is taken from the coil's 1.52 nH
+These figures are from the DCO with its coarse plates and vbp changed to settle after start-up
+(DCO notes). Against the previous release's CI run the largest gap between the law and its runs
+grew from 334, 623 and 318 kHz to 800, 2008 and 490 kHz at tt, ss and ff. The cause was not
+traced; one candidate is the law runs' linear drift correction, which the settled DCO no longer
+needs. No row uses that figure.
+
+In the previous release's CI run the fine step from the admittance was 6 to 9% above R/1023 of
+the overlap runs at tt and ss and within 1% of it at ff; that comparison was not made again. The tank capacitance in that conversion is taken from the coil's 1.52 nH
 alone.
 
 ## Measurements
