@@ -57,7 +57,7 @@ The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) sta
 and take a phase step of ten TDC steps. In the runs made on this release before its CI run the
 loop locked at tt, ss and ff for both N, with a drift before the step of 0.005 to 0.054 TDC
 steps a period, model agreement of 6.8 to 10.6% (limit 20%), count_error 0 and a supply power
-of 24.1 to 26.2 mW (logic excluded). The previous release missed lock at tt and N = 32 because
+of 24.1 to 26.2 mW (logic excluded), and the CI run on a clean clone gave the same figures. The previous release missed lock at tt and N = 32 because
 the tank climbed 0.1 to 0.17 MHz a period for about 100 ns after start-up; the coarse plates'
 bias and the vbp branch of the reference were the causes (design review T-1 to T-4). The loop
 notes and the datasheet give every figure.

@@ -81,7 +81,8 @@ reaches the end of the I1 DAC.
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
 logic in Icarus through d_cosim) start in lock and are compared with the model on a phase step
 of ten TDC steps. Figures of the runs made on this release before its CI run, one a corner and
-N; the design notes on closing the loop give every figure. The runs are noiseless, so their
+N; the CI run of this release on a clean clone gave the same figures. The design notes on closing
+the loop give every figure. The runs are noiseless, so their
 phase error is no measure of random jitter.
 
 | figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit | kind |
