@@ -130,10 +130,10 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
 - The I1 DAC's top code does not reach the trim at ss (N = 32) or from 0.7 G* at tt, and it
   sources I1 into a 1:1 mirror (design review P-3, P-8).
 - The cold start takes more than 20 µs at tt and ff in the worst case.
-- The tank keeps settling for tens of nanoseconds after the start, so the short transistor run
-  at tt and N = 32 does not correct a phase step within ten periods, the row for lock at the
-  typical corner is missed, and the agreement with the model misses at three of the four runs.
-  At ff the loop deck finds no operating point.
+- Two of 72 model cold starts at ss and N = 32 end in calfail at the DAC's top code (P-3).
+- The transistor runs of the loop are noiseless and ten periods long after a phase step; they
+  check lock, the step response and the agreement with the model, not settling from a cold
+  start, which only the model covers.
 - No phase noise, jitter or spur figure exists yet.
 - The coarse band does not cover 3.45 to 4.15 GHz at ss and ff, though both output
   frequencies are inside it (design review B-4).
