@@ -270,7 +270,7 @@ writes="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine
 writes="$writes 5:$((fine_lock / 256)) 6:$i1_code 0:$n32_control"
 # the bench fits the DCO at the preset coarse code alone, so the model holds the fine range
 # constant over coarse codes (the tt slope of typical.params, taken 240 codes away from its
-# reference at ff, would turn the range's sign); these runs stay on the preset code or the next
+# reference at ff, would turn the range's sign); in these runs the model ends within two codes of the preset
 law_args=(--set dco_range_coarse_slope=0)
 model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse"
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")"

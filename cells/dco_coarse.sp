@@ -88,7 +88,7 @@ xcapa1 ta xa sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ repeats xcapa0
 xcapb0 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa0
 xcapb1 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa1
 xswitch xa gate xb vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=64 ad=7.795 as=7.795 pd=90.88 ps=90.88 $ 64 lsb fingers with unshared diffusion, so the junctions scale with the weight
-xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ 45 kohm: 6.6 ns with the 147 ff plate, settled well before the divider's release
+xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ 44 kohm: about 6.5 ns with the plate's 147 ff of mim, settled well before the divider's release
 xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ matches xbiasa
 .ends dco_coarse_bit6
 
@@ -102,7 +102,7 @@ xcapb1 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa1
 xcapb2 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa2
 xcapb3 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa3
 xswitch xa gate xb vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=128 ad=15.59 as=15.59 pd=181.8 ps=181.8 $ 128 lsb fingers with unshared diffusion, so the junctions scale with the weight
-xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ 22 kohm: 6.5 ns with the 293 ff plate
+xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ 22 kohm: about 6.5 ns with the plate's 293 ff of mim
 xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ matches xbiasa
 .ends dco_coarse_bit7
 
@@ -124,6 +124,6 @@ xcapb5 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa5
 xcapb6 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa6
 xcapb7 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa7
 xswitch xa gate xb vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=256 ad=31.18 as=31.18 pd=363.5 ps=363.5 $ 256 lsb fingers with unshared diffusion, so the junctions scale with the weight
-xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5 $ 11 kohm: 6.5 ns with the 586 ff plate; an off plate then costs about 3% of the tank's loss
+xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5 $ 11 kohm: about 6.5 ns with the plate's 586 ff of mim; an open bit's plates cost an estimated 3% of the tank's loss
 xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5 $ matches xbiasa
 .ends dco_coarse_bit8

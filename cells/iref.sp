@@ -10,7 +10,7 @@ xrs degeneration vss vss sky130_fd_pr__res_high_po_0p69 l=2.95 ; about 1.9 kohm,
 * vbp output branch: the dco's top source and the i1 dac hang about 9 pf of gate on vbp, and on
 * the multiplier's own 50 ua diode that settled in some 60 ns (the loop's positive feedback slows
 * it), so the tank drifted 0.1 mhz a period after start-up. an 8-unit diode on its own nmos
-* mirror settles vbp in about 3 ns and keeps the tank's kick out of the multiplier.
+* mirror gives vbp eight times the current and keeps the tank's kick out of the multiplier.
 xmn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 8x unit nmos, 400 ua
 xmp3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 8x unit pmos diode, the unit's current density
 

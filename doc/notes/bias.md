@@ -6,7 +6,7 @@ The reference is a beta multiplier. A pair of unit PMOS devices (w=8 l=0.5) mirr
 
 The start-up circuit is a weak pull-up (pfet w=0.42 l=8) on a node that turns on an NMOS from vbp to vss. In the zero-current state vbn is low, the node is pulled high and vbp is pulled down until current flows. Once vbn is up, an NMOS on vbn holds the node at about 16 mV, so the start-up device is off in normal operation.
 
-vbp is not the multiplier's own diode. The DCO's top source and the I1 DAC hang about 9 pF of gate on it, and on the multiplier's 50 uA diode the tank's start-up kick took some 60 ns to die away, because the multiplier's positive feedback slows its recovery (see "Tank drift after start-up" in the DCO notes). The multiplier's PMOS diode now sits on an inner node, vbpc, and vbp is an 8-unit PMOS diode fed by an 8-unit NMOS on vbn (400 uA), which settles vbp in a few nanoseconds and keeps the kick out of the multiplier. The mirror's drain sits at vbp rather than at vbn, which puts a few per cent of channel-length error on the PMOS unit current; the DCO's amplitude and the I1 trim absorb it.
+vbp is not the multiplier's own diode. The DCO's top source and the I1 DAC hang about 9 pF of gate on it, and on the multiplier's 50 uA diode the tank's start-up kick took some 60 ns to die away, because the multiplier's positive feedback slows its recovery (see "Tank drift after start-up" in the DCO notes). The multiplier's PMOS diode now sits on an inner node, vbpc, and vbp is an 8-unit PMOS diode fed by an 8-unit NMOS on vbn (400 uA). That gives vbp eight times the current and keeps the kick out of the multiplier; in the DCO run of the DCO notes the tank then settles within 0.03 MHz a period from 33 ns. The mirror's drain sits at vbp rather than at vbn, which puts a few per cent of channel-length error on the PMOS unit current; the DCO's amplitude and the I1 trim absorb it.
 
 Both outputs feed a few hundred mirror gates in other blocks (the DCO top source, the I1 DAC and the CML tails). Each carries 3.2 pF of MIM (40 x 40 um), vbp to vdd and vbn to vss, to hold it against drain kickback from those mirrors.
 

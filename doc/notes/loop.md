@@ -343,6 +343,15 @@ The first run of the corrected bench at ff and N = 31 stopped after the transist
 model. The bench sets the model's coarse reference to the preset code, 65 at ff for 3.72 GHz,
 but took the fine range's slope over coarse codes from `model/typical.params`, a fit at tt about
 code 305; 446 codes above 65 that slope turns the range's sign, which the model refuses. The
-bench fits the DCO at one coarse code only, and its runs stay on that code or the next, so the
-model now holds the fine range constant over coarse codes there. The figures were taken again
+bench fits the DCO at one coarse code only, and its model runs end within two codes of it (ss
+N = 32 ended at 417 from 419), so the model now holds the fine range constant over coarse codes there. The figures were taken again
 by the corrected script from the same simulation output.
+
+### The TDC fit read a count of zero at ss
+
+In the previous release's CI run the two-point TDC fit at ss read a count of 0 at 100 ps, since
+the dithered reference buffer is about 60 ps slower there, so the fitted step came out 16.4 ps
+against 12.4 ps from the model bench's sweep, and the setpoint and the model's step were wrong.
+The delays are now chosen per corner (175 and 325 ps at ss), and the bench fails when either
+count lies at an end of the thermometer. The ss fit of this release reads 13.6 ps (design
+review T-4).
