@@ -15,12 +15,12 @@ constexpr unsigned locked_state = 7;
 // page 1
 constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measured_low = 5,
                    measured_high = 6, band_step_register = 7, refine_gain_register = 8,
-                   result_register = 9, band_live_register = 11;
+                   result_register = 9, band_live_register = 11, curvature_register = 12;
 
 // reset values of the logic
 constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
 constexpr unsigned target_reset = 5842, band_step_reset = 140, refine_gain_reset = 105;
-constexpr unsigned exponent_reset = 51;
+constexpr unsigned exponent_reset = 51, curvature_reset = 25;
 constexpr double kp_reset = 20, ki_reset = 102;
 
 // sum of the squared measurement weights times 128 (the fine step over two)
@@ -109,6 +109,7 @@ public:
         base_.writes_at_start.clear();
         base_.writes_after_lock.clear();
         exponent_code_ = fitted_exponent();
+        curvature_code_ = fitted_curvature();
         alpha_per_code_ = target_kdco(32) / (base_.tdc.step * 32 * base_.ref_frequency * base_.ref_frequency);
     }
 
@@ -117,6 +118,8 @@ public:
 
 private:
     unsigned fitted_exponent() const;
+    unsigned fitted_curvature() const;
+    double middle_gain(const DcoSettings& dco, int coarse, int i1) const;
     void setup(Case& c, unsigned control, long coarse) const;
     void execute(Case& c) const;
     void report(const std::string& name, bool pass, const std::string& detail);
@@ -152,6 +155,7 @@ private:
     const Params& params_;
     LoopSettings base_;
     unsigned exponent_code_ = exponent_reset;
+    unsigned curvature_code_ = curvature_reset;
     double alpha_per_code_ = 0.0;  // alpha for one code a step at the target gain
     int failures_ = 0;
 
@@ -168,6 +172,18 @@ unsigned Bench::fitted_exponent() const {
     double gain_high = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, high);
     double k = std::log(gain_high / gain_low) / std::log((high + offset) / (low + offset));
     return static_cast<unsigned>(std::lround(std::clamp(k, 0.25, 3.9) * 64.0));
+}
+
+// kappa of the model's own law in 2^-16 a code, as the register takes it
+unsigned Bench::fitted_curvature() const {
+    DcoLaw law(base_.dco);
+    return static_cast<unsigned>(std::lround(std::clamp(law.curvature() * 65536.0, 0.0, 63.0)));
+}
+
+// the trim sets the local gain at mid-code, whatever code the loop locks at
+double Bench::middle_gain(const DcoSettings& dco, int coarse, int i1) const {
+    DcoLaw law(dco);
+    return law.fine_gain(coarse, 512.0, i1);
 }
 
 double Bench::fine_gain(const DcoSettings& dco, int coarse, int fine, int i1) const {
@@ -191,6 +207,7 @@ void Bench::setup(Case& c, unsigned control, long coarse) const {
     }
     c.port.write(control_register, control | hold_bit | page_bit);
     c.port.write(exponent_register, exponent_code_);
+    c.port.write(curvature_register, curvature_code_);
     c.port.write(control_register, control);
 }
 
@@ -294,7 +311,7 @@ void Bench::trim(double ratio) {
     execute(c);
 
     const PeriodLog& last = c.run.periods.back();
-    double gain = fine_gain(c.settings.dco, last.coarse, last.fine, last.i1);
+    double gain = middle_gain(c.settings.dco, last.coarse, last.i1);
     double error = gain / target_kdco(32) - 1.0;
     double measured = (measured_high_byte << 8 | measured_low_byte) / static_cast<double>(target_reset);
     bool locked = held_lock(c.run, 64, 1.0 / (32 * base_.ref_frequency));
@@ -497,6 +514,7 @@ void Bench::read_back() {
         {"kp reset", 0, 10, 20},           {"ki reset", 0, 11, 102},
         {"window reset", 0, 7, 8},         {"i1 reset", 0, 6, preset_i1},
         {"exponent reset", 1, exponent_register, exponent_reset},
+        {"curvature reset", 1, curvature_register, curvature_reset},
         {"target low reset", 1, target_low, target_reset & 0xff},
         {"target high reset", 1, target_high, target_reset >> 8},
         {"band step reset", 1, band_step_register, band_step_reset},
@@ -507,6 +525,7 @@ void Bench::read_back() {
         {"i1", 0, 6, 0x2d},          {"bias wait", 0, 12, 0x11},  {"align", 0, 13, 0x15},
         {"coarse low", 0, 2, 0xc3},  {"coarse high", 0, 3, 0x01}, {"fine low", 0, 4, 0x3c},
         {"fine high", 0, 5, 0x02},   {"exponent", 1, exponent_register, 0x66},
+        {"curvature", 1, curvature_register, 0x2b},
         {"target low", 1, target_low, 0x34}, {"target high", 1, target_high, 0x12},
         {"band step", 1, band_step_register, 0x77}, {"refine gain", 1, refine_gain_register, 0x48},
     };
@@ -587,9 +606,9 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
     outcome.lock_us = first_lock_us(c.run);
     bool locked = held_lock(c.run, 64, 1.0 / (start.modulus * base_.ref_frequency));
 
-    // gain over the +-256 codes that the measurement steps, and the local gain over 16 codes at
-    // the lock code and at the ends of the band-tracking window
-    outcome.gain_ratio = fine_gain(c.settings.dco, last.coarse, last.fine, last.i1) / target_kdco(start.modulus);
+    // gain at mid-code, which the trim sets, and the local gain over 16 codes at the lock code and
+    // at the ends of the band-tracking window
+    outcome.gain_ratio = middle_gain(c.settings.dco, last.coarse, last.i1) / target_kdco(start.modulus);
     DcoLaw law(c.settings.dco);
     auto local_ratio = [&](int code) {
         return (law.frequency(last.coarse, code + 8, last.i1) - law.frequency(last.coarse, code - 8, last.i1)) / 16.0 /

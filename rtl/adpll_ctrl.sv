@@ -9,7 +9,8 @@ module adpll_ctrl #(
   parameter logic [7:0] PRESET_KP     = 8'd20,
   parameter logic [7:0] PRESET_KI     = 8'd102,
   parameter logic       PRESET_LOCKED = 1'b0,     // 1: release straight into lock at gear x1, for transistor runs
-  parameter logic [7:0] PRESET_K      = 8'd51     // trim exponent k in 1/64, R proportional to I1^k
+  parameter logic [7:0] PRESET_K      = 8'd51,    // trim exponent k in 1/64, R proportional to I1^k
+  parameter logic [7:0] PRESET_CURVATURE = 8'd25  // bank curvature kappa in 2^-16 a code, fit at tt, 6 bits
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -47,8 +48,8 @@ module adpll_ctrl #(
   logic [8:0]        coarse_set;
   logic [5:0]        i1_set, i1_next;
   logic              coarse_write, i1_write;
-  logic [7:0]        exponent, band_step, refine_gain;
-  logic [15:0]       target, measured, gain_value;
+  logic [7:0]        exponent, curvature, band_step, refine_gain;
+  logic [15:0]       target, measured, referred, gain_value;
   logic [7:0]        band_live;
   logic signed [1:0] coarse_offset;
   logic              measure_coarse;
@@ -86,7 +87,7 @@ module adpll_ctrl #(
     .clk(clk_ref), .rst_n(reset_n), .hold, .manual, .bias_wait, .lol_clear, .saturated, .quiet,
     .error, .lost, .n32(ext[3]), .fine(integral_code), .coarse_set, .coarse_write, .i1_set, .i1_write,
     .band_step, .refine_gain, .target, .count_done, .count(test_count), .measure_active,
-    .measure_done, .measure_rejected, .measured, .coarse_offset, .trim_busy, .trim_done, .i1_next,
+    .measure_done, .measure_rejected, .measured, .referred, .coarse_offset, .trim_busy, .trim_done, .i1_next,
     .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift, .shift_integral,
     .hold_code, .creep, .adjust, .adjust_codes, .count_start, .measure_start, .measure_coarse, .gain_value,
     .band_live, .trim_start, .coarse, .i1, .passes,
@@ -96,6 +97,10 @@ module adpll_ctrl #(
   adpll_gain_measure gain_measure (
     .clk(clk_ref), .rst_n(reset_n), .start(measure_start), .coarse_mode(measure_coarse), .error,
     .saturated, .active(measure_active), .offset, .coarse_offset, .correct, .correction, .done(measure_done), .rejected(measure_rejected), .measured
+  );
+
+  adpll_gain_refer gain_refer (
+    .clk(clk_ref), .rst_n(reset_n), .code(integral_code), .curvature, .measured, .referred
   );
 
   adpll_trim trim (
@@ -136,14 +141,14 @@ module adpll_ctrl #(
     .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_I1(PRESET_I1),
     .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN),
     .PRESET_WAIT(PRESET_WAIT), .PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI),
-    .PRESET_K(PRESET_K)
+    .PRESET_K(PRESET_K), .PRESET_CURVATURE(PRESET_CURVATURE)
   ) registers (
     .clk(clk_ref), .rst_n(reset_n), .addr, .wdata, .we, .rdata,
     .state, .lock, .lol, .calfail, .test_done, .test_pass, .test_count, .fine, .coarse, .i1,
     .measured(gain_value), .band_live, .passes, .converged, .cause, .band_code,
     .hold, .n32_select, .manual, .test_start, .lol_clear, .coarse_set, .coarse_write,
     .start_fine, .i1_set, .i1_write, .window, .kp, .ki, .bias_wait, .align_offset,
-    .exponent, .target, .band_step, .refine_gain
+    .exponent, .curvature, .target, .band_step, .refine_gain
   );
 
 endmodule

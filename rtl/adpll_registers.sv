@@ -8,7 +8,8 @@ module adpll_registers #(
   parameter logic [7:0] PRESET_WAIT   = 8'd4,
   parameter logic [7:0] PRESET_KP     = 8'd20,
   parameter logic [7:0] PRESET_KI     = 8'd102,
-  parameter logic [7:0] PRESET_K      = 8'd51
+  parameter logic [7:0] PRESET_K      = 8'd51,
+  parameter logic [7:0] PRESET_CURVATURE = 8'd25
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -50,6 +51,7 @@ module adpll_registers #(
   output logic [7:0]  bias_wait,
   output logic [4:0]  align_offset,
   output logic [7:0]  exponent,
+  output logic [7:0]  curvature,
   output logic [15:0] target,
   output logic [7:0]  band_step,
   output logic [7:0]  refine_gain
@@ -83,6 +85,7 @@ module adpll_registers #(
   localparam logic [3:0] RESULT        = 4'd9;
   localparam logic [3:0] BAND_CODE     = 4'd10;
   localparam logic [3:0] BAND_LIVE     = 4'd11;
+  localparam logic [3:0] CURVATURE     = 4'd12;
 
   localparam logic [15:0] TARGET_RESET      = 16'd5842;
   localparam logic [7:0]  BAND_STEP_RESET   = 8'd140;
@@ -109,6 +112,7 @@ module adpll_registers #(
       i1_set       <= PRESET_I1;
       i1_write     <= 1'b0;
       exponent     <= PRESET_K;
+      curvature    <= PRESET_CURVATURE;
       target       <= TARGET_RESET;
       band_step    <= BAND_STEP_RESET;
       refine_gain  <= REFINE_GAIN_RESET;
@@ -145,6 +149,7 @@ module adpll_registers #(
       else if (we)
         case (addr)
           EXPONENT:    exponent    <= wdata;
+          CURVATURE:   curvature   <= {2'd0, wdata[5:0]};
           TARGET_LOW:  staged      <= wdata;
           TARGET_HIGH: target      <= {wdata, staged};
           BAND_STEP:   band_step   <= wdata;
@@ -171,6 +176,7 @@ module adpll_registers #(
         RESULT:        read_value = {cause, 1'b0, converged, passes};
         BAND_CODE:     read_value = {2'd0, band_code};
         BAND_LIVE:     read_value = band_live;
+        CURVATURE:     read_value = curvature;
         default:       read_value = 8'd0;
       endcase
     else

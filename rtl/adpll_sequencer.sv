@@ -30,6 +30,7 @@ module adpll_sequencer #(
   input  logic              measure_done,
   input  logic              measure_rejected,
   input  logic [15:0]       measured,
+  input  logic [15:0]       referred,
   input  logic signed [1:0] coarse_offset,
   input  logic              trim_busy,
   input  logic              trim_done,
@@ -89,13 +90,11 @@ module adpll_sequencer #(
   // because a dco that runs low by the creep would otherwise hold the edge still.
   localparam logic signed [9:0] CREEP = 10'sd100;
 
-  // fine code windows
-  localparam logic [9:0] MEASURE_LOW  = 10'd256;
-  localparam logic [9:0] MEASURE_HIGH = 10'd763;
-  // tracking keeps the code in the central quarter, where the local fine gain stays within
-  // about 10% of mid-code; a band step is at most 220 codes, so a move always lands inside
-  localparam logic [9:0] TRACK_LOW    = 10'd384;
-  localparam logic [9:0] TRACK_HIGH   = 10'd639;
+  // The gain is measured, and tracked in lock, with the code in the central quarter, where the
+  // local fine gain stays within about 10% of mid-code. A band step is at most 220 codes, so a
+  // move always lands inside.
+  localparam logic [9:0] TRACK_LOW  = 10'd384;
+  localparam logic [9:0] TRACK_HIGH = 10'd639;
 
   // calfail causes
   localparam logic [3:0] NO_COUNT      = 4'd1;
@@ -137,6 +136,7 @@ module adpll_sequencer #(
   logic signed [10:0] coarse_moved;
   logic               in_measure_window, below_track, above_track;
   logic [16:0]        gain_error;
+  logic [15:0]        gain_local;
   logic [8:0]         band_base;
   logic               band_valid, dividing;
   logic [3:0]         divide_count;
@@ -201,18 +201,18 @@ module adpll_sequencer #(
     coarse_moved = $signed({2'b00, coarse}) + 11'(coarse_move);
   end
 
-  assign in_measure_window = fine >= MEASURE_LOW && fine <= MEASURE_HIGH;
+  assign in_measure_window = !below_track && !above_track;
   assign below_track       = fine < TRACK_LOW;
   assign above_track       = fine > TRACK_HIGH;
 
   // gain error
-  assign gain_error = (measured > target) ? 17'(measured - target) : 17'(target - measured);
+  assign gain_error = (referred > target) ? 17'(referred - target) : 17'(target - referred);
   assign converged  = trimmed;
 
   // band moves
   assign settled   = gear_count == 8'(2 * GEAR_PERIODS) && quiet_next >= 7'(ACQUIRE_QUIET);
-  assign move_down = (state == LOCKED) ? below_track : fine < MEASURE_LOW;
-  assign move_up   = (state == LOCKED) ? above_track : fine > MEASURE_HIGH;
+  assign move_down = below_track;
+  assign move_up   = above_track;
   assign adjust    = !calfail && track_wait == 5'd0 &&
                      (state == LOCKED || (state == ACQUIRE && calibrating && !finished && settled)) &&
                      ((move_down && coarse != 9'd0) || (move_up && coarse != 9'd511));
@@ -270,6 +270,7 @@ module adpll_sequencer #(
       coarse         <= RESET_COARSE;
       i1             <= RESET_I1;
       gain_value     <= 16'd0;
+      gain_local     <= 16'd0;
       band_live      <= 8'd0;
       band_valid     <= 1'b0;
       band_base      <= RESET_COARSE;
@@ -499,13 +500,14 @@ module adpll_sequencer #(
           if (measured != 16'd0) begin
             dividing     <= 1'b1;
             divide_count <= 4'd8;
-            remainder    <= {1'b0, measured, 8'd0} + {10'd0, gain_value[15:1]};
-            divisor      <= {1'b0, gain_value, 8'd0};
+            remainder    <= {1'b0, measured, 8'd0} + {10'd0, gain_local[15:1]};
+            divisor      <= {1'b0, gain_local, 8'd0};
             quotient     <= 9'd0;
           end
         end else begin
           measure_tries <= 2'd0;
-          gain_value    <= measured;
+          gain_value    <= referred;
+          gain_local    <= measured;
           if (20 * int'(gain_error) <= int'(target) || passes == 2'(TRIM_PASSES)) begin
             // settle again before the band reading
             trimmed       <= 20 * int'(gain_error) <= int'(target);

@@ -6,6 +6,7 @@ module loop_tb;
   localparam real HALF_REF_PS = 0.5e12 / REF_HZ;
   localparam real STEP_PS     = 10.0;
   localparam real KDCO_HZ     = 10.0e3;
+  localparam int  BAND_CODES  = 140;
   localparam real RETIME_PS   = 150.0;
 
   logic        clk_ref = 1'b0;
@@ -27,7 +28,8 @@ module loop_tb;
 
   int failures = 0;
 
-  // the behavioural dco has no coarse or I1 code, so the logic runs in manual mode without calibration
+  // the behavioural dco has no I1 code, so the logic runs in manual mode without calibration; its
+  // coarse step equals the band step register's reset value, so band tracking in lock is exact
   adpll_ctrl #(.PRESET_CTRL(8'h04)) dut (
     .clk_ref, .rst_n, .tdc_q, .fb, .count, .addr, .wdata, .we, .rdata,
     .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
@@ -54,7 +56,7 @@ module loop_tb;
       dco = 1'b0;
       #1000.0;
     end else begin
-      #(0.5e12 / (free_hz + KDCO_HZ * (real'(fine) - 512.0)));
+      #(0.5e12 / (free_hz + KDCO_HZ * (real'(fine) - 512.0 + BAND_CODES * (real'(coarse) - 256.0))));
       dco = ~dco;
     end
   end
@@ -193,11 +195,12 @@ module loop_tb;
     settled = length - settled;
   endtask
 
+  // fine code plus the band steps that tracking has taken
   task automatic average_fine(int length, output real mean);
     mean = 0.0;
     repeat (length) begin
       @(negedge clk_ref);
-      #1.0 mean += real'(fine) / real'(length);
+      #1.0 mean += (real'(fine) + BAND_CODES * (real'(coarse) - 256.0)) / real'(length);
     end
   endtask
 
@@ -249,7 +252,8 @@ module loop_tb;
     // the integrator settles on the code that cancels the 1.5 MHz offset
     watch_error(600, largest, settled);
     average_fine(64, fine_mean);
-    $display("n = 32: mean fine code %0.1f after 600 more periods, want 362", fine_mean);
+    $display("n = 32: mean fine code %0.1f after 600 more periods, coarse %0d, want 362 with the band steps",
+             fine_mean, coarse);
     check("fine code pulls the frequency in", fine_mean >= 359.0 && fine_mean <= 365.0);
     watch_error(64, largest, settled);
     check("quiet in lock", largest <= 2);

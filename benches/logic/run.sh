@@ -68,3 +68,6 @@ echo "cosim_failures = $cosim_failures"
 echo "lint_warnings = $lint_warnings"
 echo "latches = $latches"
 grep -E '^(n = |phase step|self-test|half-period|reference stopped|relock|dead)' loop_tb.log | sed 's/^/# /'
+
+# make test stops on any failed check, lint warning or latch
+[ $((filter_failures + loop_failures + cosim_failures + lint_warnings + latches)) -eq 0 ]
