@@ -511,3 +511,84 @@ The CI run of the loop bench at every corner was read, and short runs of
        codes in its model runs.
      - Loop bench at ff and N = 31. Status: built; the run's model figures were taken again
        from the same simulation output and it locks.
+   * - T-6
+     - The trim set the secant gain at whatever code the acquisition ended on. The bank is
+       convex (local gain at code 768 is 1.29, 1.46 and 1.64 times that at 256 at ss, tt and
+       ff), so each retrim moved the lock code and the next reading sent I1 back. Cold starts
+       in the model bench needed three retrims and took up to 20.9 µs at tt and 23.6 µs at
+       ff, and two of 72 at ss ended at I1 code 63.
+     - serious
+     - Each reading is referred to mid-code through the bank's fitted curvature before the
+       5% test and the retrim (review G-1 to G-6 below).
+     - Row ``lock_time``; logic bench sweep. Status: built.
+   * - T-7
+     - The band tracking of the central quarter broke four checks of
+       ``benches/logic/loop_tb.sv`` (pull-in, quiet in lock, phase step peak and settling),
+       because the bench's behavioural DCO had no coarse code, and ``make test`` passed with
+       them failing.
+     - serious
+     - The bench's DCO takes the coarse code at the band step register's reset value, and
+       ``benches/logic/run.sh`` exits non-zero on any failed check, lint warning or latch.
+     - ``make test``. Status: built; the 4 checks pass.
+
+Review of the gain referral
+---------------------------
+
+Before the referral was built, a reviewer given only the specification and the plan worked
+cases through it and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - G-1
+     - The measurement accepted a held code anywhere in 256 to 763 and the locked state
+       stayed there, so with the mid-code gain trimmed the gain at lock is G*/(1 − κu)²,
+       1.29 G* at code 763 at ff.
+     - serious
+     - Measure only with the code inside the band-tracking window (384 to 639).
+     - Logic bench sweep; rows ``bandwidth`` and ``peaking``. Status: built; the
+       measurement and the locked state share the window.
+   * - G-2
+     - The local gain at the window's ends is −6/+7% (ss), −9/+10% (tt) and −11/+13% (ff)
+       of the mid-code gain, which with the plan's other terms leaves about 0.74 and
+       1.28 MHz at ff.
+     - serious
+     - Kp and Ki scheduled by (1 − κu)² from the same register.
+     - Rows ``bandwidth`` and ``peaking`` at both ends of the window in the model bench.
+       Status: open; no gain schedule is built, and the model bench's figures at the
+       window's ends are the measure of it.
+   * - G-3
+     - The window spans about 0.24 of the fine range, so a coarse step near the plan's
+       limits (2 MHz, or 0.45 R) is wider than the window and tracking would chatter
+       between two bands.
+     - serious
+     - A coarse step well inside the window at every corner, asserted in a bench.
+     - Status: open. The fitted laws of this release give a window of 2.36, 3.12 and
+       2.00 MHz against coarse steps of 1.82, 2.09 and 1.47 MHz at tt, ss and ff (model
+       bench fits), so a band move lands inside; no bench asserts it yet.
+   * - G-4
+     - The band step is read from the secant at the measuring code and applied at the
+       window's edge, which differ by up to 20% at ff.
+     - minor
+     - Refer the band reading to mid-code and convert it at the edge.
+     - Logic bench case ``band_step``. Status: open; with the measuring window narrowed
+       to 384 to 639 the difference is at most about 13% at ff.
+   * - G-5
+     - With the tt value of κ at ss and ff, the referred reading still moves by about 12%
+       over 256 to 763, so the trim can hunt again.
+     - serious
+     - Narrow the measuring window (G-1), and run cold starts with the reset κ at ss and ff.
+     - Status: checked in the model with the CI fits of the last release; with the reset
+       value (25) every cold start locked, in at most 18.4 µs at ss and 19.3 µs at ff
+       (the model bench writes the fitted value).
+   * - G-6
+     - A register value of 128 or more drives the referral factor to zero or below.
+     - minor
+     - A 6-bit field, and the factor saturated at zero.
+     - ``register_read_back`` in the logic bench. Status: built.

@@ -73,7 +73,7 @@ Refine takes the TDC slope from that reading and the one two periods later, and 
 
 The square law for Ki comes from the loop bench. With equal gears the integral time constant stays near 200 periods in every gear, and in the N = 32 case of the loop bench lock came at fine 375 (later 388 with the dither) against a settled code of 362, with the error at up to 2 steps for the next 200 periods while the integrator caught up. With Ki at 16x and 4x the same case locked at fine 359 and settled at 362.4 (365 and 362.1 with the creep while slipping).
 
-When a calibrating acquisition ends with the integrator's code outside 256 to 763, the coarse code moves by one toward the middle, the integrator and the fine code take the band step the other way, and the acquisition goes on. Inside that window the gain measurement starts.
+When a calibrating acquisition ends with the integrator's code outside 384 to 639, the coarse code moves by one toward the middle, the integrator and the fine code take the band step the other way, and the acquisition goes on. Inside that window, which is also the band-tracking window of the locked state, the gain measurement starts.
 
 ### Gain measurement and retrim
 
@@ -93,11 +93,17 @@ r = (sum (2i - 15) e8(k) + 16) >> 5
 
 over the readings of that cycle, as the next cycle starts. This removes 0.37 of the drift at G*, 0.74 at 2 G*. The weights of each cycle are orthogonal to a constant and a ramp of their own, so a slope that changes at a cycle boundary does not enter M. The band reading holds its code without this correction.
 
+### Gain referred to mid-code
+
+The bank is convex, so M depends on where c0 lies. Its law is f = f0 + K u / (1 - kappa u) with u the code less 512, and the secant over the two steps about u0 = c0 + 4 - 512 is K / ((1 - kappa u0)^2 - (256 kappa)^2). The logic scales M by that denominator, which gives the gain at mid-code, and the 5% test and the retrim use this referred reading. The referred reading is what page 1 reads back. kappa comes from the page 1 curvature register in units of 2^-16 a code (6 bits, reset 25 from the tt fit of 3.78e-4). The denominator is formed from the held code over two periods while the window runs, and the product with M is rounded and saturates at 65535.
+
+Without it the trim hunted. At tt and ff the local gain at code 763 is 1.46 and 1.64 times that at code 256, a retrim moves the lock code by tens of codes, and the next reading then sent I1 back. Cold starts in the model bench needed three retrims and up to 20.9 µs at tt and 23.6 µs at ff, and two of 72 at ss ended at I1 code 63. The band reading still divides by the unreferred M, because its step is applied at the present code.
+
 The target of M is 5842, which is G* x 0.978. With Kp = 20 and Ki = 102 this gives alpha = 0.0425 and rho = 2.11e-4, that is the plan's gains scaled by 0.965 and 0.961 for the logic's latency of 1.5 periods. When |M / target - 1| > 5%, retrim sets
 
 I1 <- I1 (target / M)^(1/k)
 
-with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. One logarithm is formed at a time over two periods, so the trim takes 24 periods and no path holds more than one table lookup and one multiplication. When a reading falls on the other side of the target from the reading before it, the retrim takes half the step that the law gives. The gain of a curved bank moves with the lock code, and without that damping two I1 codes that lock 150 fine codes apart can each send the trim to the other. A new code of 0 or 63 sets calfail. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
+with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. One logarithm is formed at a time over two periods, so the trim takes 24 periods and no path holds more than one table lookup and one multiplication. When a reading falls on the other side of the target from the reading before it, the retrim takes half the step that the law gives, which damps the readings' scatter. A new code of 0 or 63 sets calfail. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
 
 Once the gain is accepted, the loop acquires again at 1x until 16 quiet readings, and the same measurement runs with the coarse code stepped by ±1 around its value and the fine code at c0 + 4. The band step in fine codes is then 256 times the ratio of the two readings, found by a restoring division in nine periods. It replaces the band step register for band moves, and reads back on page 1. A band reading that saturates is dropped, and the register value stays in use.
 
