@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
 # Sign-off logic bench: the Icarus reset test and the cases of the logic closed around the loop
 # model at tt. Prints failures, lol_periods and unknown_outputs as "name = value".
-#   benches/logic/bench.sh [PARAMS]     (another model parameter file, tests/cases/model_ss.params)
+#   benches/logic/bench.sh [PARAMS]     (default tests/cases/model_tt.params, the model bench's tt fit)
 # RUN_DIR overrides the build folder (build/logic_bench).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-params=$(realpath "${1:-$root/model/typical.params}")
+params=$(realpath "${1:-$root/tests/cases/model_tt.params}")
 dir=${RUN_DIR:-$root/build/logic_bench}
 mkdir -p "$dir"
 

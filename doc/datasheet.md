@@ -36,9 +36,10 @@ the register codes. A binary search of the upper six coarse bits counts first-ce
 while the TDC reads saturated the feedback slips by one DCO cycle every third period with a
 small fine creep. Refine reads the TDC slope over 2 and then 8 periods and moves the coarse code
 to the nearest band. Acquisition runs the filter at four and then two times its gains for 96
-periods each. The gain is then read by stepping the fine code ±256 every 8 periods with the
-filter held and fitting a least-squares slope over 128 dithered readings, and while it is more
-than 5% from its target the I1 code is retrimmed by (G*/G)^(1/k) and the sequence from align
+periods each. With the integrator's code inside 384 to 639, the gain is then read by stepping the fine code
+±256 every 8 periods with the filter held and fitting a least-squares slope over 128 dithered
+readings. The reading is referred to mid-code through the bank's curvature (a page 1
+register), and while it is more than 5% from its target the I1 code is retrimmed by (G*/G)^(1/k) and the sequence from align
 runs again, at most three times. Lock is flagged after 64 consecutive periods with |e| ≤ 2. In
 lock, band tracking moves the coarse code by one when the integrator's code leaves 384 to 639,
 and offsets the integrator by the band step measured at calibration.
@@ -58,19 +59,20 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the model bench in the CI run of this release. The oscillator and TDC figures come
-from schematic runs at the corner, and the loop figures from the C++ model fitted to them.
+Figures of the model bench at each corner on this release, run before its CI run. The
+oscillator and TDC figures come from schematic runs at the corner, and the loop figures from
+the C++ model fitted to them.
 
 | figure | tt | ss | ff | limit | kind |
 |---|---|---|---|---|---|
 | trim exponent k (R ∝ I1^k) | 0.81 | 0.59 | 1.08 | | schematic |
-| trimmed I1 code, N = 31 and 32 | 16, 28 | 21, 48 | 17, 25 | 1 to 62 | model |
-| band overlap at 3.72 and 3.84 GHz (% of R) | 81.5, 81.6 | 85.4, 85.7 | 81.6, 79.1 | ≥ 30 | schematic |
-| average fine step (kHz) | 9.4, 10.0 | 12.2, 12.6 | 8.0, 8.5 | ≤ 50 | schematic |
+| trimmed I1 code, N = 31 and 32 | 18, 28 | 22, 48 | 21, 24 | 1 to 62 | model |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 82.1, 81.6 | 85.4, 85.7 | 80.5, 78.3 | ≥ 30 | schematic |
+| average fine step (kHz) | 9.6, 10.0 | 12.3, 12.6 | 8.5, 8.4 | ≤ 50 | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | schematic |
-| bandwidth after trim (MHz) | 0.87 to 1.09 | 0.95 to 1.08 | 0.81 to 1.15 | 0.75 to 1.25 | model |
-| peaking after trim (dB) | 0.79 | 0.74 | 0.84 | ≤ 1 | model |
-| worst cold start to lock (µs) | 20.92 | 2 of 72 starts end in calfail | 23.64 | ≤ 20 | model |
+| bandwidth after trim (MHz) | 0.90 to 1.08 | 0.95 to 1.09 | 0.88 to 1.13 | 0.75 to 1.25 | model |
+| peaking after trim (dB) | 0.77 | 0.74 | 0.78 | ≤ 1 | model |
+| worst cold start to lock (µs) | 14.03 | 15.26 | 19.26 | ≤ 20 | model |
 | dead oscillator ends in calfail | yes | yes | yes | yes | model |
 
 The bandwidth and peaking are taken at both N and at both ends of the band-tracking window
@@ -127,10 +129,12 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
 
 ## Known limits of this release
 
-- The I1 DAC's top code does not reach the trim at ss (N = 32) or from 0.7 G* at tt, and it
-  sources I1 into a 1:1 mirror (design review P-3, P-8).
-- The cold start takes more than 20 µs at tt and ff in the worst case.
-- Two of 72 model cold starts at ss and N = 32 end in calfail at the DAC's top code (P-3).
+- The I1 DAC's top code does not reach the trim from 0.7 G* at tt, and it sources I1 into a
+  1:1 mirror (design review P-3, P-8).
+- The worst model cold start at ff locks in 19.26 µs, within 0.74 µs of the limit.
+- The loop gain follows the bank's local slope across the tracking window, so the bandwidth
+  moves between 0.88 and 1.13 MHz across it, because Kp and Ki are not scheduled on the code
+  (review G-2).
 - The transistor runs of the loop are noiseless and ten periods long after a phase step; they
   check lock, the step response and the agreement with the model, not settling from a cold
   start, which only the model covers.

@@ -144,7 +144,7 @@ Writing the self-test bit starts the sequence on the next falling edge: `cnt_clr
 | filter_tb.sv | in manual mode, the fine code against an arithmetic model on every period: latency, rounding, eighths and dither, gears, clamps of code and integrator, bubbles, gain registers, slips and filter hold on saturated readings, lock after exactly 64 quiet readings, lol after exactly 8 saturated readings in lock, register reset values and the window floor |
 | loop_tb.sv | in manual mode, closed loop with a behavioural DCO (10 kHz a code), divider, dithered TDC (10 ps steps, reset window, full-scale late) and counter: release with slips, lock, frequency pull-in, a phase step, self-test at both N, loss of lock, reference stop and return, relock, lol clear, aligned releases at both N and the dead oscillator |
 | cosim_tb.cir | `adpll_cosim_ivl` in ngspice through ivlng, in manual mode: release, slip and calfail times and one bit of each output field, the dither included, and of the address |
-| model/logic_bench.cpp | the Verilated logic in the loop model with a parameter file (`model/typical.params` in sign-off), one line a case (below) |
+| model/logic_bench.cpp | the Verilated logic in the loop model with a parameter file (`tests/cases/model_tt.params` in sign-off), one line a case (below) |
 
 The behavioural DCO of `loop_tb.sv` has no coarse or I1 code, so that bench and the filter bench run in manual mode, and the calibration is checked by the logic bench alone.
 
@@ -152,7 +152,7 @@ Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis 
 
 ### Logic bench
 
-`build/bin/logic_bench PARAMS` runs the cases on any parameter file of the loop model, and `benches/logic/bench.sh PARAMS` does the same after the reset test. Without an argument the sign-off bench uses `model/typical.params`. `tests/cases/model_ss.params` and `tests/cases/model_ff.params` hold the schematic figures of the DCO, TDC and divider at ss and ff, and each key names its run. `--set KEY=VALUE` replaces a key, as in `adpll_model`.
+`build/bin/logic_bench PARAMS` runs the cases on any parameter file of the loop model, and `benches/logic/bench.sh PARAMS` does the same after the reset test. Without an argument the sign-off bench uses `tests/cases/model_tt.params`. `tests/cases/model_tt.params`, `model_ss.params` and `model_ff.params` are written by `benches/model.sh` at each corner (`model.params` in its run folder) and hold the fitted DCO law, the TDC step and offset and the divider delay of the schematic runs, on the rest of `model/typical.params`. `--set KEY=VALUE` replaces a key, as in `adpll_model`.
 
 The bench writes the trim exponent of the model's own DCO law (k = 2, from its fine gain at two I1 codes) before each calibration. A cold start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs of reset and a lock point within a quarter step of 16 steps past the TDC offset. A trim passes when the true gain at the final codes (the model law's slope over ±256 codes) is within 8% of the target, which allows the 5% rule and the reading's noise.
 
@@ -172,7 +172,7 @@ The bench writes the trim exponent of the model's own DCO law (k = 2, from its f
 
 ## Results
 
-Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from behavioural models and the C++ loop model, not from a circuit. The first table is at tt (`model/typical.params`).
+Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from behavioural models and the C++ loop model, not from a circuit. The first table is at tt (`tests/cases/model_tt.params`).
 
 | figure | value |
 |---|---|
@@ -185,7 +185,7 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 
 | loop_tb.sv case | result |
 |---|---|
-| N = 32, align 0, DCO 1.5 MHz high | 15 slips, lock 241 periods after release at fine 365, mean fine 362.1 after 600 more periods (362 expected) |
+| N = 32, align 0, DCO 1.5 MHz high | 15 slips, lock 241 periods after release, then a band move to coarse 255, and a mean fine code of 362.0 with the band step counted after 600 more periods (362 expected) |
 | phase step of 10 TDC steps in lock | peak \|e\| 11, within 2 steps after 32 periods |
 | self-test, N = 32 | W = 8 reads 128, W = 200 reads 3200 |
 | half-period jump of the reference | lol after 10 periods, relock after 194 |
@@ -194,48 +194,44 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | N = 32, align 14, DCO 0.5 MHz high | 1 slip, lock after 203 periods |
 | dead oscillator in manual mode | calfail 195 periods after release |
 
-The logic bench at the three parameter files gives the figures below (`benches/logic/bench.sh PARAMS`, model runs). The tt file is the plan's figures, and the ss and ff files are the schematic block figures. Every case passes at all three.
+The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs). Each file is written by `benches/model.sh` at its corner from the schematic runs of the DCO, TDC and divider (the runs of this release, before its CI run), and the sign-off bench uses the tt file. The case at 0.7 G* fails at tt and ss, and every other case passes at all three.
 
 | logic bench case | tt | ss | ff |
 |---|---|---|---|
-| N = 32 from coarse 0, 256, 511, lock (µs) | 6.95, 7.00, 7.00 | 10.60, 17.60, 10.69 | 11.65, 10.82, 18.60 |
-| N = 32, retrims | 0, 0, 0 | 1, 3, 1 | 1, 1, 3 |
-| N = 31 from coarse 0, 170, 511, lock (µs) | 13.75, 13.86, 10.01 | 14.03, 10.76, 10.50 | 17.66, 14.03, 7.29 |
-| N = 31, retrims | 2, 2, 1 | 2, 1, 1 | 3, 2, 0 |
-| end codes at N = 32 (coarse, I1) | 256, 28 | 410, 33 to 34 | 145, 24 to 26 |
-| end codes at N = 31 (coarse, I1) | 171 to 172, 24 to 27 | 354, 31 to 32 | 55 to 56, 25 to 28 |
-| trim at 0.7 G*, gain after trim (retrims) | -2.1% (1) | -2.1% (1) | -1.8% (3) |
-| trim at 1.4 G*, gain after trim (retrims) | -7.4% (1) | +2.7% (3) | -5.1% (1) |
-| band step measured, from the law (fine codes) | 148, 138.4 | 168, 171.4 | 167, 158.6 |
+| N = 32 from coarse 0, 256, 511, lock (µs) | 7.60, 7.60, 7.60 | 11.50, 11.35, 11.35 | 20.00, 12.36, 12.49 |
+| N = 32, retrims | 0, 0, 0 | 1, 1, 1 | 3, 1, 1 |
+| N = 31 from coarse 0, 170, 511, lock (µs) | 10.47, 10.16, 10.18 | 10.16, 10.06, 10.06 | 11.85, 16.45, 10.25 |
+| N = 31, retrims | 1, 1, 1 | 1, 1, 1 | 1, 3, 1 |
+| end codes at N = 32 (coarse, I1) | 304, 28 | 416, 45 to 46 | 152, 23 to 24 |
+| end codes at N = 31 (coarse, I1) | 237 to 238, 18 to 20 | 356 to 357, 17 to 22 | 68, 20 to 21 |
+| trim at 0.7 G*, gain after trim (retrims) | I1 code 63, calfail (-0.3% there) | I1 code 63, calfail (-21.3% there) | +0.6% (1) |
+| trim at 1.4 G*, gain after trim (retrims) | +0.4% (1) | -1.4% (1) | -3.7% (1) |
+| band step measured, from the law (fine codes) | 183, 183.5 | 184, 175.7 | 196, 188.6 |
 | dead oscillator, calfail after reset (periods) | 45 | 45 | 45 |
-| temperature drift, band moves | 4 | 3 | 5 |
+| temperature drift, band moves | 5 | 4 | 6 |
 
-The gain after trim is the model law's slope over ±256 codes at the final codes, against the target. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to, and the model's convex bank moves the true gain with the lock code, so the trim at 1.4 G* at tt ends at -7.4% after one reading of 0.958.
-
-The ff file has the TDC step of the schematic run (7.90 ps). With the step forced to 7 ps (`--set tdc_step_ps=7 --set tdc_dither_step_ps=0.875`) the typical file passes every case, and the ff file fails four. There the trim at 0.7 G* ends 11.7% high after three retrims and locks at 23.6 µs. The reference stop and temperature drift cases find no lock at 20 µs, and the reset in sequence holds no lock at the end of its run. The cause of the last three was not traced.
+The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to. The N = 32 start from coarse 0 at ff locks at 20.00 µs after three retrims, whose readings at I1 codes 28, 23 and 20 came out beyond 5% on both sides. At 0.7 G* the first reading asks for more I1 than code 63 gives, so the logic sets calfail at the DAC's end (design review P-3).
 
 ### Cold-start sweep
 
-The sweep below was run with `logic_bench PARAMS --sweep` at each parameter file, in the loop model. The gain is the model law's slope over ±256 codes at the final codes against the target, and the bandwidth and peaking come from the local gain.
+The sweep below was run with `logic_bench PARAMS --sweep` at each parameter file, in the loop model. The gain is the model law's local gain at mid-code at the final codes against the target, and the bandwidth and peaking come from the local gain at the lock code and at the ends of the tracking window (384 and 639).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cold starts | 512 | 512 | 512 |
-| misses | 106 | 14 | 162 |
-| no lock at the end (calfail while slipping) | 0 | 0 | 6 |
-| worst lock (µs) | 20.82 | 18.95 | 20.32 |
-| starts with 0, 1, 2, 3 retrims | 307, 103, 58, 44 | 0, 448, 51, 13 | 161, 187, 60, 104 |
-| gain after trim, locked starts | 0.864 to 1.157 | 0.944 to 1.063 | 0.900 to 1.234 |
-| starts beyond 5% | 106 | 14 | 154 |
-| I1 code at the end | 24 to 31 | 30 to 35 | 23 to 30 |
-| bandwidth at the lock code (MHz) | 0.851 to 1.139 | 0.938 to 1.056 | 0.887 to 1.220 |
-| peaking at the lock code (dB) | 0.81 | 0.74 | 0.78 |
-| bandwidth at fine 205 and 818 (MHz) | 0.730 to 1.487 | 0.896 to 1.111 | 0.733 to 1.453 |
-| peaking at fine 205 and 818 (dB) | 0.91 | 0.77 | 0.91 |
+| misses | 14 | 8 | 26 |
+| no lock at the end (calfail while slipping) | 0 | 0 | 5 |
+| worst lock of the starts that lock (µs) | 17.17 | 18.80 | 18.95 |
+| starts with 0, 1, 2, 3 retrims | 253, 237, 18, 4 | 1, 472, 33, 6 | 14, 453, 41, 4 |
+| gain after trim | 0.929 to 1.040 | 0.944 to 1.096 | 0.938 to 1.076 |
+| bandwidth at the lock code (MHz) | 0.885 to 1.113 | 0.908 to 1.101 | 0.874 to 1.184 |
+| peaking at the lock code (dB) | 0.78 | 0.76 | 0.79 |
+| bandwidth at fine 384 and 639 (MHz) | 0.843 to 1.140 | 0.882 to 1.162 | 0.829 to 1.218 |
+| peaking at fine 384 and 639 (dB) | 0.81 | 0.78 | 0.82 |
 
-Every start locks within 20 µs at ss. One start at tt locks at 20.82 µs and two at ff at 20.05 and 20.32 µs, all after three retrims. Six starts at ff end in calfail while slipping, all with div_release_cycles = 24. In those the edge steps across the window on every wrap of the slips, because the TDC span (31 steps of 7.90 ps, 245 ps) leaves a gap of 15 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those six has not been traced.
+Every miss that locks is a gain more than 5% from the target whose last reading came within 5%, and 10 of them locked without a retrim. At tt 12 of the 14 end at N = 31 and I1 codes 14 or 15 with the gain 5.5 to 7.1% low. At ff 9 end at N = 32 on the reset code 28 with the gain 7.6% high, and the rest are 5.5 to 6.2% low or 5.6% high. The five starts at ff that do not lock end in calfail while slipping, with div_release_cycles of 24 and 30, as the six of the previous release did, because the TDC span (31 steps of 7.84 ps, 243 ps) leaves a gap of 17 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those starts has not been traced.
 
-The remaining misses are gains beyond 5%. The readings scatter by about 2% rms, and the models' banks are convex, so the local gain at the ends of the tracking window is about 20% below and 30% above its value at mid-code at tt and ff (nearly flat at ss, whose file gives a nearly linear bank). A retrim also shifts the lock code, by some 35 fine codes an I1 code at ff, which on a convex bank moves the gain the other way from the I1 step. The trim then hunts, and 104 of the ff starts stop at three retrims. The bandwidth at the lock code stays within 0.851 to 1.220 MHz and the peaking below 0.82 dB at every corner. At the ends of the tracking window it leaves 0.75 to 1.25 MHz at tt and ff, which is the bank's curvature that the review found (P-2) and which gains scheduled on the code would have to correct. Neither is built.
+Before the gain referral the same sweep on the typical file missed 173 of 512 starts, with the gain after trim at 0.899 to 1.241 and the bandwidth at the window's ends at 0.821 to 1.284 MHz, because each retrim moved the lock code on the convex bank and the trim hunted.
 
 ## Not built
 

@@ -124,9 +124,12 @@ adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]
 
 `--set` replaces a key of the file and may be repeated. An unknown option, a missing or unknown
 key, a repeated key, a garbled number or an invalid setting exits non-zero (2 for the command
-line, 1 otherwise). `model/typical.params` holds figures at tt. Its DCO law is the model
-bench's fit at tt with the reference moved to the preset codes at 3.84 GHz. Its divider and TDC
-timing and its code delay are placeholders.
+line, 1 otherwise). `model/typical.params` holds figures at tt for the model's own tests and is the
+base of every bench's parameter set. Its DCO law is an earlier fit at tt with the reference
+moved to the preset codes at 3.84 GHz, and its divider and TDC timing and its code delay are
+placeholders. The model bench writes `model.params` in its run folder, the same file with its own
+law, TDC and divider figures, and `tests/cases/model_tt.params`, `model_ss.params` and
+`model_ff.params` are copies of it from the runs of this release.
 
 ### Parameter file
 
@@ -299,7 +302,7 @@ The figures are
 | fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
 | bw_mhz, peaking_db | small-signal check at both N and at fine codes 384 and 639 (the ends of the central quarter that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
-| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent is written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
+| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
 The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold start that does
@@ -310,8 +313,9 @@ CPU time with that of every run it waited for (`cpu_s`).
 
 ### Results
 
-Figures of the model bench in the CI run of this release (`signoff run signoff/adpll.toml` in
-`.ci/run` on a clean clone, one run a corner). The law figures and the TDC step come from DCO and TDC runs on the schematic, and
+Figures of the model bench at each corner on this release (`benches/model.sh CORNER`, run
+before its CI run). The DCO and TDC runs are those of the previous release's CI run to the last
+digit, and only the trim, lock and loop figures moved with the gain referral. The law figures and the TDC step come from DCO and TDC runs on the schematic, and
 the trim, bandwidth, lock and calfail figures come from the model fitted at the same corner. R
 and Kdco are taken on the 3.84 GHz band, and f(512) is read 9.5 ns after start-up, before the
 bias has settled (see Failures met).
@@ -325,26 +329,28 @@ bias has settled (see Failures met).
 | largest gap between law and runs (kHz) | 800 | 2008 | 490 |
 | TDC step (ps), offset at count 16 (ps) | 9.53, 174.6 | 12.42, 244.9 | 7.84, 135.0 |
 | tank edge to feedback edge (ps) | 744 | 960 | 605 |
-| trimmed I1 code at N = 31 and 32 | 16, 28 | 21, 48 | 17, 25 |
-| band holding 3.72 and 3.84 GHz after calibration | 238, 304 | 356, 416 | 70, 152 |
-| overlap at 3.72 and 3.84 GHz (%) | 81.5, 81.6 | 85.4, 85.7 | 81.6, 79.1 |
-| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 9.41, 10.03 | 12.17, 12.59 | 8.00, 8.53 |
-| local Kdco at fine 384 and 639, N = 31 then 32 (kHz a code) | 7.91, 9.55, 8.43, 10.18 | 11.25, 12.75, 11.61, 13.16 | 6.05, 7.74, 6.94, 8.87 |
-| bandwidth, same order (MHz) | 0.871, 1.050, 0.899, 1.085 | 0.949, 1.076, 0.949, 1.076 | 0.812, 1.035, 0.899, 1.151 |
-| peaking, same order (dB) | 0.79, 0.68, 0.77, 0.66 | 0.74, 0.67, 0.74, 0.67 | 0.84, 0.69, 0.77, 0.63 |
-| cold starts that lock, of 72 | 72 | 70 | 72 |
-| worst lock time (µs) | 20.92 | 33.33 (no lock) | 23.64 |
+| curvature written to the logic, in 2^-16 a code | 25 | 15 | 32 |
+| trimmed I1 code at N = 31 and 32 | 18, 28 | 22, 48 | 21, 24 |
+| band holding 3.72 and 3.84 GHz after calibration | 238, 304 | 356, 416 | 68, 152 |
+| overlap at 3.72 and 3.84 GHz (%) | 82.1, 81.6 | 85.4, 85.7 | 80.5, 78.3 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 9.62, 10.03 | 12.26, 12.59 | 8.48, 8.40 |
+| local Kdco at fine 384 and 639, N = 31 then 32 (kHz a code) | 8.16, 9.86, 8.43, 10.18 | 11.37, 12.89, 11.61, 13.16 | 6.57, 8.40, 6.81, 8.71 |
+| bandwidth, same order (MHz) | 0.898, 1.084, 0.899, 1.085 | 0.959, 1.088, 0.949, 1.076 | 0.879, 1.125, 0.883, 1.129 |
+| peaking, same order (dB) | 0.77, 0.66, 0.77, 0.66 | 0.73, 0.66, 0.74, 0.67 | 0.78, 0.64, 0.78, 0.64 |
+| cold starts that lock, of 72 | 72 | 72 | 72 |
+| worst lock time (µs) | 14.03 | 15.26 | 19.26 |
 | dead oscillator ends in calfail | 1 | 1 | 1 |
-| CPU and wall time of the bench (s) | 1766, 1103 | 1648, 1034 | 1849, 966 |
+| CPU and wall time of the bench (s) | 1326, 692 | 1227, 619 | 1352, 690 |
 
-The two starts at ss that do not lock are at N = 32 (coarse 192 and 320, with the target 0.3 of
-a coarse step up). Each retrim asks for more I1 than code 63 gives, and the logic sets calfail
-at the DAC's end. This is the case of design review P-3, and the trimmed code of 48 at N = 32
-shows how little room is left. The model does not print the number of retrims, so where the
-worst starts' time goes is not traced yet.
+Every cold start locks at every corner. With the readings referred to mid-code the trim
+stops hunting, and at N = 32 every tt start ends at code 28 and the ss starts at 41 to 54. The
+worst start, 19.26 µs at ff (N = 32, coarse 128, 0.8 of a step), takes three retrims because its
+readings came out 4% and 9% above the law's secant at codes 28 and 23, beyond the 2% rms of
+the estimator. That scatter at ff is not traced. Before the referral the worst starts took
+20.92 µs at tt and 23.64 µs at ff, and two at ss ended at I1 code 63 in calfail.
 
 The bandwidth is met at every corner, N and both ends of the tracking window, the largest being
-1.151 MHz at ff (N = 32, fine 639). Before the tracking window was narrowed to 384 to 639 the
+1.129 MHz at ff (N = 32, fine 639). Before the tracking window was narrowed to 384 to 639 the
 same fitted laws gave up to 1.45 MHz at tt and 1.52 MHz at ff at fine 818.
 
 These figures are from the DCO with its coarse plates and vbp changed to settle after start-up
