@@ -62,8 +62,16 @@ the tank climbed 0.1 to 0.17 MHz a period for about 100 ns after start-up; the c
 bias and the vbp branch of the reference were the causes (design review T-1 to T-4). The loop
 notes and the datasheet give every figure.
 
-Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and three of
-the four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
+Sign-off applies each planted fault to a copy of the project and reruns the row that must
+catch it.
+
+| fault | row that must fail | state |
+|---|---|---|
+| `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted, but the row already fails without it, so it is listed as open |
+| `tests/faults/i1dac_msb_half.patch`: bit 5 of the I1 DAC drawn as a copy of bit 4 | `lock_time` | planted; in a model bench run of the patched copy at ss four cold starts at N = 32 ended at I1 code 63 in calfail |
+
+Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
+four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
 CI prints that list.
 
 ## Set-up
