@@ -409,8 +409,10 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - A start-up and amplitude bound at the largest I1 code, and a DAC that covers the trim
        with margin.
      - Model bench prints the trimmed I1 code at each corner; DCO bench at the largest
-       code. Status: open. With the first-cut DAC (34 fixed units, 1:1) a part at 0.7 G*
-       ends at I1 code 63 and calfail in the logic bench at tt, listed.
+       code. Status: open. The logic now holds the code to 1 to 62 (D-1), and the part at
+       0.7 G* trims to code 62 in the logic bench, where the model's law is extrapolated
+       and the main pair carries about 0.1 mA at tt. The DAC rework of D-1 to D-6 is
+       designed but not built, listed.
    * - P-4
      - A start within one step cannot come from fitted figures, because the tank runs about
        0.1% slow against a bench with another step, and a release near a DCO edge moves the
@@ -592,3 +594,60 @@ cases through it and reported the faults below.
      - minor
      - A 6-bit field, and the factor saturated at zero.
      - ``register_read_back`` in the logic bench. Status: built.
+
+Review of the I1 DAC rework
+---------------------------
+
+A segmented DAC (37 + code units below code 32, 69 + 2 (code − 32) above, 3.5:1 at steps
+under 3%), a 1:8 mirror and a top current of 5.4 mA were proposed for P-3, from DCO runs with
+an ideal I1 source (DCO notes, I1 range study). A reviewer given only the specification and
+the plan worked cases through the proposal and reported the faults below. The proposal is not
+built in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D-1
+     - One trim exponent cannot follow a law that is about I1^0.4 below 2 mA and I1^1.0
+       above, so the first pass from 0.7 G* overshoots to the DAC's top, and an end code
+       set calfail at once.
+     - serious
+     - Hold the code to 1 to 62 and set calfail only when a code at that limit asks to go
+       further.
+     - Logic bench case ``trim_0.7_gstar``. Status: built; the case passes at tt (code 62).
+   * - D-2
+     - At the top codes the main pair carries Itop − I1, 0.24 mA at code 63 with 5.4 mA, and
+       the gain stops rising with I1 (runs at 4.4 to 5.2 mA gave 13.6 to 14.1 kHz at tt).
+     - serious
+     - I1 at most about 0.85 Itop at the top code, or a larger Itop, and the law measured to
+       the top code with the real DAC and mirror.
+     - DCO bench at the largest code. Status: open, listed under ``i1_dac_range``.
+   * - D-3
+     - The model's law is fitted at I1 codes 8, 28 and 48 and extrapolated where trims land
+       (up to code 62).
+     - minor
+     - Fit over the whole DAC.
+     - Model bench. Status: open.
+   * - D-4
+     - Under unit mismatch (4% a unit assumed) the 32-to-33 step of the upper segment exceeds
+       3% in most samples, and the 31-to-32 step reverses in 0.09%.
+     - minor
+     - More fixed units, or a common-centroid block.
+     - ``benches/i1dac_tb.sp`` on mismatch samples. Status: open; the proposal now has 37
+       fixed units (largest step 2.95% at ff without mismatch).
+   * - D-5
+     - At code 0 at ss the amplitude falls to about 0.55 V (0.48 V at 1.2 mA measured).
+     - minor
+     - Run the DCO and divider at code 0 at ss, or keep manual codes away from it.
+     - Status: open.
+   * - D-6
+     - A 5.4 mA top current breaks the plan's 3.5 to 5 mA range and the DCO's 8 mW budget.
+     - minor
+     - Budget updated with the rework. The specification's 90 mW is far from reached.
+     - Row ``power``. Status: open.

@@ -143,7 +143,8 @@ module adpll_sequencer #(
   logic [24:0]        remainder, divisor;
   logic [8:0]         quotient;
   logic [7:0]         band_used;
-  logic [5:0]         i1_chosen;
+  logic [5:0]         i1_chosen, i1_held;
+  logic               i1_beyond;
   logic               previous_low, gain_low;
   logic               bit_fits;
   logic [8:0]         quotient_next;
@@ -222,10 +223,16 @@ module adpll_sequencer #(
   assign adjust_codes = move_down ? $signed({2'b00, band_used}) : -$signed({2'b00, band_used});
 
   // a reading on the other side of the target from the last one takes half the step, which
-  // damps the cycle that a gain depending on the lock code can set up between two codes
+  // damps the readings' scatter
   assign gain_low  = gain_value < target;
   assign i1_chosen = (passes != 2'd0 && gain_low != previous_low)
                    ? 6'((7'(i1) + 7'(i1_next) + 7'd1) >> 1) : i1_next;
+
+  // The code is held to 1 to 62, and calfail waits until a code already at that limit asks to go
+  // further. One trim exponent cannot follow the law over the whole DAC, so a single pass can
+  // overshoot to an end code that the next reading would pull back from.
+  assign i1_held   = (i1_chosen == 6'd0) ? 6'd1 : (i1_chosen == 6'd63) ? 6'd62 : i1_chosen;
+  assign i1_beyond = (i1_chosen == 6'd63 && i1 == 6'd62) || (i1_chosen == 6'd0 && i1 == 6'd1);
 
   assign measure_start = state == MEASURE && !measure_active && !measure_done;
   assign measure_coarse = band_pending;
@@ -545,12 +552,11 @@ module adpll_sequencer #(
       // retrim
       if (state == RETRIM && trim_done) begin
         previous_low <= gain_low;
-        if (i1_chosen == 6'd0 || i1_chosen == 6'd63) begin
+        if (i1_beyond) begin
           calfail <= 1'b1;
           cause   <= I1_END;
-          i1      <= i1_chosen;
         end else begin
-          i1           <= i1_chosen;
+          i1           <= i1_held;
           passes       <= passes + 2'd1;
           refine_tries <= 3'd0;
           state        <= BIAS;

@@ -50,7 +50,7 @@ made before its CI run. The datasheet and the design notes give every corner.
 | worst cold start to lock (µs) | 14.03 | 15.26 | 19.26 | ≤ 20 | model bench | model |
 | dead oscillator ends in calfail | 1 | 1 | 1 | 1 | model bench | model |
 | lol after the reference stops (periods) | 51 | | | ≤ 64 | logic bench | model |
-| logic bench cases failed | 1 of 15 | | | 0 | logic bench | model |
+| logic bench cases failed | 0 of 15 | | | 0 | logic bench | model |
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
 
 The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) start in lock
@@ -67,7 +67,7 @@ catch it.
 
 | fault | row that must fail | state |
 |---|---|---|
-| `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted, but the row already fails without it, so it is listed as open |
+| `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted; the patched copy fails 7 of the 15 cases |
 | `tests/faults/i1dac_msb_half.patch`: bit 5 of the I1 DAC drawn as a copy of bit 4 | `lock_time` | planted; in a model bench run of the patched copy at ss four cold starts at N = 32 ended at I1 code 63 in calfail |
 
 Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the

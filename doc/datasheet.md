@@ -47,8 +47,8 @@ and offsets the integrator by the band step measured at calibration.
 Loss of lock is flagged when the reference stops (a watchdog on feedback edges) or after eight
 consecutive saturated readings, and lol stays set until it is cleared through the register
 port. calfail is set for a count of zero, a search that ends at either end of the coarse range,
-an I1 code at either end of the DAC, an acquisition time-out or the slip limit, and its cause
-can be read back. The manual bit skips calibration and starts from the register codes.
+a retrim that asks for more I1 than code 62 or less than code 1 gives, an acquisition time-out
+or the slip limit, and its cause can be read back. The manual bit skips calibration and starts from the register codes.
 
 The TDC start is delayed by d·Δ/8, where d is a pseudo-random 3-bit code from the controller,
 and the decode adds d/8 back, so the error is carried in eighths of a step and the TDC has no
@@ -77,8 +77,8 @@ the C++ model fitted to them.
 
 The bandwidth and peaking are taken at both N and at both ends of the band-tracking window
 (fine 384 and 639). The logic bench at tt gives lol 51 reference periods after the reference
-stops, and 14 of its 15 cases pass. The case that fails is a part at 0.7 G* before trim, which
-reaches the end of the I1 DAC.
+stops, and its 15 cases pass. The part at 0.7 G* before trim ends at I1 code 62, beyond the
+codes that the model's law was fitted at and where the DCO has not been run.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
 logic in Icarus through d_cosim) start in lock and are compared with the model on a phase step

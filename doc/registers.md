@@ -80,7 +80,7 @@ The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the t
 |---|---|
 | counter read zero in the band search | 1 |
 | band search ended at either end | 2 |
-| retrim reached I1 code 0 or 63 | 3 |
+| retrim asked to go past I1 code 1 or 62 from that code | 3 |
 | acquisition time-out | 4 |
 | slip limit | 5 |
 | refine saturated after the second band search | 6 |

@@ -138,7 +138,35 @@ of about 0.72 pF. Steps of 2 MHz at 3.84 GHz allow at most 1.19 fF a code, which
 511 codes. A tenth coarse bit, or a larger step where the bank is far from the output
 frequencies, is needed. Both output frequencies are inside the band at every corner run.
 
-I1 must stay below 0.7 Itop, which is 2.7 mA with this Itop. DAC codes above 33 exceed it.
+I1 must stay below 0.7 Itop, which is 2.7 mA with this Itop. DAC codes above 33 exceed it,
+and at code 62, where the logic bench trims a part at 0.7 G*, the main pair carries about
+0.1 mA at tt. No run covers those codes.
+
+### I1 range study
+
+For the DAC rework of design review P-3, `benches/dco_tb.sp` was run with the top source at
+110 and at 120 units (5.4 and 5.8 mA at tt), I1 from an ideal source, fine code 512 and coarse
+305, 419 and 151 (near 3.82 GHz at tt, ss and ff). These were runs of a copy of the cells with
+only the top source changed, and the cells of this release keep 80 units. Kdco in kHz a code:
+
+| I1 (mA) | tt, 110 units | ss, 110 units | ff, 110 units | tt, 120 units | ss, 120 units |
+|---|---|---|---|---|---|
+| 1.2 | 5.86 | 6.19 | 4.78 | | |
+| 2.0 | 7.09 | 7.63 | 5.71 | | |
+| 2.8 | 8.63 | 9.30 | 8.00 | | |
+| 3.6 | 11.11 | | | | |
+| 4.4 | 13.61 | 13.10 | 14.20 | 13.24 | 12.96 |
+| 4.8 | 14.11 | | | | |
+| 5.0 | | | | 14.49 | 13.99 |
+| 5.2 | 14.06 | 13.44 | 14.25 | | |
+
+The law is about I1^0.4 below 2 mA, where the amplitude still grows with I1 (0.63 V at 1.2 mA
+at tt and 0.48 V at ss), and about I1^1.0 from 2.8 to 4.4 mA. With 110 units the gain stops
+rising above about 4.5 mA, where the main pair is left with under 1 mA. With 120 units it
+still rises to 5 mA. At 5.2 mA and 110 units every corner started within 2.35 ns and kept
+1.07 V or more. Against the targets of 9.32, 12.15 and 7.67 kHz (N = 32), the 0.7 and
+1.4 G* parts at tt need about 1.7 to 4.3 mA, 2.5:1, which a linear 6-bit DAC with 3% steps
+covers only without margin. The segmented DAC of the review (D-1 to D-6) spans 3.5:1.
 
 The I1 branch itself draws I1 from the supply (4.5 mW at 2.5 mA) on top of the 7.1 mW of the
 DCO, against 0.5 mW budgeted for iref and the I1 DAC together. A DAC that delivers a fraction

@@ -103,7 +103,7 @@ The target of M is 5842, which is G* x 0.978. With Kp = 20 and Ki = 102 this giv
 
 I1 <- I1 (target / M)^(1/k)
 
-with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. One logarithm is formed at a time over two periods, so the trim takes 24 periods and no path holds more than one table lookup and one multiplication. When a reading falls on the other side of the target from the reading before it, the retrim takes half the step that the law gives, which damps the readings' scatter. A new code of 0 or 63 sets calfail. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
+with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. One logarithm is formed at a time over two periods, so the trim takes 24 periods and no path holds more than one table lookup and one multiplication. When a reading falls on the other side of the target from the reading before it, the retrim takes half the step that the law gives, which damps the readings' scatter. The new code is held to 1 to 62, and calfail is set only when a code already at 1 or 62 asks to go further. One trim exponent cannot follow a law that is flatter at low I1 than at high I1, so a single pass can overshoot to an end code that the next reading pulls back from, and the first rule, where a new code of 0 or 63 set calfail at once, failed the part at 0.7 G*. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
 
 Once the gain is accepted, the loop acquires again at 1x until 16 quiet readings, and the same measurement runs with the coarse code stepped by ±1 around its value and the fine code at c0 + 4. The band step in fine codes is then 256 times the ratio of the two readings, found by a restoring division in nine periods. It replaces the band step register for band moves, and reads back on page 1. A band reading that saturates is dropped, and the register value stays in use.
 
@@ -194,7 +194,7 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | N = 32, align 14, DCO 0.5 MHz high | 1 slip, lock after 203 periods |
 | dead oscillator in manual mode | calfail 195 periods after release |
 
-The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs). Each file is written by `benches/model.sh` at its corner from the schematic runs of the DCO, TDC and divider (the runs of this release, before its CI run), and the sign-off bench uses the tt file. The case at 0.7 G* fails at tt and ss, and every other case passes at all three.
+The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs). Each file is written by `benches/model.sh` at its corner from the schematic runs of the DCO, TDC and divider (the runs of this release, before its CI run), and the sign-off bench uses the tt file. The case at 0.7 G* fails at ss, where the fitted law gives too little gain at the DAC's top, and every other case passes at all three.
 
 | logic bench case | tt | ss | ff |
 |---|---|---|---|
@@ -204,13 +204,13 @@ The logic bench at the three parameter files gives the figures below (`build/bin
 | N = 31, retrims | 1, 1, 1 | 1, 1, 1 | 1, 3, 1 |
 | end codes at N = 32 (coarse, I1) | 304, 28 | 416, 45 to 46 | 152, 23 to 24 |
 | end codes at N = 31 (coarse, I1) | 237 to 238, 18 to 20 | 356 to 357, 17 to 22 | 68, 20 to 21 |
-| trim at 0.7 G*, gain after trim (retrims) | I1 code 63, calfail (-0.3% there) | I1 code 63, calfail (-21.3% there) | +0.6% (1) |
+| trim at 0.7 G*, gain after trim (retrims) | -0.1% (1) at I1 code 62 | calfail at code 62 (-21.8% there) | +0.6% (1) |
 | trim at 1.4 G*, gain after trim (retrims) | +0.4% (1) | -1.4% (1) | -3.7% (1) |
 | band step measured, from the law (fine codes) | 183, 183.5 | 184, 175.7 | 196, 188.6 |
 | dead oscillator, calfail after reset (periods) | 45 | 45 | 45 |
 | temperature drift, band moves | 5 | 4 | 6 |
 
-The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to. The N = 32 start from coarse 0 at ff locks at 20.00 µs after three retrims, whose readings at I1 codes 28, 23 and 20 came out beyond 5% on both sides. At 0.7 G* the first reading asks for more I1 than code 63 gives, so the logic sets calfail at the DAC's end (design review P-3).
+The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to. The N = 32 start from coarse 0 at ff locks at 20.00 µs after three retrims, whose readings at I1 codes 28, 23 and 20 came out beyond 5% on both sides. At 0.7 G* the first reading asks for more I1 than code 63 gives, the code is held at 62, and the second reading accepts it. Code 62 lies beyond the codes the model's law was fitted at (8, 28 and 48), and at tt the DCO's main pair carries only about 0.1 mA of the 4.0 mA top current there, so the transistor DCO is unlikely to follow the law at that code. No DCO run covers it yet (design review P-3).
 
 ### Cold-start sweep
 
