@@ -202,8 +202,8 @@ findings are below.
        or a TDC of more stages.
      - Model cold start over release phases at ff. Status: partly fixed. A fine creep of
        100 codes while slipping carries the edge across the gap, and turns sign from the
-       32nd slip; in the logic bench sweep on the ff figures 6 of 512 cold starts still
-       end in calfail while slipping, listed.
+       32nd slip; in the logic bench sweep on the ff fit of this release 5 of 512 cold
+       starts still end in calfail while slipping, listed.
    * - A-3
      - A slip decided from a reading taken before the last slip reached the TDC overshoots
        the window and livelocks.

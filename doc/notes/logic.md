@@ -219,17 +219,17 @@ The sweep below was run with `logic_bench PARAMS --sweep` at each parameter file
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cold starts | 512 | 512 | 512 |
-| misses | 14 | 8 | 26 |
+| misses | 15 | 8 | 25 |
 | no lock at the end (calfail while slipping) | 0 | 0 | 5 |
 | worst lock of the starts that lock (µs) | 17.17 | 18.80 | 18.95 |
-| starts with 0, 1, 2, 3 retrims | 253, 237, 18, 4 | 1, 472, 33, 6 | 14, 453, 41, 4 |
+| starts with 0, 1, 2, 3 retrims | 253, 237, 19, 3 | 1, 471, 34, 6 | 13, 454, 42, 3 |
 | gain after trim | 0.929 to 1.040 | 0.944 to 1.096 | 0.938 to 1.076 |
 | bandwidth at the lock code (MHz) | 0.885 to 1.113 | 0.908 to 1.101 | 0.874 to 1.184 |
 | peaking at the lock code (dB) | 0.78 | 0.76 | 0.79 |
 | bandwidth at fine 384 and 639 (MHz) | 0.843 to 1.140 | 0.882 to 1.162 | 0.829 to 1.218 |
 | peaking at fine 384 and 639 (dB) | 0.81 | 0.78 | 0.82 |
 
-Every miss that locks is a gain more than 5% from the target whose last reading came within 5%, and 10 of them locked without a retrim. At tt 12 of the 14 end at N = 31 and I1 codes 14 or 15 with the gain 5.5 to 7.1% low. At ff 9 end at N = 32 on the reset code 28 with the gain 7.6% high, and the rest are 5.5 to 6.2% low or 5.6% high. The five starts at ff that do not lock end in calfail while slipping, with div_release_cycles of 24 and 30, as the six of the previous release did, because the TDC span (31 steps of 7.84 ps, 243 ps) leaves a gap of 17 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those starts has not been traced.
+Every miss that locks is a gain more than 5% from the target whose last reading came within 5%, and 9 of them locked without a retrim. At tt 13 of the 15 end at N = 31 and I1 codes 14 or 15 with the gain 5.5 to 7.1% low. At ff 8 end at N = 32 on the reset code 28 with the gain 7.6% high, and the rest are 5.5 to 6.2% low or 5.6% high. The five starts at ff that do not lock end in calfail while slipping, with div_release_cycles of 24 and 30, as the six of the previous release did, because the TDC span (31 steps of 7.84 ps, 243 ps) leaves a gap of 17 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those starts has not been traced.
 
 Before the gain referral the same sweep on the typical file missed 173 of 512 starts, with the gain after trim at 0.899 to 1.241 and the bandwidth at the window's ends at 0.821 to 1.284 MHz, because each retrim moved the lock code on the convex bank and the trim hunted.
 
