@@ -400,8 +400,9 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - Rows ``bandwidth`` and ``peaking`` at both ends of the tracking window. Status:
        built. The gain target is 0.978 G* for the 1.5-period latency, and band tracking
        keeps the code in the central quarter (384 to 639), where the fitted local gain
-       stays within about 10% of mid-code. Rows ``bandwidth`` and ``peaking`` in the
-       model bench.
+       stays within about 10% of mid-code. The trim sets the gain referred to mid-code
+       (T-6), and the gains are not scheduled on the code (G-2). Rows ``bandwidth`` and
+       ``peaking`` in the model bench.
    * - P-3
      - Under the measured law the trim needs I1 of about 1.6 to 3.9 mA, beyond a 2:1 DAC,
        so a slow part ends at the DAC's end and in calfail.
