@@ -34,8 +34,9 @@ proves lock and frequency on silicon.
 Figures of this release. Schematic figures come from ngspice on the hand-written cells with
 estimated wire loads, and model figures come from the C++ loop model fitted at the corner to
 block runs made in the same bench. Nothing is drawn yet, so no figure is extracted. The model
-bench's figures come from its runs at each corner on this release (`benches/model.sh CORNER`),
-made before its CI run. The datasheet and the design notes give every corner.
+and loop benches' figures are those of the CI run of this release (`.ci/run` on a clean clone
+of commit f913cf0, 81 minutes), which gave the same figures as the runs made before it. The
+datasheet and the design notes give every corner.
 
 | figure | tt | ss | ff | limit | run | kind |
 |---|---|---|---|---|---|---|
@@ -54,10 +55,11 @@ made before its CI run. The datasheet and the design notes give every corner.
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
 
 The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) start in lock
-and take a phase step of ten TDC steps. In the runs made on this release before its CI run the
-loop locked at tt, ss and ff for both N, with a drift before the step of 0.005 to 0.054 TDC
-steps a period, model agreement of 6.8 to 10.6% (limit 20%), count_error 0 and a supply power
-of 24.1 to 26.2 mW (logic excluded), and the CI run on a clean clone gave the same figures. The previous release missed lock at tt and N = 32 because
+and take a phase step of ten TDC steps. In the CI run of this release the loop locked at tt,
+ss and ff for both N, with a drift before the step of 0.005 to 0.054 TDC steps a period, model
+agreement of 6.8 to 10.6% (limit 20%), count_error 0 and a supply power of 24.1 to 26.2 mW
+(logic excluded), the same figures as the release before, whose changes to the calibration do
+not reach a run that starts in lock. An earlier release missed lock at tt and N = 32 because
 the tank climbed 0.1 to 0.17 MHz a period for about 100 ns after start-up; the coarse plates'
 bias and the vbp branch of the reference were the causes (design review T-1 to T-4). The loop
 notes and the datasheet give every figure.

@@ -59,7 +59,8 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the model bench at each corner on this release, run before its CI run. The
+Figures of the model bench in the CI run of this release, which matched the runs made before
+it. The
 oscillator and TDC figures come from schematic runs at the corner, and the loop figures from
 the C++ model fitted to them.
 
@@ -82,8 +83,8 @@ codes that the model's law was fitted at and where the DCO has not been run.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
 logic in Icarus through d_cosim) start in lock and are compared with the model on a phase step
-of ten TDC steps. Figures of the runs made on this release before its CI run, one a corner and
-N; the CI run of this release on a clean clone gave the same figures. The design notes on closing
+of ten TDC steps. Figures of the CI run of this release on a clean clone, one a corner and N,
+which match the runs of the release before to the last printed digit. The design notes on closing
 the loop give every figure. The runs are noiseless, so their
 phase error is no measure of random jitter.
 

@@ -112,8 +112,8 @@ zero and div_rst released at the loop's time, the fit bench agrees with the loop
 ## Results
 
 Figures of `benches/loop.sh` on the schematic, one run a corner and N made by the script
-directly on this release before its CI run, with the coarse plates and vbp changed to settle
-after start-up (DCO notes, design review T-1 to T-4). The model figures are from the C++ model
+directly on the release that changed the coarse plates and vbp so that the tank settles after
+start-up (DCO notes, design review T-1 to T-4), before its CI run. The model figures are from the C++ model
 fitted in the same run. The model-side figures were taken again from the same simulation output
 after the bench stopped at ff N = 31 (see "The model's fine range turned sign at ff" below); the
 transistor figures are those of the runs.
@@ -136,9 +136,11 @@ transistor figures are those of the runs.
 | CPU of the fits, held run and transistor run (s) | 571, 564, 2504 | 494, 531, 2634 | 551, 543, 2380 | 548, 526, 2470 | not kept | 638, 669, 2718 | |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | both |
 
-The six runs ran side by side with a model bench on the eight cores. The CI run of this release
+The six runs ran side by side with a model bench on the eight cores. The CI run of that release
 (`.ci/run` on a clean clone, 78 minutes in all) gave the same figures at every corner and N,
-down to the last printed digit of drift, agreement, count and power.
+down to the last printed digit of drift, agreement, count and power, and so did the CI run of the
+next release (commit f913cf0), whose changes to the calibration logic do not reach a run that
+starts in lock.
 
 ## Results of the first closed loop
 

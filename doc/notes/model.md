@@ -314,7 +314,7 @@ CPU time with that of every run it waited for (`cpu_s`).
 ### Results
 
 Figures of the model bench at each corner on this release (`benches/model.sh CORNER`, run
-before its CI run). The DCO and TDC runs are those of the previous release's CI run to the last
+before its CI run, whose figures were the same). The DCO and TDC runs are those of the previous release's CI run to the last
 digit, and only the trim, lock and loop figures moved with the gain referral. The law figures and the TDC step come from DCO and TDC runs on the schematic, and
 the trim, bandwidth, lock and calfail figures come from the model fitted at the same corner. R
 and Kdco are taken on the 3.84 GHz band, and f(512) is read 9.5 ns after start-up, before the
