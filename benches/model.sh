@@ -50,8 +50,8 @@ latency=$(key loop_latency_periods)
 # the bias keeps drifting by tens of kHz a nanosecond long after start-up, so the law runs
 # end on their first state again and the fit removes the drift between the two.
 max_step=5p
-i1_codes="8 28 48"
-i1_ref=28
+i1_codes="8 32 56"
+i1_ref=32
 fine_ref=512
 startup_ns=6
 state_ns=5

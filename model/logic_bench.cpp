@@ -170,7 +170,7 @@ unsigned Bench::fitted_exponent() const {
     int low = 20, high = 40;
     double gain_low = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, low);
     double gain_high = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, high);
-    double k = std::log(gain_high / gain_low) / std::log((high + offset) / (low + offset));
+    double k = std::log(gain_high / gain_low) / std::log(dac_units(high, offset) / dac_units(low, offset));
     return static_cast<unsigned>(std::lround(std::clamp(k, 0.25, 3.9) * 64.0));
 }
 
