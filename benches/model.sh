@@ -32,11 +32,11 @@ calc() {
   awk "BEGIN { printf \"%.12g\", $1 }"
 }
 
-# supply and the code of the 3.84 GHz band at each corner, from the DCO notes; the fit takes its
+# supply and the code of the 3.84 GHz band at each corner, from the loop bench's presets; the fit takes its
 # reference from the measured frequency, so the guess needs only to lie within a few bands
-read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 305
-ss 1.71 419
-ff 1.89 151")"
+read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 318
+ss 1.71 425
+ff 1.89 172")"
 [ -n "$guess" ] || { echo "model.sh: unknown corner $corner" >&2; exit 2; }
 vdd=${SIGNOFF_VDD:-$vdd}
 key() { sed -n "s/^$1 *= *\([^ #]*\).*/\1/p" "$params"; }

@@ -410,10 +410,10 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - A start-up and amplitude bound at the largest I1 code, and a DAC that covers the trim
        with margin.
      - Model bench prints the trimmed I1 code at each corner; DCO bench at the largest
-       code. Status: open. The logic now holds the code to 1 to 62 (D-1), and the part at
-       0.7 G* trims to code 62 in the logic bench, where the model's law is extrapolated
-       and the main pair carries about 0.1 mA at tt. The DAC rework of D-1 to D-6 is
-       designed but not built, listed.
+       code. Status: built. The DAC has two segments (37 + code units, then 69 + 2 (code
+       − 32)), 3.5:1 with steps under 3% (``benches/i1dac_tb.sp``), the top source is
+       120 units, and the logic holds the code to 1 to 62 (D-1). In the logic bench on the
+       tt fit the parts at 0.7 and 1.4 G* trim to codes 56 and 10.
    * - P-4
      - A start within one step cannot come from fitted figures, because the tank runs about
        0.1% slow against a bench with another step, and a release near a DCO edge moves the
@@ -452,7 +452,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - The I1 DAC sources all of I1 into a 1:1 mirror and spends 4.5 mW against 0.5 mW.
      - minor
      - A 1:8 mirror.
-     - Row ``power``. Status: open, the DAC still sources I1 into a 1:1 mirror, listed.
+     - Row ``power``. Status: built; the DAC sources I1/8 into a 1:8 mirror.
 
 Findings of the loop bench at the corners
 -----------------------------------------
@@ -602,8 +602,8 @@ Review of the I1 DAC rework
 A segmented DAC (37 + code units below code 32, 69 + 2 (code − 32) above, 3.5:1 at steps
 under 3%), a 1:8 mirror and a top current of 5.4 mA were proposed for P-3, from DCO runs with
 an ideal I1 source (DCO notes, I1 range study). A reviewer given only the specification and
-the plan worked cases through the proposal and reported the faults below. The proposal is not
-built in this release.
+the plan worked cases through the proposal and reported the faults below. The DAC was then
+built with 37 fixed units, the top source with 120 units.
 
 .. list-table::
    :header-rows: 1
@@ -628,13 +628,14 @@ built in this release.
      - serious
      - I1 at most about 0.85 Itop at the top code, or a larger Itop, and the law measured to
        the top code with the real DAC and mirror.
-     - DCO bench at the largest code. Status: open, listed under ``i1_dac_range``.
+     - DCO bench at the largest code. Status: built; the top source is 120 units (5.8 mA
+       at tt), and with an ideal I1 the gain still rose from 4.4 to 5 mA at tt and ss.
    * - D-3
      - The model's law is fitted at I1 codes 8, 28 and 48 and extrapolated where trims land
        (up to code 62).
      - minor
      - Fit over the whole DAC.
-     - Model bench. Status: open.
+     - Model bench. Status: built; the law runs are at codes 8, 32 and 56.
    * - D-4
      - Under unit mismatch (4% a unit assumed) the 32-to-33 step of the upper segment exceeds
        3% in most samples, and the 31-to-32 step reverses in 0.09%.

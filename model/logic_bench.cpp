@@ -18,9 +18,9 @@ constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measu
                    result_register = 9, band_live_register = 11, curvature_register = 12;
 
 // reset values of the logic
-constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
+constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 36;
 constexpr unsigned target_reset = 5842, band_step_reset = 140, refine_gain_reset = 105;
-constexpr unsigned exponent_reset = 51, curvature_reset = 25;
+constexpr unsigned exponent_reset = 45, curvature_reset = 15;
 constexpr double kp_reset = 20, ki_reset = 102;
 
 // sum of the squared measurement weights times 128 (the fine step over two)

@@ -1,7 +1,7 @@
 module adpll_sequencer #(
   parameter logic       START_LOCKED = 1'b0,
   parameter logic [8:0] RESET_COARSE = 9'd256,
-  parameter logic [5:0] RESET_I1     = 6'd28
+  parameter logic [5:0] RESET_I1     = 6'd36
 ) (
   input  logic              clk,
   input  logic              rst_n,
