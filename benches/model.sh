@@ -182,9 +182,13 @@ model() {
 run_periods=4000
 trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
 echo "trim_exponent_64 = $trim_exponent"
-curvature=$(calc "int(65536 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
-[ "$curvature" -ge 0 ] && [ "$curvature" -le 63 ] || { echo "model.sh: bank curvature $curvature is outside the register" >&2; exit 1; }
+# a nearly straight bank can fit a slightly concave law, which the register, made for a convex
+# bank, takes as zero; a clearly concave one fails
+kappa=$(figure fit_curvature "$dir/fit.txt")
+curvature=$(calc "int(65536 * $kappa + ($kappa < 0 ? -0.5 : 0.5))")
+[ "$curvature" -ge -4 ] && [ "$curvature" -le 63 ] || { echo "model.sh: bank curvature $curvature is outside the register" >&2; exit 1; }
 echo "curvature_65536 = $curvature"
+[ "$curvature" -ge 0 ] || curvature=0
 
 # cold start from a coarse code, with the law moved by a share of a coarse step
 cold_start() {

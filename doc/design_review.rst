@@ -647,7 +647,9 @@ built with 37 fixed units, the top source with 120 units.
      - At code 0 at ss the amplitude falls to about 0.55 V (0.48 V at 1.2 mA measured).
      - minor
      - Run the DCO and divider at code 0 at ss, or keep manual codes away from it.
-     - Status: open.
+     - Status: open, listed. In a model bench run at ss of the copy with the planted DAC
+       fault, where code 32 gives 53 units (about 2.1 mA), the law run found no feedback
+       edge, so the divider or the tank failed at an I1 that the DAC also gives near code 16.
    * - D-6
      - A 5.4 mA top current breaks the plan's 3.5 to 5 mA range and the DCO's 8 mW budget.
      - minor
