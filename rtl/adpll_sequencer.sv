@@ -437,7 +437,11 @@ module adpll_sequencer #(
               realign        <= 1'b1;
             end
           end else begin
+            // the edge left the window the way the dco drifts it, so a band error that the
+            // creep cannot turn is taken out one band a try
             state <= ALIGN;
+            if (error > 0 && coarse != 9'd511)    coarse <= coarse + 9'd1;
+            else if (error < 0 && coarse != 9'd0) coarse <= coarse - 9'd1;
           end
         end else if (refine_step == 4'd2 || refine_step == 4'd12) begin
           if (coarse_moved < 0)            coarse <= 9'd0;
