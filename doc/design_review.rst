@@ -647,11 +647,62 @@ built with 37 fixed units, the top source with 120 units.
      - At code 0 at ss the amplitude falls to about 0.55 V (0.48 V at 1.2 mA measured).
      - minor
      - Run the DCO and divider at code 0 at ss, or keep manual codes away from it.
-     - Status: open, listed. In a model bench run at ss of the copy with the planted DAC
-       fault, where code 32 gives 53 units (about 2.1 mA), the law run found no feedback
-       edge, so the divider or the tank failed at an I1 that the DAC also gives near code 16.
+     - Status: run; the fix (S-1) is on branch div, not merged. DCO runs with the divider traced at ss found
+       no feedback edge at codes 0 to 16 in the 3.84 GHz band and at codes 18 and 21 in the
+       3.72 GHz band, where the trims at ss and N = 31 land. With the ac-coupled first
+       divider cell of branch div the divider runs at code 0 in the 3.84 GHz band (0.57 V) and at code 21
+       in the 3.72 GHz band (0.65 V), and stops at code 0 in the 3.72 GHz band (0.42 V);
+       that case stays listed (``dco_low_i1_amplitude``).
    * - D-6
      - A 5.4 mA top current breaks the plan's 3.5 to 5 mA range and the DCO's 8 mW budget.
      - minor
      - Budget updated with the rework. The specification's 90 mW is far from reached.
      - Row ``power``. Status: open.
+
+Findings of the DAC rework's corner runs
+----------------------------------------
+
+Runs of the merged DAC rework at the corners, outside sign-off (divider and model notes on
+branch div), found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - S-1
+     - The first divider cell took the tank nodes at DC (1.2 to 1.45 V), which left its clock
+       pairs under about 0.15 V of drain-source voltage. At ss it stopped below about
+       0.8 V of tank swing, at I1 codes up to 21, where the model bench trims the part at
+       N = 31. The divider bench drove the cell at 0.8 V DC and never showed it.
+     - serious
+     - The clock is coupled through 450 fF and biased at vdd/2 through 10 kΩ, and the
+       divider bench drives the cell at 1.3 V DC and 0.6 V peak differential.
+     - ``benches/div_tb.sp`` at tt, ss and ff (divides by 32.00 at each); DCO runs with the
+       divider traced (D-5). Status: built on branch div and not merged, with S-2, because
+       with both the ff fit leaves 2 of the model bench's 72 cold starts unlocked (A-2);
+       listed as ``dco_low_i1_amplitude``. On that branch the loop presets moved by 2 to 3
+       coarse codes with the lighter tank load (fit runs of the loop bench's first part).
+   * - S-2
+     - The model bench's law runs measured from 9.5 ns after start-up, while the bias
+       settles with a time constant near 10 ns: at ss and code 32 the tank fell 10 MHz from
+       9.5 to 40 ns. The fit's straight drift line hid the shape of the bank. Measured after
+       the bias settled, the bank at ss and code 32 is steeper at mid-code than on average
+       (7.1, 7.9, 10.0 and 9.5 kHz a code over its four quarters, in 12 ns states), so its
+       range falls short of 1023 times its slope at mid-code, which the law's bank
+       kdco·u/(1 − c·u) cannot give, and the fit failed at ss.
+     - serious
+     - The first state of each law run lasts 41 ns. Where the measured range falls short,
+       the law keeps the fitted slope at mid-code, where the loop locks, with a straight bank,
+       and the fit prints the shortfall (``fit_range_short_pct``). A law that follows the
+       flattening is not built.
+     - Model bench at every corner; ``model/tests/test_fit.cpp``. Status: built on branch
+       div and not merged (see S-1); listed as ``law_runs_settling``. On that branch the
+       model bench gave lock_us 13.85 at tt and 18.93 at ss, and at ff 2 of 72 cold starts
+       ended in calfail after a band search about 4 coarse codes off (A-2). In the 12 ns
+       states the codes moved a further 0.1 to 0.2 MHz after the bench's window of 3.5 to
+       5 ns, which the law runs still carry.
