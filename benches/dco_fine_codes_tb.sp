@@ -7,7 +7,7 @@ dco fine bank code check
 * dc check of the fine decoder and ladder, no oscillation needed
 vsupply vdd 0 {vdd}
 vstim vstim 0 {vdd}
-ifine vstim i1 {i1/8}
+ifine vstim i1 {i1}
 vta ta 0 1.0
 vtb tb 0 1.0
 vf0 sf0 0 0

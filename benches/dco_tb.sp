@@ -2,7 +2,7 @@ dco bench
 .include header.spice
 .include cells.spice
 .include top.spice
-.param coarse=256 fine=512 i1code=28 settle=8n cycles=40 coarse_step=1 largest=1 top_code=63
+.param coarse=256 fine=512 i1=2.5m settle=8n cycles=40
 .include params.spice
 
 .include benches/dco_drive.spice
@@ -11,25 +11,17 @@ dco bench
 ikick ta tb pulse(0 1m 0.1n 20p 20p 100p 1)
 vcoarse coarsecode 0 {coarse}
 vfine finecode 0 {fine}
-.csparam step_point={coarse_step}
-.csparam largest_point={largest}
-.csparam largest_code={top_code}
 
 .options method=trap noopiter
 .control
+save v(ta) v(tb) v(vdd) v(coarsecode) v(finecode) i(vsupply) @m.xdco.xcore.xtop.msky130_fd_pr__pfet_01v8[id]
 let freq = vector(6)
 let point_zero = vector(6)
-let point_top = vector(4)
 let direction = vector(2)
 let bases = vector(2)
 
-* points: as given, fine 0, fine 1023, fine 256, fine 768, next coarse code (the one below at
-* 511), then the largest i1 code at the given codes
-foreach point 0 1 2 3 4 5 6
-  let skip = ($point eq 5)*(step_point eq 0) + ($point eq 6)*(largest_point eq 0)
-  if skip > 0
-    continue
-  end
+* points: as given, fine 0, fine 1023, fine 256, fine 768, next coarse code (the one below at 511)
+foreach point 0 1 2 3 4 5
   if $point = 1
     alterparam fine = 0
   end
@@ -48,41 +40,14 @@ foreach point 0 1 2 3 4 5 6
     alterparam fine = $&this_fine
     alterparam coarse = $&next_coarse
   end
-  if $point = 6
-    let this_coarse = bases[0]
-    let this_fine = bases[1]
-    alterparam coarse = $&this_coarse
-    alterparam fine = $&this_fine
-    alterparam i1code = $&largest_code
-  end
   if $point > 0
     reset
   end
-  * a reset drops the saved device currents, so the list is given again each time
-  save v(ta) v(tb) v(vdd) v(coarsecode) v(finecode) i(vsupply) @m.xdco.xcore.xtop.msky130_fd_pr__pfet_01v8[id] @m.xdco.xfine.xsinka.msky130_fd_pr__nfet_01v8[id] @m.xdco.xfine.xsinkb.msky130_fd_pr__nfet_01v8[id]
-  if $point < 6
-    tran 5p 20n 0 5p
-    let vd = v(ta)-v(tb)
-    meas tran t1 when vd=0 rise=1 from=8n
-    meas tran t2 when vd=0 rise=31 from=8n
-    let freq[$point] = 30/(t2-t1)
-  else
-    tran 5p 30n 0 5p
-    let vd = v(ta)-v(tb)
-    meas tran vmax max vd from=20n
-    meas tran vmin min vd from=20n
-    let threshold = 0.9*vmax
-    meas tran tup when vd=$&threshold rise=1
-    meas tran itop_top avg @m.xdco.xcore.xtop.msky130_fd_pr__pfet_01v8[id] from=20n to=30n
-    meas tran isinka_top avg @m.xdco.xfine.xsinka.msky130_fd_pr__nfet_01v8[id] from=20n to=30n
-    meas tran isinkb_top avg @m.xdco.xfine.xsinkb.msky130_fd_pr__nfet_01v8[id] from=20n to=30n
-    meas tran tamax_top max v(ta) from=20n to=30n
-    let point_top[0] = (vmax-vmin)/2
-    let point_top[1] = tup*1e9
-    let point_top[2] = (isinka_top+isinkb_top)*1e3
-    let point_top[3] = (abs(itop_top)-isinka_top-isinkb_top)*1e3
-    let peak_top = tamax_top
-  end
+  tran 5p 20n 0 5p
+  let vd = v(ta)-v(tb)
+  meas tran t1 when vd=0 rise=1 from=8n
+  meas tran t2 when vd=0 rise=31 from=8n
+  let freq[$point] = 30/(t2-t1)
   if $point = 0
     meas tran code_c avg v(coarsecode)
     meas tran code_f avg v(finecode)
@@ -95,9 +60,6 @@ foreach point 0 1 2 3 4 5 6
     meas tran idd avg i(vsupply) from=8n
     meas tran vsup avg v(vdd) from=8n
     meas tran itop avg @m.xdco.xcore.xtop.msky130_fd_pr__pfet_01v8[id] from=8n
-    meas tran isinka avg @m.xdco.xfine.xsinka.msky130_fd_pr__nfet_01v8[id] from=8n
-    meas tran isinkb avg @m.xdco.xfine.xsinkb.msky130_fd_pr__nfet_01v8[id] from=8n
-    let point_zero[5] = (isinka+isinkb)*1e3
     let threshold = 0.9*vmax
     meas tran tup when vd=$&threshold rise=1
     let point_zero[0] = (vmax-vmin)/2
@@ -109,15 +71,10 @@ foreach point 0 1 2 3 4 5 6
 end
 
 let f_ghz = freq[0]/1e9
-let code_amplitude_v = point_zero[0]
+let amplitude = point_zero[0]
 let itop_ma = point_zero[1]
 let power_mw = point_zero[2]
-let code_startup_ns = point_zero[3]
-let amplitude_v = point_top[0]
-let startup_ns = point_top[1]
-let i1_ma = point_zero[5]
-let top_i1_ma = point_top[2]
-let top_main_ma = point_top[3]
+let startup_ns = point_zero[3]
 let peak_v = point_zero[4]
 let fine_range_mhz = (freq[2]-freq[1])/1e6
 let fine_step_khz = fine_range_mhz*1e3/1023
@@ -126,26 +83,16 @@ let coarse_step_mhz = (freq[5]-freq[0])*direction[0]/1e6
 let fine_sign = (freq[2] gt freq[1]) - (freq[2] lt freq[1])
 let coarse_sign = ((freq[5] gt freq[0]) - (freq[5] lt freq[0]))*direction[0]
 echo "f_ghz = $&f_ghz"
-echo "code_amplitude_v = $&code_amplitude_v"
+echo "amplitude = $&amplitude"
 echo "itop_ma = $&itop_ma"
-echo "i1_ma = $&i1_ma"
 echo "power_mw = $&power_mw"
-echo "code_startup_ns = $&code_startup_ns"
+echo "startup_ns = $&startup_ns"
 echo "peak_v = $&peak_v"
 echo "fine_range_mhz = $&fine_range_mhz"
 echo "fine_step_khz = $&fine_step_khz"
 echo "kdco_khz = $&kdco_khz"
+echo "coarse_step_mhz = $&coarse_step_mhz"
 echo "fine_sign = $&fine_sign"
-if step_point > 0
-  echo "coarse_step_mhz = $&coarse_step_mhz"
-  echo "coarse_sign = $&coarse_sign"
-end
-if largest_point > 0
-  echo "amplitude_v = $&amplitude_v"
-  echo "startup_ns = $&startup_ns"
-  echo "top_i1_ma = $&top_i1_ma"
-  echo "top_main_ma = $&top_main_ma"
-  echo "top_peak_v = $&peak_top"
-end
+echo "coarse_sign = $&coarse_sign"
 .endc
 .end

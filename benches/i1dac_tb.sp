@@ -26,7 +26,7 @@ xdac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
 
 * diode of the fine cell
 vi1 i1 diode 0
-xmdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xmdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * full scale against a forced i1 voltage
 xfull vdd vdd vdd vdd vdd vdd vbp forced vdd 0 i1dac
@@ -34,8 +34,7 @@ vforce forced 0 0.85
 
 .control
 dc vcode 0 63 1
-* the fine cell mirrors the pin current 1:8 into the pair
-let current = 8*i(vi1)
+let current = i(vi1)
 let rise = current[1,63] - current[0,62]
 let relative = rise / current[0,62]
 let max_step_pct = vecmax(relative) * 100

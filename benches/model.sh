@@ -32,11 +32,11 @@ calc() {
   awk "BEGIN { printf \"%.12g\", $1 }"
 }
 
-# supply and the code of the 3.84 GHz band at each corner, from the loop bench's presets; the fit takes its
+# supply and the code of the 3.84 GHz band at each corner, from the DCO notes; the fit takes its
 # reference from the measured frequency, so the guess needs only to lie within a few bands
-read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 318
-ss 1.71 425
-ff 1.89 172")"
+read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 305
+ss 1.71 419
+ff 1.89 151")"
 [ -n "$guess" ] || { echo "model.sh: unknown corner $corner" >&2; exit 2; }
 vdd=${SIGNOFF_VDD:-$vdd}
 key() { sed -n "s/^$1 *= *\([^ #]*\).*/\1/p" "$params"; }
@@ -50,8 +50,8 @@ latency=$(key loop_latency_periods)
 # the bias keeps drifting by tens of kHz a nanosecond long after start-up, so the law runs
 # end on their first state again and the fit removes the drift between the two.
 max_step=5p
-i1_codes="8 32 56"
-i1_ref=32
+i1_codes="8 28 48"
+i1_ref=28
 fine_ref=512
 startup_ns=6
 state_ns=5
@@ -182,13 +182,9 @@ model() {
 run_periods=4000
 trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
 echo "trim_exponent_64 = $trim_exponent"
-# a nearly straight bank can fit a slightly concave law, which the register, made for a convex
-# bank, takes as zero; a clearly concave one fails
-kappa=$(figure fit_curvature "$dir/fit.txt")
-curvature=$(calc "int(65536 * $kappa + ($kappa < 0 ? -0.5 : 0.5))")
-[ "$curvature" -ge -4 ] && [ "$curvature" -le 63 ] || { echo "model.sh: bank curvature $curvature is outside the register" >&2; exit 1; }
+curvature=$(calc "int(65536 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
+[ "$curvature" -ge 0 ] && [ "$curvature" -le 63 ] || { echo "model.sh: bank curvature $curvature is outside the register" >&2; exit 1; }
 echo "curvature_65536 = $curvature"
-[ "$curvature" -ge 0 ] || curvature=0
 
 # cold start from a coarse code, with the law moved by a share of a coarse step
 cold_start() {

@@ -203,7 +203,18 @@ findings are below.
      - Model cold start over release phases at ff. Status: partly fixed. A fine creep of
        100 codes while slipping carries the edge across the gap, and turns sign from the
        32nd slip; in the logic bench sweep on the ff fit of this release 5 of 512 cold
-       starts still end in calfail while slipping, listed.
+       starts still end in calfail while slipping, listed. On the DAC rework with the fixes
+       of S-1 and S-2 (branch div) 2 of the model bench's 72 ff starts ended in calfail.
+       Traces of those starts in the model: the unsaturated span is 31 steps of 7.84 ps
+       (243 ps) and a slip every third period moves the edge by 260.4 ps plus three periods
+       of drift, so the edge steps over the window unless the DCO runs fast by about
+       2.7 MHz; in one start the creep turned sign at the 32nd slip one slip before the edge
+       would have landed, and a whole reference period takes up to about 40 slips with the
+       creep. Creeps of 200 to 500 codes each left 2 or 3 of the 72 starts unlocked. With
+       the turn at the 48th slip and a limit of 96 (branch div) the 72 starts lock at every
+       corner of that branch's fits (13.85, 18.93 and 17.25 µs, cold starts only), and the
+       logic bench passes; not merged. A TDC span longer than a DCO period plus three
+       periods of drift (about 40 stages at ff) would remove the case.
    * - A-3
      - A slip decided from a reading taken before the last slip reached the TDC overshoots
        the window and livelocks.
@@ -410,10 +421,10 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - A start-up and amplitude bound at the largest I1 code, and a DAC that covers the trim
        with margin.
      - Model bench prints the trimmed I1 code at each corner; DCO bench at the largest
-       code. Status: built. The DAC has two segments (37 + code units, then 69 + 2 (code
-       − 32)), 3.5:1 with steps under 3% (``benches/i1dac_tb.sp``), the top source is
-       120 units, and the logic holds the code to 1 to 62 (D-1). In the logic bench on the
-       tt fit the parts at 0.7 and 1.4 G* trim to codes 56 and 10.
+       code. Status: open. The logic now holds the code to 1 to 62 (D-1), and the part at
+       0.7 G* trims to code 62 in the logic bench, where the model's law is extrapolated
+       and the main pair carries about 0.1 mA at tt. The DAC rework of D-1 to D-6 is
+       designed but not built, listed.
    * - P-4
      - A start within one step cannot come from fitted figures, because the tank runs about
        0.1% slow against a bench with another step, and a release near a DCO edge moves the
@@ -452,7 +463,7 @@ in it. Figures marked measured come from the DCO bench of the first cut at tt.
      - The I1 DAC sources all of I1 into a 1:1 mirror and spends 4.5 mW against 0.5 mW.
      - minor
      - A 1:8 mirror.
-     - Row ``power``. Status: built; the DAC sources I1/8 into a 1:8 mirror.
+     - Row ``power``. Status: open, the DAC still sources I1 into a 1:1 mirror, listed.
 
 Findings of the loop bench at the corners
 -----------------------------------------
@@ -602,8 +613,8 @@ Review of the I1 DAC rework
 A segmented DAC (37 + code units below code 32, 69 + 2 (code − 32) above, 3.5:1 at steps
 under 3%), a 1:8 mirror and a top current of 5.4 mA were proposed for P-3, from DCO runs with
 an ideal I1 source (DCO notes, I1 range study). A reviewer given only the specification and
-the plan worked cases through the proposal and reported the faults below. The DAC was then
-built with 37 fixed units, the top source with 120 units.
+the plan worked cases through the proposal and reported the faults below. The proposal is not
+built in this release.
 
 .. list-table::
    :header-rows: 1
@@ -628,14 +639,13 @@ built with 37 fixed units, the top source with 120 units.
      - serious
      - I1 at most about 0.85 Itop at the top code, or a larger Itop, and the law measured to
        the top code with the real DAC and mirror.
-     - DCO bench at the largest code. Status: built; the top source is 120 units (5.8 mA
-       at tt), and with an ideal I1 the gain still rose from 4.4 to 5 mA at tt and ss.
+     - DCO bench at the largest code. Status: open, listed under ``i1_dac_range``.
    * - D-3
      - The model's law is fitted at I1 codes 8, 28 and 48 and extrapolated where trims land
        (up to code 62).
      - minor
      - Fit over the whole DAC.
-     - Model bench. Status: built; the law runs are at codes 8, 32 and 56.
+     - Model bench. Status: open.
    * - D-4
      - Under unit mismatch (4% a unit assumed) the 32-to-33 step of the upper segment exceeds
        3% in most samples, and the 31-to-32 step reverses in 0.09%.
@@ -647,12 +657,12 @@ built with 37 fixed units, the top source with 120 units.
      - At code 0 at ss the amplitude falls to about 0.55 V (0.48 V at 1.2 mA measured).
      - minor
      - Run the DCO and divider at code 0 at ss, or keep manual codes away from it.
-     - Status: run; the fix (S-1) is on branch div, not merged. DCO runs with the divider traced at ss found
-       no feedback edge at codes 0 to 16 in the 3.84 GHz band and at codes 18 and 21 in the
-       3.72 GHz band, where the trims at ss and N = 31 land. With the ac-coupled first
-       divider cell of branch div the divider runs at code 0 in the 3.84 GHz band (0.57 V) and at code 21
-       in the 3.72 GHz band (0.65 V), and stops at code 0 in the 3.72 GHz band (0.42 V);
-       that case stays listed (``dco_low_i1_amplitude``).
+     - Status: run on the DAC rework (branch dac), not on this release's DCO. DCO runs with
+       the divider traced at ss found no feedback edge at codes 0 to 16 in the 3.84 GHz band
+       and at codes 18 and 21 in the 3.72 GHz band, where the rework's trims at ss and
+       N = 31 land (S-1). The ac-coupled first divider cell of branch div runs at code 0 in
+       the 3.84 GHz band (0.57 V) and at code 21 in the 3.72 GHz band (0.65 V), and stops at
+       code 0 in the 3.72 GHz band (0.42 V).
    * - D-6
      - A 5.4 mA top current breaks the plan's 3.5 to 5 mA range and the DCO's 8 mW budget.
      - minor
@@ -662,8 +672,8 @@ built with 37 fixed units, the top source with 120 units.
 Findings of the DAC rework's corner runs
 ----------------------------------------
 
-Runs of the merged DAC rework at the corners, outside sign-off (divider and model notes on
-branch div), found the faults below.
+Runs of the merged DAC rework at the corners, outside sign-off (divider and DCO notes), found
+the faults below.
 
 .. list-table::
    :header-rows: 1
@@ -683,10 +693,9 @@ branch div), found the faults below.
      - The clock is coupled through 450 fF and biased at vdd/2 through 10 kΩ, and the
        divider bench drives the cell at 1.3 V DC and 0.6 V peak differential.
      - ``benches/div_tb.sp`` at tt, ss and ff (divides by 32.00 at each); DCO runs with the
-       divider traced (D-5). Status: built on branch div and not merged, with S-2, because
-       with both the ff fit leaves 2 of the model bench's 72 cold starts unlocked (A-2);
-       listed as ``dco_low_i1_amplitude``. On that branch the loop presets moved by 2 to 3
-       coarse codes with the lighter tank load (fit runs of the loop bench's first part).
+       divider traced (D-5). Status: built on branch div, not merged; not run on this
+       release's DCO. On that branch the loop presets moved by 2 to 3 coarse codes with the
+       lighter tank load (fit runs of the loop bench's first part).
    * - S-2
      - The model bench's law runs measured from 9.5 ns after start-up, while the bias
        settles with a time constant near 10 ns: at ss and code 32 the tank fell 10 MHz from
@@ -701,8 +710,18 @@ branch div), found the faults below.
        and the fit prints the shortfall (``fit_range_short_pct``). A law that follows the
        flattening is not built.
      - Model bench at every corner; ``model/tests/test_fit.cpp``. Status: built on branch
-       div and not merged (see S-1); listed as ``law_runs_settling``. On that branch the
-       model bench gave lock_us 13.85 at tt and 18.93 at ss, and at ff 2 of 72 cold starts
-       ended in calfail after a band search about 4 coarse codes off (A-2). In the 12 ns
-       states the codes moved a further 0.1 to 0.2 MHz after the bench's window of 3.5 to
-       5 ns, which the law runs still carry.
+       div, not merged; this release's law runs measure from 9.5 ns as before. On that branch
+       the model bench gave lock_us 13.85 at tt and 18.93 at ss. In the 12 ns states the codes moved a further 0.1 to 0.2 MHz after the bench's window of
+       3.5 to 5 ns, which the law runs still carry.
+   * - S-3
+     - In the CI run of the rework's merge the loop bench at ss and N = 31 drifted 0.129
+       step a period before the step (limit 0.1) and its loop gain from the transistor edge
+       times was 22.8% below the model's, so lock_corners and model_agreement were missed;
+       at tt the drift was −0.097 step a period. The larger top source (120 units) and DAC
+       put more gate capacitance on vbp, which T-2 had made settle within 33 ns; that cause
+       is not measured.
+     - serious
+     - Not found yet; candidates are a stiffer vbp branch and a longer settle before the
+       held run.
+     - Loop bench at every corner. Status: open; the rework is reverted in this release and
+       listed under ``i1_dac_range``.

@@ -235,7 +235,7 @@ DcoFit fit_dco(const std::vector<DcoPoint>& raw_points, const FitReference& refe
     PointTable table(points);
     const int c0 = reference.coarse, f0 = reference.fine, i0 = reference.i1;
     if (f0 <= 0 || f0 >= fine_top) throw FitError("reference fine code must lie inside the bank");
-    auto ratio = [&](int i1) { return dac_units(i1, reference.i1_offset) / dac_units(i0, reference.i1_offset); };
+    auto ratio = [&](int i1) { return (i1 + reference.i1_offset) / (i0 + reference.i1_offset); };
 
     // fine curve at the reference code
     auto curve = table.fine_curve(c0, i0);

@@ -18,9 +18,9 @@ constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measu
                    result_register = 9, band_live_register = 11, curvature_register = 12;
 
 // reset values of the logic
-constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 36;
+constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
 constexpr unsigned target_reset = 5842, band_step_reset = 140, refine_gain_reset = 105;
-constexpr unsigned exponent_reset = 45, curvature_reset = 15;
+constexpr unsigned exponent_reset = 51, curvature_reset = 25;
 constexpr double kp_reset = 20, ki_reset = 102;
 
 // sum of the squared measurement weights times 128 (the fine step over two)
@@ -170,7 +170,7 @@ unsigned Bench::fitted_exponent() const {
     int low = 20, high = 40;
     double gain_low = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, low);
     double gain_high = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, high);
-    double k = std::log(gain_high / gain_low) / std::log(dac_units(high, offset) / dac_units(low, offset));
+    double k = std::log(gain_high / gain_low) / std::log((high + offset) / (low + offset));
     return static_cast<unsigned>(std::lround(std::clamp(k, 0.25, 3.9) * 64.0));
 }
 

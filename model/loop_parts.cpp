@@ -25,9 +25,9 @@ DcoLaw::DcoLaw(const DcoSettings& settings) : settings_(settings) {
         throw std::invalid_argument("Kdco and fine range must be nonzero and of one sign");
     if (settings.fine_ref < 0 || settings.fine_ref > fine_top)
         throw std::invalid_argument("fine reference code outside 0 to 1023");
+    if (!(settings.i1_ref + settings.i1_offset > 0))
+        throw std::invalid_argument("I1 at the reference code must be positive");
     if (!(settings.i1_offset > 0)) throw std::invalid_argument("I1 at code 0 must be positive");
-    if (settings.i1_ref < 0 || settings.i1_ref > 63)
-        throw std::invalid_argument("I1 reference code outside 0 to 63");
     if (!std::isfinite(settings.i1_exponent) || !std::isfinite(settings.i1_shift) ||
         !std::isfinite(settings.i1_shift_curve) || !std::isfinite(settings.range_coarse_slope) ||
         !std::isfinite(settings.coarse_step))
@@ -97,7 +97,7 @@ double DcoLaw::coarse_frequency(double coarse) const {
 }
 
 double DcoLaw::current_ratio(double i1) const {
-    return dac_units(i1, settings_.i1_offset) / dac_units(settings_.i1_ref, settings_.i1_offset);
+    return (i1 + settings_.i1_offset) / (settings_.i1_ref + settings_.i1_offset);
 }
 
 double DcoLaw::fine_scale(double coarse, double i1) const {

@@ -23,11 +23,6 @@ struct DcoSettings {
 constexpr int coarse_top = 511;
 constexpr int fine_top = 1023;
 
-// units of the I1 DAC: one a code up to code 32, two a code above it
-inline double dac_units(double code, double fixed) {
-    return code < 32.0 ? fixed + code : fixed + 2.0 * code - 32.0;
-}
-
 // The fine term follows kdco*u/(1 - curvature*u), a capacitance reflected as 1/Cs. It scales
 // as the fitted power of I1 and linearly with the coarse code; the frequency at the reference
 // fine code moves with I1 by a fitted quadratic.

@@ -5,7 +5,7 @@
 module adpll_cosim_ivl #(
   parameter logic [8:0] PRESET_COARSE = 9'd256,
   parameter logic [9:0] PRESET_FINE   = 10'd512,
-  parameter logic [5:0] PRESET_I1     = 6'd36,
+  parameter logic [5:0] PRESET_I1     = 6'd28,
   parameter logic       PRESET_N32    = 1'b1,
   parameter logic [7:0] PRESET_CTRL   = 8'h00,
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,

@@ -1,7 +1,7 @@
 module adpll_ctrl #(
   parameter logic [8:0] PRESET_COARSE = 9'd256,
   parameter logic [9:0] PRESET_FINE   = 10'd512,
-  parameter logic [5:0] PRESET_I1     = 6'd36,
+  parameter logic [5:0] PRESET_I1     = 6'd28,
   parameter logic       PRESET_N32    = 1'b1,     // 1: N = 32, 0: N = 31
   parameter logic [7:0] PRESET_CTRL   = 8'h00,    // reset value of the control register
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,     // extra DCO cycles in the first divider period after release
@@ -9,8 +9,8 @@ module adpll_ctrl #(
   parameter logic [7:0] PRESET_KP     = 8'd20,
   parameter logic [7:0] PRESET_KI     = 8'd102,
   parameter logic       PRESET_LOCKED = 1'b0,     // 1: release straight into lock at gear x1, for transistor runs
-  parameter logic [7:0] PRESET_K      = 8'd45,    // trim exponent k in 1/64, R proportional to I1^k, fit at tt
-  parameter logic [7:0] PRESET_CURVATURE = 8'd15  // bank curvature kappa in 2^-16 a code, fit at tt, 6 bits
+  parameter logic [7:0] PRESET_K      = 8'd51,    // trim exponent k in 1/64, R proportional to I1^k
+  parameter logic [7:0] PRESET_CURVATURE = 8'd25  // bank curvature kappa in 2^-16 a code, fit at tt, 6 bits
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,

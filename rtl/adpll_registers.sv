@@ -1,15 +1,15 @@
 module adpll_registers #(
   parameter logic [8:0] PRESET_COARSE = 9'd256,
   parameter logic [9:0] PRESET_FINE   = 10'd512,
-  parameter logic [5:0] PRESET_I1     = 6'd36,
+  parameter logic [5:0] PRESET_I1     = 6'd28,
   parameter logic       PRESET_N32    = 1'b1,
   parameter logic [7:0] PRESET_CTRL   = 8'h00,
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,
   parameter logic [7:0] PRESET_WAIT   = 8'd4,
   parameter logic [7:0] PRESET_KP     = 8'd20,
   parameter logic [7:0] PRESET_KI     = 8'd102,
-  parameter logic [7:0] PRESET_K      = 8'd45,
-  parameter logic [7:0] PRESET_CURVATURE = 8'd15
+  parameter logic [7:0] PRESET_K      = 8'd51,
+  parameter logic [7:0] PRESET_CURVATURE = 8'd25
 ) (
   input  logic        clk,
   input  logic        rst_n,

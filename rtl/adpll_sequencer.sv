@@ -1,7 +1,7 @@
 module adpll_sequencer #(
   parameter logic       START_LOCKED = 1'b0,
   parameter logic [8:0] RESET_COARSE = 9'd256,
-  parameter logic [5:0] RESET_I1     = 6'd36
+  parameter logic [5:0] RESET_I1     = 6'd28
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -437,11 +437,7 @@ module adpll_sequencer #(
               realign        <= 1'b1;
             end
           end else begin
-            // the edge left the window the way the dco drifts it, so a band error that the
-            // creep cannot turn is taken out one band a try
             state <= ALIGN;
-            if (error > 0 && coarse != 9'd511)    coarse <= coarse + 9'd1;
-            else if (error < 0 && coarse != 9'd0) coarse <= coarse - 9'd1;
           end
         end else if (refine_step == 4'd2 || refine_step == 4'd12) begin
           if (coarse_moved < 0)            coarse <= 9'd0;

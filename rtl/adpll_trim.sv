@@ -11,10 +11,8 @@ module adpll_trim (
   output logic [5:0]  i1_next
 );
 
-  // dac units of a code: 37 + code below 32, 69 + 2 (code - 32) from 32
-  function automatic logic [7:0] units(input logic [5:0] code);
-    return code[5] ? 8'(2 * int'(code) + 5) : 8'(int'(code) + 37);
-  endfunction
+  // I1 is proportional to the code plus the dac's fixed units
+  localparam int I1_OFFSET = 34;
 
   // round(4096 log2(1 + i/64)) for i = 0 to 64
   function automatic logic [12:0] log_table(input logic [6:0] index);
@@ -64,8 +62,8 @@ module adpll_trim (
     case (step)
       TARGET:   operand = {1'b0, target};
       MEASURED: operand = {1'b0, measured};
-      PRESENT:  operand = 17'(2 * int'(units(i1)));
-      default:  operand = 17'(int'(units(candidate)) + int'(units(candidate - 6'd1)));
+      PRESENT:  operand = 17'(2 * (int'(i1) + I1_OFFSET));
+      default:  operand = 17'(2 * (int'(candidate) + I1_OFFSET) - 1);
     endcase
 
   // leading one, then log2 in units of 1/4096 from a table of 64 and linear interpolation

@@ -55,7 +55,7 @@ end
 if coarse8_v < 0.9 or fine9_v < 0.9 or i1_2_v < 0.9 or i1_0_v > 0.9 or ext3_v < 0.9
   let failures = failures + 1
 end
-if rdata2_v < 0.9 or rdata4_v > 0.9 or rdata0_v > 0.9
+if rdata2_v < 0.9 or rdata4_v < 0.9 or rdata0_v > 0.9
   let failures = failures + 1
 end
 if dither0_v < 0.9 or dither2_v > 0.9 or dither0_fall < 20n

@@ -149,7 +149,7 @@ module filter_tb;
     read_register(4'd11, value);  expect_equal("ki reset", value, 102);
     read_register(4'd12, value);  expect_equal("bias wait reset", value, 4);
     read_register(4'd7, value);   expect_equal("window reset", value, 8);
-    read_register(4'd6, value);   expect_equal("i1 reset", value, 36);
+    read_register(4'd6, value);   expect_equal("i1 reset", value, 28);
     read_register(4'd2, value);   expect_equal("coarse low reset", value, 0);
     read_register(4'd3, value);   expect_equal("coarse high reset", value, 1);
     read_register(4'd0, value);   expect_equal("control reset", value, 8'h06);

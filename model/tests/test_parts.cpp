@@ -42,8 +42,7 @@ void test_dco_law() {
     expect(near(range_high, 10.7e6 * (1.0 - 0.1), 1.0), "fine range falls by 10% over 100 coarse codes");
 
     // I1
-    // code 40 is in the DAC's upper half, two units a code above code 32
-    double ratio = (34.0 + 32.0 + 2.0 * 8.0) / (34.0 + 28.0);
+    double ratio = (40.0 + 34.0) / (28.0 + 34.0);
     double range40 = law.frequency(256, 1023, 40) - law.frequency(256, 0, 40);
     expect(near(range40 / 10.7e6, std::pow(ratio, 0.8), 1e-9), "fine range scales as I1^0.8");
     expect(std::fabs(range40 / 10.7e6 - ratio * ratio) > 0.1, "fine range does not scale as I1 squared");

@@ -62,7 +62,7 @@ Unused bits and unused addresses read as zero. A write to a low byte (address 2 
 
 | address | name | bits | access | reset | function |
 |---|---|---|---|---|---|
-| 2 | trim exponent | 7:0 | read/write | PRESET_K (45) | k of the law R proportional to I1^k, in 1/64 |
+| 2 | trim exponent | 7:0 | read/write | PRESET_K (51) | k of the law R proportional to I1^k, in 1/64 |
 | 3 | gain target low | 7:0 | read/write | 5842 | target of the gain reading, bits 7 to 0 |
 | 4 | gain target high | 7:0 | read/write | 5842 | target of the gain reading, bits 15 to 8 |
 | 5 | gain low | 7:0 | read | 0 | last gain reading referred to mid-code, bits 7 to 0 |
@@ -72,7 +72,7 @@ Unused bits and unused addresses read as zero. A write to a low byte (address 2 
 | 9 | result | 7:4, 2, 1:0 | read | 0 | calfail cause, trim converged, retrims made |
 | 10 | band code | 5:0 | read | 0 | result of the last band search (coarse bits 8 to 3) |
 | 11 | measured band step | 7:0 | read | 0 | band step from the last calibration, 0 until one is measured |
-| 12 | bank curvature | 5:0 | read/write | PRESET_CURVATURE (15) | kappa of the fine law, in 2^-16 a code, which refers each gain reading to mid-code |
+| 12 | bank curvature | 5:0 | read/write | PRESET_CURVATURE (25) | kappa of the fine law, in 2^-16 a code, which refers each gain reading to mid-code |
 
 The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the target is 0.978 G*, which places the loop gains 3.5% below the plan's to allow for the latency of 1.5 periods. The trim exponent and bank curvature are fitted at each corner by the model bench, which writes them before a cold start. The band step and refine gain resets are those of the DCO at tt (1.4 MHz coarse step, 10 kHz fine step, 10 ps TDC step). The schematic figures at ss and ff give a refine gain of 91 and 87, and the reset value serves at both corners in the logic bench, because refine makes a second move.
 
@@ -90,14 +90,14 @@ The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the t
 
 | parameter | default | function |
 |---|---|---|
-| PRESET_COARSE, PRESET_FINE, PRESET_I1 | 256, 512, 36 | reset codes |
+| PRESET_COARSE, PRESET_FINE, PRESET_I1 | 256, 512, 28 | reset codes |
 | PRESET_N32 | 1 | reset value of n32 |
 | PRESET_CTRL | 0 | reset value of the control register (hold, manual, page) |
 | PRESET_ALIGN | 0 | reset value of the align register |
 | PRESET_WAIT | 4 | reset value of the bias wait |
 | PRESET_KP, PRESET_KI | 20, 102 | reset gains. Both at 0 hold the fine code. |
-| PRESET_K | 45 | reset trim exponent |
-| PRESET_CURVATURE | 15 | reset bank curvature |
+| PRESET_K | 51 | reset trim exponent |
+| PRESET_CURVATURE | 25 | reset bank curvature |
 | PRESET_LOCKED | 0 | 1 goes from bias straight to the locked state with lock asserted and gear 1x, from the preset codes, passing over the two readings after release |
 
 With PRESET_LOCKED the sequencer skips calibration, but band tracking stays active in lock and moves the coarse code if the integrator's code leaves 384 to 639.

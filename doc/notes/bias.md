@@ -31,54 +31,36 @@ These are schematic figures from `benches/iref_tb.sp`, run again with the vbp ou
 
 ## i1dac
 
-The DAC sources I1/8 into the i1 node, and the diode of `dco_fine` mirrors it 1:8 into the
-degenerated pair. It has two segments. Codes 0 to 31 give 37 + code units, and codes 32 to 63
-give 69 + 2 (code - 32), so I1 spans 3.5:1 and no step exceeds 3%. The cell holds 37 fixed
-units, five binary-weighted bits of 1 to 16 units on d0 to d4, a block of 32 units on d5, and
-a second copy of the five bits that conducts only while d5 is high. Every unit is one finger of
-a PMOS source (w=1 l=0.75) on vbp in series with one finger of a PMOS cascode (w=1 l=0.35),
-about 4.7 uA, or 37.5 uA of I1. A unit is turned on by pulling its cascode gates to vss. Each of
-d0 to d5 drives its cascode gates through one inverter, and each bit of the second copy through
-a NAND with d5, so a logic high turns a bit on.
+The DAC sources I1 = (34 + code) x 40 uA into the i1 node. It contains 34 fixed units and six binary-weighted bits (1 to 32 units), d0 being the LSB. Every unit is one finger of a PMOS source (w=6.8 l=0.5) on vbp in series with one finger of a PMOS cascode (w=6.8 l=0.35). A bit is turned on by pulling its cascode gates to vss and off by taking them to vdd. Each digital input drives its cascode gates through one inverter inside the cell, so a logic high turns the bit on.
 
-With its gate at vss a unit cascode settles at about 1.3 V of source voltage, which leaves the
-source 0.5 V of vsd and needs no separate cascode bias. The unit is a whole finger 1 um wide
-rather than a narrow one, because fingers below 1 um carried up to 40% more current than their
-width predicts and moved by up to 20% between ss and ff against the reference.
+With its gate at vss a unit cascode settles at about 1.3 V of source voltage, which leaves the source device 0.5 V of vsd at tt and ss. This is enough to keep it saturated, and no separate cascode bias is needed. The source is 0.85 of a unit PMOS rather than 0.8 because it works at this lower vsd than the reference diode.
 
 | port | direction | function |
 |---|---|---|
-| d0 to d5 | input | code, d0 is the LSB |
+| d0 to d5 | input | code, d0 is the LSB, each a single inverter gate |
 | vbp | input | unit PMOS gate bias from iref |
-| i1 | output | I1/8 into the diode of dco_fine, 0.7 to 0.85 V |
+| i1 | output | current into the diode of dco_fine, 0.8 to 1.06 V |
 | vdd | supply | 1.8 V |
 | vss | supply | ground |
 
-The testbench makes vbp with a diode-connected unit PMOS fed by an ideal 50 uA source and loads
-i1 with a copy of the diode of the fine cell (w=50 l=0.5). Codes 0 to 63 are swept by DC
-sources behind 1 kohm. The currents below are eight times the pin current, the I1 of an exact
-1:8 mirror. `max_step_pct` is the largest rise between adjacent codes as a share of the lower
-one, and `i1_droop_pct` the fall of the full-scale current as a forced i1 voltage goes from 0.7
-to 1.0 V.
+The testbench makes vbp with a diode-connected unit PMOS fed by an ideal 50 uA source and loads i1 with a diode-connected nfet_01v8 (w=100 l=0.5) in place of the fine cell. Codes 0 to 63 are swept by DC sources behind 1 kohm. `max_step_pct` is the largest rise between adjacent codes as a share of the lower one. `i1_droop_pct` is the fall of the full-scale current as a forced i1 voltage goes from 0.7 to 1.0 V.
 
 | corner | code 0 (mA) | code 31 | code 32 | code 63 | max_step_pct | monotonic | i1 at code 63 (V) | i1_droop_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.478 | 2.717 | 2.757 | 5.233 | 2.90 | 1 | 0.84 | 0.08 |
-| ss | 1.401 | 2.573 | 2.613 | 4.955 | 2.86 | 1 | 0.83 | 0.43 |
-| ff | 1.548 | 2.848 | 2.887 | 5.487 | 2.95 | 1 | 0.84 | 0.04 |
+| tt | 1.363 | 2.604 | 2.644 | 3.885 | 2.94 | 1 | 1.01 | 0.12 |
+| ss | 1.377 | 2.627 | 2.668 | 3.902 | 2.93 | 1 | 1.06 | 0.37 |
+| ff | 1.354 | 2.589 | 2.628 | 3.863 | 2.95 | 1 | 0.98 | 0.09 |
+| ss, -40 C | 1.318 | 2.519 | 2.558 | 3.757 | 2.93 | 1 | 1.01 | 0.16 |
+| ff, 1.71 V, 125 C | 1.380 | 2.634 | 2.674 | 3.916 | 2.95 | 1 | 1.02 | 0.48 |
 
-These are schematic figures from `benches/i1dac_tb.sp`, where vbp comes from the ideal 50 uA
-reference, so in the IP the currents scale with the iref unit current of the corner (47.3, 50.8
-and 45.3 uA). The largest step at ff is the one from code 32 to 33, where a lone finger of the
-second copy gives about 2% more than a finger of the fixed device. With 35 fixed units that step
-was 3.04%, and 37 fixed units bring it to 2.95%. Unit mismatch was not simulated, and the
-review of the DAC (D-4) expects it to take the 32-to-33 step over 3% in most samples.
+These are schematic figures from `benches/i1dac_tb.sp`. In these runs vbp comes from the ideal 50 uA reference, so in the IP the currents scale further with the iref unit current of the same corner. With iref in place of the ideal source and its diode (a copy of the testbench, not kept) code 0 and code 63 gave 1.394 and 3.975 mA at tt, 1.497 and 4.233 mA at ss, and 1.337 and 3.813 mA at ff.
 
-The DAC draws I1/8 from vdd, under 1 mW at code 63 where the first DAC drew 7 mW. The settling
-time of a code change was not measured, since I1 only moves during trim.
+The largest step is the one from code 0 to code 1, which is 1/34 = 2.94% by construction. This leaves 0.06% of margin against the 3% limit, and unit mismatch will take that step over the limit in a large share of samples. More fixed units would restore margin at the cost of range.
+
+The DAC draws I1 itself from vdd, up to 7 mW at code 63. The settling time of a code change was not measured, since I1 only moves during trim.
 
 ## Design failures
 
 ### i1dac current 5% low
 
-The first DAC (34 fixed units of w=6.8 l=0.5, 1:1 into the fine cell) used sources of 0.8 unit (w=6.4) and gave 1.289 mA at code 0 and 3.674 mA at code 63 at tt, about 5% below the target. Under the cascode the sources work at 0.5 V of vsd, while the reference diode sits at 1.27 V, and channel-length modulation costs the difference. The sources were widened to w=6.8, which brings both ends within 0.2% at tt.
+The first cut used sources of 0.8 unit (w=6.4) and gave 1.289 mA at code 0 and 3.674 mA at code 63 at tt, about 5% below the target. Under the cascode the sources work at 0.5 V of vsd, while the reference diode sits at 1.27 V, and channel-length modulation costs the difference. The sources were widened to w=6.8, which brings both ends within 0.2% at tt.

@@ -31,10 +31,8 @@ tt are coarse 235 and 305 rather than 227 and 298. The loop's own fit
 
 ## Core
 
-The top source is 120 unit PMOS devices on vbp (nominally 6.0 mA, 5.56 mA measured at tt because
-its drain sits near 1.0 V). It was 80 units (4.0 mA) until the I1 DAC was reworked, when the
-gain stopped rising with I1 above about 4.5 mA for want of main-pair current (I1 range study
-below). The main pair is deliberately narrow (8/0.15 µm each). Its higher
+The top source is 80 unit PMOS devices on vbp (nominally 4.0 mA, 3.88 mA measured at tt because
+its drain sits near 1.0 V). The main pair is deliberately narrow (8/0.15 µm each). Its higher
 gate voltage lifts the tank common mode to about 1.0 V, which gives the fine pair's current
 sinks about 0.3 V of drain voltage. The degenerated pair uses nfet_01v8_lvt (80/0.15 µm each)
 for the same reason.
@@ -68,8 +66,8 @@ pair's sources sa and sb.
 Unit k is switched out once the upper code reaches k. The ladder output runs from 0.99 V at
 lower code 0 down to 0.35 V at code 63, which is where the varactor turns for a source level
 near 0.33 V. Its span is about 0.8 of one unit at tt, so each upper-code transition leaves a
-gap of about 0.1 MHz and never a reversal. The I1 sinks (200/0.5 µm at each source) are mirrored
-1:8 from a diode-connected 50/0.5 µm NMOS on the i1 pin, so the DAC sources I1/8.
+gap of about 0.1 MHz and never a reversal. The I1 sinks are mirrored from a diode-connected
+400/0.5 µm NMOS on the i1 pin, half to each source.
 
 ## Ports and interface
 
@@ -77,21 +75,18 @@ gap of about 0.1 MHz and never a reversal. The I1 sinks (200/0.5 µm at each sou
 |---|---|---|
 | ta, tb | all | tank, common mode about 1.0 V, highest voltage 1.27 to 1.40 V at the lock codes |
 | ct | dco_core | coil centre tap |
-| vbp | dco_core | gate of 120 unit PMOS devices (960/0.5 µm), about 4 pF of gate load on iref |
+| vbp | dco_core | gate of 80 unit PMOS devices (640/0.5 µm), about 2.7 pF of gate load on iref |
 | c0..c8 | dco_coarse | one inverter gate each (0.42/0.84 µm for c0..c4, 1/2 µm for c5..c8) |
 | f0..f9 | dco_fine | one inverter gate each (2/4 µm for f0..f5, 0.42/0.84 µm for f6..f9) |
-| i1 | dco_fine | diode input, 0.7 to 0.85 V, I1/8 flows in from the I1 DAC |
+| i1 | dco_fine | diode input, 0.76 V at 2.5 mA, current flows in from the I1 DAC |
 
 The ladder output impedance is about 9 kΩ, so a change of the lower fine bits settles within
 a few nanoseconds. The upper fine bits and the coarse bits switch MIM units directly.
 
 ## Results
 
-The figures below are schematic, with I1 = 2.5 mA from an ideal source and fine code 512, and
-were taken with the top source of 80 units and the 1:1 mirror, before the DAC rework, by the
-benches of that release, which took I1 from an ideal source. They were not run again with 120
-units, which lowers the frequency at a given coarse code by 15 to 36 MHz near 3.84 GHz (ss to
-ff, with I1 code 36 against 28). Each column of the first table is `benches/run.sh benches/dco_tb.sp CORNER coarse=CODE fine=512
+The figures below are schematic, with I1 = 2.5 mA from an ideal source and fine code 512. Each
+column of the first table is `benches/run.sh benches/dco_tb.sp CORNER coarse=CODE fine=512
 i1=2.5m`, and the band table is `benches/run.sh benches/dco_band_tb.sp CORNER fine=512 i1=2.5m`,
 which also finds the coarse codes nearest each output frequency. Frequency is taken over 30
 cycles after 8 ns.
@@ -143,28 +138,9 @@ of about 0.72 pF. Steps of 2 MHz at 3.84 GHz allow at most 1.19 fF a code, which
 511 codes. A tenth coarse bit, or a larger step where the bank is far from the output
 frequencies, is needed. Both output frequencies are inside the band at every corner run.
 
-### Largest I1 code
-
-`benches/dco_tb.sp` ends with a run at I1 code 63 from the loop's own bias and DAC, with the
-codes of its first point, started by the same kick and taken over 30 ns. Runs at the 3.84 GHz
-presets with I1 code 36 (`benches/run.sh benches/dco_tb.sp CORNER coarse=C fine=512
-i1code=36`, coarse 320, 426 and 174):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| top source (mA) | 5.56 | 5.82 | 5.37 |
-| I1 at code 36 (mA) | 2.90 | 2.97 | 2.85 |
-| amplitude at code 36 (V) | 1.08 | 1.03 | 1.11 |
-| I1 at code 63 (mA) | 4.33 | 4.52 | 4.15 |
-| current left in the main pair at code 63 (mA) | 1.36 | 1.53 | 1.31 |
-| amplitude at code 63 (V) | 1.15 | 1.19 | 1.15 |
-| start-up at code 63 (ns) | 2.31 | 2.34 | 2.30 |
-| highest tank voltage at code 63 (V) | 1.46 | 1.60 | 1.37 |
-| DCO, iref and DAC supply at code 36 (mW) | 11.7 | 11.6 | 11.9 |
-
-The largest code starts within 10 ns and keeps more than 0.6 V at every corner. I1 in the sinks
-is about 12% below eight times the DAC's bench current, because the sinks work at a lower
-drain voltage than the diode.
+I1 must stay below 0.7 Itop, which is 2.7 mA with this Itop. DAC codes above 33 exceed it,
+and at code 62, where the logic bench trims a part at 0.7 G*, the main pair carries about
+0.1 mA at tt. No run covers those codes.
 
 ### I1 range study
 

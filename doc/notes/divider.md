@@ -153,6 +153,6 @@ At ss, 4.15 GHz and 0.5 V of input swing, the high time of `o` in a divide-by-3 
 
 ### The first cell stops at low tank swing at ss (open)
 
-The clock pairs of `div_cml` take the tank nodes at DC. The tank sits at 1.2 to 1.45 V, higher as I1 falls (the narrow main pair carries more of the top current), which leaves the clock pairs under about 0.15 V of drain-source voltage under the data pairs. The divider bench drives the cell at 0.8 V DC and never showed it. Runs of `benches/dco_law_tb.sp` at ss with the divider traced, one short state list a run (scripts not kept), found no feedback edge at I1 codes 0, 8 and 16 in the 3.84 GHz band (0.58 to 0.80 V of tank swing) and at codes 18 and 21 in the 3.72 GHz band (0.67 V at code 21), where the model bench's trims at ss and N = 31 land (codes 21 to 26 in the DAC rework's run). Code 24 in the 3.84 GHz band (0.88 V) ran, and at tt code 0 (0.74 V) ran.
+These runs were made on the DAC rework's DCO (branch dac, a 120-unit top source and the segmented DAC), not on this release's. The clock pairs of `div_cml` take the tank nodes at DC. The tank sits at 1.2 to 1.45 V, higher as I1 falls (the narrow main pair carries more of the top current), which leaves the clock pairs under about 0.15 V of drain-source voltage under the data pairs. The divider bench drives the cell at 0.8 V DC and never showed it. Runs of `benches/dco_law_tb.sp` at ss with the divider traced, one short state list a run (scripts not kept), found no feedback edge at I1 codes 0, 8 and 16 in the 3.84 GHz band (0.58 to 0.80 V of tank swing) and at codes 18 and 21 in the 3.72 GHz band (0.67 V at code 21), where the model bench's trims at ss and N = 31 land (codes 21 to 26 in the DAC rework's run). Code 24 in the 3.84 GHz band (0.88 V) ran, and at tt code 0 (0.74 V) ran.
 
-The fix is built on branch div: the clock is coupled through 450 fF and biased at vdd/2 through 10 kohm (5 ns), and the divider bench drives the cell at 1.3 V DC and 0.6 V peak differential, where it divides by 32.00 at tt, ss and ff. In the same DCO runs the divider then ran at code 0 in the 3.84 GHz band (0.57 V) and at code 21 in the 3.72 GHz band (0.65 V), and stopped at code 0 in the 3.72 GHz band (0.42 V). It is not merged, because with it and the settled law runs of the model bench (model notes, design review S-2) 2 of the model bench's 72 cold starts at ff end in calfail (design review A-2). A first cut with 51 kohm settled in 25 ns, and in a 12 ns run from the benches' tank start its clock was still at 1.32 V. With the clock balanced at vdd/2 the solver found no operating point at ss, so the cell holds its clock unbalanced in the operating point (`.ic`), as the benches hold the tank.
+The fix is built on branch div: the clock is coupled through 450 fF and biased at vdd/2 through 10 kohm (5 ns), and the divider bench drives the cell at 1.3 V DC and 0.6 V peak differential, where it divides by 32.00 at tt, ss and ff. In the same DCO runs the divider then ran at code 0 in the 3.84 GHz band (0.57 V) and at code 21 in the 3.72 GHz band (0.65 V), and stopped at code 0 in the 3.72 GHz band (0.42 V). It is not merged with the rework, whose merge missed the loop bench at ss (design review S-3). A first cut with 51 kohm settled in 25 ns, and in a 12 ns run from the benches' tank start its clock was still at 1.32 V. With the clock balanced at vdd/2 the solver found no operating point at ss, so the cell holds its clock unbalanced in the operating point (`.ic`), as the benches hold the tank.

@@ -95,7 +95,7 @@ over the readings of that cycle, as the next cycle starts. This removes 0.37 of 
 
 ### Gain referred to mid-code
 
-The bank is convex, so M depends on where c0 lies. Its law is f = f0 + K u / (1 - kappa u) with u the code less 512, and the secant over the two steps about u0 = c0 + 4 - 512 is K / ((1 - kappa u0)^2 - (256 kappa)^2). The logic scales M by that denominator, which gives the gain at mid-code, and the 5% test and the retrim use this referred reading. The referred reading is what page 1 reads back. kappa comes from the page 1 curvature register in units of 2^-16 a code (6 bits, reset 15 from the tt fit). The denominator is formed from the held code over two periods while the window runs, and the product with M is rounded and saturates at 65535.
+The bank is convex, so M depends on where c0 lies. Its law is f = f0 + K u / (1 - kappa u) with u the code less 512, and the secant over the two steps about u0 = c0 + 4 - 512 is K / ((1 - kappa u0)^2 - (256 kappa)^2). The logic scales M by that denominator, which gives the gain at mid-code, and the 5% test and the retrim use this referred reading. The referred reading is what page 1 reads back. kappa comes from the page 1 curvature register in units of 2^-16 a code (6 bits, reset 25 from the tt fit of 3.78e-4). The denominator is formed from the held code over two periods while the window runs, and the product with M is rounded and saturates at 65535.
 
 Without it the trim hunted. At tt and ff the local gain at code 763 is 1.46 and 1.64 times that at code 256, a retrim moves the lock code by tens of codes, and the next reading then sent I1 back. Cold starts in the model bench needed three retrims and up to 20.9 µs at tt and 23.6 µs at ff, and two of 72 at ss ended at I1 code 63. The band reading still divides by the unreferred M, because its step is applied at the present code.
 
@@ -103,7 +103,7 @@ The target of M is 5842, which is G* x 0.978. With Kp = 20 and Ki = 102 this giv
 
 I1 <- I1 (target / M)^(1/k)
 
-with I1 taken from the DAC's two segments (37 + code units below code 32, 69 + 2 (code - 32) from it), and k from the page 1 register (in 1/64, reset 45 from the tt fit, k = 0.70). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. One logarithm is formed at a time over two periods, so the trim takes 24 periods and no path holds more than one table lookup and one multiplication. When a reading falls on the other side of the target from the reading before it, the retrim takes half the step that the law gives, which damps the readings' scatter. The new code is held to 1 to 62, and calfail is set only when a code already at 1 or 62 asks to go further. One trim exponent cannot follow a law that is flatter at low I1 than at high I1, so a single pass can overshoot to an end code that the next reading pulls back from, and the first rule, where a new code of 0 or 63 set calfail at once, failed the part at 0.7 G*. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
+with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. One logarithm is formed at a time over two periods, so the trim takes 24 periods and no path holds more than one table lookup and one multiplication. When a reading falls on the other side of the target from the reading before it, the retrim takes half the step that the law gives, which damps the readings' scatter. The new code is held to 1 to 62, and calfail is set only when a code already at 1 or 62 asks to go further. One trim exponent cannot follow a law that is flatter at low I1 than at high I1, so a single pass can overshoot to an end code that the next reading pulls back from, and the first rule, where a new code of 0 or 63 set calfail at once, failed the part at 0.7 G*. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
 
 Once the gain is accepted, the loop acquires again at 1x until 16 quiet readings, and the same measurement runs with the coarse code stepped by ±1 around its value and the fine code at c0 + 4. The band step in fine codes is then 256 times the ratio of the two readings, found by a restoring division in nine periods. It replaces the band step register for band moves, and reads back on page 1. A band reading that saturates is dropped, and the register value stays in use.
 

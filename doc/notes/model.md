@@ -27,7 +27,7 @@ The frequency is
 
 f = Fc(coarse) + a d + b d² + (I/Iref)^k (1 + m (coarse - dco_coarse_ref)) F(fine)
 
-where I is the DAC's units at code i1 (`dco_i1_offset` + i1 below code 32, `dco_i1_offset` + 2 i1 - 32 from it), d = I/Iref - 1 is the change of I1 relative to
+where I is proportional to i1 + `dco_i1_offset`, d = I/Iref - 1 is the change of I1 relative to
 the reference code, k is `dco_i1_exponent`, a and b are `dco_i1_shift_hz` and
 `dco_i1_shift_curve_hz`, and m is `dco_range_coarse_slope`. No power of I1 is built in. The fine
 range and Kdco follow the fitted k, and the frequency at a fixed code follows the fitted
@@ -144,7 +144,7 @@ Every key is required. A `#` starts a comment.
 | run_periods | | periods simulated, reset included |
 | dco_freq_hz | Hz | frequency at the reference code |
 | dco_coarse_ref, dco_fine_ref, dco_i1_ref | | reference code |
-| dco_i1_offset | | fixed units of `i1dac` (37); I1 is proportional to offset + i1 below code 32 and to offset + 2 i1 - 32 from it |
+| dco_i1_offset | | I1 is proportional to i1 + offset (34 fixed units in `i1dac`) |
 | dco_coarse_step_hz | Hz | coarse step |
 | dco_kdco_hz | Hz | fine step at the reference code |
 | dco_fine_range_hz | Hz | f(fine 1023) - f(fine 0) at the reference coarse and I1 |
@@ -284,7 +284,7 @@ time:
 
 | run | deck | result |
 |---|---|---|
-| law runs at I1 codes 8, 32 and 56 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 32 |
+| law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
 | TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
 | calibration in the model from the fitted band of each output | | trimmed I1, final codes |
 | the band holding each output at the trimmed I1 (fine 0 and 1023) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
