@@ -717,11 +717,16 @@ the faults below.
      - In the CI run of the rework's merge the loop bench at ss and N = 31 drifted 0.129
        step a period before the step (limit 0.1) and its loop gain from the transistor edge
        times was 22.8% below the model's, so lock_corners and model_agreement were missed;
-       at tt the drift was −0.097 step a period. The larger top source (120 units) and DAC
-       put more gate capacitance on vbp, which T-2 had made settle within 33 ns; that cause
-       is not measured.
+       at tt the drift was −0.097 step a period. DCO runs at ss in the
+       3.72 GHz band with the divider running and the fine code held
+       (``benches/dco_law_tb.sp``, twenty 5 ns states) point to the cause: the rework's DCO at
+       I1 code 36 started 11.0 MHz above its settled frequency at 9.5 ns and was still
+       2.0 MHz above it at 24.5 ns, where this release's DCO (I1 code 28) started
+       5.8 MHz and 1.4 MHz above; both settle by about 50 ns. The loop bench's periods
+       before the step (25 to 67 ns) fall on that settling.
      - serious
-     - Not found yet; candidates are a stiffer vbp branch and a longer settle before the
-       held run.
+     - Not built; candidates are a bias that settles faster after start-up (the rework adds
+       gate capacitance on vbp with its 120-unit top source and DAC) and a longer settle
+       before the held run.
      - Loop bench at every corner. Status: open; the rework is reverted in this release and
        listed under ``i1_dac_range``.

@@ -35,7 +35,7 @@ Figures of this release. Schematic figures come from ngspice on the hand-written
 estimated wire loads, and model figures come from the C++ loop model fitted at the corner to
 block runs made in the same bench. Nothing is drawn yet, so no figure is extracted. The model
 and loop benches' figures are those of the CI run of this release (`.ci/run` on a clean clone
-of commit f913cf0, 81 minutes), which gave the same figures as the runs made before it. The
+of commit 9cc6f71), which gave the same figures as the CI run of f913cf0. The
 datasheet and the design notes give every corner.
 
 | figure | tt | ss | ff | limit | run | kind |
@@ -71,6 +71,13 @@ catch it.
 |---|---|---|
 | `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted; the patched copy fails 7 of the 15 cases |
 | `tests/faults/i1dac_msb_half.patch`: bit 5 of the I1 DAC drawn as a copy of bit 4 | `lock_time` | planted; in a model bench run of the patched copy at ss four cold starts at N = 32 ended at I1 code 63 in calfail |
+
+The reworked I1 DAC (segmented, 1:8 mirror, 120-unit top source, branch `dac`) is not in this
+release. Its merge passed the model bench at every corner in CI, but the loop bench at ss and
+N = 31 drifted 0.129 TDC step a period before the step and missed lock and model agreement
+(design review S-3), so the merge was reverted. Branch `div` adds to it the ac-coupled first
+divider cell (S-1), law runs measured after the bias settles (S-2) and a later turn of the
+align creep (A-2); its loop bench has not been run.
 
 Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
 four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
