@@ -308,3 +308,7 @@ The first sequencer slipped on every second period, which suits a divider that s
 ### Reset bench saw every output unknown
 
 The first reset bench read each bit through a conditional expression inside `$isunknown`, which Icarus evaluated as unknown although the outputs were known. The bench now copies each output vector and tests its bits one at a time. A copy of the logic without the reset of `rdata` then reports 16 unknown bits.
+
+### The creep turned sign before the edge landed (fix on branch div)
+
+On the I1 DAC rework's ff fit with the fixes of design review S-1 and S-2 (branch div), 2 of the model bench's 72 cold starts ended in calfail while slipping. In a model trace the edge moved 246 ps a slip cycle against an unsaturated span of 243 ps, and the creep turned sign at the 32nd slip one slip before the edge would have landed; with the creep a whole reference period takes up to about 40 slips. Creeps of 200 to 500 codes still left 2 or 3 starts unlocked. On branch div the creep turns at the 48th slip and the slip limit is 96, and the 72 starts lock at every corner of that branch's fits (model, cold starts only). This release keeps the turn at the 32nd slip (design review A-2).

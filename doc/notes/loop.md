@@ -357,3 +357,7 @@ against 12.4 ps from the model bench's sweep, and the setpoint and the model's s
 The delays are now chosen per corner (175 and 325 ps at ss), and the bench fails when either
 count lies at an end of the thermometer. The ss fit of this release reads 13.6 ps (design
 review T-4).
+
+### The DAC rework's tank settled into the measured periods at ss (open)
+
+In the CI run of the I1 DAC rework's merge (commit 9ea4d83, schematic) the loop bench at ss and N = 31 drifted 0.129 TDC step a period before the step (limit 0.1), its gain from the transistor edge times was 22.8% below the model's, and lock was not held; at tt the drift was −0.097. Runs of `benches/dco_law_tb.sp` at ss in the 3.72 GHz band with the fine code held (schematic, scripts not kept) show the rework's DCO at I1 code 36 starting 11.0 MHz above its settled frequency at 9.5 ns and 2.0 MHz above at 24.5 ns, against 5.8 and 1.4 MHz for this release's DCO at code 28; both settle by about 50 ns, after the bench's periods before the step begin. The merge was reverted; a faster bias or a longer settle before the held run is not built (design review S-3).
