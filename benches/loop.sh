@@ -31,10 +31,6 @@ cpu_now() {
     printf "%.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$dir/times.txt")
 }
 
-preset=$(awk -v c="$corner" -v n="$ndiv" '$1 == c && $2 == n { print $3, $4, $5 }' \
-  "$root/benches/loop_presets.txt")
-[ -n "$preset" ] || { echo "loop.sh: no preset for $corner N = $ndiv" >&2; exit 1; }
-read -r coarse fine_start i1_code <<< "$preset"
 vdd=$(awk -v c="$corner" '$1 == c { print $2 }' <<< "tt 1.8
 ss 1.71
 ff 1.89")
@@ -53,12 +49,35 @@ release_guess=$(calc "printf \"%.6e\", $release_edge + $release_delay")
 first_period=3
 test_period=4
 window=8
-if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=8; after=10; fi
+if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=7; after=10; fi
 before=$((step_period - first_period))
 last_period=$((step_period + after - 1))
 
 cpu_now
 cpu_start=$cpu
+wall_start=$(date +%s)
+
+# block runs and calibration of the model bench at this corner, on this output's band: the
+# transistor run starts at the band and I1 code that the calibration ends on
+SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
+  || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
+[ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
+  || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
+coarse=$(figure "final_coarse_$ndiv" "$dir/model_bench.txt")
+i1_code=$(figure "trimmed_i1_$ndiv" "$dir/model_bench.txt")
+model_fine=$(figure "final_fine_$ndiv" "$dir/model_bench.txt")
+echo "model_coarse = $coarse"
+echo "model_i1 = $i1_code"
+echo "model_fine = $model_fine"
+# fits stay 128 codes inside the bank
+fine_start=$(( model_fine < 128 ? 128 : model_fine > 895 ? 895 : model_fine ))
+tdc_step=$(figure tdc_step_ps "$dir/model_bench.txt")
+setpoint_ps=$(figure tdc_offset_ps "$dir/model_bench.txt")
+echo "fit_tdc_step_ps = $tdc_step"
+echo "fit_setpoint_ps = $setpoint_ps"
+step_ps=$(calc "printf \"%.3f\", 10 * $tdc_step")
+cpu_now
+cpu_blocks=$(calc "print $cpu - $cpu_start")
 
 # fits: dco at two fine codes with the divider released as in the loop, and the tdc at two delays
 fine_low=$((fine_start - 128))
@@ -86,31 +105,6 @@ fi
 if [ "$fine_fit" -lt 64 ] || [ "$fine_fit" -gt 960 ]; then
   echo "loop.sh: fine lock code $fine_fit outside the preset band at $corner" >&2; exit 1
 fi
-
-# two delays inside the thermometer's range at the corner: the slow reference buffer of ss moves
-# the count's zero about 30 ps later than at tt, where a delay of 100 ps reads 3
-read -r tdc_low tdc_high <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 100 250
-ss 175 325
-ff 100 250")"
-for delay in $tdc_low $tdc_high; do
-  RUN_DIR=$dir/tdc_$delay "$root/benches/run.sh" benches/tdc_tb.sp "$corner" \
-    delay_ps="$delay" > "$dir/tdc_$delay.txt"
-done
-count_low=$(figure count "$dir/tdc_$tdc_low.txt")
-count_high=$(figure count "$dir/tdc_$tdc_high.txt")
-delay_low=$(figure pin_delay_ps "$dir/tdc_$tdc_low.txt")
-delay_high=$(figure pin_delay_ps "$dir/tdc_$tdc_high.txt")
-for count in $count_low $count_high; do
-  if [ "$count" -lt 1 ] || [ "$count" -gt 30 ]; then
-    echo "loop.sh: tdc count $count at the end of the thermometer, so the fit would be wrong" >&2; exit 1
-  fi
-done
-read -r tdc_step setpoint_ps <<< "$(calc "a = $count_low; b = $count_high; if (b <= a) exit 1;
-  s = ($delay_high - $delay_low) / (b - a); printf \"%.4f %.4f\n\", s, $delay_low + (16 - a) * s")" \
-  || { echo "loop.sh: tdc count does not rise with delay" >&2; exit 1; }
-echo "fit_tdc_step_ps = $tdc_step"
-echo "fit_setpoint_ps = $setpoint_ps"
-step_ps=$(calc "printf \"%.3f\", 10 * $tdc_step")
 
 # release at the crest of the tank swing, a quarter cycle from either zero crossing, since the
 # first divider cell's latches take both; the tank before the release is interpolated to the fit code
@@ -177,7 +171,7 @@ stimulus() {
 }
 
 cpu_now
-cpu_fits=$(calc "print $cpu - $cpu_start")
+cpu_fits=$(calc "print $cpu - $cpu_start - $cpu_blocks")
 
 # held run: the loop's own netlist with the fine code held, to just past the first feedback edge
 held=$dir/held
@@ -206,7 +200,7 @@ read -r fb_held <<< "$(head -n 1 "$held/fb.edges")"
   --from "$release_held" --out "$held/refb.edges" > /dev/null
 read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
 cpu_now
-cpu_held=$(calc "print $cpu - $cpu_start - $cpu_fits")
+cpu_held=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits")
 echo "held_release_phase = $(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")"
 echo "held_freq_mhz = $(calc "printf \"%.4f\", $f_held / 1e6")"
 
@@ -238,7 +232,7 @@ RUN_DIR=$tr "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
   periods="$(calc "print $stop / $period")" > /dev/null
 
 cpu_now
-cpu_main=$(calc "print $cpu - $cpu_start - $cpu_fits - $cpu_held")
+cpu_main=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits - $cpu_held")
 
 "$bin/measure" crossings --file "$tr/fine.wrdata" --vector 10 --level "$half" \
   --edge falling > "$tr/release.txt"
@@ -343,11 +337,14 @@ echo "power_mw = $(figure power_mw "$tr/power.txt")"
 # cpu time of each part and of a transistor time point
 points=$(sed -n 's/^Transient timepoints *= *\([0-9]*\).*/\1/p' "$tr/run.log" | tail -n 1)
 cpu_now
+echo "cpu_block_runs_s = $cpu_blocks"
 echo "cpu_fits_s = $cpu_fits"
 echo "cpu_held_s = $cpu_held"
 echo "cpu_transistor_s = $cpu_main"
 echo "transistor_timepoints = $points"
-echo "cpu_model_and_measures_s = $(calc "print $cpu - $cpu_start - $cpu_fits - $cpu_held - $cpu_main")"
+echo "cpu_model_and_measures_s = $(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits - $cpu_held - $cpu_main")"
+echo "cpu_s = $(calc "print $cpu - $cpu_start")"
+echo "wall_s = $(( $(date +%s) - wall_start ))"
 echo "step_time_ms = $(calc "printf \"%.3f\", 1e3 * $cpu_main / $points")"
 
 locked=0

@@ -32,12 +32,20 @@ calc() {
   awk "BEGIN { printf \"%.12g\", $1 }"
 }
 
-# supply and the code of the 3.84 GHz band at each corner, from the DCO notes; the fit takes its
-# reference from the measured frequency, so the guess needs only to lie within a few bands
-read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 305
-ss 1.71 419
-ff 1.89 151")"
+# supply and the codes of the 3.84 and 3.72 GHz bands at each corner, from the DCO notes; the fit
+# takes its reference from the measured frequency, so a guess needs only to lie within a few bands
+read -r vdd guess guess_31 <<< "$(awk -v c="$corner" '$1 == c { print $2, $3, $4 }' <<< "tt 1.8 305 236
+ss 1.71 419 360
+ff 1.89 151 65")"
 [ -n "$guess" ] || { echo "model.sh: unknown corner $corner" >&2; exit 2; }
+
+# the loop bench runs this script first for its own output alone: law runs on that output's
+# band and the calibration, then it stops
+outputs="31 32"
+if [ -n "${LOOP_NDIV:-}" ]; then
+  outputs=$LOOP_NDIV
+  [ "$LOOP_NDIV" = 31 ] && guess=$guess_31
+fi
 vdd=${SIGNOFF_VDD:-$vdd}
 key() { sed -n "s/^$1 *= *\([^ #]*\).*/\1/p" "$params"; }
 ref_hz=$(key ref_freq_hz)
@@ -125,7 +133,7 @@ dco_points() {
 start=$(date +%s)
 
 # law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1
-low_band=$((guess - 70))
+low_band=$(( guess >= 140 ? guess - 70 : guess + 70 ))
 for i1 in $i1_codes; do
   states="$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023 $guess:512"
   [ "$i1" = "$i1_ref" ] && states="$states $low_band:0 $low_band:512 $low_band:1023"
@@ -202,7 +210,7 @@ cold_start() {
 
 # calibration from the band nearest each output
 declare -A trimmed band_code
-for ndiv in 31 32; do
+for ndiv in $outputs; do
   target=$(calc "$ndiv * $ref_hz")
   "$bin/dco_fit" law "$dir/law.params" --i1 "$i1_ref" --target "$target" > "$dir/band_$ndiv.txt"
   band_code[$ndiv]=$(figure band "$dir/band_$ndiv.txt")
@@ -212,7 +220,18 @@ for ndiv in 31 32; do
   echo "calibration_${ndiv}_calfail = $(figure calfail "$dir/calibration_$ndiv.txt")"
   echo "trimmed_i1_$ndiv = ${trimmed[$ndiv]}"
   echo "final_coarse_$ndiv = $(figure final_coarse "$dir/calibration_$ndiv.txt")"
+  echo "final_fine_$ndiv = $(figure final_fine "$dir/calibration_$ndiv.txt")"
 done
+
+cpu_wall() {
+  read -r -a stat < /proc/$$/stat
+  echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $(getconf CLK_TCK)")"
+  echo "wall_s = $(( $(date +%s) - start ))"
+}
+if [ -n "${LOOP_NDIV:-}" ]; then
+  cpu_wall
+  exit "$failed"
+fi
 
 # loop gain after trim at both ends of the band-tracking window
 for ndiv in 31 32; do
@@ -315,9 +334,6 @@ for ndiv in 31 32; do
 done
 
 # cpu time of this script and every run it waited for
-read -r -a stat < /proc/$$/stat
-ticks=$(getconf CLK_TCK)
-echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $ticks")"
-echo "wall_s = $(( $(date +%s) - start ))"
+cpu_wall
 
 exit "$failed"
