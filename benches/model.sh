@@ -46,23 +46,25 @@ ki=$(key loop_ki)
 latency=$(key loop_latency_periods)
 
 # dco runs: one transient a list of coarse:fine states at one i1 code, 5 ns a state and the
-# last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle, and
-# the bias keeps drifting by tens of kHz a nanosecond long after start-up, so the law runs
-# end on their first state again and the fit removes the drift between the two.
+# last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle. The
+# first state lasts 40 ns, because the bias settles for some 40 ns after start-up at ss, and
+# every run ends on its first state again. The fit removes the drift between the two, and a
+# drift above 0.1 MHz fails the bench, because the fit would then rest on a moving tank.
 max_step=5p
 i1_codes="8 28 48"
 i1_ref=28
 fine_ref=512
-startup_ns=6
+first_ns=40
 state_ns=5
 settle_ns=3.5
+drift_limit_mhz=0.1
 
 schedule() {
-  awk -v startup="$startup_ns" -v length_ns="$state_ns" -v settle="$settle_ns" -v states="$1" \
+  awk -v first="$first_ns" -v length_ns="$state_ns" -v settle="$settle_ns" -v states="$1" \
     -v vdd="$vdd" 'BEGIN {
     n = split(states, list, " ")
     for (j = 1; j <= n; j++) { split(list[j], pair, ":"); coarse[j] = pair[1]; fine[j] = pair[2] }
-    for (j = 1; j <= n + 1; j++) begin[j] = (j == 1) ? 0 : startup + (j - 1) * length_ns
+    for (j = 1; j <= n + 1; j++) begin[j] = (j == 1) ? 0 : first + (j - 2) * length_ns
     printf ".param stop_time=%gn window_from=%gn window_to=%gn\n", begin[n + 1], begin[2] - length_ns + settle, begin[2]
     for (b = 0; b < 19; b++) {
       name = (b < 9) ? "c" b : "f" (b - 9)
@@ -88,7 +90,9 @@ launch() {
   local name=$1 deck=$2; shift 2
   mkdir -p "$dir/$name"
   while [ "${#pids[@]}" -ge "$parallel" ]; do settle_one; done
-  RUN_DIR=$dir/$name "$root/benches/run.sh" "$deck" "$corner" "$@" > "$dir/$name/figures.txt" 2> "$dir/$name/errors.txt" &
+  { TIMEFORMAT='%3U %3S'
+    time RUN_DIR=$dir/$name "$root/benches/run.sh" "$deck" "$corner" "$@" > "$dir/$name/figures.txt" 2> "$dir/$name/errors.txt"
+  } 2> "$dir/$name/cpu.txt" &
   pids+=("$!")
   names+=("$name")
 }
@@ -111,6 +115,22 @@ dco_run() {
   launch "$name" benches/dco_law_tb.sp i1code="$i1" ndiv="$ndiv" max_step="$max_step" trace_divider="$divider"
 }
 
+# drift between a run's first state and the same state at its end, and the run's cpu time
+dco_drift() {
+  local name=$1 first last drift
+  first=$(head -n 1 "$dir/$name/points.txt")
+  last=$(tail -n 1 "$dir/$name/points.txt")
+  [ "$(cut -d ' ' -f 1-3 <<< "$first")" = "$(cut -d ' ' -f 1-3 <<< "$last")" ] ||
+    { echo "model.sh: $name does not end on its first state" >&2; exit 1; }
+  drift=$(calc "($(cut -d ' ' -f 4 <<< "$last") - $(cut -d ' ' -f 4 <<< "$first")) / 1e6")
+  report "${name}_drift_mhz" "$drift"
+  echo "${name}_cpu_s = $(awk '{ print $1 + $2 }' "$dir/$name/cpu.txt")"
+  if awk -v d="$drift" -v limit="$drift_limit_mhz" 'BEGIN { exit !(d > limit || -d > limit) }'; then
+    echo "model.sh: $name drifted $drift MHz between its first and last states (limit $drift_limit_mhz)" >&2
+    failed=1
+  fi
+}
+
 # "coarse fine i1 frequency_hz time_s" for every state of a run
 dco_points() {
   local name=$1 i1=$2 coarse fine from to frequency
@@ -127,9 +147,9 @@ start=$(date +%s)
 # law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1
 low_band=$((guess - 70))
 for i1 in $i1_codes; do
-  states="$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023 $guess:512"
+  states="$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023"
   [ "$i1" = "$i1_ref" ] && states="$states $low_band:0 $low_band:512 $low_band:1023"
-  dco_run "law_i1_$i1" "$i1" 32 "$states" "$(( i1 == i1_ref ))"
+  dco_run "law_i1_$i1" "$i1" 32 "$states $guess:512" "$(( i1 == i1_ref ))"
 done
 # tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
 # met at a different phase of the step
@@ -138,7 +158,11 @@ settle_all
 echo "dco_max_step_ps = $(figure max_step_ps "$dir/law_i1_$i1_ref/figures.txt")"
 
 : > "$dir/points.txt"
-for i1 in $i1_codes; do dco_points "law_i1_$i1" "$i1" >> "$dir/points.txt"; done
+for i1 in $i1_codes; do
+  dco_points "law_i1_$i1" "$i1" > "$dir/law_i1_$i1/points.txt"
+  dco_drift "law_i1_$i1"
+  cat "$dir/law_i1_$i1/points.txt" >> "$dir/points.txt"
+done
 "$bin/dco_fit" "$dir/points.txt" --coarse-ref "$guess" --i1-ref "$i1_ref" --fine-ref "$fine_ref" \
   --params-out "$dir/law.params" > "$dir/fit.txt"
 cat "$dir/fit.txt"
@@ -281,6 +305,7 @@ for ndiv in 31 32; do
   name=overlap_$ndiv
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
   dco_points "$name" "${trimmed[$ndiv]}" > "$dir/$name/points.txt"
+  dco_drift "$name"
   "$bin/dco_fit" overlap "$dir/$name/points.txt" --coarse "$band" --target "$(calc "$ndiv * $ref_hz")" \
     > "$dir/$name/overlap.txt"
   echo "band_$ndiv = $band"
