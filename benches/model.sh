@@ -47,9 +47,9 @@ latency=$(key loop_latency_periods)
 
 # dco runs: one transient a list of coarse:fine states at one i1 code, 5 ns a state and the
 # last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle. The
-# first state lasts 40 ns, because the bias settles for some 40 ns after start-up at ss, and
-# every run ends on its first state again. The fit removes the drift between the two, and a
-# drift above 0.1 MHz fails the bench, because the fit would then rest on a moving tank.
+# first state lasts 40 ns, well past the tank's settling after start-up (within 0.1 MHz by
+# 25 ns at ss), and every run ends on its first state again. The fit removes the drift between
+# the two, and a drift above 0.1 MHz fails the bench, because the fit would rest on a moving tank.
 max_step=5p
 i1_codes="8 28 48"
 i1_ref=28
