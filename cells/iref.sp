@@ -14,9 +14,9 @@ xrs degeneration vss vss sky130_fd_pr__res_high_po_0p69 l=2.95 ; about 1.9 kohm,
 xmn3 vbp vbnc vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 8x unit nmos, 400 ua
 xmp3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 8x unit pmos diode, the unit's current density
 
-* vbn output branch: the buffer and divider tails kick vbn as the tank starts, and on the
-* multiplier's own diode the kick took some 40 ns to leave at ss and pulled vbp with it. an
-* 8-unit diode fed from vbpc keeps the kick out of the multiplier.
+* vbn output branch: the tank's start moved vbn by about 5 mV at ss, and on the multiplier's
+* own diode the step took some 40 ns to leave and pulled vbp with it. an 8-unit diode fed from
+* vbpc keeps the multiplier out of it.
 xmp4 vbn vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 8x unit pmos, 400 ua
 xmn4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 8x unit nmos diode, the unit's current density
 
