@@ -237,37 +237,71 @@ for what in bw_mhz peaking_db; do
   done
 done
 
-# dead oscillator
-cold_start 32 "${band_code[32]}" 0 "$dir/dead.txt" --set dco_dead=1
-report dead_calfail "$(figure calfail "$dir/dead.txt")"
-
-# cold starts: coarse codes across the bank, both n, targets across a coarse step, and the
-# divider's release phase alternated across them
-lock_times=()
-unlocked=0
-starts=0
+# dead oscillator and cold starts, side by side: every 32nd coarse code at both N, four divider
+# release counts and four target positions across a coarse step, as the logic bench's sweep
+sweep_dir=$dir/sweep
+rm -rf "$sweep_dir"
+mkdir -p "$sweep_dir"
+sweep_job() {
+  local ndiv=$1 start_code=$2 release=$3 offset=$4
+  local name=${ndiv}_${start_code}_${release}_$offset
+  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/cold_$name.txt" --set div_release_cycles="$release"
+  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/dead_$name.txt" --set div_release_cycles="$release" \
+    --set dco_dead=1
+}
+starts=()
 for ndiv in 31 32; do
-  for start_code in 0 64 128 192 256 320 384 448 511; do
-    for offset in 0 0.3 0.55 0.8; do
-      # two divider release counts, taken in turn
-      starts=$((starts + 1))
-      release=$(( starts % 2 == 0 ? 16 : 24 ))
-      out=$dir/cold_${ndiv}_${start_code}_$offset.txt
-      cold_start "$ndiv" "$start_code" "$offset" "$out" --set div_release_cycles="$release"
-      if [ "$(figure locked "$out")" = 1 ]; then
-        lock_times+=("$(figure lock_us "$out")")
-      else
-        # a start that never locks counts as the whole run, which fails the row and keeps the
-        # other figures of the corner readable
-        unlocked=$((unlocked + 1))
-        lock_times+=("$(calc "$run_periods / $ref_hz * 1e6")")
-        echo "cold start unlocked: N = $ndiv, coarse $start_code, offset $offset, release $release, calfail $(figure calfail "$out"), i1 $(figure final_i1 "$out")"
-      fi
+  for start_code in $(seq 0 32 511); do
+    for release in 14 19 24 30; do
+      for offset in 0 0.25 0.5 0.75; do starts+=("$ndiv $start_code $release $offset"); done
     done
   done
 done
+jobs_failed=0
+for start in "${starts[@]}"; do
+  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || jobs_failed=1; done
+  sweep_job $start &
+done
+while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
+[ "$jobs_failed" = 0 ] || { echo "model.sh: a cold start run failed" >&2; exit 1; }
+
+# a start that never locks counts as the whole run, which fails the row and keeps the other
+# figures of the corner readable
+run_us=$(calc "$run_periods / $ref_hz * 1e6")
+unlocked=0
+dead_missed=0
+worst_us=-1
+worst_retrims=nan
+for start in "${starts[@]}"; do
+  read -r ndiv start_code release offset <<< "$start"
+  name=${ndiv}_${start_code}_${release}_$offset
+  out=$sweep_dir/cold_$name.txt
+  retrims=$(figure retrims "$out")
+  lock_us=$(figure lock_us "$out")
+  if [ "$(figure locked "$out")" != 1 ] || ! [[ $lock_us =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
+    unlocked=$((unlocked + 1))
+    lock_us=$run_us
+    echo "cold start unlocked: N = $ndiv, coarse $start_code, release $release, offset $offset," \
+      "calfail $(figure calfail "$out") cause $(figure calfail_cause "$out"), i1 $(figure final_i1 "$out")"
+  fi
+  if awk -v a="$lock_us" -v b="$worst_us" 'BEGIN { exit !(a > b) }'; then
+    worst_us=$lock_us
+    worst_retrims=$retrims
+    worst_start="N = $ndiv, coarse $start_code, release $release, offset $offset"
+  fi
+  if [ "$(figure calfail "$sweep_dir/dead_$name.txt")" != 1 ]; then
+    dead_missed=$((dead_missed + 1))
+    echo "dead oscillator without calfail: N = $ndiv, coarse $start_code, release $release, offset $offset"
+  fi
+done
+echo "cold_starts = ${#starts[@]}"
 echo "cold_starts_unlocked = $unlocked"
-report lock_us "$(sed -n 's/^lock_us = //p' <<< "$("$bin/measure" worst --largest --name lock_us "${lock_times[@]}")")"
+echo "worst_start = $worst_start"
+echo "worst_start_retrims = $worst_retrims"
+report lock_us "$worst_us"
+echo "dead_starts = ${#starts[@]}"
+echo "dead_starts_without_calfail = $dead_missed"
+report dead_calfail "$(( dead_missed == 0 ? 1 : 0 ))"
 
 # bands at the trimmed i1, the band holding each output and its neighbours, in an order that
 # keeps each overlap's two states adjacent, and the first state again for the drift

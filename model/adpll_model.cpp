@@ -75,6 +75,49 @@ LoopSettings settings_from(const Params& params) {
     return settings;
 }
 
+// Reads the result register over a run's last periods: the control register first, then page 1
+// and the result, and the control register back as it was, so the divider setting never moves.
+// Only a run without writes after lock takes it, so no write of the run's own falls on page 1.
+class ResultReader {
+public:
+    explicit ResultReader(long run_periods) : first_(run_periods - 6) {}
+
+    void step(BenchPort& port) {
+        switch (port.period - first_) {
+        case 0:
+            port.addr = control_register;
+            port.we = false;
+            break;
+        case 1:
+            control_ = port.rdata;
+            port.addr = control_register;
+            port.wdata = control_ | page_bit;
+            port.we = true;
+            break;
+        case 2:
+            port.addr = result_register;
+            port.we = false;
+            break;
+        case 3:
+            result_ = static_cast<int>(port.rdata);
+            port.addr = control_register;
+            port.wdata = control_;
+            port.we = true;
+            break;
+        default:
+            break;
+        }
+    }
+
+    int result() const { return result_; }
+
+private:
+    static constexpr unsigned control_register = 0, result_register = 9, page_bit = 0x80;
+    long first_;
+    unsigned control_ = 0;
+    int result_ = -1;
+};
+
 void write_trace(const std::string& path, const LoopRun& run) {
     std::ofstream out(path);
     if (!out) throw std::runtime_error("cannot write " + path);
@@ -184,6 +227,8 @@ int run_model(const std::string& path, const std::vector<std::string>& sets,
     params.require_all();
 
     LoopSettings settings = settings_from(params);
+    ResultReader reader(settings.run_periods);
+    if (settings.writes_after_lock.empty()) settings.on_rise = [&reader](BenchPort& port) { reader.step(port); };
     LoopRun run = simulate(settings);
     if (!trace.empty()) write_trace(trace, run);
 
@@ -211,6 +256,8 @@ int run_model(const std::string& path, const std::vector<std::string>& sets,
     print("final_fine", run.periods.back().fine);
     print("final_i1", run.periods.back().i1);
     print("final_freq_mhz", run.final_frequency * 1e-6);
+    print("retrims", reader.result() < 0 ? NAN : reader.result() & 3);
+    print("calfail_cause", reader.result() < 0 ? NAN : reader.result() >> 4);
 
     // self-test
     const CountWindow* window = nullptr;

@@ -107,8 +107,8 @@ expect_figure "fast dco still locks" locked 1 0
 
 # an edge inside the tdc reset window reads full-scale late
 expect_ok "model with a late divider release runs" "$model" "$params" --set div_release_cycles=39 --set run_periods=40 --set ref_step_ps=0 --trace window.txt
-window=$(awk '!/^#/ && $5 != "nan" && $5 > -3600 && $5 < -1100 { n++; if ($2 != 16) bad++ } END { print n + 0, bad + 0 }' window.txt)
-if [ "${window% *}" -gt 0 ] && [ "${window#* }" -eq 0 ]; then record pass "edge in the reset window reads 32 ones"; else record fail "edge in the reset window reads 32 ones ($window)"; fi
+window=$(awk '!/^#/ && $5 != "nan" && $5 > -3600 && $5 < -1100 { n++; if ($2 != 22) bad++ } END { print n + 0, bad + 0 }' window.txt)
+if [ "${window% *}" -gt 0 ] && [ "${window#* }" -eq 0 ]; then record pass "edge in the reset window reads 38 ones"; else record fail "edge in the reset window reads 38 ones ($window)"; fi
 first=$(awk '!/^#/ { print $3; exit }' window.txt)
 if [ "$first" = 512 ]; then record pass "preset fine code holds from the first period"; else record fail "preset fine code holds from the first period ($first)"; fi
 

@@ -17,7 +17,7 @@
 | rtl/adpll_self_test.sv | adpll_self_test | counter gate and count check, also used by the band search |
 | rtl/adpll_registers.sv | adpll_registers | register port, two pages |
 | rtl/adpll_cosim.sv | adpll_cosim | one input and one output vector |
-| rtl/adpll_cosim_ivl.sv | adpll_cosim_ivl | the same, split at bit 32 for ivlng |
+| rtl/adpll_cosim_ivl.sv | adpll_cosim_ivl | the same, split into words of at most 32 bits for ivlng |
 
 ## TDC decode and dither
 
@@ -25,7 +25,7 @@ The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xace1) steps on every falling edg
 
 e8 = 8 (ones - 16) + d
 
-in eighths of a step. A later start shortens the measured interval, which is why d is added back. A bubble still moves the count by one step at most. A reading of 0 or 32 ones is saturated. A reading is quiet when |e8| <= 20, which keeps the window of the undithered decode (|e| <= 2 steps, or 2.5 steps of phase).
+in eighths of a step. A later start shortens the measured interval, which is why d is added back. A bubble still moves the count by one step at most. The TDC has 38 stages, so the setpoint of 16 ones leaves 16 steps on the early side and 22 on the late side, and e8 runs from -128 to 183. A reading of 0 or 38 ones is saturated. A reading is quiet when |e8| <= 20, which keeps the window of the undithered decode (|e| <= 2 steps, or 2.5 steps of phase).
 
 ## Filter
 
@@ -35,7 +35,7 @@ integ = clamp(integ + (Ki e8 << 2g), 0, 2^23 - 1)
 
 fine = clamp((integ + (Kp e8 << g) 2^10 + 2^12) >> 13, 0, 1023)
 
-where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The creep carries the edge across a TDC span shorter than a DCO period (31 steps of 7 ps at the fast corner against 260 ps), which a slip of one DCO period alone can step over on every try. From the 32nd slip in a row the creep is -100 codes instead, because a DCO that runs 100 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
+where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The TDC's unsaturated span of 37 steps covers one DCO period at 3.72 GHz and two steps at every corner, so a slip of one DCO period lands in it unless the DCO's own drift adds more than two steps to the slip. The creep is kept as a fallback for that case. It was the cure while the span (31 steps of 7.84 ps at ff) was shorter than a DCO period. From the 32nd slip in a row the creep is -100 codes instead, because a DCO that runs 100 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
 
 ## Sequence
 
@@ -295,7 +295,7 @@ Icarus 12 does not take an unpacked array parameter, and the failed build left t
 
 ### Wide d_cosim port hung ngspice
 
-The first wrapper carried the pins on a 60-bit input and a 48-bit output, as planned. ngspice hung at the start of the transient, and a test module showed that a 33-bit port hangs while 32 bits pass, because ivlng stores each port in one 32-bit word. `adpll_cosim_ivl` splits the vectors at bit 32 in declaration order, which keeps the node lists of the d_cosim instance unchanged.
+The first wrapper carried the pins on a 60-bit input and a 48-bit output, as planned. ngspice hung at the start of the transient, and a test module showed that a 33-bit port hangs while 32 bits pass, because ivlng stores each port in one 32-bit word. `adpll_cosim_ivl` splits the vectors into words of at most 32 bits in declaration order, which keeps the node lists of the d_cosim instance unchanged. The 66-bit input of the 38-stage TDC takes three words.
 
 ### N = 31 align setting taken twice
 

@@ -68,13 +68,13 @@ N = 32 is exactly 32 DCO cycles long. The feedback pulse falls after N/2 cycles.
 
 ### TDC
 
-The word has 32 stages, and stage i reads one when the feedback edge comes later than the
+The word has 38 stages, and stage i reads one when the feedback edge comes later than the
 TDC start by more than `tdc_offset_ps` + (i + 0.5) `tdc_step_ps`. The start is the reference
 edge delayed by d `tdc_dither_step_ps`, where d is the logic's `dither` output at that edge. The loop therefore settles
 with the feedback edge 16 steps (plus the offset) after the reference edge. The word is presented
 at the falling edge. The TDC is in reset from 0.5 ns after the falling edge until `tdc_rearm_ps`
 before the next rising edge. A feedback edge inside that window is lost, and a capture that finds
-no feedback edge since the end of the last reset reads 32 ones (full-scale late). A feedback edge
+no feedback edge since the end of the last reset reads 38 ones (full-scale late). A feedback edge
 after the end of reset and before the reference edge reads all zeros.
 
 ### Counter
@@ -180,6 +180,7 @@ The figures are printed as `name = value`, and a figure that cannot be formed pr
 | fb_minus_ref_ps | mean feedback-minus-reference time over the lock window |
 | lol, calfail | logic outputs at the end |
 | final_coarse, final_fine, final_i1, final_freq_mhz | DCO codes and frequency at the end |
+| retrims, calfail_cause | passes and cause fields of the result register, read on page 1 over the last six periods with the control register written back as it was, in a run without `writes_after_lock` (`nan` otherwise) |
 | count_windows, count, count_window, count_error | self-test, see Counter |
 | step_periods, step_first_ps | length and first sample of the step response |
 | step_overshoot_pct | largest excursion past zero as a share of the step |
@@ -285,7 +286,7 @@ time:
 | run | deck | result |
 |---|---|---|
 | law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
-| TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
+| TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 37) |
 | calibration in the model from the fitted band of each output | | trimmed I1, final codes |
 | the band holding each output at the trimmed I1 (fine 0 and 1023) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
 | fine bank alone at fine 0 and 1023, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
@@ -302,12 +303,15 @@ The figures are
 | fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
 | bw_mhz, peaking_db | small-signal check at both N and at fine codes 384 and 639 (the ends of the central quarter that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
-| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
-| dead_calfail | calfail of a cold start with `dco_dead = 1` |
+| lock_us | worst `lock_us` of the model over 512 cold starts: every 32nd coarse code from 0 to 480, both N, divider release counts of 14, 19, 24 and 30, and the law moved by 0, 0.25, 0.5 and 0.75 of a coarse step, which also moves the DCO phase at the divider release. These are the starts of the logic bench's sweep. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
+| dead_calfail | 1 when every one of the same 512 starts with `dco_dead = 1` ends in calfail |
 
-The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold start that does
-not lock is printed with its codes, its calfail and its last I1 code, and their count is
-`cold_starts_unlocked`. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
+The trimmed I1 is the `final_i1` of the calibration run at each N. The cold starts and the dead
+starts run `MODEL_PARALLEL` (3) at a time. Every cold start that does not lock is printed with its
+codes, its calfail and cause and its last I1 code, and their count is `cold_starts_unlocked`. The
+bench also prints `cold_starts`, the worst start and its retrim count (`worst_start_retrims`, the
+passes field of the result register, which the model reads over the last periods of each run),
+and every dead start that missed calfail. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
 of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
 CPU time with that of every run it waited for (`cpu_s`).
 
@@ -421,7 +425,7 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
 | fit | a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs; the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
-| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
+| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 38 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
 
 ## Not modelled
 
