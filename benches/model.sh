@@ -242,12 +242,14 @@ done
 sweep_dir=$dir/sweep
 rm -rf "$sweep_dir"
 mkdir -p "$sweep_dir"
+# the small-signal check is the same for every start and costs most of a run, so it is left out
 sweep_job() {
   local ndiv=$1 start_code=$2 release=$3 offset=$4
   local name=${ndiv}_${start_code}_${release}_$offset
-  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/cold_$name.txt" --set div_release_cycles="$release"
-  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/dead_$name.txt" --set div_release_cycles="$release" \
-    --set dco_dead=1
+  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/cold_$name.txt" --no-small-signal \
+    --set div_release_cycles="$release"
+  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/dead_$name.txt" --no-small-signal \
+    --set div_release_cycles="$release" --set dco_dead=1
 }
 starts=()
 for ndiv in 31 32; do

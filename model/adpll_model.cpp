@@ -15,7 +15,7 @@ using namespace fantail;
 namespace {
 
 const char* usage =
-    "usage: adpll_model PARAMS [--trace FILE] [--step-out FILE] [--set KEY=VALUE]...\n"
+    "usage: adpll_model PARAMS [--trace FILE] [--step-out FILE] [--no-small-signal] [--set KEY=VALUE]...\n"
     "       adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]\n";
 
 struct UsageError : std::runtime_error {
@@ -220,7 +220,7 @@ void report_step(const LoopRun& run, const LoopSettings& settings, const Params&
 }
 
 int run_model(const std::string& path, const std::vector<std::string>& sets,
-              const std::string& trace, const std::string& step_out) {
+              const std::string& trace, const std::string& step_out, bool small_signal) {
     Params params(numeric_keys, text_keys);
     params.load(path);
     for (const std::string& assignment : sets) params.set(assignment, "--set");
@@ -273,6 +273,7 @@ int run_model(const std::string& path, const std::vector<std::string>& sets,
     }
 
     if (stepped) report_step(run, settings, params, step_out);
+    if (!small_signal) return 0;
 
     // small-signal check
     double gain = settings.dco.kdco / settings.tdc.step;
@@ -320,8 +321,13 @@ int main(int argc, char** argv) {
 
         std::string path, trace, step_out;
         std::vector<std::string> sets;
+        bool small_signal = true;
         for (std::size_t i = 0; i < words.size(); ++i) {
             const std::string& word = words[i];
+            if (word == "--no-small-signal") {
+                small_signal = false;
+                continue;
+            }
             if (word.rfind("--", 0) != 0) {
                 if (!path.empty()) throw UsageError("more than one parameter file");
                 path = word;
@@ -335,7 +341,7 @@ int main(int argc, char** argv) {
             else throw UsageError("unknown option " + word);
         }
         if (path.empty()) throw UsageError("no parameter file");
-        return run_model(path, sets, trace, step_out);
+        return run_model(path, sets, trace, step_out, small_signal);
     } catch (const UsageError& error) {
         std::fprintf(stderr, "adpll_model: %s\n%s", error.what(), usage);
         return 2;

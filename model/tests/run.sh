@@ -135,6 +135,10 @@ expect_ok "project model runs at N = 31" "$project" "$typical" --set dco_freq_hz
 expect_figure "project model locks at N = 31" locked 1 0
 expect_figure "project self-test at N = 31" count_error 0 1
 expect_figure "project step response keeps its sign at N = 31" step_first_ps -100 2
+expect_ok "project model without the small-signal check runs" "$project" "$typical" --no-small-signal \
+  --set writes_after_lock=none
+expect_figure "project model reads a retrim count of 0 to 3" retrims 1.5 1.5
+if [ -z "$(figure bw_mhz "$output")" ]; then record pass "no small-signal figures"; else record fail "no small-signal figures"; fi
 
 # the logic adds the dither back, so the lock point moves only when the model's delay is not d/8 of a step
 expect_ok "project model with the dither delay runs" "$project" "$typical"

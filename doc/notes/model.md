@@ -118,11 +118,13 @@ parameter file exactly as `adpll_model` does, because it includes that program's
 ## Running the model
 
 ```
-adpll_model PARAMS [--trace FILE] [--step-out FILE] [--set KEY=VALUE]...
+adpll_model PARAMS [--trace FILE] [--step-out FILE] [--no-small-signal] [--set KEY=VALUE]...
 adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]
 ```
 
-`--set` replaces a key of the file and may be repeated. An unknown option, a missing or unknown
+`--set` replaces a key of the file and may be repeated. `--no-small-signal` leaves out the
+small-signal figures (alpha, rho, bw_mhz and peaking_db), which take about 0.6 s of a run's 0.7 s
+and do not depend on the run. An unknown option, a missing or unknown
 key, a repeated key, a garbled number or an invalid setting exits non-zero (2 for the command
 line, 1 otherwise). `model/typical.params` holds figures at tt for the model's own tests and is the
 base of every bench's parameter set. Its DCO law is an earlier fit at tt with the reference
@@ -425,7 +427,7 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
 | fit | a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs; the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
-| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 38 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
+| model | lock at 16 steps, the retrim count read without the small-signal check, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 38 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
 
 ## Not modelled
 
