@@ -260,9 +260,9 @@ for ndiv in 31 32; do
   done
 done
 jobs_failed=0
-for start in "${starts[@]}"; do
+for entry in "${starts[@]}"; do
   while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || jobs_failed=1; done
-  sweep_job $start &
+  sweep_job $entry &
 done
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
 [ "$jobs_failed" = 0 ] || { echo "model.sh: a cold start run failed" >&2; exit 1; }
@@ -274,8 +274,8 @@ unlocked=0
 dead_missed=0
 worst_us=-1
 worst_retrims=nan
-for start in "${starts[@]}"; do
-  read -r ndiv start_code release offset <<< "$start"
+for entry in "${starts[@]}"; do
+  read -r ndiv start_code release offset <<< "$entry"
   name=${ndiv}_${start_code}_${release}_$offset
   out=$sweep_dir/cold_$name.txt
   retrims=$(figure retrims "$out")

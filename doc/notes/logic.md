@@ -35,7 +35,7 @@ integ = clamp(integ + (Ki e8 << 2g), 0, 2^23 - 1)
 
 fine = clamp((integ + (Kp e8 << g) 2^10 + 2^12) >> 13, 0, 1023)
 
-where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The TDC's unsaturated span of 37 steps covers one DCO period at 3.72 GHz and two steps at every corner, so a slip of one DCO period lands in it unless the DCO's own drift adds more than two steps to the slip. The creep is kept as a fallback for that case. It was the cure while the span (31 steps of 7.84 ps at ff) was shorter than a DCO period. From the 32nd slip in a row the creep is -100 codes instead, because a DCO that runs 100 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
+where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The TDC's unsaturated span of 37 steps covers one DCO period at 3.72 GHz and two steps at every corner, so a slip of one DCO period lands in it unless the drift over the three periods between slip decisions adds more than two steps to the slip. The creep is kept as a fallback for that case. It was the cure while the span (31 steps of 7.84 ps at ff) was shorter than a DCO period. From the 32nd slip in a row the creep is -100 codes instead, because a DCO that runs 100 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
 
 ## Sequence
 
@@ -229,7 +229,9 @@ The sweep below was run with `logic_bench PARAMS --sweep` at each parameter file
 | bandwidth at fine 384 and 639 (MHz) | 0.843 to 1.140 | 0.882 to 1.162 | 0.829 to 1.218 |
 | peaking at fine 384 and 639 (dB) | 0.81 | 0.78 | 0.82 |
 
-Every miss that locks is a gain more than 5% from the target whose last reading came within 5%, and 9 of them locked without a retrim. At tt 13 of the 15 end at N = 31 and I1 codes 14 or 15 with the gain 5.5 to 7.1% low. At ff 8 end at N = 32 on the reset code 28 with the gain 7.6% high, and the rest are 5.5 to 6.2% low or 5.6% high. The five starts at ff that do not lock end in calfail while slipping, with div_release_cycles of 24 and 30, as the six of the previous release did, because the TDC span (31 steps of 7.84 ps, 243 ps) leaves a gap of 17 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those starts has not been traced.
+Every miss that locks is a gain more than 5% from the target whose last reading came within 5%, and 9 of them locked without a retrim. At tt 13 of the 15 end at N = 31 and I1 codes 14 or 15 with the gain 5.5 to 7.1% low. At ff 8 end at N = 32 on the reset code 28 with the gain 7.6% high, and the rest are 5.5 to 6.2% low or 5.6% high. The five starts at ff that do not lock end in calfail while slipping, with div_release_cycles of 24 and 30, because the TDC of that release (31 steps of 7.84 ps, 243 ps) left a gap of 17 ps against the DCO period (see Design failures).
+
+The table above is from the 32-stage TDC. With the 38-stage TDC the sweep was run again at ff only, on the same parameter file (`logic_bench tests/cases/model_ff.params --sweep`, model). Every one of the 512 starts locks. There are 28 misses, all of them a gain more than 5% from the target (0.927 to 1.076), and the worst lock is 18.95 µs. The starts with 0, 1, 2 and 3 retrims number 9, 451, 46 and 6. The bandwidth at the lock code is 0.875 to 1.147 MHz and at fine 384 and 639 it is 0.819 to 1.217 MHz, with peaking of 0.79 and 0.83 dB.
 
 Before the gain referral the same sweep on the typical file missed 173 of 512 starts, with the gain after trim at 0.899 to 1.241 and the bandwidth at the window's ends at 0.821 to 1.284 MHz, because each retrim moved the lock code on the convex bank and the trim hunted.
 
@@ -308,6 +310,16 @@ The first sequencer slipped on every second period, which suits a divider that s
 ### Reset bench saw every output unknown
 
 The first reset bench read each bit through a conditional expression inside `$isunknown`, which Icarus evaluated as unknown although the outputs were known. The bench now copies each output vector and tests its bits one at a time. A copy of the logic without the reset of `rdata` then reports 16 unknown bits.
+
+### Slips stepping over the blind gap at ff
+
+With 32 stages the unsaturated span at ff was 31 steps of 7.84 ps (243 ps), against a DCO period of 260 ps at 3.84 GHz and 269 ps at 3.72 GHz. A slip moves the edge by one period, so the edge could step over the span on every try, and 5 of the 512 starts of the sweep above ended in calfail while slipping. The model bench's 72 starts missed them. The TDC now has 38 stages, so the span covers one period at 3.72 GHz and two steps at every corner (TDC notes). A slip is decided on every third reading, so between two such readings the edge moves by one DCO period plus three periods of drift. The edge therefore lands in the span on its first pass whenever that drift, against the slip's direction, stays under two steps, which at ff is a DCO error under about 2.4 MHz including the creep's 0.85 MHz. A larger error, as after a retrim, still lands on a later pass in every start of the sweeps at ff, and the creep's turn stays as the fallback.
+
+### Third retrim from the gain reading's quantization (open)
+
+In the model bench's sweep at ff on the 38-stage TDC, 6 of 512 starts take three retrims, the worst locking at 19.15 µs (N = 32, coarse 448, release 19, 0.25 of a coarse step). A copy of the model that printed the logic's sum, its referred reading and the DCO frequency every period traced that start and the six three-retrim starts of the logic bench's sweep at ff, 28 readings in all. The sum formed from the model's exact feedback phase instead of the TDC word matches the law's secant over the two steps within 0.1% in every reading, so the loop, the drift correction and the referral add nothing. The readings from the TDC words fall 4.8% below to 6.4% above that secant. A dithered one-step TDC leaves each reading an error spread evenly over ±4 eighths (2.31 eighths rms), and the weights' root sum of squares over 128 readings is 51.8, which gives 120 of the 5842 target, or 2.1% rms. In the worst start the readings at I1 codes 28, 25, 20 and 23 read 1.064, 1.092, 0.913 and 0.961 of the target against 1.086, 1.036, 0.932 and 0.977 from the law. The second reading was 5.4% high on a gain within 5%, so the trim went on, overshot to code 20 and needed a third pass. In five of the six logic bench starts a reading on a gain within 5% likewise fell 4 to 6.4% beyond it, and in the sixth the second trim took half a step on a change of side and the third reading, on a gain 3.1% low, read 5.2% low.
+
+Two passes as the worst need a quieter reading. Doubling the triangle's half-length to 16 periods over the same 128 readings doubles the signal against the same quantization (about 1% rms) and fits the 38-stage span (about ±4.4 steps at G*), but it changes the weights, the drift correction and the gain target, and it was not built. Narrowing the acceptance would not help, and widening it would ease the gain limit.
 
 ### The creep turned sign before the edge landed (fix on branch div)
 

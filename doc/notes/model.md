@@ -352,7 +352,8 @@ Every cold start locks at every corner. With the readings referred to mid-code t
 stops hunting, and at N = 32 every tt start ends at code 28 and the ss starts at 41 to 54. The
 worst start, 19.26 µs at ff (N = 32, coarse 128, 0.8 of a step), takes three retrims because its
 readings came out 4% and 9% above the law's secant at codes 28 and 23, beyond the 2% rms of
-the estimator. That scatter at ff is not traced. Before the referral the worst starts took
+the estimator. The scatter is the quantization of the TDC words in the reading (logic notes,
+Design failures). Before the referral the worst starts took
 20.92 µs at tt and 23.64 µs at ff, and two at ss ended at I1 code 63 in calfail.
 
 The bandwidth is met at every corner, N and both ends of the tracking window, the largest being

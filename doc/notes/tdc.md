@@ -49,9 +49,9 @@ output edges are within 4 ps of the first cut.
 
 ## TDC
 
-`tdc` is a vernier line of 32 stages. The start edge runs down a line of slow non-inverting
+`tdc` is a vernier line of 38 stages. The start edge runs down a line of slow non-inverting
 stages (two inverters of 0.62/1.24 µm) and the stop edge down a line of fast ones (two
-inverters of 1.5/3 µm). At each of the 32 taps a flip-flop clocked by the stop tap samples the
+inverters of 1.5/3 µm). At each of the 38 taps a flip-flop clocked by the stop tap samples the
 start tap, so q_i is 1 when the start edge reached stage i before the stop edge. The step is
 the difference of the two stage delays, about 65 ps and 55 ps at tt. A spare stage after each
 line gives the last taps the same load as the others.
@@ -74,7 +74,7 @@ The reset is derived from start alone. An inverter of L = 0.5 µm delays the sta
 asserted while `late` is low and `later_b` is low, which begins about 0.5 ns after the start
 falling edge and lasts about 1.9 ns at tt. During the reset every flop is set, so the outputs
 read all ones. A stop edge that falls inside the reset window, or a stop that never comes,
-therefore reads 32 (full-scale late).
+therefore reads 38 (full-scale late).
 
 The code is valid from the settling of the last flop until the reset begins. The logic samples
 it on the reference falling edge.
@@ -98,7 +98,7 @@ therefore valid up to 0.2 ns later than 3 ns after the start edge, which still l
 |---|---|---|
 | start | input | one 1/2 µm inverter, about 5 fF |
 | stop | input | one 1/2 µm inverter, about 5 fF |
-| q0 to q31 | output | 0.42/0.84 µm inverter, sized for one bridge gate (about 5 fF) |
+| q0 to q37 | output | 0.42/0.84 µm inverter, sized for one bridge gate (about 5 fF) |
 | vdd, vss | supply | |
 
 ### Results
