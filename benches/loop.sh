@@ -101,7 +101,7 @@ count_high=$(figure count "$dir/tdc_$tdc_high.txt")
 delay_low=$(figure pin_delay_ps "$dir/tdc_$tdc_low.txt")
 delay_high=$(figure pin_delay_ps "$dir/tdc_$tdc_high.txt")
 for count in $count_low $count_high; do
-  if [ "$count" -lt 1 ] || [ "$count" -gt 30 ]; then
+  if [ "$count" -lt 1 ] || [ "$count" -gt 36 ]; then
     echo "loop.sh: tdc count $count at the end of the thermometer, so the fit would be wrong" >&2; exit 1
   fi
 done

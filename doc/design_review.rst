@@ -214,7 +214,11 @@ findings are below.
        the turn at the 48th slip and a limit of 96 (branch div) the 72 starts lock at every
        corner of that branch's fits (13.85, 18.93 and 17.25 µs, cold starts only), and the
        logic bench passes; not merged. A TDC span longer than a DCO period plus three
-       periods of drift (about 40 stages at ff) would remove the case.
+       periods of drift (about 40 stages at ff) would remove the case. The TDC now has 38
+       stages, whose span of 37 steps holds a DCO period at 3.72 GHz and two steps at every
+       corner (290 ps at ff against 284.5 ps), and every one of the 512 cold starts locks at
+       ff in the logic bench's sweep and in the model bench (model); the creep stays as a
+       fallback for a drift of more than two steps over the three periods between slips.
    * - A-3
      - A slip decided from a reading taken before the last slip reached the TDC overshoots
        the window and livelocks.

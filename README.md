@@ -4,7 +4,7 @@ fantail-adpll is an integer-N all-digital PLL for SKY130 at 1.8 V (±5%, −40 t
 multiplies a 120 MHz reference by N = 31 or 32 to give the 3.72 or 3.84 GHz sampling clock of
 an ADC. Its LC DCO is tuned coarsely by a switched MIM bank in the tank and finely by a bank
 placed at the sources of a degenerated fraction of the cross-coupled pair, where its
-capacitance reaches the tank shrunk by gm²/(2ω0C)². A 32-stage vernier TDC compares the
+capacitance reaches the tank shrunk by gm²/(2ω0C)². A 38-stage vernier TDC compares the
 reference with the retimed divider edge, and a proportional-integral filter in SystemVerilog
 closes the loop at the reference rate. A gated ripple counter on the first divider cell
 proves lock and frequency on silicon.

@@ -4,7 +4,7 @@ fantail-adpll is an integer-N all-digital PLL for SKY130 that makes the 3.72 or 
 sampling clock of an ADC from a 120 MHz reference (N = 31 or 32). It runs from 1.8 V ±5% over
 −40 to 125 °C. The LC DCO is tuned coarsely by a 9-bit switched MIM bank and finely by a bank
 at the sources of a degenerated cross-coupled pair, whose capacitance reaches the tank shrunk
-by gm²/(2ω0C)². A 32-stage vernier TDC measures the phase of the retimed divider edge against
+by gm²/(2ω0C)². A 38-stage vernier TDC measures the phase of the retimed divider edge against
 the reference, and a proportional-integral filter closes the loop at the reference rate.
 
 Every figure below names the run that made it and says whether it is a schematic figure from

@@ -23,7 +23,7 @@ the loop releases it, because the loop's logic bridges do the same (see Fit benc
 loop). The frequency is taken from 1 to 5 ns after the release. The TDC step and the pin delay
 at which it reads 16 (the setpoint) come from `benches/tdc_tb.sp` at two delays, 100 and 250 ps
 at tt and ff and 175 and 325 ps at ss, where the slower reference buffer moves the count's zero
-about 30 ps later. The bench fails if either count lies at an end of the thermometer (0 or 31
+about 30 ps later. The bench fails if either count lies at an end of the thermometer (0 or 37
 and above), since the line through them would then be wrong.
 
 The coarse and I1 presets in `benches/loop_presets.txt` put the loop's frequency at fine code 512

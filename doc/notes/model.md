@@ -356,6 +356,19 @@ the estimator. The scatter is the quantization of the TDC words in the reading (
 Design failures). Before the referral the worst starts took
 20.92 µs at tt and 23.64 µs at ff, and two at ss ended at I1 code 63 in calfail.
 
+On the 38-stage TDC the bench was run at ff only (`MODEL_PARALLEL=1 benches/model.sh ff`, DCO and
+TDC runs on the schematic, the rest model). The TDC step and offset (7.84 and 135.0 ps) and every
+law, trim, bandwidth, overlap and fine step figure repeat the ff column above, and its
+`model.params` is the present `tests/cases/model_ff.params` to the last digit. Every one of the
+512 cold starts locks (`cold_starts_unlocked = 0`), the worst at 19.15 µs (N = 32, coarse 448,
+release 19, 0.25 of a coarse step) after three retrims, and every one of the 512 dead starts ends
+in calfail. The starts with 0, 1, 2 and 3 retrims number 10, 451, 45 and 6. The third retrim is
+traced in the logic notes (Design failures). The run took 1634 s wall and 1642 s CPU on one
+process. The 1,024 model runs of the sweep took 38 s of that, because the small-signal check,
+which took about 0.6 s of each 0.7 s run, is left out of them. From the durations of that run's
+ngspice runs (law runs 219 to 276 s, TDC 261 s, overlap 225 and 257 s), three processes would
+take about 830 s, set by the DCO and TDC runs.
+
 The bandwidth is met at every corner, N and both ends of the tracking window, the largest being
 1.129 MHz at ff (N = 32, fine 639). Before the tracking window was narrowed to 384 to 639 the
 same fitted laws gave up to 1.45 MHz at tt and 1.52 MHz at ff at fine 818.

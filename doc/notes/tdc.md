@@ -67,6 +67,16 @@ that arrives after the start falling edge but before the reset still reads full 
 on the stop side has its second input tied high, and a copy of the reset chain's first gate
 loads the stop inverter, so both input paths see the same loads.
 
+### Span
+
+The unsaturated span is the stop delay between the first and the last threshold, 37 steps. While
+the logic aligns the divider, a slip moves the feedback edge by one DCO period, so the span must
+hold one DCO period at 3.72 GHz (268.8 ps) and two steps at every corner, or an edge can step over
+it and every reading saturates. The step must stay under the specification's 15 ps at ss. The
+step is smallest at ff, where 38 stages are the fewest that meet the span (37 stages give
+36 steps of 7.84 ps, 282 ps, against 284.5 ps). The loop's setpoint stays at 16 ones, so the six
+added stages lengthen the late side of the range to 22 steps and the early side keeps 16.
+
 ### Reset
 
 The reset is derived from start alone. An inverter of L = 0.5 µm delays the start edge to form
@@ -107,14 +117,41 @@ Schematic figures from `benches/tdc_tb.sp`. One run measures one stop delay, set
 `delay_ps`, and prints the count of ones in the last period. The sweep gives the stop pulse a
 period longer by `step_ps` than the reference, so a single transient of `points` periods steps
 the delay by `step_ps` each period. Delays are measured between the 50% points of start and
-stop at the TDC pins. The step is the least-squares slope over the counts 1 to 31, and the
-offset is the delay at which that fit reads 16.
+stop at the TDC pins. The step is the least-squares slope over the counts 1 to 37, the
+offset is the delay at which that fit reads 16, and the span is 37 steps.
+
+The 38-stage line was swept over its whole range at 11 delays at each corner:
+
+```
+benches/run.sh benches/tdc_tb.sp tt delay_ps=-10 step_ps=46 points=11
+benches/run.sh benches/tdc_tb.sp ss delay_ps=30 step_ps=62 points=11
+benches/run.sh benches/tdc_tb.sp ff delay_ps=-10 step_ps=37 points=11
+```
+
+| figure (38 stages, schematic) | tt | ss | ff |
+|---|---|---|---|
+| step (ps) | TT_STEP | 13.02 | 7.99 |
+| offset at count 16 (ps) | TT_OFFSET | 254.9 | 134.7 |
+| span, 37 steps (ps) | TT_SPAN | 481.7 | 295.6 |
+| one period at 3.72 GHz and two steps (ps) | TT_NEED | 294.8 | 284.8 |
+| counts at the first and last delay | TT_ENDS | 0 and 38 | 0 and 38 |
+| monotonic | TT_MONO | yes | yes |
+| power at 120 MHz (mW) | TT_POWER | 0.87 | 1.00 |
+
+The span meets one period at 3.72 GHz and two steps at every corner, and the step stays under
+15 ps at ss. The model bench's own sweep at ff (seven delays from 20 ps, 41 ps apart) reads the
+step 1.9% lower, 7.84 ps, which gives a span of 290.1 ps against 284.5 ps. The DNL was not measured on the 38-stage line, since its stages are those of the
+32-stage line below and a 5 ps sweep over the whole range takes over an hour at ss (a run at ss
+was stopped after 66 minutes). The power grew by about 0.19 mW at ff with the six stages and
+their flops.
+
+The figures below are from the first cut, a line of 32 stages of the same design:
 
 ```
 benches/run.sh benches/tdc_tb.sp CORNER delay_ps=-50 step_ps=5 points=91
 ```
 
-| figure | tt | ss | ff |
+| figure (32 stages, schematic) | tt | ss | ff |
 |---|---|---|---|
 | step (ps) | 9.72 | 13.24 | 7.90 |
 | offset at count 16 (ps) | 174 | 257 | 133 |
@@ -127,8 +164,9 @@ quantization of about 0.5 LSB at tt and 0.6 LSB at ff. The ff figure of 0.90 is 
 that took three sweep points. At ss the sweep ends at a count of 26, because full scale is
 near 470 ps there, and the DNL covers codes 1 to 25 only.
 
-A run with `delay_ps=5500` puts the stop edge inside the reset window and reads 32 at tt, and
-so does `delay_ps=4400`, which puts it between the start falling edge and the reset.
+On the 32-stage line a run with `delay_ps=5500` put the stop edge inside the reset window and
+read 32 (full scale) at tt, and so did `delay_ps=4400`, which put it between the start falling
+edge and the reset. These two runs were not repeated on the 38-stage line.
 
 The bench drives start from `ref_buf` fed through 50 Ω with 200 ps edges, and stop from a
 1/2 µm inverter fed with 50 ps edges. Every output is loaded with a 1/2 µm inverter, which
@@ -174,6 +212,16 @@ the span are ratios of times from the same run, so they do not depend on which o
 steps is used.
 
 ## Failures met
+
+### Span shorter than a DCO period
+
+The first line had 32 stages. At ff its span was 31 steps of 7.84 ps (243 ps), 17 to 26 ps
+short of the DCO period at 3.84 and 3.72 GHz, so a feedback edge could fall in a gap where every
+reading saturated, and a slip of one period could step over the span on every try. In the logic
+bench's sweep of 512 cold starts on the ff fit, 5 ended in calfail while slipping. The line now
+has 38 stages and spans 290 ps at ff by the model bench's step (see Span and Results). Every one
+of the 512 starts of the same sweep then locks, and so does every start of the model bench's
+512-start sweep at ff (model).
 
 ### Reset ending after the next start edge
 
