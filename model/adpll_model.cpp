@@ -228,7 +228,8 @@ int run_model(const std::string& path, const std::vector<std::string>& sets,
 
     LoopSettings settings = settings_from(params);
     ResultReader reader(settings.run_periods);
-    if (settings.writes_after_lock.empty()) settings.on_rise = [&reader](BenchPort& port) { reader.step(port); };
+    if (settings.writes_after_lock.empty())
+        settings.on_rise = [&reader](BenchPort& port) { reader.step(port); };
     LoopRun run = simulate(settings);
     if (!trace.empty()) write_trace(trace, run);
 

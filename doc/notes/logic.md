@@ -194,23 +194,23 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | N = 32, align 14, DCO 0.5 MHz high | 1 slip, lock after 203 periods |
 | dead oscillator in manual mode | calfail 195 periods after release |
 
-The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs). Each file is written by `benches/model.sh` at its corner from the schematic runs of the DCO, TDC and divider (the runs of this release, before its CI run), and the sign-off bench uses the tt file. The case at 0.7 G* fails at ss, where the fitted law gives too little gain at the DAC's top, and every other case passes at all three.
+The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs, on the 38-stage TDC). Each file is written by `benches/model.sh` at its corner from the schematic runs of the DCO, TDC and divider (the runs of this release, before its CI run), and the sign-off bench uses the tt file. The case at 0.7 G* fails at ss, where the fitted law gives too little gain at the DAC's top, and every other case passes at all three.
 
 | logic bench case | tt | ss | ff |
 |---|---|---|---|
-| N = 32 from coarse 0, 256, 511, lock (µs) | 7.60, 7.60, 7.60 | 11.50, 11.35, 11.35 | 20.00, 12.36, 12.49 |
-| N = 32, retrims | 0, 0, 0 | 1, 1, 1 | 3, 1, 1 |
-| N = 31 from coarse 0, 170, 511, lock (µs) | 10.47, 10.16, 10.18 | 10.16, 10.06, 10.06 | 11.85, 16.45, 10.25 |
-| N = 31, retrims | 1, 1, 1 | 1, 1, 1 | 1, 3, 1 |
-| end codes at N = 32 (coarse, I1) | 304, 28 | 416, 45 to 46 | 152, 23 to 24 |
-| end codes at N = 31 (coarse, I1) | 237 to 238, 18 to 20 | 356 to 357, 17 to 22 | 68, 20 to 21 |
+| N = 32 from coarse 0, 256, 511, lock (µs) | 7.60, 7.60, 7.60 | 11.50, 11.35, 11.35 | 15.44, 12.38, 12.49 |
+| N = 32, retrims | 0, 0, 0 | 1, 1, 1 | 2, 1, 1 |
+| N = 31 from coarse 0, 170, 511, lock (µs) | 10.24, 10.16, 10.18 | 10.16, 10.06, 10.06 | 11.17, 10.25, 10.25 |
+| N = 31, retrims | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| end codes at N = 32 (coarse, I1) | 304, 28 | 416, 45 to 46 | 152 to 153, 22 to 23 |
+| end codes at N = 31 (coarse, I1) | 238, 17 to 18 | 356 to 357, 17 to 22 | 68, 20 to 21 |
 | trim at 0.7 G*, gain after trim (retrims) | -0.1% (1) at I1 code 62 | calfail at code 62 (-21.8% there) | +0.6% (1) |
 | trim at 1.4 G*, gain after trim (retrims) | +0.4% (1) | -1.4% (1) | -3.7% (1) |
 | band step measured, from the law (fine codes) | 183, 183.5 | 184, 175.7 | 196, 188.6 |
 | dead oscillator, calfail after reset (periods) | 45 | 45 | 45 |
 | temperature drift, band moves | 5 | 4 | 6 |
 
-The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to. The N = 32 start from coarse 0 at ff locks at 20.00 µs after three retrims, whose readings at I1 codes 28, 23 and 20 came out beyond 5% on both sides. At 0.7 G* the first reading asks for more I1 than code 63 gives, the code is held at 62, and the second reading accepts it. Code 62 lies beyond the codes the model's law was fitted at (8, 28 and 48), and at tt the DCO's main pair carries only about 0.1 mA of the 4.0 mA top current there, so the transistor DCO is unlikely to follow the law at that code. No DCO run covers it yet (design review P-3).
+The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to. With the 32-stage TDC the N = 32 start from coarse 0 at ff locked at 20.00 µs after three retrims, whose readings at I1 codes 28, 23 and 20 came out beyond 5% on both sides. With 38 stages the same start locks at 15.44 µs after two retrims. At 0.7 G* the first reading asks for more I1 than code 63 gives, the code is held at 62, and the second reading accepts it. Code 62 lies beyond the codes the model's law was fitted at (8, 28 and 48), and at tt the DCO's main pair carries only about 0.1 mA of the 4.0 mA top current there, so the transistor DCO is unlikely to follow the law at that code. No DCO run covers it yet (design review P-3).
 
 ### Cold-start sweep
 

@@ -102,6 +102,14 @@ the count-16 delay of 257 ps and near 3.2 ns at the late end of the range. At ss
 therefore valid up to 0.2 ns later than 3 ns after the start edge, which still leaves about
 1 ns before the falling-edge capture.
 
+The figures above are from the 32-stage line. On the 38-stage line the sweeps below read the
+reset beginning 492, 679 and 369 ps after the start falling edge at tt, ss and ff and ending
+1773, 963 and 2391 ps before the next start rising edge. With the six added stop stages the last
+output at ss settles 3.61 ns after the start rising edge at a pin delay of 460 ps (count 31,
+`benches/run.sh benches/tdc_tb.sp ss delay_ps=540`). The late end of the range, near 535 ps,
+adds about 75 ps, so the code is valid by about 3.7 ns, which leaves about 0.45 ns before the
+falling-edge capture.
+
 ### Ports
 
 | port | direction | load or drive |
@@ -130,20 +138,19 @@ benches/run.sh benches/tdc_tb.sp ff delay_ps=-10 step_ps=37 points=11
 
 | figure (38 stages, schematic) | tt | ss | ff |
 |---|---|---|---|
-| step (ps) | TT_STEP | 13.02 | 7.99 |
-| offset at count 16 (ps) | TT_OFFSET | 254.9 | 134.7 |
-| span, 37 steps (ps) | TT_SPAN | 481.7 | 295.6 |
-| one period at 3.72 GHz and two steps (ps) | TT_NEED | 294.8 | 284.8 |
-| counts at the first and last delay | TT_ENDS | 0 and 38 | 0 and 38 |
-| monotonic | TT_MONO | yes | yes |
-| power at 120 MHz (mW) | TT_POWER | 0.87 | 1.00 |
+| step (ps) | 9.91 | 13.02 | 7.99 |
+| offset at count 16 (ps) | 174.3 | 254.9 | 134.7 |
+| span, 37 steps (ps) | 366.6 | 481.7 | 295.6 |
+| one period at 3.72 GHz and two steps (ps) | 288.6 | 294.8 | 284.8 |
+| counts at the first and last delay | 0 and 38 | 0 and 38 | 0 and 38 |
+| monotonic | yes | yes | yes |
+| power at 120 MHz (mW) | 0.94 | 0.87 | 1.00 |
 
 The span meets one period at 3.72 GHz and two steps at every corner, and the step stays under
 15 ps at ss. The model bench's own sweep at ff (seven delays from 20 ps, 41 ps apart) reads the
-step 1.9% lower, 7.84 ps, which gives a span of 290.1 ps against 284.5 ps. The DNL was not measured on the 38-stage line, since its stages are those of the
-32-stage line below and a 5 ps sweep over the whole range takes over an hour at ss (a run at ss
-was stopped after 66 minutes). The power grew by about 0.19 mW at ff with the six stages and
-their flops.
+step 1.9% lower, 7.84 ps, which gives a span of 290.1 ps against 284.5 ps. The DNL was not measured on the 38-stage line. A 5 ps sweep over its whole range at ss was
+stopped unfinished after 66 minutes. The power over each sweep is 0.11 to 0.19 mW above that of the 32-stage sweeps below,
+which covered fewer late codes and had six stages and flops fewer.
 
 The figures below are from the first cut, a line of 32 stages of the same design:
 
