@@ -214,6 +214,12 @@ step of 0.13 to 0.17 step and by the TDC's own code widths, not by the span. The
 load. The gap would reach a quarter step at a span near
 0.86 or, on the other side, near 2.
 
+The table is from the 32-stage line. On the 38-stage line the bench, whose gap now covers the
+thresholds between codes 1 and 36, was run at ff only (16 minutes). It reads a mean step of
+8.12 ps, `dither_gap_steps` 0.188, `dither_span_steps` 1.33 and one code's shift of 0.159 to
+0.173 step, so the widest gap stays under a quarter step there. The bench was not run again at
+tt and ss.
+
 The mean step from the tap times is 5% above the step of the count sweep at tt. The gap and
 the span are ratios of times from the same run, so they do not depend on which of the two
 steps is used.
