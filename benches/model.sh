@@ -162,8 +162,9 @@ done
 # tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
 # met at a different phase of the step
 launch tdc benches/tdc_tb.sp delay_ps=20 step_ps=41 points=7
-# the dco at the largest i1 code, started from a small kick with the buffer and its load
-launch dco63 benches/dco_start_tb.sp coarse="$guess" i1code=63
+# the dco at the largest i1 code, started from a small kick with the buffer and its load; the
+# loop bench needs only the law and the tdc
+[ -n "${LOOP_NDIV:-}" ] || launch dco63 benches/dco_start_tb.sp coarse="$guess" i1code=63
 settle_all
 echo "dco_max_step_ps = $(figure max_step_ps "$dir/law_i1_$i1_ref/figures.txt")"
 
@@ -182,14 +183,16 @@ divider_ps=$(figure input_to_fb_ps "$dir/law_i1_$i1_ref/figures.txt")
 echo "div_delay_ps = $divider_ps"
 
 # the architecture asks for a start within 10 ns and 0.6 V of differential amplitude
-amplitude63=$(figure amplitude_v "$dir/dco63/figures.txt")
-start63=$(figure start_ns "$dir/dco63/figures.txt")
-report dco63_amplitude_v "$amplitude63"
-report dco63_start_ns "$start63"
-echo "dco63_cpu_s = $(awk '{ print $1 + $2 }' "$dir/dco63/cpu.txt")"
-if ! awk -v a="$amplitude63" -v t="$start63" 'BEGIN { exit !(a >= 0.6 && t > 0 && t <= 10) }'; then
-  echo "model.sh: the dco at i1 code 63 did not start within 10 ns to 0.6 V ($start63 ns, $amplitude63 V)" >&2
-  failed=1
+if [ -z "${LOOP_NDIV:-}" ]; then
+  amplitude63=$(figure amplitude_v "$dir/dco63/figures.txt")
+  start63=$(figure start_ns "$dir/dco63/figures.txt")
+  report dco63_amplitude_v "$amplitude63"
+  report dco63_start_ns "$start63"
+  echo "dco63_cpu_s = $(awk '{ print $1 + $2 }' "$dir/dco63/cpu.txt")"
+  if ! awk -v a="$amplitude63" -v t="$start63" 'BEGIN { exit !(a >= 0.6 && t > 0 && t <= 10) }'; then
+    echo "model.sh: the dco at i1 code 63 did not start within 10 ns to 0.6 V ($start63 ns, $amplitude63 V)" >&2
+    failed=1
+  fi
 fi
 
 tdc_step=$(figure step_ps "$dir/tdc/figures.txt")
