@@ -152,13 +152,14 @@ dco_points() {
 
 start=$(date +%s)
 
-# law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1
+# law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1 in
+# a run of its own: a jump of 70 coarse codes leaves the plates settling for longer than a state
 low_band=$(( guess >= 140 ? guess - 70 : guess + 70 ))
 for i1 in $i1_codes; do
-  states="$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023"
-  [ "$i1" = "$i1_ref" ] && states="$states $low_band:0 $low_band:512 $low_band:1023"
-  dco_run "law_i1_$i1" "$i1" 32 "$states $guess:512" "$(( i1 == i1_ref ))"
+  dco_run "law_i1_$i1" "$i1" 32 "$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023 $guess:512" \
+    "$(( i1 == i1_ref ))"
 done
+dco_run law_band "$i1_ref" 32 "$low_band:512 $low_band:0 $low_band:1023 $low_band:512"
 # tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
 # met at a different phase of the step
 launch tdc benches/tdc_tb.sp delay_ps=20 step_ps=41 points=7
@@ -174,6 +175,10 @@ for i1 in $i1_codes; do
   dco_drift "law_i1_$i1"
   cat "$dir/law_i1_$i1/points.txt" >> "$dir/points.txt"
 done
+# the fit removes one drift a code, so the second band's repeated state is left out of it
+dco_points law_band "$i1_ref" > "$dir/law_band/points.txt"
+dco_drift law_band
+sed '$d' "$dir/law_band/points.txt" >> "$dir/points.txt"
 "$bin/dco_fit" "$dir/points.txt" --coarse-ref "$guess" --i1-ref "$i1_ref" --fine-ref "$fine_ref" \
   --params-out "$dir/law.params" > "$dir/fit.txt"
 cat "$dir/fit.txt"
