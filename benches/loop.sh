@@ -204,12 +204,29 @@ cpu_held=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits")
 echo "held_release_phase = $(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")"
 echo "held_freq_mhz = $(calc "printf \"%.4f\", $f_held / 1e6")"
 
-fine_lock=$(calc "printf \"%d\", $fine_fit + ($target_hz - $f_held) / $kdco + ($target_hz > $f_held ? 0.5 : -0.5)")
-# band tracking stays on in lock, so a code outside its window would move the band in the run
+lock_code() {
+  calc "c = $fine_fit + ($target_hz - $f_held - $1) / $kdco; printf \"%d\", c + (c > 0 ? 0.5 : -0.5)"
+}
+band_shift=0
+fine_lock=$(lock_code 0)
+# band tracking stays on in lock and moves the coarse code by one when the code leaves its
+# window, so a lock code outside it is run one band over, as the part itself would settle
+band_moved=0
+held_coarse=$coarse
+coarse_step=$(calc "print $(figure fit_coarse_step_mhz "$dir/model_bench.txt") * 1e6")
+if [ "$fine_lock" -lt 384 ] || [ "$fine_lock" -gt 639 ]; then
+  band_moved=$(( fine_lock > 639 ? 1 : -1 ))
+  band_shift=$(calc "printf \"%.6e\", $band_moved * $coarse_step")
+  coarse=$((coarse + band_moved))
+  fine_lock=$(lock_code "$band_shift")
+fi
+echo "band_moved = $band_moved"
 if [ "$fine_lock" -lt 384 ] || [ "$fine_lock" -gt 639 ]; then
   echo "loop.sh: lock code $fine_lock outside the band-tracking window at $corner" >&2; exit 1
 fi
 echo "fine_lock = $fine_lock"
+echo "run_coarse = $coarse"
+echo "run_i1 = $i1_code"
 if [ "$fine_lock" -lt 0 ] || [ "$fine_lock" -gt 1023 ]; then
   echo "loop.sh: lock code $fine_lock is off the fine bank at $corner" >&2; exit 1
 fi
@@ -219,7 +236,7 @@ fi
 # new code gains by then
 shift_main=$(calc "printf \"%.6e\", $shift_held + $(crest_shift "$edge_held" "$dco_period" "$release_held")")
 refb_delay=$(calc "printf \"%.6e\", $refb_held - ($first_rise + $first_period * $period + $shift_held)")
-fb_main=$(calc "printf \"%.6e\", $fb_held * (1 - $kdco * ($fine_lock - $fine_fit) / $f_held)")
+fb_main=$(calc "printf \"%.6e\", $fb_held * (1 - ($kdco * ($fine_lock - $fine_fit) + $band_shift) / $f_held)")
 shift_after=$(calc "x = $fb_main - $setpoint_ps * 1e-12 - $refb_delay - ($first_rise + $first_period * $period + $shift_main);
   x -= $period * int(x / $period); if (x < 0) x += $period; printf \"%.6e\", x")
 
@@ -266,7 +283,8 @@ writes="$writes 5:$((fine_lock / 256)) 6:$i1_code 0:$n32_control"
 # constant over coarse codes (the tt slope of typical.params, taken 240 codes away from its
 # reference at ff, would turn the range's sign); in these runs the model ends within two codes of the preset
 law_args=(--set dco_range_coarse_slope=0)
-model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse"
+model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit"
+  --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step"
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")"
   --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
   --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")"
@@ -308,7 +326,8 @@ echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 
 # settling run: the model from the preset codes through acquisition, the step and lock
 "$bin/adpll_model" "$root/model/typical.params" "${law_args[@]}" \
-  --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse" \
+  --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" \
+  --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step" \
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")" \
   --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")" \
   --set ref_step_ps="$step_ps" \
