@@ -58,21 +58,28 @@ latency=$(key loop_latency_periods)
 # first state lasts 40 ns, well past the tank's settling after start-up (within 0.1 MHz by
 # 25 ns at ss), and every run ends on its first state again. The fit removes the drift between
 # the two, and a drift above 0.1 MHz fails the bench, because the fit would rest on a moving tank.
+# After a swing of the whole fine bank the tank recovers by about 0.1 MHz over 10 ns at ss, and
+# a window of 1.5 ns reads the divider's load pattern at about 0.1 MHz, so the repeated states
+# are measured over 4.5 ns and the last one lasts 20 ns.
 max_step=5p
 i1_codes="8 28 48"
 i1_ref=28
 fine_ref=512
 first_ns=40
 state_ns=5
+last_ns=20
 settle_ns=3.5
+repeat_window_ns=4.5
 drift_limit_mhz=0.1
 
 schedule() {
-  awk -v first="$first_ns" -v length_ns="$state_ns" -v settle="$settle_ns" -v states="$1" \
-    -v vdd="$vdd" 'BEGIN {
+  awk -v first="$first_ns" -v length_ns="$state_ns" -v last="$last_ns" -v settle="$settle_ns" \
+    -v repeat="$repeat_window_ns" -v states="$1" -v vdd="$vdd" 'BEGIN {
     n = split(states, list, " ")
     for (j = 1; j <= n; j++) { split(list[j], pair, ":"); coarse[j] = pair[1]; fine[j] = pair[2] }
-    for (j = 1; j <= n + 1; j++) begin[j] = (j == 1) ? 0 : first + (j - 2) * length_ns
+    for (j = 1; j <= n; j++) begin[j] = (j == 1) ? 0 : first + (j - 2) * length_ns
+    begin[n + 1] = begin[n] + last
+    for (j = 1; j <= n; j++) from[j] = (j == 1 || j == n) ? begin[j + 1] - repeat : begin[j + 1] - length_ns + settle
     printf ".param stop_time=%gn window_from=%gn window_to=%gn\n", begin[n + 1], begin[2] - length_ns + settle, begin[2]
     for (b = 0; b < 19; b++) {
       name = (b < 9) ? "c" b : "f" (b - 9)
@@ -88,7 +95,7 @@ schedule() {
       print "r" name " s" name " " name " 100"
     }
     for (j = 1; j <= n; j++)
-      printf "* state %d %d %g %g\n", coarse[j], fine[j], (begin[j + 1] - length_ns + settle) * 1e-9, begin[j + 1] * 1e-9
+      printf "* state %d %d %g %g\n", coarse[j], fine[j], from[j] * 1e-9, begin[j + 1] * 1e-9
   }'
 }
 
