@@ -734,3 +734,135 @@ the faults below.
        before the held run.
      - Loop bench at every corner. Status: open; the rework is reverted in this release and
        listed under ``i1_dac_range``.
+
+Review of calibration, model and corners
+----------------------------------------
+
+The release that met the rows of use cases 1 to 3 was read as built, its CI was run again on a
+clean clone, and the fine bank, the DCO at the top I1 codes and the I1 law at ss were measured
+in short runs outside the project's benches. The amended plan was then read by one reviewer
+who had no part in it (C-9 to C-13). Rows C-2, C-9, C-12 and C-13 concern the fine bank, whose
+rework is the next part of the work; they stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C-1
+     - The loop bench ran I1 code 28 at every corner and N from a presets file, while the
+       calibration trims to codes 18 to 48, so lock_corners and model_agreement were shown at
+       a loop gain the calibrated part does not run (about 0.83 G* at ss and N = 32).
+     - serious
+     - The loop bench is the model bench carried on. ``benches/model.sh`` with ``LOOP_NDIV``
+       makes the law runs on the output's own band and the TDC run at the corner, fits the
+       model and runs the calibration in it, and the transistor run starts at the band and
+       I1 code that the calibration ends on. The presets file is gone. A lock code outside
+       the band-tracking window runs one band over, as band tracking would, and the bench
+       prints the move.
+     - Loop bench at every corner and N prints ``model_coarse``, ``model_i1``,
+       ``model_fine`` beside ``run_coarse``, ``run_i1``, ``fine_lock`` and ``band_moved``.
+       Status: RUNSTATUS
+   * - C-2
+     - The fine bank steps by 11.5 to 20.8 mean steps at its upper-unit boundaries at tt and
+       up to 43.5 at ss, and its varactor's step varies about 7:1 inside a segment. The model's
+       smooth law cannot see it.
+     - serious
+     - Part 2 of the calibration review: an LSB that follows one unit and is near linear, the
+       bank measured as a code table at every corner.
+     - Open, listed as ``fine_bank_linearity`` in ``signoff/pending``.
+   * - C-3
+     - The model's DCO law was fitted to runs on a bias that had not settled (read from
+       9.5 ns, while the tank fell 3.1 to 11.7 MHz over the first 50 ns at ss).
+     - serious
+     - Each law and overlap run holds its first state for 40 ns and ends on it again; the
+       second band of the fit has a run of its own, because a jump of 70 coarse codes settles
+       for longer than a 5 ns state. The DCO itself settles faster (C-11).
+     - Model bench prints ``law_*_drift_mhz`` and ``overlap_*_drift_mhz`` for every run and
+       fails above 0.1 MHz. Status: DRIFTSTATUS
+   * - C-4
+     - The controller's bias wait (4 periods, 33 ns) was shorter than the DCO's settling after
+       start-up at ss (40 to 50 ns), so the band search's first count ran on a drifting tank.
+     - minor
+     - With the faster plates, buffer bias and vbn branch of C-11 the tank is within
+       0.052 MHz of its settled frequency at 25 ns at ss (I1 codes 8 to 62), so the wait of
+       4 periods covers it. Before the fix it needed 6.
+     - ``benches/settle.sh`` at tt, ss and ff, I1 codes 8, 28, 48 and 62 (schematic), run
+       outside sign-off; DCO notes.
+   * - C-5
+     - The worst ff cold start (19.26 µs) took three retrims on gain readings 4% and 9% above
+       the law's secant.
+     - minor
+     - Traced in the model: the scatter is the TDC's quantization (readings formed from the
+       model's exact phase match the secant within 0.1%), about 2.1% rms over 128 weighted
+       readings, so a gain within 5% can be read outside it. A triangle of 16 periods a side
+       over the same window would halve it; not built.
+     - Model bench prints ``worst_start_retrims`` at every corner. Status: RETRIMSTATUS;
+       listed as ``gain_reading_scatter`` in ``signoff/pending``.
+   * - C-6
+     - At code 63 the DCO's start was shown at tt only, and at ss the DCO deck with the
+       buffer had no operating point.
+     - minor
+     - ``benches/dco_start_tb.sp`` drives vbn from iref, which gives the buffer its DC path,
+       and starts the DCO at code 63 from a 1 mA, 100 ps kick with the buffer and its load.
+       The DAC rework rests until the specification stands.
+     - Model bench prints ``dco63_amplitude_v`` and ``dco63_start_ns`` at every corner and
+       fails outside 10 ns and 0.6 V. Status: DCO63STATUS
+   * - C-7
+     - CI took 80 of its 120 minutes with six 18-period transistor runs, and the planned
+       benches were still to come.
+     - minor
+     - Each bench prints its wall and CPU time (``wall_s``, ``cpu_s``, and the loop bench's
+       parts); the transistor run has 4 periods before the step and 10 after.
+     - CI log. Status: CISTATUS
+   * - C-8
+     - At ff the TDC spanned 243 ps against a DCO period of 260 to 269 ps, and 5 of 512 cold
+       starts ended in calfail while slipping; the model bench's 72 starts missed them.
+     - serious
+     - The TDC has 38 stages, so its 37 steps span a DCO period at 3.72 GHz and two steps at
+       every corner. The model bench takes lock_time and dead_calfail on the whole 512-start
+       sweep, with an unlocked start counted as the whole run.
+     - ``benches/tdc_tb.sp`` (span 366.6, 481.7 and 295.6 ps at tt, ss and ff against 288.6,
+       294.8 and 284.8 ps, schematic); model bench prints ``cold_starts``,
+       ``cold_starts_unlocked`` and ``model.lock_us`` at every corner. Status: SWEEPSTATUS
+   * - C-9
+     - The loop's gain is the bank's slope averaged over about 20 codes, and a boundary step
+       or the varactor's slope moves it by tens of percent with the lock code's place.
+     - serious
+     - Part 2 of the calibration review: 20-code gains within ±9% of the law at every corner.
+     - Open, listed as ``fine_bank_linearity``.
+   * - C-10
+     - The CI time table summed to 113 minutes, and the loop line could not hold at 53
+       minutes of transistor runs in series.
+     - serious
+     - The transistor run starts settled (C-11) and runs 4 periods before the step and 10
+       after; the loop bench's law runs use the output's own band.
+     - CI log, against the plan's time table. Status: CISTATUS
+   * - C-11
+     - Moving the N = 31 runs to codes 18 to 22 puts the periods before the step inside the
+       DCO's start-up settling (about 8.7 MHz over 50 ns at ss and code 22).
+     - serious
+     - The coarse plates of bits 5 to 8 are held through 36, 18, 9 and 4.5 kΩ, the buffer's
+       gate bias settles in about 5 ns, and vbn comes from its own 8-unit diode outside the
+       beta multiplier. The tank is then within 0.052 MHz of its settled frequency at 25 ns
+       at every corner and I1 code from 8 to 62.
+     - ``benches/settle.sh`` (schematic, outside sign-off, DCO notes); loop bench prints
+       ``drift_steps`` at the trimmed codes. Status: RUNSTATUS
+   * - C-12
+     - The boundary bound was to be checked at tt without a trim, while the jitter and spur
+       rows are judged at ss.
+     - serious
+     - Part 2 of the calibration review: the model bench measures the bank at its own corner
+       and trimmed I1.
+     - Open, listed as ``fine_bank_at_corner``.
+   * - C-13
+     - The ss starts at N = 32 end on I1 codes 41 to 54 of 62, about 6% of gain from the
+       DAC's end, and new LSB devices or extraction would use it up.
+     - serious
+     - Part 2 of the calibration review: about 30 fF less fixed capacitance in Cs, and the
+       model bench prints ``model.i1_margin_codes``.
+     - Open, listed as ``i1_headroom``.

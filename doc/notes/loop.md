@@ -1,33 +1,39 @@
 # Closing the loop
 
 The loop is verified in two runs at each corner and N, both made by `benches/loop.sh`. The
-settling run is the C++ model, fitted at the corner, from the preset codes through acquisition,
-the phase step and lock. The transistor run is the whole IP in ngspice from `top/adpll.sp`, with
-every analog block on transistors and the controller in d_cosim through Icarus. It starts in lock
-and takes a phase step of ten TDC steps on the reference, and the model is run from the same
-codes, phase and step for the agreement figure. Under signoff the bench lists every leaf cell,
-so `$SIGNOFF_NETLIST` carries each block as signoff gives it, and `benches/run.sh` takes nothing
-from `cells/`.
+bench first runs the model bench's own block runs and calibration at its corner
+(`benches/model.sh` with `LOOP_NDIV` set to its N), and the transistor run starts at the band and
+I1 code that this calibration ends on, so the transistor loop runs at the gain that the
+calibrated part has. The settling run is the C++ model, fitted at the corner, from those codes
+through acquisition, the phase step and lock. The transistor run is the whole IP in ngspice from
+`top/adpll.sp`, with every analog block on transistors and the controller in d_cosim through
+Icarus. It starts in lock and takes a phase step of ten TDC steps on the reference, and the model
+is run from the same codes, phase and step for the agreement figure. Under signoff the bench
+lists every leaf cell, so `$SIGNOFF_NETLIST` carries each block as signoff gives it, and
+`benches/run.sh` takes nothing from `cells/`.
 
 The plan asked for the blocks to be swapped onto transistors one at a time, each with its own
 lock transient. That was not done. There is no behavioural version of each block in ngspice,
 so every transistor block entered the loop in the same run.
 
+## Calibration
+
+With `LOOP_NDIV` set, `benches/model.sh` makes its law runs on the band of that output alone
+(coarse 305 and 236 at tt, 419 and 360 at ss, 151 and 65 at ff, for 3.84 and 3.72 GHz), at I1
+codes 8, 28 and 48, with a second band 70 codes away in a run of its own, and its TDC sweep. It
+fits the DCO law, runs one cold start from the band nearest the output in the model, prints
+`final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and stops. The loop bench prints these as
+`model_coarse`, `model_i1` and `model_fine`, and the TDC step and the delay at which the TDC
+reads 16 (the setpoint) come from the same sweep.
+
 ## Fits
 
-The DCO is fitted at the preset coarse and I1 codes, at fine codes 384 and 640, by
-`benches/dco_fit_tb.sp`. The bench holds the DCO, divider, counter, output buffer and sampling
-load as the loop has them, at the loop deck's maximum step of 5 ps. Its code, I1 and divider
-reset inputs start at zero and switch 31 ps into the run, and div_rst is released at the time
-the loop releases it, because the loop's logic bridges do the same (see Fit bench against the
-loop). The frequency is taken from 1 to 5 ns after the release. The TDC step and the pin delay
-at which it reads 16 (the setpoint) come from `benches/tdc_tb.sp` at two delays, 100 and 250 ps
-at tt and ff and 175 and 325 ps at ss, where the slower reference buffer moves the count's zero
-about 30 ps later. The bench fails if either count lies at an end of the thermometer (0 or 37
-and above), since the line through them would then be wrong.
-
-The coarse and I1 presets in `benches/loop_presets.txt` put the loop's frequency at fine code 512
-within 5 MHz of the output at tt and ss. The fine code is found at run time.
+The DCO is fitted at the calibration's coarse and I1 codes, 128 codes either side of its fine
+code, by `benches/dco_fit_tb.sp`. The bench holds the DCO, divider, counter, output buffer and
+sampling load as the loop has them, at the loop deck's maximum step of 5 ps. Its code, I1 and
+divider reset inputs start at zero and switch 31 ps into the run, and div_rst is released at the
+time the loop releases it, because the loop's logic bridges do the same (see Fit bench against
+the loop). The frequency is taken from 1 to 5 ns after the release.
 
 ## Starting in lock
 
@@ -47,14 +53,21 @@ edge and the delay of the buffered reference.
 
 The transistor run then uses:
 
-- the lock code, from the held frequency and the fitted Kdco,
+- the lock code, from the held frequency and the fitted Kdco; band tracking stays on in lock
+  and moves the coarse code by one when the code leaves 384 to 639, so a lock code outside that
+  window is run one band over with the fitted coarse step, and `band_moved` says so,
 - a pre-release shift corrected by the release phase that the held run measured,
 - a reference after the release placed so that the first buffered reference edge leads the
   first feedback edge by the setpoint, with the feedback edge moved by the phase that the new
   code gains by then,
-- the self-test (W = 8) written at the falling edge of period 4, and the step at period 8.
+- the self-test (W = 8) written at the falling edge of period 4, and the step at period 7.
 
-The run lasts to period 17, which leaves five readings before the step and ten after it.
+The run lasts to period 16, which leaves four readings before the step and ten after it. The
+DCO settles within 0.052 MHz by 25 ns at every corner and I1 code from 8 to 62 (DCO notes,
+"Settling after start-up at ss"), so the readings before the step see a settled tank. The bench
+prints `run_coarse`, `run_i1` and `fine_lock` beside the model's codes, and its wall and CPU time
+(`wall_s`, `cpu_s`, and `cpu_block_runs_s`, `cpu_fits_s`, `cpu_held_s` and `cpu_transistor_s`
+for its parts).
 
 ## Judgement
 
@@ -294,7 +307,7 @@ in the loop or steady from the start, at coarse 155. Dynamic and true gmin stepp
 stepping fail on the varactor's cosh. Runs without KLU, with 50 gmin and source steps, with
 rshunt = 1e9, with a nodeset in place of the tank's initial condition, without the output buffer
 and without the initial condition all failed the same way. The ff presets in
-`benches/loop_presets.txt` are therefore the DCO bench's coarse codes moved by the load estimate
+`benches/loop_presets.txt` (since removed, when the bench took its codes from its own calibration) were therefore the DCO bench's coarse codes moved by the load estimate
 and have not been run, and the loop bench fails at ff in its first fit.
 
 The varactor only printed the errors. The same deck finds its operating point at ff once the
