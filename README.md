@@ -16,7 +16,7 @@ proves lock and frequency on silicon.
       ┌─ tdc stop ◀─ retime ◀─ div_tspc ×4 ◀─┐              │ tdc decode, PI filter,   │
       │               ▲                      │              │ align, lock, registers   │
       ▼               │ first-cell output    │              │                          │
-    tdc ── q[31:0] ───────────────────────────────────────▶ │                          │
+    tdc ── q[37:0] ───────────────────────────────────────▶ │                          │
                       │                      │              └┬──────┬─────┬─────┬──────┘
                 div_cml (2/3, CML) ◀─────────┤        coarse │ fine │ i1  │ p,  │ cnt_en
                       │                      │               ▼      ▼     ▼ ext ▼
