@@ -55,18 +55,17 @@ latency=$(key loop_latency_periods)
 
 # dco runs: one transient a list of coarse:fine states at one i1 code, 5 ns a state and the
 # last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle. The
-# first state lasts 30 ns, past the tank's settling after start-up (within 0.052 MHz of its
-# settled frequency at 25 ns at ss, I1 codes 8 to 62), and every run ends on its first state
-# again. The fit removes the drift between the two, and a drift above 0.1 MHz fails the bench,
-# because the fit would rest on a moving tank. After a swing of the whole fine bank the tank
-# recovers by about 0.1 MHz over 10 ns at ss, and a window of 1.5 ns reads the divider's load
-# pattern at about 0.1 MHz, so the repeated states are measured over 4.5 ns and the last one
-# lasts 20 ns.
+# first state lasts 40 ns, well past the tank's settling after start-up (within 0.1 MHz by
+# 25 ns at ss), and every run ends on its first state again. The fit removes the drift between
+# the two, and a drift above 0.1 MHz fails the bench, because the fit would rest on a moving tank.
+# After a swing of the whole fine bank the tank recovers by about 0.1 MHz over 10 ns at ss, and
+# a window of 1.5 ns reads the divider's load pattern at about 0.1 MHz, so the repeated states
+# are measured over 4.5 ns and the last one lasts 20 ns.
 max_step=5p
 i1_codes="8 28 48"
 i1_ref=28
 fine_ref=512
-first_ns=30
+first_ns=40
 state_ns=5
 last_ns=20
 settle_ns=3.5
