@@ -509,4 +509,4 @@ the varactor's log(cosh()) overflowed inside dynamic gmin stepping and `benches/
 every ngspice error as fatal. True gmin stepping then found the operating point. `run.sh` now
 passes over that one error when true gmin stepping has completed, and fails on it otherwise.
 
-**Law runs on a settling bias.** On the I1 DAC rework with the ac-coupled divider (branch div), the fit failed at ss because no curvature gave the measured range with the fitted Kdco. A run of `benches/dco_law_tb.sp` at ss and code 32 holding fine code 512 for 66 ns (schematic) showed the tank falling from 3855.6 MHz at 9.5 ns to 3845.4 MHz by 40 ns, a settling with a time constant near 10 ns, against which the straight drift line of step 1 was wrong by up to 1 MHz. On branch div the first state lasts 41 ns, and where the settled bank's range falls short of 1023 Kdco the fit keeps Kdco with a straight bank and prints the shortfall; that fit is not in this release. The DCO now settles within 0.052 MHz by 25 ns at every corner (DCO notes), and the law runs hold their first state for 30 ns, end on it again after 20 ns, and fail above 0.1 MHz of drift between the two (design review S-2, C-3).
+**Law runs on a settling bias.** On the I1 DAC rework with the ac-coupled divider (branch div), the fit failed at ss because no curvature gave the measured range with the fitted Kdco. A run of `benches/dco_law_tb.sp` at ss and code 32 holding fine code 512 for 66 ns (schematic) showed the tank falling from 3855.6 MHz at 9.5 ns to 3845.4 MHz by 40 ns, a settling with a time constant near 10 ns, against which the straight drift line of step 1 was wrong by up to 1 MHz. On branch div the first state lasts 41 ns, and where the settled bank's range falls short of 1023 Kdco the fit keeps Kdco with a straight bank and prints the shortfall; that fit is not in this release. The DCO now settles within 0.052 MHz by 25 ns at every corner (DCO notes), and the law runs hold their first state for 40 ns, end on it again after 20 ns, and fail above 0.1 MHz of drift between the two (design review S-2, C-3). A first state of 30 ns was tried at ss and drifted by 0.187 and 0.136 MHz at I1 codes 8 and 28 (model bench at ss, schematic), although the fit deck with the loop's own start is within 0.052 MHz at 25 ns. The law deck applies its codes from the operating point, where the loop's deck steps them from zero, so its tank settles on another path. A jump of 70 coarse codes and back inside one run drifted by 0.35 to 0.48 MHz, so the second band has a run of its own, and after a swing of the whole fine bank the repeated state read 0.1 to 0.16 MHz low 3.5 ns into a 5 ns state at ss and ff, so the last state lasts 20 ns and is read over its last 4.5 ns.
