@@ -79,14 +79,19 @@ step_ps=$(calc "printf \"%.3f\", 10 * $tdc_step")
 cpu_now
 cpu_blocks=$(calc "print $cpu - $cpu_start")
 
-# fits: dco at two fine codes with the divider released as in the loop, and the tdc at two delays
+# fits: dco at two fine codes with the divider released as in the loop, side by side
 fine_low=$((fine_start - 128))
 fine_high=$((fine_start + 128))
 fit_stop=$(calc "printf \"%.6e\", $release_guess + 5e-9")
+fits=()
 for code in $fine_low $fine_high; do
   RUN_DIR=$dir/dco_$code "$root/benches/run.sh" benches/dco_fit_tb.sp "$corner" \
     coarse="$coarse" fine="$code" i1code="$i1_code" ndiv="$ndiv" release="$release_guess" \
-    stop="$fit_stop" > /dev/null
+    stop="$fit_stop" > /dev/null &
+  fits+=("$!")
+done
+for pid in "${fits[@]}"; do
+  wait "$pid" || { echo "loop.sh: a fit run failed at $corner" >&2; exit 1; }
 done
 fit_from=$(calc "printf \"%.6e\", $release_guess + 1e-9")
 for code in $fine_low $fine_high; do
