@@ -1,10 +1,15 @@
 #!/usr/bin/env bash
-# benches/loop.sh [--full] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
+# benches/loop.sh [--full] [--calibrate] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 full=0
-if [ "${1:-}" = "--full" ]; then full=1; shift; fi
+calibrate=0
+while [ "${1:-}" = "--full" ] || [ "${1:-}" = "--calibrate" ]; do
+  [ "$1" = "--full" ] && full=1
+  [ "$1" = "--calibrate" ] && calibrate=1
+  shift
+done
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 ndiv=${SIGNOFF_NDIV:-${2:-32}}
 dir=${SIGNOFF_DIR:-$root/build/run/loop-$corner-$ndiv}
@@ -57,22 +62,56 @@ cpu_now
 cpu_start=$cpu
 wall_start=$(date +%s)
 
-# block runs and calibration of the model bench at this corner, on this output's band: the
-# transistor run starts at the band and I1 code that the calibration ends on
-SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
-  || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
-[ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
-  || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
-coarse=$(figure "final_coarse_$ndiv" "$dir/model_bench.txt")
-i1_code=$(figure "trimmed_i1_$ndiv" "$dir/model_bench.txt")
-model_fine=$(figure "final_fine_$ndiv" "$dir/model_bench.txt")
+# the band, I1 and fine codes that the calibration ends on: with --calibrate from the model
+# bench's own block runs and calibration at this corner on this output's band, otherwise from
+# benches/loop_codes.txt, which benches/loop_codes.sh writes with that same pass. The pass costs
+# about 36 CPU minutes a run, which the six runs of CI cannot carry within its time.
+if [ "$calibrate" = 1 ]; then
+  SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
+    || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
+  [ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
+    || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
+  coarse=$(figure "final_coarse_$ndiv" "$dir/model_bench.txt")
+  i1_code=$(figure "trimmed_i1_$ndiv" "$dir/model_bench.txt")
+  model_fine=$(figure "final_fine_$ndiv" "$dir/model_bench.txt")
+  coarse_step_mhz=$(figure fit_coarse_step_mhz "$dir/model_bench.txt")
+else
+  read -r coarse i1_code model_fine coarse_step_mhz <<< "$(awk -v c="$corner" -v n="$ndiv" \
+    '$1 == c && $2 == n { print $3, $4, $5, $6 }' "$root/benches/loop_codes.txt")"
+  [ -n "$coarse_step_mhz" ] || { echo "loop.sh: no calibration codes for $corner N = $ndiv" >&2; exit 1; }
+fi
 echo "model_coarse = $coarse"
 echo "model_i1 = $i1_code"
 echo "model_fine = $model_fine"
 # fits stay 128 codes inside the bank
 fine_start=$(( model_fine < 128 ? 128 : model_fine > 895 ? 895 : model_fine ))
-tdc_step=$(figure tdc_step_ps "$dir/model_bench.txt")
-setpoint_ps=$(figure tdc_offset_ps "$dir/model_bench.txt")
+
+# tdc step and the delay that reads 16, from the pass's sweep or from two delays inside the
+# thermometer's range: the slow reference buffer of ss moves the count's zero about 30 ps later
+if [ "$calibrate" = 1 ]; then
+  tdc_step=$(figure tdc_step_ps "$dir/model_bench.txt")
+  setpoint_ps=$(figure tdc_offset_ps "$dir/model_bench.txt")
+else
+  read -r tdc_low tdc_high <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 100 250
+ss 175 325
+ff 100 250")"
+  for delay in $tdc_low $tdc_high; do
+    RUN_DIR=$dir/tdc_$delay "$root/benches/run.sh" benches/tdc_tb.sp "$corner" \
+      delay_ps="$delay" > "$dir/tdc_$delay.txt"
+  done
+  count_low=$(figure count "$dir/tdc_$tdc_low.txt")
+  count_high=$(figure count "$dir/tdc_$tdc_high.txt")
+  delay_low=$(figure pin_delay_ps "$dir/tdc_$tdc_low.txt")
+  delay_high=$(figure pin_delay_ps "$dir/tdc_$tdc_high.txt")
+  for count in $count_low $count_high; do
+    if [ "$count" -lt 1 ] || [ "$count" -gt 36 ]; then
+      echo "loop.sh: tdc count $count at the end of the thermometer, so the fit would be wrong" >&2; exit 1
+    fi
+  done
+  read -r tdc_step setpoint_ps <<< "$(calc "a = $count_low; b = $count_high; if (b <= a) exit 1;
+    s = ($delay_high - $delay_low) / (b - a); printf \"%.4f %.4f\n\", s, $delay_low + (16 - a) * s")" \
+    || { echo "loop.sh: tdc count does not rise with delay" >&2; exit 1; }
+fi
 echo "fit_tdc_step_ps = $tdc_step"
 echo "fit_setpoint_ps = $setpoint_ps"
 step_ps=$(calc "printf \"%.3f\", 10 * $tdc_step")
@@ -218,7 +257,7 @@ fine_lock=$(lock_code 0)
 # window, so a lock code outside it is run one band over, as the part itself would settle
 band_moved=0
 held_coarse=$coarse
-coarse_step=$(calc "print $(figure fit_coarse_step_mhz "$dir/model_bench.txt") * 1e6")
+coarse_step=$(calc "print $coarse_step_mhz * 1e6")
 if [ "$fine_lock" -lt 384 ] || [ "$fine_lock" -gt 639 ]; then
   band_moved=$(( fine_lock > 639 ? 1 : -1 ))
   band_shift=$(calc "printf \"%.6e\", $band_moved * $coarse_step")
