@@ -761,12 +761,16 @@ rework is the next part of the work; they stand in ``signoff/pending``.
      - The loop bench is the model bench carried on. ``benches/model.sh`` with ``LOOP_NDIV``
        makes the law runs on the output's own band and the TDC run at the corner, fits the
        model and runs the calibration in it, and the transistor run starts at the band and
-       I1 code that the calibration ends on. The presets file is gone. A lock code outside
-       the band-tracking window runs one band over, as band tracking would, and the bench
-       prints the move.
+       I1 code that the calibration ends on. The presets file gives way to those codes. A lock
+       code outside the band-tracking window runs one band over, as band tracking would, and
+       the bench prints the move.
      - Loop bench at every corner and N prints ``model_coarse``, ``model_i1``,
        ``model_fine`` beside ``run_coarse``, ``run_i1``, ``fine_lock`` and ``band_moved``.
-       Status: RUNSTATUS
+       Status: partly built. In the CI run of f35d142 the bench ran the pass itself and the
+       calibration ended on I1 codes 17 to 42; LOOPRESULT. The pass cost 1952 to 2185 CPU
+       seconds a run, which six runs cannot carry within CI's time, so the bench now reads the
+       pass's codes from ``benches/loop_codes.txt`` (``make loop-codes``) and runs the pass only
+       with ``--calibrate``; listed as ``loop_calibration_pass``.
    * - C-2
      - The fine bank steps by 11.5 to 20.8 mean steps at its upper-unit boundaries at tt and
        up to 43.5 at ss, and its varactor's step varies about 7:1 inside a segment. The model's
@@ -783,7 +787,9 @@ rework is the next part of the work; they stand in ``signoff/pending``.
        second band of the fit has a run of its own, because a jump of 70 coarse codes settles
        for longer than a 5 ns state. The DCO itself settles faster (C-11).
      - Model bench prints ``law_*_drift_mhz`` and ``overlap_*_drift_mhz`` for every run and
-       fails above 0.1 MHz. Status: DRIFTSTATUS
+       fails above 0.1 MHz. Status: met in the CI run of f35d142 at tt and ss, where every law
+       and overlap run of the model and loop benches drifted by 0.099 MHz at most (ss, 3.72 GHz
+       band, I1 code 8), schematic.
    * - C-4
      - The controller's bias wait (4 periods, 33 ns) was shorter than the DCO's settling after
        start-up at ss (40 to 50 ns), so the band search's first count ran on a drifting tank.
@@ -801,8 +807,9 @@ rework is the next part of the work; they stand in ``signoff/pending``.
        model's exact phase match the secant within 0.1%), about 2.1% rms over 128 weighted
        readings, so a gain within 5% can be read outside it. A triangle of 16 periods a side
        over the same window would halve it; not built.
-     - Model bench prints ``worst_start_retrims`` at every corner. Status: RETRIMSTATUS;
-       listed as ``gain_reading_scatter`` in ``signoff/pending``.
+     - Model bench prints ``worst_start_retrims`` at every corner. Status: open; the worst
+       start still takes three retrims at tt and ss (CI run of f35d142) and at ff (model bench
+       on the 38-stage TDC), model; listed as ``gain_reading_scatter``.
    * - C-6
      - At code 63 the DCO's start was shown at tt only, and at ss the DCO deck with the
        buffer had no operating point.
@@ -811,14 +818,17 @@ rework is the next part of the work; they stand in ``signoff/pending``.
        and starts the DCO at code 63 from a 1 mA, 100 ps kick with the buffer and its load.
        The DAC rework rests until the specification stands.
      - Model bench prints ``dco63_amplitude_v`` and ``dco63_start_ns`` at every corner and
-       fails outside 10 ns and 0.6 V. Status: DCO63STATUS
+       fails outside 10 ns and 0.6 V. Status: met, 0.788 and 0.822 V within 2.34 and
+       2.61 ns at tt and ss (CI run of f35d142), 0.779 V within 2.33 ns at ff (DCO notes),
+       schematic.
    * - C-7
      - CI took 80 of its 120 minutes with six 18-period transistor runs, and the planned
        benches were still to come.
      - minor
      - Each bench prints its wall and CPU time (``wall_s``, ``cpu_s``, and the loop bench's
        parts); the transistor run has 4 periods before the step and 10 after.
-     - CI log. Status: CISTATUS
+     - CI log. Status: open. With the calibration pass in each loop run, CI came to about
+       880 CPU minutes; listed as ``loop_calibration_pass``.
    * - C-8
      - At ff the TDC spanned 243 ps against a DCO period of 260 to 269 ps, and 5 of 512 cold
        starts ended in calfail while slipping; the model bench's 72 starts missed them.
@@ -828,7 +838,9 @@ rework is the next part of the work; they stand in ``signoff/pending``.
        sweep, with an unlocked start counted as the whole run.
      - ``benches/tdc_tb.sp`` (span 366.6, 481.7 and 295.6 ps at tt, ss and ff against 288.6,
        294.8 and 284.8 ps, schematic); model bench prints ``cold_starts``,
-       ``cold_starts_unlocked`` and ``model.lock_us`` at every corner. Status: SWEEPSTATUS
+       ``cold_starts_unlocked`` and ``model.lock_us`` at every corner. Status: met at tt and
+       ss in the CI run of f35d142 (512 of 512 starts lock, worst 16.70 and 18.93 µs) and at ff
+       in the model bench on the 38-stage TDC (512 of 512, worst 19.15 µs), model.
    * - C-9
      - The loop's gain is the bank's slope averaged over about 20 codes, and a boundary step
        or the varactor's slope moves it by tens of percent with the lock code's place.
@@ -841,7 +853,8 @@ rework is the next part of the work; they stand in ``signoff/pending``.
      - serious
      - The transistor run starts settled (C-11) and runs 4 periods before the step and 10
        after; the loop bench's law runs use the output's own band.
-     - CI log, against the plan's time table. Status: CISTATUS
+     - CI log, against the plan's time table. Status: open; the loop bench without the pass
+       is listed as ``loop_calibration_pass``.
    * - C-11
      - Moving the N = 31 runs to codes 18 to 22 puts the periods before the step inside the
        DCO's start-up settling (about 8.7 MHz over 50 ns at ss and code 22).
@@ -851,7 +864,7 @@ rework is the next part of the work; they stand in ``signoff/pending``.
        beta multiplier. The tank is then within 0.052 MHz of its settled frequency at 25 ns
        at every corner and I1 code from 8 to 62.
      - ``benches/settle.sh`` (schematic, outside sign-off, DCO notes); loop bench prints
-       ``drift_steps`` at the trimmed codes. Status: RUNSTATUS
+       ``drift_steps`` at the trimmed codes. Status: DRIFTRESULT
    * - C-12
      - The boundary bound was to be checked at tt without a trim, while the jitter and spur
        rows are judged at ss.
