@@ -1,10 +1,8 @@
 # Closing the loop
 
 The loop is verified in two runs at each corner and N, both made by `benches/loop.sh`. The
-bench first runs the model bench's own block runs and calibration at its corner
-(`benches/model.sh` with `LOOP_NDIV` set to its N), and the transistor run starts at the band and
-I1 code that this calibration ends on, so the transistor loop runs at the gain that the
-calibrated part has. The settling run is the C++ model, fitted at the corner, from those codes
+transistor run starts at the band and I1 code that the model's calibration ends on at the same
+corner and N, so the transistor loop runs at the gain that the calibrated part has. The settling run is the C++ model, fitted at the corner, from those codes
 through acquisition, the phase step and lock. The transistor run is the whole IP in ngspice from
 `top/adpll.sp`, with every analog block on transistors and the controller in d_cosim through
 Icarus. It starts in lock and takes a phase step of ten TDC steps on the reference, and the model
@@ -22,9 +20,27 @@ With `LOOP_NDIV` set, `benches/model.sh` makes its law runs on the band of that 
 (coarse 305 and 236 at tt, 419 and 360 at ss, 151 and 65 at ff, for 3.84 and 3.72 GHz), at I1
 codes 8, 28 and 48, with a second band 70 codes away in a run of its own, and its TDC sweep. It
 fits the DCO law, runs one cold start from the band nearest the output in the model, prints
-`final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and stops. The loop bench prints these as
-`model_coarse`, `model_i1` and `model_fine`, and the TDC step and the delay at which the TDC
-reads 16 (the setpoint) come from the same sweep.
+`final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and stops. `benches/loop_codes.sh`
+(`make loop-codes`) runs this pass at every corner and N and writes the codes and the fitted
+coarse step into `benches/loop_codes.txt`, which the loop bench reads. With `--calibrate` the
+loop bench runs the pass itself. The pass cost 1952 to 2185 CPU seconds a run in the CI run of
+f35d142, where the bench still ran it, and six of them take CI past its 120 minutes, so CI reads
+the file. The bench prints the codes as `model_coarse`, `model_i1` and `model_fine`.
+
+| corner | N | coarse | I1 | fine | coarse step (MHz) |
+|---|---|---|---|---|---|
+| tt | 31 | 239 | 17 | 557 | 1.685 |
+| tt | 32 | 303 | 28 | 618 | 1.841 |
+| ss | 31 | 361 | 23 | 507 | 1.993 |
+| ss | 32 | 416 | 42 | 525 | 2.163 |
+| ff | 31 | 69 | 17 | 587 | 1.353 |
+| ff | 32 | 152 | 20 | 557 | 1.486 |
+
+The TDC step and the delay at which the TDC reads 16 (the setpoint) come from
+`benches/tdc_tb.sp` at two delays, 100 and 250 ps at tt and ff and 175 and 325 ps at ss, where
+the slower reference buffer moves the count's zero about 30 ps later, or from the pass's sweep
+with `--calibrate`. The bench fails if either count lies at an end of the thermometer (0 or 37
+and above), since the line through them would then be wrong.
 
 ## Fits
 
