@@ -324,3 +324,11 @@ Two passes as the worst need a quieter reading. Doubling the triangle's half-len
 ### The creep turned sign before the edge landed (fix on branch div)
 
 On the I1 DAC rework's ff fit with the fixes of design review S-1 and S-2 (branch div), 2 of the model bench's 72 cold starts ended in calfail while slipping. In a model trace the edge moved 246 ps a slip cycle against an unsaturated span of 243 ps, and the creep turned sign at the 32nd slip one slip before the edge would have landed; with the creep a whole reference period takes up to about 40 slips. Creeps of 200 to 500 codes still left 2 or 3 starts unlocked. On branch div the creep turns at the 48th slip and the slip limit is 96, and the 72 starts lock at every corner of that branch's fits (model, cold starts only). This release keeps the turn at the 32nd slip (design review A-2).
+
+### The dither-sign fault stopped applying
+
+The planted fault `tests/faults/logic_dither_sign.patch` was written against the 32-stage decode.
+Once the decode took 38 stages its context no longer matched, and the fault would have failed
+as a check that cannot run. The patch was made again on the new decode, and the patched copy
+fails 7 of the 15 logic bench cases.
+

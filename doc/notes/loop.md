@@ -390,3 +390,30 @@ review T-4).
 ### The DAC rework's tank settled into the measured periods at ss (open)
 
 In the CI run of the I1 DAC rework's merge (commit 9ea4d83, schematic) the loop bench at ss and N = 31 drifted 0.129 TDC step a period before the step (limit 0.1), its gain from the transistor edge times was 22.8% below the model's, and lock was not held; at tt the drift was −0.097. Runs of `benches/dco_law_tb.sp` at ss in the 3.72 GHz band with the fine code held (schematic, scripts not kept) show the rework's DCO at I1 code 36 starting 11.0 MHz above its settled frequency at 9.5 ns and 2.0 MHz above at 24.5 ns, against 5.8 and 1.4 MHz for this release's DCO at code 28; both settle by about 50 ns, after the bench's periods before the step begin. The merge was reverted; a faster bias or a longer settle before the held run is not built (design review S-3).
+
+### The calibration's band missed the loop by 1.5 MHz at tt
+
+The first run of the bench with the calibration pass, at tt and N = 31 before the DCO's
+settling was mended, trimmed to I1 code 19, coarse 238 and fine 531 in the model, while the fit
+runs put the output at fine 705 and the held run at 679, outside the band-tracking window
+(schematic, 5 ps step). The law runs then measured from 9.5 ns on a settling tank, and the fit
+runs 1 to 5 ns after the release at 22 ns. With the DCO settled by 25 ns (DCO notes) and the
+law runs measured after 40 ns, the six passes of the CI run of f35d142 put the fit runs within
+90 codes of the model's code at ff N = 32 and within 24 codes elsewhere. A lock code that still
+falls outside the window now runs one band over, as band tracking would.
+
+### The law runs at N = 31 gave no divider delay
+
+Law runs made with the divider at N = 31 for the 3.72 GHz band found no feedback edge in the
+window where the divider delay is read, so the pass failed. The law runs keep the divider at
+N = 32, as the model bench does, and the delay of N = 32 serves both outputs. The cause was not
+traced.
+
+### The calibration pass outgrew CI
+
+With the pass in each of its six runs, the loop bench of the CI run of f35d142 spent 1952 to
+2185 CPU seconds a run on law runs and its TDC sweep before its first fit, and with the model
+bench, its planted fault and the transistor runs the whole CI came to about 880 CPU minutes,
+more than 8 cores give in 120 minutes. The pass now writes `benches/loop_codes.txt` through
+`make loop-codes`, the bench reads it, and `--calibrate` keeps the pass in the bench for a run
+outside CI.
