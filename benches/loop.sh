@@ -54,8 +54,11 @@ release_guess=$(calc "printf \"%.6e\", $release_edge + $release_delay")
 first_period=3
 test_period=4
 window=8
-if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=7; after=10; fi
+if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=8; after=10; fi
 before=$((step_period - first_period))
+# the first feedback edge after the release carries the divider's start (7.5 ps late against
+# the next three at ss and N = 31), so the drift before the step is fitted without it
+fitted_before=$((before - 1))
 last_period=$((step_period + after - 1))
 
 cpu_now
@@ -353,7 +356,7 @@ awk '!/^#/ && $5 != "nan" { print $1, $5 }' "$dir/model_lock_trace.txt" > "$dir/
 "$bin/measure" agreement --model "$dir/model_phase.txt" --circuit "$tr/phase.txt" \
   --model-step-time "$(calc "print ($model_step - 0.5) * $period")" \
   --circuit-step-time "$(calc "print $first_rise + ($step_period - 0.5) * $period + $shift_main + $shift_after")" \
-  --step-ps "$step_ps" --tdc-step-ps "$tdc_step" --before "$before" --after "$after" > "$dir/agreement.txt"
+  --step-ps "$step_ps" --tdc-step-ps "$tdc_step" --before "$fitted_before" --after "$after" > "$dir/agreement.txt"
 drift=$(figure drift_steps "$dir/agreement.txt")
 correction_ok=$(figure correction_ok "$dir/agreement.txt")
 largest_jump=$(figure largest_jump_ps "$dir/agreement.txt")
