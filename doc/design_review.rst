@@ -879,3 +879,48 @@ rework is the next part of the work; they stand in ``signoff/pending``.
      - Part 2 of the calibration review: about 30 fF less fixed capacitance in Cs, and the
        model bench prints ``model.i1_margin_codes``.
      - Open, listed as ``i1_headroom``.
+
+Findings while building the calibration review's fixes
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - K-1
+     - With the model's calibration pass in each of its six runs, the loop bench spent 1952 to
+       2185 CPU seconds a run before its first fit, and CI came to about 880 CPU minutes,
+       more than 8 cores give in 120 minutes.
+     - serious
+     - The pass writes ``benches/loop_codes.txt`` (``make loop-codes``), which the bench
+       reads; ``--calibrate`` keeps the pass in the bench outside CI.
+     - CI log. Status: open, listed as ``loop_calibration_pass``.
+   * - K-2
+     - The planted DAC fault (bit 5 drawn as a copy of bit 4) no longer fails lock_time. On
+       the patched copy the model bench at ss locked all 512 cold starts (worst 18.30 µs),
+       because the fitted law takes in the missing units and the settled DCO trims below
+       code 48 at ss.
+     - serious
+     - None yet; a circuit fault that moves a model row is still to be planted.
+     - Model bench on the patched copy at ss (model). Status: open, listed as
+       ``adpll:faults:i1dac_msb_half`` and ``fault_model_row``.
+   * - K-3
+     - A law run that jumps 70 coarse codes and back drifted 0.35 to 0.48 MHz between its
+       repeated states, a swing of the whole fine bank left the repeated state 0.1 to
+       0.16 MHz low 3.5 ns after it, and a first state of 30 ns left 0.187 MHz of settling at
+       ss and I1 code 8.
+     - minor
+     - The second band has a run of its own, the repeated states are read over 4.5 ns, the
+       last state lasts 20 ns and the first 40 ns.
+     - Model bench prints each run's drift. Status: met in the CI run of f35d142.
+   * - K-4
+     - The logic fault's patch no longer applied once the decode took 38 stages, so the
+       fault would have failed as a check that cannot run.
+     - minor
+     - The patch was made again on the new decode.
+     - Logic bench on the patched copy fails 7 of 15 cases. Status: met.
