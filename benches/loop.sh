@@ -54,11 +54,8 @@ release_guess=$(calc "printf \"%.6e\", $release_edge + $release_delay")
 first_period=3
 test_period=4
 window=8
-if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=8; after=10; fi
+if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=7; after=10; fi
 before=$((step_period - first_period))
-# the first feedback edge after the release carries the divider's start (7.5 ps late against
-# the next three at ss and N = 31), so the drift before the step is fitted without it
-fitted_before=$((before - 1))
 last_period=$((step_period + after - 1))
 
 cpu_now
@@ -89,32 +86,19 @@ echo "model_fine = $model_fine"
 # fits stay 128 codes inside the bank
 fine_start=$(( model_fine < 128 ? 128 : model_fine > 895 ? 895 : model_fine ))
 
-# tdc step and the delay that reads 16, from the pass's sweep or from two delays inside the
-# thermometer's range: the slow reference buffer of ss moves the count's zero about 30 ps later
+# tdc step and the delay that reads 16, from the model bench's sweep of seven stop delays, which
+# the pass also makes
 if [ "$calibrate" = 1 ]; then
-  tdc_step=$(figure tdc_step_ps "$dir/model_bench.txt")
-  setpoint_ps=$(figure tdc_offset_ps "$dir/model_bench.txt")
+  tdc_figures=$dir/model_bench.txt
 else
-  read -r tdc_low tdc_high <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 100 250
-ss 175 325
-ff 100 250")"
-  for delay in $tdc_low $tdc_high; do
-    RUN_DIR=$dir/tdc_$delay "$root/benches/run.sh" benches/tdc_tb.sp "$corner" \
-      delay_ps="$delay" > "$dir/tdc_$delay.txt"
-  done
-  count_low=$(figure count "$dir/tdc_$tdc_low.txt")
-  count_high=$(figure count "$dir/tdc_$tdc_high.txt")
-  delay_low=$(figure pin_delay_ps "$dir/tdc_$tdc_low.txt")
-  delay_high=$(figure pin_delay_ps "$dir/tdc_$tdc_high.txt")
-  for count in $count_low $count_high; do
-    if [ "$count" -lt 1 ] || [ "$count" -gt 36 ]; then
-      echo "loop.sh: tdc count $count at the end of the thermometer, so the fit would be wrong" >&2; exit 1
-    fi
-  done
-  read -r tdc_step setpoint_ps <<< "$(calc "a = $count_low; b = $count_high; if (b <= a) exit 1;
-    s = ($delay_high - $delay_low) / (b - a); printf \"%.4f %.4f\n\", s, $delay_low + (16 - a) * s")" \
-    || { echo "loop.sh: tdc count does not rise with delay" >&2; exit 1; }
+  RUN_DIR=$dir/tdc "$root/benches/run.sh" benches/tdc_tb.sp "$corner" delay_ps=20 step_ps=41 points=7 \
+    > "$dir/tdc.txt"
+  [ "$(figure monotonic "$dir/tdc.txt")" = 1 ] || { echo "loop.sh: tdc not monotonic" >&2; exit 1; }
+  sed -n 's/^step_ps = /tdc_step_ps = /p; s/^offset_ps = /tdc_offset_ps = /p' "$dir/tdc.txt" > "$dir/tdc_figures.txt"
+  tdc_figures=$dir/tdc_figures.txt
 fi
+tdc_step=$(figure tdc_step_ps "$tdc_figures")
+setpoint_ps=$(figure tdc_offset_ps "$tdc_figures")
 echo "fit_tdc_step_ps = $tdc_step"
 echo "fit_setpoint_ps = $setpoint_ps"
 step_ps=$(calc "printf \"%.3f\", 10 * $tdc_step")
@@ -356,7 +340,7 @@ awk '!/^#/ && $5 != "nan" { print $1, $5 }' "$dir/model_lock_trace.txt" > "$dir/
 "$bin/measure" agreement --model "$dir/model_phase.txt" --circuit "$tr/phase.txt" \
   --model-step-time "$(calc "print ($model_step - 0.5) * $period")" \
   --circuit-step-time "$(calc "print $first_rise + ($step_period - 0.5) * $period + $shift_main + $shift_after")" \
-  --step-ps "$step_ps" --tdc-step-ps "$tdc_step" --before "$fitted_before" --after "$after" > "$dir/agreement.txt"
+  --step-ps "$step_ps" --tdc-step-ps "$tdc_step" --before "$before" --after "$after" > "$dir/agreement.txt"
 drift=$(figure drift_steps "$dir/agreement.txt")
 correction_ok=$(figure correction_ok "$dir/agreement.txt")
 largest_jump=$(figure largest_jump_ps "$dir/agreement.txt")
