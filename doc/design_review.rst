@@ -808,8 +808,8 @@ rework is the next part of the work; they stand in ``signoff/pending``.
        readings, so a gain within 5% can be read outside it. A triangle of 16 periods a side
        over the same window would halve it; not built.
      - Model bench prints ``worst_start_retrims`` at every corner. Status: open; the worst
-       start still takes three retrims at tt and ss (CI run of f35d142) and at ff (model bench
-       on the 38-stage TDC), model; listed as ``gain_reading_scatter``.
+       start still takes three retrims at tt, ss and ff (CI run of f35d142), model; listed as
+       ``gain_reading_scatter``.
    * - C-6
      - At code 63 the DCO's start was shown at tt only, and at ss the DCO deck with the
        buffer had no operating point.
@@ -838,9 +838,9 @@ rework is the next part of the work; they stand in ``signoff/pending``.
        sweep, with an unlocked start counted as the whole run.
      - ``benches/tdc_tb.sp`` (span 366.6, 481.7 and 295.6 ps at tt, ss and ff against 288.6,
        294.8 and 284.8 ps, schematic); model bench prints ``cold_starts``,
-       ``cold_starts_unlocked`` and ``model.lock_us`` at every corner. Status: met at tt and
-       ss in the CI run of f35d142 (512 of 512 starts lock, worst 16.70 and 18.93 µs) and at ff
-       in the model bench on the 38-stage TDC (512 of 512, worst 19.15 µs), model.
+       ``cold_starts_unlocked`` and ``model.lock_us`` at every corner. Status: met at every
+       corner in the CI run of f35d142 (512 of 512 starts lock, worst 16.70, 18.93 and
+       19.18 µs at tt, ss and ff), model.
    * - C-9
      - The loop's gain is the bank's slope averaged over about 20 codes, and a boundary step
        or the varactor's slope moves it by tens of percent with the lock code's place.

@@ -42,18 +42,18 @@ give every corner.
 
 | figure | tt | ss | ff | limit | run | kind |
 |---|---|---|---|---|---|---|
-| band overlap at 3.72 and 3.84 GHz (% of R) | 79.2, 80.8 | 82.9, 83.2 | FFOVERLAP | ≥ 30 | model bench | schematic |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 79.2, 80.8 | 82.9, 83.2 | 81.6, 79.1 | ≥ 30 | model bench | schematic |
 | transistor loop locked, both N | LOOPLOCK | ≥ 1 | loop bench | schematic |
 | model agreement, worst of N (%) | LOOPAGREE | ≤ 20 | loop bench | both |
 | average fine step from the bank's admittance (kHz) | 10.1, 10.7 | 12.5, 13.2 | FFSTEP | ≤ 50 | model bench | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | model bench | schematic |
 | widest gap between dithered TDC thresholds (steps) | 0.169 | 0.143 | 0.188 | < 0.25 | `benches/tdc_dither_tb.sp` (tt and ss on 32 stages) | schematic |
-| bandwidth after trim, worst of N and the tracking window (MHz) | 0.88 to 1.13 | 0.90 to 1.06 | FFBW | 0.75 to 1.25 | model bench | model |
-| peaking after trim (dB) | 0.79 | 0.77 | FFPEAK | ≤ 1 | model bench | model |
-| worst of 512 cold starts to lock (µs) | 16.70 | 18.93 | FFLOCK | ≤ 20 | model bench | model |
-| cold starts unlocked, of 512 | 0 | 0 | FFUNLOCKED | | model bench | model |
-| dead oscillator ends in calfail, 512 starts | 1 | 1 | FFDEAD | 1 | model bench | model |
-| DCO at I1 code 63: amplitude (V), start (ns) | 0.788, 2.34 | 0.822, 2.61 | FFDCO63 | ≥ 0.6, ≤ 10 | model bench | schematic |
+| bandwidth after trim, worst of N and the tracking window (MHz) | 0.88 to 1.13 | 0.90 to 1.06 | 0.87 to 1.08 | 0.75 to 1.25 | model bench | model |
+| peaking after trim (dB) | 0.79 | 0.77 | 0.79 | ≤ 1 | model bench | model |
+| worst of 512 cold starts to lock (µs) | 16.70 | 18.93 | 19.18 | ≤ 20 | model bench | model |
+| cold starts unlocked, of 512 | 0 | 0 | 0 | | model bench | model |
+| dead oscillator ends in calfail, 512 starts | 1 | 1 | 1 | 1 | model bench | model |
+| DCO at I1 code 63: amplitude (V), start (ns) | 0.788, 2.34 | 0.822, 2.61 | 0.779, 2.33 | ≥ 0.6, ≤ 10 | model bench | schematic |
 | lol after the reference stops (periods) | 51 | | | ≤ 64 | logic bench | model |
 | logic bench cases failed | 0 of 15 | | | 0 | logic bench | model |
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |

@@ -65,18 +65,18 @@ and the loop figures from the C++ model fitted to them.
 
 | figure | tt | ss | ff | limit | kind |
 |---|---|---|---|---|---|
-| trim exponent k (R ∝ I1^k) | 0.81 | 0.61 | FFK | | schematic |
-| trimmed I1 code, N = 31 and 32 | 17, 28 | 19, 42 | FFTRIM | 1 to 62 | model |
-| band overlap at 3.72 and 3.84 GHz (% of R) | 79.2, 80.8 | 82.9, 83.2 | FFOVERLAP | ≥ 30 | schematic |
+| trim exponent k (R ∝ I1^k) | 0.81 | 0.61 | 1.11 | | schematic |
+| trimmed I1 code, N = 31 and 32 | 17, 28 | 19, 42 | 16, 20 | 1 to 62 | model |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 79.2, 80.8 | 82.9, 83.2 | 81.6, 79.1 | ≥ 30 | schematic |
 | average fine step (kHz) | 10.1, 10.7 | 12.5, 13.2 | FFSTEP | ≤ 50 | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | schematic |
-| bandwidth after trim (MHz) | 0.88 to 1.13 | 0.90 to 1.06 | FFBW | 0.75 to 1.25 | model |
-| peaking after trim (dB) | 0.79 | 0.77 | FFPEAK | ≤ 1 | model |
-| worst of 512 cold starts to lock (µs) | 16.70 | 18.93 | FFLOCK | ≤ 20 | model |
-| retrims of the worst start | 3 | 3 | FFRETRIM | | model |
-| dead oscillator ends in calfail, 512 starts | yes | yes | FFDEAD | yes | model |
-| DCO at I1 code 63, amplitude (V) and start (ns) | 0.788, 2.34 | 0.822, 2.61 | FFDCO63 | ≥ 0.6, ≤ 10 | schematic |
-| largest drift of a law or overlap run (MHz) | 0.024 | 0.065 | FFDRIFT | ≤ 0.1 | schematic |
+| bandwidth after trim (MHz) | 0.88 to 1.13 | 0.90 to 1.06 | 0.87 to 1.08 | 0.75 to 1.25 | model |
+| peaking after trim (dB) | 0.79 | 0.77 | 0.79 | ≤ 1 | model |
+| worst of 512 cold starts to lock (µs) | 16.70 | 18.93 | 19.18 | ≤ 20 | model |
+| retrims of the worst start | 3 | 3 | 3 | | model |
+| dead oscillator ends in calfail, 512 starts | yes | yes | yes | yes | model |
+| DCO at I1 code 63, amplitude (V) and start (ns) | 0.788, 2.34 | 0.822, 2.61 | 0.779, 2.33 | ≥ 0.6, ≤ 10 | schematic |
+| largest drift of a law or overlap run (MHz) | 0.024 | 0.065 | 0.069 | ≤ 0.1 | schematic |
 
 The bandwidth and peaking are taken at both N and at both ends of the band-tracking window
 (fine 384 and 639). The cold starts are 512 a corner: every 32nd coarse code, four divider
