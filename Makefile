@@ -1,6 +1,6 @@
 # fantail-adpll build, tests and sign-off
 
-.PHONY: all model tables rtl-check test signoff pending loop-full loop-codes clean
+.PHONY: all model tables rtl-check test signoff pending loop-full clean
 
 all: model
 
@@ -27,10 +27,6 @@ pending:
 # full transistor settle of the phase step, about an hour a run
 loop-full: model
 	bash benches/loop.sh --full
-
-# the loop bench's codes from the model's calibration at each corner and N, about 40 minutes
-loop-codes: model
-	bash benches/loop_codes.sh
 
 clean:
 	rm -rf build

@@ -214,11 +214,7 @@ findings are below.
        the turn at the 48th slip and a limit of 96 (branch div) the 72 starts lock at every
        corner of that branch's fits (13.85, 18.93 and 17.25 µs, cold starts only), and the
        logic bench passes; not merged. A TDC span longer than a DCO period plus three
-       periods of drift (about 40 stages at ff) would remove the case. The TDC now has 38
-       stages, whose span of 37 steps holds a DCO period at 3.72 GHz and two steps at every
-       corner (290 ps at ff against 284.5 ps), and every one of the 512 cold starts locks at
-       ff in the logic bench's sweep and in the model bench (model); the creep stays as a
-       fallback for a drift of more than two steps over the three periods between slips.
+       periods of drift (about 40 stages at ff) would remove the case.
    * - A-3
      - A slip decided from a reading taken before the last slip reached the TDC overshoots
        the window and livelocks.
@@ -741,8 +737,11 @@ Review of calibration, model and corners
 The release that met the rows of use cases 1 to 3 was read as built, its CI was run again on a
 clean clone, and the fine bank, the DCO at the top I1 codes and the I1 law at ss were measured
 in short runs outside the project's benches. The amended plan was then read by one reviewer
-who had no part in it (C-9 to C-13). Rows C-2, C-9, C-12 and C-13 concern the fine bank, whose
-rework is the next part of the work; they stand in ``signoff/pending``.
+who had no part in it (C-9 to C-13). The fixes of C-1, C-3, C-4, C-6, C-8, C-10 and C-11 were
+built and merged (commit 8f98d57 and the commits before it) and then reverted, because a loop
+bench run at the calibrated codes missed lock at ss and N = 31 and CI could not finish within
+its time (K-1, K-2 below). This release keeps the design of the one before. The work is kept
+in the repository's history, and the calibration review's notes give its figures.
 
 .. list-table::
    :header-rows: 1
@@ -754,130 +753,89 @@ rework is the next part of the work; they stand in ``signoff/pending``.
      - Fix
      - Test or run, and status
    * - C-1
-     - The loop bench ran I1 code 28 at every corner and N from a presets file, while the
-       calibration trims to codes 18 to 48, so lock_corners and model_agreement were shown at
-       a loop gain the calibrated part does not run (about 0.83 G* at ss and N = 32).
+     - The loop bench runs I1 code 28 at every corner and N from a presets file, while the
+       calibration trims to codes 18 to 48.
      - serious
-     - The loop bench is the model bench carried on. ``benches/model.sh`` with ``LOOP_NDIV``
-       makes the law runs on the output's own band and the TDC run at the corner, fits the
-       model and runs the calibration in it, and the transistor run starts at the band and
-       I1 code that the calibration ends on. The presets file gives way to those codes. A lock
-       code outside the band-tracking window runs one band over, as band tracking would, and
-       the bench prints the move.
-     - Loop bench at every corner and N prints ``model_coarse``, ``model_i1``,
-       ``model_fine`` beside ``run_coarse``, ``run_i1``, ``fine_lock`` and ``band_moved``.
-       Status: partly built. In the CI run of f35d142 the bench ran the pass itself and the
-       calibration ended on I1 codes 17 to 42; LOOPRESULT. The pass cost 1952 to 2185 CPU
-       seconds a run, which six runs cannot carry within CI's time, so the bench now reads the
-       pass's codes from ``benches/loop_codes.txt`` (``make loop-codes``) and runs the pass only
-       with ``--calibrate``; listed as ``loop_calibration_pass``.
+     - The loop bench runs the model bench's block runs and calibration on its output's band
+       (``benches/model.sh`` with ``LOOP_NDIV``) and starts the transistor run at the band and
+       I1 code that the calibration ends on.
+     - Built in 8f98d57 and reverted (K-1, K-2). Open, listed as ``loop_calibration_pass``.
    * - C-2
      - The fine bank steps by 11.5 to 20.8 mean steps at its upper-unit boundaries at tt and
-       up to 43.5 at ss, and its varactor's step varies about 7:1 inside a segment. The model's
-       smooth law cannot see it.
+       up to 43.5 at ss, and the model's smooth law cannot see it.
      - serious
-     - Part 2 of the calibration review: an LSB that follows one unit and is near linear, the
-       bank measured as a code table at every corner.
-     - Open, listed as ``fine_bank_linearity`` in ``signoff/pending``.
+     - Part 2 of the calibration review: a near-linear LSB that follows one unit.
+     - Open, listed as ``fine_bank_linearity``.
    * - C-3
-     - The model's DCO law was fitted to runs on a bias that had not settled (read from
-       9.5 ns, while the tank fell 3.1 to 11.7 MHz over the first 50 ns at ss).
+     - The model's DCO law is fitted to runs on a bias that has not settled.
      - serious
-     - Each law and overlap run holds its first state for 40 ns and ends on it again; the
-       second band of the fit has a run of its own, because a jump of 70 coarse codes settles
-       for longer than a 5 ns state. The DCO itself settles faster (C-11).
-     - Model bench prints ``law_*_drift_mhz`` and ``overlap_*_drift_mhz`` for every run and
-       fails above 0.1 MHz. Status: met in the CI run of f35d142 at tt and ss, where every law
-       and overlap run of the model and loop benches drifted by 0.099 MHz at most (ss, 3.72 GHz
-       band, I1 code 8), schematic.
+     - Law and overlap runs hold their first state for 40 ns, end on it again after 20 ns,
+       and fail above 0.1 MHz of drift; the second band has a run of its own (K-3).
+     - Built in 8f98d57 and reverted; in its CI run every law and overlap run drifted by
+       0.099 MHz at most (model bench, schematic). Open, listed as ``law_runs_settled``.
    * - C-4
-     - The controller's bias wait (4 periods, 33 ns) was shorter than the DCO's settling after
-       start-up at ss (40 to 50 ns), so the band search's first count ran on a drifting tank.
+     - The bias wait (4 periods) is shorter than the DCO's settling after start-up at ss.
      - minor
      - With the faster plates, buffer bias and vbn branch of C-11 the tank is within
-       0.052 MHz of its settled frequency at 25 ns at ss (I1 codes 8 to 62), so the wait of
-       4 periods covers it. Before the fix it needed 6.
-     - ``benches/settle.sh`` at tt, ss and ff, I1 codes 8, 28, 48 and 62 (schematic), run
-       outside sign-off; DCO notes.
+       0.052 MHz at 25 ns at ss, and the wait of 4 periods covers it; without them it needs 6.
+     - ``benches/settle.sh`` in 8f98d57 (schematic). Open with C-11.
    * - C-5
-     - The worst ff cold start (19.26 µs) took three retrims on gain readings 4% and 9% above
-       the law's secant.
+     - The worst ff cold start takes three retrims on readings above the law's secant.
      - minor
-     - Traced in the model: the scatter is the TDC's quantization (readings formed from the
-       model's exact phase match the secant within 0.1%), about 2.1% rms over 128 weighted
-       readings, so a gain within 5% can be read outside it. A triangle of 16 periods a side
-       over the same window would halve it; not built.
-     - Model bench prints ``worst_start_retrims`` at every corner. Status: open; the worst
-       start still takes three retrims at tt, ss and ff (CI run of f35d142), model; listed as
-       ``gain_reading_scatter``.
+     - Traced in the model: the scatter is the TDC's quantization, about 2.1% rms over 128
+       weighted readings. A longer measurement triangle would halve it; not built.
+     - Open, listed as ``gain_reading_scatter``.
    * - C-6
      - At code 63 the DCO's start was shown at tt only, and at ss the DCO deck with the
        buffer had no operating point.
      - minor
-     - ``benches/dco_start_tb.sp`` drives vbn from iref, which gives the buffer its DC path,
-       and starts the DCO at code 63 from a 1 mA, 100 ps kick with the buffer and its load.
-       The DAC rework rests until the specification stands.
-     - Model bench prints ``dco63_amplitude_v`` and ``dco63_start_ns`` at every corner and
-       fails outside 10 ns and 0.6 V. Status: met, 0.788 and 0.822 V within 2.34 and
-       2.61 ns at tt and ss (CI run of f35d142), 0.779 V within 2.33 ns at ff (DCO notes),
-       schematic.
+     - ``benches/dco_start_tb.sp`` drives vbn from iref, which gives the buffer its DC path.
+     - Built in 8f98d57 and reverted: 0.788, 0.822 and 0.779 V within 2.34, 2.61 and
+       2.33 ns at tt, ss and ff (CI run of f35d142, schematic). Open, listed with
+       ``i1_dac_range``.
    * - C-7
-     - CI took 80 of its 120 minutes with six 18-period transistor runs, and the planned
-       benches were still to come.
+     - CI takes about 80 of its 120 minutes, and the planned benches are still to come.
      - minor
-     - Each bench prints its wall and CPU time (``wall_s``, ``cpu_s``, and the loop bench's
-       parts); the transistor run has 4 periods before the step and 10 after.
-     - CI log. Status: open. With the calibration pass in each loop run, CI came to about
-       880 CPU minutes; listed as ``loop_calibration_pass``.
+     - Each bench prints its wall and CPU time.
+     - Open (K-1), listed as ``loop_calibration_pass``.
    * - C-8
-     - At ff the TDC spanned 243 ps against a DCO period of 260 to 269 ps, and 5 of 512 cold
-       starts ended in calfail while slipping; the model bench's 72 starts missed them.
+     - At ff the TDC spans 243 ps against a DCO period of 260 to 269 ps, and 5 of 512 cold
+       starts end in calfail while slipping.
      - serious
-     - The TDC has 38 stages, so its 37 steps span a DCO period at 3.72 GHz and two steps at
-       every corner. The model bench takes lock_time and dead_calfail on the whole 512-start
-       sweep, with an unlocked start counted as the whole run.
-     - ``benches/tdc_tb.sp`` (span 366.6, 481.7 and 295.6 ps at tt, ss and ff against 288.6,
-       294.8 and 284.8 ps, schematic); model bench prints ``cold_starts``,
-       ``cold_starts_unlocked`` and ``model.lock_us`` at every corner. Status: met at every
-       corner in the CI run of f35d142 (512 of 512 starts lock, worst 16.70, 18.93 and
-       19.18 µs at tt, ss and ff), model.
+     - A TDC of 38 stages, whose 37 steps span a DCO period at 3.72 GHz and two steps at every
+       corner, and lock_time and dead_calfail on the whole 512-start sweep.
+     - Built in 8f98d57 and reverted: 512 of 512 starts locked at every corner, worst 16.70,
+       18.93 and 19.18 µs (CI run of f35d142, model). Open, listed as ``amendment_review_a2``.
    * - C-9
-     - The loop's gain is the bank's slope averaged over about 20 codes, and a boundary step
-       or the varactor's slope moves it by tens of percent with the lock code's place.
+     - The loop's gain is the bank's slope averaged over about 20 codes, which a boundary step
+       or the varactor's slope moves by tens of percent.
      - serious
-     - Part 2 of the calibration review: 20-code gains within ±9% of the law at every corner.
+     - Part 2 of the calibration review.
      - Open, listed as ``fine_bank_linearity``.
    * - C-10
-     - The CI time table summed to 113 minutes, and the loop line could not hold at 53
-       minutes of transistor runs in series.
+     - The CI time table's loop line cannot hold.
      - serious
-     - The transistor run starts settled (C-11) and runs 4 periods before the step and 10
-       after; the loop bench's law runs use the output's own band.
-     - CI log, against the plan's time table. Status: open; the loop bench without the pass
-       is listed as ``loop_calibration_pass``.
+     - A settled transistor run of 4 periods before the step and 10 after, law runs on the
+       output's own band.
+     - Open (K-1), listed as ``loop_calibration_pass``.
    * - C-11
-     - Moving the N = 31 runs to codes 18 to 22 puts the periods before the step inside the
-       DCO's start-up settling (about 8.7 MHz over 50 ns at ss and code 22).
+     - At codes 18 to 22 the periods before the step fall inside the DCO's start-up settling
+       at ss.
      - serious
-     - The coarse plates of bits 5 to 8 are held through 36, 18, 9 and 4.5 kΩ, the buffer's
-       gate bias settles in about 5 ns, and vbn comes from its own 8-unit diode outside the
-       beta multiplier. The tank is then within 0.052 MHz of its settled frequency at 25 ns
-       at every corner and I1 code from 8 to 62.
-     - ``benches/settle.sh`` (schematic, outside sign-off, DCO notes); loop bench prints
-       ``drift_steps`` at the trimmed codes. Status: DRIFTRESULT
+     - Coarse plates of bits 5 to 8 on 36, 18, 9 and 4.5 kΩ, the buffer's gate bias settling
+       in about 5 ns, vbn from its own 8-unit diode outside the beta multiplier.
+     - Built in 8f98d57 and reverted: within 0.052 MHz of the settled frequency at 25 ns at
+       every corner and I1 code 8 to 62 (``benches/settle.sh``, schematic). Open, listed as
+       ``dco_settling``.
    * - C-12
-     - The boundary bound was to be checked at tt without a trim, while the jitter and spur
-       rows are judged at ss.
+     - The bank's boundaries were to be checked at tt without a trim.
      - serious
-     - Part 2 of the calibration review: the model bench measures the bank at its own corner
-       and trimmed I1.
+     - Part 2 of the calibration review.
      - Open, listed as ``fine_bank_at_corner``.
    * - C-13
-     - The ss starts at N = 32 end on I1 codes 41 to 54 of 62, about 6% of gain from the
-       DAC's end, and new LSB devices or extraction would use it up.
+     - The ss starts at N = 32 end on I1 codes 41 to 54 of 62.
      - serious
-     - Part 2 of the calibration review: about 30 fF less fixed capacitance in Cs, and the
-       model bench prints ``model.i1_margin_codes``.
+     - Part 2 of the calibration review: less fixed capacitance in Cs.
      - Open, listed as ``i1_headroom``.
 
 Findings while building the calibration review's fixes
@@ -893,34 +851,37 @@ Findings while building the calibration review's fixes
      - Fix
      - Test or run, and status
    * - K-1
-     - With the model's calibration pass in each of its six runs, the loop bench spent 1952 to
-       2185 CPU seconds a run before its first fit, and CI came to about 880 CPU minutes,
-       more than 8 cores give in 120 minutes.
+     - With the calibration pass in each of its six runs the loop bench spent 1952 to 2185 CPU
+       seconds a run before its first fit, and in the CI run of f35d142 its runs had not
+       finished after signoff's 90 minutes, beside the model bench and other runs outside CI
+       on the same machine. The whole CI came to about 880 CPU minutes.
      - serious
-     - The pass writes ``benches/loop_codes.txt`` (``make loop-codes``), which the bench
-       reads; ``--calibrate`` keeps the pass in the bench outside CI.
-     - CI log. Status: open, listed as ``loop_calibration_pass``.
+     - A codes file written by the same pass (``make loop-codes``) in place of the pass in
+       CI; not landed.
+     - Open, listed as ``loop_calibration_pass``.
    * - K-2
-     - The planted DAC fault (bit 5 drawn as a copy of bit 4) no longer fails lock_time. On
-       the patched copy the model bench at ss locked all 512 cold starts (worst 18.30 µs),
-       because the fitted law takes in the missing units and the settled DCO trims below
-       code 48 at ss.
+     - The loop bench at ss and N = 31, at the calibrated band 360 and I1 code 28 and lock
+       code 450, two codes above an upper-unit boundary, drifted −0.127 step a period before
+       the step, and its loop gain from the transistor edge times was 21.9% above the model's
+       (schematic, a run of the bench outside sign-off on the settled DCO and 38-stage TDC).
+       The first reading after the release lay 7.5 ps from the next three, and without it the
+       drift was 0.090 but the gain error −53%, so the response is not smooth enough for the
+       agreement figure at that code (C-2, C-9).
      - serious
-     - None yet; a circuit fault that moves a model row is still to be planted.
-     - Model bench on the patched copy at ss (model). Status: open, listed as
-       ``adpll:faults:i1dac_msb_half`` and ``fault_model_row``.
+     - The linear fine bank of part 2 of the calibration review comes first.
+     - Open, listed as ``loop_at_trimmed_codes``.
    * - K-3
      - A law run that jumps 70 coarse codes and back drifted 0.35 to 0.48 MHz between its
        repeated states, a swing of the whole fine bank left the repeated state 0.1 to
-       0.16 MHz low 3.5 ns after it, and a first state of 30 ns left 0.187 MHz of settling at
-       ss and I1 code 8.
+       0.16 MHz low 3.5 ns after it, and a first state of 30 ns left 0.187 MHz at ss.
      - minor
-     - The second band has a run of its own, the repeated states are read over 4.5 ns, the
-       last state lasts 20 ns and the first 40 ns.
-     - Model bench prints each run's drift. Status: met in the CI run of f35d142.
+     - The second band in a run of its own, the repeated states read over 4.5 ns, the last
+       state 20 ns long and the first 40 ns.
+     - Built in 8f98d57 and reverted with C-3.
    * - K-4
-     - The logic fault's patch no longer applied once the decode took 38 stages, so the
-       fault would have failed as a check that cannot run.
-     - minor
-     - The patch was made again on the new decode.
-     - Logic bench on the patched copy fails 7 of 15 cases. Status: met.
+     - The planted DAC fault (bit 5 drawn as a copy of bit 4) no longer failed lock_time on
+       the settled DCO: on the patched copy the model bench at ss locked all 512 cold starts
+       (worst 18.30 µs), because the fitted law takes in the missing units.
+     - serious
+     - A circuit fault that moves a model row on the settled DCO.
+     - Open, listed as ``fault_model_row``; this release's DCO still catches it.

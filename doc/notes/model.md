@@ -68,13 +68,13 @@ N = 32 is exactly 32 DCO cycles long. The feedback pulse falls after N/2 cycles.
 
 ### TDC
 
-The word has 38 stages, and stage i reads one when the feedback edge comes later than the
+The word has 32 stages, and stage i reads one when the feedback edge comes later than the
 TDC start by more than `tdc_offset_ps` + (i + 0.5) `tdc_step_ps`. The start is the reference
 edge delayed by d `tdc_dither_step_ps`, where d is the logic's `dither` output at that edge. The loop therefore settles
 with the feedback edge 16 steps (plus the offset) after the reference edge. The word is presented
 at the falling edge. The TDC is in reset from 0.5 ns after the falling edge until `tdc_rearm_ps`
 before the next rising edge. A feedback edge inside that window is lost, and a capture that finds
-no feedback edge since the end of the last reset reads 38 ones (full-scale late). A feedback edge
+no feedback edge since the end of the last reset reads 32 ones (full-scale late). A feedback edge
 after the end of reset and before the reference edge reads all zeros.
 
 ### Counter
@@ -118,13 +118,11 @@ parameter file exactly as `adpll_model` does, because it includes that program's
 ## Running the model
 
 ```
-adpll_model PARAMS [--trace FILE] [--step-out FILE] [--no-small-signal] [--set KEY=VALUE]...
+adpll_model PARAMS [--trace FILE] [--step-out FILE] [--set KEY=VALUE]...
 adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]
 ```
 
-`--set` replaces a key of the file and may be repeated. `--no-small-signal` leaves out the
-small-signal figures (alpha, rho, bw_mhz and peaking_db), which take about 0.6 s of a run's 0.7 s
-and do not depend on the run. An unknown option, a missing or unknown
+`--set` replaces a key of the file and may be repeated. An unknown option, a missing or unknown
 key, a repeated key, a garbled number or an invalid setting exits non-zero (2 for the command
 line, 1 otherwise). `model/typical.params` holds figures at tt for the model's own tests and is the
 base of every bench's parameter set. Its DCO law is an earlier fit at tt with the reference
@@ -182,7 +180,6 @@ The figures are printed as `name = value`, and a figure that cannot be formed pr
 | fb_minus_ref_ps | mean feedback-minus-reference time over the lock window |
 | lol, calfail | logic outputs at the end |
 | final_coarse, final_fine, final_i1, final_freq_mhz | DCO codes and frequency at the end |
-| retrims, calfail_cause | passes and cause fields of the result register, read on page 1 over the last six periods with the control register written back as it was, in a run without `writes_after_lock` (`nan` otherwise) |
 | count_windows, count, count_window, count_error | self-test, see Counter |
 | step_periods, step_first_ps | length and first sample of the step response |
 | step_overshoot_pct | largest excursion past zero as a share of the step |
@@ -288,7 +285,7 @@ time:
 | run | deck | result |
 |---|---|---|
 | law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
-| TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 37) |
+| TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
 | calibration in the model from the fitted band of each output | | trimmed I1, final codes |
 | the band holding each output at the trimmed I1 (fine 0 and 1023) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
 | fine bank alone at fine 0 and 1023, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
@@ -305,15 +302,12 @@ The figures are
 | fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
 | bw_mhz, peaking_db | small-signal check at both N and at fine codes 384 and 639 (the ends of the central quarter that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
-| lock_us | worst `lock_us` of the model over 512 cold starts: every 32nd coarse code from 0 to 480, both N, divider release counts of 14, 19, 24 and 30, and the law moved by 0, 0.25, 0.5 and 0.75 of a coarse step, which also moves the DCO phase at the divider release. These are the starts of the logic bench's sweep. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
-| dead_calfail | 1 when every one of the same 512 starts with `dco_dead = 1` ends in calfail |
+| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
+| dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
-The trimmed I1 is the `final_i1` of the calibration run at each N. The cold starts and the dead
-starts run `MODEL_PARALLEL` (3) at a time. Every cold start that does not lock is printed with its
-codes, its calfail and cause and its last I1 code, and their count is `cold_starts_unlocked`. The
-bench also prints `cold_starts`, the worst start and its retrim count (`worst_start_retrims`, the
-passes field of the result register, which the model reads over the last periods of each run),
-and every dead start that missed calfail. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
+The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold start that does
+not lock is printed with its codes, its calfail and its last I1 code, and their count is
+`cold_starts_unlocked`. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
 of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
 CPU time with that of every run it waited for (`cpu_s`).
 
@@ -352,22 +346,8 @@ Every cold start locks at every corner. With the readings referred to mid-code t
 stops hunting, and at N = 32 every tt start ends at code 28 and the ss starts at 41 to 54. The
 worst start, 19.26 µs at ff (N = 32, coarse 128, 0.8 of a step), takes three retrims because its
 readings came out 4% and 9% above the law's secant at codes 28 and 23, beyond the 2% rms of
-the estimator. The scatter is the quantization of the TDC words in the reading (logic notes,
-Design failures). Before the referral the worst starts took
+the estimator. That scatter at ff is not traced. Before the referral the worst starts took
 20.92 µs at tt and 23.64 µs at ff, and two at ss ended at I1 code 63 in calfail.
-
-On the 38-stage TDC the bench was run at ff only (`MODEL_PARALLEL=1 benches/model.sh ff`, DCO and
-TDC runs on the schematic, the rest model). The TDC step and offset (7.84 and 135.0 ps) and every
-law, trim, bandwidth, overlap and fine step figure repeat the ff column above, and its
-`model.params` is the present `tests/cases/model_ff.params` to the last digit. Every one of the
-512 cold starts locks (`cold_starts_unlocked = 0`), the worst at 19.15 µs (N = 32, coarse 448,
-release 19, 0.25 of a coarse step) after three retrims, and every one of the 512 dead starts ends
-in calfail. The starts with 0, 1, 2 and 3 retrims number 10, 451, 45 and 6. The third retrim is
-traced in the logic notes (Design failures). The run took 1634 s wall and 1642 s CPU on one
-process. The 1,024 model runs of the sweep took 38 s of that, because the small-signal check,
-which took about 0.6 s of each 0.7 s run, is left out of them. From the durations of that run's
-ngspice runs (law runs 219 to 276 s, TDC 261 s, overlap 225 and 257 s), three processes would
-take about 830 s, set by the DCO and TDC runs.
 
 The bandwidth is met at every corner, N and both ends of the tracking window, the largest being
 1.129 MHz at ff (N = 32, fine 639). Before the tracking window was narrowed to 384 to 639 the
@@ -441,7 +421,7 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
 | fit | a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs; the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
-| model | lock at 16 steps, the retrim count read without the small-signal check, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 38 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
+| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
 
 ## Not modelled
 
@@ -509,4 +489,4 @@ the varactor's log(cosh()) overflowed inside dynamic gmin stepping and `benches/
 every ngspice error as fatal. True gmin stepping then found the operating point. `run.sh` now
 passes over that one error when true gmin stepping has completed, and fails on it otherwise.
 
-**Law runs on a settling bias.** On the I1 DAC rework with the ac-coupled divider (branch div), the fit failed at ss because no curvature gave the measured range with the fitted Kdco. A run of `benches/dco_law_tb.sp` at ss and code 32 holding fine code 512 for 66 ns (schematic) showed the tank falling from 3855.6 MHz at 9.5 ns to 3845.4 MHz by 40 ns, a settling with a time constant near 10 ns, against which the straight drift line of step 1 was wrong by up to 1 MHz. On branch div the first state lasts 41 ns, and where the settled bank's range falls short of 1023 Kdco the fit keeps Kdco with a straight bank and prints the shortfall; that fit is not in this release. The DCO now settles within 0.052 MHz by 25 ns at every corner (DCO notes), and the law runs hold their first state for 40 ns, end on it again after 20 ns, and fail above 0.1 MHz of drift between the two (design review S-2, C-3). A first state of 30 ns was tried at ss and drifted by 0.187 and 0.136 MHz at I1 codes 8 and 28 (model bench at ss, schematic), although the fit deck with the loop's own start is within 0.052 MHz at 25 ns. The law deck applies its codes from the operating point, where the loop's deck steps them from zero, so its tank settles on another path. A jump of 70 coarse codes and back inside one run drifted by 0.35 to 0.48 MHz, so the second band has a run of its own, and after a swing of the whole fine bank the repeated state read 0.1 to 0.16 MHz low 3.5 ns into a 5 ns state at ss and ff, so the last state lasts 20 ns and is read over its last 4.5 ns.
+**Law runs on a settling bias (open in this release).** On the I1 DAC rework with the ac-coupled divider (branch div), the fit failed at ss because no curvature gave the measured range with the fitted Kdco. A run of `benches/dco_law_tb.sp` at ss and code 32 holding fine code 512 for 66 ns (schematic) showed the tank falling from 3855.6 MHz at 9.5 ns to 3845.4 MHz by 40 ns, a settling with a time constant near 10 ns, against which the straight drift line of step 1 was wrong by up to 1 MHz. On branch div the first state lasts 41 ns, and where the settled bank's range falls short of 1023 Kdco the fit keeps Kdco with a straight bank and prints the shortfall. This release's law runs still measure from 9.5 ns (design review S-2).
