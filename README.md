@@ -80,6 +80,13 @@ merge was reverted. Branch `div` adds to it the ac-coupled first
 divider cell (S-1), law runs measured after the bias settles (S-2) and a later turn of the
 align creep (A-2); its loop bench has not been run.
 
+The fixes of the calibration review's first part (a 38-stage TDC, a DCO that settles by the
+loop's first reading, law runs on a settled tank, lock time on 512 cold starts, and a loop bench
+that starts at the codes the calibration trims to) were built and run, and then reverted: the
+loop bench at the calibrated codes missed lock at ss and N = 31 beside a fine-bank boundary, and
+CI did not finish the loop runs within their time-out (design review K-1, K-2). The notes on the
+calibration review give their figures and the commit that holds them.
+
 Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
 four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
 CI prints that list.
