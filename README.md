@@ -72,12 +72,12 @@ catch it.
 | `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted; the patched copy fails 7 of the 15 cases |
 | `tests/faults/i1dac_msb_half.patch`: bit 5 of the I1 DAC drawn as a copy of bit 4 | `lock_time` | planted; in a model bench run of the patched copy at ss four cold starts at N = 32 ended at I1 code 63 in calfail |
 
-The reworked I1 DAC (segmented, 1:8 mirror, 120-unit top source, branch `dac`) is not in this
-release. In the CI run of its merge (commit 9ea4d83) the model bench locked every cold start
+The reworked I1 DAC (segmented, 1:8 mirror, 120-unit top source, merged in 94aa17c) is not in
+this release. In the CI run of its merge (commit 9ea4d83) the model bench locked every cold start
 at every corner (model), but the loop bench at ss and N = 31 drifted 0.129 TDC step a period
 before the step and missed lock and model agreement (schematic, design review S-3), so the
-merge was reverted. Branch `div` adds to it the ac-coupled first
-divider cell (S-1), law runs measured after the bias settles (S-2) and a later turn of the
+merge was reverted. A later branch, not kept in the repository, added to it the ac-coupled
+first divider cell (S-1), law runs measured after the bias settles (S-2) and a later turn of the
 align creep (A-2); its loop bench has not been run.
 
 The fixes of the calibration review's first part (a 38-stage TDC, a DCO that settles by the
