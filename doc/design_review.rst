@@ -772,7 +772,8 @@ in the repository's history, and the calibration review's notes give its figures
      - Law and overlap runs hold their first state for 40 ns, end on it again after 20 ns,
        and fail above 0.1 MHz of drift; the second band has a run of its own (K-3).
      - Built in 8f98d57 and reverted; in its CI run every law and overlap run drifted by
-       0.099 MHz at most (model bench, schematic). Open, listed as ``law_runs_settled``.
+       0.099 MHz at most (law runs of the model and loop benches, schematic). Open, listed as
+       ``law_runs_settled``.
    * - C-4
      - The bias wait (4 periods) is shorter than the DCO's settling after start-up at ss.
      - minor
