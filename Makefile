@@ -1,6 +1,6 @@
 # fantail-adpll build, tests and sign-off
 
-.PHONY: all model tables rtl-check test signoff pending loop-full clean
+.PHONY: all model tables rtl-check test signoff pending loop-full fine-window clean
 
 all: model
 
@@ -27,6 +27,16 @@ pending:
 # full transistor settle of the phase step, about an hour a run
 loop-full: model
 	bash benches/loop.sh --full
+
+# fine bank over the band-tracking window at each corner, at I1 codes near the N = 32 trim,
+# about 11 CPU minutes a corner
+fine-window:
+	mkdir -p build
+	bash benches/fine_window.sh tt 28 > build/fine_window_tt.txt & tt=$$!; \
+	bash benches/fine_window.sh ss 42 > build/fine_window_ss.txt & ss=$$!; \
+	bash benches/fine_window.sh ff 20 > build/fine_window_ff.txt & ff=$$!; \
+	wait $$tt && wait $$ss && wait $$ff
+	cat build/fine_window_tt.txt build/fine_window_ss.txt build/fine_window_ff.txt
 
 clean:
 	rm -rf build

@@ -246,6 +246,8 @@ report dead_calfail "$(figure calfail "$dir/dead.txt")"
 lock_times=()
 unlocked=0
 starts=0
+# codes the trim may use are 1 to 62, so the margin is the worst start's distance from either
+i1_margin=62
 for ndiv in 31 32; do
   for start_code in 0 64 128 192 256 320 384 448 511; do
     for offset in 0 0.3 0.55 0.8; do
@@ -254,6 +256,9 @@ for ndiv in 31 32; do
       release=$(( starts % 2 == 0 ? 16 : 24 ))
       out=$dir/cold_${ndiv}_${start_code}_$offset.txt
       cold_start "$ndiv" "$start_code" "$offset" "$out" --set div_release_cycles="$release"
+      final_i1=$(figure final_i1 "$out")
+      (( final_i1 - 1 < i1_margin )) && i1_margin=$((final_i1 - 1))
+      (( 62 - final_i1 < i1_margin )) && i1_margin=$((62 - final_i1))
       if [ "$(figure locked "$out")" = 1 ]; then
         lock_times+=("$(figure lock_us "$out")")
       else
@@ -267,6 +272,7 @@ for ndiv in 31 32; do
   done
 done
 echo "cold_starts_unlocked = $unlocked"
+echo "i1_margin_codes = $i1_margin"
 report lock_us "$(sed -n 's/^lock_us = //p' <<< "$("$bin/measure" worst --largest --name lock_us "${lock_times[@]}")")"
 
 # bands at the trimmed i1, the band holding each output and its neighbours, in an order that

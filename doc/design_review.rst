@@ -886,3 +886,143 @@ Findings while building the calibration review's fixes
      - serious
      - A circuit fault that moves a model row on the settled DCO.
      - Open, listed as ``fault_model_row``; this release's DCO still catches it.
+
+Review of the linear fine bank
+------------------------------
+
+Before the fine bank was changed, a reviewer given only the specification and the plan worked
+cases through a bank of 1.4 µm MIM tiles, 15 units of 8 tiles a side and a binary LSB of 1 to 32
+tiles behind a bridge of about 258 tiles, with the fixed Cs taken out. The reviewer's figures
+are hand calculations from the kit's MIM model, with estimated parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - N-1
+     - The Cs budget counted only the tiles. About 1.5 fF of switch, resistor, plate and wire
+       load at each switched plate leaves 0.6 of a 2.4 fF cell when off, and about 85 fF more
+       at the sources takes the mid-code Kdco to 0.5 to 0.7 of the estimate, so the ss trim
+       runs off the DAC.
+     - serious
+     - Bias the plates without long poly on small tiles, count the parasitics in the Cs
+       table, and adopt the bank only once the worst ss start stays 8 I1 codes from either
+       end.
+     - Open, listed as ``i1_headroom``. The candidate (branch ``fine-bridge``) moved to 1 µm
+       tiles and gives 1.58 times the present bank's range at tt and I1 code 28 (fine table
+       bench, schematic), more than the plan's 1.11, so its fixed Cs is still to be sized.
+   * - N-2
+     - As sized, the LSB reached 3.74 of the unit's 4 tiles, a boundary of 4.2 mean steps,
+       and 20-code windows from −10.5 to +16.3% of the law, with ideal capacitors.
+     - serious
+     - Size the bridge from the measured boundary, aiming at about 1.3 steps.
+     - Open. The bridge is sized by transient runs, not small signal, because the two
+       differ by 6 to 12 steps (M-2).
+   * - N-3
+     - 1.4 µm tiles move with the cap corner by +25.6% and −21.6% against about +13% for
+       large plates, so Kdco falls 20% at the high cap corner against 8.7% for the present
+       bank.
+     - serious
+     - Large plates for the bridge and the fixed part, small tiles only where they switch.
+     - Taken into the candidate: switched tiles of 1 µm strips as in the coarse bank, bridge
+       and fixed parts as single plates. Corners not yet run.
+   * - N-4
+     - Equal units leave the gain 0.73 to 1.44 of mid-code over codes 205 to 819.
+     - serious
+     - Kp and Ki scheduled on the upper bits, or bandwidth shown at both ends of the window.
+     - Open, listed as ``fine_bank_at_corner``.
+   * - N-5
+     - 90 kΩ bias resistors on 1.4 µm tiles give a tile Q near 10 and most of the parasitics.
+     - minor
+     - MOS bias, or longer time constants.
+     - Tried: MOS holds leave the plates floating or shunted (M-1, M-3). The candidate keeps
+       80 kΩ across each cell's plate, one resistor a cell.
+   * - N-6
+     - About 1100 tiles, 120 × 120 µm, with long source routes the schematic lacks.
+     - minor
+     - Large plates for the bridge and fixed part, top plates on the sources, the pair at the
+       bank's centre.
+     - Open, for the drawn bank.
+   * - N-7
+     - Every deck with the bank gains 183 devices and hundreds of nodes.
+     - minor
+     - Measure the loop run's time a point on the new bank before adopting it.
+     - Open. The fine table bench runs a code of the candidate in 21 s against 33 s for the
+       present bank, whose varactor and ladder slow the transient.
+   * - N-8
+     - Mismatch is not a risk (boundary σ about 0.055 LSB). In the kit's subcircuit, mult
+       divides the mismatch σ and does not multiply the capacitance.
+     - note
+     - Instance tiles one by one, never by m.
+     - Taken: ``m`` on a subcircuit is not applied under the project's ngspice settings, so
+       weights are strips and finger counts.
+   * - N-9
+     - Code-update charge and supply coupling stay far inside the spur budget.
+     - note
+     - Match the drivers' delays across f0 to f5.
+     - Open, for the spur estimate.
+
+Findings while building the linear fine bank
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - M-1
+     - Cells whose plates float when off (NMOS holds to ground when on only) were linear in
+       small signal, 1.02 to 1.13 mean steps inside a segment, but in transient the boundary
+       at tt and I1 code 28 was a reversal of about 50 steps. The off plates sat near ground
+       and the off switch conducted on the negative swing.
+     - serious
+     - Hold the off plates at the source level through a resistor across each plate.
+     - Fine table bench, schematic. Built in the candidate.
+   * - M-2
+     - With the plates held at the source level, the boundary moved with I1: −10.8, −4.9 and
+       +1.65 steps at I1 codes 14, 28 and 48 at tt, +1.2 at ss (code 40) and −9.1 at ff
+       (code 18). Ideal switches with fixed capacitance gave +5.2 and +5.8 at codes 14 and 48,
+       MOS switches without junctions −10.5 and +0.5, and lvt switches of twice the width −13.4
+       and −3.6. The on channel's capacitance to its gate loads the sources in common mode;
+       behind the bridge the differential weight is a² (one quarter) but the common mode is
+       not attenuated, so the LSB's 63 tiles load the sources four times as much as a unit of
+       16.
+     - serious
+     - Feed each gate through a resistor so that it follows the common mode, and put the LSB's
+       fixed part to ground so the bridge attenuates common mode as it does the difference.
+     - Fine table bench, schematic, ideal gate resistors: the LSB span over the unit went from
+       1.203 and 0.980 (I1 14 and 48) to 1.029 and 0.939, and to 1.036 and 0.965 with the
+       fixed part to ground. The remaining 7% (about 4.5 steps) is open, listed as
+       ``fine_bank_linearity``.
+   * - M-3
+     - Shorting each tile when off (a device from plate to source) left 0.94 of the cell's
+       1.50 fF, because the shorting channel's capacitance to its gate then sits on the
+       source with no tile in series.
+     - serious
+     - Dropped.
+     - AC run of one cell at tt, schematic.
+   * - M-4
+     - A subcircuit instance's ``m`` is not applied under ``ngbehavior=hsa``: a cell with
+       m = 16 read 1.28 fF, the value of one.
+     - minor
+     - Weights as strips of tiles and switches of one finger a tile.
+     - AC run of one cell at tt.
+   * - M-5
+     - The bank of this release reverses at every boundary of the tracking window at ff (I1
+       code 20): 13.3, 5.6 and 4.5 local mean steps at 448, 512 and 576, with 40 cycles of
+       settling a code. At tt (code 28) the boundaries are 9.5 to 14.0 steps and at ss (code 42)
+       26.9 to 29.0, and the 20-code gains run from −138 to +104% of the law over the three
+       corners. The admittance bench's readings at codes 0 and 1023 cannot see it.
+     - serious
+     - The linear bank.
+     - ``make fine-window`` (schematic, outside CI). Open, listed as ``fine_bank_linearity``
+       and under the row ``fine_monotonic``.

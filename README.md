@@ -87,6 +87,14 @@ loop bench at the calibrated codes missed lock at ss and N = 31 beside a fine-ba
 CI did not finish the loop runs within their time-out (design review K-1, K-2). The notes on the
 calibration review give their figures and the commit that holds them.
 
+The fine bank is the first one, with a varactor LSB. `benches/fine_window.sh` (`make
+fine-window`, outside CI) measures its boundaries and 20-code gains over the band-tracking
+window at each corner, and the fine-bank notes give the figures. A linear bank of MIM tiles with
+a bridged binary LSB is a candidate on the branch `fine-bridge` and is not merged; its boundary
+still moves with I1 and its range is too wide (design review N-1 to N-9, M-1 to M-4). The model
+bench prints `i1_margin_codes`, the worst cold start's distance in I1 codes from either end of
+codes 1 to 62.
+
 Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
 four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
 CI prints that list.
@@ -101,8 +109,9 @@ On a fresh machine of the project's kind, two commands from the project's root d
 | `make test` | builds and runs the project's own tests (measurements, model, logic reset) |
 
 `bash .ci/run` does both on a clean clone and prints the pending list. `make tables` writes
-the sizing tables into `build/tables/`, and `make loop-full` runs the full transistor settle,
-which takes longer than CI allows.
+the sizing tables into `build/tables/`, `make loop-full` runs the full transistor settle,
+which takes longer than CI allows, and `make fine-window` measures the fine bank over the
+band-tracking window at tt, ss and ff.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
 Only its last line `SIGNOFF PASS` means that the IP is signed off. `SIGNOFF OPEN` means that

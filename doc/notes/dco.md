@@ -66,7 +66,8 @@ pair's sources sa and sb.
 Unit k is switched out once the upper code reaches k. The ladder output runs from 0.99 V at
 lower code 0 down to 0.35 V at code 63, which is where the varactor turns for a source level
 near 0.33 V. Its span is about 0.8 of one unit at tt, so each upper-code transition leaves a
-gap of about 0.1 MHz and never a reversal. The I1 sinks are mirrored from a diode-connected
+gap of about 0.1 MHz and never a reversal. Measured over the band-tracking window the gaps are
+larger and move with the corner; the fine-bank notes give them and the work on a linear bank. The I1 sinks are mirrored from a diode-connected
 400/0.5 µm NMOS on the i1 pin, half to each source.
 
 ## Ports and interface

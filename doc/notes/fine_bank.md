@@ -1,0 +1,73 @@
+# Fine bank linearity
+
+The fine bank of this release is the first one: 15 thermometer units of 4.2 µm MIM a side and a
+varactor LSB driven from an R-2R ladder, described in the DCO notes. It meets the fine-step row
+on average, but its upper-unit boundaries and the varactor's slope inside a segment move the
+loop gain with the lock code (design review C-2, C-9). A linear bank is not built yet. This note
+gives the present bank's figures over the band-tracking window and the attempts at a linear one.
+
+## Benches
+
+| bench | what it gives | time |
+|---|---|---|
+| `benches/fine_table.sh CORNER CODES_FILE` | the bank's tank-side capacitance at each code of a list, in one transient with the pair forced at the tank's frequency and amplitude, 40 cycles of settling and 8 of measurement a code | 33 s a code for the present bank, 21 s for the candidate |
+| `benches/fine_window.sh CORNER I1_CODE` (`make fine-window`) | 20 codes over the window 384 to 639: the three boundary steps in local mean steps and the 20-code gains against a quadratic law through the same points | about 11 CPU minutes a corner |
+| `benches/fine_cs.sh` (branch `fine-bridge`) | small-signal Cs between the sources at all 1024 codes, the pair left out | under a minute |
+
+None of them runs in CI, and no row reads them yet.
+
+## Present bank over the tracking window
+
+Runs of `make fine-window` (schematic) at I1 codes near the N = 32 trim of the model bench, at
+3.84 GHz with 0.8 V of differential swing, give:
+
+| corner, I1 code | boundary steps at 448, 512 and 576 (local mean steps) | 20-code gains against the law | mean step |
+|---|---|---|---|
+| tt, 28 | 9.5, 14.0, 13.8 | −43.8 to +44.7% | 9.3 kHz |
+| ss, 42 | 26.9, 29.0, 28.9 | −83.0 to +87.8% | 12.2 kHz |
+| ff, 20 | −13.3, −5.6, −4.5 | −138.2 to +104.3% | 7.9 kHz |
+
+At ff the varactor's span is larger than a unit, so every boundary in the window is a reversal
+and the bank is not monotonic there. Neither the small-signal view nor the admittance bench's
+6-cycle reading at codes 0 and 1023 shows it. The 20-code gains swing by tens of percent between
+neighbouring windows, so the loop gain in lock depends on where the lock code falls.
+
+## Toward a linear bank
+
+Every switched weight of the candidate is a count of one 1 × 1 µm MIM tile, as strips 1 µm
+wide like the coarse bank's, with a switch of one minimum finger a tile, so that unit and LSB
+follow each other over the cap corners. The units are 16 tiles a side directly on the sources.
+The LSB is a binary array of 1 to 32 tiles behind a bridge (a single plate of about 24 µm a
+side), with a fixed part large against the array's swing so that the slope changes by about 10%
+inside a segment. The fixed 15 µm Cs shrinks to 8 µm. The candidate stands on the branch
+`fine-bridge` and is not merged.
+
+In small signal (fine_cs at tt) the LSB steps are 0.78 to 1.33 mean steps inside a segment, the
+largest at the carries of bits 4 and 5, and every boundary is 6.8 steps, set by the bridge's
+size. In
+transient the bank behaves otherwise, and these failures were met in turn:
+
+| attempt | result (fine table bench, tt unless named, schematic) | cause |
+|---|---|---|
+| plates floating when off, NMOS holds to ground when on | boundary at I1 code 28 a reversal of about 50 mean steps | the off plates sit near ground, and the off switch conducts on the negative swing |
+| plates held at the source level through 80 kΩ across each plate | boundary −10.8, −4.9 and +1.65 steps at I1 codes 14, 28 and 48; +1.2 at ss (code 40), −9.1 at ff (code 18) | see below |
+| the same with ideal switches (fixed 1.5 kΩ/n and 0.3 fF/n) | +5.2 and +5.8 steps at codes 14 and 48 | none: the MOS switch is the cause |
+| the same with MOS switches without junctions | −10.5 and +0.5 | not the junctions |
+| lvt switches of twice the width | −13.4 and −3.6 | not the on resistance |
+| each tile shorted when off | 0.94 of the cell's 1.50 fF left when off (AC, one cell) | the shorting channel's capacitance to its gate sits on the source with no tile in series |
+| gates fed through 300 kΩ/n (ideal) | LSB span over the unit 1.029 and 0.939 at codes 14 and 48, against 1.203 and 0.980 before | the gate follows the common mode, so the on channel stops loading it |
+| and the LSB's fixed part to ground | 1.036 and 0.965 | the bridge then attenuates the common mode as it does the difference |
+
+The on switch's channel is about 0.54 fF to its gate per finger, and the decoder and bit
+inverters hold the gate at radio frequency, so an on cell loads the source in common mode, where
+the sources swing about 0.17 V peak to peak at twice the tank frequency. Behind the bridge the
+differential weight is a² (one quarter) but the common mode reaches the array almost whole, so
+the LSB's 63 tiles load the sources about four times as much as a unit of 16 and the span moves
+against the unit as the pair's drive changes with I1. The remaining 7% from code 14 to 48, about
+4.5 steps at the boundary, is still open, as are a kit resistor for the gates (a 300 kΩ poly
+resistor carries more capacitance than the gate it feeds), the I1 headroom and the corners.
+As it stands (ideal gate resistors, fixed part to ground) the candidate gives at tt and I1 code
+28 a boundary of +0.8 steps, a range of 9.27 fF of tank capacitance against 5.87 fF for the
+present bank (1.58 times, where the plan asks about 1.11), and a centre about 4.1 fF (7 MHz)
+below the present bank's at code 512 (fine table bench, codes 0, 511, 512 and 1023, schematic).
+Its fixed Cs must therefore grow again before the coarse presets and the trim can take it.
