@@ -108,6 +108,7 @@ the band, iref and loop figures are of this release.
 | DCO | coarse band (GHz) | 3.38 to 4.25 | 3.17 to 4.04 | 3.63 to 4.47 | `dco_band_tb.sp` |
 | DCO | fine range R at 3.84 GHz, I1 = 2.5 mA (MHz) | 9.51 | 9.63 | 9.32 | `dco_tb.sp` |
 | DCO | Kdco at mid code, 3.84 GHz (kHz a code) | 9.14 | 9.53 | 8.81 | `dco_tb.sp` |
+| DCO | fine boundary steps in the tracking window, 448 to 576 (local mean steps; negative is a reversal), I1 code 28, 42 and 20 | 9.5 to 14.0 | 26.9 to 29.0 | −13.3 to −4.5 | `fine_window.sh` |
 | DCO | coarse step at 3.84 GHz (MHz) | 1.73 | 2.15 | 1.34 | `dco_tb.sp` |
 | DCO | amplitude at 3.84 GHz, differential peak (V) | 0.81 | 0.77 | 0.84 | `dco_tb.sp` |
 | DCO | Itop (mA) | 3.88 | 3.87 | 3.90 | `dco_tb.sp` |

@@ -18,8 +18,9 @@ None of them runs in CI, and no row reads them yet.
 
 ## Present bank over the tracking window
 
-Runs of `make fine-window` (schematic) at I1 codes near the N = 32 trim of the model bench, at
-3.84 GHz with 0.8 V of differential swing, give:
+Runs of `make fine-window` (schematic) at I1 codes 28, 42 and 20, at 3.84 GHz with 0.8 V of
+differential swing, give the figures below. The model bench's last CI run trimmed N = 32 to
+codes 28, 48 and 24 at tt, ss and ff.
 
 | corner, I1 code | boundary steps at 448, 512 and 576 (local mean steps) | 20-code gains against the law | mean step |
 |---|---|---|---|
