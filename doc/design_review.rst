@@ -1001,8 +1001,10 @@ Findings while building the linear fine bank
        fixed part to ground so the bridge attenuates common mode as it does the difference.
      - Fine table bench, schematic, ideal gate resistors: the LSB span over the unit went from
        1.203 and 0.980 (I1 14 and 48) to 1.029 and 0.939, and to 1.036 and 0.965 with the
-       fixed part to ground. The remaining 7% (about 4.5 steps) is open, listed as
-       ``fine_bank_linearity``.
+       fixed part to ground, the same with kit resistors. Cells switched to ground on each
+       side, which load common mode and difference alike, gave 0.857 and 0.878 with their
+       plates held through ideal 10 MΩ. Open, listed as ``fine_bank_linearity``: the plates'
+       bias, the range and the corners.
    * - M-3
      - Shorting each tile when off (a device from plate to source) left 0.94 of the cell's
        1.50 fF, because the shorting channel's capacitance to its gate then sits on the

@@ -18,9 +18,8 @@ None of them runs in CI, and no row reads them yet.
 
 ## Present bank over the tracking window
 
-Runs of `make fine-window` (schematic) at I1 codes 28, 42 and 20, at 3.84 GHz with 0.8 V of
-differential swing, give the figures below. The model bench's last CI run trimmed N = 32 to
-codes 28, 48 and 24 at tt, ss and ff.
+Runs of `make fine-window` (schematic) at I1 codes near the N = 32 trim of the model bench, at
+3.84 GHz with 0.8 V of differential swing, give:
 
 | corner, I1 code | boundary steps at 448, 512 and 576 (local mean steps) | 20-code gains against the law | mean step |
 |---|---|---|---|
@@ -59,14 +58,32 @@ transient the bank behaves otherwise, and these failures were met in turn:
 | gates fed through 300 kΩ/n (ideal) | LSB span over the unit 1.029 and 0.939 at codes 14 and 48, against 1.203 and 0.980 before | the gate follows the common mode, so the on channel stops loading it |
 | and the LSB's fixed part to ground | 1.036 and 0.965 | the bridge then attenuates the common mode as it does the difference |
 
+| gates through kit poly resistors of 300 kΩ over the tile count | 1.037 and 0.966 | as with ideal resistors |
+| and MOS switches without junctions (fixed 0.2 fF a finger instead) | 1.040 and 0.967 | not the junctions |
+| and two fingers a tile | 1.179 and 1.022, the unit 25% smaller | worse with switch size, so not the on resistance |
+| ideal switches with the fixed part to ground | 0.947 and 0.929 | the bridge itself moves only 2% |
+
 The on switch's channel is about 0.54 fF to its gate per finger, and the decoder and bit
 inverters hold the gate at radio frequency, so an on cell loads the source in common mode, where
 the sources swing about 0.17 V peak to peak at twice the tank frequency. Behind the bridge the
 differential weight is a² (one quarter) but the common mode reaches the array almost whole, so
 the LSB's 63 tiles load the sources about four times as much as a unit of 16 and the span moves
 against the unit as the pair's drive changes with I1. The remaining 7% from code 14 to 48, about
-4.5 steps at the boundary, is still open, as are a kit resistor for the gates (a 300 kΩ poly
-resistor carries more capacitance than the gate it feeds), the I1 headroom and the corners.
+4.5 steps at the boundary, grows with the switch's size and not with its resistance or its
+junctions, which points at the channel's own capacitance to the body, a common-mode load that
+the gate resistor does not remove. With the fixed part to ground the bridge still attenuates
+common mode less than the difference, because the cells between pa and pb load only the
+difference (about 14% more weight on the LSB's common-mode load). Cells whose switch goes to ground, one
+tile and one switch of two fingers a tile on each side, load common mode and difference alike,
+so the bridge treats both the same. With them, the bootstrapped gates and the fixed part to
+ground, each code run from its own operating point and the plates held through ideal 10 MΩ, the
+LSB span over the unit reads 0.857 and 0.878 at I1 codes 14 and 48 (tt), a change of 2.1%, close
+to the 1.8% of ideal switches. The candidate on the branch is this version. Still open: a bias
+for the off plates that draws no current from the sources when the cell is on (80 kΩ across the
+plate draws about 5 µA a side, which moves I1 with the code) and adds little capacitance, the
+range (about 1 fF of tank capacitance a unit at I1 code 48, about twice the present bank's, so
+the units and the bridge are to be resized), the I1 headroom, the code transitions and the
+corners.
 As it stands (ideal gate resistors, fixed part to ground) the candidate gives at tt and I1 code
 28 a boundary of +0.8 steps, a range of 9.27 fF of tank capacitance against 5.87 fF for the
 present bank (1.58 times, where the plan asks about 1.11), and a centre about 4.1 fF (7 MHz)
