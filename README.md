@@ -50,6 +50,7 @@ datasheet and the design notes give every corner.
 | peaking after trim (dB) | 0.77 | 0.74 | 0.78 | ≤ 1 | model bench | model |
 | worst cold start to lock (µs) | 14.03 | 15.26 | 19.26 | ≤ 20 | model bench | model |
 | dead oscillator ends in calfail | 1 | 1 | 1 | 1 | model bench | model |
+| I1 margin of the worst cold start, from codes 1 and 62 (codes) | 14 | 8 | 18 | ≥ 8 (plan) | model bench, CI run of 99493fa | model |
 | lol after the reference stops (periods) | 51 | | | ≤ 64 | logic bench | model |
 | logic bench cases failed | 0 of 15 | | | 0 | logic bench | model |
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
