@@ -92,7 +92,7 @@ The fine bank is the first one, with a varactor LSB. `benches/fine_window.sh` (`
 fine-window`, outside CI) measures its boundaries and 20-code gains over the band-tracking
 window at each corner, and the fine-bank notes give the figures. A linear bank of MIM tiles with
 a bridged binary LSB is a candidate on the branch `fine-bridge` and is not merged; its boundary
-still moves with I1 and its range is too wide (design review N-1 to N-9, M-1 to M-4). The model
+still moves with I1 and its range is too wide (design review N-1 to N-9, M-1 to M-5). The model
 bench prints `i1_margin_codes`, the worst cold start's distance in I1 codes from either end of
 codes 1 to 62.
 
