@@ -246,7 +246,7 @@ report dead_calfail "$(figure calfail "$dir/dead.txt")"
 lock_times=()
 unlocked=0
 starts=0
-# codes the trim may use are 1 to 62, so the margin is the worst start's distance from either
+# codes the trim may use are 1 to 62, so the margin is the worst start's distance from either end
 i1_margin=62
 for ndiv in 31 32; do
   for start_code in 0 64 128 192 256 320 384 448 511; do
