@@ -913,9 +913,10 @@ are hand calculations from the kit's MIM model, with estimated parasitics.
      - Bias the plates without long poly on small tiles, count the parasitics in the Cs
        table, and adopt the bank only once the worst ss start stays 8 I1 codes from either
        end.
-     - Open, listed as ``i1_headroom``. The candidate (branch ``fine-bridge``) moved to 1 µm
-       tiles and gives 1.58 times the present bank's range at tt and I1 code 28 (fine table
-       bench, schematic), more than the plan's 1.11, so its fixed Cs is still to be sized.
+     - Open, listed as ``i1_headroom``. The candidate moved to 1 µm tiles and gave 1.58 times
+       the present bank's range at tt and I1 code 28 (fine table bench, schematic); resized to
+       units of 6 tiles (``cells/candidate/dco_fine_bridge.sp``) it gives 1.1 times on that
+       bench but too little range in the oscillator's law runs (M-8).
    * - N-2
      - As sized, the LSB reached 3.74 of the unit's 4 tiles, a boundary of 4.2 mean steps,
        and 20-code windows from −10.5 to +16.3% of the law, with ideal capacitors.
@@ -1028,3 +1029,41 @@ Findings while building the linear fine bank
      - The linear bank.
      - ``make fine-window`` (schematic, outside CI). Open, listed as ``fine_bank_linearity``
        and under the row ``fine_monotonic``.
+   * - M-6
+     - The candidate's off plates were held at the source level through 80 kΩ, which draws
+       about 5 µA a side from the sources while a cell is on, so I1 moves with the code.
+     - serious
+     - Each cell's plate is held by a small PMOS to a plate level at half the supply, with the
+       cell's own gate: on when the cell is off, off when it is on, so no current leaves the
+       sources in either state.
+     - Built in ``cells/candidate/dco_fine_bridge.sp``. The boundary reversal of M-8 is the
+       same with an ideal 0.9 V plate level and with four times the level's decoupling (fine
+       table bench, tt, I1 code 28, schematic), so the level's droop is not its cause.
+   * - M-7
+     - Sized on a six-code transient (0, 447, 448, 511, 512, 1023), the candidate with units of
+       6 tiles showed boundaries of +1.2 to +1.5 mean steps and a range of 6.9 fF at tt (I1
+       code 28), 1.17 times the present bank's 5.87 fF. Read from their neighbours' codes, the
+       same boundaries reverse: ``make fine-window`` on the candidate gave −7.7, −6.6 and −6.8
+       steps at tt, −6.0 to −5.1 at ss (code 42) and −14.0 to −13.3 at ff (code 20), 20-code
+       gains of −18.0 to +22.7% at tt, −13.4 to +15.4% at ss and −35.8 to +32.1% at ff, and a
+       two-code run of 447 and 448 alone also reverses (+0.11 fF). A code read right after a
+       jump from code 0 carries the jump's history.
+     - serious
+     - Size a bank only on codes read after their neighbours, as the fine window does.
+     - Fine table and fine window benches, schematic, outside CI. Open, listed as
+       ``fine_bank_linearity``.
+   * - M-8
+     - The forced-swing capacitance bench does not give the oscillator's fine range for the
+       candidate. With the candidate in the model bench's law runs at tt the fine range is 6.04,
+       7.20 and 7.91 MHz at I1 codes 8, 28 and 48 (k = 0.41), against 7.33, 9.79 and 12.64 MHz
+       (k = 0.81) for the present bank in the CI run of c0c8dc0, although the forced-swing
+       bench put the candidate's range at 1.1 times the present bank's; at ss it is 7.52,
+       8.52 and 8.93 MHz (k = 0.26). The trim then does not reach its gain: 36 of the model
+       bench's 72 cold starts end in calfail at I1 code 62 at tt (every N = 32 start) and 64 at
+       ss. The cause is not traced.
+     - serious
+     - Open: size the bank on the law runs of the oscillator, or find what the forced bench
+       leaves out (its 1.0 V common mode, its fixed 0.8 V swing).
+     - ``benches/with_candidate.sh cells/candidate/dco_fine_bridge.sp bash benches/model.sh``
+       at tt and ss (model fitted to schematic runs), outside CI. Open, listed as
+       ``fine_bank_linearity``.

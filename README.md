@@ -91,8 +91,10 @@ calibration review give their figures and the commit that holds them.
 The fine bank is the first one, with a varactor LSB. `benches/fine_window.sh` (`make
 fine-window`, outside CI) measures its boundaries and 20-code gains over the band-tracking
 window at each corner, and the fine-bank notes give the figures. A linear bank of MIM tiles with
-a bridged binary LSB is a candidate on the branch `fine-bridge` and is not merged; its boundary
-still moves with I1 and its range is too wide (design review N-1 to N-9, M-1 to M-5). The model
+a bridged binary LSB stands as a candidate in `cells/candidate/dco_fine_bridge.sp`, which no
+sign-off bench uses; `benches/with_candidate.sh` runs any bench with it in place of the cell. Its
+boundaries still reverse over the window and its fine range grows too little with I1 for the
+trim (design review N-1 to N-9, M-1 to M-8). The model
 bench prints `i1_margin_codes`, the worst cold start's distance in I1 codes from either end of
 codes 1 to 62.
 

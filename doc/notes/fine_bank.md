@@ -12,7 +12,8 @@ gives the present bank's figures over the band-tracking window and the attempts 
 |---|---|---|
 | `benches/fine_table.sh CORNER CODES_FILE` | the bank's tank-side capacitance at each code of a list, in one transient with the pair forced at the tank's frequency and amplitude, 40 cycles of settling and 8 of measurement a code | 33 s a code for the present bank, 21 s for the candidate |
 | `benches/fine_window.sh CORNER I1_CODE` (`make fine-window`) | 20 codes over the window 384 to 639: the three boundary steps in local mean steps and the 20-code gains against a quadratic law through the same points | about 11 CPU minutes a corner |
-| `benches/fine_cs.sh` (branch `fine-bridge`) | small-signal Cs between the sources at all 1024 codes, the pair left out | under a minute |
+| `benches/fine_cs.sh` (on a branch that was not kept) | small-signal Cs between the sources at all 1024 codes, the pair left out | under a minute |
+| `benches/with_candidate.sh FILE COMMAND` | any bench with a candidate cell in place of the cell of the same name | as the bench |
 
 None of them runs in CI, and no row reads them yet.
 
@@ -39,8 +40,8 @@ wide like the coarse bank's, with a switch of one minimum finger a tile, so that
 follow each other over the cap corners. The units are 16 tiles a side directly on the sources.
 The LSB is a binary array of 1 to 32 tiles behind a bridge (a single plate of about 24 µm a
 side), with a fixed part large against the array's swing so that the slope changes by about 10%
-inside a segment. The fixed 15 µm Cs shrinks to 8 µm. The candidate stands on the branch
-`fine-bridge` and is not merged.
+inside a segment. The fixed 15 µm Cs shrinks to 8 µm. The first candidate stood on a branch that was not kept; the version below stands in
+`cells/candidate/dco_fine_bridge.sp`.
 
 In small signal (fine_cs at tt) the LSB steps are 0.78 to 1.33 mean steps inside a segment, the
 largest at the carries of bits 4 and 5, and every boundary is 6.8 steps, set by the bridge's
@@ -89,3 +90,40 @@ As it stands (ideal gate resistors, fixed part to ground) the candidate gives at
 present bank (1.58 times, where the plan asks about 1.11), and a centre about 4.1 fF (7 MHz)
 below the present bank's at code 512 (fine table bench, codes 0, 511, 512 and 1023, schematic).
 Its fixed Cs must therefore grow again before the coarse presets and the trim can take it.
+
+## The candidate in `cells/candidate` (this release)
+
+The branch of the candidate above was not kept, so the bank was built again from these notes,
+with two changes:
+
+- **Off plates.** Each cell's plates are held when the cell is off by a small PMOS to a plate
+  level at half the supply (a 50 kΩ divider with 0.2 pF), gated by the cell's own gate, so no
+  current leaves the sources while the cell is on (design review M-6).
+- **Size.** Runs of six codes (0, 447, 448, 511, 512, 1023) at tt and I1 code 28 on the fine
+  table bench, schematic, over these variants:
+
+| units (tiles a side) | bridge, LSB fixed part, fixed Cs (µm a side) | range | value at code 512 | boundaries at 448 and 512 |
+|---|---|---|---|---|
+| present bank | | 5.87 fF | 50.21 fF | |
+| 16 | 24.24, 24.44, 8.13 | 10.85 fF | 57.29 fF | 6.4, 8.4 steps |
+| 16 | 24.24, 23.1, 10.7 | 9.65 fF | 59.32 fF | 0.3, 2.2 |
+| 8 | 19.9, 25.95, 8.13 | 7.93 fF | 50.00 fF | 0.8, 1.7 |
+| 6 | 18, 26.2, 8.13 | 6.86 fF | 46.56 fF | 1.2, 1.5 |
+| 6 | 18, 26.2, 10 | 5.99 fF | 49.65 fF | 0.9, 1.3 |
+
+The candidate takes units of 6 tiles with a fixed Cs of 9 µm, for about 1.1 times the present
+range. Two runs then showed that it is not ready:
+
+| run (schematic, outside CI) | result |
+|---|---|
+| `make fine-window` with the candidate, I1 codes 28, 42 and 20 | boundaries −7.7, −6.6, −6.8 steps at tt; −6.0, −5.1, −5.3 at ss; −14.0, −13.3, −13.6 at ff (reversals); 20-code gains −18.0 to +22.7% (tt), −13.4 to +15.4% (ss), −35.8 to +32.1% (ff) |
+| the model bench at tt and ss with the candidate | fine range 6.04, 7.20, 7.91 MHz at I1 codes 8, 28, 48 at tt (k = 0.41) and 7.52, 8.52, 8.93 MHz at ss (k = 0.26), against 7.33, 9.79, 12.64 MHz (k = 0.81) and 8.58, 10.73, 12.81 MHz for the present bank in the CI run of c0c8dc0; 36 of 72 cold starts at tt and 64 at ss end in calfail at I1 code 62 |
+
+The six-code run read code 447 right after a jump from code 0; read after its neighbours, or
+from its own operating point (a run of 447 and 448 alone), the same boundary reverses by about
+0.11 fF, so the sizing above is wrong by some 10 steps (design review M-7). With an ideal 0.9 V
+plate level, or with four times the level's decoupling, the reversal stays, so the level's
+droop is not its cause; with the PMOS holds taken to ground (plates left to float when off) it
+is about one step. The forced-swing bench does not foresee the oscillator's range either
+(M-8). Next for the bank: trace the history effect and the range's weak growth with I1 in the
+oscillator itself, size on codes read after their neighbours, then the corners and the loop.
