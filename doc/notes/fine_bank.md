@@ -125,5 +125,8 @@ from its own operating point (a run of 447 and 448 alone), the same boundary rev
 plate level, or with four times the level's decoupling, the reversal stays, so the level's
 droop is not its cause; with the PMOS holds taken to ground (plates left to float when off) it
 is about one step. The forced-swing bench does not foresee the oscillator's range either
-(M-8). Next for the bank: trace the history effect and the range's weak growth with I1 in the
+(M-8). One difference from the present bank, not yet run: the candidate puts about 0.4 pF from
+each source to ground (the bridge in series with the LSB's fixed part, and the cells switched to
+ground), where the present bank's Cs is differential alone, so the sources' common-mode swing at
+twice the tank frequency is held down, which may change how the pair's effect grows with I1. Next for the bank: trace the history effect and the range's weak growth with I1 in the
 oscillator itself, size on codes read after their neighbours, then the corners and the loop.
