@@ -1060,7 +1060,8 @@ Findings while building the linear fine bank
        bench put the candidate's range at 1.1 times the present bank's; at ss it is 7.52,
        8.52 and 8.93 MHz (k = 0.26). The trim then does not reach its gain: 36 of the model
        bench's 72 cold starts end in calfail at I1 code 62 at tt (every N = 32 start) and 64 at
-       ss. The cause is not traced.
+       ss. The cause is not traced. Both banks' law runs read a DCO still settling (code 512
+       read 2.3 to 9.3 MHz apart within a run at I1 code 8), so these are not settled figures.
      - serious
      - Open: size the bank on the law runs of the oscillator, or find what the forced bench
        leaves out (its 1.0 V common mode, its fixed 0.8 V swing).

@@ -130,3 +130,11 @@ each source to ground (the bridge in series with the LSB's fixed part, and the c
 ground), where the present bank's Cs is differential alone, so the sources' common-mode swing at
 twice the tank frequency is held down, which may change how the pair's effect grows with I1. Next for the bank: trace the history effect and the range's weak growth with I1 in the
 oscillator itself, size on codes read after their neighbours, then the corners and the loop.
+
+Both banks' law runs in this release read a DCO that is still settling, and the fit takes the
+drift as linear: at code 512 the repeated state reads 2.34 MHz (tt, I1 code 8) and 8.5 MHz (ss)
+below the first for the present bank in the CI run of c0c8dc0, and 2.9 and 9.3 MHz for the
+candidate, so the ranges of M-8 compare like with like but are not settled figures. A variant
+with the LSB's fixed parts in series between pa and pb (their middle node to ground through
+5 kΩ) made the model bench's fit fail at tt ("no fine-bank curvature gives a range of 5.73 MHz
+with this Kdco"), with its code-512 states 2.8 MHz apart at I1 code 8; it is not kept.
