@@ -57,7 +57,8 @@ xg13 bit9 u5 g13 vdd vss dco_fine_nand
 xg14 bit9 u6 g14 vdd vss dco_fine_nand
 xg15 bit9 u7 g15 vdd vss dco_fine_nand
 
-* upper units of 6 tiles a side (range about 1.1 times the first bank's at i1 code 28, tt), unit k
+* upper units of 6 tiles a side (range about 1.1 times the first bank's at i1 code 28, tt, on the
+* forced-swing fine table bench; the oscillator's law runs give less, see the notes), unit k
 * leaves cs once the upper code reaches k
 xunit1 sa sb g1 vpl vdd vss dco_fine_cell n=6
 xunit2 sa sb g2 vpl vdd vss dco_fine_cell n=6
@@ -76,7 +77,7 @@ xunit14 sa sb g14 vpl vdd vss dco_fine_cell n=6
 xunit15 sa sb g15 vpl vdd vss dco_fine_cell n=6
 
 * lower six bits: binary cells of 1 to 32 tiles behind a bridge, a set bit takes its cell out
-xbridgea sa pa sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ bridge: with xlsbfixeda it weighs the 63 lsb tiles as about 6, one unit, in differential and common mode alike
+xbridgea sa pa sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ bridge: with xlsbfixeda sized so the 63 lsb tiles weigh about one unit of 6 on six-code runs; read after their neighbours the boundaries reverse (notes)
 xbridgeb sb pb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ matches xbridgea
 xlsbfixeda pa vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 $ large against the array (about 0.1 pf), so the slope changes little inside a segment; to ground, so common mode and difference see the same bridge
 xlsbfixedb pb vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 $ matches xlsbfixeda
@@ -102,7 +103,7 @@ xtilea sa xa sky130_fd_pr__cap_mim_m3_1 w=1 l={1.15*n-0.15} $ n tiles in one str
 xtileb sb xb sky130_fd_pr__cap_mim_m3_1 w=1 l={1.15*n-0.15} $ matches xtilea
 xswa xa g vss vss sky130_fd_pr__nfet_01v8 w={0.84*n} l=0.15 nf={2*n} ad={0.2436*n} as={0.2436*n} pd={2.84*n} ps={2.84*n} $ two minimum fingers a tile to ground, so each side loads common mode and difference alike
 xswb xb g vss vss sky130_fd_pr__nfet_01v8 w={0.84*n} l=0.15 nf={2*n} ad={0.2436*n} as={0.2436*n} pd={2.84*n} ps={2.84*n} $ matches xswa
-xholda xa g vpl vdd sky130_fd_pr__pfet_01v8 w={0.42*max(1,floor(n/8))} l=0.15 nf={max(1,floor(n/8))} ad={0.1218*max(1,floor(n/8))} as={0.1218*max(1,floor(n/8))} pd={1.42*max(1,floor(n/8))} ps={1.42*max(1,floor(n/8))} $ holds an off plate at vpl, so the off switch never sees its drain below ground; off when the cell is on, so no current leaves the sources
+xholda xa g vpl vdd sky130_fd_pr__pfet_01v8 w={0.42*max(1,floor(n/8))} l=0.15 nf={max(1,floor(n/8))} ad={0.1218*max(1,floor(n/8))} as={0.1218*max(1,floor(n/8))} pd={1.42*max(1,floor(n/8))} ps={1.42*max(1,floor(n/8))} $ holds an off plate at vpl, to keep the off switch's drain above ground (the plate's swing is not measured yet); off when the cell is on, so no current leaves the sources
 xholdb xb g vpl vdd sky130_fd_pr__pfet_01v8 w={0.42*max(1,floor(n/8))} l=0.15 nf={max(1,floor(n/8))} ad={0.1218*max(1,floor(n/8))} as={0.1218*max(1,floor(n/8))} pd={1.42*max(1,floor(n/8))} ps={1.42*max(1,floor(n/8))} $ matches xholda
 xgate gate g vss sky130_fd_pr__res_xhigh_po_0p35 l={40/n} $ 300 kohm over n: the gate follows the channel's common mode, so the on switch does not load it
 .ends dco_fine_cell
