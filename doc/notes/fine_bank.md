@@ -3,8 +3,90 @@
 The fine bank of this release is the first one: 15 thermometer units of 4.2 µm MIM a side and a
 varactor LSB driven from an R-2R ladder, described in the DCO notes. It meets the fine-step row
 on average, but its upper-unit boundaries and the varactor's slope inside a segment move the
-loop gain with the lock code (design review C-2, C-9). A linear bank is not built yet. This note
-gives the present bank's figures over the band-tracking window and the attempts at a linear one.
+loop gain with the lock code, and at ff every boundary of the tracking window reverses (design
+review C-2, C-9, M-5, F-1). Its replacement, a thermometer array of identical MIM cells, is
+built on a branch that is kept in the repository's history but not in this release (below).
+
+## Bank of identical cells
+
+The new bank (`cells/dco_fine.sp` at commit BRANCH_HEAD) is 255 identical cells on an 8-bit
+code. A cell is one 1 × 1 µm MIM tile on each source of the degenerated pair and a floating
+minimum NMOS switch between the two plates, so only differential capacitance between the
+sources switches. The cells sit in 19 groups (binary groups of 1, 2, 4 and 8 cells on g0 to g3,
+fifteen groups of 16 on g4 to g18), and the logic decodes the code into the group inputs. A group
+of n cells has n tile instances a side, one n-finger switch with unshared diffusion, one n-finger
+inverter and one plate hold a side drawn for n cells' parasitic to the substrate. The fixed Cs
+is one MIM of 17.5 µm.
+
+The same commit carries the logic, the loop model, the DCO benches, the fit, the model bench and
+the loop bench on the 8-bit word, the `fine` mismatch bench, the model bench's code table, and
+the restored fixes of the calibration review (calibration notes). It is not merged, because
+its model bench has not yet run clean at every corner and its loop bench has not run (the list
+at the end of this section).
+
+### Figures so far
+
+Forced-swing table (`benches/fine_table.sh tt` at I1 code 28, codes 13 to 17 and 125 to 129 in
+one run, each read after its neighbour, fixed Cs 18.9 µm, schematic):
+
+| step | 13→14 | 14→15 | 15→16 | 16→17 | 125→126 | 126→127 | 127→128 | 128→129 |
+|---|---|---|---|---|---|---|---|---|
+| tank capacitance (aF) | 17.5 | 13.7 | 17.6 | 13.8 | 17.0 | 16.2 | 20.4 | 16.3 |
+
+Every step is positive. The 16-cell carry at 127→128 is 1.24 mean steps, and the lone cell of
+g0 weighs 0.8 to 0.95 of a cell inside a group. One cell at mid-code is about 27 kHz at 3.84 GHz,
+10 codes cost 175 CPU s.
+
+Model bench (`benches/model.sh`, fixed Cs 18.9 µm, schematic law runs and model):
+
+| figure | tt | ss |
+|---|---|---|
+| R at I1 codes 8, 28, 48 (MHz) | 4.69, 5.86, 7.23 | 5.14, 6.44, 7.62 |
+| k | 0.642 | 0.589 |
+| drift of the law runs (MHz) | 0.009 at most | 0.071 at most |
+| trimmed I1 code at N = 31 and 32 | 28, 47 | 44, 62 |
+| overlap at 3.72 and 3.84 GHz (%) | 71.1, 73.5 | 75.0, 71.8 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 32.3, 35.8 | 40.2, 35.8 |
+| bandwidth at the window's ends with the gain schedule (MHz) | 0.90 to 1.02 | 0.90 to 1.02 |
+| cold starts unlocked, of 512 | 1 | 136 |
+| I1 margin (codes) | 9 | 0 |
+| CPU and wall time of the bench (s) | 1380, 1245 | |
+
+The trim lands about 19 codes higher than on the first bank, and at ss the N = 32 starts run
+out of DAC, because the oscillator's step at the lock code is smaller than the forced table
+read for it (the same gap as M-8). At ff the fit stopped: "no fine-bank curvature gives a range
+of 5.22 MHz with this Kdco", since the bank's range there is shorter than its mid-code slope
+times 255, which the law u/(1 − κu) with κ ≥ 0 cannot give. FIXED_17
+
+`fine` bench (`benches/fine.sh`, tt, fixed Cs 15.5 µm and a hold on every plate, schematic):
+the smallest step over every code at I1 codes 1 and 62 was 15.43 kHz without mismatch, and
+15.99 and 13.36 kHz on seeds 1 and 2, with mean steps of 18.7 to 22.3 kHz at code 1 and 60.4 to
+70.9 kHz at code 62 (about 150 CPU s a sample). The 20 samples of the row were not run.
+
+Logic bench on the 8-bit word (parameter sets mapped from the 10-bit fits): 15 of 15 cases at tt
+and ff, 14 of 15 at ss, where the part at 0.7 G* ends at I1 code 62 in calfail as it did on the
+10-bit word. In the loop model's sweep of 512 cold starts on the same sets every start locked
+(worst 17.93, 19.04 and 17.95 µs at tt, ss and ff, model).
+
+### Design failures met
+
+- With its own switch, driver and holds on every cell, the bank made a law run cost 1,365 CPU s
+  and a point of the loop deck 215 ms (42 ms on the first bank). One switch and one driver a
+  group with a hold on every plate still ran over 770 CPU s a law run (stopped there), and one
+  hold a side a group brought it to 245 s: each of the kit's high-ohm poly resistors is a
+  nonlinear expression with four further elements, and the bank had 510 of them.
+- One minimum inverter for a whole group weighed its cells unequally (F-14). Each group's
+  inverter is n cells' worth.
+- Sized on the forced table for 27 kHz at tt and I1 code 28, the 18.9 µm fixed Cs put the trim
+  at I1 code 47 at tt and at the DAC's top at ss (above).
+
+### Left to do on the branch
+
+- The fit at ff, where the bank is shorter than its mid slope (a signed curvature, or the
+  straight-bank case of S-2).
+- The fixed Cs against the I1 margin at every corner, then the loop presets (bands at I1 code
+  28) from the model bench, and the six loop runs on the new bank.
+- The fine bench's 20 samples on the final cell, and the CI time of the whole configuration.
 
 ## Benches
 
