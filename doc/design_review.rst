@@ -1095,7 +1095,7 @@ from the cell measured before it was built into the bank.
        fine_monotonic cannot be met with it.
      - serious
      - A thermometer array of identical cells, one cell a code step.
-     - STATUS_F1
+     - Built on commit 8aa0c52, not in this release: 255 one-tile cells in 19 groups, no varactor and no bridge; the fine bench over 20 mismatch samples at tt gave a smallest step of 9.25 kHz (schematic). Open, listed as ``adpll:spec:fine_monotonic``.
    * - F-2
      - A bridge divides the differential weight of its array but not the common-mode load, and
        a cell with a node driven from the rails loads the sources' common mode at 2ω0: an array
@@ -1103,13 +1103,13 @@ from the cell measured before it was built into the bank.
      - serious
      - Only differential capacitance between the sources switches: a tile on each source, a
        floating switch between the plates, the plates held at the source level.
-     - STATUS_F2
+     - Built on commit 8aa0c52, not in this release; every step of the forced-swing table at tt and I1 code 28 positive (13.7 to 20.4 aF, schematic). Open with F-1.
    * - F-3
      - One w = 1, l = 0.18 varactor finger has σ(Cmax − Cmin) of about 55%, so about 2% of
        one-finger cells step backwards; a 1 × 1 µm MIM tile has σ 0.41%.
      - serious
      - MIM tiles only in the bank.
-     - STATUS_F3
+     - Built on commit 8aa0c52, not in this release (F-1). Open with F-1.
    * - F-4
      - The revert of the calibration review's fixes also took out the fixes that do not depend
        on the bank, and the release again ended 5 of 512 ff cold starts in calfail while
@@ -1117,43 +1117,43 @@ from the cell measured before it was built into the bank.
      - serious
      - The 38-stage TDC, the settled DCO, the settled law runs with their drift check, the DCO
        at I1 code 63 and the 512-start sweep are back; the loop bench keeps its presets.
-     - STATUS_F4
+     - Brought back in commit e7cfe32; on the first bank the loop at ss and N = 31 failed again (E-3), so they stand only on commit 8aa0c52, not in this release, where 512 of 512 cold starts lock at every corner (model bench on commit c53a563, model). Open, listed as ``amendment_review_a2``.
    * - F-5
      - The loop deck has 2,161 BSIM4 devices, 1,190 in the TDC, and a period costs about
        82 CPU s; the calibration pass cost 33 to 36 CPU minutes a run.
      - minor
      - The bank adds few devices (groups share their drivers where a run shows them equal);
        the pass stays outside CI until it fits its line.
-     - STATUS_F5
+     - One switch, driver and hold a side a group on commit 8aa0c52, not in this release; a law run about 250 CPU s, a loop run about 1,550 CPU s (E-1). Open with F-1.
    * - F-6
      - A one-tile cell moves the tank about as much as several first-bank codes, so at the old
        G* the trim would run to the bottom of the DAC and 1,023 cells would span over 35 MHz.
      - serious
      - An 8-bit word, the fixed Cs sized up and G*, Kp and Ki scaled with the step.
-     - STATUS_F6
+     - 8-bit word, G* 2.8 kHz/ps, Kp 57/8 and Ki 145/4096 on commit 8aa0c52, not in this release; fine step 28.8 to 43.3 kHz over corners (model bench on commit c53a563). Open with F-1.
    * - F-7
      - The gain measurement's ±256 codes leave an 8-bit bank and saturate the TDC above
        1.29 G*.
      - serious
      - A step of about ±2.5 MHz (about ±91 codes), the held code that far inside the bank.
-     - STATUS_F7
+     - Steps of +92 and −90 codes on commit 8aa0c52, not in this release; the logic bench's 15 cases pass at tt. Open with F-1.
    * - F-8
      - Scaled naively, the trim would land on I1 codes 0.7 to 20.7, below the 8-code margin.
      - serious
      - The cell and fixed Cs sized so that G* falls on about today's codes.
-     - STATUS_F8
+     - Fixed Cs 17.5 µm on commit 8aa0c52, not in this release: trim at I1 codes 18 to 46, I1 margin 14, 12 and 12 codes at tt, ss and ff (model bench on commit c53a563). Open with F-1.
    * - F-9
      - Identical cells are equal in Cs, not in frequency; over the central 60% the local gain
        runs −22% to +34% of mid-code.
      - serious
      - Kp and Ki scheduled on the code by (1 − κu)², Kp with 3 fractional bits or more.
-     - STATUS_F9
+     - Kp and Ki scheduled by (1 − κu)² on commit 8aa0c52, not in this release; bandwidth 0.89 to 1.12 MHz at the window's ends (model bench on commit c53a563). Open with F-1.
    * - F-10
      - One switch and driver a cell and a local decoder would add up to 1,800 devices to the
        loop deck.
      - serious
      - Groups of at most 16 cells, 19 group inputs, the decode in the logic.
-     - STATUS_F10
+     - 19 group inputs and the decode in the logic on commit 8aa0c52, not in this release. Open with F-1.
    * - F-11
      - A tile's σ was taken from the kit's other model copy (2.8%/√area).
      - minor
@@ -1169,11 +1169,55 @@ from the cell measured before it was built into the bank.
        step grows with I1.
      - serious
      - The Cs at the lock code about 1.35 times the first bank's.
-     - STATUS_F13
+     - Fixed Cs 17.5 µm (F-8). Open with F-1.
    * - F-14
      - One minimum inverter for a whole group made a cell in a group of 8 or 16 weigh 37 aF
        against 30 aF alone, and the carries 1.4 to 2.7 mean steps.
      - serious
      - A group is n cells' worth of driver, so every gate sees the same impedance; tables are
        read with each code after its neighbours.
-     - STATUS_F14
+     - A group's inverter is n cells' worth on commit 8aa0c52, not in this release; the 16-cell carry reads 1.24 mean steps and the lone cell 0.8 to 0.95 of a cell in a group (forced table, tt). Open, listed as ``fine_bank_linearity``.
+
+Findings while building the bank of identical cells
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - E-1
+     - With a switch, a driver and a hold on every cell the bank made a law run cost 1,365 CPU
+       s and a loop deck point 215 ms, against 42 ms on the first bank; with a hold on every
+       plate alone a law run still passed 770 CPU s, because each of the kit's high-ohm poly
+       resistors is a nonlinear expression with four further elements and the bank had 510.
+     - serious
+     - One hold a side a group, drawn for the group's parasitic to the substrate.
+     - Law runs of about 250 CPU s on commit c53a563. Fixed there.
+   * - E-2
+     - Sized on the forced-swing table for 27 kHz at tt and I1 code 28, a fixed Cs of 18.9 µm
+       put the trim at I1 codes 28 and 47 at tt and 44 and 62 at ss, where 136 of 512 cold
+       starts ended unlocked, and the fit at ff found no curvature for a range shorter than
+       the mid slope times 255.
+     - serious
+     - The fixed Cs sized on the model bench's law runs: 17.5 µm.
+     - Model bench at every corner on commit c53a563 (F-8). Fixed there.
+   * - E-3
+     - The restored calibration fixes on the first bank failed the loop bench at ss and
+       N = 31 from the presets (band 360, I1 code 28, lock code 450): drift −0.127 step a
+       period, not locked (commit 1839d62, schematic).
+     - serious
+     - The restored fixes land with the bank of identical cells only.
+     - Open with E-4.
+   * - E-4
+     - On the bank of identical cells the loop bench drifted −0.150 step a period at tt and
+       N = 31 and −0.129 and −0.131 at ss before the step, and did not hold lock, with model
+       agreement of 20.2, 15.6 and 15.5% (commit 8aa0c52, schematic). The drift has one sign
+       and about one size at both corners.
+     - serious
+     - Not found yet; the lock code that the fits give the held run is the first suspect.
+     - Loop bench at every corner and N. Open, listed as ``loop_at_trimmed_codes``.

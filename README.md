@@ -88,7 +88,12 @@ loop bench at the calibrated codes missed lock at ss and N = 31 beside a fine-ba
 CI did not finish the loop runs within their time-out (design review K-1, K-2). The notes on the
 calibration review give their figures and the commit that holds them.
 
-The fine bank is the first one, with a varactor LSB. `benches/fine_window.sh` (`make
+The fine bank is the first one, with a varactor LSB. Its replacement, a thermometer array of 255
+identical MIM cells with the logic, model and benches on its 8-bit word and the calibration
+review's restored fixes, stands on commit 8aa0c52 in this release's history, merged without its
+changes: its model bench meets every model row at tt, ss and ff and its fine bench meets
+fine_monotonic, but its loop bench drifts 0.13 to 0.15 TDC step a period before the step and
+does not hold lock (fine-bank notes, design review E-4). `benches/fine_window.sh` (`make
 fine-window`, outside CI) measures its boundaries and 20-code gains over the band-tracking
 window at each corner, and the fine-bank notes give the figures. A linear bank of MIM tiles with
 a bridged binary LSB stands as a candidate in `cells/candidate/dco_fine_bridge.sp`, which no

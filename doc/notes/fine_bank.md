@@ -9,7 +9,7 @@ built on a branch that is kept in the repository's history but not in this relea
 
 ## Bank of identical cells
 
-The new bank (`cells/dco_fine.sp` at commit BRANCH_HEAD) is 255 identical cells on an 8-bit
+The new bank (`cells/dco_fine.sp` at commit 8aa0c52) is 255 identical cells on an 8-bit
 code. A cell is one 1 × 1 µm MIM tile on each source of the degenerated pair and a floating
 minimum NMOS switch between the two plates, so only differential capacitance between the
 sources switches. The cells sit in 19 groups (binary groups of 1, 2, 4 and 8 cells on g0 to g3,
@@ -19,10 +19,10 @@ inverter and one plate hold a side drawn for n cells' parasitic to the substrate
 is one MIM of 17.5 µm.
 
 The same commit carries the logic, the loop model, the DCO benches, the fit, the model bench and
-the loop bench on the 8-bit word, the `fine` mismatch bench, the model bench's code table, and
-the restored fixes of the calibration review (calibration notes). It is not merged, because
-its model bench has not yet run clean at every corner and its loop bench has not run (the list
-at the end of this section).
+the loop bench on the 8-bit word, the `fine` mismatch bench, and the restored fixes of the
+calibration review (calibration notes). The model bench's code table stands on commit 9d6a777.
+Both are in the history of this release through a merge that takes none of their changes, and
+neither is released, because the loop bench does not yet hold lock on the new bank (below).
 
 ### Figures so far
 
@@ -56,7 +56,29 @@ The trim lands about 19 codes higher than on the first bank, and at ss the N = 3
 out of DAC, because the oscillator's step at the lock code is smaller than the forced table
 read for it (the same gap as M-8). At ff the fit stopped: "no fine-bank curvature gives a range
 of 5.22 MHz with this Kdco", since the bank's range there is shorter than its mid-code slope
-times 255, which the law u/(1 − κu) with κ ≥ 0 cannot give. FIXED_17
+times 255, which the law u/(1 − κu) with κ ≥ 0 cannot give. The fixed Cs was then sized on the
+law runs to 17.5 µm, and the model bench on commit c53a563 met every model row at every corner:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trimmed I1 code at N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 |
+| I1 margin of the worst of 512 cold starts (codes) | 14 | 12 | 12 |
+| cold starts locked, worst lock time (µs), retrims | 512, 17.68, 3 | 512, 19.04, 3 | 512, 19.72, 3 |
+| overlap at 3.72 and 3.84 GHz (%) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 |
+| bandwidth at the window's ends with the gain schedule (MHz) | 0.98 to 0.99 | 0.98 to 1.08 | 0.89 to 1.12 |
+| largest drift of a law run (MHz) | 0.015 | 0.076 | 0.066 |
+
+On the same cell the fine bench over 20 mismatch samples at tt gave a smallest step of 9.25 kHz
+(`signoff sim signoff/adpll.toml fine --corner tt --samples 20` on commit 8aa0c52), and the logic
+bench passed its 15 cases.
+
+The loop bench did not hold lock on the new bank. From the presets (I1 code 28, the bands that
+the model bench found there) it drifted −0.150 step a period at tt and N = 31, −0.129 and −0.131
+at ss for N = 31 and 32, so lock was not flagged, with model agreement of 20.2, 15.6 and 15.5%
+(`benches/loop.sh` on commit 8aa0c52, schematic, about 1,550 CPU s a run). All three drift the
+same way by about the same amount, which points at the lock code that the fits give the held
+run rather than at one corner; it is not traced.
 
 `fine` bench (`benches/fine.sh`, tt, fixed Cs 15.5 µm and a hold on every plate, schematic):
 the smallest step over every code at I1 codes 1 and 62 was 15.43 kHz without mismatch, and
@@ -82,11 +104,11 @@ and ff, 14 of 15 at ss, where the part at 0.7 G* ends at I1 code 62 in calfail a
 
 ### Left to do on the branch
 
-- The fit at ff, where the bank is shorter than its mid slope (a signed curvature, or the
-  straight-bank case of S-2).
-- The fixed Cs against the I1 margin at every corner, then the loop presets (bands at I1 code
-  28) from the model bench, and the six loop runs on the new bank.
-- The fine bench's 20 samples on the final cell, and the CI time of the whole configuration.
+- The fit at ff fails where the bank's range is shorter than its mid slope times 255 (a signed
+  curvature, or the straight-bank case of S-2); it did not occur with the 17.5 µm fixed Cs.
+- The loop's drift before the step on the new bank (above), then the six loop runs.
+- The code table of commit 9d6a777 at every corner within the model bench's time, and the CI
+  time of the whole configuration.
 
 ## Benches
 
