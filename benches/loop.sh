@@ -1,10 +1,15 @@
 #!/usr/bin/env bash
-# benches/loop.sh [--full] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
+# benches/loop.sh [--full] [--calibrate] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 full=0
-if [ "${1:-}" = "--full" ]; then full=1; shift; fi
+calibrate=0
+while [ "${1:-}" = "--full" ] || [ "${1:-}" = "--calibrate" ]; do
+  [ "$1" = "--full" ] && full=1
+  [ "$1" = "--calibrate" ] && calibrate=1
+  shift
+done
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 ndiv=${SIGNOFF_NDIV:-${2:-32}}
 dir=${SIGNOFF_DIR:-$root/build/run/loop-$corner-$ndiv}
@@ -31,10 +36,6 @@ cpu_now() {
     printf "%.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$dir/times.txt")
 }
 
-preset=$(awk -v c="$corner" -v n="$ndiv" '$1 == c && $2 == n { print $3, $4, $5 }' \
-  "$root/benches/loop_presets.txt")
-[ -n "$preset" ] || { echo "loop.sh: no preset for $corner N = $ndiv" >&2; exit 1; }
-read -r coarse fine_start i1_code <<< "$preset"
 vdd=$(awk -v c="$corner" '$1 == c { print $2 }' <<< "tt 1.8
 ss 1.71
 ff 1.89")
@@ -53,21 +54,69 @@ release_guess=$(calc "printf \"%.6e\", $release_edge + $release_delay")
 first_period=3
 test_period=4
 window=8
-if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=8; after=10; fi
+if [ "$full" = 1 ]; then step_period=200; after=190; else step_period=7; after=10; fi
 before=$((step_period - first_period))
 last_period=$((step_period + after - 1))
 
 cpu_now
 cpu_start=$cpu
+wall_start=$(date +%s)
 
-# fits: dco at two fine codes with the divider released as in the loop, and the tdc at two delays
+# band, I1 and starting fine code: with --calibrate those that the calibration ends on, from the
+# model bench's own block runs and calibration at this corner on this output's band, otherwise
+# the presets. The pass costs about 36 CPU minutes a run, which the six runs of CI cannot carry.
+if [ "$calibrate" = 1 ]; then
+  SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
+    || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
+  [ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
+    || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
+  coarse=$(figure "final_coarse_$ndiv" "$dir/model_bench.txt")
+  i1_code=$(figure "trimmed_i1_$ndiv" "$dir/model_bench.txt")
+  model_fine=$(figure "final_fine_$ndiv" "$dir/model_bench.txt")
+  coarse_step_mhz=$(figure fit_coarse_step_mhz "$dir/model_bench.txt")
+else
+  read -r coarse i1_code model_fine coarse_step_mhz <<< "$(awk -v c="$corner" -v n="$ndiv" \
+    '$1 == c && $2 == n { print $3, $4, $5, $6 }' "$root/benches/loop_presets.txt")"
+  [ -n "$coarse_step_mhz" ] || { echo "loop.sh: no preset for $corner N = $ndiv" >&2; exit 1; }
+fi
+echo "model_coarse = $coarse"
+echo "model_i1 = $i1_code"
+echo "model_fine = $model_fine"
+# fits stay 128 codes inside the bank
+fine_start=$(( model_fine < 128 ? 128 : model_fine > 895 ? 895 : model_fine ))
+
+# tdc step and the delay that reads 16, from the model bench's sweep of seven stop delays, which
+# the pass also makes
+if [ "$calibrate" = 1 ]; then
+  tdc_figures=$dir/model_bench.txt
+else
+  RUN_DIR=$dir/tdc "$root/benches/run.sh" benches/tdc_tb.sp "$corner" delay_ps=20 step_ps=41 points=7 \
+    > "$dir/tdc.txt"
+  [ "$(figure monotonic "$dir/tdc.txt")" = 1 ] || { echo "loop.sh: tdc not monotonic" >&2; exit 1; }
+  sed -n 's/^step_ps = /tdc_step_ps = /p; s/^offset_ps = /tdc_offset_ps = /p' "$dir/tdc.txt" > "$dir/tdc_figures.txt"
+  tdc_figures=$dir/tdc_figures.txt
+fi
+tdc_step=$(figure tdc_step_ps "$tdc_figures")
+setpoint_ps=$(figure tdc_offset_ps "$tdc_figures")
+echo "fit_tdc_step_ps = $tdc_step"
+echo "fit_setpoint_ps = $setpoint_ps"
+step_ps=$(calc "printf \"%.3f\", 10 * $tdc_step")
+cpu_now
+cpu_blocks=$(calc "print $cpu - $cpu_start")
+
+# fits: dco at two fine codes with the divider released as in the loop, side by side
 fine_low=$((fine_start - 128))
 fine_high=$((fine_start + 128))
 fit_stop=$(calc "printf \"%.6e\", $release_guess + 5e-9")
+fits=()
 for code in $fine_low $fine_high; do
   RUN_DIR=$dir/dco_$code "$root/benches/run.sh" benches/dco_fit_tb.sp "$corner" \
     coarse="$coarse" fine="$code" i1code="$i1_code" ndiv="$ndiv" release="$release_guess" \
-    stop="$fit_stop" > /dev/null
+    stop="$fit_stop" > /dev/null &
+  fits+=("$!")
+done
+for pid in "${fits[@]}"; do
+  wait "$pid" || { echo "loop.sh: a fit run failed at $corner" >&2; exit 1; }
 done
 fit_from=$(calc "printf \"%.6e\", $release_guess + 1e-9")
 for code in $fine_low $fine_high; do
@@ -86,31 +135,6 @@ fi
 if [ "$fine_fit" -lt 64 ] || [ "$fine_fit" -gt 960 ]; then
   echo "loop.sh: fine lock code $fine_fit outside the preset band at $corner" >&2; exit 1
 fi
-
-# two delays inside the thermometer's range at the corner: the slow reference buffer of ss moves
-# the count's zero about 30 ps later than at tt, where a delay of 100 ps reads 3
-read -r tdc_low tdc_high <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 100 250
-ss 175 325
-ff 100 250")"
-for delay in $tdc_low $tdc_high; do
-  RUN_DIR=$dir/tdc_$delay "$root/benches/run.sh" benches/tdc_tb.sp "$corner" \
-    delay_ps="$delay" > "$dir/tdc_$delay.txt"
-done
-count_low=$(figure count "$dir/tdc_$tdc_low.txt")
-count_high=$(figure count "$dir/tdc_$tdc_high.txt")
-delay_low=$(figure pin_delay_ps "$dir/tdc_$tdc_low.txt")
-delay_high=$(figure pin_delay_ps "$dir/tdc_$tdc_high.txt")
-for count in $count_low $count_high; do
-  if [ "$count" -lt 1 ] || [ "$count" -gt 30 ]; then
-    echo "loop.sh: tdc count $count at the end of the thermometer, so the fit would be wrong" >&2; exit 1
-  fi
-done
-read -r tdc_step setpoint_ps <<< "$(calc "a = $count_low; b = $count_high; if (b <= a) exit 1;
-  s = ($delay_high - $delay_low) / (b - a); printf \"%.4f %.4f\n\", s, $delay_low + (16 - a) * s")" \
-  || { echo "loop.sh: tdc count does not rise with delay" >&2; exit 1; }
-echo "fit_tdc_step_ps = $tdc_step"
-echo "fit_setpoint_ps = $setpoint_ps"
-step_ps=$(calc "printf \"%.3f\", 10 * $tdc_step")
 
 # release at the crest of the tank swing, a quarter cycle from either zero crossing, since the
 # first divider cell's latches take both; the tank before the release is interpolated to the fit code
@@ -177,7 +201,7 @@ stimulus() {
 }
 
 cpu_now
-cpu_fits=$(calc "print $cpu - $cpu_start")
+cpu_fits=$(calc "print $cpu - $cpu_start - $cpu_blocks")
 
 # held run: the loop's own netlist with the fine code held, to just past the first feedback edge
 held=$dir/held
@@ -206,16 +230,33 @@ read -r fb_held <<< "$(head -n 1 "$held/fb.edges")"
   --from "$release_held" --out "$held/refb.edges" > /dev/null
 read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
 cpu_now
-cpu_held=$(calc "print $cpu - $cpu_start - $cpu_fits")
+cpu_held=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits")
 echo "held_release_phase = $(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")"
 echo "held_freq_mhz = $(calc "printf \"%.4f\", $f_held / 1e6")"
 
-fine_lock=$(calc "printf \"%d\", $fine_fit + ($target_hz - $f_held) / $kdco + ($target_hz > $f_held ? 0.5 : -0.5)")
-# band tracking stays on in lock, so a code outside its window would move the band in the run
+lock_code() {
+  calc "c = $fine_fit + ($target_hz - $f_held - $1) / $kdco; printf \"%d\", c + (c > 0 ? 0.5 : -0.5)"
+}
+band_shift=0
+fine_lock=$(lock_code 0)
+# band tracking stays on in lock and moves the coarse code by one when the code leaves its
+# window, so a lock code outside it is run one band over, as the part itself would settle
+band_moved=0
+held_coarse=$coarse
+coarse_step=$(calc "print $coarse_step_mhz * 1e6")
+if [ "$fine_lock" -lt 384 ] || [ "$fine_lock" -gt 639 ]; then
+  band_moved=$(( fine_lock > 639 ? 1 : -1 ))
+  band_shift=$(calc "printf \"%.6e\", $band_moved * $coarse_step")
+  coarse=$((coarse + band_moved))
+  fine_lock=$(lock_code "$band_shift")
+fi
+echo "band_moved = $band_moved"
 if [ "$fine_lock" -lt 384 ] || [ "$fine_lock" -gt 639 ]; then
   echo "loop.sh: lock code $fine_lock outside the band-tracking window at $corner" >&2; exit 1
 fi
 echo "fine_lock = $fine_lock"
+echo "run_coarse = $coarse"
+echo "run_i1 = $i1_code"
 if [ "$fine_lock" -lt 0 ] || [ "$fine_lock" -gt 1023 ]; then
   echo "loop.sh: lock code $fine_lock is off the fine bank at $corner" >&2; exit 1
 fi
@@ -225,7 +266,7 @@ fi
 # new code gains by then
 shift_main=$(calc "printf \"%.6e\", $shift_held + $(crest_shift "$edge_held" "$dco_period" "$release_held")")
 refb_delay=$(calc "printf \"%.6e\", $refb_held - ($first_rise + $first_period * $period + $shift_held)")
-fb_main=$(calc "printf \"%.6e\", $fb_held * (1 - $kdco * ($fine_lock - $fine_fit) / $f_held)")
+fb_main=$(calc "printf \"%.6e\", $fb_held * (1 - ($kdco * ($fine_lock - $fine_fit) + $band_shift) / $f_held)")
 shift_after=$(calc "x = $fb_main - $setpoint_ps * 1e-12 - $refb_delay - ($first_rise + $first_period * $period + $shift_main);
   x -= $period * int(x / $period); if (x < 0) x += $period; printf \"%.6e\", x")
 
@@ -238,7 +279,7 @@ RUN_DIR=$tr "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
   periods="$(calc "print $stop / $period")" > /dev/null
 
 cpu_now
-cpu_main=$(calc "print $cpu - $cpu_start - $cpu_fits - $cpu_held")
+cpu_main=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits - $cpu_held")
 
 "$bin/measure" crossings --file "$tr/fine.wrdata" --vector 10 --level "$half" \
   --edge falling > "$tr/release.txt"
@@ -272,7 +313,8 @@ writes="$writes 5:$((fine_lock / 256)) 6:$i1_code 0:$n32_control"
 # constant over coarse codes (the tt slope of typical.params, taken 240 codes away from its
 # reference at ff, would turn the range's sign); in these runs the model ends within two codes of the preset
 law_args=(--set dco_range_coarse_slope=0)
-model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse"
+model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit"
+  --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step"
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")"
   --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
   --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")"
@@ -314,7 +356,8 @@ echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 
 # settling run: the model from the preset codes through acquisition, the step and lock
 "$bin/adpll_model" "$root/model/typical.params" "${law_args[@]}" \
-  --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" --set dco_coarse_ref="$coarse" \
+  --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" \
+  --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step" \
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")" \
   --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")" \
   --set ref_step_ps="$step_ps" \
@@ -343,11 +386,14 @@ echo "power_mw = $(figure power_mw "$tr/power.txt")"
 # cpu time of each part and of a transistor time point
 points=$(sed -n 's/^Transient timepoints *= *\([0-9]*\).*/\1/p' "$tr/run.log" | tail -n 1)
 cpu_now
+echo "cpu_block_runs_s = $cpu_blocks"
 echo "cpu_fits_s = $cpu_fits"
 echo "cpu_held_s = $cpu_held"
 echo "cpu_transistor_s = $cpu_main"
 echo "transistor_timepoints = $points"
-echo "cpu_model_and_measures_s = $(calc "print $cpu - $cpu_start - $cpu_fits - $cpu_held - $cpu_main")"
+echo "cpu_model_and_measures_s = $(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits - $cpu_held - $cpu_main")"
+echo "cpu_s = $(calc "print $cpu - $cpu_start")"
+echo "wall_s = $(( $(date +%s) - wall_start ))"
 echo "step_time_ms = $(calc "printf \"%.3f\", 1e3 * $cpu_main / $points")"
 
 locked=0

@@ -32,12 +32,20 @@ calc() {
   awk "BEGIN { printf \"%.12g\", $1 }"
 }
 
-# supply and the code of the 3.84 GHz band at each corner, from the DCO notes; the fit takes its
-# reference from the measured frequency, so the guess needs only to lie within a few bands
-read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 305
-ss 1.71 419
-ff 1.89 151")"
+# supply and the codes of the 3.84 and 3.72 GHz bands at each corner, from the DCO notes; the fit
+# takes its reference from the measured frequency, so a guess needs only to lie within a few bands
+read -r vdd guess guess_31 <<< "$(awk -v c="$corner" '$1 == c { print $2, $3, $4 }' <<< "tt 1.8 305 236
+ss 1.71 419 360
+ff 1.89 151 65")"
 [ -n "$guess" ] || { echo "model.sh: unknown corner $corner" >&2; exit 2; }
+
+# the loop bench runs this script first for its own output alone: law runs on that output's
+# band and the calibration, then it stops
+outputs="31 32"
+if [ -n "${LOOP_NDIV:-}" ]; then
+  outputs=$LOOP_NDIV
+  [ "$LOOP_NDIV" = 31 ] && guess=$guess_31
+fi
 vdd=${SIGNOFF_VDD:-$vdd}
 key() { sed -n "s/^$1 *= *\([^ #]*\).*/\1/p" "$params"; }
 ref_hz=$(key ref_freq_hz)
@@ -46,23 +54,32 @@ ki=$(key loop_ki)
 latency=$(key loop_latency_periods)
 
 # dco runs: one transient a list of coarse:fine states at one i1 code, 5 ns a state and the
-# last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle, and
-# the bias keeps drifting by tens of kHz a nanosecond long after start-up, so the law runs
-# end on their first state again and the fit removes the drift between the two.
+# last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle. The
+# first state lasts 40 ns, well past the tank's settling after start-up (within 0.1 MHz by
+# 25 ns at ss), and every run ends on its first state again. The fit removes the drift between
+# the two, and a drift above 0.1 MHz fails the bench, because the fit would rest on a moving tank.
+# After a swing of the whole fine bank the tank recovers by about 0.1 MHz over 10 ns at ss, and
+# a window of 1.5 ns reads the divider's load pattern at about 0.1 MHz, so the repeated states
+# are measured over 4.5 ns and the last one lasts 20 ns.
 max_step=5p
 i1_codes="8 28 48"
 i1_ref=28
 fine_ref=512
-startup_ns=6
+first_ns=40
 state_ns=5
+last_ns=20
 settle_ns=3.5
+repeat_window_ns=4.5
+drift_limit_mhz=0.1
 
 schedule() {
-  awk -v startup="$startup_ns" -v length_ns="$state_ns" -v settle="$settle_ns" -v states="$1" \
-    -v vdd="$vdd" 'BEGIN {
+  awk -v first="$first_ns" -v length_ns="$state_ns" -v last="$last_ns" -v settle="$settle_ns" \
+    -v repeat="$repeat_window_ns" -v states="$1" -v vdd="$vdd" 'BEGIN {
     n = split(states, list, " ")
     for (j = 1; j <= n; j++) { split(list[j], pair, ":"); coarse[j] = pair[1]; fine[j] = pair[2] }
-    for (j = 1; j <= n + 1; j++) begin[j] = (j == 1) ? 0 : startup + (j - 1) * length_ns
+    for (j = 1; j <= n; j++) begin[j] = (j == 1) ? 0 : first + (j - 2) * length_ns
+    begin[n + 1] = begin[n] + last
+    for (j = 1; j <= n; j++) from[j] = (j == 1 || j == n) ? begin[j + 1] - repeat : begin[j + 1] - length_ns + settle
     printf ".param stop_time=%gn window_from=%gn window_to=%gn\n", begin[n + 1], begin[2] - length_ns + settle, begin[2]
     for (b = 0; b < 19; b++) {
       name = (b < 9) ? "c" b : "f" (b - 9)
@@ -78,7 +95,7 @@ schedule() {
       print "r" name " s" name " " name " 100"
     }
     for (j = 1; j <= n; j++)
-      printf "* state %d %d %g %g\n", coarse[j], fine[j], (begin[j + 1] - length_ns + settle) * 1e-9, begin[j + 1] * 1e-9
+      printf "* state %d %d %g %g\n", coarse[j], fine[j], from[j] * 1e-9, begin[j + 1] * 1e-9
   }'
 }
 
@@ -88,7 +105,9 @@ launch() {
   local name=$1 deck=$2; shift 2
   mkdir -p "$dir/$name"
   while [ "${#pids[@]}" -ge "$parallel" ]; do settle_one; done
-  RUN_DIR=$dir/$name "$root/benches/run.sh" "$deck" "$corner" "$@" > "$dir/$name/figures.txt" 2> "$dir/$name/errors.txt" &
+  { TIMEFORMAT='%3U %3S'
+    time RUN_DIR=$dir/$name "$root/benches/run.sh" "$deck" "$corner" "$@" > "$dir/$name/figures.txt" 2> "$dir/$name/errors.txt"
+  } 2> "$dir/$name/cpu.txt" &
   pids+=("$!")
   names+=("$name")
 }
@@ -111,6 +130,22 @@ dco_run() {
   launch "$name" benches/dco_law_tb.sp i1code="$i1" ndiv="$ndiv" max_step="$max_step" trace_divider="$divider"
 }
 
+# drift between a run's first state and the same state at its end, and the run's cpu time
+dco_drift() {
+  local name=$1 first last drift
+  first=$(head -n 1 "$dir/$name/points.txt")
+  last=$(tail -n 1 "$dir/$name/points.txt")
+  [ "$(cut -d ' ' -f 1-3 <<< "$first")" = "$(cut -d ' ' -f 1-3 <<< "$last")" ] ||
+    { echo "model.sh: $name does not end on its first state" >&2; exit 1; }
+  drift=$(calc "($(cut -d ' ' -f 4 <<< "$last") - $(cut -d ' ' -f 4 <<< "$first")) / 1e6")
+  report "${name}_drift_mhz" "$drift"
+  echo "${name}_cpu_s = $(awk '{ print $1 + $2 }' "$dir/$name/cpu.txt")"
+  if awk -v d="$drift" -v limit="$drift_limit_mhz" 'BEGIN { exit !(d > limit || -d > limit) }'; then
+    echo "model.sh: $name drifted $drift MHz between its first and last states (limit $drift_limit_mhz)" >&2
+    failed=1
+  fi
+}
+
 # "coarse fine i1 frequency_hz time_s" for every state of a run
 dco_points() {
   local name=$1 i1=$2 coarse fine from to frequency
@@ -124,21 +159,33 @@ dco_points() {
 
 start=$(date +%s)
 
-# law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1
-low_band=$((guess - 70))
+# law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1 in
+# a run of its own: a jump of 70 coarse codes leaves the plates settling for longer than a state
+low_band=$(( guess >= 140 ? guess - 70 : guess + 70 ))
 for i1 in $i1_codes; do
-  states="$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023 $guess:512"
-  [ "$i1" = "$i1_ref" ] && states="$states $low_band:0 $low_band:512 $low_band:1023"
-  dco_run "law_i1_$i1" "$i1" 32 "$states" "$(( i1 == i1_ref ))"
+  dco_run "law_i1_$i1" "$i1" 32 "$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023 $guess:512" \
+    "$(( i1 == i1_ref ))"
 done
+dco_run law_band "$i1_ref" 32 "$low_band:512 $low_band:0 $low_band:1023 $low_band:512"
 # tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
 # met at a different phase of the step
 launch tdc benches/tdc_tb.sp delay_ps=20 step_ps=41 points=7
+# the dco at the largest i1 code, started from a small kick with the buffer and its load; the
+# loop bench needs only the law and the tdc
+[ -n "${LOOP_NDIV:-}" ] || launch dco63 benches/dco_start_tb.sp coarse="$guess" i1code=63
 settle_all
 echo "dco_max_step_ps = $(figure max_step_ps "$dir/law_i1_$i1_ref/figures.txt")"
 
 : > "$dir/points.txt"
-for i1 in $i1_codes; do dco_points "law_i1_$i1" "$i1" >> "$dir/points.txt"; done
+for i1 in $i1_codes; do
+  dco_points "law_i1_$i1" "$i1" > "$dir/law_i1_$i1/points.txt"
+  dco_drift "law_i1_$i1"
+  cat "$dir/law_i1_$i1/points.txt" >> "$dir/points.txt"
+done
+# the fit removes one drift a code, so the second band's repeated state is left out of it
+dco_points law_band "$i1_ref" > "$dir/law_band/points.txt"
+dco_drift law_band
+sed '$d' "$dir/law_band/points.txt" >> "$dir/points.txt"
 "$bin/dco_fit" "$dir/points.txt" --coarse-ref "$guess" --i1-ref "$i1_ref" --fine-ref "$fine_ref" \
   --params-out "$dir/law.params" > "$dir/fit.txt"
 cat "$dir/fit.txt"
@@ -146,6 +193,19 @@ law=()
 while read -r name _ value; do law+=(--set "$name=$value"); done < "$dir/law.params"
 divider_ps=$(figure input_to_fb_ps "$dir/law_i1_$i1_ref/figures.txt")
 echo "div_delay_ps = $divider_ps"
+
+# the architecture asks for a start within 10 ns and 0.6 V of differential amplitude
+if [ -z "${LOOP_NDIV:-}" ]; then
+  amplitude63=$(figure amplitude_v "$dir/dco63/figures.txt")
+  start63=$(figure start_ns "$dir/dco63/figures.txt")
+  report dco63_amplitude_v "$amplitude63"
+  report dco63_start_ns "$start63"
+  echo "dco63_cpu_s = $(awk '{ print $1 + $2 }' "$dir/dco63/cpu.txt")"
+  if ! awk -v a="$amplitude63" -v t="$start63" 'BEGIN { exit !(a >= 0.6 && t > 0 && t <= 10) }'; then
+    echo "model.sh: the dco at i1 code 63 did not start within 10 ns to 0.6 V ($start63 ns, $amplitude63 V)" >&2
+    failed=1
+  fi
+fi
 
 tdc_step=$(figure step_ps "$dir/tdc/figures.txt")
 tdc_offset=$(figure offset_ps "$dir/tdc/figures.txt")
@@ -202,7 +262,7 @@ cold_start() {
 
 # calibration from the band nearest each output
 declare -A trimmed band_code
-for ndiv in 31 32; do
+for ndiv in $outputs; do
   target=$(calc "$ndiv * $ref_hz")
   "$bin/dco_fit" law "$dir/law.params" --i1 "$i1_ref" --target "$target" > "$dir/band_$ndiv.txt"
   band_code[$ndiv]=$(figure band "$dir/band_$ndiv.txt")
@@ -212,7 +272,18 @@ for ndiv in 31 32; do
   echo "calibration_${ndiv}_calfail = $(figure calfail "$dir/calibration_$ndiv.txt")"
   echo "trimmed_i1_$ndiv = ${trimmed[$ndiv]}"
   echo "final_coarse_$ndiv = $(figure final_coarse "$dir/calibration_$ndiv.txt")"
+  echo "final_fine_$ndiv = $(figure final_fine "$dir/calibration_$ndiv.txt")"
 done
+
+cpu_wall() {
+  read -r -a stat < /proc/$$/stat
+  echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $(getconf CLK_TCK)")"
+  echo "wall_s = $(( $(date +%s) - start ))"
+}
+if [ -n "${LOOP_NDIV:-}" ]; then
+  cpu_wall
+  exit "$failed"
+fi
 
 # loop gain after trim at both ends of the band-tracking window
 for ndiv in 31 32; do
@@ -237,43 +308,79 @@ for what in bw_mhz peaking_db; do
   done
 done
 
-# dead oscillator
-cold_start 32 "${band_code[32]}" 0 "$dir/dead.txt" --set dco_dead=1
-report dead_calfail "$(figure calfail "$dir/dead.txt")"
-
-# cold starts: coarse codes across the bank, both n, targets across a coarse step, and the
-# divider's release phase alternated across them
-lock_times=()
-unlocked=0
-starts=0
-# codes the trim may use are 1 to 62, so the margin is the worst start's distance from either end
-i1_margin=62
+# dead oscillator and cold starts, side by side: every 32nd coarse code at both N, four divider
+# release counts and four target positions across a coarse step, as the logic bench's sweep
+sweep_dir=$dir/sweep
+rm -rf "$sweep_dir"
+mkdir -p "$sweep_dir"
+# the small-signal check is the same for every start and costs most of a run, so it is left out
+sweep_job() {
+  local ndiv=$1 start_code=$2 release=$3 offset=$4
+  local name=${ndiv}_${start_code}_${release}_$offset
+  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/cold_$name.txt" --no-small-signal \
+    --set div_release_cycles="$release"
+  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/dead_$name.txt" --no-small-signal \
+    --set div_release_cycles="$release" --set dco_dead=1
+}
+starts=()
 for ndiv in 31 32; do
-  for start_code in 0 64 128 192 256 320 384 448 511; do
-    for offset in 0 0.3 0.55 0.8; do
-      # two divider release counts, taken in turn
-      starts=$((starts + 1))
-      release=$(( starts % 2 == 0 ? 16 : 24 ))
-      out=$dir/cold_${ndiv}_${start_code}_$offset.txt
-      cold_start "$ndiv" "$start_code" "$offset" "$out" --set div_release_cycles="$release"
-      final_i1=$(figure final_i1 "$out")
-      (( final_i1 - 1 < i1_margin )) && i1_margin=$((final_i1 - 1))
-      (( 62 - final_i1 < i1_margin )) && i1_margin=$((62 - final_i1))
-      if [ "$(figure locked "$out")" = 1 ]; then
-        lock_times+=("$(figure lock_us "$out")")
-      else
-        # a start that never locks counts as the whole run, which fails the row and keeps the
-        # other figures of the corner readable
-        unlocked=$((unlocked + 1))
-        lock_times+=("$(calc "$run_periods / $ref_hz * 1e6")")
-        echo "cold start unlocked: N = $ndiv, coarse $start_code, offset $offset, release $release, calfail $(figure calfail "$out"), i1 $(figure final_i1 "$out")"
-      fi
+  for start_code in $(seq 0 32 511); do
+    for release in 14 19 24 30; do
+      for offset in 0 0.25 0.5 0.75; do starts+=("$ndiv $start_code $release $offset"); done
     done
   done
 done
+jobs_failed=0
+for entry in "${starts[@]}"; do
+  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || jobs_failed=1; done
+  sweep_job $entry &
+done
+while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
+[ "$jobs_failed" = 0 ] || { echo "model.sh: a cold start run failed" >&2; exit 1; }
+
+# a start that never locks counts as the whole run, which fails the row and keeps the other
+# figures of the corner readable
+run_us=$(calc "$run_periods / $ref_hz * 1e6")
+unlocked=0
+dead_missed=0
+worst_us=-1
+worst_retrims=nan
+# codes the trim may use are 1 to 62, so the margin is the worst start's distance from either end
+i1_margin=62
+for entry in "${starts[@]}"; do
+  read -r ndiv start_code release offset <<< "$entry"
+  name=${ndiv}_${start_code}_${release}_$offset
+  out=$sweep_dir/cold_$name.txt
+  retrims=$(figure retrims "$out")
+  lock_us=$(figure lock_us "$out")
+  final_i1=$(figure final_i1 "$out")
+  (( final_i1 - 1 < i1_margin )) && i1_margin=$((final_i1 - 1))
+  (( 62 - final_i1 < i1_margin )) && i1_margin=$((62 - final_i1))
+  if [ "$(figure locked "$out")" != 1 ] || ! [[ $lock_us =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
+    unlocked=$((unlocked + 1))
+    lock_us=$run_us
+    echo "cold start unlocked: N = $ndiv, coarse $start_code, release $release, offset $offset," \
+      "calfail $(figure calfail "$out") cause $(figure calfail_cause "$out"), i1 $(figure final_i1 "$out")"
+  fi
+  if awk -v a="$lock_us" -v b="$worst_us" 'BEGIN { exit !(a > b) }'; then
+    worst_us=$lock_us
+    worst_retrims=$retrims
+    worst_start="N = $ndiv, coarse $start_code, release $release, offset $offset"
+  fi
+  if [ "$(figure calfail "$sweep_dir/dead_$name.txt")" != 1 ]; then
+    dead_missed=$((dead_missed + 1))
+    echo "dead oscillator without calfail: N = $ndiv, coarse $start_code, release $release, offset $offset"
+  fi
+done
+echo "cold_starts = ${#starts[@]}"
 echo "cold_starts_unlocked = $unlocked"
 echo "i1_margin_codes = $i1_margin"
-report lock_us "$(sed -n 's/^lock_us = //p' <<< "$("$bin/measure" worst --largest --name lock_us "${lock_times[@]}")")"
+echo "worst_start = $worst_start"
+echo "worst_start_retrims = $worst_retrims"
+report lock_us "$worst_us"
+echo "dead_starts = ${#starts[@]}"
+echo "dead_starts_without_calfail = $dead_missed"
+report dead_calfail "$(( dead_missed == 0 ? 1 : 0 ))"
 
 # bands at the trimmed i1, the band holding each output and its neighbours, in an order that
 # keeps each overlap's two states adjacent, and the first state again for the drift
@@ -287,6 +394,7 @@ for ndiv in 31 32; do
   name=overlap_$ndiv
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
   dco_points "$name" "${trimmed[$ndiv]}" > "$dir/$name/points.txt"
+  dco_drift "$name"
   "$bin/dco_fit" overlap "$dir/$name/points.txt" --coarse "$band" --target "$(calc "$ndiv * $ref_hz")" \
     > "$dir/$name/overlap.txt"
   echo "band_$ndiv = $band"
@@ -321,9 +429,6 @@ for ndiv in 31 32; do
 done
 
 # cpu time of this script and every run it waited for
-read -r -a stat < /proc/$$/stat
-ticks=$(getconf CLK_TCK)
-echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $ticks")"
-echo "wall_s = $(( $(date +%s) - start ))"
+cpu_wall
 
 exit "$failed"

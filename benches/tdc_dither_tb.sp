@@ -38,7 +38,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bridge_gate
 
-xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd_tdc 0 tdc
+xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
++ q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 vdd_tdc 0 tdc
 xloadstart start vdd 0 bridge_gate
 
 * bridge gates on every output
@@ -74,11 +75,17 @@ xload28 q28 vdd 0 bridge_gate
 xload29 q29 vdd 0 bridge_gate
 xload30 q30 vdd 0 bridge_gate
 xload31 q31 vdd 0 bridge_gate
+xload32 q32 vdd 0 bridge_gate
+xload33 q33 vdd 0 bridge_gate
+xload34 q34 vdd 0 bridge_gate
+xload35 q35 vdd 0 bridge_gate
+xload36 q36 vdd 0 bridge_gate
+xload37 q37 vdd 0 bridge_gate
 
 .control
 let half = supply_voltage/2
-let start_tap = vector(256)
-let stop_tap = vector(32)
+let start_tap = vector(304)
+let stop_tap = vector(38)
 let start_pin = vector(8)
 
 * tap arrival times at each dither code
@@ -94,10 +101,10 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran out_rise when v(start)=half rise=1
   let start_pin[$code] = out_rise - pin_rise
   let k = 0
-  while k < 32
+  while k < 38
     let tap = k + 1
     meas tran arrival when v(xtdc.s$&tap)=half rise=1 from=$&pin_rise
-    let start_tap[32*$code + k] = arrival
+    let start_tap[38*$code + k] = arrival
     if $code = 0
       meas tran arrival when v(xtdc.t$&tap)=half rise=1 from=$&pin_rise
       let stop_tap[k] = arrival
@@ -108,24 +115,24 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * thresholds in stop delay, up to one constant that the flop adds to all of them
-let threshold = vector(256)
+let threshold = vector(304)
 let d = 0
 while d < 8
   let k = 0
-  while k < 32
-    let threshold[32*d + k] = start_tap[32*d + k] - stop_tap[k]
+  while k < 38
+    let threshold[38*d + k] = start_tap[38*d + k] - stop_tap[k]
     let k = k + 1
   end
   let d = d + 1
 end
-let step = (threshold[31] - threshold[0])/31
+let step = (threshold[37] - threshold[0])/37
 
-* widest gap above any threshold between codes 1 and 30
+* widest gap above any threshold between codes 1 and 36
 let low = threshold[1]
-let high = threshold[30]
+let high = threshold[36]
 let gap_max = 0
 let i = 0
-while i < 256
+while i < 304
   let x = threshold[i]
   if (x ge low) & (x lt high)
     let above = threshold - x
@@ -140,7 +147,7 @@ end
 let shift = vector(8)
 let d = 0
 while d < 8
-  let shift[d] = mean(start_tap[32*d, 32*d + 31] - start_tap[0, 31])/step
+  let shift[d] = mean(start_tap[38*d, 38*d + 37] - start_tap[0, 37])/step
   let d = d + 1
 end
 let step_ps = step*1e12

@@ -40,7 +40,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bridge_gate
 
-xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd_tdc 0 tdc
+xtdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
++ q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 vdd_tdc 0 tdc
 
 * bridge gates on every output
 xload0 q0 vdd 0 bridge_gate
@@ -75,9 +76,15 @@ xload28 q28 vdd 0 bridge_gate
 xload29 q29 vdd 0 bridge_gate
 xload30 q30 vdd 0 bridge_gate
 xload31 q31 vdd 0 bridge_gate
+xload32 q32 vdd 0 bridge_gate
+xload33 q33 vdd 0 bridge_gate
+xload34 q34 vdd 0 bridge_gate
+xload35 q35 vdd 0 bridge_gate
+xload36 q36 vdd 0 bridge_gate
+xload37 q37 vdd 0 bridge_gate
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(start) v(stop) v(xtdc.set) i(vtdc)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(start) v(stop) v(xtdc.set) i(vtdc)
 tran $&period_value $&stop_time 0 $&max_step
 let half = supply_voltage/2
 
@@ -98,11 +105,11 @@ echo "reset_end_ps = $&reset_end"
 echo "power_mw = $&tdc_power"
 
 * thermometer count once a period
-linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37)
 set samples = $curplot
 let count = 0*v(q0)
 let i = 0
-while i < 32
+while i < 38
   let count = count + (v(q$&i) gt supply_voltage/2)
   let i = i + 1
 end
@@ -111,11 +118,11 @@ let count_last = count[last]
 echo "count = $&count_last"
 
 * settling of the last flop, which the stop edge reaches last
-let single = (step_value eq 0) * (count_last lt 31.5)
+let single = (step_value eq 0) * (count_last lt 37.5)
 if single > 0
   setplot tran1
-  meas tran q31_fall when v(q31)=half fall=1 td=$&start_rise
-  let settle = (q31_fall - start_rise)*1e9
+  meas tran last_fall when v(q37)=half fall=1 td=$&start_rise
+  let settle = (last_fall - start_rise)*1e9
   echo "settle_ns = $&settle"
   setplot $samples
 end
@@ -124,7 +131,7 @@ if step_value > 0
   let n = points_value
   let delay = tran1.pin_delay + step_value*vector(n)
   let code = count[1,n]
-  let inside = (code gt 0.5) * (code lt 31.5)
+  let inside = (code gt 0.5) * (code lt 37.5)
   let m = mean(inside)*n
   let sx = mean(inside*delay)*n
   let sy = mean(inside*code)*n
@@ -147,6 +154,8 @@ if step_value > 0
     let c = c + 1
   end
   echo "step_ps = $&step"
+  let span = 37*step
+  echo "span_ps = $&span"
   echo "offset_ps = $&offset"
   echo "monotonic = $&monotonic"
   echo "dnl_max_lsb = $&dnl_max"

@@ -78,8 +78,8 @@ xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ matches xbiasa
 xcapa0 ta xa sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ 32-tile strip
 xcapb0 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa0
 xswitch xa gate xb vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=3.898 as=3.898 pd=45.44 ps=45.44 $ 32 lsb fingers with unshared diffusion, so the junctions scale with the weight
-xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ 90 kohm, short for a small end capacitance
-xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ matches xbiasa
+xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.8 $ 36 kohm: the plate settles with bits 6 to 8 after start-up and a code change
+xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.8 $ matches xbiasa
 .ends dco_coarse_bit5
 
 .subckt dco_coarse_bit6 ta tb gate vss
@@ -88,8 +88,8 @@ xcapa1 ta xa sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ repeats xcapa0
 xcapb0 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa0
 xcapb1 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa1
 xswitch xa gate xb vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=64 ad=7.795 as=7.795 pd=90.88 ps=90.88 $ 64 lsb fingers with unshared diffusion, so the junctions scale with the weight
-xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ 44 kohm: about 6.5 ns with the plate's 147 ff of mim, settled well before the divider's release
-xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ matches xbiasa
+xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4 $ 18 kohm with the plate's 147 ff of mim, a fifth of the 25 ns to the loop's first reading at ss
+xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4 $ matches xbiasa
 .ends dco_coarse_bit6
 
 .subckt dco_coarse_bit7 ta tb gate vss
@@ -102,8 +102,8 @@ xcapb1 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa1
 xcapb2 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa2
 xcapb3 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa3
 xswitch xa gate xb vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=128 ad=15.59 as=15.59 pd=181.8 ps=181.8 $ 128 lsb fingers with unshared diffusion, so the junctions scale with the weight
-xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ 22 kohm: about 6.5 ns with the plate's 293 ff of mim
-xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ matches xbiasa
+xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ 9 kohm with the plate's 293 ff of mim
+xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.2 $ matches xbiasa
 .ends dco_coarse_bit7
 
 .subckt dco_coarse_bit8 ta tb gate vss
@@ -124,6 +124,6 @@ xcapb5 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa5
 xcapb6 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa6
 xcapb7 tb xb sky130_fd_pr__cap_mim_m3_1 w=1 l=36.65 $ matches xcapa7
 xswitch xa gate xb vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=256 ad=31.18 as=31.18 pd=363.5 ps=363.5 $ 256 lsb fingers with unshared diffusion, so the junctions scale with the weight
-xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5 $ 11 kohm: about 6.5 ns with the plate's 586 ff of mim; an open bit's plates cost an estimated 3% of the tank's loss
-xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.5 $ matches xbiasa
+xbiasa xa vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.6 $ 4.5 kohm with the plate's 586 ff of mim; an open bit's plates load the tank like about 9 kohm differential
+xbiasb xb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.6 $ matches xbiasa
 .ends dco_coarse_bit8

@@ -81,11 +81,15 @@ xp2 y b x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps
 .ends tdc_reset_nor
 
 .subckt tdc_set_buf a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fans out to 32 flops
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fans out to 38 flops
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2x n
 .ends tdc_set_buf
 
-.subckt tdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss
+.subckt tdc start stop
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
++ q32 q33 q34 q35 q36 q37
++ vdd vss
 * inputs
 xstart_in start start_b vdd vss tdc_inv
 xstop_in stop stop_b vdd vss tdc_inv
@@ -138,6 +142,12 @@ xstart28 s28 s29 vdd vss tdc_start_stage
 xstart29 s29 s30 vdd vss tdc_start_stage
 xstart30 s30 s31 vdd vss tdc_start_stage
 xstart31 s31 s32 vdd vss tdc_start_stage
+xstart32 s32 s33 vdd vss tdc_start_stage
+xstart33 s33 s34 vdd vss tdc_start_stage
+xstart34 s34 s35 vdd vss tdc_start_stage
+xstart35 s35 s36 vdd vss tdc_start_stage
+xstart36 s36 s37 vdd vss tdc_start_stage
+xstart37 s37 s38 vdd vss tdc_start_stage
 xstop0 t0 t1 vdd vss tdc_stop_stage
 xstop1 t1 t2 vdd vss tdc_stop_stage
 xstop2 t2 t3 vdd vss tdc_stop_stage
@@ -170,9 +180,15 @@ xstop28 t28 t29 vdd vss tdc_stop_stage
 xstop29 t29 t30 vdd vss tdc_stop_stage
 xstop30 t30 t31 vdd vss tdc_stop_stage
 xstop31 t31 t32 vdd vss tdc_stop_stage
+xstop32 t32 t33 vdd vss tdc_stop_stage
+xstop33 t33 t34 vdd vss tdc_stop_stage
+xstop34 t34 t35 vdd vss tdc_stop_stage
+xstop35 t35 t36 vdd vss tdc_stop_stage
+xstop36 t36 t37 vdd vss tdc_stop_stage
+xstop37 t37 t38 vdd vss tdc_stop_stage
 * spare stages give the last taps the same load as the others
-xstart_end s32 s33 vdd vss tdc_start_stage
-xstop_end t32 t33 vdd vss tdc_stop_stage
+xstart_end s38 s39 vdd vss tdc_start_stage
+xstop_end t38 t39 vdd vss tdc_stop_stage
 
 * sampling flops
 xflop0 s1 t1 set setb q0 vdd vss tdc_flop
@@ -207,4 +223,10 @@ xflop28 s29 t29 set setb q28 vdd vss tdc_flop
 xflop29 s30 t30 set setb q29 vdd vss tdc_flop
 xflop30 s31 t31 set setb q30 vdd vss tdc_flop
 xflop31 s32 t32 set setb q31 vdd vss tdc_flop
+xflop32 s33 t33 set setb q32 vdd vss tdc_flop
+xflop33 s34 t34 set setb q33 vdd vss tdc_flop
+xflop34 s35 t35 set setb q34 vdd vss tdc_flop
+xflop35 s36 t36 set setb q35 vdd vss tdc_flop
+xflop36 s37 t37 set setb q36 vdd vss tdc_flop
+xflop37 s38 t38 set setb q37 vdd vss tdc_flop
 .ends tdc

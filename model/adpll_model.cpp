@@ -15,7 +15,7 @@ using namespace fantail;
 namespace {
 
 const char* usage =
-    "usage: adpll_model PARAMS [--trace FILE] [--step-out FILE] [--set KEY=VALUE]...\n"
+    "usage: adpll_model PARAMS [--trace FILE] [--step-out FILE] [--no-small-signal] [--set KEY=VALUE]...\n"
     "       adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]\n";
 
 struct UsageError : std::runtime_error {
@@ -74,6 +74,49 @@ LoopSettings settings_from(const Params& params) {
     settings.write_delay_periods = params.integer("write_delay_periods");
     return settings;
 }
+
+// Reads the result register over a run's last periods: the control register first, then page 1
+// and the result, and the control register back as it was, so the divider setting never moves.
+// Only a run without writes after lock takes it, so no write of the run's own falls on page 1.
+class ResultReader {
+public:
+    explicit ResultReader(long run_periods) : first_(run_periods - 6) {}
+
+    void step(BenchPort& port) {
+        switch (port.period - first_) {
+        case 0:
+            port.addr = control_register;
+            port.we = false;
+            break;
+        case 1:
+            control_ = port.rdata;
+            port.addr = control_register;
+            port.wdata = control_ | page_bit;
+            port.we = true;
+            break;
+        case 2:
+            port.addr = result_register;
+            port.we = false;
+            break;
+        case 3:
+            result_ = static_cast<int>(port.rdata);
+            port.addr = control_register;
+            port.wdata = control_;
+            port.we = true;
+            break;
+        default:
+            break;
+        }
+    }
+
+    int result() const { return result_; }
+
+private:
+    static constexpr unsigned control_register = 0, result_register = 9, page_bit = 0x80;
+    long first_;
+    unsigned control_ = 0;
+    int result_ = -1;
+};
 
 void write_trace(const std::string& path, const LoopRun& run) {
     std::ofstream out(path);
@@ -177,13 +220,16 @@ void report_step(const LoopRun& run, const LoopSettings& settings, const Params&
 }
 
 int run_model(const std::string& path, const std::vector<std::string>& sets,
-              const std::string& trace, const std::string& step_out) {
+              const std::string& trace, const std::string& step_out, bool small_signal) {
     Params params(numeric_keys, text_keys);
     params.load(path);
     for (const std::string& assignment : sets) params.set(assignment, "--set");
     params.require_all();
 
     LoopSettings settings = settings_from(params);
+    ResultReader reader(settings.run_periods);
+    if (settings.writes_after_lock.empty())
+        settings.on_rise = [&reader](BenchPort& port) { reader.step(port); };
     LoopRun run = simulate(settings);
     if (!trace.empty()) write_trace(trace, run);
 
@@ -211,6 +257,8 @@ int run_model(const std::string& path, const std::vector<std::string>& sets,
     print("final_fine", run.periods.back().fine);
     print("final_i1", run.periods.back().i1);
     print("final_freq_mhz", run.final_frequency * 1e-6);
+    print("retrims", reader.result() < 0 ? NAN : reader.result() & 3);
+    print("calfail_cause", reader.result() < 0 ? NAN : reader.result() >> 4);
 
     // self-test
     const CountWindow* window = nullptr;
@@ -226,6 +274,7 @@ int run_model(const std::string& path, const std::vector<std::string>& sets,
     }
 
     if (stepped) report_step(run, settings, params, step_out);
+    if (!small_signal) return 0;
 
     // small-signal check
     double gain = settings.dco.kdco / settings.tdc.step;
@@ -273,8 +322,13 @@ int main(int argc, char** argv) {
 
         std::string path, trace, step_out;
         std::vector<std::string> sets;
+        bool small_signal = true;
         for (std::size_t i = 0; i < words.size(); ++i) {
             const std::string& word = words[i];
+            if (word == "--no-small-signal") {
+                small_signal = false;
+                continue;
+            }
             if (word.rfind("--", 0) != 0) {
                 if (!path.empty()) throw UsageError("more than one parameter file");
                 path = word;
@@ -288,7 +342,7 @@ int main(int argc, char** argv) {
             else throw UsageError("unknown option " + word);
         }
         if (path.empty()) throw UsageError("no parameter file");
-        return run_model(path, sets, trace, step_out);
+        return run_model(path, sets, trace, step_out, small_signal);
     } catch (const UsageError& error) {
         std::fprintf(stderr, "adpll_model: %s\n%s", error.what(), usage);
         return 2;

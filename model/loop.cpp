@@ -209,7 +209,7 @@ void Simulation::capture(long period, double time) {
             (std::isnan(nearest) || std::fabs(edge - reference) < std::fabs(nearest)))
             nearest = edge - reference;
     }
-    std::uint32_t word = tdc_word(settings_.tdc, delay);
+    std::uint64_t word = tdc_word(settings_.tdc, delay);
 
     logic_->tdc_q = word;
     logic_->clk_ref = 0;

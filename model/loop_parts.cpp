@@ -155,14 +155,14 @@ int divider_modulus(unsigned p, unsigned ext) {
     return modulus;
 }
 
-std::uint32_t tdc_word(const TdcSettings& settings, double delay) {
-    std::uint32_t word = 0;
+std::uint64_t tdc_word(const TdcSettings& settings, double delay) {
+    std::uint64_t word = 0;
     for (int i = 0; i < tdc_stages; ++i)
-        if (delay - settings.offset > (i + 0.5) * settings.step) word |= 1u << i;
+        if (delay - settings.offset > (i + 0.5) * settings.step) word |= std::uint64_t{1} << i;
     return word;
 }
 
-int ones(std::uint32_t word) {
+int ones(std::uint64_t word) {
     int count = 0;
     for (; word; word &= word - 1) ++count;
     return count;

@@ -69,12 +69,13 @@ struct TdcSettings {
     double offset;
 };
 
-constexpr int tdc_stages = 32;
+constexpr int tdc_stages = 38;
+constexpr std::uint64_t tdc_full = (std::uint64_t{1} << tdc_stages) - 1;
 
 // thermometer word for a stop edge delay after the start edge; an absent stop edge
 // (infinite delay) reads all ones
-std::uint32_t tdc_word(const TdcSettings& settings, double delay);
-int ones(std::uint32_t word);
+std::uint64_t tdc_word(const TdcSettings& settings, double delay);
+int ones(std::uint64_t word);
 
 class RippleCounter {
 public:

@@ -12,8 +12,8 @@ module adpll_cosim #(
   parameter logic [7:0] PRESET_KI     = 8'd102,
   parameter logic       PRESET_LOCKED = 1'b0
 ) (
-  input  logic [46+13:0] din,
-  output logic [50:0]    dout
+  input  logic [65:0] din,
+  output logic [50:0] dout
 );
 
   adpll_ctrl #(
@@ -25,11 +25,11 @@ module adpll_cosim #(
     .clk_ref (din[0]),
     .rst_n   (din[1]),
     .fb      (din[2]),
-    .tdc_q   (din[34:3]),
-    .count   (din[46:35]),
-    .addr    (din[50:47]),
-    .wdata   (din[58:51]),
-    .we      (din[59]),
+    .tdc_q   (din[40:3]),
+    .count   (din[52:41]),
+    .addr    (din[56:53]),
+    .wdata   (din[64:57]),
+    .we      (din[65]),
     .dither  (dout[50:48]),
     .rdata   (dout[47:40]),
     .calfail (dout[39]),

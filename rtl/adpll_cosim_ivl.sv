@@ -1,6 +1,6 @@
 `timescale 1ps/1ps
 
-// ivlng keeps each port in one 32-bit word, so the vectors of adpll_cosim are split in two.
+// ivlng keeps each port in one 32-bit word, so the vectors of adpll_cosim are split into words.
 // Ports are taken in declaration order with the msb first, so the node lists match adpll_cosim.
 module adpll_cosim_ivl #(
   parameter logic [8:0] PRESET_COARSE = 9'd256,
@@ -14,7 +14,8 @@ module adpll_cosim_ivl #(
   parameter logic [7:0] PRESET_KI     = 8'd102,
   parameter logic       PRESET_LOCKED = 1'b0
 ) (
-  input  logic [59:32] din_high,
+  input  logic [65:64] din_top,
+  input  logic [63:32] din_high,
   input  logic [31:0]  din_low,
   output logic [50:32] dout_high,
   output logic [31:0]  dout_low
@@ -26,7 +27,7 @@ module adpll_cosim_ivl #(
     .PRESET_WAIT(PRESET_WAIT), .PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI),
     .PRESET_LOCKED(PRESET_LOCKED)
   ) cosim (
-    .din  ({din_high, din_low}),
+    .din  ({din_top, din_high, din_low}),
     .dout ({dout_high, dout_low})
   );
 

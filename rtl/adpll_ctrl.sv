@@ -14,7 +14,7 @@ module adpll_ctrl #(
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
-  input  logic [31:0] tdc_q,
+  input  logic [37:0] tdc_q,
   input  logic        fb,
   input  logic [11:0] count,
   input  logic [3:0]  addr,

@@ -85,9 +85,11 @@ module adpll_sequencer #(
   localparam int MEASURE_TRIES = 3;
   localparam int TRACK_WAIT    = 16;
 
-  // Fine offset while slipping, about 1 MHz, so that the edge creeps across a tdc span shorter
-  // than a dco period instead of stepping over it on every slip. Its sign turns from the 32nd slip,
-  // because a dco that runs low by the creep would otherwise hold the edge still.
+  // Fine offset while slipping, about 1 MHz. The tdc span covers a dco period and two steps, so a
+  // slip lands without it; it stays as a fallback for a drift over the three periods between slip
+  // decisions that carries the edge past the span.
+  // Its sign turns from the 32nd slip, because a dco that runs low by the creep would otherwise
+  // hold the edge still.
   localparam logic signed [9:0] CREEP = 10'sd100;
 
   // The gain is measured, and tracked in lock, with the code in the central quarter, where the

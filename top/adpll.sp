@@ -19,7 +19,7 @@ xcount o1 cnt_en cnt_clr count0 count1 count2 count3 count4 count5 count6 count7
 xref ref dith0 dith1 dith2 refb vdd vss ref_buf
 xtdc refb fb
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24
-+ q25 q26 q27 q28 q29 q30 q31
++ q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37
 + vdd vss tdc
 
 * long nets to the logic
@@ -29,20 +29,23 @@ cwfb fb vss 20f $ wire estimate
 * logic boundary: the controller runs in d_cosim, model adpll_logic from the bench
 atologic [we
 + wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 addr3 addr2 addr1 addr0 count11
-+ count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 q31 q30 q29
++ count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 q37 q36 q35
++ q34 q33 q32 q31 q30 q29
 + q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5
 + q4 q3 q2 q1 q0 fb rst_n refb
 + ] [
 + we_d wdata_d7 wdata_d6 wdata_d5 wdata_d4 wdata_d3 wdata_d2 wdata_d1 wdata_d0 addr_d3
 + addr_d2 addr_d1 addr_d0 count_d11 count_d10 count_d9 count_d8 count_d7 count_d6 count_d5
-+ count_d4 count_d3 count_d2 count_d1 count_d0 q_d31 q_d30 q_d29 q_d28 q_d27 q_d26 q_d25
++ count_d4 count_d3 count_d2 count_d1 count_d0 q_d37 q_d36 q_d35 q_d34 q_d33 q_d32
++ q_d31 q_d30 q_d29 q_d28 q_d27 q_d26 q_d25
 + q_d24 q_d23 q_d22 q_d21 q_d20 q_d19 q_d18 q_d17 q_d16 q_d15 q_d14 q_d13 q_d12 q_d11 q_d10
 + q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 fb_d rst_n_d ref_d
 + ] adpll_to_logic
 alogic [
 + we_d wdata_d7 wdata_d6 wdata_d5 wdata_d4 wdata_d3 wdata_d2 wdata_d1 wdata_d0 addr_d3
 + addr_d2 addr_d1 addr_d0 count_d11 count_d10 count_d9 count_d8 count_d7 count_d6 count_d5
-+ count_d4 count_d3 count_d2 count_d1 count_d0 q_d31 q_d30 q_d29 q_d28
++ count_d4 count_d3 count_d2 count_d1 count_d0 q_d37 q_d36 q_d35 q_d34 q_d33 q_d32
++ q_d31 q_d30 q_d29 q_d28
 + q_d27 q_d26 q_d25 q_d24 q_d23 q_d22 q_d21 q_d20 q_d19 q_d18 q_d17 q_d16 q_d15 q_d14 q_d13
 + q_d12 q_d11 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 fb_d rst_n_d ref_d
 + ] [

@@ -9,6 +9,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 params=$(realpath "${1:-$root/tests/cases/model_tt.params}")
 dir=${RUN_DIR:-$root/build/logic_bench}
 mkdir -p "$dir"
+start=$(date +%s)
 
 # reset test
 RUN_DIR=$dir/reset bash "$root/benches/logic/run.sh" reset > "$dir/reset.txt"
@@ -36,3 +37,9 @@ if [ -n "$lol_periods" ]; then
 else
   echo "bench.sh: no lol_periods, the reference-stop case found no loss of lock" >&2
 fi
+
+# cpu time of every child this script waited for
+times > "$dir/times.txt"
+awk 'NR == 2 { split($1, user, "m"); split($2, kernel, "m");
+  printf "cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$dir/times.txt"
+echo "wall_s = $(( $(date +%s) - start ))"

@@ -12,7 +12,8 @@ adut [
 + zero zero zero zero zero zero zero zero zero zero one one zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
-+ zero zero zero zero zero zero zero zero zero zero rstn clk
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ rstn clk
 + ] [
 + q50 q49 q48 q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32
 + q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16

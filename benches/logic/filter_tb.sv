@@ -6,7 +6,7 @@ module filter_tb;
 
   logic        clk_ref = 1'b1;
   logic        rst_n = 1'b1;
-  logic [31:0] tdc_q = 32'd0;
+  logic [37:0] tdc_q = 38'd0;
   logic [11:0] count = 12'd0;
   logic [3:0]  addr = 4'd0;
   logic [7:0]  wdata = 8'd0;
@@ -49,10 +49,10 @@ module filter_tb;
 
   always #(PERIOD / 2.0) clk_ref = ~clk_ref;
 
-  function automatic logic [31:0] thermometer(int error, bit bubble);
+  function automatic logic [37:0] thermometer(int error, bit bubble);
     int ones = error + 16;
-    logic [31:0] q = (ones >= 32) ? 32'hffff_ffff : (32'd1 << ones) - 32'd1;
-    if (bubble && ones > 4 && ones < 30) q = q ^ (32'd5 << (ones - 2));
+    logic [37:0] q = (ones >= 38) ? {38{1'b1}} : (38'd1 << ones) - 38'd1;
+    if (bubble && ones > 4 && ones < 30) q = q ^ (38'd5 << (ones - 2));
     return q;
   endfunction
 
@@ -63,7 +63,7 @@ module filter_tb;
   end
 
   always @(negedge clk_ref) begin
-    #0.5 tdc_q = 32'd0;
+    #0.5 tdc_q = 38'd0;
   end
 
   task automatic expect_equal(string what, longint got, longint want);
@@ -86,7 +86,7 @@ module filter_tb;
     eighths = 8 * previous + captured_dither;
     captured = error_now;
     captured_dither = dither_at_rise;
-    saturated = previous == 16 || previous == -16;
+    saturated = previous == 22 || previous == -16;
     slip_expected = 0;
     if (mark_now != 0) marked[mark_now] = period_index;
     if (period_index >= first_decision) begin
@@ -180,11 +180,12 @@ module filter_tb;
     // step, sign change, saturation before lock, clamps and a gain change
     repeat (40) push(3, 0);
     repeat (30) push(-5, 0);
-    repeat (5) push(16, 0);
+    repeat (5) push(22, 0);
     repeat (3) push(-16, 0);
     repeat (30) push(7, 0);
     repeat (15) push(0, 0);
     push(9, 0);
+    repeat (3) push(21, 0);
     repeat (10) push(15, 0);
     repeat (100) push(-15, 0);
     repeat (40) push(-1, 0);
@@ -214,7 +215,7 @@ module filter_tb;
     repeat (69) push(1, 0);
 
     // in lock the filter takes saturated readings, and eight in a row raise lol
-    repeat (7) push(16, 0);
+    repeat (7) push(22, 0);
     push(0, 0);
     push(-16, 2);
     repeat (7) push(-16, 0);

@@ -11,7 +11,7 @@ module loop_tb;
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b1;
-  logic [31:0] tdc_q = 32'd0;
+  logic [37:0] tdc_q = 38'd0;
   logic        fb = 1'b0;
   logic [11:0] count = 12'd0;
   logic [3:0]  addr = 4'd1;
@@ -126,18 +126,18 @@ module loop_tb;
     #3000.0;
     delay = last_feedback - start;
     if (delay >= 0.0)
-      ones = (delay >= 32.0 * STEP_PS) ? 32 : int'($floor(delay / STEP_PS));
+      ones = (delay >= 38.0 * STEP_PS) ? 38 : int'($floor(delay / STEP_PS));
     else if (delay > -300.0)
       ones = 0;
     else
-      ones = 32;
+      ones = 38;
     reading = ones - 16;
     reading8 = 8 * reading + int'(dither_at_start);
-    tdc_q = (ones == 32) ? 32'hffff_ffff : (32'd1 << ones) - 32'd1;
+    tdc_q = (ones == 38) ? {38{1'b1}} : (38'd1 << ones) - 38'd1;
   end
 
   always @(negedge clk_ref) begin
-    #500.0 tdc_q = 32'd0;
+    #500.0 tdc_q = 38'd0;
   end
 
   // lock must follow at least 64 consecutive readings within 2.5 steps, in eighths

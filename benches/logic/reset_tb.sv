@@ -6,7 +6,7 @@ module reset_tb;
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b1;
-  logic [31:0] tdc_q = 32'h0000_ffff;
+  logic [37:0] tdc_q = 38'h00_0000_ffff;
   logic        fb = 1'b0;
   logic [11:0] count = 12'd0;
   logic [3:0]  addr = 4'd1;

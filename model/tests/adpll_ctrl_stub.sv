@@ -8,7 +8,7 @@ module adpll_ctrl #(
 ) (
     input logic clk_ref,
     input logic rst_n,
-    input logic [31:0] tdc_q,
+    input logic [37:0] tdc_q,
     input logic fb,
     input logic [11:0] count,
     input logic [3:0] addr,
@@ -48,7 +48,7 @@ module adpll_ctrl #(
 
   always_comb begin
     ones = '0;
-    for (int i = 0; i < 32; i++) ones = ones + 6'(tdc_q[i]);
+    for (int i = 0; i < 38; i++) ones = ones + 6'(tdc_q[i]);
     error = 7'(signed'({1'b0, ones})) - 7'sd16;
   end
 

@@ -107,8 +107,8 @@ expect_figure "fast dco still locks" locked 1 0
 
 # an edge inside the tdc reset window reads full-scale late
 expect_ok "model with a late divider release runs" "$model" "$params" --set div_release_cycles=39 --set run_periods=40 --set ref_step_ps=0 --trace window.txt
-window=$(awk '!/^#/ && $5 != "nan" && $5 > -3600 && $5 < -1100 { n++; if ($2 != 16) bad++ } END { print n + 0, bad + 0 }' window.txt)
-if [ "${window% *}" -gt 0 ] && [ "${window#* }" -eq 0 ]; then record pass "edge in the reset window reads 32 ones"; else record fail "edge in the reset window reads 32 ones ($window)"; fi
+window=$(awk '!/^#/ && $5 != "nan" && $5 > -3600 && $5 < -1100 { n++; if ($2 != 22) bad++ } END { print n + 0, bad + 0 }' window.txt)
+if [ "${window% *}" -gt 0 ] && [ "${window#* }" -eq 0 ]; then record pass "edge in the reset window reads 38 ones"; else record fail "edge in the reset window reads 38 ones ($window)"; fi
 first=$(awk '!/^#/ { print $3; exit }' window.txt)
 if [ "$first" = 512 ]; then record pass "preset fine code holds from the first period"; else record fail "preset fine code holds from the first period ($first)"; fi
 
@@ -135,6 +135,10 @@ expect_ok "project model runs at N = 31" "$project" "$typical" --set dco_freq_hz
 expect_figure "project model locks at N = 31" locked 1 0
 expect_figure "project self-test at N = 31" count_error 0 1
 expect_figure "project step response keeps its sign at N = 31" step_first_ps -100 2
+expect_ok "project model without the small-signal check runs" "$project" "$typical" --no-small-signal \
+  --set writes_after_lock=none
+expect_figure "project model reads a retrim count of 0 to 3" retrims 1.5 1.5
+if [ -z "$(figure bw_mhz "$output")" ]; then record pass "no small-signal figures"; else record fail "no small-signal figures"; fi
 
 # the logic adds the dither back, so the lock point moves only when the model's delay is not d/8 of a step
 expect_ok "project model with the dither delay runs" "$project" "$typical"

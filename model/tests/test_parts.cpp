@@ -93,9 +93,10 @@ void test_tdc() {
     expect(ones(tdc_word(tdc, 160e-12)) == 16, "16 steps late reads 16 ones");
     expect(ones(tdc_word(tdc, 201e-12)) == 20, "20 steps reads 20 ones");
     expect(ones(tdc_word(tdc, 120e-12)) == 12, "12 steps reads 12 ones");
+    expect(ones(tdc_word(tdc, 372e-12)) == 37, "37 steps late is inside the span");
     expect(tdc_word(tdc, -50e-12) == 0, "early stop reads no ones");
-    expect(tdc_word(tdc, 1e-9) == 0xffffffffu, "stop past the range saturates");
-    expect(tdc_word(tdc, INFINITY) == 0xffffffffu, "missing stop reads full-scale late");
+    expect(tdc_word(tdc, 1e-9) == tdc_full, "stop past the range saturates");
+    expect(tdc_word(tdc, INFINITY) == tdc_full, "missing stop reads full-scale late");
     expect(tdc_word(tdc, 95e-12) == 0x1ffu, "word is a thermometer from stage 0");
     TdcSettings offset{10e-12, 20e-12};
     expect(ones(tdc_word(offset, 180e-12)) == 16, "offset shifts the code");

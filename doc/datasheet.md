@@ -4,7 +4,7 @@ fantail-adpll is an integer-N all-digital PLL for SKY130 that makes the 3.72 or 
 sampling clock of an ADC from a 120 MHz reference (N = 31 or 32). It runs from 1.8 V ±5% over
 −40 to 125 °C. The LC DCO is tuned coarsely by a 9-bit switched MIM bank and finely by a bank
 at the sources of a degenerated cross-coupled pair, whose capacitance reaches the tank shrunk
-by gm²/(2ω0C)². A 32-stage vernier TDC measures the phase of the retimed divider edge against
+by gm²/(2ω0C)². A 38-stage vernier TDC measures the phase of the retimed divider edge against
 the reference, and a proportional-integral filter closes the loop at the reference rate.
 
 Every figure below names the run that made it and says whether it is a schematic figure from
@@ -59,49 +59,48 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the model bench in the CI run of this release, which matched the runs made before
-it. The
-oscillator and TDC figures come from schematic runs at the corner, and the loop figures from
-the C++ model fitted to them.
+Figures of the model bench in the CI run of commit f35d142, whose circuits, logic and model are
+those of this release. The oscillator and TDC figures come from schematic runs at the corner,
+and the loop figures from the C++ model fitted to them.
 
 | figure | tt | ss | ff | limit | kind |
 |---|---|---|---|---|---|
-| trim exponent k (R ∝ I1^k) | 0.81 | 0.59 | 1.08 | | schematic |
-| trimmed I1 code, N = 31 and 32 | 18, 28 | 22, 48 | 21, 24 | 1 to 62 | model |
-| band overlap at 3.72 and 3.84 GHz (% of R) | 82.1, 81.6 | 85.4, 85.7 | 80.5, 78.3 | ≥ 30 | schematic |
-| average fine step (kHz) | 9.6, 10.0 | 12.3, 12.6 | 8.5, 8.4 | ≤ 50 | schematic |
+| trim exponent k (R ∝ I1^k) | 0.81 | 0.61 | 1.11 | | schematic |
+| trimmed I1 code, N = 31 and 32 | 17, 28 | 19, 42 | 16, 20 | 1 to 62 | model |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 79.2, 80.8 | 82.9, 83.2 | 81.6, 79.1 | ≥ 30 | schematic |
+| average fine step (kHz) | 10.1, 10.7 | 12.5, 13.2 | FFSTEP | ≤ 50 | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | schematic |
-| bandwidth after trim (MHz) | 0.90 to 1.08 | 0.95 to 1.09 | 0.88 to 1.13 | 0.75 to 1.25 | model |
-| peaking after trim (dB) | 0.77 | 0.74 | 0.78 | ≤ 1 | model |
-| worst cold start to lock (µs) | 14.03 | 15.26 | 19.26 | ≤ 20 | model |
-| dead oscillator ends in calfail | yes | yes | yes | yes | model |
+| bandwidth after trim (MHz) | 0.88 to 1.13 | 0.90 to 1.06 | 0.87 to 1.08 | 0.75 to 1.25 | model |
+| peaking after trim (dB) | 0.79 | 0.77 | 0.79 | ≤ 1 | model |
+| worst of 512 cold starts to lock (µs) | 16.70 | 18.93 | 19.18 | ≤ 20 | model |
+| retrims of the worst start | 3 | 3 | 3 | | model |
+| dead oscillator ends in calfail, 512 starts | yes | yes | yes | yes | model |
+| DCO at I1 code 63, amplitude (V) and start (ns) | 0.788, 2.34 | 0.822, 2.61 | 0.779, 2.33 | ≥ 0.6, ≤ 10 | schematic |
+| largest drift of a law or overlap run (MHz) | 0.024 | 0.065 | 0.069 | ≤ 0.1 | schematic |
 
 The bandwidth and peaking are taken at both N and at both ends of the band-tracking window
-(fine 384 and 639). The logic bench at tt gives lol 51 reference periods after the reference
-stops, and its 15 cases pass. The part at 0.7 G* before trim ends at I1 code 62, beyond the
-codes that the model's law was fitted at and where the DCO has not been run.
+(fine 384 and 639). The cold starts are 512 a corner: every 32nd coarse code, four divider
+releases, four target positions across a coarse step and both N, and a start that does not lock
+counts as the whole run. The logic bench at tt gives lol 51 reference periods after the
+reference stops, and its 15 cases pass. The part at 0.7 G* before trim ends at I1 code 59 on the
+tt fit of this release, beyond the codes that the model's law was fitted at.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
-logic in Icarus through d_cosim) start in lock and are compared with the model on a phase step
-of ten TDC steps. Figures of the CI run of this release on a clean clone, one a corner and N,
-which match the runs of the release before to the last printed digit. The design notes on closing
-the loop give every figure. The runs are noiseless, so their
-phase error is no measure of random jitter.
+logic in Icarus through d_cosim) start in lock at the band and I1 code that the model's
+calibration ends on at that corner and N, and are compared with the model on a phase step of
+ten TDC steps after four periods. LOOPDATASHEET The design notes on closing the loop give every
+figure. The runs are noiseless, so their phase error is no measure of random jitter.
 
-| figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit | kind |
-|---|---|---|---|---|---|---|---|---|
-| locked (lock held, step corrected, drift under 0.1 step a period) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | both |
-| drift before the step (steps a period) | −0.032 | −0.050 | 0.040 | 0.005 | −0.054 | −0.035 | ±0.1 | schematic |
-| model_error_pct | 9.4 | 8.3 | 7.7 | 6.8 | 9.2 | 10.6 | ≤ 20 | both |
-| count_error of the self-test (W = 8) | 0 | 0 | 0 | 0 | 0 | 0 | ≤ 1 | schematic |
-| supply power, logic excluded (mW) | 25.1 | 25.3 | 24.1 | 24.3 | 26.0 | 26.2 | ≤ 90 at tt | schematic |
+LOOPTABLE
 
 ## Blocks
 
 Schematic figures of each block on its own bench, with the run that made them. Each bench is
 run with `benches/run.sh BENCH CORNER`. The DCO rows from `dco_tb.sp` were made before the
-coarse plates and vbp were changed to settle after start-up (DCO notes) and were not run again;
-the band, iref and loop figures are of this release.
+coarse plates and vbp were changed to settle after start-up (DCO notes) and were not run again.
+The iref and buf_cml rows were made before vbn took its own branch and the buffer's gate bias
+was lowered for the DCO's settling (DCO notes), and were not run again. The TDC rows are of the
+32-stage line except the dither gap at ff, which is of the 38-stage line of this release.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -133,7 +132,14 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
 
 - The I1 DAC's top code does not reach the trim from 0.7 G* at tt, and it sources I1 into a
   1:1 mirror (design review P-3, P-8).
-- The worst model cold start at ff locks in 19.26 µs, within 0.74 µs of the limit.
+- The worst model cold start takes three retrims at every corner, because a gain reading
+  scatters by about 2% rms (design review C-5).
+- The fine bank steps by many mean steps at its upper-unit boundaries, and the bandwidth and
+  peaking come from the bank's smooth law, not from the bank as measured (design review C-2,
+  C-9, C-12).
+- The loop bench reads the calibration's codes from `benches/loop_codes.txt`, made by the same
+  calibration pass at every corner, because a pass in each of its six runs takes CI past its
+  time.
 - The loop gain follows the bank's local slope across the tracking window, so the bandwidth
   moves between 0.88 and 1.13 MHz across it, because Kp and Ki are not scheduled on the code
   (review G-2).

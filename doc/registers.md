@@ -110,7 +110,7 @@ Every output is a register output, or a decode of registers (`ext`, `lock`, `lol
 |---|---|---|---|---|
 | clk_ref | input | 1 | | buffered reference, logic on its falling edge |
 | rst_n | input | 1 | asynchronous | reset, active low |
-| tdc_q | input | 32 | sampled at the falling edge | vernier thermometer word |
+| tdc_q | input | 38 | sampled at the falling edge | vernier thermometer word |
 | fb | input | 1 | rising edge | retimed divider output, clock of the watchdog |
 | count | input | 12 | sampled two falling edges after `cnt_en` falls | counter reading |
 | addr, wdata, we | input | 4, 8, 1 | sampled at the falling edge | register port |
@@ -148,11 +148,11 @@ The divider settings are:
 | 0 | clk_ref |
 | 1 | rst_n |
 | 2 | fb |
-| 34:3 | tdc_q[31:0] |
-| 46:35 | count[11:0] |
-| 50:47 | addr[3:0] |
-| 58:51 | wdata[7:0] |
-| 59 | we |
+| 40:3 | tdc_q[37:0] |
+| 52:41 | count[11:0] |
+| 56:53 | addr[3:0] |
+| 64:57 | wdata[7:0] |
+| 65 | we |
 
 | dout bits | signal |
 |---|---|
@@ -170,10 +170,10 @@ The divider settings are:
 | 47:40 | rdata[7:0] |
 | 50:48 | dither[2:0] |
 
-ngspice's Icarus shim (`ivlng`, ngspice 45) keeps each port in one 32-bit word. A d_cosim port of 33 bits hung ngspice in a test, while 32 bits passed. The Icarus deck therefore uses `rtl/adpll_cosim_ivl.sv`, which wraps `adpll_cosim` with the vectors split at bit 32 (`din_high` [59:32], `din_low`, `dout_high` [50:32], `dout_low`). The shim takes the ports in declaration order and each port with its most significant bit first, so the d_cosim instance lists the nodes in the same order for both modules:
+ngspice's Icarus shim (`ivlng`, ngspice 45) keeps each port in one 32-bit word. A d_cosim port of 33 bits hung ngspice in a test, while 32 bits passed. The Icarus deck therefore uses `rtl/adpll_cosim_ivl.sv`, which wraps `adpll_cosim` with the vectors split into words of at most 32 bits (`din_top` [65:64], `din_high` [63:32], `din_low`, `dout_high` [50:32], `dout_low`). The shim takes the ports in declaration order and each port with its most significant bit first, so the d_cosim instance lists the nodes in the same order for both modules:
 
 ```
-adut [din59 din58 ... din1 din0] [dout50 dout49 ... dout1 dout0] logic
+adut [din65 din64 ... din1 din0] [dout50 dout49 ... dout1 dout0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["adpll.vvp"] delay=10p
 ```
 

@@ -8,6 +8,8 @@ The start-up circuit is a weak pull-up (pfet w=0.42 l=8) on a node that turns on
 
 vbp is not the multiplier's own diode. The DCO's top source and the I1 DAC hang about 9 pF of gate on it, and on the multiplier's 50 uA diode the tank's start-up kick took some 60 ns to die away, because the multiplier's positive feedback slows its recovery (see "Tank drift after start-up" in the DCO notes). The multiplier's PMOS diode now sits on an inner node, vbpc, and vbp is an 8-unit PMOS diode fed by an 8-unit NMOS on vbn (400 uA). That gives vbp eight times the current and keeps the kick out of the multiplier; in the DCO run of the DCO notes the tank then settles within 0.03 MHz a period from 33 ns. The mirror's drain sits at vbp rather than at vbn, which puts a few per cent of channel-length error on the PMOS unit current; the DCO's amplitude and the I1 trim absorb it.
 
+vbn is not the multiplier's diode either. At ss the tank's start moved vbn by about 5 mV, and the multiplier took some 40 ns to recover, pulling vbp with it (see "Settling after start-up at ss" in the DCO notes). The multiplier's NMOS diode now sits on an inner node, vbnc, and vbn is an 8-unit NMOS diode fed by an 8-unit PMOS on vbpc (400 uA). In the same DCO run vbp and vbn were then within 0.3 mV of their final values by 10 ns. The branch adds about 0.7 mW.
+
 Both outputs feed a few hundred mirror gates in other blocks (the DCO top source, the I1 DAC and the CML tails). Each carries 3.2 pF of MIM (40 x 40 um), vbp to vdd and vbn to vss, to hold it against drain kickback from those mirrors.
 
 | port | direction | function |
@@ -27,7 +29,7 @@ The testbench ramps the supply from 0 to vdd in 1 us and loads vbp with 200 unit
 | ss, 1.71 V, -40 C | 30.4 | 33.1 | 0.550 | 1 | 1.00 |
 | ff, 1.71 V, 125 C | 71.0 | 76.7 | 1.264 | 1 | 0.93 |
 
-These are schematic figures from `benches/iref_tb.sp`, run again with the vbp output branch (the PMOS unit current is 5% lower than the NMOS one, the mirror's channel-length error; the power includes the 400 uA branch). The last two rows were run with the corner's models and the supply and temperature overridden (`TEMP=-40`, and `VDD=1.71 TEMP=125`). The current of a constant-gm reference follows 1/(mobility x R^2), so it tracks the corner's temperature far more than its process. Over the nominal corners it stays within 10% of 50 uA, and over the crossings it spans 30 to 77 uA. A block that needs an absolute current, such as a CML tail, must carry margin for that span.
+The table was not run again after the vbn output branch was added. These are schematic figures from `benches/iref_tb.sp`, run again with the vbp output branch (the PMOS unit current is 5% lower than the NMOS one, the mirror's channel-length error; the power includes the 400 uA branch). The last two rows were run with the corner's models and the supply and temperature overridden (`TEMP=-40`, and `VDD=1.71 TEMP=125`). The current of a constant-gm reference follows 1/(mobility x R^2), so it tracks the corner's temperature far more than its process. Over the nominal corners it stays within 10% of 50 uA, and over the crossings it spans 30 to 77 uA. A block that needs an absolute current, such as a CML tail, must carry margin for that span.
 
 ## i1dac
 

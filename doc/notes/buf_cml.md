@@ -1,6 +1,8 @@
 # CML output buffer
 
-The buffer is one differential pair of nfet_01v8_lvt (w=20 l=0.15) with 220 ohm loads of high-resistance poly (sky130_fd_pr__res_high_po_5p73, l=2.6) and a tail of 90 unit NMOS (w=360 l=0.5) on vbn, which sinks 4.5 mA at tt. Its inputs connect straight to the tank nodes. Inside the cell each gate is AC coupled through a 200 fF MIM and biased through 51 kohm of xhigh poly from a common node (vcm) at 0.73 vdd, about 1.31 V at tt. A divider of 26 and 71 kohm sets vcm and draws 19 uA, and 200 fF of MIM holds vcm against the tank's common-mode ripple. The coupling network passes about 0.87 of the tank swing to the gates, and its high-pass corner is near 14 MHz.
+The buffer is one differential pair of nfet_01v8_lvt (w=20 l=0.15) with 220 ohm loads of high-resistance poly (sky130_fd_pr__res_high_po_5p73, l=2.6) and a tail of 90 unit NMOS (w=360 l=0.5) on vbn, which sinks 4.5 mA at tt. Its inputs connect straight to the tank nodes. Inside the cell each gate is AC coupled through a 200 fF MIM and biased through about 7.5 kohm of xhigh poly (l=1) from a common node (vcm) at 0.73 vdd, about 1.31 V at tt. A divider of about 5 and 14 kohm sets vcm and draws about 90 uA, and 200 fF of MIM holds vcm against the tank's common-mode ripple. The coupling network passes about 0.87 of the tank swing to the gates, and its high-pass corner is near 95 MHz.
+
+The bias network was first 51 kohm from each gate and a divider of 26 and 71 kohm, with a corner near 14 MHz. The tank's common mode moves by up to 0.3 V as it starts, the coupling capacitors carried that step onto the gates, and at ss it leaked away with a time constant of 14 to 20 ns, which moved the tank's frequency during the loop's first readings (see "Settling after start-up at ss" in the DCO notes). The smaller resistors bring the common-mode time constant near 5 ns and load each tank node with about 7.5 kohm. The results table below is from the first network and was not run again.
 
 The gate bias sits higher than the tank's 0.8 V so that the tail keeps about 0.33 V of vds at the crossing point. The pair switches fully with the tank's 0.8 V peak differential, and the outputs swing between about 1.74 and 0.85 V at tt (outp follows inp). The bottom plate of each coupling MIM should face the gate in layout to keep its parasitic off the tank. The kit model of the MIM has no plate parasitic, so that load is not in these figures.
 

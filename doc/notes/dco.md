@@ -46,9 +46,11 @@ with an NMOS switch of 2^k identical 0.42/0.15 µm fingers. The LSB tile is a 1 
 the MIM width offset moves at the cap corners. The switch fingers use unshared diffusion for the
 same reason. The plates between MIM and switch are tied to vss through xhigh_po resistors, so a
 closed switch sees the full supply as gate drive. An open switch sees its plates swing about
-0.3 V below ground, which the junctions tolerate. The resistor of bits 0 to 5 is 90 kΩ; bits 6,
-7 and 8 use 45, 22 and 11 kΩ, so that every plate settles with a time constant under 7 ns (see
-"Tank drift after start-up" below). An open bit-8 plate then costs about 3% of the tank's loss.
+0.3 V below ground, which the junctions tolerate. The resistor of bits 0 to 4 is 90 kΩ. Bits 5,
+6, 7 and 8 use 36, 18, 9 and 4.5 kΩ, so that the plates have settled by the loop's first reading
+at ss (see "Settling after start-up at ss" below). The lower resistors load the tank. At ss and
+coarse code 416 the amplitude fell from 0.62, 0.77 and 0.84 V to 0.58, 0.74 and 0.81 V at I1
+codes 8, 28 and 62, with the other changes of that section included.
 
 Each coarse input drives one inverter whose output is the switch gate, so a low bit closes the
 switch and puts the unit into the tank.
@@ -131,6 +133,26 @@ included.
 upper code switches exactly the expected units, and the ladder falls by 7.0 to 10.8 mV at every
 lower step.
 
+### Largest I1 code
+
+`benches/dco_start_tb.sp` starts the DCO from a 1 mA, 100 ps kick with the real iref, the I1 DAC
+at code 63, the output buffer with the sampling switches and wire load on its outputs, and 35 fF
+a side for the divider's input. The model bench runs it at its corner as `dco63` and fails when
+the DCO does not reach 90% of its amplitude within 10 ns or keeps less than 0.6 V. Schematic,
+5 ps step, fine code 512, amplitude and common mode from 14 to 20 ns:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| coarse code | 305 | 419 | 151 |
+| differential amplitude (V) | 0.788 | 0.822 | 0.779 |
+| start to 90% (ns) | 2.34 | 2.61 | 2.33 |
+| tank common mode (V) | 0.783 | 0.840 | 0.729 |
+| frequency (GHz) | 3.8555 | 3.8489 | 3.8610 |
+| CPU (s) | 63 | 53 | 52 |
+
+The deck drives vbn from iref. A DCO deck with the buffer and vbp alone from the stimulus leaves
+vbn without a DC path, and at ss gmin stepping then fails on a singular matrix at vbn.
+
 ## Limits
 
 The coarse range does not cover 3.45 to 4.15 GHz at ss and ff. MIM capacitance moves about
@@ -141,7 +163,7 @@ frequencies, is needed. Both output frequencies are inside the band at every cor
 
 I1 must stay below 0.7 Itop, which is 2.7 mA with this Itop. DAC codes above 33 exceed it,
 and at code 62, where the logic bench trims a part at 0.7 G*, the main pair carries about
-0.1 mA at tt. No run covers those codes.
+0.1 mA at tt. The DCO still starts at code 63 at every corner (see "Largest I1 code").
 
 ### I1 range study
 
@@ -242,3 +264,66 @@ With both changes the same run settles within 0.08 and then 0.03 MHz a period af
 stays within 0.03 MHz to 60 ns. Both changes move the bands, so the loop bench's presets were
 chosen again by fit runs at fine code 512 (coarse 236 and 305 at tt, 360 and 419 at ss, 65 and
 150 at ff, for 3.72 and 3.84 GHz), which put every lock code between 451 and 551.
+
+### Settling after start-up at ss
+
+At ss the tank still moved by up to 1.2 MHz at 25 ns, where the loop takes its first TDC
+reading, and came within 0.1 MHz of its final frequency only from 35 to 48 ns. Runs of the fit deck
+with the loop's own start (codes, I1 and div_rst stepping from zero 31 ps into the run, the
+divider released at 22.09 ns, coarse 416, fine 512, schematic, 5 ps step) found three groups of
+slow nodes. Their deviations decayed with the time constants below.
+
+| node | deviation at 25 ns, I1 code 8 | time constant at ss |
+|---|---|---|
+| open coarse plates, bits 5, 7 and 8 | +37, +22 and +12 mV | 9 to 11 ns |
+| buffer gates and vcm | +43 and +103 mV at the gates, +35 mV at vcm | 14 to 20 ns |
+| vbn and vbp | +1.4 and −2.3 mV | 14 to 16 ns |
+
+The tank's common mode at the operating point is not the common mode of the running oscillator,
+which is 1.17 V at I1 code 8 and 0.84 V at code 62. The step as the tank starts reaches the
+coarse plates through their MIM and the buffer gates through their coupling capacitors. The
+switches of the set coarse bits, opening 31 ps into the run, inject charge that pulls their
+plates down by about 0.1 V. Each node then leaks back through its bias resistor, and an open
+plate's junction capacitance follows its voltage. The sign and size of the tank's error
+therefore change with I1 (+1.2 MHz at code 8, near zero at code 28, −0.5 MHz at code 62 at
+25 ns). The start also moved vbn by about 5 mV, and the beta multiplier took some 40 ns to
+recover.
+
+The plate resistors of bits 5 to 8 were cut to 0.4 of their values, the buffer's gate resistors
+from 51 to about 7.5 kΩ and its vcm divider from 26 and 71 to about 5 and 14 kΩ, which brings
+its common-mode time constant near 5 ns, and vbn now comes from an 8-unit diode outside the
+multiplier (bias notes). The changes were tried in turn at ss and I1 code 8. With the vbn
+branch alone, vbp and vbn were within 0.3 mV by 10 ns, but the tank was still 1.04 MHz off at
+25 ns, and with the buffer change added 0.94 MHz, so the plates were the largest term. On the
+release's cells, a start with the tank's common mode set to its running value by `.ic` (and the
+plates and buffer nodes at their settled values) left −0.5 MHz at 25 ns, which is the charge
+injected by the opening switches. Initial conditions taken at the operating point cannot hold
+that charge, because the loop's codes step only after it, so the plates were made faster.
+
+`benches/settle.sh CORNER [I1 CODES]` runs `benches/dco_settle_tb.sp` with the loop's own start
+and prints the frequency error at 25 ns and the drift from 25 to 60 ns, each taken in windows of
+one reference period (8.33 ns) so that the divider's load averages out, against the window from
+60 to 68.3 ns. It fails above 0.1 MHz. Schematic, 5 ps step, coarse 305, 416 and 151 at tt, ss
+and ff, fine 512:
+
+| corner | I1 code | settled (MHz) | error at 25 ns (MHz) | drift 25 to 60 ns (MHz) |
+|---|---|---|---|---|
+| tt | 8 | 3830.79 | 0.006 | −0.005 |
+| tt | 28 | 3842.82 | 0.001 | 0.005 |
+| tt | 48 | 3852.54 | −0.005 | 0.003 |
+| tt | 62 | 3855.33 | 0.000 | 0.001 |
+| ss | 8 | 3827.14 | 0.052 | −0.052 |
+| ss | 28 | 3835.77 | 0.020 | −0.021 |
+| ss | 48 | 3841.35 | −0.042 | 0.042 |
+| ss | 62 | 3841.80 | −0.045 | 0.043 |
+| ff | 8 | 3830.26 | 0.003 | −0.004 |
+| ff | 28 | 3843.50 | 0.007 | −0.009 |
+| ff | 48 | 3855.73 | 0.007 | −0.007 |
+| ff | 62 | 3860.99 | 0.007 | −0.001 |
+
+Each run took 470 to 670 CPU seconds. On the release's cells the same start at ss came within
+0.1 MHz of the final frequency, in windows of one reference period, only in the windows from
+47.5, 22.5, 40 and 35 ns on at I1 codes 8, 28, 48 and 62, so the controller's bias wait then
+needed 6 reference periods. With the changes the window from 25 ns is within 0.06 MHz at every
+corner and code run, which the wait of 4 periods covers.
+

@@ -17,7 +17,7 @@
 | rtl/adpll_self_test.sv | adpll_self_test | counter gate and count check, also used by the band search |
 | rtl/adpll_registers.sv | adpll_registers | register port, two pages |
 | rtl/adpll_cosim.sv | adpll_cosim | one input and one output vector |
-| rtl/adpll_cosim_ivl.sv | adpll_cosim_ivl | the same, split at bit 32 for ivlng |
+| rtl/adpll_cosim_ivl.sv | adpll_cosim_ivl | the same, split into words of at most 32 bits for ivlng |
 
 ## TDC decode and dither
 
@@ -25,7 +25,7 @@ The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xace1) steps on every falling edg
 
 e8 = 8 (ones - 16) + d
 
-in eighths of a step. A later start shortens the measured interval, which is why d is added back. A bubble still moves the count by one step at most. A reading of 0 or 32 ones is saturated. A reading is quiet when |e8| <= 20, which keeps the window of the undithered decode (|e| <= 2 steps, or 2.5 steps of phase).
+in eighths of a step. A later start shortens the measured interval, which is why d is added back. A bubble still moves the count by one step at most. The TDC has 38 stages, so the setpoint of 16 ones leaves 16 steps on the early side and 22 on the late side, and e8 runs from -128 to 183. A reading of 0 or 38 ones is saturated. A reading is quiet when |e8| <= 20, which keeps the window of the undithered decode (|e| <= 2 steps, or 2.5 steps of phase).
 
 ## Filter
 
@@ -35,7 +35,7 @@ integ = clamp(integ + (Ki e8 << 2g), 0, 2^23 - 1)
 
 fine = clamp((integ + (Kp e8 << g) 2^10 + 2^12) >> 13, 0, 1023)
 
-where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The creep carries the edge across a TDC span shorter than a DCO period (31 steps of 7 ps at the fast corner against 260 ps), which a slip of one DCO period alone can step over on every try. From the 32nd slip in a row the creep is -100 codes instead, because a DCO that runs 100 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
+where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The TDC's unsaturated span of 37 steps covers one DCO period at 3.72 GHz and two steps at every corner, so a slip of one DCO period lands in it unless the drift over the three periods between slip decisions adds more than two steps to the slip. The creep is kept as a fallback for that case. It was the cure while the span (31 steps of 7.84 ps at ff) was shorter than a DCO period. From the 32nd slip in a row the creep is -100 codes instead, because a DCO that runs 100 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
 
 ## Sequence
 
@@ -194,23 +194,23 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | N = 32, align 14, DCO 0.5 MHz high | 1 slip, lock after 203 periods |
 | dead oscillator in manual mode | calfail 195 periods after release |
 
-The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs). Each file is written by `benches/model.sh` at its corner from the schematic runs of the DCO, TDC and divider (the runs of this release, before its CI run), and the sign-off bench uses the tt file. The case at 0.7 G* fails at ss, where the fitted law gives too little gain at the DAC's top, and every other case passes at all three.
+The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs, on the 38-stage TDC). Each file is written by `benches/model.sh` at its corner from the schematic runs of the DCO, TDC and divider (the runs of this release, before its CI run), and the sign-off bench uses the tt file. The case at 0.7 G* fails at ss, where the fitted law gives too little gain at the DAC's top, and every other case passes at all three.
 
 | logic bench case | tt | ss | ff |
 |---|---|---|---|
-| N = 32 from coarse 0, 256, 511, lock (µs) | 7.60, 7.60, 7.60 | 11.50, 11.35, 11.35 | 20.00, 12.36, 12.49 |
-| N = 32, retrims | 0, 0, 0 | 1, 1, 1 | 3, 1, 1 |
-| N = 31 from coarse 0, 170, 511, lock (µs) | 10.47, 10.16, 10.18 | 10.16, 10.06, 10.06 | 11.85, 16.45, 10.25 |
-| N = 31, retrims | 1, 1, 1 | 1, 1, 1 | 1, 3, 1 |
-| end codes at N = 32 (coarse, I1) | 304, 28 | 416, 45 to 46 | 152, 23 to 24 |
-| end codes at N = 31 (coarse, I1) | 237 to 238, 18 to 20 | 356 to 357, 17 to 22 | 68, 20 to 21 |
+| N = 32 from coarse 0, 256, 511, lock (µs) | 7.60, 7.60, 7.60 | 11.50, 11.35, 11.35 | 15.44, 12.38, 12.49 |
+| N = 32, retrims | 0, 0, 0 | 1, 1, 1 | 2, 1, 1 |
+| N = 31 from coarse 0, 170, 511, lock (µs) | 10.24, 10.16, 10.18 | 10.16, 10.06, 10.06 | 11.17, 10.25, 10.25 |
+| N = 31, retrims | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| end codes at N = 32 (coarse, I1) | 304, 28 | 416, 45 to 46 | 152 to 153, 22 to 23 |
+| end codes at N = 31 (coarse, I1) | 238, 17 to 18 | 356 to 357, 17 to 22 | 68, 20 to 21 |
 | trim at 0.7 G*, gain after trim (retrims) | -0.1% (1) at I1 code 62 | calfail at code 62 (-21.8% there) | +0.6% (1) |
 | trim at 1.4 G*, gain after trim (retrims) | +0.4% (1) | -1.4% (1) | -3.7% (1) |
 | band step measured, from the law (fine codes) | 183, 183.5 | 184, 175.7 | 196, 188.6 |
 | dead oscillator, calfail after reset (periods) | 45 | 45 | 45 |
 | temperature drift, band moves | 5 | 4 | 6 |
 
-The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to. The N = 32 start from coarse 0 at ff locks at 20.00 µs after three retrims, whose readings at I1 codes 28, 23 and 20 came out beyond 5% on both sides. At 0.7 G* the first reading asks for more I1 than code 63 gives, the code is held at 62, and the second reading accepts it. Code 62 lies beyond the codes the model's law was fitted at (8, 28 and 48), and at tt the DCO's main pair carries only about 0.1 mA of the 4.0 mA top current there, so the transistor DCO is unlikely to follow the law at that code. No DCO run covers it yet (design review P-3).
+The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to. With the 32-stage TDC the N = 32 start from coarse 0 at ff locked at 20.00 µs after three retrims, whose readings at I1 codes 28, 23 and 20 came out beyond 5% on both sides. With 38 stages the same start locks at 15.44 µs after two retrims. At 0.7 G* the first reading asks for more I1 than code 63 gives, the code is held at 62, and the second reading accepts it. Code 62 lies beyond the codes the model's law was fitted at (8, 28 and 48), and at tt the DCO's main pair carries only about 0.1 mA of the 4.0 mA top current there, so the transistor DCO is unlikely to follow the law at that code. No DCO run covers it yet (design review P-3).
 
 ### Cold-start sweep
 
@@ -229,7 +229,9 @@ The sweep below was run with `logic_bench PARAMS --sweep` at each parameter file
 | bandwidth at fine 384 and 639 (MHz) | 0.843 to 1.140 | 0.882 to 1.162 | 0.829 to 1.218 |
 | peaking at fine 384 and 639 (dB) | 0.81 | 0.78 | 0.82 |
 
-Every miss that locks is a gain more than 5% from the target whose last reading came within 5%, and 9 of them locked without a retrim. At tt 13 of the 15 end at N = 31 and I1 codes 14 or 15 with the gain 5.5 to 7.1% low. At ff 8 end at N = 32 on the reset code 28 with the gain 7.6% high, and the rest are 5.5 to 6.2% low or 5.6% high. The five starts at ff that do not lock end in calfail while slipping, with div_release_cycles of 24 and 30, as the six of the previous release did, because the TDC span (31 steps of 7.84 ps, 243 ps) leaves a gap of 17 ps against the DCO period. Why the creep and its turn do not move the edge out of the gap in those starts has not been traced.
+Every miss that locks is a gain more than 5% from the target whose last reading came within 5%, and 9 of them locked without a retrim. At tt 13 of the 15 end at N = 31 and I1 codes 14 or 15 with the gain 5.5 to 7.1% low. At ff 8 end at N = 32 on the reset code 28 with the gain 7.6% high, and the rest are 5.5 to 6.2% low or 5.6% high. The five starts at ff that do not lock end in calfail while slipping, with div_release_cycles of 24 and 30, because the TDC of that release (31 steps of 7.84 ps, 243 ps) left a gap of 17 ps against the DCO period (see Design failures).
+
+The table above is from the 32-stage TDC. With the 38-stage TDC the sweep was run again at ff only, on the same parameter file (`logic_bench tests/cases/model_ff.params --sweep`, model). Every one of the 512 starts locks. There are 28 misses, all of them a gain more than 5% from the target (0.927 to 1.076), and the worst lock is 18.95 µs. The starts with 0, 1, 2 and 3 retrims number 9, 451, 46 and 6. The bandwidth at the lock code is 0.875 to 1.147 MHz and at fine 384 and 639 it is 0.819 to 1.217 MHz, with peaking of 0.79 and 0.83 dB.
 
 Before the gain referral the same sweep on the typical file missed 173 of 512 starts, with the gain after trim at 0.899 to 1.241 and the bandwidth at the window's ends at 0.821 to 1.284 MHz, because each retrim moved the lock code on the convex bank and the trim hunted.
 
@@ -295,7 +297,7 @@ Icarus 12 does not take an unpacked array parameter, and the failed build left t
 
 ### Wide d_cosim port hung ngspice
 
-The first wrapper carried the pins on a 60-bit input and a 48-bit output, as planned. ngspice hung at the start of the transient, and a test module showed that a 33-bit port hangs while 32 bits pass, because ivlng stores each port in one 32-bit word. `adpll_cosim_ivl` splits the vectors at bit 32 in declaration order, which keeps the node lists of the d_cosim instance unchanged.
+The first wrapper carried the pins on a 60-bit input and a 48-bit output, as planned. ngspice hung at the start of the transient, and a test module showed that a 33-bit port hangs while 32 bits pass, because ivlng stores each port in one 32-bit word. `adpll_cosim_ivl` splits the vectors into words of at most 32 bits in declaration order, which keeps the node lists of the d_cosim instance unchanged. The 66-bit input of the 38-stage TDC takes three words.
 
 ### N = 31 align setting taken twice
 
@@ -309,6 +311,24 @@ The first sequencer slipped on every second period, which suits a divider that s
 
 The first reset bench read each bit through a conditional expression inside `$isunknown`, which Icarus evaluated as unknown although the outputs were known. The bench now copies each output vector and tests its bits one at a time. A copy of the logic without the reset of `rdata` then reports 16 unknown bits.
 
+### Slips stepping over the blind gap at ff
+
+With 32 stages the unsaturated span at ff was 31 steps of 7.84 ps (243 ps), against a DCO period of 260 ps at 3.84 GHz and 269 ps at 3.72 GHz. A slip moves the edge by one period, so the edge could step over the span on every try, and 5 of the 512 starts of the sweep above ended in calfail while slipping. The model bench's 72 starts missed them. The TDC now has 38 stages, so the span covers one period at 3.72 GHz and two steps at every corner (TDC notes). A slip is decided on every third reading, so between two such readings the edge moves by one DCO period plus three periods of drift. The edge therefore lands in the span on its first pass whenever that drift, against the slip's direction, stays under two steps, which at ff is a DCO error under about 2.4 MHz including the creep's 0.85 MHz. A larger error, as after a retrim, still lands on a later pass in every start of the sweeps at ff, and the creep's turn stays as the fallback.
+
+### Third retrim from the gain reading's quantization (open)
+
+In the model bench's sweep at ff on the 38-stage TDC, 6 of 512 starts take three retrims, the worst locking at 19.15 µs (N = 32, coarse 448, release 19, 0.25 of a coarse step). A copy of the model that printed the logic's sum, its referred reading and the DCO frequency every period traced that start and the six three-retrim starts of the logic bench's sweep at ff, 28 readings in all. The sum formed from the model's exact feedback phase instead of the TDC word matches the law's secant over the two steps within 0.1% in every reading, so the loop, the drift correction and the referral add nothing. The readings from the TDC words fall 4.8% below to 6.4% above that secant. A dithered one-step TDC leaves each reading an error spread evenly over ±4 eighths (2.31 eighths rms), and the weights' root sum of squares over 128 readings is 51.8, which gives 120 of the 5842 target, or 2.1% rms. In the worst start the readings at I1 codes 28, 25, 20 and 23 read 1.064, 1.092, 0.913 and 0.961 of the target against 1.086, 1.036, 0.932 and 0.977 from the law. The second reading was 5.4% high on a gain within 5%, so the trim went on, overshot to code 20 and needed a third pass. In five of the six logic bench starts a reading on a gain within 5% likewise fell 4 to 6.4% beyond it, and in the sixth the second trim took half a step on a change of side and the third reading, on a gain 3.1% low, read 5.2% low.
+
+Two passes as the worst need a quieter reading. Doubling the triangle's half-length to 16 periods over the same 128 readings doubles the signal against the same quantization (about 1% rms) and fits the 38-stage span (about ±4.4 steps at G*), but it changes the weights, the drift correction and the gain target, and it was not built. Narrowing the acceptance would not help, and widening it would ease the gain limit.
+
 ### The creep turned sign before the edge landed (fix on branch div)
 
 On the I1 DAC rework's ff fit with the fixes of design review S-1 and S-2 (branch div), 2 of the model bench's 72 cold starts ended in calfail while slipping. In a model trace the edge moved 246 ps a slip cycle against an unsaturated span of 243 ps, and the creep turned sign at the 32nd slip one slip before the edge would have landed; with the creep a whole reference period takes up to about 40 slips. Creeps of 200 to 500 codes still left 2 or 3 starts unlocked. On branch div the creep turns at the 48th slip and the slip limit is 96, and the 72 starts lock at every corner of that branch's fits (model, cold starts only). This release keeps the turn at the 32nd slip (design review A-2).
+
+### The dither-sign fault stopped applying
+
+The planted fault `tests/faults/logic_dither_sign.patch` was written against the 32-stage decode.
+Once the decode took 38 stages its context no longer matched, and the fault would have failed
+as a check that cannot run. The patch was made again on the new decode, and the patched copy
+fails 7 of the 15 logic bench cases.
+

@@ -1,33 +1,55 @@
 # Closing the loop
 
 The loop is verified in two runs at each corner and N, both made by `benches/loop.sh`. The
-settling run is the C++ model, fitted at the corner, from the preset codes through acquisition,
-the phase step and lock. The transistor run is the whole IP in ngspice from `top/adpll.sp`, with
-every analog block on transistors and the controller in d_cosim through Icarus. It starts in lock
-and takes a phase step of ten TDC steps on the reference, and the model is run from the same
-codes, phase and step for the agreement figure. Under signoff the bench lists every leaf cell,
-so `$SIGNOFF_NETLIST` carries each block as signoff gives it, and `benches/run.sh` takes nothing
-from `cells/`.
+transistor run starts at the band and I1 code that the model's calibration ends on at the same
+corner and N, so the transistor loop runs at the gain that the calibrated part has. The settling run is the C++ model, fitted at the corner, from those codes
+through acquisition, the phase step and lock. The transistor run is the whole IP in ngspice from
+`top/adpll.sp`, with every analog block on transistors and the controller in d_cosim through
+Icarus. It starts in lock and takes a phase step of ten TDC steps on the reference, and the model
+is run from the same codes, phase and step for the agreement figure. Under signoff the bench
+lists every leaf cell, so `$SIGNOFF_NETLIST` carries each block as signoff gives it, and
+`benches/run.sh` takes nothing from `cells/`.
 
 The plan asked for the blocks to be swapped onto transistors one at a time, each with its own
 lock transient. That was not done. There is no behavioural version of each block in ngspice,
 so every transistor block entered the loop in the same run.
 
-## Fits
+## Calibration
 
-The DCO is fitted at the preset coarse and I1 codes, at fine codes 384 and 640, by
-`benches/dco_fit_tb.sp`. The bench holds the DCO, divider, counter, output buffer and sampling
-load as the loop has them, at the loop deck's maximum step of 5 ps. Its code, I1 and divider
-reset inputs start at zero and switch 31 ps into the run, and div_rst is released at the time
-the loop releases it, because the loop's logic bridges do the same (see Fit bench against the
-loop). The frequency is taken from 1 to 5 ns after the release. The TDC step and the pin delay
-at which it reads 16 (the setpoint) come from `benches/tdc_tb.sp` at two delays, 100 and 250 ps
-at tt and ff and 175 and 325 ps at ss, where the slower reference buffer moves the count's zero
-about 30 ps later. The bench fails if either count lies at an end of the thermometer (0 or 31
+With `LOOP_NDIV` set, `benches/model.sh` makes its law runs on the band of that output alone
+(coarse 305 and 236 at tt, 419 and 360 at ss, 151 and 65 at ff, for 3.84 and 3.72 GHz), at I1
+codes 8, 28 and 48, with a second band 70 codes away in a run of its own, and its TDC sweep. It
+fits the DCO law, runs one cold start from the band nearest the output in the model, prints
+`final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and stops. `benches/loop_codes.sh`
+(`make loop-codes`) runs this pass at every corner and N and writes the codes and the fitted
+coarse step into `benches/loop_codes.txt`, which the loop bench reads. With `--calibrate` the
+loop bench runs the pass itself. The pass cost 1952 to 2185 CPU seconds a run in the CI run of
+f35d142, where the bench still ran it, and six of them take CI past its 120 minutes, so CI reads
+the file. The bench prints the codes as `model_coarse`, `model_i1` and `model_fine`.
+
+| corner | N | coarse | I1 | fine | coarse step (MHz) |
+|---|---|---|---|---|---|
+| tt | 31 | 239 | 17 | 557 | 1.685 |
+| tt | 32 | 303 | 28 | 618 | 1.841 |
+| ss | 31 | 361 | 23 | 507 | 1.993 |
+| ss | 32 | 416 | 42 | 525 | 2.163 |
+| ff | 31 | 69 | 17 | 587 | 1.353 |
+| ff | 32 | 152 | 20 | 557 | 1.486 |
+
+The TDC step and the delay at which the TDC reads 16 (the setpoint) come from
+`benches/tdc_tb.sp` at two delays, 100 and 250 ps at tt and ff and 175 and 325 ps at ss, where
+the slower reference buffer moves the count's zero about 30 ps later, or from the pass's sweep
+with `--calibrate`. The bench fails if either count lies at an end of the thermometer (0 or 37
 and above), since the line through them would then be wrong.
 
-The coarse and I1 presets in `benches/loop_presets.txt` put the loop's frequency at fine code 512
-within 5 MHz of the output at tt and ss. The fine code is found at run time.
+## Fits
+
+The DCO is fitted at the calibration's coarse and I1 codes, 128 codes either side of its fine
+code, by `benches/dco_fit_tb.sp`. The bench holds the DCO, divider, counter, output buffer and
+sampling load as the loop has them, at the loop deck's maximum step of 5 ps. Its code, I1 and
+divider reset inputs start at zero and switch 31 ps into the run, and div_rst is released at the
+time the loop releases it, because the loop's logic bridges do the same (see Fit bench against
+the loop). The frequency is taken from 1 to 5 ns after the release.
 
 ## Starting in lock
 
@@ -47,14 +69,21 @@ edge and the delay of the buffered reference.
 
 The transistor run then uses:
 
-- the lock code, from the held frequency and the fitted Kdco,
+- the lock code, from the held frequency and the fitted Kdco; band tracking stays on in lock
+  and moves the coarse code by one when the code leaves 384 to 639, so a lock code outside that
+  window is run one band over with the fitted coarse step, and `band_moved` says so,
 - a pre-release shift corrected by the release phase that the held run measured,
 - a reference after the release placed so that the first buffered reference edge leads the
   first feedback edge by the setpoint, with the feedback edge moved by the phase that the new
   code gains by then,
-- the self-test (W = 8) written at the falling edge of period 4, and the step at period 8.
+- the self-test (W = 8) written at the falling edge of period 4, and the step at period 7.
 
-The run lasts to period 17, which leaves five readings before the step and ten after it.
+The run lasts to period 16, which leaves four readings before the step and ten after it. The
+DCO settles within 0.052 MHz by 25 ns at every corner and I1 code from 8 to 62 (DCO notes,
+"Settling after start-up at ss"), so the readings before the step see a settled tank. The bench
+prints `run_coarse`, `run_i1` and `fine_lock` beside the model's codes, and its wall and CPU time
+(`wall_s`, `cpu_s`, and `cpu_block_runs_s`, `cpu_fits_s`, `cpu_held_s` and `cpu_transistor_s`
+for its parts).
 
 ## Judgement
 
@@ -294,7 +323,7 @@ in the loop or steady from the start, at coarse 155. Dynamic and true gmin stepp
 stepping fail on the varactor's cosh. Runs without KLU, with 50 gmin and source steps, with
 rshunt = 1e9, with a nodeset in place of the tank's initial condition, without the output buffer
 and without the initial condition all failed the same way. The ff presets in
-`benches/loop_presets.txt` are therefore the DCO bench's coarse codes moved by the load estimate
+`benches/loop_presets.txt` (since removed, when the bench took its codes from its own calibration) were therefore the DCO bench's coarse codes moved by the load estimate
 and have not been run, and the loop bench fails at ff in its first fit.
 
 The varactor only printed the errors. The same deck finds its operating point at ff once the
@@ -361,3 +390,30 @@ review T-4).
 ### The DAC rework's tank settled into the measured periods at ss (open)
 
 In the CI run of the I1 DAC rework's merge (commit 9ea4d83, schematic) the loop bench at ss and N = 31 drifted 0.129 TDC step a period before the step (limit 0.1), its gain from the transistor edge times was 22.8% below the model's, and lock was not held; at tt the drift was −0.097. Runs of `benches/dco_law_tb.sp` at ss in the 3.72 GHz band with the fine code held (schematic, scripts not kept) show the rework's DCO at I1 code 36 starting 11.0 MHz above its settled frequency at 9.5 ns and 2.0 MHz above at 24.5 ns, against 5.8 and 1.4 MHz for this release's DCO at code 28; both settle by about 50 ns, after the bench's periods before the step begin. The merge was reverted; a faster bias or a longer settle before the held run is not built (design review S-3).
+
+### The calibration's band missed the loop by 1.5 MHz at tt
+
+The first run of the bench with the calibration pass, at tt and N = 31 before the DCO's
+settling was mended, trimmed to I1 code 19, coarse 238 and fine 531 in the model, while the fit
+runs put the output at fine 705 and the held run at 679, outside the band-tracking window
+(schematic, 5 ps step). The law runs then measured from 9.5 ns on a settling tank, and the fit
+runs 1 to 5 ns after the release at 22 ns. With the DCO settled by 25 ns (DCO notes) and the
+law runs measured after 40 ns, the six passes of the CI run of f35d142 put the fit runs within
+90 codes of the model's code at ff N = 32 and within 24 codes elsewhere. A lock code that still
+falls outside the window now runs one band over, as band tracking would.
+
+### The law runs at N = 31 gave no divider delay
+
+Law runs made with the divider at N = 31 for the 3.72 GHz band found no feedback edge in the
+window where the divider delay is read, so the pass failed. The law runs keep the divider at
+N = 32, as the model bench does, and the delay of N = 32 serves both outputs. The cause was not
+traced.
+
+### The calibration pass outgrew CI
+
+With the pass in each of its six runs, the loop bench of the CI run of f35d142 spent 1952 to
+2185 CPU seconds a run on law runs and its TDC sweep before its first fit, and with the model
+bench, its planted fault and the transistor runs the whole CI came to about 880 CPU minutes,
+more than 8 cores give in 120 minutes. The pass now writes `benches/loop_codes.txt` through
+`make loop-codes`, the bench reads it, and `--calibrate` keeps the pass in the bench for a run
+outside CI.
