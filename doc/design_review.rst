@@ -1068,3 +1068,112 @@ Findings while building the linear fine bank
      - ``benches/with_candidate.sh cells/candidate/dco_fine_bridge.sp bash benches/model.sh``
        at tt and ss (model fitted to schematic runs), outside CI. Open, listed as
        ``fine_bank_linearity``.
+
+Review of the fine-bank attempts
+--------------------------------
+
+The bridged candidate and the calibration review's revert were read as built, a thermometer
+array of identical varactor-pair cells and one of one-tile MIM cells were measured in the fine
+table bench at tt, ss and ff, the kit's mismatch terms of a varactor finger and a MIM tile were
+read and run, and the transistor loop deck was profiled at tt. The plan was amended (identical
+cells, gains scheduled on the code, a measurement step of fixed frequency) and read again by one
+reviewer given only the specification and the amended plan (F-7 to F-12). F-13 and F-14 come
+from the cell measured before it was built into the bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - F-1
+     - The first bank mixed two kinds of element, MIM units over a varactor LSB on a ladder.
+       At ff (I1 code 20) it reverses at all three boundaries of the tracking window (M-5), so
+       fine_monotonic cannot be met with it.
+     - serious
+     - A thermometer array of identical cells, one cell a code step.
+     - STATUS_F1
+   * - F-2
+     - A bridge divides the differential weight of its array but not the common-mode load, and
+       a cell with a node driven from the rails loads the sources' common mode at 2ω0: an array
+       of identical varactor pairs with gates on the rails stepped +236 aF at code 15 to 16.
+     - serious
+     - Only differential capacitance between the sources switches: a tile on each source, a
+       floating switch between the plates, the plates held at the source level.
+     - STATUS_F2
+   * - F-3
+     - One w = 1, l = 0.18 varactor finger has σ(Cmax − Cmin) of about 55%, so about 2% of
+       one-finger cells step backwards; a 1 × 1 µm MIM tile has σ 0.41%.
+     - serious
+     - MIM tiles only in the bank.
+     - STATUS_F3
+   * - F-4
+     - The revert of the calibration review's fixes also took out the fixes that do not depend
+       on the bank, and the release again ended 5 of 512 ff cold starts in calfail while
+       lock_time, judged on 72 starts, read met.
+     - serious
+     - The 38-stage TDC, the settled DCO, the settled law runs with their drift check, the DCO
+       at I1 code 63 and the 512-start sweep are back; the loop bench keeps its presets.
+     - STATUS_F4
+   * - F-5
+     - The loop deck has 2,161 BSIM4 devices, 1,190 in the TDC, and a period costs about
+       82 CPU s; the calibration pass cost 33 to 36 CPU minutes a run.
+     - minor
+     - The bank adds few devices (groups share their drivers where a run shows them equal);
+       the pass stays outside CI until it fits its line.
+     - STATUS_F5
+   * - F-6
+     - A one-tile cell moves the tank about as much as several first-bank codes, so at the old
+       G* the trim would run to the bottom of the DAC and 1,023 cells would span over 35 MHz.
+     - serious
+     - An 8-bit word, the fixed Cs sized up and G*, Kp and Ki scaled with the step.
+     - STATUS_F6
+   * - F-7
+     - The gain measurement's ±256 codes leave an 8-bit bank and saturate the TDC above
+       1.29 G*.
+     - serious
+     - A step of about ±2.5 MHz (about ±91 codes), the held code that far inside the bank.
+     - STATUS_F7
+   * - F-8
+     - Scaled naively, the trim would land on I1 codes 0.7 to 20.7, below the 8-code margin.
+     - serious
+     - The cell and fixed Cs sized so that G* falls on about today's codes.
+     - STATUS_F8
+   * - F-9
+     - Identical cells are equal in Cs, not in frequency; over the central 60% the local gain
+       runs −22% to +34% of mid-code.
+     - serious
+     - Kp and Ki scheduled on the code by (1 − κu)², Kp with 3 fractional bits or more.
+     - STATUS_F9
+   * - F-10
+     - One switch and driver a cell and a local decoder would add up to 1,800 devices to the
+       loop deck.
+     - serious
+     - Groups of at most 16 cells, 19 group inputs, the decode in the logic.
+     - STATUS_F10
+   * - F-11
+     - A tile's σ was taken from the kit's other model copy (2.8%/√area).
+     - minor
+     - The combined models that the benches read give 0.47%/√area; groups stay at 16 cells.
+     - Checked against the header the benches include. Closed.
+   * - F-12
+     - Stale figures in the plan.
+     - minor
+     - Corrected in the plan.
+     - Closed.
+   * - F-13
+     - A one-tile cell is about 7.4 first-bank codes (30 aF at tt and I1 code 28), and its
+       step grows with I1.
+     - serious
+     - The Cs at the lock code about 1.35 times the first bank's.
+     - STATUS_F13
+   * - F-14
+     - One minimum inverter for a whole group made a cell in a group of 8 or 16 weigh 37 aF
+       against 30 aF alone, and the carries 1.4 to 2.7 mean steps.
+     - serious
+     - A group is n cells' worth of driver, so every gate sees the same impedance; tables are
+       read with each code after its neighbours.
+     - STATUS_F14
