@@ -2,7 +2,7 @@ dco coarse band bench
 .include header.spice
 .include cells.spice
 .include top.spice
-.param coarse=256 fine=512 i1=2.5m settle=8n cycles=40
+.param coarse=256 fine=128 i1=2.5m settle=8n cycles=40
 .include params.spice
 
 .include benches/dco_drive.spice

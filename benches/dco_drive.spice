@@ -7,7 +7,8 @@ ifine vstim i1 {i1}
 
 .include benches/dco_codes.spice
 
-xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vbp vdd 0 dco
+xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vbp vdd 0 dco
 
 * the divider and buffer inputs, as their benches measured them (35 and 26 ff a side)
 cloada ta 0 61f

@@ -2,7 +2,7 @@ dco frequency at one code pair
 .include header.spice
 .include cells.spice
 .include top.spice
-.param coarse=256 fine=512 i1=2.5m
+.param coarse=256 fine=128 i1=2.5m
 .include params.spice
 
 .include benches/dco_drive.spice

@@ -51,7 +51,8 @@ vrst rst 0 0
 
 xiref vbn vbp vdd 0 iref
 xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
-xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vbp vdd 0 dco
+xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vbp vdd 0 dco
 xbuf ta tb outp outn vbn vdd 0 buf_cml
 xdiv ta tb p0 p1 p2 p3 p4 x2 x3 x4 x5 rst fb o1 vbn vdd 0 divider
 

@@ -2,7 +2,7 @@ dco start-up from a small kick, with the real bias, i1 dac, output buffer and it
 .include header.spice
 .include cells.spice
 .include top.spice
-.param coarse=305 fine=512 i1code=63 stop=20n
+.param coarse=305 fine=128 i1code=63 stop=20n
 .param window_from=14n window_to=20n
 .include params.spice
 
@@ -29,7 +29,8 @@ vd5 d5 0 {bitd5}
 
 xiref vbn vbp vdd 0 iref
 xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
-xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vbp vdd 0 dco
+xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vbp vdd 0 dco
 xbuf ta tb outp outn vbn vdd 0 buf_cml
 
 * the divider's input, as its bench measured it

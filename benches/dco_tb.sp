@@ -2,7 +2,7 @@ dco bench
 .include header.spice
 .include cells.spice
 .include top.spice
-.param coarse=256 fine=512 i1=2.5m settle=8n cycles=40
+.param coarse=256 fine=128 i1=2.5m settle=8n cycles=40
 .include params.spice
 
 .include benches/dco_drive.spice
@@ -20,19 +20,19 @@ let point_zero = vector(6)
 let direction = vector(2)
 let bases = vector(2)
 
-* points: as given, fine 0, fine 1023, fine 256, fine 768, next coarse code (the one below at 511)
+* points: as given, fine 0, fine 255, fine 64, fine 192, next coarse code (the one below at 511)
 foreach point 0 1 2 3 4 5
   if $point = 1
     alterparam fine = 0
   end
   if $point = 2
-    alterparam fine = 1023
+    alterparam fine = 255
   end
   if $point = 3
-    alterparam fine = 256
+    alterparam fine = 64
   end
   if $point = 4
-    alterparam fine = 768
+    alterparam fine = 192
   end
   if $point = 5
     let next_coarse = bases[0] + direction[0]
@@ -77,8 +77,8 @@ let power_mw = point_zero[2]
 let startup_ns = point_zero[3]
 let peak_v = point_zero[4]
 let fine_range_mhz = (freq[2]-freq[1])/1e6
-let fine_step_khz = fine_range_mhz*1e3/1023
-let kdco_khz = (freq[4]-freq[3])/512/1e3
+let fine_step_khz = fine_range_mhz*1e3/255
+let kdco_khz = (freq[4]-freq[3])/128/1e3
 let coarse_step_mhz = (freq[5]-freq[0])*direction[0]/1e6
 let fine_sign = (freq[2] gt freq[1]) - (freq[2] lt freq[1])
 let coarse_sign = ((freq[5] gt freq[0]) - (freq[5] lt freq[0]))*direction[0]

@@ -1,7 +1,7 @@
 dco_fine admittance between ta and tb at the tank frequency and amplitude
 .include header.spice
 .include cells.spice
-.param i1code=28 fine=512 freq=3.84e9 amplitude=0.8 common=1.0 settle_cycles=6 cycles=10 max_step=2p
+.param i1code=28 fine=128 freq=3.84e9 amplitude=0.8 common=1.0 settle_cycles=6 cycles=10 max_step=2p
 .include params.spice
 
 .csparam tank_freq={freq}
@@ -32,37 +32,64 @@ rd3 sd3 d3 100
 rd4 sd4 d4 100
 rd5 sd5 d5 100
 
-* fine code bits
-.param bitf0={vdd*(floor(fine/1)-2*floor(fine/2))}
-.param bitf1={vdd*(floor(fine/2)-2*floor(fine/4))}
-.param bitf2={vdd*(floor(fine/4)-2*floor(fine/8))}
-.param bitf3={vdd*(floor(fine/8)-2*floor(fine/16))}
-.param bitf4={vdd*(floor(fine/16)-2*floor(fine/32))}
-.param bitf5={vdd*(floor(fine/32)-2*floor(fine/64))}
-.param bitf6={vdd*(floor(fine/64)-2*floor(fine/128))}
-.param bitf7={vdd*(floor(fine/128)-2*floor(fine/256))}
-.param bitf8={vdd*(floor(fine/256)-2*floor(fine/512))}
-.param bitf9={vdd*(floor(fine/512)-2*floor(fine/1024))}
-vf0 sf0 0 {bitf0}
-vf1 sf1 0 {bitf1}
-vf2 sf2 0 {bitf2}
-vf3 sf3 0 {bitf3}
-vf4 sf4 0 {bitf4}
-vf5 sf5 0 {bitf5}
-vf6 sf6 0 {bitf6}
-vf7 sf7 0 {bitf7}
-vf8 sf8 0 {bitf8}
-vf9 sf9 0 {bitf9}
-rf0 sf0 f0 100
-rf1 sf1 f1 100
-rf2 sf2 f2 100
-rf3 sf3 f3 100
-rf4 sf4 f4 100
-rf5 sf5 f5 100
-rf6 sf6 f6 100
-rf7 sf7 f7 100
-rf8 sf8 f8 100
-rf9 sf9 f9 100
+* fine code decoded to the 19 group inputs, as the logic decodes it
+.param bitg0={vdd*(floor(fine/1)-2*floor(fine/2))}
+.param bitg1={vdd*(floor(fine/2)-2*floor(fine/4))}
+.param bitg2={vdd*(floor(fine/4)-2*floor(fine/8))}
+.param bitg3={vdd*(floor(fine/8)-2*floor(fine/16))}
+.param bitg4={vdd*(floor(fine/16) >= 1)}
+.param bitg5={vdd*(floor(fine/16) >= 2)}
+.param bitg6={vdd*(floor(fine/16) >= 3)}
+.param bitg7={vdd*(floor(fine/16) >= 4)}
+.param bitg8={vdd*(floor(fine/16) >= 5)}
+.param bitg9={vdd*(floor(fine/16) >= 6)}
+.param bitg10={vdd*(floor(fine/16) >= 7)}
+.param bitg11={vdd*(floor(fine/16) >= 8)}
+.param bitg12={vdd*(floor(fine/16) >= 9)}
+.param bitg13={vdd*(floor(fine/16) >= 10)}
+.param bitg14={vdd*(floor(fine/16) >= 11)}
+.param bitg15={vdd*(floor(fine/16) >= 12)}
+.param bitg16={vdd*(floor(fine/16) >= 13)}
+.param bitg17={vdd*(floor(fine/16) >= 14)}
+.param bitg18={vdd*(floor(fine/16) >= 15)}
+vg0 sg0 0 {bitg0}
+vg1 sg1 0 {bitg1}
+vg2 sg2 0 {bitg2}
+vg3 sg3 0 {bitg3}
+vg4 sg4 0 {bitg4}
+vg5 sg5 0 {bitg5}
+vg6 sg6 0 {bitg6}
+vg7 sg7 0 {bitg7}
+vg8 sg8 0 {bitg8}
+vg9 sg9 0 {bitg9}
+vg10 sg10 0 {bitg10}
+vg11 sg11 0 {bitg11}
+vg12 sg12 0 {bitg12}
+vg13 sg13 0 {bitg13}
+vg14 sg14 0 {bitg14}
+vg15 sg15 0 {bitg15}
+vg16 sg16 0 {bitg16}
+vg17 sg17 0 {bitg17}
+vg18 sg18 0 {bitg18}
+rg0 sg0 g0 100
+rg1 sg1 g1 100
+rg2 sg2 g2 100
+rg3 sg3 g3 100
+rg4 sg4 g4 100
+rg5 sg5 g5 100
+rg6 sg6 g6 100
+rg7 sg7 g7 100
+rg8 sg8 g8 100
+rg9 sg9 g9 100
+rg10 sg10 g10 100
+rg11 sg11 g11 100
+rg12 sg12 g12 100
+rg13 sg13 g13 100
+rg14 sg14 g14 100
+rg15 sg15 g15 100
+rg16 sg16 g16 100
+rg17 sg17 g17 100
+rg18 sg18 g18 100
 
 xiref vbn vbp vdd 0 iref
 xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
@@ -71,7 +98,7 @@ xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
 * and a small-signal admittance would read the bank several times too strong.
 vta ta 0 sin({common} {amplitude/2} {freq})
 vtb tb 0 sin({common} {-amplitude/2} {freq})
-xfine ta tb f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vdd 0 dco_fine
+xfine ta tb g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vdd 0 dco_fine
 
 .options method=trap noopiter
 .control

@@ -38,8 +38,9 @@ save v(ref) v(xip.refb) v(xip.fb) v(xip.ta) v(xip.tb) v(vdd) i(vsupply) v(lock) 
 + v(xip.cnt_en) v(xip.cnt_clr) v(xip.div_rst) v(xip.p0)
 + v(xip.count0) v(xip.count1) v(xip.count2) v(xip.count3) v(xip.count4) v(xip.count5)
 + v(xip.count6) v(xip.count7) v(xip.count8) v(xip.count9) v(xip.count10) v(xip.count11)
-+ v(xip.f0) v(xip.f1) v(xip.f2) v(xip.f3) v(xip.f4) v(xip.f5) v(xip.f6) v(xip.f7) v(xip.f8)
-+ v(xip.f9)
++ v(xip.g0) v(xip.g1) v(xip.g2) v(xip.g3) v(xip.g4) v(xip.g5) v(xip.g6) v(xip.g7) v(xip.g8)
++ v(xip.g9) v(xip.g10) v(xip.g11) v(xip.g12) v(xip.g13) v(xip.g14) v(xip.g15) v(xip.g16)
++ v(xip.g17) v(xip.g18)
 tran $&max_step $&stop_time 0 $&max_step
 set wr_vecnames
 wrdata edges.wrdata v(xip.refb) v(xip.fb)
@@ -47,8 +48,9 @@ wrdata supply.wrdata v(vdd) i(vsupply)
 wrdata count.wrdata v(xip.count0) v(xip.count1) v(xip.count2) v(xip.count3) v(xip.count4)
 + v(xip.count5) v(xip.count6) v(xip.count7) v(xip.count8) v(xip.count9) v(xip.count10)
 + v(xip.count11) v(xip.cnt_en)
-wrdata fine.wrdata v(xip.f0) v(xip.f1) v(xip.f2) v(xip.f3) v(xip.f4) v(xip.f5) v(xip.f6)
-+ v(xip.f7) v(xip.f8) v(xip.f9) v(xip.div_rst) v(xip.p0) v(lock) v(calfail)
+wrdata fine.wrdata v(xip.g0) v(xip.g1) v(xip.g2) v(xip.g3) v(xip.g4) v(xip.g5) v(xip.g6)
++ v(xip.g7) v(xip.g8) v(xip.g9) v(xip.g10) v(xip.g11) v(xip.g12) v(xip.g13) v(xip.g14)
++ v(xip.g15) v(xip.g16) v(xip.g17) v(xip.g18) v(xip.div_rst) v(xip.p0) v(lock) v(calfail)
 let vd = v(xip.ta)-v(xip.tb)
 wrdata tank.wrdata vd
 rusage all

@@ -53,6 +53,11 @@ kp=$(key loop_kp)
 ki=$(key loop_ki)
 latency=$(key loop_latency_periods)
 
+# band-tracking window, as the logic has it
+read -r track_low track_high <<< "$(sed -n "s/.*TRACK_\(LOW\|HIGH\) *= *[0-9]*'d\([0-9]*\);.*/\2/p" \
+  "$root/rtl/adpll_sequencer.sv" | tr '\n' ' ')"
+[ -n "$track_high" ] || { echo "model.sh: no band-tracking window in rtl/adpll_sequencer.sv" >&2; exit 1; }
+
 # dco runs: one transient a list of coarse:fine states at one i1 code, 5 ns a state and the
 # last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle. The
 # first state lasts 40 ns, well past the tank's settling after start-up (within 0.1 MHz by
@@ -64,7 +69,7 @@ latency=$(key loop_latency_periods)
 max_step=5p
 i1_codes="8 28 48"
 i1_ref=28
-fine_ref=512
+fine_ref=128
 first_ns=40
 state_ns=5
 last_ns=20
@@ -81,13 +86,14 @@ schedule() {
     begin[n + 1] = begin[n] + last
     for (j = 1; j <= n; j++) from[j] = (j == 1 || j == n) ? begin[j + 1] - repeat : begin[j + 1] - length_ns + settle
     printf ".param stop_time=%gn window_from=%gn window_to=%gn\n", begin[n + 1], begin[2] - length_ns + settle, begin[2]
-    for (b = 0; b < 19; b++) {
-      name = (b < 9) ? "c" b : "f" (b - 9)
-      bit = (b < 9) ? b : b - 9
+    for (b = 0; b < 28; b++) {
+      name = (b < 9) ? "c" b : "g" (b - 9)
       line = "v" name " s" name " 0 pwl(0"
       for (j = 1; j <= n; j++) {
-        code = (b < 9) ? coarse[j] : fine[j]
-        level = (int(code / 2 ^ bit) % 2) ? vdd : 0
+        if (b < 9) on = int(coarse[j] / 2 ^ b) % 2
+        else if (b < 13) on = int(fine[j] / 2 ^ (b - 9)) % 2
+        else on = (int(fine[j] / 16) >= b - 12)
+        level = on ? vdd : 0
         line = line ((j > 1) ? sprintf(" %gn %s", begin[j] + 0.05, level) : " " level)
         if (j < n) line = line sprintf(" %gn %s", begin[j + 1], level)
       }
@@ -163,10 +169,10 @@ start=$(date +%s)
 # a run of its own: a jump of 70 coarse codes leaves the plates settling for longer than a state
 low_band=$(( guess >= 140 ? guess - 70 : guess + 70 ))
 for i1 in $i1_codes; do
-  dco_run "law_i1_$i1" "$i1" 32 "$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023 $guess:512" \
+  dco_run "law_i1_$i1" "$i1" 32 "$guess:128 $guess:0 $guess:64 $guess:192 $guess:255 $guess:128" \
     "$(( i1 == i1_ref ))"
 done
-dco_run law_band "$i1_ref" 32 "$low_band:512 $low_band:0 $low_band:1023 $low_band:512"
+dco_run law_band "$i1_ref" 32 "$low_band:128 $low_band:0 $low_band:255 $low_band:128"
 # tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
 # met at a different phase of the step
 launch tdc benches/tdc_tb.sp delay_ps=20 step_ps=41 points=7
@@ -290,7 +296,7 @@ for ndiv in 31 32; do
   "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --target "$(calc "$ndiv * $ref_hz")" \
     > "$dir/trimmed_band_$ndiv.txt"
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
-  for end in 384 639; do
+  for end in $track_low $track_high; do
     "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --coarse "$band" --fine "$end" \
       > "$dir/gain_${ndiv}_$end.txt"
     gain=$(figure fine_gain_hz "$dir/gain_${ndiv}_$end.txt")
@@ -304,7 +310,7 @@ for ndiv in 31 32; do
 done
 for what in bw_mhz peaking_db; do
   for ndiv in 31 32; do
-    for end in 384 639; do report "$what" "$(figure "$what" "$dir/loop_${ndiv}_$end.txt")"; done
+    for end in $track_low $track_high; do report "$what" "$(figure "$what" "$dir/loop_${ndiv}_$end.txt")"; done
   done
 done
 
@@ -387,7 +393,7 @@ report dead_calfail "$(( dead_missed == 0 ? 1 : 0 ))"
 for ndiv in 31 32; do
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
   dco_run "overlap_$ndiv" "${trimmed[$ndiv]}" "$ndiv" \
-    "$band:0 $((band + 1)):0 $band:1023 $((band - 1)):1023 $band:0"
+    "$band:0 $((band + 1)):0 $band:255 $((band - 1)):255 $band:0"
 done
 settle_all
 for ndiv in 31 32; do
@@ -411,7 +417,7 @@ for ndiv in 31 32; do
   tank=$(calc "$ndiv * $ref_hz")
   amplitude=$(figure amplitude_v "$dir/$name/figures.txt")
   common=$(figure common_mode_v "$dir/$name/figures.txt")
-  for fine in 0 1023; do
+  for fine in 0 255; do
     launch "admittance_${ndiv}_$fine" benches/fine_admittance_tb.sp i1code="${trimmed[$ndiv]}" fine="$fine" \
       freq="$tank" amplitude="$amplitude" common="$common"
   done
@@ -420,12 +426,12 @@ settle_all
 for ndiv in 31 32; do
   tank=$(calc "$ndiv * $ref_hz")
   low=$(figure capacitance_ff "$dir/admittance_${ndiv}_0/figures.txt")
-  high=$(figure capacitance_ff "$dir/admittance_${ndiv}_1023/figures.txt")
+  high=$(figure capacitance_ff "$dir/admittance_${ndiv}_255/figures.txt")
   # a differential tank of L and C moves by -f dC / 2C, with C = 1 / (w^2 L)
   tank_ff=$(calc "1e15 / ((2 * 3.14159265358979 * $tank) ^ 2 * $coil_h)")
   echo "fine_bank_change_ff_$ndiv = $(calc "$low - $high")"
   echo "tank_capacitance_ff_$ndiv = $tank_ff"
-  report fine_step_khz "$(calc "$tank * ($low - $high) / (2 * $tank_ff) / 1023 / 1e3")"
+  report fine_step_khz "$(calc "$tank * ($low - $high) / (2 * $tank_ff) / 255 / 1e3")"
 done
 
 # cpu time of this script and every run it waited for

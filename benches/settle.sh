@@ -33,7 +33,7 @@ for code in $codes; do
   mkdir -p "$dir/i1_$code"
   { TIMEFORMAT='%3U %3S'
     time RUN_DIR=$dir/i1_$code "$root/benches/run.sh" benches/dco_settle_tb.sp "$corner" \
-      coarse="$coarse" fine=512 i1code="$code" > "$dir/i1_$code/figures.txt" 2> "$dir/i1_$code/errors.txt"
+      coarse="$coarse" fine=128 i1code="$code" > "$dir/i1_$code/figures.txt" 2> "$dir/i1_$code/errors.txt"
   } 2> "$dir/i1_$code/cpu.txt" &
   pids+=("$!")
 done

@@ -252,8 +252,9 @@ DcoFit fit_dco(const std::vector<DcoPoint>& raw_points, const FitReference& refe
     for (int i1 : table.currents(c0)) {
         if (!table.has(c0, 0, i1) || !table.has(c0, fine_top, i1) || !table.has(c0, f0, i1)) continue;
         CurrentFigures figures{i1, table.at(c0, fine_top, i1) - table.at(c0, 0, i1), NAN, table.at(c0, f0, i1)};
-        if (table.has(c0, 256, i1) && table.has(c0, 768, i1))
-            figures.kdco = (table.at(c0, 768, i1) - table.at(c0, 256, i1)) / 512.0;
+        if (table.has(c0, kdco_low_code, i1) && table.has(c0, kdco_high_code, i1))
+            figures.kdco = (table.at(c0, kdco_high_code, i1) - table.at(c0, kdco_low_code, i1)) /
+                           (kdco_high_code - kdco_low_code);
         else
             every_kdco = false;
         fit.currents.push_back(figures);
@@ -262,7 +263,8 @@ DcoFit fit_dco(const std::vector<DcoPoint>& raw_points, const FitReference& refe
         kdcos.push_back(figures.kdco);
     }
     if (fit.currents.size() < 3)
-        throw FitError("the I1 law needs fine codes 0, " + std::to_string(f0) + " and 1023 at three I1 codes");
+        throw FitError("the I1 law needs fine codes 0, " + std::to_string(f0) + " and " + std::to_string(fine_top) +
+                       " at three I1 codes");
 
     double exponent = log_slope(ratios, ranges, "fine range");
     fit.kdco_exponent = every_kdco ? log_slope(ratios, kdcos, "Kdco") : NAN;
@@ -292,7 +294,8 @@ DcoFit fit_dco(const std::vector<DcoPoint>& raw_points, const FitReference& refe
             continue;
         if (other < 0 || std::abs(coarse - c0) > std::abs(other - c0)) other = coarse;
     }
-    if (other < 0) throw FitError("no second coarse code with fine codes 0, reference and 1023");
+    if (other < 0)
+        throw FitError("no second coarse code with fine codes 0, reference and " + std::to_string(fine_top));
     double other_frequency = table.at(other, f0, i0);
     double squared = reference_frequency / other_frequency;
     double coarse_step = reference_frequency * (1.0 - squared * squared) / (2.0 * (other - c0));

@@ -10,6 +10,10 @@
 
 namespace fantail {
 
+// Kdco of a law run is the slope between these two fine codes
+constexpr int kdco_low_code = 64;
+constexpr int kdco_high_code = 192;
+
 struct FitError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -63,8 +67,8 @@ struct BandOverlap {
     double drift;
 };
 
-// Overlap of band c with its neighbours at one I1 code, from fine 0 and 1023 of band c, fine
-// 1023 of band c - 1 and fine 0 of band c + 1: the smaller of the two overlaps as a share of
+// Overlap of band c with its neighbours at one I1 code, from fine 0 and 255 of band c, fine
+// 255 of band c - 1 and fine 0 of band c + 1: the smaller of the two overlaps as a share of
 // the fine range of band c. holds is true when the target lies within band c.
 BandOverlap band_overlap(const std::vector<DcoPoint>& points, int coarse, double target);
 

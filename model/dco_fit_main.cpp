@@ -131,7 +131,7 @@ int main(int argc, char** argv) {
         if (!words.empty() && words[0] == "overlap")
             return overlap(std::vector<std::string>(words.begin() + 1, words.end()));
         std::string path, params_out;
-        FitReference reference{-1, 512, -1, 34.0};
+        FitReference reference{-1, 128, -1, 34.0};
         for (std::size_t i = 0; i < words.size(); ++i) {
             const std::string& word = words[i];
             if (word.rfind("--", 0) != 0) {

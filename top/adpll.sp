@@ -7,7 +7,8 @@ xiref vbn vbp vdd vss iref
 xi1dac i1c0 i1c1 i1c2 i1c3 i1c4 i1c5 vbp i1 vdd vss i1dac
 
 * oscillator and output
-xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vbp vdd vss dco
+xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vbp vdd vss dco
 xbuf ta tb outp outn vbn vdd vss buf_cml
 
 * feedback path
@@ -52,22 +53,24 @@ alogic [
 + dither_d2 dither_d1 dither_d0
 + rdata_d7 rdata_d6 rdata_d5 rdata_d4 rdata_d3 rdata_d2 rdata_d1 rdata_d0 calfail_d lol_d
 + lock_d cnt_clr_d cnt_en_d div_rst_d ext_d3 ext_d2 ext_d1 ext_d0
-+ p_d4 p_d3 p_d2 p_d1 p_d0 i1_d5 i1_d4 i1_d3 i1_d2 i1_d1 i1_d0 fine_d9 fine_d8 fine_d7
-+ fine_d6 fine_d5 fine_d4 fine_d3 fine_d2 fine_d1 fine_d0 coarse_d8 coarse_d7 coarse_d6
++ p_d4 p_d3 p_d2 p_d1 p_d0 i1_d5 i1_d4 i1_d3 i1_d2 i1_d1 i1_d0 group_d18 group_d17 group_d16
++ group_d15 group_d14 group_d13 group_d12 group_d11 group_d10 group_d9 group_d8 group_d7 group_d6
++ group_d5 group_d4 group_d3 group_d2 group_d1 group_d0 coarse_d8 coarse_d7 coarse_d6
 + coarse_d5 coarse_d4 coarse_d3 coarse_d2 coarse_d1 coarse_d0
 + ] adpll_logic
 afromlogic [
 + dither_d2 dither_d1 dither_d0
 + rdata_d7 rdata_d6 rdata_d5 rdata_d4 rdata_d3 rdata_d2 rdata_d1 rdata_d0 calfail_d lol_d
 + lock_d cnt_clr_d cnt_en_d div_rst_d ext_d3 ext_d2 ext_d1 ext_d0 p_d4 p_d3 p_d2 p_d1 p_d0
-+ i1_d5 i1_d4 i1_d3 i1_d2 i1_d1 i1_d0 fine_d9 fine_d8 fine_d7 fine_d6 fine_d5 fine_d4 fine_d3
-+ fine_d2 fine_d1 fine_d0 coarse_d8 coarse_d7 coarse_d6 coarse_d5 coarse_d4 coarse_d3
-+ coarse_d2 coarse_d1 coarse_d0
++ i1_d5 i1_d4 i1_d3 i1_d2 i1_d1 i1_d0 group_d18 group_d17 group_d16 group_d15 group_d14
++ group_d13 group_d12 group_d11 group_d10 group_d9 group_d8 group_d7 group_d6 group_d5 group_d4
++ group_d3 group_d2 group_d1 group_d0 coarse_d8 coarse_d7 coarse_d6 coarse_d5 coarse_d4
++ coarse_d3 coarse_d2 coarse_d1 coarse_d0
 + ] [
 + dith2 dith1 dith0
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 calfail lol lock cnt_clr cnt_en
-+ div_rst ext3 ext2 ext1 ext0 p4 p3 p2 p1 p0 i1c5 i1c4 i1c3 i1c2 i1c1 i1c0 f9 f8 f7 f6 f5 f4
-+ f3 f2 f1 f0 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ div_rst ext3 ext2 ext1 ext0 p4 p3 p2 p1 p0 i1c5 i1c4 i1c3 i1c2 i1c1 i1c0 g18 g17 g16 g15
++ g14 g13 g12 g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + ] adpll_from_logic
 .model adpll_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model adpll_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p

@@ -17,9 +17,10 @@ rsubb subb 0 600
 
 .ends coil
 
-.subckt dco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vbp vdd vss
+.subckt dco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vbp vdd vss
 xcoil ta tb ct coil
 xcore ta tb ct vbp vdd vss dco_core
 xcoarse ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd vss dco_coarse
-xfine ta tb f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vdd vss dco_fine
+xfine ta tb g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vdd vss dco_fine
 .ends dco
