@@ -42,6 +42,11 @@ ff 1.89")
 half=$(calc "print $vdd / 2")
 n32=$(( ndiv == 32 ? 1 : 0 ))
 period=8.333333e-9
+
+# band-tracking window, as the logic has it
+read -r track_low track_high <<< "$(sed -n "s/.*TRACK_\(LOW\|HIGH\) *= *[0-9]*'d\([0-9]*\);.*/\2/p" \
+  "$root/rtl/adpll_sequencer.sv" | tr '\n' ' ')"
+[ -n "$track_high" ] || { echo "loop.sh: no band-tracking window in rtl/adpll_sequencer.sv" >&2; exit 1; }
 target_hz=$(calc "printf \"%.6e\", $ndiv * 120e6")
 dco_period=$(calc "printf \"%.6e\", 1 / $target_hz")
 
@@ -82,8 +87,8 @@ fi
 echo "model_coarse = $coarse"
 echo "model_i1 = $i1_code"
 echo "model_fine = $model_fine"
-# fits stay 128 codes inside the bank
-fine_start=$(( model_fine < 128 ? 128 : model_fine > 895 ? 895 : model_fine ))
+# fits stay 32 codes inside the bank
+fine_start=$(( model_fine < 32 ? 32 : model_fine > 223 ? 223 : model_fine ))
 
 # tdc step and the delay that reads 16, from the model bench's sweep of seven stop delays, which
 # the pass also makes
@@ -105,8 +110,8 @@ cpu_now
 cpu_blocks=$(calc "print $cpu - $cpu_start")
 
 # fits: dco at two fine codes with the divider released as in the loop, side by side
-fine_low=$((fine_start - 128))
-fine_high=$((fine_start + 128))
+fine_low=$((fine_start - 32))
+fine_high=$((fine_start + 32))
 fit_stop=$(calc "printf \"%.6e\", $release_guess + 5e-9")
 fits=()
 for code in $fine_low $fine_high; do
@@ -125,14 +130,14 @@ for code in $fine_low $fine_high; do
 done
 f_low=$(calc "print $(figure freq_mhz "$dir/dco_$fine_low.txt") * 1e6")
 f_high=$(calc "print $(figure freq_mhz "$dir/dco_$fine_high.txt") * 1e6")
-read -r kdco fine_fit <<< "$(calc "k = ($f_high - $f_low) / 256; m = ($f_high + $f_low) / 2;
+read -r kdco fine_fit <<< "$(calc "k = ($f_high - $f_low) / 64; m = ($f_high + $f_low) / 2;
   printf \"%.6e %d\n\", k, $fine_start + ($target_hz - m) / k + 0.5")"
 echo "fit_kdco_khz = $(calc "print $kdco / 1e3")"
 echo "fit_fine_lock = $fine_fit"
 if calc "exit !($kdco <= 0)"; then
   echo "loop.sh: the fine code does not raise the frequency at $corner" >&2; exit 1
 fi
-if [ "$fine_fit" -lt 64 ] || [ "$fine_fit" -gt 960 ]; then
+if [ "$fine_fit" -lt 16 ] || [ "$fine_fit" -gt 239 ]; then
   echo "loop.sh: fine lock code $fine_fit outside the preset band at $corner" >&2; exit 1
 fi
 
@@ -151,7 +156,7 @@ crest_shift() {
 read -r edge_low <<< "$(tail -n 1 "$dir/dco_$fine_low.edges")"
 read -r edge_high <<< "$(tail -n 1 "$dir/dco_$fine_high.edges")"
 edge_fit=$(calc "d = $edge_high - $edge_low; if (d > $dco_period / 2) d -= $dco_period;
-  if (d < -$dco_period / 2) d += $dco_period; printf \"%.6e\", $edge_low + d * ($fine_fit - $fine_low) / 256")
+  if (d < -$dco_period / 2) d += $dco_period; printf \"%.6e\", $edge_low + d * ($fine_fit - $fine_low) / 64")
 shift_held=$(crest_shift "$edge_fit" "$dco_period" "$release_guess")
 
 # logic builds: the held run keeps the fine code, the transistor run closes the loop
@@ -211,7 +216,7 @@ stimulus "$shift_held" 0 4 0 -1 > "$held/stimulus.spice"
 RUN_DIR=$held "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
   periods="$(calc "print $held_stop / $period")" > /dev/null
 
-"$bin/measure" crossings --file "$held/fine.wrdata" --vector 10 --level "$half" \
+"$bin/measure" crossings --file "$held/fine.wrdata" --vector 19 --level "$half" \
   --edge falling > "$held/release.txt"
 release_held=$(figure first_crossing_s "$held/release.txt")
 if ! calc "exit !($release_held > $release_edge && $release_held < $release_edge + 1e-9)"; then
@@ -244,20 +249,20 @@ fine_lock=$(lock_code 0)
 band_moved=0
 held_coarse=$coarse
 coarse_step=$(calc "print $coarse_step_mhz * 1e6")
-if [ "$fine_lock" -lt 384 ] || [ "$fine_lock" -gt 639 ]; then
-  band_moved=$(( fine_lock > 639 ? 1 : -1 ))
+if [ "$fine_lock" -lt "$track_low" ] || [ "$fine_lock" -gt "$track_high" ]; then
+  band_moved=$(( fine_lock > track_high ? 1 : -1 ))
   band_shift=$(calc "printf \"%.6e\", $band_moved * $coarse_step")
   coarse=$((coarse + band_moved))
   fine_lock=$(lock_code "$band_shift")
 fi
 echo "band_moved = $band_moved"
-if [ "$fine_lock" -lt 384 ] || [ "$fine_lock" -gt 639 ]; then
+if [ "$fine_lock" -lt "$track_low" ] || [ "$fine_lock" -gt "$track_high" ]; then
   echo "loop.sh: lock code $fine_lock outside the band-tracking window at $corner" >&2; exit 1
 fi
 echo "fine_lock = $fine_lock"
 echo "run_coarse = $coarse"
 echo "run_i1 = $i1_code"
-if [ "$fine_lock" -lt 0 ] || [ "$fine_lock" -gt 1023 ]; then
+if [ "$fine_lock" -lt 0 ] || [ "$fine_lock" -gt 255 ]; then
   echo "loop.sh: lock code $fine_lock is off the fine bank at $corner" >&2; exit 1
 fi
 
@@ -281,7 +286,7 @@ RUN_DIR=$tr "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
 cpu_now
 cpu_main=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits - $cpu_held")
 
-"$bin/measure" crossings --file "$tr/fine.wrdata" --vector 10 --level "$half" \
+"$bin/measure" crossings --file "$tr/fine.wrdata" --vector 19 --level "$half" \
   --edge falling > "$tr/release.txt"
 release=$(figure first_crossing_s "$tr/release.txt")
 "$bin/measure" crossings --file "$tr/tank.wrdata" --vector 0 --level 0 \
@@ -299,7 +304,7 @@ echo "first_edge_steps = $first_edge_steps"
 lock_held=1
 for ((i = first_period; i <= last_period; i++)); do
   at=$(calc "printf \"%.6e\", $first_rise + 1e-9 + $i * $period + $shift_main + $shift_after")
-  word=$("$bin/measure" word --file "$tr/fine.wrdata" --bits 12 --at "$at" \
+  word=$("$bin/measure" word --file "$tr/fine.wrdata" --bits 21 --at "$at" \
     --low "$(calc "print 0.2 * $vdd")" --high "$(calc "print 0.8 * $vdd")" | sed -n 's/^word = //p')
   [ "$word" = 1 ] || lock_held=0
 done
@@ -307,15 +312,15 @@ echo "lock_held = $lock_held"
 
 # model started in lock from the same codes, with its feedback edge moved onto the circuit's
 n32_control=$((n32 * 2))
-writes="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_lock % 256))"
-writes="$writes 5:$((fine_lock / 256)) 6:$i1_code 0:$n32_control"
+writes="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$fine_lock 6:$i1_code"
+writes="$writes 0:$n32_control"
 # the bench fits the DCO at the preset coarse code alone, so the model holds the fine range
 # constant over coarse codes (the tt slope of typical.params, taken 240 codes away from its
 # reference at ff, would turn the range's sign); in these runs the model ends within two codes of the preset
 law_args=(--set dco_range_coarse_slope=0)
 model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit"
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step"
-  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")"
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 255 * $kdco")"
   --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
   --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")"
   --set writes_at_start="$writes" --set writes_after_lock=none --set ref_step_ps=0
@@ -358,10 +363,10 @@ echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 "$bin/adpll_model" "$root/model/typical.params" "${law_args[@]}" \
   --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" \
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step" \
-  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 1023 * $kdco")" \
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 255 * $kdco")" \
   --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")" \
   --set ref_step_ps="$step_ps" \
-  --set writes_at_start="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$((fine_start % 256)) 5:$((fine_start / 256)) 6:$i1_code 0:$n32_control" \
+  --set writes_at_start="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$fine_start 6:$i1_code 0:$n32_control" \
   --set writes_after_lock="7:$window 0:$((n32_control + 8))" > "$dir/model.txt"
 model_locked=$(figure locked "$dir/model.txt")
 echo "model_locked = $model_locked"
