@@ -44,7 +44,7 @@ and above), since the line through them would then be wrong.
 
 ## Fits
 
-The DCO is fitted at the calibration's coarse and I1 codes, 128 codes either side of its fine
+The DCO is fitted at the calibration's coarse and I1 codes, 32 codes either side of its fine
 code, by `benches/dco_fit_tb.sp`. The bench holds the DCO, divider, counter, output buffer and
 sampling load as the loop has them, at the loop deck's maximum step of 5 ps. Its code, I1 and
 divider reset inputs start at zero and switch 31 ps into the run, and div_rst is released at the
@@ -70,7 +70,8 @@ edge and the delay of the buffered reference.
 The transistor run then uses:
 
 - the lock code, from the held frequency and the fitted Kdco; band tracking stays on in lock
-  and moves the coarse code by one when the code leaves 384 to 639, so a lock code outside that
+  and moves the coarse code by one when the code leaves its window (`TRACK_LOW` to `TRACK_HIGH`
+  of the sequencer, which the bench reads from the source), so a lock code outside that
   window is run one band over with the fitted coarse step, and `band_moved` says so,
 - a pre-release shift corrected by the release phase that the held run measured,
 - a reference after the release placed so that the first buffered reference edge leads the

@@ -250,9 +250,9 @@ POINTS has one line a state, `coarse fine i1 frequency_hz [time_s]`. The fit nee
 
 | runs | codes |
 |---|---|
-| reference coarse and I1 code | fine 0, 256, 512, 768 and 1023 |
-| two more I1 codes, same coarse code | fine 0, 512 and 1023 (256 and 768 for Kdco) |
-| a second coarse code, reference I1 | fine 0, 512 and 1023 |
+| reference coarse and I1 code | fine 0, 64, 128, 192 and 255 |
+| two more I1 codes, same coarse code | fine 0, 128 and 255 (64 and 192 for Kdco) |
+| a second coarse code, reference I1 | fine 0, 128 and 255 |
 
 and forms the law in this order:
 
@@ -260,10 +260,10 @@ and forms the law in this order:
    of that code. The bias is still settling tens of nanoseconds after start-up (see Failures met),
    so each law run ends on its first state.
 2. Kdco and the curvature come from a least-squares fit of f = f0 + Kdco u/(1 - c u) over the
-   fine codes at the reference. The range is f(1023) - f(0) measured.
+   fine codes at the reference. The range is f(255) - f(0) measured.
 3. k is the least-squares slope of ln R against ln I over the I1 codes. The same slope of Kdco
-   (between codes 256 and 768) is printed as `k_kdco` as a check.
-4. a and b are the least-squares fit of f(512) - f(512 at the reference I1) against d and d².
+   (between codes 64 and 192) is printed as `k_kdco` as a check.
+4. a and b are the least-squares fit of f(128) - f(128 at the reference I1) against d and d².
 5. The coarse step solves the removable-unit law between the reference and the coarse code
    farthest from it, and m is the relative change of R between the two.
 
@@ -287,8 +287,8 @@ time:
 | law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
 | TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
 | calibration in the model from the fitted band of each output | | trimmed I1, final codes |
-| the band holding each output at the trimmed I1 (fine 0 and 1023) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
-| fine bank alone at fine 0 and 1023, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
+| the band holding each output at the trimmed I1 (fine 0 and 255) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
+| fine bank alone at fine 0 and 255, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
 
 The band guess is the code of the 3.84 GHz band at the corner (305 at tt, 419 at ss, 151 at
 ff). The fit moves the reference with the measured frequency, so the guess needs only to lie
@@ -298,10 +298,10 @@ The figures are
 
 | figure | rule |
 |---|---|
-| overlap_3720_pct, overlap_3840_pct | smaller of f(c, 1023) - f(c+1, 0) and f(c-1, 1023) - f(c, 0), as a share of f(c, 1023) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
-| fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
+| overlap_3720_pct, overlap_3840_pct | smaller of f(c, 255) - f(c+1, 0) and f(c-1, 255) - f(c, 0), as a share of f(c, 255) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
+| fine_step_khz | f ΔC / (2 C) / 255 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 255 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
-| bw_mhz, peaking_db | small-signal check at both N and at fine codes 384 and 639 (the ends of the central quarter that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
+| bw_mhz, peaking_db | small-signal check at both N and at the two ends of the band-tracking window (`TRACK_LOW` and `TRACK_HIGH` of the sequencer, which the bench reads from the source), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
 | lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
@@ -309,7 +309,7 @@ The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold st
 not lock is printed with its codes, its calfail and its last I1 code, and their count is
 `cold_starts_unlocked`. `i1_margin_codes` is the smallest distance of any cold start's last I1
 code from either end of codes 1 to 62, which the plan wants at 8 or more. The CI run of commit 99493fa gave 14, 8 and 18 at tt, ss and
-ff. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
+ff. The bench also prints R, Kdco and f(128) at each I1 code, k, the drift
 of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
 CPU time with that of every run it waited for (`cpu_s`).
 
