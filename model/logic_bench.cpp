@@ -18,13 +18,21 @@ constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measu
                    result_register = 9, band_live_register = 11, curvature_register = 12;
 
 // reset values of the logic
-constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
-constexpr unsigned target_reset = 5842, band_step_reset = 140, refine_gain_reset = 105;
+constexpr unsigned preset_coarse = 256, preset_fine = 128, preset_i1 = 28;
+constexpr unsigned target_reset = 5829, band_step_reset = 64, refine_gain_reset = 105;
 constexpr unsigned exponent_reset = 51, curvature_reset = 25;
-constexpr double kp_reset = 20, ki_reset = 102;
+constexpr unsigned kp_reset = 57, ki_reset = 145;
 
-// sum of the squared measurement weights times 128 (the fine step over two)
-constexpr double measure_scale = 344064.0;
+// gains in codes a tdc step, and the bank curvature register's unit
+constexpr double kp_codes = kp_reset / 8.0, ki_codes = ki_reset / 4096.0;
+constexpr double curvature_unit = 1.0 / 16384.0;
+
+// sum of the measurement weights times the triangle of the steps, in codes (1344 times the step of 91)
+constexpr double measure_scale = 122304.0;
+constexpr int measure_step = 91;
+
+// band-tracking window
+constexpr int track_low = 51, track_high = 204;
 
 struct Observation {
     long period;
@@ -168,27 +176,27 @@ public:
 unsigned Bench::fitted_exponent() const {
     double offset = base_.dco.i1_offset;
     int low = 20, high = 40;
-    double gain_low = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, low);
-    double gain_high = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, high);
+    double gain_low = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), fine_middle, low);
+    double gain_high = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), fine_middle, high);
     double k = std::log(gain_high / gain_low) / std::log((high + offset) / (low + offset));
     return static_cast<unsigned>(std::lround(std::clamp(k, 0.25, 3.9) * 64.0));
 }
 
-// kappa of the model's own law in 2^-16 a code, as the register takes it
+// kappa of the model's own law in 2^-14 a code, as the register takes it
 unsigned Bench::fitted_curvature() const {
     DcoLaw law(base_.dco);
-    return static_cast<unsigned>(std::lround(std::clamp(law.curvature() * 65536.0, 0.0, 63.0)));
+    return static_cast<unsigned>(std::lround(std::clamp(law.curvature() / curvature_unit, 0.0, 63.0)));
 }
 
 // the trim sets the local gain at mid-code, whatever code the loop locks at
 double Bench::middle_gain(const DcoSettings& dco, int coarse, int i1) const {
     DcoLaw law(dco);
-    return law.fine_gain(coarse, 512.0, i1);
+    return law.fine_gain(coarse, fine_middle, i1);
 }
 
 double Bench::fine_gain(const DcoSettings& dco, int coarse, int fine, int i1) const {
     DcoLaw law(dco);
-    int low = std::max(0, fine - 256), high = std::min(1023, fine + 256);
+    int low = std::max(0, fine - measure_step), high = std::min(fine_top, fine + measure_step);
     return (law.frequency(coarse, high, i1) - law.frequency(coarse, low, i1)) / (high - low);
 }
 
@@ -429,7 +437,7 @@ void Bench::drift() {
         if (o.period < from) continue;
         if (o.coarse != c.seen[k - 1].coarse) ++moves;
         lock_kept = lock_kept && o.lock && !o.lol;
-        rail = rail || o.fine == 0 || o.fine == 1023;
+        rail = rail || o.fine == 0 || o.fine == fine_top;
     }
     for (const PeriodLog& p : c.run.periods)
         if (p.time >= from / base_.ref_frequency && std::abs(p.error) >= 16) saturated = true;
@@ -511,7 +519,9 @@ void Bench::read_back() {
         unsigned value = 0;
     };
     std::vector<Check> checks{
-        {"kp reset", 0, 10, 20},           {"ki reset", 0, 11, 102},
+        {"kp reset", 0, 10, kp_reset},     {"ki reset", 0, 11, ki_reset},
+        {"fine start reset", 0, 4, preset_fine}, {"live fine reset", 0, 14, preset_fine},
+        {"free address 5", 0, 5, 0},       {"free address 15", 0, 15, 0},
         {"window reset", 0, 7, 8},         {"i1 reset", 0, 6, preset_i1},
         {"exponent reset", 1, exponent_register, exponent_reset},
         {"curvature reset", 1, curvature_register, curvature_reset},
@@ -523,8 +533,8 @@ void Bench::read_back() {
     std::vector<Check> written{
         {"kp", 0, 10, 0x5a},         {"ki", 0, 11, 0xa5},         {"window", 0, 7, 0x93},
         {"i1", 0, 6, 0x2d},          {"bias wait", 0, 12, 0x11},  {"align", 0, 13, 0x15},
-        {"coarse low", 0, 2, 0xc3},  {"coarse high", 0, 3, 0x01}, {"fine low", 0, 4, 0x3c},
-        {"fine high", 0, 5, 0x02},   {"exponent", 1, exponent_register, 0x66},
+        {"coarse low", 0, 2, 0xc3},  {"coarse high", 0, 3, 0x01}, {"fine start", 0, 4, 0xb7},
+        {"exponent", 1, exponent_register, 0x66},
         {"curvature", 1, curvature_register, 0x2b},
         {"target low", 1, target_low, 0x34}, {"target high", 1, target_high, 0x12},
         {"band step", 1, band_step_register, 0x77}, {"refine gain", 1, refine_gain_register, 0x48},
@@ -567,8 +577,8 @@ void Bench::read_back() {
 
 // closed loop at the logic's gains with the loop gain at gain_ratio of the trim target
 LoopResponse Bench::response_at(double gain_ratio) const {
-    double alpha = kp_reset * alpha_per_code_ * gain_ratio;
-    double rho = ki_reset / 1024.0 * alpha_per_code_ * gain_ratio;
+    double alpha = kp_codes * alpha_per_code_ * gain_ratio;
+    double rho = ki_codes * alpha_per_code_ * gain_ratio;
     return response_from_impulse(linear_impulse(alpha, rho, params_.number("loop_latency_periods"), 4000),
                                  base_.ref_frequency);
 }
@@ -619,9 +629,9 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
     outcome.bandwidth = at_lock.bandwidth;
     outcome.peaking = at_lock.peaking_db;
     double window_peaking = 0.0;
-    for (int edge : {384, 639}) {
+    for (int edge : {track_low, track_high}) {
         LoopResponse response = response_at(local_ratio(edge));
-        (edge == 384 ? outcome.window_bandwidth_low : outcome.window_bandwidth_high) = response.bandwidth;
+        (edge == track_low ? outcome.window_bandwidth_low : outcome.window_bandwidth_high) = response.bandwidth;
         window_peaking = std::max(window_peaking, response.peaking_db);
     }
     outcome.window_peaking = window_peaking;

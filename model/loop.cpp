@@ -113,11 +113,12 @@ void Simulation::evaluate(double time) {
     logic_->fb = feedback_;
     logic_->eval();
 
-    // code changes
-    if (logic_->coarse != requested_coarse_ || logic_->fine != requested_fine_ ||
+    // code changes, the fine code as the cells that the group outputs switch in
+    int fine = fine_cells(logic_->fine_groups);
+    if (logic_->coarse != requested_coarse_ || fine != requested_fine_ ||
         logic_->i1 != requested_i1_) {
         requested_coarse_ = logic_->coarse;
-        requested_fine_ = logic_->fine;
+        requested_fine_ = fine;
         requested_i1_ = logic_->i1;
         Event event{time + settings_.code_delay, 0, Kind::codes};
         event.coarse = requested_coarse_;
@@ -225,7 +226,7 @@ void Simulation::bench_edge(long period, double time) {
     port.time = time;
     port.rdata = logic_->rdata;
     port.coarse = logic_->coarse;
-    port.fine = logic_->fine;
+    port.fine = static_cast<unsigned>(fine_cells(logic_->fine_groups));
     port.i1 = logic_->i1;
     port.dither = logic_->dither;
     port.div_rst = logic_->div_rst;

@@ -24,7 +24,7 @@ DcoLaw::DcoLaw(const DcoSettings& settings) : settings_(settings) {
     if (!(settings.kdco * settings.fine_range > 0))
         throw std::invalid_argument("Kdco and fine range must be nonzero and of one sign");
     if (settings.fine_ref < 0 || settings.fine_ref > fine_top)
-        throw std::invalid_argument("fine reference code outside 0 to 1023");
+        throw std::invalid_argument("fine reference code outside 0 to " + std::to_string(fine_top));
     if (!(settings.i1_ref + settings.i1_offset > 0))
         throw std::invalid_argument("I1 at the reference code must be positive");
     if (!(settings.i1_offset > 0)) throw std::invalid_argument("I1 at code 0 must be positive");
@@ -139,6 +139,13 @@ void Oscillator::retune(double time, double frequency) {
 void Oscillator::take_edge() {
     time_ = next_edge();
     phase_ = 0.0;
+}
+
+int fine_cells(std::uint32_t groups) {
+    int cells = static_cast<int>(groups & 15u);
+    for (int bit = 4; bit <= 18; ++bit)
+        if (groups & (1u << bit)) cells += 16;
+    return cells;
 }
 
 int divider_modulus(unsigned p, unsigned ext) {

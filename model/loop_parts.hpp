@@ -21,7 +21,12 @@ struct DcoSettings {
 };
 
 constexpr int coarse_top = 511;
-constexpr int fine_top = 1023;
+constexpr int fine_top = 255;
+constexpr int fine_middle = 128;
+
+// cells switched in by the logic's fine group outputs: binary groups of 1, 2, 4 and 8 cells
+// on bits 0 to 3 and fifteen groups of 16 on bits 4 to 18
+int fine_cells(std::uint32_t groups);
 
 // The fine term follows kdco*u/(1 - curvature*u), a capacitance reflected as 1/Cs. It scales
 // as the fitted power of I1 and linearly with the coarse code; the frequency at the reference

@@ -1,16 +1,17 @@
 module adpll_ctrl #(
   parameter logic [8:0] PRESET_COARSE = 9'd256,
-  parameter logic [9:0] PRESET_FINE   = 10'd512,
+  parameter logic [7:0] PRESET_FINE   = 8'd128,
   parameter logic [5:0] PRESET_I1     = 6'd28,
   parameter logic       PRESET_N32    = 1'b1,     // 1: N = 32, 0: N = 31
   parameter logic [7:0] PRESET_CTRL   = 8'h00,    // reset value of the control register
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,     // extra DCO cycles in the first divider period after release
   parameter logic [7:0] PRESET_WAIT   = 8'd4,     // reference periods of bias wait
-  parameter logic [7:0] PRESET_KP     = 8'd20,
-  parameter logic [7:0] PRESET_KI     = 8'd102,
+  parameter logic [7:0] PRESET_KP     = 8'd57,     // 2^-3 code a tdc step
+  parameter logic [7:0] PRESET_KI     = 8'd145,    // 2^-12 code a tdc step
+  parameter logic [15:0] PRESET_TARGET = 16'd5829, // gain reading that the trim aims at
   parameter logic       PRESET_LOCKED = 1'b0,     // 1: release straight into lock at gear x1, for transistor runs
   parameter logic [7:0] PRESET_K      = 8'd51,    // trim exponent k in 1/64, R proportional to I1^k
-  parameter logic [7:0] PRESET_CURVATURE = 8'd25  // bank curvature kappa in 2^-16 a code, fit at tt, 6 bits
+  parameter logic [7:0] PRESET_CURVATURE = 8'd25  // bank curvature kappa in 2^-14 a code, fit at tt, 6 bits
 ) (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -22,7 +23,8 @@ module adpll_ctrl #(
   input  logic        we,
   output logic [7:0]  rdata,
   output logic [8:0]  coarse,
-  output logic [9:0]  fine,
+  output logic [7:0]  fine,
+  output logic [18:0] fine_groups,
   output logic [5:0]  i1,
   output logic [4:0]  p,
   output logic [3:0]  ext,
@@ -44,7 +46,7 @@ module adpll_ctrl #(
   logic [1:0]        shift;
   logic [2:0]        shift_integral;
   logic              hold, n32_select, test_start, lol_clear, manual;
-  logic [9:0]        start_fine, load_code, integral_code;
+  logic [7:0]        start_fine, load_code, integral_code;
   logic [8:0]        coarse_set;
   logic [5:0]        i1_set, i1_next;
   logic              coarse_write, i1_write;
@@ -54,9 +56,9 @@ module adpll_ctrl #(
   logic signed [1:0] coarse_offset;
   logic              measure_coarse;
   logic              adjust, count_start, count_done, hold_code;
-  logic signed [9:0] creep;
-  logic signed [9:0] adjust_codes, offset, correction;
-  logic              correct;
+  logic signed [8:0] creep;
+  logic signed [8:0] adjust_codes, offset, correction;
+  logic              correct, measure_narrow, narrow;
   logic              measure_start, measure_active, measure_done, measure_rejected;
   logic              trim_start, trim_busy, trim_done;
   logic [1:0]        passes;
@@ -89,18 +91,20 @@ module adpll_ctrl #(
     .band_step, .refine_gain, .target, .count_done, .count(test_count), .measure_active,
     .measure_done, .measure_rejected, .measured, .referred, .coarse_offset, .trim_busy, .trim_done, .i1_next,
     .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift, .shift_integral,
-    .hold_code, .creep, .adjust, .adjust_codes, .count_start, .measure_start, .measure_coarse, .gain_value,
+    .hold_code, .creep, .adjust, .adjust_codes, .count_start, .measure_start, .measure_coarse,
+    .measure_narrow, .gain_value,
     .band_live, .trim_start, .coarse, .i1, .passes,
     .converged, .cause, .band_code, .lock(locked), .lol(lol_loop), .calfail
   );
 
   adpll_gain_measure gain_measure (
-    .clk(clk_ref), .rst_n(reset_n), .start(measure_start), .coarse_mode(measure_coarse), .error,
-    .saturated, .active(measure_active), .offset, .coarse_offset, .correct, .correction, .done(measure_done), .rejected(measure_rejected), .measured
+    .clk(clk_ref), .rst_n(reset_n), .start(measure_start), .coarse_mode(measure_coarse),
+    .narrow_mode(measure_narrow), .error, .saturated, .active(measure_active), .offset, .coarse_offset,
+    .correct, .correction, .narrow, .done(measure_done), .rejected(measure_rejected), .measured
   );
 
   adpll_gain_refer gain_refer (
-    .clk(clk_ref), .rst_n(reset_n), .code(integral_code), .curvature, .measured, .referred
+    .clk(clk_ref), .rst_n(reset_n), .code(integral_code), .curvature, .narrow, .measured, .referred
   );
 
   adpll_trim trim (
@@ -117,13 +121,13 @@ module adpll_ctrl #(
   assign lock = locked && !lol;
 
   // calibration starts from mid-code, a manual or preset start from the register
-  assign load_code = (manual || PRESET_LOCKED) ? start_fine : 10'd512;
+  assign load_code = (manual || PRESET_LOCKED) ? start_fine : 8'd128;
 
   adpll_loop_filter loop_filter (
     .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),
     .start_code(load_code), .error, .shift, .shift_integral,
     .excite(measure_start || measure_active), .offset, .correct, .correction, .hold_code, .creep, .adjust, .adjust_codes,
-    .kp, .ki, .reset_code(PRESET_FINE), .fine, .integral_code
+    .kp, .ki, .reset_code(PRESET_FINE), .fine, .fine_groups, .integral_code
   );
 
   adpll_divider_control divider_control (
@@ -141,7 +145,7 @@ module adpll_ctrl #(
     .PRESET_COARSE(PRESET_COARSE), .PRESET_FINE(PRESET_FINE), .PRESET_I1(PRESET_I1),
     .PRESET_N32(PRESET_N32), .PRESET_CTRL(PRESET_CTRL), .PRESET_ALIGN(PRESET_ALIGN),
     .PRESET_WAIT(PRESET_WAIT), .PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI),
-    .PRESET_K(PRESET_K), .PRESET_CURVATURE(PRESET_CURVATURE)
+    .PRESET_TARGET(PRESET_TARGET), .PRESET_K(PRESET_K), .PRESET_CURVATURE(PRESET_CURVATURE)
   ) registers (
     .clk(clk_ref), .rst_n(reset_n), .addr, .wdata, .we, .rdata,
     .state, .lock, .lol, .calfail, .test_done, .test_pass, .test_count, .fine, .coarse, .i1,

@@ -3,13 +3,15 @@ module adpll_gain_measure (
   input  logic              rst_n,
   input  logic              start,
   input  logic              coarse_mode,
+  input  logic              narrow_mode,
   input  logic signed [8:0] error,
   input  logic              saturated,
   output logic              active,
-  output logic signed [9:0] offset,
+  output logic signed [8:0] offset,
   output logic signed [1:0] coarse_offset,
   output logic              correct,
-  output logic signed [9:0] correction,
+  output logic signed [8:0] correction,
+  output logic              narrow,
   output logic              done,
   output logic              rejected,
   output logic [15:0]       measured
@@ -23,21 +25,27 @@ module adpll_gain_measure (
   logic signed [4:0]   weight;
   logic signed [19:0]  sum;
   logic signed [19:0]  ramp, ramp_next;
+  logic signed [19:0]  final_sum;
+  logic signed [26:0]  scaled;
   logic                spoiled;
   logic                mode, sweep_coarse;
 
-  // code steps for the coming edge; the constant 4 codes make the ramp ends sweep a whole tdc step
+  // Code steps for the coming edge, about +-2.5 MHz at G*. The constant code moves the phase by
+  // 0.8 of a tdc step over the window at G*, so the ramp ends sweep the steps' thresholds.
   assign edge_index   = active ? step : 8'd0;
   assign sweep_coarse = active ? mode : coarse_mode;
   always_comb
     if (!(active || start) || edge_index >= 8'(READINGS)) begin
-      offset        = 10'sd0;
+      offset        = 9'sd0;
       coarse_offset = 2'sd0;
     end else if (sweep_coarse) begin
-      offset        = 10'sd4;
+      offset        = 9'sd1;
       coarse_offset = edge_index[3] ? -2'sd1 : 2'sd1;
+    end else if (active ? narrow : narrow_mode) begin
+      offset        = edge_index[3] ? -9'sd63 : 9'sd65;
+      coarse_offset = 2'sd0;
     end else begin
-      offset        = edge_index[3] ? -10'sd252 : 10'sd260;
+      offset        = edge_index[3] ? -9'sd90 : 9'sd92;
       coarse_offset = 2'sd0;
     end
 
@@ -48,17 +56,22 @@ module adpll_gain_measure (
     else              weight = 5'(23 - 2 * int'(position));
 
   // A curved bank makes the mean frequency of the steps differ from that of the held code, and the
-  // phase drifts (about 30 codes' worth in the model at tt). The slope of each 16 readings moves
-  // the held code by 0.37 of the drift at G* as the next cycle starts. The weights of every cycle
-  // are orthogonal to a ramp, so a slope that changes at a cycle boundary leaves the sum intact.
+  // phase drifts (about 13 codes' worth at tt). The slope of each 16 readings moves the held code
+  // by 0.39 of the drift at G* as the next cycle starts. The weights of every cycle are
+  // orthogonal to a ramp, so a slope that changes at a cycle boundary leaves the sum intact.
   assign ramp_next  = ramp + 20'(5'(2 * int'(position) - 15)) * 20'(error);
   assign correct    = active && !mode && step >= 8'd2 && position == 4'd15 && step != 8'(READINGS + 1);
-  assign correction = 10'((ramp_next + 20'sd16) >>> 5);
+  assign correction = 9'((20'sd3 * ramp_next + 20'sd128) >>> 8);
+
+  // the narrow steps are 64/91 of the wide ones, so their sum is scaled back to the wide steps
+  assign final_sum = sum - 20'(weight) * 20'(error);
+  assign scaled    = narrow ? (27'(final_sum) * 27'sd91 + 27'sd32) >>> 6 : 27'(final_sum);
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       active   <= 1'b0;
       mode     <= 1'b0;
+      narrow   <= 1'b0;
       step     <= 8'd0;
       sum      <= 20'sd0;
       ramp     <= 20'sd0;
@@ -71,6 +84,7 @@ module adpll_gain_measure (
       if (start && !active) begin
         active  <= 1'b1;
         mode    <= coarse_mode;
+        narrow  <= narrow_mode && !coarse_mode;
         step    <= 8'd1;
         sum     <= 20'sd0;
         ramp    <= 20'sd0;
@@ -88,8 +102,9 @@ module adpll_gain_measure (
           active   <= 1'b0;
           done     <= 1'b1;
           rejected <= spoiled || saturated;
-          if (sum - 20'(weight) * 20'(error) < 0) measured <= 16'd0;
-          else                                    measured <= 16'(sum - 20'(weight) * 20'(error));
+          if (scaled < 0)               measured <= 16'd0;
+          else if (scaled > 27'sd65535) measured <= 16'hffff;
+          else                          measured <= scaled[15:0];
         end
       end
     end

@@ -1,13 +1,14 @@
 module adpll_registers #(
   parameter logic [8:0] PRESET_COARSE = 9'd256,
-  parameter logic [9:0] PRESET_FINE   = 10'd512,
+  parameter logic [7:0] PRESET_FINE   = 8'd128,
   parameter logic [5:0] PRESET_I1     = 6'd28,
   parameter logic       PRESET_N32    = 1'b1,
   parameter logic [7:0] PRESET_CTRL   = 8'h00,
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,
   parameter logic [7:0] PRESET_WAIT   = 8'd4,
-  parameter logic [7:0] PRESET_KP     = 8'd20,
-  parameter logic [7:0] PRESET_KI     = 8'd102,
+  parameter logic [7:0] PRESET_KP     = 8'd57,
+  parameter logic [7:0] PRESET_KI     = 8'd145,
+  parameter logic [15:0] PRESET_TARGET = 16'd5829,
   parameter logic [7:0] PRESET_K      = 8'd51,
   parameter logic [7:0] PRESET_CURVATURE = 8'd25
 ) (
@@ -25,7 +26,7 @@ module adpll_registers #(
   input  logic        test_done,
   input  logic        test_pass,
   input  logic [11:0] test_count,
-  input  logic [9:0]  fine,
+  input  logic [7:0]  fine,
   input  logic [8:0]  coarse,
   input  logic [5:0]  i1,
   input  logic [15:0] measured,
@@ -42,7 +43,7 @@ module adpll_registers #(
   output logic        lol_clear,
   output logic [8:0]  coarse_set,
   output logic        coarse_write,
-  output logic [9:0]  start_fine,
+  output logic [7:0]  start_fine,
   output logic [5:0]  i1_set,
   output logic        i1_write,
   output logic [7:0]  window,
@@ -61,8 +62,7 @@ module adpll_registers #(
   localparam logic [3:0] STATUS      = 4'd1;
   localparam logic [3:0] COARSE_LOW  = 4'd2;
   localparam logic [3:0] COARSE_HIGH = 4'd3;
-  localparam logic [3:0] FINE_LOW    = 4'd4;
-  localparam logic [3:0] FINE_HIGH   = 4'd5;
+  localparam logic [3:0] FINE        = 4'd4;
   localparam logic [3:0] I1_CODE     = 4'd6;
   localparam logic [3:0] WINDOW      = 4'd7;
   localparam logic [3:0] COUNT_LOW   = 4'd8;
@@ -71,8 +71,7 @@ module adpll_registers #(
   localparam logic [3:0] KI_GAIN     = 4'd11;
   localparam logic [3:0] BIAS_WAIT   = 4'd12;
   localparam logic [3:0] ALIGN       = 4'd13;
-  localparam logic [3:0] LIVE_LOW    = 4'd14;
-  localparam logic [3:0] LIVE_HIGH   = 4'd15;
+  localparam logic [3:0] LIVE_FINE   = 4'd14;
 
   // page 1
   localparam logic [3:0] EXPONENT      = 4'd2;
@@ -87,12 +86,10 @@ module adpll_registers #(
   localparam logic [3:0] BAND_LIVE     = 4'd11;
   localparam logic [3:0] CURVATURE     = 4'd12;
 
-  localparam logic [15:0] TARGET_RESET      = 16'd5842;
-  localparam logic [7:0]  BAND_STEP_RESET   = 8'd140;
+  localparam logic [7:0]  BAND_STEP_RESET   = 8'd64;
   localparam logic [7:0]  REFINE_GAIN_RESET = 8'd105;
 
   logic [7:0] staged;
-  logic [1:0] live_high;
   logic [7:0] measured_high;
   logic [7:0] read_value;
   logic       page;
@@ -113,7 +110,7 @@ module adpll_registers #(
       i1_write     <= 1'b0;
       exponent     <= PRESET_K;
       curvature    <= PRESET_CURVATURE;
-      target       <= TARGET_RESET;
+      target       <= PRESET_TARGET;
       band_step    <= BAND_STEP_RESET;
       refine_gain  <= REFINE_GAIN_RESET;
       window       <= 8'd8;
@@ -136,8 +133,7 @@ module adpll_registers #(
         case (addr)
           COARSE_LOW:  staged       <= wdata;
           COARSE_HIGH: coarse_set   <= {wdata[0], staged};
-          FINE_LOW:    staged       <= wdata;
-          FINE_HIGH:   start_fine   <= {wdata[1:0], staged};
+          FINE:        start_fine   <= wdata;
           I1_CODE:     i1_set       <= wdata[5:0];
           WINDOW:      window       <= (wdata < 8'd8) ? 8'd8 : wdata;
           KP_GAIN:     kp           <= wdata;
@@ -158,8 +154,7 @@ module adpll_registers #(
         endcase
     end
 
-  // registered reads, with the high bytes of the live fine code and of the measured gain held
-  // when their low bytes are read
+  // registered reads, with the high byte of the measured gain held when its low byte is read
   always_comb
     if (addr == CONTROL)
       read_value = {page, 4'd0, manual, n32_select, hold};
@@ -184,8 +179,7 @@ module adpll_registers #(
       STATUS:      read_value = {test_pass, test_done, calfail, lol, lock, state};
       COARSE_LOW:  read_value = coarse[7:0];
       COARSE_HIGH: read_value = {7'd0, coarse[8]};
-      FINE_LOW:    read_value = start_fine[7:0];
-      FINE_HIGH:   read_value = {6'd0, start_fine[9:8]};
+      FINE:        read_value = start_fine;
       I1_CODE:     read_value = {2'd0, i1};
       WINDOW:      read_value = window;
       COUNT_LOW:   read_value = test_count[7:0];
@@ -194,19 +188,16 @@ module adpll_registers #(
       KI_GAIN:     read_value = ki;
       BIAS_WAIT:   read_value = bias_wait;
       ALIGN:       read_value = {3'd0, align_offset};
-      LIVE_LOW:    read_value = fine[7:0];
-      LIVE_HIGH:   read_value = {6'd0, live_high};
+      LIVE_FINE:   read_value = fine;
       default:     read_value = 8'd0;
     endcase
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       rdata         <= 8'd0;
-      live_high     <= PRESET_FINE[9:8];
       measured_high <= 8'd0;
     end else begin
       rdata <= read_value;
-      if (!page && addr == LIVE_LOW)    live_high     <= fine[9:8];
       if (page && addr == MEASURED_LOW) measured_high <= measured[15:8];
     end
 

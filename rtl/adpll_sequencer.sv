@@ -14,7 +14,7 @@ module adpll_sequencer #(
   input  logic signed [8:0] error,
   input  logic              lost,
   input  logic              n32,
-  input  logic [9:0]        fine,
+  input  logic [7:0]        fine,
 
   input  logic [8:0]        coarse_set,
   input  logic              coarse_write,
@@ -45,12 +45,13 @@ module adpll_sequencer #(
   output logic [1:0]        shift,
   output logic [2:0]        shift_integral,
   output logic              hold_code,
-  output logic signed [9:0] creep,
+  output logic signed [8:0] creep,
   output logic              adjust,
-  output logic signed [9:0] adjust_codes,
+  output logic signed [8:0] adjust_codes,
   output logic              count_start,
   output logic              measure_start,
   output logic              measure_coarse,
+  output logic              measure_narrow,
   output logic [15:0]       gain_value,
   output logic [7:0]        band_live,
   output logic              trim_start,
@@ -90,13 +91,23 @@ module adpll_sequencer #(
   // decisions that carries the edge past the span.
   // Its sign turns from the 32nd slip, because a dco that runs low by the creep would otherwise
   // hold the edge still.
-  localparam logic signed [9:0] CREEP = 10'sd100;
+  localparam logic signed [8:0] CREEP = 9'sd37;
 
-  // The gain is measured, and tracked in lock, with the code in the central quarter, where the
-  // local fine gain stays within about 10% of mid-code. A band step is at most 220 codes, so a
-  // move always lands inside.
-  localparam logic [9:0] TRACK_LOW  = 10'd384;
-  localparam logic [9:0] TRACK_HIGH = 10'd639;
+  // Band tracking in lock keeps the integrator's code in the central 60% of the bank. The window
+  // is 153 codes wide, over twice the band step after trim (60 to 71 codes), so a move from
+  // either edge lands at least 50 codes from the other edge, and the gain schedule holds the
+  // loop gain across it.
+  localparam logic [7:0] TRACK_LOW  = 8'd51;
+  localparam logic [7:0] TRACK_HIGH = 8'd204;
+
+  // The gain reading steps the code by +92 and -90, so it needs the held code within 90 to 163.
+  // That window is narrower than a band step before trim (up to about 100 codes at 0.7 G*), so a
+  // band move can jump over it; the reading then takes steps of +65 and -63 at the code of the
+  // second move, which needs 63 to 190.
+  localparam logic [7:0] MEASURE_LOW  = 8'd90;
+  localparam logic [7:0] MEASURE_HIGH = 8'd163;
+  localparam logic [7:0] NARROW_LOW   = 8'd63;
+  localparam logic [7:0] NARROW_HIGH  = 8'd190;
 
   // calfail causes
   localparam logic [3:0] NO_COUNT      = 4'd1;
@@ -106,6 +117,11 @@ module adpll_sequencer #(
   localparam logic [3:0] SLIPS         = 4'd5;
   localparam logic [3:0] REFINE_FAILED = 4'd6;
   localparam logic [3:0] MEASURE_FAILED = 4'd7;
+
+  // last band move of a calibrating acquisition
+  localparam logic [1:0] NOT_MOVED  = 2'd0;
+  localparam logic [1:0] MOVED_DOWN = 2'd1;
+  localparam logic [1:0] MOVED_UP   = 2'd2;
 
   logic [7:0] bias_count;
   logic [1:0] align_wait;
@@ -136,7 +152,9 @@ module adpll_sequencer #(
   logic signed [18:0] refine_product;
   logic signed [9:0]  coarse_move;
   logic signed [10:0] coarse_moved;
-  logic               in_measure_window, below_track, above_track;
+  logic               in_measure_window, below_track, above_track, below_measure, above_measure;
+  logic               in_narrow_window, jumped, narrow_reading, narrow;
+  logic [1:0]         last_move;
   logic [16:0]        gain_error;
   logic [15:0]        gain_local;
   logic [8:0]         band_base;
@@ -167,7 +185,7 @@ module adpll_sequencer #(
 
   // slipping and refine hold the integrator's code, slipping with the creep added
   assign hold_code = slipping || state == REFINE;
-  assign creep     = !slipping ? 10'sd0 : slip_count[5] ? -CREEP : CREEP;
+  assign creep     = !slipping ? 9'sd0 : slip_count[5] ? -CREEP : CREEP;
 
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'(LOCK_QUIET)) ? quiet_count : quiet_count + 7'd1;
 
@@ -204,9 +222,17 @@ module adpll_sequencer #(
     coarse_moved = $signed({2'b00, coarse}) + 11'(coarse_move);
   end
 
-  assign in_measure_window = !below_track && !above_track;
   assign below_track       = fine < TRACK_LOW;
   assign above_track       = fine > TRACK_HIGH;
+  assign below_measure     = fine < MEASURE_LOW;
+  assign above_measure     = fine > MEASURE_HIGH;
+  assign in_measure_window = !below_measure && !above_measure;
+  assign in_narrow_window  = fine >= NARROW_LOW && fine <= NARROW_HIGH;
+
+  // a move toward the side that the last move came from would jump back over the window
+  assign jumped         = (below_measure && last_move == MOVED_UP) || (above_measure && last_move == MOVED_DOWN);
+  assign narrow_reading = in_narrow_window && jumped;
+  assign measure_narrow = narrow;
 
   // gain error
   assign gain_error = (referred > target) ? 17'(referred - target) : 17'(target - referred);
@@ -214,15 +240,15 @@ module adpll_sequencer #(
 
   // band moves
   assign settled   = gear_count == 8'(2 * GEAR_PERIODS) && quiet_next >= 7'(ACQUIRE_QUIET);
-  assign move_down = below_track;
-  assign move_up   = above_track;
+  assign move_down = (state == LOCKED) ? below_track : below_measure && !narrow_reading;
+  assign move_up   = (state == LOCKED) ? above_track : above_measure && !narrow_reading;
   assign adjust    = !calfail && track_wait == 5'd0 &&
                      (state == LOCKED || (state == ACQUIRE && calibrating && !finished && settled)) &&
                      ((move_down && coarse != 9'd0) || (move_up && coarse != 9'd511));
   assign bit_fits      = remainder >= divisor;
   assign quotient_next = quotient | (bit_fits ? (9'd1 << divide_count) : 9'd0);
   assign band_used     = band_valid ? band_live : band_step;
-  assign adjust_codes = move_down ? $signed({2'b00, band_used}) : -$signed({2'b00, band_used});
+  assign adjust_codes = move_down ? $signed({1'b0, band_used}) : -$signed({1'b0, band_used});
 
   // a reading on the other side of the target from the last one takes half the step, which
   // damps the readings' scatter
@@ -289,6 +315,8 @@ module adpll_sequencer #(
       remainder      <= 25'd0;
       divisor        <= 25'd0;
       quotient       <= 9'd0;
+      last_move      <= NOT_MOVED;
+      narrow         <= 1'b0;
     end else if (hold) begin
       state          <= BIAS;
       div_rst        <= 1'b1;
@@ -319,6 +347,8 @@ module adpll_sequencer #(
       i1             <= i1_set;
       band_valid     <= 1'b0;
       dividing       <= 1'b0;
+      last_move      <= NOT_MOVED;
+      narrow         <= 1'b0;
       if (lol_clear) lol <= 1'b0;
       lost_taken     <= lost;
     end else begin
@@ -447,6 +477,7 @@ module adpll_sequencer #(
           else                              coarse <= coarse_moved[8:0];
           if (refine_step == 4'd12) begin
             state         <= ACQUIRE;
+            last_move     <= NOT_MOVED;
             quiet_count   <= 7'd0;
             gear_count    <= 8'd0;
             acquire_count <= 10'd0;
@@ -475,9 +506,14 @@ module adpll_sequencer #(
           end else if (!calibrating || finished) begin
             state <= LOCKED;
           end else if (in_measure_window) begin
-            state <= MEASURE;
+            state  <= MEASURE;
+            narrow <= 1'b0;
+          end else if (narrow_reading) begin
+            state  <= MEASURE;
+            narrow <= 1'b1;
           end else if (adjust) begin
             coarse      <= move_down ? coarse - 9'd1 : coarse + 9'd1;
+            last_move   <= move_down ? MOVED_DOWN : MOVED_UP;
             track_wait  <= 5'(TRACK_WAIT);
             quiet_count <= 7'd0;
           end
@@ -502,14 +538,14 @@ module adpll_sequencer #(
             acquire_count <= 10'd0;
           end
         end else if (band_pending) begin
-          // band step from the two readings
+          // band step from the two readings, 91 codes times their ratio
           band_pending <= 1'b0;
           state        <= LOCKED;
           quiet_count  <= 7'd0;
           if (measured != 16'd0) begin
             dividing     <= 1'b1;
             divide_count <= 4'd8;
-            remainder    <= {1'b0, measured, 8'd0} + {10'd0, gain_local[15:1]};
+            remainder    <= 25'(measured) * 25'd91 + {10'd0, gain_local[15:1]};
             divisor      <= {1'b0, gain_local, 8'd0};
             quotient     <= 9'd0;
           end

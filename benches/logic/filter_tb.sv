@@ -13,7 +13,8 @@ module filter_tb;
   logic        we = 1'b0;
   logic [7:0]  rdata;
   logic [8:0]  coarse;
-  logic [9:0]  fine;
+  logic [7:0]  fine;
+  logic [18:0] fine_groups;
   logic [5:0]  i1;
   logic [4:0]  p;
   logic [3:0]  ext;
@@ -33,7 +34,7 @@ module filter_tb;
 
   // reference model of the filter
   longint integ, fine_model;
-  int     kp = 20, ki = 102;
+  int     kp = 57, ki = 145;
   int     updates = 0, period_index = -1;
   int     captured = 0, first_decision = -1;
   int     dither_at_rise = 0, captured_dither = 0;
@@ -44,7 +45,7 @@ module filter_tb;
 
   adpll_ctrl #(.PRESET_CTRL(8'h04)) dut (
     .clk_ref, .rst_n, .tdc_q, .fb(1'b0), .count, .addr, .wdata, .we, .rdata,
-    .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
+    .coarse, .fine, .fine_groups, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
   );
 
   always #(PERIOD / 2.0) clk_ref = ~clk_ref;
@@ -77,6 +78,14 @@ module filter_tb;
     return value < low ? low : (value > high ? high : value);
   endfunction
 
+  // groups of 1, 2, 4 and 8 cells, then one group of 16 for each step of the upper nibble
+  function automatic logic [18:0] groups_of(int code);
+    logic [18:0] g;
+    g[3:0] = 4'(code);
+    for (int t = 1; t <= 15; t++) g[3 + t] = (code / 16) >= t;
+    return g;
+  endfunction
+
   // model step at each falling edge, from the reading captured at the previous one
   always @(negedge clk_ref) if (started) begin
     int shift, previous, eighths;
@@ -91,15 +100,15 @@ module filter_tb;
     if (mark_now != 0) marked[mark_now] = period_index;
     if (period_index >= first_decision) begin
       if (saturated && slip_wait == 0 && !lock) slip_expected = 1;
-      // while slipping the fine code is the integrator's plus 100 codes of creep, or minus 100
+      // while slipping the fine code is the integrator's plus 37 codes of creep, or minus 37
       // from the 32nd slip in a row on
       if (lock || (!saturated && slip_wait == 0)) begin
         shift = updates < 96 ? 2 : (updates < 192 ? 1 : 0);
         integ = clamp(integ + ((ki * eighths) << (2 * shift)), 0, (1 << 23) - 1);
-        fine_model = clamp((integ + (((kp * eighths) << shift) << 10) + 4096) >>> 13, 0, 1023);
+        fine_model = clamp((integ + (((kp * eighths) << shift) << 9) + 16384) >>> 15, 0, 255);
         slipping = 0;
       end else if (slipping) begin
-        fine_model = clamp(((integ + 4096) >>> 13) + (slips_in_row[5] ? -100 : 100), 0, 1023);
+        fine_model = clamp(((integ + 16384) >>> 15) + (slips_in_row[5] ? -37 : 37), 0, 255);
       end
       if (!saturated) slips_in_row = 0;
       else if (slip_expected) slips_in_row++;
@@ -113,9 +122,10 @@ module filter_tb;
       lol_rise = period_index;
       updates = 0;
     end
-    if (fine == 10'd1023) top_clamps++;
-    if (fine == 10'd0) bottom_clamps++;
+    if (fine == 8'd255) top_clamps++;
+    if (fine == 8'd0) bottom_clamps++;
     expect_equal("fine", fine, fine_model);
+    expect_equal("fine groups", fine_groups, groups_of(int'(fine_model)));
     expect_equal("p", p, slip_expected ? 5'b00001 : 5'b00000);
   end
 
@@ -137,16 +147,16 @@ module filter_tb;
 
   initial begin
     logic [7:0] value;
-    integ = 64'd512 << 13;
-    fine_model = 512;
+    integ = 64'd128 << 15;
+    fine_model = 128;
 
     #1 rst_n = 1'b0;
     #20 rst_n = 1'b1;
     repeat (3) @(posedge clk_ref);
 
     // registers read back their reset values
-    read_register(4'd10, value);  expect_equal("kp reset", value, 20);
-    read_register(4'd11, value);  expect_equal("ki reset", value, 102);
+    read_register(4'd10, value);  expect_equal("kp reset", value, 57);
+    read_register(4'd11, value);  expect_equal("ki reset", value, 145);
     read_register(4'd12, value);  expect_equal("bias wait reset", value, 4);
     read_register(4'd7, value);   expect_equal("window reset", value, 8);
     read_register(4'd6, value);   expect_equal("i1 reset", value, 28);
@@ -159,13 +169,14 @@ module filter_tb;
 
     // hold the loop while the start code is written, then let it run
     write_register(4'd0, 8'h07);
-    write_register(4'd4, 8'hf4);
+    write_register(4'd4, 8'h7d);
     write_register(4'd5, 8'h01);
     write_register(4'd7, 8'd3);
     read_register(4'd7, value);   expect_equal("window floor", value, 8);
-    read_register(4'd4, value);   expect_equal("fine start low", value, 8'hf4);
-    integ = 64'h1f4 << 13;
-    fine_model = 'h1f4;
+    read_register(4'd4, value);   expect_equal("fine start", value, 8'h7d);
+    read_register(4'd5, value);   expect_equal("free address 5", value, 0);
+    integ = 64'h7d << 15;
+    fine_model = 'h7d;
 
     repeat (8) @(posedge clk_ref);
     expect_equal("div_rst held while hold is set", div_rst, 1);
@@ -191,10 +202,10 @@ module filter_tb;
     repeat (40) push(-1, 0);
     run_plan();
 
-    write_register(4'd10, 8'd13);
-    kp = 13;
-    write_register(4'd11, 8'd57);
-    ki = 57;
+    write_register(4'd10, 8'd37);
+    kp = 37;
+    write_register(4'd11, 8'd81);
+    ki = 81;
     repeat (10) push(-15, 0);
     repeat (12) push(2, 0);
     push(-9, 0);

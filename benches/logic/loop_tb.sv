@@ -5,8 +5,9 @@ module loop_tb;
   localparam real REF_HZ      = 120.0e6;
   localparam real HALF_REF_PS = 0.5e12 / REF_HZ;
   localparam real STEP_PS     = 10.0;
-  localparam real KDCO_HZ     = 10.0e3;
-  localparam int  BAND_CODES  = 140;
+  localparam real KDCO_HZ     = 28.0e3;
+  localparam int  BAND_CODES  = 64;
+  localparam real OFFSET_HZ   = 2.5e6;
   localparam real RETIME_PS   = 150.0;
 
   logic        clk_ref = 1'b0;
@@ -19,7 +20,8 @@ module loop_tb;
   logic        we = 1'b0;
   logic [7:0]  rdata;
   logic [8:0]  coarse;
-  logic [9:0]  fine;
+  logic [7:0]  fine;
+  logic [18:0] fine_groups;
   logic [5:0]  i1;
   logic [4:0]  p;
   logic [3:0]  ext;
@@ -28,11 +30,13 @@ module loop_tb;
 
   int failures = 0;
 
-  // the behavioural dco has no I1 code, so the logic runs in manual mode without calibration; its
-  // coarse step equals the band step register's reset value, so band tracking in lock is exact
+  // The behavioural dco has no I1 code, so the logic runs in manual mode without calibration. Its
+  // coarse step equals the band step register's reset value, so band tracking in lock is exact,
+  // and its bank is straight, so the bank curvature register is written to 0 before release.
+  // Its fine term counts the cells of the group outputs.
   adpll_ctrl #(.PRESET_CTRL(8'h04)) dut (
     .clk_ref, .rst_n, .tdc_q, .fb, .count, .addr, .wdata, .we, .rdata,
-    .coarse, .fine, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
+    .coarse, .fine, .fine_groups, .i1, .p, .ext, .div_rst, .cnt_en, .cnt_clr, .lock, .lol, .calfail, .dither
   );
 
   // reference with phase steps
@@ -51,14 +55,26 @@ module loop_tb;
   real free_hz = 3.84e9;
   bit  dead = 1'b0;
   logic dco = 1'b0;
+
+  function automatic int cells(logic [18:0] g);
+    int n = int'(g[0]) + 2 * int'(g[1]) + 4 * int'(g[2]) + 8 * int'(g[3]);
+    for (int t = 4; t <= 18; t++) n += 16 * int'(g[t]);
+    return n;
+  endfunction
+
   always begin
     if (dead) begin
       dco = 1'b0;
       #1000.0;
     end else begin
-      #(0.5e12 / (free_hz + KDCO_HZ * (real'(fine) - 512.0 + BAND_CODES * (real'(coarse) - 256.0))));
+      #(0.5e12 / (free_hz + KDCO_HZ * (real'(cells(fine_groups)) - 128.0 + BAND_CODES * (real'(coarse) - 256.0))));
       dco = ~dco;
     end
+  end
+
+  always @(negedge clk_ref) begin
+    #1.0;
+    if (cells(fine_groups) != int'(fine)) check("group outputs hold the fine code", 1'b0);
   end
 
   // divider, which loads p and ext a few dco cycles after each output edge
@@ -237,7 +253,11 @@ module loop_tb;
     #20000.0 rst_n = 1'b1;
 
     // n = 32 from release with no offset, so the phase is found by slips
-    free_hz = 3.84e9 + 1.5e6;
+    free_hz = 3.84e9 + OFFSET_HZ;
+    repeat (3) @(posedge clk_ref);
+    write_register(4'd0, 8'h87);
+    write_register(4'd12, 8'd0);
+    write_register(4'd0, 8'h06);
     @(negedge div_rst);
     release_time = $realtime;
     wait_lock(3000, periods);
@@ -249,12 +269,13 @@ module loop_tb;
     watch_error(64, largest, settled);
     check("no saturation after lock", largest < 16);
 
-    // the integrator settles on the code that cancels the 1.5 MHz offset
+    // the integrator settles on the code that cancels the offset, below the tracking window
     watch_error(600, largest, settled);
     average_fine(64, fine_mean);
-    $display("n = 32: mean fine code %0.1f after 600 more periods, coarse %0d, want 362 with the band steps",
-             fine_mean, coarse);
-    check("fine code pulls the frequency in", fine_mean >= 359.0 && fine_mean <= 365.0);
+    $display("n = 32: mean fine code %0.1f after 600 more periods, coarse %0d, want %0.1f with the band steps",
+             fine_mean, coarse, 128.0 - OFFSET_HZ / KDCO_HZ);
+    check("fine code pulls the frequency in", fine_mean >= 127.0 - OFFSET_HZ / KDCO_HZ && fine_mean <= 129.0 - OFFSET_HZ / KDCO_HZ);
+    check("band moved in lock", coarse == 9'd255);
     watch_error(64, largest, settled);
     check("quiet in lock", largest <= 2);
     read_register(4'd1, status);

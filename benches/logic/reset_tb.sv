@@ -13,33 +13,33 @@ module reset_tb;
   logic [7:0]  wdata = 8'd0;
   logic        we = 1'b0;
 
-  logic [50:0] out32, out31;
+  logic [67:0] out32, out31;
   int          unknown = 0;
-  logic [50:0] flagged [2];
+  logic [67:0] flagged [2];
 
   adpll_ctrl dut32 (
     .clk_ref, .rst_n, .tdc_q, .fb, .count, .addr, .wdata, .we,
-    .dither(out32[50:48]), .rdata(out32[47:40]), .calfail(out32[39]), .lol(out32[38]),
-    .lock(out32[37]), .cnt_clr(out32[36]), .cnt_en(out32[35]),
-    .div_rst(out32[34]), .ext(out32[33:30]), .p(out32[29:25]),
-    .i1(out32[24:19]), .fine(out32[18:9]), .coarse(out32[8:0])
+    .dither(out32[67:65]), .rdata(out32[64:57]), .calfail(out32[56]), .lol(out32[55]),
+    .lock(out32[54]), .cnt_clr(out32[53]), .cnt_en(out32[52]),
+    .div_rst(out32[51]), .ext(out32[50:47]), .p(out32[46:42]), .i1(out32[41:36]),
+    .fine_groups(out32[35:17]), .fine(out32[16:9]), .coarse(out32[8:0])
   );
 
   adpll_ctrl #(.PRESET_N32(1'b0), .PRESET_CTRL(8'h01), .PRESET_ALIGN(5'd17)) dut31 (
     .clk_ref, .rst_n, .tdc_q, .fb, .count, .addr, .wdata, .we,
-    .dither(out31[50:48]), .rdata(out31[47:40]), .calfail(out31[39]), .lol(out31[38]),
-    .lock(out31[37]), .cnt_clr(out31[36]), .cnt_en(out31[35]),
-    .div_rst(out31[34]), .ext(out31[33:30]), .p(out31[29:25]),
-    .i1(out31[24:19]), .fine(out31[18:9]), .coarse(out31[8:0])
+    .dither(out31[67:65]), .rdata(out31[64:57]), .calfail(out31[56]), .lol(out31[55]),
+    .lock(out31[54]), .cnt_clr(out31[53]), .cnt_en(out31[52]),
+    .div_rst(out31[51]), .ext(out31[50:47]), .p(out31[46:42]), .i1(out31[41:36]),
+    .fine_groups(out31[35:17]), .fine(out31[16:9]), .coarse(out31[8:0])
   );
 
   always #(PERIOD / 2.0) clk_ref = ~clk_ref;
 
   task automatic check(input string when_taken);
-    logic [50:0] value;
+    logic [67:0] value;
     for (int d = 0; d < 2; d++) begin
       value = (d == 0) ? out32 : out31;
-      for (int b = 0; b < 51; b++)
+      for (int b = 0; b < 68; b++)
         if ($isunknown(value[b]) && !flagged[d][b]) begin
           flagged[d][b] = 1'b1;
           unknown++;

@@ -1,6 +1,6 @@
 module adpll_ctrl #(
     parameter logic [8:0] PRESET_COARSE = 9'd256,
-    parameter logic [9:0] PRESET_FINE = 10'd512,
+    parameter logic [7:0] PRESET_FINE = 8'd128,
     parameter logic [5:0] PRESET_I1 = 6'd28,
     parameter logic PRESET_N32 = 1'b1,
     parameter logic [7:0] PRESET_CTRL = 8'd0,
@@ -16,7 +16,8 @@ module adpll_ctrl #(
     input logic we,
     output logic [7:0] rdata,
     output logic [8:0] coarse,
-    output logic [9:0] fine,
+    output logic [7:0] fine,
+    output logic [18:0] fine_groups,
     output logic [5:0] i1,
     output logic [4:0] p,
     output logic [3:0] ext,
@@ -31,9 +32,9 @@ module adpll_ctrl #(
 
   assign dither = 3'd0;
 
-  // fixed gains: kp = 20, ki = 102/1024
-  localparam int KP = 20;
-  localparam int KI = 102;
+  // fixed gains: kp = 8, ki = 163/4096
+  localparam int KP = 8;
+  localparam int KI = 163;
 
   logic [5:0] ones;
   logic signed [6:0] error, error_q;
@@ -57,7 +58,12 @@ module adpll_ctrl #(
   assign coarse = PRESET_COARSE;
   assign i1 = PRESET_I1;
   assign calfail = 1'b0;
-  assign code = 32'(signed'({1'b0, PRESET_FINE})) + KP * 32'(error_q) + (integral >>> 10);
+  assign code = 32'(signed'({1'b0, PRESET_FINE})) + KP * 32'(error_q) + (integral >>> 12);
+
+  always_comb begin
+    fine_groups[3:0] = fine[3:0];
+    for (int t = 1; t <= 15; t++) fine_groups[3 + t] = fine[7:4] >= 4'(t);
+  end
 
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -81,7 +87,7 @@ module adpll_ctrl #(
     end else begin
       error_q <= error;
       integral <= integral + KI * 32'(error_q);
-      fine <= code < 0 ? 10'd0 : code > 1023 ? 10'd1023 : 10'(code);
+      fine <= code < 0 ? 8'd0 : code > 255 ? 8'd255 : 8'(code);
 
       good <= (error_q >= -2 && error_q <= 2) ? (good == 7'd127 ? good : good + 1'b1) : '0;
       saturated <= (error_q == -16 || error_q == 16) ? saturated + 1'b1 : '0;

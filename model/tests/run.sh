@@ -110,7 +110,7 @@ expect_ok "model with a late divider release runs" "$model" "$params" --set div_
 window=$(awk '!/^#/ && $5 != "nan" && $5 > -3600 && $5 < -1100 { n++; if ($2 != 22) bad++ } END { print n + 0, bad + 0 }' window.txt)
 if [ "${window% *}" -gt 0 ] && [ "${window#* }" -eq 0 ]; then record pass "edge in the reset window reads 38 ones"; else record fail "edge in the reset window reads 38 ones ($window)"; fi
 first=$(awk '!/^#/ { print $3; exit }' window.txt)
-if [ "$first" = 512 ]; then record pass "preset fine code holds from the first period"; else record fail "preset fine code holds from the first period ($first)"; fi
+if [ "$first" = 128 ]; then record pass "preset fine code holds from the first period"; else record fail "preset fine code holds from the first period ($first)"; fi
 
 expect_ok "model with a dead oscillator runs" "$model" "$params" --set dco_dead=1
 expect_figure "dead oscillator does not lock" locked 0 0
@@ -121,7 +121,7 @@ expect_figure "self-test started at reset runs before lock" count_windows 1 0
 expect_figure "no self-test in lock leaves count_error unknown" count_error nan 0
 
 # a reversed fine gain must not lock
-expect_ok "model with reversed fine gain runs" "$model" "$params" --set dco_kdco_hz=-10e3 --set dco_fine_range_hz=-10.7e6
+expect_ok "model with reversed fine gain runs" "$model" "$params" --set dco_kdco_hz=-25e3 --set dco_fine_range_hz=-6.668e6
 expect_figure "reversed fine gain does not lock" locked 0 0
 
 # loop model around the project logic

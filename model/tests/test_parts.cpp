@@ -15,49 +15,52 @@ using check::throws;
 namespace {
 
 DcoSettings typical() {
-    return {3.84e9, 256, 512, 28, 34, 1.4e6, 10e3, 10.7e6, 0.8, 20e6, -4e6, -1e-3};
+    return {3.84e9, 256, 128, 28, 34, 1.4e6, 27e3, 7.2e6, 0.8, 20e6, -4e6, -1e-3};
 }
 
 void test_dco_law() {
     DcoLaw law(typical());
-    expect(near(law.frequency(256, 512, 28), 3.84e9, 1e-3), "reference code gives the reference frequency");
-    expect(near(law.frequency(256, 513, 28) - law.frequency(256, 512, 28), 10e3, 100),
+    expect(near(law.frequency(256, 128, 28), 3.84e9, 1e-3), "reference code gives the reference frequency");
+    expect(near(law.frequency(256, 129, 28) - law.frequency(256, 128, 28), 27e3, 300),
            "one fine code at the reference is Kdco");
-    expect(near(law.fine_gain(256, 512, 28), 10e3, 1e-6), "local fine gain at the reference is Kdco");
-    expect(near(law.frequency(256, 1023, 28) - law.frequency(256, 0, 28), 10.7e6, 1.0),
-           "fine codes 0 to 1023 span the fine range");
-    expect(law.frequency(256, 900, 28) - law.frequency(256, 899, 28) >
-               law.frequency(256, 100, 28) - law.frequency(256, 99, 28),
+    expect(near(law.fine_gain(256, 128, 28), 27e3, 1e-6), "local fine gain at the reference is Kdco");
+    expect(near(law.frequency(256, 255, 28) - law.frequency(256, 0, 28), 7.2e6, 1.0),
+           "fine codes 0 to 255 span the fine range");
+    expect(law.frequency(256, 225, 28) - law.frequency(256, 224, 28) >
+               law.frequency(256, 25, 28) - law.frequency(256, 24, 28),
            "fine gain grows with code");
-    expect(near(law.fine_gain(256, 899.5, 28), law.frequency(256, 900, 28) - law.frequency(256, 899, 28), 1.0),
-           "local fine gain matches the step at code 900");
+    expect(near(law.fine_gain(256, 224.5, 28), law.frequency(256, 225, 28) - law.frequency(256, 224, 28), 2.0),
+           "local fine gain matches the step at code 225");
 
     // coarse bank
-    expect(near(0.5 * (law.frequency(257, 512, 28) - law.frequency(255, 512, 28)), 1.4e6, 1.0),
+    expect(near(0.5 * (law.frequency(257, 128, 28) - law.frequency(255, 128, 28)), 1.4e6, 1.0),
            "slope at the reference coarse code is one coarse step");
     double low = 3.84e9 / std::sqrt(1.0 + 2.0 * 1.4e6 * 256 / 3.84e9);
-    expect(near(law.frequency(0, 512, 28), low, 1.0),
+    expect(near(law.frequency(0, 128, 28), low, 1.0),
            "coarse code 0 follows the removable-unit law");
-    double range_high = law.frequency(356, 1023, 28) - law.frequency(356, 0, 28);
-    expect(near(range_high, 10.7e6 * (1.0 - 0.1), 1.0), "fine range falls by 10% over 100 coarse codes");
+    double range_high = law.frequency(356, 255, 28) - law.frequency(356, 0, 28);
+    expect(near(range_high, 7.2e6 * (1.0 - 0.1), 1.0), "fine range falls by 10% over 100 coarse codes");
 
     // I1
     double ratio = (40.0 + 34.0) / (28.0 + 34.0);
-    double range40 = law.frequency(256, 1023, 40) - law.frequency(256, 0, 40);
-    expect(near(range40 / 10.7e6, std::pow(ratio, 0.8), 1e-9), "fine range scales as I1^0.8");
-    expect(std::fabs(range40 / 10.7e6 - ratio * ratio) > 0.1, "fine range does not scale as I1 squared");
-    expect(near(law.fine_gain(256, 512, 40) / 10e3, std::pow(ratio, 0.8), 1e-9), "Kdco scales as I1^0.8");
+    double range40 = law.frequency(256, 255, 40) - law.frequency(256, 0, 40);
+    expect(near(range40 / 7.2e6, std::pow(ratio, 0.8), 1e-9), "fine range scales as I1^0.8");
+    expect(std::fabs(range40 / 7.2e6 - ratio * ratio) > 0.1, "fine range does not scale as I1 squared");
+    expect(near(law.fine_gain(256, 128, 40) / 27e3, std::pow(ratio, 0.8), 1e-9), "Kdco scales as I1^0.8");
     double change = ratio - 1.0;
-    expect(near(law.frequency(256, 512, 40) - 3.84e9, 20e6 * change - 4e6 * change * change, 1e-3),
+    expect(near(law.frequency(256, 128, 40) - 3.84e9, 20e6 * change - 4e6 * change * change, 1e-3),
            "frequency at a fixed code moves with I1 by the fitted shift");
-    expect(law.frequency(256, 512, 40) > law.frequency(256, 512, 28), "more I1 raises the frequency at a fixed code");
+    expect(law.frequency(256, 128, 40) > law.frequency(256, 128, 28), "more I1 raises the frequency at a fixed code");
 
     DcoSettings linear = typical();
-    linear.fine_range = 1023 * 10e3;
-    expect(near(DcoLaw(linear).curvature(), 0.0, 1e-9), "range of 1023 Kdco is a linear bank");
+    linear.fine_range = 255 * 27e3;
+    expect(near(DcoLaw(linear).curvature(), 0.0, 1e-9), "range of 255 Kdco is a linear bank");
     DcoSettings impossible = typical();
-    impossible.fine_range = 0.5 * 1023 * 10e3;
-    expect(throws([&] { DcoLaw law(impossible); }), "fine range below 1023 Kdco at mid-code fails");
+    impossible.fine_range = 0.5 * 255 * 27e3;
+    expect(throws([&] { DcoLaw law(impossible); }), "fine range below 255 Kdco at mid-code fails");
+    DcoSettings outside = typical();
+    outside.fine_ref = 256;
+    expect(throws([&] { DcoLaw law(outside); }), "a reference code off the 8-bit bank fails");
     DcoSettings wide = typical();
     wide.coarse_step = 20e6;
     expect(throws([&] { DcoLaw law(wide); }), "coarse step beyond the bank's reach fails");
@@ -78,6 +81,14 @@ void test_oscillator() {
     dco.take_edge();
     expect(near(dco.next_edge(), 0.625e-9 + 0.5e-9, 1e-21), "period follows the new frequency");
     expect(throws([] { Oscillator(0.0, 0.0, 0.0); }), "zero frequency fails");
+}
+
+void test_fine_cells() {
+    expect(fine_cells(0) == 0, "no group is no cell");
+    expect(fine_cells(0xfu) == 15, "the binary groups hold 15 cells");
+    expect(fine_cells(0x7fff0u) == 240, "fifteen groups of 16 hold 240 cells");
+    expect(fine_cells(0x7ffffu) == 255, "every group is the top code");
+    expect(fine_cells(0x00ff5u) == 133, "code 133 is 5 cells and eight groups of 16");
 }
 
 void test_divider() {
@@ -161,6 +172,7 @@ void test_params() {
 int main() {
     test_dco_law();
     test_oscillator();
+    test_fine_cells();
     test_divider();
     test_tdc();
     test_counter();
