@@ -159,6 +159,7 @@ private:
     };
     Outcome sweep_start(const Start& start) const;
     LoopResponse response_at(double gain_ratio) const;
+    double schedule(int code) const;
 
     const Params& params_;
     LoopSettings base_;
@@ -575,6 +576,12 @@ void Bench::read_back() {
            misses.empty() ? format("%.0f registers", checks.size() + written.size() + 1) : misses.substr(1));
 }
 
+// the logic's gain factor (1 - kappa u)^2 at a code, with the curvature written before calibration
+double Bench::schedule(int code) const {
+    double factor = 1.0 - curvature_code_ * curvature_unit * (code - fine_middle);
+    return factor * factor;
+}
+
 // closed loop at the logic's gains with the loop gain at gain_ratio of the trim target
 LoopResponse Bench::response_at(double gain_ratio) const {
     double alpha = kp_codes * alpha_per_code_ * gain_ratio;
@@ -617,7 +624,7 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
     bool locked = held_lock(c.run, 64, 1.0 / (start.modulus * base_.ref_frequency));
 
     // gain at mid-code, which the trim sets, and the local gain over 16 codes at the lock code and
-    // at the ends of the band-tracking window
+    // at the ends of the band-tracking window, where the logic scales Kp and Ki by its schedule
     outcome.gain_ratio = middle_gain(c.settings.dco, last.coarse, last.i1) / target_kdco(start.modulus);
     DcoLaw law(c.settings.dco);
     auto local_ratio = [&](int code) {
@@ -625,12 +632,12 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
                target_kdco(start.modulus);
     };
     outcome.local_ratio = local_ratio(static_cast<int>(last.fine));
-    LoopResponse at_lock = response_at(outcome.local_ratio);
+    LoopResponse at_lock = response_at(outcome.local_ratio * schedule(static_cast<int>(last.fine)));
     outcome.bandwidth = at_lock.bandwidth;
     outcome.peaking = at_lock.peaking_db;
     double window_peaking = 0.0;
     for (int edge : {track_low, track_high}) {
-        LoopResponse response = response_at(local_ratio(edge));
+        LoopResponse response = response_at(local_ratio(edge) * schedule(edge));
         (edge == track_low ? outcome.window_bandwidth_low : outcome.window_bandwidth_high) = response.bandwidth;
         window_peaking = std::max(window_peaking, response.peaking_db);
     }

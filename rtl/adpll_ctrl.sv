@@ -127,7 +127,7 @@ module adpll_ctrl #(
     .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),
     .start_code(load_code), .error, .shift, .shift_integral,
     .excite(measure_start || measure_active), .offset, .correct, .correction, .hold_code, .creep, .adjust, .adjust_codes,
-    .kp, .ki, .reset_code(PRESET_FINE), .fine, .fine_groups, .integral_code
+    .kp, .ki, .curvature, .reset_code(PRESET_FINE), .fine, .fine_groups, .integral_code
   );
 
   adpll_divider_control divider_control (

@@ -17,6 +17,7 @@ module adpll_loop_filter (
   input  logic signed [8:0] adjust_codes,
   input  logic [7:0]        kp,
   input  logic [7:0]        ki,
+  input  logic [7:0]        curvature,
   input  logic [7:0]        reset_code,
   output logic [7:0]        fine,
   output logic [18:0]       fine_groups,
@@ -33,6 +34,11 @@ module adpll_loop_filter (
   logic [7:0]         fine_next, fine_excited, fine_adjusted, fine_crept, fine_d;
   logic signed [31:0] held_sum, adjusted, fine_shifted, held_code, crept_sum;
   logic signed [31:0] corrected, corrected_code;
+  logic signed [9:0]  distance;
+  logic signed [19:0] bend, base;
+  logic [33:0]        base_square;
+  logic [17:0]        schedule;
+  logic signed [47:0] integ_product, prop_product;
 
   function automatic logic [7:0] clamp_code(input logic signed [31:0] value);
     if (value < 0)              return 8'd0;
@@ -48,15 +54,30 @@ module adpll_loop_filter (
     return g;
   endfunction
 
-  // the error is in eighths of a step, ki is in 2^-12 code a step (2^-15 code an eighth) and kp
-  // in 2^-3 code a step (2^-6 code an eighth, 2^9 units of the integrator)
   // the integrator's own code, without the proportional part, for band decisions
   assign held_code     = ($signed({9'd0, integ}) + HALF) >>> FRACTION;
   assign integral_code = clamp_code(held_code);
 
+  // The bank's local gain goes as 1/(1 - kappa u)^2 with u the code less 128, so both gains are
+  // scaled by (1 - kappa u)^2, in 2^-16, to hold the loop gain across the band-tracking window.
+  // kappa is in 2^-14 a code. The factor follows the integrator's code one period late.
+  assign distance    = $signed({2'b0, integral_code}) - 10'sd128;
+  assign bend        = 20'($signed({1'b0, curvature})) * 20'(distance) * 20'sd4;
+  assign base        = (bend >= 20'sd65536) ? 20'sd0 : 20'sd65536 - bend;
+  assign base_square = 34'(base) * 34'(base);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) schedule <= 18'd65536;
+    else        schedule <= 18'((base_square + 34'd32768) >> 16);
+
+  // the error is in eighths of a step, ki is in 2^-12 code a step (2^-15 code an eighth) and kp
+  // in 2^-3 code a step (2^-6 code an eighth); with the factor in 2^-16, the products are in
+  // 2^-31 and 2^-22 code and are rounded to the integrator's 2^-15
   always_comb begin
-    integ_step = (32'(error) * $signed({1'b0, ki})) <<< shift_integral;
-    prop_step  = ((32'(error) * $signed({1'b0, kp})) <<< shift) <<< (FRACTION - 6);
+    integ_product = 48'(error) * $signed({40'd0, ki}) * $signed({30'd0, schedule});
+    prop_product  = 48'(error) * $signed({40'd0, kp}) * $signed({30'd0, schedule});
+    integ_step    = 32'((integ_product + 48'sd32768) >>> 16) <<< shift_integral;
+    prop_step     = 32'((prop_product + 48'sd64) >>> 7) <<< shift;
 
     integ_sum  = $signed({9'd0, integ}) + integ_step;
     if (integ_sum < 0)              integ_next = '0;

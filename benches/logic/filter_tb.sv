@@ -33,8 +33,8 @@ module filter_tb;
   bit  bubble_now = 0;
 
   // reference model of the filter
-  longint integ, fine_model;
-  int     kp = 57, ki = 145;
+  longint integ, fine_model, schedule;
+  int     kp = 57, ki = 145, curvature = 25;
   int     updates = 0, period_index = -1;
   int     captured = 0, first_decision = -1;
   int     dither_at_rise = 0, captured_dither = 0;
@@ -78,6 +78,14 @@ module filter_tb;
     return value < low ? low : (value > high ? high : value);
   endfunction
 
+  // gain factor (1 - kappa u)^2 in 2^-16 from the integrator's code, kappa in 2^-14 a code
+  function automatic longint schedule_of(longint integrator);
+    longint u = clamp((integrator + 16384) >>> 15, 0, 255) - 128;
+    longint base = 65536 - 4 * curvature * u;
+    if (base < 0) base = 0;
+    return (base * base + 32768) >>> 16;
+  endfunction
+
   // groups of 1, 2, 4 and 8 cells, then one group of 16 for each step of the upper nibble
   function automatic logic [18:0] groups_of(int code);
     logic [18:0] g;
@@ -90,6 +98,8 @@ module filter_tb;
   always @(negedge clk_ref) if (started) begin
     int shift, previous, eighths;
     bit saturated;
+    longint schedule_next;
+    schedule_next = schedule_of(integ);
     period_index++;
     previous = captured;
     eighths = 8 * previous + captured_dither;
@@ -104,8 +114,8 @@ module filter_tb;
       // from the 32nd slip in a row on
       if (lock || (!saturated && slip_wait == 0)) begin
         shift = updates < 96 ? 2 : (updates < 192 ? 1 : 0);
-        integ = clamp(integ + ((ki * eighths) << (2 * shift)), 0, (1 << 23) - 1);
-        fine_model = clamp((integ + (((kp * eighths) << shift) << 9) + 16384) >>> 15, 0, 255);
+        integ = clamp(integ + (((ki * eighths * schedule + 32768) >>> 16) << (2 * shift)), 0, (1 << 23) - 1);
+        fine_model = clamp((integ + (((kp * eighths * schedule + 64) >>> 7) << shift) + 16384) >>> 15, 0, 255);
         slipping = 0;
       end else if (slipping) begin
         fine_model = clamp(((integ + 16384) >>> 15) + (slips_in_row[5] ? -37 : 37), 0, 255);
@@ -116,6 +126,7 @@ module filter_tb;
       slip_wait = slip_expected ? 2 : (slip_wait > 0 ? slip_wait - 1 : 0);
       if (updates > 0 || !saturated) updates++;
     end
+    schedule = schedule_next;
     #1.0;
     if (lock && lock_rise < 0) lock_rise = period_index;
     if (lol && lol_rise < 0) begin
@@ -149,6 +160,7 @@ module filter_tb;
     logic [7:0] value;
     integ = 64'd128 << 15;
     fine_model = 128;
+    schedule = 65536;
 
     #1 rst_n = 1'b0;
     #20 rst_n = 1'b1;
@@ -177,6 +189,7 @@ module filter_tb;
     read_register(4'd5, value);   expect_equal("free address 5", value, 0);
     integ = 64'h7d << 15;
     fine_model = 'h7d;
+    schedule = schedule_of(integ);
 
     repeat (8) @(posedge clk_ref);
     expect_equal("div_rst held while hold is set", div_rst, 1);
@@ -206,6 +219,10 @@ module filter_tb;
     kp = 37;
     write_register(4'd11, 8'd81);
     ki = 81;
+    write_register(4'd0, 8'h86);
+    write_register(4'd12, 8'd40);
+    curvature = 40;
+    write_register(4'd0, 8'h06);
     repeat (10) push(-15, 0);
     repeat (12) push(2, 0);
     push(-9, 0);
