@@ -248,15 +248,15 @@ model() {
 run_periods=4000
 trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
 echo "trim_exponent_64 = $trim_exponent"
-curvature=$(calc "int(65536 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
+curvature=$(calc "int(16384 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
 [ "$curvature" -ge 0 ] && [ "$curvature" -le 63 ] || { echo "model.sh: bank curvature $curvature is outside the register" >&2; exit 1; }
-echo "curvature_65536 = $curvature"
+echo "curvature_16384 = $curvature"
 
 # cold start from a coarse code, with the law moved by a share of a coarse step
 cold_start() {
   local ndiv=$1 start=$2 offset=$3 out=$4; shift 4
   local control=$(( ndiv == 32 ? 2 : 0 ))
-  # the fitted trim exponent (in 1/64) and bank curvature (in 2^-16 a code) go to page 1 first
+  # the fitted trim exponent (in 1/64) and bank curvature (in 2^-14 a code) go to page 1 first
   local writes="0:$((128 + control + 1)) 2:$trim_exponent 12:$curvature 0:$((control + 1))"
   writes="$writes 2:$((start % 256)) 3:$((start / 256)) 0:$control"
   local frequency step
