@@ -291,7 +291,8 @@ if [ -n "${LOOP_NDIV:-}" ]; then
   exit "$failed"
 fi
 
-# loop gain after trim at both ends of the band-tracking window
+# loop gain after trim at both ends of the band-tracking window. The logic scales Kp and Ki by
+# (1 - kappa u)^2 with its curvature register, so the same factor goes into the check.
 for ndiv in 31 32; do
   "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --target "$(calc "$ndiv * $ref_hz")" \
     > "$dir/trimmed_band_$ndiv.txt"
@@ -300,10 +301,12 @@ for ndiv in 31 32; do
     "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --coarse "$band" --fine "$end" \
       > "$dir/gain_${ndiv}_$end.txt"
     gain=$(figure fine_gain_hz "$dir/gain_${ndiv}_$end.txt")
-    scale="$gain / ($tdc_step * 1e-12) / ($ndiv * $ref_hz * $ref_hz)"
+    schedule=$(calc "(1 - $curvature / 16384 * ($end - $fine_ref)) ^ 2")
+    scale="$gain * $schedule / ($tdc_step * 1e-12) / ($ndiv * $ref_hz * $ref_hz)"
     "$bin/adpll_model" --small-signal --alpha "$(calc "$kp * $scale")" --rho "$(calc "$ki * $scale")" \
       --latency "$latency" --ref-hz "$ref_hz" > "$dir/loop_${ndiv}_$end.txt"
     echo "kdco_khz_${ndiv}_$end = $(calc "$gain / 1e3")"
+    echo "gain_schedule_${ndiv}_$end = $schedule"
     echo "bw_mhz_${ndiv}_$end = $(figure bw_mhz "$dir/loop_${ndiv}_$end.txt")"
     echo "peaking_db_${ndiv}_$end = $(figure peaking_db "$dir/loop_${ndiv}_$end.txt")"
   done
