@@ -22,20 +22,25 @@ for assignment in "$@"; do
   esac
 done
 
-# one pwl a bit, switching 20 ps before each window
+# one pwl a group input, switching 20 ps before each window. g0..g3 take the code's four low
+# bits and g4..g18 the thermometer of its upper four, the decode the logic does.
 mapfile -t codes < <(grep -E '^[0-9]+' "$codes_file" | awk '{print $1}')
 awk -v settle="$settle" -v cycles="$cycles" -v freq="$freq" -v count="${#codes[@]}" '
+  function level(c, g) {
+    if (g < 4) return int(c / 2 ^ g) % 2
+    return (int(c / 16) >= g - 3) ? 1 : 0
+  }
   { code[NR - 1] = $1 }
   END {
     window = (settle + cycles) / freq
     printf ".param codes=%d\n", count
-    for (bit = 0; bit < 10; bit++) {
-      line = sprintf("vf%d sf%d 0 pwl(0 %d", bit, bit, int(code[0] / 2 ^ bit) % 2)
+    for (g = 0; g < 19; g++) {
+      line = sprintf("vg%d sg%d 0 pwl(0 %d", g, g, level(code[0], g))
       for (i = 1; i < count; i++) {
-        level = int(code[i] / 2 ^ bit) % 2
-        previous = int(code[i - 1] / 2 ^ bit) % 2
-        if (level != previous)
-          line = line sprintf(" %.6e %d %.6e %d", i * window - 20e-12, previous, i * window, level)
+        now = level(code[i], g)
+        before = level(code[i - 1], g)
+        if (now != before)
+          line = line sprintf(" %.6e %d %.6e %d", i * window - 20e-12, before, i * window, now)
       }
       print line ")"
     }

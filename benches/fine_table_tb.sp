@@ -35,27 +35,45 @@ rd3 sd3 d3 100
 rd4 sd4 d4 100
 rd5 sd5 d5 100
 
-* fine code bits, one code a window, from steps.spice
-ef0 gf0 0 sf0 0 {vdd}
-ef1 gf1 0 sf1 0 {vdd}
-ef2 gf2 0 sf2 0 {vdd}
-ef3 gf3 0 sf3 0 {vdd}
-ef4 gf4 0 sf4 0 {vdd}
-ef5 gf5 0 sf5 0 {vdd}
-ef6 gf6 0 sf6 0 {vdd}
-ef7 gf7 0 sf7 0 {vdd}
-ef8 gf8 0 sf8 0 {vdd}
-ef9 gf9 0 sf9 0 {vdd}
-rf0 gf0 f0 100
-rf1 gf1 f1 100
-rf2 gf2 f2 100
-rf3 gf3 f3 100
-rf4 gf4 f4 100
-rf5 gf5 f5 100
-rf6 gf6 f6 100
-rf7 gf7 f7 100
-rf8 gf8 f8 100
-rf9 gf9 f9 100
+* group inputs, one code a window, from steps.spice
+eg0 dg0 0 sg0 0 {vdd}
+eg1 dg1 0 sg1 0 {vdd}
+eg2 dg2 0 sg2 0 {vdd}
+eg3 dg3 0 sg3 0 {vdd}
+eg4 dg4 0 sg4 0 {vdd}
+eg5 dg5 0 sg5 0 {vdd}
+eg6 dg6 0 sg6 0 {vdd}
+eg7 dg7 0 sg7 0 {vdd}
+eg8 dg8 0 sg8 0 {vdd}
+eg9 dg9 0 sg9 0 {vdd}
+eg10 dg10 0 sg10 0 {vdd}
+eg11 dg11 0 sg11 0 {vdd}
+eg12 dg12 0 sg12 0 {vdd}
+eg13 dg13 0 sg13 0 {vdd}
+eg14 dg14 0 sg14 0 {vdd}
+eg15 dg15 0 sg15 0 {vdd}
+eg16 dg16 0 sg16 0 {vdd}
+eg17 dg17 0 sg17 0 {vdd}
+eg18 dg18 0 sg18 0 {vdd}
+rg0 dg0 g0 100
+rg1 dg1 g1 100
+rg2 dg2 g2 100
+rg3 dg3 g3 100
+rg4 dg4 g4 100
+rg5 dg5 g5 100
+rg6 dg6 g6 100
+rg7 dg7 g7 100
+rg8 dg8 g8 100
+rg9 dg9 g9 100
+rg10 dg10 g10 100
+rg11 dg11 g11 100
+rg12 dg12 g12 100
+rg13 dg13 g13 100
+rg14 dg14 g14 100
+rg15 dg15 g15 100
+rg16 dg16 g16 100
+rg17 dg17 g17 100
+rg18 dg18 g18 100
 
 xiref vbn vbp vdd 0 iref
 xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
@@ -63,7 +81,7 @@ xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
 * the tank nodes are forced with the oscillator's own swing
 vta ta 0 sin({common} {amplitude/2} {freq})
 vtb tb 0 sin({common} {-amplitude/2} {freq})
-xfine ta tb f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 i1 vdd 0 dco_fine
+xfine ta tb g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vdd 0 dco_fine
 
 .options method=trap noopiter
 .control
@@ -71,7 +89,9 @@ save v(ta) v(tb) i(vta) i(vtb)
 tran $&run_step $&stop_time 0 $&run_step
 linearize v(ta) v(tb) i(vta) i(vtb)
 
-* fundamental of the differential current in quadrature with the drive, window by window
+* fundamental of the differential current in quadrature with the drive, window by window.
+* meas prints its limits with six digits, which past 100 ns moves them by up to 0.5 ps and
+* the reading by some 20 af, so each window is weighted by a hann taper that is zero at its ends.
 let omega = 2*pi*tank_freq
 let current = (i(vtb)-i(vta))/2
 let quadrature = current*cos(omega*time)
@@ -81,12 +101,14 @@ let index = 0
 while index < windows
   let from = index*window + settle_time
   let to = (index+1)*window
-  meas tran charge integ quadrature from=$&from to=$&to
-  meas tran energy integ inphase from=$&from to=$&to
-  let capacitance_ff = 2*charge/span/(tank_amplitude*omega)*1e15
-  let conductance_us = 2*energy/span/tank_amplitude*1e6
-  echo "window_capacitance_ff = $&capacitance_ff"
-  echo "window_conductance_us = $&conductance_us"
+  let taper = sin(pi*(time-from)/span)^2
+  let tapered_quadrature = quadrature*taper
+  let tapered_inphase = inphase*taper
+  meas tran charge integ tapered_quadrature from=$&from to=$&to
+  meas tran energy integ tapered_inphase from=$&from to=$&to
+  let window_capacitance_ff = 4*charge/span/(tank_amplitude*omega)*1e15
+  let window_conductance_us = 4*energy/span/tank_amplitude*1e6
+  print window_capacitance_ff window_conductance_us
   let index = index + 1
 end
 .endc
