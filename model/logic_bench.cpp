@@ -123,6 +123,9 @@ public:
 
     void run_all();
     void sweep(long stride);
+    void print_codes() const {
+        std::printf("trim_exponent_64 = %u\ncurvature_16384 = %u\n", exponent_code_, curvature_code_);
+    }
 
 private:
     unsigned fitted_exponent() const;
@@ -155,7 +158,7 @@ private:
         double lock_us, gain_ratio, bandwidth, peaking, window_bandwidth_low, window_bandwidth_high,
             window_peaking;
         double reading, local_ratio;
-        unsigned coarse, fine, i1, retrims;
+        unsigned coarse, fine, i1, retrims, narrow;
     };
     Outcome sweep_start(const Start& start) const;
     LoopResponse response_at(double gain_ratio) const;
@@ -262,6 +265,15 @@ double lock_point_error(const LoopRun& run, std::size_t periods, const TdcSettin
     return count == 0 ? NAN : (sum / count - tdc.offset - 16.0 * tdc.step) / tdc.step;
 }
 
+// gain readings with the narrow steps, from the drop of 128 codes in the middle of each of a
+// reading's 8 cycles (182 codes for the wide steps)
+int narrow_readings(const LoopRun& run) {
+    int drops = 0;
+    for (std::size_t i = 1; i < run.codes.size(); ++i)
+        if (run.codes[i].fine - run.codes[i - 1].fine == -128 && run.codes[i].coarse == run.codes[i - 1].coarse) ++drops;
+    return drops / 8;
+}
+
 double first_lock_us(const LoopRun& run) {
     return run.lock_rises.empty() ? NAN : (run.lock_rises.front() - run.release_time) * 1e6;
 }
@@ -328,7 +340,8 @@ void Bench::trim(double ratio) {
     report("trim_" + format("%.1f", ratio) + "_gstar", pass,
            format("lock %.2f us, i1 %.0f, gain after trim %+.1f%% of target, last reading %.3f of target",
                   first_lock_us(c.run), last.i1, error * 100.0, measured) +
-               format(", passes %.0f", result & 3u) + (c.run.calfail ? ", calfail" : ""));
+               format(", passes %.0f, narrow readings %.0f", result & 3u, narrow_readings(c.run)) +
+               (c.run.calfail ? ", calfail" : ""));
 }
 
 void Bench::band_step() {
@@ -617,6 +630,7 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
     Outcome outcome{};
     outcome.reading = (high_byte << 8 | low_byte) / static_cast<double>(target_reset);
     outcome.retrims = result & 3u;
+    outcome.narrow = static_cast<unsigned>(narrow_readings(c.run));
     outcome.coarse = last.coarse;
     outcome.fine = last.fine;
     outcome.i1 = last.i1;
@@ -650,7 +664,7 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
 // cold starts from every stride-th coarse code at both N, four divider release counts and four target
 // positions across a coarse step, one line a start and the worst figures last
 void Bench::sweep(long stride) {
-    int starts = 0, misses = 0;
+    int starts = 0, misses = 0, narrow_starts = 0;
     double worst_lock = 0.0, gain_low = INFINITY, gain_high = 0.0, low_bandwidth = INFINITY, high_bandwidth = 0.0, worst_peaking = 0.0;
     double window_low = INFINITY, window_high = 0.0, window_peaking = 0.0;
     for (int modulus : {31, 32})
@@ -660,10 +674,11 @@ void Bench::sweep(long stride) {
                     Outcome o = sweep_start({modulus, coarse, release, shift});
                     ++starts;
                     if (!o.pass) ++misses;
+                    if (o.narrow > 0) ++narrow_starts;
                     std::printf("start n%d coarse %ld release %d shift %.2f: %s, lock %.2f us, codes %u %u %u, "
-                                "gain %.3f, local %.3f, reading %.3f, retrims %u, bw %.3f MHz, peaking %.2f dB, window bw %.3f to %.3f MHz\n",
+                                "gain %.3f, local %.3f, reading %.3f, retrims %u, narrow %u, bw %.3f MHz, peaking %.2f dB, window bw %.3f to %.3f MHz\n",
                                 modulus, coarse, release, shift, o.pass ? "pass" : "FAIL", o.lock_us, o.coarse,
-                                o.fine, o.i1, o.gain_ratio, o.local_ratio, o.reading, o.retrims, o.bandwidth * 1e-6, o.peaking,
+                                o.fine, o.i1, o.gain_ratio, o.local_ratio, o.reading, o.retrims, o.narrow, o.bandwidth * 1e-6, o.peaking,
                                 o.window_bandwidth_low * 1e-6, o.window_bandwidth_high * 1e-6);
                     worst_lock = std::isnan(o.lock_us) ? INFINITY : std::max(worst_lock, o.lock_us);
                     gain_low = std::min(gain_low, o.gain_ratio);
@@ -675,7 +690,7 @@ void Bench::sweep(long stride) {
                     window_high = std::max({window_high, o.window_bandwidth_low, o.window_bandwidth_high});
                     window_peaking = std::max(window_peaking, o.window_peaking);
                 }
-    std::printf("sweep_starts = %d\nsweep_misses = %d\n", starts, misses);
+    std::printf("sweep_starts = %d\nsweep_misses = %d\nsweep_narrow_starts = %d\n", starts, misses, narrow_starts);
     std::printf("worst_lock_us = %.2f\ngain_ratio = %.3f to %.3f\n", worst_lock, gain_low, gain_high);
     std::printf("bw_lock_mhz = %.3f to %.3f\npeaking_lock_db = %.2f\n", low_bandwidth * 1e-6, high_bandwidth * 1e-6,
                 worst_peaking);
@@ -730,6 +745,7 @@ int main(int argc, char** argv) {
         for (const std::string& assignment : sets) params.set(assignment, "--set");
         params.require_all();
         Bench bench(params);
+        bench.print_codes();
         if (sweeping) {
             bench.sweep(stride);
         } else {

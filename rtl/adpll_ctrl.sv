@@ -59,6 +59,7 @@ module adpll_ctrl #(
   logic signed [8:0] creep;
   logic signed [8:0] adjust_codes, offset, correction;
   logic              correct, measure_narrow, narrow;
+  logic [7:0]        measure_shift;
   logic              measure_start, measure_active, measure_done, measure_rejected;
   logic              trim_start, trim_busy, trim_done;
   logic [1:0]        passes;
@@ -88,18 +89,18 @@ module adpll_ctrl #(
   ) sequencer (
     .clk(clk_ref), .rst_n(reset_n), .hold, .manual, .bias_wait, .lol_clear, .saturated, .quiet,
     .error, .lost, .n32(ext[3]), .fine(integral_code), .coarse_set, .coarse_write, .i1_set, .i1_write,
-    .band_step, .refine_gain, .target, .count_done, .count(test_count), .measure_active,
+    .band_step, .refine_gain, .curvature, .target, .count_done, .count(test_count), .measure_active,
     .measure_done, .measure_rejected, .measured, .referred, .coarse_offset, .trim_busy, .trim_done, .i1_next,
     .state, .div_rst, .release_now, .slip, .filter_load, .filter_run, .shift, .shift_integral,
     .hold_code, .creep, .adjust, .adjust_codes, .count_start, .measure_start, .measure_coarse,
-    .measure_narrow, .gain_value,
+    .measure_narrow, .measure_shift, .gain_value,
     .band_live, .trim_start, .coarse, .i1, .passes,
     .converged, .cause, .band_code, .lock(locked), .lol(lol_loop), .calfail
   );
 
   adpll_gain_measure gain_measure (
     .clk(clk_ref), .rst_n(reset_n), .start(measure_start), .coarse_mode(measure_coarse),
-    .narrow_mode(measure_narrow), .error, .saturated, .active(measure_active), .offset, .coarse_offset,
+    .narrow_mode(measure_narrow), .shift(measure_shift), .error, .saturated, .active(measure_active), .offset, .coarse_offset,
     .correct, .correction, .narrow, .done(measure_done), .rejected(measure_rejected), .measured
   );
 

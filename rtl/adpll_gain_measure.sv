@@ -4,6 +4,7 @@ module adpll_gain_measure (
   input  logic              start,
   input  logic              coarse_mode,
   input  logic              narrow_mode,
+  input  logic [7:0]        shift,
   input  logic signed [8:0] error,
   input  logic              saturated,
   output logic              active,
@@ -28,7 +29,7 @@ module adpll_gain_measure (
   logic signed [19:0]  final_sum;
   logic signed [26:0]  scaled;
   logic                spoiled;
-  logic                mode, sweep_coarse;
+  logic                mode, sweep_coarse, opening;
 
   // Code steps for the coming edge, about +-2.5 MHz at G*. The constant code moves the phase by
   // 0.8 of a tdc step over the window at G*, so the ramp ends sweep the steps' thresholds.
@@ -56,12 +57,15 @@ module adpll_gain_measure (
     else              weight = 5'(23 - 2 * int'(position));
 
   // A curved bank makes the mean frequency of the steps differ from that of the held code, and the
-  // phase drifts (about 13 codes' worth at tt). The slope of each 16 readings moves the held code
-  // by 0.39 of the drift at G* as the next cycle starts. The weights of every cycle are
-  // orthogonal to a ramp, so a slope that changes at a cycle boundary leaves the sum intact.
+  // phase drifts (about 13 codes' worth at tt). The centre is moved down by that shift as the
+  // reading starts, and the slope of each 16 readings then moves it by 0.39 of the drift left at
+  // G* as the next cycle starts. The weights of every cycle are orthogonal to a ramp, so a slope
+  // that changes at a cycle boundary leaves the sum intact.
   assign ramp_next  = ramp + 20'(5'(2 * int'(position) - 15)) * 20'(error);
-  assign correct    = active && !mode && step >= 8'd2 && position == 4'd15 && step != 8'(READINGS + 1);
-  assign correction = 9'((20'sd3 * ramp_next + 20'sd128) >>> 8);
+  // the first correction, as the reading starts, is the shift that the bank's curvature predicts
+  assign opening    = start && !active && !coarse_mode;
+  assign correct    = opening || (active && !mode && step >= 8'd2 && position == 4'd15 && step != 8'(READINGS + 1));
+  assign correction = opening ? -$signed({1'b0, shift}) : 9'((20'sd3 * ramp_next + 20'sd128) >>> 8);
 
   // the narrow steps are 64/91 of the wide ones, so their sum is scaled back to the wide steps
   assign final_sum = sum - 20'(weight) * 20'(error);

@@ -22,6 +22,7 @@ module adpll_sequencer #(
   input  logic              i1_write,
   input  logic [7:0]        band_step,
   input  logic [7:0]        refine_gain,
+  input  logic [7:0]        curvature,
   input  logic [15:0]       target,
 
   input  logic              count_done,
@@ -52,6 +53,7 @@ module adpll_sequencer #(
   output logic              measure_start,
   output logic              measure_coarse,
   output logic              measure_narrow,
+  output logic [7:0]        measure_shift,
   output logic [15:0]       gain_value,
   output logic [7:0]        band_live,
   output logic              trim_start,
@@ -100,14 +102,16 @@ module adpll_sequencer #(
   localparam logic [7:0] TRACK_LOW  = 8'd51;
   localparam logic [7:0] TRACK_HIGH = 8'd204;
 
-  // The gain reading steps the code by +92 and -90, so it needs the held code within 90 to 163.
-  // That window is narrower than a band step before trim (up to about 100 codes at 0.7 G*), so a
-  // band move can jump over it; the reading then takes steps of +65 and -63 at the code of the
-  // second move, which needs 63 to 190.
-  localparam logic [7:0] MEASURE_LOW  = 8'd90;
-  localparam logic [7:0] MEASURE_HIGH = 8'd163;
-  localparam logic [7:0] NARROW_LOW   = 8'd63;
-  localparam logic [7:0] NARROW_HIGH  = 8'd190;
+  // The gain reading steps the code by +92 and -90 about a centre that starts kappa 91^2 codes
+  // below the held code, where the steps' mean frequency is the held code's on a curved bank, so
+  // it needs the held code within 90 to 163 above that shift. The window is narrower than a band
+  // step before trim (up to about 100 codes at 0.7 G*), so a band move can jump over it; the
+  // reading then takes steps of +65 and -63 at the code of the second move, which needs 63 to 190
+  // above a shift of kappa 64^2.
+  localparam logic [8:0] MEASURE_LOW  = 9'd90;
+  localparam logic [8:0] MEASURE_HIGH = 9'd163;
+  localparam logic [8:0] NARROW_LOW   = 9'd63;
+  localparam logic [8:0] NARROW_HIGH  = 9'd190;
 
   // calfail causes
   localparam logic [3:0] NO_COUNT      = 4'd1;
@@ -153,7 +157,9 @@ module adpll_sequencer #(
   logic signed [9:0]  coarse_move;
   logic signed [10:0] coarse_moved;
   logic               in_measure_window, below_track, above_track, below_measure, above_measure;
-  logic               in_narrow_window, jumped, narrow_reading, narrow;
+  logic               in_narrow_window, jumped, narrow_reading, narrow, railed;
+  logic [7:0]         shift_wide, shift_narrow;
+  logic [8:0]         code;
   logic [1:0]         last_move;
   logic [16:0]        gain_error;
   logic [15:0]        gain_local;
@@ -224,10 +230,14 @@ module adpll_sequencer #(
 
   assign below_track       = fine < TRACK_LOW;
   assign above_track       = fine > TRACK_HIGH;
-  assign below_measure     = fine < MEASURE_LOW;
-  assign above_measure     = fine > MEASURE_HIGH;
+  assign shift_wide        = 8'((22'(curvature) * 22'd8281 + 22'd8192) >> 14);
+  assign shift_narrow      = 8'((10'(curvature) + 10'd2) >> 2);
+  assign code              = {1'b0, fine};
+  assign below_measure     = code < MEASURE_LOW + 9'(shift_wide);
+  assign above_measure     = code > MEASURE_HIGH + 9'(shift_wide);
   assign in_measure_window = !below_measure && !above_measure;
-  assign in_narrow_window  = fine >= NARROW_LOW && fine <= NARROW_HIGH;
+  assign in_narrow_window  = code >= NARROW_LOW + 9'(shift_narrow) && code <= NARROW_HIGH + 9'(shift_narrow);
+  assign measure_shift     = narrow ? shift_narrow : shift_wide;
 
   // a move toward the side that the last move came from would jump back over the window
   assign jumped         = (below_measure && last_move == MOVED_UP) || (above_measure && last_move == MOVED_DOWN);
@@ -238,12 +248,14 @@ module adpll_sequencer #(
   assign gain_error = (referred > target) ? 17'(referred - target) : 17'(target - referred);
   assign converged  = trimmed;
 
-  // band moves
+  // band moves; a calibrating acquisition whose integrator sits at either end of the bank at 1x
+  // cannot settle, so it moves the band without waiting
   assign settled   = gear_count == 8'(2 * GEAR_PERIODS) && quiet_next >= 7'(ACQUIRE_QUIET);
+  assign railed    = gear_count == 8'(2 * GEAR_PERIODS) && (fine == 8'd0 || fine == 8'd255);
   assign move_down = (state == LOCKED) ? below_track : below_measure && !narrow_reading;
   assign move_up   = (state == LOCKED) ? above_track : above_measure && !narrow_reading;
   assign adjust    = !calfail && track_wait == 5'd0 &&
-                     (state == LOCKED || (state == ACQUIRE && calibrating && !finished && settled)) &&
+                     (state == LOCKED || (state == ACQUIRE && calibrating && !finished && (settled || railed))) &&
                      ((move_down && coarse != 9'd0) || (move_up && coarse != 9'd511));
   assign bit_fits      = remainder >= divisor;
   assign quotient_next = quotient | (bit_fits ? (9'd1 << divide_count) : 9'd0);
@@ -499,24 +511,22 @@ module adpll_sequencer #(
         if (acquire_count == 10'(ACQUIRE_LIMIT)) begin
           calfail <= 1'b1;
           cause   <= TIME_OUT;
-        end else if (settled) begin
-          if (band_pending) begin
-            state     <= MEASURE;
-            band_base <= coarse;
-          end else if (!calibrating || finished) begin
-            state <= LOCKED;
-          end else if (in_measure_window) begin
-            state  <= MEASURE;
-            narrow <= 1'b0;
-          end else if (narrow_reading) begin
-            state  <= MEASURE;
-            narrow <= 1'b1;
-          end else if (adjust) begin
-            coarse      <= move_down ? coarse - 9'd1 : coarse + 9'd1;
-            last_move   <= move_down ? MOVED_DOWN : MOVED_UP;
-            track_wait  <= 5'(TRACK_WAIT);
-            quiet_count <= 7'd0;
-          end
+        end else if (settled && band_pending) begin
+          state     <= MEASURE;
+          band_base <= coarse;
+        end else if (settled && (!calibrating || finished)) begin
+          state <= LOCKED;
+        end else if (settled && in_measure_window) begin
+          state  <= MEASURE;
+          narrow <= 1'b0;
+        end else if (settled && narrow_reading) begin
+          state  <= MEASURE;
+          narrow <= 1'b1;
+        end else if (adjust) begin
+          coarse      <= move_down ? coarse - 9'd1 : coarse + 9'd1;
+          last_move   <= move_down ? MOVED_DOWN : MOVED_UP;
+          track_wait  <= 5'(TRACK_WAIT);
+          quiet_count <= 7'd0;
         end
       end
 
