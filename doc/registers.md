@@ -10,20 +10,20 @@ The logic has 8-bit registers on a 4-bit address, in two pages. Addresses 0 (con
 | 1 | status | 7:0 | read | 0 | state and flags |
 | 2 | coarse low | 7:0 | read/write | PRESET_COARSE[7:0] | coarse code bits 7 to 0 (reads the live code) |
 | 3 | coarse high | 0 | read/write | PRESET_COARSE[8] | coarse code bit 8 (reads the live code) |
-| 4 | fine low | 7:0 | read/write | PRESET_FINE[7:0] | start code of the fine integrator, bits 7 to 0 |
-| 5 | fine high | 1:0 | read/write | PRESET_FINE[9:8] | start code, bits 9 and 8 |
+| 4 | fine | 7:0 | read/write | PRESET_FINE | start code of the fine integrator |
+| 5 | | | | 0 | not used |
 | 6 | i1 | 5:0 | read/write | PRESET_I1 | I1 DAC code (reads the live code) |
 | 7 | window | 7:0 | read/write | 8 | self-test window W in reference periods |
 | 8 | count low | 7:0 | read | 0 | counter reading of the last self-test or band search step, bits 7 to 0 |
 | 9 | count high | 3:0 | read | 0 | counter reading, bits 11 to 8 |
-| 10 | kp | 7:0 | read/write | 20 | proportional gain in fine codes per TDC step |
-| 11 | ki | 7:0 | read/write | 102 | integral gain in 1/1024 fine code per TDC step |
+| 10 | kp | 7:0 | read/write | PRESET_KP (57) | proportional gain in 1/8 fine code per TDC step |
+| 11 | ki | 7:0 | read/write | PRESET_KI (145) | integral gain in 1/4096 fine code per TDC step |
 | 12 | bias wait | 7:0 | read/write | PRESET_WAIT (4) | reference periods with `div_rst` high after reset or hold |
 | 13 | align | 4:0 | read/write | PRESET_ALIGN | extra DCO cycles in the first divider period after release |
-| 14 | live fine low | 7:0 | read | PRESET_FINE[7:0] | fine code at the output, bits 7 to 0 |
-| 15 | live fine high | 1:0 | read | PRESET_FINE[9:8] | fine code bits 9 and 8, as they were when address 14 was last presented |
+| 14 | live fine | 7:0 | read | PRESET_FINE | fine code at the output |
+| 15 | | | | 0 | not used |
 
-Unused bits and unused addresses read as zero. A write to a low byte (address 2 or 4, or 3 on page 1) is held until the matching high byte is written, and both bytes then reach the register on the same edge. The low byte reads back the register, not the held byte. A window below 8 is stored as 8. A bias wait of 0 or 1 both give one period. The coarse and I1 registers reach their outputs while the sequencer is in bias, and a write at any other time replaces the live code on the next falling edge. Calibration then moves the live codes. The fine start code is loaded into the integrator in bias in manual mode and with PRESET_LOCKED, and mid-code (512) is loaded for a calibration.
+Unused bits and unused addresses read as zero. A write to a low byte (address 2, or 3 on page 1) is held until the matching high byte is written, and both bytes then reach the register on the same edge. The low byte reads back the register, not the held byte. A window below 8 is stored as 8. A bias wait of 0 or 1 both give one period. The coarse and I1 registers reach their outputs while the sequencer is in bias, and a write at any other time replaces the live code on the next falling edge. Calibration then moves the live codes. The fine start code is loaded into the integrator in bias in manual mode and with PRESET_LOCKED, and mid-code (128) is loaded for a calibration. Kp and Ki are scaled inside the filter by the gain schedule (1 - kappa u)^2, where u is the integrator's code less 128, so the register values are the gains at mid-code.
 
 ### Control (address 0)
 
@@ -63,18 +63,18 @@ Unused bits and unused addresses read as zero. A write to a low byte (address 2 
 | address | name | bits | access | reset | function |
 |---|---|---|---|---|---|
 | 2 | trim exponent | 7:0 | read/write | PRESET_K (51) | k of the law R proportional to I1^k, in 1/64 |
-| 3 | gain target low | 7:0 | read/write | 5842 | target of the gain reading, bits 7 to 0 |
-| 4 | gain target high | 7:0 | read/write | 5842 | target of the gain reading, bits 15 to 8 |
+| 3 | gain target low | 7:0 | read/write | PRESET_TARGET (5829) | target of the gain reading, bits 7 to 0 |
+| 4 | gain target high | 7:0 | read/write | PRESET_TARGET (5829) | target of the gain reading, bits 15 to 8 |
 | 5 | gain low | 7:0 | read | 0 | last gain reading referred to mid-code, bits 7 to 0 |
 | 6 | gain high | 7:0 | read | 0 | gain reading bits 15 to 8, as they were when address 5 was last presented |
-| 7 | band step | 7:0 | read/write | 140 | fine codes a coarse code, used for band moves until one is measured |
+| 7 | band step | 7:0 | read/write | 64 | fine codes a coarse code, used for band moves until one is measured |
 | 8 | refine gain | 7:0 | read/write | 105 | coarse codes for each eighth of a TDC step a period, in 1/256 |
 | 9 | result | 7:4, 2, 1:0 | read | 0 | calfail cause, trim converged, retrims made |
 | 10 | band code | 5:0 | read | 0 | result of the last band search (coarse bits 8 to 3) |
 | 11 | measured band step | 7:0 | read | 0 | band step from the last calibration, 0 until one is measured |
-| 12 | bank curvature | 5:0 | read/write | PRESET_CURVATURE (25) | kappa of the fine law, in 2^-16 a code, which refers each gain reading to mid-code |
+| 12 | bank curvature | 5:0 | read/write | PRESET_CURVATURE (25) | kappa of the fine law, in 2^-14 a code, which refers each gain reading to mid-code, shifts the reading's centre and schedules Kp and Ki |
 
-The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the target is 0.978 G*, which places the loop gains 3.5% below the plan's to allow for the latency of 1.5 periods. The trim exponent and bank curvature are fitted at each corner by the model bench, which writes them before a cold start. The band step and refine gain resets are those of the DCO at tt (1.4 MHz coarse step, 10 kHz fine step, 10 ps TDC step). The schematic figures at ss and ff give a refine gain of 91 and 87, and the reset value serves at both corners in the logic bench, because refine makes a second move.
+The gain reading is 5945 at G* (2.8 kHz/ps at N = 32, scaled by N/32, for steps of 91 codes), and the target is 0.980 G*. With Kp = 57/8 and Ki = 145/4096 this keeps alpha and rho of the previous 10-bit word (Kp = 20, Ki = 102/1024 at 0.978 of 1.0 kHz/ps), which are the plan's gains scaled down for the latency of 1.5 periods. The trim exponent and bank curvature are fitted at each corner by the model bench, which writes them before a cold start. The band step reset is the coarse step over the fine step in lock at tt (1.8 MHz over 28 kHz). The refine gain reset is that of the DCO at tt (1.4 MHz coarse step, 10 ps TDC step), and the schematic figures at ss and ff give 91 and 87. The reset value serves at every corner in the logic bench, because refine makes a second move.
 
 | calfail cause | code |
 |---|---|
@@ -90,17 +90,18 @@ The gain reading is 5973 at G* (1.0 kHz/ps at N = 32, scaled by N/32), and the t
 
 | parameter | default | function |
 |---|---|---|
-| PRESET_COARSE, PRESET_FINE, PRESET_I1 | 256, 512, 28 | reset codes |
+| PRESET_COARSE, PRESET_FINE, PRESET_I1 | 256, 128, 28 | reset codes |
 | PRESET_N32 | 1 | reset value of n32 |
 | PRESET_CTRL | 0 | reset value of the control register (hold, manual, page) |
 | PRESET_ALIGN | 0 | reset value of the align register |
 | PRESET_WAIT | 4 | reset value of the bias wait |
-| PRESET_KP, PRESET_KI | 20, 102 | reset gains. Both at 0 hold the fine code. |
+| PRESET_KP, PRESET_KI | 57, 145 | reset gains at mid-code. Both at 0 hold the fine code. |
+| PRESET_TARGET | 5829 | reset gain target |
 | PRESET_K | 51 | reset trim exponent |
 | PRESET_CURVATURE | 25 | reset bank curvature |
 | PRESET_LOCKED | 0 | 1 goes from bias straight to the locked state with lock asserted and gear 1x, from the preset codes, passing over the two readings after release |
 
-With PRESET_LOCKED the sequencer skips calibration, but band tracking stays active in lock and moves the coarse code if the integrator's code leaves 384 to 639.
+With PRESET_LOCKED the sequencer skips calibration, but band tracking stays active in lock and moves the coarse code if the integrator's code leaves 51 to 204.
 
 ## Pins
 
@@ -116,7 +117,8 @@ Every output is a register output, or a decode of registers (`ext`, `lock`, `lol
 | addr, wdata, we | input | 4, 8, 1 | sampled at the falling edge | register port |
 | rdata | output | 8 | falling edge after `addr` | register read data |
 | coarse | output | 9 | falling edge | coarse code |
-| fine | output | 10 | falling edge | fine code |
+| fine | output | 8 | falling edge | fine code, for observation |
+| fine_groups | output | 19 | falling edge | fine bank groups, registered with the code: g0 to g3 are code bits 0 to 3 (groups of 1, 2, 4 and 8 cells), and g(3+t) for t = 1 to 15 is set when code bits 7 to 4 are t or more (groups of 16 cells) |
 | i1 | output | 6 | falling edge | I1 code |
 | p | output | 5 | falling edge, held one period | p[0] to div_cml, p[1] to p[4] to the TSPC cells 2 to 5 |
 | ext | output | 4 | falling edge | ext[0] to ext[3] to the TSPC cells 2 to 5, 1 makes that cell the last |
@@ -141,7 +143,7 @@ The divider settings are:
 
 ## Co-simulation vectors
 
-`rtl/adpll_cosim.sv` carries the pins of `adpll_ctrl` on one input vector and one output vector, with a timescale of 1 ps. Its parameters are those of `adpll_ctrl`.
+`rtl/adpll_cosim.sv` carries the pins of `adpll_ctrl` on one input vector and one output vector, with a timescale of 1 ps. Its parameters are those of `adpll_ctrl` except PRESET_K and PRESET_CURVATURE, which take their defaults.
 
 | din bits | signal |
 |---|---|
@@ -157,23 +159,25 @@ The divider settings are:
 | dout bits | signal |
 |---|---|
 | 8:0 | coarse[8:0] |
-| 18:9 | fine[9:0] |
-| 24:19 | i1[5:0] |
-| 29:25 | p[4:0] |
-| 33:30 | ext[3:0] |
-| 34 | div_rst |
-| 35 | cnt_en |
-| 36 | cnt_clr |
-| 37 | lock |
-| 38 | lol |
-| 39 | calfail |
-| 47:40 | rdata[7:0] |
-| 50:48 | dither[2:0] |
+| 27:9 | fine_groups[18:0] |
+| 33:28 | i1[5:0] |
+| 38:34 | p[4:0] |
+| 42:39 | ext[3:0] |
+| 43 | div_rst |
+| 44 | cnt_en |
+| 45 | cnt_clr |
+| 46 | lock |
+| 47 | lol |
+| 48 | calfail |
+| 56:49 | rdata[7:0] |
+| 59:57 | dither[2:0] |
 
-ngspice's Icarus shim (`ivlng`, ngspice 45) keeps each port in one 32-bit word. A d_cosim port of 33 bits hung ngspice in a test, while 32 bits passed. The Icarus deck therefore uses `rtl/adpll_cosim_ivl.sv`, which wraps `adpll_cosim` with the vectors split into words of at most 32 bits (`din_top` [65:64], `din_high` [63:32], `din_low`, `dout_high` [50:32], `dout_low`). The shim takes the ports in declaration order and each port with its most significant bit first, so the d_cosim instance lists the nodes in the same order for both modules:
+The 8-bit `fine` port is left open in the wrapper, so the bank sees only the groups.
+
+ngspice's Icarus shim (`ivlng`, ngspice 45) keeps each port in one 32-bit word. A d_cosim port of 33 bits hung ngspice in a test, while 32 bits passed. The Icarus deck therefore uses `rtl/adpll_cosim_ivl.sv`, which wraps `adpll_cosim` with the vectors split into words of at most 32 bits (`din_top` [65:64], `din_high` [63:32], `din_low`, `dout_high` [59:32], `dout_low`). The shim takes the ports in declaration order and each port with its most significant bit first, so the d_cosim instance lists the nodes in the same order for both modules:
 
 ```
-adut [din65 din64 ... din1 din0] [dout50 dout49 ... dout1 dout0] logic
+adut [din65 din64 ... din1 din0] [dout59 dout58 ... dout1 dout0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["adpll.vvp"] delay=10p
 ```
 

@@ -29,13 +29,21 @@ in eighths of a step. A later start shortens the measured interval, which is why
 
 ## Filter
 
-The integrator holds 23 bits, 13 of them fractional. Kp stays in fine codes per step and Ki in 1/1024 code per step, so on each update
+The fine code has 8 bits (0 to 255, mid-code 128), and the integrator holds 23 bits, 15 of them fractional. Kp is in 1/8 code per step and Ki in 1/4096 code per step. Both are scaled by the gain schedule S, in 2^-16, so on each update
 
-integ = clamp(integ + (Ki e8 << 2g), 0, 2^23 - 1)
+integ = clamp(integ + (round(Ki e8 S / 2^16) << 2g), 0, 2^23 - 1)
 
-fine = clamp((integ + (Kp e8 << g) 2^10 + 2^12) >> 13, 0, 1023)
+fine = clamp((integ + (round(Kp e8 S / 2^7) << g) + 2^14) >> 15, 0, 255)
 
-where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 100 codes (about 1 MHz) are added. The TDC's unsaturated span of 37 steps covers one DCO period at 3.72 GHz and two steps at every corner, so a slip of one DCO period lands in it unless the drift over the three periods between slip decisions adds more than two steps to the slip. The creep is kept as a fallback for that case. It was the cure while the span (31 steps of 7.84 ps at ff) was shorter than a DCO period. From the 32nd slip in a row the creep is -100 codes instead, because a DCO that runs 100 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (512) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
+where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 37 codes (about 1 MHz) are added. The TDC's unsaturated span of 37 steps covers one DCO period at 3.72 GHz and two steps at every corner, so a slip of one DCO period lands in it unless the drift over the three periods between slip decisions adds more than two steps to the slip. The creep is kept as a fallback for that case. It was the cure while the span (31 steps of 7.84 ps at ff) was shorter than a DCO period. From the 32nd slip in a row the creep is -37 codes instead, because a DCO that runs 37 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (128) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
+
+The bank's cells are equal in Cs, so its local gain follows 1/(1 - kappa u)^2, with u the code less 128 and kappa from the page 1 curvature register (2^-14 a code). The schedule is
+
+S = round((2^16 - 4 kappa u)^2 / 2^16)
+
+from the integrator's code, registered on every falling edge, so it follows the code one period late. Kp S and Ki S then hold the loop gain at its mid-code value across the band-tracking window. At kappa = 25, S runs from 1.25 at code 51 to 0.78 at code 204.
+
+The code reaches the bank as 19 group outputs, registered on the same falling edge as `fine`. Groups g0 to g3 are code bits 0 to 3 and switch 1, 2, 4 and 8 cells, and g(3+t), for t = 1 to 15, is set while code bits 7 to 4 are t or more and switches 16 cells. The 8-bit `fine` port stays for the registers and the testbenches.
 
 ## Sequence
 
@@ -44,7 +52,7 @@ After reset, or when hold is cleared, the sequencer waits the bias count with `d
 | state | encoding | action |
 |---|---|---|
 | bias | 0 | `div_rst` high for the bias wait, or for one period before each align during calibration |
-| band | 1 | binary search of coarse bits 8 to 3 by counter, bits 2 to 0 at 100 and the fine code at 512 |
+| band | 1 | binary search of coarse bits 8 to 3 by counter, bits 2 to 0 at 100 and the fine code at 128 |
 | align | 2 | slips until a reading is unsaturated |
 | refine | 3 | TDC slope over 2 periods, a coarse move, slope over 8 periods, another coarse move |
 | acquire | 4 | filter with gears until 16 quiet readings at 1x |
@@ -73,11 +81,19 @@ Refine takes the TDC slope from that reading and the one two periods later, and 
 
 The square law for Ki comes from the loop bench. With equal gears the integral time constant stays near 200 periods in every gear, and in the N = 32 case of the loop bench lock came at fine 375 (later 388 with the dither) against a settled code of 362, with the error at up to 2 steps for the next 200 periods while the integrator caught up. With Ki at 16x and 4x the same case locked at fine 359 and settled at 362.4 (365 and 362.1 with the creep while slipping).
 
-When a calibrating acquisition ends with the integrator's code outside 384 to 639, the coarse code moves by one toward the middle, the integrator and the fine code take the band step the other way, and the acquisition goes on. Inside that window, which is also the band-tracking window of the locked state, the gain measurement starts.
+When a calibrating acquisition ends with the integrator's code outside the measurement window below, the coarse code moves by one toward the middle, the integrator and the fine code take the band step the other way, and the acquisition goes on. Inside the window the gain measurement starts. An integrator that sits at code 0 or 255 at 1x cannot settle, so it moves the band at once, at most once in 16 periods.
+
+| window | codes | used for |
+|---|---|---|
+| measurement | 90 + s to 163 + s, with s = round(kappa 91^2 / 2^14) | gain reading with steps of +92 and -90 |
+| narrow measurement | 63 + s' to 190 + s', with s' = round(kappa / 4) | gain reading with steps of +65 and -63, after a band move that jumped over the measurement window |
+| band tracking | 51 to 204 | moves in the locked state |
+
+Before trim a band step can exceed the measurement window's 74 codes (about 100 codes at 0.7 G*), so two moves can straddle it. A move toward the side that the previous move of the same acquisition came from is then not made, and the gain is read with the narrow steps where the code already is, provided it lies in the narrow window.
 
 ### Gain measurement and retrim
 
-The filter is held at the integrator's code c0, and the fine code is set to c0 + 260 for 8 periods and c0 - 252 for 8 periods, 16 times over (128 periods). The constant 4 codes make the ramp ends sweep a whole TDC step over the window. The phase then follows a triangle of 8 periods a side on top of an offset and a drift. The reading of rising edge k (k = 1 to 128, counted from the first step) is weighted by
+The filter is held at the integrator's code c0, which is first moved down by s (above), and the fine code is set to c0 + 92 for 8 periods and c0 - 90 for 8 periods, 16 times over (128 periods). The steps are about ±2.5 MHz at G*. The constant code moves the phase by 0.8 of a TDC step over the window at G*, which sweeps the ramp ends over a step's thresholds. The phase then follows a triangle of 8 periods a side on top of an offset and a drift. The reading of rising edge k (k = 1 to 128, counted from the first step) is weighted by
 
 c(k) = 2i - 7 for i < 8, 23 - 2i for i >= 8, with i = (k - 1) mod 16
 
@@ -85,33 +101,33 @@ which is the triangle less its mean. Over whole cycles the weights are orthogona
 
 M = -sum c(k) e8(k)
 
-is the least-squares estimate of the gain times sum c(k) X(k) = 344,064 codes, where X(k) is the triangle in codes. At G* (1.0 kHz/ps at N = 32, scaled by N/32) M is 5973 at either N, and the same run with random phase reads it to 1.9% rms. A window with any saturated reading is rejected and acquisition runs again, and a third rejection sets calfail.
+is the least-squares estimate of the gain times sum c(k) X(k) = 122,304 codes (1344 times the step of 91), where X(k) is the triangle in codes. At G* (2.8 kHz/ps at N = 32, scaled by N/32) M is 5945 at either N. The triangle's phase amplitude at G* is about 4.4 steps, as it was for the steps of ±256 on the 10-bit word, so the TDC's quantization scatters M as much as before. With the narrow steps the sum is multiplied by 91/64, rounded, so both readings share one scale. A window with any saturated reading is rejected and acquisition runs again, and a third rejection sets calfail.
 
-On a curved bank the mean frequency of the two steps is not that of the held code, and the phase drifts through the window. In the model at tt the drift is worth about 27 codes (one eighth of a step a period at a 7 ps step), and a bank whose step grows 2.5 times across its range drifts further. The weights remove the drift from M, but it can carry the phase out of the TDC's range. After each cycle of 16 readings, the held code is therefore moved by
+On a curved bank the mean frequency of the two steps is not that of the held code, and the phase drifts through the window. For steps of ±A about u0 the steps' mean matches the held code's frequency when their centre lies kappa A^2 / (1 - kappa u0) codes lower, about 13 codes at tt. The weights remove the drift from M, but it can carry the phase out of the TDC's range, and the lower step would leave the bank. The held code is therefore moved down by s as the reading starts, and after each cycle of 16 readings it is moved by
 
-r = (sum (2i - 15) e8(k) + 16) >> 5
+r = (3 sum (2i - 15) e8(k) + 128) >> 8
 
-over the readings of that cycle, as the next cycle starts. This removes 0.37 of the drift at G*, 0.74 at 2 G*. The weights of each cycle are orthogonal to a constant and a ramp of their own, so a slope that changes at a cycle boundary does not enter M. The band reading holds its code without this correction.
+over the readings of that cycle, as the next cycle starts. This removes 0.39 of the remaining drift at G*, 0.78 at 2 G*. The weights of each cycle are orthogonal to a constant and a ramp of their own, so a slope that changes at a cycle boundary does not enter M. The band reading holds its code without this correction.
 
 ### Gain referred to mid-code
 
-The bank is convex, so M depends on where c0 lies. Its law is f = f0 + K u / (1 - kappa u) with u the code less 512, and the secant over the two steps about u0 = c0 + 4 - 512 is K / ((1 - kappa u0)^2 - (256 kappa)^2). The logic scales M by that denominator, which gives the gain at mid-code, and the 5% test and the retrim use this referred reading. The referred reading is what page 1 reads back. kappa comes from the page 1 curvature register in units of 2^-16 a code (6 bits, reset 25 from the tt fit of 3.78e-4). The denominator is formed from the held code over two periods while the window runs, and the product with M is rounded and saturates at 65535.
+The bank is convex, so M depends on where c0 lies. Its law is f = f0 + K u / (1 - kappa u) with u the code less 128, and the secant over the two steps of ±A about u0 = c0 + 1 - 128 is K / ((1 - kappa u0)^2 - (A kappa)^2), with A = 91, or 64 for the narrow steps. The logic scales M by that denominator, which gives the gain at mid-code, and the 5% test and the retrim use this referred reading. The referred reading is what page 1 reads back. kappa comes from the page 1 curvature register in units of 2^-14 a code (6 bits, reset 25, the tt fit of the 10-bit word mapped to the 8-bit bank: 1.52e-3 a code). The denominator is formed from the held code over two periods while the window runs, and the product with M is rounded and saturates at 65535.
 
-Without it the trim hunted. At tt and ff the local gain at code 763 is 1.46 and 1.64 times that at code 256, a retrim moves the lock code by tens of codes, and the next reading then sent I1 back. Cold starts in the model bench needed three retrims and up to 20.9 µs at tt and 23.6 µs at ff, and two of 72 at ss ended at I1 code 63. The band reading still divides by the unreferred M, because its step is applied at the present code.
+Without it the trim hunted on the 10-bit word. At tt and ff the local gain at code 763 was 1.46 and 1.64 times that at code 256, a retrim moved the lock code by tens of codes, and the next reading then sent I1 back. Cold starts in the model bench needed three retrims and up to 20.9 µs at tt and 23.6 µs at ff, and two of 72 at ss ended at I1 code 63. The band reading still divides by the unreferred M, because its step is applied at the present code.
 
-The target of M is 5842, which is G* x 0.978. With Kp = 20 and Ki = 102 this gives alpha = 0.0425 and rho = 2.11e-4, that is the plan's gains scaled by 0.965 and 0.961 for the logic's latency of 1.5 periods. When |M / target - 1| > 5%, retrim sets
+The target of M is 5829, which is G* x 0.980. With Kp = 57/8 and Ki = 145/4096 this gives alpha = 0.0425 and rho = 2.11e-4, the values of the 10-bit word, that is the plan's gains scaled by 0.965 and 0.961 for the logic's latency of 1.5 periods. Kp, Ki and the target are parameters of `adpll_ctrl` (PRESET_KP, PRESET_KI, PRESET_TARGET) and registers. When |M / target - 1| > 5%, retrim sets
 
 I1 <- I1 (target / M)^(1/k)
 
 with I1 proportional to the code plus the 34 fixed units of the DAC, and k from the page 1 register (in 1/64, reset 51 for k = 0.8). The logic does not divide or raise a power. It compares k (log2 I1' - log2 I1) with log2 target - log2 M, each logarithm from the leading one, a 64-entry table and linear interpolation, and finds the nearest code by a six-step binary search. One logarithm is formed at a time over two periods, so the trim takes 24 periods and no path holds more than one table lookup and one multiplication. When a reading falls on the other side of the target from the reading before it, the retrim takes half the step that the law gives, which damps the readings' scatter. The new code is held to 1 to 62, and calfail is set only when a code already at 1 or 62 asks to go further. One trim exponent cannot follow a law that is flatter at low I1 than at high I1, so a single pass can overshoot to an end code that the next reading pulls back from, and the first rule, where a new code of 0 or 63 set calfail at once, failed the part at 0.7 G*. Each retrim is followed by align, refine, acquisition and a new measurement, and after three retrims the last reading stands and the trim is marked unconverged. The logic does not predict the frequency shift of a retrim. Refine covers about ±30 MHz, and a shift beyond that shows as saturated readings in refine, which lead back to the band search as above.
 
-Once the gain is accepted, the loop acquires again at 1x until 16 quiet readings, and the same measurement runs with the coarse code stepped by ±1 around its value and the fine code at c0 + 4. The band step in fine codes is then 256 times the ratio of the two readings, found by a restoring division in nine periods. It replaces the band step register for band moves, and reads back on page 1. A band reading that saturates is dropped, and the register value stays in use.
+Once the gain is accepted, the loop acquires again at 1x until 16 quiet readings, and the same measurement runs with the coarse code stepped by ±1 around its value and the fine code at c0 + 1, with no shift. The band step in fine codes is then 91 times the ratio of the two readings, rounded, found by a restoring division in nine periods. It replaces the band step register for band moves, and reads back on page 1. A band reading that saturates is dropped, and the register value stays in use.
 
 ### Lock, band tracking and loss of lock
 
 In the locked state 64 quiet readings in a row set lock. In lock every reading reaches the filter, saturated or not, and no slip is made. Before lock a saturated reading holds the filter and requests a slip, in align, acquire and locked alike.
 
-When the integrator's code leaves 384 to 639 (the central quarter of the bank), the coarse code moves by one toward it and the integrator and fine code take the measured band step the other way, at most once in 16 periods. The decision uses the integrator's code, so a proportional kick after a phase step does not move the band.
+When the integrator's code leaves 51 to 204 (the central 60% of the bank), the coarse code moves by one toward it and the integrator and fine code take the measured band step the other way, at most once in 16 periods. The window is 153 codes wide, over twice the band step after trim (60 to 71 codes), so a move from either edge lands at least 50 codes inside the other edge, and the edges keep 51 codes (about 1.4 MHz) from the ends of the bank for the proportional path. The gain schedule holds the loop gain across it. The decision uses the integrator's code, so a proportional kick after a phase step does not move the band.
 
 Loss of lock is flagged two ways, and the lock pin is lock and not lol.
 
@@ -141,38 +157,38 @@ Writing the self-test bit starts the sequence on the next falling edge: `cnt_clr
 | bench | checks |
 |---|---|
 | reset_tb.sv | every output bit of two instances (N = 32 with defaults, N = 31 held) is known at reset, with reset held and on both edges of 64 periods after release |
-| filter_tb.sv | in manual mode, the fine code against an arithmetic model on every period: latency, rounding, eighths and dither, gears, clamps of code and integrator, bubbles, gain registers, slips and filter hold on saturated readings, lock after exactly 64 quiet readings, lol after exactly 8 saturated readings in lock, register reset values and the window floor |
-| loop_tb.sv | in manual mode, closed loop with a behavioural DCO (10 kHz a code), divider, dithered TDC (10 ps steps, reset window, full-scale late) and counter: release with slips, lock, frequency pull-in, a phase step, self-test at both N, loss of lock, reference stop and return, relock, lol clear, aligned releases at both N and the dead oscillator |
-| cosim_tb.cir | `adpll_cosim_ivl` in ngspice through ivlng, in manual mode: release, slip and calfail times and one bit of each output field, the dither included, and of the address |
+| filter_tb.sv | in manual mode, the fine code and its group outputs against an arithmetic model on every period: latency, rounding, eighths and dither, gears, the gain schedule (curvature 25, then 40 while running), clamps of code and integrator, bubbles, gain registers, slips and filter hold on saturated readings, lock after exactly 64 quiet readings, lol after exactly 8 saturated readings in lock, register reset values, the window floor and the free address 5 |
+| loop_tb.sv | in manual mode, closed loop with a behavioural DCO (28 kHz a cell, counted from the group outputs, with a straight bank and the curvature register at 0), divider, dithered TDC (10 ps steps, reset window, full-scale late) and counter: release with slips, lock, frequency pull-in, a phase step, self-test at both N, loss of lock, reference stop and return, relock, lol clear, aligned releases at both N and the dead oscillator |
+| cosim_tb.cir | `adpll_cosim_ivl` in ngspice through ivlng, in manual mode: release, slip and calfail times and one bit of each output field, the dither included, and of the address; for the groups g13 set and g14 clear at code 165 (mid-code and the creep) |
 | model/logic_bench.cpp | the Verilated logic in the loop model with a parameter file (`tests/cases/model_tt.params` in sign-off), one line a case (below) |
 
 The behavioural DCO of `loop_tb.sv` has no coarse or I1 code, so that bench and the filter bench run in manual mode, and the calibration is checked by the logic bench alone.
 
-Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (674 flip-flops, 8676 cells before mapping). No path has been timed yet. The longest are the filter update and the trim's logarithm (a table lookup and a 13 by 6 multiplication).
+Lint is `verilator --lint-only -Wall`, which is clean with no waiver. Synthesis is `yosys -p "read_slang ... --top adpll_ctrl; synth -top adpll_ctrl"`, with no error and no latch (771 flip-flops, 20574 cells before mapping). No path has been timed yet. The longest are the filter update, which now multiplies the error by a gain and by the 18-bit schedule, and the trim's logarithm (a table lookup and a 13 by 6 multiplication).
 
 ### Logic bench
 
-`build/bin/logic_bench PARAMS` runs the cases on any parameter file of the loop model, and `benches/logic/bench.sh PARAMS` does the same after the reset test. Without an argument the sign-off bench uses `tests/cases/model_tt.params`. `tests/cases/model_tt.params`, `model_ss.params` and `model_ff.params` are written by `benches/model.sh` at each corner (`model.params` in its run folder) and hold the fitted DCO law, the TDC step and offset and the divider delay of the schematic runs, on the rest of `model/typical.params`. `--set KEY=VALUE` replaces a key, as in `adpll_model`.
+`build/bin/logic_bench PARAMS` runs the cases on any parameter file of the loop model, and `benches/logic/bench.sh PARAMS` does the same after the reset test. Without an argument the sign-off bench uses `tests/cases/model_tt.params`. `tests/cases/model_tt.params`, `model_ss.params` and `model_ff.params` are written by `benches/model.sh` at each corner (`model.params` in its run folder) and hold the fitted DCO law, the TDC step and offset and the divider delay of the schematic runs, on the rest of `model/typical.params`. The files of this release are the 10-bit word's fits mapped by hand to the 8-bit bank (Kdco times 2.7, the range keeping its curvature over the span), as their headers say, until the model bench writes them again. `--set KEY=VALUE` replaces a key, as in `adpll_model`.
 
-The bench writes the trim exponent of the model's own DCO law (k = 2, from its fine gain at two I1 codes) before each calibration. A cold start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs of reset and a lock point within a quarter step of 16 steps past the TDC offset. A trim passes when the true gain at the final codes (the model law's slope over ±256 codes) is within 8% of the target, which allows the 5% rule and the reading's noise.
+The bench writes the trim exponent and the bank curvature of the model's own DCO law (from its fine gain at I1 codes 20 and 40, and its curvature in 2^-14 a code) before each calibration, and prints both. A cold start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs of reset and a lock point within a quarter step of 16 steps past the TDC offset. A trim passes when the true gain at the final codes (the model law's gain at mid-code) is within 8% of the target, which allows the 5% rule and the reading's noise.
 
 | case | checks |
 |---|---|
 | cold start, N = 32 from coarse 0, 256, 511 and N = 31 from 0, 170, 511 | band search, refine, trim and lock as above |
-| trim at 0.7 and 1.4 G* | Kdco and fine range scaled before trim |
+| trim at 0.7 and 1.4 G* | Kdco and fine range scaled before trim; the line gives the readings taken with the narrow steps |
 | band step | measured band step within 10% of the model law's coarse step over its fine slope |
 | dead oscillator | calfail, no lock, status reads calfail |
 | reference stop | gap of 200 periods 2400 periods after reset: lol within 64 periods of the last rising edge, lock pin low, lol sticky 100 periods after the return, relock after lol clear |
 | temperature drift | DCO drifting by -9 MHz over 1800 periods in lock: at least two band moves, lock held, fine code off its rails, no saturated reading |
 | hold in sequence | hold during the band search holds bias with `div_rst` high and no lock, and the release locks |
 | reset in sequence | `rst_n` low for 3 periods in calibration gives the reset codes, and the release locks |
-| register read-back | reset values and written values of every read/write register on both pages, and the control register |
+| register read-back | reset values and written values of every read/write register on both pages, the free addresses 5 and 15, and the control register |
 
-`logic_bench PARAMS --sweep` runs cold starts instead of the cases: every 32nd coarse code (`--stride` sets another), both N, div_release_cycles of 14, 19, 24 and 30, and the DCO's frequency moved by 0, 1/4, 1/2 and 3/4 of a coarse step, 512 starts in all. A start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs and the true gain within 5% of the target. Each line gives the bandwidth and peaking of the sampled loop (Kp = 20, Ki = 102, latency 1.524 periods) at the true gain, and the bandwidth at the local gain (over 16 codes) at both ends of the band-tracking window, which were 205 and 818 when the sweeps below were run.
+`logic_bench PARAMS --sweep` runs cold starts instead of the cases: every 32nd coarse code (`--stride` sets another), both N, div_release_cycles of 14, 19, 24 and 30, and the DCO's frequency moved by 0, 1/4, 1/2 and 3/4 of a coarse step, 512 starts in all. A start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs and the true gain within 5% of the target. Each line gives the bandwidth and peaking of the sampled loop (Kp = 57/8, Ki = 145/4096, latency 1.524 periods) at the local gain (over 16 codes) times the logic's schedule at the lock code, and the same at both ends of the band-tracking window (51 and 204), and the count of readings with the narrow steps.
 
 ## Results
 
-Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from behavioural models and the C++ loop model, not from a circuit. The first table is at tt (`tests/cases/model_tt.params`).
+Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from behavioural models and the C++ loop model, not from a circuit. The first table is at tt (`tests/cases/model_tt.params`, the mapped file).
 
 | figure | value |
 |---|---|
@@ -185,8 +201,8 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 
 | loop_tb.sv case | result |
 |---|---|
-| N = 32, align 0, DCO 1.5 MHz high | 15 slips, lock 241 periods after release, then a band move to coarse 255, and a mean fine code of 362.0 with the band step counted after 600 more periods (362 expected) |
-| phase step of 10 TDC steps in lock | peak \|e\| 11, within 2 steps after 32 periods |
+| N = 32, align 0, DCO 2.5 MHz high | 16 slips, lock 244 periods after release, then a band move to coarse 255, and a mean fine code of 38.5 with the band step counted after 600 more periods (38.7 expected) |
+| phase step of 10 TDC steps in lock | peak \|e\| 10, within 2 steps after 34 periods |
 | self-test, N = 32 | W = 8 reads 128, W = 200 reads 3200 |
 | half-period jump of the reference | lol after 10 periods, relock after 194 |
 | reference stopped for 240.5 periods | lock low, lol 50.5 periods after the last edge |
@@ -194,46 +210,44 @@ Figures of `benches/logic/run.sh` and `benches/logic/bench.sh`, which come from 
 | N = 32, align 14, DCO 0.5 MHz high | 1 slip, lock after 203 periods |
 | dead oscillator in manual mode | calfail 195 periods after release |
 
-The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs, on the 38-stage TDC). Each file is written by `benches/model.sh` at its corner from the schematic runs of the DCO, TDC and divider (the runs of this release, before its CI run), and the sign-off bench uses the tt file. The case at 0.7 G* fails at ss, where the fitted law gives too little gain at the DAC's top, and every other case passes at all three.
+The logic bench at the three parameter files gives the figures below (`build/bin/logic_bench PARAMS`, model runs, on the 8-bit word and the mapped files). The case at 0.7 G* fails at ss and stays in the bench as a listed miss: the first reading asks for I1 beyond code 62, the code is held there, the mapped law gives 22% too little gain at that code, and the next reading ends in calfail (cause 3). The same case failed at ss on the 10-bit word for the same reason. Every other case passes at all three.
 
 | logic bench case | tt | ss | ff |
 |---|---|---|---|
-| N = 32 from coarse 0, 256, 511, lock (µs) | 7.60, 7.60, 7.60 | 11.50, 11.35, 11.35 | 15.44, 12.38, 12.49 |
-| N = 32, retrims | 0, 0, 0 | 1, 1, 1 | 2, 1, 1 |
-| N = 31 from coarse 0, 170, 511, lock (µs) | 10.24, 10.16, 10.18 | 10.16, 10.06, 10.06 | 11.17, 10.25, 10.25 |
-| N = 31, retrims | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| end codes at N = 32 (coarse, I1) | 304, 28 | 416, 45 to 46 | 152 to 153, 22 to 23 |
-| end codes at N = 31 (coarse, I1) | 238, 17 to 18 | 356 to 357, 17 to 22 | 68, 20 to 21 |
-| trim at 0.7 G*, gain after trim (retrims) | -0.1% (1) at I1 code 62 | calfail at code 62 (-21.8% there) | +0.6% (1) |
-| trim at 1.4 G*, gain after trim (retrims) | +0.4% (1) | -1.4% (1) | -3.7% (1) |
-| band step measured, from the law (fine codes) | 183, 183.5 | 184, 175.7 | 196, 188.6 |
+| N = 32 from coarse 0, 256, 511, lock (µs) | 7.72, 7.72, 7.70 | 12.08, 11.47, 11.75 | 7.81, 11.65, 8.40 |
+| N = 32, retrims | 0, 0, 0 | 1, 1, 1 | 0, 1, 0 |
+| N = 31 from coarse 0, 170, 511, lock (µs) | 10.55, 10.22, 13.25 | 7.16, 7.01, 10.10 | 13.60, 10.41, 10.41 |
+| N = 31, retrims | 1, 1, 2 | 0, 0, 1 | 2, 1, 1 |
+| end codes at N = 32 (coarse, fine, I1) | 303, 163, 28 | 415 to 416, 103 to 154, 47 to 51 | 150 to 151, 153 to 167, 25 to 28 |
+| end codes at N = 31 (coarse, fine, I1) | 236 to 239, 110 to 168, 17 to 23 | 359 to 361, 105 to 168, 23 to 28 | 66 to 67, 154 to 159, 22 to 24 |
+| trim at 0.7 G*, gain after trim (retrims) | -0.4% (1) at I1 code 62 | calfail at code 62 (-22.3% there), listed miss | +0.7% (1) |
+| trim at 1.4 G*, gain after trim (retrims) | +2.0% (2) | -2.9% (1) | +2.4% (1) |
+| band step measured, from the law (fine codes) | 64, 61.7 | 61, 59.0 | 62, 57.6 |
 | dead oscillator, calfail after reset (periods) | 45 | 45 | 45 |
-| temperature drift, band moves | 5 | 4 | 6 |
+| temperature drift, band moves | 5 | 3 | 6 |
 
-The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code. The readings scatter by about 2% rms at one code, which the 5% acceptance adds to. With the 32-stage TDC the N = 32 start from coarse 0 at ff locked at 20.00 µs after three retrims, whose readings at I1 codes 28, 23 and 20 came out beyond 5% on both sides. With 38 stages the same start locks at 15.44 µs after two retrims. At 0.7 G* the first reading asks for more I1 than code 63 gives, the code is held at 62, and the second reading accepts it. Code 62 lies beyond the codes the model's law was fitted at (8, 28 and 48), and at tt the DCO's main pair carries only about 0.1 mA of the 4.0 mA top current there, so the transistor DCO is unlikely to follow the law at that code. No DCO run covers it yet (design review P-3).
+The gain after trim is the model law's local gain at mid-code at the final codes, against the target, since the trim sets the gain referred to mid-code.
 
 ### Cold-start sweep
 
-The sweep below was run with `logic_bench PARAMS --sweep` at each parameter file, in the loop model. The gain is the model law's local gain at mid-code at the final codes against the target, and the bandwidth and peaking come from the local gain at the lock code and at the ends of the tracking window (384 and 639).
+The sweep below was run with `logic_bench PARAMS --sweep` at each mapped parameter file, in the loop model. The gain is the model law's local gain at mid-code at the final codes against the target. The bandwidth and peaking come from the local gain times the logic's schedule, at the lock code and at the ends of the tracking window (51 and 204).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cold starts | 512 | 512 | 512 |
-| misses | 15 | 8 | 25 |
-| no lock at the end (calfail while slipping) | 0 | 0 | 5 |
-| worst lock of the starts that lock (µs) | 17.17 | 18.80 | 18.95 |
-| starts with 0, 1, 2, 3 retrims | 253, 237, 19, 3 | 1, 471, 34, 6 | 13, 454, 42, 3 |
-| gain after trim | 0.929 to 1.040 | 0.944 to 1.096 | 0.938 to 1.076 |
-| bandwidth at the lock code (MHz) | 0.885 to 1.113 | 0.908 to 1.101 | 0.874 to 1.184 |
-| peaking at the lock code (dB) | 0.78 | 0.76 | 0.79 |
-| bandwidth at fine 384 and 639 (MHz) | 0.843 to 1.140 | 0.882 to 1.162 | 0.829 to 1.218 |
-| peaking at fine 384 and 639 (dB) | 0.81 | 0.78 | 0.82 |
+| misses | 3 | 3 | 10 |
+| no lock at the end | 0 | 0 | 0 |
+| worst lock (µs) | 17.93 | 19.04 | 17.95 |
+| starts with 0, 1, 2, 3 retrims | 245, 232, 33, 2 | 180, 285, 40, 7 | 186, 285, 35, 6 |
+| gain after trim | 0.937 to 1.102 | 0.941 to 1.071 | 0.940 to 1.092 |
+| bandwidth at the lock code (MHz) | 0.931 to 1.095 | 0.935 to 1.062 | 0.934 to 1.085 |
+| bandwidth at fine 51 and 204 (MHz) | 0.927 to 1.100 | 0.932 to 1.068 | 0.933 to 1.086 |
+| peaking, worst (dB) | 0.75 | 0.75 | 0.75 |
+| starts with a narrow reading | 0 | 0 | 0 |
 
-Every miss that locks is a gain more than 5% from the target whose last reading came within 5%, and 9 of them locked without a retrim. At tt 13 of the 15 end at N = 31 and I1 codes 14 or 15 with the gain 5.5 to 7.1% low. At ff 8 end at N = 32 on the reset code 28 with the gain 7.6% high, and the rest are 5.5 to 6.2% low or 5.6% high. The five starts at ff that do not lock end in calfail while slipping, with div_release_cycles of 24 and 30, because the TDC of that release (31 steps of 7.84 ps, 243 ps) left a gap of 17 ps against the DCO period (see Design failures).
+Every miss locks and is a gain more than 5% from the target. With the schedule the bandwidth at the window's ends stays within 0.01 MHz of that at the lock code, where the 10-bit word without a schedule gave 0.83 to 1.22 MHz at fine 384 and 639. No start of these sweeps needed the narrow steps, because at the trimmed gain a band step (58 to 66 codes) is narrower than the measurement window. The same sweep on the tt file with Kdco and the fine range at 0.7 of the file's values (`--set dco_kdco_hz=18066.07 --set dco_fine_range_hz=4802158.1`) took narrow readings in 19 starts, all of which passed. Of its 512 starts 15 missed, and one (N = 32, coarse 288, release 14, 0.25 of a coarse step) ended in calfail at I1 code 62 (cause 3).
 
-The table above is from the 32-stage TDC. With the 38-stage TDC the sweep was run again at ff only, on the same parameter file (`logic_bench tests/cases/model_ff.params --sweep`, model). Every one of the 512 starts locks. There are 28 misses, all of them a gain more than 5% from the target (0.927 to 1.076), and the worst lock is 18.95 µs. The starts with 0, 1, 2 and 3 retrims number 9, 451, 46 and 6. The bandwidth at the lock code is 0.875 to 1.147 MHz and at fine 384 and 639 it is 0.819 to 1.217 MHz, with peaking of 0.79 and 0.83 dB.
-
-Before the gain referral the same sweep on the typical file missed 173 of 512 starts, with the gain after trim at 0.899 to 1.241 and the bandwidth at the window's ends at 0.821 to 1.284 MHz, because each retrim moved the lock code on the convex bank and the trim hunted.
+The cold-start sweeps of the 10-bit word (15, 8 and 25 misses at tt, ss and ff on the 32-stage TDC, 28 at ff on 38 stages) are in the history of this file.
 
 ## Not built
 
@@ -243,10 +257,18 @@ Before the gain referral the same sweep on the typical file missed 173 of 512 st
 | band search after a retrim from a predicted shift | replaced by the return to the band search when refine sees saturation |
 | trim of the dither span from the mean reading against d | not built |
 | TDC step drift rings | not built |
-| Kp and Ki scheduled on the fine code | not built, the loop gain follows the bank's local slope across the tracking window |
 | trim law that allows for the lock code's shift with I1 | not built, k is taken at a fixed code |
+| a logic bench case that forces the narrow reading | not built; the path is exercised only by the sweep at 0.7 of the tt file's gain |
 
 ## Design failures
+
+### Gain reading off the bottom of the 8-bit bank
+
+The first gain reading on the 8-bit word held the integrator's code and stepped by +92 and -90 within 90 to 163. In a trace of the tt file with Kdco and the range at 0.7 (model, N = 32, coarse 64, release 30), the drift correction then moved the centre down by 10 codes over the reading, and the lower step reached code 0 and was clamped, so the reading was biased. The drift comes from the bank's curvature (about 14 codes at tt for steps of 91, from the law). The reading now starts with the centre moved down by kappa 91^2, and the window sits that far higher. With this change and the next, the sweeps' misses fell from 10, 12 and 34 to 3, 3 and 10 at tt, ss and ff.
+
+### Acquisition held at the bottom of the bank
+
+In a sweep at 0.7 of the tt file's gain over every 64th coarse code (256 starts), five starts ended with the integrator at code 0 and no lock. In the traced one (the start above) the integrator sat at code 0 after a retrim with the TDC reading -5 to -7 steps, so the loop never settled, no band move was made, and the acquisition timed out (cause 4). The 8-bit bank spans about 4.8 MHz there, against 10 MHz for the 10-bit bank. A calibrating acquisition whose integrator sits at a rail at 1x now moves the band without waiting for the quiet readings, and those starts lock.
 
 ### Gain reading drifting out of range
 

@@ -17,8 +17,10 @@ feedback-domain watchdog) and at the start. Every register in the logic is clock
 edge, where the TDC word and the counter value are presented to it.
 
 The DCO phase is integrated exactly between events, since the frequency is constant between code
-changes. A change of `coarse`, `fine` or `i1` at the logic's output reaches the DCO
-`dco_code_delay_ps` later. DCO rising edges are taken one at a time, so a 20 us run takes well
+changes. A change of `coarse`, the fine group outputs or `i1` at the logic's output reaches the
+DCO `dco_code_delay_ps` later. The fine code at the DCO is the number of cells that the 19 group
+outputs switch in (groups of 1, 2, 4 and 8 cells and fifteen groups of 16), so the model checks
+the logic's decode, and the traces, the bench port and `final_fine` report that count. DCO rising edges are taken one at a time, so a 20 us run takes well
 under a second.
 
 ### DCO
@@ -41,12 +43,13 @@ Fc(c) = f0 / sqrt(1 - 2 s (c - dco_coarse_ref) / f0)
 
 with f0 = `dco_freq_hz` and s = `dco_coarse_step_hz`, the local step at the reference code.
 
-The fine term is F(fine) = Kdco u / (1 - c u) with u = fine - dco_fine_ref, which is the shape of
-a capacitance reflected as 1/Cs when each code removes one unit from Cs. The slope at the
-reference code is `dco_kdco_hz`. The curvature c is solved so that codes 0 to 1023 span
+The fine bank has 8 bits, codes 0 to 255 with mid-code 128. The fine term is
+F(fine) = Kdco u / (1 - c u) with u = fine - dco_fine_ref, which is the shape of a capacitance
+reflected as 1/Cs when each code removes one unit from Cs. The slope at the reference code is
+`dco_kdco_hz`, in Hz a code. The curvature c is solved so that codes 0 to 255 span
 `dco_fine_range_hz`, and a positive c (local gain growing with code) is taken where one exists.
-A range equal to 1023 Kdco gives a linear bank. With the reference code near mid-range, a range
-much below 1023 Kdco has no solution and is refused. Kdco and the range may both be negative,
+A range equal to 255 Kdco gives a linear bank. With the reference code near mid-range, a range
+much below 255 Kdco has no solution and is refused, and so is a reference code off the bank. Kdco and the range may both be negative,
 which models a fine bank whose control is inverted. A law whose coarse term or fine range would
 change sign anywhere in the coarse range is refused.
 
@@ -126,10 +129,13 @@ adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]
 key, a repeated key, a garbled number or an invalid setting exits non-zero (2 for the command
 line, 1 otherwise). `model/typical.params` holds figures at tt for the model's own tests and is the
 base of every bench's parameter set. Its DCO law is an earlier fit at tt with the reference
-moved to the preset codes at 3.84 GHz, and its divider and TDC timing and its code delay are
-placeholders. The model bench writes `model.params` in its run folder, the same file with its own
-law, TDC and divider figures, and `tests/cases/model_tt.params`, `model_ss.params` and
-`model_ff.params` are copies of it from the runs of this release.
+moved to the preset codes at 3.84 GHz, mapped by hand to the 8-bit bank: Kdco times 2.7 (one cell
+against a code of the 10-bit bank) and a range of 255 Kdco times the old range's share of
+1023 Kdco, so the bank keeps its curvature over its span. Its divider and TDC timing and its code
+delay are placeholders. The model bench writes `model.params` in its run folder, the same file
+with its own law, TDC and divider figures. `tests/cases/model_tt.params`, `model_ss.params` and
+`model_ff.params` are that bench's files of the 10-bit release mapped to the 8-bit bank in the
+same way, until the bench writes them again.
 
 ### Parameter file
 
@@ -147,7 +153,7 @@ Every key is required. A `#` starts a comment.
 | dco_i1_offset | | I1 is proportional to i1 + offset (34 fixed units in `i1dac`) |
 | dco_coarse_step_hz | Hz | coarse step |
 | dco_kdco_hz | Hz | fine step at the reference code |
-| dco_fine_range_hz | Hz | f(fine 1023) - f(fine 0) at the reference coarse and I1 |
+| dco_fine_range_hz | Hz | f(fine 255) - f(fine 0) at the reference coarse and I1 |
 | dco_i1_exponent | | k, the fine range and Kdco scale as I1^k |
 | dco_i1_shift_hz, dco_i1_shift_curve_hz | Hz | a and b, the shift a d + b d² at a fixed code |
 | dco_range_coarse_slope | 1/code | m, relative change of the fine range per coarse code |
@@ -165,7 +171,7 @@ Every key is required. A `#` starts a comment.
 | lock_bound | steps | bound on \|e\| in the lock decision and the settle time |
 | write_delay_periods | periods | see Register port |
 | writes_at_start, writes_after_lock | | see Register port |
-| loop_kp, loop_ki | codes per step | filter gains for the small-signal check |
+| loop_kp, loop_ki | codes per step | filter gains for the small-signal check (57/8 and 145/4096 in the logic) |
 | loop_latency_periods | periods | edge to code change for the small-signal check |
 
 ### Outputs
@@ -266,6 +272,11 @@ and forms the law in this order:
 4. a and b are the least-squares fit of f(512) - f(512 at the reference I1) against d and d².
 5. The coarse step solves the removable-unit law between the reference and the coarse code
    farthest from it, and m is the relative change of R between the two.
+
+The fit takes the bank's top code from the model (255), so its runs and point files use fine
+codes 0 to 255 and the reference code 128 must be given with `--fine-ref` (the default of 512 is
+refused). Its `k_kdco` check still reads codes 256 and 768, so it is not formed on the 8-bit bank.
+The code lists above and in the model bench below are those of the 10-bit word.
 
 `--params-out` writes the twelve `dco_` keys of the law, which are passed to `adpll_model` with
 `--set`. The largest gap between the law and any state is printed as `fit_residual_khz`. A
@@ -406,8 +417,10 @@ and a measurement error with 1.
 ## Tests
 
 `make -C model test` builds a second copy of the model around `model/tests/adpll_ctrl_stub.sv`,
-a plain PI controller with the project's ports, self-test registers and gains, so that the
-model's own tests do not depend on the calibration sequencer. The last lines run the model
+a plain PI controller with the project's ports, self-test registers and the group decode, so
+that the model's own tests do not depend on the calibration sequencer. Its gains (Kp = 8,
+Ki = 163/4096) and `tests/cases/model_stub.params` (25 kHz a code, 6.668 MHz over the 8-bit bank)
+keep the loop of the 10-bit stub (Kp = 20 at 10 kHz a code), so its bandwidth check is unchanged. The last lines run the model
 around the project logic at N = 32 and N = 31 with `model/typical.params`.
 
 | group | what is checked |
@@ -420,8 +433,8 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | count and power | 479 counts over 32 periods at N = 31 is one off; 1.8 V into 180 ohm is 18 mW; ramps on unlike grids integrate exactly |
 | worst | largest and smallest in both orders |
 | agreement | a loop at 1.2 and 0.8 times the model's gain reads +20% and -20%, and -16.7% and +25% with the inputs swapped; a constant offset is no error; a late bump of 30 ps is a 30% gap; a cycle slip is the largest jump; a model that does not correct, a step of the wrong size, a lost edge and short traces fail |
-| parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
-| fit | a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs; the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
+| parts | DCO law on the 8-bit bank (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws and a reference off the bank), cells of the fine group outputs, phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
+| fit | on fine codes 0, 64, 128, 192 and 255, a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs, and no Kdco exponent is formed (the fit's check reads codes 256 and 768); the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
 | model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
 
