@@ -324,9 +324,52 @@ ff. The bench also prints R, Kdco and f(128) at each I1 code, k, the drift
 of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
 CPU time with that of every run it waited for (`cpu_s`).
 
-### Results
+### Results on the 8-bit bank
 
-Figures of the model bench at each corner on this release (`benches/model.sh CORNER`, run
+Figures of `benches/model.sh tt` on the first bank of 255 identical cells, whose fixed Cs is a
+15.5 µm MIM, before its sizing to the plan's step. The law, overlap and admittance figures come
+from DCO runs on the schematic at a 5 ps step, and the trim, bandwidth, lock and calfail figures
+from the model fitted in the same run, with the logic as it stood before its gain reading was
+recentred on the curved bank. R and Kdco are taken on coarse code 305, and f(128) is read after
+the 40 ns first state.
+
+| figure | tt |
+|---|---|
+| R at I1 codes 8, 28, 48 (MHz) | 6.99, 9.08, 11.55 |
+| Kdco between codes 64 and 192, I1 codes 8, 28, 48 (kHz a code) | 26.30, 35.07, 43.77 |
+| f(128) at I1 codes 8, 28, 48 (MHz) | 3828.43, 3842.48, 3852.39 |
+| drift of the law runs at I1 codes 8, 28, 48 and of the second band (MHz) | 0.010, 0.011, −0.007, −0.012 |
+| k from R (from Kdco), written to the logic in 1/64 | 0.744 (0.760), 48 |
+| curvature written to the logic, in 2^-14 a code | 23 |
+| largest gap between law and runs (kHz) | 263 |
+| trimmed I1 code at N = 31 and 32 | 3, 7 |
+| band holding 3.72 and 3.84 GHz after calibration | 246, 312 |
+| fine range of that band at the trimmed I1 (MHz) | 7.10, 6.67 |
+| overlap at 3.72 and 3.84 GHz (%) | 76.6, 70.4 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 34.98, 33.57 |
+| drift of the overlap runs at 3.72 and 3.84 GHz (MHz) | 0.002, −0.021 |
+| local Kdco at fine 51 and 204, N = 31 then 32 (kHz a code) | 20.34, 30.77, 20.75, 31.39 |
+| cold starts that lock, of 512, and the worst lock time (µs) | 512, 18.65 |
+| i1_margin_codes | 1 |
+| dead oscillator ends in calfail | 1 |
+| DCO at I1 code 63: amplitude (V), start to 90% (ns) | 0.798, 2.34 |
+| CPU and wall time of the bench (s) | 8725, 4193 |
+
+The frequency rises with the fine code at every code run. The trim lands within one code of the DAC's
+bottom, because one cell moves the tank by 35 kHz at I1 code 28 against the 27 kHz that the
+fixed Cs is to be sized for. The fine step from the admittance is 23 to 26% above R/255 of the
+overlap runs, where the 10-bit bank's was 6 to 9% above R/1023. The bandwidth rows printed by
+this run came from the local gain alone (0.79 to 1.21 MHz). With the logic's gain schedule at
+the window's ends, which the bench now applies, the same law gives 0.950 to 0.978 MHz and 0.72
+to 0.73 dB of peaking.
+
+A law run cost about 1,365 CPU seconds and an overlap run about 1,240. The bank adds 1,785
+devices (255 cells of seven) to every DCO deck, and the bench took 70 minutes of wall time on a
+machine shared with other runs.
+
+### Results on the 10-bit bank
+
+Figures of the model bench at each corner on the 10-bit release (`benches/model.sh CORNER`, run
 before its CI run, whose figures were the same). The DCO and TDC runs are those of the previous release's CI run to the last
 digit, and only the trim, lock and loop figures moved with the gain referral. The law figures and the TDC step come from DCO and TDC runs on the schematic, and
 the trim, bandwidth, lock and calfail figures come from the model fitted at the same corner. R
