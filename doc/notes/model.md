@@ -17,8 +17,10 @@ feedback-domain watchdog) and at the start. Every register in the logic is clock
 edge, where the TDC word and the counter value are presented to it.
 
 The DCO phase is integrated exactly between events, since the frequency is constant between code
-changes. A change of `coarse`, `fine` or `i1` at the logic's output reaches the DCO
-`dco_code_delay_ps` later. DCO rising edges are taken one at a time, so a 20 us run takes well
+changes. A change of `coarse`, the fine group outputs or `i1` at the logic's output reaches the
+DCO `dco_code_delay_ps` later. The fine code at the DCO is the number of cells that the 19 group
+outputs switch in (groups of 1, 2, 4 and 8 cells and fifteen groups of 16), so the model checks
+the logic's decode, and the traces, the bench port and `final_fine` report that count. DCO rising edges are taken one at a time, so a 20 us run takes well
 under a second.
 
 ### DCO
@@ -41,12 +43,13 @@ Fc(c) = f0 / sqrt(1 - 2 s (c - dco_coarse_ref) / f0)
 
 with f0 = `dco_freq_hz` and s = `dco_coarse_step_hz`, the local step at the reference code.
 
-The fine term is F(fine) = Kdco u / (1 - c u) with u = fine - dco_fine_ref, which is the shape of
-a capacitance reflected as 1/Cs when each code removes one unit from Cs. The slope at the
-reference code is `dco_kdco_hz`. The curvature c is solved so that codes 0 to 1023 span
+The fine bank has 8 bits, codes 0 to 255 with mid-code 128. The fine term is
+F(fine) = Kdco u / (1 - c u) with u = fine - dco_fine_ref, which is the shape of a capacitance
+reflected as 1/Cs when each code removes one unit from Cs. The slope at the reference code is
+`dco_kdco_hz`, in Hz a code. The curvature c is solved so that codes 0 to 255 span
 `dco_fine_range_hz`, and a positive c (local gain growing with code) is taken where one exists.
-A range equal to 1023 Kdco gives a linear bank. With the reference code near mid-range, a range
-much below 1023 Kdco has no solution and is refused. Kdco and the range may both be negative,
+A range equal to 255 Kdco gives a linear bank. With the reference code near mid-range, a range
+much below 255 Kdco has no solution and is refused, and so is a reference code off the bank. Kdco and the range may both be negative,
 which models a fine bank whose control is inverted. A law whose coarse term or fine range would
 change sign anywhere in the coarse range is refused.
 
@@ -126,10 +129,13 @@ adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]
 key, a repeated key, a garbled number or an invalid setting exits non-zero (2 for the command
 line, 1 otherwise). `model/typical.params` holds figures at tt for the model's own tests and is the
 base of every bench's parameter set. Its DCO law is an earlier fit at tt with the reference
-moved to the preset codes at 3.84 GHz, and its divider and TDC timing and its code delay are
-placeholders. The model bench writes `model.params` in its run folder, the same file with its own
-law, TDC and divider figures, and `tests/cases/model_tt.params`, `model_ss.params` and
-`model_ff.params` are copies of it from the runs of this release.
+moved to the preset codes at 3.84 GHz, mapped by hand to the 8-bit bank: Kdco times 2.7 (one cell
+against a code of the 10-bit bank) and a range of 255 Kdco times the old range's share of
+1023 Kdco, so the bank keeps its curvature over its span. Its divider and TDC timing and its code
+delay are placeholders. The model bench writes `model.params` in its run folder, the same file
+with its own law, TDC and divider figures. `tests/cases/model_tt.params`, `model_ss.params` and
+`model_ff.params` are that bench's files of the 10-bit release mapped to the 8-bit bank in the
+same way, until the bench writes them again.
 
 ### Parameter file
 
@@ -147,7 +153,7 @@ Every key is required. A `#` starts a comment.
 | dco_i1_offset | | I1 is proportional to i1 + offset (34 fixed units in `i1dac`) |
 | dco_coarse_step_hz | Hz | coarse step |
 | dco_kdco_hz | Hz | fine step at the reference code |
-| dco_fine_range_hz | Hz | f(fine 1023) - f(fine 0) at the reference coarse and I1 |
+| dco_fine_range_hz | Hz | f(fine 255) - f(fine 0) at the reference coarse and I1 |
 | dco_i1_exponent | | k, the fine range and Kdco scale as I1^k |
 | dco_i1_shift_hz, dco_i1_shift_curve_hz | Hz | a and b, the shift a d + b d² at a fixed code |
 | dco_range_coarse_slope | 1/code | m, relative change of the fine range per coarse code |
@@ -165,7 +171,7 @@ Every key is required. A `#` starts a comment.
 | lock_bound | steps | bound on \|e\| in the lock decision and the settle time |
 | write_delay_periods | periods | see Register port |
 | writes_at_start, writes_after_lock | | see Register port |
-| loop_kp, loop_ki | codes per step | filter gains for the small-signal check |
+| loop_kp, loop_ki | codes per step | filter gains for the small-signal check (57/8 and 145/4096 in the logic) |
 | loop_latency_periods | periods | edge to code change for the small-signal check |
 
 ### Outputs
@@ -250,9 +256,9 @@ POINTS has one line a state, `coarse fine i1 frequency_hz [time_s]`. The fit nee
 
 | runs | codes |
 |---|---|
-| reference coarse and I1 code | fine 0, 256, 512, 768 and 1023 |
-| two more I1 codes, same coarse code | fine 0, 512 and 1023 (256 and 768 for Kdco) |
-| a second coarse code, reference I1 | fine 0, 512 and 1023 |
+| reference coarse and I1 code | fine 0, 64, 128, 192 and 255 |
+| two more I1 codes, same coarse code | fine 0, 128 and 255 (64 and 192 for Kdco) |
+| a second coarse code, reference I1 | fine 0, 128 and 255 |
 
 and forms the law in this order:
 
@@ -260,12 +266,17 @@ and forms the law in this order:
    of that code. The bias is still settling tens of nanoseconds after start-up (see Failures met),
    so each law run ends on its first state.
 2. Kdco and the curvature come from a least-squares fit of f = f0 + Kdco u/(1 - c u) over the
-   fine codes at the reference. The range is f(1023) - f(0) measured.
+   fine codes at the reference. The range is f(255) - f(0) measured.
 3. k is the least-squares slope of ln R against ln I over the I1 codes. The same slope of Kdco
-   (between codes 256 and 768) is printed as `k_kdco` as a check.
-4. a and b are the least-squares fit of f(512) - f(512 at the reference I1) against d and d².
+   (between codes 64 and 192) is printed as `k_kdco` as a check.
+4. a and b are the least-squares fit of f(128) - f(128 at the reference I1) against d and d².
 5. The coarse step solves the removable-unit law between the reference and the coarse code
    farthest from it, and m is the relative change of R between the two.
+
+The fit takes the bank's top code from the model (255), so its runs and point files use fine
+codes 0 to 255 and the reference code 128 must be given with `--fine-ref` (the default of 512 is
+refused). Its `k_kdco` check still reads codes 256 and 768, so it is not formed on the 8-bit bank.
+The code lists above and in the model bench below are those of the 10-bit word.
 
 `--params-out` writes the twelve `dco_` keys of the law, which are passed to `adpll_model` with
 `--set`. The largest gap between the law and any state is printed as `fit_residual_khz`. A
@@ -287,8 +298,8 @@ time:
 | law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
 | TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
 | calibration in the model from the fitted band of each output | | trimmed I1, final codes |
-| the band holding each output at the trimmed I1 (fine 0 and 1023) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
-| fine bank alone at fine 0 and 1023, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
+| the band holding each output at the trimmed I1 (fine 0 and 255) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
+| fine bank alone at fine 0 and 255, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
 
 The band guess is the code of the 3.84 GHz band at the corner (305 at tt, 419 at ss, 151 at
 ff). The fit moves the reference with the measured frequency, so the guess needs only to lie
@@ -298,10 +309,10 @@ The figures are
 
 | figure | rule |
 |---|---|
-| overlap_3720_pct, overlap_3840_pct | smaller of f(c, 1023) - f(c+1, 0) and f(c-1, 1023) - f(c, 0), as a share of f(c, 1023) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
-| fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
+| overlap_3720_pct, overlap_3840_pct | smaller of f(c, 255) - f(c+1, 0) and f(c-1, 255) - f(c, 0), as a share of f(c, 255) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
+| fine_step_khz | f ΔC / (2 C) / 255 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 255 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
-| bw_mhz, peaking_db | small-signal check at both N and at fine codes 384 and 639 (the ends of the central quarter that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
+| bw_mhz, peaking_db | small-signal check at both N and at the two ends of the band-tracking window (`TRACK_LOW` and `TRACK_HIGH` of the sequencer, which the bench reads from the source), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
 | lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
@@ -309,13 +320,56 @@ The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold st
 not lock is printed with its codes, its calfail and its last I1 code, and their count is
 `cold_starts_unlocked`. `i1_margin_codes` is the smallest distance of any cold start's last I1
 code from either end of codes 1 to 62, which the plan wants at 8 or more. The CI run of commit 99493fa gave 14, 8 and 18 at tt, ss and
-ff. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
+ff. The bench also prints R, Kdco and f(128) at each I1 code, k, the drift
 of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
 CPU time with that of every run it waited for (`cpu_s`).
 
-### Results
+### Results on the 8-bit bank
 
-Figures of the model bench at each corner on this release (`benches/model.sh CORNER`, run
+Figures of `benches/model.sh tt` on the first bank of 255 identical cells, whose fixed Cs is a
+15.5 µm MIM, before its sizing to the plan's step. The law, overlap and admittance figures come
+from DCO runs on the schematic at a 5 ps step, and the trim, bandwidth, lock and calfail figures
+from the model fitted in the same run, with the logic as it stood before its gain reading was
+recentred on the curved bank. R and Kdco are taken on coarse code 305, and f(128) is read after
+the 40 ns first state.
+
+| figure | tt |
+|---|---|
+| R at I1 codes 8, 28, 48 (MHz) | 6.99, 9.08, 11.55 |
+| Kdco between codes 64 and 192, I1 codes 8, 28, 48 (kHz a code) | 26.30, 35.07, 43.77 |
+| f(128) at I1 codes 8, 28, 48 (MHz) | 3828.43, 3842.48, 3852.39 |
+| drift of the law runs at I1 codes 8, 28, 48 and of the second band (MHz) | 0.010, 0.011, −0.007, −0.012 |
+| k from R (from Kdco), written to the logic in 1/64 | 0.744 (0.760), 48 |
+| curvature written to the logic, in 2^-14 a code | 23 |
+| largest gap between law and runs (kHz) | 263 |
+| trimmed I1 code at N = 31 and 32 | 3, 7 |
+| band holding 3.72 and 3.84 GHz after calibration | 246, 312 |
+| fine range of that band at the trimmed I1 (MHz) | 7.10, 6.67 |
+| overlap at 3.72 and 3.84 GHz (%) | 76.6, 70.4 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 34.98, 33.57 |
+| drift of the overlap runs at 3.72 and 3.84 GHz (MHz) | 0.002, −0.021 |
+| local Kdco at fine 51 and 204, N = 31 then 32 (kHz a code) | 20.34, 30.77, 20.75, 31.39 |
+| cold starts that lock, of 512, and the worst lock time (µs) | 512, 18.65 |
+| i1_margin_codes | 1 |
+| dead oscillator ends in calfail | 1 |
+| DCO at I1 code 63: amplitude (V), start to 90% (ns) | 0.798, 2.34 |
+| CPU and wall time of the bench (s) | 8725, 4193 |
+
+The frequency rises with the fine code at every code run. The trim lands within one code of the DAC's
+bottom, because one cell moves the tank by 35 kHz at I1 code 28 against the 27 kHz that the
+fixed Cs is to be sized for. The fine step from the admittance is 23 to 26% above R/255 of the
+overlap runs, where the 10-bit bank's was 6 to 9% above R/1023. The bandwidth rows printed by
+this run came from the local gain alone (0.79 to 1.21 MHz). With the logic's gain schedule at
+the window's ends, which the bench now applies, the same law gives 0.950 to 0.978 MHz and 0.72
+to 0.73 dB of peaking.
+
+A law run cost about 1,365 CPU seconds and an overlap run about 1,240. The bank adds 1,785
+devices (255 cells of seven) to every DCO deck, and the bench took 70 minutes of wall time on a
+machine shared with other runs.
+
+### Results on the 10-bit bank
+
+Figures of the model bench at each corner on the 10-bit release (`benches/model.sh CORNER`, run
 before its CI run, whose figures were the same). The DCO and TDC runs are those of the previous release's CI run to the last
 digit, and only the trim, lock and loop figures moved with the gain referral. The law figures and the TDC step come from DCO and TDC runs on the schematic, and
 the trim, bandwidth, lock and calfail figures come from the model fitted at the same corner. R
@@ -406,8 +460,10 @@ and a measurement error with 1.
 ## Tests
 
 `make -C model test` builds a second copy of the model around `model/tests/adpll_ctrl_stub.sv`,
-a plain PI controller with the project's ports, self-test registers and gains, so that the
-model's own tests do not depend on the calibration sequencer. The last lines run the model
+a plain PI controller with the project's ports, self-test registers and the group decode, so
+that the model's own tests do not depend on the calibration sequencer. Its gains (Kp = 8,
+Ki = 163/4096) and `tests/cases/model_stub.params` (25 kHz a code, 6.668 MHz over the 8-bit bank)
+keep the loop of the 10-bit stub (Kp = 20 at 10 kHz a code), so its bandwidth check is unchanged. The last lines run the model
 around the project logic at N = 32 and N = 31 with `model/typical.params`.
 
 | group | what is checked |
@@ -420,8 +476,8 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | count and power | 479 counts over 32 periods at N = 31 is one off; 1.8 V into 180 ohm is 18 mW; ramps on unlike grids integrate exactly |
 | worst | largest and smallest in both orders |
 | agreement | a loop at 1.2 and 0.8 times the model's gain reads +20% and -20%, and -16.7% and +25% with the inputs swapped; a constant offset is no error; a late bump of 30 ps is a 30% gap; a cycle slip is the largest jump; a model that does not correct, a step of the wrong size, a lost edge and short traces fail |
-| parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
-| fit | a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs; the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
+| parts | DCO law on the 8-bit bank (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws and a reference off the bank), cells of the fine group outputs, phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
+| fit | on fine codes 0, 64, 128, 192 and 255, a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs, and no Kdco exponent is formed (the fit's check reads codes 256 and 768); the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
 | model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
 
