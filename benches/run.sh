@@ -4,7 +4,8 @@
 # The deck includes header.spice, cells.spice and top.spice, which are written
 # beside it. Under signoff the header and every cell come from SIGNOFF_HEADER and
 # SIGNOFF_NETLIST; elsewhere they are made here from the kit and cells/.
-# RUN_DIR overrides the folder, VDD and TEMP override the corner's values.
+# RUN_DIR overrides the folder, VDD and TEMP override the corner's values, and SEED=N draws
+# mismatch sample N from the kit's own mismatch models.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -28,9 +29,11 @@ if [ -n "${SIGNOFF_HEADER:-}" ]; then
   [ "$SIGNOFF_HEADER" -ef "$dir/header.spice" ] || cp "$SIGNOFF_HEADER" "$dir/header.spice"
 else
   kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
+  mismatch=0
+  [ -z "${SEED:-}" ] || mismatch=1
   {
     echo "* $corner"
-    echo ".param MC_MM_SWITCH=0"
+    echo ".param MC_MM_SWITCH=$mismatch"
     echo ".param MC_PR_SWITCH=0"
     echo ".param corner_factor=1"
     echo ".param process_mc_factor=1"
@@ -51,7 +54,7 @@ else
     echo ".include $kit/corners/$process/specialized_cells.spice"
     echo ".include $kit/rescap/$rescap.spice"
     echo ".include $kit/rescap/${rescap}__lin.spice"
-    echo ".option seed=1"
+    echo ".option seed=${SEED:-1}"
     echo ".temp $temp"
     echo ".param vdd=$vdd"
   } > "$dir/header.spice"
