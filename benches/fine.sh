@@ -34,8 +34,8 @@ awk -v low="$i1_low" -v high="$i1_high" -v freq="$freq" -v coil="$coil" '
     return total
   }
   BEGIN {
-    tank = 1 / ((2 * 3.14159265358979 * freq) ^ 2 * coil)
-    scale = freq / (2 * tank) * 1e-3
+    tank_ff = 1e15 / ((2 * 3.14159265358979 * freq) ^ 2 * coil)
+    scale = freq / (2 * tank_ff) * 1e-3
   }
   $1 == "group" || $1 == "code" || $1 == "swing" { kind = $1; i1 = $2; key = $3; next }
   $1 == "cs_ff" || $1 == "tank_ff" {

@@ -8,7 +8,8 @@ dco_fine steps at every code from small signal, scaled by forced-swing transient
 .csparam supply={vdd}
 .csparam tank_freq={freq}
 .csparam tank_amplitude={amplitude}
-.csparam settle_time={settle_cycles/freq}
+.csparam first_point={settle_cycles*points}
+.csparam last_point={(settle_cycles+cycles)*points-1}
 .csparam stop_time={(settle_cycles+cycles)/freq}
 .csparam run_step={1/(points*freq)}
 .csparam i1_low={i1low}
@@ -137,9 +138,11 @@ foreach i1 $&i1_low $&i1_high
     else
       tran $&run_step $&stop_time 0 $&run_step
       linearize v(ta) i(vta) i(vtb)
+
+      * meas rounds its limits to six digits, which moves a reading of a few cycles by up to
+      * hundreds of af, so whole cycles of the linearized grid are averaged instead
       let quadrature = (i(vtb)-i(vta))/2*cos(omega*time)
-      meas tran charge integ quadrature from=$&settle_time to=$&stop_time
-      let tank_ff = 2*charge/(stop_time-settle_time)/(tank_amplitude*omega)*1e15
+      let tank_ff = 2*mean(quadrature[first_point,last_point])/(tank_amplitude*omega)*1e15
       echo "swing $i1 $code"
       print tank_ff
     end
