@@ -58,7 +58,7 @@ awk -v low="$i1_low" -v high="$i1_high" -v freq="$freq" -v coil="$coil" '
 
       # superposition against whole codes
       n = split(checks[i1], list, " ")
-      if (n < 1) fail("I1 code " i1 ": no whole code read in small signal")
+      if (n != 5) fail("I1 code " i1 ": " n " of 5 whole codes read in small signal")
       for (k = 1; k <= n; k++) {
         gap = direct[i1, list[k]] - cs[list[k]]
         if (gap < 0) gap = -gap
@@ -67,7 +67,7 @@ awk -v low="$i1_low" -v high="$i1_high" -v freq="$freq" -v coil="$coil" '
 
       # least squares tank = a + b/cs
       n = split(swings[i1], list, " ")
-      if (n < 2) fail("I1 code " i1 ": " n " transient codes, the fit needs two")
+      if (n != 3) fail("I1 code " i1 ": " n " of 3 transient codes")
       sx = sy = sxx = sxy = 0
       for (k = 1; k <= n; k++) {
         x = 1 / cs[list[k]]; y = swing[i1, list[k]]
@@ -92,7 +92,10 @@ awk -v low="$i1_low" -v high="$i1_high" -v freq="$freq" -v coil="$coil" '
       printf "range_mhz_i1_%d = %.4f\n", i1, span * 1e-3
       printf "cs_step_af_i1_%d = %.2f\n", i1, (cs[0] - cs[255]) / 255 * 1e3
       printf "fit_residual_af_i1_%d = %.2f\n", i1, residual * 1e3
+      cell = (cs[0] - cs[255]) / 255
     }
+    if (widest_gap > 0.01 * cell)
+      fail("whole codes differ from the sum of the groups by " widest_gap * 1e3 " af, over 1% of a cell")
     printf "superposition_gap_af = %.3f\n", widest_gap * 1e3
     printf "min_step_khz = %.3f\n", worst
     printf "min_step_code = %d\n", worst_code
