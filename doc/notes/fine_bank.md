@@ -138,3 +138,71 @@ candidate, so the ranges of M-8 compare like with like but are not settled figur
 with the LSB's fixed parts in series between pa and pb (their middle node to ground through
 5 kΩ) made the model bench's fit fail at tt ("no fine-bank curvature gives a range of 5.73 MHz
 with this Kdco"), with its code-512 states 2.8 MHz apart at I1 code 8; it is not kept.
+
+## Fine bench
+
+The `fine` bench (`benches/fine.sh` with the deck `benches/fine_tb.sp`) gives the row
+fine_monotonic: the smallest fine step over every code of one mismatch sample, at both ends of
+the I1 range (DAC codes 1 and 62), with I1 from i1dac and iref. signoff runs it once a sample on
+20 fixed seeds at tt and gives each run its sample in the header. Outside signoff,
+`SEED=N bash benches/fine.sh tt` draws sample N from the kit's mismatch models, and a run
+without SEED has no mismatch. Each sample is one ngspice process, so every reading sees the
+same draw.
+
+The steps come from small signal, and the transient only scales them:
+
+1. A unit AC current between the sources (sa and sb) at 3.84 GHz, at the operating point with
+   the tank nodes at 1.0 V, gives Cs = Im(1/Z)/ω at code 0 and with each of the 19 group
+   inputs set alone. Cs at any code is code 0's value plus the change of every group that the
+   code takes out. This holds because the code moves no bias at the sources. The bench also
+   reads codes 15, 16, 127, 128 and 255 whole, and fails when one of them differs from the sum
+   by more than 1% of a cell.
+2. Codes 0, 128 and 255 each run a transient from their own operating point with the tank
+   nodes forced at 0.8 V differential, 5 cycles of settling and 3 measured at 40 points a cycle.
+   The tank capacitance is fitted as a + b/Cs by least squares, and each step is converted to
+   frequency as Δf = f·ΔC/(2·C_tank) with C_tank = 1/((2π·3.84 GHz)²·1.5 nH) = 1.145 pF.
+
+The sign of every step is therefore the sign of the small-signal Cs step, and the fit sets only
+its size. At I1 code 1 the two halves of the bank differ in slope by about 5% (fit residual
+about 25 aF on a span of 3.2 fF), so a step's size carries that much error.
+
+The transients average whole cycles of the linearized grid instead of using meas, because
+meas rounds its limits to six digits. They start every code from its own operating point and
+never switch the code inside a run. A code switched inside a run (codes 0, 128 and 255 read
+8 to 16 cycles after their neighbour, I1 code 1, nominal) read 39, 38 and about 48 aF below the
+same codes started from their operating points, while the step 127 to 128 was −12.5 aF both ways
+and no node voltage of the two runs at code 128 differed by more than 54 µV at their last point.
+This points at the time grid after the switching breakpoints, where the simulator's points
+no longer fall on the linearized grid, rather than at the circuit, and it may be part of the
+history seen in the fine table bench.
+
+Printed figures:
+
+| figure | meaning |
+|---|---|
+| `min_step_khz` | smallest step over codes 0 to 255 and both I1 codes (the row's figure) |
+| `min_step_code`, `min_step_i1` | code that the smallest step reaches, and its I1 code |
+| `max_step_khz` | largest step |
+| `mean_step_khz_i1_1`, `mean_step_khz_i1_62` | mean step at each I1 code |
+| `range_mhz_i1_1`, `range_mhz_i1_62` | fine range from code 0 to 255 |
+| `cs_step_af_i1_1`, `cs_step_af_i1_62` | mean small-signal Cs step, one cell |
+| `fit_residual_af_i1_1`, `fit_residual_af_i1_62` | largest gap between the transient readings and a + b/Cs |
+| `superposition_gap_af` | largest gap between a whole code and the sum of its groups |
+| `wall_s`, `cpu_s` | time of the sample |
+
+Runs at tt (schematic, the bank of this release with its 15.5 µm fixed Cs):
+
+| run | min step | at code, I1 code | max step | mean step at I1 1, 62 | fit residual at I1 1, 62 | superposition gap | CPU |
+|---|---|---|---|---|---|---|---|
+| `fine.sh tt`, no mismatch | 15.43 kHz | 1, 1 | 93.96 kHz | 21.33, 68.24 kHz | 24.9, 20.4 aF | 0.000 aF | 143 s |
+| `SEED=1 fine.sh tt` | 15.99 kHz | 1, 1 | 100.39 kHz | 22.26, 70.92 kHz | 26.0, 17.6 aF | 0.041 aF | 146 s |
+| `SEED=2 fine.sh tt` | 13.36 kHz | 2, 1 | 84.85 kHz | 18.68, 60.38 kHz | 22.0, 28.6 aF | 1.461 aF | 143 s |
+
+Without mismatch every cell moves Cs by 1.025 fF at I1 code 1, and code by code the sum of the
+groups matched the whole code at all 256 codes within 0.0001 aF (a run of every code at I1 code 1).
+The smallest step falls at the bottom of the bank at the lower I1 code, where Cs is largest and
+the pair weakest.
+
+A sample costs about 145 CPU seconds on a shared machine: the small-signal part about 25 s and
+the six transients about 20 s each. The 20 samples are about 48 CPU minutes, so they fit the
+8-minute budget only with the 8 cores to themselves.
