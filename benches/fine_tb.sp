@@ -116,7 +116,7 @@ foreach i1 $&i1_low $&i1_high
     end
   end
 
-  * whole codes: small signal at the carries, then one transient from its own operating point a fit code
+  * whole codes: the carries in small signal, then the fit codes, each transient from its own operating point
   let entry = 0
   foreach code 15 16 127 128 255 0 128 255
     let entry = entry + 1

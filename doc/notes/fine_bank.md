@@ -194,15 +194,18 @@ Runs at tt (schematic, the bank of this release with its 15.5 µm fixed Cs):
 
 | run | min step | at code, I1 code | max step | mean step at I1 1, 62 | fit residual at I1 1, 62 | superposition gap | CPU |
 |---|---|---|---|---|---|---|---|
-| `fine.sh tt`, no mismatch | 15.43 kHz | 1, 1 | 93.96 kHz | 21.33, 68.24 kHz | 24.9, 20.4 aF | 0.000 aF | 143 s |
+| `fine.sh tt`, no mismatch | 15.43 kHz | 1, 1 | 93.96 kHz | 21.33, 68.24 kHz | 24.9, 20.4 aF | 0.000 aF | 143 and 154 s |
 | `SEED=1 fine.sh tt` | 15.99 kHz | 1, 1 | 100.39 kHz | 22.26, 70.92 kHz | 26.0, 17.6 aF | 0.041 aF | 146 s |
 | `SEED=2 fine.sh tt` | 13.36 kHz | 2, 1 | 84.85 kHz | 18.68, 60.38 kHz | 22.0, 28.6 aF | 1.461 aF | 143 s |
+| `signoff sim signoff/adpll.toml fine --corner tt --samples 2 -j 2` | 15.99 and 13.36 kHz | as above | as above | as above | as above | as above | 152 and 155 s |
 
-Without mismatch every cell moves Cs by 1.025 fF at I1 code 1, and code by code the sum of the
+signoff's samples 1 and 2 gave exactly the figures of `SEED=1` and `SEED=2`, and the row held
+on both. Without mismatch every cell moves Cs by 1.025 fF at I1 code 1, and code by code the sum of the
 groups matched the whole code at all 256 codes within 0.0001 aF (a run of every code at I1 code 1).
 The smallest step falls at the bottom of the bank at the lower I1 code, where Cs is largest and
 the pair weakest.
 
-A sample costs about 145 CPU seconds on a shared machine: the small-signal part about 25 s and
-the six transients about 20 s each. The 20 samples are about 48 CPU minutes, so they fit the
+A sample costs about 145 CPU seconds on a shared machine. By the profiling runs, the
+small-signal part takes about 25 s (50 AC analyses of about 0.45 s, each with its own operating
+point) and each of the six transients about 20 s. The 20 samples are about 48 CPU minutes, so they fit the
 8-minute budget only with the 8 cores to themselves.
