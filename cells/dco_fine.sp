@@ -10,7 +10,7 @@ xsinka sa i1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=
 xsinkb sb i1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ half of xdiode
 
 * fixed part of cs
-xcsfixed sa sb sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ trial size
+xcsfixed sa sb sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9 $ 0.73 pf, sets one cell's tank step near 27 khz at tt, i1 code 28 and code 128
 
 * binary groups
 xbinary0 sa sb g0 vdd vss dco_fine_cell
@@ -36,32 +36,70 @@ xgroup14 sa sb g17 vdd vss dco_fine_group16
 xgroup15 sa sb g18 vdd vss dco_fine_group16
 .ends dco_fine
 
-.subckt dco_fine_cell sa sb off vdd vss
-xplatea sa pa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ one tile, the kit's best-matched mim size
+.subckt dco_fine_plates sa sb pa pb vss
+xplatea sa pa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ one tile, the best-matched mim size in the kit
 xplateb sb pb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ matches xplatea
-xswitch pa gate pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the least junction and gate load a cell can carry
 xholda pa sa vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ 88 kohm, holds the plate at the source level
 xholdb pb sb vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ matches xholda
+.ends dco_fine_plates
+
+.subckt dco_fine_cell sa sb off vdd vss
+xplates sa sb pa pb vss dco_fine_plates
+xswitch pa gate pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least junction on the plates
 xdrivern gate off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xdriverp gate off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos
 .ends dco_fine_cell
 
 .subckt dco_fine_group2 sa sb off vdd vss
-x0 sa sb off vdd vss dco_fine_cell
-x1 sa sb off vdd vss dco_fine_cell
+x0 sa sb pa pb vss dco_fine_plates
+x1 sa sb pa pb vss dco_fine_plates
+xswitch pa gate pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 2 minimum fingers, unshared diffusion so each cell keeps the lone cell's junctions
+xdrivern gate off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ 2 cells' worth, so every switch gate sees the lone cell's drive
+xdriverp gate off vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ 2 cells' worth, twice the nmos
 .ends dco_fine_group2
 
 .subckt dco_fine_group4 sa sb off vdd vss
-x0 sa sb off vdd vss dco_fine_group2
-x1 sa sb off vdd vss dco_fine_group2
+x0 sa sb pa pb vss dco_fine_plates
+x1 sa sb pa pb vss dco_fine_plates
+x2 sa sb pa pb vss dco_fine_plates
+x3 sa sb pa pb vss dco_fine_plates
+xswitch pa gate pb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68 $ 4 minimum fingers, unshared diffusion so each cell keeps the lone cell's junctions
+xdrivern gate off vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ 4 cells' worth, so every switch gate sees the lone cell's drive
+xdriverp gate off vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 $ 4 cells' worth, twice the nmos
 .ends dco_fine_group4
 
 .subckt dco_fine_group8 sa sb off vdd vss
-x0 sa sb off vdd vss dco_fine_group4
-x1 sa sb off vdd vss dco_fine_group4
+x0 sa sb pa pb vss dco_fine_plates
+x1 sa sb pa pb vss dco_fine_plates
+x2 sa sb pa pb vss dco_fine_plates
+x3 sa sb pa pb vss dco_fine_plates
+x4 sa sb pa pb vss dco_fine_plates
+x5 sa sb pa pb vss dco_fine_plates
+x6 sa sb pa pb vss dco_fine_plates
+x7 sa sb pa pb vss dco_fine_plates
+xswitch pa gate pb vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36 $ 8 minimum fingers, unshared diffusion so each cell keeps the lone cell's junctions
+xdrivern gate off vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1 $ 8 cells' worth, so every switch gate sees the lone cell's drive
+xdriverp gate off vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=8 ad=0.9744 as=1.218 pd=9.04 ps=11.3 $ 8 cells' worth, twice the nmos
 .ends dco_fine_group8
 
 .subckt dco_fine_group16 sa sb off vdd vss
-x0 sa sb off vdd vss dco_fine_group8
-x1 sa sb off vdd vss dco_fine_group8
+x0 sa sb pa pb vss dco_fine_plates
+x1 sa sb pa pb vss dco_fine_plates
+x2 sa sb pa pb vss dco_fine_plates
+x3 sa sb pa pb vss dco_fine_plates
+x4 sa sb pa pb vss dco_fine_plates
+x5 sa sb pa pb vss dco_fine_plates
+x6 sa sb pa pb vss dco_fine_plates
+x7 sa sb pa pb vss dco_fine_plates
+x8 sa sb pa pb vss dco_fine_plates
+x9 sa sb pa pb vss dco_fine_plates
+x10 sa sb pa pb vss dco_fine_plates
+x11 sa sb pa pb vss dco_fine_plates
+x12 sa sb pa pb vss dco_fine_plates
+x13 sa sb pa pb vss dco_fine_plates
+x14 sa sb pa pb vss dco_fine_plates
+x15 sa sb pa pb vss dco_fine_plates
+xswitch pa gate pb vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=1.949 as=1.949 pd=22.72 ps=22.72 $ 16 minimum fingers, unshared diffusion so each cell keeps the lone cell's junctions
+xdrivern gate off vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78 $ 16 cells' worth, so every switch gate sees the lone cell's drive
+xdriverp gate off vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=16 ad=1.949 as=2.192 pd=18.08 ps=20.34 $ 16 cells' worth, twice the nmos
 .ends dco_fine_group16

@@ -88,14 +88,12 @@ loop bench at the calibrated codes missed lock at ss and N = 31 beside a fine-ba
 CI did not finish the loop runs within their time-out (design review K-1, K-2). The notes on the
 calibration review give their figures and the commit that holds them.
 
-The fine bank is the first one, with a varactor LSB. `benches/fine_window.sh` (`make
-fine-window`, outside CI) measures its boundaries and 20-code gains over the band-tracking
-window at each corner, and the fine-bank notes give the figures. A linear bank of MIM tiles with
-a bridged binary LSB stands as a candidate in `cells/candidate/dco_fine_bridge.sp`, which no
-sign-off bench uses; `benches/with_candidate.sh` runs any bench with it in place of the cell. Its
-boundaries still reverse over the window and its fine range grows too little with I1 for the
-trim (design review N-1 to N-9, M-1 to M-8). The model
-bench prints `i1_margin_codes`, the worst cold start's distance in I1 codes from either end of
+The fine bank is a thermometer array of 255 identical MIM cells in 19 groups, driven by the
+logic's decode of the 8-bit code (g0..g18). `benches/fine_table.sh` reads its tank-side
+capacitance code by code and `benches/fine_window.sh` (`make fine-window`, outside CI) its group
+boundaries and 20-code gains over the band-tracking window. The fine-bank notes give the figures.
+The DCO benches, the model bench and `top/dco.sp` still wire the 10-bit bank of the release
+before and must move to the new ports. The model bench prints `i1_margin_codes`, the worst cold start's distance in I1 codes from either end of
 codes 1 to 62.
 
 Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
