@@ -57,20 +57,20 @@ switch and puts the unit into the tank.
 
 ## Fine bank
 
-Cs is a fixed MIM (15 × 15 µm), 15 thermometer units and one varactor pair, all between the
-pair's sources sa and sb.
+Cs between the pair's sources sa and sb is a fixed MIM of 18.9 × 18.9 µm and a thermometer array
+of 255 identical cells, each one 1 × 1 µm MIM tile on each source with a minimum switch between
+the plates and an 88 kΩ hold from each plate to its source. The cells form binary groups of 1,
+2, 4 and 8 on g0 to g3 and fifteen groups of 16 on g4 to g18, and a high group input takes its
+cells out of Cs. The logic decodes the 8-bit code into the group inputs. The fine-bank notes give
+the cell, the group form, the sizing of the fixed part and the measured steps. The I1 sinks are
+mirrored from a diode-connected 400/0.5 µm NMOS on the i1 pin, half to each source.
 
-| code bits | element |
-|---|---|
-| f9..f6 | 15 units, each a 4.2 × 4.2 µm MIM per side with a 4/0.15 µm switch, decoded to thermometer inside the cell |
-| f5..f0 | R-2R ladder (25 kΩ units) on the inverted bits, feeding the gates of two cap_var_lvt varactors (w = 1, l = 0.18, vm = 25) whose wells sit on sa and sb |
-
-Unit k is switched out once the upper code reaches k. The ladder output runs from 0.99 V at
-lower code 0 down to 0.35 V at code 63, which is where the varactor turns for a source level
-near 0.33 V. Its span is about 0.8 of one unit at tt, so each upper-code transition leaves a
-gap of about 0.1 MHz and never a reversal. Measured over the band-tracking window the gaps are
-larger and move with the corner; the fine-bank notes give them and the work on a linear bank. The I1 sinks are mirrored from a diode-connected
-400/0.5 µm NMOS on the i1 pin, half to each source.
+The bank of the release before had 15 thermometer units of 4.2 × 4.2 µm MIM a side (4/0.15 µm
+switches) decoded inside the cell from f9..f6, and two cap_var_lvt varactors (w = 1, l = 0.18,
+vm = 25) whose wells sat on sa and sb, their gates fed from an R-2R ladder (25 kΩ units) on
+f5..f0 that ran from 0.99 V down to 0.35 V. The varactor's span was about 0.8 of a unit at tt,
+but over the band-tracking window its boundaries moved with the corner and reversed at ff, which
+is why the bank was replaced (fine-bank notes).
 
 ## Ports and interface
 
@@ -80,15 +80,15 @@ larger and move with the corner; the fine-bank notes give them and the work on a
 | ct | dco_core | coil centre tap |
 | vbp | dco_core | gate of 80 unit PMOS devices (640/0.5 µm), about 2.7 pF of gate load on iref |
 | c0..c8 | dco_coarse | one inverter gate each (0.42/0.84 µm for c0..c4, 1/2 µm for c5..c8) |
-| f0..f9 | dco_fine | one inverter gate each (2/4 µm for f0..f5, 0.42/0.84 µm for f6..f9) |
+| g0..g18 | dco_fine | one inverter gate of n fingers each (0.42/0.84 µm a finger), n the group's cell count |
 | i1 | dco_fine | diode input, 0.76 V at 2.5 mA, current flows in from the I1 DAC |
 
-The ladder output impedance is about 9 kΩ, so a change of the lower fine bits settles within
-a few nanoseconds. The upper fine bits and the coarse bits switch MIM units directly.
+The fine group inputs and the coarse bits switch MIM units directly.
 
 ## Results
 
-The figures below are schematic, with I1 = 2.5 mA from an ideal source and fine code 512. Each
+The figures below are schematic and were taken with the bank of the release before, with I1 =
+2.5 mA from an ideal source and fine code 512 of its 10-bit word. Each
 column of the first table is `benches/run.sh benches/dco_tb.sp CORNER coarse=CODE fine=512
 i1=2.5m`, and the band table is `benches/run.sh benches/dco_band_tb.sp CORNER fine=512 i1=2.5m`,
 which also finds the coarse codes nearest each output frequency. Frequency is taken over 30
@@ -129,9 +129,9 @@ fine step is R/1023. Start-up is the time from the kick to 90% of the final ampl
 the DCO supply alone. The I1 branch (2.5 mA into the diode) is drawn by the I1 DAC and is not
 included.
 
-`benches/dco_fine_codes_tb.sp` checks the fine decoder and ladder at DC. At tt, ss and ff every
-upper code switches exactly the expected units, and the ladder falls by 7.0 to 10.8 mV at every
-lower step.
+`benches/dco_fine_codes_tb.sp` checked the decoder and ladder of that bank at DC. At tt, ss and
+ff every upper code switched exactly the expected units, and the ladder fell by 7.0 to 10.8 mV at
+every lower step. The new bank has no decoder, and the bench still wires f0..f9.
 
 ### Largest I1 code
 
