@@ -10,7 +10,7 @@ xsinka sa i1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=
 xsinkb sb i1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ half of xdiode
 
 * fixed part of cs
-xcsfixed sa sb sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9 $ 0.73 pf, sets one cell's tank step near 27 khz at tt, i1 code 28 and code 128
+xcsfixed sa sb sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.61 pf, puts the trim at n = 32 near i1 code 28 at tt, where 18.9 um put it at 47 and ss at the dac top
 
 * binary groups
 xbinary0 sa sb g0 vdd vss dco_fine_cell
