@@ -740,8 +740,9 @@ in short runs outside the project's benches. The amended plan was then read by o
 who had no part in it (C-9 to C-13). The fixes of C-1, C-3, C-4, C-6, C-8, C-10 and C-11 were
 built and merged (commit 8f98d57 and the commits before it) and then reverted, because a loop
 bench run at the calibrated codes missed lock at ss and N = 31 and CI could not finish within
-its time (K-1, K-2 below). This release keeps the design of the one before. The work is kept
-in the repository's history, and the calibration review's notes give its figures.
+its time (K-1, K-2 below). Those that do not depend on the fine bank are back in this
+release, on the bank of identical cells (F-4), and the calibration review's notes give their
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -771,15 +772,14 @@ in the repository's history, and the calibration review's notes give its figures
      - serious
      - Law and overlap runs hold their first state for 40 ns, end on it again after 20 ns,
        and fail above 0.1 MHz of drift; the second band has a run of its own (K-3).
-     - Built in 8f98d57 and reverted; in its CI run every law and overlap run drifted by
-       0.099 MHz at most (law runs of the model and loop benches, schematic). Open, listed as
-       ``law_runs_settled``.
+     - Built again: every law and overlap run drifts by 0.076 MHz at most at tt, ss and ff
+       (model bench on commit c53a563, schematic). Closed.
    * - C-4
      - The bias wait (4 periods) is shorter than the DCO's settling after start-up at ss.
      - minor
      - With the faster plates, buffer bias and vbn branch of C-11 the tank is within
        0.052 MHz at 25 ns at ss, and the wait of 4 periods covers it; without them it needs 6.
-     - ``benches/settle.sh`` in 8f98d57 (schematic). Open with C-11.
+     - Built again; ``benches/settle.sh`` not yet run on the new bank. Open with C-11.
    * - C-5
      - The worst ff cold start takes three retrims on readings above the law's secant.
      - minor
@@ -791,9 +791,8 @@ in the repository's history, and the calibration review's notes give its figures
        buffer had no operating point.
      - minor
      - ``benches/dco_start_tb.sp`` drives vbn from iref, which gives the buffer its DC path.
-     - Built in 8f98d57 and reverted: 0.788, 0.822 and 0.779 V within 2.34, 2.61 and
-       2.33 ns at tt, ss and ff (CI run of f35d142, schematic). Open, listed with
-       ``i1_dac_range``.
+     - Built again; the model bench prints the amplitude and start time at code 63 at every
+       corner. Listed with ``i1_dac_range``.
    * - C-7
      - CI takes about 80 of its 120 minutes, and the planned benches are still to come.
      - minor
@@ -805,8 +804,8 @@ in the repository's history, and the calibration review's notes give its figures
      - serious
      - A TDC of 38 stages, whose 37 steps span a DCO period at 3.72 GHz and two steps at every
        corner, and lock_time and dead_calfail on the whole 512-start sweep.
-     - Built in 8f98d57 and reverted: 512 of 512 starts locked at every corner, worst 16.70,
-       18.93 and 19.18 µs (CI run of f35d142, model). Open, listed as ``amendment_review_a2``.
+     - Built again: 512 of 512 starts lock at every corner, worst 17.68, 19.04 and 19.72 µs
+       (model bench on commit c53a563, model). Closed.
    * - C-9
      - The loop's gain is the bank's slope averaged over about 20 codes, which a boundary step
        or the varactor's slope moves by tens of percent.
@@ -825,9 +824,8 @@ in the repository's history, and the calibration review's notes give its figures
      - serious
      - Coarse plates of bits 5 to 8 on 36, 18, 9 and 4.5 kΩ, the buffer's gate bias settling
        in about 5 ns, vbn from its own 8-unit diode outside the beta multiplier.
-     - Built in 8f98d57 and reverted: within 0.052 MHz of the settled frequency at 25 ns at
-       every corner and I1 code 8 to 62 (``benches/settle.sh``, schematic). Open, listed as
-       ``dco_settling``.
+     - Built again; within 0.052 MHz at 25 ns on the first bank (``benches/settle.sh``,
+       schematic), not yet run on the new bank. Open, listed as ``dco_settling``.
    * - C-12
      - The bank's boundaries were to be checked at tt without a trim.
      - serious
@@ -836,8 +834,8 @@ in the repository's history, and the calibration review's notes give its figures
    * - C-13
      - The ss starts at N = 32 end on I1 codes 41 to 54 of 62.
      - serious
-     - Part 2 of the calibration review: less fixed capacitance in Cs.
-     - Open, listed as ``i1_headroom``.
+     - The bank of identical cells with its fixed Cs sized on the law runs (F-8).
+     - The worst start is 14, 12 and 12 codes from either end (model bench on commit c53a563, model). Closed.
 
 Findings while building the calibration review's fixes
 ------------------------------------------------------
@@ -885,7 +883,8 @@ Findings while building the calibration review's fixes
        (worst 18.30 µs), because the fitted law takes in the missing units.
      - serious
      - A circuit fault that moves a model row on the settled DCO.
-     - Open, listed as ``fault_model_row``; this release's DCO still catches it.
+     - Replaced by ``tests/faults/tdc_start_pullup.patch`` (a start-stage pull-up at the
+       NMOS's width), which fails tdc_step: 41 ps at ss on the patched copy's TDC sweep. Closed.
 
 Review of the linear fine bank
 ------------------------------
@@ -1095,7 +1094,7 @@ from the cell measured before it was built into the bank.
        fine_monotonic cannot be met with it.
      - serious
      - A thermometer array of identical cells, one cell a code step.
-     - STATUS_F1
+     - ``cells/dco_fine.sp`` is 255 one-tile cells in 19 groups, with no varactor and no bridge. The fine bench over 20 mismatch samples at tt gives a smallest step of 9.25 kHz at I1 codes 1 and 62 (schematic). Met: fine_monotonic.
    * - F-2
      - A bridge divides the differential weight of its array but not the common-mode load, and
        a cell with a node driven from the rails loads the sources' common mode at 2ω0: an array
@@ -1103,13 +1102,13 @@ from the cell measured before it was built into the bank.
      - serious
      - Only differential capacitance between the sources switches: a tile on each source, a
        floating switch between the plates, the plates held at the source level.
-     - STATUS_F2
+     - Built as the fix says; one hold a side a group. Every step of the forced-swing table at tt and I1 code 28 is positive (13.7 to 20.4 aF, schematic, fine-bank notes).
    * - F-3
      - One w = 1, l = 0.18 varactor finger has σ(Cmax − Cmin) of about 55%, so about 2% of
        one-finger cells step backwards; a 1 × 1 µm MIM tile has σ 0.41%.
      - serious
      - MIM tiles only in the bank.
-     - STATUS_F3
+     - No varactor in the bank; fine bench, 20 samples (F-1).
    * - F-4
      - The revert of the calibration review's fixes also took out the fixes that do not depend
        on the bank, and the release again ended 5 of 512 ff cold starts in calfail while
@@ -1117,43 +1116,43 @@ from the cell measured before it was built into the bank.
      - serious
      - The 38-stage TDC, the settled DCO, the settled law runs with their drift check, the DCO
        at I1 code 63 and the 512-start sweep are back; the loop bench keeps its presets.
-     - STATUS_F4
+     - Built: 512 of 512 cold starts lock at every corner (worst 17.68, 19.04 and 19.72 µs), law runs drift 0.076 MHz at most (model bench at tt, ss and ff on commit c53a563 (schematic and model)). On the first bank the loop at ss and N = 31 failed again (E-3).
    * - F-5
      - The loop deck has 2,161 BSIM4 devices, 1,190 in the TDC, and a period costs about
        82 CPU s; the calibration pass cost 33 to 36 CPU minutes a run.
      - minor
      - The bank adds few devices (groups share their drivers where a run shows them equal);
        the pass stays outside CI until it fits its line.
-     - STATUS_F5
+     - One switch, one driver and one hold a side a group, 57 MOSFETs in the bank; a law run costs about 250 CPU s (E-1). The loop deck on the new bank was not profiled; each loop run prints its CPU time.
    * - F-6
      - A one-tile cell moves the tank about as much as several first-bank codes, so at the old
        G* the trim would run to the bottom of the DAC and 1,023 cells would span over 35 MHz.
      - serious
      - An 8-bit word, the fixed Cs sized up and G*, Kp and Ki scaled with the step.
-     - STATUS_F6
+     - 8-bit word, G* 2.8 kHz/ps at N = 32, Kp 57/8 and Ki 145/4096 of a code a step. The step from the admittance is 28.8 to 43.3 kHz over corners (model bench at tt, ss and ff on commit c53a563 (schematic and model)). Met: fine_step.
    * - F-7
      - The gain measurement's ±256 codes leave an 8-bit bank and saturate the TDC above
        1.29 G*.
      - serious
      - A step of about ±2.5 MHz (about ±91 codes), the held code that far inside the bank.
-     - STATUS_F7
+     - Steps of +92 and −90 codes about a centre κ·91² codes below the held code, and +65/−63 scaled by 91/64 where a band move straddles the window. Logic bench at 0.7 G* and 1.4 G* passes at tt; on the ss parameter set the 0.7 G* case ends at I1 code 62 in calfail, as on the 10-bit word (outside CI, logic notes).
    * - F-8
      - Scaled naively, the trim would land on I1 codes 0.7 to 20.7, below the 8-code margin.
      - serious
      - The cell and fixed Cs sized so that G* falls on about today's codes.
-     - STATUS_F8
+     - Fixed Cs of 17.5 µm. The trim lands on I1 codes 18 and 24 at tt, 28 and 46 at ss, 15 and 20 at ff, and the worst cold start is 14, 12 and 12 codes from either end (model bench at tt, ss and ff on commit c53a563 (schematic and model)). 18.9 µm, sized on the forced table, put ss at the DAC's top (E-2).
    * - F-9
      - Identical cells are equal in Cs, not in frequency; over the central 60% the local gain
        runs −22% to +34% of mid-code.
      - serious
      - Kp and Ki scheduled on the code by (1 − κu)², Kp with 3 fractional bits or more.
-     - STATUS_F9
+     - Kp and Ki scheduled by (1 − κu)² in the logic, the curvature register in 2^-14 a code. Bandwidth at both ends of the tracking window 0.89 to 1.12 MHz, peaking 0.77 dB at most (model bench at tt, ss and ff on commit c53a563 (schematic and model), smooth law). A code table for the same figures was built (commit 9d6a777) and is not in this release (C-12).
    * - F-10
      - One switch and driver a cell and a local decoder would add up to 1,800 devices to the
        loop deck.
      - serious
      - Groups of at most 16 cells, 19 group inputs, the decode in the logic.
-     - STATUS_F10
+     - 19 group inputs, the decode in the logic (``fine_groups``), each group's switch and driver one n-finger device.
    * - F-11
      - A tile's σ was taken from the kit's other model copy (2.8%/√area).
      - minor
@@ -1169,11 +1168,48 @@ from the cell measured before it was built into the bank.
        step grows with I1.
      - serious
      - The Cs at the lock code about 1.35 times the first bank's.
-     - STATUS_F13
+     - Fixed Cs 17.5 µm (F-8).
    * - F-14
      - One minimum inverter for a whole group made a cell in a group of 8 or 16 weigh 37 aF
        against 30 aF alone, and the carries 1.4 to 2.7 mean steps.
      - serious
      - A group is n cells' worth of driver, so every gate sees the same impedance; tables are
        read with each code after its neighbours.
-     - STATUS_F14
+     - A group's inverter is n cells' worth. In the forced table at tt the 16-cell carry at 127 to 128 is 1.24 mean steps and the lone cell of g0 weighs 0.8 to 0.95 of a cell in a group; open, listed as ``fine_bank_linearity``.
+
+Findings while building the bank of identical cells
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - E-1
+     - With a switch, a driver and a hold on every cell the bank made a law run cost 1,365 CPU
+       s and a loop deck point 215 ms, against 42 ms on the first bank; with a hold on every
+       plate alone a law run still passed 770 CPU s. Each of the kit's high-ohm poly
+       resistors is a nonlinear expression with four further elements, and the bank had 510.
+     - serious
+     - One hold a side a group, drawn for the group's parasitic to the substrate.
+     - Model bench law runs about 250 CPU s (commit c53a563). Closed.
+   * - E-2
+     - Sized on the forced-swing table for 27 kHz at tt and I1 code 28, a fixed Cs of 18.9 µm
+       put the trim at I1 codes 28 and 47 at tt and 44 and 62 at ss, where 136 of 512 cold
+       starts ended unlocked; the oscillator's step at the lock code is smaller than the
+       forced table reads (as M-8). At ff the fit found no curvature for a range shorter than
+       the mid slope times 255.
+     - serious
+     - The fixed Cs sized on the model bench's law runs: 17.5 µm.
+     - Model bench at every corner (F-8). Closed.
+   * - E-3
+     - The restored calibration fixes on the first bank failed the loop bench at ss and
+       N = 31 from the presets (band 360, I1 code 28, lock code 450): drift −0.127 step a
+       period, not locked (commit 1839d62, schematic).
+     - serious
+     - The restored fixes land with the bank of identical cells only.
+     - Loop bench at ss and N = 31 on the new bank (README).

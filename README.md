@@ -4,7 +4,8 @@ fantail-adpll is an integer-N all-digital PLL for SKY130 at 1.8 V (±5%, −40 t
 multiplies a 120 MHz reference by N = 31 or 32 to give the 3.72 or 3.84 GHz sampling clock of
 an ADC. Its LC DCO is tuned coarsely by a switched MIM bank in the tank and finely by a bank
 placed at the sources of a degenerated fraction of the cross-coupled pair, where its
-capacitance reaches the tank shrunk by gm²/(2ω0C)². A 32-stage vernier TDC compares the
+capacitance reaches the tank shrunk by gm²/(2ω0C)². The fine bank is a thermometer array of 255
+identical MIM cells in 19 groups, decoded by the logic from an 8-bit code. A 38-stage vernier TDC compares the
 reference with the retimed divider edge, and a proportional-integral filter in SystemVerilog
 closes the loop at the reference rate. A gated ripple counter on the first divider cell
 proves lock and frequency on silicon.
@@ -16,7 +17,7 @@ proves lock and frequency on silicon.
       ┌─ tdc stop ◀─ retime ◀─ div_tspc ×4 ◀─┐              │ tdc decode, PI filter,   │
       │               ▲                      │              │ align, lock, registers   │
       ▼               │ first-cell output    │              │                          │
-    tdc ── q[31:0] ───────────────────────────────────────▶ │                          │
+    tdc ── q[37:0] ───────────────────────────────────────▶ │                          │
                       │                      │              └┬──────┬─────┬─────┬──────┘
                 div_cml (2/3, CML) ◀─────────┤        coarse │ fine │ i1  │ p,  │ cnt_en
                       │                      │               ▼      ▼     ▼ ext ▼
@@ -31,76 +32,51 @@ proves lock and frequency on silicon.
 
 ## Results
 
-Figures of this release. Schematic figures come from ngspice on the hand-written cells with
-estimated wire loads, and model figures come from the C++ loop model fitted at the corner to
-block runs made in the same bench. Nothing is drawn yet, so no figure is extracted. The model
-and loop benches' figures are those of the CI run of this release (`.ci/run` on a clean clone
-of commit 9cc6f71), which gave the same figures as the CI run of f913cf0. The
-datasheet and the design notes give every corner.
+Figures of this release, each from the run named. Schematic figures come from ngspice on the
+hand-written cells with estimated wire loads, and model figures from the C++ loop model fitted
+at the corner to block runs made in the same bench. Nothing is drawn yet, so no figure is
+extracted. The model bench figures come from `benches/model.sh` at each corner on commit
+c53a563 (the cells and benches of this release), the loop figures from `benches/loop.sh` at
+each corner and N on commit LOOP_COMMIT, and the fine bench's from `signoff sim
+signoff/adpll.toml fine --corner tt --samples 20` on the same commit. The datasheet and the
+design notes give every corner.
 
 | figure | tt | ss | ff | limit | run | kind |
 |---|---|---|---|---|---|---|
-| band overlap at 3.72 and 3.84 GHz (% of R) | 82.1, 81.6 | 85.4, 85.7 | 80.5, 78.3 | ≥ 30 | model bench | schematic |
-| transistor loop locked, both N | 1, 1 | 1, 1 | 1, 1 | 1 | loop bench | schematic |
-| model agreement, worst of N (%) | 9.4 | 7.7 | 10.6 | ≤ 20 | loop bench | both |
-| average fine step from the bank's admittance (kHz) | 10.0 | 12.6 | 8.5 | ≤ 50 | model bench | schematic |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 | ≥ 30 | model bench | schematic |
+| transistor loop locked, N = 31 and 32 | LOCK_TT | LOCK_SS | LOCK_FF | 1 | loop bench | schematic |
+| model agreement, worst of N (%) | AGREE_TT | AGREE_SS | AGREE_FF | ≤ 20 | loop bench | both |
+| average fine step from the bank's admittance, 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 | ≤ 50 | model bench | schematic |
+| smallest fine step over 20 mismatch samples, I1 codes 1 and 62 (kHz) | 9.25 | | | > 0 | fine bench | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | model bench | schematic |
-| widest gap between dithered TDC thresholds (steps) | 0.169 | 0.143 | 0.189 | < 0.25 | `benches/tdc_dither_tb.sp` | schematic |
-| bandwidth after trim, worst of N and the tracking window (MHz) | 0.90 to 1.08 | 0.95 to 1.09 | 0.88 to 1.13 | 0.75 to 1.25 | model bench | model |
-| peaking after trim (dB) | 0.77 | 0.74 | 0.78 | ≤ 1 | model bench | model |
-| worst cold start to lock (µs) | 14.03 | 15.26 | 19.26 | ≤ 20 | model bench | model |
-| dead oscillator ends in calfail | 1 | 1 | 1 | 1 | model bench | model |
-| I1 margin of the worst cold start, from codes 1 and 62 (codes) | 14 | 8 | 18 | ≥ 8 (plan) | model bench, CI run of 99493fa | model |
+| bandwidth after trim, worst of N and the tracking window's ends (MHz) | 0.98 to 0.99 | 0.98 to 1.08 | 0.89 to 1.12 | 0.75 to 1.25 | model bench | model |
+| peaking after trim (dB) | 0.72 | 0.72 | 0.77 | ≤ 1 | model bench | model |
+| worst of 512 cold starts to lock, all locked (µs) | 17.68 | 19.04 | 19.72 | ≤ 20 | model bench | model |
+| dead oscillator ends in calfail, 512 starts | 1 | 1 | 1 | 1 | model bench | model |
+| trimmed I1 code at N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 | 1 to 62 | model bench | model |
+| I1 margin of the worst cold start (codes) | 14 | 12 | 12 | ≥ 8 (plan) | model bench | model |
+| largest drift between repeated states of a law run (MHz) | 0.015 | 0.076 | 0.066 | ≤ 0.1 (plan) | model bench | schematic |
 | lol after the reference stops (periods) | 51 | | | ≤ 64 | logic bench | model |
 | logic bench cases failed | 0 of 15 | | | 0 | logic bench | model |
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
 
-The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) start in lock
-and take a phase step of ten TDC steps. In the CI run of this release the loop locked at tt,
-ss and ff for both N, with a drift before the step of 0.005 to 0.054 TDC steps a period, model
-agreement of 6.8 to 10.6% (limit 20%), count_error 0 and a supply power of 24.1 to 26.2 mW
-(logic excluded), the same figures as the release before, whose changes to the calibration do
-not reach a run that starts in lock. An earlier release missed lock at tt and N = 32 because
-the tank climbed 0.1 to 0.17 MHz a period for about 100 ns after start-up; the coarse plates'
-bias and the vbp branch of the reference were the causes (design review T-1 to T-4). The loop
-notes and the datasheet give every figure.
+The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) start in lock at
+the presets of `benches/loop_presets.txt` (I1 code 28, the band holding the output there) and
+take a phase step of ten TDC steps. LOOP_SENTENCE
 
 Sign-off applies each planted fault to a copy of the project and reruns the row that must
 catch it.
 
 | fault | row that must fail | state |
 |---|---|---|
-| `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted; the patched copy fails 7 of the 15 cases |
-| `tests/faults/i1dac_msb_half.patch`: bit 5 of the I1 DAC drawn as a copy of bit 4 | `lock_time` | planted; in a model bench run of the patched copy at ss four cold starts at N = 32 ended at I1 code 63 in calfail |
-
-The reworked I1 DAC (segmented, 1:8 mirror, 120-unit top source, merged in 94aa17c) is not in
-this release. In the CI run of its merge (commit 9ea4d83) the model bench locked every cold start
-at every corner (model), but the loop bench at ss and N = 31 drifted 0.129 TDC step a period
-before the step and missed lock and model agreement (schematic, design review S-3), so the
-merge was reverted. A later branch, not kept in the repository, added to it the ac-coupled
-first divider cell (S-1), law runs measured after the bias settles (S-2) and a later turn of the
-align creep (A-2); its loop bench has not been run.
-
-The fixes of the calibration review's first part (a 38-stage TDC, a DCO that settles by the
-loop's first reading, law runs on a settled tank, lock time on 512 cold starts, and a loop bench
-that starts at the codes the calibration trims to) were built and run, and then reverted: the
-loop bench at the calibrated codes missed lock at ss and N = 31 beside a fine-bank boundary, and
-CI did not finish the loop runs within their time-out (design review K-1, K-2). The notes on the
-calibration review give their figures and the commit that holds them.
-
-The fine bank is the first one, with a varactor LSB. `benches/fine_window.sh` (`make
-fine-window`, outside CI) measures its boundaries and 20-code gains over the band-tracking
-window at each corner, and the fine-bank notes give the figures. A linear bank of MIM tiles with
-a bridged binary LSB stands as a candidate in `cells/candidate/dco_fine_bridge.sp`, which no
-sign-off bench uses; `benches/with_candidate.sh` runs any bench with it in place of the cell. Its
-boundaries still reverse over the window and its fine range grows too little with I1 for the
-trim (design review N-1 to N-9, M-1 to M-8). The model
-bench prints `i1_margin_codes`, the worst cold start's distance in I1 codes from either end of
-codes 1 to 62.
+| `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted |
+| `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
 
 Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
-four faults are not built. Each miss and each missing part is listed in `signoff/pending`, and
-CI prints that list.
+four faults are not built, and the loop still runs its presets rather than the codes that the
+calibration trims to. Each miss and each missing part is listed in `signoff/pending`, and CI
+prints that list. The history of the first bank, the reverted branches and the attempts at a
+linear bank is in the calibration and fine-bank notes.
 
 ## Set-up
 

@@ -4,7 +4,8 @@ fantail-adpll is an integer-N all-digital PLL for SKY130 that makes the 3.72 or 
 sampling clock of an ADC from a 120 MHz reference (N = 31 or 32). It runs from 1.8 V ±5% over
 −40 to 125 °C. The LC DCO is tuned coarsely by a 9-bit switched MIM bank and finely by a bank
 at the sources of a degenerated cross-coupled pair, whose capacitance reaches the tank shrunk
-by gm²/(2ω0C)². A 38-stage vernier TDC measures the phase of the retimed divider edge against
+by gm²/(2ω0C)². The fine bank is 255 identical MIM cells in 19 groups on an 8-bit code. A
+38-stage vernier TDC measures the phase of the retimed divider edge against
 the reference, and a proportional-integral filter closes the loop at the reference rate.
 
 Every figure below names the run that made it and says whether it is a schematic figure from
@@ -36,12 +37,12 @@ the register codes. A binary search of the upper six coarse bits counts first-ce
 while the TDC reads saturated the feedback slips by one DCO cycle every third period with a
 small fine creep. Refine reads the TDC slope over 2 and then 8 periods and moves the coarse code
 to the nearest band. Acquisition runs the filter at four and then two times its gains for 96
-periods each. With the integrator's code inside 384 to 639, the gain is then read by stepping the fine code
-±256 every 8 periods with the filter held and fitting a least-squares slope over 128 dithered
+periods each. With the integrator's code far enough inside the bank, the gain is then read by
+stepping the fine code +92 and −90 codes (about ±2.5 MHz) every 8 periods with the filter held and fitting a least-squares slope over 128 dithered
 readings. The reading is referred to mid-code through the bank's curvature (a page 1
 register), and while it is more than 5% from its target the I1 code is retrimmed by (G*/G)^(1/k) and the sequence from align
 runs again, at most three times. Lock is flagged after 64 consecutive periods with |e| ≤ 2. In
-lock, band tracking moves the coarse code by one when the integrator's code leaves 384 to 639,
+lock, band tracking moves the coarse code by one when the integrator's code leaves 51 to 204,
 and offsets the integrator by the band step measured at calibration.
 
 Loss of lock is flagged when the reference stops (a watchdog on feedback edges) or after eight
@@ -59,45 +60,47 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the model bench in the CI run of commit f35d142, whose circuits, logic and model are
-those of this release. The oscillator and TDC figures come from schematic runs at the corner,
-and the loop figures from the C++ model fitted to them.
+Figures of the model bench (`benches/model.sh` at each corner on commit c53a563, whose
+circuits, logic and model are those of this release). The oscillator and TDC figures come from
+schematic runs at the corner, and the loop figures from the C++ model fitted to them.
 
 | figure | tt | ss | ff | limit | kind |
 |---|---|---|---|---|---|
-| trim exponent k (R ∝ I1^k) | 0.81 | 0.61 | 1.11 | | schematic |
-| trimmed I1 code, N = 31 and 32 | 17, 28 | 19, 42 | 16, 20 | 1 to 62 | model |
-| band overlap at 3.72 and 3.84 GHz (% of R) | 79.2, 80.8 | 82.9, 83.2 | 81.6, 79.1 | ≥ 30 | schematic |
-| average fine step (kHz) | 10.1, 10.7 | 12.5, 13.2 | FFSTEP | ≤ 50 | schematic |
+| trim exponent k (R ∝ I1^k) | 0.70 | 0.60 | 0.98 | | schematic |
+| trimmed I1 code, N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 | 1 to 62 | model |
+| I1 margin of the worst cold start (codes) | 14 | 12 | 12 | | model |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 | ≥ 30 | schematic |
+| average fine step at 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 | ≤ 50 | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | schematic |
-| bandwidth after trim (MHz) | 0.88 to 1.13 | 0.90 to 1.06 | 0.87 to 1.08 | 0.75 to 1.25 | model |
-| peaking after trim (dB) | 0.79 | 0.77 | 0.79 | ≤ 1 | model |
-| worst of 512 cold starts to lock (µs) | 16.70 | 18.93 | 19.18 | ≤ 20 | model |
+| bandwidth after trim (MHz) | 0.98 to 0.99 | 0.98 to 1.08 | 0.89 to 1.12 | 0.75 to 1.25 | model |
+| peaking after trim (dB) | 0.72 | 0.72 | 0.77 | ≤ 1 | model |
+| worst of 512 cold starts to lock (µs) | 17.68 | 19.04 | 19.72 | ≤ 20 | model |
 | retrims of the worst start | 3 | 3 | 3 | | model |
 | dead oscillator ends in calfail, 512 starts | yes | yes | yes | yes | model |
-| DCO at I1 code 63, amplitude (V) and start (ns) | 0.788, 2.34 | 0.822, 2.61 | 0.779, 2.33 | ≥ 0.6, ≤ 10 | schematic |
-| largest drift of a law or overlap run (MHz) | 0.024 | 0.065 | 0.069 | ≤ 0.1 | schematic |
+| largest drift of a law or overlap run (MHz) | 0.018 | 0.076 | 0.071 | ≤ 0.1 | schematic |
 
 The bandwidth and peaking are taken at both N and at both ends of the band-tracking window
-(fine 384 and 639). The cold starts are 512 a corner: every 32nd coarse code, four divider
-releases, four target positions across a coarse step and both N, and a start that does not lock
-counts as the whole run. The logic bench at tt gives lol 51 reference periods after the
-reference stops, and its 15 cases pass. The part at 0.7 G* before trim ends at I1 code 59 on the
-tt fit of this release, beyond the codes that the model's law was fitted at.
+(fine 51 and 204) with the logic's gain schedule. The cold starts are 512 a corner: every 32nd
+coarse code, four divider releases, four target positions across a coarse step and both N, and
+a start that does not lock counts as the whole run. The logic bench at tt gives lol 51
+reference periods after the reference stops, and its 15 cases pass.
+
+The fine bench (`signoff sim signoff/adpll.toml fine --corner tt --samples 20`, schematic) gives
+a smallest fine step of 9.25 kHz over every code at I1 codes 1 and 62 on 20 mismatch samples.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
-logic in Icarus through d_cosim) start in lock at the band and I1 code that the model's
-calibration ends on at that corner and N, and are compared with the model on a phase step of
-ten TDC steps after four periods. LOOPDATASHEET The design notes on closing the loop give every
-figure. The runs are noiseless, so their phase error is no measure of random jitter.
+logic in Icarus through d_cosim) start in lock at I1 code 28 and the band holding the output
+there, and are compared with the model on a phase step of ten TDC steps after four periods.
+The runs are noiseless, so their phase error is no measure of random jitter.
 
 LOOPTABLE
 
 ## Blocks
 
 Schematic figures of each block on its own bench, with the run that made them. Each bench is
-run with `benches/run.sh BENCH CORNER`. The DCO rows from `dco_tb.sp` were made before the
-coarse plates and vbp were changed to settle after start-up (DCO notes) and were not run again.
+run with `benches/run.sh BENCH CORNER` unless another run is named. The DCO rows from
+`dco_tb.sp` were made on the first fine bank, before the coarse plates and vbp were changed to
+settle after start-up (DCO notes), and were not run again.
 The iref and buf_cml rows were made before vbn took its own branch and the buffer's gate bias
 was lowered for the DCO's settling (DCO notes), and were not run again. The TDC rows are of the
 32-stage line except the dither gap at ff, which is of the 38-stage line of this release.
@@ -105,9 +108,8 @@ was lowered for the DCO's settling (DCO notes), and were not run again. The TDC 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | DCO | coarse band (GHz) | 3.38 to 4.25 | 3.17 to 4.04 | 3.63 to 4.47 | `dco_band_tb.sp` |
-| DCO | fine range R at 3.84 GHz, I1 = 2.5 mA (MHz) | 9.51 | 9.63 | 9.32 | `dco_tb.sp` |
-| DCO | Kdco at mid code, 3.84 GHz (kHz a code) | 9.14 | 9.53 | 8.81 | `dco_tb.sp` |
-| DCO | fine boundary steps in the tracking window, 448 to 576 (local mean steps; negative is a reversal), I1 code 28, 42 and 20 | 9.5 to 14.0 | 26.9 to 29.0 | −13.3 to −4.5 | `fine_window.sh` |
+| DCO | fine range R at I1 code 28, the 3.84 GHz band (MHz) | 7.15 | 7.80 | 6.48 | model bench law runs, commit c53a563 |
+| DCO | Kdco between codes 64 and 192 at I1 code 28 (kHz a code) | 27.6 | 31.5 | 27.1 | model bench law runs, commit c53a563 |
 | DCO | coarse step at 3.84 GHz (MHz) | 1.73 | 2.15 | 1.34 | `dco_tb.sp` |
 | DCO | amplitude at 3.84 GHz, differential peak (V) | 0.81 | 0.77 | 0.84 | `dco_tb.sp` |
 | DCO | Itop (mA) | 3.88 | 3.87 | 3.90 | `dco_tb.sp` |
@@ -134,15 +136,10 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
   1:1 mirror (design review P-3, P-8).
 - The worst model cold start takes three retrims at every corner, because a gain reading
   scatters by about 2% rms (design review C-5).
-- The fine bank steps by many mean steps at its upper-unit boundaries, and the bandwidth and
-  peaking come from the bank's smooth law, not from the bank as measured (design review C-2,
-  C-9, C-12).
-- The loop bench reads the calibration's codes from `benches/loop_codes.txt`, made by the same
-  calibration pass at every corner, because a pass in each of its six runs takes CI past its
-  time.
-- The loop gain follows the bank's local slope across the tracking window, so the bandwidth
-  moves between 0.88 and 1.13 MHz across it, because Kp and Ki are not scheduled on the code
-  (review G-2).
+- The bandwidth and peaking come from the bank's smooth law with the gain schedule, not from
+  the bank as measured at the corner (design review C-9, C-12).
+- The loop bench runs I1 code 28 from its presets, not the codes that the calibration trims to
+  (design review C-1).
 - The transistor runs of the loop are noiseless and ten periods long after a phase step; they
   check lock, the step response and the agreement with the model, not settling from a cold
   start, which only the model covers.

@@ -1,8 +1,8 @@
 # Calibration review, part 1
 
 The fixes of the calibration review's first part were built, merged and run in CI, and then
-reverted (commit be577ab). Those that do not depend on the fine bank are back in this release,
-on the bank of identical cells: the 38-stage TDC, the settled DCO, the settled law runs with
+reverted (commit be577ab). Those that do not depend on the fine bank are back in this release
+(commit e7cfe32), on the bank of identical cells: the 38-stage TDC, the settled DCO, the settled law runs with
 their drift check, the DCO at I1 code 63 and the 512-start sweep. The loop bench keeps its
 presets (I1 code 28) and runs the calibration pass only when given `--calibrate`. Figures below are from the CI run of commit f35d142 on a clean clone unless another run is
 named, and from the schematic or the model as marked.
@@ -64,4 +64,4 @@ bench at ss and N = 31 from the presets (band 360, I1 code 28) found lock code 4
 −0.127 step a period before the step, missed lock, and gave a gain error of 11.4% and model
 agreement of 16.2% (`bash benches/loop.sh ss 31` on commit 1839d62, schematic, 1647 CPU s). The
 K-2 case therefore belongs to the first bank's boundary at code 448 and not to the presets or
-the pass, and the restored fixes land only together with the bank of identical cells.
+the pass, and the restored fixes land only together with the bank of identical cells (design review E-3).

@@ -1,10 +1,72 @@
 # Fine bank linearity
 
-The fine bank of this release is the first one: 15 thermometer units of 4.2 µm MIM a side and a
-varactor LSB driven from an R-2R ladder, described in the DCO notes. It meets the fine-step row
-on average, but its upper-unit boundaries and the varactor's slope inside a segment move the
-loop gain with the lock code (design review C-2, C-9). A linear bank is not built yet. This note
-gives the present bank's figures over the band-tracking window and the attempts at a linear one.
+The fine bank of this release is a thermometer array of 255 identical cells on an 8-bit code.
+It replaces the first bank (15 MIM units over a varactor LSB on an R-2R ladder), whose
+upper-unit boundaries moved the loop gain with the lock code and reversed at every boundary of
+the tracking window at ff (design review C-2, C-9, M-5, F-1), and a bridged MIM candidate that
+did not become linear in five forms (M-1 to M-8). The later sections keep those banks' figures.
+
+## Bank of identical cells
+
+A cell is one 1 × 1 µm MIM tile on each source of the degenerated pair and a floating minimum
+NMOS switch between the two plates, so only differential capacitance between the sources
+switches (F-2). The cells sit in 19 groups: binary groups of 1, 2, 4 and 8 cells on g0 to g3 and
+fifteen groups of 16 on g4 to g18, decoded by the logic from the code. A group of n cells has n
+tile instances a side, one n-finger switch with unshared diffusion, one n-finger inverter and
+one plate hold a side drawn for n cells' parasitic to the substrate. The fixed Cs is one MIM of
+17.5 µm.
+
+### Figures
+
+Model bench (`benches/model.sh` at each corner on commit c53a563, law runs on the schematic,
+trim and loop figures from the model):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trimmed I1 code at N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 |
+| I1 margin of the worst of 512 cold starts (codes) | 14 | 12 | 12 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 |
+| overlap at 3.72 and 3.84 GHz (%) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 |
+| largest drift of a law run (MHz) | 0.015 | 0.076 | 0.066 |
+| bandwidth at the window's ends with the gain schedule (MHz) | 0.98 to 0.99 | 0.98 to 1.08 | 0.89 to 1.12 |
+| worst cold start (µs), retrims | 17.68, 3 | 19.04, 3 | 19.72, 3 |
+| CPU and wall time of the bench (s), beside two other benches | 1339, 1241 | 1291, 1203 | 1367, 1243 |
+
+`fine` bench (`signoff sim signoff/adpll.toml fine --corner tt --samples 20` on commit
+LOOP_COMMIT, schematic): the smallest step over every code at I1 codes 1 and 62 is 9.25 to
+14.05 kHz over the 20 samples, always at I1 code 1 and codes 8 to 32. Mean steps are 13.1 to
+20.1 kHz at I1 code 1 and 42.4 to 63.0 kHz at code 62.
+
+Forced-swing table (`benches/fine_table.sh tt` at I1 code 28, codes 13 to 17 and 125 to 129 in
+one run, each read after its neighbour, fixed Cs 18.9 µm, schematic):
+
+| step | 13→14 | 14→15 | 15→16 | 16→17 | 125→126 | 126→127 | 127→128 | 128→129 |
+|---|---|---|---|---|---|---|---|---|
+| tank capacitance (aF) | 17.5 | 13.7 | 17.6 | 13.8 | 17.0 | 16.2 | 20.4 | 16.3 |
+
+Every step is positive. The 16-cell carry at 127→128 is 1.24 mean steps, and the lone cell of
+g0 weighs 0.8 to 0.95 of a cell inside a group.
+
+A code table of the bank measured in the model bench at the trimmed I1 was built on commit
+9d6a777 (kept in the history, not in this release). Its one run, at tt on a first sizing
+(fixed Cs 15.5 µm, trim at I1 codes 4 and 9), gave 20-code gains of −4.6 to +5.8% against the
+smooth law and group boundaries of 0.81 to 1.29 local mean steps, with no reversal. The table
+cost 962 CPU s a corner, which the model bench's line cannot carry yet.
+
+### Design failures met
+
+- With its own switch, driver and holds on every cell, the bank made a law run cost 1,365 CPU s
+  and a point of the loop deck 215 ms (42 ms on the first bank). One switch and one driver a
+  group with a hold on every plate still ran over 770 CPU s a law run (stopped there), and one
+  hold a side a group brought it to about 250 s: each of the kit's high-ohm poly resistors is a
+  nonlinear expression with four further elements, and the bank had 510 of them (E-1).
+- Sized on the forced table for 27 kHz at tt and I1 code 28, an 18.9 µm fixed Cs put the trim at
+  I1 codes 28 and 47 at tt and 44 and 62 at ss, where 136 of 512 cold starts ended unlocked,
+  and at ff the fit found no curvature for a range shorter than its mid slope times 255 (E-2).
+  The step at the lock code in the oscillator is smaller than the forced table reads, as M-8
+  found for the candidate. The fixed Cs was then sized on the law runs.
+- One minimum inverter for a whole group weighed its cells unequally (F-14), so each group's
+  inverter is n cells' worth.
 
 ## Benches
 
@@ -17,7 +79,7 @@ gives the present bank's figures over the band-tracking window and the attempts 
 
 None of them runs in CI, and no row reads them yet.
 
-## Present bank over the tracking window
+## First bank over the tracking window
 
 Runs of `make fine-window` (schematic) at I1 codes near the N = 32 trim of the model bench, at
 3.84 GHz with 0.8 V of differential swing, give:
@@ -91,7 +153,7 @@ present bank (1.58 times, where the plan asks about 1.11), and a centre about 4.
 below the present bank's at code 512 (fine table bench, codes 0, 511, 512 and 1023, schematic).
 Its fixed Cs must therefore grow again before the coarse presets and the trim can take it.
 
-## The candidate in `cells/candidate` (this release)
+## The bridged candidate (removed)
 
 The branch of the candidate above was not kept, so the bank was built again from these notes,
 with two changes:
@@ -131,7 +193,7 @@ ground), where the present bank's Cs is differential alone, so the sources' comm
 twice the tank frequency is held down, which may change how the pair's effect grows with I1. Next for the bank: trace the history effect and the range's weak growth with I1 in the
 oscillator itself, size on codes read after their neighbours, then the corners and the loop.
 
-Both banks' law runs in this release read a DCO that is still settling, and the fit takes the
+Both banks' law runs of the release before read a DCO that is still settling, and the fit takes the
 drift as linear: at code 512 the repeated state reads 2.34 MHz (tt, I1 code 8) and 8.5 MHz (ss)
 below the first for the present bank in the CI run of c0c8dc0, and 2.9 and 9.3 MHz for the
 candidate, so the ranges of M-8 compare like with like but are not settled figures. A variant
@@ -190,7 +252,7 @@ Printed figures:
 | `superposition_gap_af` | largest gap between a whole code and the sum of its groups |
 | `wall_s`, `cpu_s` | time of the sample |
 
-Runs at tt (schematic, the bank of this release with its 15.5 µm fixed Cs):
+Runs at tt (schematic, a first sizing of this bank, 15.5 µm fixed Cs and a hold on every plate):
 
 | run | min step | at code, I1 code | max step | mean step at I1 1, 62 | fit residual at I1 1, 62 | superposition gap | CPU |
 |---|---|---|---|---|---|---|---|
