@@ -32,7 +32,8 @@ const std::set<std::string> numeric_keys{
     "tdc_offset_ps",     "tdc_rearm_ps",      "tdc_dither_step_ps",      "lock_periods",       "lock_bound",
     "write_delay_periods", "loop_kp",         "loop_ki",            "loop_latency_periods"};
 
-const std::set<std::string> text_keys{"writes_at_start", "writes_after_lock"};
+const std::set<std::string> text_keys{"writes_at_start", "writes_after_lock", "dco_fine_table"};
+const std::set<std::string> optional_keys{"dco_fine_table"};
 
 void print(const char* name, double value) {
     if (std::isnan(value))
@@ -55,6 +56,7 @@ LoopSettings settings_from(const Params& params) {
                     params.number("dco_kdco_hz"),       params.number("dco_fine_range_hz"),
                     params.number("dco_i1_exponent"),   params.number("dco_i1_shift_hz"),
                     params.number("dco_i1_shift_curve_hz"), params.number("dco_range_coarse_slope")};
+    if (params.has("dco_fine_table")) settings.dco.fine_table = parse_fine_table(params.text("dco_fine_table"));
     settings.code_delay = params.number("dco_code_delay_ps") * 1e-12;
     long dead = params.integer("dco_dead");
     if (dead != 0 && dead != 1) throw ParamError("dco_dead must be 0 or 1");
@@ -221,7 +223,7 @@ void report_step(const LoopRun& run, const LoopSettings& settings, const Params&
 
 int run_model(const std::string& path, const std::vector<std::string>& sets,
               const std::string& trace, const std::string& step_out, bool small_signal) {
-    Params params(numeric_keys, text_keys);
+    Params params(numeric_keys, text_keys, optional_keys);
     params.load(path);
     for (const std::string& assignment : sets) params.set(assignment, "--set");
     params.require_all();

@@ -14,7 +14,7 @@ namespace {
 
 const char* usage =
     "usage: dco_fit POINTS --coarse-ref C --i1-ref I [--fine-ref F] [--i1-offset O] [--params-out FILE]\n"
-    "       dco_fit law PARAMS --i1 I [--coarse C --fine F] [--target HZ]\n"
+    "       dco_fit law PARAMS --i1 I [--coarse C --fine F [--fine-to T]] [--target HZ]\n"
     "       dco_fit overlap POINTS --coarse C --target HZ\n";
 
 const std::set<std::string> law_keys{
@@ -39,10 +39,11 @@ int whole(const std::string& option, const std::string& text) {
     return static_cast<int>(value);
 }
 
-// frequency and local fine gain of a fitted law, and the band nearest a target frequency
+// frequency and local fine gain of a fitted law, its average gain from one fine code to another,
+// and the band nearest a target frequency
 int evaluate_law(const std::vector<std::string>& words) {
     std::string path;
-    double i1 = NAN, coarse = NAN, fine = NAN, target = NAN;
+    double i1 = NAN, coarse = NAN, fine = NAN, fine_to = NAN, target = NAN;
     for (std::size_t i = 0; i < words.size(); ++i) {
         if (words[i].rfind("--", 0) != 0) {
             if (!path.empty()) throw UsageError("more than one parameter file");
@@ -54,6 +55,7 @@ int evaluate_law(const std::vector<std::string>& words) {
         if (words[i] == "--i1") i1 = whole(words[i], words[i + 1]);
         else if (words[i] == "--coarse") coarse = whole(words[i], words[i + 1]);
         else if (words[i] == "--fine") fine = value;
+        else if (words[i] == "--fine-to") fine_to = whole(words[i], words[i + 1]);
         else if (words[i] == "--target") target = value;
         else throw UsageError("unknown option " + words[i]);
         ++i;
@@ -61,21 +63,31 @@ int evaluate_law(const std::vector<std::string>& words) {
     if (path.empty() || std::isnan(i1)) throw UsageError("law needs a parameter file and --i1");
     if (std::isnan(coarse) != std::isnan(fine)) throw UsageError("--coarse and --fine go together");
     if (std::isnan(coarse) && std::isnan(target)) throw UsageError("law needs --coarse and --fine, or --target");
+    if (!std::isnan(fine_to) && (std::isnan(fine) || fine != std::floor(fine) || fine_to == fine))
+        throw UsageError("--fine-to needs a whole --fine other than itself");
 
-    Params params(law_keys, {});
+    Params params(law_keys, {"dco_fine_table"}, {"dco_fine_table"});
     params.load(path);
     params.require_all();
-    DcoLaw law({params.number("dco_freq_hz"), params.number("dco_coarse_ref"), params.number("dco_fine_ref"),
-                params.number("dco_i1_ref"), params.number("dco_i1_offset"), params.number("dco_coarse_step_hz"),
-                params.number("dco_kdco_hz"), params.number("dco_fine_range_hz"), params.number("dco_i1_exponent"),
-                params.number("dco_i1_shift_hz"), params.number("dco_i1_shift_curve_hz"),
-                params.number("dco_range_coarse_slope")});
+    DcoSettings settings{params.number("dco_freq_hz"), params.number("dco_coarse_ref"), params.number("dco_fine_ref"),
+                         params.number("dco_i1_ref"), params.number("dco_i1_offset"), params.number("dco_coarse_step_hz"),
+                         params.number("dco_kdco_hz"), params.number("dco_fine_range_hz"), params.number("dco_i1_exponent"),
+                         params.number("dco_i1_shift_hz"), params.number("dco_i1_shift_curve_hz"),
+                         params.number("dco_range_coarse_slope")};
+    if (params.has("dco_fine_table")) settings.fine_table = parse_fine_table(params.text("dco_fine_table"));
+    DcoLaw law(settings);
     int current = static_cast<int>(i1);
     if (!std::isnan(coarse)) {
         if (coarse < 0 || coarse > coarse_top || fine < 0 || fine > fine_top)
             throw UsageError("code outside the banks");
         print("freq_hz", law.frequency(static_cast<int>(coarse), static_cast<int>(std::lround(fine)), current));
         print("fine_gain_hz", law.fine_gain(static_cast<int>(coarse), fine, current));
+        if (!std::isnan(fine_to)) {
+            if (fine_to < 0 || fine_to > fine_top) throw UsageError("code outside the banks");
+            int from = static_cast<int>(fine), to = static_cast<int>(fine_to);
+            print("average_gain_hz", (law.frequency(static_cast<int>(coarse), to, current) -
+                                      law.frequency(static_cast<int>(coarse), from, current)) / (to - from));
+        }
     }
     if (!std::isnan(target)) {
         int middle = static_cast<int>(params.number("dco_fine_ref"));

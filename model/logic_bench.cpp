@@ -725,7 +725,7 @@ int main(int argc, char** argv) {
         return 2;
     }
     try {
-        Params params(numeric_keys, text_keys);
+        Params params(numeric_keys, text_keys, optional_keys);
         params.load(path);
         for (const std::string& assignment : sets) params.set(assignment, "--set");
         params.require_all();

@@ -1,7 +1,10 @@
 #include "loop_parts.hpp"
 
+#include <cerrno>
 #include <cmath>
 #include <complex>
+#include <cstdlib>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -18,6 +21,32 @@ double magnitude_db(const std::vector<double>& impulse, double normalised_freque
 }
 
 }  // namespace
+
+std::vector<FineTablePoint> parse_fine_table(const std::string& text) {
+    std::vector<FineTablePoint> table;
+    std::istringstream words(text);
+    std::string word;
+    if (words >> word && word == "none" && !(words >> word)) return table;
+    words.clear();
+    words.seekg(0);
+    while (words >> word) {
+        auto colon = word.find(':');
+        if (colon == std::string::npos || colon == 0 || colon + 1 == word.size())
+            throw std::invalid_argument("fine table entry '" + word + "' is not code:share");
+        std::string code_text = word.substr(0, colon), share_text = word.substr(colon + 1);
+        char* end = nullptr;
+        errno = 0;
+        long code = std::strtol(code_text.c_str(), &end, 10);
+        if (*end != '\0' || errno != 0)
+            throw std::invalid_argument("fine table code '" + code_text + "' is not an integer");
+        double share = std::strtod(share_text.c_str(), &end);
+        if (*end != '\0' || errno != 0 || !std::isfinite(share))
+            throw std::invalid_argument("fine table share '" + share_text + "' is not a number");
+        table.push_back({static_cast<int>(code), share});
+    }
+    if (table.empty()) throw std::invalid_argument("fine table is empty");
+    return table;
+}
 
 DcoLaw::DcoLaw(const DcoSettings& settings) : settings_(settings) {
     if (!(settings.frequency > 0)) throw std::invalid_argument("DCO frequency must be positive");
@@ -52,6 +81,21 @@ DcoLaw::DcoLaw(const DcoSettings& settings) : settings_(settings) {
         throw std::invalid_argument("no fine-bank curvature gives a range of " +
                                     std::to_string(settings.fine_range) + " Hz with this Kdco");
     curvature_ = best;
+
+    // the table is normalised to its own span, so it must start at 0 and end at 1
+    const auto& table = settings.fine_table;
+    if (!table.empty()) {
+        if (table.size() < 2) throw std::invalid_argument("fine table needs two codes or more");
+        for (std::size_t i = 0; i < table.size(); ++i) {
+            if (table[i].code < 0 || table[i].code > fine_top)
+                throw std::invalid_argument("fine table code " + std::to_string(table[i].code) + " off the bank");
+            if (i > 0 && table[i].code <= table[i - 1].code)
+                throw std::invalid_argument("fine table codes must ascend");
+            if (!std::isfinite(table[i].share)) throw std::invalid_argument("fine table share not finite");
+        }
+        if (std::fabs(table.front().share) > 1e-6 || std::fabs(table.back().share - 1.0) > 1e-6)
+            throw std::invalid_argument("fine table shares must run from 0 at its first code to 1 at its last");
+    }
 }
 
 double DcoLaw::root(double from, double limit) const {
@@ -84,9 +128,20 @@ double DcoLaw::span(double curvature) const {
     return settings_.kdco * (high / (1.0 - curvature * high) - low / (1.0 - curvature * low));
 }
 
-double DcoLaw::fine_shift(double fine) const {
+double DcoLaw::smooth_shift(double fine) const {
     double u = fine - settings_.fine_ref;
     return settings_.kdco * u / (1.0 - curvature_ * u);
+}
+
+double DcoLaw::fine_shift(double fine) const {
+    const auto& table = settings_.fine_table;
+    if (table.empty() || fine < table.front().code || fine > table.back().code) return smooth_shift(fine);
+    std::size_t i = 1;
+    while (i + 1 < table.size() && table[i].code < fine) ++i;
+    const FineTablePoint &low = table[i - 1], &high = table[i];
+    double share = low.share + (high.share - low.share) * (fine - low.code) / (high.code - low.code);
+    double first = smooth_shift(table.front().code);
+    return first + share * (smooth_shift(table.back().code) - first);
 }
 
 // a bank of removable units gives f = f0 (1 - 2 step (c - cref) / f0)^-1/2, whose slope at
@@ -112,6 +167,13 @@ double DcoLaw::frequency(int coarse, int fine, int i1) const {
 }
 
 double DcoLaw::fine_gain(int coarse, double fine, int i1) const {
+    const auto& table = settings_.fine_table;
+    if (!table.empty() && fine >= table.front().code && fine <= table.back().code) {
+        std::size_t i = 1;
+        while (i + 1 < table.size() && table[i].code <= fine) ++i;
+        double low = table[i - 1].code, high = table[i].code;
+        return fine_scale(coarse, i1) * (fine_shift(high) - fine_shift(low)) / (high - low);
+    }
     double denominator = 1.0 - curvature_ * (fine - settings_.fine_ref);
     return fine_scale(coarse, i1) * settings_.kdco / (denominator * denominator);
 }

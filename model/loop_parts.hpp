@@ -1,9 +1,16 @@
 #pragma once
 
 #include <cstdint>
+#include <string>
 #include <vector>
 
 namespace fantail {
+
+// the bank's tank capacitance change from the first listed code, as a share of the listed span
+struct FineTablePoint {
+    int code;
+    double share;
+};
 
 struct DcoSettings {
     double frequency;
@@ -18,6 +25,7 @@ struct DcoSettings {
     double i1_shift;
     double i1_shift_curve;
     double range_coarse_slope;
+    std::vector<FineTablePoint> fine_table = {};
 };
 
 constexpr int coarse_top = 511;
@@ -28,9 +36,14 @@ constexpr int fine_middle = 128;
 // on bits 0 to 3 and fifteen groups of 16 on bits 4 to 18
 int fine_cells(std::uint32_t groups);
 
+// "code:share code:share ..." with codes ascending, or "none" for no table
+std::vector<FineTablePoint> parse_fine_table(const std::string& text);
+
 // The fine term follows kdco*u/(1 - curvature*u), a capacitance reflected as 1/Cs. It scales
 // as the fitted power of I1 and linearly with the coarse code; the frequency at the reference
-// fine code moves with I1 by a fitted quadratic.
+// fine code moves with I1 by a fitted quadratic. Between the first and last codes of a measured
+// table the fine term takes the table's shape, piecewise linear, over the law's own change
+// across the same codes.
 class DcoLaw {
 public:
     explicit DcoLaw(const DcoSettings& settings);
@@ -39,9 +52,11 @@ public:
     double fine_gain(int coarse, double fine, int i1) const;
     double fine_shift(double fine) const;
     double curvature() const { return curvature_; }
+    bool has_table() const { return !settings_.fine_table.empty(); }
 
 private:
     double span(double curvature) const;
+    double smooth_shift(double fine) const;
     double root(double from, double limit) const;
     double coarse_frequency(double coarse) const;
     double current_ratio(double i1) const;

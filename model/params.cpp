@@ -18,8 +18,11 @@ std::string trim(const std::string& text) {
 
 }  // namespace
 
-Params::Params(std::set<std::string> numeric, std::set<std::string> textual)
-    : numeric_(std::move(numeric)), textual_(std::move(textual)) {}
+Params::Params(std::set<std::string> numeric, std::set<std::string> textual, std::set<std::string> optional)
+    : numeric_(std::move(numeric)), textual_(std::move(textual)), optional_(std::move(optional)) {
+    for (const std::string& key : optional_)
+        if (!numeric_.count(key) && !textual_.count(key)) throw ParamError("optional key " + key + " is not a key");
+}
 
 void Params::load(const std::string& path) {
     std::ifstream file(path);
@@ -67,7 +70,7 @@ void Params::require_all() const {
     std::string missing;
     for (const auto* keys : {&numeric_, &textual_})
         for (const std::string& key : *keys)
-            if (!values_.count(key)) missing += " " + key;
+            if (!values_.count(key) && !optional_.count(key)) missing += " " + key;
     if (!missing.empty()) throw ParamError("missing keys:" + missing);
 }
 

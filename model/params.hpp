@@ -13,11 +13,13 @@ struct ParamError : std::runtime_error {
 
 class Params {
 public:
-    Params(std::set<std::string> numeric, std::set<std::string> textual);
+    // optional keys may be left out of a file, and every other key is required
+    Params(std::set<std::string> numeric, std::set<std::string> textual, std::set<std::string> optional = {});
 
     void load(const std::string& path);
     void set(const std::string& assignment, const std::string& origin);
     void require_all() const;
+    bool has(const std::string& key) const { return values_.count(key) > 0; }
 
     double number(const std::string& key) const;
     long integer(const std::string& key) const;
@@ -29,6 +31,7 @@ private:
 
     std::set<std::string> numeric_;
     std::set<std::string> textual_;
+    std::set<std::string> optional_;
     std::map<std::string, std::string> values_;
 };
 

@@ -152,8 +152,25 @@ expect_failure "model rejects an unknown key" "$model" "$params" --set colour=1
 expect_failure "model rejects a garbled value" "$model" "$params" --set tdc_step_ps=10ps
 expect_failure "model rejects an unknown option" "$model" "$params" --speed 2
 expect_failure "model rejects a missing file" "$model" "$cases/missing.params"
+expect_failure "model rejects a garbled fine table" "$model" "$params" --set "dco_fine_table=100:0 120:x 150:1"
+expect_failure "model rejects a fine table out of order" "$model" "$params" --set "dco_fine_table=120:0 100:0.3 150:1"
+expect_ok "model with a fine table runs" "$model" "$params" --set "dco_fine_table=60:0 128:0.45 200:1"
+expect_figure "model with a fine table locks" locked 1 0
 grep -v '^tdc_step_ps' "$params" > short.params
 expect_failure "model rejects a missing key" "$model" short.params
+# law evaluation with a fine table
+fit=$root/build/bin/dco_fit
+grep -E '^dco_(freq_hz|coarse_ref|fine_ref|i1_ref|i1_offset|coarse_step_hz|kdco_hz|fine_range_hz|i1_exponent|i1_shift_hz|i1_shift_curve_hz|range_coarse_slope) ' \
+  "$params" > law.params
+expect_ok "law without a table runs" "$fit" law law.params --i1 40 --coarse 256 --fine 100 --fine-to 150
+smooth=$(figure average_gain_hz "$output")
+{ cat law.params; echo "dco_fine_table = 100:0 120:0.25 150:1"; } > table.params
+expect_ok "law with a table runs" "$fit" law table.params --i1 40 --coarse 256 --fine 100 --fine-to 120
+expect_figure "table's average gain over codes 100 to 120" average_gain_hz "$(awk -v g="$smooth" 'BEGIN { printf "%.6f", 0.25 * 50 * g / 20 }')" 0.01
+{ cat law.params; echo "dco_fine_table = 100:0 120:0.25 15O:1"; } > garbled.params
+expect_failure "law rejects a garbled table" "$fit" law garbled.params --i1 40 --coarse 256 --fine 100
+expect_failure "law rejects --fine-to without --fine" "$fit" law table.params --i1 40 --target 3.84e9 --fine-to 120
+
 expect_ok "small-signal check runs" "$model" --small-signal --alpha 0.044 --rho 2.2e-4 --latency 1
 expect_figure "small-signal check gives 1.00 MHz" bw_mhz 1.003 0.01
 expect_figure "small-signal check gives 0.68 dB" peaking_db 0.684 0.02

@@ -72,6 +72,42 @@ void test_dco_law() {
     expect(throws([&] { DcoLaw law(flipped); }), "a range that changes sign over the coarse codes fails");
 }
 
+void test_fine_table() {
+    DcoLaw smooth(typical());
+    DcoSettings settings = typical();
+    settings.fine_table = parse_fine_table("100:0 120:0.25 150:1");
+    DcoLaw law(settings);
+    double change = smooth.frequency(256, 150, 40) - smooth.frequency(256, 100, 40);
+    expect(near(law.frequency(256, 110, 40) - smooth.frequency(256, 100, 40), 0.125 * change, 1e-3),
+           "code 110 lies an eighth of the table's change above code 100");
+    expect(near(law.frequency(256, 130, 40) - smooth.frequency(256, 100, 40), 0.5 * change, 1e-3),
+           "code 130 lies halfway");
+    expect(near(law.fine_gain(256, 135, 40), 0.75 * change / 30, 1e-6), "local gain is the table segment's slope");
+    for (int code : {0, 99, 100, 150, 151, 255})
+        expect(near(law.frequency(256, code, 40), smooth.frequency(256, code, 40), 1e-3),
+               "code " + std::to_string(code) + " keeps the smooth law");
+    expect(parse_fine_table("none").empty(), "none is no table");
+
+    DcoSettings reversed = typical();
+    reversed.fine_table = parse_fine_table("120:0 100:0.25 150:1");
+    expect(throws([&] { DcoLaw bad(reversed); }), "codes out of order fail");
+    DcoSettings repeated = typical();
+    repeated.fine_table = parse_fine_table("100:0 100:0.5 150:1");
+    expect(throws([&] { DcoLaw bad(repeated); }), "a repeated code fails");
+    DcoSettings unscaled = typical();
+    unscaled.fine_table = parse_fine_table("100:0 120:0.25 150:0.9");
+    expect(throws([&] { DcoLaw bad(unscaled); }), "a table that does not end at 1 fails");
+    DcoSettings single = typical();
+    single.fine_table = parse_fine_table("100:0");
+    expect(throws([&] { DcoLaw bad(single); }), "a single code fails");
+    DcoSettings off_bank = typical();
+    off_bank.fine_table = parse_fine_table("100:0 256:1");
+    expect(throws([&] { DcoLaw bad(off_bank); }), "a code off the bank fails");
+    for (const char* garbled : {"100:0 120:x 150:1", "100:0 120 150:1", "100:0 12o:0.25 150:1", "100:0 :0.5 150:1",
+                                "100:0 120:0.25: 150:1", "100:0 120:nan 150:1", "none 100:0 150:1", ""})
+        expect(throws([&] { parse_fine_table(garbled); }), std::string("garbled table '") + garbled + "' fails");
+}
+
 void test_oscillator() {
     Oscillator dco(4e9, 0.0, 0.0);
     expect(near(dco.next_edge(), 0.25e-9, 1e-21), "first edge after one period");
@@ -165,12 +201,21 @@ void test_params() {
     expect(throws([&] { Params({"a", "b"}, {"c"}).load(path); }), "line without = fails");
     std::remove(path.c_str());
     expect(throws([&] { Params({"a"}, {}).load(path); }), "missing file fails");
+
+    std::ofstream(path) << "a = 1\nb = 2\n";
+    Params optional({"a", "b"}, {"c"}, {"c"});
+    optional.load(path);
+    optional.require_all();
+    expect(!optional.has("c") && optional.has("a"), "an optional key may be left out");
+    expect(throws([] { Params({"a"}, {}, {"z"}); }), "an optional key must be a key");
+    std::remove(path.c_str());
 }
 
 }  // namespace
 
 int main() {
     test_dco_law();
+    test_fine_table();
     test_oscillator();
     test_fine_cells();
     test_divider();
