@@ -291,16 +291,135 @@ if [ -n "${LOOP_NDIV:-}" ]; then
   exit "$failed"
 fi
 
+# fine bank as a code table at the trimmed I1 of N = 32, in ascending order in forced-swing
+# transients. A code read right after a jump carries its history (up to 17 aF), so the table keeps
+# only codes read right after the code below them, and a code read after a jump only settles the
+# bank. The grid is 20 codes apart over the tracking window, and each boundary b is the step from
+# b to b + 1 across one kind of group carry: 15 to 16, 7 to 8, 1 to 2, 3 to 4 and 11 to 12.
+# The list is cut into three transients side by side where a jump comes anyway.
+table_grid="44 64 84 104 124 144 164 184 204"
+table_boundaries="63 103 143 145 163 203"
+table_runs=("43 44 62 63 64 83 84 123 124" "102 103 104 142 143 144 145 146" "162 163 164 183 184 202 203 204")
+table_ndiv=32
+table_dir=$dir/fine_table
+mkdir -p "$table_dir"
+
+# A code costs about 150 CPU seconds at the bench's 40 cycles and 5 ps, so the table runs at 16
+# cycles and 10 ps. At tt and I1 code 28 a settle of 16 cycles read the same capacitance as 40 to
+# ten digits. At 10 ps every code reads about 0.23 fF (0.44%) above a 2 ps run, which the shares
+# cancel, and the steps after a neighbour agree within 0.3 aF, 1.5% of a step.
+table_settle=16
+table_step=10p
+table_i1=${trimmed[$table_ndiv]}
+nearest=$(for i1 in $i1_codes; do echo "$(( (i1 - table_i1) ** 2 )) $i1"; done | sort -n | head -n 1 | cut -d ' ' -f 2)
+table_start=$(date +%s)
+table_pids=()
+for part in "${!table_runs[@]}"; do
+  mkdir -p "$table_dir/part_$part"
+  tr ' ' '\n' <<< "${table_runs[$part]}" > "$table_dir/part_$part/codes.txt"
+  { TIMEFORMAT='%3U %3S'
+    time RUN_DIR=$table_dir/part_$part bash "$root/benches/fine_table.sh" "$corner" "$table_dir/part_$part/codes.txt" \
+      i1code="$table_i1" freq="$(calc "$table_ndiv * $ref_hz")" max_step="$table_step" settle_cycles="$table_settle" \
+      amplitude="$(figure amplitude_v "$dir/law_i1_$nearest/figures.txt")" \
+      common="$(figure common_mode_v "$dir/law_i1_$nearest/figures.txt")" \
+      > "$table_dir/part_$part/table.txt" 2> "$table_dir/part_$part/errors.txt"
+  } 2> "$table_dir/part_$part/cpu.txt" &
+  table_pids+=("$!")
+done
+for part in "${!table_runs[@]}"; do
+  wait "${table_pids[$part]}" ||
+    { echo "model.sh: fine table run $part failed" >&2; cat "$table_dir/part_$part/errors.txt" >&2; exit 1; }
+done
+for part in "${!table_runs[@]}"; do cat "$table_dir/part_$part/table.txt"; echo break; done > "$table_dir/table.txt"
+echo "fine_table_i1 = $table_i1"
+echo "fine_table_cpu_s = $(cat "$table_dir"/part_*/cpu.txt | awk '{ sum += $1 + $2 } END { print sum }')"
+echo "fine_table_wall_s = $(( $(date +%s) - table_start ))"
+
+# the smooth law's 20-code averages and its mean over the grid, before the table joins the law
+"$bin/dco_fit" law "$dir/law.params" --i1 "$table_i1" --target "$(calc "$table_ndiv * $ref_hz")" > "$table_dir/band.txt"
+table_band=$(figure band "$table_dir/band.txt")
+read -r -a grid <<< "$table_grid"
+for pair in "${grid[0]} ${grid[-1]}" $(for code in "${grid[@]:0:${#grid[@]}-1}"; do echo "$code:$((code + 20))"; done); do
+  read -r from to <<< "${pair/:/ }"
+  "$bin/dco_fit" law "$dir/law.params" --i1 "$table_i1" --coarse "$table_band" --fine "$from" --fine-to "$to" \
+    > "$table_dir/law_$from-$to.txt"
+  echo "$from $to $(figure average_gain_hz "$table_dir/law_$from-$to.txt")"
+done > "$table_dir/law_averages.txt"
+
+# The tank capacitance falls as the code rises. Steps are in local mean steps (the grid window
+# holding the boundary), and the 20-code gains compare each window with the grid's mean, for
+# the table and the law alike, because the forced swing's scale is not the oscillator's.
+awk -v grid="$table_grid" -v boundaries="$table_boundaries" '
+  BEGIN { previous = -2 }
+  FILENAME == ARGV[1] && $1 == "break" { previous = -2; next }
+  FILENAME == ARGV[1] {
+    if ($2 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "no capacitance at code " $1 > "/dev/stderr"; exit 1 }
+    cap[$1] = $2
+    if ($1 == previous + 1) kept[++count] = $1
+    previous = $1
+    next
+  }
+  { law[$1 "-" $2] = $3 }
+  END {
+    n = split(grid, g, " ")
+    first = g[1]; last = g[n]
+    mean = (cap[first] - cap[last]) / (last - first)
+    law_mean = law[first "-" last]
+    low = 1e9; high = -1e9
+    for (i = 1; i < n; i++) {
+      gain = 100 * (((cap[g[i]] - cap[g[i + 1]]) / 20 / mean) / (law[g[i] "-" g[i + 1]] / law_mean) - 1)
+      printf "fine_gain20_pct_%d = %.2f\n", g[i], gain
+      if (gain < low) low = gain
+      if (gain > high) high = gain
+    }
+    printf "fine_gain20_min_pct = %.2f\nfine_gain20_max_pct = %.2f\n", low, high
+    m = split(boundaries, b, " ")
+    low = 1e9; high = -1e9
+    for (j = 1; j <= m; j++) {
+      for (i = 1; i < n && g[i] <= b[j]; i++) window = i
+      steps = (cap[b[j]] - cap[b[j] + 1]) / ((cap[g[window]] - cap[g[window + 1]]) / 20)
+      printf "fine_boundary_steps_%d = %.3f\n", b[j], steps
+      if (steps < low) low = steps
+      if (steps > high) high = steps
+    }
+    printf "fine_boundary_max_steps = %.3f\nfine_boundary_min_steps = %.3f\n", high, low
+    printf "fine_mean_step_af = %.3f\n", 1000 * mean
+    line = ""
+    for (k = 1; k <= count; k++)
+      if (kept[k] >= first && kept[k] <= last)
+        line = line sprintf(" %d:%.6f", kept[k], (cap[first] - cap[kept[k]]) / (cap[first] - cap[last]))
+    print "dco_fine_table =" line
+  }' "$table_dir/table.txt" "$table_dir/law_averages.txt" > "$table_dir/figures.txt" ||
+  { echo "model.sh: fine table incomplete" >&2; exit 1; }
+cat "$table_dir/figures.txt"
+
+# the table joins the law of the bandwidth and the cold starts
+table=$(figure dco_fine_table "$table_dir/figures.txt")
+echo "dco_fine_table = $table" >> "$dir/law.params"
+echo "dco_fine_table = $table" >> "$dir/model.params"
+law+=(--set "dco_fine_table=$table")
+
+# the grid window holding a code, for the table's 20-code average gain there
+table_window() {
+  local code from=${grid[0]}
+  for code in "${grid[@]:0:${#grid[@]}-1}"; do (( code <= $1 )) && from=$code; done
+  echo "$from $((from + 20))"
+}
+
 # loop gain after trim at both ends of the band-tracking window
 for ndiv in 31 32; do
   "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --target "$(calc "$ndiv * $ref_hz")" \
     > "$dir/trimmed_band_$ndiv.txt"
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
   for end in $track_low $track_high; do
-    "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --coarse "$band" --fine "$end" \
+    read -r from to <<< "$(table_window "$end")"
+    "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --coarse "$band" --fine "$from" --fine-to "$to" \
       > "$dir/gain_${ndiv}_$end.txt"
-    gain=$(figure fine_gain_hz "$dir/gain_${ndiv}_$end.txt")
-    scale="$gain / ($tdc_step * 1e-12) / ($ndiv * $ref_hz * $ref_hz)"
+    gain=$(figure average_gain_hz "$dir/gain_${ndiv}_$end.txt")
+    # the logic scales Kp and Ki by (1 - kappa (c - 128))^2 at the code it holds
+    gain_schedule=$(calc "(1 - $curvature / 16384 * ($end - 128)) ^ 2")
+    echo "gain_schedule_${ndiv}_$end = $gain_schedule"
+    scale="$gain * $gain_schedule / ($tdc_step * 1e-12) / ($ndiv * $ref_hz * $ref_hz)"
     "$bin/adpll_model" --small-signal --alpha "$(calc "$kp * $scale")" --rho "$(calc "$ki * $scale")" \
       --latency "$latency" --ref-hz "$ref_hz" > "$dir/loop_${ndiv}_$end.txt"
     echo "kdco_khz_${ndiv}_$end = $(calc "$gain / 1e3")"
