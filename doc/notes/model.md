@@ -50,6 +50,16 @@ much below 1023 Kdco has no solution and is refused. Kdco and the range may both
 which models a fine bank whose control is inverted. A law whose coarse term or fine range would
 change sign anywhere in the coarse range is refused.
 
+A measured fine table (`dco_fine_table`) replaces the smooth shape between its first and last
+codes. Each entry is a code and its share, the bank's tank capacitance change from the first
+listed code as a share of the change over the whole list, so the shares run from 0 to 1. Between
+two entries the share is interpolated linearly, and the fine term is F(first) + share ×
+(F(last) − F(first)) with F the smooth term above. The table thus gives the shape, and the law
+gives the scale at every coarse code and I1. Outside the table the smooth term holds, and the
+two meet at the table's ends. The local gain inside the table is the slope of its segment. A
+table must have two codes or more, ascending and on the bank, with shares 0 and 1 at its ends
+and every entry written as CODE:SHARE; anything else is refused.
+
 `dco_dead = 1` stops the oscillator (no DCO edge at all).
 
 ### Divider
@@ -133,7 +143,7 @@ law, TDC and divider figures, and `tests/cases/model_tt.params`, `model_ss.param
 
 ### Parameter file
 
-Every key is required. A `#` starts a comment.
+Every key is required except `dco_fine_table`. A `#` starts a comment.
 
 | key | unit | meaning |
 |---|---|---|
@@ -151,6 +161,7 @@ Every key is required. A `#` starts a comment.
 | dco_i1_exponent | | k, the fine range and Kdco scale as I1^k |
 | dco_i1_shift_hz, dco_i1_shift_curve_hz | Hz | a and b, the shift a d + b d² at a fixed code |
 | dco_range_coarse_slope | 1/code | m, relative change of the fine range per coarse code |
+| dco_fine_table | | measured fine-bank table, `CODE:SHARE ...` in ascending codes, or `none` (see DCO) |
 | dco_code_delay_ps | ps | logic output to DCO frequency |
 | dco_dead | 0 or 1 | oscillator stopped |
 | div_sample_cycle | cycles | see Divider |
@@ -242,7 +253,7 @@ the rule reads the tank low by (ωh)²/12.
 
 ```
 dco_fit POINTS --coarse-ref C --i1-ref I [--fine-ref F] [--i1-offset O] [--params-out FILE]
-dco_fit law PARAMS --i1 I [--coarse C --fine F] [--target HZ]
+dco_fit law PARAMS --i1 I [--coarse C --fine F [--fine-to T]] [--target HZ]
 dco_fit overlap POINTS --coarse C --target HZ
 ```
 
@@ -271,8 +282,9 @@ and forms the law in this order:
 `--set`. The largest gap between the law and any state is printed as `fit_residual_khz`. A
 missing point, fewer than three I1 codes, a range that changes sign, a repeat without two
 distinct times, a third repeat or a garbled line exits with 1. `dco_fit law` evaluates a fitted
-law: the frequency and local fine gain at a code, or the coarse code whose frequency at the
-reference fine code is nearest a target, and the fine code nearest the target within it.
+law, with its fine table where the file has one: the frequency and local fine gain at a code,
+the average gain from code F to code T (`average_gain_hz`), or the coarse code whose frequency
+at the reference fine code is nearest a target, and the fine code nearest the target within it.
 `dco_fit overlap` takes the runs of one band and its two neighbours at one I1 code, removes their
 drift in the same way, and prints the overlap, the fine range and the coarse step.
 
@@ -287,6 +299,7 @@ time:
 | law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
 | TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
 | calibration in the model from the fitted band of each output | | trimmed I1, final codes |
+| fine bank over 25 codes of the tracking window at the trimmed I1 of N = 32, in three transients side by side (see Fine table) | `fine_table_tb.sp` through `fine_table.sh` | the fine table, boundary steps and 20-code gains |
 | the band holding each output at the trimmed I1 (fine 0 and 255) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
 | fine bank alone at fine 0 and 255, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
 
@@ -301,7 +314,9 @@ The figures are
 | overlap_3720_pct, overlap_3840_pct | smaller of f(c, 255) - f(c+1, 0) and f(c-1, 255) - f(c, 0), as a share of f(c, 255) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
 | fine_step_khz | f ΔC / (2 C) / 255 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 255 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
-| bw_mhz, peaking_db | small-signal check at both N and at the two ends of the band-tracking window (`TRACK_LOW` and `TRACK_HIGH` of the sequencer, which the bench reads from the source), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
+| bw_mhz, peaking_db | small-signal check at both N and at the two ends of the band-tracking window (`TRACK_LOW` and `TRACK_HIGH` of the sequencer, which the bench reads from the source), with Kdco the fine table's 20-code average gain nearest each end (codes 44 to 64 and 184 to 204) on the law at the trimmed I1 and the output's band, times the logic's gain schedule (1 − κ(c − 128))² at the end code c with κ the curvature written to it, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
+| fine_boundary_max_steps | the largest step across a group boundary of the fine table, in local mean steps; `fine_boundary_min_steps` is the smallest, negative for a reversal |
+| fine_gain20_min_pct, fine_gain20_max_pct | the smallest and largest 20-code gain of the fine table against the smooth law |
 | lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
@@ -312,6 +327,40 @@ code from either end of codes 1 to 62, which the plan wants at 8 or more. The CI
 ff. The bench also prints R, Kdco and f(128) at each I1 code, k, the drift
 of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
 CPU time with that of every run it waited for (`cpu_s`).
+
+### Fine table
+
+After the calibration the bench reads the fine bank's tank-side capacitance at the trimmed I1 of
+N = 32 (`fine_table_i1`) with `benches/fine_table.sh`, the pair forced at 3.84 GHz with the
+amplitude and common mode of the law run nearest that I1 code. A code read right after a jump
+carries history, so the codes are read in ascending order and the table keeps only codes read
+right after the code below them. The others only settle the bank.
+
+| transient | codes read |
+|---|---|
+| 1 | 43 44 62 63 64 83 84 123 124 |
+| 2 | 102 103 104 142 143 144 145 146 |
+| 3 | 162 163 164 183 184 202 203 204 |
+
+The grid codes 44 to 204, 20 apart, give eight 20-code windows over the tracking window. The
+boundary steps are 63 to 64 and 143 to 144 (a 16-cell group on, the binary groups off), 103 to
+104 (7 to 8), 145 to 146 (1 to 2), and 163 to 164 and 203 to 204 (3 to 4). A boundary step is
+given in mean steps of the grid window holding it. A 20-code gain is the window's average step
+over the grid's mean step, divided by the same ratio of the smooth law at the trimmed I1 and
+band, less one. Both are normalised to their own mean because the forced swing's scale is not
+the oscillator's (design review M-8). The 16 kept codes from 44 to 204, as shares of the change
+from 44 to 204, are written as `dco_fine_table` into `law.params` and `model.params`, and the
+bandwidth and the cold starts run on that law. The calibration runs before the table and uses
+the smooth law.
+
+Each code settles for 16 cycles at a 10 ps maximum step instead of the bench's 40 cycles at
+2 ps, which cost about 370 CPU seconds a code (150 at 5 ps) at tt on a shared machine. Runs of codes 50 to 53 at tt and I1 code
+28 (schematic) read the same capacitance to ten digits at 16 and 40 cycles (5 ps), but moved by
+up to 45 aF at 8 cycles. At 10 ps every code read about 0.23 fF (0.44%) above the 2 ps run,
+which the shares cancel, and the steps between codes read after their neighbours agreed within
+0.3 aF (1.5% of a step). The first code of a transient, read from the operating point, was off
+by 3 to 56 aF with the step size, which is why no transient's first code is kept. The bench
+prints the table's CPU and wall time (`fine_table_cpu_s`, `fine_table_wall_s`).
 
 ### Results
 
@@ -420,10 +469,10 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | count and power | 479 counts over 32 periods at N = 31 is one off; 1.8 V into 180 ohm is 18 mW; ramps on unlike grids integrate exactly |
 | worst | largest and smallest in both orders |
 | agreement | a loop at 1.2 and 0.8 times the model's gain reads +20% and -20%, and -16.7% and +25% with the inputs swapped; a constant offset is no error; a late bump of 30 ps is a 30% gap; a cycle slip is the largest jump; a model that does not correct, a step of the wrong size, a lost edge and short traces fail |
-| parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
+| parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), fine table (a code between two entries, the segment's gain, the smooth law outside, codes out of order, repeated or off the bank, shares not from 0 to 1, garbled entries), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors and optional keys |
 | fit | a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs; the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
-| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
+| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, a model with a fine table locks and one with a garbled or unordered table is refused, `dco_fit law` gives a table's average gain between two codes and refuses a garbled table, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
 
 ## Not modelled
 
