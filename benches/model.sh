@@ -384,6 +384,8 @@ awk -v grid="$table_grid" -v boundaries="$table_boundaries" '
     }
     printf "fine_boundary_max_steps = %.3f\nfine_boundary_min_steps = %.3f\n", high, low
     printf "fine_mean_step_af = %.3f\n", 1000 * mean
+    for (k = 2; k <= count; k++)
+      for (i = k; i > 1 && kept[i - 1] > kept[i]; i--) { swap = kept[i]; kept[i] = kept[i - 1]; kept[i - 1] = swap }
     line = ""
     for (k = 1; k <= count; k++)
       if (kept[k] >= first && kept[k] <= last)
