@@ -312,7 +312,7 @@ The figures are
 | overlap_3720_pct, overlap_3840_pct | smaller of f(c, 255) - f(c+1, 0) and f(c-1, 255) - f(c, 0), as a share of f(c, 255) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
 | fine_step_khz | f ΔC / (2 C) / 255 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 255 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
-| bw_mhz, peaking_db | small-signal check at both N and at the two ends of the band-tracking window (`TRACK_LOW` and `TRACK_HIGH` of the sequencer, which the bench reads from the source), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
+| bw_mhz, peaking_db | small-signal check at both N and at the two ends of the band-tracking window (`TRACK_LOW` and `TRACK_HIGH` of the sequencer, which the bench reads from the source), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band times the logic's gain schedule (1 - κu)² from the written curvature, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
 | lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
