@@ -373,6 +373,34 @@ which the shares cancel, and the steps between codes read after their neighbours
 by 3 to 56 aF with the step size, which is why no transient's first code is kept. The bench
 prints the table's CPU and wall time (`fine_table_cpu_s`, `fine_table_wall_s`).
 
+A run of `benches/model.sh tt` on the first bank of 255 identical cells (schematic, fixed Cs of
+15.5 µm, the logic with its gain reading recentred) trimmed N = 32 to I1 code 9 and read the
+table there:
+
+| figure (tt, I1 code 9) | value |
+|---|---|
+| mean step over codes 44 to 204, forced swing | 20.56 aF |
+| 20-code gains against the law, windows from 44 to 184 (%) | 5.77, 1.82, 1.99, 0.91, −0.22, −1.33, −1.65, −4.58 |
+| boundary steps at 63, 103, 143, 145, 163, 203 (local mean steps) | 1.288, 1.028, 0.812, 0.976, 1.047, 1.038 |
+| table transients, CPU and wall (s) | 962, 352 |
+
+Every 20-code gain is inside ±9%, and no boundary reverses. The gains fall steadily with code
+rather than jumping at one boundary, so the forced-swing table curves less over the window than
+the law fitted to the oscillator's codes 0 to 255. Part of that trend may be the forced bench's
+own, since its drive does not follow the pair as the oscillator's does (M-8); this was not
+separated. The two 16-cell carries read 1.29 and 0.81 steps, the largest and the
+smallest. The bandwidth and the cold starts of the same run used the table:
+
+| figure (tt, model on the table) | N = 31 at 51, 204 | N = 32 at 51, 204 |
+|---|---|---|
+| table's 20-code average gain (kHz a code) | 22.13, 29.10 | 22.93, 30.16 |
+| gain schedule of the logic | 1.228, 0.798 | 1.228, 0.798 |
+| bandwidth (MHz) | 1.064, 0.910 | 1.068, 0.913 |
+| peaking (dB) | 0.67, 0.76 | 0.67, 0.76 |
+
+All 512 cold starts locked (worst 20.00 µs, N = 32 from coarse 96), every dead start ended in
+calfail, and `i1_margin_codes` stayed at 1, the trim's own landing at the DAC's bottom.
+
 ### Results on the 8-bit bank
 
 Figures of `benches/model.sh tt` on the first bank of 255 identical cells, whose fixed Cs is a
