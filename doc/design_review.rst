@@ -1214,8 +1214,8 @@ Findings while building the bank of identical cells
      - The restored fixes land with the bank of identical cells only.
      - Open with E-4.
    * - E-4
-     - On the bank of identical cells the loop bench drifted −0.150 step a period at tt and
-       N = 31 and −0.129 and −0.131 at ss before the step, and did not hold lock, with model
+     - On the bank of identical cells the loop bench drifted −0.150 and −0.144 step a period
+       at tt and −0.129 and −0.131 at ss (N = 31 and 32) before the step, and did not hold lock, with model
        agreement of 20.2, 15.6 and 15.5% (commit 8aa0c52, schematic). The drift has one sign
        and about one size at both corners.
      - serious

@@ -74,9 +74,10 @@ On the same cell the fine bench over 20 mismatch samples at tt gave a smallest s
 bench passed its 15 cases.
 
 The loop bench did not hold lock on the new bank. From the presets (I1 code 28, the bands that
-the model bench found there) it drifted −0.150 step a period at tt and N = 31, −0.129 and −0.131
-at ss for N = 31 and 32, so lock was not flagged, with model agreement of 20.2, 15.6 and 15.5%
-(`benches/loop.sh` on commit 8aa0c52, schematic, about 1,550 CPU s a run). All three drift the
+the model bench found there) it drifted −0.150 and −0.144 step a period at tt for N = 31 and 32, and
+−0.129 and −0.131 at ss, so lock was not flagged; model agreement was 20.2% at tt and N = 31 and
+15.6 and 15.5% at ss. The ff runs were stopped before their end to free the machine
+(`benches/loop.sh` on commit 8aa0c52, schematic, about 1,550 CPU s a run). All four drift the
 same way by about the same amount, which points at the lock code that the fits give the held
 run rather than at one corner; it is not traced.
 
