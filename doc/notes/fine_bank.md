@@ -76,8 +76,8 @@ bench passed its 15 cases.
 The loop bench did not hold lock on the new bank. From the presets (I1 code 28, the bands that
 the model bench found there) it drifted −0.150 and −0.144 step a period at tt for N = 31 and 32, and
 −0.129 and −0.131 at ss, so lock was not flagged; model agreement was 20.2% at tt and N = 31 and
-15.6 and 15.5% at ss. The ff runs were stopped before their end to free the machine
-(`benches/loop.sh` on commit 8aa0c52, schematic, about 1,550 CPU s a run). All four drift the
+15.6 and 15.5% at ss (`benches/loop.sh` on commit 8aa0c52, schematic, about 1,550 CPU s a
+run). The ff runs were stopped before their end to free the machine for CI. All four drift the
 same way by about the same amount, which points at the lock code that the fits give the held
 run rather than at one corner; it is not traced.
 
