@@ -1216,7 +1216,7 @@ Findings while building the bank of identical cells
    * - E-4
      - On the bank of identical cells the loop bench drifted −0.150 and −0.144 step a period
        at tt and −0.129 and −0.131 at ss (N = 31 and 32) before the step, and did not hold lock, with model
-       agreement of 20.2, 15.6 and 15.5% (commit 8aa0c52, schematic). The drift has one sign
+       agreement of 20.2, 15.6 and 15.5% (commit 7d9102a, schematic). The drift has one sign
        and about one size at both corners.
      - serious
      - Not found yet; the lock code that the fits give the held run is the first suspect.

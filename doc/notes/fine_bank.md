@@ -70,13 +70,14 @@ law runs to 17.5 µm, and the model bench on commit c53a563 met every model row 
 | largest drift of a law run (MHz) | 0.015 | 0.076 | 0.066 |
 
 On the same cell the fine bench over 20 mismatch samples at tt gave a smallest step of 9.25 kHz
-(`signoff sim signoff/adpll.toml fine --corner tt --samples 20` on commit 8aa0c52), and the logic
+(`signoff sim signoff/adpll.toml fine --corner tt --samples 20` on commit 7d9102a, whose circuits
+and benches 8aa0c52 keeps), and the logic
 bench passed its 15 cases.
 
 The loop bench did not hold lock on the new bank. From the presets (I1 code 28, the bands that
 the model bench found there) it drifted −0.150 and −0.144 step a period at tt for N = 31 and 32, and
 −0.129 and −0.131 at ss, so lock was not flagged; model agreement was 20.2% at tt and N = 31 and
-15.6 and 15.5% at ss (`benches/loop.sh` on commit 8aa0c52, schematic, about 1,550 CPU s a
+15.6 and 15.5% at ss (`benches/loop.sh` on commit 7d9102a, schematic, about 1,550 CPU s a
 run). The ff runs were stopped before their end to free the machine for CI. All four drift the
 same way by about the same amount, which points at the lock code that the fits give the held
 run rather than at one corner; it is not traced.
