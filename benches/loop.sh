@@ -234,6 +234,17 @@ read -r fb_held <<< "$(head -n 1 "$held/fb.edges")"
 "$bin/measure" crossings --file "$held/edges.wrdata" --vector 0 --level "$half" \
   --from "$release_held" --out "$held/refb.edges" > /dev/null
 read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
+# the reference buffer delays each rising edge by the dither code that the logic set at the
+# falling edge before it, and the logic adds the code back in eighths of a step; the code of
+# the first edge after the release is the same in both runs, which share the reference's edges
+# up to it
+dither_at() {
+  "$bin/measure" word --file "$1" --bits 0,1,2 --at "$2" \
+    --low "$(calc "print 0.2 * $vdd")" --high "$(calc "print 0.8 * $vdd")" | sed -n 's/^word = //p'
+}
+dither_first=$(dither_at "$held/dither.wrdata" "$(calc "printf \"%.6e\", $refb_held - 50e-12")")
+[ -n "$dither_first" ] || { echo "loop.sh: no dither code at the first reference edge" >&2; exit 1; }
+echo "held_dither_first = $dither_first"
 cpu_now
 cpu_held=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits")
 echo "held_release_phase = $(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")"
@@ -267,12 +278,12 @@ if [ "$fine_lock" -lt 0 ] || [ "$fine_lock" -gt 255 ]; then
 fi
 
 # placement: the release moves onto the crest by what the held run missed it by, and the
-# reference after it goes 16 steps ahead of the first feedback edge, corrected for the phase the
-# new code gains by then
+# reference after it goes 16 steps, less the logic's eighths of the dither code, ahead of the
+# first feedback edge, corrected for the phase the new code gains by then
 shift_main=$(calc "printf \"%.6e\", $shift_held + $(crest_shift "$edge_held" "$dco_period" "$release_held")")
 refb_delay=$(calc "printf \"%.6e\", $refb_held - ($first_rise + $first_period * $period + $shift_held)")
 fb_main=$(calc "printf \"%.6e\", $fb_held * (1 - ($kdco * ($fine_lock - $fine_fit) + $band_shift) / $f_held)")
-shift_after=$(calc "x = $fb_main - $setpoint_ps * 1e-12 - $refb_delay - ($first_rise + $first_period * $period + $shift_main);
+shift_after=$(calc "x = $fb_main - ($setpoint_ps - $dither_first * $tdc_step / 8) * 1e-12 - $refb_delay - ($first_rise + $first_period * $period + $shift_main);
   x -= $period * int(x / $period); if (x < 0) x += $period; printf \"%.6e\", x")
 
 # transistor run from lock through the phase step
@@ -294,8 +305,34 @@ release=$(figure first_crossing_s "$tr/release.txt")
 read -r edge_main <<< "$(tail -n 1 "$tr/tank.edges")"
 echo "release_phase = $(calc "x = ($release - $edge_main) / $dco_period; printf \"%.3f\", x - int(x)")"
 
+# the loop holds the feedback edge against the reference pin: the buffer's delay and its dither
+# step are fitted from every edge of the run, buffer output less pin against the code, and the
+# phase is read from the pin less the delay at code 0, which is the frame of the model's edges
+"$bin/measure" crossings --file "$tr/edges.wrdata" --vector 2 --level "$half" --out "$tr/pin.edges" > /dev/null
+"$bin/measure" crossings --file "$tr/edges.wrdata" --vector 0 --level "$half" --out "$tr/refb.edges" > /dev/null
+: > "$tr/buffer.txt"
+while read -r pin_edge; do
+  refb_edge=$(awk -v p="$pin_edge" '$1 > p && $1 < p + 1e-9 { print $1; exit }' "$tr/refb.edges")
+  [ -n "$refb_edge" ] || continue
+  code=$(dither_at "$tr/dither.wrdata" "$pin_edge")
+  [ -n "$code" ] || { echo "loop.sh: no dither code at $pin_edge s" >&2; exit 1; }
+  echo "$pin_edge $code $(calc "printf \"%.4f\", ($refb_edge - $pin_edge) * 1e12")" >> "$tr/buffer.txt"
+done < "$tr/pin.edges"
+read -r buffer_delay dither_step dither_rms dither_codes <<< "$(awk '{ n++; x += $2; y += $3; xx += $2 * $2;
+  xy += $2 * $3; seen[$2] = 1 } END { for (c in seen) k++; if (k < 3) exit 1; b = (n * xy - x * y) / (n * xx - x * x);
+  a = (y - b * x) / n; while ((getline line < FILENAME) > 0) { split(line, f, " "); r = f[3] - a - b * f[2]; s += r * r }
+  printf "%.4f %.4f %.4f %d\n", a, b, sqrt(s / n), k }' "$tr/buffer.txt")"
+[ -n "$dither_codes" ] \
+  || { echo "loop.sh: fewer than three dither codes in the run, so the buffer's delay is not fitted" >&2; exit 1; }
+echo "ref_buffer_delay_ps = $buffer_delay"
+echo "dither_step_ps = $dither_step"
+echo "dither_step_tdc_steps = $(calc "printf \"%.4f\", $dither_step / $tdc_step")"
+echo "dither_fit_rms_ps = $dither_rms"
+"$bin/measure" phase --file "$tr/edges.wrdata" --ref 2 --fb 1 --level "$half" \
+  --out "$tr/phase_pin.txt" > /dev/null
+awk -v d="$buffer_delay" '{ printf "%s %.6f\n", $1, $2 - d }' "$tr/phase_pin.txt" > "$tr/phase.txt"
 "$bin/measure" phase --file "$tr/edges.wrdata" --ref 0 --fb 1 --level "$half" \
-  --out "$tr/phase.txt" > "$tr/phase_figures.txt"
+  --out "$tr/phase_buffered.txt" > "$tr/phase_figures.txt"
 read -r _ first_phase <<< "$(head -n 1 "$tr/phase.txt")"
 first_edge_steps=$(calc "printf \"%.3f\", ($first_phase - $setpoint_ps) / $tdc_step")
 echo "first_edge_steps = $first_edge_steps"
@@ -322,7 +359,7 @@ model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fi
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step"
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 255 * $kdco")"
   --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
-  --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")"
+  --set tdc_dither_step_ps="$dither_step"
   --set writes_at_start="$writes" --set writes_after_lock=none --set ref_step_ps=0
   --set run_periods=40 --set ref_step_period=39)
 "$bin/adpll_model_locked" "$root/model/typical.params" "${model_args[@]}" \
@@ -364,7 +401,7 @@ echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
   --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" \
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step" \
   --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 255 * $kdco")" \
-  --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$(calc "print $tdc_step / 8")" \
+  --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$dither_step" \
   --set ref_step_ps="$step_ps" \
   --set writes_at_start="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$fine_start 6:$i1_code 0:$n32_control" \
   --set writes_after_lock="7:$window 0:$((n32_control + 8))" > "$dir/model.txt"

@@ -40,10 +40,11 @@ save v(ref) v(xip.refb) v(xip.fb) v(xip.ta) v(xip.tb) v(vdd) i(vsupply) v(lock) 
 + v(xip.count6) v(xip.count7) v(xip.count8) v(xip.count9) v(xip.count10) v(xip.count11)
 + v(xip.g0) v(xip.g1) v(xip.g2) v(xip.g3) v(xip.g4) v(xip.g5) v(xip.g6) v(xip.g7) v(xip.g8)
 + v(xip.g9) v(xip.g10) v(xip.g11) v(xip.g12) v(xip.g13) v(xip.g14) v(xip.g15) v(xip.g16)
-+ v(xip.g17) v(xip.g18)
++ v(xip.g17) v(xip.g18) v(xip.dith0) v(xip.dith1) v(xip.dith2)
 tran $&max_step $&stop_time 0 $&max_step
 set wr_vecnames
-wrdata edges.wrdata v(xip.refb) v(xip.fb)
+wrdata edges.wrdata v(xip.refb) v(xip.fb) v(ref)
+wrdata dither.wrdata v(xip.dith0) v(xip.dith1) v(xip.dith2)
 wrdata supply.wrdata v(vdd) i(vsupply)
 wrdata count.wrdata v(xip.count0) v(xip.count1) v(xip.count2) v(xip.count3) v(xip.count4)
 + v(xip.count5) v(xip.count6) v(xip.count7) v(xip.count8) v(xip.count9) v(xip.count10)
