@@ -304,12 +304,13 @@ table_ndiv=32
 table_dir=$dir/fine_table
 mkdir -p "$table_dir"
 
-# A code costs about 150 CPU seconds at the bench's 40 cycles and 5 ps, so the table runs at 16
-# cycles and 10 ps. At tt and I1 code 28 a settle of 16 cycles read the same capacitance as 40 to
-# ten digits. At 10 ps every code reads about 0.23 fF (0.44%) above a 2 ps run, which the shares
-# cancel, and the steps after a neighbour agree within 0.3 aF, 1.5% of a step.
+# The table runs at 16 cycles and 2 ps a code, about 6.5 CPU seconds a code on the bank of
+# identical cells. At tt and I1 code 24 a settle of 16 cycles reads the same capacitance as 40 to
+# ten digits, and a code read again after a step down agrees with its first reading to ten
+# digits. Longer steps read the steps wrong: at 5 ps 62 to 63 read -33.6 aF against -18.8 aF
+# at 2 ps, at 3 ps -5.4 aF, and at 10 ps code 64 read 57.54 fF after 63 and 57.14 fF after 65.
 table_settle=16
-table_step=10p
+table_step=2p
 table_i1=${trimmed[$table_ndiv]}
 nearest=$(for i1 in $i1_codes; do echo "$(( (i1 - table_i1) ** 2 )) $i1"; done | sort -n | head -n 1 | cut -d ' ' -f 2)
 table_start=$(date +%s)

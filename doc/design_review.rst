@@ -1211,5 +1211,34 @@ Findings while building the bank of identical cells
        N = 31 from the presets (band 360, I1 code 28, lock code 450): drift −0.127 step a
        period, not locked (commit 1839d62, schematic).
      - serious
-     - The restored fixes land with the bank of identical cells only.
-     - Loop bench at ss and N = 31 on the new bank (README).
+     - The restored fixes land with the bank of identical cells only. Its edges show the
+       bench fault of E-4 (the first edge after the release 7.5 ps from the next two, as the
+       dither codes 3, 7 and 7 give), which was not known when it was filed.
+     - Loop bench at ss and N = 31 on the new bank (README); the first bank was not run again.
+       Closed with E-4.
+   * - E-4
+     - On the bank of identical cells the loop bench drifted −0.150 and −0.144 step a period
+       at tt and −0.129 and −0.131 at ss (N = 31 and 32) before the step, and did not hold
+       lock, with model agreement of 20.2, 28.1, 15.6 and 15.5% (commit 7d9102a, schematic).
+       The bench read the phase at the reference buffer's output, whose delay moves by the
+       dither code (1.61 ps a code at tt); the codes of the four edges before the step were
+       3, 7, 7 and 6, so the fitted "drift" was the dither sequence. Against the reference pin
+       the feedback edge moved by 0.3 ps over the same edges.
+     - serious
+     - The phase is read against the reference pin less the buffer's delay at code 0, both
+       fitted from every edge of the run with the dither code read from its lines; the first
+       edge is placed on the logic's zero for its code, and the model runs with the measured
+       dither step (loop notes, "Judgement").
+     - Loop bench at tt and N = 32 on commit 4a14634 (schematic): drift 0.009 step a period,
+       first edge 0.154 step from the setpoint, lock held, model agreement 5.97%. Every corner
+       and N in CI (README). Closed.
+   * - E-5
+     - The reference buffer's dither step is 1.61 ps at tt, 0.169 of the 38-stage TDC's step,
+       where the logic adds 1/8 of a step back a code; the dither loads were sized for the
+       32-stage TDC. A reading then carries up to 7 × 0.044 = 0.31 step of error that follows
+       the dither sequence (loop bench at tt and N = 32 on commit 4a14634, schematic).
+     - minor
+     - The dither stage sized for 1/8 of the TDC's step at every corner, with the gap bench
+       and the jitter estimate.
+     - The loop bench prints ``dither_step_tdc_steps`` and the model runs with the measured
+       step. Open, listed with ``second_review_case_1``.
