@@ -829,8 +829,12 @@ figures.
    * - C-12
      - The bank's boundaries were to be checked at tt without a trim.
      - serious
-     - Part 2 of the calibration review.
-     - Open, listed as ``fine_bank_at_corner``.
+     - The model bench reads the bank as a code table at its corner and trimmed I1 (25 codes,
+       each boundary kind read after its neighbour), writes it into the law of the bandwidth
+       and the cold starts, and prints the boundary steps and 20-code gains.
+     - At tt on commit 2c1b47a (schematic table, model): 20-code gains −4.50 to +5.31% of
+       the law, boundaries 0.98 to 1.21 mean steps, bandwidth 0.91 to 1.05 MHz. Every corner
+       in CI (README).
    * - C-13
      - The ss starts at N = 32 end on I1 codes 41 to 54 of 62.
      - serious
@@ -1146,7 +1150,7 @@ from the cell measured before it was built into the bank.
        runs −22% to +34% of mid-code.
      - serious
      - Kp and Ki scheduled on the code by (1 − κu)², Kp with 3 fractional bits or more.
-     - Kp and Ki scheduled by (1 − κu)² in the logic, the curvature register in 2^-14 a code. Bandwidth at both ends of the tracking window 0.89 to 1.12 MHz, peaking 0.77 dB at most (model bench at tt, ss and ff on commit c53a563 (schematic and model), smooth law). A code table for the same figures was built (commit 9d6a777) and is not in this release (C-12).
+     - Kp and Ki scheduled by (1 − κu)² in the logic, the curvature register in 2^-14 a code. Bandwidth at both ends of the tracking window 0.89 to 1.12 MHz, peaking 0.77 dB at most (model bench at tt, ss and ff on commit c53a563 (schematic and model), smooth law). On the fine table at tt (model bench on commit 2c1b47a) 0.91 to 1.05 MHz and 0.76 dB at most (C-12).
    * - F-10
      - One switch and driver a cell and a local decoder would add up to 1,800 devices to the
        loop deck.
@@ -1242,3 +1246,12 @@ Findings while building the bank of identical cells
        and the jitter estimate.
      - The loop bench prints ``dither_step_tdc_steps`` and the model runs with the measured
        step. Open, listed with ``second_review_case_1``.
+   * - E-6
+     - The model bench's fine table ran at a 10 ps step, measured on an earlier bank and not
+       again on this one; on this bank 3 to 10 ps read a code's step wrong by up to 20 mean
+       steps (code 64 read 57.54 fF after 63 and 57.14 fF after 65 at 10 ps), and its first
+       run printed 20-code gains of −95 to +99% (commit 3919943, schematic).
+     - serious
+     - The table at 2 ps, where 16 and 40 cycles and a code read twice agree to ten digits.
+     - Model bench at tt on commit 2c1b47a: gains −4.50 to +5.31%, 164 CPU s for the table.
+       Closed.

@@ -86,14 +86,35 @@ a start that does not lock counts as the whole run. The logic bench at tt gives 
 reference periods after the reference stops, and its 15 cases pass.
 
 The fine bench (`signoff sim signoff/adpll.toml fine --corner tt --samples 20`, schematic) gives
-a smallest fine step of 9.25 kHz over every code at I1 codes 1 and 62 on 20 mismatch samples.
+a smallest fine step of 9.25 kHz over every code at I1 codes 1 and 62 on 20 mismatch samples
+(commit 7d9102a, whose cells are those of this release).
+
+The model bench reads the bank as a code table at the N = 32 trim and runs the bandwidth and
+the cold starts on it. At tt on commit 2c1b47a (I1 code 24; schematic table, model loop) its
+20-code gains are −4.50 to +5.31% of the smooth law, its group boundaries 0.98 to 1.21 local
+mean steps, the bandwidth 0.91 to 1.05 MHz with peaking of 0.76 dB at most, and the worst of
+512 cold starts 17.36 µs with all locked.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
 logic in Icarus through d_cosim) start in lock at I1 code 28 and the band holding the output
 there, and are compared with the model on a phase step of ten TDC steps after four periods.
-The runs are noiseless, so their phase error is no measure of random jitter.
+The phase is read against the reference pin, less the reference buffer's delay at dither code
+0. The runs are noiseless, so their phase error is no measure of random jitter. Run at tt and
+N = 32 on commit 4a14634 (schematic; model for the agreement):
 
-LOOPTABLE
+| figure | tt, N = 32 | limit |
+|---|---|---|
+| lock flag held from the release, locked | 1, 1 | 1 |
+| drift before the step (TDC steps a period) | 0.009 | ≤ 0.1 |
+| first feedback edge from the setpoint (steps) | 0.154 | ≤ 1 |
+| largest gap to the model (% of the step), loop-gain error (%) | 1.57, −5.97 | ≤ 20 |
+| self-test count for W = 8, error | 128, 0 | ≤ 1 |
+| supply power, logic excluded (mW) | 26.3 | |
+| reference buffer's dither step (ps, TDC steps) | 1.61, 0.169 | 1/8 step (logic) |
+| CPU and wall time of the run (s) | 1704, 1640 | |
+
+The dither step is larger than the eighth of a step that the logic adds back a code, because
+the dither loads were sized for the 32-stage TDC (design review E-5).
 
 ## Blocks
 
@@ -136,8 +157,8 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
   1:1 mirror (design review P-3, P-8).
 - The worst model cold start takes three retrims at every corner, because a gain reading
   scatters by about 2% rms (design review C-5).
-- The bandwidth and peaking come from the bank's smooth law with the gain schedule, not from
-  the bank as measured at the corner (design review C-9, C-12).
+- The reference buffer's dither step is 0.169 of a TDC step at tt, against the 1/8 that the
+  logic adds back a code (design review E-5).
 - The loop bench runs I1 code 28 from its presets, not the codes that the calibration trims to
   (design review C-1).
 - The transistor runs of the loop are noiseless and ten periods long after a phase step; they

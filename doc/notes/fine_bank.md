@@ -33,7 +33,7 @@ trim and loop figures from the model):
 | CPU and wall time of the bench (s), beside two other benches | 1339, 1241 | 1291, 1203 | 1367, 1243 |
 
 `fine` bench (`signoff sim signoff/adpll.toml fine --corner tt --samples 20` on commit
-LOOP_COMMIT, schematic): the smallest step over every code at I1 codes 1 and 62 is 9.25 to
+7d9102a, whose cells are those of this release, schematic): the smallest step over every code at I1 codes 1 and 62 is 9.25 to
 14.05 kHz over the 20 samples, always at I1 code 1 and codes 8 to 32. Mean steps are 13.1 to
 20.1 kHz at I1 code 1 and 42.4 to 63.0 kHz at code 62.
 
@@ -47,11 +47,17 @@ one run, each read after its neighbour, fixed Cs 18.9 µm, schematic):
 Every step is positive. The 16-cell carry at 127→128 is 1.24 mean steps, and the lone cell of
 g0 weighs 0.8 to 0.95 of a cell inside a group.
 
-A code table of the bank measured in the model bench at the trimmed I1 was built on commit
-9d6a777 (kept in the history, not in this release). Its one run, at tt on a first sizing
-(fixed Cs 15.5 µm, trim at I1 codes 4 and 9), gave 20-code gains of −4.6 to +5.8% against the
-smooth law and group boundaries of 0.81 to 1.29 local mean steps, with no reversal. The table
-cost 962 CPU s a corner, which the model bench's line cannot carry yet.
+The model bench reads the bank as a code table at the trimmed I1 of N = 32 (model notes, "Fine
+table"). At tt on commit 2c1b47a (I1 code 24, schematic) the 20-code gains run from −4.50 to
++5.31% of the smooth law, falling steadily with the code, and the group boundaries read 0.98 to
+1.21 local mean steps, with no reversal; the table costs 164 CPU s. The first run of the table
+on this bank, at the 10 ps step taken over from an earlier bank, read the steps wrong by up to
+20 mean steps (E-6).
+
+The loop bench holds lock on this bank at tt and N = 32 (commit 4a14634, schematic): drift
+0.009 step a period, model agreement 5.97%. Its runs on commit 7d9102a had drifted −0.13 to
+−0.15 step a period at tt and ss because the bench read the phase at the reference buffer's
+output, where the dither code moves the edge by 1.61 ps a code at tt (E-4, loop notes).
 
 ### Design failures met
 
@@ -67,6 +73,10 @@ cost 962 CPU s a corner, which the model bench's line cannot carry yet.
   found for the candidate. The fixed Cs was then sized on the law runs.
 - One minimum inverter for a whole group weighed its cells unequally (F-14), so each group's
   inverter is n cells' worth.
+- The fine table taken over at 10 ps a step from an earlier bank read this bank's steps wrong
+  by up to 20 mean steps; it runs at 2 ps (E-6).
+- The loop bench's phase, read at the reference buffer's output, carried the dither code and
+  looked like a drift of −0.15 step a period; it is read at the reference pin (E-4).
 
 ## Benches
 

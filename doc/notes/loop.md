@@ -75,8 +75,9 @@ The transistor run then uses:
   window is run one band over with the fitted coarse step, and `band_moved` says so,
 - a pre-release shift corrected by the release phase that the held run measured,
 - a reference after the release placed so that the first buffered reference edge leads the
-  first feedback edge by the setpoint, with the feedback edge moved by the phase that the new
-  code gains by then,
+  first feedback edge by the setpoint less the logic's eighths of a step for that edge's dither
+  code (read from the held run, whose reference edges up to it are the same), with the feedback
+  edge moved by the phase that the new code gains by then,
 - the self-test (W = 8) written at the falling edge of period 4, and the step at period 7.
 
 The run lasts to period 16, which leaves four readings before the step and ten after it. The
@@ -87,6 +88,20 @@ prints `run_coarse`, `run_i1` and `fine_lock` beside the model's codes, and its 
 for its parts).
 
 ## Judgement
+
+The reference buffer delays each rising edge by the dither code that the logic set at the
+falling edge before it, and the logic adds the code back to the reading in eighths of a step.
+So the loop holds the feedback edge against the reference pin, not against the buffered edge.
+The bench fits the buffer's delay at code 0 and its step per code from every edge of the run
+(buffered edge less pin edge against the code read from the dither lines), prints them
+(`ref_buffer_delay_ps`, `dither_step_ps`, `dither_step_tdc_steps`, `dither_fit_rms_ps`), and
+reads the transistor phase as feedback edge less pin edge less the delay at code 0. That is the
+frame of the model's edges, whose reference is undithered; the model runs with the measured
+dither step. Read at the buffered edge, the phase carries the dither sequence itself: at tt and
+N = 32 on commit 7d9102a the dither codes 3, 7, 7 and 6 of the four edges before the step (read
+from the dither lines in the run of commit 4a14634, whose reference edges are the same) made a
+"drift" of −0.144 step a period, where the feedback edge against the pin moved by 0.3 ps in all
+(design review E-4).
 
 `measure agreement` reads the feedback-minus-reference edge times of the transistor run and of
 the model. Both are started in lock from the same codes (the model from the held frequency and
@@ -139,7 +154,32 @@ bench's tank still drifts by about −0.05 MHz a nanosecond at 30 ns. With its i
 zero and div_rst released at the loop's time, the fit bench agrees with the loop within
 0.07 MHz, about 0.02 TDC steps a period.
 
-## Results
+## Results on the bank of identical cells
+
+One run of `benches/loop.sh tt 32` on commit 4a14634 (schematic; the model side from the C++
+model fitted in the same run), from the presets (band 305, I1 code 28, start code 128). The
+figures of every corner and N are those of the CI run (README).
+
+| figure | tt 32 | kind |
+|---|---|---|
+| fitted Kdco over codes 96 to 160 (kHz a code), TDC step (ps) | 26.40, 9.53 | schematic |
+| held run: tank frequency (MHz), release phase, dither code of the first edge | 3839.995, 0.468, 3 | schematic |
+| lock code | 151 | schematic |
+| reference buffer's delay at code 0 (ps), dither step (ps, steps), fit rms (ps) | 131.38, 1.613, 0.169, 0.018 | schematic |
+| first feedback edge from the setpoint (steps) | 0.154 | schematic |
+| drift before the step (steps a period), model's | 0.009, −0.001 | both |
+| lock flag held, largest jump (ps) | yes, 3.67 | schematic |
+| response at the step, after 10 periods (ps); model after 10 periods | −95.3, −69.8; −68.3 | both |
+| largest gap (% of the step), loop-gain error (%), model_error_pct | 1.57, −5.97, 5.97 | both |
+| self-test count (W = 8), error | 128, 0 | schematic |
+| supply power, logic excluded (mW) | 26.25 | schematic |
+| CPU: blocks, fits, held run, transistor run (s) | 106, 130, 279, 1181 | |
+| CPU and wall time of the run (s), time a point (ms) | 1704, 1640, 41.6 | |
+
+On commit 7d9102a the same bench, reading the phase at the buffered reference, gave a "drift"
+of −0.144 step a period and a loop-gain error of +28.1% at this point (design review E-4).
+
+## Results on the first bank
 
 Figures of `benches/loop.sh` on the schematic, one run a corner and N made by the script
 directly on the release that changed the coarse plates and vbp so that the tank settles after
@@ -409,6 +449,17 @@ Law runs made with the divider at N = 31 for the 3.72 GHz band found no feedback
 window where the divider delay is read, so the pass failed. The law runs keep the divider at
 N = 32, as the model bench does, and the delay of N = 32 serves both outputs. The cause was not
 traced.
+
+### The phase was read at the buffered reference
+
+On the bank of identical cells the loop bench drifted −0.13 to −0.15 step a period before the
+step at tt and ss and missed lock at every point it ran (commit 7d9102a). The fitted lock code
+was right: the held run's tank ran at 3839.995 MHz for 3840 MHz, and the feedback edges were
+periodic to 0.1 ps. The buffered reference was not. Its delay from the pin moves by the dither
+code, 1.61 ps a code at tt, and the four edges before the step carried codes 3, 7, 7 and 6,
+which the drift fit read as a slope. The same pattern stands in the CI runs of the first bank,
+whose five edges before the step let the loop's correction hide it. The phase is now read at
+the pin less the buffer's delay at code 0 (see Judgement).
 
 ### The calibration pass outgrew CI
 

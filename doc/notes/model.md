@@ -364,18 +364,45 @@ from 44 to 204, are written as `dco_fine_table` into `law.params` and `model.par
 bandwidth and the cold starts run on that law. The calibration runs before the table and uses
 the smooth law.
 
-Each code settles for 16 cycles at a 10 ps maximum step instead of the bench's 40 cycles at
-2 ps, which cost about 370 CPU seconds a code (150 at 5 ps) at tt on a shared machine. Runs of codes 50 to 53 at tt and I1 code
-28 (schematic) read the same capacitance to ten digits at 16 and 40 cycles (5 ps), but moved by
-up to 45 aF at 8 cycles. At 10 ps every code read about 0.23 fF (0.44%) above the 2 ps run,
-which the shares cancel, and the steps between codes read after their neighbours agreed within
-0.3 aF (1.5% of a step). The first code of a transient, read from the operating point, was off
-by 3 to 56 aF with the step size, which is why no transient's first code is kept. The bench
-prints the table's CPU and wall time (`fine_table_cpu_s`, `fine_table_wall_s`).
+Each code settles for 16 cycles at a 2 ps maximum step, about 6.5 CPU seconds a code on the
+bank of this release, so the table costs about 165 CPU seconds a corner and about a minute of
+wall time in its three transients. Runs of codes 62, 63, 64, 65, 64, 63 at tt and I1 code 24
+(schematic) read the same capacitance to ten digits at 16 and 40 cycles, and a code read again
+after a step down agreed with its first reading to ten digits. Longer steps do not serve this
+bank: at 5 ps the step 62 to 63 read −33.6 aF against −18.8 aF at 2 ps, at 3 ps −5.4 aF, and at
+10 ps code 64 read 57.54 fF after 63 and 57.14 fF after 65, so that the model bench's first run
+on this bank (commit 3919943) printed 20-code gains of −95 to +99% and a boundary of −396 steps.
+The first form of the table ran at 10 ps on an earlier bank, where 10 ps read every code
+0.23 fF above 2 ps and its steps within 0.3 aF (the run below), and the step was taken over to
+this bank without being measured again (design review E-6). The first code of a transient,
+read from the operating point, was off by 3 to 56 aF with the step size, which is why no
+transient's first code is kept. The bench prints the table's CPU and wall time
+(`fine_table_cpu_s`, `fine_table_wall_s`).
 
-A run of `benches/model.sh tt` on the first bank of 255 identical cells (schematic, fixed Cs of
-15.5 µm, the logic with its gain reading recentred) trimmed N = 32 to I1 code 9 and read the
-table there:
+A run of `benches/model.sh tt` on commit 2c1b47a (this release's cells, schematic table and law
+runs, model loop) trimmed N = 32 to I1 code 24 and read the table there:
+
+| figure (tt, I1 code 24) | value |
+|---|---|
+| mean step over codes 44 to 204, forced swing | 19.75 aF |
+| 20-code gains against the law, windows from 44 to 184 (%) | 5.31, 3.32, 2.39, 0.76, 0.12, −1.82, −2.85, −4.50 |
+| boundary steps at 63, 103, 143, 145, 163, 203 (local mean steps) | 1.214, 1.143, 1.198, 0.984, 1.076, 1.074 |
+| table transients, CPU and wall (s) | 164, 58 |
+
+| figure (tt, model on the table) | N = 31 at 51, 204 | N = 32 at 51, 204 |
+|---|---|---|
+| table's 20-code average gain (kHz a code) | 22.25, 28.30 | 23.20, 29.51 |
+| gain schedule of the logic | 1.197, 0.823 | 1.197, 0.823 |
+| bandwidth (MHz) | 1.043, 0.912 | 1.053, 0.921 |
+| peaking (dB) | 0.68, 0.76 | 0.68, 0.75 |
+
+All 512 cold starts locked (worst 17.36 µs, 3 retrims, N = 31 from coarse 416), every dead
+start ended in calfail, and `i1_margin_codes` is 14. The bench took 1193 CPU seconds and 505 s
+of wall time beside one other run.
+
+An earlier run of `benches/model.sh tt` on a first sizing of the bank (schematic, fixed Cs of
+15.5 µm, the logic with its gain reading recentred, 10 ps a step) trimmed
+N = 32 to I1 code 9 and read the table there:
 
 | figure (tt, I1 code 9) | value |
 |---|---|
