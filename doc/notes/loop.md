@@ -455,7 +455,7 @@ traced.
 On the bank of identical cells the loop bench drifted −0.13 to −0.15 step a period before the
 step at tt and ss and missed lock at every point it ran (commit 7d9102a). The fitted lock code
 was right: the held run's tank ran at 3839.995 MHz for 3840 MHz, and the feedback edges were
-periodic to 0.1 ps. The buffered reference was not. Its delay from the pin moves by the dither
+periodic to 0.2 ps. The buffered reference was not. Its delay from the pin moves by the dither
 code, 1.61 ps a code at tt, and the four edges before the step carried codes 3, 7, 7 and 6,
 which the drift fit read as a slope. The same pattern stands in the CI runs of the first bank,
 whose five edges before the step let the loop's correction hide it. The phase is now read at
