@@ -32,12 +32,20 @@ calc() {
   awk "BEGIN { printf \"%.12g\", $1 }"
 }
 
-# supply and the code of the 3.84 GHz band at each corner, from the DCO notes; the fit takes its
-# reference from the measured frequency, so the guess needs only to lie within a few bands
-read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 305
-ss 1.71 419
-ff 1.89 151")"
+# supply and the codes of the 3.84 and 3.72 GHz bands at each corner, from the DCO notes; the fit
+# takes its reference from the measured frequency, so a guess needs only to lie within a few bands
+read -r vdd guess guess_31 <<< "$(awk -v c="$corner" '$1 == c { print $2, $3, $4 }' <<< "tt 1.8 305 236
+ss 1.71 419 360
+ff 1.89 151 65")"
 [ -n "$guess" ] || { echo "model.sh: unknown corner $corner" >&2; exit 2; }
+
+# the loop bench runs this script first for its own output alone: law runs on that output's
+# band and the calibration, then it stops
+outputs="31 32"
+if [ -n "${LOOP_NDIV:-}" ]; then
+  outputs=$LOOP_NDIV
+  [ "$LOOP_NDIV" = 31 ] && guess=$guess_31
+fi
 vdd=${SIGNOFF_VDD:-$vdd}
 key() { sed -n "s/^$1 *= *\([^ #]*\).*/\1/p" "$params"; }
 ref_hz=$(key ref_freq_hz)
@@ -45,32 +53,47 @@ kp=$(key loop_kp)
 ki=$(key loop_ki)
 latency=$(key loop_latency_periods)
 
+# band-tracking window, as the logic has it
+read -r track_low track_high <<< "$(sed -n "s/.*TRACK_\(LOW\|HIGH\) *= *[0-9]*'d\([0-9]*\);.*/\2/p" \
+  "$root/rtl/adpll_sequencer.sv" | tr '\n' ' ')"
+[ -n "$track_high" ] || { echo "model.sh: no band-tracking window in rtl/adpll_sequencer.sv" >&2; exit 1; }
+
 # dco runs: one transient a list of coarse:fine states at one i1 code, 5 ns a state and the
-# last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle, and
-# the bias keeps drifting by tens of kHz a nanosecond long after start-up, so the law runs
-# end on their first state again and the fit removes the drift between the two.
+# last 1.5 ns of each measured. A large code change at low I1 takes about 3 ns to settle. The
+# first state lasts 40 ns, well past the tank's settling after start-up (within 0.1 MHz by
+# 25 ns at ss), and every run ends on its first state again. The fit removes the drift between
+# the two, and a drift above 0.1 MHz fails the bench, because the fit would rest on a moving tank.
+# After a swing of the whole fine bank the tank recovers by about 0.1 MHz over 10 ns at ss, and
+# a window of 1.5 ns reads the divider's load pattern at about 0.1 MHz, so the repeated states
+# are measured over 4.5 ns and the last one lasts 20 ns.
 max_step=5p
 i1_codes="8 28 48"
 i1_ref=28
-fine_ref=512
-startup_ns=6
+fine_ref=128
+first_ns=40
 state_ns=5
+last_ns=20
 settle_ns=3.5
+repeat_window_ns=4.5
+drift_limit_mhz=0.1
 
 schedule() {
-  awk -v startup="$startup_ns" -v length_ns="$state_ns" -v settle="$settle_ns" -v states="$1" \
-    -v vdd="$vdd" 'BEGIN {
+  awk -v first="$first_ns" -v length_ns="$state_ns" -v last="$last_ns" -v settle="$settle_ns" \
+    -v repeat="$repeat_window_ns" -v states="$1" -v vdd="$vdd" 'BEGIN {
     n = split(states, list, " ")
     for (j = 1; j <= n; j++) { split(list[j], pair, ":"); coarse[j] = pair[1]; fine[j] = pair[2] }
-    for (j = 1; j <= n + 1; j++) begin[j] = (j == 1) ? 0 : startup + (j - 1) * length_ns
+    for (j = 1; j <= n; j++) begin[j] = (j == 1) ? 0 : first + (j - 2) * length_ns
+    begin[n + 1] = begin[n] + last
+    for (j = 1; j <= n; j++) from[j] = (j == 1 || j == n) ? begin[j + 1] - repeat : begin[j + 1] - length_ns + settle
     printf ".param stop_time=%gn window_from=%gn window_to=%gn\n", begin[n + 1], begin[2] - length_ns + settle, begin[2]
-    for (b = 0; b < 19; b++) {
-      name = (b < 9) ? "c" b : "f" (b - 9)
-      bit = (b < 9) ? b : b - 9
+    for (b = 0; b < 28; b++) {
+      name = (b < 9) ? "c" b : "g" (b - 9)
       line = "v" name " s" name " 0 pwl(0"
       for (j = 1; j <= n; j++) {
-        code = (b < 9) ? coarse[j] : fine[j]
-        level = (int(code / 2 ^ bit) % 2) ? vdd : 0
+        if (b < 9) on = int(coarse[j] / 2 ^ b) % 2
+        else if (b < 13) on = int(fine[j] / 2 ^ (b - 9)) % 2
+        else on = (int(fine[j] / 16) >= b - 12)
+        level = on ? vdd : 0
         line = line ((j > 1) ? sprintf(" %gn %s", begin[j] + 0.05, level) : " " level)
         if (j < n) line = line sprintf(" %gn %s", begin[j + 1], level)
       }
@@ -78,7 +101,7 @@ schedule() {
       print "r" name " s" name " " name " 100"
     }
     for (j = 1; j <= n; j++)
-      printf "* state %d %d %g %g\n", coarse[j], fine[j], (begin[j + 1] - length_ns + settle) * 1e-9, begin[j + 1] * 1e-9
+      printf "* state %d %d %g %g\n", coarse[j], fine[j], from[j] * 1e-9, begin[j + 1] * 1e-9
   }'
 }
 
@@ -88,7 +111,9 @@ launch() {
   local name=$1 deck=$2; shift 2
   mkdir -p "$dir/$name"
   while [ "${#pids[@]}" -ge "$parallel" ]; do settle_one; done
-  RUN_DIR=$dir/$name "$root/benches/run.sh" "$deck" "$corner" "$@" > "$dir/$name/figures.txt" 2> "$dir/$name/errors.txt" &
+  { TIMEFORMAT='%3U %3S'
+    time RUN_DIR=$dir/$name "$root/benches/run.sh" "$deck" "$corner" "$@" > "$dir/$name/figures.txt" 2> "$dir/$name/errors.txt"
+  } 2> "$dir/$name/cpu.txt" &
   pids+=("$!")
   names+=("$name")
 }
@@ -111,6 +136,22 @@ dco_run() {
   launch "$name" benches/dco_law_tb.sp i1code="$i1" ndiv="$ndiv" max_step="$max_step" trace_divider="$divider"
 }
 
+# drift between a run's first state and the same state at its end, and the run's cpu time
+dco_drift() {
+  local name=$1 first last drift
+  first=$(head -n 1 "$dir/$name/points.txt")
+  last=$(tail -n 1 "$dir/$name/points.txt")
+  [ "$(cut -d ' ' -f 1-3 <<< "$first")" = "$(cut -d ' ' -f 1-3 <<< "$last")" ] ||
+    { echo "model.sh: $name does not end on its first state" >&2; exit 1; }
+  drift=$(calc "($(cut -d ' ' -f 4 <<< "$last") - $(cut -d ' ' -f 4 <<< "$first")) / 1e6")
+  report "${name}_drift_mhz" "$drift"
+  echo "${name}_cpu_s = $(awk '{ print $1 + $2 }' "$dir/$name/cpu.txt")"
+  if awk -v d="$drift" -v limit="$drift_limit_mhz" 'BEGIN { exit !(d > limit || -d > limit) }'; then
+    echo "model.sh: $name drifted $drift MHz between its first and last states (limit $drift_limit_mhz)" >&2
+    failed=1
+  fi
+}
+
 # "coarse fine i1 frequency_hz time_s" for every state of a run
 dco_points() {
   local name=$1 i1=$2 coarse fine from to frequency
@@ -124,21 +165,33 @@ dco_points() {
 
 start=$(date +%s)
 
-# law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1
-low_band=$((guess - 70))
+# law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1 in
+# a run of its own: a jump of 70 coarse codes leaves the plates settling for longer than a state
+low_band=$(( guess >= 140 ? guess - 70 : guess + 70 ))
 for i1 in $i1_codes; do
-  states="$guess:512 $guess:0 $guess:256 $guess:768 $guess:1023 $guess:512"
-  [ "$i1" = "$i1_ref" ] && states="$states $low_band:0 $low_band:512 $low_band:1023"
-  dco_run "law_i1_$i1" "$i1" 32 "$states" "$(( i1 == i1_ref ))"
+  dco_run "law_i1_$i1" "$i1" 32 "$guess:128 $guess:0 $guess:64 $guess:192 $guess:255 $guess:128" \
+    "$(( i1 == i1_ref ))"
 done
+dco_run law_band "$i1_ref" 32 "$low_band:128 $low_band:0 $low_band:255 $low_band:128"
 # tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
 # met at a different phase of the step
 launch tdc benches/tdc_tb.sp delay_ps=20 step_ps=41 points=7
+# the dco at the largest i1 code, started from a small kick with the buffer and its load; the
+# loop bench needs only the law and the tdc
+[ -n "${LOOP_NDIV:-}" ] || launch dco63 benches/dco_start_tb.sp coarse="$guess" i1code=63
 settle_all
 echo "dco_max_step_ps = $(figure max_step_ps "$dir/law_i1_$i1_ref/figures.txt")"
 
 : > "$dir/points.txt"
-for i1 in $i1_codes; do dco_points "law_i1_$i1" "$i1" >> "$dir/points.txt"; done
+for i1 in $i1_codes; do
+  dco_points "law_i1_$i1" "$i1" > "$dir/law_i1_$i1/points.txt"
+  dco_drift "law_i1_$i1"
+  cat "$dir/law_i1_$i1/points.txt" >> "$dir/points.txt"
+done
+# the fit removes one drift a code, so the second band's repeated state is left out of it
+dco_points law_band "$i1_ref" > "$dir/law_band/points.txt"
+dco_drift law_band
+sed '$d' "$dir/law_band/points.txt" >> "$dir/points.txt"
 "$bin/dco_fit" "$dir/points.txt" --coarse-ref "$guess" --i1-ref "$i1_ref" --fine-ref "$fine_ref" \
   --params-out "$dir/law.params" > "$dir/fit.txt"
 cat "$dir/fit.txt"
@@ -146,6 +199,19 @@ law=()
 while read -r name _ value; do law+=(--set "$name=$value"); done < "$dir/law.params"
 divider_ps=$(figure input_to_fb_ps "$dir/law_i1_$i1_ref/figures.txt")
 echo "div_delay_ps = $divider_ps"
+
+# the architecture asks for a start within 10 ns and 0.6 V of differential amplitude
+if [ -z "${LOOP_NDIV:-}" ]; then
+  amplitude63=$(figure amplitude_v "$dir/dco63/figures.txt")
+  start63=$(figure start_ns "$dir/dco63/figures.txt")
+  report dco63_amplitude_v "$amplitude63"
+  report dco63_start_ns "$start63"
+  echo "dco63_cpu_s = $(awk '{ print $1 + $2 }' "$dir/dco63/cpu.txt")"
+  if ! awk -v a="$amplitude63" -v t="$start63" 'BEGIN { exit !(a >= 0.6 && t > 0 && t <= 10) }'; then
+    echo "model.sh: the dco at i1 code 63 did not start within 10 ns to 0.6 V ($start63 ns, $amplitude63 V)" >&2
+    failed=1
+  fi
+fi
 
 tdc_step=$(figure step_ps "$dir/tdc/figures.txt")
 tdc_offset=$(figure offset_ps "$dir/tdc/figures.txt")
@@ -182,15 +248,15 @@ model() {
 run_periods=4000
 trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
 echo "trim_exponent_64 = $trim_exponent"
-curvature=$(calc "int(65536 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
+curvature=$(calc "int(16384 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
 [ "$curvature" -ge 0 ] && [ "$curvature" -le 63 ] || { echo "model.sh: bank curvature $curvature is outside the register" >&2; exit 1; }
-echo "curvature_65536 = $curvature"
+echo "curvature_16384 = $curvature"
 
 # cold start from a coarse code, with the law moved by a share of a coarse step
 cold_start() {
   local ndiv=$1 start=$2 offset=$3 out=$4; shift 4
   local control=$(( ndiv == 32 ? 2 : 0 ))
-  # the fitted trim exponent (in 1/64) and bank curvature (in 2^-16 a code) go to page 1 first
+  # the fitted trim exponent (in 1/64) and bank curvature (in 2^-14 a code) go to page 1 first
   local writes="0:$((128 + control + 1)) 2:$trim_exponent 12:$curvature 0:$((control + 1))"
   writes="$writes 2:$((start % 256)) 3:$((start / 256)) 0:$control"
   local frequency step
@@ -202,7 +268,7 @@ cold_start() {
 
 # calibration from the band nearest each output
 declare -A trimmed band_code
-for ndiv in 31 32; do
+for ndiv in $outputs; do
   target=$(calc "$ndiv * $ref_hz")
   "$bin/dco_fit" law "$dir/law.params" --i1 "$i1_ref" --target "$target" > "$dir/band_$ndiv.txt"
   band_code[$ndiv]=$(figure band "$dir/band_$ndiv.txt")
@@ -212,81 +278,251 @@ for ndiv in 31 32; do
   echo "calibration_${ndiv}_calfail = $(figure calfail "$dir/calibration_$ndiv.txt")"
   echo "trimmed_i1_$ndiv = ${trimmed[$ndiv]}"
   echo "final_coarse_$ndiv = $(figure final_coarse "$dir/calibration_$ndiv.txt")"
+  echo "final_fine_$ndiv = $(figure final_fine "$dir/calibration_$ndiv.txt")"
 done
 
-# loop gain after trim at both ends of the band-tracking window
+cpu_wall() {
+  read -r -a stat < /proc/$$/stat
+  echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $(getconf CLK_TCK)")"
+  echo "wall_s = $(( $(date +%s) - start ))"
+}
+if [ -n "${LOOP_NDIV:-}" ]; then
+  cpu_wall
+  exit "$failed"
+fi
+
+# fine bank as a code table at the trimmed I1 of N = 32, in ascending order in forced-swing
+# transients. A code read right after a jump carries its history (up to 17 aF), so the table keeps
+# only codes read right after the code below them, and a code read after a jump only settles the
+# bank. The grid is 20 codes apart over the tracking window, and each boundary b is the step from
+# b to b + 1 across one kind of group carry: 15 to 16, 7 to 8, 1 to 2, 3 to 4 and 11 to 12.
+# The list is cut into three transients side by side where a jump comes anyway.
+table_grid="44 64 84 104 124 144 164 184 204"
+table_boundaries="63 103 143 145 163 203"
+table_runs=("43 44 62 63 64 83 84 123 124" "102 103 104 142 143 144 145 146" "162 163 164 183 184 202 203 204")
+table_ndiv=32
+table_dir=$dir/fine_table
+mkdir -p "$table_dir"
+
+# The table runs at 16 cycles and 2 ps a code, about 6.5 CPU seconds a code on the bank of
+# identical cells. At tt and I1 code 24 a settle of 16 cycles reads the same capacitance as 40 to
+# ten digits, and a code read again after a step down agrees with its first reading to ten
+# digits. Longer steps read the steps wrong: at 5 ps 62 to 63 read -33.6 aF against -18.8 aF
+# at 2 ps, at 3 ps -5.4 aF, and at 10 ps code 64 read 57.54 fF after 63 and 57.14 fF after 65.
+table_settle=16
+table_step=2p
+table_i1=${trimmed[$table_ndiv]}
+nearest=$(for i1 in $i1_codes; do echo "$(( (i1 - table_i1) ** 2 )) $i1"; done | sort -n | head -n 1 | cut -d ' ' -f 2)
+table_start=$(date +%s)
+table_pids=()
+for part in "${!table_runs[@]}"; do
+  mkdir -p "$table_dir/part_$part"
+  tr ' ' '\n' <<< "${table_runs[$part]}" > "$table_dir/part_$part/codes.txt"
+  { TIMEFORMAT='%3U %3S'
+    time RUN_DIR=$table_dir/part_$part bash "$root/benches/fine_table.sh" "$corner" "$table_dir/part_$part/codes.txt" \
+      i1code="$table_i1" freq="$(calc "$table_ndiv * $ref_hz")" max_step="$table_step" settle_cycles="$table_settle" \
+      amplitude="$(figure amplitude_v "$dir/law_i1_$nearest/figures.txt")" \
+      common="$(figure common_mode_v "$dir/law_i1_$nearest/figures.txt")" \
+      > "$table_dir/part_$part/table.txt" 2> "$table_dir/part_$part/errors.txt"
+  } 2> "$table_dir/part_$part/cpu.txt" &
+  table_pids+=("$!")
+done
+for part in "${!table_runs[@]}"; do
+  wait "${table_pids[$part]}" ||
+    { echo "model.sh: fine table run $part failed" >&2; cat "$table_dir/part_$part/errors.txt" >&2; exit 1; }
+done
+for part in "${!table_runs[@]}"; do cat "$table_dir/part_$part/table.txt"; echo break; done > "$table_dir/table.txt"
+echo "fine_table_i1 = $table_i1"
+echo "fine_table_cpu_s = $(cat "$table_dir"/part_*/cpu.txt | awk '{ sum += $1 + $2 } END { print sum }')"
+echo "fine_table_wall_s = $(( $(date +%s) - table_start ))"
+
+# the smooth law's 20-code averages and its mean over the grid, before the table joins the law
+"$bin/dco_fit" law "$dir/law.params" --i1 "$table_i1" --target "$(calc "$table_ndiv * $ref_hz")" > "$table_dir/band.txt"
+table_band=$(figure band "$table_dir/band.txt")
+read -r -a grid <<< "$table_grid"
+for pair in "${grid[0]} ${grid[-1]}" $(for code in "${grid[@]:0:${#grid[@]}-1}"; do echo "$code:$((code + 20))"; done); do
+  read -r from to <<< "${pair/:/ }"
+  "$bin/dco_fit" law "$dir/law.params" --i1 "$table_i1" --coarse "$table_band" --fine "$from" --fine-to "$to" \
+    > "$table_dir/law_$from-$to.txt"
+  echo "$from $to $(figure average_gain_hz "$table_dir/law_$from-$to.txt")"
+done > "$table_dir/law_averages.txt"
+
+# The tank capacitance falls as the code rises. Steps are in local mean steps (the grid window
+# holding the boundary), and the 20-code gains compare each window with the grid's mean, for
+# the table and the law alike, because the forced swing's scale is not the oscillator's.
+awk -v grid="$table_grid" -v boundaries="$table_boundaries" '
+  BEGIN { previous = -2 }
+  FILENAME == ARGV[1] && $1 == "break" { previous = -2; next }
+  FILENAME == ARGV[1] {
+    if ($2 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "no capacitance at code " $1 > "/dev/stderr"; exit 1 }
+    cap[$1] = $2
+    if ($1 == previous + 1) kept[++count] = $1
+    previous = $1
+    next
+  }
+  { law[$1 "-" $2] = $3 }
+  END {
+    n = split(grid, g, " ")
+    first = g[1]; last = g[n]
+    mean = (cap[first] - cap[last]) / (last - first)
+    law_mean = law[first "-" last]
+    low = 1e9; high = -1e9
+    for (i = 1; i < n; i++) {
+      gain = 100 * (((cap[g[i]] - cap[g[i + 1]]) / 20 / mean) / (law[g[i] "-" g[i + 1]] / law_mean) - 1)
+      printf "fine_gain20_pct_%d = %.2f\n", g[i], gain
+      if (gain < low) low = gain
+      if (gain > high) high = gain
+    }
+    printf "fine_gain20_min_pct = %.2f\nfine_gain20_max_pct = %.2f\n", low, high
+    m = split(boundaries, b, " ")
+    low = 1e9; high = -1e9
+    for (j = 1; j <= m; j++) {
+      for (i = 1; i < n && g[i] <= b[j]; i++) window = i
+      steps = (cap[b[j]] - cap[b[j] + 1]) / ((cap[g[window]] - cap[g[window + 1]]) / 20)
+      printf "fine_boundary_steps_%d = %.3f\n", b[j], steps
+      if (steps < low) low = steps
+      if (steps > high) high = steps
+    }
+    printf "fine_boundary_max_steps = %.3f\nfine_boundary_min_steps = %.3f\n", high, low
+    printf "fine_mean_step_af = %.3f\n", 1000 * mean
+    for (k = 2; k <= count; k++)
+      for (i = k; i > 1 && kept[i - 1] > kept[i]; i--) { swap = kept[i]; kept[i] = kept[i - 1]; kept[i - 1] = swap }
+    line = ""
+    for (k = 1; k <= count; k++)
+      if (kept[k] >= first && kept[k] <= last)
+        line = line sprintf(" %d:%.6f", kept[k], (cap[first] - cap[kept[k]]) / (cap[first] - cap[last]))
+    print "dco_fine_table =" line
+  }' "$table_dir/table.txt" "$table_dir/law_averages.txt" > "$table_dir/figures.txt" ||
+  { echo "model.sh: fine table incomplete" >&2; exit 1; }
+cat "$table_dir/figures.txt"
+
+# the table joins the law of the bandwidth and the cold starts
+table=$(figure dco_fine_table "$table_dir/figures.txt")
+echo "dco_fine_table = $table" >> "$dir/law.params"
+echo "dco_fine_table = $table" >> "$dir/model.params"
+law+=(--set "dco_fine_table=$table")
+
+# the grid window holding a code, for the table's 20-code average gain there
+table_window() {
+  local code from=${grid[0]}
+  for code in "${grid[@]:0:${#grid[@]}-1}"; do (( code <= $1 )) && from=$code; done
+  echo "$from $((from + 20))"
+}
+
+# loop gain after trim at both ends of the band-tracking window. The logic scales Kp and Ki by
+# (1 - kappa u)^2 with its curvature register, so the same factor goes into the check.
 for ndiv in 31 32; do
   "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --target "$(calc "$ndiv * $ref_hz")" \
     > "$dir/trimmed_band_$ndiv.txt"
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
-  for end in 384 639; do
-    "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --coarse "$band" --fine "$end" \
+  for end in $track_low $track_high; do
+    read -r from to <<< "$(table_window "$end")"
+    "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[$ndiv]}" --coarse "$band" --fine "$from" --fine-to "$to" \
       > "$dir/gain_${ndiv}_$end.txt"
-    gain=$(figure fine_gain_hz "$dir/gain_${ndiv}_$end.txt")
-    scale="$gain / ($tdc_step * 1e-12) / ($ndiv * $ref_hz * $ref_hz)"
+    gain=$(figure average_gain_hz "$dir/gain_${ndiv}_$end.txt")
+    schedule=$(calc "(1 - $curvature / 16384 * ($end - $fine_ref)) ^ 2")
+    scale="$gain * $schedule / ($tdc_step * 1e-12) / ($ndiv * $ref_hz * $ref_hz)"
     "$bin/adpll_model" --small-signal --alpha "$(calc "$kp * $scale")" --rho "$(calc "$ki * $scale")" \
       --latency "$latency" --ref-hz "$ref_hz" > "$dir/loop_${ndiv}_$end.txt"
     echo "kdco_khz_${ndiv}_$end = $(calc "$gain / 1e3")"
+    echo "gain_schedule_${ndiv}_$end = $schedule"
     echo "bw_mhz_${ndiv}_$end = $(figure bw_mhz "$dir/loop_${ndiv}_$end.txt")"
     echo "peaking_db_${ndiv}_$end = $(figure peaking_db "$dir/loop_${ndiv}_$end.txt")"
   done
 done
 for what in bw_mhz peaking_db; do
   for ndiv in 31 32; do
-    for end in 384 639; do report "$what" "$(figure "$what" "$dir/loop_${ndiv}_$end.txt")"; done
+    for end in $track_low $track_high; do report "$what" "$(figure "$what" "$dir/loop_${ndiv}_$end.txt")"; done
   done
 done
 
-# dead oscillator
-cold_start 32 "${band_code[32]}" 0 "$dir/dead.txt" --set dco_dead=1
-report dead_calfail "$(figure calfail "$dir/dead.txt")"
-
-# cold starts: coarse codes across the bank, both n, targets across a coarse step, and the
-# divider's release phase alternated across them
-lock_times=()
-unlocked=0
-starts=0
-# codes the trim may use are 1 to 62, so the margin is the worst start's distance from either end
-i1_margin=62
+# dead oscillator and cold starts, side by side: every 32nd coarse code at both N, four divider
+# release counts and four target positions across a coarse step, as the logic bench's sweep
+sweep_dir=$dir/sweep
+rm -rf "$sweep_dir"
+mkdir -p "$sweep_dir"
+# the small-signal check is the same for every start and costs most of a run, so it is left out
+sweep_job() {
+  local ndiv=$1 start_code=$2 release=$3 offset=$4
+  local name=${ndiv}_${start_code}_${release}_$offset
+  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/cold_$name.txt" --no-small-signal \
+    --set div_release_cycles="$release"
+  cold_start "$ndiv" "$start_code" "$offset" "$sweep_dir/dead_$name.txt" --no-small-signal \
+    --set div_release_cycles="$release" --set dco_dead=1
+}
+starts=()
 for ndiv in 31 32; do
-  for start_code in 0 64 128 192 256 320 384 448 511; do
-    for offset in 0 0.3 0.55 0.8; do
-      # two divider release counts, taken in turn
-      starts=$((starts + 1))
-      release=$(( starts % 2 == 0 ? 16 : 24 ))
-      out=$dir/cold_${ndiv}_${start_code}_$offset.txt
-      cold_start "$ndiv" "$start_code" "$offset" "$out" --set div_release_cycles="$release"
-      final_i1=$(figure final_i1 "$out")
-      (( final_i1 - 1 < i1_margin )) && i1_margin=$((final_i1 - 1))
-      (( 62 - final_i1 < i1_margin )) && i1_margin=$((62 - final_i1))
-      if [ "$(figure locked "$out")" = 1 ]; then
-        lock_times+=("$(figure lock_us "$out")")
-      else
-        # a start that never locks counts as the whole run, which fails the row and keeps the
-        # other figures of the corner readable
-        unlocked=$((unlocked + 1))
-        lock_times+=("$(calc "$run_periods / $ref_hz * 1e6")")
-        echo "cold start unlocked: N = $ndiv, coarse $start_code, offset $offset, release $release, calfail $(figure calfail "$out"), i1 $(figure final_i1 "$out")"
-      fi
+  for start_code in $(seq 0 32 511); do
+    for release in 14 19 24 30; do
+      for offset in 0 0.25 0.5 0.75; do starts+=("$ndiv $start_code $release $offset"); done
     done
   done
 done
+jobs_failed=0
+for entry in "${starts[@]}"; do
+  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || jobs_failed=1; done
+  sweep_job $entry &
+done
+while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
+[ "$jobs_failed" = 0 ] || { echo "model.sh: a cold start run failed" >&2; exit 1; }
+
+# a start that never locks counts as the whole run, which fails the row and keeps the other
+# figures of the corner readable
+run_us=$(calc "$run_periods / $ref_hz * 1e6")
+unlocked=0
+dead_missed=0
+worst_us=-1
+worst_retrims=nan
+# codes the trim may use are 1 to 62, so the margin is the worst start's distance from either end
+i1_margin=62
+for entry in "${starts[@]}"; do
+  read -r ndiv start_code release offset <<< "$entry"
+  name=${ndiv}_${start_code}_${release}_$offset
+  out=$sweep_dir/cold_$name.txt
+  retrims=$(figure retrims "$out")
+  lock_us=$(figure lock_us "$out")
+  final_i1=$(figure final_i1 "$out")
+  (( final_i1 - 1 < i1_margin )) && i1_margin=$((final_i1 - 1))
+  (( 62 - final_i1 < i1_margin )) && i1_margin=$((62 - final_i1))
+  if [ "$(figure locked "$out")" != 1 ] || ! [[ $lock_us =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
+    unlocked=$((unlocked + 1))
+    lock_us=$run_us
+    echo "cold start unlocked: N = $ndiv, coarse $start_code, release $release, offset $offset," \
+      "calfail $(figure calfail "$out") cause $(figure calfail_cause "$out"), i1 $(figure final_i1 "$out")"
+  fi
+  if awk -v a="$lock_us" -v b="$worst_us" 'BEGIN { exit !(a > b) }'; then
+    worst_us=$lock_us
+    worst_retrims=$retrims
+    worst_start="N = $ndiv, coarse $start_code, release $release, offset $offset"
+  fi
+  if [ "$(figure calfail "$sweep_dir/dead_$name.txt")" != 1 ]; then
+    dead_missed=$((dead_missed + 1))
+    echo "dead oscillator without calfail: N = $ndiv, coarse $start_code, release $release, offset $offset"
+  fi
+done
+echo "cold_starts = ${#starts[@]}"
 echo "cold_starts_unlocked = $unlocked"
 echo "i1_margin_codes = $i1_margin"
-report lock_us "$(sed -n 's/^lock_us = //p' <<< "$("$bin/measure" worst --largest --name lock_us "${lock_times[@]}")")"
+echo "worst_start = $worst_start"
+echo "worst_start_retrims = $worst_retrims"
+report lock_us "$worst_us"
+echo "dead_starts = ${#starts[@]}"
+echo "dead_starts_without_calfail = $dead_missed"
+report dead_calfail "$(( dead_missed == 0 ? 1 : 0 ))"
 
 # bands at the trimmed i1, the band holding each output and its neighbours, in an order that
 # keeps each overlap's two states adjacent, and the first state again for the drift
 for ndiv in 31 32; do
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
   dco_run "overlap_$ndiv" "${trimmed[$ndiv]}" "$ndiv" \
-    "$band:0 $((band + 1)):0 $band:1023 $((band - 1)):1023 $band:0"
+    "$band:0 $((band + 1)):0 $band:255 $((band - 1)):255 $band:0"
 done
 settle_all
 for ndiv in 31 32; do
   name=overlap_$ndiv
   band=$(figure band "$dir/trimmed_band_$ndiv.txt")
   dco_points "$name" "${trimmed[$ndiv]}" > "$dir/$name/points.txt"
+  dco_drift "$name"
   "$bin/dco_fit" overlap "$dir/$name/points.txt" --coarse "$band" --target "$(calc "$ndiv * $ref_hz")" \
     > "$dir/$name/overlap.txt"
   echo "band_$ndiv = $band"
@@ -303,7 +539,7 @@ for ndiv in 31 32; do
   tank=$(calc "$ndiv * $ref_hz")
   amplitude=$(figure amplitude_v "$dir/$name/figures.txt")
   common=$(figure common_mode_v "$dir/$name/figures.txt")
-  for fine in 0 1023; do
+  for fine in 0 255; do
     launch "admittance_${ndiv}_$fine" benches/fine_admittance_tb.sp i1code="${trimmed[$ndiv]}" fine="$fine" \
       freq="$tank" amplitude="$amplitude" common="$common"
   done
@@ -312,18 +548,15 @@ settle_all
 for ndiv in 31 32; do
   tank=$(calc "$ndiv * $ref_hz")
   low=$(figure capacitance_ff "$dir/admittance_${ndiv}_0/figures.txt")
-  high=$(figure capacitance_ff "$dir/admittance_${ndiv}_1023/figures.txt")
+  high=$(figure capacitance_ff "$dir/admittance_${ndiv}_255/figures.txt")
   # a differential tank of L and C moves by -f dC / 2C, with C = 1 / (w^2 L)
   tank_ff=$(calc "1e15 / ((2 * 3.14159265358979 * $tank) ^ 2 * $coil_h)")
   echo "fine_bank_change_ff_$ndiv = $(calc "$low - $high")"
   echo "tank_capacitance_ff_$ndiv = $tank_ff"
-  report fine_step_khz "$(calc "$tank * ($low - $high) / (2 * $tank_ff) / 1023 / 1e3")"
+  report fine_step_khz "$(calc "$tank * ($low - $high) / (2 * $tank_ff) / 255 / 1e3")"
 done
 
 # cpu time of this script and every run it waited for
-read -r -a stat < /proc/$$/stat
-ticks=$(getconf CLK_TCK)
-echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $ticks")"
-echo "wall_s = $(( $(date +%s) - start ))"
+cpu_wall
 
 exit "$failed"

@@ -18,13 +18,21 @@ constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measu
                    result_register = 9, band_live_register = 11, curvature_register = 12;
 
 // reset values of the logic
-constexpr unsigned preset_coarse = 256, preset_fine = 512, preset_i1 = 28;
-constexpr unsigned target_reset = 5842, band_step_reset = 140, refine_gain_reset = 105;
+constexpr unsigned preset_coarse = 256, preset_fine = 128, preset_i1 = 28;
+constexpr unsigned target_reset = 5829, band_step_reset = 64, refine_gain_reset = 105;
 constexpr unsigned exponent_reset = 51, curvature_reset = 25;
-constexpr double kp_reset = 20, ki_reset = 102;
+constexpr unsigned kp_reset = 57, ki_reset = 145;
 
-// sum of the squared measurement weights times 128 (the fine step over two)
-constexpr double measure_scale = 344064.0;
+// gains in codes a tdc step, and the bank curvature register's unit
+constexpr double kp_codes = kp_reset / 8.0, ki_codes = ki_reset / 4096.0;
+constexpr double curvature_unit = 1.0 / 16384.0;
+
+// sum of the measurement weights times the triangle of the steps, in codes (1344 times the step of 91)
+constexpr double measure_scale = 122304.0;
+constexpr int measure_step = 91;
+
+// band-tracking window
+constexpr int track_low = 51, track_high = 204;
 
 struct Observation {
     long period;
@@ -115,6 +123,9 @@ public:
 
     void run_all();
     void sweep(long stride);
+    void print_codes() const {
+        std::printf("trim_exponent_64 = %u\ncurvature_16384 = %u\n", exponent_code_, curvature_code_);
+    }
 
 private:
     unsigned fitted_exponent() const;
@@ -147,10 +158,11 @@ private:
         double lock_us, gain_ratio, bandwidth, peaking, window_bandwidth_low, window_bandwidth_high,
             window_peaking;
         double reading, local_ratio;
-        unsigned coarse, fine, i1, retrims;
+        unsigned coarse, fine, i1, retrims, narrow;
     };
     Outcome sweep_start(const Start& start) const;
     LoopResponse response_at(double gain_ratio) const;
+    double schedule(int code) const;
 
     const Params& params_;
     LoopSettings base_;
@@ -168,27 +180,27 @@ public:
 unsigned Bench::fitted_exponent() const {
     double offset = base_.dco.i1_offset;
     int low = 20, high = 40;
-    double gain_low = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, low);
-    double gain_high = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), 512, high);
+    double gain_low = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), fine_middle, low);
+    double gain_high = fine_gain(base_.dco, static_cast<int>(base_.dco.coarse_ref), fine_middle, high);
     double k = std::log(gain_high / gain_low) / std::log((high + offset) / (low + offset));
     return static_cast<unsigned>(std::lround(std::clamp(k, 0.25, 3.9) * 64.0));
 }
 
-// kappa of the model's own law in 2^-16 a code, as the register takes it
+// kappa of the model's own law in 2^-14 a code, as the register takes it
 unsigned Bench::fitted_curvature() const {
     DcoLaw law(base_.dco);
-    return static_cast<unsigned>(std::lround(std::clamp(law.curvature() * 65536.0, 0.0, 63.0)));
+    return static_cast<unsigned>(std::lround(std::clamp(law.curvature() / curvature_unit, 0.0, 63.0)));
 }
 
 // the trim sets the local gain at mid-code, whatever code the loop locks at
 double Bench::middle_gain(const DcoSettings& dco, int coarse, int i1) const {
     DcoLaw law(dco);
-    return law.fine_gain(coarse, 512.0, i1);
+    return law.fine_gain(coarse, fine_middle, i1);
 }
 
 double Bench::fine_gain(const DcoSettings& dco, int coarse, int fine, int i1) const {
     DcoLaw law(dco);
-    int low = std::max(0, fine - 256), high = std::min(1023, fine + 256);
+    int low = std::max(0, fine - measure_step), high = std::min(fine_top, fine + measure_step);
     return (law.frequency(coarse, high, i1) - law.frequency(coarse, low, i1)) / (high - low);
 }
 
@@ -251,6 +263,15 @@ double lock_point_error(const LoopRun& run, std::size_t periods, const TdcSettin
         ++count;
     }
     return count == 0 ? NAN : (sum / count - tdc.offset - 16.0 * tdc.step) / tdc.step;
+}
+
+// gain readings with the narrow steps, from the drop of 128 codes in the middle of each of a
+// reading's 8 cycles (182 codes for the wide steps)
+int narrow_readings(const LoopRun& run) {
+    int drops = 0;
+    for (std::size_t i = 1; i < run.codes.size(); ++i)
+        if (run.codes[i].fine - run.codes[i - 1].fine == -128 && run.codes[i].coarse == run.codes[i - 1].coarse) ++drops;
+    return drops / 8;
 }
 
 double first_lock_us(const LoopRun& run) {
@@ -319,7 +340,8 @@ void Bench::trim(double ratio) {
     report("trim_" + format("%.1f", ratio) + "_gstar", pass,
            format("lock %.2f us, i1 %.0f, gain after trim %+.1f%% of target, last reading %.3f of target",
                   first_lock_us(c.run), last.i1, error * 100.0, measured) +
-               format(", passes %.0f", result & 3u) + (c.run.calfail ? ", calfail" : ""));
+               format(", passes %.0f, narrow readings %.0f", result & 3u, narrow_readings(c.run)) +
+               (c.run.calfail ? ", calfail" : ""));
 }
 
 void Bench::band_step() {
@@ -429,7 +451,7 @@ void Bench::drift() {
         if (o.period < from) continue;
         if (o.coarse != c.seen[k - 1].coarse) ++moves;
         lock_kept = lock_kept && o.lock && !o.lol;
-        rail = rail || o.fine == 0 || o.fine == 1023;
+        rail = rail || o.fine == 0 || o.fine == fine_top;
     }
     for (const PeriodLog& p : c.run.periods)
         if (p.time >= from / base_.ref_frequency && std::abs(p.error) >= 16) saturated = true;
@@ -511,7 +533,9 @@ void Bench::read_back() {
         unsigned value = 0;
     };
     std::vector<Check> checks{
-        {"kp reset", 0, 10, 20},           {"ki reset", 0, 11, 102},
+        {"kp reset", 0, 10, kp_reset},     {"ki reset", 0, 11, ki_reset},
+        {"fine start reset", 0, 4, preset_fine}, {"live fine reset", 0, 14, preset_fine},
+        {"free address 5", 0, 5, 0},       {"free address 15", 0, 15, 0},
         {"window reset", 0, 7, 8},         {"i1 reset", 0, 6, preset_i1},
         {"exponent reset", 1, exponent_register, exponent_reset},
         {"curvature reset", 1, curvature_register, curvature_reset},
@@ -523,8 +547,8 @@ void Bench::read_back() {
     std::vector<Check> written{
         {"kp", 0, 10, 0x5a},         {"ki", 0, 11, 0xa5},         {"window", 0, 7, 0x93},
         {"i1", 0, 6, 0x2d},          {"bias wait", 0, 12, 0x11},  {"align", 0, 13, 0x15},
-        {"coarse low", 0, 2, 0xc3},  {"coarse high", 0, 3, 0x01}, {"fine low", 0, 4, 0x3c},
-        {"fine high", 0, 5, 0x02},   {"exponent", 1, exponent_register, 0x66},
+        {"coarse low", 0, 2, 0xc3},  {"coarse high", 0, 3, 0x01}, {"fine start", 0, 4, 0xb7},
+        {"exponent", 1, exponent_register, 0x66},
         {"curvature", 1, curvature_register, 0x2b},
         {"target low", 1, target_low, 0x34}, {"target high", 1, target_high, 0x12},
         {"band step", 1, band_step_register, 0x77}, {"refine gain", 1, refine_gain_register, 0x48},
@@ -565,10 +589,16 @@ void Bench::read_back() {
            misses.empty() ? format("%.0f registers", checks.size() + written.size() + 1) : misses.substr(1));
 }
 
+// the logic's gain factor (1 - kappa u)^2 at a code, with the curvature written before calibration
+double Bench::schedule(int code) const {
+    double factor = 1.0 - curvature_code_ * curvature_unit * (code - fine_middle);
+    return factor * factor;
+}
+
 // closed loop at the logic's gains with the loop gain at gain_ratio of the trim target
 LoopResponse Bench::response_at(double gain_ratio) const {
-    double alpha = kp_reset * alpha_per_code_ * gain_ratio;
-    double rho = ki_reset / 1024.0 * alpha_per_code_ * gain_ratio;
+    double alpha = kp_codes * alpha_per_code_ * gain_ratio;
+    double rho = ki_codes * alpha_per_code_ * gain_ratio;
     return response_from_impulse(linear_impulse(alpha, rho, params_.number("loop_latency_periods"), 4000),
                                  base_.ref_frequency);
 }
@@ -600,6 +630,7 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
     Outcome outcome{};
     outcome.reading = (high_byte << 8 | low_byte) / static_cast<double>(target_reset);
     outcome.retrims = result & 3u;
+    outcome.narrow = static_cast<unsigned>(narrow_readings(c.run));
     outcome.coarse = last.coarse;
     outcome.fine = last.fine;
     outcome.i1 = last.i1;
@@ -607,7 +638,7 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
     bool locked = held_lock(c.run, 64, 1.0 / (start.modulus * base_.ref_frequency));
 
     // gain at mid-code, which the trim sets, and the local gain over 16 codes at the lock code and
-    // at the ends of the band-tracking window
+    // at the ends of the band-tracking window, where the logic scales Kp and Ki by its schedule
     outcome.gain_ratio = middle_gain(c.settings.dco, last.coarse, last.i1) / target_kdco(start.modulus);
     DcoLaw law(c.settings.dco);
     auto local_ratio = [&](int code) {
@@ -615,13 +646,13 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
                target_kdco(start.modulus);
     };
     outcome.local_ratio = local_ratio(static_cast<int>(last.fine));
-    LoopResponse at_lock = response_at(outcome.local_ratio);
+    LoopResponse at_lock = response_at(outcome.local_ratio * schedule(static_cast<int>(last.fine)));
     outcome.bandwidth = at_lock.bandwidth;
     outcome.peaking = at_lock.peaking_db;
     double window_peaking = 0.0;
-    for (int edge : {384, 639}) {
-        LoopResponse response = response_at(local_ratio(edge));
-        (edge == 384 ? outcome.window_bandwidth_low : outcome.window_bandwidth_high) = response.bandwidth;
+    for (int edge : {track_low, track_high}) {
+        LoopResponse response = response_at(local_ratio(edge) * schedule(edge));
+        (edge == track_low ? outcome.window_bandwidth_low : outcome.window_bandwidth_high) = response.bandwidth;
         window_peaking = std::max(window_peaking, response.peaking_db);
     }
     outcome.window_peaking = window_peaking;
@@ -633,7 +664,7 @@ Bench::Outcome Bench::sweep_start(const Start& start) const {
 // cold starts from every stride-th coarse code at both N, four divider release counts and four target
 // positions across a coarse step, one line a start and the worst figures last
 void Bench::sweep(long stride) {
-    int starts = 0, misses = 0;
+    int starts = 0, misses = 0, narrow_starts = 0;
     double worst_lock = 0.0, gain_low = INFINITY, gain_high = 0.0, low_bandwidth = INFINITY, high_bandwidth = 0.0, worst_peaking = 0.0;
     double window_low = INFINITY, window_high = 0.0, window_peaking = 0.0;
     for (int modulus : {31, 32})
@@ -643,10 +674,11 @@ void Bench::sweep(long stride) {
                     Outcome o = sweep_start({modulus, coarse, release, shift});
                     ++starts;
                     if (!o.pass) ++misses;
+                    if (o.narrow > 0) ++narrow_starts;
                     std::printf("start n%d coarse %ld release %d shift %.2f: %s, lock %.2f us, codes %u %u %u, "
-                                "gain %.3f, local %.3f, reading %.3f, retrims %u, bw %.3f MHz, peaking %.2f dB, window bw %.3f to %.3f MHz\n",
+                                "gain %.3f, local %.3f, reading %.3f, retrims %u, narrow %u, bw %.3f MHz, peaking %.2f dB, window bw %.3f to %.3f MHz\n",
                                 modulus, coarse, release, shift, o.pass ? "pass" : "FAIL", o.lock_us, o.coarse,
-                                o.fine, o.i1, o.gain_ratio, o.local_ratio, o.reading, o.retrims, o.bandwidth * 1e-6, o.peaking,
+                                o.fine, o.i1, o.gain_ratio, o.local_ratio, o.reading, o.retrims, o.narrow, o.bandwidth * 1e-6, o.peaking,
                                 o.window_bandwidth_low * 1e-6, o.window_bandwidth_high * 1e-6);
                     worst_lock = std::isnan(o.lock_us) ? INFINITY : std::max(worst_lock, o.lock_us);
                     gain_low = std::min(gain_low, o.gain_ratio);
@@ -658,7 +690,7 @@ void Bench::sweep(long stride) {
                     window_high = std::max({window_high, o.window_bandwidth_low, o.window_bandwidth_high});
                     window_peaking = std::max(window_peaking, o.window_peaking);
                 }
-    std::printf("sweep_starts = %d\nsweep_misses = %d\n", starts, misses);
+    std::printf("sweep_starts = %d\nsweep_misses = %d\nsweep_narrow_starts = %d\n", starts, misses, narrow_starts);
     std::printf("worst_lock_us = %.2f\ngain_ratio = %.3f to %.3f\n", worst_lock, gain_low, gain_high);
     std::printf("bw_lock_mhz = %.3f to %.3f\npeaking_lock_db = %.2f\n", low_bandwidth * 1e-6, high_bandwidth * 1e-6,
                 worst_peaking);
@@ -708,11 +740,12 @@ int main(int argc, char** argv) {
         return 2;
     }
     try {
-        Params params(numeric_keys, text_keys);
+        Params params(numeric_keys, text_keys, optional_keys);
         params.load(path);
         for (const std::string& assignment : sets) params.set(assignment, "--set");
         params.require_all();
         Bench bench(params);
+        bench.print_codes();
         if (sweeping) {
             bench.sweep(stride);
         } else {

@@ -107,10 +107,10 @@ expect_figure "fast dco still locks" locked 1 0
 
 # an edge inside the tdc reset window reads full-scale late
 expect_ok "model with a late divider release runs" "$model" "$params" --set div_release_cycles=39 --set run_periods=40 --set ref_step_ps=0 --trace window.txt
-window=$(awk '!/^#/ && $5 != "nan" && $5 > -3600 && $5 < -1100 { n++; if ($2 != 16) bad++ } END { print n + 0, bad + 0 }' window.txt)
-if [ "${window% *}" -gt 0 ] && [ "${window#* }" -eq 0 ]; then record pass "edge in the reset window reads 32 ones"; else record fail "edge in the reset window reads 32 ones ($window)"; fi
+window=$(awk '!/^#/ && $5 != "nan" && $5 > -3600 && $5 < -1100 { n++; if ($2 != 22) bad++ } END { print n + 0, bad + 0 }' window.txt)
+if [ "${window% *}" -gt 0 ] && [ "${window#* }" -eq 0 ]; then record pass "edge in the reset window reads 38 ones"; else record fail "edge in the reset window reads 38 ones ($window)"; fi
 first=$(awk '!/^#/ { print $3; exit }' window.txt)
-if [ "$first" = 512 ]; then record pass "preset fine code holds from the first period"; else record fail "preset fine code holds from the first period ($first)"; fi
+if [ "$first" = 128 ]; then record pass "preset fine code holds from the first period"; else record fail "preset fine code holds from the first period ($first)"; fi
 
 expect_ok "model with a dead oscillator runs" "$model" "$params" --set dco_dead=1
 expect_figure "dead oscillator does not lock" locked 0 0
@@ -121,7 +121,7 @@ expect_figure "self-test started at reset runs before lock" count_windows 1 0
 expect_figure "no self-test in lock leaves count_error unknown" count_error nan 0
 
 # a reversed fine gain must not lock
-expect_ok "model with reversed fine gain runs" "$model" "$params" --set dco_kdco_hz=-10e3 --set dco_fine_range_hz=-10.7e6
+expect_ok "model with reversed fine gain runs" "$model" "$params" --set dco_kdco_hz=-25e3 --set dco_fine_range_hz=-6.668e6
 expect_figure "reversed fine gain does not lock" locked 0 0
 
 # loop model around the project logic
@@ -135,6 +135,10 @@ expect_ok "project model runs at N = 31" "$project" "$typical" --set dco_freq_hz
 expect_figure "project model locks at N = 31" locked 1 0
 expect_figure "project self-test at N = 31" count_error 0 1
 expect_figure "project step response keeps its sign at N = 31" step_first_ps -100 2
+expect_ok "project model without the small-signal check runs" "$project" "$typical" --no-small-signal \
+  --set writes_after_lock=none
+expect_figure "project model reads a retrim count of 0 to 3" retrims 1.5 1.5
+if [ -z "$(figure bw_mhz "$output")" ]; then record pass "no small-signal figures"; else record fail "no small-signal figures"; fi
 
 # the logic adds the dither back, so the lock point moves only when the model's delay is not d/8 of a step
 expect_ok "project model with the dither delay runs" "$project" "$typical"
@@ -148,8 +152,25 @@ expect_failure "model rejects an unknown key" "$model" "$params" --set colour=1
 expect_failure "model rejects a garbled value" "$model" "$params" --set tdc_step_ps=10ps
 expect_failure "model rejects an unknown option" "$model" "$params" --speed 2
 expect_failure "model rejects a missing file" "$model" "$cases/missing.params"
+expect_failure "model rejects a garbled fine table" "$model" "$params" --set "dco_fine_table=100:0 120:x 150:1"
+expect_failure "model rejects a fine table out of order" "$model" "$params" --set "dco_fine_table=120:0 100:0.3 150:1"
+expect_ok "model with a fine table runs" "$model" "$params" --set "dco_fine_table=60:0 128:0.45 200:1"
+expect_figure "model with a fine table locks" locked 1 0
 grep -v '^tdc_step_ps' "$params" > short.params
 expect_failure "model rejects a missing key" "$model" short.params
+# law evaluation with a fine table
+fit=$root/build/bin/dco_fit
+grep -E '^dco_(freq_hz|coarse_ref|fine_ref|i1_ref|i1_offset|coarse_step_hz|kdco_hz|fine_range_hz|i1_exponent|i1_shift_hz|i1_shift_curve_hz|range_coarse_slope) ' \
+  "$params" > law.params
+expect_ok "law without a table runs" "$fit" law law.params --i1 40 --coarse 256 --fine 100 --fine-to 150
+smooth=$(figure average_gain_hz "$output")
+{ cat law.params; echo "dco_fine_table = 100:0 120:0.25 150:1"; } > table.params
+expect_ok "law with a table runs" "$fit" law table.params --i1 40 --coarse 256 --fine 100 --fine-to 120
+expect_figure "table's average gain over codes 100 to 120" average_gain_hz "$(awk -v g="$smooth" 'BEGIN { printf "%.6f", 0.25 * 50 * g / 20 }')" 0.01
+{ cat law.params; echo "dco_fine_table = 100:0 120:0.25 15O:1"; } > garbled.params
+expect_failure "law rejects a garbled table" "$fit" law garbled.params --i1 40 --coarse 256 --fine 100
+expect_failure "law rejects --fine-to without --fine" "$fit" law table.params --i1 40 --target 3.84e9 --fine-to 120
+
 expect_ok "small-signal check runs" "$model" --small-signal --alpha 0.044 --rho 2.2e-4 --latency 1
 expect_figure "small-signal check gives 1.00 MHz" bw_mhz 1.003 0.01
 expect_figure "small-signal check gives 0.68 dB" peaking_db 0.684 0.02

@@ -46,29 +46,31 @@ with an NMOS switch of 2^k identical 0.42/0.15 µm fingers. The LSB tile is a 1 
 the MIM width offset moves at the cap corners. The switch fingers use unshared diffusion for the
 same reason. The plates between MIM and switch are tied to vss through xhigh_po resistors, so a
 closed switch sees the full supply as gate drive. An open switch sees its plates swing about
-0.3 V below ground, which the junctions tolerate. The resistor of bits 0 to 5 is 90 kΩ; bits 6,
-7 and 8 use 45, 22 and 11 kΩ, so that every plate settles with a time constant under 7 ns (see
-"Tank drift after start-up" below). An open bit-8 plate then costs about 3% of the tank's loss.
+0.3 V below ground, which the junctions tolerate. The resistor of bits 0 to 4 is 90 kΩ. Bits 5,
+6, 7 and 8 use 36, 18, 9 and 4.5 kΩ, so that the plates have settled by the loop's first reading
+at ss (see "Settling after start-up at ss" below). The lower resistors load the tank. At ss and
+coarse code 416 the amplitude fell from 0.62, 0.77 and 0.84 V to 0.58, 0.74 and 0.81 V at I1
+codes 8, 28 and 62, with the other changes of that section included.
 
 Each coarse input drives one inverter whose output is the switch gate, so a low bit closes the
 switch and puts the unit into the tank.
 
 ## Fine bank
 
-Cs is a fixed MIM (15 × 15 µm), 15 thermometer units and one varactor pair, all between the
-pair's sources sa and sb.
+Cs between the pair's sources sa and sb is a fixed MIM of 18.9 × 18.9 µm and a thermometer array
+of 255 identical cells, each one 1 × 1 µm MIM tile on each source with a minimum switch between
+the plates and an 88 kΩ hold from each plate to its source. The cells form binary groups of 1,
+2, 4 and 8 on g0 to g3 and fifteen groups of 16 on g4 to g18, and a high group input takes its
+cells out of Cs. The logic decodes the 8-bit code into the group inputs. The fine-bank notes give
+the cell, the group form, the sizing of the fixed part and the measured steps. The I1 sinks are
+mirrored from a diode-connected 400/0.5 µm NMOS on the i1 pin, half to each source.
 
-| code bits | element |
-|---|---|
-| f9..f6 | 15 units, each a 4.2 × 4.2 µm MIM per side with a 4/0.15 µm switch, decoded to thermometer inside the cell |
-| f5..f0 | R-2R ladder (25 kΩ units) on the inverted bits, feeding the gates of two cap_var_lvt varactors (w = 1, l = 0.18, vm = 25) whose wells sit on sa and sb |
-
-Unit k is switched out once the upper code reaches k. The ladder output runs from 0.99 V at
-lower code 0 down to 0.35 V at code 63, which is where the varactor turns for a source level
-near 0.33 V. Its span is about 0.8 of one unit at tt, so each upper-code transition leaves a
-gap of about 0.1 MHz and never a reversal. Measured over the band-tracking window the gaps are
-larger and move with the corner; the fine-bank notes give them and the work on a linear bank. The I1 sinks are mirrored from a diode-connected
-400/0.5 µm NMOS on the i1 pin, half to each source.
+The bank of the release before had 15 thermometer units of 4.2 × 4.2 µm MIM a side (4/0.15 µm
+switches) decoded inside the cell from f9..f6, and two cap_var_lvt varactors (w = 1, l = 0.18,
+vm = 25) whose wells sat on sa and sb, their gates fed from an R-2R ladder (25 kΩ units) on
+f5..f0 that ran from 0.99 V down to 0.35 V. The varactor's span was about 0.8 of a unit at tt,
+but over the band-tracking window its boundaries moved with the corner and reversed at ff, which
+is why the bank was replaced (fine-bank notes).
 
 ## Ports and interface
 
@@ -78,15 +80,15 @@ larger and move with the corner; the fine-bank notes give them and the work on a
 | ct | dco_core | coil centre tap |
 | vbp | dco_core | gate of 80 unit PMOS devices (640/0.5 µm), about 2.7 pF of gate load on iref |
 | c0..c8 | dco_coarse | one inverter gate each (0.42/0.84 µm for c0..c4, 1/2 µm for c5..c8) |
-| f0..f9 | dco_fine | one inverter gate each (2/4 µm for f0..f5, 0.42/0.84 µm for f6..f9) |
+| g0..g18 | dco_fine | one inverter gate of n fingers each (0.42/0.84 µm a finger), n the group's cell count |
 | i1 | dco_fine | diode input, 0.76 V at 2.5 mA, current flows in from the I1 DAC |
 
-The ladder output impedance is about 9 kΩ, so a change of the lower fine bits settles within
-a few nanoseconds. The upper fine bits and the coarse bits switch MIM units directly.
+The fine group inputs and the coarse bits switch MIM units directly.
 
 ## Results
 
-The figures below are schematic, with I1 = 2.5 mA from an ideal source and fine code 512. Each
+The figures below are schematic and were taken with the bank of the release before, with I1 =
+2.5 mA from an ideal source and fine code 512 of its 10-bit word. Each
 column of the first table is `benches/run.sh benches/dco_tb.sp CORNER coarse=CODE fine=512
 i1=2.5m`, and the band table is `benches/run.sh benches/dco_band_tb.sp CORNER fine=512 i1=2.5m`,
 which also finds the coarse codes nearest each output frequency. Frequency is taken over 30
@@ -127,9 +129,29 @@ fine step is R/1023. Start-up is the time from the kick to 90% of the final ampl
 the DCO supply alone. The I1 branch (2.5 mA into the diode) is drawn by the I1 DAC and is not
 included.
 
-`benches/dco_fine_codes_tb.sp` checks the fine decoder and ladder at DC. At tt, ss and ff every
-upper code switches exactly the expected units, and the ladder falls by 7.0 to 10.8 mV at every
-lower step.
+`benches/dco_fine_codes_tb.sp` checked the decoder and ladder of that bank at DC. At tt, ss and
+ff every upper code switched exactly the expected units, and the ladder fell by 7.0 to 10.8 mV at
+every lower step. The new bank has no decoder, and the bench still wires f0..f9.
+
+### Largest I1 code
+
+`benches/dco_start_tb.sp` starts the DCO from a 1 mA, 100 ps kick with the real iref, the I1 DAC
+at code 63, the output buffer with the sampling switches and wire load on its outputs, and 35 fF
+a side for the divider's input. The model bench runs it at its corner as `dco63` and fails when
+the DCO does not reach 90% of its amplitude within 10 ns or keeps less than 0.6 V. Schematic,
+5 ps step, fine code 512, amplitude and common mode from 14 to 20 ns:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| coarse code | 305 | 419 | 151 |
+| differential amplitude (V) | 0.788 | 0.822 | 0.779 |
+| start to 90% (ns) | 2.34 | 2.61 | 2.33 |
+| tank common mode (V) | 0.783 | 0.840 | 0.729 |
+| frequency (GHz) | 3.8555 | 3.8489 | 3.8610 |
+| CPU (s) | 63 | 53 | 52 |
+
+The deck drives vbn from iref. A DCO deck with the buffer and vbp alone from the stimulus leaves
+vbn without a DC path, and at ss gmin stepping then fails on a singular matrix at vbn.
 
 ## Limits
 
@@ -141,7 +163,7 @@ frequencies, is needed. Both output frequencies are inside the band at every cor
 
 I1 must stay below 0.7 Itop, which is 2.7 mA with this Itop. DAC codes above 33 exceed it,
 and at code 62, where the logic bench trims a part at 0.7 G*, the main pair carries about
-0.1 mA at tt. No run covers those codes.
+0.1 mA at tt. The DCO still starts at code 63 at every corner (see "Largest I1 code").
 
 ### I1 range study
 
@@ -242,3 +264,66 @@ With both changes the same run settles within 0.08 and then 0.03 MHz a period af
 stays within 0.03 MHz to 60 ns. Both changes move the bands, so the loop bench's presets were
 chosen again by fit runs at fine code 512 (coarse 236 and 305 at tt, 360 and 419 at ss, 65 and
 150 at ff, for 3.72 and 3.84 GHz), which put every lock code between 451 and 551.
+
+### Settling after start-up at ss
+
+At ss the tank still moved by up to 1.2 MHz at 25 ns, where the loop takes its first TDC
+reading, and came within 0.1 MHz of its final frequency only from 35 to 48 ns. Runs of the fit deck
+with the loop's own start (codes, I1 and div_rst stepping from zero 31 ps into the run, the
+divider released at 22.09 ns, coarse 416, fine 512, schematic, 5 ps step) found three groups of
+slow nodes. Their deviations decayed with the time constants below.
+
+| node | deviation at 25 ns, I1 code 8 | time constant at ss |
+|---|---|---|
+| open coarse plates, bits 5, 7 and 8 | +37, +22 and +12 mV | 9 to 11 ns |
+| buffer gates and vcm | +43 and +103 mV at the gates, +35 mV at vcm | 14 to 20 ns |
+| vbn and vbp | +1.4 and −2.3 mV | 14 to 16 ns |
+
+The tank's common mode at the operating point is not the common mode of the running oscillator,
+which is 1.17 V at I1 code 8 and 0.84 V at code 62. The step as the tank starts reaches the
+coarse plates through their MIM and the buffer gates through their coupling capacitors. The
+switches of the set coarse bits, opening 31 ps into the run, inject charge that pulls their
+plates down by about 0.1 V. Each node then leaks back through its bias resistor, and an open
+plate's junction capacitance follows its voltage. The sign and size of the tank's error
+therefore change with I1 (+1.2 MHz at code 8, near zero at code 28, −0.5 MHz at code 62 at
+25 ns). The start also moved vbn by about 5 mV, and the beta multiplier took some 40 ns to
+recover.
+
+The plate resistors of bits 5 to 8 were cut to 0.4 of their values, the buffer's gate resistors
+from 51 to about 7.5 kΩ and its vcm divider from 26 and 71 to about 5 and 14 kΩ, which brings
+its common-mode time constant near 5 ns, and vbn now comes from an 8-unit diode outside the
+multiplier (bias notes). The changes were tried in turn at ss and I1 code 8. With the vbn
+branch alone, vbp and vbn were within 0.3 mV by 10 ns, but the tank was still 1.04 MHz off at
+25 ns, and with the buffer change added 0.94 MHz, so the plates were the largest term. On the
+release's cells, a start with the tank's common mode set to its running value by `.ic` (and the
+plates and buffer nodes at their settled values) left −0.5 MHz at 25 ns, which is the charge
+injected by the opening switches. Initial conditions taken at the operating point cannot hold
+that charge, because the loop's codes step only after it, so the plates were made faster.
+
+`benches/settle.sh CORNER [I1 CODES]` runs `benches/dco_settle_tb.sp` with the loop's own start
+and prints the frequency error at 25 ns and the drift from 25 to 60 ns, each taken in windows of
+one reference period (8.33 ns) so that the divider's load averages out, against the window from
+60 to 68.3 ns. It fails above 0.1 MHz. Schematic, 5 ps step, coarse 305, 416 and 151 at tt, ss
+and ff, fine 512:
+
+| corner | I1 code | settled (MHz) | error at 25 ns (MHz) | drift 25 to 60 ns (MHz) |
+|---|---|---|---|---|
+| tt | 8 | 3830.79 | 0.006 | −0.005 |
+| tt | 28 | 3842.82 | 0.001 | 0.005 |
+| tt | 48 | 3852.54 | −0.005 | 0.003 |
+| tt | 62 | 3855.33 | 0.000 | 0.001 |
+| ss | 8 | 3827.14 | 0.052 | −0.052 |
+| ss | 28 | 3835.77 | 0.020 | −0.021 |
+| ss | 48 | 3841.35 | −0.042 | 0.042 |
+| ss | 62 | 3841.80 | −0.045 | 0.043 |
+| ff | 8 | 3830.26 | 0.003 | −0.004 |
+| ff | 28 | 3843.50 | 0.007 | −0.009 |
+| ff | 48 | 3855.73 | 0.007 | −0.007 |
+| ff | 62 | 3860.99 | 0.007 | −0.001 |
+
+Each run took 470 to 670 CPU seconds. On the release's cells the same start at ss came within
+0.1 MHz of the final frequency, in windows of one reference period, only in the windows from
+47.5, 22.5, 40 and 35 ns on at I1 codes 8, 28, 48 and 62, so the controller's bias wait then
+needed 6 reference periods. With the changes the window from 25 ns is within 0.06 MHz at every
+corner and code run, which the wait of 4 periods covers.
+

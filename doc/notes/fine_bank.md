@@ -1,30 +1,41 @@
 # Fine bank linearity
 
-The fine bank of this release is the first one: 15 thermometer units of 4.2 µm MIM a side and a
-varactor LSB driven from an R-2R ladder, described in the DCO notes. It meets the fine-step row
-on average, but its upper-unit boundaries and the varactor's slope inside a segment move the
-loop gain with the lock code, and at ff every boundary of the tracking window reverses (design
-review C-2, C-9, M-5, F-1). Its replacement, a thermometer array of identical MIM cells, is
-built on a branch that is kept in the repository's history but not in this release (below).
+The fine bank of this release is a thermometer array of 255 identical cells on an 8-bit code.
+It replaces the first bank (15 MIM units over a varactor LSB on an R-2R ladder), whose
+upper-unit boundaries moved the loop gain with the lock code and reversed at every boundary of
+the tracking window at ff (design review C-2, C-9, M-5, F-1), and a bridged MIM candidate that
+did not become linear in five forms (M-1 to M-8). The later sections keep those banks' figures.
 
 ## Bank of identical cells
 
-The new bank (`cells/dco_fine.sp` at commit 8aa0c52) is 255 identical cells on an 8-bit
-code. A cell is one 1 × 1 µm MIM tile on each source of the degenerated pair and a floating
-minimum NMOS switch between the two plates, so only differential capacitance between the
-sources switches. The cells sit in 19 groups (binary groups of 1, 2, 4 and 8 cells on g0 to g3,
-fifteen groups of 16 on g4 to g18), and the logic decodes the code into the group inputs. A group
-of n cells has n tile instances a side, one n-finger switch with unshared diffusion, one n-finger
-inverter and one plate hold a side drawn for n cells' parasitic to the substrate. The fixed Cs
-is one MIM of 17.5 µm.
+A cell is one 1 × 1 µm MIM tile on each source of the degenerated pair and a floating minimum
+NMOS switch between the two plates, so only differential capacitance between the sources
+switches (F-2). The cells sit in 19 groups: binary groups of 1, 2, 4 and 8 cells on g0 to g3 and
+fifteen groups of 16 on g4 to g18, decoded by the logic from the code. A group of n cells has n
+tile instances a side, one n-finger switch with unshared diffusion, one n-finger inverter and
+one plate hold a side drawn for n cells' parasitic to the substrate. The fixed Cs is one MIM of
+17.5 µm.
 
-The same commit carries the logic, the loop model, the DCO benches, the fit, the model bench and
-the loop bench on the 8-bit word, the `fine` mismatch bench, and the restored fixes of the
-calibration review (calibration notes). The model bench's code table stands on commit 9d6a777.
-Both are in the history of this release through a merge that takes none of their changes, and
-neither is released, because the loop bench does not yet hold lock on the new bank (below).
+### Figures
 
-### Figures so far
+Model bench (`benches/model.sh` at each corner on commit c53a563, law runs on the schematic,
+trim and loop figures from the model):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trimmed I1 code at N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 |
+| I1 margin of the worst of 512 cold starts (codes) | 14 | 12 | 12 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 |
+| overlap at 3.72 and 3.84 GHz (%) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 |
+| largest drift of a law run (MHz) | 0.015 | 0.076 | 0.066 |
+| bandwidth at the window's ends with the gain schedule (MHz) | 0.98 to 0.99 | 0.98 to 1.08 | 0.89 to 1.12 |
+| worst cold start (µs), retrims | 17.68, 3 | 19.04, 3 | 19.72, 3 |
+| CPU and wall time of the bench (s), beside two other benches | 1339, 1241 | 1291, 1203 | 1367, 1243 |
+
+`fine` bench (`signoff sim signoff/adpll.toml fine --corner tt --samples 20` on commit
+7d9102a, whose cells are those of this release, schematic): the smallest step over every code at I1 codes 1 and 62 is 9.25 to
+14.05 kHz over the 20 samples, always at I1 code 1 and codes 8 to 32. Mean steps are 13.1 to
+20.1 kHz at I1 code 1 and 42.4 to 63.0 kHz at code 62.
 
 Forced-swing table (`benches/fine_table.sh tt` at I1 code 28, codes 13 to 17 and 125 to 129 in
 one run, each read after its neighbour, fixed Cs 18.9 µm, schematic):
@@ -34,83 +45,38 @@ one run, each read after its neighbour, fixed Cs 18.9 µm, schematic):
 | tank capacitance (aF) | 17.5 | 13.7 | 17.6 | 13.8 | 17.0 | 16.2 | 20.4 | 16.3 |
 
 Every step is positive. The 16-cell carry at 127→128 is 1.24 mean steps, and the lone cell of
-g0 weighs 0.8 to 0.95 of a cell inside a group. One cell at mid-code is about 27 kHz at 3.84 GHz,
-10 codes cost 175 CPU s.
+g0 weighs 0.8 to 0.95 of a cell inside a group.
 
-Model bench (`benches/model.sh`, fixed Cs 18.9 µm, schematic law runs and model):
+The model bench reads the bank as a code table at the trimmed I1 of N = 32 (model notes, "Fine
+table"). At tt on commit 2c1b47a (I1 code 24, schematic) the 20-code gains run from −4.50 to
++5.31% of the smooth law, falling steadily with the code, and the group boundaries read 0.98 to
+1.21 local mean steps, with no reversal; the table costs 164 CPU s. The first run of the table
+on this bank, at the 10 ps step taken over from an earlier bank, read the steps wrong by up to
+20 mean steps (E-6).
 
-| figure | tt | ss |
-|---|---|---|
-| R at I1 codes 8, 28, 48 (MHz) | 4.69, 5.86, 7.23 | 5.14, 6.44, 7.62 |
-| k | 0.642 | 0.589 |
-| drift of the law runs (MHz) | 0.009 at most | 0.071 at most |
-| trimmed I1 code at N = 31 and 32 | 28, 47 | 44, 62 |
-| overlap at 3.72 and 3.84 GHz (%) | 71.1, 73.5 | 75.0, 71.8 |
-| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 32.3, 35.8 | 40.2, 35.8 |
-| bandwidth at the window's ends with the gain schedule (MHz) | 0.90 to 1.02 | 0.90 to 1.02 |
-| cold starts unlocked, of 512 | 1 | 136 |
-| I1 margin (codes) | 9 | 0 |
-| CPU and wall time of the bench (s) | 1380, 1245 | |
-
-The trim lands about 19 codes higher than on the first bank, and at ss the N = 32 starts run
-out of DAC, because the oscillator's step at the lock code is smaller than the forced table
-read for it (the same gap as M-8). At ff the fit stopped: "no fine-bank curvature gives a range
-of 5.22 MHz with this Kdco", since the bank's range there is shorter than its mid-code slope
-times 255, which the law u/(1 − κu) with κ ≥ 0 cannot give. The fixed Cs was then sized on the
-law runs to 17.5 µm, and the model bench on commit c53a563 met every model row at every corner:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| trimmed I1 code at N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 |
-| I1 margin of the worst of 512 cold starts (codes) | 14 | 12 | 12 |
-| cold starts locked, worst lock time (µs), retrims | 512, 17.68, 3 | 512, 19.04, 3 | 512, 19.72, 3 |
-| overlap at 3.72 and 3.84 GHz (%) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 |
-| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 |
-| bandwidth at the window's ends with the gain schedule (MHz) | 0.98 to 0.99 | 0.98 to 1.08 | 0.89 to 1.12 |
-| largest drift of a law run (MHz) | 0.015 | 0.076 | 0.066 |
-
-On the same cell the fine bench over 20 mismatch samples at tt gave a smallest step of 9.25 kHz
-(`signoff sim signoff/adpll.toml fine --corner tt --samples 20` on commit 7d9102a, whose circuits
-and benches 8aa0c52 keeps), and the logic
-bench passed its 15 cases.
-
-The loop bench did not hold lock on the new bank. From the presets (I1 code 28, the bands that
-the model bench found there) it drifted −0.150 and −0.144 step a period at tt for N = 31 and 32, and
-−0.129 and −0.131 at ss, so lock was not flagged; model agreement was 20.2% at tt and N = 31 and
-15.6 and 15.5% at ss (`benches/loop.sh` on commit 7d9102a, schematic, about 1,550 CPU s a
-run). The ff runs were stopped before their end to free the machine for CI. All four drift the
-same way by about the same amount, which points at the lock code that the fits give the held
-run rather than at one corner; it is not traced.
-
-`fine` bench (`benches/fine.sh`, tt, fixed Cs 15.5 µm and a hold on every plate, schematic):
-the smallest step over every code at I1 codes 1 and 62 was 15.43 kHz without mismatch, and
-15.99 and 13.36 kHz on seeds 1 and 2, with mean steps of 18.7 to 22.3 kHz at code 1 and 60.4 to
-70.9 kHz at code 62 (about 150 CPU s a sample). The 20 samples of the row were not run.
-
-Logic bench on the 8-bit word (parameter sets mapped from the 10-bit fits): 15 of 15 cases at tt
-and ff, 14 of 15 at ss, where the part at 0.7 G* ends at I1 code 62 in calfail as it did on the
-10-bit word. In the loop model's sweep of 512 cold starts on the same sets every start locked
-(worst 17.93, 19.04 and 17.95 µs at tt, ss and ff, model).
+The loop bench holds lock on this bank at tt and N = 32 (commit 4a14634, schematic): drift
+0.009 step a period, model agreement 5.97%. Its runs on commit 7d9102a had drifted −0.13 to
+−0.15 step a period at tt and ss because the bench read the phase at the reference buffer's
+output, where the dither code moves the edge by 1.61 ps a code at tt (E-4, loop notes).
 
 ### Design failures met
 
 - With its own switch, driver and holds on every cell, the bank made a law run cost 1,365 CPU s
   and a point of the loop deck 215 ms (42 ms on the first bank). One switch and one driver a
   group with a hold on every plate still ran over 770 CPU s a law run (stopped there), and one
-  hold a side a group brought it to 245 s: each of the kit's high-ohm poly resistors is a
-  nonlinear expression with four further elements, and the bank had 510 of them.
-- One minimum inverter for a whole group weighed its cells unequally (F-14). Each group's
+  hold a side a group brought it to about 250 s: each of the kit's high-ohm poly resistors is a
+  nonlinear expression with four further elements, and the bank had 510 of them (E-1).
+- Sized on the forced table for 27 kHz at tt and I1 code 28, an 18.9 µm fixed Cs put the trim at
+  I1 codes 28 and 47 at tt and 44 and 62 at ss, where 136 of 512 cold starts ended unlocked,
+  and at ff the fit found no curvature for a range shorter than its mid slope times 255 (E-2).
+  The step at the lock code in the oscillator is smaller than the forced table reads, as M-8
+  found for the candidate. The fixed Cs was then sized on the law runs.
+- One minimum inverter for a whole group weighed its cells unequally (F-14), so each group's
   inverter is n cells' worth.
-- Sized on the forced table for 27 kHz at tt and I1 code 28, the 18.9 µm fixed Cs put the trim
-  at I1 code 47 at tt and at the DAC's top at ss (above).
-
-### Left to do on the branch
-
-- The fit at ff fails where the bank's range is shorter than its mid slope times 255 (a signed
-  curvature, or the straight-bank case of S-2); it did not occur with the 17.5 µm fixed Cs.
-- The loop's drift before the step on the new bank (above), then the six loop runs.
-- The code table of commit 9d6a777 at every corner within the model bench's time, and the CI
-  time of the whole configuration.
+- The fine table taken over at 10 ps a step from an earlier bank read this bank's steps wrong
+  by up to 20 mean steps; it runs at 2 ps (E-6).
+- The loop bench's phase, read at the reference buffer's output, carried the dither code and
+  looked like a drift of −0.15 step a period; it is read at the reference pin (E-4).
 
 ## Benches
 
@@ -123,7 +89,7 @@ and ff, 14 of 15 at ss, where the part at 0.7 G* ends at I1 code 62 in calfail a
 
 None of them runs in CI, and no row reads them yet.
 
-## Present bank over the tracking window
+## First bank over the tracking window
 
 Runs of `make fine-window` (schematic) at I1 codes near the N = 32 trim of the model bench, at
 3.84 GHz with 0.8 V of differential swing, give:
@@ -197,7 +163,7 @@ present bank (1.58 times, where the plan asks about 1.11), and a centre about 4.
 below the present bank's at code 512 (fine table bench, codes 0, 511, 512 and 1023, schematic).
 Its fixed Cs must therefore grow again before the coarse presets and the trim can take it.
 
-## The candidate in `cells/candidate` (this release)
+## The bridged candidate (removed)
 
 The branch of the candidate above was not kept, so the bank was built again from these notes,
 with two changes:
@@ -237,10 +203,81 @@ ground), where the present bank's Cs is differential alone, so the sources' comm
 twice the tank frequency is held down, which may change how the pair's effect grows with I1. Next for the bank: trace the history effect and the range's weak growth with I1 in the
 oscillator itself, size on codes read after their neighbours, then the corners and the loop.
 
-Both banks' law runs in this release read a DCO that is still settling, and the fit takes the
+Both banks' law runs of the release before read a DCO that is still settling, and the fit takes the
 drift as linear: at code 512 the repeated state reads 2.34 MHz (tt, I1 code 8) and 8.5 MHz (ss)
 below the first for the present bank in the CI run of c0c8dc0, and 2.9 and 9.3 MHz for the
 candidate, so the ranges of M-8 compare like with like but are not settled figures. A variant
 with the LSB's fixed parts in series between pa and pb (their middle node to ground through
 5 kΩ) made the model bench's fit fail at tt ("no fine-bank curvature gives a range of 5.73 MHz
 with this Kdco"), with its code-512 states 2.8 MHz apart at I1 code 8; it is not kept.
+
+## Fine bench
+
+The `fine` bench (`benches/fine.sh` with the deck `benches/fine_tb.sp`) gives the row
+fine_monotonic: the smallest fine step over every code of one mismatch sample, at both ends of
+the I1 range (DAC codes 1 and 62), with I1 from i1dac and iref. signoff runs it once a sample on
+20 fixed seeds at tt and gives each run its sample in the header. Outside signoff,
+`SEED=N bash benches/fine.sh tt` draws sample N from the kit's mismatch models, and a run
+without SEED has no mismatch. Each sample is one ngspice process, so every reading sees the
+same draw.
+
+The steps come from small signal, and the transient only scales them:
+
+1. A unit AC current between the sources (sa and sb) at 3.84 GHz, at the operating point with
+   the tank nodes at 1.0 V, gives Cs = Im(1/Z)/ω at code 0 and with each of the 19 group
+   inputs set alone. Cs at any code is code 0's value plus the change of every group that the
+   code takes out. This holds because the code moves no bias at the sources. The bench also
+   reads codes 15, 16, 127, 128 and 255 whole, and fails when one of them differs from the sum
+   by more than 1% of a cell.
+2. Codes 0, 128 and 255 each run a transient from their own operating point with the tank
+   nodes forced at 0.8 V differential, 5 cycles of settling and 3 measured at 40 points a cycle.
+   The tank capacitance is fitted as a + b/Cs by least squares, and each step is converted to
+   frequency as Δf = f·ΔC/(2·C_tank) with C_tank = 1/((2π·3.84 GHz)²·1.5 nH) = 1.145 pF.
+
+The sign of every step is therefore the sign of the small-signal Cs step, and the fit sets only
+its size. At I1 code 1 the two halves of the bank differ in slope by about 5% (fit residual
+about 25 aF on a span of 3.2 fF), so a step's size carries that much error.
+
+The transients average whole cycles of the linearized grid instead of using meas, because
+meas rounds its limits to six digits. They start every code from its own operating point and
+never switch the code inside a run. A code switched inside a run (codes 0, 128 and 255 read
+8 to 16 cycles after their neighbour, I1 code 1, nominal) read 39, 38 and about 48 aF below the
+same codes started from their operating points, while the step 127 to 128 was −12.5 aF both ways
+and no node voltage of the two runs at code 128 differed by more than 54 µV at their last point.
+This points at the time grid after the switching breakpoints, where the simulator's points
+no longer fall on the linearized grid, rather than at the circuit, and it may be part of the
+history seen in the fine table bench.
+
+Printed figures:
+
+| figure | meaning |
+|---|---|
+| `min_step_khz` | smallest step over codes 0 to 255 and both I1 codes (the row's figure) |
+| `min_step_code`, `min_step_i1` | code that the smallest step reaches, and its I1 code |
+| `max_step_khz` | largest step |
+| `mean_step_khz_i1_1`, `mean_step_khz_i1_62` | mean step at each I1 code |
+| `range_mhz_i1_1`, `range_mhz_i1_62` | fine range from code 0 to 255 |
+| `cs_step_af_i1_1`, `cs_step_af_i1_62` | mean small-signal Cs step, one cell |
+| `fit_residual_af_i1_1`, `fit_residual_af_i1_62` | largest gap between the transient readings and a + b/Cs |
+| `superposition_gap_af` | largest gap between a whole code and the sum of its groups |
+| `wall_s`, `cpu_s` | time of the sample |
+
+Runs at tt (schematic, a first sizing of this bank, 15.5 µm fixed Cs and a hold on every plate):
+
+| run | min step | at code, I1 code | max step | mean step at I1 1, 62 | fit residual at I1 1, 62 | superposition gap | CPU |
+|---|---|---|---|---|---|---|---|
+| `fine.sh tt`, no mismatch | 15.43 kHz | 1, 1 | 93.96 kHz | 21.33, 68.24 kHz | 24.9, 20.4 aF | 0.000 aF | 143 and 154 s |
+| `SEED=1 fine.sh tt` | 15.99 kHz | 1, 1 | 100.39 kHz | 22.26, 70.92 kHz | 26.0, 17.6 aF | 0.041 aF | 146 s |
+| `SEED=2 fine.sh tt` | 13.36 kHz | 2, 1 | 84.85 kHz | 18.68, 60.38 kHz | 22.0, 28.6 aF | 1.461 aF | 143 s |
+| `signoff sim signoff/adpll.toml fine --corner tt --samples 2 -j 2` | 15.99 and 13.36 kHz | as above | as above | as above | as above | as above | 152 and 155 s |
+
+signoff's samples 1 and 2 gave exactly the figures of `SEED=1` and `SEED=2`, and the row held
+on both. Without mismatch every cell moves Cs by 1.025 fF at I1 code 1, and code by code the sum of the
+groups matched the whole code at all 256 codes within 0.0001 aF (a run of every code at I1 code 1).
+The smallest step falls at the bottom of the bank at the lower I1 code, where Cs is largest and
+the pair weakest.
+
+A sample costs about 145 CPU seconds on a shared machine. By the profiling runs, the
+small-signal part takes about 25 s (50 AC analyses of about 0.45 s, each with its own operating
+point) and each of the six transients about 20 s. The 20 samples are about 48 CPU minutes, so they fit the
+8-minute budget only with the 8 cores to themselves.

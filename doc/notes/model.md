@@ -17,8 +17,10 @@ feedback-domain watchdog) and at the start. Every register in the logic is clock
 edge, where the TDC word and the counter value are presented to it.
 
 The DCO phase is integrated exactly between events, since the frequency is constant between code
-changes. A change of `coarse`, `fine` or `i1` at the logic's output reaches the DCO
-`dco_code_delay_ps` later. DCO rising edges are taken one at a time, so a 20 us run takes well
+changes. A change of `coarse`, the fine group outputs or `i1` at the logic's output reaches the
+DCO `dco_code_delay_ps` later. The fine code at the DCO is the number of cells that the 19 group
+outputs switch in (groups of 1, 2, 4 and 8 cells and fifteen groups of 16), so the model checks
+the logic's decode, and the traces, the bench port and `final_fine` report that count. DCO rising edges are taken one at a time, so a 20 us run takes well
 under a second.
 
 ### DCO
@@ -41,14 +43,25 @@ Fc(c) = f0 / sqrt(1 - 2 s (c - dco_coarse_ref) / f0)
 
 with f0 = `dco_freq_hz` and s = `dco_coarse_step_hz`, the local step at the reference code.
 
-The fine term is F(fine) = Kdco u / (1 - c u) with u = fine - dco_fine_ref, which is the shape of
-a capacitance reflected as 1/Cs when each code removes one unit from Cs. The slope at the
-reference code is `dco_kdco_hz`. The curvature c is solved so that codes 0 to 1023 span
+The fine bank has 8 bits, codes 0 to 255 with mid-code 128. The fine term is
+F(fine) = Kdco u / (1 - c u) with u = fine - dco_fine_ref, which is the shape of a capacitance
+reflected as 1/Cs when each code removes one unit from Cs. The slope at the reference code is
+`dco_kdco_hz`, in Hz a code. The curvature c is solved so that codes 0 to 255 span
 `dco_fine_range_hz`, and a positive c (local gain growing with code) is taken where one exists.
-A range equal to 1023 Kdco gives a linear bank. With the reference code near mid-range, a range
-much below 1023 Kdco has no solution and is refused. Kdco and the range may both be negative,
+A range equal to 255 Kdco gives a linear bank. With the reference code near mid-range, a range
+much below 255 Kdco has no solution and is refused, and so is a reference code off the bank. Kdco and the range may both be negative,
 which models a fine bank whose control is inverted. A law whose coarse term or fine range would
 change sign anywhere in the coarse range is refused.
+
+A measured fine table (`dco_fine_table`) replaces the smooth shape between its first and last
+codes. Each entry is a code and its share, the bank's tank capacitance change from the first
+listed code as a share of the change over the whole list, so the shares run from 0 to 1. Between
+two entries the share is interpolated linearly, and the fine term is F(first) + share ×
+(F(last) − F(first)) with F the smooth term above. The table thus gives the shape, and the law
+gives the scale at every coarse code and I1. Outside the table the smooth term holds, and the
+two meet at the table's ends. The local gain inside the table is the slope of its segment. A
+table must have two codes or more, ascending and on the bank, with shares 0 and 1 at its ends
+and every entry written as CODE:SHARE; anything else is refused.
 
 `dco_dead = 1` stops the oscillator (no DCO edge at all).
 
@@ -126,14 +139,17 @@ adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]
 key, a repeated key, a garbled number or an invalid setting exits non-zero (2 for the command
 line, 1 otherwise). `model/typical.params` holds figures at tt for the model's own tests and is the
 base of every bench's parameter set. Its DCO law is an earlier fit at tt with the reference
-moved to the preset codes at 3.84 GHz, and its divider and TDC timing and its code delay are
-placeholders. The model bench writes `model.params` in its run folder, the same file with its own
-law, TDC and divider figures, and `tests/cases/model_tt.params`, `model_ss.params` and
-`model_ff.params` are copies of it from the runs of this release.
+moved to the preset codes at 3.84 GHz, mapped by hand to the 8-bit bank: Kdco times 2.7 (one cell
+against a code of the 10-bit bank) and a range of 255 Kdco times the old range's share of
+1023 Kdco, so the bank keeps its curvature over its span. Its divider and TDC timing and its code
+delay are placeholders. The model bench writes `model.params` in its run folder, the same file
+with its own law, TDC and divider figures. `tests/cases/model_tt.params`, `model_ss.params` and
+`model_ff.params` are that bench's files of the 10-bit release mapped to the 8-bit bank in the
+same way, until the bench writes them again.
 
 ### Parameter file
 
-Every key is required. A `#` starts a comment.
+Every key is required except `dco_fine_table`. A `#` starts a comment.
 
 | key | unit | meaning |
 |---|---|---|
@@ -147,10 +163,11 @@ Every key is required. A `#` starts a comment.
 | dco_i1_offset | | I1 is proportional to i1 + offset (34 fixed units in `i1dac`) |
 | dco_coarse_step_hz | Hz | coarse step |
 | dco_kdco_hz | Hz | fine step at the reference code |
-| dco_fine_range_hz | Hz | f(fine 1023) - f(fine 0) at the reference coarse and I1 |
+| dco_fine_range_hz | Hz | f(fine 255) - f(fine 0) at the reference coarse and I1 |
 | dco_i1_exponent | | k, the fine range and Kdco scale as I1^k |
 | dco_i1_shift_hz, dco_i1_shift_curve_hz | Hz | a and b, the shift a d + b d² at a fixed code |
 | dco_range_coarse_slope | 1/code | m, relative change of the fine range per coarse code |
+| dco_fine_table | | measured fine-bank table, `CODE:SHARE ...` in ascending codes, or `none` (see DCO) |
 | dco_code_delay_ps | ps | logic output to DCO frequency |
 | dco_dead | 0 or 1 | oscillator stopped |
 | div_sample_cycle | cycles | see Divider |
@@ -165,7 +182,7 @@ Every key is required. A `#` starts a comment.
 | lock_bound | steps | bound on \|e\| in the lock decision and the settle time |
 | write_delay_periods | periods | see Register port |
 | writes_at_start, writes_after_lock | | see Register port |
-| loop_kp, loop_ki | codes per step | filter gains for the small-signal check |
+| loop_kp, loop_ki | codes per step | filter gains for the small-signal check (57/8 and 145/4096 in the logic) |
 | loop_latency_periods | periods | edge to code change for the small-signal check |
 
 ### Outputs
@@ -242,7 +259,7 @@ the rule reads the tank low by (ωh)²/12.
 
 ```
 dco_fit POINTS --coarse-ref C --i1-ref I [--fine-ref F] [--i1-offset O] [--params-out FILE]
-dco_fit law PARAMS --i1 I [--coarse C --fine F] [--target HZ]
+dco_fit law PARAMS --i1 I [--coarse C --fine F [--fine-to T]] [--target HZ]
 dco_fit overlap POINTS --coarse C --target HZ
 ```
 
@@ -250,9 +267,9 @@ POINTS has one line a state, `coarse fine i1 frequency_hz [time_s]`. The fit nee
 
 | runs | codes |
 |---|---|
-| reference coarse and I1 code | fine 0, 256, 512, 768 and 1023 |
-| two more I1 codes, same coarse code | fine 0, 512 and 1023 (256 and 768 for Kdco) |
-| a second coarse code, reference I1 | fine 0, 512 and 1023 |
+| reference coarse and I1 code | fine 0, 64, 128, 192 and 255 |
+| two more I1 codes, same coarse code | fine 0, 128 and 255 (64 and 192 for Kdco) |
+| a second coarse code, reference I1 | fine 0, 128 and 255 |
 
 and forms the law in this order:
 
@@ -260,19 +277,25 @@ and forms the law in this order:
    of that code. The bias is still settling tens of nanoseconds after start-up (see Failures met),
    so each law run ends on its first state.
 2. Kdco and the curvature come from a least-squares fit of f = f0 + Kdco u/(1 - c u) over the
-   fine codes at the reference. The range is f(1023) - f(0) measured.
+   fine codes at the reference. The range is f(255) - f(0) measured.
 3. k is the least-squares slope of ln R against ln I over the I1 codes. The same slope of Kdco
-   (between codes 256 and 768) is printed as `k_kdco` as a check.
-4. a and b are the least-squares fit of f(512) - f(512 at the reference I1) against d and d².
+   (between codes 64 and 192) is printed as `k_kdco` as a check.
+4. a and b are the least-squares fit of f(128) - f(128 at the reference I1) against d and d².
 5. The coarse step solves the removable-unit law between the reference and the coarse code
    farthest from it, and m is the relative change of R between the two.
+
+The fit takes the bank's top code from the model (255), so its runs and point files use fine
+codes 0 to 255 and the reference code 128 must be given with `--fine-ref` (the default of 512 is
+refused). Its `k_kdco` check still reads codes 256 and 768, so it is not formed on the 8-bit bank.
+The code lists above and in the model bench below are those of the 10-bit word.
 
 `--params-out` writes the twelve `dco_` keys of the law, which are passed to `adpll_model` with
 `--set`. The largest gap between the law and any state is printed as `fit_residual_khz`. A
 missing point, fewer than three I1 codes, a range that changes sign, a repeat without two
 distinct times, a third repeat or a garbled line exits with 1. `dco_fit law` evaluates a fitted
-law: the frequency and local fine gain at a code, or the coarse code whose frequency at the
-reference fine code is nearest a target, and the fine code nearest the target within it.
+law, with its fine table where the file has one: the frequency and local fine gain at a code,
+the average gain from code F to code T (`average_gain_hz`), or the coarse code whose frequency
+at the reference fine code is nearest a target, and the fine code nearest the target within it.
 `dco_fit overlap` takes the runs of one band and its two neighbours at one I1 code, removes their
 drift in the same way, and prints the overlap, the fine range and the coarse step.
 
@@ -287,8 +310,9 @@ time:
 | law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, and a band 70 codes lower | `dco_law_tb.sp` | the fitted law, and the feedback delay after the tank edge at code 28 |
 | TDC sweep of seven stop delays, 41 ps apart from 20 ps | `tdc_tb.sp` | step and offset (least squares over counts 1 to 31) |
 | calibration in the model from the fitted band of each output | | trimmed I1, final codes |
-| the band holding each output at the trimmed I1 (fine 0 and 1023) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
-| fine bank alone at fine 0 and 1023, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
+| fine bank over 25 codes of the tracking window at the trimmed I1 of N = 32, in three transients side by side (see Fine table) | `fine_table_tb.sp` through `fine_table.sh` | the fine table, boundary steps and 20-code gains |
+| the band holding each output at the trimmed I1 (fine 0 and 255) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
+| fine bank alone at fine 0 and 255, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
 
 The band guess is the code of the 3.84 GHz band at the corner (305 at tt, 419 at ss, 151 at
 ff). The fit moves the reference with the measured frequency, so the guess needs only to lie
@@ -298,10 +322,12 @@ The figures are
 
 | figure | rule |
 |---|---|
-| overlap_3720_pct, overlap_3840_pct | smaller of f(c, 1023) - f(c+1, 0) and f(c-1, 1023) - f(c, 0), as a share of f(c, 1023) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
-| fine_step_khz | f ΔC / (2 C) / 1023 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 1023 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
+| overlap_3720_pct, overlap_3840_pct | smaller of f(c, 255) - f(c+1, 0) and f(c-1, 255) - f(c, 0), as a share of f(c, 255) - f(c, 0), where c is the band of the fitted law nearest the output at the trimmed I1 |
+| fine_step_khz | f ΔC / (2 C) / 255 at each output, with ΔC the change of the differential capacitance of `dco_fine` from fine 0 to 255 (in-quadrature fundamental of its current) and C = 1/(ω² L) for the 1.52 nH coil |
 | tdc_step_ps | TDC sweep |
-| bw_mhz, peaking_db | small-signal check at both N and at fine codes 384 and 639 (the ends of the central quarter that band tracking uses), with Kdco the local gain of the fitted law at the trimmed I1 and the output's band, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
+| bw_mhz, peaking_db | small-signal check at both N and at the two ends of the band-tracking window (`TRACK_LOW` and `TRACK_HIGH` of the sequencer, which the bench reads from the source), with Kdco the fine table's 20-code average gain nearest each end (codes 44 to 64 and 184 to 204) on the law at the trimmed I1 and the output's band, times the logic's gain schedule (1 - κu)² from the written curvature, with u the end code less 128, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
+| fine_boundary_max_steps | the largest step across a group boundary of the fine table, in local mean steps; `fine_boundary_min_steps` is the smallest, negative for a reversal |
+| fine_gain20_min_pct, fine_gain20_max_pct | the smallest and largest 20-code gain of the fine table against the smooth law |
 | lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 
@@ -309,13 +335,145 @@ The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold st
 not lock is printed with its codes, its calfail and its last I1 code, and their count is
 `cold_starts_unlocked`. `i1_margin_codes` is the smallest distance of any cold start's last I1
 code from either end of codes 1 to 62, which the plan wants at 8 or more. The CI run of commit 99493fa gave 14, 8 and 18 at tt, ss and
-ff. The bench also prints R, Kdco and f(512) at each I1 code, k, the drift
+ff. The bench also prints R, Kdco and f(128) at each I1 code, k, the drift
 of each law run, the fitted law, the trimmed I1, the TDC offset, the feedback delay, and its own
 CPU time with that of every run it waited for (`cpu_s`).
 
-### Results
+### Fine table
 
-Figures of the model bench at each corner on this release (`benches/model.sh CORNER`, run
+After the calibration the bench reads the fine bank's tank-side capacitance at the trimmed I1 of
+N = 32 (`fine_table_i1`) with `benches/fine_table.sh`, the pair forced at 3.84 GHz with the
+amplitude and common mode of the law run nearest that I1 code. A code read right after a jump
+carries history, so the codes are read in ascending order and the table keeps only codes read
+right after the code below them. The others only settle the bank.
+
+| transient | codes read |
+|---|---|
+| 1 | 43 44 62 63 64 83 84 123 124 |
+| 2 | 102 103 104 142 143 144 145 146 |
+| 3 | 162 163 164 183 184 202 203 204 |
+
+The grid codes 44 to 204, 20 apart, give eight 20-code windows over the tracking window. The
+boundary steps are 63 to 64 and 143 to 144 (a 16-cell group on, the binary groups off), 103 to
+104 (7 to 8), 145 to 146 (1 to 2), and 163 to 164 and 203 to 204 (3 to 4). A boundary step is
+given in mean steps of the grid window holding it. A 20-code gain is the window's average step
+over the grid's mean step, divided by the same ratio of the smooth law at the trimmed I1 and
+band, less one. Both are normalised to their own mean because the forced swing's scale is not
+the oscillator's (design review M-8). The 16 kept codes from 44 to 204, as shares of the change
+from 44 to 204, are written as `dco_fine_table` into `law.params` and `model.params`, and the
+bandwidth and the cold starts run on that law. The calibration runs before the table and uses
+the smooth law.
+
+Each code settles for 16 cycles at a 2 ps maximum step, about 6.5 CPU seconds a code on the
+bank of this release, so the table costs about 165 CPU seconds a corner and about a minute of
+wall time in its three transients. Runs of codes 62, 63, 64, 65, 64, 63 at tt and I1 code 24
+(schematic) read the same capacitance to ten digits at 16 and 40 cycles, and a code read again
+after a step down agreed with its first reading to ten digits. Longer steps do not serve this
+bank: at 5 ps the step 62 to 63 read −33.6 aF against −18.8 aF at 2 ps, at 3 ps −5.4 aF, and at
+10 ps code 64 read 57.54 fF after 63 and 57.14 fF after 65, so that the model bench's first run
+on this bank (commit 3919943) printed 20-code gains of −95 to +99% and a boundary of −396 steps.
+The first form of the table ran at 10 ps on an earlier bank, where 10 ps read every code
+0.23 fF above 2 ps and its steps within 0.3 aF (the run below), and the step was taken over to
+this bank without being measured again (design review E-6). The first code of a transient,
+read from the operating point, was off by 3 to 56 aF with the step size, which is why no
+transient's first code is kept. The bench prints the table's CPU and wall time
+(`fine_table_cpu_s`, `fine_table_wall_s`).
+
+A run of `benches/model.sh tt` on commit 2c1b47a (this release's cells, schematic table and law
+runs, model loop) trimmed N = 32 to I1 code 24 and read the table there:
+
+| figure (tt, I1 code 24) | value |
+|---|---|
+| mean step over codes 44 to 204, forced swing | 19.75 aF |
+| 20-code gains against the law, windows from 44 to 184 (%) | 5.31, 3.32, 2.39, 0.76, 0.12, −1.82, −2.85, −4.50 |
+| boundary steps at 63, 103, 143, 145, 163, 203 (local mean steps) | 1.214, 1.143, 1.198, 0.984, 1.076, 1.074 |
+| table transients, CPU and wall (s) | 164, 58 |
+
+| figure (tt, model on the table) | N = 31 at 51, 204 | N = 32 at 51, 204 |
+|---|---|---|
+| table's 20-code average gain (kHz a code) | 22.25, 28.30 | 23.20, 29.51 |
+| gain schedule of the logic | 1.197, 0.823 | 1.197, 0.823 |
+| bandwidth (MHz) | 1.043, 0.912 | 1.053, 0.921 |
+| peaking (dB) | 0.68, 0.76 | 0.68, 0.75 |
+
+All 512 cold starts locked (worst 17.36 µs, 3 retrims, N = 31 from coarse 416), every dead
+start ended in calfail, and `i1_margin_codes` is 14. The bench took 1193 CPU seconds and 505 s
+of wall time beside one other run.
+
+An earlier run of `benches/model.sh tt` on a first sizing of the bank (schematic, fixed Cs of
+15.5 µm, the logic with its gain reading recentred, 10 ps a step) trimmed
+N = 32 to I1 code 9 and read the table there:
+
+| figure (tt, I1 code 9) | value |
+|---|---|
+| mean step over codes 44 to 204, forced swing | 20.56 aF |
+| 20-code gains against the law, windows from 44 to 184 (%) | 5.77, 1.82, 1.99, 0.91, −0.22, −1.33, −1.65, −4.58 |
+| boundary steps at 63, 103, 143, 145, 163, 203 (local mean steps) | 1.288, 1.028, 0.812, 0.976, 1.047, 1.038 |
+| table transients, CPU and wall (s) | 962, 352 |
+
+Every 20-code gain is inside ±9%, and no boundary reverses. The gains fall steadily with code
+rather than jumping at one boundary, so the forced-swing table curves less over the window than
+the law fitted to the oscillator's codes 0 to 255. Part of that trend may be the forced bench's
+own, since its drive does not follow the pair as the oscillator's does (M-8); this was not
+separated. The two 16-cell carries read 1.29 and 0.81 steps, the largest and the
+smallest. The bandwidth and the cold starts of the same run used the table:
+
+| figure (tt, model on the table) | N = 31 at 51, 204 | N = 32 at 51, 204 |
+|---|---|---|
+| table's 20-code average gain (kHz a code) | 22.13, 29.10 | 22.93, 30.16 |
+| gain schedule of the logic | 1.228, 0.798 | 1.228, 0.798 |
+| bandwidth (MHz) | 1.064, 0.910 | 1.068, 0.913 |
+| peaking (dB) | 0.67, 0.76 | 0.67, 0.76 |
+
+All 512 cold starts locked (worst 20.00 µs, N = 32 from coarse 96), every dead start ended in
+calfail, and `i1_margin_codes` stayed at 1, the trim's own landing at the DAC's bottom.
+
+### Results on the 8-bit bank
+
+Figures of `benches/model.sh tt` on the first bank of 255 identical cells, whose fixed Cs is a
+15.5 µm MIM, before its sizing to the plan's step. The law, overlap and admittance figures come
+from DCO runs on the schematic at a 5 ps step, and the trim, bandwidth, lock and calfail figures
+from the model fitted in the same run, with the logic as it stood before its gain reading was
+recentred on the curved bank. R and Kdco are taken on coarse code 305, and f(128) is read after
+the 40 ns first state.
+
+| figure | tt |
+|---|---|
+| R at I1 codes 8, 28, 48 (MHz) | 6.99, 9.08, 11.55 |
+| Kdco between codes 64 and 192, I1 codes 8, 28, 48 (kHz a code) | 26.30, 35.07, 43.77 |
+| f(128) at I1 codes 8, 28, 48 (MHz) | 3828.43, 3842.48, 3852.39 |
+| drift of the law runs at I1 codes 8, 28, 48 and of the second band (MHz) | 0.010, 0.011, −0.007, −0.012 |
+| k from R (from Kdco), written to the logic in 1/64 | 0.744 (0.760), 48 |
+| curvature written to the logic, in 2^-14 a code | 23 |
+| largest gap between law and runs (kHz) | 263 |
+| trimmed I1 code at N = 31 and 32 | 3, 7 |
+| band holding 3.72 and 3.84 GHz after calibration | 246, 312 |
+| fine range of that band at the trimmed I1 (MHz) | 7.10, 6.67 |
+| overlap at 3.72 and 3.84 GHz (%) | 76.6, 70.4 |
+| fine step from the admittance at 3.72 and 3.84 GHz (kHz) | 34.98, 33.57 |
+| drift of the overlap runs at 3.72 and 3.84 GHz (MHz) | 0.002, −0.021 |
+| local Kdco at fine 51 and 204, N = 31 then 32 (kHz a code) | 20.34, 30.77, 20.75, 31.39 |
+| cold starts that lock, of 512, and the worst lock time (µs) | 512, 18.65 |
+| i1_margin_codes | 1 |
+| dead oscillator ends in calfail | 1 |
+| DCO at I1 code 63: amplitude (V), start to 90% (ns) | 0.798, 2.34 |
+| CPU and wall time of the bench (s) | 8725, 4193 |
+
+The frequency rises with the fine code at every code run. The trim lands within one code of the DAC's
+bottom, because one cell moves the tank by 35 kHz at I1 code 28 against the 27 kHz that the
+fixed Cs is to be sized for. The fine step from the admittance is 23 to 26% above R/255 of the
+overlap runs, where the 10-bit bank's was 6 to 9% above R/1023. The bandwidth rows printed by
+this run came from the local gain alone (0.79 to 1.21 MHz). With the logic's gain schedule at
+the window's ends, which the bench now applies, the same law gives 0.950 to 0.978 MHz and 0.72
+to 0.73 dB of peaking.
+
+A law run cost about 1,365 CPU seconds and an overlap run about 1,240. The bank adds 1,785
+devices (255 cells of seven) to every DCO deck, and the bench took 70 minutes of wall time on a
+machine shared with other runs.
+
+### Results on the 10-bit bank
+
+Figures of the model bench at each corner on the 10-bit release (`benches/model.sh CORNER`, run
 before its CI run, whose figures were the same). The DCO and TDC runs are those of the previous release's CI run to the last
 digit, and only the trim, lock and loop figures moved with the gain referral. The law figures and the TDC step come from DCO and TDC runs on the schematic, and
 the trim, bandwidth, lock and calfail figures come from the model fitted at the same corner. R
@@ -406,8 +564,10 @@ and a measurement error with 1.
 ## Tests
 
 `make -C model test` builds a second copy of the model around `model/tests/adpll_ctrl_stub.sv`,
-a plain PI controller with the project's ports, self-test registers and gains, so that the
-model's own tests do not depend on the calibration sequencer. The last lines run the model
+a plain PI controller with the project's ports, self-test registers and the group decode, so
+that the model's own tests do not depend on the calibration sequencer. Its gains (Kp = 8,
+Ki = 163/4096) and `tests/cases/model_stub.params` (25 kHz a code, 6.668 MHz over the 8-bit bank)
+keep the loop of the 10-bit stub (Kp = 20 at 10 kHz a code), so its bandwidth check is unchanged. The last lines run the model
 around the project logic at N = 32 and N = 31 with `model/typical.params`.
 
 | group | what is checked |
@@ -420,10 +580,10 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 | count and power | 479 counts over 32 periods at N = 31 is one off; 1.8 V into 180 ohm is 18 mW; ramps on unlike grids integrate exactly |
 | worst | largest and smallest in both orders |
 | agreement | a loop at 1.2 and 0.8 times the model's gain reads +20% and -20%, and -16.7% and +25% with the inputs swapped; a constant offset is no error; a late bump of 30 ps is a 30% gap; a cycle slip is the largest jump; a model that does not correct, a step of the wrong size, a lost edge and short traces fail |
-| parts | DCO law (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws), phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors |
-| fit | a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs; the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
+| parts | DCO law on the 8-bit bank (reference, Kdco and local gain, range, coarse law and step, range over coarse codes, range and Kdco as I1^0.8 and not I1², shift at a fixed code, invalid laws and a reference off the bank), fine table (a code between two entries, the segment's gain, the smooth law outside, codes out of order, repeated or off the bank, shares not from 0 to 1, garbled entries), cells of the fine group outputs, phase integration across a retune, modulus decode, TDC thermometer and offset, counter resynchronisation and wrap, parameter file errors and optional keys |
+| fit | on fine codes 0, 64, 128, 192 and 255, a law with k = 0.8, 2.0 and 0.4 is fitted back exactly from its own runs, and no Kdco exponent is formed (the fit's check reads codes 256 and 768); the farthest coarse code is taken in either order; a drift of -40 kHz/ns is found and removed; missing points, two I1 codes, a range that changes sign, repeats without distinct times, a third repeat and garbled point files fail |
 | small-signal | 1.00 MHz and 0.68 dB at L = 1; larger latency and gain widen the loop |
-| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
+| model | lock at 16 steps, offset moves the lock point, self-test within one count, step sign and latency, an edge in the reset window reads 32 ones, a dead DCO and an inverted fine gain do not lock, a model with a fine table locks and one with a garbled or unordered table is refused, `dco_fit law` gives a table's average gain between two codes and refuses a garbled table, and around the project logic a TDC start delay left out or doubled moves the lock point by 3.5/8 step |
 
 ## Not modelled
 
