@@ -833,8 +833,9 @@ figures.
        each boundary kind read after its neighbour), writes it into the law of the bandwidth
        and the cold starts, and prints the boundary steps and 20-code gains.
      - At tt on commit 2c1b47a (schematic table, model): 20-code gains −4.50 to +5.31% of
-       the law, boundaries 0.98 to 1.21 mean steps, bandwidth 0.91 to 1.05 MHz. Every corner
-       in CI (README).
+       the law, boundaries 0.98 to 1.21 mean steps, bandwidth 0.91 to 1.05 MHz. In the CI
+       run of d470446 the gains are within −4.50 to +5.31% and the boundaries 0.98 to 1.44
+       mean steps at tt, ss and ff (model bench). Closed.
    * - C-13
      - The ss starts at N = 32 end on I1 codes 41 to 54 of 62.
      - serious
@@ -1234,8 +1235,9 @@ Findings while building the bank of identical cells
        edge is placed on the logic's zero for its code, and the model runs with the measured
        dither step (loop notes, "Judgement").
      - Loop bench at tt and N = 32 on commit 4a14634 (schematic): drift 0.009 step a period,
-       first edge 0.154 step from the setpoint, lock held, model agreement 5.97%. Every corner
-       and N in CI (README). Closed.
+       first edge 0.154 step from the setpoint, lock held, model agreement 5.97%. In the CI run
+       of d470446 every corner and N held lock, drift 0.003 to 0.011 step a period, model
+       agreement 6.0 to 17.3%. Closed.
    * - E-5
      - The reference buffer's dither step is 1.61 ps at tt, 0.169 of the 38-stage TDC's step,
        where the logic adds 1/8 of a step back a code; the dither loads were sized for the

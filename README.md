@@ -32,45 +32,43 @@ proves lock and frequency on silicon.
 
 ## Results
 
-Figures of this release, each from the run named. Schematic figures come from ngspice on the
-hand-written cells with estimated wire loads, and model figures from the C++ loop model fitted
-at the corner to block runs made in the same bench. Nothing is drawn yet, so no figure is
-extracted. The model bench figures come from `benches/model.sh` at each corner on commit
-c53a563 (the cells of this release), those of the fine table from the same bench at tt on
-commit 2c1b47a, the loop figures from `benches/loop.sh` at tt and N = 32 on commit 4a14634,
-and the fine bench's from `signoff sim signoff/adpll.toml fine --corner tt --samples 20` on
-commit 7d9102a, whose cells are those of this release. A blank cell was not run outside CI.
-The datasheet and the design notes give every corner.
+Figures of this release, from its CI run (`.ci/run` on a clean clone of commit d470446).
+Schematic figures come from ngspice on the hand-written cells with estimated wire loads, and
+model figures from the C++ loop model fitted at the corner to block runs made in the same bench.
+Nothing is drawn yet, so no figure is extracted. The datasheet and the design notes give every
+corner and N.
 
 | figure | tt | ss | ff | limit | run | kind |
 |---|---|---|---|---|---|---|
 | band overlap at 3.72 and 3.84 GHz (% of R) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 | ≥ 30 | model bench | schematic |
-| transistor loop locked, N = 32 | 1 | | | 1 | loop bench | schematic |
-| model agreement, N = 32 (%) | 5.97 | | | ≤ 20 | loop bench | both |
+| transistor loop locked, N = 31 and 32 | 1, 1 | 1, 1 | 1, 1 | 1 | loop bench | schematic |
+| model agreement, worst of N (%) | 13.9 | 17.3 | 16.2 | ≤ 20 | loop bench | both |
 | average fine step from the bank's admittance, 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 | ≤ 50 | model bench | schematic |
 | smallest fine step over 20 mismatch samples, I1 codes 1 and 62 (kHz) | 9.25 | | | > 0 | fine bench | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | model bench | schematic |
-| 20-code gains of the fine table against the law, at the N = 32 trim (%) | −4.50 to +5.31 | | | ±9 (plan) | model bench | schematic |
-| group-boundary steps of the fine table (local mean steps) | 0.98 to 1.21 | | | > 0 | model bench | schematic |
-| bandwidth after trim on the fine table, worst of N and the tracking window's ends (MHz) | 0.91 to 1.05 | | | 0.75 to 1.25 | model bench | model |
-| peaking after trim on the fine table (dB) | 0.76 | | | ≤ 1 | model bench | model |
-| worst of 512 cold starts to lock, all locked (µs) | 17.68 | 19.04 | 19.72 | ≤ 20 | model bench | model |
+| 20-code gains of the fine table against the law, at the N = 32 trim (%) | −4.5 to +5.3 | −1.5 to +1.6 | −3.6 to +3.7 | ±9 (plan) | model bench | schematic |
+| group-boundary steps of the fine table (local mean steps) | 0.98 to 1.21 | 0.98 to 1.13 | 0.98 to 1.44 | > 0 | model bench | schematic |
+| bandwidth after trim on the fine table, both N and the tracking window's ends (MHz) | 0.91 to 1.05 | 0.98 to 1.07 | 0.92 to 1.09 | 0.75 to 1.25 | model bench | model |
+| peaking after trim on the fine table (dB) | 0.76 | 0.72 | 0.76 | ≤ 1 | model bench | model |
+| worst of 512 cold starts to lock, all locked (µs) | 17.36 | 19.15 | 19.80 | ≤ 20 | model bench | model |
 | dead oscillator ends in calfail, 512 starts | 1 | 1 | 1 | 1 | model bench | model |
 | trimmed I1 code at N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 | 1 to 62 | model bench | model |
-| I1 margin of the worst cold start (codes) | 14 | 12 | 12 | ≥ 8 (plan) | model bench | model |
-| largest drift between repeated states of a law run (MHz) | 0.015 | 0.076 | 0.066 | ≤ 0.1 (plan) | model bench | schematic |
+| I1 margin of the worst cold start (codes) | 14 | 12 | 11 | ≥ 8 (plan) | model bench | model |
+| largest drift between repeated states of a law run (MHz) | 0.018 | 0.076 | 0.071 | ≤ 0.1 (plan) | model bench | schematic |
 | lol after the reference stops (periods) | 51 | | | ≤ 64 | logic bench | model |
 | logic bench cases failed | 0 of 15 | | | 0 | logic bench | model |
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
 
 The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) start in lock at
 the presets of `benches/loop_presets.txt` (I1 code 28, the band holding the output there) and
-take a phase step of ten TDC steps. At tt and N = 32 the loop held lock with a drift of 0.009
-step a period before the step, its first edge 0.154 step from the setpoint, model agreement of
-5.97% (limit 20%), count_error 0 and 26.3 mW of supply power, logic excluded. The bench reads
-the phase against the reference pin less the reference buffer's delay at dither code 0: read at
-the buffer's output, the phase carries the dither code itself, and the runs before this release
-failed on that (design review E-4).
+take a phase step of ten TDC steps. In the CI run the loop held lock at every corner and N, with
+a drift before the step of 0.003 to 0.011 step a period, the first edge 0.08 to 0.18 step from
+the setpoint, model agreement of 6.0 to 17.3% (limit 20%, each a loop-gain error, the
+transistor loop slower than the model), count_error 0 and 25.1 to 27.3 mW of supply power,
+logic excluded. The bench reads the phase against the reference pin less the reference
+buffer's delay at dither code 0: read at the buffer's output, the phase carries the dither code
+itself, and the runs before this release failed on that (design review E-4). Sign-off took
+2593 s for the rows and 692 s for the faults, and the whole CI run 57 minutes of its 120.
 
 Sign-off applies each planted fault to a copy of the project and reruns the row that must
 catch it.

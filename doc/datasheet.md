@@ -60,61 +60,62 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the model bench (`benches/model.sh` at each corner on commit c53a563, whose
-circuits, logic and model are those of this release). The oscillator and TDC figures come from
-schematic runs at the corner, and the loop figures from the C++ model fitted to them.
+Figures of the CI run of this release (`.ci/run` on a clean clone of commit d470446). The
+oscillator and TDC figures come from schematic runs at the corner in the model bench
+(`benches/model.sh`), and the loop figures from the C++ model fitted to them.
 
 | figure | tt | ss | ff | limit | kind |
 |---|---|---|---|---|---|
 | trim exponent k (R ∝ I1^k) | 0.70 | 0.60 | 0.98 | | schematic |
 | trimmed I1 code, N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 | 1 to 62 | model |
-| I1 margin of the worst cold start (codes) | 14 | 12 | 12 | | model |
+| I1 margin of the worst cold start (codes) | 14 | 12 | 11 | | model |
 | band overlap at 3.72 and 3.84 GHz (% of R) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 | ≥ 30 | schematic |
 | average fine step at 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 | ≤ 50 | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | schematic |
-| bandwidth after trim (MHz) | 0.98 to 0.99 | 0.98 to 1.08 | 0.89 to 1.12 | 0.75 to 1.25 | model |
-| peaking after trim (dB) | 0.72 | 0.72 | 0.77 | ≤ 1 | model |
-| worst of 512 cold starts to lock (µs) | 17.68 | 19.04 | 19.72 | ≤ 20 | model |
+| 20-code gains of the fine table against the smooth law (%) | −4.50 to +5.31 | −1.49 to +1.63 | −3.62 to +3.74 | | schematic |
+| group-boundary steps of the fine table (local mean steps) | 0.98 to 1.21 | 0.98 to 1.13 | 0.98 to 1.44 | | schematic |
+| bandwidth after trim (MHz) | 0.91 to 1.05 | 0.98 to 1.07 | 0.92 to 1.09 | 0.75 to 1.25 | model |
+| peaking after trim (dB) | 0.76 | 0.72 | 0.76 | ≤ 1 | model |
+| worst of 512 cold starts to lock (µs) | 17.36 | 19.15 | 19.80 | ≤ 20 | model |
 | retrims of the worst start | 3 | 3 | 3 | | model |
 | dead oscillator ends in calfail, 512 starts | yes | yes | yes | yes | model |
 | largest drift of a law or overlap run (MHz) | 0.018 | 0.076 | 0.071 | ≤ 0.1 | schematic |
+| DCO at I1 code 63 from a small kick, differential amplitude (V) | 0.80 | 0.84 | 0.79 | ≥ 0.6 | schematic |
 
+The fine table is read at the N = 32 trim, and the bandwidth, peaking and cold starts run on it.
 The bandwidth and peaking are taken at both N and at both ends of the band-tracking window
 (fine 51 and 204) with the logic's gain schedule. The cold starts are 512 a corner: every 32nd
 coarse code, four divider releases, four target positions across a coarse step and both N, and
 a start that does not lock counts as the whole run. The logic bench at tt gives lol 51
 reference periods after the reference stops, and its 15 cases pass.
 
-The fine bench (`signoff sim signoff/adpll.toml fine --corner tt --samples 20`, schematic) gives
-a smallest fine step of 9.25 kHz over every code at I1 codes 1 and 62 on 20 mismatch samples
-(commit 7d9102a, whose cells are those of this release).
-
-The model bench reads the bank as a code table at the N = 32 trim and runs the bandwidth and
-the cold starts on it. At tt on commit 2c1b47a (I1 code 24; schematic table, model loop) its
-20-code gains are −4.50 to +5.31% of the smooth law, its group boundaries 0.98 to 1.21 local
-mean steps, the bandwidth 0.91 to 1.05 MHz with peaking of 0.76 dB at most, and the worst of
-512 cold starts 17.36 µs with all locked.
+The fine bench (signoff's bench `fine` at tt, 20 fixed-seed mismatch samples, schematic) gives
+a smallest fine step of 9.25 kHz (sample 4) over every code at I1 codes 1 and 62 in the same
+CI run, and 14.05 kHz in the best sample.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
 logic in Icarus through d_cosim) start in lock at I1 code 28 and the band holding the output
 there, and are compared with the model on a phase step of ten TDC steps after four periods.
 The phase is read against the reference pin, less the reference buffer's delay at dither code
-0. The runs are noiseless, so their phase error is no measure of random jitter. Run at tt and
-N = 32 on commit 4a14634 (schematic; model for the agreement):
+0. The runs are noiseless, so their phase error is no measure of random jitter. CI run of
+commit d470446 (schematic; model for the agreement):
 
-| figure | tt, N = 32 | limit |
-|---|---|---|
-| lock flag held from the release, locked | 1, 1 | 1 |
-| drift before the step (TDC steps a period) | 0.009 | ≤ 0.1 |
-| first feedback edge from the setpoint (steps) | 0.154 | ≤ 1 |
-| largest gap to the model (% of the step), loop-gain error (%) | 1.57, −5.97 | ≤ 20 |
-| self-test count for W = 8, error | 128, 0 | ≤ 1 |
-| supply power, logic excluded (mW) | 26.3 | |
-| reference buffer's dither step (ps, TDC steps) | 1.61, 0.169 | 1/8 step (logic) |
-| CPU and wall time of the run (s) | 1704, 1640 | |
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit |
+|---|---|---|---|---|---|---|---|
+| band, lock code (I1 code 28) | 237, 124 | 305, 151 | 363, 106 | 421, 101 | 65, 134 | 150, 116 | |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| drift before the step (TDC steps a period) | 0.003 | 0.009 | 0.011 | 0.008 | 0.003 | 0.007 | ≤ 0.1 |
+| first feedback edge from the setpoint (steps) | 0.151 | 0.154 | 0.083 | 0.091 | 0.165 | 0.177 | ≤ 1 |
+| largest gap to the model (% of the step) | 4.3 | 1.6 | 4.2 | 4.0 | 2.2 | 5.4 | |
+| loop-gain error against the model (%) | −13.9 | −6.0 | −15.9 | −17.3 | −6.7 | −16.2 | |
+| model agreement (%) | 13.9 | 6.0 | 15.9 | 17.3 | 6.7 | 16.2 | ≤ 20 |
+| self-test count for W = 8, error | 120, 0 | 128, 0 | 120, 0 | 128, 0 | 120, 0 | 128, 0 | ≤ 1 |
+| supply power, logic excluded (mW) | 26.1 | 26.3 | 25.1 | 25.3 | 27.1 | 27.3 | ≤ 90 |
+| CPU and wall time of the run (s) | 1876, 2349 | 1908, 2400 | 1816, 2296 | 1869, 2350 | 2079, 2547 | 2119, 2593 | |
 
-The dither step is larger than the eighth of a step that the logic adds back a code, because
-the dither loads were sized for the 32-stage TDC (design review E-5).
+The reference buffer's dither step is 0.169, 0.150 and 0.172 of a TDC step at tt, ss and ff
+(1.61, 1.86 and 1.35 ps), larger than the eighth of a step that the logic adds back a code,
+because the dither loads were sized for the 32-stage TDC (design review E-5).
 
 ## Blocks
 

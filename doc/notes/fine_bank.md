@@ -54,10 +54,16 @@ table"). At tt on commit 2c1b47a (I1 code 24, schematic) the 20-code gains run f
 on this bank, at the 10 ps step taken over from an earlier bank, read the steps wrong by up to
 20 mean steps (E-6).
 
+In the CI run of commit d470446 the table gave 20-code gains of −1.49 to +1.63% at ss and
+−3.62 to +3.74% at ff, and boundaries of 0.98 to 1.13 and 0.98 to 1.44 mean steps, with the
+figures at tt as above, and the fine bench's smallest step was 9.25 kHz again.
+
 The loop bench holds lock on this bank at tt and N = 32 (commit 4a14634, schematic): drift
 0.009 step a period, model agreement 5.97%. Its runs on commit 7d9102a had drifted −0.13 to
 −0.15 step a period at tt and ss because the bench read the phase at the reference buffer's
-output, where the dither code moves the edge by 1.61 ps a code at tt (E-4, loop notes).
+output, where the dither code moves the edge by 1.61 ps a code at tt (E-4, loop notes). In the CI
+run of commit d470446 it held lock at every corner and N, with model agreement of 6.0 to
+17.3% (datasheet).
 
 ### Design failures met
 
