@@ -1,15 +1,10 @@
 #!/usr/bin/env bash
-# benches/loop.sh [--full] [--calibrate] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
+# benches/loop.sh [--full] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 full=0
-calibrate=0
-while [ "${1:-}" = "--full" ] || [ "${1:-}" = "--calibrate" ]; do
-  [ "$1" = "--full" ] && full=1
-  [ "$1" = "--calibrate" ] && calibrate=1
-  shift
-done
+if [ "${1:-}" = "--full" ]; then full=1; shift; fi
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 ndiv=${SIGNOFF_NDIV:-${2:-32}}
 dir=${SIGNOFF_DIR:-$root/build/run/loop-$corner-$ndiv}
@@ -67,40 +62,25 @@ cpu_now
 cpu_start=$cpu
 wall_start=$(date +%s)
 
-# band, I1 and starting fine code: with --calibrate those that the calibration ends on, from the
-# model bench's own block runs and calibration at this corner on this output's band, otherwise
-# the presets. The pass costs about 36 CPU minutes a run, which the six runs of CI cannot carry.
-if [ "$calibrate" = 1 ]; then
-  SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
-    || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
-  [ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
-    || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
-  coarse=$(figure "final_coarse_$ndiv" "$dir/model_bench.txt")
-  i1_code=$(figure "trimmed_i1_$ndiv" "$dir/model_bench.txt")
-  model_fine=$(figure "final_fine_$ndiv" "$dir/model_bench.txt")
-  coarse_step_mhz=$(figure fit_coarse_step_mhz "$dir/model_bench.txt")
-else
-  read -r coarse i1_code model_fine coarse_step_mhz <<< "$(awk -v c="$corner" -v n="$ndiv" \
-    '$1 == c && $2 == n { print $3, $4, $5, $6 }' "$root/benches/loop_presets.txt")"
-  [ -n "$coarse_step_mhz" ] || { echo "loop.sh: no preset for $corner N = $ndiv" >&2; exit 1; }
-fi
+# band, I1 and starting fine code: those that the calibration ends on, from the model bench's own
+# law runs and TDC sweep at this corner on this output's band and its calibration in the model
+# fitted to them (about 650 CPU seconds, the runs side by side)
+SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
+  || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
+[ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
+  || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
+coarse=$(figure "final_coarse_$ndiv" "$dir/model_bench.txt")
+i1_code=$(figure "trimmed_i1_$ndiv" "$dir/model_bench.txt")
+model_fine=$(figure "final_fine_$ndiv" "$dir/model_bench.txt")
+coarse_step_mhz=$(figure fit_coarse_step_mhz "$dir/model_bench.txt")
 echo "model_coarse = $coarse"
 echo "model_i1 = $i1_code"
 echo "model_fine = $model_fine"
 # fits stay 32 codes inside the bank
 fine_start=$(( model_fine < 32 ? 32 : model_fine > 223 ? 223 : model_fine ))
 
-# tdc step and the delay that reads 16, from the model bench's sweep of seven stop delays, which
-# the pass also makes
-if [ "$calibrate" = 1 ]; then
-  tdc_figures=$dir/model_bench.txt
-else
-  RUN_DIR=$dir/tdc "$root/benches/run.sh" benches/tdc_tb.sp "$corner" delay_ps=20 step_ps=41 points=7 \
-    > "$dir/tdc.txt"
-  [ "$(figure monotonic "$dir/tdc.txt")" = 1 ] || { echo "loop.sh: tdc not monotonic" >&2; exit 1; }
-  sed -n 's/^step_ps = /tdc_step_ps = /p; s/^offset_ps = /tdc_offset_ps = /p' "$dir/tdc.txt" > "$dir/tdc_figures.txt"
-  tdc_figures=$dir/tdc_figures.txt
-fi
+# tdc step and the delay that reads 16, from the same pass's sweep of seven stop delays
+tdc_figures=$dir/model_bench.txt
 tdc_step=$(figure tdc_step_ps "$tdc_figures")
 setpoint_ps=$(figure tdc_offset_ps "$tdc_figures")
 echo "fit_tdc_step_ps = $tdc_step"
@@ -138,7 +118,7 @@ if calc "exit !($kdco <= 0)"; then
   echo "loop.sh: the fine code does not raise the frequency at $corner" >&2; exit 1
 fi
 if [ "$fine_fit" -lt 16 ] || [ "$fine_fit" -gt 239 ]; then
-  echo "loop.sh: fine lock code $fine_fit outside the preset band at $corner" >&2; exit 1
+  echo "loop.sh: fine lock code $fine_fit outside the calibrated band at $corner" >&2; exit 1
 fi
 
 # release at the crest of the tank swing, a quarter cycle from either zero crossing, since the
@@ -351,9 +331,9 @@ echo "lock_held = $lock_held"
 n32_control=$((n32 * 2))
 writes="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$fine_lock 6:$i1_code"
 writes="$writes 0:$n32_control"
-# the bench fits the DCO at the preset coarse code alone, so the model holds the fine range
+# the bench fits the DCO at the calibrated coarse code alone, so the model holds the fine range
 # constant over coarse codes (the tt slope of typical.params, taken 240 codes away from its
-# reference at ff, would turn the range's sign); in these runs the model ends within two codes of the preset
+# reference at ff, would turn the range's sign); in these runs the model ends within two codes of it
 law_args=(--set dco_range_coarse_slope=0)
 model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit"
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step"
@@ -396,7 +376,7 @@ echo "gain_error_pct = $(figure gain_error_pct "$dir/agreement.txt")"
 echo "correction_ok = $correction_ok"
 echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 
-# settling run: the model from the preset codes through acquisition, the step and lock
+# settling run: the model from the calibrated codes through acquisition, the step and lock
 "$bin/adpll_model" "$root/model/typical.params" "${law_args[@]}" \
   --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" \
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step" \

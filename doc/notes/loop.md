@@ -16,31 +16,18 @@ so every transistor block entered the loop in the same run.
 
 ## Calibration
 
-With `LOOP_NDIV` set, `benches/model.sh` makes its law runs on the band of that output alone
-(coarse 305 and 236 at tt, 419 and 360 at ss, 151 and 65 at ff, for 3.84 and 3.72 GHz), at I1
-codes 8, 28 and 48, with a second band 70 codes away in a run of its own, and its TDC sweep. It
-fits the DCO law, runs one cold start from the band nearest the output in the model, prints
-`final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and stops. `benches/loop_codes.sh`
-(`make loop-codes`) runs this pass at every corner and N and writes the codes and the fitted
-coarse step into `benches/loop_codes.txt`, which the loop bench reads. With `--calibrate` the
-loop bench runs the pass itself. The pass cost 1952 to 2185 CPU seconds a run in the CI run of
-f35d142, where the bench still ran it, and six of them take CI past its 120 minutes, so CI reads
-the file. The bench prints the codes as `model_coarse`, `model_i1` and `model_fine`.
-
-| corner | N | coarse | I1 | fine | coarse step (MHz) |
-|---|---|---|---|---|---|
-| tt | 31 | 239 | 17 | 557 | 1.685 |
-| tt | 32 | 303 | 28 | 618 | 1.841 |
-| ss | 31 | 361 | 23 | 507 | 1.993 |
-| ss | 32 | 416 | 42 | 525 | 2.163 |
-| ff | 31 | 69 | 17 | 587 | 1.353 |
-| ff | 32 | 152 | 20 | 557 | 1.486 |
-
-The TDC step and the delay at which the TDC reads 16 (the setpoint) come from
-`benches/tdc_tb.sp` at two delays, 100 and 250 ps at tt and ff and 175 and 325 ps at ss, where
-the slower reference buffer moves the count's zero about 30 ps later, or from the pass's sweep
-with `--calibrate`. The bench fails if either count lies at an end of the thermometer (0 or 37
-and above), since the line through them would then be wrong.
+Every run starts with the calibration pass: `benches/model.sh` with `LOOP_NDIV` set makes its
+law runs on the band of that output alone (coarse 305 and 236 at tt, 419 and 360 at ss, 151 and
+65 at ff, for 3.84 and 3.72 GHz), at I1 codes 8, 28 and 48 with fine codes 128, 0, 64, 192, 255
+and 128 again, a second band 70 codes away in a run of its own, and its TDC sweep of seven stop
+delays, three runs side by side. It fits the DCO law, runs one cold start from the band nearest
+the output in the model, prints `final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and
+stops. The loop bench runs at those codes, with the fitted coarse step for a band move and the
+sweep's TDC step and setpoint, and prints them as `model_coarse`, `model_i1` and `model_fine`
+beside the codes it ran (`run_coarse`, `run_i1`, `fine_lock`). The pass's CPU time is
+`cpu_block_runs_s`. There is no presets file: the first bank's pass cost 1952 to 2185 CPU
+seconds a run (design review K-1), and until its law runs grew cheaper on the bank of identical
+cells (about 140 CPU seconds each, E-1) the bench ran codes from a file.
 
 ## Fits
 
@@ -466,6 +453,7 @@ the pin less the buffer's delay at code 0 (see Judgement).
 With the pass in each of its six runs, the loop bench of the CI run of f35d142 spent 1952 to
 2185 CPU seconds a run on law runs and its TDC sweep before its first fit, and with the model
 bench, its planted fault and the transistor runs the whole CI came to about 880 CPU minutes,
-more than 8 cores give in 120 minutes. The pass now writes `benches/loop_codes.txt` through
-`make loop-codes`, the bench reads it, and `--calibrate` keeps the pass in the bench for a run
-outside CI.
+more than 8 cores give in 120 minutes. The bench then ran codes from a file (first
+`benches/loop_codes.txt`, then `benches/loop_presets.txt` at I1 code 28) and kept the pass for
+runs outside CI. On the bank of identical cells a law run costs about 140 CPU seconds (E-1), and
+the pass runs in every loop run again (see Calibration).
