@@ -80,7 +80,7 @@ def mos(x0, y0, fingers, width, length, sd, kind="n", lvt=False):
     for left, right in strips:
         middle = (left + right) / 2
         cuts(LICON, middle - 0.085, y0, middle + 0.085, y0 + width, enclosure=(0, 0.06))
-        side = 0.085 if sd < 0.5 else sd / 2 - 0.04
+        side = 0.085 if sd < 0.4 else sd / 2 - 0.04
         box(LI, middle - side, y0 - 0.02, middle + side, y0 + width + 0.02)
     return strips
 
@@ -150,6 +150,40 @@ def xhigh_implants(x0, y0, x1, y1):
     box(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
 
 
+def device(x0, y0, fingers, width, length, sd, bar, reach, up, down, lvt=False, top=M3):
+    """A large NMOS: drains (odd strips) stacked to top and run to y = up, sources to y = down.
+
+    The gates join in a poly bar on the side named by bar, whose li runs on to x = reach."""
+    strips = mos(x0, y0, fingers, width, length, sd, "n", lvt)
+    y1 = y0 + width
+    if bar == "top":
+        gates(strips, y0 - 0.13, y1 + 0.58)
+        bar_y = (y1 + 0.25, y1 + 0.58)
+    else:
+        gates(strips, y0 - 0.58, y1 + 0.13)
+        bar_y = (y0 - 0.58, y0 - 0.25)
+    first, last = strips[0][1], strips[-1][0]
+    box(POLY, first, *bar_y[:1], last, bar_y[1])
+    cuts(LICON, first, bar_y[0], last, bar_y[1], enclosure=(0.05, 0.08))
+    box(NPC, first - 0.02, bar_y[0] - 0.02, last + 0.02, bar_y[1] + 0.02)
+    box(LI, min(first, reach), bar_y[0], max(last, reach), bar_y[1])
+    pitch = sd + length
+    for index, (left, right) in enumerate(strips):
+        middle, wide = (left + right) / 2, sd - 0.08
+        narrow = min(wide, pitch - 0.3)
+        box(M1, middle - wide / 2, y0 - 0.02, middle + wide / 2, y1 + 0.02)
+        box(M2, middle - wide / 2, y0 - 0.02, middle + wide / 2, y1 + 0.02)
+        cuts(MCON, middle - wide / 2, y0 - 0.02, middle + wide / 2, y1 + 0.02, enclosure=(0.03, 0.08))
+        cuts(VIA1, middle - wide / 2, y0, middle + wide / 2, y1)
+        end = up if index % 2 else down
+        box(M3, middle - narrow / 2, min(y0, end), middle + narrow / 2, max(y1, end))
+        cuts(VIA2, middle - narrow / 2, y0, middle + narrow / 2, y1)
+        if top == M4:
+            box(M4, middle - narrow / 2, min(y0, end), middle + narrow / 2, max(y1, end))
+            cuts(VIA3, middle - narrow / 2, y0, middle + narrow / 2, y1)
+    return strips, bar_y
+
+
 # bank
 
 GROUPS = {0: (1, 0.35, 12), 1: (2, 0.69, 10.98), 2: (4, 1.41, 10.15), 3: (8, 2.85, 9.77)}
@@ -164,8 +198,10 @@ PITCH = 1.84
 PLATE = 18.0
 HOLD = 33.5
 SPINE = (50.5, 56.5)
-ARRAY = 30.0
+ARRAY = 34.0
 BUS = 9.6
+EDGE = 60.0
+PAIR = 196.6
 
 
 def mirrored(layer, d0, y0, d1, y1):
@@ -303,6 +339,41 @@ def inverter(yb, count, line):
     return yb + 3.325
 
 
+def pair_half():
+    """xpaira: 8 fingers of 10 um, drains up to ta, sources down to the sa bus and the spine."""
+    device(-8.6, PAIR, 8, 10, 0.15, 0.6, "top", -0.6, PAIR + 13.0, PAIR - 2.6, lvt=True, top=M4)
+    for layer in (M3, M4):
+        box(layer, -8.6, PAIR + 11.0, -2.0, PAIR + 13.0)
+        box(layer, -SPINE[1], PAIR - 2.6, -2.0, PAIR - 0.6)
+    mcon_pad(-0.85, PAIR + 10.25)
+
+
+def mcon_pad(x, y):
+    """li to m1 on a gate bar's end, 0.33 high from y."""
+    box(MCON, x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+    box(M1, x - 0.2, y + 0.02, x + 0.2, y + 0.31)
+
+
+def bottom_half():
+    """The diode's half, xsinka above it, their shared vss bus, the i1 bus and the sa bus."""
+    strips, bar = device(-37.95, 4.0, 20, 10, 0.5, 0.45, "bottom", -17.75, 0.5, 16.4)
+    strips, bar_sink = device(-37.95, 17.5, 20, 10, 0.5, 0.45, "bottom", -17.75, 30.3, 14.6)
+    for y in (bar[0], bar_sink[0]):
+        box(M1, -18.25, y, -17.75, y + 0.33)
+        box(MCON, -18.085, y + 0.08, -17.915, y + 0.25)
+        box(M2, -18.25, y, -17.75, y + 0.33)
+        cuts(VIA1, -18.25, y, -17.75, y + 0.33, enclosure=(0.1, 0.09))
+    box(M2, -18.2, 0.6, -17.8, bar_sink[1])
+    cuts(VIA2, -18.2, 0.6, -17.8, 2.4, enclosure=0.1)
+    box(M3, -38.2, 0.5, 0, 2.5)
+    for layer in (M3, M4):
+        box(layer, -EDGE, 14.6, 0, 16.4)
+        box(layer, -SPINE[1], 28.3, -18.0, 30.3)
+    ring(-39.3, 2.7, -16.9, 28.14)
+    for x in (-39.3, -16.9 - 0.44):
+        stack(x, 14.6, x + 0.44, 16.4, M1, M3)
+
+
 def draw():
     global cell
     cell = half
@@ -311,7 +382,11 @@ def draw():
     top_row = ARRAY + len(ROWS) * ROW
     rows = [ARRAY + index * ROW for index, group in enumerate(ROWS) if group != "dummy"]
     xhigh_implants(-HOLD - 16.16, rows[0] + 0.2, -HOLD, rows[-1] + ROW - 0.2)
-    box(M4, -SPINE[1], ARRAY - 10, -SPINE[0], top_row + 10)
+    box(M4, -SPINE[1], 28.3, -SPINE[0], PAIR - 0.6)
+    pair_half()
+    bottom_half()
+    stack(-EDGE - 0.5, 14.6, -EDGE, 16.4, M1, M3)
+    box(M1, -EDGE, PAIR + 4.0, -9.6, PAIR + 4.5)
 
     cell = top
     top.add(gdstk.Reference(half), gdstk.Reference(half, rotation=math.pi, x_reflection=True))
@@ -327,11 +402,44 @@ def draw():
         ends[group] = inverter(yb, count, group)
     tap(-7.66, top_row - 0.17, 7.66, top_row + 0.17)
     ring(-8.0, ARRAY - 0.51, 8.0, top_row + 0.51, metal=False)
+    box(M1, -8.0, ARRAY - 0.51, 8.0, ARRAY - 0.17)
+    cuts(MCON, -8.0, ARRAY - 0.51, 8.0, ARRAY - 0.17, enclosure=(0.06, 0.085))
+    box(M1, -7.0, 14.6, -6.5, ARRAY - 0.17)
+    stack(-7.0, 14.6, -6.5, 16.4, M1, M3)
     box(M2, -BUS - 0.6, ARRAY - 10, -BUS, top_row)
+    label(M2, "vdd", -BUS - 0.3, ARRAY - 9.8)
     for group, end in ends.items():
         x = BUS + 0.4 * group
         box(M2, x - 0.07, ARRAY - 10, x + 0.07, end)
+        label(M2, f"g{group}", x, ARRAY - 9.8)
 
+    # fixed Cs: top plate on sa, bottom plate on sb
+    y0 = top_row + 2.4
+    box(CAPM, -8.75, y0, 8.75, y0 + 17.5)
+    for x in spread(-8.35, 8.35, 0.2, 0.6):
+        for y in spread(y0 + 0.4, y0 + 17.1, 0.2, 0.6):
+            box(VIA3, x, y, x + 0.2, y + 0.2)
+    box(M3, -8.89, y0 - 0.14, 8.89, y0 + 17.64)
+    box(M3, 5.0, y0, 7.8, PAIR - 2.1)
+    box(M4, -8.65, y0 + 0.1, 8.65, y0 + 17.4)
+    box(M4, -7.8, y0, -5.0, PAIR - 2.1)
+
+    # cross-coupled gates: xpaira's gate to tb in m2 low, xpairb's to ta in m2 high
+    box(M2, -1.05, PAIR + 10.25, 2.6, PAIR + 10.58)
+    box(VIA1, -0.925, PAIR + 10.34, -0.775, PAIR + 10.49)
+    box(M2, 2.1, PAIR + 10.25, 2.6, PAIR + 11.5)
+    cuts(VIA2, 2.1, PAIR + 11.05, 2.6, PAIR + 11.5, enclosure=0.085)
+    box(M1, 0.7, PAIR + 10.27, 1.0, PAIR + 11.1)
+    box(M2, -2.6, PAIR + 10.75, 1.05, PAIR + 11.05)
+    cuts(VIA1, 0.65, PAIR + 10.75, 1.05, PAIR + 11.05, enclosure=(0.1, 0.075))
+    box(M2, -2.6, PAIR + 10.75, -2.1, PAIR + 11.5)
+    cuts(VIA2, -2.6, PAIR + 11.05, -2.1, PAIR + 11.5, enclosure=0.085)
+    ring(-9.6, PAIR - 1.0, 9.6, PAIR + 11.34)
+    label(M4, "ta", -5.3, PAIR + 12.0)
+    label(M4, "tb", 5.3, PAIR + 12.0)
+    label(M3, "i1", 0, 1.5)
+    label(M3, "vss", -30, 15.5)
+    ring(-EDGE - 0.5, -0.6, EDGE + 0.5, PAIR + 14.0, width=0.5)
 
 if __name__ == "__main__":
     draw()
