@@ -342,9 +342,8 @@ def inverter(yb, count, line):
 def pair_half():
     """xpaira: 8 fingers of 10 um, drains up to ta, sources down to the sa bus and the spine."""
     device(-8.6, PAIR, 8, 10, 0.15, 0.6, "top", -0.6, PAIR + 13.0, PAIR - 2.6, lvt=True, top=M4)
-    for layer in (M3, M4):
-        box(layer, -8.6, PAIR + 11.0, -2.0, PAIR + 13.0)
-        box(layer, -SPINE[1], PAIR - 2.6, -2.0, PAIR - 0.6)
+    stack(-8.6, PAIR + 11.0, -2.0, PAIR + 13.0, M3, M4)
+    stack(-SPINE[1], PAIR - 2.6, -2.0, PAIR - 0.6, M3, M4)
     mcon_pad(-0.85, PAIR + 10.25)
 
 
@@ -366,9 +365,8 @@ def bottom_half():
     box(M2, -18.2, 0.6, -17.8, bar_sink[1])
     cuts(VIA2, -18.2, 0.6, -17.8, 2.4, enclosure=0.1)
     box(M3, -38.2, 0.5, 0, 2.5)
-    for layer in (M3, M4):
-        box(layer, -EDGE, 14.6, 0, 16.4)
-        box(layer, -SPINE[1], 28.3, -18.0, 30.3)
+    stack(-EDGE, 14.6, 0, 16.4, M3, M4)
+    stack(-SPINE[1], 28.3, -18.0, 30.3, M3, M4)
     ring(-39.3, 2.7, -16.9, 28.14)
     for x in (-39.3, -16.9 - 0.44):
         stack(x, 14.6, x + 0.44, 16.4, M1, M3)
@@ -429,12 +427,12 @@ def draw():
     box(VIA1, -0.925, PAIR + 10.34, -0.775, PAIR + 10.49)
     box(M2, 2.1, PAIR + 10.25, 2.6, PAIR + 11.5)
     cuts(VIA2, 2.1, PAIR + 11.05, 2.6, PAIR + 11.5, enclosure=0.085)
-    box(M1, 0.7, PAIR + 10.27, 1.0, PAIR + 11.1)
+    box(M1, 0.68, PAIR + 10.27, 1.02, PAIR + 11.03)
     box(M2, -2.6, PAIR + 10.75, 1.05, PAIR + 11.05)
     cuts(VIA1, 0.65, PAIR + 10.75, 1.05, PAIR + 11.05, enclosure=(0.1, 0.075))
     box(M2, -2.6, PAIR + 10.75, -2.1, PAIR + 11.5)
     cuts(VIA2, -2.6, PAIR + 11.05, -2.1, PAIR + 11.5, enclosure=0.085)
-    ring(-9.6, PAIR - 1.0, 9.6, PAIR + 11.34)
+    ring(-9.6, PAIR - 1.0, 9.6, PAIR + 11.6)
     label(M4, "ta", -5.3, PAIR + 12.0)
     label(M4, "tb", 5.3, PAIR + 12.0)
     label(M3, "i1", 0, 1.5)
