@@ -1,11 +1,22 @@
 # fantail-adpll build, tests and sign-off
 
-.PHONY: all model tables rtl-check test signoff pending loop-full fine-window clean
+.PHONY: all model layout layout-png tables rtl-check test signoff pending loop-full fine-window clean
 
-all: model
+PYTHON_EXE ?= python3
+
+all: model layout
 
 model:
 	$(MAKE) -C model
+
+layout: build/gds/dco_fine.gds
+
+build/gds/dco_fine.gds: layout/dco_fine.py
+	python3 layout/dco_fine.py $@
+
+# the committed picture of the layout, drawn by KLayout's own Python
+layout-png: build/gds/dco_fine.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/dco_fine_layout.png
 
 tables:
 	$(MAKE) -C tables

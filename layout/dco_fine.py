@@ -209,21 +209,23 @@ def mirrored(layer, d0, y0, d1, y1):
 
 
 def tiles_of(count):
+    """Tile places (column from the axis, sub-row) of a group, at the outer end of its row."""
     if count == 1:
-        return [(0, 1)]
-    return [(column, row) for column in range(count // 2) for row in (0, 1)]
+        return [(7, 1)]
+    return [(column, row) for column in range(8 - count // 2, 8) for row in (0, 1)]
 
 
 def plate(yb, count, dummy=False):
     """One side's tiles of a row, their met3 plate and the met4 strips to the spine."""
     yc = yb + ROW / 2
     places = tiles_of(count)
-    columns = max(column for column, _ in places) + 1
+    first = min(column for column, _ in places)
     rows = sorted({row for _, row in places})
-    y0 = yc - 0.92 + 1.84 * rows[0] - 0.64
+    y0 = min(yc - 0.92 + 1.84 * rows[0] - 0.64, yc - 0.2)
     y1 = yc - 0.92 + 1.84 * rows[-1] + 0.64
-    d1 = PLATE + 0.28 + 1 + PITCH * (columns - 1)
-    mirrored(M3, PLATE, y0, d1 + (1.0 if dummy else 0), y1)
+    d0 = PLATE + PITCH * first
+    d1 = PLATE + 0.28 + 1 + PITCH * 7
+    mirrored(M3, d0, y0, d1 + (1.0 if dummy else 0), y1)
     for column, row in places:
         d = PLATE + 0.14 + PITCH * column
         y = yc - 0.92 + 1.84 * row - 0.5
@@ -231,23 +233,25 @@ def plate(yb, count, dummy=False):
         box(VIA3, -d - 0.6, y + 0.4, -d - 0.4, y + 0.6)
     for row in rows:
         y = yc - 0.92 + 1.84 * row
-        mirrored(M4, PLATE + 0.39, y - 0.25, SPINE[0] + 0.5, y + 0.25)
+        mirrored(M4, d0 + 0.39, y - 0.25, SPINE[0] + 0.5, y + 0.25)
         if dummy:
             mirrored(VIA3, d1 + 0.44, y - 0.1, d1 + 0.64, y + 0.1)
-    return y0, y1, d1
+    return y0, d0, d1
 
 
 def hold(yb, width, length):
-    """A plate's hold: the inner head ties to the plate in met3, the outer one to the spine in met4."""
+    """A plate's hold: the inner head ties to the plate in met3, the outer one to the spine in met4.
+
+    The heads' metal stays within 0.4 um of the row's middle, between the met4 strips, so that no
+    metal of pa lies under sa but the tiles."""
     yc = yb + ROW / 2
     outer, inner = xhigh(-HOLD - 2 * 2.08 - length, yc, width, length)
-    tall = max(width, 0.8) / 2
-    for (x0, x1), high in ((outer, M3), (inner, M3)):
-        cuts(MCON, x0 + 0.03, yc - width / 2, x1 - 0.03, yc + width / 2, enclosure=0.06)
-    box(M1, outer[0] + 0.03, yc - tall, outer[1] - 0.03, yc + tall)
-    stack(inner[0] + 0.03, yc - tall, inner[1] - 0.03, yc + tall, M1, M3)
-    stack(outer[0] + 0.03, yc - tall, outer[1] - 0.03, yc + tall, M1, M4)
-    box(M4, outer[1] - 0.03, yc - max(tall, 1.17), -SPINE[0] - 0.5, yc + max(tall, 1.17))
+    band = min(width / 2, 0.4)
+    for x0, x1 in (outer, inner):
+        cuts(MCON, x0 + 0.03, yc - band, x1 - 0.03, yc + band, enclosure=0.06)
+    stack(inner[0] + 0.03, yc - 0.4, inner[1] - 0.03, yc + 0.4, M1, M3)
+    stack(outer[0] + 0.03, yc - 0.4, outer[1] - 0.03, yc + 0.4, M1, M4)
+    box(M4, outer[1] - 0.03, yc - 1.17, -SPINE[0] - 0.5, yc + 1.17)
     return inner
 
 
@@ -257,14 +261,13 @@ def row_half(yb, group):
         plate(yb, 16, dummy=True)
         return
     count, width, length = GROUPS[group]
-    y0, y1, d1 = plate(yb, count)
+    y0, d0, d1 = plate(yb, count)
     inner = hold(yb, width, length)
     yc = yb + ROW / 2
-    tall = max(width, 0.8) / 2
-    box(M3, -d1, min(y0, yc - tall), inner[1] - 0.03, max(y1, yc + tall))
+    box(M3, -d1 + 0.3, yc - 0.2, inner[1] - 0.5, yc + 0.2)
     pad = switch_span(count) + 0.4
-    mirrored(M3, pad, yb + 0.45, PLATE + 0.6, yb + 1.5)
-    mirrored(M3, PLATE, yb + 0.45, PLATE + 0.6, y1)
+    mirrored(M3, pad, yb + 0.45, d0 + 0.6, yb + 1.5)
+    mirrored(M3, d0, yb + 0.45, d0 + 0.6, y0 + 0.3)
     mirrored(M2, pad, yb + 0.5, pad + 0.5, yb + 1.45)
     cuts(VIA2, -pad - 0.5, yb + 0.5, -pad, yb + 1.45)
 
