@@ -344,7 +344,7 @@ def inverter(yb, count, line):
 
 def pair_half():
     """xpaira: 8 fingers of 10 um, drains up to ta, sources down to the sa bus and the spine."""
-    device(-8.6, PAIR, 8, 10, 0.15, 0.6, "top", -0.6, PAIR + 13.0, PAIR - 2.6, lvt=True, top=M4)
+    device(-8.6, PAIR, 8, 10, 0.15, 0.6, "top", -0.6, PAIR + 13.0, PAIR - 2.6, lvt=True)
     stack(-8.6, PAIR + 11.0, -2.0, PAIR + 13.0, M3, M4)
     stack(-SPINE[1], PAIR - 2.6, -2.0, PAIR - 0.6, M3, M4)
     mcon_pad(-0.85, PAIR + 10.25)
