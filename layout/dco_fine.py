@@ -358,8 +358,8 @@ def mcon_pad(x, y):
 
 def bottom_half():
     """The diode's half, xsinka above it, their shared vss bus, the i1 bus and the sa bus."""
-    strips, bar = device(-37.95, 4.0, 20, 10, 0.5, 0.45, "bottom", -17.75, 0.5, 16.4)
-    strips, bar_sink = device(-37.95, 17.5, 20, 10, 0.5, 0.45, "bottom", -17.75, 30.3, 14.6)
+    strips, bar = device(-37.95, 4.0, 20, 10, 0.5, 0.45, "bottom", -17.75, 0.5, 18.4)
+    strips, bar_sink = device(-37.95, 19.5, 20, 10, 0.5, 0.45, "bottom", -17.75, 32.3, 14.6)
     for y in (bar[0], bar_sink[0]):
         box(M1, -18.25, y, -17.75, y + 0.33)
         box(MCON, -18.085, y + 0.08, -17.915, y + 0.25)
@@ -368,11 +368,11 @@ def bottom_half():
     box(M2, -18.2, 0.6, -17.8, bar_sink[1])
     cuts(VIA2, -18.2, 0.6, -17.8, 2.4, enclosure=0.1)
     box(M3, -38.2, 0.5, 0, 2.5)
-    stack(-EDGE, 14.6, 0, 16.4, M3, M4)
-    stack(-SPINE[1], 28.3, -18.0, 30.3, M3, M4)
-    ring(-39.3, 2.7, -16.9, 28.14)
+    stack(-EDGE, 14.6, 0, 18.4, M3, M4)
+    stack(-SPINE[1], 30.3, -18.0, 32.3, M3, M4)
+    ring(-39.3, 2.7, -16.9, 30.14)
     for x in (-39.3, -16.9 - 0.44):
-        stack(x, 14.6, x + 0.44, 16.4, M1, M3)
+        stack(x, 14.6, x + 0.44, 18.4, M1, M3)
 
 
 def draw():
@@ -383,10 +383,10 @@ def draw():
     top_row = ARRAY + len(ROWS) * ROW
     rows = [ARRAY + index * ROW for index, group in enumerate(ROWS) if group != "dummy"]
     xhigh_implants(-HOLD - 16.16, rows[0] + 0.2, -HOLD, rows[-1] + ROW - 0.2)
-    box(M4, -SPINE[1], 28.3, -SPINE[0], PAIR - 0.6)
+    box(M4, -SPINE[1], 30.3, -SPINE[0], PAIR - 0.6)
     pair_half()
     bottom_half()
-    stack(-EDGE - 0.5, 14.6, -EDGE, 16.4, M1, M3)
+    stack(-EDGE - 0.5, 14.6, -EDGE, 18.4, M1, M3)
     box(M1, -EDGE, PAIR + 4.0, -9.6, PAIR + 4.5)
 
     cell = top
@@ -439,7 +439,7 @@ def draw():
     label(M4, "ta", -5.3, PAIR + 12.0)
     label(M4, "tb", 5.3, PAIR + 12.0)
     label(M3, "i1", 0, 1.5)
-    label(M3, "vss", -30, 15.5)
+    label(M3, "vss", 0, 16.5)
     ring(-EDGE - 0.5, -0.6, EDGE + 0.5, PAIR + 14.0, width=0.5)
 
 if __name__ == "__main__":
