@@ -78,6 +78,136 @@ output, where the dither code moves the edge by 1.61 ps a code at tt (E-4, loop 
 - The loop bench's phase, read at the reference buffer's output, carried the dither code and
   looked like a drift of −0.15 step a period; it is read at the reference pin (E-4).
 
+## Layout
+
+The cell is drawn by `layout/dco_fine.py`, a gdstk script that writes `build/gds/dco_fine.gds`
+(`make layout`, which `make all` runs). Everything that belongs to one source is drawn once and
+placed twice, mirrored about the axis between ta and tb, so xpaira and xpairb, the sinks, the
+diode's halves, the bank's tiles, plates, holds and spines and their wiring are exact mirror
+images. The centre column (switches, inverters and the input bus), the cross-coupled gate links
+and the fixed Cs's two leads are drawn once across the axis. The picture below is generated from
+the built GDS by `make layout-png`.
+
+![dco_fine layout](../dco_fine_layout.png)
+
+### Floorplan
+
+From the top, the cell holds the degenerated pair in one guard ring with the ta and tb buses
+above it, the fixed Cs on the axis, the bank's array and, at the bottom, xsinka and xsinkb with a
+half of the diode below each. The sinks and the diode are about 165 µm from the pair, and the
+switches, inverters and holds sit in the array. The outline is 121 × 211 µm, 25,638 µm² by LVS.
+
+The array has 21 rows at a pitch of 6.6 µm. Each of the 19 groups has a row of its own, and the
+top and bottom rows are dummies. A row holds, from the axis outwards on each side, the group's
+switch and inverter in the centre column, its tiles on one met3 plate, its hold, and the met4
+spine of that side's source. A group of 16 has 2 × 8 tiles at a pitch of 1.84 µm, and a binary
+group has its 8, 4, 2 or 1 tiles in the outer columns of the same grid, next to its hold. The
+tiles' top plates are on the source side (met4 strips to the spine), and the bottom plates are
+the group's pa or pb. The thermometer groups are placed outwards from the middle rows in turn,
+g4 below the binary rows and g5 above them, then g6 below and g7 above, so that every run of
+groups that the code turns on keeps its centroid near the array's centre. Every group of 16 has
+a row of the same pitch on both sides, a binary row beside g4 and g5 and a dummy row beside g17
+and g18. The dummy rows' plates are tied to their top
+plates and to sa or sb, so netgen sees shorted capacitors and drops them.
+
+The centre column holds, in each row, the group's n one-finger switches on separate diffusions
+under one gate line (pa contacts above the gate, pb below), a substrate tie strip, and the
+inverter of n fingers with its PMOS in an n-well of its own and an n-well tie strip on vdd. Every
+inverter input runs to its own met2 line in a bus of 19 lines on the right of the column, and
+vdd runs in met2 on the left. The bus and vdd leave the array at the bottom, between the sink
+blocks, where the ports g0 to g18 and vdd are labelled.
+
+### Metal and current
+
+The widths are set by the open PDK's estimated electromigration limits, 0.65 mA/µm for met1
+and met2 and 1.5 mA/µm for met3 and met4 (SkyWater gives no figures), for 4 mA a side through
+the pair and the sinks.
+
+| path | current | metal | limit |
+|---|---|---|---|
+| pair drain or source strip (two fingers) | 1.0 mA | met1 and met2 0.52 µm, met3 0.45 µm | 1.35 mA |
+| ta, tb and the pair's sa, sb buses | 4 mA | met3 and met4, 2 µm | 6 mA |
+| spine from the pair to the sinks | 4 mA | met4, 6 µm | 9 mA |
+| sinks' sa, sb buses | 4 mA | met3 and met4, 2 µm | 6 mA |
+| sink drain or source strip (two fingers) | 0.4 mA | met1, met2 and met3 0.37 µm | 1.0 mA |
+| vss bus, each half | 6 mA | met3 and met4, 3.8 µm | 11.4 mA |
+| i1 bus, each half of the diode | 2 mA | met3, 2 µm | 3 mA |
+
+The pair's and the sinks' diffusion strips are 0.6 and 0.45 µm wide, against the schematic's
+0.29 µm, to carry those strips. The gate links of the cross-coupled pair carry only the gates'
+charging current and are 0.3 to 0.5 µm of met1 and met2.
+
+### Guard rings
+
+Substrate ties surround the pair, the centre column (with a tie strip between the switch and
+the inverter of every row and between rows) and each sink block, and a tie ring surrounds the
+whole cell. Each inverter's n-well has its own tie strip to vdd. The rings reach vss through the
+vss bus and the outer ring.
+
+### Checks and extraction
+
+`signoff run signoff/dco_fine.toml --only drc,lvs,pex` on commit 7657ddc:
+
+| check | result |
+|---|---|
+| drc | no violation in the kit's KLayout deck (front end, back end, grid) or in Magic's full rules |
+| lvs | 611 devices and 24 ports match |
+| pex | 1290 fF of wiring capacitance, no resistors (parasitics "c") |
+
+Wiring capacitance of the extracted netlist (`signoff extract signoff/dco_fine.toml dco_fine`,
+same commit), in fF, device capacitances not included:
+
+| net | total | to vss | ta–sa or tb–sb | sa–sb | to i1 | to the group plates | ta–tb |
+|---|---|---|---|---|---|---|---|
+| ta | 39.98 | 3.99 | 30.23 | | | | 4.05 |
+| tb | 39.90 | 3.87 | 30.28 | | | | 4.05 |
+| sa | 264.28 | 132.41 | 30.23 | 27.71 | 11.34 | 60.91 | |
+| sb | 268.97 | 136.87 | 30.28 | 27.71 | 11.34 | 60.91 | |
+
+sb carries 4.5 fF more to vss than sa because the fixed Cs's bottom plate is on sb. The plates'
+wiring to their source is 0.24 to 0.28 fF a tile in every group (0.28 fF for g0, 3.77 fF for a
+group of 16). Each group's pa and pb carry 3.3 to 4.8 fF to vss, most of it in the met3 line
+from the plate to the switch, which is about the same for every group and so weighs far more
+on a binary cell than on a cell of 16 (3.40 fF on g0's one tile, 4.33 fF on the 16 tiles of g4).
+The two groups of 16 next to the dummy rows (g17, g18) carry 4.06 fF to their source against
+3.77 fF for the others, since a dummy plate on sa or sb replaces a neighbouring group's plate.
+
+`benches/dco_fine_extracted_tb.sp` (`benches/run.sh benches/dco_fine_extracted_tb.sp tt`) loads
+the extracted netlist with the tank nodes held at 1.0 V, I1 = 2.5 mA into i1 and fine code 128,
+and reads the operating point and the small-signal admittance between ta and tb at 3.84 GHz.
+The same deck with the schematic in place of the extracted netlist gives the second column:
+
+| figure | extracted | schematic |
+|---|---|---|
+| sa, sb (V) | 0.2916, 0.2916 | 0.2916, 0.2916 |
+| pair current a side (mA) | 1.149 | 1.149 |
+| differential capacitance (fF) | +18.07 | −21.53 |
+| differential conductance (µS) | −6975 | −6629 |
+
+The drawn cell therefore adds about 40 fF across the tank at this bias, about 3.3% of the 1.2 pF
+tank. No oscillator or loop bench has run on the extracted cell.
+
+### Design failures met
+
+- ta was shorted to vss: xpairb's gate link rose in met1 into the pair's guard ring. The ring's
+  top side was moved 0.26 µm up.
+- The sinks were not on sa and sb: their buses had met3 and met4 without cuts between them,
+  and the spine is met4. The buses got via3 arrays.
+- g0's plate had 1.90 fF to sa against its 2.65 fF tile, since the met3 bridge from the plate to
+  the hold ran 16 µm under the met4 strips. The binary groups' tiles were moved to the outer
+  columns next to the holds and the bridge narrowed to 0.4 µm between the strips, which gives
+  0.28 fF.
+- The pair's strips in met1 to met4 put 39 fF between ta and sa. Without met4 on the strips it is
+  30 fF, and the limit of a strip is 1.35 mA for its 1.0 mA.
+- The vss bus was first 1.8 µm (5.4 mA) for up to 6 mA a half. It is 3.8 µm.
+- The fixed Cs's tongues to the source buses were wider than 3 µm and made Magic's wide-metal
+  spacing apply to the pair's strips above them. They are 2.8 µm.
+
+Still open in the drawing: the spine sits beyond the holds, so every row's two met4 strips cross
+the hold column, and those strips and the spine give most of the 132 to 137 fF from each source
+to vss. The sa–sb wiring of 27.71 fF, in parallel with the fixed Cs, is not yet traced to a part
+of the layout.
+
 ## Benches
 
 | bench | what it gives | time |
