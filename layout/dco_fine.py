@@ -27,7 +27,6 @@ def grid(value):
 
 
 def box(layer, x0, y0, x1, y1):
-    """On the cell being drawn: the top cell, or the half that is placed twice, once mirrored about x = 0."""
     x0, x1 = sorted((grid(x0), grid(x1)))
     y0, y1 = sorted((grid(y0), grid(y1)))
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
@@ -39,7 +38,6 @@ def label(layer, text, x, y):
 
 
 def spread(low, high, size, space):
-    """Cut positions along one axis, centred in [low, high]."""
     count = max(0, math.floor((high - low + space) / (size + space) + 1e-6))
     slack = (high - low) - count * size - (count - 1) * space
     start = low + math.floor(slack / 2 / 0.005 + 1e-6) * 0.005
@@ -59,7 +57,6 @@ def cuts(layer, x0, y0, x1, y1, enclosure=None):
 
 
 def stack(x0, y0, x1, y1, low, high):
-    """Metal on every layer from low to high over the rectangle, with cuts between."""
     first, last = METALS.index(low), METALS.index(high)
     for index in range(first, last + 1):
         box(METALS[index], x0, y0, x1, y1)
@@ -70,7 +67,6 @@ def stack(x0, y0, x1, y1, low, high):
 # devices
 
 def mos(x0, y0, fingers, width, length, sd, kind="n", lvt=False):
-    """Fingers along x with shared diffusion, gates vertical. Returns the x span of each diffusion strip."""
     strips = [(x0 + index * (sd + length), x0 + index * (sd + length) + sd) for index in range(fingers + 1)]
     x1 = strips[-1][1]
     box(DIFF, x0, y0, x1, y0 + width)
@@ -91,7 +87,6 @@ def gates(strips, y0, y1):
 
 
 def poly_contact(x0, y0, x1, y1):
-    """A poly pad with licons, li and npc."""
     box(POLY, x0, y0, x1, y1)
     cuts(LICON, x0, y0, x1, y1, enclosure=0.08)
     box(LI, x0, y0, x1, y1)
@@ -110,7 +105,6 @@ def tap(x0, y0, x1, y1, kind="p", metal=False):
 
 
 def ring(x0, y0, x1, y1, width=0.34, metal=True):
-    """Substrate ties all round a rectangle."""
     tap(x0, y0, x1, y0 + width, metal=metal)
     tap(x0, y1 - width, x1, y1, metal=metal)
     for left in (x0, x1 - width):
@@ -123,14 +117,7 @@ def ring(x0, y0, x1, y1, width=0.34, metal=True):
             cuts(MCON, left, y0 + width + 0.1, left + width, y1 - width - 0.1, enclosure=(0.03, 0.06))
 
 
-def mim(x, y, width, length):
-    """A cap_mim_m3_1 of w by l with its lower left corner at (x, y); met3 and met4 are drawn by the caller."""
-    box(CAPM, x, y, x + width, y + length)
-    cuts(VIA3, x, y, x + width, y + length, enclosure=0.2)
-
-
 def xhigh(x0, yc, width, length):
-    """A res_xhigh_po of the kit's width, body along x. Returns the x spans of its two heads."""
     head = 2.08
     x1 = x0 + 2 * head + length
     y0, y1 = yc - width / 2, yc + width / 2
@@ -151,9 +138,7 @@ def xhigh_implants(x0, y0, x1, y1):
 
 
 def device(x0, y0, fingers, width, length, sd, bar, reach, up, down, lvt=False, top=M3):
-    """A large NMOS: drains (odd strips) stacked to top and run to y = up, sources to y = down.
-
-    The gates join in a poly bar on the side named by bar, whose li runs on to x = reach."""
+    # drains are the odd strips and run to y = up, sources to y = down
     strips = mos(x0, y0, fingers, width, length, sd, "n", lvt)
     y1 = y0 + width
     if bar == "top":
@@ -189,8 +174,8 @@ def device(x0, y0, fingers, width, length, sd, bar, reach, up, down, lvt=False, 
 GROUPS = {0: (1, 0.35, 12), 1: (2, 0.69, 10.98), 2: (4, 1.41, 10.15), 3: (8, 2.85, 9.77)}
 GROUPS.update({k: (16, 5.73, 9.59) for k in range(4, 19)})
 
-# Rows from the bottom. The thermometer groups fill outwards from the middle, one side then
-# the other, so each run of groups keeps its centroid near the array's centre.
+# rows from the bottom; the thermometer groups fill outwards from the middle, one side then
+# the other, so each run of groups keeps its centroid near the array's centre
 ROWS = ["dummy", 18, 16, 14, 12, 10, 8, 6, 4, 3, 1, 0, 2, 5, 7, 9, 11, 13, 15, 17, "dummy"]
 
 ROW = 6.6
@@ -209,14 +194,12 @@ def mirrored(layer, d0, y0, d1, y1):
 
 
 def tiles_of(count):
-    """Tile places (column from the axis, sub-row) of a group, at the outer end of its row."""
     if count == 1:
         return [(7, 1)]
     return [(column, row) for column in range(8 - count // 2, 8) for row in (0, 1)]
 
 
 def plate(yb, count, dummy=False):
-    """One side's tiles of a row, their met3 plate and the met4 strips to the spine."""
     yc = yb + ROW / 2
     places = tiles_of(count)
     first = min(column for column, _ in places)
@@ -240,10 +223,8 @@ def plate(yb, count, dummy=False):
 
 
 def hold(yb, width, length):
-    """A plate's hold: the inner head ties to the plate in met3, the outer one to the spine in met4.
-
-    The heads' metal stays within 0.4 um of the row's middle, between the met4 strips, so that no
-    metal of pa lies under sa but the tiles."""
+    # the heads' metal stays within 0.4 um of the row's middle, between the met4 strips, because
+    # pa metal under sa adds to a group's weight, and the binary groups cannot share that evenly
     yc = yb + ROW / 2
     outer, inner = xhigh(-HOLD - 2 * 2.08 - length, yc, width, length)
     band = min(width / 2, 0.4)
@@ -256,7 +237,6 @@ def hold(yb, width, length):
 
 
 def row_half(yb, group):
-    """Everything of one row that is mirrored: tiles, plate, strips, hold and the plate's line to the switch."""
     if group == "dummy":
         plate(yb, 16, dummy=True)
         return
@@ -277,7 +257,6 @@ def switch_span(count):
 
 
 def switch(yb, count):
-    """count one-finger switches with their own diffusion under one gate line; pa above the gate, pb below."""
     d = switch_span(count)
     x0 = -d
     box(NSDM, -d - 0.125, yb + 0.475, d + 0.125, yb + 1.45)
@@ -306,7 +285,6 @@ def switch(yb, count):
 
 
 def inverter(yb, count, line):
-    """count fingers of NMOS and PMOS on shared gates; the output goes to the switch gate, the input to its bus line."""
     width = count * 0.15 + (count + 1) * 0.33
     x0 = -width / 2
     nmos = mos(x0, yb + 2.45, count, 0.42, 0.15, 0.33, "n")
@@ -343,7 +321,6 @@ def inverter(yb, count, line):
 
 
 def pair_half():
-    """xpaira: 8 fingers of 10 um, drains up to ta, sources down to the sa bus and the spine."""
     device(-8.6, PAIR, 8, 10, 0.15, 0.6, "top", -0.6, PAIR + 13.0, PAIR - 2.6, lvt=True)
     stack(-8.6, PAIR + 11.0, -2.0, PAIR + 13.0, M3, M4)
     stack(-SPINE[1], PAIR - 2.6, -2.0, PAIR - 0.6, M3, M4)
@@ -351,15 +328,13 @@ def pair_half():
 
 
 def mcon_pad(x, y):
-    """li to m1 on a gate bar's end, 0.33 high from y."""
     box(MCON, x - 0.085, y + 0.08, x + 0.085, y + 0.25)
     box(M1, x - 0.2, y + 0.02, x + 0.2, y + 0.31)
 
 
 def bottom_half():
-    """The diode's half, xsinka above it, their shared vss bus, the i1 bus and the sa bus."""
-    strips, bar = device(-37.95, 4.0, 20, 10, 0.5, 0.45, "bottom", -17.75, 0.5, 18.4)
-    strips, bar_sink = device(-37.95, 19.5, 20, 10, 0.5, 0.45, "bottom", -17.75, 32.3, 14.6)
+    _, bar = device(-37.95, 4.0, 20, 10, 0.5, 0.45, "bottom", -17.75, 0.5, 18.4)
+    _, bar_sink = device(-37.95, 19.5, 20, 10, 0.5, 0.45, "bottom", -17.75, 32.3, 14.6)
     for y in (bar[0], bar_sink[0]):
         box(M1, -18.25, y, -17.75, y + 0.33)
         box(MCON, -18.085, y + 0.08, -17.915, y + 0.25)
@@ -378,6 +353,8 @@ def bottom_half():
 def draw():
     global cell
     cell = half
+
+    # bank rows, spine, pair and sinks of one side
     for index, group in enumerate(ROWS):
         row_half(ARRAY + index * ROW, group)
     top_row = ARRAY + len(ROWS) * ROW
@@ -389,8 +366,11 @@ def draw():
     stack(-EDGE - 0.5, 14.6, -EDGE, 18.4, M1, M3)
     box(M1, -EDGE, PAIR + 4.0, -9.6, PAIR + 4.5)
 
+    # the half is placed twice, once mirrored about x = 0, so both sources are drawn alike
     cell = top
     top.add(gdstk.Reference(half), gdstk.Reference(half, rotation=math.pi, x_reflection=True))
+
+    # centre column
     ends = {}
     for index, group in enumerate(ROWS):
         yb = ARRAY + index * ROW
@@ -435,12 +415,15 @@ def draw():
     cuts(VIA1, 0.65, PAIR + 10.75, 1.05, PAIR + 11.05, enclosure=(0.1, 0.075))
     box(M2, -2.6, PAIR + 10.75, -2.1, PAIR + 11.5)
     cuts(VIA2, -2.6, PAIR + 11.05, -2.1, PAIR + 11.5, enclosure=0.085)
+
+    # ties and ports
     ring(-9.6, PAIR - 1.0, 9.6, PAIR + 11.6)
     label(M4, "ta", -5.3, PAIR + 12.0)
     label(M4, "tb", 5.3, PAIR + 12.0)
     label(M3, "i1", 0, 1.5)
     label(M3, "vss", 0, 16.5)
     ring(-EDGE - 0.5, -0.6, EDGE + 0.5, PAIR + 14.0, width=0.5)
+
 
 if __name__ == "__main__":
     draw()
