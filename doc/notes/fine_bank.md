@@ -146,7 +146,7 @@ vss bus and the outer ring.
 
 ### Checks and extraction
 
-`signoff run signoff/dco_fine.toml --only drc,lvs,pex` on commit 7657ddc:
+`signoff run signoff/dco_fine.toml --only drc,lvs,pex` on commit 3d8c6a3:
 
 | check | result |
 |---|---|
