@@ -62,12 +62,13 @@ swing_at() {
     }' <<< "$operating"
 }
 
-# the bank as given, with the bias cells that feed its i1
+# The bank as given, with the bias cells that feed its i1. The file has a name of its own,
+# because signoff's netlist is cells.spice in this same folder.
 {
   cat "${SIGNOFF_NETLIST:-$root/cells/dco_fine.sp}"
   echo
   cat "$root/cells/iref.sp" "$root/cells/i1dac.sp"
-} > "$dir/cells.spice"
+} > "$dir/bench_cells.spice"
 
 pids=()
 names=()
@@ -93,7 +94,7 @@ for freq in $frequencies; do
       name=point_$(awk -v f="$freq" 'BEGIN { printf "%d", f / 1e6 }')_${i1}_$fine
       mkdir -p "$dir/$name"
       while [ "${#pids[@]}" -ge "$parallel" ]; do settle_one; done
-      SIGNOFF_NETLIST=$dir/cells.spice RUN_DIR=$dir/$name "$root/benches/run.sh" benches/fine_admittance_tb.sp \
+      SIGNOFF_NETLIST=$dir/bench_cells.spice RUN_DIR=$dir/$name "$root/benches/run.sh" benches/fine_admittance_tb.sp \
         "$corner" i1code="$i1" fine="$fine" freq="$freq" amplitude="$amplitude" common="$common" \
         > "$dir/$name/figures.txt" 2> "$dir/$name/errors.txt" &
       pids+=("$!")
