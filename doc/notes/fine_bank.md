@@ -187,6 +187,65 @@ The same deck with the schematic in place of the extracted netlist gives the sec
 The drawn cell therefore adds about 40 fF across the tank at this bias, about 3.3% of the 1.2 pF
 tank. No oscillator or loop bench has run on the extracted cell.
 
+### Fine step of the drawn bank
+
+The row fine_step_drawn of the dco_fine configuration (at most 50 kHz) is given by the command
+bench `admittance` (`benches/admittance.sh`). It runs `benches/fine_admittance_tb.sp` on the cell
+that signoff gives it, extracted once drawn, with iref and i1dac from their schematics feeding
+i1. Each point forces ta and tb with the oscillator's swing and common mode at fine codes 0 and
+255, and the change of the in-quadrature capacitance is converted to an average step as
+Δf = f·ΔC/(2·C)/255, with C = 1/(ω²·1.52 nH). The points are both tank frequencies (3.72 and
+3.84 GHz) at I1 codes 1, 16, 32, 48, 62 and 63, at 2 ps a step, two runs at a time. The figure
+is the largest step over all of them. Any run that fails or prints no capacitance fails the
+bench.
+
+The swing and common mode come from the model bench's schematic runs at each corner in the CI
+run of commit d470446 (law runs at I1 codes 8, 28 and 48 on the 3.84 GHz band, the start-up run
+at code 63, and the 3.72 GHz law run at code 28), interpolated in I1 code. The bench holds those
+values and the rule. Against the same CI run's overlap runs at the trimmed codes, the rule reads
+the swing within 0.02 V. On the extracted cell at tt, 3.72 GHz and I1 code 62, a swing 0.02 V
+lower or higher moves ΔC by +2.7% or −2.6% (6.189 and 5.869 fF against 6.026 fF).
+
+Average fine step in kHz, on commit a101059. The extracted columns are from
+`signoff run signoff/dco_fine.toml -j 1`, and the schematic columns from
+`bash benches/admittance.sh CORNER`, which takes cells/dco_fine.sp and a header made by
+`benches/run.sh` for the corner:
+
+| tank frequency (GHz), I1 code | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| 3.72, 1 | 15.53 | 25.65 | 18.20 | 30.88 | 13.01 | 21.91 |
+| 3.72, 16 | 23.04 | 34.00 | 26.35 | 40.10 | 20.39 | 29.32 |
+| 3.72, 32 | 29.98 | 40.51 | 32.92 | 46.62 | 27.64 | 35.60 |
+| 3.72, 48 | 35.95 | 45.44 | 38.16 | 50.83 | 33.66 | 41.26 |
+| 3.72, 62 | 36.50 | 44.74 | 38.26 | 49.67 | 34.89 | 41.86 |
+| 3.72, 63 | 36.27 | 44.43 | 38.04 | 49.31 | 34.72 | 41.62 |
+| 3.84, 1 | 13.99 | 24.07 | 13.41 | 24.86 | 12.67 | 21.66 |
+| 3.84, 16 | 21.26 | 32.25 | 21.12 | 33.73 | 19.99 | 28.98 |
+| 3.84, 32 | 28.13 | 38.34 | 27.87 | 39.93 | 27.13 | 35.03 |
+| 3.84, 48 | 33.82 | 42.62 | 32.89 | 43.51 | 32.96 | 40.26 |
+| 3.84, 62 | 34.28 | 41.65 | 33.16 | 42.56 | 34.07 | 40.58 |
+| 3.84, 63 | 34.06 | 41.35 | 32.98 | 42.26 | 33.90 | 40.32 |
+| largest (fine_step_khz) | **36.50** | 45.44 | **38.26** | 50.83 | **34.89** | 41.86 |
+| CPU and wall time of the bench (s) | 658, 330 | 127, 63 | 664, 342 | 132, 68 | 995, 521 | 140, 72 |
+
+The row is met at every corner on the extracted cell, with 11.7 kHz of margin at ss. The largest
+extracted step falls at 3.72 GHz and I1 code 62 at every corner, and codes 62 and 63 differ by
+under 1%.
+Point by point the extracted cell reads 0.54 to 0.84 of the schematic's step, the lower ratios
+at I1 code 1, and its largest step at tt is 0.80 of the schematic's. No run has yet separated
+which part of the drawn wiring takes the difference. On the
+schematic the step at ss reaches 50.83 kHz (3.72 GHz, I1 code 48), over the limit, so only the
+drawn cell meets the row. The model bench of the adpll configuration still simulates the
+schematic, at the trimmed codes only.
+
+The whole configuration took 20 minutes of wall time, of which Magic's DRC took 684 s beside the
+first two corners' benches. The extracted cell costs about 27 to 41 CPU s a run against about
+5.5 s for the schematic.
+
+The bench's first run under signoff failed on an unknown dco_fine: it wrote the cells with the
+iref and the DAC to cells.spice in its own folder, which is signoff's netlist itself, so the
+netlist was emptied before it was read. The bench's cells go to bench_cells.spice.
+
 ### Design failures met
 
 - ta was shorted to vss: xpairb's gate link rose in met1 into the pair's guard ring. The ring's
