@@ -1,6 +1,6 @@
 # fantail-adpll build, tests and sign-off
 
-.PHONY: all model tables rtl-check test signoff pending loop-full fine-window clean
+.PHONY: all model tables rtl-check test signoff pending flow loop-full fine-window clean
 
 all: model
 
@@ -23,6 +23,10 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# the stock OpenROAD flow on adpll_ctrl into build/flow, with its slack and routing figures
+flow:
+	bash benches/flow.sh
 
 # full transistor settle of the phase step, about an hour a run
 loop-full: model
