@@ -1,0 +1,82 @@
+# Flow
+
+`adpll_ctrl` is placed and routed by the stock OpenROAD flow for sky130hd, from the RTL in `rtl/` to a routed and extracted layout. `flow/run.sh` runs the flow's own Makefile with `flow/config.mk` into `build/flow/`, and `benches/flow.sh` is the sign-off bench `flow` (`make flow`). The bench empties `build/flow/`, runs the flow from synthesis through detailed routing and the final report, and times the routed layout at the slow and fast corners with `flow/report.tcl`. It prints `setup_slack_ns` and `hold_slack_ns` (the worst of the two corners), `route_violations` after detailed routing, the cell count and area, and its own CPU and wall time. A failed step, a missing report or an unread figure makes it exit non-zero.
+
+## Settings
+
+| setting | value | reason |
+|---|---|---|
+| front end | `read_slang` of `rtl/adpll_*.sv` without the two cosim wrappers, top `adpll_ctrl` at its default parameters | the wrappers exist for ngspice's d_cosim |
+| SYNTH_ARGS | `-noabc` | the generic ABC pass of `synth` never finished (see below); the flow's own ABC maps the gates |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO | 40%, 1 | 14,384 cells and 784 flip-flops after synthesis, with room for repair buffers and routing |
+| PLACE_DENSITY | 0.60 | the platform's value |
+| CORNERS | slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) | the sign-off corners of sky130hd; synthesis maps at tt |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | repair aims past zero |
+| TNS_END_PERCENT, SKIP_LAST_GASP | 0, 1 | setup repair works on the worst endpoint alone while the filter path is several periods long |
+| NUM_CORES | 2 | machine share |
+
+The stock clock tree repair is kept, and no POST_CTS_TCL is used. The port delays count from the `clk_ref` pin and not from the mean arrival of the tree, because the TDC start and the logic clock are one net (`refb`), so the SDC need not be read again once the tree is built. `flow/report.tcl` reads the routed database, the flow's own extraction (`6_final.spef`) and the committed SDC at the slow, fast and typical corners in one session, and takes the worst path of each check at each corner. The typical corner is printed for reference only.
+
+## Clocks and constraints
+
+All figures are in ns. Every register of the reference domain is clocked on the falling edge of `clk_ref`, so a path from an input to a register, or from a register to an output, has half a period.
+
+| item | constraint | basis |
+|---|---|---|
+| `clk_ref` | period 8.333 (120 MHz) | reference |
+| `fb` | period 3.5, high for 0.45 | 16 cycles of the fastest DCO (4.47 GHz at ff), an N = 31 release shortened by 15, and a pulse of one first-cell period |
+| uncertainty | 0.2 setup, 0.05 hold | both clocks |
+| derate | 0.95 early, 1.05 late | cells and nets |
+| `tdc_q` | valid 3.7 after the rising edge, held 0.35 after the falling edge | TDC notes: last stage settled at ss, reset start at ff |
+| `count` | input delay 2.0 | the count is read a period after the gate closes |
+| `coarse`, `fine`, `fine_groups`, `i1`, `p`, `ext`, `div_rst`, `cnt_en`, `cnt_clr`, `dither` | output delay 2.0 before the rising edge | every code must reach its block a quarter period before the next TDC start |
+| `addr`, `wdata`, `we` | input delay 0.5 to 2.5 | register port |
+| `rdata`, `lock`, `lol`, `calfail` | output delay 2.5 | register port and status pins |
+| `rst_n` | at most 4.17 to the reset synchroniser, no hold check | asynchronous assertion, release through `adpll_reset_sync` |
+| `clk_ref` to `fb` | at most 3.5 without clock latency, no hold check | `toggle` into `seen[1:0]`, `taken` into `taken_sync[1:0]`, and the reset release, which comes while `div_rst` holds the divider still |
+| `fb` to `clk_ref` | at most 8.333 without clock latency, no hold check | `starved` into `starved_sync[1:0]`, and the direct path of `starved` to `lol` and `lock` |
+| drive and load | `sky130_fd_sc_hd__inv_2` on every input, 20 fF on every output | the analog blocks sit beside the logic, and each input of a block is one inverter |
+
+No false path covers a synchronous path, and `check_setup` finds no unconstrained endpoint, clock-less register or port without a delay.
+
+## Results
+
+| figure | run 2 | bench run |
+|---|---|---|
+| worst setup slack, slow (ns) | −35.941 | |
+| worst setup slack, fast (ns) | −5.387 | |
+| worst setup slack, typical, for reference (ns) | −14.166 | |
+| worst hold slack, slow (ns) | −1.265 | |
+| worst hold slack, fast (ns) | −0.311 | |
+| worst hold slack, typical, for reference (ns) | −0.578 | |
+| violations after detailed routing | 0 | |
+| unconstrained endpoints | 0 | |
+| logic cells (without taps, fill and decaps) | 18,375 | |
+| cell area (µm²) | 169,177 | |
+| core area (µm²) | 352,408 | |
+| wall time (min) | 32.8 | |
+| CPU time (min) | 59.9 | |
+
+Run 2 is `flow/run.sh` on commit 5eaaab4, timed by `flow/report.tcl` of the same commit. The flow's own final report gave the same worst setup slack (−35.94 ns) and a minimum `clk_ref` period of 44.27 ns at the slow corner. Detailed routing took 20.4 of the 32.8 minutes, against the 8 minutes that the CI budget gives the flow. The bench run is `bash benches/flow.sh` on commit f87261c.
+
+## Design failures
+
+### Generic ABC pass did not finish
+
+The first synthesis ran the default `abc` of Yosys `synth` on 31,300 generic gates. It was stopped after more than 15 minutes in that pass alone. With `SYNTH_ARGS = -noabc` synthesis takes about 70 s, and the flow's own ABC script maps the design.
+
+### Setup repair on hundreds of failing endpoints
+
+With TNS_END_PERCENT = 100, repair after clock tree synthesis found 618 failing endpoints and ran for over ten minutes while the worst slack stayed between −36.5 and −36.0 ns. The run was stopped. With TNS_END_PERCENT = 0 the same step repairs the worst endpoint and ends in 58 s at −35.9 ns. The value must go back to 100 once the filter path fits a period.
+
+### Crossing bound on lock and lol
+
+The first SDC bounded both directions of the watchdog crossing at 3.5 ns. The path from `starved` through the OR gates to `lock` then had 1 ns after the output delay of 2.5 ns and failed by 1.97 ns after placement. The bound into the reference domain is now the reference period.
+
+### Filter path several periods long (open)
+
+Every register of the reference domain is clocked on the falling edge, and the error captured at one falling edge reaches `fine` and `fine_groups` at the next, as the loop's latency of 1.5 periods assumes. The path runs from the TDC capture register through the population count, the error in eighths, the products of the error with Ki or Kp and the gain schedule (48-bit in the RTL), the integrator sum and clamp, the proportional sum and clamp, and the group decode. Routed, it is 86 cells deep, 18 of them full adders, and arrives 49.5 ns after the launching edge at the slow corner. The worst setup slack is −35.9 ns at slow, −14.2 ns at typical and −5.4 ns at fast, and 618 endpoints fail at slow. Sizing and buffering cannot close a path five times the period. The path must be split over more periods or made shallower in the RTL, and the filter's latency, the filter bench's model and the loop gains then change together.
+
+### TDC word held too briefly for the clock tree (open)
+
+The TDC word is valid from 3.7 ns after the rising edge at ss until its reset sets it, 0.355 ns after the falling edge at ff (0.657 ns at ss). The capture register is clocked through the tree, whose latency at the capture flops is 1.71 ns at slow and 0.66 ns at fast after routing. The word therefore changes before the capture edge arrives, and hold fails on every bit of `tdc_q`, by −1.265 ns at slow and −0.311 ns at fast. The flow's hold repair inserted no delay on these inputs and ended with RSZ-0064 (hold not repaired within margin). Either the capture register must be clocked ahead of the tree (directly from `refb`, beside the TDC), or the TDC must hold its word for longer after the falling edge.
