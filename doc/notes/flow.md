@@ -7,10 +7,10 @@
 | setting | value | reason |
 |---|---|---|
 | front end | `read_slang` of `rtl/adpll_*.sv` without the two cosim wrappers, top `adpll_ctrl` at its default parameters | the wrappers exist for ngspice's d_cosim |
-| SYNTH_ARGS | `-noabc` | the generic ABC pass of `synth` never finished (see below); the flow's own ABC maps the gates |
+| SYNTH_ARGS | `-noabc` | the generic ABC pass of `synth` did not finish, and the flow's own ABC maps the gates |
 | CORE_UTILIZATION, CORE_ASPECT_RATIO | 40%, 1 | 14,384 cells and 784 flip-flops after synthesis, with room for repair buffers and routing |
 | PLACE_DENSITY | 0.60 | the platform's value |
-| CORNERS | slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) | the sign-off corners of sky130hd; synthesis maps at tt |
+| CORNERS | slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) | the sign-off corners of sky130hd, with synthesis mapped at tt |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | repair aims past zero |
 | TNS_END_PERCENT, SKIP_LAST_GASP | 0, 1 | setup repair works on the worst endpoint alone while the filter path is several periods long |
 | NUM_CORES | 2 | machine share |
@@ -27,7 +27,7 @@ All figures are in ns. Every register of the reference domain is clocked on the 
 | `fb` | period 3.5, high for 0.45 | 16 cycles of the fastest DCO (4.47 GHz at ff), an N = 31 release shortened by 15, and a pulse of one first-cell period |
 | uncertainty | 0.2 setup, 0.05 hold | both clocks |
 | derate | 0.95 early, 1.05 late | cells and nets |
-| `tdc_q` | valid 3.7 after the rising edge, held 0.35 after the falling edge | TDC notes: last stage settled at ss, reset start at ff |
+| `tdc_q` | valid 3.7 after the rising edge, held 0.35 after the falling edge | the TDC's last stage settled at ss, and its reset at ff |
 | `count` | input delay 2.0 | the count is read a period after the gate closes |
 | `coarse`, `fine`, `fine_groups`, `i1`, `p`, `ext`, `div_rst`, `cnt_en`, `cnt_clr`, `dither` | output delay 2.0 before the rising edge | every code must reach its block a quarter period before the next TDC start |
 | `addr`, `wdata`, `we` | input delay 0.5 to 2.5 | register port |
@@ -41,23 +41,22 @@ No false path covers a synchronous path, and `check_setup` finds no unconstraine
 
 ## Results
 
-| figure | run 2 | bench run |
-|---|---|---|
-| worst setup slack, slow (ns) | −35.941 | |
-| worst setup slack, fast (ns) | −5.387 | |
-| worst setup slack, typical, for reference (ns) | −14.166 | |
-| worst hold slack, slow (ns) | −1.265 | |
-| worst hold slack, fast (ns) | −0.311 | |
-| worst hold slack, typical, for reference (ns) | −0.578 | |
-| violations after detailed routing | 0 | |
-| unconstrained endpoints | 0 | |
-| logic cells (without taps, fill and decaps) | 18,375 | |
-| cell area (µm²) | 169,177 | |
-| core area (µm²) | 352,408 | |
-| wall time (min) | 32.8 | |
-| CPU time (min) | 59.9 | |
+| figure | value |
+|---|---|
+| worst setup slack, slow (ns) | −35.941 |
+| worst setup slack, fast (ns) | −5.387 |
+| worst setup slack, typical, for reference (ns) | −14.166 |
+| worst hold slack, slow (ns) | −1.265 |
+| worst hold slack, fast (ns) | −0.311 |
+| violations after detailed routing | 0 |
+| unconstrained endpoints | 0 |
+| logic cells (without taps, fill and decaps) | 18,375 |
+| cell area (µm²) | 169,177 |
+| core area (µm²) | 352,408 |
+| bench CPU time (s) | 2,999 |
+| bench wall time (s) | 1,665 |
 
-Run 2 is `flow/run.sh` on commit 5eaaab4, timed by `flow/report.tcl` of the same commit. The flow's own final report gave the same worst setup slack (−35.94 ns) and a minimum `clk_ref` period of 44.27 ns at the slow corner. Detailed routing took 20.4 of the 32.8 minutes, against the 8 minutes that the CI budget gives the flow. The bench run is `bash benches/flow.sh` on commit f87261c.
+The figures come from `bash benches/flow.sh` on commit f87261c, on the routed layout with the flow's own extraction. The earlier `flow/run.sh` on commit 5eaaab4, timed by `flow/report.tcl`, gave the same slack, violations, cells and area, in 32.8 minutes of wall time and 59.9 of CPU time. The flow's final report agrees on the worst setup slack (−35.94 ns) and gives a minimum `clk_ref` period of 44.27 ns at the slow corner. Detailed routing takes about 20 minutes of wall time with two threads, against the 8 minutes that the CI budget gives the flow.
 
 ## Design failures
 
@@ -75,8 +74,8 @@ The first SDC bounded both directions of the watchdog crossing at 3.5 ns. The pa
 
 ### Filter path several periods long (open)
 
-Every register of the reference domain is clocked on the falling edge, and the error captured at one falling edge reaches `fine` and `fine_groups` at the next, as the loop's latency of 1.5 periods assumes. The path runs from the TDC capture register through the population count, the error in eighths, the products of the error with Ki or Kp and the gain schedule (48-bit in the RTL), the integrator sum and clamp, the proportional sum and clamp, and the group decode. Routed, it is 86 cells deep, 18 of them full adders, and arrives 49.5 ns after the launching edge at the slow corner. The worst setup slack is −35.9 ns at slow, −14.2 ns at typical and −5.4 ns at fast, and 618 endpoints fail at slow. Sizing and buffering cannot close a path five times the period. The path must be split over more periods or made shallower in the RTL, and the filter's latency, the filter bench's model and the loop gains then change together.
+Every register of the reference domain is clocked on the falling edge, and the error captured at one falling edge reaches `fine` and `fine_groups` at the next, as the loop's latency of 1.5 periods assumes. The path runs from the TDC capture register through the population count, the error in eighths, the products of the error with Ki or Kp and the gain schedule (48-bit in the RTL), the integrator sum and clamp, the proportional sum and clamp, and the group decode. Routed, it is 86 cells deep, 18 of them full adders, and arrives 45.3 ns after the launching falling edge at the slow corner, clock latency included. The worst setup slack is −35.9 ns at slow, −14.2 ns at typical and −5.4 ns at fast, and 619 endpoints fail setup and 38 fail hold in the flow's final report. Sizing and buffering cannot close a path five times the period. The path must be split over more periods or made shallower in the RTL, and the filter's latency, the filter bench's model and the loop gains then change together.
 
-### TDC word held too briefly for the clock tree (open)
+### TDC word held too briefly for the capture register (open)
 
-The TDC word is valid from 3.7 ns after the rising edge at ss until its reset sets it, 0.355 ns after the falling edge at ff (0.657 ns at ss). The capture register is clocked through the tree, whose latency at the capture flops is 1.71 ns at slow and 0.66 ns at fast after routing. The word therefore changes before the capture edge arrives, and hold fails on every bit of `tdc_q`, by −1.265 ns at slow and −0.311 ns at fast. The flow's hold repair inserted no delay on these inputs and ended with RSZ-0064 (hold not repaired within margin). Either the capture register must be clocked ahead of the tree (directly from `refb`, beside the TDC), or the TDC must hold its word for longer after the falling edge.
+The TDC word is valid from 3.7 ns after the rising edge (last stage settled at ss) until the TDC reset sets it, 0.355 ns after the falling edge at ff (0.657 ns at ss). The capture register is clocked on the falling edge through the tree, whose latency at the capture flops is 1.71 ns at slow and 0.66 ns at fast after routing, so the word changes before the capture edge arrives. Hold fails on every bit of `tdc_q`, by −1.265 ns at slow and −0.311 ns at fast. The window of 0.82 ns between the two limits is too narrow for a delay on the inputs. On the database after clock tree synthesis the setup slack of these inputs is 0.820 ns at slow and 0.571 ns at fast against hold slacks of −1.481 and −0.391 ns, and a separate `repair_timing -hold` on it made no move (RSZ-0064). The setup time and uncertainties of the capture flop at ss take most of the window even with no tree at all. The TDC must therefore hold its word well past the falling edge (a later reset), or capture it in its own register, before the logic can time this interface.
