@@ -32,8 +32,13 @@ check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -no_outp
 set file [open $reports/check_setup.txt]
 set text [read $file]
 close $file
-set unconstrained 0
-regexp {There (?:is|are) (\d+) unconstrained endpoint} $text -> unconstrained
+if {![regexp {(\d+) unconstrained endpoint} $text -> unconstrained]} {
+  if {[string match -nocase *unconstrained* $text]} {
+    puts stderr "report.tcl: unread unconstrained count in $reports/check_setup.txt"
+    exit 1
+  }
+  set unconstrained 0
+}
 puts "unconstrained_endpoints = $unconstrained"
 
 # logic cells, without taps, fill, decaps and antenna diodes
