@@ -24,7 +24,7 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# the stock OpenROAD flow on adpll_ctrl into build/flow, with its slack and routing figures
+# stock OpenROAD flow on adpll_ctrl into build/flow, about half an hour a run
 flow:
 	bash benches/flow.sh
 
