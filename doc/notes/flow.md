@@ -56,7 +56,7 @@ No false path covers a synchronous path, and `check_setup` finds no unconstraine
 | bench CPU time (s) | 2,999 |
 | bench wall time (s) | 1,665 |
 
-The figures come from `bash benches/flow.sh` on commit f87261c, on the routed layout with the flow's own extraction. The earlier `flow/run.sh` on commit 5eaaab4, timed by `flow/report.tcl`, gave the same slack, violations, cells and area, in 32.8 minutes of wall time and 59.9 of CPU time. The flow's final report agrees on the worst setup slack (−35.94 ns) and gives a minimum `clk_ref` period of 44.27 ns at the slow corner. Detailed routing takes about 20 minutes of wall time with two threads, against the 8 minutes that the CI budget gives the flow.
+The figures come from `bash benches/flow.sh` on commit f87261c, on the routed layout with the flow's own extraction. The earlier `flow/run.sh` on commit 5eaaab4, timed by `flow/report.tcl`, gave the same slack, violations, cells and area, in 32.8 minutes of wall time and 59.9 of CPU time. `signoff sim signoff/adpll.toml flow --corner tt` on commit b33a411 gave the same figures in 1,584 s of wall time and 2,863 s of CPU time, and judged `flow_route` met and `flow_setup` and `flow_hold` missed. The flow's final report agrees on the worst setup slack (−35.94 ns) and gives a minimum `clk_ref` period of 44.27 ns at the slow corner. Detailed routing takes about 20 minutes of wall time with two threads, against the 8 minutes that the CI budget gives the flow.
 
 ## Design failures
 
