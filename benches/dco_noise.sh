@@ -1,0 +1,360 @@
+#!/usr/bin/env bash
+# DCO phase noise from the impulse sensitivity of the tank and the noise currents into it.
+#   benches/dco_noise.sh [CORNER] [coarse=CODE] [i1code=CODE] [fine=CODE] [freq=HZ]
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+corner=${1:-${SIGNOFF_CORNER:-tt}}
+shift $(( $# >= 1 ? 1 : 0 ))
+dir=${RUN_DIR:-$root/build/run/dco_noise-$corner}
+mkdir -p "$dir"
+start=$(date +%s)
+
+# the N = 32 trim of the model bench's calibration at each corner
+read -r coarse i1code <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 307 24
+ss 421 46
+ff 150 20")"
+[ -n "$coarse" ] || { echo "dco_noise.sh: unknown corner $corner" >&2; exit 2; }
+fine=128
+freq=3.84e9
+for assignment in "$@"; do
+  case $assignment in
+    coarse=*) coarse=${assignment#*=} ;;
+    i1code=*) i1code=${assignment#*=} ;;
+    fine=*) fine=${assignment#*=} ;;
+    freq=*) freq=${assignment#*=} ;;
+    *) echo "dco_noise.sh: unknown setting $assignment" >&2; exit 2 ;;
+  esac
+done
+codes=(coarse="$coarse" i1code="$i1code" fine="$fine")
+echo "noise_coarse = $coarse"
+echo "noise_i1code = $i1code"
+echo "noise_fine = $fine"
+
+# The sweep kicks ta every 20 cycles and 1/32 of a cycle. Two kicks of twice the charge follow,
+# at the phases of sweep kicks 0 and 8, and the one on the steeper part of the curve checks that
+# the shift is linear in the charge.
+max_step=5p
+settle_ns=30
+sweep=32
+cycles=20
+charge=10e-15
+check_charge=20e-15
+largest_gap=0.1
+linearity=0.05
+coil_h=1.52e-9
+points=16
+
+calc() { awk "BEGIN { printf \"%.12g\", $1 }"; }
+
+# kick centres and charges, with the pulse corners on the 5 ps grid so that both runs keep the
+# same steps
+awk -v q="$charge" -v q2="$check_charge" -v first="$settle_ns" -v cycles="$cycles" -v sweep="$sweep" \
+  -v freq="$freq" 'BEGIN {
+  period = 1 / freq
+  for (k = 0; k < sweep + 2; k++) {
+    if (k < sweep) at = first * 1e-9 + k * (cycles + 1 / sweep) * period
+    else at = first * 1e-9 + k * cycles * period + (k - sweep) / 4 * period
+    printf "%.6e %.6e\n", int(at / 5e-12 + 0.5) * 5e-12 + 5e-12, (k < sweep) ? q : q2
+  }
+}' > "$dir/kicks.txt"
+stop=$(calc "$settle_ns * 1e-9 + ($sweep + 3) * $cycles / $freq")
+
+pids=()
+for run in reference kicked; do
+  mkdir -p "$dir/$run"
+  scale=$([ "$run" = kicked ] && echo 1 || echo 0)
+  # the reference run carries the same source with zero charge
+  awk -v scale="$scale" 'BEGIN { printf "ikick 0 ta pwl(0 0" }
+    { printf "\n+ %.6e 0 %.6e %.6e %.6e 0", $1 - 5e-12, $1, scale * $2 / 5e-12, $1 + 5e-12 }
+    END { print ")" }' "$dir/kicks.txt" > "$dir/$run/kicks.spice"
+  { TIMEFORMAT='%3U %3S'
+    time RUN_DIR=$dir/$run "$root/benches/run.sh" benches/dco_isf_tb.sp "$corner" "${codes[@]}" \
+      max_step="$max_step" stop="$stop" > "$dir/$run/figures.txt" 2> "$dir/$run/errors.txt"
+  } 2> "$dir/$run/cpu.txt" &
+  pids+=("$!")
+done
+for pid in "${pids[@]}"; do
+  wait "$pid" || { echo "dco_noise.sh: an isf run failed" >&2; cat "$dir"/*/errors.txt >&2; exit 1; }
+done
+
+# Rising crossings of the tank from the cubic through the four samples around each. A straight
+# line between samples reads them up to 0.01 ps off, with a pattern that beats between the
+# period and the step, and that differs between the two runs once their phases part.
+for run in reference kicked; do
+  awk 'function cubic(x) {
+      return y0 * (x - x1) * (x - x2) * (x - x3) / ((x0 - x1) * (x0 - x2) * (x0 - x3)) \
+           + y1 * (x - x0) * (x - x2) * (x - x3) / ((x1 - x0) * (x1 - x2) * (x1 - x3)) \
+           + y2 * (x - x0) * (x - x1) * (x - x3) / ((x2 - x0) * (x2 - x1) * (x2 - x3)) \
+           + y3 * (x - x0) * (x - x1) * (x - x2) / ((x3 - x0) * (x3 - x1) * (x3 - x2))
+    }
+    { t[n] = $1; v[n++] = $2 }
+    END {
+      for (j = 1; j + 2 < n; j++) {
+        if (!(v[j] < 0 && v[j + 1] >= 0)) continue
+        x0 = t[j - 1]; x1 = t[j]; x2 = t[j + 1]; x3 = t[j + 2]
+        y0 = v[j - 1]; y1 = v[j]; y2 = v[j + 1]; y3 = v[j + 2]
+        if (x0 == x1 || x1 == x2 || x2 == x3) { printf "%.15e\n", x1 - y1 * (x2 - x1) / (y2 - y1); continue }
+        low = x1; high = x2
+        for (i = 0; i < 60; i++) { middle = (low + high) / 2; if (cubic(middle) < 0) low = middle; else high = middle }
+        printf "%.15e\n", (low + high) / 2
+      }
+    }' "$dir/$run/tank.wrdata" > "$dir/$run/rising.txt"
+done
+[ "$(wc -l < "$dir/reference/rising.txt")" = "$(wc -l < "$dir/kicked/rising.txt")" ] ||
+  { echo "dco_noise.sh: the kicked run lost or gained a cycle" >&2; exit 1; }
+
+# amplitude and period of the settled reference run
+read -r amplitude period <<< "$(awk -v from="$settle_ns" '
+  NR == FNR { if ($1 > (from - 10) * 1e-9) { if ($2 > high || n == 0) high = $2; if ($2 < low || n == 0) low = $2; n++ }; next }
+  $1 > (from - 10) * 1e-9 { t[m++] = $1 }
+  END { printf "%.9g %.9g", (high - low) / 2, (t[m - 1] - t[0]) / (m - 1) }' \
+  "$dir/reference/tank.wrdata" "$dir/reference/rising.txt")"
+echo "noise_amplitude_v = $amplitude"
+echo "noise_freq_mhz = $(calc "1e-6 / $period")"
+
+# Each kick's phase shift is the change in the kicked run's delay against the reference at the
+# end of its window, against the line fitted to the delay over the eight cycles before the kick.
+# Every kick leaves a slow creep (a few tenths of a percent of its shift a cycle, from the bias
+# and plate nodes), and the line keeps the creep of the kicks before out of this one. A delay is
+# a phase lag.
+awk -v sweep="$sweep" -v period="$period" -v amplitude="$amplitude" -v coil="$coil_h" -v table="$dir/isf.txt" \
+  -v largest_gap="$largest_gap" -v linearity="$linearity" '
+  function fail(message) { print "dco_noise.sh: " message > "/dev/stderr"; failed = 1; exit 1 }
+  function fit(last,    j, x, y, sx, sy, sxx, sxy) {
+    for (j = last - 7; j <= last; j++) {
+      x = reference[j] - reference[last]; y = kicked[j] - reference[j]
+      sx += x; sy += y; sxx += x * x; sxy += x * y
+    }
+    slope = (8 * sxy - sx * sy) / (8 * sxx - sx * sx)
+    level = (sy - slope * sx) / 8
+  }
+  function interpolate(at,    i, lower, upper, span, offset) {
+    at -= int(at); if (at < 0) at += 1
+    for (i = 0; i < sweep && phase[order[i]] <= at; i++) ;
+    lower = order[(i + sweep - 1) % sweep]; upper = order[i % sweep]
+    span = phase[upper] - phase[lower]; if (span <= 0) span += 1
+    offset = at - phase[lower]; if (offset < 0) offset += 1
+    return gamma[lower] + (gamma[upper] - gamma[lower]) * offset / span
+  }
+  BEGIN { kicks = 0; n = 0; m = 0 }
+  FILENAME == ARGV[1] { centre[kicks] = $1; size[kicks++] = $2; next }
+  FILENAME == ARGV[2] { reference[n++] = $1; next }
+  { kicked[m++] = $1 }
+  END {
+    if (failed) exit 1
+    omega = 2 * 3.14159265358979 / period
+    qmax = amplitude / (omega ^ 2 * coil)
+    for (k = 0; k < kicks; k++) {
+      for (j = 0; j < n && reference[j] < centre[k] - 5e-12; j++) ;
+      first[k] = j
+    }
+    first[kicks] = n - 3
+    largest = 0
+    for (k = 0; k < kicks; k++) {
+      if (first[k] < 8 || first[k + 1] - first[k] < 10) fail("kick " k " has too few cycles around it")
+      fit(first[k] - 1); before = level + slope * (reference[first[k + 1] - 1] - reference[first[k] - 1]); drift = slope
+      fit(first[k + 1] - 1); shift = level - before
+      phase[k] = (centre[k] - reference[first[k] - 1]) / period
+      phase[k] -= int(phase[k])
+      sensitivity[k] = -omega * shift / size[k]
+      gamma[k] = sensitivity[k] * qmax
+      creep[k] = (slope - drift) * 5 * period
+      if (k < sweep && (gamma[k] > largest || -gamma[k] > largest)) largest = (gamma[k] > 0) ? gamma[k] : -gamma[k]
+      if (k < sweep && (shift > largest_shift || -shift > largest_shift)) largest_shift = (shift > 0) ? shift : -shift
+    }
+
+    # sweep in phase order, as a closed piecewise-linear curve
+    for (i = 0; i < sweep; i++) order[i] = i
+    for (i = 1; i < sweep; i++)
+      for (j = i; j > 0 && phase[order[j - 1]] > phase[order[j]]; j--) { swap = order[j]; order[j] = order[j - 1]; order[j - 1] = swap }
+    gap = 0
+    for (i = 0; i < sweep; i++) {
+      a = order[i]; b = order[(i + 1) % sweep]
+      span = phase[b] - phase[a]; if (i == sweep - 1) span += 1
+      if (span > gap) gap = span
+      dc += (gamma[a] + gamma[b]) / 2 * span
+      square += (gamma[a] ^ 2 + gamma[a] * gamma[b] + gamma[b] ^ 2) / 3 * span
+      printf "%.6f %.6f %.6e\n", phase[a], gamma[a], sensitivity[a] > table
+    }
+    worst_creep = 0
+    for (k = 0; k < sweep; k++) if (creep[k] > worst_creep || -creep[k] > worst_creep) worst_creep = (creep[k] > 0) ? creep[k] : -creep[k]
+
+    # the check kick on the steeper point of the curve
+    best = -1
+    for (k = sweep; k < kicks; k++) {
+      expected = interpolate(phase[k])
+      if (best < 0 || (expected > 0 ? expected : -expected) > best) { best = (expected > 0) ? expected : -expected; ratio = gamma[k] / expected }
+    }
+    printf "isf_kicks = %d\n", sweep
+    printf "isf_charge_fc = %.3f\n", size[0] * 1e15
+    printf "isf_qmax_fc = %.2f\n", qmax * 1e15
+    printf "isf_largest_shift_ps = %.4f\n", largest_shift * 1e12
+    printf "isf_max = %.4f\n", largest
+    printf "isf_rms = %.4f\n", sqrt(square)
+    printf "isf_dc = %.5f\n", dc
+    printf "isf_largest_gap_cycles = %.4f\n", gap
+    printf "isf_creep_pct = %.2f\n", 100 * worst_creep / largest_shift
+    printf "isf_check_charge_fc = %.3f\n", size[sweep] * 1e15
+    printf "isf_linearity_pct = %.2f\n", 100 * (ratio - 1)
+    if (gap > largest_gap) fail(sprintf("the kicks leave %.3f of a cycle uncovered", gap))
+    if (ratio - 1 > linearity || 1 - ratio > linearity) fail(sprintf("twice the charge moved the phase by %.3f times as much, not 2", 2 * ratio))
+  }' "$dir/kicks.txt" "$dir/reference/rising.txt" "$dir/kicked/rising.txt" > "$dir/isf_figures.txt" ||
+  { echo "dco_noise.sh: no impulse sensitivity" >&2; exit 1; }
+cat "$dir/isf_figures.txt"
+
+# bias points over the last full cycle of the reference run, from its rising crossing
+awk -v points="$points" -v period="$period" '
+  NR == FNR { crossing[n++] = $1; next }
+  { t[m] = $1; for (c = 1; c <= 5; c++) v[c, m] = $(2 * c + 2); m++ }
+  END {
+    for (j = n - 1; j >= 0 && crossing[j] + 3 * period > t[m - 1]; j--) ;
+    origin = crossing[j]
+    split("ta tb ct sa sb", node, " ")
+    line = "set points = ("
+    for (i = 0; i < points; i++) line = line " " i
+    print line " )"
+    for (c = 1; c <= 5; c++) {
+      line = "compose bias_" node[c] " values"
+      k = 0
+      for (i = 0; i < points; i++) {
+        at = origin + i * period / points
+        while (t[k + 1] < at) k++
+        line = line sprintf(" %.6f", v[c, k] + (v[c, k + 1] - v[c, k]) * (at - t[k]) / (t[k + 1] - t[k]))
+      }
+      print line
+    }
+  }' "$dir/reference/rising.txt" "$dir/reference/tank.wrdata" > "$dir/points.spice"
+mkdir -p "$dir/noise"
+cp "$dir/points.spice" "$dir/noise/points.spice"
+{ TIMEFORMAT='%3U %3S'
+  time RUN_DIR=$dir/noise "$root/benches/run.sh" benches/dco_noise_tb.sp "$corner" "${codes[@]}" \
+    freq="$(calc "1 / $period")" > "$dir/noise/figures.txt" 2> "$dir/noise/errors.txt"
+} 2> "$dir/noise/cpu.txt" || { echo "dco_noise.sh: the noise run failed" >&2; cat "$dir/noise/errors.txt" >&2; exit 1; }
+
+# Phase noise of each generator from its currents into ta and tb at each bias point. White
+# generators are read at the carrier and averaged over the cycle as power, with their
+# effective sensitivity g_a i_a + g_b i_b. Flicker is read at each offset and averaged as
+# amplitude, because one slow source is modulated by the cycle; the sign between the two nodes
+# comes from their cross spectrum and the node that takes more of the generator keeps one sign
+# over the cycle. ngspice gives densities in V/sqrt(Hz), here amperes through 1 ohm.
+raws=()
+for ((point = 0; point < points; point++)); do
+  for output in na nb nd; do
+    for band in low high; do raws+=("$dir/noise/noise_${point}_${output}_$band.raw"); done
+  done
+done
+awk -v points="$points" -v sources="$dir/sources.txt" '
+  function fail(message) { print "dco_noise.sh: " message > "/dev/stderr"; failed = 1; exit 1 }
+  function sensitivity(at,    i, lower, upper, span, offset) {
+    at -= int(at); if (at < 0) at += 1
+    for (i = 0; i < kicks && phase[i] <= at; i++) ;
+    lower = (i + kicks - 1) % kicks; upper = i % kicks
+    span = phase[upper] - phase[lower]; if (span <= 0) span += 1
+    offset = at - phase[lower]; if (offset < 0) offset += 1
+    return slope[lower] + (slope[upper] - slope[lower]) * offset / span
+  }
+  function coherent(name, key,    i, aa, bb, dd, larger_a, larger_b, sa, sb, sum) {
+    for (i = 0; i < points; i++) { larger_a += density[name, i, "na", key]; larger_b += density[name, i, "nb", key] }
+    for (i = 0; i < points; i++) {
+      aa = density[name, i, "na", key]; bb = density[name, i, "nb", key]; dd = density[name, i, "nd", key]
+      if (larger_a >= larger_b) { sa = sqrt(aa); sb = (aa + bb - dd < 0 ? -1 : 1) * sqrt(bb) }
+      else { sb = sqrt(bb); sa = (aa + bb - dd < 0 ? -1 : 1) * sqrt(aa) }
+      sum += ga[i] * sa + gb[i] * sb
+    }
+    return sum / points
+  }
+  function source(device) {
+    if (device ~ /^xdco\.xcoil\./) return "coil"
+    if (device ~ /^xdco\.xcore\.xmain/) return "main_pair"
+    if (device ~ /^xdco\.xcore\.xtop/) return "top_source"
+    if (device ~ /^xdco\.xfine\.xpair/) return "degenerated_pair"
+    if (device ~ /^xdco\.xfine\.x(sink|diode)/ || device ~ /^xi1dac\./) return "i1_sinks"
+    if (device ~ /^xdco\.xfine\./) return "fine_bank"
+    if (device ~ /^xdco\.xcoarse\./) return "coarse_bank"
+    if (device ~ /^xiref\./) return "bias"
+    return "buffer_and_bench"
+  }
+  FILENAME ~ /isf\.txt$/ { phase[kicks] = $1; slope[kicks++] = $3; next }
+  FNR == 1 {
+    if (!match(FILENAME, /noise_[0-9]+_n[abd]_(low|high)\.raw$/)) fail("unexpected file " FILENAME)
+    split(substr(FILENAME, RSTART, RLENGTH), part, "[_.]")
+    point = part[2]; output = part[3]; band = part[4]; mode = 0
+  }
+  /^Variables:/ { mode = 1; next }
+  /^Values:/ { mode = 2; next }
+  mode == 1 {
+    column[$1] = ""
+    if ($2 ~ /^onoise\.m\..*\.msky130[^.]*\.[a-z0-9]+$/) {
+      device = $2; sub(/^onoise\.m\./, "", device); sub(/\.msky130.*$/, "", device)
+      kind = ($2 ~ /\.1overf$/) ? "flicker" : "white"
+      column[$1] = $2
+    } else if ($2 ~ /^onoise_r.*_(thermal|1overf)$/) {
+      device = $2; sub(/^onoise_(r\.)?/, "", device); sub(/_[^_]*$/, "", device)
+      kind = ($2 ~ /_1overf$/) ? "flicker" : "white"
+      column[$1] = $2
+    } else if ($2 !~ /^(frequency|inoise_spectrum|onoise_spectrum)$/ && $2 !~ /^onoise\.m\..*\.msky130[^.]*$/ && $2 !~ /^onoise_r/)
+      fail("unknown noise generator " $2)
+    if (column[$1] != "") { group[$2] = source(device); type[$2] = kind; generators[$2] = 1 }
+    next
+  }
+  mode == 2 {
+    if (NF == 2) { row = $1; entry = 0; frequency = $2; next }
+    entry++
+    if (column[entry] == "") next
+    if ($1 !~ /^[0-9.eE+-]+$/ || $1 + 0 < 0) fail(column[entry] " reads " $1 " at point " point)
+    key = (band == "high") ? "carrier" : ((row == 0) ? "1mhz" : "10mhz")
+    density[column[entry], point, output, key] = $1 * $1
+    next
+  }
+  END {
+    if (failed) exit 1
+    if (kicks < 20) fail("only " kicks " kicks in the sensitivity table")
+    for (i = 0; i < points; i++) { ga[i] = sensitivity(i / points); gb[i] = sensitivity(i / points + 0.5) }
+    for (name in generators) {
+      g = group[name]
+      seen[g] = 1
+      if (type[name] == "white") {
+        power = 0
+        for (i = 0; i < points; i++) {
+          aa = density[name, i, "na", "carrier"]; bb = density[name, i, "nb", "carrier"]; dd = density[name, i, "nd", "carrier"]
+          power += ga[i] ^ 2 * aa + gb[i] ^ 2 * bb + ga[i] * gb[i] * (aa + bb - dd)
+        }
+        # the dc term of the sensitivity meets the generator near dc, not near the carrier
+        baseband = coherent(name, "carrier")
+        power = power / points - baseband ^ 2
+        carrier[g] += (power > 0 ? power : 0)
+        baseband_1[g] += coherent(name, "1mhz") ^ 2
+        baseband_10[g] += coherent(name, "10mhz") ^ 2
+        continue
+      }
+      flicker[g, "1mhz"] += coherent(name, "1mhz") ^ 2
+      flicker[g, "10mhz"] += coherent(name, "10mhz") ^ 2
+    }
+    two_pi = 2 * 3.14159265358979
+    scale_1 = 2 * (two_pi * 1e6) ^ 2
+    scale_10 = 2 * (two_pi * 1e7) ^ 2
+    for (g in seen) {
+      printf "%s %.6e %.6e %.6e %.6e %.6e\n", g, carrier[g], baseband_1[g], baseband_10[g], flicker[g, "1mhz"], flicker[g, "10mhz"] > sources
+      white_1 += carrier[g] + baseband_1[g]; white_10 += carrier[g] + baseband_10[g]
+      total_1 += flicker[g, "1mhz"]; total_10 += flicker[g, "10mhz"]
+      printf "dco_pn_1mhz_%s_dbc = %.2f\n", g, 10 * log((carrier[g] + baseband_1[g] + flicker[g, "1mhz"]) / scale_1 + 1e-300) / log(10)
+    }
+    if (!(white_1 > 0) || !(total_1 > 0) || !(total_10 > 0)) fail("a noise total is not positive")
+    exponent = log(total_1 / total_10) / log(10)
+    if (!(exponent > 0)) fail("flicker does not fall with offset")
+    printf "dco_pn_white_1mhz_dbc = %.2f\n", 10 * log(white_1 / scale_1) / log(10)
+    printf "dco_pn_flicker_1mhz_dbc = %.2f\n", 10 * log(total_1 / scale_1) / log(10)
+    printf "dco_flicker_exponent = %.3f\n", exponent
+    printf "dco_pn_1mhz_dbc = %.2f\n", 10 * log((white_1 + total_1) / scale_1) / log(10)
+    printf "dco_pn_10mhz_dbc = %.2f\n", 10 * log((white_10 + total_10) / scale_10) / log(10)
+    # the 1/f^3 part meets the 1/f^2 part, taken flat from its 10 MHz value
+    printf "dco_flicker_corner_khz = %.1f\n", 1e3 * (total_1 / white_10) ^ (1 / exponent)
+  }' "$dir/isf.txt" "${raws[@]}" > "$dir/noise_figures.txt" || { echo "dco_noise.sh: no phase noise" >&2; exit 1; }
+sort "$dir/noise_figures.txt"
+
+echo "noise_isf_cpu_s = $(cat "$dir"/reference/cpu.txt "$dir"/kicked/cpu.txt | awk '{ sum += $1 + $2 } END { print sum }')"
+echo "noise_cpu_s = $(awk '{ print $1 + $2 }' "$dir/noise/cpu.txt")"
+read -r -a stat < /proc/$$/stat
+echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $(getconf CLK_TCK)")"
+echo "wall_s = $(( $(date +%s) - start ))"
