@@ -31,15 +31,19 @@ echo "noise_coarse = $coarse"
 echo "noise_i1code = $i1code"
 echo "noise_fine = $fine"
 
-# The sweep kicks ta every 20 cycles and 1/32 of a cycle. Two kicks of twice the charge follow,
-# at the phases of sweep kicks 0 and 8, and the one on the steeper part of the curve checks that
-# the shift is linear in the charge.
+# The sweep kicks ta and the pair's source sa in turn, every 16 cycles and 1/48 of a cycle, so
+# each node gets 24 kicks across the cycle. Two pairs of kicks into ta follow, a quarter cycle
+# apart, each of the charge and of twice the charge 16 whole cycles later. The pair nearer a peak
+# of the curve checks that the shift is linear in the charge. Last, a steady current steps into
+# ta and then into sa as well, 80 cycles each, for the dc part of each curve.
 max_step=5p
 settle_ns=30
-sweep=32
-cycles=20
+sweep=24
+cycles=16
 charge=10e-15
 check_charge=20e-15
+step_current=40e-6
+step_cycles=80
 largest_gap=0.1
 linearity=0.05
 coil_h=1.52e-9
@@ -47,27 +51,38 @@ points=16
 
 calc() { awk "BEGIN { printf \"%.12g\", $1 }"; }
 
-# kick centres and charges, with the pulse corners on the 5 ps grid so that both runs keep the
-# same steps
+# kick centres, nodes and charges, with the pulse corners on the 5 ps grid so that both runs
+# keep the same steps
 awk -v q="$charge" -v q2="$check_charge" -v first="$settle_ns" -v cycles="$cycles" -v sweep="$sweep" \
   -v freq="$freq" 'BEGIN {
   period = 1 / freq
-  for (k = 0; k < sweep + 2; k++) {
-    if (k < sweep) at = first * 1e-9 + k * (cycles + 1 / sweep) * period
-    else at = first * 1e-9 + k * cycles * period + (k - sweep) / 4 * period
-    printf "%.6e %.6e\n", int(at / 5e-12 + 0.5) * 5e-12 + 5e-12, (k < sweep) ? q : q2
+  for (k = 0; k < 2 * sweep + 4; k++) {
+    check = k - 2 * sweep
+    if (check < 0) at = first * 1e-9 + k * (cycles + 1 / (2 * sweep)) * period
+    else at = first * 1e-9 + k * cycles * period + int(check / 2) / 4 * period
+    node = (check < 0 && k % 2) ? "sa" : "ta"
+    printf "%.6e %s %.6e\n", int(at / 5e-12 + 0.5) * 5e-12 + 5e-12, node, (check < 0 || check % 2 == 0) ? q : q2
   }
 }' > "$dir/kicks.txt"
-stop=$(calc "$settle_ns * 1e-9 + ($sweep + 3) * $cycles / $freq")
+step_ta=$(calc "int(($settle_ns * 1e-9 + (2 * $sweep + 5) * $cycles / $freq) / 5e-12 + 0.5) * 5e-12")
+step_sa=$(calc "int(($step_ta + $step_cycles / $freq) / 5e-12 + 0.5) * 5e-12")
+stop=$(calc "$step_sa + $step_cycles / $freq")
 
 pids=()
 for run in reference kicked; do
   mkdir -p "$dir/$run"
   scale=$([ "$run" = kicked ] && echo 1 || echo 0)
-  # the reference run carries the same source with zero charge
-  awk -v scale="$scale" 'BEGIN { printf "ikick 0 ta pwl(0 0" }
-    { printf "\n+ %.6e 0 %.6e %.6e %.6e 0", $1 - 5e-12, $1, scale * $2 / 5e-12, $1 + 5e-12 }
-    END { print ")" }' "$dir/kicks.txt" > "$dir/$run/kicks.spice"
+  # the reference run carries the same sources with zero charge
+  for node in ta sa; do
+    awk -v scale="$scale" -v node="$node" 'BEGIN {
+        printf "ikick%s 0 %s pwl(0 0", node, (node == "sa") ? "xdco.xfine.sa" : node
+      }
+      $2 == node { printf "\n+ %.6e 0 %.6e %.6e %.6e 0", $1 - 5e-12, $1, scale * $3 / 5e-12, $1 + 5e-12 }
+      END { print ")" }' "$dir/kicks.txt"
+    printf "istep%s 0 %s pwl(0 0 %.6e 0 %.6e %.6e)\n" "$node" "$([ "$node" = sa ] && echo xdco.xfine.sa || echo ta)" \
+      "$([ "$node" = sa ] && echo "$step_sa" || echo "$step_ta")" \
+      "$(calc "$([ "$node" = sa ] && echo "$step_sa" || echo "$step_ta") + 50e-12")" "$(calc "$scale * $step_current")"
+  done > "$dir/$run/kicks.spice"
   { TIMEFORMAT='%3U %3S'
     time RUN_DIR=$dir/$run "$root/benches/run.sh" benches/dco_isf_tb.sp "$corner" "${codes[@]}" \
       max_step="$max_step" stop="$stop" > "$dir/$run/figures.txt" 2> "$dir/$run/errors.txt"
@@ -117,10 +132,12 @@ echo "noise_freq_mhz = $(calc "1e-6 / $period")"
 # end of its window, against the line fitted to the delay over the eight cycles before the kick.
 # Every kick leaves a slow creep (a few tenths of a percent of its shift a cycle, from the bias
 # and plate nodes), and the line keeps the creep of the kicks before out of this one. A delay is
-# a phase lag.
+# a phase lag. Both curves are normalised to the tank's own charge swing.
 awk -v sweep="$sweep" -v period="$period" -v amplitude="$amplitude" -v coil="$coil_h" -v table="$dir/isf.txt" \
-  -v largest_gap="$largest_gap" -v linearity="$linearity" '
+  -v largest_gap="$largest_gap" -v linearity="$linearity" -v step_ta="$step_ta" -v step_sa="$step_sa" \
+  -v step_current="$step_current" '
   function fail(message) { print "dco_noise.sh: " message > "/dev/stderr"; failed = 1; exit 1 }
+  function absolute(x) { return (x < 0) ? -x : x }
   function fit(last,    j, x, y, sx, sy, sxx, sxy) {
     for (j = last - 7; j <= last; j++) {
       x = reference[j] - reference[last]; y = kicked[j] - reference[j]
@@ -129,16 +146,23 @@ awk -v sweep="$sweep" -v period="$period" -v amplitude="$amplitude" -v coil="$co
     slope = (8 * sxy - sx * sy) / (8 * sxx - sx * sx)
     level = (sy - slope * sx) / 8
   }
-  function interpolate(at,    i, lower, upper, span, offset) {
+  function rate(last, cycles,    j, x, y, sx, sy, sxx, sxy) {
+    for (j = last - cycles + 1; j <= last; j++) {
+      x = reference[j] - reference[last]; y = kicked[j] - reference[j]
+      sx += x; sy += y; sxx += x * x; sxy += x * y
+    }
+    return (cycles * sxy - sx * sy) / (cycles * sxx - sx * sx)
+  }
+  function interpolate(node, at,    i, lower, upper, span, offset) {
     at -= int(at); if (at < 0) at += 1
-    for (i = 0; i < sweep && phase[order[i]] <= at; i++) ;
-    lower = order[(i + sweep - 1) % sweep]; upper = order[i % sweep]
+    for (i = 0; i < sweep && phase[order[node, i]] <= at; i++) ;
+    lower = order[node, (i + sweep - 1) % sweep]; upper = order[node, i % sweep]
     span = phase[upper] - phase[lower]; if (span <= 0) span += 1
     offset = at - phase[lower]; if (offset < 0) offset += 1
     return gamma[lower] + (gamma[upper] - gamma[lower]) * offset / span
   }
   BEGIN { kicks = 0; n = 0; m = 0 }
-  FILENAME == ARGV[1] { centre[kicks] = $1; size[kicks++] = $2; next }
+  FILENAME == ARGV[1] { centre[kicks] = $1; where[kicks] = $2; size[kicks++] = $3; next }
   FILENAME == ARGV[2] { reference[n++] = $1; next }
   { kicked[m++] = $1 }
   END {
@@ -149,8 +173,8 @@ awk -v sweep="$sweep" -v period="$period" -v amplitude="$amplitude" -v coil="$co
       for (j = 0; j < n && reference[j] < centre[k] - 5e-12; j++) ;
       first[k] = j
     }
-    first[kicks] = n - 3
-    largest = 0
+    for (j = 0; j < n && reference[j] < step_ta; j++) ;
+    first[kicks] = j
     for (k = 0; k < kicks; k++) {
       if (first[k] < 8 || first[k + 1] - first[k] < 10) fail("kick " k " has too few cycles around it")
       fit(first[k] - 1); before = level + slope * (reference[first[k + 1] - 1] - reference[first[k] - 1]); drift = slope
@@ -159,46 +183,77 @@ awk -v sweep="$sweep" -v period="$period" -v amplitude="$amplitude" -v coil="$co
       phase[k] -= int(phase[k])
       sensitivity[k] = -omega * shift / size[k]
       gamma[k] = sensitivity[k] * qmax
-      creep[k] = (slope - drift) * 5 * period
-      if (k < sweep && (gamma[k] > largest || -gamma[k] > largest)) largest = (gamma[k] > 0) ? gamma[k] : -gamma[k]
-      if (k < sweep && (shift > largest_shift || -shift > largest_shift)) largest_shift = (shift > 0) ? shift : -shift
+      if (k >= 2 * sweep) continue
+      node = where[k]
+      order[node, count[node]++] = k
+      if (absolute(gamma[k]) > largest[node]) largest[node] = absolute(gamma[k])
+      if (absolute(shift) > largest_shift[node]) largest_shift[node] = absolute(shift)
+      if (absolute(slope - drift) * 5 * period > creep) creep = absolute(slope - drift) * 5 * period
+      if (node == "ta" && absolute(shift) > creep_scale) creep_scale = absolute(shift)
     }
 
-    # sweep in phase order, as a closed piecewise-linear curve
-    for (i = 0; i < sweep; i++) order[i] = i
-    for (i = 1; i < sweep; i++)
-      for (j = i; j > 0 && phase[order[j - 1]] > phase[order[j]]; j--) { swap = order[j]; order[j] = order[j - 1]; order[j - 1] = swap }
-    gap = 0
-    for (i = 0; i < sweep; i++) {
-      a = order[i]; b = order[(i + 1) % sweep]
-      span = phase[b] - phase[a]; if (i == sweep - 1) span += 1
-      if (span > gap) gap = span
-      dc += (gamma[a] + gamma[b]) / 2 * span
-      square += (gamma[a] ^ 2 + gamma[a] * gamma[b] + gamma[b] ^ 2) / 3 * span
-      printf "%.6f %.6f %.6e\n", phase[a], gamma[a], sensitivity[a] > table
-    }
-    worst_creep = 0
-    for (k = 0; k < sweep; k++) if (creep[k] > worst_creep || -creep[k] > worst_creep) worst_creep = (creep[k] > 0) ? creep[k] : -creep[k]
+    # A delay that grows by d a second is a frequency lower by d, so the steady current into a
+    # node gives the dc part of its curve with all the slow nodes settled, which the windows of
+    # the kicks cut short. Each curve is moved to its own dc part.
+    for (j = 0; j < n && reference[j] < step_sa; j++) ;
+    into_sa = j
+    before_ta = rate(first[kicks] - 1, 8)
+    after_ta = rate(into_sa - 1, 30)
+    after_sa = rate(n - 3, 30)
+    settled["ta"] = -omega * (after_ta - before_ta) / step_current
+    settled["sa"] = -omega * (after_sa - after_ta) / step_current
 
-    # the check kick on the steeper point of the curve
+    # each node in phase order, as a closed piecewise-linear curve
+    for (node in count) {
+      if (count[node] != sweep) fail(count[node] " kicks into " node)
+      for (i = 1; i < sweep; i++)
+        for (j = i; j > 0 && phase[order[node, j - 1]] > phase[order[node, j]]; j--) {
+          swap = order[node, j]; order[node, j] = order[node, j - 1]; order[node, j - 1] = swap
+        }
+      gap[node] = 0
+      for (i = 0; i < sweep; i++) {
+        a = order[node, i]; b = order[node, (i + 1) % sweep]
+        span = phase[b] - phase[a]; if (i == sweep - 1) span += 1
+        if (span > gap[node]) gap[node] = span
+        dc[node] += (gamma[a] + gamma[b]) / 2 * span
+      }
+      moved[node] = settled[node] * qmax - dc[node]
+      for (i = 0; i < sweep; i++) {
+        a = order[node, i]; b = order[node, (i + 1) % sweep]
+        span = phase[b] - phase[a]; if (i == sweep - 1) span += 1
+        square[node] += ((gamma[a] + moved[node]) ^ 2 + (gamma[a] + moved[node]) * (gamma[b] + moved[node]) + (gamma[b] + moved[node]) ^ 2) / 3 * span
+        printf "%s %.6f %.6f %.6e %.6f\n", node, phase[a], gamma[a] + moved[node], sensitivity[a] + moved[node] / qmax, gamma[a] > table
+      }
+    }
+
+    # The larger kick of a pair lands a little off the phase of the smaller one, since the
+    # frequency is known only roughly, so the smaller one is moved along the slope of the sweep.
     best = -1
-    for (k = sweep; k < kicks; k++) {
-      expected = interpolate(phase[k])
-      if (best < 0 || (expected > 0 ? expected : -expected) > best) { best = (expected > 0) ? expected : -expected; ratio = gamma[k] / expected }
+    for (k = 2 * sweep; k < kicks; k += 2) {
+      offset = phase[k + 1] - phase[k]
+      if (offset > 0.5) offset -= 1
+      if (offset < -0.5) offset += 1
+      expected = gamma[k] + (interpolate("ta", phase[k] + 0.01) - interpolate("ta", phase[k] - 0.01)) / 0.02 * offset
+      if (absolute(gamma[k]) > best) { best = absolute(gamma[k]); ratio = gamma[k + 1] / expected }
     }
     printf "isf_kicks = %d\n", sweep
     printf "isf_charge_fc = %.3f\n", size[0] * 1e15
     printf "isf_qmax_fc = %.2f\n", qmax * 1e15
-    printf "isf_largest_shift_ps = %.4f\n", largest_shift * 1e12
-    printf "isf_max = %.4f\n", largest
-    printf "isf_rms = %.4f\n", sqrt(square)
-    printf "isf_dc = %.5f\n", dc
-    printf "isf_largest_gap_cycles = %.4f\n", gap
-    printf "isf_creep_pct = %.2f\n", 100 * worst_creep / largest_shift
-    printf "isf_check_charge_fc = %.3f\n", size[sweep] * 1e15
+    printf "isf_largest_shift_ps = %.4f\n", largest_shift["ta"] * 1e12
+    printf "isf_max = %.4f\n", largest["ta"]
+    printf "isf_rms = %.4f\n", sqrt(square["ta"])
+    printf "isf_dc = %.5f\n", dc["ta"] + moved["ta"]
+    printf "isf_kicks_dc = %.5f\n", dc["ta"]
+    printf "isf_sa_max = %.4f\n", largest["sa"]
+    printf "isf_sa_rms = %.4f\n", sqrt(square["sa"])
+    printf "isf_sa_dc = %.5f\n", dc["sa"] + moved["sa"]
+    printf "isf_sa_kicks_dc = %.5f\n", dc["sa"]
+    printf "isf_largest_gap_cycles = %.4f\n", (gap["ta"] > gap["sa"]) ? gap["ta"] : gap["sa"]
+    printf "isf_creep_pct = %.2f\n", 100 * creep / creep_scale
+    printf "isf_check_charge_fc = %.3f\n", size[2 * sweep + 1] * 1e15
     printf "isf_linearity_pct = %.2f\n", 100 * (ratio - 1)
-    if (gap > largest_gap) fail(sprintf("the kicks leave %.3f of a cycle uncovered", gap))
-    if (ratio - 1 > linearity || 1 - ratio > linearity) fail(sprintf("twice the charge moved the phase by %.3f times as much, not 2", 2 * ratio))
+    if (gap["ta"] > largest_gap || gap["sa"] > largest_gap) fail("the kicks leave part of a cycle uncovered")
+    if (absolute(ratio - 1) > linearity) fail(sprintf("twice the charge moved the phase by %.3f times as much, not 2", 2 * ratio))
   }' "$dir/kicks.txt" "$dir/reference/rising.txt" "$dir/kicked/rising.txt" > "$dir/isf_figures.txt" ||
   { echo "dco_noise.sh: no impulse sensitivity" >&2; exit 1; }
 cat "$dir/isf_figures.txt"
@@ -232,36 +287,54 @@ cp "$dir/points.spice" "$dir/noise/points.spice"
     freq="$(calc "1 / $period")" > "$dir/noise/figures.txt" 2> "$dir/noise/errors.txt"
 } 2> "$dir/noise/cpu.txt" || { echo "dco_noise.sh: the noise run failed" >&2; cat "$dir/noise/errors.txt" >&2; exit 1; }
 
-# Phase noise of each generator from its currents into ta and tb at each bias point. White
-# generators are read at the carrier and averaged over the cycle as power, with their
-# effective sensitivity g_a i_a + g_b i_b. Flicker is read at each offset and averaged as
-# amplitude, because one slow source is modulated by the cycle; the sign between the two nodes
-# comes from their cross spectrum and the node that takes more of the generator keeps one sign
-# over the cycle. ngspice gives densities in V/sqrt(Hz), here amperes through 1 ohm.
+# Phase noise of each generator from its currents into ta, tb, sa and sb at each bias point,
+# each node weighted by its own sensitivity (tb and sb are ta and sa half a cycle on). White
+# generators are read at the carrier and averaged over the cycle as power. Flicker and the dc
+# term of the white generators are read at the offset and averaged as amplitude, because one
+# slow source is modulated by the cycle. The node that takes most of a generator keeps one sign
+# over the cycle, and the others take their sign against it from the cross spectra. ngspice
+# gives densities in V/sqrt(Hz), here amperes through 1 ohm.
+outputs="nta ntb nsa nsb dtatb dtasa dtasb dtbsa dtbsb dsasb"
 raws=()
 for ((point = 0; point < points; point++)); do
-  for output in na nb nd; do
+  for output in $outputs; do
     for band in low high; do raws+=("$dir/noise/noise_${point}_${output}_$band.raw"); done
   done
 done
-awk -v points="$points" -v sources="$dir/sources.txt" '
+temperature=$(sed -n 's/^\.temp //p' "$dir/noise/header.spice")
+awk -v points="$points" -v sources="$dir/sources.txt" -v temperature="$temperature" '
   function fail(message) { print "dco_noise.sh: " message > "/dev/stderr"; failed = 1; exit 1 }
-  function sensitivity(at,    i, lower, upper, span, offset) {
+  function sensitivity(node, at,    i, lower, upper, span, offset) {
     at -= int(at); if (at < 0) at += 1
-    for (i = 0; i < kicks && phase[i] <= at; i++) ;
-    lower = (i + kicks - 1) % kicks; upper = i % kicks
-    span = phase[upper] - phase[lower]; if (span <= 0) span += 1
-    offset = at - phase[lower]; if (offset < 0) offset += 1
-    return slope[lower] + (slope[upper] - slope[lower]) * offset / span
+    for (i = 0; i < count[node] && phase[node, i] <= at; i++) ;
+    lower = (i + count[node] - 1) % count[node]; upper = i % count[node]
+    span = phase[node, upper] - phase[node, lower]; if (span <= 0) span += 1
+    offset = at - phase[node, lower]; if (offset < 0) offset += 1
+    return slope[node, lower] + (slope[node, upper] - slope[node, lower]) * offset / span
   }
-  function coherent(name, key,    i, aa, bb, dd, larger_a, larger_b, sa, sb, sum) {
-    for (i = 0; i < points; i++) { larger_a += density[name, i, "na", key]; larger_b += density[name, i, "nb", key] }
-    for (i = 0; i < points; i++) {
-      aa = density[name, i, "na", key]; bb = density[name, i, "nb", key]; dd = density[name, i, "nd", key]
-      if (larger_a >= larger_b) { sa = sqrt(aa); sb = (aa + bb - dd < 0 ? -1 : 1) * sqrt(bb) }
-      else { sb = sqrt(bb); sa = (aa + bb - dd < 0 ? -1 : 1) * sqrt(aa) }
-      sum += ga[i] * sa + gb[i] * sb
+  function cross(name, i, n, m, key) {
+    return (density[name, i, node[n], key] + density[name, i, node[m], key] - density[name, i, pair[n, m], key]) / 2
+  }
+  function power(name, key,    i, n, m, sum) {
+    for (i = 0; i < points; i++)
+      for (n = 1; n <= 4; n++) {
+        sum += g[n, i] ^ 2 * density[name, i, node[n], key]
+        for (m = n + 1; m <= 4; m++) sum += 2 * g[n, i] * g[m, i] * cross(name, i, n, m, key)
+      }
+    return sum / points
+  }
+  function coherent(name, key,    i, n, most, reference, sum, amplitude) {
+    for (n = 1; n <= 4; n++) {
+      total[n] = 0
+      for (i = 0; i < points; i++) total[n] += density[name, i, node[n], key]
+      if (n == 1 || total[n] > most) { most = total[n]; reference = n }
     }
+    for (i = 0; i < points; i++)
+      for (n = 1; n <= 4; n++) {
+        amplitude = sqrt(density[name, i, node[n], key])
+        if (n != reference && cross(name, i, (n < reference) ? n : reference, (n < reference) ? reference : n, key) < 0) amplitude = -amplitude
+        sum += g[n, i] * amplitude
+      }
     return sum / points
   }
   function source(device) {
@@ -275,9 +348,15 @@ awk -v points="$points" -v sources="$dir/sources.txt" '
     if (device ~ /^xiref\./) return "bias"
     return "buffer_and_bench"
   }
-  FILENAME ~ /isf\.txt$/ { phase[kicks] = $1; slope[kicks++] = $3; next }
+  BEGIN {
+    split("nta ntb nsa nsb", node, " ")
+    split("ta ta sa sa", curve, " ")
+    split("0 0.5 0 0.5", lag, " ")
+    for (n = 1; n <= 4; n++) for (m = n + 1; m <= 4; m++) pair[n, m] = "d" substr(node[n], 2) substr(node[m], 2)
+  }
+  FILENAME ~ /isf\.txt$/ { phase[$1, count[$1]] = $2; slope[$1, count[$1]++] = $4; next }
   FNR == 1 {
-    if (!match(FILENAME, /noise_[0-9]+_n[abd]_(low|high)\.raw$/)) fail("unexpected file " FILENAME)
+    if (!match(FILENAME, /noise_[0-9]+_[a-z]+_(low|high)\.raw$/)) fail("unexpected file " FILENAME)
     split(substr(FILENAME, RSTART, RLENGTH), part, "[_.]")
     point = part[2]; output = part[3]; band = part[4]; mode = 0
   }
@@ -299,7 +378,7 @@ awk -v points="$points" -v sources="$dir/sources.txt" '
     next
   }
   mode == 2 {
-    if (NF == 2) { row = $1; entry = 0; frequency = $2; next }
+    if (NF == 2) { row = $1; entry = 0; next }
     entry++
     if (column[entry] == "") next
     if ($1 !~ /^[0-9.eE+-]+$/ || $1 + 0 < 0) fail(column[entry] " reads " $1 " at point " point)
@@ -309,36 +388,33 @@ awk -v points="$points" -v sources="$dir/sources.txt" '
   }
   END {
     if (failed) exit 1
-    if (kicks < 20) fail("only " kicks " kicks in the sensitivity table")
-    for (i = 0; i < points; i++) { ga[i] = sensitivity(i / points); gb[i] = sensitivity(i / points + 0.5) }
+    if (count["ta"] < 20 || count["sa"] < 20) fail("too few kicks in the sensitivity table")
+    for (i = 0; i < points; i++)
+      for (n = 1; n <= 4; n++) g[n, i] = sensitivity(curve[n], i / points + lag[n])
     for (name in generators) {
-      g = group[name]
-      seen[g] = 1
+      k = group[name]
+      seen[k] = 1
       if (type[name] == "white") {
-        power = 0
-        for (i = 0; i < points; i++) {
-          aa = density[name, i, "na", "carrier"]; bb = density[name, i, "nb", "carrier"]; dd = density[name, i, "nd", "carrier"]
-          power += ga[i] ^ 2 * aa + gb[i] ^ 2 * bb + ga[i] * gb[i] * (aa + bb - dd)
-        }
         # the dc term of the sensitivity meets the generator near dc, not near the carrier
-        baseband = coherent(name, "carrier")
-        power = power / points - baseband ^ 2
-        carrier[g] += (power > 0 ? power : 0)
-        baseband_1[g] += coherent(name, "1mhz") ^ 2
-        baseband_10[g] += coherent(name, "10mhz") ^ 2
-        continue
+        carried = power(name, "carrier") - coherent(name, "carrier") ^ 2
+        carrier[k] += (carried > 0) ? carried : 0
+        baseband_1[k] += coherent(name, "1mhz") ^ 2
+        baseband_10[k] += coherent(name, "10mhz") ^ 2
+      } else {
+        flicker_1[k] += coherent(name, "1mhz") ^ 2
+        flicker_10[k] += coherent(name, "10mhz") ^ 2
       }
-      flicker[g, "1mhz"] += coherent(name, "1mhz") ^ 2
-      flicker[g, "10mhz"] += coherent(name, "10mhz") ^ 2
     }
     two_pi = 2 * 3.14159265358979
+    if (!("onoise_rpushing_thermal" in generators)) fail("no pushing resistor in the noise run")
+    printf "dco_i1_pushing_mhz_per_ma = %.2f\n", sqrt(coherent("onoise_rpushing_thermal", "1mhz") ^ 2 / (4 * 1.380649e-23 * (temperature + 273.15) / 1e9)) / two_pi / 1e9
     scale_1 = 2 * (two_pi * 1e6) ^ 2
     scale_10 = 2 * (two_pi * 1e7) ^ 2
-    for (g in seen) {
-      printf "%s %.6e %.6e %.6e %.6e %.6e\n", g, carrier[g], baseband_1[g], baseband_10[g], flicker[g, "1mhz"], flicker[g, "10mhz"] > sources
-      white_1 += carrier[g] + baseband_1[g]; white_10 += carrier[g] + baseband_10[g]
-      total_1 += flicker[g, "1mhz"]; total_10 += flicker[g, "10mhz"]
-      printf "dco_pn_1mhz_%s_dbc = %.2f\n", g, 10 * log((carrier[g] + baseband_1[g] + flicker[g, "1mhz"]) / scale_1 + 1e-300) / log(10)
+    for (k in seen) {
+      printf "%s %.6e %.6e %.6e %.6e %.6e\n", k, carrier[k], baseband_1[k], baseband_10[k], flicker_1[k], flicker_10[k] > sources
+      white_1 += carrier[k] + baseband_1[k]; white_10 += carrier[k] + baseband_10[k]
+      total_1 += flicker_1[k]; total_10 += flicker_10[k]
+      printf "dco_pn_1mhz_%s_dbc = %.2f\n", k, 10 * log((carrier[k] + baseband_1[k] + flicker_1[k]) / scale_1 + 1e-300) / log(10)
     }
     if (!(white_1 > 0) || !(total_1 > 0) || !(total_10 > 0)) fail("a noise total is not positive")
     exponent = log(total_1 / total_10) / log(10)

@@ -41,20 +41,29 @@ cwoutp outp 0 50f $ wire estimate
 cwoutn outn 0 50f $ wire estimate
 rsample sample 0 1k
 
-* The tank nodes are held at a point of the cycle, and their currents are the outputs. The pair's
-* sources and the centre tap are held at the same point through 1 kH, which sets their bias and
-* leaves them free at every noise frequency, because Cs carries their current in the cycle.
+* Its own thermal noise gives the pushing of I1 through the same sensitivities, to compare with
+* the frequency step between two I1 codes.
+rpushing i1 0 1g
+
+* The tank nodes and the pair's sources are held at a point of the cycle, and their currents are
+* the outputs, with every difference of two for the cross spectra. The centre tap is held at the
+* same point through 1 kH, which sets its bias and leaves it free at every noise frequency.
 vta ta 0 dc 1 ac 1
 vtb tb 0 dc 1
-vsa holda 0 dc 0.3
-vsb holdb 0 dc 0.3
+vsa xdco.xfine.sa 0 dc 0.3
+vsb xdco.xfine.sb 0 dc 0.3
 vct holdct 0 dc 1
-lsa holda xdco.xfine.sa 1k
-lsb holdb xdco.xfine.sb 1k
 lct holdct xdco.ct 1k
-hcurrenta na 0 vta 1
-hcurrentb nb 0 vtb 1
-edifference nd 0 na nb 1
+hcurrentta nta 0 vta 1
+hcurrenttb ntb 0 vtb 1
+hcurrentsa nsa 0 vsa 1
+hcurrentsb nsb 0 vsb 1
+edifferencetatb dtatb 0 nta ntb 1
+edifferencetasa dtasa 0 nta nsa 1
+edifferencetasb dtasb 0 nta nsb 1
+edifferencetbsa dtbsa 0 ntb nsa 1
+edifferencetbsb dtbsb 0 ntb nsb 1
+edifferencesasb dsasb 0 nsa nsb 1
 
 .options sparse
 .control
@@ -71,13 +80,14 @@ foreach point $points
   alter vsb dc = $&level
   let level = bias_ct[$point]
   alter vct dc = $&level
-  foreach output na nb nd
+  foreach output nta ntb nsa nsb dtatb dtasa dtasb dtbsa dtbsb dsasb
     noise v($output) vta lin 2 1e6 1e7 1
     setplot previous
     write noise_{$point}_{$output}_low.raw
     noise v($output) vta lin 1 $&tank_freq $&tank_freq 1
     write noise_{$point}_{$output}_high.raw
     setplot const
+    destroy all
   end
 end
 .endc
