@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # DCO phase noise from the impulse sensitivity of the tank and the noise currents into it.
-#   benches/dco_noise.sh [CORNER] [coarse=CODE] [i1code=CODE] [fine=CODE] [freq=HZ]
+#   benches/dco_noise.sh [CORNER] [coarse=CODE] [i1code=CODE] [fine=CODE]
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -16,13 +16,11 @@ ss 421 46
 ff 150 20")"
 [ -n "$coarse" ] || { echo "dco_noise.sh: unknown corner $corner" >&2; exit 2; }
 fine=128
-freq=3.84e9
 for assignment in "$@"; do
   case $assignment in
     coarse=*) coarse=${assignment#*=} ;;
     i1code=*) i1code=${assignment#*=} ;;
     fine=*) fine=${assignment#*=} ;;
-    freq=*) freq=${assignment#*=} ;;
     *) echo "dco_noise.sh: unknown setting $assignment" >&2; exit 2 ;;
   esac
 done
@@ -50,6 +48,41 @@ coil_h=1.52e-9
 points=16
 
 calc() { awk "BEGIN { printf \"%.12g\", $1 }"; }
+
+# Rising crossings of the tank from the cubic through the four samples around each. A straight
+# line between samples reads them up to 0.01 ps off, with a pattern that beats between the
+# period and the step, and that differs between two runs once their phases part.
+rising() {
+  awk 'function cubic(x) {
+      return y0 * (x - x1) * (x - x2) * (x - x3) / ((x0 - x1) * (x0 - x2) * (x0 - x3)) \
+           + y1 * (x - x0) * (x - x2) * (x - x3) / ((x1 - x0) * (x1 - x2) * (x1 - x3)) \
+           + y2 * (x - x0) * (x - x1) * (x - x3) / ((x2 - x0) * (x2 - x1) * (x2 - x3)) \
+           + y3 * (x - x0) * (x - x1) * (x - x2) / ((x3 - x0) * (x3 - x1) * (x3 - x2))
+    }
+    { t[n] = $1; v[n++] = $2 }
+    END {
+      for (j = 1; j + 2 < n; j++) {
+        if (!(v[j] < 0 && v[j + 1] >= 0)) continue
+        x0 = t[j - 1]; x1 = t[j]; x2 = t[j + 1]; x3 = t[j + 2]
+        y0 = v[j - 1]; y1 = v[j]; y2 = v[j + 1]; y3 = v[j + 2]
+        if (x0 == x1 || x1 == x2 || x2 == x3) { printf "%.15e\n", x1 - y1 * (x2 - x1) / (y2 - y1); continue }
+        low = x1; high = x2
+        for (i = 0; i < 60; i++) { middle = (low + high) / 2; if (cubic(middle) < 0) low = middle; else high = middle }
+        printf "%.15e\n", (low + high) / 2
+      }
+    }' "$1"
+}
+
+# The kicks are placed from the frequency of a short run at the same codes and step, because a
+# guess 0.1% off moves each kick by 1/24 of a cycle and can pile the sweep onto one phase.
+mkdir -p "$dir/frequency"
+echo "ikickta 0 ta pwl(0 0 1n 0)" > "$dir/frequency/kicks.spice"
+RUN_DIR=$dir/frequency "$root/benches/run.sh" benches/dco_isf_tb.sp "$corner" "${codes[@]}" \
+  max_step="$max_step" stop="${settle_ns}n" > "$dir/frequency/figures.txt" 2> "$dir/frequency/errors.txt" ||
+  { echo "dco_noise.sh: the frequency run failed" >&2; cat "$dir/frequency/errors.txt" >&2; exit 1; }
+freq=$(rising "$dir/frequency/tank.wrdata" |
+  awk -v from="$settle_ns" '$1 > (from - 6) * 1e-9 { t[n++] = $1 } END { if (n > 10) printf "%.9g", (n - 1) / (t[n - 1] - t[0]) }')
+[ -n "$freq" ] || { echo "dco_noise.sh: no frequency from the short run" >&2; exit 1; }
 
 # kick centres, nodes and charges, with the pulse corners on the 5 ps grid so that both runs
 # keep the same steps
@@ -93,29 +126,7 @@ for pid in "${pids[@]}"; do
   wait "$pid" || { echo "dco_noise.sh: an isf run failed" >&2; cat "$dir"/*/errors.txt >&2; exit 1; }
 done
 
-# Rising crossings of the tank from the cubic through the four samples around each. A straight
-# line between samples reads them up to 0.01 ps off, with a pattern that beats between the
-# period and the step, and that differs between the two runs once their phases part.
-for run in reference kicked; do
-  awk 'function cubic(x) {
-      return y0 * (x - x1) * (x - x2) * (x - x3) / ((x0 - x1) * (x0 - x2) * (x0 - x3)) \
-           + y1 * (x - x0) * (x - x2) * (x - x3) / ((x1 - x0) * (x1 - x2) * (x1 - x3)) \
-           + y2 * (x - x0) * (x - x1) * (x - x3) / ((x2 - x0) * (x2 - x1) * (x2 - x3)) \
-           + y3 * (x - x0) * (x - x1) * (x - x2) / ((x3 - x0) * (x3 - x1) * (x3 - x2))
-    }
-    { t[n] = $1; v[n++] = $2 }
-    END {
-      for (j = 1; j + 2 < n; j++) {
-        if (!(v[j] < 0 && v[j + 1] >= 0)) continue
-        x0 = t[j - 1]; x1 = t[j]; x2 = t[j + 1]; x3 = t[j + 2]
-        y0 = v[j - 1]; y1 = v[j]; y2 = v[j + 1]; y3 = v[j + 2]
-        if (x0 == x1 || x1 == x2 || x2 == x3) { printf "%.15e\n", x1 - y1 * (x2 - x1) / (y2 - y1); continue }
-        low = x1; high = x2
-        for (i = 0; i < 60; i++) { middle = (low + high) / 2; if (cubic(middle) < 0) low = middle; else high = middle }
-        printf "%.15e\n", (low + high) / 2
-      }
-    }' "$dir/$run/tank.wrdata" > "$dir/$run/rising.txt"
-done
+for run in reference kicked; do rising "$dir/$run/tank.wrdata" > "$dir/$run/rising.txt"; done
 [ "$(wc -l < "$dir/reference/rising.txt")" = "$(wc -l < "$dir/kicked/rising.txt")" ] ||
   { echo "dco_noise.sh: the kicked run lost or gained a cycle" >&2; exit 1; }
 
@@ -226,8 +237,8 @@ awk -v sweep="$sweep" -v period="$period" -v amplitude="$amplitude" -v coil="$co
       }
     }
 
-    # The larger kick of a pair lands a little off the phase of the smaller one, since the
-    # frequency is known only roughly, so the smaller one is moved along the slope of the sweep.
+    # The larger kick of a pair lands off the phase of the smaller one by what is left of the
+    # frequency error, so the smaller one is moved along the slope of the sweep.
     best = -1
     for (k = 2 * sweep; k < kicks; k += 2) {
       offset = phase[k + 1] - phase[k]
