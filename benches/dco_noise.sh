@@ -29,15 +29,15 @@ echo "noise_coarse = $coarse"
 echo "noise_i1code = $i1code"
 echo "noise_fine = $fine"
 
-# The sweep kicks ta and the pair's source sa in turn, every 16 cycles and 1/48 of a cycle, so
-# each node gets 24 kicks across the cycle. Two pairs of kicks into ta follow, a quarter cycle
-# apart, each of the charge and of twice the charge 16 whole cycles later. The pair nearer a peak
+# The sweep kicks ta and the pair's source sa in turn, every 24 cycles and 1/40 of a cycle, so
+# each node gets 20 kicks across the cycle. Two pairs of kicks into ta follow, a quarter cycle
+# apart, each of the charge and of twice the charge 24 whole cycles later. The pair nearer a peak
 # of the curve checks that the shift is linear in the charge. Last, a steady current steps into
 # ta and then into sa as well, 80 cycles each, for the dc part of each curve.
 max_step=5p
 settle_ns=30
-sweep=24
-cycles=16
+sweep=20
+cycles=24
 charge=10e-15
 check_charge=20e-15
 step_current=40e-6
@@ -84,8 +84,9 @@ freq=$(rising "$dir/frequency/tank.wrdata" |
   awk -v from="$settle_ns" '$1 > (from - 6) * 1e-9 { t[n++] = $1 } END { if (n > 10) printf "%.9g", (n - 1) / (t[n - 1] - t[0]) }')
 [ -n "$freq" ] || { echo "dco_noise.sh: no frequency from the short run" >&2; exit 1; }
 
-# kick centres, nodes and charges, with the pulse corners on the 5 ps grid so that both runs
-# keep the same steps
+# Kick centres, nodes and charges. The corners stay off the 5 ps grid, because rounding them
+# moved the two kicks of a check pair apart by up to 0.01 of a cycle, which on the slope of the
+# curve read 10 to 18% at ff. Both runs break their steps at the same corners.
 awk -v q="$charge" -v q2="$check_charge" -v first="$settle_ns" -v cycles="$cycles" -v sweep="$sweep" \
   -v freq="$freq" 'BEGIN {
   period = 1 / freq
@@ -94,7 +95,7 @@ awk -v q="$charge" -v q2="$check_charge" -v first="$settle_ns" -v cycles="$cycle
     if (check < 0) at = first * 1e-9 + k * (cycles + 1 / (2 * sweep)) * period
     else at = first * 1e-9 + k * cycles * period + int(check / 2) / 4 * period
     node = (check < 0 && k % 2) ? "sa" : "ta"
-    printf "%.6e %s %.6e\n", int(at / 5e-12 + 0.5) * 5e-12 + 5e-12, node, (check < 0 || check % 2 == 0) ? q : q2
+    printf "%.9e %s %.6e\n", at + 5e-12, node, (check < 0 || check % 2 == 0) ? q : q2
   }
 }' > "$dir/kicks.txt"
 step_ta=$(calc "int(($settle_ns * 1e-9 + (2 * $sweep + 5) * $cycles / $freq) / 5e-12 + 0.5) * 5e-12")
@@ -110,7 +111,7 @@ for run in reference kicked; do
     awk -v scale="$scale" -v node="$node" 'BEGIN {
         printf "ikick%s 0 %s pwl(0 0", node, (node == "sa") ? "xdco.xfine.sa" : node
       }
-      $2 == node { printf "\n+ %.6e 0 %.6e %.6e %.6e 0", $1 - 5e-12, $1, scale * $3 / 5e-12, $1 + 5e-12 }
+      $2 == node { printf "\n+ %.9e 0 %.9e %.6e %.9e 0", $1 - 5e-12, $1, scale * $3 / 5e-12, $1 + 5e-12 }
       END { print ")" }' "$dir/kicks.txt"
     printf "istep%s 0 %s pwl(0 0 %.6e 0 %.6e %.6e)\n" "$node" "$([ "$node" = sa ] && echo xdco.xfine.sa || echo ta)" \
       "$([ "$node" = sa ] && echo "$step_sa" || echo "$step_ta")" \
