@@ -30,9 +30,10 @@ echo "noise_i1code = $i1code"
 echo "noise_fine = $fine"
 
 # The sweep kicks ta and the pair's source sa in turn, every 24 cycles and 1/40 of a cycle, so
-# each node gets 20 kicks across the cycle. Two pairs of kicks into ta follow, a quarter cycle
-# apart, each of the charge and of twice the charge 24 whole cycles later. The pair nearer a peak
-# of the curve checks that the shift is linear in the charge. Last, a steady current steps into
+# each node gets 20 kicks across the cycle. Four pairs of kicks into ta follow, a quarter cycle
+# apart, each of the charge and of twice the charge 24 whole cycles later. The pair with the
+# largest shift checks that the shift is linear in the charge, because on the slopes of the curve
+# a shift is small against the 0.01 ps that a reading can be off. Last, a steady current steps into
 # ta and then into sa as well, 80 cycles each, for the dc part of each curve.
 max_step=5p
 settle_ns=30
@@ -90,7 +91,7 @@ freq=$(rising "$dir/frequency/tank.wrdata" |
 awk -v q="$charge" -v q2="$check_charge" -v first="$settle_ns" -v cycles="$cycles" -v sweep="$sweep" \
   -v freq="$freq" 'BEGIN {
   period = 1 / freq
-  for (k = 0; k < 2 * sweep + 4; k++) {
+  for (k = 0; k < 2 * sweep + 8; k++) {
     check = k - 2 * sweep
     if (check < 0) at = first * 1e-9 + k * (cycles + 1 / (2 * sweep)) * period
     else at = first * 1e-9 + k * cycles * period + int(check / 2) / 4 * period
@@ -98,7 +99,7 @@ awk -v q="$charge" -v q2="$check_charge" -v first="$settle_ns" -v cycles="$cycle
     printf "%.9e %s %.6e\n", at + 5e-12, node, (check < 0 || check % 2 == 0) ? q : q2
   }
 }' > "$dir/kicks.txt"
-step_ta=$(calc "int(($settle_ns * 1e-9 + (2 * $sweep + 5) * $cycles / $freq) / 5e-12 + 0.5) * 5e-12")
+step_ta=$(calc "int(($settle_ns * 1e-9 + (2 * $sweep + 9) * $cycles / $freq) / 5e-12 + 0.5) * 5e-12")
 step_sa=$(calc "int(($step_ta + $step_cycles / $freq) / 5e-12 + 0.5) * 5e-12")
 stop=$(calc "$step_sa + $step_cycles / $freq")
 
