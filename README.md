@@ -78,9 +78,11 @@ catch it.
 | `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted |
 | `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
 
-Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
-four faults are not built, and the loop still runs its presets rather than the codes that the
-calibration trims to. Each miss and each missing part is listed in `signoff/pending`, and CI
+Jitter, the spur, the layout of the fine bank, the logic's flow and two of the four faults are
+not built. The DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz at tt, ss and ff
+(`benches/dco_noise.sh` on commit 82df874, schematic), against the stretch row's −113, because
+of the bias's flicker (phase noise notes). The loop still runs its presets rather than the codes
+that the calibration trims to. Each miss and each missing part is listed in `signoff/pending`, and CI
 prints that list. The history of the first bank, the reverted branches and the attempts at a
 linear bank is in the calibration and fine-bank notes.
 
