@@ -10,7 +10,7 @@ dir=${RUN_DIR:-$root/build/run/dco_noise-$corner}
 mkdir -p "$dir"
 start=$(date +%s)
 
-# the N = 32 trim of the model bench's calibration at each corner
+# codes of the N = 32 trim of the model bench's calibration at each corner
 read -r coarse i1code <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 307 24
 ss 421 46
 ff 150 20")"
@@ -75,7 +75,8 @@ rising() {
 }
 
 # The kicks are placed from the frequency of a short run at the same codes and step, because a
-# guess 0.1% off moves each kick by 1/24 of a cycle and can pile the sweep onto one phase.
+# guess 0.1% off moves each kick of a node by about its planned advance and can pile the sweep
+# onto one phase.
 mkdir -p "$dir/frequency"
 echo "ikickta 0 ta pwl(0 0 1n 0)" > "$dir/frequency/kicks.spice"
 RUN_DIR=$dir/frequency "$root/benches/run.sh" benches/dco_isf_tb.sp "$corner" "${codes[@]}" \
@@ -86,8 +87,8 @@ freq=$(rising "$dir/frequency/tank.wrdata" |
 [ -n "$freq" ] || { echo "dco_noise.sh: no frequency from the short run" >&2; exit 1; }
 
 # Kick centres, nodes and charges. The corners stay off the 5 ps grid, because rounding them
-# moved the two kicks of a check pair apart by up to 0.01 of a cycle, which on the slope of the
-# curve read 10 to 18% at ff. Both runs break their steps at the same corners.
+# moved the two kicks of a check pair up to 0.01 cycle apart. Both runs break their steps at the
+# same corners.
 awk -v q="$charge" -v q2="$check_charge" -v first="$settle_ns" -v cycles="$cycles" -v sweep="$sweep" \
   -v freq="$freq" 'BEGIN {
   period = 1 / freq

@@ -114,7 +114,13 @@ Schematic, `benches/dco_noise.sh CORNER` on commit 82df874 at the codes above:
 | flicker corner (MHz) | 9.9 | 6.8 | 17.9 |
 | CPU and wall time of the bench (s), beside other work | 475, 264 | 462, 254 | 491, 284 |
 
-ℒ at 1 MHz by source (dBc/Hz), from the same runs:
+The model bench at tt (`MODEL_PARALLEL=2 bash benches/model.sh tt` on commit 7422160, schematic
+law runs and noise bench, calibration in the model) trimmed N = 32 to coarse 307, fine 100 and I1
+code 24 and printed `dco_pn_1mhz_dbc = -99.00`, with −125.4 dBc/Hz at 10 MHz, a flicker corner of
+10.7 MHz and an I1 pushing of 13.45 MHz/mA. Its noise bench took 459 CPU and 254 wall seconds
+beside the cold-start sweep, and the whole bench 1551 and 904.
+
+ℒ at 1 MHz by source (dBc/Hz), from the runs of the table:
 
 | source | tt | ss | ff |
 |---|---|---|---|
