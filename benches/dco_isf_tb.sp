@@ -45,8 +45,9 @@ rsample sample 0 1k
 * start-up kick
 istart ta tb pulse(0 1m 0.1n 20p 20p 100p 1)
 
-* Charge kicks into ta from kicks.spice. The reference run carries the same source with zero
-* charge, so that both runs break their steps at the same times.
+* Charge kicks and current steps into ta and into the pair's source, reached by its flattened
+* name, from kicks.spice. The reference run carries the same sources at zero, so that both runs
+* break their steps at the same times.
 .include kicks.spice
 
 .options method=trap noopiter

@@ -41,8 +41,8 @@ cwoutp outp 0 50f $ wire estimate
 cwoutn outn 0 50f $ wire estimate
 rsample sample 0 1k
 
-* Its own thermal noise gives the pushing of I1 through the same sensitivities, to compare with
-* the frequency step between two I1 codes.
+* The thermal noise of 1 Gohm is a current into I1, and through the same sensitivities it gives
+* the pushing of I1, to compare with the frequency step between two I1 codes.
 rpushing i1 0 1g
 
 * The tank nodes and the pair's sources are held at a point of the cycle, and their currents are
@@ -65,6 +65,7 @@ edifferencetbsa dtbsa 0 ntb nsa 1
 edifferencetbsb dtbsb 0 ntb nsb 1
 edifferencesasb dsasb 0 nsa nsb 1
 
+* klu breaks .noise
 .options sparse
 .control
 set filetype=ascii
@@ -86,6 +87,7 @@ foreach point $points
     write noise_{$point}_{$output}_low.raw
     noise v($output) vta lin 1 $&tank_freq $&tank_freq 1
     write noise_{$point}_{$output}_high.raw
+    * every plot goes to a file and is dropped, since the plots of 320 analyses pass 10 GB
     setplot const
     destroy all
   end
