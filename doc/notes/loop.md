@@ -179,6 +179,24 @@ figures of every corner and N are those of the CI run (README).
 On commit 7d9102a the same bench, reading the phase at the buffered reference, gave a "drift"
 of −0.144 step a period and a loop-gain error of +28.1% at this point (design review E-4).
 
+## Runs at the calibrated codes, after this release
+
+In the CI run of commit 09de6fb (kept in the history, not in this release) every loop run
+started from its own calibration pass (schematic; model for the agreement):
+
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 |
+|---|---|---|---|---|---|---|
+| band, I1 code, lock code | 241, 18, 117 | 307, 24, 103 | 362, 28, 166 | 418, 46, 145 | 71, 17, 123 | 154, 20, 75 |
+| first edge from the setpoint (steps) | 0.146 | 0.154 | 0.086 | −20.880 | 0.158 | 0.171 |
+| drift before the step (steps a period) | 0.005 | 0.009 | 0.006 | 0.050 | 0.002 | 0.006 |
+| model agreement (%) | 11.8 | 11.0 | 18.2 | 3.7 | 9.3 | 13.0 |
+| locked | 1 | 1 | 1 | 0 | 1 | 1 |
+| CPU of the pass, of the run (s) | 1036, 2572 | 1045, 2588 | 979, 2445 | 981, 2541 | 1099, 2749 | 1089, 2759 |
+
+At ss and N = 32 the held run released div_rst at 0.560 of a tank cycle, next to the falling
+crossing, and the transistor run, released on the crest, counted one DCO cycle fewer, so its
+first edge came one DCO period early and the loop slipped (design review W-2).
+
 ## Results on the first bank
 
 Figures of `benches/loop.sh` on the schematic, one run a corner and N made by the script
