@@ -1296,8 +1296,8 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - Open, listed as ``loop_at_trimmed_codes``.
    * - W-3
      - The loop bench's calibration pass costs 980 to 1,100 CPU s a run in CI (the plan allows
-       10 CPU minutes), and with it in the six loop runs the models configuration took about
-       90 minutes of wall time beside the drawn bank's configuration (CI run of 09de6fb).
+       10 CPU minutes), and with it the six loop runs took 3,808 to 4,062 s of wall time beside
+       the model bench and the drawn bank's configuration (CI run of 09de6fb).
      - serious
      - Fewer law-run states or I1 codes in the pass, or a shared pass for both N at a corner.
      - Open, listed as ``loop_calibration_pass``.
