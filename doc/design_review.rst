@@ -779,7 +779,9 @@ figures.
      - minor
      - With the faster plates, buffer bias and vbn branch of C-11 the tank is within
        0.052 MHz at 25 ns at ss, and the wait of 4 periods covers it; without them it needs 6.
-     - Built again; ``benches/settle.sh`` not yet run on the new bank. Open with C-11.
+     - Built again; on the bank of identical cells the tank is within 0.054 MHz at 25 ns at
+       every corner and I1 code 8 to 62 (``benches/settle.sh`` on commit 875fae2, schematic),
+       which the wait of 4 periods covers. Closed.
    * - C-5
      - The worst ff cold start takes three retrims on readings above the law's secant.
      - minor
@@ -824,8 +826,9 @@ figures.
      - serious
      - Coarse plates of bits 5 to 8 on 36, 18, 9 and 4.5 kΩ, the buffer's gate bias settling
        in about 5 ns, vbn from its own 8-unit diode outside the beta multiplier.
-     - Built again; within 0.052 MHz at 25 ns on the first bank (``benches/settle.sh``,
-       schematic), not yet run on the new bank. Open, listed as ``dco_settling``.
+     - Built again; within 0.054 MHz at 25 ns at tt, ss and ff and I1 codes 8, 28, 48 and 62
+       on the bank of identical cells (``benches/settle.sh`` on commit 875fae2, schematic; DCO
+       notes). Closed.
    * - C-12
      - The bank's boundaries were to be checked at tt without a trim.
      - serious

@@ -321,7 +321,27 @@ and ff, fine 512:
 | ff | 48 | 3855.73 | 0.007 | −0.007 |
 | ff | 62 | 3860.99 | 0.007 | −0.001 |
 
-Each run took 470 to 670 CPU seconds. On the release's cells the same start at ss came within
+That table was made on the first fine bank (fine 512 of its 10-bit word). On the bank of
+identical cells (commit 875fae2, whose cells are those of d470446; fine 128, coarse 305, 416
+and 151, 2 runs side by side, schematic, 5 ps step):
+
+| corner | I1 code | settled (MHz) | error at 25 ns (MHz) | drift 25 to 60 ns (MHz) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 8 | 3826.07 | 0.006 | −0.006 | 259 |
+| tt | 28 | 3839.33 | 0.000 | 0.000 | 282 |
+| tt | 48 | 3848.28 | −0.000 | 0.001 | 265 |
+| tt | 62 | 3849.99 | −0.002 | −0.003 | 274 |
+| ss | 8 | 3820.72 | 0.054 | −0.053 | 228 |
+| ss | 28 | 3830.01 | 0.015 | −0.014 | 258 |
+| ss | 48 | 3835.47 | −0.041 | 0.038 | 230 |
+| ss | 62 | 3835.56 | −0.038 | 0.041 | 251 |
+| ff | 8 | 3827.46 | 0.004 | −0.004 | 280 |
+| ff | 28 | 3841.54 | 0.005 | −0.005 | 246 |
+| ff | 48 | 3852.04 | 0.012 | −0.012 | 335 |
+| ff | 62 | 3855.70 | 0.006 | −0.006 | 326 |
+
+Every point is within 0.054 MHz of settled at 25 ns. The runs on the first bank took 470 to 670
+CPU seconds each. On the release's cells the same start at ss came within
 0.1 MHz of the final frequency, in windows of one reference period, only in the windows from
 47.5, 22.5, 40 and 35 ns on at I1 codes 8, 28, 48 and 62, so the controller's bias wait then
 needed 6 reference periods. With the changes the window from 25 ns is within 0.06 MHz at every
