@@ -189,31 +189,47 @@ cpu_now
 cpu_fits=$(calc "print $cpu - $cpu_start - $cpu_blocks")
 
 # held run: the loop's own netlist with the fine code held, to just past the first feedback edge
-held=$dir/held
-build_logic "$held" "$fine_fit" "-Padpll_cosim_ivl.PRESET_KP=0 -Padpll_cosim_ivl.PRESET_KI=0"
-held_stop=$(calc "printf \"%.6e\", $release_guess + $shift_held + $period + 1e-9")
-stimulus "$shift_held" 0 4 0 -1 > "$held/stimulus.spice"
-RUN_DIR=$held "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
-  periods="$(calc "print $held_stop / $period")" > /dev/null
+held_run() {
+  held=$1
+  build_logic "$held" "$fine_fit" "-Padpll_cosim_ivl.PRESET_KP=0 -Padpll_cosim_ivl.PRESET_KI=0"
+  held_stop=$(calc "printf \"%.6e\", $release_guess + $shift_held + $period + 1e-9")
+  stimulus "$shift_held" 0 4 0 -1 > "$held/stimulus.spice"
+  RUN_DIR=$held "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
+    periods="$(calc "print $held_stop / $period")" > /dev/null
 
-"$bin/measure" crossings --file "$held/fine.wrdata" --vector 19 --level "$half" \
-  --edge falling > "$held/release.txt"
-release_held=$(figure first_crossing_s "$held/release.txt")
-if ! calc "exit !($release_held > $release_edge && $release_held < $release_edge + 1e-9)"; then
-  echo "loop.sh: div_rst fell at $release_held s, not after reference falling edge 2" >&2; exit 1
+  "$bin/measure" crossings --file "$held/fine.wrdata" --vector 19 --level "$half" \
+    --edge falling > "$held/release.txt"
+  release_held=$(figure first_crossing_s "$held/release.txt")
+  if ! calc "exit !($release_held > $release_edge && $release_held < $release_edge + 1e-9)"; then
+    echo "loop.sh: div_rst fell at $release_held s, not after reference falling edge 2" >&2; exit 1
+  fi
+  "$bin/measure" crossings --file "$held/tank.wrdata" --vector 0 --level 0 \
+    --from "$(calc "print $release_held - 1e-9")" --to "$release_held" --out "$held/tank.edges" > /dev/null
+  read -r edge_held <<< "$(tail -n 1 "$held/tank.edges")"
+  "$bin/measure" frequency --file "$held/tank.wrdata" --vector 0 --level 0 \
+    --from "$(calc "print $release_held + 1e-9")" > "$held/frequency.txt"
+  f_held=$(calc "print $(figure freq_mhz "$held/frequency.txt") * 1e6")
+  "$bin/measure" crossings --file "$held/edges.wrdata" --vector 1 --level "$half" \
+    --from "$release_held" --out "$held/fb.edges" > /dev/null
+  read -r fb_held <<< "$(head -n 1 "$held/fb.edges")"
+  "$bin/measure" crossings --file "$held/edges.wrdata" --vector 0 --level "$half" \
+    --from "$release_held" --out "$held/refb.edges" > /dev/null
+  read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
+  held_phase=$(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")
+}
+
+# the fit runs' tank phase can miss the loop deck's by a third of a cycle, and a release near a
+# zero crossing can count one DCO cycle more or fewer than one on the crest, so a held run that
+# released more than 0.1 cycle from the crest is run again at the corrected shift
+held_run "$dir/held"
+held_runs=1
+if calc "d = $held_phase - 0.25; if (d < 0) d = -d; exit !(d > 0.1)"; then
+  echo "held_first_release_phase = $held_phase"
+  shift_held=$(calc "printf \"%.6e\", $shift_held + $(crest_shift "$edge_held" "$dco_period" "$release_held")")
+  held_run "$dir/held_crest"
+  held_runs=2
 fi
-"$bin/measure" crossings --file "$held/tank.wrdata" --vector 0 --level 0 \
-  --from "$(calc "print $release_held - 1e-9")" --to "$release_held" --out "$held/tank.edges" > /dev/null
-read -r edge_held <<< "$(tail -n 1 "$held/tank.edges")"
-"$bin/measure" frequency --file "$held/tank.wrdata" --vector 0 --level 0 \
-  --from "$(calc "print $release_held + 1e-9")" > "$held/frequency.txt"
-f_held=$(calc "print $(figure freq_mhz "$held/frequency.txt") * 1e6")
-"$bin/measure" crossings --file "$held/edges.wrdata" --vector 1 --level "$half" \
-  --from "$release_held" --out "$held/fb.edges" > /dev/null
-read -r fb_held <<< "$(head -n 1 "$held/fb.edges")"
-"$bin/measure" crossings --file "$held/edges.wrdata" --vector 0 --level "$half" \
-  --from "$release_held" --out "$held/refb.edges" > /dev/null
-read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
+echo "held_runs = $held_runs"
 # the reference buffer delays each rising edge by the dither code that the logic set at the
 # falling edge before it, and the logic adds the code back in eighths of a step; the code of
 # the first edge after the release is the same in both runs, which share the reference's edges
@@ -227,7 +243,7 @@ dither_first=$(dither_at "$held/dither.wrdata" "$(calc "printf \"%.6e\", $refb_h
 echo "held_dither_first = $dither_first"
 cpu_now
 cpu_held=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits")
-echo "held_release_phase = $(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")"
+echo "held_release_phase = $held_phase"
 echo "held_freq_mhz = $(calc "printf \"%.4f\", $f_held / 1e6")"
 
 lock_code() {
