@@ -1296,7 +1296,8 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - serious
      - A second held run at the corrected shift whenever the first release lies more than
        0.1 cycle from the crest, so that the placement comes from a release at the crest.
-     - Open, listed as ``loop_at_trimmed_codes``.
+     - Built on commit 1cd857a (branch cal), not yet run. Open, listed as
+       ``loop_at_trimmed_codes``.
    * - W-3
      - The loop bench's calibration pass costs 980 to 1,100 CPU s a run in CI (the plan allows
        10 CPU minutes), and with it the six loop runs took 3,808 to 4,062 s of wall time beside
