@@ -168,9 +168,12 @@ start=$(date +%s)
 # law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1 in
 # a run of its own: a jump of 70 coarse codes leaves the plates settling for longer than a state
 low_band=$(( guess >= 140 ? guess - 70 : guess + 70 ))
+# the loop bench's pass reads the I1 law from fine codes 0, 128 and 255 alone away from the
+# reference I1, which is all the fit takes there
 for i1 in $i1_codes; do
-  dco_run "law_i1_$i1" "$i1" 32 "$guess:128 $guess:0 $guess:64 $guess:192 $guess:255 $guess:128" \
-    "$(( i1 == i1_ref ))"
+  states="$guess:128 $guess:0 $guess:64 $guess:192 $guess:255 $guess:128"
+  [ -n "${LOOP_NDIV:-}" ] && [ "$i1" != "$i1_ref" ] && states="$guess:128 $guess:0 $guess:255 $guess:128"
+  dco_run "law_i1_$i1" "$i1" 32 "$states" "$(( i1 == i1_ref ))"
 done
 dco_run law_band "$i1_ref" 32 "$low_band:128 $low_band:0 $low_band:255 $low_band:128"
 # tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
