@@ -1260,3 +1260,67 @@ Findings while building the bank of identical cells
      - The table at 2 ps, where 16 and 40 cycles and a code read twice agree to ten digits.
      - Model bench at tt on commit 2c1b47a: gains −4.50 to +5.31%, 164 CPU s for the table.
        Closed.
+
+Findings on the work after this release
+---------------------------------------
+
+The calibrated loop bench, the drawn fine bank with its admittance bench, the logic's flow and
+the DCO noise bench were built on branches after this release and are kept in its history
+(commits 52344ca, 90b0f13 and 0239a86). None of them is in this release, because the one CI
+run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - W-1
+     - In the CI run of 09de6fb the admittance bench of the drawn bank had not finished its
+       24 runs a corner after its 20-minute time-out, beside the models configuration's loop
+       runs; run alone on the extracted cell it takes 5.5 to 8.7 minutes a corner.
+     - serious
+     - A time-out of 60 minutes (commit 52344ca), and the two configurations side by side in
+       CI (09de6fb).
+     - Not yet run in CI. Open, listed as ``layout_dco_fine``.
+   * - W-2
+     - At ss and N = 32, at the calibrated codes (band 418, I1 code 46, lock code 145), the
+       held run released div_rst at 0.560 of a tank cycle, next to the falling crossing, since
+       the fit runs' tank phase misses the loop deck's by up to 0.3 cycle. The transistor run,
+       released on the crest, counted one DCO cycle fewer: its first edge lay 20.9 steps (one
+       DCO period) early, the loop slipped and lock was lost (CI run of 09de6fb, schematic).
+       The other five calibrated runs locked.
+     - serious
+     - A second held run at the corrected shift whenever the first release lies more than
+       0.1 cycle from the crest, so that the placement comes from a release at the crest.
+     - Built on commit 1cd857a (branch cal), not yet run. Open, listed as
+       ``loop_at_trimmed_codes``.
+   * - W-3
+     - The loop bench's calibration pass costs 980 to 1,100 CPU s a run in CI (the plan allows
+       10 CPU minutes), and with it the six loop runs took 3,808 to 4,062 s of wall time beside
+       the model bench and the drawn bank's configuration (CI run of 09de6fb).
+     - serious
+     - Fewer law-run states or I1 codes in the pass, or a shared pass for both N at a corner.
+     - Open, listed as ``loop_calibration_pass``.
+   * - W-4
+     - Through the stock flow the controller misses setup by 35.9 ns at the slow corner and
+       5.4 ns at the fast one: the filter path from the TDC capture register through the gain
+       products, integrator and clamps to the fine groups is 86 cells deep. Hold misses by
+       1.27 ns on every TDC bit, because the TDC word is valid for only 0.82 ns before its
+       reset (``benches/flow.sh`` on commit f87261c, routed).
+     - serious
+     - The filter pipelined over its 1.5 periods of latency or made shallower, and the TDC
+       word held in a register of the TDC's own clock.
+     - Open, listed as ``adpll:spec:flow_setup`` and ``adpll:spec:flow_hold``.
+   * - W-5
+     - The DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz at tt, ss and ff
+       against the stretch row's −113, because the flicker of the iref beta multiplier on vbp
+       reaches Itop and I1 unfiltered; the other sources give −114.5, −116.0 and −113.4
+       (``benches/dco_noise.sh`` on commit 82df874, schematic).
+     - serious
+     - A low-pass filter on vbp to the top source and the I1 DAC, bypassed during start-up
+       and calibration, and quieter I1 sinks.
+     - Open, listed as ``dco_phase_noise_stretch``.

@@ -78,9 +78,11 @@ catch it.
 | `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted |
 | `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
 
-Jitter, phase noise, the spur, the layout of the fine bank, the logic's flow and two of the
-four faults are not built, and the loop still runs its presets rather than the codes that the
-calibration trims to. Each miss and each missing part is listed in `signoff/pending`, and CI
+Jitter and the spur are not built, two of the four faults are not planted, and the loop runs
+its presets rather than the codes that the calibration trims to. A loop bench that runs its own
+calibration, the drawn fine bank with its admittance bench, the logic's flow and a DCO noise
+bench were built after this release and are kept in its history, not in it (design review
+W-1 to W-5). Each miss and each missing part is listed in `signoff/pending`, and CI
 prints that list. The history of the first bank, the reverted branches and the attempts at a
 linear bank is in the calibration and fine-bank notes.
 

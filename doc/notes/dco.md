@@ -347,3 +347,12 @@ CPU seconds each. On the release's cells the same start at ss came within
 needed 6 reference periods. With the changes the window from 25 ns is within 0.06 MHz at every
 corner and code run, which the wait of 4 periods covers.
 
+
+### Phase noise set by the bias's flicker (open)
+
+The DCO noise bench on branch noise (commit 0239a86, impulse sensitivity from charge kicks and
+`.noise` at 16 bias points of the cycle, schematic) gives −100.9, −97.9 and −92.9 dBc/Hz at
+1 MHz at tt, ss and ff at the N = 32 trim, against the stretch target of −113. The flicker of the
+iref beta multiplier on vbp reaches the top source and I1 unfiltered; the other sources give
+−114.5, −116.0 and −113.4 dBc/Hz. A low-pass filter on vbp, bypassed during start-up and
+calibration, and quieter I1 sinks are the fixes (design review W-5).

@@ -354,3 +354,13 @@ Once the decode took 38 stages its context no longer matched, and the fault woul
 as a check that cannot run. The patch was made again on the new decode, and the patched copy
 fails 7 of the 15 logic bench cases.
 
+
+### Filter path and TDC capture too slow for the flow (open)
+
+Through the stock flow on sky130hd (branch flow, commit 90b0f13, routed) the controller missed
+setup by 35.9 ns at the slow corner and 5.4 ns at the fast one. The filter path from the TDC
+capture register through the gain products, the integrator and the clamps to the fine groups
+is 86 cells deep and arrives 45.3 ns after its clock edge at ss. Hold missed by 1.27 ns on every
+TDC bit, because the TDC word is valid for only 0.82 ns before the TDC's reset. The filter must
+be pipelined within its 1.5 periods of latency, and the TDC word held in a register of its own
+clock (design review W-4).

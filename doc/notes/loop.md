@@ -166,6 +166,24 @@ figures of every corner and N are those of the CI run (README).
 On commit 7d9102a the same bench, reading the phase at the buffered reference, gave a "drift"
 of −0.144 step a period and a loop-gain error of +28.1% at this point (design review E-4).
 
+## Runs at the calibrated codes, after this release
+
+In the CI run of commit 09de6fb (kept in the history, not in this release) every loop run
+started from its own calibration pass (schematic; model for the agreement):
+
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 |
+|---|---|---|---|---|---|---|
+| band, I1 code, lock code | 241, 18, 117 | 307, 24, 103 | 362, 28, 166 | 418, 46, 145 | 71, 17, 123 | 154, 20, 75 |
+| first edge from the setpoint (steps) | 0.146 | 0.154 | 0.086 | −20.880 | 0.158 | 0.171 |
+| drift before the step (steps a period) | 0.005 | 0.009 | 0.006 | 0.050 | 0.002 | 0.006 |
+| model agreement (%) | 11.8 | 11.0 | 18.2 | 3.7 | 9.3 | 13.0 |
+| locked | 1 | 1 | 1 | 0 | 1 | 1 |
+| CPU of the pass, of the run (s) | 1036, 2572 | 1045, 2588 | 979, 2445 | 981, 2541 | 1099, 2749 | 1089, 2759 |
+
+At ss and N = 32 the held run released div_rst at 0.560 of a tank cycle, next to the falling
+crossing, and the transistor run, released on the crest, counted one DCO cycle fewer, so its
+first edge came one DCO period early and the loop slipped (design review W-2).
+
 ## Results on the first bank
 
 Figures of `benches/loop.sh` on the schematic, one run a corner and N made by the script
@@ -299,7 +317,23 @@ by several runs:
 | time per transistor point (ms) | 100.6 | 101.9 | 89.8 | 89.9 |
 
 The TDC fits and the model runs add under 40 s. A bench run took 58 to 68 minutes of CPU there,
-which is about 40 minutes at the CI run's 57 ms a point.
+which is about 40 minutes at the CI run's 57 ms a point. Those figures are of the first bank.
+
+Wall time of each bench in the CI run of this release (commit d470446, a clean clone, eight
+cores) against its line of the plan's time table:
+
+| bench | wall time | plan's line |
+|---|---|---|
+| build and the project's own tests | about 2 minutes | 3 |
+| logic bench | 6 s | 3 |
+| model bench, three corners side by side | 1024, 979 and 736 s (17.1, 16.3 and 12.3 minutes) | 14 |
+| loop bench, six runs side by side | 2296 to 2593 s (38 to 43 minutes) | 46 |
+| fine bench, 20 samples | about 3 minutes | 8 |
+| planted faults | 692 s (11.5 minutes) | 10 |
+| the whole CI run | 57 minutes | 100 |
+
+The model bench at tt and ss and the faults, which rerun the model bench for the TDC fault, are
+over their lines by 2 to 3 minutes; the bench has not yet been made shorter.
 
 ## Failures met
 
@@ -447,6 +481,22 @@ code, 1.61 ps a code at tt, and the four edges before the step carried codes 3, 
 which the drift fit read as a slope. The same pattern stands in the CI runs of the first bank,
 whose five edges before the step let the loop's correction hide it. The phase is now read at
 the pin less the buffer's delay at code 0 (see Judgement).
+
+### The admittance bench ran out of time in CI (after this release)
+
+In the CI run of commit 09de6fb the drawn bank's admittance bench had not finished its 24
+extracted runs a corner after its 20-minute time-out, because it ran beside the six loop runs
+and the model bench on eight cores; alone it takes 5.5 to 8.7 minutes a corner. Its time-out is
+60 minutes on branch cal (design review W-1), not yet run in CI.
+
+### A held run released next to a zero crossing (after this release)
+
+At ss and N = 32 at the calibrated codes the held run released div_rst at 0.560 of a tank cycle,
+because the fit runs' tank phase misses the loop deck's by up to 0.3 cycle. Released on the
+crest, the transistor run counted one DCO cycle fewer, its first edge came 20.9 steps early and
+the loop slipped (CI run of 09de6fb, schematic). The fix, a second held run at the corrected
+shift when the first release lies more than 0.1 cycle from the crest, is on branch cal
+(commit 1cd857a) and has not been run (design review W-2).
 
 ### The calibration pass outgrew CI
 

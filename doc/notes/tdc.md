@@ -264,3 +264,13 @@ an idle load low, and the buffer draws 0.037 mW at d = 0.
 The first `tdc_dither_tb.sp` set the code and then called `reset` before each transient. The
 reset reloads the circuit and undoes the change, so every run had d = 0 and the bench printed a
 span of 0 and a gap of one step. The code is now set after the previous run with no reset.
+
+### Dither step larger than an eighth of a step (open)
+
+The dither loads of `ref_buf` were sized for the 32-stage line. With the 38-stage line the
+buffer's step is 1.61, 1.86 and 1.35 ps a code at tt, ss and ff, 0.169, 0.150 and 0.172 of a
+TDC step (loop bench in the CI run of d470446, schematic), while the logic adds back 1/8 of a
+step a code. A reading then carries up to 0.31 step of error that follows the dither sequence.
+The loop bench reads the phase at the reference pin and gives the model the measured step, so
+the agreement figure sees the same error. The fix is a dither stage sized for 1/8 of the
+38-stage step at every corner (design review E-5).
