@@ -1296,15 +1296,19 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - serious
      - A second held run at the corrected shift whenever the first release lies more than
        0.1 cycle from the crest, so that the placement comes from a release at the crest.
-     - Built on commit 1cd857a (branch cal), not yet run. Open, listed as
-       ``loop_at_trimmed_codes``.
+     - ``benches/loop.sh ss 32`` on commit 1cd857a (schematic, beside three other runs):
+       first release at 0.560, second held run released at 0.250, lock held, drift −0.0022
+       step a period, model agreement 2.07%, count 128. Closed by that run.
    * - W-3
      - The loop bench's calibration pass costs 980 to 1,100 CPU s a run in CI (the plan allows
        10 CPU minutes), and with it the six loop runs took 3,808 to 4,062 s of wall time beside
        the model bench and the drawn bank's configuration (CI run of 09de6fb).
      - serious
      - Fewer law-run states or I1 codes in the pass, or a shared pass for both N at a corner.
-     - Open, listed as ``loop_calibration_pass``.
+       The pass's law runs away from the reference I1 now take fine codes 0, 128 and 255
+       only, which is all the fit reads there (commit 14050c5).
+     - ``benches/loop.sh ss 32`` on commit 1cd857a, before that change: the pass cost 608
+       CPU s on a machine with three other runs. Open, listed as ``bench_time_lines``.
    * - W-4
      - Through the stock flow the controller misses setup by 35.9 ns at the slow corner and
        5.4 ns at the fast one: the filter path from the TDC capture register through the gain
