@@ -9,8 +9,9 @@ by gm²/(2ω0C)². The fine bank is 255 identical MIM cells in 19 groups on an 8
 the reference, and a proportional-integral filter closes the loop at the reference rate.
 
 Every figure below names the run that made it and says whether it is a schematic figure from
-transistors or a model figure. Nothing is drawn yet, so no figure
-is from an extracted layout.
+transistors, an extracted figure of the drawn fine bank, or a model figure. The fine bank
+(`dco_fine`) is the one drawn block. Its extracted figures come from its own configuration,
+while the loop and model figures still run on its schematic.
 
 ## Pins
 
@@ -116,6 +117,39 @@ commit d470446 (schematic; model for the agreement):
 The reference buffer's dither step is 0.169, 0.150 and 0.172 of a TDC step at tt, ss and ff
 (1.61, 1.86 and 1.35 ps), larger than the eighth of a step that the logic adds back a code,
 because the dither loads were sized for the 32-stage TDC (design review E-5).
+
+## Drawn fine bank
+
+`dco_fine` (the degenerated pair, its I1 sinks, the 255 cells with their decoder and hold
+ladder, and the fixed Cs) is drawn by `layout/dco_fine.py` into `build/gds/dco_fine.gds`
+(`make layout`). The outline is 121 × 211 µm, 25,638 µm². The pair and Cs are symmetric about
+the axis between ta and tb, the MIM units of the groups are interleaved, and the decoder sits
+away from the pair behind its own guard ring. The coil stays a pi model outside the cell.
+
+![Layout of dco_fine](dco_fine_layout.png)
+
+The configuration `signoff/dco_fine.toml` (kind analog) checks it with Magic's and the kit's
+KLayout DRC decks, LVS in netgen (611 devices and 24 ports) and extraction (capacitance only,
+1290 fF of wiring). Its row fine_step_drawn (at most 50 kHz) comes from the `admittance` bench,
+which forces ta and tb with the oscillator's swing and common mode at fine codes 0 and 255 at
+both tank frequencies over the I1 DAC's range and converts the change of capacitance to an
+average step with the coil's tank capacitance.
+
+| figure | tt | ss | ff | kind |
+|---|---|---|---|---|
+| largest average fine step, I1 codes 1 to 63 (kHz) | 36.50 | 38.26 | 34.89 | extracted |
+| the same on the schematic (kHz) | 45.44 | 50.83 | 41.86 | schematic |
+| average step at 3.84 GHz and I1 code 32 (kHz) | 28.13 | 27.87 | 27.13 | extracted |
+| the same on the schematic (kHz) | 38.34 | 39.93 | 35.03 | schematic |
+| fine range at 3.84 GHz and I1 code 32, 255 steps (MHz) | 7.17 | 7.11 | 6.92 | extracted |
+| wiring capacitance on ta and tb (fF) | 39.98, 39.90 | | | extracted |
+| capacitance added across the tank at code 128, I1 = 2.5 mA, 3.84 GHz (fF) | 39.6 | | | extracted less schematic |
+
+The steps are from `signoff run signoff/dco_fine.toml -j 1` on commit a101059 (extracted) and
+`bash benches/admittance.sh CORNER` on the schematic cell. The added capacitance is from
+`benches/dco_fine_extracted_tb.sp` at tt (+18.07 fF extracted against −21.53 fF on the
+schematic), about 3.3% of the tank, which lowers the tank by about 1.7%. The extracted steps
+are 0.54 to 0.84 of the schematic's, lowest at I1 code 1.
 
 ## Blocks
 
