@@ -1318,7 +1318,13 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - serious
      - The filter pipelined over its 1.5 periods of latency or made shallower, and the TDC
        word held in a register of the TDC's own clock.
-     - Open, listed as ``adpll:spec:flow_setup`` and ``adpll:spec:flow_hold``.
+     - Open, listed as ``adpll:spec:flow_setup`` and ``adpll:spec:flow_hold``. On branch
+       flow (commit 0578ddd) the gain products are formed from the registers a period early
+       and the error product is cut to 36 bits, with the same outputs in 2,000,000 cycles of a
+       seeded comparison of the filters (no formal proof finished); the flow then reached
+       −25.99 ns of setup after clock tree synthesis and its routed run did not finish. The
+       path still needs a second period of latency at the slow corner, and the TDC's reset
+       must come 1.3 ns later or the TDC must hold its word for the hold check.
    * - W-5
      - The DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz at tt, ss and ff
        against the stretch row's −113, because the flicker of the iref beta multiplier on vbp
@@ -1328,3 +1334,23 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - A low-pass filter on vbp to the top source and the I1 DAC, bypassed during start-up
        and calibration, and quieter I1 sinks.
      - Open, listed as ``dco_phase_noise_stretch``.
+   * - W-6
+     - In the loop model with its noise sources on from the first period (DCO white and
+       flicker FM from the noise bench, the reference's assumed noise, 0.1 ps a TDC start and
+       divider edge), the calibration at ss and N = 32 ends in calfail (cause 3) and never
+       locks, where the same run without noise locks in 10.0 µs (branch jitter, commit
+       2e1de7e, model). The gain reading is scattered by the TDC quantization already (C-5),
+       and the noise carries it past the retrim limit.
+     - serious
+     - A gain reading averaged over a longer triangle, or a retrim limit set from the
+       reading's scatter with noise, so that a noisy part calibrates.
+     - Open. The jitter estimate turns its noise on 4000 periods after the start, after lock.
+   * - W-7
+     - A fine code that toggles by one code at every reference edge repeats every two
+       periods, so its spur falls at half the reference frequency, where the spur bench reads
+       −73.8 dBc at ss against −107.4 dBc at the reference frequency (branch spur, commit
+       9905a81, schematic). The bench's ``spur_dbc`` takes the reference frequency and its
+       second harmonic only.
+     - minor
+     - ``spur_dbc`` takes the worst tone at half, one and two times the reference frequency.
+     - Open; the row is met either way (−73.8 dBc against −45).
