@@ -353,7 +353,7 @@ writes="$writes 0:$n32_control"
 law_args=(--set dco_range_coarse_slope=0)
 model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit"
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step"
-  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 255 * $kdco")"
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "printf \"%.9e\", 255 * $kdco")"
   --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
   --set tdc_dither_step_ps="$dither_step"
   --set writes_at_start="$writes" --set writes_after_lock=none --set ref_step_ps=0
@@ -396,7 +396,7 @@ echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 "$bin/adpll_model" "$root/model/typical.params" "${law_args[@]}" \
   --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" \
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step" \
-  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 255 * $kdco")" \
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "printf \"%.9e\", 255 * $kdco")" \
   --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$dither_step" \
   --set ref_step_ps="$step_ps" \
   --set writes_at_start="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$fine_start 6:$i1_code 0:$n32_control" \

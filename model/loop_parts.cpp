@@ -100,8 +100,10 @@ DcoLaw::DcoLaw(const DcoSettings& settings) : settings_(settings) {
 
 double DcoLaw::root(double from, double limit) const {
     const int points = 4000;
+    // a range of 255 Kdco, printed to six digits, misses zero by rounding, and the scan would
+    // then run on to the far root of a strongly curved bank
     double a = from, fa = span(a) - settings_.fine_range;
-    if (fa == 0.0) return a;
+    if (std::fabs(fa) <= 1e-6 * std::fabs(settings_.fine_range)) return a;
     for (int i = 1; i < points; ++i) {
         double b = from + (limit - from) * i / points;
         double fb = span(b) - settings_.fine_range;

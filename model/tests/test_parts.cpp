@@ -55,6 +55,18 @@ void test_dco_law() {
     DcoSettings linear = typical();
     linear.fine_range = 255 * 27e3;
     expect(near(DcoLaw(linear).curvature(), 0.0, 1e-9), "range of 255 Kdco is a linear bank");
+    for (double reference : {90.0, 166.0, 200.0}) {
+        DcoSettings shifted = linear;
+        shifted.fine_ref = reference;
+        // the range as a bench prints it, to six digits
+        shifted.fine_range = 9.3698e6;
+        shifted.kdco = 36.7443e3;
+        DcoLaw law(shifted);
+        expect(near(law.curvature(), 0.0, 1e-9),
+               "range of 255 Kdco to six digits is a linear bank with the reference at " + std::to_string(int(reference)));
+        expect(near(law.frequency(256, 0, 28) - law.frequency(256, 255, 28), -255 * 36.7443e3, 10.0),
+               "linear bank spans 255 Kdco with the reference at " + std::to_string(int(reference)));
+    }
     DcoSettings impossible = typical();
     impossible.fine_range = 0.5 * 255 * 27e3;
     expect(throws([&] { DcoLaw law(impossible); }), "fine range below 255 Kdco at mid-code fails");
