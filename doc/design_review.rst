@@ -1354,3 +1354,19 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - minor
      - ``spur_dbc`` takes the worst tone at half, one and two times the reference frequency.
      - Open; the row is met either way (−73.8 dBc against −45).
+   * - W-8
+     - In the CI run of commit 478d83f (branch cal) the loop at ss and N = 31 missed model
+       agreement with a loop-gain error of +21.2% (limit 20%): the transistor run corrected
+       4.6 to 4.9 ps a period after the step and the model 3.6 to 3.9 ps, from nearly the same
+       fine codes. The loop bench gives the model a linear bank as a range of 255 Kdco, which
+       awk printed to six digits (9.3698 MHz for 255 × 36.7443 kHz). With the lock code at 166
+       the range then missed the linear bank's span by 3.5 Hz, and the model's root search ran
+       on to the far root of a strongly curved bank, whose Kdco below the lock code was about a
+       quarter too low (the model read 3716.75 MHz at code 0 where the linear bank gives
+       3713.91).
+     - serious
+     - The model takes a range within 1 ppm of the linear span as a linear bank, with tests
+       at reference codes 90, 166 and 200, and the loop bench passes the range at full
+       precision (commit f62cb10). The same model inputs then correct 4.3 to 5.2 ps a period,
+       within about 7% of the transistor run.
+     - Model tests; the CI run of commit f62cb10.
