@@ -486,17 +486,36 @@ the pin less the buffer's delay at code 0 (see Judgement).
 
 In the CI run of commit 09de6fb the drawn bank's admittance bench had not finished its 24
 extracted runs a corner after its 20-minute time-out, because it ran beside the six loop runs
-and the model bench on eight cores; alone it takes 5.5 to 8.7 minutes a corner. Its time-out is
-60 minutes on branch cal (design review W-1), not yet run in CI.
+and the model bench on eight cores; alone it takes 5.5 to 8.7 minutes a corner. With a time-out
+of 60 minutes the drawn bank's configuration passed in the CI run of commit 478d83f, its
+benches taking 2246 s beside the models configuration (design review W-1).
 
 ### A held run released next to a zero crossing (after this release)
 
 At ss and N = 32 at the calibrated codes the held run released div_rst at 0.560 of a tank cycle,
 because the fit runs' tank phase misses the loop deck's by up to 0.3 cycle. Released on the
 crest, the transistor run counted one DCO cycle fewer, its first edge came 20.9 steps early and
-the loop slipped (CI run of 09de6fb, schematic). The fix, a second held run at the corrected
-shift when the first release lies more than 0.1 cycle from the crest, is on branch cal
-(commit 1cd857a) and has not been run (design review W-2).
+the loop slipped (CI run of 09de6fb, schematic). A second held run at the corrected shift now
+follows whenever the first release lies more than 0.1 cycle from the crest. At ss and N = 32
+(`benches/loop.sh ss 32` on commit 1cd857a) the second release fell at 0.250, the loop held
+lock with a drift of −0.0022 step a period, and the model agreed within 2.1% (design review
+W-2). In the CI run of 478d83f every one of the six runs took the second held run, since every
+first release lay 0.36 to 0.56 of a cycle from the crest.
+
+### The model's linear bank took the far root
+
+In the CI run of commit 478d83f the loop at ss and N = 31 missed model agreement with a
+loop-gain error of +21.2%. After the step both runs moved the fine code from about 160 to
+about 105, but the transistor run corrected 4.6 to 4.9 ps a period and the model 3.6 to 3.9.
+The bench gives the model a linear bank as a range of 255 Kdco, and awk printed it to six
+digits (9.3698 MHz for 255 × 36.7443 kHz). With the reference at the lock code 166 the span of
+the linear bank then fell 3.5 Hz short of the range, and the model's root search, which takes
+a positive curvature where there is one, ran on to the far root of a strongly curved bank. Its
+Kdco below the lock code was about a quarter too low (3716.75 MHz at code 0, where the linear
+bank gives 3713.91). The model now takes a range within 1 ppm of the linear span as linear, the
+bench passes the range at full precision, and the same inputs correct 4.3 to 5.2 ps a period
+(design review W-8). The transistor tank itself moved 2.15 MHz between codes 166 and 103, 34.4
+kHz a code against the 36.7 fitted between 130 and 194.
 
 ### The calibration pass outgrew CI
 
