@@ -98,7 +98,8 @@ On a fresh machine of the project's kind, two commands from the project's root d
 `bash .ci/run` does both on a clean clone and prints the pending list. `make tables` writes
 the sizing tables into `build/tables/`, `make loop-full` runs the full transistor settle,
 which takes longer than CI allows, and `make fine-window` measures the fine bank over the
-band-tracking window at tt, ss and ff.
+band-tracking window at tt, ss and ff. `make layout` draws the fine bank into
+`build/gds/`, and `make layout-png` redraws its picture in `doc/`.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
 Only its last line `SIGNOFF PASS` means that the IP is signed off. `SIGNOFF OPEN` means that
@@ -114,5 +115,6 @@ every failure is on the list in `signoff/pending`, which CI prints.
 | `benches/` | ngspice decks and the scripts of the sign-off benches |
 | `model/` | the C++17 measurements and the event-driven loop model, with their tests |
 | `tables/` | the gm/ID and delay table decks |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the gdstk script that draws `dco_fine`, and the script of its picture |
+| `signoff/` | the sign-off configurations (`adpll` of kind models, `dco_fine` of kind analog), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
