@@ -32,18 +32,21 @@ proves lock and frequency on silicon.
 
 ## Results
 
-Figures of this release, from its CI run (`.ci/run` on a clean clone of commit d470446).
+Figures of this release, from its CI run (`.ci/run` on a clean clone of commit f62cb10).
 Schematic figures come from ngspice on the hand-written cells with estimated wire loads, and
 model figures from the C++ loop model fitted at the corner to block runs made in the same bench.
-Nothing is drawn yet, so no figure is extracted. The datasheet and the design notes give every
-corner and N.
+The fine bank is the one drawn block, and its extracted figure comes from its own
+configuration (`signoff/dco_fine.toml`). The loop and model benches still simulate its
+schematic. The datasheet and the design notes give every corner and N.
 
 | figure | tt | ss | ff | limit | run | kind |
 |---|---|---|---|---|---|---|
 | band overlap at 3.72 and 3.84 GHz (% of R) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 | ≥ 30 | model bench | schematic |
 | transistor loop locked, N = 31 and 32 | 1, 1 | 1, 1 | 1, 1 | 1 | loop bench | schematic |
-| model agreement, worst of N (%) | 13.9 | 17.3 | 16.2 | ≤ 20 | loop bench | both |
+| loop run's band and I1 code at N = 31 and 32, from its own calibration | 240, 19; 305, 28 | 362, 28; 419, 38 | 71, 17; 155, 17 | | loop bench | model |
+| model agreement, worst of N (%) | 11.7 | 13.2 | 12.5 | ≤ 20 | loop bench | both |
 | average fine step from the bank's admittance, 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 | ≤ 50 | model bench | schematic |
+| largest average fine step of the drawn bank, I1 codes 1 to 63 (kHz) | 36.50 | 38.26 | 34.89 | ≤ 50 | admittance bench | extracted |
 | smallest fine step over 20 mismatch samples, I1 codes 1 and 62 (kHz) | 9.25 | | | > 0 | fine bench | schematic |
 | TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | model bench | schematic |
 | 20-code gains of the fine table against the law, at the N = 32 trim (%) | −4.5 to +5.3 | −1.5 to +1.6 | −3.6 to +3.7 | ±9 (plan) | model bench | schematic |
@@ -59,16 +62,16 @@ corner and N.
 | logic bench cases failed | 0 of 15 | | | 0 | logic bench | model |
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
 
-The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) start in lock at
-the presets of `benches/loop_presets.txt` (I1 code 28, the band holding the output there) and
-take a phase step of ten TDC steps. In the CI run the loop held lock at every corner and N, with
-a drift before the step of 0.003 to 0.011 step a period, the first edge 0.08 to 0.18 step from
-the setpoint, model agreement of 6.0 to 17.3% (limit 20%, each a loop-gain error, the
-transistor loop slower than the model), count_error 0 and 25.1 to 27.3 mW of supply power,
-logic excluded. The bench reads the phase against the reference pin less the reference
-buffer's delay at dither code 0: read at the buffer's output, the phase carries the dither code
-itself, and the runs before this release failed on that (design review E-4). Sign-off took
-2593 s for the rows and 692 s for the faults, and the whole CI run 57 minutes of its 120.
+The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) first make the
+model bench's law runs and TDC sweep for their own output and run the calibration in the model
+fitted to them. Each run then starts in lock at the band and I1 code that the calibration ends
+on and takes a phase step of ten TDC steps. In the CI run the loop held lock at every corner and
+N, with a drift before the step of 0.000 to 0.010 step a period, the first edge 0.07 to 0.15
+step from the setpoint, model agreement of 8.0 to 13.2% (each a loop-gain error, the transistor
+loop slower than the model), count_error 0 and 25.1 to 26.5 mW of supply power, logic
+excluded. Sign-off took 2939 s for the rows and 494 s for the faults, the drawn bank's
+configuration ran beside it (its benches 1373 s), and the whole CI run took 59 minutes of its
+120.
 
 Sign-off applies each planted fault to a copy of the project and reruns the row that must
 catch it.
@@ -78,11 +81,11 @@ catch it.
 | `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted |
 | `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
 
-Jitter and the spur are not built, two of the four faults are not planted, and the loop runs
-its presets rather than the codes that the calibration trims to. A loop bench that runs its own
-calibration, the drawn fine bank with its admittance bench, the logic's flow and a DCO noise
-bench were built after this release and are kept in its history, not in it (design review
-W-1 to W-5). Each miss and each missing part is listed in `signoff/pending`, and CI
+Jitter, the spur, the flow and two of the four faults are not in this release, and the model
+and loop benches do not yet simulate the extracted fine bank. The spur bench (−74.3 dBc at ss),
+the jitter estimate (1.367 ps at ss, model) and a second attempt at the flow's timing were built
+on branches after this release and are kept in its history, not in it (design review W-4, W-6,
+W-7). Each miss and each missing part is listed in `signoff/pending`, and CI
 prints that list. The history of the first bank, the reverted branches and the attempts at a
 linear bank is in the calibration and fine-bank notes.
 

@@ -61,7 +61,7 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the CI run of this release (`.ci/run` on a clean clone of commit d470446). The
+Figures of the CI run of this release (`.ci/run` on a clean clone of commit f62cb10). The
 oscillator and TDC figures come from schematic runs at the corner in the model bench
 (`benches/model.sh`), and the loop figures from the C++ model fitted to them.
 
@@ -95,27 +95,39 @@ a smallest fine step of 9.25 kHz (sample 4) over every code at I1 codes 1 and 62
 CI run, and 14.05 kHz in the best sample.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
-logic in Icarus through d_cosim) start in lock at I1 code 28 and the band holding the output
-there, and are compared with the model on a phase step of ten TDC steps after four periods.
-The phase is read against the reference pin, less the reference buffer's delay at dither code
-0. The runs are noiseless, so their phase error is no measure of random jitter. CI run of
-commit d470446 (schematic; model for the agreement):
+logic in Icarus through d_cosim) first repeat the model bench's law runs and TDC sweep for their
+own output and run the calibration in the model fitted to them. Each run then starts in lock
+at the band and I1 code that the calibration ends on, and is compared with the model on a
+phase step of ten TDC steps after four periods. The lock code and the reference placement come
+from held runs of the same netlist, a second one released on the tank's crest. The phase is
+read against the reference pin, less the reference buffer's delay at dither code 0. The runs
+are noiseless, so their phase error is no measure of random jitter. CI run of commit f62cb10
+(schematic; model for the agreement):
 
 | figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit |
 |---|---|---|---|---|---|---|---|
-| band, lock code (I1 code 28) | 237, 124 | 305, 151 | 363, 106 | 421, 101 | 65, 134 | 150, 116 | |
+| band, I1 code, lock code | 240, 19, 151 | 305, 28, 151 | 362, 28, 166 | 419, 38, 135 | 71, 17, 123 | 155, 17, 113 | |
+| model's band, I1 code, fine code | 240, 19, 151 | 305, 28, 152 | 362, 28, 162 | 419, 38, 146 | 71, 17, 114 | 155, 17, 118 | |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| drift before the step (TDC steps a period) | 0.003 | 0.009 | 0.011 | 0.008 | 0.003 | 0.007 | ≤ 0.1 |
-| first feedback edge from the setpoint (steps) | 0.151 | 0.154 | 0.083 | 0.091 | 0.165 | 0.177 | ≤ 1 |
-| largest gap to the model (% of the step) | 4.3 | 1.6 | 4.2 | 4.0 | 2.2 | 5.4 | |
-| loop-gain error against the model (%) | −13.9 | −6.0 | −15.9 | −17.3 | −6.7 | −16.2 | |
-| model agreement (%) | 13.9 | 6.0 | 15.9 | 17.3 | 6.7 | 16.2 | ≤ 20 |
+| first held release, second (cycle) | 0.460, 0.250 | 0.468, 0.250 | 0.546, 0.250 | 0.560, 0.250 | 0.362, 0.250 | 0.368, 0.250 | |
+| drift before the step (TDC steps a period) | 0.008 | 0.010 | 0.006 | 0.000 | 0.003 | 0.003 | ≤ 0.1 |
+| first feedback edge from the setpoint (steps) | 0.122 | 0.132 | 0.069 | 0.081 | 0.144 | 0.152 | ≤ 1 |
+| largest gap to the model (% of the step) | 2.9 | 3.3 | 1.8 | 3.0 | 2.5 | 3.7 | |
+| loop-gain error against the model (%) | -10.8 | -11.7 | -8.9 | -13.2 | -8.0 | -12.5 | |
+| model agreement (%) | 10.8 | 11.7 | 8.9 | 13.2 | 8.0 | 12.5 | ≤ 20 |
 | self-test count for W = 8, error | 120, 0 | 128, 0 | 120, 0 | 128, 0 | 120, 0 | 128, 0 | ≤ 1 |
-| supply power, logic excluded (mW) | 26.1 | 26.3 | 25.1 | 25.3 | 27.1 | 27.3 | ≤ 90 |
-| CPU and wall time of the run (s) | 1876, 2349 | 1908, 2400 | 1816, 2296 | 1869, 2350 | 2079, 2547 | 2119, 2593 | |
+| supply power, logic excluded (mW) | 25.4 | 26.3 | 25.1 | 26.0 | 26.3 | 26.5 | ≤ 90 |
+| CPU: pass, fits, held runs, transistor run (s) | 883, 148, 420, 880 | 883, 152, 430, 891 | 843, 157, 386, 890 | 844, 157, 397, 870 | 933, 148, 473, 948 | 945, 149, 476, 960 | |
+| CPU and wall time of the run (s) | 2338, 2771 | 2363, 2789 | 2283, 2743 | 2275, 2728 | 2510, 2923 | 2538, 2939 | |
+
+The transistor loop is 8 to 13% slower than the model at every corner and N. Between the lock
+code and the codes after the step the bank's Kdco falls by about 6% (ss, N = 31, tank of the
+transistor run in the CI run of 478d83f: 34.4 kHz a code over 103 to 166 against 36.7 fitted
+over 130 to 194), and the model takes the bank as
+linear at the fitted Kdco.
 
 The reference buffer's dither step is 0.169, 0.150 and 0.172 of a TDC step at tt, ss and ff
-(1.61, 1.86 and 1.35 ps), larger than the eighth of a step that the logic adds back a code,
+(1.61, 1.86 and 1.35 ps in the CI run of d470446), larger than the eighth of a step that the logic adds back a code,
 because the dither loads were sized for the 32-stage TDC (design review E-5).
 
 ## Drawn fine bank
@@ -194,12 +206,16 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
   scatters by about 2% rms (design review C-5).
 - The reference buffer's dither step is 0.169 of a TDC step at tt, against the 1/8 that the
   logic adds back a code (design review E-5).
-- The loop bench runs I1 code 28 from its presets, not the codes that the calibration trims to
-  (design review C-1).
+- The model and loop benches simulate the fine bank's schematic. The drawn bank adds about
+  40 fF across the tank and gives 0.54 to 0.84 of the schematic's step, so the bands must be
+  re-centred before it enters the loop.
 - The transistor runs of the loop are noiseless and ten periods long after a phase step; they
   check lock, the step response and the agreement with the model, not settling from a cold
   start, which only the model covers.
-- No phase noise, jitter or spur figure exists yet.
+- No phase noise, jitter or spur figure is in this release. On branches kept in its history
+  the DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz (schematic), the jitter
+  estimate at ss 1.367 ps (model) and the spur at ss −74.3 dBc (schematic), and with the model's
+  noise on from the start the calibration ends in calfail (design review W-6).
 - The coarse band does not cover 3.45 to 4.15 GHz at ss and ff, though both output
   frequencies are inside it (design review B-4).
 - The first divider cell's modulus timing has little margin between tt and ff (design review

@@ -166,7 +166,34 @@ figures of every corner and N are those of the CI run (README).
 On commit 7d9102a the same bench, reading the phase at the buffered reference, gave a "drift"
 of −0.144 step a period and a loop-gain error of +28.1% at this point (design review E-4).
 
-## Runs at the calibrated codes, after this release
+## Runs at the calibrated codes
+
+In the CI run of commit f62cb10 every loop run started from its own calibration pass and, where
+the first held run released more than 0.1 cycle from the tank's crest, from a second held run
+(schematic; model for the agreement):
+
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit |
+|---|---|---|---|---|---|---|---|
+| band, I1 code, lock code | 240, 19, 151 | 305, 28, 151 | 362, 28, 166 | 419, 38, 135 | 71, 17, 123 | 155, 17, 113 | |
+| model's band, I1 code, fine code | 240, 19, 151 | 305, 28, 152 | 362, 28, 162 | 419, 38, 146 | 71, 17, 114 | 155, 17, 118 | |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| first held release, second (cycle) | 0.460, 0.250 | 0.468, 0.250 | 0.546, 0.250 | 0.560, 0.250 | 0.362, 0.250 | 0.368, 0.250 | |
+| drift before the step (TDC steps a period) | 0.008 | 0.010 | 0.006 | 0.000 | 0.003 | 0.003 | ≤ 0.1 |
+| first feedback edge from the setpoint (steps) | 0.122 | 0.132 | 0.069 | 0.081 | 0.144 | 0.152 | ≤ 1 |
+| largest gap to the model (% of the step) | 2.9 | 3.3 | 1.8 | 3.0 | 2.5 | 3.7 | |
+| loop-gain error against the model (%) | -10.8 | -11.7 | -8.9 | -13.2 | -8.0 | -12.5 | |
+| model agreement (%) | 10.8 | 11.7 | 8.9 | 13.2 | 8.0 | 12.5 | ≤ 20 |
+| self-test count for W = 8, error | 120, 0 | 128, 0 | 120, 0 | 128, 0 | 120, 0 | 128, 0 | ≤ 1 |
+| supply power, logic excluded (mW) | 25.4 | 26.3 | 25.1 | 26.0 | 26.3 | 26.5 | ≤ 90 |
+| CPU: pass, fits, held runs, transistor run (s) | 883, 148, 420, 880 | 883, 152, 430, 891 | 843, 157, 386, 890 | 844, 157, 397, 870 | 933, 148, 473, 948 | 945, 149, 476, 960 | |
+| CPU and wall time of the run (s) | 2338, 2771 | 2363, 2789 | 2283, 2743 | 2275, 2728 | 2510, 2923 | 2538, 2939 | |
+
+The pass's law runs away from the reference I1 take fine codes 0, 128 and 255 only. The pass
+took 843 to 945 CPU s a run beside the other benches and 608 s on a quiet machine
+(`benches/loop.sh ss 32` on commit 1cd857a), against the plan's 10 CPU minutes, and each run
+took 45.5 to 49.0 minutes of wall time against the plan's line of 46.
+
+### Runs of the CI run of 09de6fb
 
 In the CI run of commit 09de6fb (kept in the history, not in this release) every loop run
 started from its own calibration pass (schematic; model for the agreement):
