@@ -1,15 +1,10 @@
 #!/usr/bin/env bash
-# benches/loop.sh [--full] [--calibrate] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
+# benches/loop.sh [--full] [CORNER [NDIV]]     (under signoff: SIGNOFF_CORNER, SIGNOFF_NDIV, SIGNOFF_DIR)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 full=0
-calibrate=0
-while [ "${1:-}" = "--full" ] || [ "${1:-}" = "--calibrate" ]; do
-  [ "$1" = "--full" ] && full=1
-  [ "$1" = "--calibrate" ] && calibrate=1
-  shift
-done
+if [ "${1:-}" = "--full" ]; then full=1; shift; fi
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 ndiv=${SIGNOFF_NDIV:-${2:-32}}
 dir=${SIGNOFF_DIR:-$root/build/run/loop-$corner-$ndiv}
@@ -67,40 +62,25 @@ cpu_now
 cpu_start=$cpu
 wall_start=$(date +%s)
 
-# band, I1 and starting fine code: with --calibrate those that the calibration ends on, from the
-# model bench's own block runs and calibration at this corner on this output's band, otherwise
-# the presets. The pass costs about 36 CPU minutes a run, which the six runs of CI cannot carry.
-if [ "$calibrate" = 1 ]; then
-  SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
-    || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
-  [ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
-    || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
-  coarse=$(figure "final_coarse_$ndiv" "$dir/model_bench.txt")
-  i1_code=$(figure "trimmed_i1_$ndiv" "$dir/model_bench.txt")
-  model_fine=$(figure "final_fine_$ndiv" "$dir/model_bench.txt")
-  coarse_step_mhz=$(figure fit_coarse_step_mhz "$dir/model_bench.txt")
-else
-  read -r coarse i1_code model_fine coarse_step_mhz <<< "$(awk -v c="$corner" -v n="$ndiv" \
-    '$1 == c && $2 == n { print $3, $4, $5, $6 }' "$root/benches/loop_presets.txt")"
-  [ -n "$coarse_step_mhz" ] || { echo "loop.sh: no preset for $corner N = $ndiv" >&2; exit 1; }
-fi
+# band, I1 and starting fine code: those that the calibration ends on, from the model bench's own
+# law runs and TDC sweep at this corner on this output's band and its calibration in the model
+# fitted to them (about 650 CPU seconds, the runs side by side)
+SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
+  || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
+[ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
+  || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
+coarse=$(figure "final_coarse_$ndiv" "$dir/model_bench.txt")
+i1_code=$(figure "trimmed_i1_$ndiv" "$dir/model_bench.txt")
+model_fine=$(figure "final_fine_$ndiv" "$dir/model_bench.txt")
+coarse_step_mhz=$(figure fit_coarse_step_mhz "$dir/model_bench.txt")
 echo "model_coarse = $coarse"
 echo "model_i1 = $i1_code"
 echo "model_fine = $model_fine"
 # fits stay 32 codes inside the bank
 fine_start=$(( model_fine < 32 ? 32 : model_fine > 223 ? 223 : model_fine ))
 
-# tdc step and the delay that reads 16, from the model bench's sweep of seven stop delays, which
-# the pass also makes
-if [ "$calibrate" = 1 ]; then
-  tdc_figures=$dir/model_bench.txt
-else
-  RUN_DIR=$dir/tdc "$root/benches/run.sh" benches/tdc_tb.sp "$corner" delay_ps=20 step_ps=41 points=7 \
-    > "$dir/tdc.txt"
-  [ "$(figure monotonic "$dir/tdc.txt")" = 1 ] || { echo "loop.sh: tdc not monotonic" >&2; exit 1; }
-  sed -n 's/^step_ps = /tdc_step_ps = /p; s/^offset_ps = /tdc_offset_ps = /p' "$dir/tdc.txt" > "$dir/tdc_figures.txt"
-  tdc_figures=$dir/tdc_figures.txt
-fi
+# tdc step and the delay that reads 16, from the same pass's sweep of seven stop delays
+tdc_figures=$dir/model_bench.txt
 tdc_step=$(figure tdc_step_ps "$tdc_figures")
 setpoint_ps=$(figure tdc_offset_ps "$tdc_figures")
 echo "fit_tdc_step_ps = $tdc_step"
@@ -138,7 +118,7 @@ if calc "exit !($kdco <= 0)"; then
   echo "loop.sh: the fine code does not raise the frequency at $corner" >&2; exit 1
 fi
 if [ "$fine_fit" -lt 16 ] || [ "$fine_fit" -gt 239 ]; then
-  echo "loop.sh: fine lock code $fine_fit outside the preset band at $corner" >&2; exit 1
+  echo "loop.sh: fine lock code $fine_fit outside the calibrated band at $corner" >&2; exit 1
 fi
 
 # release at the crest of the tank swing, a quarter cycle from either zero crossing, since the
@@ -209,31 +189,47 @@ cpu_now
 cpu_fits=$(calc "print $cpu - $cpu_start - $cpu_blocks")
 
 # held run: the loop's own netlist with the fine code held, to just past the first feedback edge
-held=$dir/held
-build_logic "$held" "$fine_fit" "-Padpll_cosim_ivl.PRESET_KP=0 -Padpll_cosim_ivl.PRESET_KI=0"
-held_stop=$(calc "printf \"%.6e\", $release_guess + $shift_held + $period + 1e-9")
-stimulus "$shift_held" 0 4 0 -1 > "$held/stimulus.spice"
-RUN_DIR=$held "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
-  periods="$(calc "print $held_stop / $period")" > /dev/null
+held_run() {
+  held=$1
+  build_logic "$held" "$fine_fit" "-Padpll_cosim_ivl.PRESET_KP=0 -Padpll_cosim_ivl.PRESET_KI=0"
+  held_stop=$(calc "printf \"%.6e\", $release_guess + $shift_held + $period + 1e-9")
+  stimulus "$shift_held" 0 4 0 -1 > "$held/stimulus.spice"
+  RUN_DIR=$held "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
+    periods="$(calc "print $held_stop / $period")" > /dev/null
 
-"$bin/measure" crossings --file "$held/fine.wrdata" --vector 19 --level "$half" \
-  --edge falling > "$held/release.txt"
-release_held=$(figure first_crossing_s "$held/release.txt")
-if ! calc "exit !($release_held > $release_edge && $release_held < $release_edge + 1e-9)"; then
-  echo "loop.sh: div_rst fell at $release_held s, not after reference falling edge 2" >&2; exit 1
+  "$bin/measure" crossings --file "$held/fine.wrdata" --vector 19 --level "$half" \
+    --edge falling > "$held/release.txt"
+  release_held=$(figure first_crossing_s "$held/release.txt")
+  if ! calc "exit !($release_held > $release_edge && $release_held < $release_edge + 1e-9)"; then
+    echo "loop.sh: div_rst fell at $release_held s, not after reference falling edge 2" >&2; exit 1
+  fi
+  "$bin/measure" crossings --file "$held/tank.wrdata" --vector 0 --level 0 \
+    --from "$(calc "print $release_held - 1e-9")" --to "$release_held" --out "$held/tank.edges" > /dev/null
+  read -r edge_held <<< "$(tail -n 1 "$held/tank.edges")"
+  "$bin/measure" frequency --file "$held/tank.wrdata" --vector 0 --level 0 \
+    --from "$(calc "print $release_held + 1e-9")" > "$held/frequency.txt"
+  f_held=$(calc "print $(figure freq_mhz "$held/frequency.txt") * 1e6")
+  "$bin/measure" crossings --file "$held/edges.wrdata" --vector 1 --level "$half" \
+    --from "$release_held" --out "$held/fb.edges" > /dev/null
+  read -r fb_held <<< "$(head -n 1 "$held/fb.edges")"
+  "$bin/measure" crossings --file "$held/edges.wrdata" --vector 0 --level "$half" \
+    --from "$release_held" --out "$held/refb.edges" > /dev/null
+  read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
+  held_phase=$(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")
+}
+
+# the fit runs' tank phase can miss the loop deck's by a third of a cycle, and a release near a
+# zero crossing can count one DCO cycle more or fewer than one on the crest, so a held run that
+# released more than 0.1 cycle from the crest is run again at the corrected shift
+held_run "$dir/held"
+held_runs=1
+if calc "d = $held_phase - 0.25; if (d < 0) d = -d; exit !(d > 0.1)"; then
+  echo "held_first_release_phase = $held_phase"
+  shift_held=$(calc "printf \"%.6e\", $shift_held + $(crest_shift "$edge_held" "$dco_period" "$release_held")")
+  held_run "$dir/held_crest"
+  held_runs=2
 fi
-"$bin/measure" crossings --file "$held/tank.wrdata" --vector 0 --level 0 \
-  --from "$(calc "print $release_held - 1e-9")" --to "$release_held" --out "$held/tank.edges" > /dev/null
-read -r edge_held <<< "$(tail -n 1 "$held/tank.edges")"
-"$bin/measure" frequency --file "$held/tank.wrdata" --vector 0 --level 0 \
-  --from "$(calc "print $release_held + 1e-9")" > "$held/frequency.txt"
-f_held=$(calc "print $(figure freq_mhz "$held/frequency.txt") * 1e6")
-"$bin/measure" crossings --file "$held/edges.wrdata" --vector 1 --level "$half" \
-  --from "$release_held" --out "$held/fb.edges" > /dev/null
-read -r fb_held <<< "$(head -n 1 "$held/fb.edges")"
-"$bin/measure" crossings --file "$held/edges.wrdata" --vector 0 --level "$half" \
-  --from "$release_held" --out "$held/refb.edges" > /dev/null
-read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
+echo "held_runs = $held_runs"
 # the reference buffer delays each rising edge by the dither code that the logic set at the
 # falling edge before it, and the logic adds the code back in eighths of a step; the code of
 # the first edge after the release is the same in both runs, which share the reference's edges
@@ -247,7 +243,7 @@ dither_first=$(dither_at "$held/dither.wrdata" "$(calc "printf \"%.6e\", $refb_h
 echo "held_dither_first = $dither_first"
 cpu_now
 cpu_held=$(calc "print $cpu - $cpu_start - $cpu_blocks - $cpu_fits")
-echo "held_release_phase = $(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")"
+echo "held_release_phase = $held_phase"
 echo "held_freq_mhz = $(calc "printf \"%.4f\", $f_held / 1e6")"
 
 lock_code() {
@@ -351,13 +347,13 @@ echo "lock_held = $lock_held"
 n32_control=$((n32 * 2))
 writes="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$fine_lock 6:$i1_code"
 writes="$writes 0:$n32_control"
-# the bench fits the DCO at the preset coarse code alone, so the model holds the fine range
+# the bench fits the DCO at the calibrated coarse code alone, so the model holds the fine range
 # constant over coarse codes (the tt slope of typical.params, taken 240 codes away from its
-# reference at ff, would turn the range's sign); in these runs the model ends within two codes of the preset
+# reference at ff, would turn the range's sign); in these runs the model ends within two codes of it
 law_args=(--set dco_range_coarse_slope=0)
 model_args=("${law_args[@]}" --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit"
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step"
-  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 255 * $kdco")"
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "printf \"%.9e\", 255 * $kdco")"
   --set tdc_step_ps="$tdc_step" --set tdc_offset_ps="$(calc "print $setpoint_ps - 16 * $tdc_step")"
   --set tdc_dither_step_ps="$dither_step"
   --set writes_at_start="$writes" --set writes_after_lock=none --set ref_step_ps=0
@@ -396,11 +392,11 @@ echo "gain_error_pct = $(figure gain_error_pct "$dir/agreement.txt")"
 echo "correction_ok = $correction_ok"
 echo "model_error_pct = $(figure model_error_pct "$dir/agreement.txt")"
 
-# settling run: the model from the preset codes through acquisition, the step and lock
+# settling run: the model from the calibrated codes through acquisition, the step and lock
 "$bin/adpll_model" "$root/model/typical.params" "${law_args[@]}" \
   --set dco_freq_hz="$f_held" --set dco_fine_ref="$fine_fit" \
   --set dco_coarse_ref="$held_coarse" --set dco_coarse_step_hz="$coarse_step" \
-  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "print 255 * $kdco")" \
+  --set dco_i1_ref="$i1_code" --set dco_kdco_hz="$kdco" --set dco_fine_range_hz="$(calc "printf \"%.9e\", 255 * $kdco")" \
   --set tdc_step_ps="$tdc_step" --set tdc_dither_step_ps="$dither_step" \
   --set ref_step_ps="$step_ps" \
   --set writes_at_start="0:$((n32_control + 1)) 2:$((coarse % 256)) 3:$((coarse / 256)) 4:$fine_start 6:$i1_code 0:$n32_control" \

@@ -1296,15 +1296,19 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - serious
      - A second held run at the corrected shift whenever the first release lies more than
        0.1 cycle from the crest, so that the placement comes from a release at the crest.
-     - Built on commit 1cd857a (branch cal), not yet run. Open, listed as
-       ``loop_at_trimmed_codes``.
+     - ``benches/loop.sh ss 32`` on commit 1cd857a (schematic, beside three other runs):
+       first release at 0.560, second held run released at 0.250, lock held, drift −0.0022
+       step a period, model agreement 2.07%, count 128. Closed by that run.
    * - W-3
      - The loop bench's calibration pass costs 980 to 1,100 CPU s a run in CI (the plan allows
        10 CPU minutes), and with it the six loop runs took 3,808 to 4,062 s of wall time beside
        the model bench and the drawn bank's configuration (CI run of 09de6fb).
      - serious
      - Fewer law-run states or I1 codes in the pass, or a shared pass for both N at a corner.
-     - Open, listed as ``loop_calibration_pass``.
+       The pass's law runs away from the reference I1 now take fine codes 0, 128 and 255
+       only, which is all the fit reads there (commit 14050c5).
+     - ``benches/loop.sh ss 32`` on commit 1cd857a, before that change: the pass cost 608
+       CPU s on a machine with three other runs. Open, listed as ``bench_time_lines``.
    * - W-4
      - Through the stock flow the controller misses setup by 35.9 ns at the slow corner and
        5.4 ns at the fast one: the filter path from the TDC capture register through the gain
@@ -1314,7 +1318,13 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - serious
      - The filter pipelined over its 1.5 periods of latency or made shallower, and the TDC
        word held in a register of the TDC's own clock.
-     - Open, listed as ``adpll:spec:flow_setup`` and ``adpll:spec:flow_hold``.
+     - Open, listed as ``adpll:spec:flow_setup`` and ``adpll:spec:flow_hold``. On branch
+       flow (commit 0578ddd) the gain products are formed from the registers a period early
+       and the error product is cut to 36 bits, with the same outputs in 2,000,000 cycles of a
+       seeded comparison of the filters (no formal proof finished); the flow then reached
+       −25.99 ns of setup after clock tree synthesis and its routed run did not finish. The
+       path still needs a second period of latency at the slow corner, and the TDC's reset
+       must come 1.3 ns later or the TDC must hold its word for the hold check.
    * - W-5
      - The DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz at tt, ss and ff
        against the stretch row's −113, because the flicker of the iref beta multiplier on vbp
@@ -1324,3 +1334,39 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - A low-pass filter on vbp to the top source and the I1 DAC, bypassed during start-up
        and calibration, and quieter I1 sinks.
      - Open, listed as ``dco_phase_noise_stretch``.
+   * - W-6
+     - In the loop model with its noise sources on from the first period (DCO white and
+       flicker FM from the noise bench, the reference's assumed noise, 0.1 ps a TDC start and
+       divider edge), the calibration at ss and N = 32 ends in calfail (cause 3) and never
+       locks, where the same run without noise locks in 10.0 µs (branch jitter, commit
+       2e1de7e, model). The gain reading is scattered by the TDC quantization already (C-5),
+       and the noise carries it past the retrim limit.
+     - serious
+     - A gain reading averaged over a longer triangle, or a retrim limit set from the
+       reading's scatter with noise, so that a noisy part calibrates.
+     - Open. The jitter estimate turns its noise on 4000 periods after the start, after lock.
+   * - W-7
+     - A fine code that toggles by one code at every reference edge repeats every two
+       periods, so its spur falls at half the reference frequency, where the spur bench reads
+       −73.8 dBc at ss against −107.4 dBc at the reference frequency (branch spur, commit
+       9905a81, schematic). The bench's ``spur_dbc`` takes the reference frequency and its
+       second harmonic only.
+     - minor
+     - ``spur_dbc`` takes the worst tone at half, one and two times the reference frequency.
+     - Open; the row is met either way (−73.8 dBc against −45).
+   * - W-8
+     - In the CI run of commit 478d83f (branch cal) the loop at ss and N = 31 missed model
+       agreement with a loop-gain error of +21.2% (limit 20%): the transistor run corrected
+       4.6 to 4.9 ps a period after the step and the model 3.6 to 3.9 ps, from nearly the same
+       fine codes. The loop bench gives the model a linear bank as a range of 255 Kdco, which
+       awk printed to six digits (9.3698 MHz for 255 × 36.7443 kHz). With the lock code at 166
+       the range then missed the linear bank's span by 3.5 Hz, and the model's root search ran
+       on to the far root of a strongly curved bank, whose Kdco below the lock code was about a
+       quarter too low (the model read 3716.75 MHz at code 0 where the linear bank gives
+       3713.91).
+     - serious
+     - The model takes a range within 1 ppm of the linear span as a linear bank, with tests
+       at reference codes 90, 166 and 200, and the loop bench passes the range at full
+       precision (commit f62cb10). The same model inputs then correct 4.3 to 5.2 ps a period,
+       within about 7% of the transistor run.
+     - Model tests; the CI run of commit f62cb10.

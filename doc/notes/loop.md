@@ -16,31 +16,18 @@ so every transistor block entered the loop in the same run.
 
 ## Calibration
 
-With `LOOP_NDIV` set, `benches/model.sh` makes its law runs on the band of that output alone
-(coarse 305 and 236 at tt, 419 and 360 at ss, 151 and 65 at ff, for 3.84 and 3.72 GHz), at I1
-codes 8, 28 and 48, with a second band 70 codes away in a run of its own, and its TDC sweep. It
-fits the DCO law, runs one cold start from the band nearest the output in the model, prints
-`final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and stops. `benches/loop_codes.sh`
-(`make loop-codes`) runs this pass at every corner and N and writes the codes and the fitted
-coarse step into `benches/loop_codes.txt`, which the loop bench reads. With `--calibrate` the
-loop bench runs the pass itself. The pass cost 1952 to 2185 CPU seconds a run in the CI run of
-f35d142, where the bench still ran it, and six of them take CI past its 120 minutes, so CI reads
-the file. The bench prints the codes as `model_coarse`, `model_i1` and `model_fine`.
-
-| corner | N | coarse | I1 | fine | coarse step (MHz) |
-|---|---|---|---|---|---|
-| tt | 31 | 239 | 17 | 557 | 1.685 |
-| tt | 32 | 303 | 28 | 618 | 1.841 |
-| ss | 31 | 361 | 23 | 507 | 1.993 |
-| ss | 32 | 416 | 42 | 525 | 2.163 |
-| ff | 31 | 69 | 17 | 587 | 1.353 |
-| ff | 32 | 152 | 20 | 557 | 1.486 |
-
-The TDC step and the delay at which the TDC reads 16 (the setpoint) come from
-`benches/tdc_tb.sp` at two delays, 100 and 250 ps at tt and ff and 175 and 325 ps at ss, where
-the slower reference buffer moves the count's zero about 30 ps later, or from the pass's sweep
-with `--calibrate`. The bench fails if either count lies at an end of the thermometer (0 or 37
-and above), since the line through them would then be wrong.
+Every run starts with the calibration pass: `benches/model.sh` with `LOOP_NDIV` set makes its
+law runs on the band of that output alone (coarse 305 and 236 at tt, 419 and 360 at ss, 151 and
+65 at ff, for 3.84 and 3.72 GHz), at I1 codes 8, 28 and 48 with fine codes 128, 0, 64, 192, 255
+and 128 again, a second band 70 codes away in a run of its own, and its TDC sweep of seven stop
+delays, three runs side by side. It fits the DCO law, runs one cold start from the band nearest
+the output in the model, prints `final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and
+stops. The loop bench runs at those codes, with the fitted coarse step for a band move and the
+sweep's TDC step and setpoint, and prints them as `model_coarse`, `model_i1` and `model_fine`
+beside the codes it ran (`run_coarse`, `run_i1`, `fine_lock`). The pass's CPU time is
+`cpu_block_runs_s`. There is no presets file: the first bank's pass cost 1952 to 2185 CPU
+seconds a run (design review K-1), and until its law runs grew cheaper on the bank of identical
+cells (about 140 CPU seconds each, E-1) the bench ran codes from a file.
 
 ## Fits
 
@@ -179,7 +166,34 @@ figures of every corner and N are those of the CI run (README).
 On commit 7d9102a the same bench, reading the phase at the buffered reference, gave a "drift"
 of −0.144 step a period and a loop-gain error of +28.1% at this point (design review E-4).
 
-## Runs at the calibrated codes, after this release
+## Runs at the calibrated codes
+
+In the CI run of commit f62cb10 every loop run started from its own calibration pass and, where
+the first held run released more than 0.1 cycle from the tank's crest, from a second held run
+(schematic; model for the agreement):
+
+| figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit |
+|---|---|---|---|---|---|---|---|
+| band, I1 code, lock code | 240, 19, 151 | 305, 28, 151 | 362, 28, 166 | 419, 38, 135 | 71, 17, 123 | 155, 17, 113 | |
+| model's band, I1 code, fine code | 240, 19, 151 | 305, 28, 152 | 362, 28, 162 | 419, 38, 146 | 71, 17, 114 | 155, 17, 118 | |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| first held release, second (cycle) | 0.460, 0.250 | 0.468, 0.250 | 0.546, 0.250 | 0.560, 0.250 | 0.362, 0.250 | 0.368, 0.250 | |
+| drift before the step (TDC steps a period) | 0.008 | 0.010 | 0.006 | 0.000 | 0.003 | 0.003 | ≤ 0.1 |
+| first feedback edge from the setpoint (steps) | 0.122 | 0.132 | 0.069 | 0.081 | 0.144 | 0.152 | ≤ 1 |
+| largest gap to the model (% of the step) | 2.9 | 3.3 | 1.8 | 3.0 | 2.5 | 3.7 | |
+| loop-gain error against the model (%) | -10.8 | -11.7 | -8.9 | -13.2 | -8.0 | -12.5 | |
+| model agreement (%) | 10.8 | 11.7 | 8.9 | 13.2 | 8.0 | 12.5 | ≤ 20 |
+| self-test count for W = 8, error | 120, 0 | 128, 0 | 120, 0 | 128, 0 | 120, 0 | 128, 0 | ≤ 1 |
+| supply power, logic excluded (mW) | 25.4 | 26.3 | 25.1 | 26.0 | 26.3 | 26.5 | ≤ 90 |
+| CPU: pass, fits, held runs, transistor run (s) | 883, 148, 420, 880 | 883, 152, 430, 891 | 843, 157, 386, 890 | 844, 157, 397, 870 | 933, 148, 473, 948 | 945, 149, 476, 960 | |
+| CPU and wall time of the run (s) | 2338, 2771 | 2363, 2789 | 2283, 2743 | 2275, 2728 | 2510, 2923 | 2538, 2939 | |
+
+The pass's law runs away from the reference I1 take fine codes 0, 128 and 255 only. The pass
+took 843 to 945 CPU s a run beside the other benches and 608 s on a quiet machine
+(`benches/loop.sh ss 32` on commit 1cd857a), against the plan's 10 CPU minutes, and each run
+took 45.5 to 49.0 minutes of wall time against the plan's line of 46.
+
+### Runs of the CI run of 09de6fb
 
 In the CI run of commit 09de6fb (kept in the history, not in this release) every loop run
 started from its own calibration pass (schematic; model for the agreement):
@@ -499,23 +513,43 @@ the pin less the buffer's delay at code 0 (see Judgement).
 
 In the CI run of commit 09de6fb the drawn bank's admittance bench had not finished its 24
 extracted runs a corner after its 20-minute time-out, because it ran beside the six loop runs
-and the model bench on eight cores; alone it takes 5.5 to 8.7 minutes a corner. Its time-out is
-60 minutes on branch cal (design review W-1), not yet run in CI.
+and the model bench on eight cores; alone it takes 5.5 to 8.7 minutes a corner. With a time-out
+of 60 minutes the drawn bank's configuration passed in the CI run of commit 478d83f, its
+benches taking 2246 s beside the models configuration (design review W-1).
 
 ### A held run released next to a zero crossing (after this release)
 
 At ss and N = 32 at the calibrated codes the held run released div_rst at 0.560 of a tank cycle,
 because the fit runs' tank phase misses the loop deck's by up to 0.3 cycle. Released on the
 crest, the transistor run counted one DCO cycle fewer, its first edge came 20.9 steps early and
-the loop slipped (CI run of 09de6fb, schematic). The fix, a second held run at the corrected
-shift when the first release lies more than 0.1 cycle from the crest, is on branch cal
-(commit 1cd857a) and has not been run (design review W-2).
+the loop slipped (CI run of 09de6fb, schematic). A second held run at the corrected shift now
+follows whenever the first release lies more than 0.1 cycle from the crest. At ss and N = 32
+(`benches/loop.sh ss 32` on commit 1cd857a) the second release fell at 0.250, the loop held
+lock with a drift of −0.0022 step a period, and the model agreed within 2.1% (design review
+W-2). In the CI run of 478d83f every one of the six runs took the second held run, since every
+first release lay 0.36 to 0.56 of a cycle from the crest.
+
+### The model's linear bank took the far root
+
+In the CI run of commit 478d83f the loop at ss and N = 31 missed model agreement with a
+loop-gain error of +21.2%. After the step both runs moved the fine code from about 160 to
+about 105, but the transistor run corrected 4.6 to 4.9 ps a period and the model 3.6 to 3.9.
+The bench gives the model a linear bank as a range of 255 Kdco, and awk printed it to six
+digits (9.3698 MHz for 255 × 36.7443 kHz). With the reference at the lock code 166 the span of
+the linear bank then fell 3.5 Hz short of the range, and the model's root search, which takes
+a positive curvature where there is one, ran on to the far root of a strongly curved bank. Its
+Kdco below the lock code was about a quarter too low (3716.75 MHz at code 0, where the linear
+bank gives 3713.91). The model now takes a range within 1 ppm of the linear span as linear, the
+bench passes the range at full precision, and the same inputs correct 4.3 to 5.2 ps a period
+(design review W-8). The transistor tank itself moved 2.15 MHz between codes 166 and 103, 34.4
+kHz a code against the 36.7 fitted between 130 and 194.
 
 ### The calibration pass outgrew CI
 
 With the pass in each of its six runs, the loop bench of the CI run of f35d142 spent 1952 to
 2185 CPU seconds a run on law runs and its TDC sweep before its first fit, and with the model
 bench, its planted fault and the transistor runs the whole CI came to about 880 CPU minutes,
-more than 8 cores give in 120 minutes. The pass now writes `benches/loop_codes.txt` through
-`make loop-codes`, the bench reads it, and `--calibrate` keeps the pass in the bench for a run
-outside CI.
+more than 8 cores give in 120 minutes. The bench then ran codes from a file (first
+`benches/loop_codes.txt`, then `benches/loop_presets.txt` at I1 code 28) and kept the pass for
+runs outside CI. On the bank of identical cells a law run costs about 140 CPU seconds (E-1), and
+the pass runs in every loop run again (see Calibration).
