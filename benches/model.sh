@@ -315,7 +315,12 @@ table_i1=${trimmed[$table_ndiv]}
 nearest=$(for i1 in $i1_codes; do echo "$(( (i1 - table_i1) ** 2 )) $i1"; done | sort -n | head -n 1 | cut -d ' ' -f 2)
 table_start=$(date +%s)
 table_pids=()
+table_wait() {
+  wait "${table_pids[$1]}" ||
+    { echo "model.sh: fine table run $1 failed" >&2; cat "$table_dir/part_$1/errors.txt" >&2; exit 1; }
+}
 for part in "${!table_runs[@]}"; do
+  (( part < parallel )) || table_wait $((part - parallel))
   mkdir -p "$table_dir/part_$part"
   tr ' ' '\n' <<< "${table_runs[$part]}" > "$table_dir/part_$part/codes.txt"
   { TIMEFORMAT='%3U %3S'
@@ -328,10 +333,21 @@ for part in "${!table_runs[@]}"; do
   table_pids+=("$!")
 done
 for part in "${!table_runs[@]}"; do
-  wait "${table_pids[$part]}" ||
-    { echo "model.sh: fine table run $part failed" >&2; cat "$table_dir/part_$part/errors.txt" >&2; exit 1; }
+  (( part < ${#table_runs[@]} - parallel )) || table_wait "$part"
 done
 for part in "${!table_runs[@]}"; do cat "$table_dir/part_$part/table.txt"; echo break; done > "$table_dir/table.txt"
+
+# DCO phase noise at the N = 32 trim, beside the cold-start sweep. Its two transients run side by
+# side, so the sweep keeps one slot fewer while it runs, and its status goes to a file because
+# the sweep waits on any job.
+noise_dir=$dir/noise
+mkdir -p "$noise_dir"
+{ RUN_DIR=$noise_dir bash "$root/benches/dco_noise.sh" "$corner" coarse="$(figure final_coarse "$dir/calibration_32.txt")" \
+    i1code="${trimmed[32]}" fine="$(figure final_fine "$dir/calibration_32.txt")" \
+    > "$noise_dir/figures.txt" 2> "$noise_dir/errors.txt"
+  echo "$?" > "$noise_dir/status.txt"
+} &
+noise_pid=$!
 echo "fine_table_i1 = $table_i1"
 echo "fine_table_cpu_s = $(cat "$table_dir"/part_*/cpu.txt | awk '{ sum += $1 + $2 } END { print sum }')"
 echo "fine_table_wall_s = $(( $(date +%s) - table_start ))"
@@ -460,7 +476,9 @@ for ndiv in 31 32; do
 done
 jobs_failed=0
 for entry in "${starts[@]}"; do
-  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || jobs_failed=1; done
+  limit=$parallel
+  kill -0 "$noise_pid" 2> /dev/null && limit=$((parallel - 1))
+  while [ "$(jobs -rp | wc -l)" -ge "$limit" ]; do wait -n || jobs_failed=1; done
   sweep_job $entry &
 done
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
@@ -555,6 +573,18 @@ for ndiv in 31 32; do
   echo "tank_capacitance_ff_$ndiv = $tank_ff"
   report fine_step_khz "$(calc "$tank * ($low - $high) / (2 * $tank_ff) / 255 / 1e3")"
 done
+
+# phase noise figures, with the noise bench's own times under their own names
+wait "$noise_pid" || true
+if [ "$(cat "$noise_dir/status.txt" 2> /dev/null)" = 0 ]; then
+  sed -e 's/^cpu_s = /noise_bench_cpu_s = /' -e 's/^wall_s = /noise_bench_wall_s = /' -e '/^dco_pn_1mhz_dbc = /d' \
+    "$noise_dir/figures.txt"
+  report dco_pn_1mhz_dbc "$(figure dco_pn_1mhz_dbc "$noise_dir/figures.txt")"
+else
+  echo "model.sh: the dco noise bench failed" >&2
+  cat "$noise_dir/errors.txt" >&2
+  report dco_pn_1mhz_dbc nan
+fi
 
 # cpu time of this script and every run it waited for
 cpu_wall

@@ -165,7 +165,10 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
 - The transistor runs of the loop are noiseless and ten periods long after a phase step; they
   check lock, the step response and the agreement with the model, not settling from a cold
   start, which only the model covers.
-- No phase noise, jitter or spur figure exists yet.
+- The DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz at tt, ss and ff, against
+  −113 dBc/Hz for the stretch row, set by the flicker of iref's beta multiplier through I1 and
+  Itop (`benches/dco_noise.sh` on commit 82df874, schematic and estimate). No jitter or spur
+  figure exists yet.
 - The coarse band does not cover 3.45 to 4.15 GHz at ss and ff, though both output
   frequencies are inside it (design review B-4).
 - The first divider cell's modulus timing has little margin between tt and ff (design review
