@@ -246,6 +246,17 @@ model() {
 } > "$dir/model.params"
 
 run_periods=4000
+
+# jitter runs: 60000 periods hold three 16384-period segments after lock and a margin. The
+# reference noise is the assumed -150 dBc/Hz floor and -135 dBc/Hz at 10 kHz, and the tdc start
+# and divider edges carry a bound of 0.1 ps rms each, not a simulated figure.
+jitter_periods=60000
+jitter_seed=3
+jitter_start=4000
+jitter_ref_floor=1e-15
+jitter_ref_flicker=3.06e-10
+jitter_tdc_ps=0.1
+jitter_div_ps=0.1
 trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
 echo "trim_exponent_64 = $trim_exponent"
 curvature=$(calc "int(16384 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
@@ -585,6 +596,49 @@ else
   cat "$noise_dir/errors.txt" >&2
   report dco_pn_1mhz_dbc nan
 fi
+
+# integrated jitter at the N = 32 trim, the dco noise fitted as white and flicker FM through the
+# noise bench's 1 and 10 MHz figures; every source alone, all of them, and none
+pn_1=$(figure dco_pn_1mhz_dbc "$noise_dir/figures.txt")
+pn_10=$(figure dco_pn_10mhz_dbc "$noise_dir/figures.txt")
+if [ -n "$pn_1" ] && [ -n "$pn_10" ]; then
+  # L(f) = h / f^2 + k / f^3, so the white density of the frequency is h and its flicker k / f
+  flicker_fm=$(calc "(10 ^ ($pn_1 / 10) - 100 * 10 ^ ($pn_10 / 10)) / 9e-19")
+  white_fm=$(calc "10 ^ ($pn_1 / 10) * 1e12 - $flicker_fm * 1e-6")
+else
+  flicker_fm=nan white_fm=nan
+fi
+echo "jitter_dco_fm_white_hz2_per_hz = $white_fm"
+echo "jitter_dco_fm_flicker_hz2 = $flicker_fm"
+declare -A jitter_sets=(
+  [dco]="--set dco_fm_white_hz2_per_hz=$white_fm --set dco_fm_flicker_hz2=$flicker_fm"
+  [reference]="--set ref_pm_floor_rad2_per_hz=$jitter_ref_floor --set ref_pm_flicker_rad2=$jitter_ref_flicker"
+  [tdc]="--set tdc_noise_ps=$jitter_tdc_ps"
+  [divider]="--set div_noise_ps=$jitter_div_ps"
+  [quantization]=""
+)
+jitter_sets[all]="${jitter_sets[dco]} ${jitter_sets[reference]} ${jitter_sets[tdc]} ${jitter_sets[divider]}"
+jitter_names=(all quantization dco reference tdc divider)
+jitter_pids=()
+for index in "${!jitter_names[@]}"; do
+  name=${jitter_names[$index]}
+  # shellcheck disable=SC2086
+  cold_start 32 "${band_code[32]}" 0 "$dir/jitter_$name.txt" --set run_periods=$jitter_periods \
+    --set noise_seed=$jitter_seed --set noise_start_period=$jitter_start --jitter ${jitter_sets[$name]} \
+    2> "$dir/jitter_$name.err" &
+  jitter_pids+=("$!")
+  if (( ${#jitter_pids[@]} >= parallel )); then wait "${jitter_pids[0]}"; jitter_pids=("${jitter_pids[@]:1}"); fi
+done
+wait
+for name in "${jitter_names[@]}"; do
+  value=$(figure jitter_ps "$dir/jitter_$name.txt")
+  case $name in
+    all) report jitter_ps "$value" ;;
+    quantization) echo "jitter_quantization_only_ps = ${value:-nan}" ;;
+    *) echo "jitter_${name}_alone_ps = ${value:-nan}" ;;
+  esac
+  [ -n "$value" ] || { echo "model.sh: the jitter run $name failed" >&2; cat "$dir/jitter_$name.err" >&2; }
+done
 
 # cpu time of this script and every run it waited for
 cpu_wall

@@ -31,11 +31,11 @@ const std::set<std::string> numeric_keys{
     "div_release_cycles", "div_delay_ps",     "div_initial_cycle",  "tdc_step_ps",
     "tdc_offset_ps",     "tdc_rearm_ps",      "tdc_dither_step_ps",      "lock_periods",       "lock_bound",
     "write_delay_periods", "loop_kp",         "loop_ki",            "loop_latency_periods",
-    "noise_seed",        "dco_fm_white_hz2_per_hz", "dco_fm_flicker_hz2", "ref_pm_floor_rad2_per_hz",
+    "noise_seed",        "noise_start_period", "dco_fm_white_hz2_per_hz", "dco_fm_flicker_hz2", "ref_pm_floor_rad2_per_hz",
     "ref_pm_flicker_rad2", "tdc_noise_ps",    "div_noise_ps"};
 
 const std::set<std::string> text_keys{"writes_at_start", "writes_after_lock", "dco_fine_table"};
-const std::set<std::string> optional_keys{"dco_fine_table", "noise_seed", "dco_fm_white_hz2_per_hz",
+const std::set<std::string> optional_keys{"dco_fine_table", "noise_seed", "noise_start_period", "dco_fm_white_hz2_per_hz",
                                           "dco_fm_flicker_hz2", "ref_pm_floor_rad2_per_hz",
                                           "ref_pm_flicker_rad2", "tdc_noise_ps", "div_noise_ps"};
 
@@ -85,6 +85,7 @@ LoopSettings settings_from(const Params& params) {
 
     NoiseSettings& noise = settings.noise;
     if (params.has("noise_seed")) noise.seed = static_cast<unsigned long>(params.integer("noise_seed"));
+    noise.start_period = static_cast<long>(optional_number(params, "noise_start_period"));
     noise.dco_white = optional_number(params, "dco_fm_white_hz2_per_hz");
     noise.dco_flicker = optional_number(params, "dco_fm_flicker_hz2");
     noise.ref_floor = optional_number(params, "ref_pm_floor_rad2_per_hz");
@@ -247,7 +248,7 @@ void report_jitter(const LoopRun& run, const LoopSettings& settings) {
     const JitterBand band{10e3, 60e6, 16384};
     const long margin = 2000;
     if (run.lock_rises.empty()) throw std::runtime_error("no lock, so no jitter record");
-    long first = std::lround(run.lock_rises.back() * settings.ref_frequency) + margin;
+    long first = std::max(std::lround(run.lock_rises.back() * settings.ref_frequency), settings.noise.start_period) + margin;
     if (first < 0 || first >= static_cast<long>(run.dco_cycles.size()))
         throw std::runtime_error("lock comes too late for a jitter record");
     double output = settings.ref_frequency * run.final_modulus;

@@ -3,6 +3,7 @@
 #include "Vadpll_ctrl.h"
 #include "verilated.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <deque>
@@ -148,6 +149,8 @@ Simulation::Simulation(const LoopSettings& settings)
     }
     tdc_noise_ = white(noise.tdc_rms, count, tdc_engine);
     divider_noise_ = white(noise.divider_rms, count, divider_engine);
+    for (long k = 0; k < std::min(noise.start_period, count); ++k)
+        dco_noise_[k] = ref_noise_[k] = tdc_noise_[k] = divider_noise_[k] = 0.0;
     dco_noisy_ = noise.dco_white != 0.0 || noise.dco_flicker != 0.0;
 }
 

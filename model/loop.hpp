@@ -32,6 +32,7 @@ struct BenchPort {
 // sources of random noise, every one off at zero; densities are two-sided
 struct NoiseSettings {
     unsigned long seed = 1;
+    long start_period = 0;
     double dco_white = 0.0;      // frequency, Hz^2/Hz
     double dco_flicker = 0.0;    // frequency, Hz^2 (density over f)
     double ref_floor = 0.0;      // reference phase, rad^2/Hz
