@@ -589,7 +589,7 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 
 ## Not modelled
 
-The model carries no noise, so it gives no jitter figure. It applies a reference phase step and
+The model's noise sources and its jitter run are described in the jitter notes. It applies a reference phase step and
 no frequency step. The DCO law has one
 fine-bank shape at every I1 code and coarse code, scaled as described above, and the divider
 release count is not fitted. The first-cell clock is not counted during the release count,
