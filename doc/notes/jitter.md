@@ -91,8 +91,25 @@ still carries the quantization.
 Taken in power against the quantization-only run, the DCO gives 1.51 ps, the reference 0.35 ps,
 and the TDC start and divider edge about 0.1 ps each. The DCO term is five times its budget of
 0.3 ps, because the noise bench's ℒ at 1 MHz (−97.9 dBc/Hz) is about 20 dB above the plan's −117,
-and the loop of about 1 MHz leaves that noise in the band. The estimate misses the row's 1.5 ps by
-0.04 ps on this run and the stretch's 1.2 ps by 0.34 ps.
+and the loop of about 1 MHz leaves that noise in the band. On the tt base law this run is 0.04 ps over the row's 1.5 ps.
+
+The model bench at ss (`MODEL_PARALLEL=2 bash benches/model.sh ss` on commit 2e1de7e, schematic
+block runs, noise bench and fit, model loop) trimmed N = 32 to coarse 418, fine 155 and I1 code 46
+with a TDC step of 12.42 ps. Its noise bench at those codes gave −98.79 and −124.53 dBc/Hz at 1 and
+10 MHz, so h = 24.5 Hz²/Hz and k = 1.077e8 Hz². The jitter records are 450 µs after a lock at
+11.8 µs. The whole bench took 1494 CPU and 882 wall seconds.
+
+| run (model bench, ss, N = 32) | jitter, 10 kHz to 60 MHz (ps rms) |
+|---|---|
+| quantization only, no random noise | 0.334 |
+| DCO alone | 1.362 |
+| reference alone | 0.447 |
+| TDC start alone | 0.342 |
+| divider edge alone | 0.347 |
+| every source (`jitter_ps`) | 1.367 |
+
+This meets the row's 1.5 ps and misses the stretch's 1.2 ps by 0.17 ps. N = 31 was not run with
+noise.
 
 ## Design failures met
 
