@@ -132,5 +132,5 @@ the two.
 
 The DCO's bias flicker sets the jitter as it sets the phase noise (DCO noise notes, "Bias flicker
 through I1 and Itop"). The low-pass on the bias line with its start-up bypass that those notes give
-would take the DCO term to near its budget. A wider loop takes more of the DCO noise out but lets
+is the fix for both, and its effect on the jitter was not run. A wider loop takes more of the DCO noise out but lets
 more of the TDC quantization in, and was not tried.
