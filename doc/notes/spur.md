@@ -68,7 +68,22 @@ maximum step, with K = 38 kHz for the fitted line (`benches/spur.sh ss 421 46 12
 | amplitude sum of the parts | −72.6 | −74.4 | −77.1 |
 | all causes in one run | −74.5 | −83.8 | −84.5 |
 
-`spur_dbc` is −74.4 dBc against the row's −45 dBc and the plan's −52 dBc a part. The code part's
+The model bench at ss (`MODEL_PARALLEL=2 bash benches/model.sh ss`, schematic) ran the spur
+bench at its calibrated codes of N = 32 (coarse 418, I1 code 46, fine 155, K = 37.4 kHz from the
+law's 20-code gain around code 155).
+
+| part | f_ref/2 (dBc) | f_ref (dBc) | 2 f_ref (dBc) |
+|---|---|---|---|
+| divider | −112.1 | −83.0 | −79.7 |
+| code update | −73.8 | −107.4 | −116.9 |
+| code update from the fitted gain | −74.0 | none | none |
+| supply | −109.1 | −78.6 | −87.9 |
+| amplitude sum of the parts | −73.6 | −74.3 | −76.8 |
+| all causes in one run | −73.9 | −86.1 | −83.7 |
+
+There `spur_dbc` is −74.3 dBc, the spur runs cost 647 CPU s and 333 s of wall time, and the
+model bench as a whole 1636 CPU s and 919 s, which is above its 14-minute line by the spur's
+share. On the standalone codes `spur_dbc` is −74.4 dBc against the row's −45 dBc and the plan's −52 dBc a part. The code part's
 f_ref/2 tone lies 0.8 dB from the fitted gain's figure. The all run reads below the amplitude sum
 because the divider and supply parts are not in phase. Each run cost about 162 CPU s and the
 bench 649 CPU s and 355 s of wall time on the shared machine, within the 8 minutes of the noise
