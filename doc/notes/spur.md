@@ -100,6 +100,8 @@ applies unchanged with `SPUR_NDIV=31` and the codes of the 3.72 GHz band.
 
 - The first reading gave −inf for the divider part and the all run. The phasor parts were squared
   in awk as `-x ^ 2`, which awk reads as −(x²). The parts are now parenthesised before squaring.
+  The standalone table's divider and all-run figures are that run's own fitted tones summed
+  again with the corrected expression, and the model bench's run used the corrected bench.
 - In the tests a sine phase modulation over whole periods read 9% high on its peak after the line
   was taken out, because the line fit absorbs part of a tone in sine phase. The tone fit carries
   its own constant, slope and curvature, and the test of the deviation alone uses a cosine.
