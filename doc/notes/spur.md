@@ -56,7 +56,7 @@ transient.
 
 ## Results
 
-All figures below are from the schematic, ss, N = 32, coarse 421, I1 code 46, fine 128, 5 ps
+The standalone run is on the schematic at ss, N = 32, coarse 421, I1 code 46, fine 128, 5 ps
 maximum step, with K = 38 kHz for the fitted line (`benches/spur.sh ss 421 46 128`).
 
 | part | f_ref/2 (dBc) | f_ref (dBc) | 2 f_ref (dBc) |
@@ -83,15 +83,16 @@ law's 20-code gain around code 155).
 
 There `spur_dbc` is −74.3 dBc, the spur runs cost 647 CPU s and 333 s of wall time, and the
 model bench as a whole 1636 CPU s and 919 s, which is above its 14-minute line by the spur's
-share. On the standalone codes `spur_dbc` is −74.4 dBc against the row's −45 dBc and the plan's −52 dBc a part. The code part's
-f_ref/2 tone lies 0.8 dB from the fitted gain's figure. The all run reads below the amplitude sum
+share. On the standalone codes `spur_dbc` is −74.4 dBc against the row's −45 dBc and the plan's
+−52 dBc a part. The code part's f_ref/2 tone lies within 0.8 dB of the fitted gain's figure in
+both runs. The all run reads below the amplitude sum
 because the divider and supply parts are not in phase. Each run cost about 162 CPU s and the
 bench 649 CPU s and 355 s of wall time on the shared machine, within the 8 minutes of the noise
 and spur benches.
 
 The divider part includes whatever the step control does at the breakpoints of every reference
-edge, since those are present in the divider run too and cancel only from the other parts. It is
-an upper bound on the divider's own spur.
+edge, since those are present in the divider run too and cancel only from the other parts, so it
+is not the divider's load pattern alone.
 
 N = 31 was not run. Its swallow pattern also repeats once a reference period, so the bench
 applies unchanged with `SPUR_NDIV=31` and the codes of the 3.72 GHz band.
