@@ -26,7 +26,8 @@ module adpll_gain_refer (
 
   assign centre = $signed({2'b0, code}) + 10'sd1 - 10'sd128;
   assign slope  = 20'($signed({1'b0, curvature})) * 20'(centre) * 20'sd4;
-  assign square = 40'(base) * 40'(base);
+  // base lies in 0 to 196096, so the low 18 bits carry it
+  assign square = 40'(base[17:0]) * 40'(base[17:0]);
   assign reach  = 16'(curvature) * (narrow ? 16'd256 : 16'd364);
   assign spread = 32'(reach) * 32'(reach);
 

@@ -38,7 +38,8 @@ module adpll_loop_filter (
   logic signed [19:0] bend, base;
   logic [33:0]        base_square;
   logic [17:0]        schedule;
-  logic signed [47:0] integ_product, prop_product;
+  logic [25:0]        integ_gain, prop_gain;
+  logic signed [35:0] integ_product, prop_product;
 
   function automatic logic [7:0] clamp_code(input logic signed [31:0] value);
     if (value < 0)              return 8'd0;
@@ -64,20 +65,26 @@ module adpll_loop_filter (
   assign distance    = $signed({2'b0, integral_code}) - 10'sd128;
   assign bend        = 20'($signed({1'b0, curvature})) * 20'(distance) * 20'sd4;
   assign base        = (bend >= 20'sd65536) ? 20'sd0 : 20'sd65536 - bend;
-  assign base_square = 34'(base) * 34'(base);
+  // base lies in 0 to 196096, so the low 18 bits carry it
+  assign base_square = 34'(base[17:0]) * 34'(base[17:0]);
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) schedule <= 18'd65536;
     else        schedule <= 18'((base_square + 34'd32768) >> 16);
 
+  // gains scaled by the factor, from registers alone, so they settle while the tdc word is decoded
+  assign integ_gain = 26'(ki) * 26'(schedule);
+  assign prop_gain  = 26'(kp) * 26'(schedule);
+
   // the error is in eighths of a step, ki is in 2^-12 code a step (2^-15 code an eighth) and kp
   // in 2^-3 code a step (2^-6 code an eighth); with the factor in 2^-16, the products are in
-  // 2^-31 and 2^-22 code and are rounded to the integrator's 2^-15
+  // 2^-31 and 2^-22 code and are rounded to the integrator's 2^-15. The error lies in -128 to
+  // 183 and a gain below 2^26, so a product stays within 2^35 and no bit is lost.
   always_comb begin
-    integ_product = 48'(error) * $signed({40'd0, ki}) * $signed({30'd0, schedule});
-    prop_product  = 48'(error) * $signed({40'd0, kp}) * $signed({30'd0, schedule});
-    integ_step    = 32'((integ_product + 48'sd32768) >>> 16) <<< shift_integral;
-    prop_step     = 32'((prop_product + 48'sd64) >>> 7) <<< shift;
+    integ_product = 36'(error) * $signed({10'd0, integ_gain});
+    prop_product  = 36'(error) * $signed({10'd0, prop_gain});
+    integ_step    = 32'((integ_product + 36'sd32768) >>> 16) <<< shift_integral;
+    prop_step     = 32'((prop_product + 36'sd64) >>> 7) <<< shift;
 
     integ_sum  = $signed({9'd0, integ}) + integ_step;
     if (integ_sum < 0)              integ_next = '0;
