@@ -16,7 +16,7 @@ module adpll_gain_refer (
 
   logic signed [9:0]  centre;
   logic signed [19:0] slope;
-  logic signed [19:0] base;
+  logic [17:0]        base;
   logic [39:0]        square;
   logic [31:0]        spread;
   logic [15:0]        reach;
@@ -26,17 +26,17 @@ module adpll_gain_refer (
 
   assign centre = $signed({2'b0, code}) + 10'sd1 - 10'sd128;
   assign slope  = 20'($signed({1'b0, curvature})) * 20'(centre) * 20'sd4;
-  // base lies in 0 to 196096, so the low 18 bits carry it
-  assign square = 40'(base[17:0]) * 40'(base[17:0]);
+  assign square = 40'(base) * 40'(base);
   assign reach  = 16'(curvature) * (narrow ? 16'd256 : 16'd364);
   assign spread = 32'(reach) * 32'(reach);
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      base   <= 20'sd65536;
+      base   <= 18'd65536;
       factor <= 22'd65536;
     end else begin
-      base   <= (slope >= 20'sd65536) ? 20'sd0 : 20'sd65536 - slope;
+      // slope lies within +-130560, so base lies in 0 to 196096 and fits 18 bits
+      base   <= (slope >= 20'sd65536) ? 18'd0 : 18'(20'sd65536 - slope);
       factor <= (square > 40'(spread)) ? 22'((square - 40'(spread)) >> 16) : 22'd0;
     end
 

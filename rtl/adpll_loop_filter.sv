@@ -35,7 +35,8 @@ module adpll_loop_filter (
   logic signed [31:0] held_sum, adjusted, fine_shifted, held_code, crept_sum;
   logic signed [31:0] corrected, corrected_code;
   logic signed [9:0]  distance;
-  logic signed [19:0] bend, base;
+  logic signed [19:0] bend;
+  logic [17:0]        base;
   logic [33:0]        base_square;
   logic [17:0]        schedule;
   logic [25:0]        integ_gain, prop_gain;
@@ -64,9 +65,9 @@ module adpll_loop_filter (
   // kappa is in 2^-14 a code. The factor follows the integrator's code one period late.
   assign distance    = $signed({2'b0, integral_code}) - 10'sd128;
   assign bend        = 20'($signed({1'b0, curvature})) * 20'(distance) * 20'sd4;
-  assign base        = (bend >= 20'sd65536) ? 20'sd0 : 20'sd65536 - bend;
-  // base lies in 0 to 196096, so the low 18 bits carry it
-  assign base_square = 34'(base[17:0]) * 34'(base[17:0]);
+  // bend lies within +-130560, so base lies in 0 to 196096 and fits 18 bits
+  assign base        = (bend >= 20'sd65536) ? 18'd0 : 18'(20'sd65536 - bend);
+  assign base_square = 34'(base) * 34'(base);
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) schedule <= 18'd65536;
