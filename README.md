@@ -82,8 +82,9 @@ catch it.
 | `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
 
 Jitter, the spur, the flow and two of the four faults are not in this release, and the model
-and loop benches do not yet simulate the extracted fine bank. The spur bench (−74.3 dBc at ss),
-the jitter estimate (1.367 ps at ss, model) and a second attempt at the flow's timing were built
+and loop benches do not yet simulate the extracted fine bank. The spur bench (−74.3 dBc at ss,
+schematic, the model bench at ss on branch spur), the jitter estimate (1.367 ps at ss, model,
+the model bench at ss on branch jitter) and a second attempt at the flow's timing were built
 on branches after this release and are kept in its history, not in it (design review W-4, W-6,
 W-7). Each miss and each missing part is listed in `signoff/pending`, and CI
 prints that list. The history of the first bank, the reverted branches and the attempts at a

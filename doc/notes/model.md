@@ -652,3 +652,14 @@ every ngspice error as fatal. True gmin stepping then found the operating point.
 passes over that one error when true gmin stepping has completed, and fails on it otherwise.
 
 **Law runs on a settling bias (open in this release).** On the I1 DAC rework with the ac-coupled divider (branch div), the fit failed at ss because no curvature gave the measured range with the fitted Kdco. A run of `benches/dco_law_tb.sp` at ss and code 32 holding fine code 512 for 66 ns (schematic) showed the tank falling from 3855.6 MHz at 9.5 ns to 3845.4 MHz by 40 ns, a settling with a time constant near 10 ns, against which the straight drift line of step 1 was wrong by up to 1 MHz. On branch div the first state lasts 41 ns, and where the settled bank's range falls short of 1023 Kdco the fit keeps Kdco with a straight bank and prints the shortfall. This release's law runs still measure from 9.5 ns (design review S-2).
+
+### Calibration under the model's noise (open)
+
+With the noise sources of branch jitter (commit 2e1de7e, not in this release) switched on from
+the first period, the model's calibration at ss and N = 32 ended in calfail (cause 3) and never
+locked, while the same run without noise locked in 10.0 µs (model). The gain reading is already
+scattered by the TDC quantization (design review C-5), and the noise carries it past the retrim
+limit. The fix is a gain reading averaged over a longer measurement, or a retrim limit set from
+the reading's scatter with noise (design review W-6). The jitter estimate on that branch turns
+its noise on 4000 periods after the start, after lock.
+
