@@ -559,6 +559,21 @@ for ndiv in 31 32; do
   report fine_step_khz "$(calc "$tank * ($low - $high) / (2 * $tank_ff) / 255 / 1e3")"
 done
 
+# reference spur at the slow corner, at the calibrated codes of N = 32 and the law's local gain there
+if [ "$corner" = ss ]; then
+  spur_fine=$(figure final_fine "$dir/calibration_32.txt")
+  spur_coarse=$(figure final_coarse "$dir/calibration_32.txt")
+  "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[32]}" --coarse "$spur_coarse" \
+    --fine "$((spur_fine - 10))" --fine-to "$((spur_fine + 10))" > "$dir/spur_gain.txt"
+  spur_kdco=$(figure average_gain_hz "$dir/spur_gain.txt")
+  SPUR_DIR=$dir/spur SPUR_PARALLEL=$(( parallel < 2 ? parallel : 2 )) bash "$root/benches/spur.sh" "$corner" \
+    "$spur_coarse" "${trimmed[32]}" "$spur_fine" "$spur_kdco" > "$dir/spur.txt" ||
+    { echo "model.sh: spur bench failed" >&2; exit 1; }
+  echo "spur_kdco_khz = $(calc "$spur_kdco / 1e3")"
+  grep -v '^spur_dbc = ' "$dir/spur.txt"
+  report spur_dbc "$(figure spur_dbc "$dir/spur.txt")"
+fi
+
 # cpu time of this script and every run it waited for
 cpu_wall
 

@@ -433,4 +433,100 @@ std::vector<PhaseSample> read_phase_trace(const std::string& path) {
     return samples;
 }
 
+PhaseDeviation phase_deviation(const std::vector<double>& edges) {
+    const std::size_t count = edges.size();
+    if (count < 3) throw MeasureError("phase deviation needs at least three edges");
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!std::isfinite(edges[k])) throw MeasureError("edge time is not finite");
+        if (k > 0 && edges[k] <= edges[k - 1]) throw MeasureError("edge times do not rise");
+    }
+
+    double index_mean = 0.5 * static_cast<double>(count - 1);
+    double time_mean = 0.0;
+    for (double t : edges) time_mean += t;
+    time_mean /= static_cast<double>(count);
+    double covariance = 0.0;
+    double spread = 0.0;
+    for (std::size_t k = 0; k < count; ++k) {
+        double index = static_cast<double>(k) - index_mean;
+        covariance += index * (edges[k] - time_mean);
+        spread += index * index;
+    }
+
+    PhaseDeviation deviation;
+    deviation.period = covariance / spread;
+    for (std::size_t k = 0; k < count; ++k) {
+        double line = time_mean + (static_cast<double>(k) - index_mean) * deviation.period;
+        deviation.time.push_back(edges[k]);
+        deviation.phase.push_back(-2.0 * M_PI * (edges[k] - line) / deviation.period);
+    }
+    return deviation;
+}
+
+std::vector<Tone> fit_tones(const std::vector<double>& time, const std::vector<double>& value,
+                            const std::vector<double>& frequencies) {
+    if (time.size() != value.size()) throw MeasureError("tone fit needs one value a time");
+    if (frequencies.empty()) throw MeasureError("tone fit needs a frequency");
+    const std::size_t terms = 3 + 2 * frequencies.size();
+    if (time.size() < 2 * terms) throw MeasureError("too few samples for the tone fit");
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (!std::isfinite(time[i]) || !std::isfinite(value[i])) throw MeasureError("sample is not finite");
+        if (i > 0 && time[i] <= time[i - 1]) throw MeasureError("sample times do not rise");
+    }
+    double span = time.back() - time.front();
+    double middle = 0.5 * (time.back() + time.front());
+    for (double f : frequencies)
+        if (!(f > 0.0) || f * span < 1.0)
+            throw MeasureError("record shorter than one cycle of a fitted tone");
+
+    // normal equations, solved by elimination with partial pivoting
+    std::vector<std::vector<double>> matrix(terms, std::vector<double>(terms + 1, 0.0));
+    std::vector<double> basis(terms);
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        double x = 2.0 * (time[i] - middle) / span;
+        basis[0] = 1.0;
+        basis[1] = x;
+        basis[2] = x * x;
+        for (std::size_t j = 0; j < frequencies.size(); ++j) {
+            double angle = 2.0 * M_PI * frequencies[j] * time[i];
+            basis[3 + 2 * j] = std::cos(angle);
+            basis[4 + 2 * j] = std::sin(angle);
+        }
+        for (std::size_t r = 0; r < terms; ++r) {
+            for (std::size_t c = 0; c < terms; ++c) matrix[r][c] += basis[r] * basis[c];
+            matrix[r][terms] += basis[r] * value[i];
+        }
+    }
+    for (std::size_t column = 0; column < terms; ++column) {
+        std::size_t pivot = column;
+        for (std::size_t r = column + 1; r < terms; ++r)
+            if (std::fabs(matrix[r][column]) > std::fabs(matrix[pivot][column])) pivot = r;
+        if (std::fabs(matrix[pivot][column]) < 1e-9 * static_cast<double>(time.size()))
+            throw MeasureError("tone fit is singular (tones too close for the record)");
+        std::swap(matrix[pivot], matrix[column]);
+        for (std::size_t r = 0; r < terms; ++r) {
+            if (r == column) continue;
+            double factor = matrix[r][column] / matrix[column][column];
+            for (std::size_t c = column; c <= terms; ++c) matrix[r][c] -= factor * matrix[column][c];
+        }
+    }
+
+    std::vector<Tone> tones;
+    for (std::size_t j = 0; j < frequencies.size(); ++j) {
+        Tone tone;
+        tone.frequency = frequencies[j];
+        tone.cosine = matrix[3 + 2 * j][terms] / matrix[3 + 2 * j][3 + 2 * j];
+        tone.sine = matrix[4 + 2 * j][terms] / matrix[4 + 2 * j][4 + 2 * j];
+        tone.amplitude = std::hypot(tone.cosine, tone.sine);
+        tones.push_back(tone);
+    }
+    return tones;
+}
+
+double spur_dbc(double phase_amplitude) {
+    if (!(phase_amplitude > 0.0) || !std::isfinite(phase_amplitude))
+        throw MeasureError("spur needs a positive phase amplitude");
+    return 20.0 * std::log10(phase_amplitude / 2.0);
+}
+
 }  // namespace fantail

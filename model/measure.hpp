@@ -126,6 +126,30 @@ Agreement compare_responses(const std::vector<PhaseSample>& model, double model_
 
 std::vector<PhaseSample> read_phase_trace(const std::string& path);
 
+struct PhaseDeviation {
+    std::vector<double> time;
+    std::vector<double> phase;
+    double period;
+};
+
+// phase of each edge against the straight line fitted through all of them, in radians; a late
+// edge reads negative
+PhaseDeviation phase_deviation(const std::vector<double>& edges);
+
+struct Tone {
+    double frequency;
+    double cosine;
+    double sine;
+    double amplitude;
+};
+
+// least-squares fit of the tones together with a constant, a slope and a curvature
+std::vector<Tone> fit_tones(const std::vector<double>& time, const std::vector<double>& value,
+                            const std::vector<double>& frequencies);
+
+// sideband of a phase modulation of this amplitude, relative to the carrier
+double spur_dbc(double phase_amplitude);
+
 enum class Worst { largest, smallest };
 
 struct WorstPick {

@@ -26,7 +26,9 @@ const char* usage =
     "  word      --file F --bits V0,V1,... --at T --low X --high Y\n"
     "  agreement --model FILE --circuit FILE --model-step-time T --circuit-step-time T\n"
     "            --step-ps S --tdc-step-ps D --before K --after K\n"
-    "  worst     --largest|--smallest [--name NAME] VALUE...\n";
+    "  worst     --largest|--smallest [--name NAME] VALUE...\n"
+    "  spur      --file F --vector V --level X --from T --to T --ref-hz F [--edge ...]\n"
+    "            [--hysteresis H] [--out FILE]\n";
 
 struct Arguments {
     std::string command;
@@ -270,6 +272,45 @@ void run_worst(const Arguments& arguments) {
     print("worst_index", static_cast<double>(pick.index));
 }
 
+// tones at half, once and twice the reference rate over whole reference periods
+void run_spur(const Arguments& arguments) {
+    std::set<std::string> keys = crossing_keys;
+    keys.insert({"ref-hz", "out"});
+    Options options(arguments, keys, {});
+    double ref = options.number("ref-hz");
+    if (!(ref > 0.0)) throw MeasureError("--ref-hz must be positive");
+    CrossingOptions crossing = crossing_options(options);
+    if (!std::isfinite(crossing.from) || !std::isfinite(crossing.to))
+        throw UsageError("spur needs --from and --to");
+    double periods = std::floor((crossing.to - crossing.from) * ref + 1e-6);
+    if (periods < 2.0) throw MeasureError("spur needs at least two whole reference periods");
+    crossing.to = crossing.from + periods / ref;
+
+    auto vectors = read_wrdata(options.text("file"));
+    auto edges = crossings(pick_vector(vectors, options.text("vector")), crossing);
+    PhaseDeviation deviation = phase_deviation(edges);
+    if (edges.size() < 8 * static_cast<std::size_t>(periods))
+        throw MeasureError("fewer than eight edges a reference period");
+    auto tones = fit_tones(deviation.time, deviation.phase, {0.5 * ref, ref, 2.0 * ref});
+
+    if (options.has("out")) {
+        std::ofstream out = open_output(options.text("out"));
+        char line[64];
+        for (std::size_t k = 0; k < deviation.time.size(); ++k) {
+            std::snprintf(line, sizeof line, "%.12e %.6e\n", deviation.time[k], deviation.phase[k]);
+            out << line;
+        }
+    }
+    print("periods", periods);
+    print("edges", static_cast<double>(edges.size()));
+    print("tank_period_ps", deviation.period * 1e12);
+    const char* names[] = {"half", "1", "2"};
+    for (std::size_t j = 0; j < tones.size(); ++j) {
+        std::printf("tone_%s_rad = %.10g %.10g\n", names[j], tones[j].cosine, tones[j].sine);
+        std::printf("spur_%s_dbc = %.10g\n", names[j], spur_dbc(tones[j].amplitude));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -282,7 +323,7 @@ int main(int argc, char** argv) {
             {"crossings", run_crossings}, {"frequency", run_frequency}, {"phase", run_phase},
             {"lock", run_lock},           {"count", run_count},         {"power", run_power},
             {"word", run_word},           {"agreement", run_agreement},
-            {"worst", run_worst}};
+            {"worst", run_worst},         {"spur", run_spur}};
         auto command = commands.find(arguments.command);
         if (command == commands.end()) throw UsageError("unknown command '" + arguments.command + "'");
         command->second(arguments);

@@ -87,6 +87,18 @@ expect_failure "measure rejects a bad edge" "$measure" frequency --file "$tone" 
 expect_failure "measure rejects a garbled value" "$measure" worst --largest 1 2x 3
 expect_failure "measure rejects a tone with no crossing" "$measure" frequency --file "$tone" --vector 'v(s)' --level 0
 
+# reference spur of a 100 MHz carrier with 0.02 rad of phase at 5 MHz (-40 dBc)
+awk 'BEGIN { pi = 3.14159265358979; for (i = 0; i <= 10000; i++) { t = i * 1e-10
+  printf " %.6e %.9e\n", t, sin(2 * pi * 1e8 * t + 0.02 * sin(2 * pi * 5e6 * t + 1)) } }' > pm.wrdata
+expect_ok "measure spur runs" "$measure" spur --file pm.wrdata --vector 0 --level 0 --from 1e-7 --to 9e-7 --ref-hz 5e6
+expect_figure "0.02 rad at the reference gives -40 dBc" spur_1_dbc -40 0.1
+expect_figure "spur reads four whole periods" periods 4 0
+expect_figure "spur reads the carrier's period" tank_period_ps 1e4 0.5
+expect_failure "measure spur rejects one period" "$measure" spur --file pm.wrdata --vector 0 --level 0 --from 1e-7 --to 3.5e-7 --ref-hz 5e6
+expect_failure "measure spur rejects a slow carrier" "$measure" spur --file "$tone" --vector 0 --level 0 --from 0 --to 2e-6 --ref-hz 5e5
+expect_failure "measure spur rejects garbled input" "$measure" spur --file "$cases/garbled.wrdata" --vector 0 --level 0 --from 0 --to 1e-6 --ref-hz 5e6
+expect_failure "measure spur needs a window" "$measure" spur --file pm.wrdata --vector 0 --level 0 --ref-hz 5e6
+
 # loop model around the stub logic
 params=$cases/model_stub.params
 expect_ok "model runs" "$model" "$params" --trace trace.txt --step-out step.txt

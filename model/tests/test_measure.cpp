@@ -1,6 +1,7 @@
 #include "check.hpp"
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <string>
@@ -323,6 +324,87 @@ void test_agreement() {
     expect(throws([&] { read_phase_trace("no_such_phase.txt"); }), "phase trace rejects a missing file");
 }
 
+// a 3.84 GHz carrier with phase tones at the 120 MHz reference rate, sampled every picosecond
+const double carrier = 3.84e9;
+const double reference = 120e6;
+
+std::vector<double> modulated_edges(double first, double second, double stop, double offset = 0.3) {
+    Waveform wave;
+    for (double t = 0.0; t <= stop; t += 1e-12) {
+        double phase = first * std::sin(2.0 * M_PI * reference * t + offset) +
+                       second * std::cos(2.0 * M_PI * 2.0 * reference * t);
+        wave.time.push_back(t);
+        wave.value.push_back(std::sin(2.0 * M_PI * carrier * t + phase));
+    }
+    return crossings(wave, CrossingOptions{});
+}
+
+void test_phase_deviation() {
+    std::vector<double> clean;
+    for (int k = 0; k < 64; ++k) clean.push_back(1e-9 + k * 260e-12);
+    PhaseDeviation flat = phase_deviation(clean);
+    expect(near(flat.period, 260e-12, 1e-18), "straight edges give their period");
+    double largest = 0.0;
+    for (double p : flat.phase) largest = std::max(largest, std::fabs(p));
+    expect(largest < 1e-9, "straight edges have no phase deviation");
+
+    std::vector<double> late = clean;
+    late[10] += 1e-12;
+    PhaseDeviation kicked = phase_deviation(late);
+    expect(kicked.phase[10] < -0.02 && kicked.phase[10] > -0.03, "a late edge reads as a phase lag");
+
+    // a cosine over whole cycles has no part along the line, so the fit leaves all of it
+    auto edges = modulated_edges(0.01, 0.0, 8.0 / reference, M_PI / 2.0);
+    PhaseDeviation deviation = phase_deviation(edges);
+    expect(near(deviation.period, 1.0 / carrier, 1e-16), "modulated carrier keeps its period");
+    double peak = 0.0;
+    for (double p : deviation.phase) peak = std::max(peak, std::fabs(p));
+    expect(near(peak, 0.01, 5e-4), "phase deviation peaks at the modulation amplitude");
+
+    expect(throws([] { phase_deviation({1e-9, 2e-9}); }), "two edges are too few");
+    expect(throws([] { phase_deviation({1e-9, 3e-9, 2e-9, 4e-9}); }), "edges out of order fail");
+    expect(throws([] { phase_deviation({1e-9, 2e-9, NAN, 4e-9}); }), "a garbled edge fails");
+}
+
+void test_tones() {
+    // one tone of 0.01 rad at f_ref is -46.02 dBc
+    auto edges = modulated_edges(0.01, 0.0, 8.0 / reference);
+    PhaseDeviation deviation = phase_deviation(edges);
+    auto single = fit_tones(deviation.time, deviation.phase, {0.5 * reference, reference, 2.0 * reference});
+    expect(near(spur_dbc(single[1].amplitude), -46.02, 0.05), "0.01 rad at f_ref gives -46.02 dBc");
+    expect(single[0].amplitude < 1e-4 && single[2].amplitude < 1e-4, "no tone where none was put");
+
+    // two tones, asked for in both orders
+    edges = modulated_edges(0.01, 0.003, 8.0 / reference);
+    deviation = phase_deviation(edges);
+    auto forward = fit_tones(deviation.time, deviation.phase, {reference, 2.0 * reference});
+    auto backward = fit_tones(deviation.time, deviation.phase, {2.0 * reference, reference});
+    expect(near(forward[0].amplitude, 0.01, 2e-4) && near(forward[1].amplitude, 0.003, 1e-4),
+           "two tones read their amplitudes");
+    expect(near(backward[1].amplitude, 0.01, 2e-4) && near(backward[0].amplitude, 0.003, 1e-4),
+           "two tones read the same in the other order");
+    expect(near(forward[1].cosine, 0.003, 1e-4) && near(forward[1].sine, 0.0, 1e-4),
+           "second tone keeps its phase");
+
+    // a ramp and a bend under the tone are taken out by the fit
+    std::vector<double> bent = deviation.phase;
+    for (std::size_t k = 0; k < bent.size(); ++k) bent[k] += 0.2 + 3e6 * deviation.time[k] + 1e14 * std::pow(deviation.time[k], 2);
+    auto under = fit_tones(deviation.time, bent, {reference, 2.0 * reference});
+    expect(near(under[0].amplitude, 0.01, 5e-4), "ramp and bend leave the tone");
+
+    std::vector<double> time(deviation.time.begin(), deviation.time.begin() + 20);
+    std::vector<double> value(deviation.phase.begin(), deviation.phase.begin() + 20);
+    expect(throws([&] { fit_tones(time, value, {reference}); }), "a record shorter than a cycle fails");
+    expect(throws([&] { fit_tones(deviation.time, value, {reference}); }), "unequal lengths fail");
+    expect(throws([&] { fit_tones(deviation.time, deviation.phase, {}); }), "no frequency fails");
+    std::vector<double> garbled = deviation.phase;
+    garbled[5] = NAN;
+    expect(throws([&] { fit_tones(deviation.time, garbled, {reference}); }), "a garbled sample fails");
+    expect(throws([&] { fit_tones(deviation.time, deviation.phase, {reference, reference}); }),
+           "the same tone twice fails");
+    expect(throws([] { spur_dbc(0.0); }), "a zero amplitude has no spur figure");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -341,5 +423,7 @@ int main(int argc, char** argv) {
     test_worst();
     test_word();
     test_agreement();
+    test_phase_deviation();
+    test_tones();
     return check::failures == 0 ? 0 : 1;
 }

@@ -330,6 +330,7 @@ The figures are
 | fine_gain20_min_pct, fine_gain20_max_pct | the smallest and largest 20-code gain of the fine table against the smooth law |
 | lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
+| spur_dbc | at ss only, the reference spur of `benches/spur.sh` at the calibrated coarse, I1 and fine codes of N = 32, with the law's 20-code gain around that fine code for the fitted line (see the reference spur notes) |
 
 The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold start that does
 not lock is printed with its codes, its calfail and its last I1 code, and their count is
