@@ -249,6 +249,17 @@ model() {
 } > "$dir/model.params"
 
 run_periods=4000
+
+# jitter runs: 60000 periods hold three 16384-period segments after lock and a margin. The
+# reference noise is the assumed -150 dBc/Hz floor and -135 dBc/Hz at 10 kHz, and the tdc start
+# and divider edges carry a bound of 0.1 ps rms each, not a simulated figure.
+jitter_periods=60000
+jitter_seed=3
+jitter_start=4000
+jitter_ref_floor=1e-15
+jitter_ref_flicker=3.06e-10
+jitter_tdc_ps=0.1
+jitter_div_ps=0.1
 trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
 echo "trim_exponent_64 = $trim_exponent"
 curvature=$(calc "int(16384 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
@@ -318,7 +329,12 @@ table_i1=${trimmed[$table_ndiv]}
 nearest=$(for i1 in $i1_codes; do echo "$(( (i1 - table_i1) ** 2 )) $i1"; done | sort -n | head -n 1 | cut -d ' ' -f 2)
 table_start=$(date +%s)
 table_pids=()
+table_wait() {
+  wait "${table_pids[$1]}" ||
+    { echo "model.sh: fine table run $1 failed" >&2; cat "$table_dir/part_$1/errors.txt" >&2; exit 1; }
+}
 for part in "${!table_runs[@]}"; do
+  (( part < parallel )) || table_wait $((part - parallel))
   mkdir -p "$table_dir/part_$part"
   tr ' ' '\n' <<< "${table_runs[$part]}" > "$table_dir/part_$part/codes.txt"
   { TIMEFORMAT='%3U %3S'
@@ -331,10 +347,21 @@ for part in "${!table_runs[@]}"; do
   table_pids+=("$!")
 done
 for part in "${!table_runs[@]}"; do
-  wait "${table_pids[$part]}" ||
-    { echo "model.sh: fine table run $part failed" >&2; cat "$table_dir/part_$part/errors.txt" >&2; exit 1; }
+  (( part < ${#table_runs[@]} - parallel )) || table_wait "$part"
 done
 for part in "${!table_runs[@]}"; do cat "$table_dir/part_$part/table.txt"; echo break; done > "$table_dir/table.txt"
+
+# DCO phase noise at the N = 32 trim, beside the cold-start sweep. Its two transients run side by
+# side, so the sweep keeps one slot fewer while it runs, and its status goes to a file because
+# the sweep waits on any job.
+noise_dir=$dir/noise
+mkdir -p "$noise_dir"
+{ RUN_DIR=$noise_dir bash "$root/benches/dco_noise.sh" "$corner" coarse="$(figure final_coarse "$dir/calibration_32.txt")" \
+    i1code="${trimmed[32]}" fine="$(figure final_fine "$dir/calibration_32.txt")" \
+    > "$noise_dir/figures.txt" 2> "$noise_dir/errors.txt"
+  echo "$?" > "$noise_dir/status.txt"
+} &
+noise_pid=$!
 echo "fine_table_i1 = $table_i1"
 echo "fine_table_cpu_s = $(cat "$table_dir"/part_*/cpu.txt | awk '{ sum += $1 + $2 } END { print sum }')"
 echo "fine_table_wall_s = $(( $(date +%s) - table_start ))"
@@ -463,7 +490,9 @@ for ndiv in 31 32; do
 done
 jobs_failed=0
 for entry in "${starts[@]}"; do
-  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || jobs_failed=1; done
+  limit=$parallel
+  kill -0 "$noise_pid" 2> /dev/null && limit=$((parallel - 1))
+  while [ "$(jobs -rp | wc -l)" -ge "$limit" ]; do wait -n || jobs_failed=1; done
   sweep_job $entry &
 done
 while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
@@ -573,6 +602,61 @@ if [ "$corner" = ss ]; then
   grep -v '^spur_dbc = ' "$dir/spur.txt"
   report spur_dbc "$(figure spur_dbc "$dir/spur.txt")"
 fi
+
+# phase noise figures, with the noise bench's own times under their own names
+wait "$noise_pid" || true
+if [ "$(cat "$noise_dir/status.txt" 2> /dev/null)" = 0 ]; then
+  sed -e 's/^cpu_s = /noise_bench_cpu_s = /' -e 's/^wall_s = /noise_bench_wall_s = /' -e '/^dco_pn_1mhz_dbc = /d' \
+    "$noise_dir/figures.txt"
+  report dco_pn_1mhz_dbc "$(figure dco_pn_1mhz_dbc "$noise_dir/figures.txt")"
+else
+  echo "model.sh: the dco noise bench failed" >&2
+  cat "$noise_dir/errors.txt" >&2
+  report dco_pn_1mhz_dbc nan
+fi
+
+# integrated jitter at the N = 32 trim, the dco noise fitted as white and flicker FM through the
+# noise bench's 1 and 10 MHz figures; every source alone, all of them, and none
+pn_1=$(figure dco_pn_1mhz_dbc "$noise_dir/figures.txt")
+pn_10=$(figure dco_pn_10mhz_dbc "$noise_dir/figures.txt")
+if [ -n "$pn_1" ] && [ -n "$pn_10" ]; then
+  # L(f) = h / f^2 + k / f^3, so the white density of the frequency is h and its flicker k / f
+  flicker_fm=$(calc "(10 ^ ($pn_1 / 10) - 100 * 10 ^ ($pn_10 / 10)) / 9e-19")
+  white_fm=$(calc "10 ^ ($pn_1 / 10) * 1e12 - $flicker_fm * 1e-6")
+else
+  flicker_fm=nan white_fm=nan
+fi
+echo "jitter_dco_fm_white_hz2_per_hz = $white_fm"
+echo "jitter_dco_fm_flicker_hz2 = $flicker_fm"
+declare -A jitter_sets=(
+  [dco]="--set dco_fm_white_hz2_per_hz=$white_fm --set dco_fm_flicker_hz2=$flicker_fm"
+  [reference]="--set ref_pm_floor_rad2_per_hz=$jitter_ref_floor --set ref_pm_flicker_rad2=$jitter_ref_flicker"
+  [tdc]="--set tdc_noise_ps=$jitter_tdc_ps"
+  [divider]="--set div_noise_ps=$jitter_div_ps"
+  [quantization]=""
+)
+jitter_sets[all]="${jitter_sets[dco]} ${jitter_sets[reference]} ${jitter_sets[tdc]} ${jitter_sets[divider]}"
+jitter_names=(all quantization dco reference tdc divider)
+jitter_pids=()
+for index in "${!jitter_names[@]}"; do
+  name=${jitter_names[$index]}
+  # shellcheck disable=SC2086
+  cold_start 32 "${band_code[32]}" 0 "$dir/jitter_$name.txt" --set run_periods=$jitter_periods \
+    --set noise_seed=$jitter_seed --set noise_start_period=$jitter_start --jitter ${jitter_sets[$name]} \
+    2> "$dir/jitter_$name.err" &
+  jitter_pids+=("$!")
+  if (( ${#jitter_pids[@]} >= parallel )); then wait "${jitter_pids[0]}"; jitter_pids=("${jitter_pids[@]:1}"); fi
+done
+wait
+for name in "${jitter_names[@]}"; do
+  value=$(figure jitter_ps "$dir/jitter_$name.txt")
+  case $name in
+    all) report jitter_ps "$value" ;;
+    quantization) echo "jitter_quantization_only_ps = ${value:-nan}" ;;
+    *) echo "jitter_${name}_alone_ps = ${value:-nan}" ;;
+  esac
+  [ -n "$value" ] || { echo "model.sh: the jitter run $name failed" >&2; cat "$dir/jitter_$name.err" >&2; }
+done
 
 # cpu time of this script and every run it waited for
 cpu_wall

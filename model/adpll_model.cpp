@@ -15,7 +15,7 @@ using namespace fantail;
 namespace {
 
 const char* usage =
-    "usage: adpll_model PARAMS [--trace FILE] [--step-out FILE] [--no-small-signal] [--set KEY=VALUE]...\n"
+    "usage: adpll_model PARAMS [--trace FILE] [--step-out FILE] [--no-small-signal] [--jitter] [--set KEY=VALUE]...\n"
     "       adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]\n";
 
 struct UsageError : std::runtime_error {
@@ -30,10 +30,18 @@ const std::set<std::string> numeric_keys{
     "dco_range_coarse_slope", "dco_code_delay_ps", "dco_dead",        "div_sample_cycle",
     "div_release_cycles", "div_delay_ps",     "div_initial_cycle",  "tdc_step_ps",
     "tdc_offset_ps",     "tdc_rearm_ps",      "tdc_dither_step_ps",      "lock_periods",       "lock_bound",
-    "write_delay_periods", "loop_kp",         "loop_ki",            "loop_latency_periods"};
+    "write_delay_periods", "loop_kp",         "loop_ki",            "loop_latency_periods",
+    "noise_seed",        "noise_start_period", "dco_fm_white_hz2_per_hz", "dco_fm_flicker_hz2", "ref_pm_floor_rad2_per_hz",
+    "ref_pm_flicker_rad2", "tdc_noise_ps",    "div_noise_ps"};
 
 const std::set<std::string> text_keys{"writes_at_start", "writes_after_lock", "dco_fine_table"};
-const std::set<std::string> optional_keys{"dco_fine_table"};
+const std::set<std::string> optional_keys{"dco_fine_table", "noise_seed", "noise_start_period", "dco_fm_white_hz2_per_hz",
+                                          "dco_fm_flicker_hz2", "ref_pm_floor_rad2_per_hz",
+                                          "ref_pm_flicker_rad2", "tdc_noise_ps", "div_noise_ps"};
+
+double optional_number(const Params& params, const std::string& key) {
+    return params.has(key) ? params.number(key) : 0.0;
+}
 
 void print(const char* name, double value) {
     if (std::isnan(value))
@@ -74,6 +82,19 @@ LoopSettings settings_from(const Params& params) {
     settings.writes_at_start = parse_writes(params.text("writes_at_start"));
     settings.writes_after_lock = parse_writes(params.text("writes_after_lock"));
     settings.write_delay_periods = params.integer("write_delay_periods");
+
+    NoiseSettings& noise = settings.noise;
+    if (params.has("noise_seed")) noise.seed = static_cast<unsigned long>(params.integer("noise_seed"));
+    noise.start_period = static_cast<long>(optional_number(params, "noise_start_period"));
+    noise.dco_white = optional_number(params, "dco_fm_white_hz2_per_hz");
+    noise.dco_flicker = optional_number(params, "dco_fm_flicker_hz2");
+    noise.ref_floor = optional_number(params, "ref_pm_floor_rad2_per_hz");
+    noise.ref_flicker = optional_number(params, "ref_pm_flicker_rad2");
+    noise.tdc_rms = optional_number(params, "tdc_noise_ps") * 1e-12;
+    noise.divider_rms = optional_number(params, "div_noise_ps") * 1e-12;
+    for (double value : {noise.dco_white, noise.dco_flicker, noise.ref_floor, noise.ref_flicker, noise.tdc_rms,
+                         noise.divider_rms})
+        if (!(value >= 0)) throw ParamError("noise parameters must not be negative");
     return settings;
 }
 
@@ -221,8 +242,25 @@ void report_step(const LoopRun& run, const LoopSettings& settings, const Params&
     }
 }
 
+// phase of the dco against an ideal clock at N times the reference, from the last lock rise
+// plus a settling margin to the end of the run
+void report_jitter(const LoopRun& run, const LoopSettings& settings) {
+    const JitterBand band{10e3, 60e6, 16384};
+    const long margin = 2000;
+    if (run.lock_rises.empty()) throw std::runtime_error("no lock, so no jitter record");
+    long first = std::max(std::lround(run.lock_rises.back() * settings.ref_frequency), settings.noise.start_period) + margin;
+    if (first < 0 || first >= static_cast<long>(run.dco_cycles.size()))
+        throw std::runtime_error("lock comes too late for a jitter record");
+    double output = settings.ref_frequency * run.final_modulus;
+    std::vector<double> phase;
+    for (std::size_t k = static_cast<std::size_t>(first); k < run.dco_cycles.size(); ++k)
+        phase.push_back(run.dco_cycles[k] / output - static_cast<double>(k) / settings.ref_frequency);
+    print("jitter_record_us", phase.size() / settings.ref_frequency * 1e6);
+    print("jitter_ps", integrated_jitter(phase, settings.ref_frequency, band) * 1e12);
+}
+
 int run_model(const std::string& path, const std::vector<std::string>& sets,
-              const std::string& trace, const std::string& step_out, bool small_signal) {
+              const std::string& trace, const std::string& step_out, bool small_signal, bool jitter) {
     Params params(numeric_keys, text_keys, optional_keys);
     params.load(path);
     for (const std::string& assignment : sets) params.set(assignment, "--set");
@@ -276,6 +314,7 @@ int run_model(const std::string& path, const std::vector<std::string>& sets,
     }
 
     if (stepped) report_step(run, settings, params, step_out);
+    if (jitter) report_jitter(run, settings);
     if (!small_signal) return 0;
 
     // small-signal check
@@ -324,11 +363,15 @@ int main(int argc, char** argv) {
 
         std::string path, trace, step_out;
         std::vector<std::string> sets;
-        bool small_signal = true;
+        bool small_signal = true, jitter = false;
         for (std::size_t i = 0; i < words.size(); ++i) {
             const std::string& word = words[i];
             if (word == "--no-small-signal") {
                 small_signal = false;
+                continue;
+            }
+            if (word == "--jitter") {
+                jitter = true;
                 continue;
             }
             if (word.rfind("--", 0) != 0) {
@@ -344,7 +387,7 @@ int main(int argc, char** argv) {
             else throw UsageError("unknown option " + word);
         }
         if (path.empty()) throw UsageError("no parameter file");
-        return run_model(path, sets, trace, step_out, small_signal);
+        return run_model(path, sets, trace, step_out, small_signal, jitter);
     } catch (const UsageError& error) {
         std::fprintf(stderr, "adpll_model: %s\n%s", error.what(), usage);
         return 2;

@@ -3,11 +3,13 @@
 #include "Vadpll_ctrl.h"
 #include "verilated.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <deque>
 #include <memory>
 #include <queue>
+#include <random>
 #include <sstream>
 #include <stdexcept>
 
@@ -32,6 +34,34 @@ struct Later {
         return a.time != b.time ? a.time > b.time : a.sequence > b.sequence;
     }
 };
+
+// one sample a period of a process with density k/f (two-sided) from 1 kHz up to a quarter of
+// the rate, as a sum of first-order processes with two poles a decade
+std::vector<double> flicker(double k, double rate, long count, std::mt19937_64& engine) {
+    std::vector<double> out(static_cast<std::size_t>(count), 0.0);
+    if (k == 0.0) return out;
+    std::normal_distribution<double> normal(0.0, 1.0);
+    const double ratio = std::sqrt(10.0);
+    const double variance = 2.0 * k * std::log(ratio);
+    for (double pole = 1e3; pole <= 0.25 * rate; pole *= ratio) {
+        double a = std::exp(-2.0 * M_PI * pole / rate);
+        double x = std::sqrt(variance) * normal(engine);
+        double drive = std::sqrt(variance * (1.0 - a * a));
+        for (double& value : out) {
+            value += x;
+            x = a * x + drive * normal(engine);
+        }
+    }
+    return out;
+}
+
+std::vector<double> white(double rms, long count, std::mt19937_64& engine) {
+    std::vector<double> out(static_cast<std::size_t>(count), 0.0);
+    if (rms == 0.0) return out;
+    std::normal_distribution<double> normal(0.0, rms);
+    for (double& value : out) value = normal(engine);
+    return out;
+}
 
 class Simulation {
 public:
@@ -85,6 +115,12 @@ private:
     std::size_t next_lock_write_ = 0;
     long write_period_ = -1;
 
+    // noise a reference period, drawn before the run
+    bool dco_noisy_ = false;
+    std::vector<double> dco_noise_, ref_noise_, tdc_noise_, divider_noise_;
+    double dco_drift_ = 0.0;
+    long dco_edges_ = 0;
+
     LoopRun result_;
 };
 
@@ -95,10 +131,31 @@ Simulation::Simulation(const LoopSettings& settings)
       last_period_(settings.run_periods - 1),
       context_(std::make_unique<VerilatedContext>()),
       logic_(std::make_unique<Vadpll_ctrl>(context_.get())),
-      dco_(settings.dco.frequency, 0.0, 0.0) {}
+      dco_(settings.dco.frequency, 0.0, 0.0) {
+    // each source from its own seed, so that one source alone draws the same numbers as in a
+    // run with all of them
+    const NoiseSettings& noise = settings.noise;
+    long count = settings.run_periods + 1;
+    double rate = settings.ref_frequency;
+    std::mt19937_64 dco_engine(noise.seed), ref_engine(noise.seed + 1), tdc_engine(noise.seed + 2),
+        divider_engine(noise.seed + 3);
+    dco_noise_ = flicker(noise.dco_flicker, rate, count, dco_engine);
+    std::vector<double> dco_white = white(std::sqrt(noise.dco_white * rate), count, dco_engine);
+    ref_noise_ = flicker(noise.ref_flicker, rate, count, ref_engine);
+    std::vector<double> ref_white = white(std::sqrt(noise.ref_floor * rate), count, ref_engine);
+    for (long k = 0; k < count; ++k) {
+        dco_noise_[k] += dco_white[k];
+        ref_noise_[k] = (ref_noise_[k] + ref_white[k]) / (2.0 * M_PI * rate);
+    }
+    tdc_noise_ = white(noise.tdc_rms, count, tdc_engine);
+    divider_noise_ = white(noise.divider_rms, count, divider_engine);
+    for (long k = 0; k < std::min(noise.start_period, count); ++k)
+        dco_noise_[k] = ref_noise_[k] = tdc_noise_[k] = divider_noise_[k] = 0.0;
+    dco_noisy_ = noise.dco_white != 0.0 || noise.dco_flicker != 0.0;
+}
 
 double Simulation::rise_time(long period) const {
-    double time = static_cast<double>(period) * ref_period_;
+    double time = static_cast<double>(period) * ref_period_ + ref_noise_[period];
     if (settings_.step_period >= 0 && period >= settings_.step_period) time += settings_.step;
     return time;
 }
@@ -172,7 +229,9 @@ void Simulation::first_cell_edge() {
 void Simulation::output_edge(double time) {
     cycle_ = 0;
     if (settings_.sample_cycle == 0) modulus_ = divider_modulus(logic_->p, logic_->ext);
-    schedule({time + settings_.divider_delay, 0, Kind::feedback_rise});
+    long period = std::lround(time / ref_period_);
+    double noise = period >= 0 && period < static_cast<long>(divider_noise_.size()) ? divider_noise_[period] : 0.0;
+    schedule({time + settings_.divider_delay + noise, 0, Kind::feedback_rise});
     first_cell_edge();
 }
 
@@ -195,7 +254,7 @@ void Simulation::on_dco_edge(double time) {
 
 void Simulation::capture(long period, double time) {
     double reference = rise_time(period);
-    double start = reference + dither_ * settings_.dither_step;
+    double start = reference + dither_ * settings_.dither_step + tdc_noise_[period];
     double armed = reference - settings_.tdc_rearm;
     while (!feedback_edges_.empty() && feedback_edges_.front() < reference - ref_period_)
         feedback_edges_.pop_front();
@@ -250,7 +309,7 @@ void Simulation::bench_edge(long period, double time) {
     logic_->wdata = port.wdata & 255u;
     if (port.dco_offset != dco_offset_) {
         dco_offset_ = port.dco_offset;
-        dco_.retune(time, law_.frequency(applied_coarse_, applied_fine_, applied_i1_) + dco_offset_);
+        dco_.retune(time, law_.frequency(applied_coarse_, applied_fine_, applied_i1_) + dco_offset_ + dco_drift_);
     }
 }
 
@@ -294,6 +353,7 @@ LoopRun Simulation::run() {
         double edge = settings_.dco_dead ? INFINITY : dco_.next_edge();
         if (edge <= queue_.top().time) {
             dco_.take_edge();
+            ++dco_edges_;
             on_dco_edge(edge);
             continue;
         }
@@ -305,6 +365,12 @@ LoopRun Simulation::run() {
         switch (event.kind) {
         case Kind::reference_rise: {
             long period = event.period;
+            double ideal = static_cast<double>(period) * ref_period_;
+            result_.dco_cycles.push_back(dco_edges_ + dco_.phase() - (event.time - ideal) * dco_.frequency());
+            if (dco_noisy_) {
+                dco_drift_ = dco_noise_[period];
+                dco_.retune(event.time, law_.frequency(applied_coarse_, applied_fine_, applied_i1_) + dco_offset_ + dco_drift_);
+            }
             if (period == settings_.reset_periods) {
                 logic_->rst_n = bench_rst_n_;
                 result_.release_time = event.time;
@@ -355,7 +421,7 @@ LoopRun Simulation::run() {
             applied_coarse_ = event.coarse;
             applied_fine_ = event.fine;
             applied_i1_ = event.i1;
-            dco_.retune(event.time, law_.frequency(event.coarse, event.fine, event.i1) + dco_offset_);
+            dco_.retune(event.time, law_.frequency(event.coarse, event.fine, event.i1) + dco_offset_ + dco_drift_);
             result_.codes.push_back({event.time, event.coarse, event.fine, event.i1});
             break;
         }

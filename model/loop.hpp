@@ -29,6 +29,18 @@ struct BenchPort {
     double dco_offset;
 };
 
+// sources of random noise, every one off at zero; densities are two-sided
+struct NoiseSettings {
+    unsigned long seed = 1;
+    long start_period = 0;
+    double dco_white = 0.0;      // frequency, Hz^2/Hz
+    double dco_flicker = 0.0;    // frequency, Hz^2 (density over f)
+    double ref_floor = 0.0;      // reference phase, rad^2/Hz
+    double ref_flicker = 0.0;    // reference phase, rad^2 (density over f)
+    double tdc_rms = 0.0;        // tdc start, s a edge
+    double divider_rms = 0.0;    // feedback edge, s a edge
+};
+
 struct LoopSettings {
     double ref_frequency;
     double step;
@@ -56,6 +68,8 @@ struct LoopSettings {
     // reference edges left out (none when gap_periods is 0)
     long gap_start = -1;
     long gap_periods = 0;
+
+    NoiseSettings noise;
 
     std::function<void(BenchPort&)> on_rise;
 };
@@ -92,6 +106,8 @@ struct LoopRun {
     std::vector<CodeChange> codes;
     std::vector<double> lock_rises;
     std::vector<double> lol_rises;
+    // dco cycles run at each ideal reference rise
+    std::vector<double> dco_cycles;
     double release_time = 0.0;
     double final_frequency = 0.0;
     int final_modulus = 0;

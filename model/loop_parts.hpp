@@ -75,6 +75,7 @@ public:
     void retune(double time, double frequency);
     void take_edge();
     double frequency() const { return frequency_; }
+    double phase() const { return phase_; }
 
 private:
     double frequency_;

@@ -527,6 +527,85 @@ double spur_dbc(double phase_amplitude) {
     if (!(phase_amplitude > 0.0) || !std::isfinite(phase_amplitude))
         throw MeasureError("spur needs a positive phase amplitude");
     return 20.0 * std::log10(phase_amplitude / 2.0);
+namespace {
+
+void transform(std::vector<double>& real, std::vector<double>& imaginary) {
+    std::size_t size = real.size();
+    for (std::size_t i = 1, j = 0; i < size; ++i) {
+        std::size_t bit = size >> 1;
+        for (; j & bit; bit >>= 1) j ^= bit;
+        j ^= bit;
+        if (i < j) {
+            std::swap(real[i], real[j]);
+            std::swap(imaginary[i], imaginary[j]);
+        }
+    }
+    for (std::size_t length = 2; length <= size; length <<= 1) {
+        double angle = -2.0 * M_PI / static_cast<double>(length);
+        for (std::size_t start = 0; start < size; start += length) {
+            for (std::size_t k = 0; k < length / 2; ++k) {
+                double c = std::cos(angle * k), s = std::sin(angle * k);
+                std::size_t a = start + k, b = a + length / 2;
+                double re = real[b] * c - imaginary[b] * s;
+                double im = real[b] * s + imaginary[b] * c;
+                real[b] = real[a] - re;
+                imaginary[b] = imaginary[a] - im;
+                real[a] += re;
+                imaginary[a] += im;
+            }
+        }
+    }
+}
+
+}  // namespace
+
+double integrated_jitter(const std::vector<double>& phase, double sample_rate, const JitterBand& band) {
+    std::size_t size = band.segment;
+    if (size < 16 || (size & (size - 1)) != 0) throw MeasureError("jitter segment must be a power of two");
+    if (!(sample_rate > 0) || !(band.low >= 0) || !(band.high > band.low) || band.high > 0.5 * sample_rate)
+        throw MeasureError("jitter band must lie between 0 and half the sample rate");
+    if (phase.size() < 2 * size)
+        throw MeasureError("phase record of " + std::to_string(phase.size()) + " samples holds fewer than three segments of " +
+                           std::to_string(size));
+    for (double value : phase)
+        if (!std::isfinite(value)) throw MeasureError("phase record holds a value that is not finite");
+
+    std::vector<double> window(size);
+    double window_power = 0.0;
+    for (std::size_t n = 0; n < size; ++n) {
+        window[n] = 0.5 - 0.5 * std::cos(2.0 * M_PI * n / size);
+        window_power += window[n] * window[n];
+    }
+
+    std::size_t half = size / 2;
+    std::vector<double> spectrum(half + 1, 0.0);
+    std::size_t segments = 0;
+    for (std::size_t start = 0; start + size <= phase.size(); start += half, ++segments) {
+        // line fit
+        double mean_n = 0.5 * (size - 1), mean_x = 0.0, slope = 0.0, spread = 0.0;
+        for (std::size_t n = 0; n < size; ++n) mean_x += phase[start + n] / size;
+        for (std::size_t n = 0; n < size; ++n) {
+            slope += (n - mean_n) * (phase[start + n] - mean_x);
+            spread += (n - mean_n) * (n - mean_n);
+        }
+        slope /= spread;
+
+        std::vector<double> real(size), imaginary(size, 0.0);
+        for (std::size_t n = 0; n < size; ++n)
+            real[n] = window[n] * (phase[start + n] - mean_x - slope * (n - mean_n));
+        transform(real, imaginary);
+        for (std::size_t k = 0; k <= half; ++k) spectrum[k] += real[k] * real[k] + imaginary[k] * imaginary[k];
+    }
+
+    // one-sided density, each bin taken over the share of its width inside the band
+    double width = sample_rate / size, total = 0.0;
+    for (std::size_t k = 1; k <= half; ++k) {
+        double density = (k == half ? 1.0 : 2.0) * spectrum[k] / (segments * sample_rate * window_power);
+        double from = (k - 0.5) * width, to = std::min((k + 0.5) * width, 0.5 * sample_rate);
+        double inside = std::min(to, band.high) - std::max(from, band.low);
+        if (inside > 0) total += density * inside;
+    }
+    return std::sqrt(total);
 }
 
 }  // namespace fantail

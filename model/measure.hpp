@@ -161,4 +161,14 @@ WorstPick worst_of(const std::vector<double>& values, Worst direction);
 
 double parse_number(const std::string& text);
 
+struct JitterBand {
+    double low;
+    double high;
+    std::size_t segment;
+};
+
+// rms of a phase record (seconds, one sample a reference period) over a band, from a Welch
+// spectrum of Hann-windowed segments that overlap by half, each with its line removed
+double integrated_jitter(const std::vector<double>& phase, double sample_rate, const JitterBand& band);
+
 }  // namespace fantail

@@ -160,6 +160,25 @@ expect_figure "undelayed start moves the lock point 3.5/8 step early" fb_minus_r
 expect_ok "project model with twice the dither delay runs" "$project" "$typical" --set tdc_dither_step_ps=2.5
 expect_figure "doubled delay moves the lock point 3.5/8 step late" fb_minus_ref_ps 164.4 1.5
 
+# noise sources and the jitter run
+expect_ok "project model without noise runs" "$project" "$typical" --set ref_step_ps=0
+quiet=$(figure fb_minus_ref_ps "$output")
+expect_ok "project model with noise sources at zero runs" "$project" "$typical" --set ref_step_ps=0 \
+  --set noise_seed=9 --set tdc_noise_ps=0 --set dco_fm_white_hz2_per_hz=0
+expect_figure "zero noise keeps the lock point exactly" fb_minus_ref_ps "$quiet" 0
+jitter_run=("$project" "$typical" --no-small-signal --jitter --set run_periods=40000 --set ref_step_ps=0
+  --set writes_after_lock=none --set noise_start_period=4000)
+expect_ok "quantization-only jitter run" "${jitter_run[@]}"
+expect_figure "quantization alone stays under 0.5 ps" jitter_ps 0.25 0.25
+expect_ok "jitter run with a white tdc start noise" "${jitter_run[@]}" --set tdc_noise_ps=2
+expect_figure "2 ps at the tdc start raises the jitter above 0.5 ps" jitter_ps 5.5 5
+expect_ok "jitter run with the same seed again" "${jitter_run[@]}" --set tdc_noise_ps=2
+again=$(figure jitter_ps "$output")
+expect_ok "jitter run with another seed" "${jitter_run[@]}" --set tdc_noise_ps=2 --set noise_seed=5
+if [ "$again" != "$(figure jitter_ps "$output")" ]; then record pass "seed changes the draw"; else record fail "seed changes the draw"; fi
+expect_failure "jitter run rejects a record under three segments" "$project" "$typical" --jitter --set run_periods=8000
+expect_failure "model rejects a negative noise" "$project" "$typical" --set tdc_noise_ps=-1
+
 expect_failure "model rejects an unknown key" "$model" "$params" --set colour=1
 expect_failure "model rejects a garbled value" "$model" "$params" --set tdc_step_ps=10ps
 expect_failure "model rejects an unknown option" "$model" "$params" --speed 2

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -403,6 +404,52 @@ void test_tones() {
     expect(throws([&] { fit_tones(deviation.time, deviation.phase, {reference, reference}); }),
            "the same tone twice fails");
     expect(throws([] { spur_dbc(0.0); }), "a zero amplitude has no spur figure");
+void test_jitter() {
+    const double rate = 120e6;
+    const JitterBand band{10e3, 60e6, 16384};
+    const std::size_t length = 4 * band.segment;
+
+    // tone of 1 ps amplitude between two bins
+    std::vector<double> tone_record(length), white(length);
+    for (std::size_t n = 0; n < length; ++n) tone_record[n] = 1e-12 * std::sin(2.0 * M_PI * 1.0003e6 * n / rate + 0.3);
+    double tone_rms = integrated_jitter(tone_record, rate, band);
+    expect(near(tone_rms, 1e-12 / std::sqrt(2.0), 0.01e-12), "1 ps tone at 1 MHz reads 0.707 ps rms");
+
+    // white phase of 0.5 ps rms, the band holding all of it but 10 kHz
+    std::mt19937_64 engine(7);
+    std::normal_distribution<double> normal(0.0, 0.5e-12);
+    for (double& value : white) value = normal(engine);
+    double white_rms = integrated_jitter(white, rate, band);
+    expect(near(white_rms, 0.5e-12 * std::sqrt(1.0 - 10e3 / 60e6), 0.02e-12), "white phase of 0.5 ps reads within 4%");
+    double narrow = integrated_jitter(white, rate, {15e6, 45e6, band.segment});
+    expect(near(narrow, 0.5e-12 * std::sqrt(0.5), 0.02e-12), "half the band holds half the white power");
+
+    // two sources add in power, in either order
+    std::vector<double> sum(length), other(length);
+    for (std::size_t n = 0; n < length; ++n) {
+        sum[n] = tone_record[n] + white[n];
+        other[n] = white[n] + tone_record[n];
+    }
+    double both = integrated_jitter(sum, rate, band), swapped = integrated_jitter(other, rate, band);
+    double expected = std::sqrt(tone_rms * tone_rms + white_rms * white_rms);
+    expect(near(both, expected, 0.02 * expected), "tone and white add in power");
+    expect(both == swapped, "the order of two sources does not matter");
+
+    // a drift and an offset are not jitter
+    std::vector<double> drifted(white);
+    for (std::size_t n = 0; n < length; ++n) drifted[n] += 3e-9 + 1e-15 * n;
+    expect(near(integrated_jitter(drifted, rate, band), white_rms, 0.01 * white_rms), "offset and drift are removed");
+
+    // garbled and short records
+    std::vector<double> garbled(white);
+    garbled[1000] = NAN;
+    expect(throws([&] { integrated_jitter(garbled, rate, band); }), "jitter rejects a record with nan");
+    garbled[1000] = INFINITY;
+    expect(throws([&] { integrated_jitter(garbled, rate, band); }), "jitter rejects a record with inf");
+    std::vector<double> short_record(white.begin(), white.begin() + 2 * band.segment - 1);
+    expect(throws([&] { integrated_jitter(short_record, rate, band); }), "jitter rejects a record under three segments");
+    expect(throws([&] { integrated_jitter(white, rate, {10e3, 60e6, 10000}); }), "jitter rejects a segment not a power of two");
+    expect(throws([&] { integrated_jitter(white, rate, {10e3, 70e6, band.segment}); }), "jitter rejects a band above half the rate");
 }
 
 }  // namespace
@@ -425,5 +472,6 @@ int main(int argc, char** argv) {
     test_agreement();
     test_phase_deviation();
     test_tones();
+    test_jitter();
     return check::failures == 0 ? 0 : 1;
 }

@@ -313,6 +313,7 @@ time:
 | fine bank over 25 codes of the tracking window at the trimmed I1 of N = 32, in three transients side by side (see Fine table) | `fine_table_tb.sp` through `fine_table.sh` | the fine table, boundary steps and 20-code gains |
 | the band holding each output at the trimmed I1 (fine 0 and 255) and its neighbours, with the first state repeated | `dco_law_tb.sp` | overlap, fine range, coarse step |
 | fine bank alone at fine 0 and 255, driven with the tank's amplitude and common mode at each output frequency | `fine_admittance_tb.sp` | fine step |
+| DCO phase noise at the calibration's final coarse, fine and I1 codes of N = 32, beside the cold-start sweep, which keeps one slot fewer while its two transients run (see the phase noise notes) | `dco_isf_tb.sp` and `dco_noise_tb.sp` through `dco_noise.sh` | dco_pn_1mhz_dbc and the noise bench's figures |
 
 The band guess is the code of the 3.84 GHz band at the corner (305 at tt, 419 at ss, 151 at
 ff). The fit moves the reference with the measured frequency, so the guess needs only to lie
@@ -331,6 +332,7 @@ The figures are
 | lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
 | spur_dbc | at ss only, the reference spur of `benches/spur.sh` at the calibrated coarse, I1 and fine codes of N = 32, with the law's 20-code gain around that fine code for the fitted line (see the reference spur notes) |
+| dco_pn_1mhz_dbc | DCO phase noise at 1 MHz from `benches/dco_noise.sh` (phase noise notes), whose other figures are printed as they come, its CPU and wall time as `noise_bench_cpu_s` and `noise_bench_wall_s` |
 
 The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold start that does
 not lock is printed with its codes, its calfail and its last I1 code, and their count is
@@ -588,7 +590,7 @@ around the project logic at N = 32 and N = 31 with `model/typical.params`.
 
 ## Not modelled
 
-The model carries no noise, so it gives no jitter figure. It applies a reference phase step and
+The model's noise sources and its jitter run are described in the jitter notes. It applies a reference phase step and
 no frequency step. The DCO law has one
 fine-bank shape at every I1 code and coarse code, scaled as described above, and the divider
 release count is not fitted. The first-cell clock is not counted during the release count,
