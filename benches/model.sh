@@ -8,6 +8,7 @@ mkdir -p "$dir"
 bin=$root/build/bin
 [ -x "$bin/adpll_model" ] && [ -x "$bin/measure" ] && [ -x "$bin/dco_fit" ] || make -s -C "$root/model" >&2
 params=$root/model/typical.params
+source "$root/benches/pool.sh"
 parallel=${MODEL_PARALLEL:-3}
 failed=0
 
@@ -224,7 +225,7 @@ echo "tdc_offset_ps = $tdc_offset"
 
 # the bench's offset is the pin delay that reads 16, the model's the delay before the first stage
 model() {
-  "$bin/adpll_model" "$params" "${law[@]}" --set tdc_step_ps="$tdc_step" \
+  pool_run "$bin/adpll_model" "$params" "${law[@]}" --set tdc_step_ps="$tdc_step" \
     --set tdc_dither_step_ps="$(calc "$tdc_step / 8")" \
     --set tdc_offset_ps="$(calc "$tdc_offset - 16 * $tdc_step")" \
     --set div_delay_ps="$divider_ps" --set ref_step_ps=0 --set writes_after_lock=none "$@"
@@ -250,16 +251,13 @@ model() {
 
 run_periods=4000
 
-# jitter runs: 60000 periods hold three 16384-period segments after lock and a margin. The
-# reference noise is the assumed -150 dBc/Hz floor and -135 dBc/Hz at 10 kHz, and the tdc start
-# and divider edges carry a bound of 0.1 ps rms each, not a simulated figure.
+# Jitter runs of 60000 periods hold three 16384-period segments after lock and a margin. The
+# reference noise is an assumption about the reference (-150 dBc/Hz floor, -135 dBc/Hz at 10 kHz),
+# not a figure of this design.
 jitter_periods=60000
-jitter_seed=3
-jitter_start=4000
+jitter_seeds="1 2 3 4 5 6 7 8"
 jitter_ref_floor=1e-15
 jitter_ref_flicker=3.06e-10
-jitter_tdc_ps=0.1
-jitter_div_ps=0.1
 trim_exponent=$(calc "int(64 * $(sed -n 's/^dco_i1_exponent = //p' "$dir/law.params") + 0.5)")
 echo "trim_exponent_64 = $trim_exponent"
 curvature=$(calc "int(16384 * $(figure fit_curvature "$dir/fit.txt") + 0.5)")
@@ -351,17 +349,22 @@ for part in "${!table_runs[@]}"; do
 done
 for part in "${!table_runs[@]}"; do cat "$table_dir/part_$part/table.txt"; echo break; done > "$table_dir/table.txt"
 
-# DCO phase noise at the N = 32 trim, beside the cold-start sweep. Its two transients run side by
-# side, so the sweep keeps one slot fewer while it runs, and its status goes to a file because
-# the sweep waits on any job.
+# DCO phase noise at the N = 32 trim and the edge noise, beside the cold-start sweep. Each
+# bench's status goes to a file and its job never fails, because the sweep waits on any job.
 noise_dir=$dir/noise
 mkdir -p "$noise_dir"
-{ RUN_DIR=$noise_dir bash "$root/benches/dco_noise.sh" "$corner" coarse="$(figure final_coarse "$dir/calibration_32.txt")" \
-    i1code="${trimmed[32]}" fine="$(figure final_fine "$dir/calibration_32.txt")" \
-    > "$noise_dir/figures.txt" 2> "$noise_dir/errors.txt"
-  echo "$?" > "$noise_dir/status.txt"
+noise_codes=(coarse="$(figure final_coarse "$dir/calibration_32.txt")" i1code="${trimmed[32]}"
+  fine="$(figure final_fine "$dir/calibration_32.txt")")
+{ if RUN_DIR=$noise_dir bash "$root/benches/dco_noise.sh" "$corner" "${noise_codes[@]}" \
+    > "$noise_dir/figures.txt" 2> "$noise_dir/errors.txt"; then echo 0; else echo 1; fi > "$noise_dir/status.txt"
 } &
 noise_pid=$!
+edge_dir=$dir/edge
+mkdir -p "$edge_dir"
+{ if RUN_DIR=$edge_dir bash "$root/benches/edge_noise.sh" "$corner" > "$edge_dir/figures.txt" 2> "$edge_dir/errors.txt"
+  then echo 0; else echo 1; fi > "$edge_dir/status.txt"
+} &
+edge_pid=$!
 echo "fine_table_i1 = $table_i1"
 echo "fine_table_cpu_s = $(cat "$table_dir"/part_*/cpu.txt | awk '{ sum += $1 + $2 } END { print sum }')"
 echo "fine_table_wall_s = $(( $(date +%s) - table_start ))"
@@ -502,15 +505,12 @@ while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
 # figures of the corner readable
 run_us=$(calc "$run_periods / $ref_hz * 1e6")
 unlocked=0
-dead_missed=0
 worst_us=-1
 worst_retrims=nan
 # codes the trim may use are 1 to 62, so the margin is the worst start's distance from either end
 i1_margin=62
-for entry in "${starts[@]}"; do
-  read -r ndiv start_code release offset <<< "$entry"
-  name=${ndiv}_${start_code}_${release}_$offset
-  out=$sweep_dir/cold_$name.txt
+tally_start() {
+  local out=$1 what=$2 retrims lock_us final_i1
   retrims=$(figure retrims "$out")
   lock_us=$(figure lock_us "$out")
   final_i1=$(figure final_i1 "$out")
@@ -519,14 +519,20 @@ for entry in "${starts[@]}"; do
   if [ "$(figure locked "$out")" != 1 ] || ! [[ $lock_us =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
     unlocked=$((unlocked + 1))
     lock_us=$run_us
-    echo "cold start unlocked: N = $ndiv, coarse $start_code, release $release, offset $offset," \
-      "calfail $(figure calfail "$out") cause $(figure calfail_cause "$out"), i1 $(figure final_i1 "$out")"
+    echo "cold start unlocked: $what, calfail $(figure calfail "$out") cause $(figure calfail_cause "$out")," \
+      "i1 $final_i1"
   fi
   if awk -v a="$lock_us" -v b="$worst_us" 'BEGIN { exit !(a > b) }'; then
     worst_us=$lock_us
     worst_retrims=$retrims
-    worst_start="N = $ndiv, coarse $start_code, release $release, offset $offset"
+    worst_start=$what
   fi
+}
+dead_missed=0
+for entry in "${starts[@]}"; do
+  read -r ndiv start_code release offset <<< "$entry"
+  name=${ndiv}_${start_code}_${release}_$offset
+  tally_start "$sweep_dir/cold_$name.txt" "N = $ndiv, coarse $start_code, release $release, offset $offset"
   if [ "$(figure calfail "$sweep_dir/dead_$name.txt")" != 1 ]; then
     dead_missed=$((dead_missed + 1))
     echo "dead oscillator without calfail: N = $ndiv, coarse $start_code, release $release, offset $offset"
@@ -534,10 +540,6 @@ for entry in "${starts[@]}"; do
 done
 echo "cold_starts = ${#starts[@]}"
 echo "cold_starts_unlocked = $unlocked"
-echo "i1_margin_codes = $i1_margin"
-echo "worst_start = $worst_start"
-echo "worst_start_retrims = $worst_retrims"
-report lock_us "$worst_us"
 echo "dead_starts = ${#starts[@]}"
 echo "dead_starts_without_calfail = $dead_missed"
 report dead_calfail "$(( dead_missed == 0 ? 1 : 0 ))"
@@ -588,17 +590,22 @@ for ndiv in 31 32; do
   report fine_step_khz "$(calc "$tank * ($low - $high) / (2 * $tank_ff) / 255 / 1e3")"
 done
 
-# reference spur at the slow corner, at the calibrated codes of N = 32 and the law's local gain there
+# the law's local gain at the calibrated codes of N = 32, for the spur's fitted line and the
+# linear noise parts, with the gain schedule that the logic applies there
+lock_fine=$(figure final_fine "$dir/calibration_32.txt")
+lock_coarse=$(figure final_coarse "$dir/calibration_32.txt")
+"$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[32]}" --coarse "$lock_coarse" \
+  --fine "$((lock_fine - 10))" --fine-to "$((lock_fine + 10))" > "$dir/lock_gain.txt"
+lock_kdco=$(figure average_gain_hz "$dir/lock_gain.txt")
+lock_schedule=$(calc "(1 - $curvature / 16384 * ($lock_fine - $fine_ref)) ^ 2")
+lock_scale=$(calc "$lock_kdco * $lock_schedule / ($tdc_step * 1e-12) / (32 * $ref_hz * $ref_hz)")
+echo "lock_kdco_khz = $(calc "$lock_kdco / 1e3")"
+
+# reference spur at the slow corner, the worst tone at half, one and two times the reference
 if [ "$corner" = ss ]; then
-  spur_fine=$(figure final_fine "$dir/calibration_32.txt")
-  spur_coarse=$(figure final_coarse "$dir/calibration_32.txt")
-  "$bin/dco_fit" law "$dir/law.params" --i1 "${trimmed[32]}" --coarse "$spur_coarse" \
-    --fine "$((spur_fine - 10))" --fine-to "$((spur_fine + 10))" > "$dir/spur_gain.txt"
-  spur_kdco=$(figure average_gain_hz "$dir/spur_gain.txt")
   SPUR_DIR=$dir/spur SPUR_PARALLEL=$(( parallel < 2 ? parallel : 2 )) bash "$root/benches/spur.sh" "$corner" \
-    "$spur_coarse" "${trimmed[32]}" "$spur_fine" "$spur_kdco" > "$dir/spur.txt" ||
+    "$lock_coarse" "${trimmed[32]}" "$lock_fine" "$lock_kdco" > "$dir/spur.txt" ||
     { echo "model.sh: spur bench failed" >&2; exit 1; }
-  echo "spur_kdco_khz = $(calc "$spur_kdco / 1e3")"
   grep -v '^spur_dbc = ' "$dir/spur.txt"
   report spur_dbc "$(figure spur_dbc "$dir/spur.txt")"
 fi
@@ -615,48 +622,108 @@ else
   report dco_pn_1mhz_dbc nan
 fi
 
-# integrated jitter at the N = 32 trim, the dco noise fitted as white and flicker FM through the
-# noise bench's 1 and 10 MHz figures; every source alone, all of them, and none
-pn_1=$(figure dco_pn_1mhz_dbc "$noise_dir/figures.txt")
-pn_10=$(figure dco_pn_10mhz_dbc "$noise_dir/figures.txt")
-if [ -n "$pn_1" ] && [ -n "$pn_10" ]; then
-  # L(f) = h / f^2 + k / f^3, so the white density of the frequency is h and its flicker k / f
-  flicker_fm=$(calc "(10 ^ ($pn_1 / 10) - 100 * 10 ^ ($pn_10 / 10)) / 9e-19")
-  white_fm=$(calc "10 ^ ($pn_1 / 10) * 1e12 - $flicker_fm * 1e-6")
-else
-  flicker_fm=nan white_fm=nan
-fi
+# the dco's noise as white and flicker FM through the noise bench's 1 and 10 MHz figures
+pn_1=$(figure dco_pn_1mhz_dbc "$noise_dir/figures.txt" || echo nan)
+pn_10=$(figure dco_pn_10mhz_dbc "$noise_dir/figures.txt" || echo nan)
+# L(f) = h / f^2 + k / f^3, so the white density of the frequency is h and its flicker k / f
+flicker_fm=$(calc "(10 ^ ($pn_1 / 10) - 100 * 10 ^ ($pn_10 / 10)) / 9e-19")
+white_fm=$(calc "10 ^ ($pn_1 / 10) * 1e12 - $flicker_fm * 1e-6")
 echo "jitter_dco_fm_white_hz2_per_hz = $white_fm"
 echo "jitter_dco_fm_flicker_hz2 = $flicker_fm"
-declare -A jitter_sets=(
-  [dco]="--set dco_fm_white_hz2_per_hz=$white_fm --set dco_fm_flicker_hz2=$flicker_fm"
-  [reference]="--set ref_pm_floor_rad2_per_hz=$jitter_ref_floor --set ref_pm_flicker_rad2=$jitter_ref_flicker"
-  [tdc]="--set tdc_noise_ps=$jitter_tdc_ps"
-  [divider]="--set div_noise_ps=$jitter_div_ps"
-  [quantization]=""
-)
-jitter_sets[all]="${jitter_sets[dco]} ${jitter_sets[reference]} ${jitter_sets[tdc]} ${jitter_sets[divider]}"
-jitter_names=(all quantization dco reference tdc divider)
-jitter_pids=()
-for index in "${!jitter_names[@]}"; do
-  name=${jitter_names[$index]}
-  # shellcheck disable=SC2086
-  cold_start 32 "${band_code[32]}" 0 "$dir/jitter_$name.txt" --set run_periods=$jitter_periods \
-    --set noise_seed=$jitter_seed --set noise_start_period=$jitter_start --jitter ${jitter_sets[$name]} \
-    2> "$dir/jitter_$name.err" &
-  jitter_pids+=("$!")
-  if (( ${#jitter_pids[@]} >= parallel )); then wait "${jitter_pids[0]}"; jitter_pids=("${jitter_pids[@]:1}"); fi
+
+# edge noise of the tdc start and the feedback edge from .noise at their trip points
+wait "$edge_pid" || true
+if [ "$(cat "$edge_dir/status.txt" 2> /dev/null)" = 0 ]; then
+  sed -e 's/^cpu_s = /edge_bench_cpu_s = /' -e 's/^wall_s = /edge_bench_wall_s = /' "$edge_dir/figures.txt"
+  tdc_noise=$(figure tdc_noise_ps "$edge_dir/figures.txt")
+  div_noise=$(figure div_noise_ps "$edge_dir/figures.txt")
+else
+  echo "model.sh: the edge noise bench failed" >&2
+  cat "$edge_dir/errors.txt" >&2
+  tdc_noise=nan div_noise=nan
+fi
+for value in "$white_fm" "$flicker_fm" "$tdc_noise" "$div_noise"; do
+  [[ $value =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] || { echo "model.sh: a noise source could not be formed ($value)" >&2; failed=1; }
+done
+noise_sets=(--set dco_fm_white_hz2_per_hz="$white_fm" --set dco_fm_flicker_hz2="$flicker_fm"
+  --set ref_pm_floor_rad2_per_hz="$jitter_ref_floor" --set ref_pm_flicker_rad2="$jitter_ref_flicker"
+  --set tdc_noise_ps="$tdc_noise" --set div_noise_ps="$div_noise")
+
+# Cold starts with every source on from the first period, each with a seed of its own: a start
+# that does not lock is a miss of the cold-start row like any other.
+noisy_dir=$dir/noisy
+rm -rf "$noisy_dir"
+mkdir -p "$noisy_dir"
+noisy=()
+index=0
+for ndiv in 31 32; do
+  for start_code in $(seq 0 64 511); do
+    releases=(14 19 24 30)
+    offsets=(0 0.25 0.5 0.75)
+    noisy+=("$ndiv $start_code ${releases[index % 4]} ${offsets[(index / 4) % 4]} $((101 + index))")
+    index=$((index + 1))
+  done
+done
+jobs_failed=0
+for entry in "${noisy[@]}"; do
+  read -r ndiv start_code release offset seed <<< "$entry"
+  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || jobs_failed=1; done
+  cold_start "$ndiv" "$start_code" "$offset" "$noisy_dir/cold_$seed.txt" --no-small-signal \
+    --set div_release_cycles="$release" --set noise_seed="$seed" --set noise_start_period=0 "${noise_sets[@]}" &
+done
+while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
+[ "$jobs_failed" = 0 ] || { echo "model.sh: a noisy cold start run failed" >&2; exit 1; }
+noiseless_unlocked=$unlocked
+for entry in "${noisy[@]}"; do
+  read -r ndiv start_code release offset seed <<< "$entry"
+  tally_start "$noisy_dir/cold_$seed.txt" "N = $ndiv, coarse $start_code, release $release, offset $offset, noise seed $seed"
+done
+echo "noisy_starts = ${#noisy[@]}"
+echo "noisy_starts_unlocked = $((unlocked - noiseless_unlocked))"
+echo "i1_margin_codes = $i1_margin"
+echo "worst_start = $worst_start"
+echo "worst_start_retrims = $worst_retrims"
+report lock_us "$worst_us"
+
+# Integrated jitter at the N = 32 trim, every source on from the first period, as the mean of
+# seeded runs with its spread
+jitter_values=()
+for seed in $jitter_seeds; do
+  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || true; done
+  cold_start 32 "${band_code[32]}" 0 "$dir/jitter_$seed.txt" --no-small-signal --set run_periods=$jitter_periods \
+    --set noise_seed="$seed" --set noise_start_period=0 "${noise_sets[@]}" --jitter 2> "$dir/jitter_$seed.err" &
 done
 wait
-for name in "${jitter_names[@]}"; do
-  value=$(figure jitter_ps "$dir/jitter_$name.txt")
-  case $name in
-    all) report jitter_ps "$value" ;;
-    quantization) echo "jitter_quantization_only_ps = ${value:-nan}" ;;
-    *) echo "jitter_${name}_alone_ps = ${value:-nan}" ;;
-  esac
-  [ -n "$value" ] || { echo "model.sh: the jitter run $name failed" >&2; cat "$dir/jitter_$name.err" >&2; }
+for seed in $jitter_seeds; do
+  value=$(figure jitter_ps "$dir/jitter_$seed.txt" || true)
+  echo "jitter_seed_${seed}_ps = ${value:-nan}"
+  if [ -z "$value" ]; then
+    echo "model.sh: the jitter run of seed $seed gave no figure" >&2
+    cat "$dir/jitter_$seed.err" >&2
+    failed=1
+  else
+    jitter_values+=("$value")
+  fi
 done
+read -r jitter_mean jitter_spread jitter_low jitter_high <<< "$(printf '%s\n' "${jitter_values[@]}" | awk '
+  { sum += $1; square += $1 * $1; low = (NR == 1 || $1 < low) ? $1 : low; high = (NR == 1 || $1 > high) ? $1 : high }
+  END { if (NR < 2) { print "nan nan nan nan"; exit }
+        mean = sum / NR; printf "%.4f %.4f %.4f %.4f\n", mean, sqrt((square - NR * mean * mean) / (NR - 1)), low, high }')"
+echo "jitter_seeds = ${#jitter_values[@]}"
+echo "jitter_spread_ps = $jitter_spread"
+echo "jitter_min_ps = $jitter_low"
+echo "jitter_max_ps = $jitter_high"
+report jitter_ps "$jitter_mean"
+
+# each source's part from the linear transfer of the same loop at the lock code of N = 32, since
+# a source run alone in time also moves the dither's pattern
+lock_alpha=$(calc "$kp * $lock_scale")
+lock_rho=$(calc "$ki * $lock_scale")
+"$bin/adpll_model" --noise-parts --alpha "$lock_alpha" --rho "$lock_rho" --latency "$latency" --ref-hz "$ref_hz" \
+  --ndiv 32 --tdc-step-ps "$tdc_step" --fine-step-hz "$lock_kdco" "${noise_sets[@]}" \
+  --table "$dir/phase_noise_by_source.txt" > "$dir/noise_parts.txt" ||
+  { echo "model.sh: the linear noise parts failed" >&2; failed=1; }
+cat "$dir/noise_parts.txt"
 
 # cpu time of this script and every run it waited for
 cpu_wall

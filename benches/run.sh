@@ -9,6 +9,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/pool.sh"
 deck=$1
 corner=${2:-${SIGNOFF_CORNER:-tt}}
 shift $(( $# >= 2 ? 2 : 1 ))
@@ -83,7 +84,7 @@ fi
 
 cp "$root/$deck" "$dir/deck.sp" 2>/dev/null || cp "$deck" "$dir/deck.sp"
 cd "$dir"
-ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }
+pool_run ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }
 # The varactor model's log(cosh()) overflows during gmin stepping at some corners. That error
 # is passed over once a gmin stepping has found the operating point.
 errors='^(error|.*fatal)|could not find|simulation interrupted|no such'

@@ -136,7 +136,7 @@ for harmonic in half 1 2; do
     [ "$name" = all ] && echo "spur_run_${harmonic}_dbc = $(dbc "$(calc "sqrt(($re) ^ 2 + ($im) ^ 2)")")"
   done
   echo "spur_sum_${harmonic}_dbc = $(dbc "$sum")"
-  if [ "$harmonic" != half ] && awk -v a="$(dbc "$sum")" -v b="$spur" 'BEGIN { exit !(a > b) }'; then
+  if awk -v a="$(dbc "$sum")" -v b="$spur" 'BEGIN { exit !(a > b) }'; then
     spur=$(dbc "$sum")
   fi
 done

@@ -5,6 +5,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$root/benches/pool.sh"
 here=$root/benches/logic
 dir=${RUN_DIR:-$root/build/logic}
 mkdir -p "$dir"
@@ -48,7 +49,7 @@ loop_failures=$(figure failures loop_tb.log)
 # a saturated tdc gives slips and the slip limit rather than a band search
 iverilog -g2012 -s adpll_cosim_ivl -o adpll.vvp -Padpll_cosim_ivl.PRESET_CTRL=4 \
   "$root/rtl/adpll_cosim_ivl.sv" "$root/rtl/adpll_cosim.sv" "${core[@]}" > cosim.build.log 2>&1
-ngspice -b "$here/cosim_tb.cir" > cosim_tb.log 2>&1
+pool_run ngspice -b "$here/cosim_tb.cir" > cosim_tb.log 2>&1
 cosim_failures=$(figure cosim_failures cosim_tb.log)
 
 # lint and synthesis

@@ -1,0 +1,33 @@
+# Simulator slots shared by every bench on the machine, sourced by the scripts that start a
+# simulator. A slot is a lock file held for the length of one command, so the number of
+# simulators at once never exceeds the slots, whichever configuration or fault started them.
+pool_dir=${SIMULATOR_POOL:-${TMPDIR:-/tmp}/fantail-adpll-pool}
+pool_slots=${SIMULATOR_SLOTS:-$(nproc)}
+pool_busy=75
+
+# Waiters queue by ticket and only the oldest few try the slots, so that a bench of short runs
+# is not starved by benches of long ones. A ticket whose owner has died is cleared by the others.
+pool_run() {
+  local queue=$pool_dir/queue ticket other ahead slot status
+  mkdir -p "$queue"
+  ticket=$queue/$(date +%s%N).$BASHPID
+  : > "$ticket"
+  while :; do
+    ahead=0
+    for other in "$queue"/*; do
+      [[ $other < $ticket ]] || continue
+      if kill -0 "${other##*.}" 2> /dev/null; then ahead=$((ahead + 1)); else rm -f "$other"; fi
+    done
+    if (( ahead < pool_slots )); then
+      for (( slot = 0; slot < pool_slots; slot++ )); do
+        status=0
+        flock -n -E "$pool_busy" "$pool_dir/slot_$slot" bash -c 'rm -f "$0"; exec "$@"' "$ticket" "$@" || status=$?
+        if [ "$status" != "$pool_busy" ]; then
+          rm -f "$ticket"
+          return "$status"
+        fi
+      done
+    fi
+    sleep 0.3
+  done
+}
