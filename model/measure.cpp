@@ -527,6 +527,8 @@ double spur_dbc(double phase_amplitude) {
     if (!(phase_amplitude > 0.0) || !std::isfinite(phase_amplitude))
         throw MeasureError("spur needs a positive phase amplitude");
     return 20.0 * std::log10(phase_amplitude / 2.0);
+}
+
 namespace {
 
 void transform(std::vector<double>& real, std::vector<double>& imaginary) {

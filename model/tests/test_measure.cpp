@@ -404,6 +404,8 @@ void test_tones() {
     expect(throws([&] { fit_tones(deviation.time, deviation.phase, {reference, reference}); }),
            "the same tone twice fails");
     expect(throws([] { spur_dbc(0.0); }), "a zero amplitude has no spur figure");
+}
+
 void test_jitter() {
     const double rate = 120e6;
     const JitterBand band{10e3, 60e6, 16384};
