@@ -24,7 +24,7 @@ VFLAGS := --cc --build -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module adpll_c
           -CFLAGS "-std=c++17 -O2" -y $(ROOT)/rtl
 
 MEASURE_OBJS := $(BUILD)/obj/measure.o
-PARTS_OBJS := $(BUILD)/obj/loop_parts.o $(BUILD)/obj/params.o $(MEASURE_OBJS)
+PARTS_OBJS := $(BUILD)/obj/loop_parts.o $(BUILD)/obj/noise_transfer.o $(BUILD)/obj/params.o $(MEASURE_OBJS)
 
 .PHONY: all test clean logic-bench
 
@@ -89,6 +89,9 @@ $(BUILD)/tests/test_measure: $(BUILD)/tests/test_measure.o $(MEASURE_OBJS)
 $(BUILD)/tests/test_parts: $(BUILD)/tests/test_parts.o $(PARTS_OBJS)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
+$(BUILD)/tests/test_noise: $(BUILD)/tests/test_noise.o $(PARTS_OBJS)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
 # dco law fit
 all: $(BIN)/dco_fit
 test: $(BUILD)/tests/test_fit
@@ -100,7 +103,7 @@ $(BIN)/dco_fit: $(BUILD)/obj/dco_fit_main.o $(BUILD)/obj/dco_fit.o $(PARTS_OBJS)
 $(BUILD)/tests/test_fit: $(BUILD)/tests/test_fit.o $(BUILD)/obj/dco_fit.o $(PARTS_OBJS)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-test: all $(BUILD)/tests/test_measure $(BUILD)/tests/test_parts $(BUILD)/stub/adpll_model
+test: all $(BUILD)/tests/test_measure $(BUILD)/tests/test_parts $(BUILD)/tests/test_noise $(BUILD)/stub/adpll_model
 	@bash tests/run.sh $(ROOT) $(BUILD)
 
 clean:

@@ -1,5 +1,6 @@
 #include "loop.hpp"
 #include "measure.hpp"
+#include "noise_transfer.hpp"
 #include "params.hpp"
 
 #include <algorithm>
@@ -16,7 +17,9 @@ namespace {
 
 const char* usage =
     "usage: adpll_model PARAMS [--trace FILE] [--step-out FILE] [--no-small-signal] [--jitter] [--set KEY=VALUE]...\n"
-    "       adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]\n";
+    "       adpll_model --small-signal --alpha A --rho R --latency L [--ref-hz F]\n"
+    "       adpll_model --noise-parts --alpha A --rho R --latency L --ref-hz F --ndiv N --tdc-step-ps D\n"
+    "                   --fine-step-hz S [--set KEY=VALUE]... [--table FILE]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -351,6 +354,81 @@ int run_small_signal(const std::vector<std::string>& words) {
     return 0;
 }
 
+const std::set<std::string> noise_keys{"dco_fm_white_hz2_per_hz", "dco_fm_flicker_hz2", "ref_pm_floor_rad2_per_hz",
+                                       "ref_pm_flicker_rad2",     "tdc_noise_ps",       "div_noise_ps"};
+
+void write_noise_table(const std::string& path, const NoiseTransfer& transfer, double low, double high) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "offset_hz free_dco_dbc";
+    for (NoiseSource source : noise_sources()) out << ' ' << source_name(source) << "_dbc";
+    out << " total_dbc\n";
+
+    // a source that is off has no level and reads nan
+    auto level = [&](double density) {
+        char text[32];
+        if (density > 0) std::snprintf(text, sizeof text, " %.3f", transfer.phase_noise_dbc(density));
+        else std::snprintf(text, sizeof text, " nan");
+        return std::string(text);
+    };
+    const int per_decade = 20;
+    int rows = static_cast<int>(std::ceil(per_decade * std::log10(high / low)));
+    for (int i = 0; i <= rows; ++i) {
+        double offset = i == rows ? high : low * std::pow(10.0, static_cast<double>(i) / per_decade);
+        char text[32];
+        std::snprintf(text, sizeof text, "%.6g", offset);
+        out << text << level(transfer.free_running_density(offset));
+        for (NoiseSource source : noise_sources()) out << level(transfer.density(source, offset));
+        out << level(transfer.total_density(offset)) << '\n';
+    }
+    if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+int run_noise_parts(const std::vector<std::string>& words) {
+    double alpha = NAN, rho = NAN, latency = NAN, ref = NAN, ndiv = NAN, tdc_step = NAN, fine_step = NAN;
+    std::string table;
+    Params params(noise_keys, {}, noise_keys);
+    for (std::size_t i = 0; i < words.size(); ++i) {
+        if (i + 1 >= words.size()) throw UsageError("option " + words[i] + " needs a value");
+        const std::string& word = words[i];
+        const std::string& value = words[++i];
+        if (word == "--set") params.set(value, "--set");
+        else if (word == "--table") table = value;
+        else if (word == "--alpha") alpha = parse_number(value);
+        else if (word == "--rho") rho = parse_number(value);
+        else if (word == "--latency") latency = parse_number(value);
+        else if (word == "--ref-hz") ref = parse_number(value);
+        else if (word == "--ndiv") ndiv = parse_number(value);
+        else if (word == "--tdc-step-ps") tdc_step = parse_number(value);
+        else if (word == "--fine-step-hz") fine_step = parse_number(value);
+        else throw UsageError("unknown option " + word);
+    }
+    for (double value : {alpha, rho, latency, ref, ndiv, tdc_step, fine_step})
+        if (std::isnan(value))
+            throw UsageError("--noise-parts needs --alpha, --rho, --latency, --ref-hz, --ndiv, --tdc-step-ps and --fine-step-hz");
+    if (ndiv != std::floor(ndiv) || ndiv < 1 || ndiv > 1e6) throw UsageError("--ndiv must be a whole number from 1");
+    if (!(tdc_step > 0)) throw UsageError("--tdc-step-ps must be positive");
+
+    NoiseDensities noise;
+    noise.dco_white = optional_number(params, "dco_fm_white_hz2_per_hz");
+    noise.dco_flicker = optional_number(params, "dco_fm_flicker_hz2");
+    noise.ref_floor = optional_number(params, "ref_pm_floor_rad2_per_hz");
+    noise.ref_flicker = optional_number(params, "ref_pm_flicker_rad2");
+    noise.tdc_rms = optional_number(params, "tdc_noise_ps") * 1e-12;
+    noise.divider_rms = optional_number(params, "div_noise_ps") * 1e-12;
+    noise.tdc_step = tdc_step * 1e-12;
+    noise.fine_step = fine_step;
+    NoiseTransfer transfer({alpha, rho, latency, ref, static_cast<int>(ndiv)}, noise);
+
+    // the band of the time-domain jitter figure
+    const double low = 10e3, high = 60e6;
+    for (NoiseSource source : noise_sources())
+        print(("linear_" + source_name(source) + "_ps").c_str(), transfer.jitter(source, low, high) * 1e12);
+    print("linear_total_ps", transfer.total_jitter(low, high) * 1e12);
+    if (!table.empty()) write_noise_table(table, transfer, low, high);
+    return 0;
+}
+
 }  // namespace
 
 // the logic bench includes this file for its parameter handling and brings its own main
@@ -360,6 +438,8 @@ int main(int argc, char** argv) {
         std::vector<std::string> words(argv + 1, argv + argc);
         if (!words.empty() && words[0] == "--small-signal")
             return run_small_signal(std::vector<std::string>(words.begin() + 1, words.end()));
+        if (!words.empty() && words[0] == "--noise-parts")
+            return run_noise_parts(std::vector<std::string>(words.begin() + 1, words.end()));
 
         std::string path, trace, step_out;
         std::vector<std::string> sets;

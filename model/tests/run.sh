@@ -49,6 +49,8 @@ expect_figure() {
 "$build/tests/test_measure" "$cases" | tee -a "$log"
 "$build/tests/test_parts" | tee -a "$log"
 "$build/tests/test_fit" | tee -a "$log"
+"$build/tests/test_noise" | tee -a "$log"
+[ "${PIPESTATUS[0]}" -eq 0 ] || record fail "noise transfer tests end cleanly"
 
 # measure tool
 tone=$cases/tone.wrdata
