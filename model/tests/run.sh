@@ -208,6 +208,27 @@ expect_ok "small-signal check runs" "$model" --small-signal --alpha 0.044 --rho 
 expect_figure "small-signal check gives 1.00 MHz" bw_mhz 1.003 0.01
 expect_figure "small-signal check gives 0.68 dB" peaking_db 0.684 0.02
 
+# linear parts of the jitter
+parts=("$model" --noise-parts --alpha 0.044 --rho 2.2e-4 --latency 1.524 --ref-hz 120e6 --ndiv 32 --tdc-step-ps 12.42
+  --fine-step-hz 35e3)
+expect_ok "noise parts run" "${parts[@]}" --set tdc_noise_ps=0.1 --set ref_pm_floor_rad2_per_hz=1e-15 --table parts.txt
+expect_figure "quiet divider has no part" linear_divider_ps 0 0
+expect_figure "0.1 ps at the tdc start against the step over root 12" linear_tdc_ps \
+  "$(awk -v q="$(figure linear_tdc_quantization_ps "$output")" 'BEGIN { printf "%.9f", q * 0.1 * sqrt(12) / 12.42 }')" 1e-6
+expect_figure "total is the root sum of the parts" linear_total_ps \
+  "$(awk '/^linear_/ && $1 != "linear_total_ps" { s += $3 * $3 } END { printf "%.9f", sqrt(s) }' <<< "$output")" 1e-6
+table=$(awk 'NR == 1 { bad += $1 != "offset_hz" || NF != 10; next }
+  { rows++; bad += NF != 10; if (rows == 1) first = $1; last = $1 } END { print rows + 0, bad + 0, first, last }' parts.txt)
+if [ "$table" = "77 0 10000 6e+07" ]; then record pass "table runs 10 kHz to 60 MHz"; else record fail "table runs 10 kHz to 60 MHz ($table)"; fi
+expect_failure "noise parts reject a nan alpha" "${parts[@]/0.044/nan}"
+expect_failure "noise parts reject a negative density" "${parts[@]}" --set dco_fm_white_hz2_per_hz=-1
+expect_failure "noise parts reject a band above half the rate" "${parts[@]/120e6/100e6}"
+expect_failure "noise parts need a fine step" "${parts[@]:0:${#parts[@]}-2}"
+expect_failure "noise parts reject a fractional divider" "${parts[@]}" --ndiv 31.5
+expect_failure "noise parts reject an unknown key" "${parts[@]}" --set colour=1
+expect_failure "noise parts reject an unstable loop" "${parts[@]}" --alpha 1.5
+expect_failure "noise parts reject a table they cannot write" "${parts[@]}" --table missing/parts.txt
+
 passed=$(grep -c '^pass ' "$log")
 failed=$(grep -c '^fail ' "$log")
 echo "$passed passed, $failed failed"
