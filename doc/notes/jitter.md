@@ -1,11 +1,13 @@
 # Integrated jitter
 
-The integrated jitter is an estimate from the loop model. The model runs the calibration and lock
-exactly as without noise, and from reference period 4000 (33 µs, after lock) seeded noise sources
-act on the DCO frequency, the reference edges, the TDC start and the divider's output edge. Each
-source is sized from a schematic run at the corner or, where no run exists, from a stated
-assumption or bound. The TDC quantization, the dither and the fine-code quantization are those the
-model already has.
+The integrated jitter is an estimate from the loop model. The model runs the cold start, the
+calibration and lock exactly as without noise, with seeded noise sources acting from the first
+reference period on the DCO frequency, the reference edges, the TDC start and the divider's
+output edge. Each source is sized from a schematic run at the corner or, where no run exists,
+from a stated assumption. The TDC quantization, the dither and the fine-code quantization are
+those the model already has. `jitter_ps` is the mean of eight seeds, and each source's part
+comes from the linear transfer of the same loop (section "Parts from the linear loop"), because
+a source run alone in time also moves the dither's settled pattern.
 
 ## Phase record and spectrum
 

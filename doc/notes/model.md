@@ -329,10 +329,12 @@ The figures are
 | bw_mhz, peaking_db | small-signal check at both N and at the two ends of the band-tracking window (`TRACK_LOW` and `TRACK_HIGH` of the sequencer, which the bench reads from the source), with Kdco the fine table's 20-code average gain nearest each end (codes 44 to 64 and 184 to 204) on the law at the trimmed I1 and the output's band, times the logic's gain schedule (1 - κu)² from the written curvature, with u the end code less 128, and `loop_kp`, `loop_ki` and `loop_latency_periods`. Each of the four values is printed. |
 | fine_boundary_max_steps | the largest step across a group boundary of the fine table, in local mean steps; `fine_boundary_min_steps` is the smallest, negative for a reversal |
 | fine_gain20_min_pct, fine_gain20_max_pct | the smallest and largest 20-code gain of the fine table against the smooth law |
-| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). |
+| lock_us | worst `lock_us` of the model over cold starts from coarse codes 0, 64 to 448 and 511, both N, and the law moved by 0, 0.3, 0.55 and 0.8 of a coarse step, which also moves the DCO phase at the divider release, with the divider's release count taken as 16 and 24 in turn. The fitted trim exponent and bank curvature are written to the logic first. Each runs 4,000 periods, and a start that never locks counts as the whole run (33.3 µs). The worst also takes the 16 noisy cold starts (below). |
 | dead_calfail | calfail of a cold start with `dco_dead = 1` |
-| spur_dbc | at ss only, the reference spur of `benches/spur.sh` at the calibrated coarse, I1 and fine codes of N = 32, with the law's 20-code gain around that fine code for the fitted line (see the reference spur notes) |
+| spur_dbc | at ss only, the reference spur of `benches/spur.sh` at the calibrated coarse, I1 and fine codes of N = 32, with the law's 20-code gain around that fine code (`lock_kdco_khz`) for the fitted line: the worst of the tones at half, one and two times the reference frequency (see the reference spur notes) |
 | dco_pn_1mhz_dbc | DCO phase noise at 1 MHz from `benches/dco_noise.sh` (phase noise notes), whose other figures are printed as they come, its CPU and wall time as `noise_bench_cpu_s` and `noise_bench_wall_s` |
+| jitter_ps | mean of the integrated jitter of eight seeded runs of 60,000 periods at N = 32, each a cold start from the band nearest the output with every noise source on from the first period; `jitter_spread_ps` is their standard deviation and `jitter_seed_N_ps` each run's figure (see the jitter notes) |
+| linear_*_ps | each noise source's part from the linear transfer of the same loop (`adpll_model --noise-parts`) at the lock code of N = 32, with `linear_total_ps` their root sum of squares; the table of phase noise by source goes to `phase_noise_by_source.txt` in the bench's folder |
 
 The trimmed I1 is the `final_i1` of the calibration run at each N. Every cold start that does
 not lock is printed with its codes, its calfail and its last I1 code, and their count is
@@ -656,13 +658,15 @@ passes over that one error when true gmin stepping has completed, and fails on i
 
 **Law runs on a settling bias (open in this release).** On the I1 DAC rework with the ac-coupled divider (branch div), the fit failed at ss because no curvature gave the measured range with the fitted Kdco. A run of `benches/dco_law_tb.sp` at ss and code 32 holding fine code 512 for 66 ns (schematic) showed the tank falling from 3855.6 MHz at 9.5 ns to 3845.4 MHz by 40 ns, a settling with a time constant near 10 ns, against which the straight drift line of step 1 was wrong by up to 1 MHz. On branch div the first state lasts 41 ns, and where the settled bank's range falls short of 1023 Kdco the fit keeps Kdco with a straight bank and prints the shortfall. This release's law runs still measure from 9.5 ns (design review S-2).
 
-### Calibration under the model's noise (open)
+### Calibration under the model's noise
 
-With the noise sources of branch jitter (commit 2e1de7e, not in this release) switched on from
-the first period, the model's calibration at ss and N = 32 ended in calfail (cause 3) and never
-locked, while the same run without noise locked in 10.0 µs (model). The gain reading is already
-scattered by the TDC quantization (design review C-5), and the noise carries it past the retrim
-limit. The fix is a gain reading averaged over a longer measurement, or a retrim limit set from
-the reading's scatter with noise (design review W-6). The jitter estimate on that branch turns
-its noise on 4000 periods after the start, after lock.
-
+With the noise sources of the jitter estimate switched on from period 0, a calibration on the
+tt base law with a 13.73 ps TDC step ended in calfail (cause 3) where the noiseless run locked
+in 10.0 µs (model). That case already trims to I1 code 62 without noise, and its gain reading
+sits 0.7% above the 0.95 acceptance with a scatter of 2.2 to 2.6% (design review C-5), so the
+noise only decides on which side of the limit a reading falls (design review H-1). On each
+corner's own fit the calibration locks under noise, so the model bench now runs 16 cold starts
+a corner with every source on from the first period (every 64th coarse code at both N, each
+with a seed of its own, the release count and target position stepped through their four
+values), counts them in `noisy_starts_unlocked` and takes them into `lock_us` and
+`i1_margin_codes`. The jitter runs start their noise at period 0 as well.
