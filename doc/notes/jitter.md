@@ -69,7 +69,7 @@ start and divider edge terms are a bound and not a `.noise` run. An inverter edg
 ss slews near 40 mV/ps, and √(kT/C) of a 10 fF node is 0.64 mV, about 0.016 ps. The ref_buf's four
 stages, the TDC input and the TDC's stage to its first taps are about six such nodes, which with an
 excess factor of two give 0.06 ps. The bound of 0.1 ps covers that, and the divider's retime edge
-is given the same.
+is given the same. The simulated terms are in "Edge noise from .noise" below.
 
 ## Results at ss
 
@@ -111,6 +111,131 @@ with a TDC step of 12.42 ps. Its noise bench at those codes gave −98.79 and �
 This meets the row's 1.5 ps and misses the stretch's 1.2 ps by 0.17 ps. N = 31 was not run with
 noise.
 
+## Edge noise from .noise
+
+`benches/edge_noise.sh CORNER` gives the TDC start and feedback edge terms from `.noise`. ngspice
+has no periodic noise analysis and its devices are silent in a transient, so each stage is
+taken at its trip point and its noise is turned into time by its slew on the real edge. Four
+paths are taken, each on the edge that reaches the TDC (refb, s1, fb and t1 rising).
+
+| path | stages (output nodes) | figure |
+|---|---|---|
+| reference buffer | mid, dith, late, refb | `edge_ref_buf_ps` |
+| TDC start, up to the first tap | start_b, s0, m of the first start stage, s1 | `edge_tdc_start_ps` |
+| retime, from the falling edge of o1 | c1 to c8, clk, clkb, s1 and s2 of the slave, fb | `edge_retime_ps` |
+| TDC stop, up to the first tap | stop_b, t0, m of the first stop stage, t1 | `edge_tdc_stop_ps` |
+
+`tdc_noise_ps` is the reference buffer and the TDC start path in power, and `div_noise_ps` the
+retime and the TDC stop path.
+
+### Slews
+
+The transient testbench (`benches/edge_slew_tb.sp`) drives the reference through 50 Ω and
+0.5 pF with a 200 ps edge into ref_buf at dither 0, and refb into the whole 38-stage TDC with
+20 fF of wire and a bridge gate. Cells 1 and 2 of the divider run with the retime as in the
+retime margin bench, and fb carries 30 fF of wire (divider and top level), a bridge gate and
+the TDC stop input. The reference starts low, where the TDC's operating point already has its
+reset released, so one run of 2.5 ns at a 2 ps step holds the start edge and the first
+feedback edge.
+
+Each output's slew is read where it crosses the trip point of the stage it drives. The trip
+point is the input level at which that stage's output equals its input, found in the noise
+testbench. The transmission gate of the slave has no static trip point, so clkb is timed at half
+the supply. The open time T of a stage runs from its output's departure (10% of the supply from
+its rail) to the crossing.
+
+### Noise at the trip points
+
+The noise testbench (`benches/edge_noise_tb.sp`) holds the input of one stage, or of one stage
+of each of two paths, in a copy of the paths. While `sel` is high the holding source follows
+the stage's output, which finds the trip point. With `sel` low it holds the input at that level
+as an ideal source, so it adds no noise and keeps the noise of the stages before out. The TDC in
+these copies is built from its own gates up to the third taps with the reset released. A copy
+with the whole 38-stage TDC gave the same s1 and t1 noise to four digits at tt. The copy of the
+slave's transmission gate holds clk high, clkb low and m1 low, so s1 is charged from m2 through
+the open gate, which is the state of the gate when s1 crosses. KLU is off, because it breaks
+`.noise`.
+
+Each output's noise is the integrated total of ngspice's noise2 plot from 1/(2π²T) to 300 GHz.
+White current integrated on a node over a time T has the variance of its density integrated above
+1/(2π²T), so the low end stands for the time that the output is open to its own noise. Slower
+noise moves only a stage that stays at its trip point, which a switching stage never does. Above
+about 300 GHz the output densities fall slowly or not at all, at the thermal noise of a few ohms
+to about 15 Ω (the devices' series resistance). That noise is not part of the node's RC bandwidth,
+and its total would grow without limit with the band. The slave's s1, a resistive node, reaches
+0.99 of its √(kT/C) over 1 MHz to 300 GHz at every corner, so the band holds that node's
+bandwidth. For the other stages the density at 300 GHz times 300 GHz is 0.8 to 4.8% of the band's
+power, and 23 to 24% for the slave's s1, whose density falls slowly above 10 GHz.
+
+Each stage's rms noise voltage is divided by its own slew, and the stages of a path are added in
+power. No stage is credited with attenuating the noise of the stage before it. The next trip
+point retimes the edge, so the earlier stage's noise has already become time when the next stage
+switches, and each stage adds only its own output noise against its own slew. Node capacitance
+is read from a test current at 100 GHz.
+
+### Results
+
+Schematic, `benches/edge_noise.sh CORNER` on commit 338516b. The `held` figures integrate the
+same outputs from 1 MHz and stand for stages that stay at their trip points. The kT/C row puts
+√(kT/C) of each output node over its slew.
+
+| figure (ps rms a edge) | tt | ss | ff |
+|---|---|---|---|
+| `edge_ref_buf_ps` | 0.0395 | 0.0570 | 0.0313 |
+| `edge_tdc_start_ps` | 0.0763 | 0.1214 | 0.0586 |
+| `edge_tdc_stop_ps` | 0.0807 | 0.1289 | 0.0639 |
+| `edge_retime_ps` | 0.1490 | 0.2471 | 0.1109 |
+| `tdc_noise_ps` | 0.0859 | 0.1341 | 0.0664 |
+| `div_noise_ps` | 0.1695 | 0.2787 | 0.1280 |
+| `held_tdc_noise_ps`, from 1 MHz | 0.2349 | 0.3684 | 0.1664 |
+| `held_div_noise_ps`, from 1 MHz | 0.4585 | 0.7442 | 0.3242 |
+| `tdc_noise_ps` from kT/C alone | 0.051 | 0.076 | 0.037 |
+| `div_noise_ps` from kT/C alone | 0.111 | 0.170 | 0.079 |
+| bench CPU and wall time (s) | 64, 64 | 59, 59 | 110, 110 |
+
+The stages at ss, from `edge_stages.txt` in the run folder:
+
+| stage | path | C (fF) | √(kT/C) (mV) | band from (GHz) | T (ps) | noise (mV) | slew (mV/ps) | edge (ps) |
+|---|---|---|---|---|---|---|---|---|
+| mid | reference buffer | 19.72 | 0.528 | 1.44 | 35.1 | 1.028 | 24.3 | 0.0422 |
+| dith | reference buffer | 19.91 | 0.525 | 3.06 | 16.6 | 1.044 | 47.7 | 0.0219 |
+| late | reference buffer | 16.66 | 0.574 | 3.28 | 15.4 | 0.935 | 44.8 | 0.0209 |
+| refb | reference buffer | 31.13 | 0.420 | 2.22 | 22.9 | 0.703 | 29.8 | 0.0236 |
+| start_b | TDC start | 7.87 | 0.836 | 2.01 | 25.2 | 1.376 | 28.0 | 0.0491 |
+| s0 | TDC start | 4.41 | 1.116 | 2.19 | 23.1 | 2.090 | 30.9 | 0.0675 |
+| m | TDC start | 3.18 | 1.315 | 2.82 | 18.0 | 2.357 | 39.1 | 0.0602 |
+| s1 | TDC start | 4.52 | 1.103 | 2.15 | 23.6 | 1.829 | 28.4 | 0.0643 |
+| c1 | retime | 3.34 | 1.283 | 2.13 | 23.7 | 2.632 | 34.4 | 0.0764 |
+| c2 | retime | 8.33 | 0.812 | 1.27 | 39.9 | 1.162 | 16.9 | 0.0689 |
+| c3 | retime | 6.15 | 0.946 | 1.20 | 42.0 | 1.571 | 16.6 | 0.0947 |
+| c4 | retime | 4.06 | 1.163 | 2.22 | 22.9 | 2.118 | 33.8 | 0.0627 |
+| c5 | retime | 3.31 | 1.288 | 2.62 | 19.4 | 2.349 | 37.7 | 0.0623 |
+| c6 | retime | 3.31 | 1.288 | 3.07 | 16.5 | 2.195 | 41.6 | 0.0527 |
+| c7 | retime | 3.33 | 1.286 | 2.90 | 17.5 | 2.272 | 39.3 | 0.0578 |
+| c8 | retime | 4.46 | 1.110 | 2.48 | 20.4 | 1.823 | 32.8 | 0.0555 |
+| clk | retime | 7.09 | 0.880 | 2.15 | 23.6 | 1.436 | 29.0 | 0.0496 |
+| clkb | retime | 4.46 | 1.111 | 3.10 | 16.4 | 2.006 | 47.0 | 0.0427 |
+| s1 of the slave | retime | 5.35 | 1.013 | 0.94 | 53.6 | 0.966 | 14.1 | 0.0688 |
+| s2 of the slave | retime | 9.64 | 0.755 | 0.89 | 57.2 | 1.367 | 12.6 | 0.1087 |
+| fb | retime | 38.79 | 0.376 | 0.75 | 67.1 | 0.648 | 10.8 | 0.0602 |
+| stop_b | TDC stop | 7.39 | 0.863 | 1.37 | 37.0 | 1.680 | 21.8 | 0.0771 |
+| t0 | TDC stop | 7.23 | 0.872 | 1.42 | 35.7 | 1.513 | 18.1 | 0.0838 |
+| m | TDC stop | 7.54 | 0.854 | 2.37 | 21.3 | 1.659 | 35.9 | 0.0462 |
+| t1 | TDC stop | 8.90 | 0.786 | 2.63 | 19.2 | 1.341 | 34.5 | 0.0388 |
+
+By hand, a node of 10 fF at 125 °C has √(kT/C) of 0.74 mV, which over 40 mV/ps is 0.019 ps. The
+bench's nodes agree with that order. The buffer's dith (19.9 fF, 47.7 mV/ps) gives 0.011 ps from
+kT/C and 0.022 ps in the band, and the first start tap s1 (4.5 fF, 28.4 mV/ps) 0.039 and
+0.064 ps. The in-band power of the switching stages is 1.8 to 4.5 times kT/C over the corners,
+because the channel noise 4kTγg_m acting over the open time exceeds kT/C by about 2γg_mT/C. The
+slave's s1 is the one node below kT/C (0.85 to 0.91 in its band). Most TDC and retime nodes are 3 to
+9 fF, so they are two to three times the hand figure of a 10 fF node a stage.
+
+The reference buffer and the TDC start path stay within the bound of 0.1 ps at tt and ff and are
+34% over it at ss. The divider edge is 1.3 to 2.8 times the bound, because the retime puts 13
+stages between o1 and fb and the TDC stop input adds four more. The jitter results above were
+made with the bound and have not been repeated with these figures.
+
 ## Design failures met
 
 ### Calibration failures with noise from the start
@@ -127,6 +252,16 @@ starts at period 4000. The calibration under noise is a separate open point.
 The record first began 2000 periods after lock, which at 10 µs fell before the noise started and
 put about 800 quiet periods into the first segment. It now begins 2000 periods after the later of
 the two.
+
+### Divider edge noise above its bound
+
+The edge noise bench gives `div_noise_ps` of 0.170, 0.279 and 0.128 ps at tt, ss and ff against
+the bound of 0.1 ps (see "Edge noise from .noise"). The retime's clock chain copies the
+clock-to-mo path of div_tspc and adds four inverters, so 13 stages with outputs of 3 to 9 fF
+lie between o1 and fb, and fb itself slews at 11 to 16 mV/ps. The chain's delay sets the capture
+point, so a fix keeps its stages and widens their devices. Widening a stage by k lowers its term
+by about √k at k times its power and its load on the stage before. No fix has been made, and the
+jitter estimate has not been rerun with the simulated terms.
 
 ### Fix needed for margin
 
