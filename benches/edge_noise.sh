@@ -47,7 +47,7 @@ t1       5  xc.xtdc.xstop0.m   xtdc.t1         rise stop_m  -       tdc_stop"
 echo "$stages" > "$dir/stages.txt"
 copies=$(awk '{ print $2 }' <<< "$stages" | sort -n -u)
 
-# ngspice prints name = value lines; every run must give each figure it is asked for
+# one ngspice run in a folder of its own
 run() {
   local deck=$1 folder=$2; shift 2
   mkdir -p "$folder"
@@ -82,7 +82,7 @@ for copy in $copies; do
   write_copy "$copy"
   awk -v copy="$copy" '$2 == copy && $3 != "-" { list = list " " $1 } END { print "set biased = (" list " )" }' \
     <<< "$stages" > "$dir/noise/$copy/stages.spice"
-  run benches/edge_noise_tb.sp "$dir/noise/$copy" copy="$copy" measure=0
+  run benches/edge_noise_tb.sp "$dir/noise/$copy" measure=0
   cat "$dir/noise/$copy/figures.txt"
 done > "$dir/trips.txt"
 
@@ -153,7 +153,7 @@ for copy in $copies; do
     awk -v copy="$copy" 'NR == FNR { band[$1] = $6; next } $2 == copy { printf "let band_%s = %s\n", $1, band[$1] }' \
       "$dir/slews.txt" - <<< "$stages"
   } > "$dir/noise/$copy/stages.spice"
-  run benches/edge_noise_tb.sp "$dir/noise/$copy" copy="$copy" measure=1
+  run benches/edge_noise_tb.sp "$dir/noise/$copy" measure=1
   cat "$dir/noise/$copy/figures.txt"
 done > "$dir/noise.txt"
 

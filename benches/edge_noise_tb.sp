@@ -1,7 +1,7 @@
 edge noise of the reference buffer, the tdc's first stages and the retime at their trip points
 .include header.spice
 .include cells.spice
-.param copy=1 measure=0 top=300e9
+.param measure=0 top=300e9
 .include params.spice
 
 .csparam measure_value={measure}
