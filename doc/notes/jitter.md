@@ -175,7 +175,7 @@ is read from a test current at 100 GHz.
 
 ### Results
 
-Schematic, `benches/edge_noise.sh CORNER` on commit 338516b. The `held` figures integrate the
+Schematic, `benches/edge_noise.sh CORNER` on commit 1e268b2. The `held` figures integrate the
 same outputs from 1 MHz and stand for stages that stay at their trip points. The kT/C row puts
 √(kT/C) of each output node over its slew.
 
@@ -191,7 +191,7 @@ same outputs from 1 MHz and stand for stages that stay at their trip points. The
 | `held_div_noise_ps`, from 1 MHz | 0.4585 | 0.7442 | 0.3242 |
 | `tdc_noise_ps` from kT/C alone | 0.051 | 0.076 | 0.037 |
 | `div_noise_ps` from kT/C alone | 0.111 | 0.170 | 0.079 |
-| bench CPU and wall time (s) | 64, 64 | 59, 59 | 110, 110 |
+| bench CPU and wall time (s) | 89, 89 | 76, 76 | 123, 123 |
 
 The stages at ss, from `edge_stages.txt` in the run folder:
 
