@@ -1370,3 +1370,123 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
        precision (commit f62cb10). The same model inputs then correct 4.3 to 5.2 ps a period,
        within about 7% of the transistor run.
      - Model tests; the CI run of commit f62cb10.
+
+Review of the release with the drawn bank
+-----------------------------------------
+
+The release that landed the calibrated loop and the drawn fine bank was read as built and its CI
+was run again on a clean clone. The fine bank's code table was measured in the oscillating DCO
+on throwaway decks, the jitter estimate and the calibration under noise were repeated on the
+jitter branch's model, and the controller was timed by synthesis and static timing of the RTL and
+of modified copies. The amended plan (the TDC's hold, the filter's two stages, the jitter budget
+and the vbp filter) was then read by a reviewer who had no part in it. H-2, H-3, H-7 to H-10 and
+H-12 belong to the controller's work through the stock flow and are open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - H-1
+     - W-6 put the calibration's failure under noise at ss. On each corner's own fit the
+       calibration locks under noise from the first period (180 seeded runs at ss and 60 a
+       corner at tt, ss and ff). The failing case was the tt base law with a 13.73 ps TDC
+       step, whose noiseless trim already sits at I1 code 62, the DAC's top, with its reading
+       0.7% above the 0.95 acceptance and a scatter of 2.2 to 2.6% (C-5).
+     - serious
+     - W-6 restated as I1 headroom at the DAC's top. The jitter runs take their noise from the
+       first period, and the model bench runs 16 seeded cold starts a corner with every
+       source on from the first period, each counted in ``lock_us`` and ``i1_margin_codes``.
+     - Model bench at tt, ss and ff: ``noisy_starts_unlocked`` and ``i1_margin_codes``.
+       Built; figures in the model notes and the datasheet.
+   * - H-2
+     - The controller misses setup at the slow corner by its structure: a reference period
+       holds 15 to 18 cells there, and the whole update in one stage is −14 ns.
+     - serious
+     - The filter in two stages in the direct form, with the slow products as multicycle
+       paths, and the flow tried without the full-adder mapping.
+     - Open, listed as ``adpll:spec:flow_setup``.
+   * - H-3
+     - Hold misses on every TDC bit by 1.27 ns: the word is valid for 0.82 ns after the
+       capture edge while the clock tree arrives 0.66 to 1.71 ns late.
+     - serious
+     - The TDC's reset started 2 ns or more after the falling edge, re-arming 1 ns before the
+       next rising edge.
+     - Open, listed as ``adpll:spec:flow_hold``.
+   * - H-4
+     - The jitter total was right and its parts were not: a source run alone moves the
+       dither's settled pattern, so the alone runs credited the reference with 0.30 ps and the
+       TDC start and divider edges with 0.07 and 0.09 ps, where the linear model gives 0.10 and
+       0.016 each. The edge terms were a 0.1 ps bound, not a ``.noise`` result.
+     - serious
+     - ``jitter_ps`` as the mean of eight seeds with its spread; each source's part from the
+       linear transfer of the model's own loop (``adpll_model --noise-parts``); the edge
+       terms from ``.noise`` at the trip points of the reference buffer, the TDC's first
+       stages and the retime (``benches/edge_noise.sh``); the vbp filter of H-11.
+     - Model bench at ss: ``jitter_ps``, ``jitter_spread_ps`` and the ``linear_*_ps`` parts;
+       the edge bench at every corner inside the model bench. Built.
+   * - H-5
+     - CI ran 30 to 40 ngspice processes at once on 8 cores for half an hour, so a bench's
+       wall time and time-out followed the load.
+     - serious
+     - One pool of simulator slots as large as the cores, taken by every bench before it
+       starts a simulator, across both configurations; each bench prints its CPU time and CI
+       prints the total and the highest load.
+     - ``benches/pool.sh`` (taken by ``benches/run.sh``, the logic's cosim and the model's
+       runs); CI's closing line. Built; the CPU total against the plan's line is in the
+       loop notes and ``bench_time_lines``.
+   * - H-6
+     - In the oscillator the fine bank's 16-cell carries read 1.27, 1.14 and 1.53 local steps
+       at tt, ss and ff where small signal reads them at 0.90, and the average step over the
+       range is 25.8, 34.9 and 21.9 kHz against the admittance figure's 34.6, 43.3 and 29.9. No
+       step is negative or below 0.86 of the local mean.
+     - minor
+     - The datasheet gives both figures with their runs; the group weights in the oscillator
+       brought within ±0.1 step when the bank is next drawn (a goal, not a row).
+     - The model bench's fine table. Open as a goal.
+   * - H-7
+     - A holding register clocked from the last stop tap does not clock when the stop edge is
+       missing, so the last reading repeats with lock high and lol never rises.
+     - serious
+     - The TDC's reset moved later instead; a holding register only with a reference-timed
+       set that makes a missing stop read full-scale late.
+     - Open, the TDC bench's missing-stop case is not built.
+   * - H-8
+     - Two stages still miss at ss if the first is the popcount and the multiplies and the
+       second a four-operand sum, a clamp and the decode.
+     - serious
+     - The direct form, each stage one add and one clamp, the products from tables refreshed
+       by the slow path.
+     - Open, ``adpll:spec:flow_setup``.
+   * - H-9
+     - A code carried as its own accumulator forgets the proportional part at its clamp
+       (gear ×4, e = 0, +8, 0 from code 128 leaves the code at 31).
+     - serious
+     - The integrator stays its own register.
+     - Open, the logic bench's saturation case is not built.
+   * - H-10
+     - At 2.5 periods of latency a gain spread of ±24% spreads the bandwidth over 1.69:1
+       against the 1.67:1 that 0.75 to 1.25 MHz allows, and a gain fit one period out reads G
+       9 to 17% low.
+     - serious
+     - The gain budget spent to ±22%; the gain measurement's fit realigned to the new latency.
+     - Open, with the two-stage filter.
+   * - H-11
+     - A vbp filter that removes 15 dB at 1 MHz has τ ≥ 0.9 µs and settles to 1% in about
+       4 µs, which would take the worst cold start past 20 µs; each retrim's I1 change would
+       disturb it; a capacitor to vss would pass the spur bench's droop to the top source.
+     - serious
+     - The resistor bypassed during start-up and around every I1 change, the capacitor
+       returned to vdd, τ in the model's cold start.
+     - See the DCO noise notes, "Bias filter".
+   * - H-12
+     - The model's agreement with the transistor loop is one-sided: every corner and N gave a
+       loop-gain error of 8.0 to 13.2% with the transistor loop the slower.
+     - minor
+     - Each gain of the loop fitted from the transistor run's own edges and set against the
+       model's input, so that the one that carries the offset is named and mended.
+     - Open, with the controller's loop at the new latency.
