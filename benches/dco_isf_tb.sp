@@ -25,7 +25,10 @@ vd3 d3 0 {bitd3}
 vd4 d4 0 {bitd4}
 vd5 d5 0 {bitd5}
 
-xiref vbn vbp vdd 0 iref
+* lock rises once the bias has settled and opens the vbp filter, as in the part
+vlock slock 0 pwl(0 0 20n 0 20.04n {vdd})
+rlock slock lock 100
+xiref vbn vbp lock vdd 0 iref
 xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
 xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vbp vdd 0 dco

@@ -49,7 +49,10 @@ vx4 x4 0 {vdd*(1-n32)}
 vx5 x5 0 {vdd*n32}
 vrst rst 0 0
 
-xiref vbn vbp vdd 0 iref
+* lock low, the vbp filter bypassed as through calibration
+vlock slock 0 0
+rlock slock lock 100
+xiref vbn vbp lock vdd 0 iref
 xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
 xdco ta tb c0 c1 c2 c3 c4 c5 c6 c7 c8
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 i1 vbp vdd 0 dco

@@ -359,6 +359,7 @@ awk -v points="$points" -v sources="$dir/sources.txt" -v temperature="$temperatu
     if (device ~ /^xdco\.xfine\.x(sink|diode)/ || device ~ /^xi1dac\./) return "i1_sinks"
     if (device ~ /^xdco\.xfine\./) return "fine_bank"
     if (device ~ /^xdco\.xcoarse\./) return "coarse_bank"
+    if (device ~ /^xiref\.x(filter|bypass|dummy|lock|drive)/) return "vbp_filter"
     if (device ~ /^xiref\./) return "bias"
     return "buffer_and_bench"
   }

@@ -75,7 +75,10 @@ rg16 dg16 g16 100
 rg17 dg17 g17 100
 rg18 dg18 g18 100
 
-xiref vbn vbp vdd 0 iref
+* lock low, the vbp filter bypassed as through calibration
+vlock slock 0 0
+rlock slock lock 100
+xiref vbn vbp lock vdd 0 iref
 xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
 
 * the tank nodes are forced with the oscillator's own swing

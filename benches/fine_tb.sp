@@ -73,7 +73,10 @@ rt13 st13 g16 100
 rt14 st14 g17 100
 rt15 st15 g18 100
 
-xiref vbn vbp vdd 0 iref
+* lock low, the vbp filter bypassed as through calibration
+vlock slock 0 0
+rlock slock lock 100
+xiref vbn vbp lock vdd 0 iref
 xi1dac d0 d1 d2 d3 d4 d5 vbp i1 vdd 0 i1dac
 
 * tank nodes at their common level for the operating point, then forced with the swing

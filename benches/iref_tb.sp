@@ -6,7 +6,9 @@ iref unit currents and start-up
 
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vload vload 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-xref vbn vbp vdd 0 iref
+vlock slock 0 0
+rlock slock lock 100
+xref vbn vbp lock vdd 0 iref
 
 * unit devices
 vpdrain pdrain 0 0.9

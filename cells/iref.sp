@@ -1,4 +1,4 @@
-.subckt iref vbn vbp vdd vss
+.subckt iref vbn vbp lock vdd vss
 
 * beta multiplier on the inner nodes vbpc and vbnc
 xmp1 vbnc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit pmos, 50 ua
@@ -7,12 +7,25 @@ xmn1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 xmn2 vbpc vbnc degeneration vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 4x unit, beta ratio 4
 xrs degeneration vss vss sky130_fd_pr__res_high_po_0p69 l=2.95 ; about 1.9 kohm, sets 50 ua at tt
 
-* vbp output branch: the dco's top source and the i1 dac hang about 9 pf of gate on vbp, and on
-* the multiplier's own 50 ua diode that settled in some 60 ns (the loop's positive feedback slows
-* it), so the tank drifted 0.1 mhz a period after start-up. an 8-unit diode on its own nmos
-* mirror gives vbp eight times the current and keeps the tank's kick out of the multiplier.
-xmn3 vbp vbnc vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 8x unit nmos, 400 ua
-xmp3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 8x unit pmos diode, the unit's current density
+* vbp output branch: on the multiplier's own 50 ua diode the gates on vbp settled in some 60 ns
+* (the loop's positive feedback slows it), so the tank drifted 0.1 mhz a period after start-up.
+* an 8-unit diode on its own nmos mirror gives vbp eight times the current and keeps the tank's
+* kick out of the multiplier.
+xmn3 vbpdiode vbnc vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 8x unit nmos, 400 ua
+xmp3 vbpdiode vbpdiode vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 8x unit pmos diode, the unit's current density
+
+* vbp filter
+* the multiplier's flicker reaches the top source and the i1 dac through vbp, so the diode drives
+* vbp through xfilter into xcp and about 4 pf of their gates. while lock is low the bypass shorts
+* xfilter, so start-up and every i1 change settle on the diode as before. vbp sits 1.16 to 1.32 v
+* below vdd, where a pmos switch does not conduct.
+xfilter vbpdiode vbp vss sky130_fd_pr__res_high_po_0p69 l=850 ; 400 kohm at tt, 477 at ss, a corner of 47 to 66 khz on 7.2 pf
+xbypass vbpdiode bypass vbp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 56 to 214 ohm on, small against the diode's 430
+xdummy vbp dummy vbp vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; takes back the bypass's charge as lock rises, width trimmed at tt, ss and ff
+xlockp bypass lock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input inverter, min l
+xlockn bypass lock vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input inverter, min l
+xdrivep dummy bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy turns on after the bypass is off
+xdriven dummy bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; dummy turns on after the bypass is off
 
 * vbn output branch: the tank's start moved vbn by about 5 mV at ss, and on the multiplier's
 * own diode the step took some 40 ns to leave and pulled vbp with it. an 8-unit diode fed from
@@ -27,6 +40,6 @@ xms3 vbpc kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 
 * Both gate lines run to a few hundred mirror gates across the chip, so each
 * carries 3.2 pF of MIM to hold it against drain kickback.
-xcp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pf to vdd
+xcp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pf to vdd, so a supply droop leaves the gates' vsg alone
 xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pf to vss
 .ends iref

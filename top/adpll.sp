@@ -3,7 +3,7 @@
 + rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 outp outn lock lol calfail vdd vss
 
 * bias
-xiref vbn vbp vdd vss iref
+xiref vbn vbp lock vdd vss iref
 xi1dac i1c0 i1c1 i1c2 i1c3 i1c4 i1c5 vbp i1 vdd vss i1dac
 
 * oscillator and output
