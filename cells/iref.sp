@@ -19,13 +19,13 @@ xmp3 vbpdiode vbpdiode vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 a
 * vbp through xfilter into xcp and about 4 pf of their gates. while lock is low the bypass shorts
 * xfilter, so start-up and every i1 change settle on the diode as before. vbp sits 1.16 to 1.32 v
 * below vdd, where a pmos switch does not conduct.
-xfilter vbpdiode vbp vss sky130_fd_pr__res_high_po_0p69 l=850 ; 400 kohm at tt, 477 at ss, a corner of 47 to 66 khz on 7.2 pf
-xbypass vbpdiode bypass vbp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 56 to 214 ohm on, small against the diode's 430
-xdummy vbp dummy vbp vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; takes back the bypass's charge as lock rises, width trimmed at tt, ss and ff
-xlockp bypass lock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input inverter, min l
-xlockn bypass lock vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input inverter, min l
-xdrivep dummy bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy turns on after the bypass is off
-xdriven dummy bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; dummy turns on after the bypass is off
+xfilter vbpdiode vbp vss sky130_fd_pr__res_high_po_0p69 l=850 ; 401 kohm at tt and 477 at ss, with the gates a corner of 44 to 68 khz
+xbypass vbpdiode bypass vbp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 28 to 106 ohm on, a quarter of the diode's 430 at ss
+xdummy vbp dummy vbp vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; takes back the bypass's charge as lock rises, width trimmed at tt, ss and ff
+xlockp bypass lock vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input inverter, sharp edges keep the dummy's share alike at every corner
+xlockn bypass lock vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input inverter
+xdrivep dummy bypass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the dummy turns on after the bypass is off
+xdriven dummy bypass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the dummy turns on after the bypass is off
 
 * vbn output branch: the tank's start moved vbn by about 5 mV at ss, and on the multiplier's
 * own diode the step took some 40 ns to leave and pulled vbp with it. an 8-unit diode fed from
