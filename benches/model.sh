@@ -611,7 +611,7 @@ if [ "$corner" = ss ]; then
 fi
 
 # phase noise figures, with the noise bench's own times under their own names
-wait "$noise_pid" || true
+wait "$noise_pid" 2> /dev/null || true
 if [ "$(cat "$noise_dir/status.txt" 2> /dev/null)" = 0 ]; then
   sed -e 's/^cpu_s = /noise_bench_cpu_s = /' -e 's/^wall_s = /noise_bench_wall_s = /' -e '/^dco_pn_1mhz_dbc = /d' \
     "$noise_dir/figures.txt"
@@ -632,7 +632,7 @@ echo "jitter_dco_fm_white_hz2_per_hz = $white_fm"
 echo "jitter_dco_fm_flicker_hz2 = $flicker_fm"
 
 # edge noise of the tdc start and the feedback edge from .noise at their trip points
-wait "$edge_pid" || true
+wait "$edge_pid" 2> /dev/null || true
 if [ "$(cat "$edge_dir/status.txt" 2> /dev/null)" = 0 ]; then
   sed -e 's/^cpu_s = /edge_bench_cpu_s = /' -e 's/^wall_s = /edge_bench_wall_s = /' "$edge_dir/figures.txt"
   tdc_noise=$(figure tdc_noise_ps "$edge_dir/figures.txt")

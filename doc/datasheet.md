@@ -130,6 +130,46 @@ The reference buffer's dither step is 0.169, 0.150 and 0.172 of a TDC step at tt
 (1.61, 1.86 and 1.35 ps in the CI run of d470446), larger than the eighth of a step that the logic adds back a code,
 because the dither loads were sized for the 32-stage TDC (design review E-5).
 
+## Noise and spur
+
+Random jitter and phase noise are estimates. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the DCO's phase noise comes from its impulse sensitivity
+(charge kicks in a transient) and from `.noise` at the cycle's bias points, the edge noise of the
+reference buffer, the TDC's first stages and the retime from `.noise` at their trip points, and
+the jitter from the loop model run with seeded noise sources of those sizes and the reference's
+assumed noise (−150 dBc/Hz floor, −135 dBc/Hz at 10 kHz). The spur comes from a transistor DCO
+bench with its divider running, a one-code toggle of the fine code and a 20 mV droop through
+0.5 Ω at every reference edge. The DCO's bias line vbp is filtered (about 400 kΩ of poly into
+3.2 pF to vdd and the gates, a corner of 44 to 68 kHz), and the filter is bypassed while lock
+is low, so start-up and every I1 change of the calibration settle as without it.
+
+Model bench at ss on commit 13bd512, outside CI (schematic block runs at the calibrated codes of
+N = 32, coarse 418, I1 code 46, fine 155; model loop):
+
+| figure | ss | limit | kind |
+|---|---|---|---|
+| DCO phase noise at 1 MHz, filter in (dBc/Hz) | −115.41 | ≤ −113 (stretch) | estimate from schematic runs |
+| DCO phase noise at 10 MHz (dBc/Hz) | −136.84 | | estimate from schematic runs |
+| edge noise of the TDC start and the feedback edge (ps rms) | 0.134, 0.279 | | estimate from schematic runs |
+| integrated jitter, 10 kHz to 60 MHz, mean of 8 seeds (ps rms) | 0.494 (spread 0.019, 0.470 to 0.524) | ≤ 1.5, stretch 1.2 | model estimate |
+| the same from the linear loop (ps rms) | 0.616 | | model estimate |
+| reference spur, worst of f_ref/2, f_ref and 2 f_ref (dBc) | −73.6 (at f_ref) | ≤ −45 | schematic |
+| noisy cold starts locked | 16 of 16 | all | model |
+
+| jitter part, linear loop at ss (ps rms) | DCO white FM | DCO flicker FM | reference | TDC start | divider edge | TDC quantization | fine quantization |
+|---|---|---|---|---|---|---|---|
+| with the vbp filter | 0.119 | 0.108 | 0.104 | 0.022 | 0.045 | 0.577 | 0.082 |
+
+The TDC's quantization, with the dither, is now most of the jitter. The time-domain mean lies
+below the linear total because the dither settles into a pattern that is not white. Without
+the filter the same bench gave −98.79 dBc/Hz at 1 MHz and 1.372 ps (spread 0.035 ps), of which
+the DCO's flicker FM was 1.18 ps by the linear loop (commit 2bb4c75, edge terms then a bound of
+0.1 ps). The DCO noise bench at its default codes gives −114.19 dBc/Hz at tt and −111.32 at ff
+with the filter, against −100.86 and −92.92 without it (`benches/dco_noise.sh` on commit
+99b4136, schematic), so the stretch row is missed at ff by 1.7 dB.
+
+![Locked phase noise by source at ss, linear loop model](notes/phase_noise_ss.png)
+
 ## Drawn fine bank
 
 `dco_fine` (the degenerated pair, its I1 sinks, the 255 cells with their decoder and hold
@@ -212,10 +252,6 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
 - The transistor runs of the loop are noiseless and ten periods long after a phase step; they
   check lock, the step response and the agreement with the model, not settling from a cold
   start, which only the model covers.
-- No phase noise, jitter or spur figure is in this release. On branches kept in its history
-  the DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz (schematic), the jitter
-  estimate at ss 1.367 ps (model) and the spur at ss −74.3 dBc (schematic), and with the model's
-  noise on from the start the calibration ends in calfail (design review W-6).
 - The coarse band does not cover 3.45 to 4.15 GHz at ss and ff, though both output
   frequencies are inside it (design review B-4).
 - The first divider cell's modulus timing has little margin between tt and ff (design review

@@ -52,10 +52,10 @@ already dominate.
 | `dco_fm_flicker_hz2` | Hz² | frequency offset with density k/f | 1.328e8 | noise bench |
 | `ref_pm_floor_rad2_per_hz` | rad²/Hz | reference edge times | 1e-15 | assumed (−150 dBc/Hz) |
 | `ref_pm_flicker_rad2` | rad² | reference edge times, density k/f | 3.06e-10 | assumed (−135 dBc/Hz at 10 kHz) |
-| `tdc_noise_ps` | ps rms a edge | TDC start, white | 0.1 | bound, not simulated |
-| `div_noise_ps` | ps rms a edge | feedback rising edge, white | 0.1 | bound, not simulated |
-| `noise_seed` | | first of four seeds | 3 | |
-| `noise_start_period` | reference periods | first period with noise | 4000 | |
+| `tdc_noise_ps` | ps rms a edge | TDC start, white | 0.134 | edge noise bench |
+| `div_noise_ps` | ps rms a edge | feedback rising edge, white | 0.279 | edge noise bench |
+| `noise_seed` | | first of four seeds | 1 to 8 | |
+| `noise_start_period` | reference periods | first period with noise | 0 | |
 
 The DCO terms are ℒ(f) = h/f² + k/f³ put through the noise bench's total at 1 and 10 MHz, which
 gives h and k as the white and flicker densities of the frequency. At ss the noise bench of the
@@ -67,51 +67,25 @@ faster than f³. The model bench fits h and k again from its own noise bench at 
 N = 32 trim.
 
 The reference's noise is an assumption about the reference, not a figure of this design. The TDC
-start and divider edge terms are a bound and not a `.noise` run. An inverter edge of about 35 ps at
-ss slews near 40 mV/ps, and √(kT/C) of a 10 fF node is 0.64 mV, about 0.016 ps. The ref_buf's four
-stages, the TDC input and the TDC's stage to its first taps are about six such nodes, which with an
-excess factor of two give 0.06 ps. The bound of 0.1 ps covers that, and the divider's retime edge
-is given the same. The simulated terms are in "Edge noise from .noise" below.
+start and divider edge terms come from the edge noise bench (section "Edge noise from .noise").
 
 ## Results at ss
 
-Model, `adpll_model model/typical.params --no-small-signal --jitter` with `run_periods=60000`,
-`ref_step_ps=0`, `writes_after_lock=none`, `tdc_step_ps=13.73` (the dither bench's step at ss),
-`tdc_dither_step_ps=1.716`, `noise_seed=3` and `noise_start_period=4000`. The DCO law is the tt
-base of `model/typical.params` and not the ss fit. Each record is 473 µs. A run with one source on
-still carries the quantization.
+The model bench at ss (`bash benches/model.sh ss`, schematic block runs, noise and edge benches
+at the calibrated codes of N = 32, model loop) runs eight seeds of 60,000 periods, each a cold
+start with every source on from the first period. The first run below was made before the vbp
+filter existed and with the edge terms at the 0.1 ps bound, the second with both.
 
-| run | jitter, 10 kHz to 60 MHz (ps rms) | plan's budget (ps rms) |
-|---|---|---|
-| quantization only (TDC, dither, fine code), no random noise | 0.295 | 0.7 and 0.07 |
-| DCO alone | 1.541 | 0.3 |
-| reference alone | 0.455 | 0.1 |
-| TDC start alone | 0.315 | 0.2 |
-| divider edge alone | 0.313 | 0.15 |
-| every source | 1.544 | 0.81, against 1.5 |
+| run (model bench, ss, N = 32) | DCO ℒ at 1 and 10 MHz (dBc/Hz) | edge terms, TDC start and divider (ps) | `jitter_ps`, spread (ps rms) | linear total (ps rms) |
+|---|---|---|---|---|
+| commit 2bb4c75, no vbp filter | −98.79, −124.53 | 0.1, 0.1 (bound) | 1.372, 0.035 | 1.387 |
+| commit 13bd512, vbp filter in lock | −115.41, −136.84 | 0.134, 0.279 | 0.494, 0.019 | 0.616 |
 
-Taken in power against the quantization-only run, the DCO gives 1.51 ps, the reference 0.35 ps,
-and the TDC start and divider edge about 0.1 ps each. The DCO term is five times its budget of
-0.3 ps, because the noise bench's ℒ at 1 MHz (−97.9 dBc/Hz) is about 20 dB above the plan's −117,
-and the loop of about 1 MHz leaves that noise in the band. On the tt base law this run is 0.04 ps over the row's 1.5 ps.
-
-The model bench at ss (`MODEL_PARALLEL=2 bash benches/model.sh ss` on commit 2e1de7e, schematic
-block runs, noise bench and fit, model loop) trimmed N = 32 to coarse 418, fine 155 and I1 code 46
-with a TDC step of 12.42 ps. Its noise bench at those codes gave −98.79 and −124.53 dBc/Hz at 1 and
-10 MHz, so h = 24.5 Hz²/Hz and k = 1.077e8 Hz². The jitter records are 450 µs after a lock at
-11.8 µs. The whole bench took 1494 CPU and 882 wall seconds.
-
-| run (model bench, ss, N = 32) | jitter, 10 kHz to 60 MHz (ps rms) |
-|---|---|
-| quantization only, no random noise | 0.334 |
-| DCO alone | 1.362 |
-| reference alone | 0.447 |
-| TDC start alone | 0.342 |
-| divider edge alone | 0.347 |
-| every source (`jitter_ps`) | 1.367 |
-
-This meets the row's 1.5 ps and misses the stretch's 1.2 ps by 0.17 ps. N = 31 was not run with
-noise.
+Both meet the row's 1.5 ps, and the second the stretch's 1.2 ps. Every seed locked. The parts
+of the second run by the linear loop are DCO white FM 0.119, DCO flicker FM 0.108, reference
+0.104, TDC start 0.022, divider edge 0.045, TDC quantization 0.577 and fine quantization
+0.082 ps. The time-domain mean lies below the linear total because the dither's pattern is not
+white, which the linear loop takes it to be. N = 31 is not run with noise.
 
 ## Parts from the linear loop
 
@@ -243,10 +217,12 @@ the earlier tables (reference alone 0.455 and 0.447 ps, TDC start and divider ed
 0.35 ps) carry a moved dither pattern rather than those sources.
 
 `doc/notes/phase_noise_plot.sh TABLE OUTPUT.png [TITLE]` draws a table of `--table` with gnuplot.
-`phase_noise_ss.png` is drawn from the `--noise-parts` run above. The free-running DCO reads
-−98.9 dBc/Hz at 1 MHz, 14 dB above the stretch row's −113 dBc/Hz, and the DCO's flicker FM
-leads the locked total from 10 kHz to about 3 MHz, the TDC quantization from there to about
-20 MHz and the DCO's white FM above.
+`phase_noise_ss.png` is drawn from the table that the model bench at ss writes
+(`phase_noise_by_source.txt`, `bash benches/model.sh ss` on commit 13bd512 with the vbp filter,
+schematic block runs, model loop). The free-running DCO reads −115.4 dBc/Hz at 1 MHz there, and
+the TDC quantization leads the locked total from about 300 kHz up. Before the filter the same
+plot of the `--noise-parts` run above read −98.9 dBc/Hz, and the DCO's flicker FM led the
+locked total from 10 kHz to about 3 MHz.
 
 ![Locked phase noise by source at ss, linear loop model](phase_noise_ss.png)
 
@@ -376,19 +352,19 @@ slave's s1 is the one node below kT/C (0.85 to 0.91 in its band). Most TDC and r
 
 The reference buffer and the TDC start path stay within the bound of 0.1 ps at tt and ff and are
 34% over it at ss. The divider edge is 1.3 to 2.8 times the bound, because the retime puts 13
-stages between o1 and fb and the TDC stop input adds four more. The jitter results above were
-made with the bound and have not been repeated with these figures.
+stages between o1 and fb and the TDC stop input adds four more. The model bench takes these
+figures into its jitter runs at each corner.
 
 ## Design failures met
 
 ### Calibration failures with noise from the start
 
-With noise on from period 0, the runs with the TDC start noise of 0.1 ps and seed 11, and with the
-DCO, reference or divider noise and seed 3, ended with `calfail = 1` (cause 3) and never locked,
-while the same runs without noise locked in 10.0 µs. The gain reading of the calibration is
-scattered by the TDC quantization already (loop notes, design review C-5), and any added noise
-moved these runs across the retrim limit. The figure asked for is after trim, so the noise now
-starts at period 4000. The calibration under noise is a separate open point.
+With noise on from period 0, runs on the tt base law with a 13.73 ps TDC step ended with
+`calfail = 1` (cause 3), while the same runs without noise locked in 10.0 µs, and the noise was
+moved to period 4000. That law already trims to I1 code 62 without noise, so the failure was
+the DAC's headroom and not the noise (design review H-1). On each corner's own fit the
+calibration locks under noise, so the noise again starts at period 0 and the model bench runs
+noisy cold starts at every corner.
 
 ### Noise-free periods in the record
 
@@ -403,15 +379,15 @@ the bound of 0.1 ps (see "Edge noise from .noise"). The retime's clock chain cop
 clock-to-mo path of div_tspc and adds four inverters, so 13 stages with outputs of 3 to 9 fF
 lie between o1 and fb, and fb itself slews at 11 to 16 mV/ps. The chain's delay sets the capture
 point, so a fix keeps its stages and widens their devices. Widening a stage by k lowers its term
-by about √k at k times its power and its load on the stage before. No fix has been made, and the
-jitter estimate has not been rerun with the simulated terms.
+by about √k at k times its power and its load on the stage before. No fix has been made. Through the
+loop the divider term gives 0.045 ps at ss, against the 0.1 ps that the plan's jitter budget
+holds for every edge together.
 
-### Fix needed for margin
+### Bias flicker
 
-The DCO's bias flicker sets the jitter as it sets the phase noise (DCO noise notes, "Bias flicker
-through I1 and Itop"). The low-pass on the bias line with its start-up bypass that those notes give
-is the fix for both, and its effect on the jitter was not run. A wider loop takes more of the DCO noise out but lets
-more of the TDC quantization in, and was not tried.
+The DCO's bias flicker set the jitter as it set the phase noise (1.18 of 1.39 ps at ss by the
+linear loop). The vbp filter with its bypass (DCO noise notes, "Bias filter") took the jitter at
+ss from 1.372 to 0.494 ps.
 
 ### Model build after the jitter merge
 
