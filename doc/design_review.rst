@@ -1333,7 +1333,10 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - serious
      - A low-pass filter on vbp to the top source and the I1 DAC, bypassed during start-up
        and calibration, and quieter I1 sinks.
-     - Open, listed as ``dco_phase_noise_stretch``.
+     - The vbp filter with its bypass is built (H-11); the noise bench with it gives
+       −114.19, −115.41 and −111.32 dBc/Hz at tt, ss and ff (DCO noise notes, "Bias
+       filter"). The quieter I1 sinks are not built, and ff misses the stretch row, listed as
+       ``dco_phase_noise_stretch``.
    * - W-6
      - In the loop model with its noise sources on from the first period (DCO white and
        flicker FM from the noise bench, the reference's assumed noise, 0.1 ps a TDC start and
@@ -1344,7 +1347,8 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - serious
      - A gain reading averaged over a longer triangle, or a retrim limit set from the
        reading's scatter with noise, so that a noisy part calibrates.
-     - Open. The jitter estimate turns its noise on 4000 periods after the start, after lock.
+     - Restated by H-1: the failing case was the I1 DAC's headroom on the tt base law, not
+       the noise. Noisy cold starts at every corner in the model bench; closed by H-1's runs.
    * - W-7
      - A fine code that toggles by one code at every reference edge repeats every two
        periods, so its spur falls at half the reference frequency, where the spur bench reads
@@ -1353,7 +1357,8 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
        second harmonic only.
      - minor
      - ``spur_dbc`` takes the worst tone at half, one and two times the reference frequency.
-     - Open; the row is met either way (−73.8 dBc against −45).
+     - Built; ``spur_dbc`` is the worst of the three tones (−73.6 dBc at ss, model bench on
+       commit 13bd512). Closed.
    * - W-8
      - In the CI run of commit 478d83f (branch cal) the loop at ss and N = 31 missed model
        agreement with a loop-gain error of +21.2% (limit 20%): the transistor run corrected
