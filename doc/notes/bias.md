@@ -6,20 +6,23 @@ The reference is a beta multiplier. A pair of unit PMOS devices (w=8 l=0.5) mirr
 
 The start-up circuit is a weak pull-up (pfet w=0.42 l=8) on a node that turns on an NMOS from vbp to vss. In the zero-current state vbn is low, the node is pulled high and vbp is pulled down until current flows. Once vbn is up, an NMOS on vbn holds the node at about 16 mV, so the start-up device is off in normal operation.
 
-vbp is not the multiplier's own diode. The DCO's top source and the I1 DAC hang about 9 pF of gate on it, and on the multiplier's 50 uA diode the tank's start-up kick took some 60 ns to die away, because the multiplier's positive feedback slows its recovery (see "Tank drift after start-up" in the DCO notes). The multiplier's PMOS diode now sits on an inner node, vbpc, and vbp is an 8-unit PMOS diode fed by an 8-unit NMOS on vbn (400 uA). That gives vbp eight times the current and keeps the kick out of the multiplier; in the DCO run of the DCO notes the tank then settles within 0.03 MHz a period from 33 ns. The mirror's drain sits at vbp rather than at vbn, which puts a few per cent of channel-length error on the PMOS unit current; the DCO's amplitude and the I1 trim absorb it.
+vbp is not the multiplier's own diode. The DCO's top source and the I1 DAC hang their gates on it, and on the multiplier's 50 uA diode the tank's start-up kick took some 60 ns to die away, because the multiplier's positive feedback slows its recovery (see "Tank drift after start-up" in the DCO notes). The multiplier's PMOS diode now sits on an inner node, vbpc, and vbp is an 8-unit PMOS diode fed by an 8-unit NMOS on vbn (400 uA). That gives vbp eight times the current and keeps the kick out of the multiplier; in the DCO run of the DCO notes the tank then settles within 0.03 MHz a period from 33 ns. The mirror's drain sits at vbp rather than at vbn, which puts a few per cent of channel-length error on the PMOS unit current; the DCO's amplitude and the I1 trim absorb it.
 
 vbn is not the multiplier's diode either. At ss the tank's start moved vbn by about 5 mV, and the multiplier took some 40 ns to recover, pulling vbp with it (see "Settling after start-up at ss" in the DCO notes). The multiplier's NMOS diode now sits on an inner node, vbnc, and vbn is an 8-unit NMOS diode fed by an 8-unit PMOS on vbpc (400 uA). In the same DCO run vbp and vbn were then within 0.3 mV of their final values by 10 ns. The branch adds about 0.7 mW.
 
 Both outputs feed a few hundred mirror gates in other blocks (the DCO top source, the I1 DAC and the CML tails). Each carries 3.2 pF of MIM (40 x 40 um), vbp to vdd and vbn to vss, to hold it against drain kickback from those mirrors.
 
+In lock, vbp is the 8-unit diode's voltage through a low-pass filter, because the multiplier's flicker otherwise sets the DCO's phase noise at 1 MHz. The diode sits on the inner node vbpdiode and reaches vbp through a 401 kohm high-resistance poly resistor (477 kohm at ss) into the 3.2 pF MIM to vdd and the gates of the top source and the I1 DAC, a corner of 44 to 68 kHz. An NMOS switch shorts the resistor while the input lock is low, which it is through start-up and the whole calibration, so every I1 change settles on the diode as it did before the filter. The design, its sizes and its figures are in the DCO noise notes, section "Bias filter".
+
 | port | direction | function |
 |---|---|---|
 | vbn | output | gate bias of the unit NMOS, 50 uA at tt |
 | vbp | output | gate bias of the unit PMOS, 50 uA at tt |
+| lock | input | low: the vbp filter's resistor is bypassed; high: vbp is filtered (the controller's lock output) |
 | vdd | supply | 1.8 V |
 | vss | supply | ground |
 
-The testbench ramps the supply from 0 to vdd in 1 us and loads vbp with 200 unit PMOS gates and vbn with 150 unit NMOS gates. The unit currents are read at a drain voltage of 0.9 V. The flag `started` is taken from the transient, not from the operating point, because `.op` finds the 50 uA state even when the start-up device is disconnected.
+The testbench ramps the supply from 0 to vdd in 1 us and loads vbp with 200 unit PMOS gates and vbn with 150 unit NMOS gates. It holds lock low through 100 ohm. The unit currents are read at a drain voltage of 0.9 V. The flag `started` is taken from the transient, not from the operating point, because `.op` finds the 50 uA state even when the start-up device is disconnected.
 
 | corner | iunit_p_ua | iunit_n_ua | power_mw | started | start_us |
 |---|---|---|---|---|---|
@@ -29,7 +32,7 @@ The testbench ramps the supply from 0 to vdd in 1 us and loads vbp with 200 unit
 | ss, 1.71 V, -40 C | 30.4 | 33.1 | 0.550 | 1 | 1.00 |
 | ff, 1.71 V, 125 C | 71.0 | 76.7 | 1.264 | 1 | 0.93 |
 
-The table was not run again after the vbn output branch was added. These are schematic figures from `benches/iref_tb.sp`, run again with the vbp output branch (the PMOS unit current is 5% lower than the NMOS one, the mirror's channel-length error; the power includes the 400 uA branch). The last two rows were run with the corner's models and the supply and temperature overridden (`TEMP=-40`, and `VDD=1.71 TEMP=125`). The current of a constant-gm reference follows 1/(mobility x R^2), so it tracks the corner's temperature far more than its process. Over the nominal corners it stays within 10% of 50 uA, and over the crossings it spans 30 to 77 uA. A block that needs an absolute current, such as a CML tail, must carry margin for that span.
+The table was not run again after the vbn output branch was added. With both output branches and the vbp filter (lock low), the bench on commit 99b4136 reads iunit_p_ua 47.33, 50.78 and 45.31, iunit_n_ua 50.38, 53.22 and 49.23, power_mw 1.606, 1.632 and 1.618 and start_us 0.87 at tt, ss and ff, the same to the printed digits as the same bench without the filter. These are schematic figures from `benches/iref_tb.sp`, run again with the vbp output branch (the PMOS unit current is 5% lower than the NMOS one, the mirror's channel-length error; the power includes the 400 uA branch). The last two rows were run with the corner's models and the supply and temperature overridden (`TEMP=-40`, and `VDD=1.71 TEMP=125`). The current of a constant-gm reference follows 1/(mobility x R^2), so it tracks the corner's temperature far more than its process. Over the nominal corners it stays within 10% of 50 uA, and over the crossings it spans 30 to 77 uA. A block that needs an absolute current, such as a CML tail, must carry margin for that span.
 
 ## i1dac
 

@@ -212,3 +212,210 @@ commit 82df874.
 
 The noise run first kept every noise plot and was stopped at ngspice's data limit of about 10 GB
 before its last points. Each plot is now written to a file and destroyed.
+
+## Bias filter
+
+The 8-unit vbp diode of iref (xmp3, 400 µA) sits on the inner node vbpdiode and reaches vbp, the
+gate line of the DCO's top source and of the I1 DAC, through a high-resistance poly resistor. The
+filter's capacitor is the 3.2 pF MIM that vbp already carried, returned to vdd, together with the
+gates themselves, so a supply droop leaves the gate-source voltage of the top source and the DAC
+where it was. An NMOS switch across the resistor is closed while the new input lock is low. In the
+IP, lock is the controller's lock output (the node that the logic's bridge drives with 40 ps
+edges), which is low from reset through start-up and the whole calibration, so every I1 change
+settles on the diode as before and the filter acts only in lock. vbp sits 1.16 to 1.32 V below
+vdd at tt, ss and ff, where a PMOS switch with its gate at vss does not conduct, so the switch is
+an NMOS driven from lock through an inverter. A second NMOS with its source and drain on vbp is
+driven the other way through a second inverter and takes back the switch's channel charge and gate
+feedthrough as lock rises.
+
+| device | size | reason |
+|---|---|---|
+| xfilter | sky130_fd_pr__res_high_po_0p69, l = 850 µm | 401, 477 and 337 kΩ at tt, ss and ff; with the gates, a corner of 55, 44 and 68 kHz |
+| xcp | cap_mim_m3_1, 40 × 40 µm, vdd to vbp | the filter's capacitor with the gates, unchanged, so the bypassed node settles as before |
+| xbypass | nfet_01v8, w = 20, l = 0.15 | 60, 106 and 28 Ω on at tt, ss and ff, a quarter of the diode's 430 Ω at ss |
+| xdummy | nfet_01v8, w = 11, l = 0.15 | its width balances the bypass's charge at tt, ss and ff |
+| xlockp, xlockn | pfet w = 4, nfet w = 2, l = 0.15 | the bypass's gate driver; sharp edges keep the dummy's share alike at every corner |
+| xdrivep, xdriven | pfet w = 4, nfet w = 2, l = 0.15 | the dummy's driver, after the bypass's, so the dummy turns on once the bypass is off |
+
+The resistor's thermal noise and the reference's noise reach the gates through the same low-pass,
+so at 1 MHz their ratio is 4kTR against the reference's own density on vbp, which an unfiltered
+`.noise` run at ss gives as 130 nV/√Hz (a deck not kept). The resistor was therefore sized on the
+noise deck before the capacitor. With the ISF of the unfiltered run at ss, the existing
+capacitor and the first cut of the switches (a 10 µm bypass), resistors of 200, 400 and 800 kΩ (nominal) gave a bias part of −118.7, −123.8 and
+−128.5 dBc/Hz and totals of −114.2, −115.4 and −115.8 dBc/Hz against −116.1 from every other
+source. 400 kΩ takes the total within 0.7 dB of the other sources. No capacitor was added, because
+the bypassed node settles through the diode's 430 Ω into the same capacitance. The resistor is the
+high-resistance poly that the cells already use, and not the kit's xhigh_po, whose body is a
+voltage-dependent behavioural resistor. In a `.noise` run at ss (a deck not kept) 500 kΩ of
+xhigh_po gave 1.9 nV/√Hz, the noise of its heads alone, against 102 nV/√Hz for the 477 kΩ of
+high_po, so the noise bench would not see an xhigh_po filter's resistor.
+
+The testbench `benches/iref_filter_tb.sp` loads vbp with the I1 DAC at code 46 into the fine cell's
+diode and with the top source, its drain held at 1.1 V. It reads the bypass's resistance and the
+filter's response from the diode's node to vbp, and raises lock at 40 ns with a 40 ps edge through
+100 Ω for the step on vbp. Schematic, commit 99b4136:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vbp below vdd (V) | 1.261 | 1.162 | 1.323 |
+| bypass on (Ω) | 59.5 | 106.2 | 27.9 |
+| corner (kHz) | 55.0 | 44.3 | 68.1 |
+| τ (µs) | 2.90 | 3.59 | 2.34 |
+| attenuation at 1 MHz (dB) | 25.2 | 27.1 | 23.4 |
+| vbp less the diode's node with lock high (µV) | −0.7 | −215.9 | −0.6 |
+| step on vbp as lock rises, 110 to 160 ns after the edge (µV) | −5.6 | +46.8 | −117 |
+| step of the top source's current (%) | +0.004 | −0.025 | +0.089 |
+
+The bench takes 1.9 to 2.3 CPU s and as much wall time at each corner.
+
+### Phase noise
+
+`benches/dco_noise.sh` holds lock high in its `.noise` deck, so the resistor is in circuit there,
+and raises it at 20 ns in its transient runs, before the frequency run's window (24 to 30 ns) and the
+first kick (30 ns). It lists the resistor, the switches and their drivers as their own source
+(`vbp_filter`), apart from the rest of iref (`bias`). The resistor's generator
+(`onoise_r.xiref.xfilter.x0.rbody_thermal`) is in every noise file, and at ss the largest
+generator of the reference (xmn1) fell from −99.8 to −126.9 dBc/Hz, 27.1 dB, which is the filter's
+attenuation at 1 MHz from the bench above.
+
+Schematic, `benches/dco_noise.sh CORNER` at coarse 418, I1 code 46 and fine 155 at ss and at the
+bench's own codes at tt (307, 24, 128) and ff (150, 20, 128). Before is commit 48c890f, after is
+commit 99b4136.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| ℒ at 1 MHz (dBc/Hz) | −100.86 | −114.19 | −98.79 | −115.41 | −92.92 | −111.32 |
+| ℒ at 10 MHz (dBc/Hz) | −127.11 | −136.82 | −124.53 | −136.84 | −119.86 | −137.03 |
+| white and flicker parts at 1 MHz (dBc/Hz) | −109.89, −101.44 | −117.09, −117.32 | −106.53, −99.59 | −116.58, −121.65 | −103.91, −93.28 | −116.28, −112.99 |
+| flicker corner (kHz) | 9911 | 1007 | 6684 | 345 | 17920 | 2978 |
+| I1 pushing through the ISFs (MHz/mA) | 13.70 | 13.62 | 3.16 | 3.05 | 17.64 | 17.42 |
+| CPU and wall time of the bench (s) | 589, 323 | 542, 297 | 487, 264 | 464, 253 | 572, 331 | 611, 348 |
+
+ℒ at 1 MHz by source after the change (dBc/Hz):
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| main pair | −125.22 | −122.52 | −127.26 |
+| degenerated pair | −122.14 | −120.30 | −124.07 |
+| top source | −129.04 | −130.01 | −126.90 |
+| I1 sinks and DAC | −117.05 | −125.06 | −114.76 |
+| bias (iref without the filter) | −126.47 | −125.97 | −116.49 |
+| vbp filter (resistor, switches, drivers) | −130.42 | −128.08 | −122.01 |
+| fine bank | −149.42 | −146.06 | −152.33 |
+| coarse bank | −131.53 | −130.44 | −133.72 |
+| coil loss | −123.86 | −123.26 | −124.84 |
+| buffer, loads and bench | −149.59 | −150.31 | −150.19 |
+| total | −114.19 | −115.41 | −111.32 |
+
+The sources other than the bias and the filter add up to −114.6, −116.1 and −113.5 dBc/Hz at tt,
+ss and ff. At ss the DCO now meets the stretch row's −113 dBc/Hz with 2.4 dB to spare, 16.6 dB
+below the unfiltered figure. At tt it meets it by 1.2 dB, where the I1 sinks are the largest
+source. At ff it misses by 1.7 dB, because the I1 sinks alone give −114.8 dBc/Hz there and the bias
+part is still −116.5 dBc/Hz, the filter's corner being highest at ff (68 kHz) and the unfiltered
+bias 6 dB worse than at ss. Neither row is met at ff without a quieter I1 sink.
+
+### Start-up and calibration
+
+The settle bench holds lock low, so the resistor is bypassed. Schematic, `benches/settle.sh
+CORNER`, error from settled at 25 ns and drift from 25 to 60 ns (MHz), limit 0.1. Before is
+commit 48c890f, after is commit 99b4136.
+
+| I1 code | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| 8 | 0.006, −0.006 | 0.006, −0.006 | 0.054, −0.053 | 0.054, −0.053 | 0.004, −0.004 | 0.004, −0.004 |
+| 28 | 0.000, 0.000 | −0.001, 0.001 | 0.015, −0.014 | 0.011, −0.010 | 0.005, −0.005 | 0.005, −0.005 |
+| 48 | −0.000, 0.001 | −0.002, 0.002 | −0.041, 0.038 | −0.045, 0.044 | 0.012, −0.012 | 0.012, −0.009 |
+| 62 | −0.002, −0.003 | −0.004, −0.004 | −0.038, 0.041 | −0.048, 0.054 | 0.006, −0.006 | 0.006, −0.006 |
+| wall time (s) | 917 | 723 | 304 | 285 | 903 | 823 |
+
+The ss runs ran three at a time, the tt and ff runs one at a time beside other work. Each run costs
+about 120 to 290 CPU s.
+
+### Lock rising in lock
+
+`benches/lock_step.sh CORNER` runs `benches/dco_lock_tb.sp` twice side by side: the DCO with its
+bias, the buffer into its sampling load, the divider running at N = 32 and the supply through
+0.5 Ω, with lock raised at 40 ns with a 40 ps edge through 100 Ω, and the same deck with lock held
+low and the same breakpoints. Each figure is the lock run less the held run, over windows of one
+reference period; before the edge the two runs agree to the printed digit. Schematic, commit
+99b4136, at the noise bench's codes:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| step, first period after the edge (kHz) | −4.11 | +2.35 | −23.91 |
+| step, periods 2 to 12 after the edge (kHz) | −0.81 to −1.00 | +7.24 to +8.61 | −22.64 to −25.78 |
+| step of vbp against the held run, last period (mV) | +0.005 | +0.067 | −0.112 |
+| supply power after the edge, lock and held runs (mW) | 24.664, 24.664 | 25.368, 25.373 | 25.309, 25.300 |
+| CPU s of the two runs, wall s of the bench | 317 + 318, 321 | 263 + 270, 273 | 306 + 303, 308 |
+
+The step is complete within one reference period of the edge (at ff already in the first), once
+the diode's node has taken back its share of the charge, and it then decays with the filter's τ
+(2.3 to 3.6 µs) toward the value that the junctions' leakage leaves. At tt and ff that value is
+the bypassed state, since the leakage offsets vbp by less than 1 µV. At ss it is not: with lock
+high, the n+ junctions of the bypass and the dummy on vbp leak about 0.45 nA at 125 °C into the
+477 kΩ, so vbp ends 0.216 mV below the diode's node. In the ss run vbp starts 0.073 mV above the
+diode's node and falls by 0.085 µV/ns, which is (−0.216 − 0.073) mV over τ = 3.6 µs, so the tank
+should move from +8 kHz to about −24 kHz from the bypassed state over some 15 µs (112 kHz/mV from
+the step itself). That end value is carried from the run's slope, since the run ends 92 ns after
+the edge. At ss every part of this is below the fine step of about 35 kHz. At ff the step is
+−24 kHz, about 0.8 of the fine step there (28.8 to 29.9 kHz on average from the bank's
+admittance). Neither reaches one fine step. A loop run with lock rising in it was not made.
+
+The same lock deck with the unfiltered iref (commit 48c890f, lock port removed) drew 25.373 mW
+at ss over the same window, so the filter draws no current. The inverters draw none at rest, and
+`benches/iref_tb.sp` reads the same supply power with and without the filter (1.606, 1.632 and
+1.618 mW at tt, ss and ff).
+
+### Reference spur
+
+Schematic, `benches/spur.sh ss 418 46 155 37.4e3` (the model bench's codes of N = 32 at ss and
+its local Kdco). The spur deck now holds lock low for the start-up and raises it at 20 ns, 20 ns
+before the first state is measured. Before is commit 48c890f, after is commit 99b4136.
+
+| part (dBc) | f_ref/2 before, after | f_ref before, after | 2 f_ref before, after |
+|---|---|---|---|
+| divider | −112.1, −113.0 | −83.0, −83.0 | −79.7, −79.7 |
+| code update | −73.8, −73.8 | −107.4, −107.2 | −116.9, −114.6 |
+| supply | −109.1, −120.2 | −78.6, −77.5 | −87.9, −85.1 |
+| amplitude sum of the parts | −73.6, −73.7 | −74.3, −73.6 | −76.8, −75.9 |
+| all causes in one run | −73.9, −73.8 | −86.1, −83.6 | −83.7, −85.3 |
+
+`spur_dbc` is −73.6 dBc after the change against −74.3 before and the row's −45 dBc. The supply
+part at f_ref and 2 f_ref rose by 1.1 and 2.8 dB. A likely cause, not checked, is that the
+diode no longer restores vbp's gate-source voltage during the 1 ns droop, so only the MIM's share
+against vbp's capacitance to vss holds it. The bench took 650 CPU s
+and 650 s of wall time before (runs one at a time) and 737 CPU s and 387 s after (two at a time).
+
+### Design failures met
+
+#### Bypass too narrow for the start-up
+
+Cause: with a 10 µm bypass (214 Ω at ss) in series with the diode's 430 Ω, the settle bench at ss
+read −0.068 MHz at 25 ns and a drift of 0.071 MHz at I1 code 62, against −0.038 and 0.041 without
+the filter, within the limit but with half the margin gone.
+
+Fix: 20 µm (106 Ω at ss) reads −0.048 and 0.054 at code 62 and takes code 48 back to −0.045 and
+0.044. 40 µm read −0.041 and 0.048 at code 62 but doubles the charge that the dummy must cancel.
+
+#### Dummy balance over the corners
+
+Cause: with minimum-size drivers the 20 µm bypass's share of its charge changed with the corner,
+and no dummy width balanced it everywhere. An 11.5 µm dummy left about −94, +3 and −227 µV on vbp 2 to 10 ns after
+the edge at tt, ss and ff (a deck not kept, the filter bench's circuit).
+
+Fix: 4/2 µm drivers give sharp edges, and an 11 µm dummy leaves −5.6, +46.8 and −117 µV in the
+filter bench.
+
+#### Leakage offset at 125 °C
+
+Cause: with lock high the junctions on vbp leak into the resistor, and vbp sits 0.216 mV below the
+diode's node at ss. Not fixed; it gives the slow drift after lock rises above. A two-finger bypass
+with vbp on its shared drain, or a smaller dummy with a proportionally smaller bypass, would reduce
+it at the cost of the start-up margin.
+
+#### Measurement program does not build
+
+Cause: on commit 48c890f `model/measure.cpp` does not compile, because `spur_dbc` lost its closing
+brace in the merge of the jitter branch, so `make -C model` fails and the settle, spur and lock
+benches cannot build `measure`. Fix, outside the repository: every run above used a `measure` built
+into `build/bin` from a copy of `model/` with the brace restored. `model/` itself is unchanged.
