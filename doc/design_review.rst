@@ -1487,7 +1487,26 @@ H-12 belong to the controller's work through the stock flow and are open here.
      - serious
      - The resistor bypassed during start-up and around every I1 change, the capacitor
        returned to vdd, τ in the model's cold start.
-     - See the DCO noise notes, "Bias filter".
+     - Built: about 400 kΩ of poly into 3.2 pF to vdd and the gates (corner 44 to 68 kHz),
+       an NMOS bypass closed while lock is low, so start-up and every I1 change settle on the
+       diode. Settle bench within 0.054 MHz at 25 ns at ss and 0.012 at tt and ff; spur
+       −73.6 dBc at ss; power unchanged; the noise bench −114.19, −115.41 and −111.32 dBc/Hz
+       at tt, ss and ff (DCO noise notes, "Bias filter"). With the bypass during
+       calibration the model's cold start needs no τ; its noisy starts take the filtered
+       noise, listed as ``noisy_starts_bypassed_bias``.
+   * - Q-1
+     - As lock rises the bypass opens and the tank steps by +7.2 to +8.6 kHz at ss, −0.8 to
+       −1.0 at tt and −22.6 to −25.8 kHz at ff, about 0.8 of ff's fine step
+       (``benches/lock_step.sh`` on commit 99b4136, schematic). At ss the resistor's junction
+       leakage then leaves vbp 0.2 mV below the diode, a drift toward about −24 kHz over some
+       15 µs (extrapolated from the run's slope). A transistor loop run starts with lock high,
+       so the step falls inside it.
+     - minor
+     - None yet; the loop corrects a step below one fine code within its bandwidth. A
+       smaller dummy mismatch at ff, or a resistor with less junction area, would reduce it.
+     - The loop bench at every corner (the held and transistor runs see the same step);
+       ``benches/loop.sh ss 32`` on commit 13bd512 held lock with drift −0.003 step a period
+       and model agreement 12.6%. Open.
    * - H-12
      - The model's agreement with the transistor loop is one-sided: every corner and N gave a
        loop-gain error of 8.0 to 13.2% with the transistor loop the slower.
