@@ -2,7 +2,8 @@
 # simulator. A slot is a lock file held for the length of one command, so the number of
 # simulators at once never exceeds the slots, whichever configuration or fault started them.
 pool_dir=${SIMULATOR_POOL:-${TMPDIR:-/tmp}/fantail-adpll-pool}
-pool_slots=${SIMULATOR_SLOTS:-$(nproc)}
+# nproc is not used, because it follows OMP_NUM_THREADS, which signoff sets to 1 for a bench
+pool_slots=${SIMULATOR_SLOTS:-$(getconf _NPROCESSORS_ONLN)}
 pool_busy=75
 
 # Waiters queue by ticket and only the oldest few try the slots, so that a bench of short runs
