@@ -553,3 +553,11 @@ more than 8 cores give in 120 minutes. The bench then ran codes from a file (fir
 `benches/loop_codes.txt`, then `benches/loop_presets.txt` at I1 code 28) and kept the pass for
 runs outside CI. On the bank of identical cells a law run costs about 140 CPU seconds (E-1), and
 the pass runs in every loop run again (see Calibration).
+
+### Every bench had one simulator slot
+
+The first CI run with the simulator pool (commit 110ae91) ran one or two ngspice processes at a
+time with 29 waiting, at a load average near 1.4. The pool took its size from `nproc`, which
+follows OMP_NUM_THREADS, and signoff sets that to 1 for each bench it starts, so every bench
+saw a pool of one slot. The run was stopped after 16 minutes. The pool now counts the online
+processors (`getconf _NPROCESSORS_ONLN`), and the next run held eight simulators at once.
