@@ -81,15 +81,16 @@ catch it.
 | `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted |
 | `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
 
-The noise rows come from the model bench. At ss on commit 13bd512 (outside CI) the DCO's
-phase noise at 1 MHz was −115.4 dBc/Hz with the vbp filter (estimate from schematic runs), the
-integrated jitter 0.494 ps as the mean of eight seeds with a spread of 0.019 ps (model
-estimate, 0.616 ps by the linear loop), and the reference spur −73.6 dBc (schematic). The
-datasheet's noise section gives the parts and the runs. The flow and two of the four faults are
-not in this release, and the model and loop benches do not yet simulate the extracted fine bank.
-Each miss and each missing part is listed in `signoff/pending`, and CI prints that list. The
-history of the first bank, the reverted branches and the attempts at a linear bank is in the
-calibration and fine-bank notes.
+The noise rows come from the model bench. In the CI run of commit 1639590 the DCO's phase noise
+at 1 MHz was −114.14, −115.41 and −111.33 dBc/Hz at tt, ss and ff with the vbp filter
+(estimate from schematic runs), the integrated jitter at ss 0.494 ps as the mean of eight seeds
+with a spread of 0.019 ps (model estimate, 0.616 ps by the linear loop), and the reference spur
+at ss −73.6 dBc (schematic). Every noisy cold start locked, and the six transistor loop runs
+held lock with model agreement of 8.9 to 13.2%. The datasheet's noise section gives the parts
+and the runs. The flow and two of the four faults are not in this release, and the model and
+loop benches do not yet simulate the extracted fine bank. Each miss and each missing part is
+listed in `signoff/pending`, and CI prints that list. The history of the first bank, the
+reverted branches and the attempts at a linear bank is in the calibration and fine-bank notes.
 
 Every simulator a bench starts (ngspice, and the loop model's runs) takes a slot of one pool
 (`benches/pool.sh`) as large as the machine's cores, across both configurations and the faults'

@@ -143,18 +143,20 @@ bench with its divider running, a one-code toggle of the fine code and a 20 mV d
 3.2 pF to vdd and the gates, a corner of 44 to 68 kHz), and the filter is bypassed while lock
 is low, so start-up and every I1 change of the calibration settle as without it.
 
-Model bench at ss on commit 13bd512, outside CI (schematic block runs at the calibrated codes of
-N = 32, coarse 418, I1 code 46, fine 155; model loop):
+Model bench in the CI run of commit 1639590 (a clean clone; schematic block runs at the
+calibrated codes of N = 32; model loop). The ss figures are the same as those of a run of the
+same bench on commit 13bd512 outside CI.
 
-| figure | ss | limit | kind |
-|---|---|---|---|
-| DCO phase noise at 1 MHz, filter in (dBc/Hz) | −115.41 | ≤ −113 (stretch) | estimate from schematic runs |
-| DCO phase noise at 10 MHz (dBc/Hz) | −136.84 | | estimate from schematic runs |
-| edge noise of the TDC start and the feedback edge (ps rms) | 0.134, 0.279 | | estimate from schematic runs |
-| integrated jitter, 10 kHz to 60 MHz, mean of 8 seeds (ps rms) | 0.494 (spread 0.019, 0.470 to 0.524) | ≤ 1.5, stretch 1.2 | model estimate |
-| the same from the linear loop (ps rms) | 0.616 | | model estimate |
-| reference spur, worst of f_ref/2, f_ref and 2 f_ref (dBc) | −73.6 (at f_ref) | ≤ −45 | schematic |
-| noisy cold starts locked | 16 of 16 | all | model |
+| figure | tt | ss | ff | limit | kind |
+|---|---|---|---|---|---|
+| DCO phase noise at 1 MHz, filter in (dBc/Hz) | −114.14 | −115.41 | −111.33 | ≤ −113 (stretch) | estimate from schematic runs |
+| edge noise of the TDC start and the feedback edge (ps rms) | 0.086, 0.170 | 0.134, 0.279 | 0.066, 0.128 | | estimate from schematic runs |
+| integrated jitter, 10 kHz to 60 MHz, mean of 8 seeds (ps rms) | 0.421 | 0.494 | 0.444 | ≤ 1.5 at ss, stretch 1.2 | model estimate |
+| spread of the 8 seeds (ps rms) | 0.011 | 0.019 | 0.013 | | model estimate |
+| the same jitter from the linear loop (ps rms) | 0.500 | 0.616 | 0.484 | | model estimate |
+| reference spur, worst of f_ref/2, f_ref and 2 f_ref (dBc) | | −73.6 (at f_ref) | | ≤ −45 | schematic |
+| noisy cold starts locked | 16 of 16 | 16 of 16 | 16 of 16 | all | model |
+| worst cold start, 512 noiseless and 16 noisy (µs) | 15.44 | 19.15 | 19.72 | ≤ 20 | model |
 
 | jitter part, linear loop at ss (ps rms) | DCO white FM | DCO flicker FM | reference | TDC start | divider edge | TDC quantization | fine quantization |
 |---|---|---|---|---|---|---|---|
@@ -164,9 +166,9 @@ The TDC's quantization, with the dither, is now most of the jitter. The time-dom
 below the linear total because the dither settles into a pattern that is not white. Without
 the filter the same bench gave −98.79 dBc/Hz at 1 MHz and 1.372 ps (spread 0.035 ps), of which
 the DCO's flicker FM was 1.18 ps by the linear loop (commit 2bb4c75, edge terms then a bound of
-0.1 ps). The DCO noise bench at its default codes gives −114.19 dBc/Hz at tt and −111.32 at ff
-with the filter, against −100.86 and −92.92 without it (`benches/dco_noise.sh` on commit
-99b4136, schematic), so the stretch row is missed at ff by 1.7 dB.
+0.1 ps). The DCO noise bench at its default codes gave −100.86 and −92.92 dBc/Hz at tt and ff
+without the filter (`benches/dco_noise.sh` on commit 99b4136, schematic). The stretch row is
+missed at ff by 1.7 dB, where the I1 sinks lead.
 
 ![Locked phase noise by source at ss, linear loop model](notes/phase_noise_ss.png)
 
