@@ -362,6 +362,22 @@ cores) against its line of the plan's time table:
 The model bench at tt and ss and the faults, which rerun the model bench for the TDC fault, are
 over their lines by 2 to 3 minutes; the bench has not yet been made shorter.
 
+CPU and wall time of each bench in the CI run of commit 1639590 (a clean clone, eight cores,
+every simulator through the pool of eight slots, both configurations side by side) against the
+plan's CI budget:
+
+| bench | CPU time | wall time | plan's line (CPU, wall minutes) |
+|---|---|---|---|
+| model bench at tt, ss and ff, with the noise and edge benches, and at ss the spur | 2727, 3631 and 2361 s (145 minutes) | 3206, 4033 and 1348 s | 100, 35 |
+| loop bench, six runs | 3259 to 3653 s a run (345 minutes) | 3774 to 4268 s | 186, 50 |
+| spec stage of the adpll configuration | | 4555 s | |
+| planted faults (the TDC fault reruns the model bench at every corner) | | about 25 minutes | 30, 10 |
+
+The loop runs' CPU grew from 2,275 to 2,538 s a run in the quiet CI run of f62cb10, because
+each run's pass, fits and held runs now wait for slots beside the model benches and the
+transistor run's share of the CPU is no longer taken by its neighbours; the load average stayed
+near the eight cores. The TDC (59% of a transistor run) is the lever left.
+
 ## Failures met
 
 ### The model started from its own presets
