@@ -373,10 +373,8 @@ plan's CI budget:
 | spec stage of the adpll configuration | | 4555 s | |
 | planted faults (the TDC fault reruns the model bench at every corner) | | about 25 minutes | 30, 10 |
 
-The loop runs' CPU grew from 2,275 to 2,538 s a run in the quiet CI run of f62cb10, because
-each run's pass, fits and held runs now wait for slots beside the model benches and the
-transistor run's share of the CPU is no longer taken by its neighbours; the load average stayed
-near the eight cores. The TDC (59% of a transistor run) is the lever left.
+The loop runs cost 2,275 to 2,538 CPU s a run in the quiet CI run of f62cb10, and the cause of
+the growth to 3,259 to 3,653 s was not traced. The TDC (59% of a transistor run) is the lever left.
 
 ## Failures met
 
