@@ -29,6 +29,11 @@ report() {
   fi
 }
 
+# a figure that a later step may lack, without leaving the script
+optional_figure() {
+  { sed -n "s/^$1 = \(.*\)$/\1/p" "$2" 2> /dev/null || true; } | tail -n 1
+}
+
 calc() {
   awk "BEGIN { printf \"%.12g\", $1 }"
 }
@@ -623,8 +628,9 @@ else
 fi
 
 # the dco's noise as white and flicker FM through the noise bench's 1 and 10 MHz figures
-pn_1=$(figure dco_pn_1mhz_dbc "$noise_dir/figures.txt" || echo nan)
-pn_10=$(figure dco_pn_10mhz_dbc "$noise_dir/figures.txt" || echo nan)
+pn_1=$(optional_figure dco_pn_1mhz_dbc "$noise_dir/figures.txt")
+pn_10=$(optional_figure dco_pn_10mhz_dbc "$noise_dir/figures.txt")
+pn_1=${pn_1:-nan} pn_10=${pn_10:-nan}
 # L(f) = h / f^2 + k / f^3, so the white density of the frequency is h and its flicker k / f
 flicker_fm=$(calc "(10 ^ ($pn_1 / 10) - 100 * 10 ^ ($pn_10 / 10)) / 9e-19")
 white_fm=$(calc "10 ^ ($pn_1 / 10) * 1e12 - $flicker_fm * 1e-6")
@@ -694,8 +700,14 @@ for seed in $jitter_seeds; do
     --set noise_seed="$seed" --set noise_start_period=0 "${noise_sets[@]}" --jitter 2> "$dir/jitter_$seed.err" &
 done
 wait
+# a seed that never locks has no record, so it counts as 1000 ps, which fails the row and keeps
+# the other figures of the corner readable
 for seed in $jitter_seeds; do
-  value=$(figure jitter_ps "$dir/jitter_$seed.txt" || true)
+  value=$(optional_figure jitter_ps "$dir/jitter_$seed.txt")
+  if [ -z "$value" ] && [ "$(optional_figure locked "$dir/jitter_$seed.txt")" = 0 ]; then
+    echo "jitter run of seed $seed never locked, counted as 1000 ps"
+    value=1000
+  fi
   echo "jitter_seed_${seed}_ps = ${value:-nan}"
   if [ -z "$value" ]; then
     echo "model.sh: the jitter run of seed $seed gave no figure" >&2
