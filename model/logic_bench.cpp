@@ -21,7 +21,7 @@ constexpr unsigned exponent_register = 2, target_low = 3, target_high = 4, measu
 constexpr unsigned preset_coarse = 256, preset_fine = 128, preset_i1 = 28;
 constexpr unsigned target_reset = 5829, band_step_reset = 64, refine_gain_reset = 105;
 constexpr unsigned exponent_reset = 51, curvature_reset = 25;
-constexpr unsigned kp_reset = 57, ki_reset = 145;
+constexpr unsigned kp_reset = 54, ki_reset = 138;
 
 // gains in codes a tdc step, and the bank curvature register's unit
 constexpr double kp_codes = kp_reset / 8.0, ki_codes = ki_reset / 4096.0;

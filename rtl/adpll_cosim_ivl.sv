@@ -10,8 +10,8 @@ module adpll_cosim_ivl #(
   parameter logic [7:0] PRESET_CTRL   = 8'h00,
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,
   parameter logic [7:0] PRESET_WAIT   = 8'd4,
-  parameter logic [7:0] PRESET_KP     = 8'd57,
-  parameter logic [7:0] PRESET_KI     = 8'd145,
+  parameter logic [7:0] PRESET_KP     = 8'd54,
+  parameter logic [7:0] PRESET_KI     = 8'd138,
   parameter logic [15:0] PRESET_TARGET = 16'd5829,
   parameter logic       PRESET_LOCKED = 1'b0
 ) (

@@ -6,8 +6,8 @@ module adpll_ctrl #(
   parameter logic [7:0] PRESET_CTRL   = 8'h00,    // reset value of the control register
   parameter logic [4:0] PRESET_ALIGN  = 5'd0,     // extra DCO cycles in the first divider period after release
   parameter logic [7:0] PRESET_WAIT   = 8'd4,     // reference periods of bias wait
-  parameter logic [7:0] PRESET_KP     = 8'd57,     // 2^-3 code a tdc step
-  parameter logic [7:0] PRESET_KI     = 8'd145,    // 2^-12 code a tdc step
+  parameter logic [7:0] PRESET_KP     = 8'd54,     // 2^-3 code a tdc step
+  parameter logic [7:0] PRESET_KI     = 8'd138,    // 2^-12 code a tdc step
   parameter logic [15:0] PRESET_TARGET = 16'd5829, // gain reading that the trim aims at
   parameter logic       PRESET_LOCKED = 1'b0,     // 1: release straight into lock at gear x1, for transistor runs
   parameter logic [7:0] PRESET_K      = 8'd51,    // trim exponent k in 1/64, R proportional to I1^k
@@ -39,6 +39,8 @@ module adpll_ctrl #(
 
   logic              reset_n;
   logic signed [8:0] error;
+  logic [4:0]        count_high;
+  logic [7:0]        count_low;
   logic [2:0]        dither_applied;
   logic              saturated, quiet;
   logic [2:0]        state;
@@ -81,7 +83,8 @@ module adpll_ctrl #(
   );
 
   adpll_tdc_decode tdc_decode (
-    .clk(clk_ref), .rst_n(reset_n), .tdc_q, .dither(dither_applied), .error, .saturated, .quiet
+    .clk(clk_ref), .rst_n(reset_n), .tdc_q, .dither(dither_applied), .error, .count_high, .count_low,
+    .saturated, .quiet
   );
 
   adpll_sequencer #(
@@ -124,9 +127,9 @@ module adpll_ctrl #(
   // calibration starts from mid-code, a manual or preset start from the register
   assign load_code = (manual || PRESET_LOCKED) ? start_fine : 8'd128;
 
-  adpll_loop_filter loop_filter (
+  adpll_loop_filter #(.PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI)) loop_filter (
     .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),
-    .start_code(load_code), .error, .shift, .shift_integral,
+    .start_code(load_code), .count_high, .count_low, .dither, .shift, .shift_integral,
     .excite(measure_start || measure_active), .offset, .correct, .correction, .hold_code, .creep, .adjust, .adjust_codes,
     .kp, .ki, .curvature, .reset_code(PRESET_FINE), .fine, .fine_groups, .integral_code
   );

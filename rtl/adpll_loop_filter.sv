@@ -1,10 +1,15 @@
-module adpll_loop_filter (
+module adpll_loop_filter #(
+  parameter logic [7:0] PRESET_KP = 8'd54,
+  parameter logic [7:0] PRESET_KI = 8'd138
+) (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              load,
   input  logic              run,
   input  logic [7:0]        start_code,
-  input  logic signed [8:0] error,
+  input  logic [4:0]        count_high,
+  input  logic [7:0]        count_low,
+  input  logic [2:0]        dither,
   input  logic [1:0]        shift,
   input  logic [2:0]        shift_integral,
   input  logic              excite,
@@ -25,20 +30,17 @@ module adpll_loop_filter (
 );
 
   localparam int FRACTION = 15;
+  localparam logic [25:0] PRESET_KI_GAIN = 26'(PRESET_KI) << 16;
+  localparam logic [25:0] PRESET_KP_GAIN = 26'(PRESET_KP) << 16;
   localparam logic signed [31:0] INTEG_MAX = (32'sd1 <<< 23) - 32'sd1;
   localparam logic signed [31:0] HALF      = 32'sd1 <<< (FRACTION - 1);
 
   logic [22:0]        integ, integ_d;
-  logic signed [31:0] integ_step, integ_sum, integ_next;
-  logic signed [31:0] prop_step, fine_sum;
+  logic signed [31:0] integ_sum, fine_sum;
+  logic [22:0]        integ_next;
   logic [7:0]         fine_next, fine_excited, fine_adjusted, fine_crept, fine_d;
   logic signed [31:0] held_sum, adjusted, fine_shifted, held_code, crept_sum;
   logic signed [31:0] corrected, corrected_code;
-  logic signed [9:0]  distance;
-  logic signed [19:0] bend, base;
-  logic [33:0]        base_square;
-  logic [17:0]        schedule;
-  logic signed [47:0] integ_product, prop_product;
 
   function automatic logic [7:0] clamp_code(input logic signed [31:0] value);
     if (value < 0)              return 8'd0;
@@ -58,33 +60,164 @@ module adpll_loop_filter (
   assign held_code     = ($signed({9'd0, integ}) + HALF) >>> FRACTION;
   assign integral_code = clamp_code(held_code);
 
-  // The bank's local gain goes as 1/(1 - kappa u)^2 with u the code less 128, so both gains are
-  // scaled by (1 - kappa u)^2, in 2^-16, to hold the loop gain across the band-tracking window.
-  // kappa is in 2^-14 a code. The factor follows the integrator's code one period late.
-  assign distance    = $signed({2'b0, integral_code}) - 10'sd128;
+  // Gains, refreshed every fourth period. The bank's local gain goes as 1/(1 - kappa u)^2 with u
+  // the code less 128, so both gains are scaled by (1 - kappa u)^2 in 2^-16, kappa in 2^-14 a
+  // code. Each register below takes its input four periods after the one before it, and the
+  // paths between them are multicycle paths of four periods in the flow's constraints.
+  logic [1:0]         phase;
+  logic               refresh;
+  logic signed [9:0]  distance;
+  logic signed [19:0] bend, base;
+  logic [33:0]        base_square;
+  logic [17:0]        schedule;
+  logic [25:0]        integral_gain_next, proportional_gain_next;
+  logic [28:0]        integral_table [8];
+  logic [28:0]        proportional_table [8];
+  logic [28:0]        integral_odd [3];
+  logic [28:0]        proportional_odd [3];
+  logic [28:0]        integral_odd_next [3];
+  logic [28:0]        proportional_odd_next [3];
+  logic [25:0]        integral_gain, proportional_gain;
+
+  assign refresh     = phase == 2'd3;
   assign bend        = 20'($signed({1'b0, curvature})) * 20'(distance) * 20'sd4;
   assign base        = (bend >= 20'sd65536) ? 20'sd0 : 20'sd65536 - bend;
   assign base_square = 34'(base) * 34'(base);
 
+  assign integral_gain_next     = 26'(ki) * 26'(schedule);
+  assign proportional_gain_next = 26'(kp) * 26'(schedule);
+  always_comb
+    for (int n = 0; n < 3; n++) begin
+      integral_odd_next[n]     = 29'(integral_gain_next) * 29'(2 * n + 3);
+      proportional_odd_next[n] = 29'(proportional_gain_next) * 29'(2 * n + 3);
+    end
+
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) schedule <= 18'd65536;
-    else        schedule <= 18'((base_square + 34'd32768) >> 16);
+    if (!rst_n) begin
+      phase             <= 2'd0;
+      distance          <= 10'sd0;
+      schedule          <= 18'd65536;
+      integral_gain     <= 26'(PRESET_KI_GAIN);
+      proportional_gain <= 26'(PRESET_KP_GAIN);
+      for (int n = 0; n < 3; n++) begin
+        integral_odd[n]     <= 29'(PRESET_KI_GAIN) * 29'(2 * n + 3);
+        proportional_odd[n] <= 29'(PRESET_KP_GAIN) * 29'(2 * n + 3);
+      end
+    end else begin
+      phase <= phase + 2'd1;
+      if (refresh) begin
+        distance          <= $signed({2'b0, integral_code}) - 10'sd128;
+        schedule          <= 18'((base_square + 34'd32768) >> 16);
+        integral_gain     <= integral_gain_next;
+        proportional_gain <= proportional_gain_next;
+        for (int n = 0; n < 3; n++) begin
+          integral_odd[n]     <= integral_odd_next[n];
+          proportional_odd[n] <= proportional_odd_next[n];
+        end
+      end
+    end
 
-  // the error is in eighths of a step, ki is in 2^-12 code a step (2^-15 code an eighth) and kp
-  // in 2^-3 code a step (2^-6 code an eighth); with the factor in 2^-16, the products are in
-  // 2^-31 and 2^-22 code and are rounded to the integrator's 2^-15
+  // gain times 0 to 7
   always_comb begin
-    integ_product = 48'(error) * $signed({40'd0, ki}) * $signed({30'd0, schedule});
-    prop_product  = 48'(error) * $signed({40'd0, kp}) * $signed({30'd0, schedule});
-    integ_step    = 32'((integ_product + 48'sd32768) >>> 16) <<< shift_integral;
-    prop_step     = 32'((prop_product + 48'sd64) >>> 7) <<< shift;
+    integral_table[0]     = '0;
+    proportional_table[0] = '0;
+    for (int x = 1; x < 8; x++) begin
+      if (x % 2 == 0) begin
+        integral_table[x]     = integral_table[x / 2] << 1;
+        proportional_table[x] = proportional_table[x / 2] << 1;
+      end else if (x == 1) begin
+        integral_table[x]     = 29'(integral_gain);
+        proportional_table[x] = 29'(proportional_gain);
+      end else begin
+        integral_table[x]     = integral_odd[(x - 3) / 2];
+        proportional_table[x] = proportional_odd[(x - 3) / 2];
+      end
+    end
+  end
 
-    integ_sum  = $signed({9'd0, integ}) + integ_step;
+  // First stage: the products of the error with both gains, rounded and shifted for the gear.
+  // The error in eighths is 64 high + 8 low + dither - 128, so each product is two table entries
+  // picked by the one-hot digits plus a term for the dither, formed a period ahead with the
+  // rounding. ki is in 2^-12 code a step and kp in 2^-3, and with the factor in 2^-16 the
+  // products are in 2^-31 and 2^-22 code, rounded to the integrator's 2^-15.
+  logic signed [35:0] integral_dither, proportional_dither;
+  logic signed [35:0] integral_product, proportional_product;
+  logic [28:0]        integral_high, integral_low, proportional_high, proportional_low;
+  logic [28:0]        integral_table_next [8];
+  logic [28:0]        proportional_table_next [8];
+  logic signed [31:0] integral_step, proportional_step;
+  logic               take;
+
+  always_comb begin
+    integral_table_next[0]     = '0;
+    proportional_table_next[0] = '0;
+    for (int x = 1; x < 8; x++) begin
+      if (x % 2 == 0) begin
+        integral_table_next[x]     = integral_table_next[x / 2] << 1;
+        proportional_table_next[x] = proportional_table_next[x / 2] << 1;
+      end else if (x == 1) begin
+        integral_table_next[x]     = 29'(integral_gain_next);
+        proportional_table_next[x] = 29'(proportional_gain_next);
+      end else begin
+        integral_table_next[x]     = integral_odd_next[(x - 3) / 2];
+        proportional_table_next[x] = proportional_odd_next[(x - 3) / 2];
+      end
+    end
+  end
+
+  // the dither's term, with the rounding and the error's offset of -128 eighths
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      integral_dither     <= 36'sd32768 - (36'sd128 * 36'(PRESET_KI_GAIN));
+      proportional_dither <= 36'sd64 - (36'sd128 * 36'(PRESET_KP_GAIN));
+    end else if (refresh) begin
+      integral_dither     <= 36'sd32768 + 36'(integral_table_next[dither]) - (36'(integral_gain_next) <<< 7);
+      proportional_dither <= 36'sd64 + 36'(proportional_table_next[dither]) - (36'(proportional_gain_next) <<< 7);
+    end else begin
+      integral_dither     <= 36'sd32768 + 36'(integral_table[dither]) - (36'(integral_gain) <<< 7);
+      proportional_dither <= 36'sd64 + 36'(proportional_table[dither]) - (36'(proportional_gain) <<< 7);
+    end
+
+  always_comb begin
+    integral_high = '0;
+    proportional_high = '0;
+    for (int k = 0; k <= 4; k++)
+      if (count_high[k]) begin
+        integral_high     = integral_high | integral_table[k];
+        proportional_high = proportional_high | proportional_table[k];
+      end
+    integral_low = '0;
+    proportional_low = '0;
+    for (int j = 0; j <= 7; j++)
+      if (count_low[j]) begin
+        integral_low     = integral_low | integral_table[j];
+        proportional_low = proportional_low | proportional_table[j];
+      end
+    integral_product     = (36'(integral_high) <<< 6) + (36'(integral_low) <<< 3) + integral_dither;
+    proportional_product = (36'(proportional_high) <<< 6) + (36'(proportional_low) <<< 3) + proportional_dither;
+  end
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      integral_step     <= '0;
+      proportional_step <= '0;
+      take              <= 1'b0;
+    end else begin
+      integral_step     <= 32'(integral_product >>> 16) <<< shift_integral;
+      proportional_step <= 32'(proportional_product >>> 7) <<< shift;
+      take              <= run;
+    end
+
+  // Second stage, one period later: the integrator and the code each one add and one clamp from
+  // registers. The code is the integrator before this step plus both steps, so the proportional
+  // part survives a clamp of the integrator.
+  always_comb begin
+    integ_sum = $signed({9'd0, integ}) + integral_step;
     if (integ_sum < 0)              integ_next = '0;
-    else if (integ_sum > INTEG_MAX) integ_next = INTEG_MAX;
-    else                            integ_next = integ_sum;
+    else if (integ_sum > INTEG_MAX) integ_next = INTEG_MAX[22:0];
+    else                            integ_next = integ_sum[22:0];
 
-    fine_sum  = (integ_next + prop_step + HALF) >>> FRACTION;
+    fine_sum  = ($signed({9'd0, integ}) + integral_step + proportional_step + HALF) >>> FRACTION;
     fine_next = clamp_code(fine_sum);
 
     // code held by the integrator, moved against the drift once a cycle, plus the measurement offset
@@ -119,8 +252,8 @@ module adpll_loop_filter (
     end else if (excite) begin
       integ_d = corrected[22:0];
       fine_d  = fine_excited;
-    end else if (run) begin
-      integ_d = integ_next[22:0];
+    end else if (take) begin
+      integ_d = integ_next;
       fine_d  = fine_next;
     end else if (hold_code) begin
       fine_d  = fine_crept;

@@ -19,6 +19,20 @@ if [ -z "$unknown" ]; then
   exit 1
 fi
 
+# the two-stage filter against the filter in one stage, one period later, on seeded errors
+core=()
+for file in "$root"/rtl/adpll_*.sv; do
+  case $(basename "$file") in adpll_cosim*) ;; *) core+=("$file") ;; esac
+done
+iverilog -g2012 -s compare_tb -o "$dir/compare.vvp" "$root/benches/logic/compare_tb.sv" \
+  "$root/benches/logic/filter_single.sv" "${core[@]}" > "$dir/compare.build.log" 2>&1
+vvp -n "$dir/compare.vvp" > "$dir/compare.txt"
+compare_failures=$(sed -n 's/^compare_failures = \([0-9][0-9]*\)$/\1/p' "$dir/compare.txt")
+if [ -z "$compare_failures" ]; then
+  echo "bench.sh: the filter comparison printed no compare_failures" >&2
+  exit 1
+fi
+
 # the model around the verilated logic
 make -C "$root/model" logic-bench > "$dir/build.log" 2>&1
 "$root/build/bin/logic_bench" "$params" > "$dir/cases.txt"
@@ -30,8 +44,10 @@ if [ -z "$failures" ]; then
 fi
 
 sed -n 's/^case /# case /p' "$dir/cases.txt"
+grep -E '^(compared|differing|periods at)' "$dir/compare.txt" | sed 's/^/# /'
 echo "unknown_outputs = $unknown"
-echo "failures = $failures"
+echo "compare_failures = $compare_failures"
+echo "failures = $((failures + compare_failures))"
 if [ -n "$lol_periods" ]; then
   echo "lol_periods = $lol_periods"
 else

@@ -34,7 +34,7 @@ module filter_tb;
 
   // reference model of the filter
   longint integ, fine_model, schedule;
-  int     kp = 57, ki = 145, curvature = 25;
+  int     kp = 54, ki = 138, curvature = 25;
   int     updates = 0, period_index = -1;
   int     captured = 0, first_decision = -1;
   int     dither_at_rise = 0, captured_dither = 0;
@@ -78,12 +78,11 @@ module filter_tb;
     return value < low ? low : (value > high ? high : value);
   endfunction
 
-  // gain factor (1 - kappa u)^2 in 2^-16 from the integrator's code, kappa in 2^-14 a code
-  function automatic longint schedule_of(longint integrator);
-    longint u = clamp((integrator + 16384) >>> 15, 0, 255) - 128;
-    longint base = 65536 - 4 * curvature * u;
+  // gain factor (1 - kappa u)^2 in 2^-16 from the code less 128, kappa in 2^-14 a code
+  function automatic longint schedule_of(longint distance);
+    longint base = 65536 - 4 * curvature * distance;
     if (base < 0) base = 0;
-    return (base * base + 32768) >>> 16;
+    return ((base * base + 32768) >>> 16) & 'h3ffff;
   endfunction
 
   // groups of 1, 2, 4 and 8 cells, then one group of 16 for each step of the upper nibble
@@ -94,50 +93,72 @@ module filter_tb;
     return g;
   endfunction
 
-  // model step at each falling edge, from the reading captured at the previous one
-  always @(negedge clk_ref) if (started) begin
+  // the gains and their factor move every fourth period, one register a refresh
+  longint distance = 0, gain_integral = 138 * 65536, gain_proportional = 54 * 65536;
+  longint step_integral = 0, step_proportional = 0;
+  bit     take = 0;
+  // model step at each falling edge: the products of the reading captured at the previous edge
+  // are formed, and the products of the reading before it are added
+  always @(negedge clk_ref) begin
     int shift, previous, eighths;
-    bit saturated;
-    longint schedule_next;
-    schedule_next = schedule_of(integ);
-    period_index++;
-    previous = captured;
-    eighths = 8 * previous + captured_dither;
-    captured = error_now;
-    captured_dither = dither_at_rise;
-    saturated = previous == 22 || previous == -16;
-    slip_expected = 0;
-    if (mark_now != 0) marked[mark_now] = period_index;
-    if (period_index >= first_decision) begin
-      if (saturated && slip_wait == 0 && !lock) slip_expected = 1;
-      // while slipping the fine code is the integrator's plus 37 codes of creep, or minus 37
-      // from the 32nd slip in a row on
-      if (lock || (!saturated && slip_wait == 0)) begin
-        shift = updates < 96 ? 2 : (updates < 192 ? 1 : 0);
-        integ = clamp(integ + (((ki * eighths * schedule + 32768) >>> 16) << (2 * shift)), 0, (1 << 23) - 1);
-        fine_model = clamp((integ + (((kp * eighths * schedule + 64) >>> 7) << shift) + 16384) >>> 15, 0, 255);
-        slipping = 0;
-      end else if (slipping) begin
-        fine_model = clamp(((integ + 16384) >>> 15) + (slips_in_row[5] ? -37 : 37), 0, 255);
+    bit saturated, refresh;
+    longint integ_before;
+    refresh = dut.loop_filter.refresh;
+    curvature = dut.curvature;
+    if (started) begin
+      period_index++;
+      previous = captured;
+      eighths = 8 * previous + captured_dither;
+      captured = error_now;
+      captured_dither = dither_at_rise;
+      saturated = previous >= 22 || previous == -16;
+      slip_expected = 0;
+      if (mark_now != 0) marked[mark_now] = period_index;
+      if (take) begin
+        integ_before = integ;
+        integ = clamp(integ + step_integral, 0, (1 << 23) - 1);
+        fine_model = clamp((integ_before + step_integral + step_proportional + 16384) >>> 15, 0, 255);
       end
-      if (!saturated) slips_in_row = 0;
-      else if (slip_expected) slips_in_row++;
-      if (slip_expected) slipping = 1;
-      slip_wait = slip_expected ? 2 : (slip_wait > 0 ? slip_wait - 1 : 0);
-      if (updates > 0 || !saturated) updates++;
+      if (period_index >= first_decision) begin
+        if (saturated && slip_wait == 0 && !lock) slip_expected = 1;
+        // while slipping the fine code is the integrator's plus 37 codes of creep, or minus 37
+        // from the 32nd slip in a row on
+        if (lock || (!saturated && slip_wait == 0)) begin
+          shift = updates < 96 ? 2 : (updates < 192 ? 1 : 0);
+          step_integral = ((gain_integral * eighths + 32768) >>> 16) << (2 * shift);
+          step_proportional = ((gain_proportional * eighths + 64) >>> 7) << shift;
+          if (!take) slipping = 0;
+          take = 1;
+        end else begin
+          if (slipping && !take) fine_model = clamp(((integ + 16384) >>> 15) + (slips_in_row[5] ? -37 : 37), 0, 255);
+          take = 0;
+        end
+        if (!saturated) slips_in_row = 0;
+        else if (slip_expected) slips_in_row++;
+        if (slip_expected) slipping = 1;
+        slip_wait = slip_expected ? 2 : (slip_wait > 0 ? slip_wait - 1 : 0);
+        if (updates > 0 || !saturated) updates++;
+      end
     end
-    schedule = schedule_next;
-    #1.0;
-    if (lock && lock_rise < 0) lock_rise = period_index;
-    if (lol && lol_rise < 0) begin
-      lol_rise = period_index;
-      updates = 0;
+    if (refresh) begin
+      gain_integral = dut.ki * schedule;
+      gain_proportional = dut.kp * schedule;
+      schedule = schedule_of(distance);
+      distance = int'(dut.loop_filter.integral_code) - 128;
     end
-    if (fine == 8'd255) top_clamps++;
-    if (fine == 8'd0) bottom_clamps++;
-    expect_equal("fine", fine, fine_model);
-    expect_equal("fine groups", fine_groups, groups_of(int'(fine_model)));
-    expect_equal("p", p, slip_expected ? 5'b00001 : 5'b00000);
+    if (started) begin
+      #1.0;
+      if (lock && lock_rise < 0) lock_rise = period_index;
+      if (lol && lol_rise < 0) begin
+        lol_rise = period_index;
+        updates = 0;
+      end
+      if (fine == 8'd255) top_clamps++;
+      if (fine == 8'd0) bottom_clamps++;
+      expect_equal("fine", fine, fine_model);
+      expect_equal("fine groups", fine_groups, groups_of(int'(fine_model)));
+      expect_equal("p", p, slip_expected ? 5'b00001 : 5'b00000);
+    end
   end
 
   `include "register_port.svh"
@@ -167,8 +188,8 @@ module filter_tb;
     repeat (3) @(posedge clk_ref);
 
     // registers read back their reset values
-    read_register(4'd10, value);  expect_equal("kp reset", value, 57);
-    read_register(4'd11, value);  expect_equal("ki reset", value, 145);
+    read_register(4'd10, value);  expect_equal("kp reset", value, 54);
+    read_register(4'd11, value);  expect_equal("ki reset", value, 138);
     read_register(4'd12, value);  expect_equal("bias wait reset", value, 4);
     read_register(4'd7, value);   expect_equal("window reset", value, 8);
     read_register(4'd6, value);   expect_equal("i1 reset", value, 28);
@@ -189,7 +210,6 @@ module filter_tb;
     read_register(4'd5, value);   expect_equal("free address 5", value, 0);
     integ = 64'h7d << 15;
     fine_model = 'h7d;
-    schedule = schedule_of(integ);
 
     repeat (8) @(posedge clk_ref);
     expect_equal("div_rst held while hold is set", div_rst, 1);

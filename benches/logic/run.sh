@@ -31,10 +31,10 @@ figure() {
 }
 
 # icarus benches
-benches="reset_tb filter_tb loop_tb"
+benches="reset_tb filter_tb loop_tb compare_tb"
 [ "${1:-}" = reset ] && benches=reset_tb
 for bench in $benches; do
-  iverilog -g2012 -I "$here" -s "$bench" -o "$bench.vvp" "$here/$bench.sv" "${core[@]}" > "$bench.build.log" 2>&1
+  iverilog -g2012 -I "$here" -s "$bench" -o "$bench.vvp" "$here/$bench.sv" "$here/filter_single.sv" "${core[@]}" > "$bench.build.log" 2>&1
   vvp -n "$bench.vvp" > "$bench.log" 2>&1
 done
 unknown=$(figure unknown_outputs reset_tb.log)
@@ -44,6 +44,7 @@ if [ "${1:-}" = reset ]; then
 fi
 filter_failures=$(figure failures filter_tb.log)
 loop_failures=$(figure failures loop_tb.log)
+compare_failures=$(figure compare_failures compare_tb.log)
 
 # the cosim wrapper in ngspice, with the split ports that ivlng needs, in manual mode so that
 # a saturated tdc gives slips and the slip limit rather than a band search
@@ -62,13 +63,14 @@ yosys -p "read_slang ${core[*]} --top adpll_ctrl; synth -top adpll_ctrl; stat" >
 latches=$(grep -cE 'Latch inferred|\$_DLATCH' synth.log || true)
 
 echo "unknown_outputs = $unknown"
-echo "failures = $((filter_failures + loop_failures + cosim_failures))"
+echo "failures = $((filter_failures + loop_failures + compare_failures + cosim_failures))"
 echo "filter_failures = $filter_failures"
 echo "loop_failures = $loop_failures"
+echo "compare_failures = $compare_failures"
 echo "cosim_failures = $cosim_failures"
 echo "lint_warnings = $lint_warnings"
 echo "latches = $latches"
-grep -E '^(n = |phase step|self-test|half-period|reference stopped|relock|dead)' loop_tb.log | sed 's/^/# /'
+grep -h -E '^(compared|differing|periods at|n = |phase step|self-test|half-period|reference stopped|relock|dead)' loop_tb.log compare_tb.log | sed 's/^/# /'
 
 # make test stops on any failed check, lint warning or latch
-[ $((filter_failures + loop_failures + cosim_failures + lint_warnings + latches)) -eq 0 ]
+[ $((filter_failures + loop_failures + compare_failures + cosim_failures + lint_warnings + latches)) -eq 0 ]

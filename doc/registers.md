@@ -16,8 +16,8 @@ The logic has 8-bit registers on a 4-bit address, in two pages. Addresses 0 (con
 | 7 | window | 7:0 | read/write | 8 | self-test window W in reference periods |
 | 8 | count low | 7:0 | read | 0 | counter reading of the last self-test or band search step, bits 7 to 0 |
 | 9 | count high | 3:0 | read | 0 | counter reading, bits 11 to 8 |
-| 10 | kp | 7:0 | read/write | PRESET_KP (57) | proportional gain in 1/8 fine code per TDC step |
-| 11 | ki | 7:0 | read/write | PRESET_KI (145) | integral gain in 1/4096 fine code per TDC step |
+| 10 | kp | 7:0 | read/write | PRESET_KP (54) | proportional gain in 1/8 fine code per TDC step |
+| 11 | ki | 7:0 | read/write | PRESET_KI (138) | integral gain in 1/4096 fine code per TDC step |
 | 12 | bias wait | 7:0 | read/write | PRESET_WAIT (4) | reference periods with `div_rst` high after reset or hold |
 | 13 | align | 4:0 | read/write | PRESET_ALIGN | extra DCO cycles in the first divider period after release |
 | 14 | live fine | 7:0 | read | PRESET_FINE | fine code at the output |
@@ -74,7 +74,7 @@ Unused bits and unused addresses read as zero. A write to a low byte (address 2,
 | 11 | measured band step | 7:0 | read | 0 | band step from the last calibration, 0 until one is measured |
 | 12 | bank curvature | 5:0 | read/write | PRESET_CURVATURE (25) | kappa of the fine law, in 2^-14 a code, which refers each gain reading to mid-code, shifts the reading's centre and schedules Kp and Ki |
 
-The gain reading is 5945 at G* (2.8 kHz/ps at N = 32, scaled by N/32, for steps of 91 codes), and the target is 0.980 G*. With Kp = 57/8 and Ki = 145/4096 this keeps alpha and rho of the previous 10-bit word (Kp = 20, Ki = 102/1024 at 0.978 of 1.0 kHz/ps), which are the plan's gains scaled down for the latency of 1.5 periods. The trim exponent and bank curvature are fitted at each corner by the model bench, which writes them before a cold start. The band step reset is the coarse step over the fine step in lock at tt (1.8 MHz over 28 kHz). The refine gain reset is that of the DCO at tt (1.4 MHz coarse step, 10 ps TDC step), and the schematic figures at ss and ff give 91 and 87. The reset value serves at every corner in the logic bench, because refine makes a second move.
+The gain reading is 5945 at G* (2.8 kHz/ps at N = 32, scaled by N/32, for steps of 91 codes), and the target is 0.980 G*. Kp = 54/8 and Ki = 138/4096 are the plan's gains scaled down for the filter's latency of 2.5 periods. The trim exponent and bank curvature are fitted at each corner by the model bench, which writes them before a cold start. The band step reset is the coarse step over the fine step in lock at tt (1.8 MHz over 28 kHz). The refine gain reset is that of the DCO at tt (1.4 MHz coarse step, 10 ps TDC step), and the schematic figures at ss and ff give 91 and 87. The reset value serves at every corner in the logic bench, because refine makes a second move.
 
 | calfail cause | code |
 |---|---|
@@ -95,7 +95,7 @@ The gain reading is 5945 at G* (2.8 kHz/ps at N = 32, scaled by N/32, for steps 
 | PRESET_CTRL | 0 | reset value of the control register (hold, manual, page) |
 | PRESET_ALIGN | 0 | reset value of the align register |
 | PRESET_WAIT | 4 | reset value of the bias wait |
-| PRESET_KP, PRESET_KI | 57, 145 | reset gains at mid-code. Both at 0 hold the fine code. |
+| PRESET_KP, PRESET_KI | 54, 138 | reset gains at mid-code. Both at 0 hold the fine code. |
 | PRESET_TARGET | 5829 | reset gain target |
 | PRESET_K | 51 | reset trim exponent |
 | PRESET_CURVATURE | 25 | reset bank curvature |

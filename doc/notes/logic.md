@@ -7,7 +7,7 @@
 | rtl/adpll_ctrl.sv | adpll_ctrl | top level |
 | rtl/adpll_reset_sync.sv | adpll_reset_sync | asynchronous assertion, release on the second falling edge |
 | rtl/adpll_dither.sv | adpll_dither | LFSR for the TDC start delay, and the code applied to each reading |
-| rtl/adpll_tdc_decode.sv | adpll_tdc_decode | capture register, population count, error in eighths of a step |
+| rtl/adpll_tdc_decode.sv | adpll_tdc_decode | capture register, count in two one-hot digits, error in eighths of a step |
 | rtl/adpll_loop_filter.sv | adpll_loop_filter | PI filter, fine code register, measurement offsets and band moves |
 | rtl/adpll_sequencer.sv | adpll_sequencer | states, band search, refine, gears, lock, band tracking, lol and calfail |
 | rtl/adpll_gain_measure.sv | adpll_gain_measure | code steps and least-squares reading of the loop gain |
@@ -25,23 +25,41 @@ The LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xace1) steps on every falling edg
 
 e8 = 8 (ones - 16) + d
 
-in eighths of a step. A later start shortens the measured interval, which is why d is added back. A bubble still moves the count by one step at most. The TDC has 38 stages, so the setpoint of 16 ones leaves 16 steps on the early side and 22 on the late side, and e8 runs from -128 to 183. A reading of 0 or 38 ones is saturated. A reading is quiet when |e8| <= 20, which keeps the window of the undithered decode (|e| <= 2 steps, or 2.5 steps of phase).
+in eighths of a step. A later start shortens the measured interval, which is why d is added back.
+
+The count is not a population count, which is ten cells deep at the slow corner. Each bit of the captured word is first replaced by the majority of the five bits around it (the word is extended with ones below and zeros above), which removes a bubble within two stages of the edge. The count is then read as two octal digits, each one-hot: the high digit from bits 7, 15, 23 and 31, and the low digit from the eight bits of the block that the high digit selects. The filter takes the one-hot digits, the rest of the logic the binary error. Both bubble patterns of the filter testbench (a zero and a one swapped at the edge, and two bits flipped two stages apart) read as the population count does. The TDC has 38 stages, so the setpoint of 16 ones leaves 16 steps on the early side and 22 on the late side, and e8 runs from -128 to 183. A reading of 0 or 38 ones is saturated. A reading is quiet when |e8| <= 20, which keeps the window of the undithered decode (|e| <= 2 steps, or 2.5 steps of phase).
 
 ## Filter
 
-The fine code has 8 bits (0 to 255, mid-code 128), and the integrator holds 23 bits, 15 of them fractional. Kp is in 1/8 code per step and Ki in 1/4096 code per step. Both are scaled by the gain schedule S, in 2^-16, so on each update
+The fine code has 8 bits (0 to 255, mid-code 128), and the integrator holds 23 bits, 15 of them fractional. Kp is in 1/8 code per step and Ki in 1/4096 code per step. Both are scaled by the gain schedule S, in 2^-16. The filter has two stages. The first forms the two steps of a reading
 
-integ = clamp(integ + (round(Ki e8 S / 2^16) << 2g), 0, 2^23 - 1)
+Si = round(Ki e8 S / 2^16) << 2g
 
-fine = clamp((integ + (round(Kp e8 S / 2^7) << g) + 2^14) >> 15, 0, 255)
+Sp = round(Kp e8 S / 2^7) << g
 
-where g is 2, 1 or 0 for the gears. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. The error captured at falling edge k reaches `fine` at falling edge k + 1. While the filter is held the integrator keeps its value and `fine` keeps its own, except in two cases. While slipping and in refine, `fine` is the integrator's code, and while slipping 37 codes (about 1 MHz) are added. The TDC's unsaturated span of 37 steps covers one DCO period at 3.72 GHz and two steps at every corner, so a slip of one DCO period lands in it unless the drift over the three periods between slip decisions adds more than two steps to the slip. The creep is kept as a fallback for that case. It was the cure while the span (31 steps of 7.84 ps at ff) was shorter than a DCO period. From the 32nd slip in a row the creep is -37 codes instead, because a DCO that runs 37 codes low at the integrator's code would otherwise hold the edge still against the slips. The integrator is loaded in bias with mid-code (128) for a calibration, and with the fine start code of the registers in manual mode or with PRESET_LOCKED.
+where g is 2, 1 or 0 for the gears, and the second adds them in the direct form
+
+integ = clamp(integ + Si, 0, 2^23 - 1)
+
+fine = clamp((integ + Si + Sp + 2^14) >> 15, 0, 255)
+
+with the integrator before the update on the right, so each register is one add and one clamp from registers. The proportional path scales with the gear and the integral path with its square, which keeps the damping of each gear. Because the code is the integrator plus both steps rather than a register of its own, a clamp of the integrator does not lose the proportional part. Away from the integrator's clamps the code equals that of the earlier one-stage filter, which added the steps to the clamped integrator, and at the clamps both codes are at the rail.
+
+The first stage has no multiplier after the TDC word. With the gain G = Ki S (or Kp S), the product is
+
+e8 G = 64 h G + 8 l G + (d - 128) G
+
+where h and l are the high and low digits of the count. Gx for x = 0 to 7 is a table of three registers (3G, 5G and 7G) and shifts of G, and the one-hot digits select two entries. The dither's term, with the rounding constant, is formed a period ahead from the LFSR's next code. The error captured at falling edge k reaches the steps at falling edge k + 1 and `fine` at falling edge k + 2, so the loop acts 2.5 periods after a reading, one period later than the one-stage filter. The hold of the filter follows the reading: a step is added at k + 2 only if the sequencer ran the filter at k + 1, when the one-stage filter would have taken it. The load, band move, measurement offsets and creep act at the edge where the sequencer asks for them, as before.
+
+The gains, their tables and the schedule are refreshed every fourth period, one register a refresh: the integrator's code less 128, then S, then G and its table. Each of these paths has four periods, and the flow's constraints declare them as multicycle paths. The schedule therefore follows the code 8 to 12 periods late, and a register write of Kp or Ki takes effect within 12 periods.
+
+Kp = 54/8 and Ki = 138/4096 are the gains of the one-stage filter scaled by 0.95 for the added period. The sampled loop (`adpll_model --small-signal`) then gives 1.030 MHz and 0.74 dB at alpha = 0.0418 and rho = 2.09e-4 with the latency of 2.524 periods, against 1.030 MHz and 0.69 dB for the one-stage filter at 1.524 periods with its own gains.
 
 The bank's cells are equal in Cs, so its local gain follows 1/(1 - kappa u)^2, with u the code less 128 and kappa from the page 1 curvature register (2^-14 a code). The schedule is
 
 S = round((2^16 - 4 kappa u)^2 / 2^16)
 
-from the integrator's code, registered on every falling edge, so it follows the code one period late. Kp S and Ki S then hold the loop gain at its mid-code value across the band-tracking window. At kappa = 25, S runs from 1.25 at code 51 to 0.78 at code 204.
+from the integrator's code, refreshed as above. Kp S and Ki S then hold the loop gain at its mid-code value across the band-tracking window. At kappa = 25, S runs from 1.25 at code 51 to 0.78 at code 204.
 
 The code reaches the bank as 19 group outputs, registered on the same falling edge as `fine`. Groups g0 to g3 are code bits 0 to 3 and switch 1, 2, 4 and 8 cells, and g(3+t), for t = 1 to 15, is set while code bits 7 to 4 are t or more and switches 16 cells. The 8-bit `fine` port stays for the registers and the testbenches.
 
@@ -115,7 +133,7 @@ The bank is convex, so M depends on where c0 lies. Its law is f = f0 + K u / (1 
 
 Without it the trim hunted on the 10-bit word. At tt and ff the local gain at code 763 was 1.46 and 1.64 times that at code 256, a retrim moved the lock code by tens of codes, and the next reading then sent I1 back. Cold starts in the model bench needed three retrims and up to 20.9 µs at tt and 23.6 µs at ff, and two of 72 at ss ended at I1 code 63. The band reading still divides by the unreferred M, because its step is applied at the present code.
 
-The target of M is 5829, which is G* x 0.980. With Kp = 57/8 and Ki = 145/4096 this gives alpha = 0.0425 and rho = 2.11e-4, the values of the 10-bit word, that is the plan's gains scaled by 0.965 and 0.961 for the logic's latency of 1.5 periods. Kp, Ki and the target are parameters of `adpll_ctrl` (PRESET_KP, PRESET_KI, PRESET_TARGET) and registers. When |M / target - 1| > 5%, retrim sets
+The target of M is 5829, which is G* x 0.980. With Kp = 54/8 and Ki = 138/4096 this gives alpha = 0.0403 and rho = 2.01e-4, the plan's gains scaled by about 0.915 for the logic's latency of 2.5 periods (the one-stage filter had 57/8 and 145/4096 for 1.5 periods). Kp, Ki and the target are parameters of `adpll_ctrl` (PRESET_KP, PRESET_KI, PRESET_TARGET) and registers. When |M / target - 1| > 5%, retrim sets
 
 I1 <- I1 (target / M)^(1/k)
 
@@ -184,7 +202,7 @@ The bench writes the trim exponent and the bank curvature of the model's own DCO
 | reset in sequence | `rst_n` low for 3 periods in calibration gives the reset codes, and the release locks |
 | register read-back | reset values and written values of every read/write register on both pages, the free addresses 5 and 15, and the control register |
 
-`logic_bench PARAMS --sweep` runs cold starts instead of the cases: every 32nd coarse code (`--stride` sets another), both N, div_release_cycles of 14, 19, 24 and 30, and the DCO's frequency moved by 0, 1/4, 1/2 and 3/4 of a coarse step, 512 starts in all. A start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs and the true gain within 5% of the target. Each line gives the bandwidth and peaking of the sampled loop (Kp = 57/8, Ki = 145/4096, latency 1.524 periods) at the local gain (over 16 codes) times the logic's schedule at the lock code, and the same at both ends of the band-tracking window (51 and 204), and the count of readings with the narrow steps.
+`logic_bench PARAMS --sweep` runs cold starts instead of the cases: every 32nd coarse code (`--stride` sets another), both N, div_release_cycles of 14, 19, 24 and 30, and the DCO's frequency moved by 0, 1/4, 1/2 and 3/4 of a coarse step, 512 starts in all. A start passes with lock held over the last 64 periods, no calfail or lol, lock within 20 µs and the true gain within 5% of the target. Each line gives the bandwidth and peaking of the sampled loop (Kp = 54/8, Ki = 138/4096, latency 2.524 periods) at the local gain (over 16 codes) times the logic's schedule at the lock code, and the same at both ends of the band-tracking window (51 and 204), and the count of readings with the narrow steps.
 
 ## Results
 
@@ -355,12 +373,14 @@ as a check that cannot run. The patch was made again on the new decode, and the 
 fails 7 of the 15 logic bench cases.
 
 
-### Filter path and TDC capture too slow for the flow (open)
+### Filter path and TDC capture too slow for the flow
 
 Through the stock flow on sky130hd (branch flow, commit 90b0f13, routed) the controller missed
 setup by 35.9 ns at the slow corner and 5.4 ns at the fast one. The filter path from the TDC
-capture register through the gain products, the integrator and the clamps to the fine groups
-is 86 cells deep and arrives 45.3 ns after its clock edge at ss. Hold missed by 1.27 ns on every
-TDC bit, because the TDC word is valid for only 0.82 ns before the TDC's reset. The filter must
-be pipelined within its 1.5 periods of latency, and the TDC word held in a register of its own
-clock (design review W-4).
+capture register through the population count, the gain products, the integrator and the clamps
+to the fine groups was 86 cells deep and arrived 45.3 ns after its clock edge at ss. Hold missed
+by 1.27 ns on every TDC bit, because the TDC word was valid for only 0.82 ns before the TDC's
+reset (design review W-4). The filter now has two stages with products from tables, the count
+is read from the thermometer's edge instead of a population count, and the loop gains are
+scaled for the added period (design review H-2, H-8, H-10). The TDC's hold is the TDC's own
+(design review H-3).

@@ -182,7 +182,7 @@ Every key is required except `dco_fine_table`. A `#` starts a comment.
 | lock_bound | steps | bound on \|e\| in the lock decision and the settle time |
 | write_delay_periods | periods | see Register port |
 | writes_at_start, writes_after_lock | | see Register port |
-| loop_kp, loop_ki | codes per step | filter gains for the small-signal check (57/8 and 145/4096 in the logic) |
+| loop_kp, loop_ki | codes per step | filter gains for the small-signal check (54/8 and 138/4096 in the logic) |
 | loop_latency_periods | periods | edge to code change for the small-signal check |
 
 ### Outputs
@@ -232,6 +232,9 @@ peaking. These are model figures.
 | 0.0427 x 0.76 | 2.13e-4 x 0.76 | 1.524 | 0.765 | 0.88 |
 | 0.0427 | 2.13e-4 | 1.524 | 0.999 | 0.71 |
 | 0.0427 x 1.24 | 2.13e-4 x 1.24 | 1.524 | 1.245 | 0.60 |
+| 0.0418 x 0.76 | 2.09e-4 x 0.76 | 2.524 | 0.778 | 0.92 |
+| 0.0418 | 2.09e-4 | 2.524 | 1.030 | 0.74 |
+| 0.0418 x 1.24 | 2.09e-4 x 1.24 | 2.524 | 1.304 | 0.62 |
 
 The plan's figures (1.00 MHz, 0.68 dB, 0.77 to 1.24 MHz) are those of L = 1, a code that acts
 from the next reference edge on. The project logic captures the TDC on a falling edge and
@@ -241,6 +244,12 @@ latency the nominal gains give 1.03 MHz, and the +24% end of the gain tolerance 
 which is outside the specification's 1.25 MHz. Gains 3% lower (alpha = 0.0427, rho = 2.13e-4,
 or G* 3% lower) restore 1.00 MHz and 0.76 to 1.245 MHz with at most 0.88 dB of peaking, which
 leaves little margin at the upper end.
+
+The two-stage filter acts one period later, and the model bench now takes 2.524 periods. The
+logic's gains were scaled by 0.95 with it (Kp = 54/8, Ki = 138/4096), which keeps 1.03 MHz at the
+nominal gain with 0.05 dB more peaking. The spread of the bandwidth at a given gain error is
+wider at the longer latency, so the ±24% of the first budget no longer fits 0.75 to 1.25 MHz;
+the trimmed gain's measured spread (about ±9%) does.
 
 The event model's own response to a step of ten TDC steps agrees with the linear response to
 within 7.4% of the step over 800 periods (tt placeholders, project logic). Its bandwidth from
