@@ -4,31 +4,40 @@
 pool_dir=${SIMULATOR_POOL:-${TMPDIR:-/tmp}/fantail-adpll-pool}
 # nproc is not used, because it follows OMP_NUM_THREADS, which signoff sets to 1 for a bench
 pool_slots=${SIMULATOR_SLOTS:-$(getconf _NPROCESSORS_ONLN)}
-pool_busy=75
 
-# Waiters queue by ticket and only the oldest few try the slots, so that a bench of short runs
-# is not starved by benches of long ones. A ticket whose owner has died is cleared by the others.
-pool_run() {
-  local queue=$pool_dir/queue ticket other ahead slot status
-  mkdir -p "$queue"
-  ticket=$queue/$(date +%s%N).$BASHPID
-  : > "$ticket"
-  while :; do
-    ahead=0
-    for other in "$queue"/*; do
-      [[ $other < $ticket ]] || continue
-      if kill -0 "${other##*.}" 2> /dev/null; then ahead=$((ahead + 1)); else rm -f "$other"; fi
+# pool_run_wide N COMMAND...: N slots held together, for a tool that runs N threads.
+# Waiters sleep on the queue lock in the kernel and only its holder polls the slots, because
+# thirty waiters each polling with flock took about a third of a core. The holder keeps the slots
+# it has as they come free, so that a stream of one-slot runs cannot starve it. Every lock is
+# an open file, so a bench that dies frees its slots and its place in the queue.
+pool_run_wide() {
+  local width=$1 queue slot descriptor status=0
+  local -a held=()
+  shift
+  (( width <= pool_slots )) || width=$pool_slots
+  mkdir -p "$pool_dir"
+  exec {queue}>> "$pool_dir/queue.lock"
+  flock "$queue"
+  while (( ${#held[@]} < width )); do
+    for (( slot = 0; slot < pool_slots && ${#held[@]} < width; slot++ )); do
+      exec {descriptor}>> "$pool_dir/slot_$slot"
+      if flock -n "$descriptor"; then
+        held+=("$descriptor")
+      else
+        exec {descriptor}>&-
+      fi
     done
-    if (( ahead < pool_slots )); then
-      for (( slot = 0; slot < pool_slots; slot++ )); do
-        status=0
-        flock -n -E "$pool_busy" "$pool_dir/slot_$slot" bash -c 'rm -f "$0"; exec "$@"' "$ticket" "$@" || status=$?
-        if [ "$status" != "$pool_busy" ]; then
-          rm -f "$ticket"
-          return "$status"
-        fi
-      done
-    fi
-    sleep 0.3
+    (( ${#held[@]} == width )) || sleep 0.3
   done
+  exec {queue}>&-
+
+  "$@" || status=$?
+  for descriptor in "${held[@]}"; do
+    exec {descriptor}>&-
+  done
+  return "$status"
+}
+
+pool_run() {
+  pool_run_wide 1 "$@"
 }

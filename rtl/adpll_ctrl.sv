@@ -127,7 +127,9 @@ module adpll_ctrl #(
   // calibration starts from mid-code, a manual or preset start from the register
   assign load_code = (manual || PRESET_LOCKED) ? start_fine : 8'd128;
 
-  adpll_loop_filter #(.PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI)) loop_filter (
+  adpll_loop_filter #(
+    .PRESET_KP(PRESET_KP), .PRESET_KI(PRESET_KI), .PRESET_CURVATURE(PRESET_CURVATURE)
+  ) loop_filter (
     .clk(clk_ref), .rst_n(reset_n), .load(filter_load), .run(filter_run),
     .start_code(load_code), .count_high, .count_low, .dither, .shift, .shift_integral,
     .excite(measure_start || measure_active), .offset, .correct, .correction, .hold_code, .creep, .adjust, .adjust_codes,

@@ -1,6 +1,7 @@
 module adpll_loop_filter #(
   parameter logic [7:0] PRESET_KP = 8'd54,
-  parameter logic [7:0] PRESET_KI = 8'd138
+  parameter logic [7:0] PRESET_KI = 8'd138,
+  parameter logic [7:0] PRESET_CURVATURE = 8'd25
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -62,8 +63,9 @@ module adpll_loop_filter #(
 
   // Gains, refreshed every fourth period. The bank's local gain goes as 1/(1 - kappa u)^2 with u
   // the code less 128, so both gains are scaled by (1 - kappa u)^2 in 2^-16, kappa in 2^-14 a
-  // code. Each register below takes its input four periods after the one before it, and the
-  // paths between them are multicycle paths of four periods in the flow's constraints.
+  // code. The registers' gains and the code are held at a refresh, and each register below takes
+  // its input four periods after the one before it; the paths from the held values, the distance
+  // and the schedule are multicycle paths of four periods in the flow's constraints.
   logic [1:0]         phase;
   logic               refresh;
   logic signed [9:0]  distance;
@@ -78,14 +80,15 @@ module adpll_loop_filter #(
   logic [28:0]        integral_odd_next [3];
   logic [28:0]        proportional_odd_next [3];
   logic [25:0]        integral_gain, proportional_gain;
+  logic [7:0]         kp_held, ki_held, curvature_held;
 
   assign refresh     = phase == 2'd3;
-  assign bend        = 20'($signed({1'b0, curvature})) * 20'(distance) * 20'sd4;
+  assign bend        = 20'($signed({1'b0, curvature_held})) * 20'(distance) * 20'sd4;
   assign base        = (bend >= 20'sd65536) ? 20'sd0 : 20'sd65536 - bend;
   assign base_square = 34'(base) * 34'(base);
 
-  assign integral_gain_next     = 26'(ki) * 26'(schedule);
-  assign proportional_gain_next = 26'(kp) * 26'(schedule);
+  assign integral_gain_next     = 26'(ki_held) * 26'(schedule);
+  assign proportional_gain_next = 26'(kp_held) * 26'(schedule);
   always_comb
     for (int n = 0; n < 3; n++) begin
       integral_odd_next[n]     = 29'(integral_gain_next) * 29'(2 * n + 3);
@@ -95,6 +98,9 @@ module adpll_loop_filter #(
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       phase             <= 2'd0;
+      kp_held           <= PRESET_KP;
+      ki_held           <= PRESET_KI;
+      curvature_held    <= PRESET_CURVATURE;
       distance          <= 10'sd0;
       schedule          <= 18'd65536;
       integral_gain     <= 26'(PRESET_KI_GAIN);
@@ -106,6 +112,9 @@ module adpll_loop_filter #(
     end else begin
       phase <= phase + 2'd1;
       if (refresh) begin
+        kp_held           <= kp;
+        ki_held           <= ki;
+        curvature_held    <= curvature;
         distance          <= $signed({2'b0, integral_code}) - 10'sd128;
         schedule          <= 18'((base_square + 34'd32768) >> 16);
         integral_gain     <= integral_gain_next;

@@ -34,7 +34,7 @@ module filter_tb;
 
   // reference model of the filter
   longint integ, fine_model, schedule;
-  int     kp = 54, ki = 138, curvature = 25;
+  int     curvature = 25;
   int     updates = 0, period_index = -1;
   int     captured = 0, first_decision = -1;
   int     dither_at_rise = 0, captured_dither = 0;
@@ -95,6 +95,7 @@ module filter_tb;
 
   // the gains and their factor move every fourth period, one register a refresh
   longint distance = 0, gain_integral = 138 * 65536, gain_proportional = 54 * 65536;
+  longint kp_held = 54, ki_held = 138, curvature_held = 25;
   longint step_integral = 0, step_proportional = 0;
   bit     take = 0;
   // model step at each falling edge: the products of the reading captured at the previous edge
@@ -104,7 +105,6 @@ module filter_tb;
     bit saturated, refresh;
     longint integ_before;
     refresh = dut.loop_filter.refresh;
-    curvature = dut.curvature;
     if (started) begin
       period_index++;
       previous = captured;
@@ -141,10 +141,14 @@ module filter_tb;
       end
     end
     if (refresh) begin
-      gain_integral = dut.ki * schedule;
-      gain_proportional = dut.kp * schedule;
+      gain_integral = ki_held * schedule;
+      gain_proportional = kp_held * schedule;
+      curvature = curvature_held;
       schedule = schedule_of(distance);
       distance = int'(dut.loop_filter.integral_code) - 128;
+      kp_held = dut.kp;
+      ki_held = dut.ki;
+      curvature_held = dut.curvature;
     end
     if (started) begin
       #1.0;
@@ -236,12 +240,9 @@ module filter_tb;
     run_plan();
 
     write_register(4'd10, 8'd37);
-    kp = 37;
     write_register(4'd11, 8'd81);
-    ki = 81;
     write_register(4'd0, 8'h86);
     write_register(4'd12, 8'd40);
-    curvature = 40;
     write_register(4'd0, 8'h06);
     repeat (10) push(-15, 0);
     repeat (12) push(2, 0);
