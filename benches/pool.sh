@@ -32,3 +32,40 @@ pool_run() {
     sleep 0.3
   done
 }
+
+# pool_run_wide N COMMAND...: N slots held together, for a tool that runs N threads. Slots are
+# kept as they come free, so that a stream of one-slot runs cannot starve it.
+pool_run_wide() {
+  local width=$1 queue=$pool_dir/queue ticket other ahead slot descriptor status=0
+  local -a held=()
+  shift
+  (( width <= pool_slots )) || width=$pool_slots
+  mkdir -p "$queue"
+  ticket=$queue/$(date +%s%N).$BASHPID
+  : > "$ticket"
+  while (( ${#held[@]} < width )); do
+    ahead=0
+    for other in "$queue"/*; do
+      [[ $other < $ticket ]] || continue
+      if kill -0 "${other##*.}" 2> /dev/null; then ahead=$((ahead + 1)); else rm -f "$other"; fi
+    done
+    if (( ahead < pool_slots )); then
+      for (( slot = 0; slot < pool_slots && ${#held[@]} < width; slot++ )); do
+        exec {descriptor}>> "$pool_dir/slot_$slot"
+        if flock -n "$descriptor"; then
+          held+=("$descriptor")
+        else
+          exec {descriptor}>&-
+        fi
+      done
+    fi
+    (( ${#held[@]} == width )) || sleep 0.3
+  done
+  rm -f "$ticket"
+
+  "$@" || status=$?
+  for descriptor in "${held[@]}"; do
+    exec {descriptor}>&-
+  done
+  return "$status"
+}
