@@ -1,6 +1,6 @@
 # fantail-adpll build, tests and sign-off
 
-.PHONY: all model layout layout-png tables rtl-check test signoff pending loop-full fine-window clean
+.PHONY: all model layout layout-png tables rtl-check test signoff pending flow loop-full fine-window clean
 
 PYTHON_EXE ?= python3
 
@@ -34,6 +34,10 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# stock OpenROAD flow on adpll_ctrl into build/flow, about half an hour a run
+flow:
+	bash benches/flow.sh
 
 # full transistor settle of the phase step, about an hour a run
 loop-full: model
