@@ -1,6 +1,6 @@
 # Flow
 
-`adpll_ctrl` is placed and routed by the stock OpenROAD flow for sky130hd (`$FLOW_HOME`), from the RTL in `rtl/` to a routed and extracted layout. `flow/run.sh` runs the flow's own Makefile with `flow/config.mk` into `build/flow/` with two threads, and holds two slots of the simulator pool (`benches/pool.sh`) for the whole run, so that the flow counts against the cores like two simulators. `benches/flow.sh` is the sign-off bench `flow` (`make flow`). It empties `build/flow/`, runs the flow from synthesis to the final report, and times the routed layout with `flow/report.tcl`. It prints `setup_slack_ns` and `hold_slack_ns` (the worst of the slow and fast corners), `route_violations` after detailed routing, the slack at each corner, the hold slack of the TDC word, power, cells and area, and its own CPU and wall time. A failed step, a missing report or an unread figure makes it exit non-zero.
+`adpll_ctrl` is placed and routed by the stock OpenROAD flow for sky130hd (`$FLOW_HOME`), from the RTL in `rtl/` to a routed and extracted layout. `flow/run.sh` runs the flow's own Makefile with `flow/config.mk` into `build/flow/` with two threads, and holds two slots of the simulator pool (`benches/pool.sh`) for the whole run, so that the flow counts against the cores like two simulators. `benches/flow.sh` is the sign-off bench `flow` (`make flow`). It empties `build/flow/`, runs the flow from synthesis to the final report, and times the routed layout with `flow/report.tcl`. It prints `setup_slack_ns` and `hold_slack_ns` (the worst of the slow and fast corners), `route_violations` after detailed routing, the slack at each corner, the hold slack of the TDC word, power, cells and area, and its own CPU and wall time. A failed step, a missing report or an unread figure makes it exit non-zero. Under signoff the bench runs alone as `signoff sim signoff/adpll.toml flow --corner tt`, because `signoff run --only` selects whole groups, and `spec` runs every bench.
 
 ## Settings
 
