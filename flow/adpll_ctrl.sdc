@@ -54,3 +54,12 @@ set_output_delay -clock clk_ref 2.5 [get_ports {rdata[*] lock lol calfail}]
 set_input_delay -clock clk_ref 0 [get_ports rst_n]
 set_max_delay [expr {$period / 2}] -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# filter gains
+# The held gains, the code's distance from mid-code and the schedule change only at a refresh,
+# every fourth period, and every register that reads them through the gain products takes them
+# only at the next refresh.
+set refreshed [get_cells {loop_filter.kp_held* loop_filter.ki_held* loop_filter.curvature_held*
+  loop_filter.distance* loop_filter.schedule*}]
+set_multicycle_path 4 -setup -from $refreshed
+set_multicycle_path 3 -hold -from $refreshed

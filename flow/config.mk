@@ -19,6 +19,8 @@ export ADDER_MAP_FILE =
 
 # floorplan
 export CORE_UTILIZATION = 40
+# pins kept clear of the power straps at the die's edge, where 13 met3 spacing violations stayed
+export CORE_MARGIN = 4
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.60
 
