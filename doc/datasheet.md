@@ -56,6 +56,11 @@ The TDC start is delayed by d·Δ/8, where d is a pseudo-random 3-bit code from 
 and the decode adds d/8 back, so the error is carried in eighths of a step and the TDC has no
 dead zone in lock.
 
+The PI filter has one pipeline register: the products of a reading with both gains are formed
+in one period and added in the next, so the fine code acts 2.5 reference periods after the TDC
+reading. Its reset gains are Kp = 54/8 and Ki = 138/4096 of a fine code a TDC step, scaled by
+the bank's curvature from the integrator's code every fourth period.
+
 The self-test gates the ripple counter on the first divider cell for W reference periods (8 to
 255) and expects W·⌊N/2⌋ within one count.
 
