@@ -19,11 +19,11 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 p
 .subckt tdc_front start stop vdd
 xstart_in start start_b vdd 0 tdc_inv
 xstop_in stop stop_b vdd 0 tdc_inv
-xstop_dummy stop_b stop_spare vdd 0 tdc_delay_inv
+xstop_dummy stop_b vdd 0 tdc_timer_dummy
 xstart_gate start_b vdd s0 vdd 0 tdc_nand2
 xstop_gate stop_b vdd t0 vdd 0 tdc_nand2
-xlate start_b late vdd 0 tdc_delay_inv
-xwidth0 late width0 vdd 0 tdc_slow_inv
+xlate start_b late vdd 0 tdc_reset_timer
+xwidth0 late width0 vdd 0 tdc_delay_inv
 xstart0 s0 s1 vdd 0 tdc_start_stage
 xstart1 s1 s2 vdd 0 tdc_start_stage
 xstart2 s2 s3 vdd 0 tdc_start_stage

@@ -2,13 +2,14 @@ tdc testbench
 .include header.spice
 .include cells.spice
 .param period=8.3333n edge=200p
-.param delay_ps=160 step_ps=0 points=2 tmax=20p dither=0
+.param delay_ps=160 step_ps=0 points=2 tmax=20p dither=0 missing=0
 .include params.spice
 
 .csparam supply_voltage={vdd}
 .csparam period_value={period}
 .csparam step_value={step_ps}
 .csparam points_value={points}
+.csparam missing_value={missing}
 .csparam stop_time={points*period+0.1n}
 .csparam max_step={tmax}
 
@@ -28,11 +29,17 @@ rd2 sd2 d2 100
 xbuf in d0 d1 d2 start vdd 0 ref_buf
 cwstart start 0 5f
 
-* stop from a cmos inverter, 50 ps later to make up for the ref_buf delay
+* stop from a cmos nor, 50 ps later to make up for the ref_buf delay
 * a period longer by step_ps sweeps the delay by step_ps each period
-vstop stop_source 0 pulse({vdd} 0 {period-3.9n+edge/2+25p+delay_ps*1p} 50p 50p {period/2} {period+step_ps*1p})
+.param stop_first={period-3.9n+edge/2+25p+delay_ps*1p}
+vstop stop_source 0 pulse({vdd} 0 {stop_first} 50p 50p {period/2} {period+step_ps*1p})
+
+* kill holds stop low over the whole pulse of period number missing, so its edge never comes
+vkill kill 0 pulse(0 {missing > 0 ? vdd : 0} {max(stop_first+(missing-1)*(period+step_ps*1p)-1n, 0)} 50p 50p {period/2+2n} {100*period})
 xnstop stop stop_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpstop stop stop_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnkill stop kill 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpkill stop_series kill vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpstop stop stop_source stop_series vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwstop stop 0 5f
 
 .subckt bridge_gate a vdd vss
@@ -84,25 +91,49 @@ xload36 q36 vdd 0 bridge_gate
 xload37 q37 vdd 0 bridge_gate
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(start) v(stop) v(xtdc.set) i(vtdc)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(start) v(stop) v(xtdc.set) v(xtdc.setb) i(vtdc)
 tran $&period_value $&stop_time 0 $&max_step
 let half = supply_voltage/2
 
-* edges at the pins
-meas tran start_fall when v(start)=half fall=1
+* edges at the pins, the first full period
 meas tran start_rise when v(start)=half rise=1
+meas tran start_fall when v(start)=half fall=2
+meas tran start_next when v(start)=half rise=2
 meas tran stop_rise when v(stop)=half rise=1
-meas tran set_rise when v(xtdc.set)=half rise=1
-meas tran set_fall when v(xtdc.set)=half fall=1
 meas tran supply avg i(vtdc) from=period_value to=stop_time
 let pin_delay = (stop_rise - start_rise)*1e12
-let reset_begin = (set_rise - start_fall)*1e12
-let reset_end = (start_rise - set_fall)*1e12
 let tdc_power = -supply*supply_voltage*1e3
 echo "pin_delay_ps = $&pin_delay"
-echo "reset_begin_ps = $&reset_begin"
-echo "reset_end_ps = $&reset_end"
 echo "power_mw = $&tdc_power"
+
+* the word from its settling to the reset, and the set released before the next rising edge
+if start_next > start_fall
+  let ones = 0*v(q0)
+  let i = 0
+  while i < 38
+    let ones = ones + (v(q$&i) gt half)
+    let i = i + 1
+  end
+  meas tran held find ones at=$&start_fall
+  let change = abs(ones - held)
+  meas tran word_settle when change=0.5 fall=last from=$&start_rise to=$&start_fall
+  meas tran word_change when change=0.5 rise=1 from=$&start_fall
+  meas tran set_rise when v(xtdc.set)=half rise=1 from=$&start_fall
+  meas tran set_fall when v(xtdc.set)=half fall=1 from=$&start_fall
+  meas tran setb_rise when v(xtdc.setb)=half rise=1 from=$&start_fall
+  let released = max(set_fall, setb_rise)
+  let word_settle_ns = (word_settle - start_rise)*1e9
+  let reset_start_ns = (word_change - start_fall)*1e9
+  let set_width_ns = (set_fall - set_rise)*1e9
+  let rearm_margin_ns = (start_next - released)*1e9
+  echo "word_ones = $&held"
+  echo "word_settle_ns = $&word_settle_ns"
+  echo "reset_start_ns = $&reset_start_ns"
+  echo "set_width_ns = $&set_width_ns"
+  echo "rearm_margin_ns = $&rearm_margin_ns"
+  let stop_in_reset = (stop_rise gt set_rise) * (stop_rise lt released)
+  echo "stop_in_reset = $&stop_in_reset"
+end
 
 * thermometer count once a period
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37)
@@ -116,6 +147,16 @@ end
 let last = points_value
 let count_last = count[last]
 echo "count = $&count_last"
+
+* the period without a stop edge, and the periods either side of it
+if missing_value > 0
+  let before = count[missing_value - 1]
+  let without = count[missing_value]
+  let after = count[missing_value + 1]
+  echo "before_missing_ones = $&before"
+  echo "missing_stop_ones = $&without"
+  echo "after_missing_ones = $&after"
+end
 
 * settling of the last flop, which the stop edge reaches last
 let single = (step_value eq 0) * (count_last lt 37.5)

@@ -68,10 +68,25 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 .ends tdc_delay_inv
 
-.subckt tdc_slow_inv a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 1 for about 600 ps
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-.ends tdc_slow_inv
+.subckt tdc_reset_timer a y vdd vss
+* ramp held high while a is low, run down through the resistor once a rises
+xpre ramp a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the ramp well inside the high half
+xdis tail a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance a few per cent of xres
+xres ramp tail vss sky130_fd_pr__res_high_po_0p69 l=48 $ about 25 kohm at tt. the xhigh_po model's voltage term went negative at tt and ran the ramp to -170 v
+xcap vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=0 as=0 pd=0 ps=0 $ about 135 ff of gate, inverted over the whole ramp, its oxide a little thinner at ff
+
+* the detector trips near vdd - |vtp|, which comes later at ff and earlier at ss
+* and takes back part of the resistor's corner spread
+xdn det ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only holds det low
+xdp det ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the trip
+xon y det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge
+xop y det vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n
+.ends tdc_reset_timer
+
+.subckt tdc_timer_dummy a vdd vss
+xpre spare a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the timer input
+xdis spare a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the timer input
+.ends tdc_timer_dummy
 
 .subckt tdc_reset_nor a b y vdd vss
 xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the set buffers
@@ -93,7 +108,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 
 * inputs
 xstart_in start start_b vdd vss tdc_inv
 xstop_in stop stop_b vdd vss tdc_inv
-xstop_dummy stop_b stop_spare vdd vss tdc_delay_inv
+xstop_dummy stop_b vdd vss tdc_timer_dummy
 
 * the start line stays high until the reset ends, so that a stop edge between
 * the start falling edge and the reset cannot read a partial code
@@ -101,10 +116,12 @@ xstart_gate start_b later_b s0 vdd vss tdc_nand2
 xstop_gate stop_b vdd t0 vdd vss tdc_nand2
 
 * reset from start, whose first gate load is copied on stop_b
-xlate start_b late vdd vss tdc_delay_inv
-xwidth0 late width0 vdd vss tdc_slow_inv
-xwidth1 width0 width1 vdd vss tdc_slow_inv
-xwidth2 width1 later_b vdd vss tdc_slow_inv
+* it begins about 2.2 ns after the start falling edge, after the logic has captured the word,
+* and ends more than 1 ns before the next rising edge
+xlate start_b late vdd vss tdc_reset_timer
+xwidth0 late width0 vdd vss tdc_delay_inv
+xwidth1 width0 width1 vdd vss tdc_inv
+xwidth2 width1 later_b vdd vss tdc_inv
 xreset late later_b reset vdd vss tdc_reset_nor
 xsetb reset setb vdd vss tdc_set_buf
 xset setb set vdd vss tdc_set_buf
