@@ -108,6 +108,16 @@ echo "power_mw = $&tdc_power"
 
 * the word from its settling to the reset, and the set released before the next rising edge
 if start_next > start_fall
+  meas tran set_rise when v(xtdc.set)=half rise=1 from=$&start_fall
+  meas tran set_fall when v(xtdc.set)=half fall=1 from=$&start_fall
+  meas tran setb_rise when v(xtdc.setb)=half rise=1 from=$&start_fall
+  let released = max(set_fall, setb_rise)
+  let set_width_ns = (set_fall - set_rise)*1e9
+  let rearm_margin_ns = (start_next - released)*1e9
+  let stop_in_reset = (stop_rise gt set_rise) * (stop_rise lt released)
+  echo "set_width_ns = $&set_width_ns"
+  echo "rearm_margin_ns = $&rearm_margin_ns"
+  echo "stop_in_reset = $&stop_in_reset"
   let ones = 0*v(q0)
   let i = 0
   while i < 38
@@ -115,24 +125,16 @@ if start_next > start_fall
     let i = i + 1
   end
   meas tran held find ones at=$&start_fall
-  let change = abs(ones - held)
-  meas tran word_settle when change=0.5 fall=last from=$&start_rise to=$&start_fall
-  meas tran word_change when change=0.5 rise=1 from=$&start_fall
-  meas tran set_rise when v(xtdc.set)=half rise=1 from=$&start_fall
-  meas tran set_fall when v(xtdc.set)=half fall=1 from=$&start_fall
-  meas tran setb_rise when v(xtdc.setb)=half rise=1 from=$&start_fall
-  let released = max(set_fall, setb_rise)
-  let word_settle_ns = (word_settle - start_rise)*1e9
-  let reset_start_ns = (word_change - start_fall)*1e9
-  let set_width_ns = (set_fall - set_rise)*1e9
-  let rearm_margin_ns = (start_next - released)*1e9
   echo "word_ones = $&held"
-  echo "word_settle_ns = $&word_settle_ns"
-  echo "reset_start_ns = $&reset_start_ns"
-  echo "set_width_ns = $&set_width_ns"
-  echo "rearm_margin_ns = $&rearm_margin_ns"
-  let stop_in_reset = (stop_rise gt set_rise) * (stop_rise lt released)
-  echo "stop_in_reset = $&stop_in_reset"
+  if held < 37.5
+    let change = abs(ones - held)
+    meas tran word_settle when change=0.5 fall=last from=$&start_rise to=$&start_fall
+    meas tran word_change when change=0.5 rise=1 from=$&start_fall
+    let word_settle_ns = (word_settle - start_rise)*1e9
+    let reset_start_ns = (word_change - start_fall)*1e9
+    echo "word_settle_ns = $&word_settle_ns"
+    echo "reset_start_ns = $&reset_start_ns"
+  end
 end
 
 * thermometer count once a period
@@ -159,7 +161,7 @@ if missing_value > 0
 end
 
 * settling of the last flop, which the stop edge reaches last
-let single = (step_value eq 0) * (count_last lt 37.5)
+let single = (step_value eq 0) * (count_last lt 37.5) * (tran1.pin_delay lt 1000)
 if single > 0
   setplot tran1
   meas tran last_fall when v(q37)=half fall=1 td=$&start_rise

@@ -13,42 +13,31 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 
 .ends tdc_stop_stage
 
 .subckt tdc_flop d ck set setb q vdd vss
-* d is buffered because the master would otherwise load the start tap only
-* until the flop samples, and the start stage delay would depend on the code
-xnd db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, same load as the clock input
-xpd db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-xnck1 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load on the stop tap
-xpck1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
-xnck2 ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xpck2 ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+* true single-phase clock flop, the start line held high through the reset, so a set with
+* ck high finds a low and b only has to be pulled up
 
-* master, open while ck is low
-xnt1 db ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xpt1 db ckd m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xnm1 m2 m1 mx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
-xnm2 mx setb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
-xpm1 m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xpm2 m2 setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xnf1 m1 m2 mf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size keeper
-xnf2 mf1 ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size keeper
-xpf1 m1 m2 mf2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size keeper
-xpf2 mf2 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size keeper
+* input latch, open while ck is low
+xp1 x d vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ trimmed with the line sizes for the step, 0.84 gave 7.1 ps at ff and too short a span
+xp2 a ck x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load on the stop tap
+xn1 a d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
 
-* slave, open while ck is high
-xnt2 m2 ckd s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xpt2 m2 ckb s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xns1 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xns2 s2 set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-xps1 sx set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
-xps2 s2 s1 sx vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
-xnf3 s1 s2 sf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size keeper
-xnf4 sf1 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size keeper
-xpf3 s1 s2 sf2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size keeper
-xpf4 sf2 ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size keeper
+* precharged stage
+xp3 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, so b rises after xn4 is off
+xn2 b a y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+xn3 y ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load on the stop tap
+
+* output latch, closed while ck is low
+xp4 c b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+xn4 c ck z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load on the stop tap
+xn5 z b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series pair
+
+* set
+xps b setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, b floats while ck is high
+xns c set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats xp4 until b is up
 
 * output
-xnq q s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one bridge gate
-xpq q s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
+xnq q c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one bridge gate
+xpq q c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x n
 .ends tdc_flop
 
 .subckt tdc_nand2 a b y vdd vss
@@ -72,7 +61,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=
 * ramp held high while a is low, run down through the resistor once a rises
 xpre ramp a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the ramp well inside the high half
 xdis tail a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance a few per cent of xres
-xres ramp tail vss sky130_fd_pr__res_high_po_0p69 l=48 $ about 25 kohm at tt. the xhigh_po model's voltage term went negative at tt and ran the ramp to -170 v
+xres ramp tail vss sky130_fd_pr__res_high_po_0p69 l=51 $ about 27 kohm at tt. the xhigh_po model's voltage term went negative at tt and ran the ramp to -170 v
 xcap vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=0 as=0 pd=0 ps=0 $ about 135 ff of gate, inverted over the whole ramp, its oxide a little thinner at ff
 
 * the detector trips near vdd - |vtp|, which comes later at ff and earlier at ss
@@ -110,9 +99,9 @@ xstart_in start start_b vdd vss tdc_inv
 xstop_in stop stop_b vdd vss tdc_inv
 xstop_dummy stop_b vdd vss tdc_timer_dummy
 
-* the start line stays high until the reset ends, so that a stop edge between
-* the start falling edge and the reset cannot read a partial code
-xstart_gate start_b later_b s0 vdd vss tdc_nand2
+* the start line stays high until after the set is released, so that a stop edge between
+* the start falling edge and the end of the reset cannot read a partial code
+xstart_gate start_b release s0 vdd vss tdc_nand2
 xstop_gate stop_b vdd t0 vdd vss tdc_nand2
 
 * reset from start, whose first gate load is copied on stop_b
@@ -122,6 +111,8 @@ xlate start_b late vdd vss tdc_reset_timer
 xwidth0 late width0 vdd vss tdc_delay_inv
 xwidth1 width0 width1 vdd vss tdc_inv
 xwidth2 width1 later_b vdd vss tdc_inv
+xhold0 later_b hold vdd vss tdc_delay_inv
+xhold1 hold release vdd vss tdc_delay_inv
 xreset late later_b reset vdd vss tdc_reset_nor
 xsetb reset setb vdd vss tdc_set_buf
 xset setb set vdd vss tdc_set_buf
