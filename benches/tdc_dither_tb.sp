@@ -6,7 +6,7 @@ tdc dither testbench
 .include params.spice
 
 .csparam supply_voltage={vdd}
-.csparam stop_time={period-0.5n}
+.csparam stop_time={period}
 .csparam max_step={tmax}
 
 vsupply vdd 0 {vdd}
