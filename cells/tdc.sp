@@ -13,8 +13,8 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 
 .ends tdc_stop_stage
 
 .subckt tdc_flop d ck set setb q vdd vss
-* true single-phase clock flop, the start line held high through the reset, so a set with
-* ck high finds a low and b only has to be pulled up
+* the start line is high through the reset, so with ck high the set finds a already low
+* and only has to pull b up
 
 * input latch, open while ck is low
 xp1 x d vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ trimmed with the line sizes for the step, 0.84 gave 7.1 ps at ff and too short a span
@@ -105,7 +105,7 @@ xstart_gate start_b release s0 vdd vss tdc_nand2
 xstop_gate stop_b vdd t0 vdd vss tdc_nand2
 
 * reset from start, whose first gate load is copied on stop_b
-* it begins about 2.2 ns after the start falling edge, after the logic has captured the word,
+* it begins 2.1 to 2.7 ns after the start falling edge, after the logic has captured the word,
 * and ends more than 1 ns before the next rising edge
 xlate start_b late vdd vss tdc_reset_timer
 xwidth0 late width0 vdd vss tdc_delay_inv

@@ -56,16 +56,32 @@ start tap, so q_i is 1 when the start edge reached stage i before the stop edge.
 the difference of the two stage delays, about 65 ps and 55 ps at tt. A spare stage after each
 line gives the last taps the same load as the others.
 
-The flip-flop is a static master-slave flop with a set. Its data and clock inputs each pass
-through a minimum inverter, so both lines carry the same gate load at every tap. Without the
-data inverter the transparent master loads the start tap until the stop edge arrives, and the
-start stage delay then depends on the code.
-
 The start and stop inputs each pass through a 1/2 µm inverter and a NAND gate before the
-lines. The NAND on the start side holds the start line high until the reset ends, so a stop edge
-that arrives after the start falling edge but before the reset still reads full scale. The NAND
-on the stop side has its second input tied high, and a copy of the reset chain's first gate
-loads the stop inverter, so both input paths see the same loads.
+lines. The NAND on the start side holds the start line high from the start rising edge until
+after the reset (see Reset), so a stop edge that arrives after the start falling edge reads full
+scale. The NAND on the stop side has its second input tied high, and a copy of the reset timer's
+input gates loads the stop inverter, so both input paths see the same loads.
+
+### Sampling flop
+
+`tdc_flop` is a true single-phase clock (TSPC) flop of 13 transistors: an input latch that is
+open while the stop tap is low, a precharged stage, an output latch and an output inverter, with
+two devices for the set. It replaced a static master-slave flop of 28 transistors, which made
+most of a loop run's CPU time.
+
+The start tap drives only the gates of the input latch (0.42 µm NMOS, 0.96 µm PMOS), whose load
+stays near the same whichever side of the stop edge the start edge arrives. The width of the
+PMOS trims the step, because the step is the small difference of two stage delays. The stop tap
+drives four minimum gates.
+
+The set pulls the output latch node low, which reads a one. While the stop tap is high the
+output latch follows the precharged node, so the set also pulls that node up. The start line is
+held high through the reset, so the input latch already holds its node low at that time and the
+two set devices never fight a driven node. The precharge PMOS is minimum size, so the precharged
+node rises only after the clocked NMOS of the output latch is off when the stop tap falls.
+
+Three nodes are dynamic for part of the period (the output latch node while the stop tap is low,
+and the latch and precharge nodes while it is high). They hold for at most one period of 8.3 ns.
 
 ### Span
 
@@ -73,42 +89,42 @@ The unsaturated span is the stop delay between the first and the last threshold,
 the logic aligns the divider, a slip moves the feedback edge by one DCO period, so the span must
 hold one DCO period at 3.72 GHz (268.8 ps) and two steps at every corner, or an edge can step over
 it and every reading saturates. The step must stay under the specification's 15 ps at ss. The
-step is smallest at ff, where 38 stages are the fewest that meet the span (37 stages give
-36 steps of 7.84 ps, 282 ps, against 284.5 ps). The loop's setpoint stays at 16 ones, so the six
-added stages lengthen the late side of the range to 22 steps and the early side keeps 16.
+step is smallest at ff, where 38 stages are the fewest that meet the span. The loop's setpoint
+stays at 16 ones, so the late side of the range holds 22 steps and the early side 16.
 
 ### Reset
 
-The reset is derived from start alone. An inverter of L = 0.5 µm delays the start edge to form
-`late`, and three inverters of L = 1 µm delay it further to form `later_b`. The reset is
-asserted while `late` is low and `later_b` is low, which begins about 0.5 ns after the start
-falling edge and lasts about 1.9 ns at tt. During the reset every flop is set, so the outputs
-read all ones. A stop edge that falls inside the reset window, or a stop that never comes,
-therefore reads 38 (full-scale late).
+The logic captures the word on the reference falling edge, and its clock arrives 0.66 to
+1.71 ns late through the standard-cell tree. The reset therefore begins 2 ns or more after the
+start falling edge, and the set must be released 1 ns or more before the next start rising edge.
+That leaves a window of 2.0 to 3.17 ns after the falling edge at every corner. A chain of
+inverters spreads about 2:1 between ss and ff and does not fit it.
 
-The code is valid from the settling of the last flop until the reset begins. The logic samples
-it on the reference falling edge.
+The delay comes from `tdc_reset_timer`. While start is high a PMOS holds the node `ramp` at vdd.
+The start falling edge turns on an NMOS that discharges `ramp` through a 27 kohm resistor
+(sky130_fd_pr__res_high_po_0p69, l = 51 µm) into the gate of an NMOS of 8/2 µm (about 135 fF),
+which stays inverted over the whole ramp. A skewed inverter (PMOS 8 µm, NMOS 0.42/4 µm) detects
+the ramp near vdd − |vtp|, which comes earlier at ss and later at ff. The kit's resistor is
+18% higher at ss and 15% lower at ff than at tt, and the gate capacitor is a few per cent smaller
+at ss. On a deck of the timer alone, with a first-cut resistor of res_xhigh_po (not kept), the
+ramp's crossing of vdd/2 spread 1.34:1 between ss and ff, and the skewed detector brought the
+timer's delay to 1.18:1. In the TDC the reset start spreads 1.26:1 (2.68 and 2.13 ns), because
+the buffers and the flops after the timer add their own spread.
+Its output `late` falls at the start of the reset.
 
-| timing (schematic, `tdc_tb.sp` with `delay_ps=160`) | tt | ss | ff |
-|---|---|---|---|
-| last output settled, after the start rising edge (ns) | 2.27 | 2.88 | 1.86 |
-| reset begins, after the start falling edge (ps) | 476 | 657 | 355 |
-| reset ends, before the next start rising edge (ps) | 1790 | 990 | 2410 |
+`late` passes through one inverter of L = 0.5 µm and two 1/2 µm inverters to form `later_b`, and
+the reset is asserted while `late` and `later_b` are both low. The reset drives the set through
+two buffers to all 38 flops, which then read all ones. `later_b` passes through two more
+inverters of L = 0.5 µm to form `release`, which lets the start line fall. The start line
+therefore falls after the set has been released at every flop, and a stop edge that reaches the
+stop pin before the release still reads 38.
 
-With `delay_ps=160` the stop edge reaches the pins 160, 149 and 171 ps after start at tt, ss
-and ff. The last flop settles when the stop edge reaches it, so the settling time grows one for
-one with the stop delay. Extrapolated from the ss run, the last output settles near 3.0 ns at
-the count-16 delay of 257 ps and near 3.2 ns at the late end of the range. At ss the code is
-therefore valid up to 0.2 ns later than 3 ns after the start edge, which still leaves about
-1 ns before the falling-edge capture.
+A stop edge that falls between the start falling edge and the reset, inside the reset, or never
+comes leaves every flop at one, so the word reads 38 (full-scale late). A stop edge after the
+release and before the next start rising edge reads a partial code, and that interval is lost
+from the early side of the range.
 
-The figures above are from the 32-stage line. On the 38-stage line the sweeps below read the
-reset beginning 492, 679 and 369 ps after the start falling edge at tt, ss and ff and ending
-1773, 963 and 2391 ps before the next start rising edge. With the six added stop stages the last
-output at ss settles 3.61 ns after the start rising edge at a pin delay of 460 ps (count 31,
-`benches/run.sh benches/tdc_tb.sp ss delay_ps=540`). The late end of the range, near 535 ps,
-adds about 75 ps, so the code is valid by about 3.7 ns, which leaves about 0.45 ns before the
-falling-edge capture.
+No bias is needed, so the ports are unchanged.
 
 ### Ports
 
@@ -121,63 +137,92 @@ falling-edge capture.
 
 ### Results
 
-Schematic figures from `benches/tdc_tb.sp`. One run measures one stop delay, set by
-`delay_ps`, and prints the count of ones in the last period. The sweep gives the stop pulse a
-period longer by `step_ps` than the reference, so a single transient of `points` periods steps
-the delay by `step_ps` each period. Delays are measured between the 50% points of start and
-stop at the TDC pins. The step is the least-squares slope over the counts 1 to 37, the
-offset is the delay at which that fit reads 16, and the span is 37 steps.
+Schematic figures from `benches/tdc_tb.sp`. The bench drives start from `ref_buf` fed through
+50 Ω with 200 ps edges, and stop from a CMOS NOR fed with 50 ps edges. Every output is loaded
+with a 1/2 µm inverter, which stands for one bridge gate. Mismatch and noise were not
+simulated.
 
-The 38-stage line was swept over its whole range at 11 delays at each corner:
+One run measures one stop delay, set by `delay_ps`, and prints the count of ones at the end of
+each period. The sweep gives the stop pulse a period longer by `step_ps` than the reference, so
+a single transient of `points` periods steps the delay by `step_ps` each period. Delays are
+measured between the 50% points of start and stop at the TDC pins. The step is the
+least-squares slope over the counts 1 to 37, the offset is the delay at which that fit reads 16,
+and the span is 37 steps.
+
+The timing figures are taken in the first full period, after the first reset. `reset_start_ns`
+is the time from the start falling edge to the first change of the word, `rearm_margin_ns` the
+time from the release of the set at the flops to the next start rising edge, and
+`word_settle_ns` the time from the start rising edge to the last change of the word before the
+falling edge. `missing=M` holds the stop low over the whole pulse of period M, and the bench
+prints the ones of periods M − 1, M and M + 1. `stop_in_reset` is 1 when the stop pin edge falls
+between the rise of the set and its release.
+
+Lock runs on commit a8287d4, at a delay that reads 16 ones:
 
 ```
-benches/run.sh benches/tdc_tb.sp tt delay_ps=-10 step_ps=46 points=11
-benches/run.sh benches/tdc_tb.sp ss delay_ps=30 step_ps=62 points=11
-benches/run.sh benches/tdc_tb.sp ff delay_ps=-10 step_ps=37 points=11
+benches/run.sh benches/tdc_tb.sp tt delay_ps=123 points=4 missing=2
+benches/run.sh benches/tdc_tb.sp ss delay_ps=191 points=4 missing=2
+benches/run.sh benches/tdc_tb.sp ff delay_ps=93 points=4 missing=2
 ```
 
-| figure (38 stages, schematic) | tt | ss | ff |
+| figure (schematic, lock runs) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| `reset_start_ns` | 2.55 | 2.68 | 2.13 | 2.0 or more |
+| `rearm_margin_ns` | 1.40 | 1.22 | 1.85 | 1.0 or more |
+| set pulse width (ns) | 0.27 | 0.34 | 0.21 | |
+| `word_settle_ns` | 2.49 | 3.20 | 1.99 | |
+| word valid, settling to reset, start high for half a period (ns) | 4.22 | 3.64 | 4.31 | |
+| ones before, without and after the missing stop | 16, 38, 16 | 16, 38, 16 | 16, 38, 16 | 16, 38, 16 |
+
+Stop edges placed late, on the same commit, each read 38 at every corner:
+
+| stop pin edge | `delay_ps` at tt, ss, ff | ones |
+|---|---|---|
+| 1 ns after the start falling edge | 5216, 5242, 5196 | 38, 38, 38 |
+| 50 ps after the set rises (`stop_in_reset` = 1) | 6766, 6892, 6346 | 38, 38, 38 |
+| 20 ps before the set is released (`stop_in_reset` = 1) | 6966, 7162, 6486 | 38, 38, 38 |
+
+The last row was run on commit 4f79ac8, whose cells are the same.
+
+The step comes from the model bench's sweep of seven delays 41 ps apart, on commit a8287d4:
+
+```
+benches/run.sh benches/tdc_tb.sp CORNER delay_ps=20 step_ps=41 points=7
+```
+
+| figure (schematic) | tt | ss | ff |
 |---|---|---|---|
-| step (ps) | 9.91 | 13.02 | 7.99 |
-| offset at count 16 (ps) | 174.3 | 254.9 | 134.7 |
-| span, 37 steps (ps) | 366.6 | 481.7 | 295.6 |
-| one period at 3.72 GHz and two steps (ps) | 288.6 | 294.8 | 284.8 |
-| counts at the first and last delay | 0 and 38 | 0 and 38 | 0 and 38 |
+| step (ps) | 9.57 | 12.90 | 8.20 |
+| offset at count 16 (ps) | 79.1 | 110.1 | 68.4 |
+| span, 37 steps (ps) | 354.0 | 477.3 | 303.4 |
+| one period at 3.72 GHz and two steps (ps) | 287.9 | 294.6 | 285.2 |
 | monotonic | yes | yes | yes |
-| power at 120 MHz (mW) | 0.94 | 0.87 | 1.00 |
+| power at 120 MHz over the sweep (mW) | 0.74 | 0.71 | 0.79 |
 
-The span meets one period at 3.72 GHz and two steps at every corner, and the step stays under
-15 ps at ss. The model bench's own sweep at ff (seven delays from 20 ps, 41 ps apart) reads the
-step 1.9% lower, 7.84 ps, which gives a span of 290.1 ps against 284.5 ps. The DNL was not measured on the 38-stage line. A 5 ps sweep over its whole range at ss was
-stopped unfinished after 66 minutes. The power over each sweep is 0.11 to 0.19 mW above that of the 32-stage sweeps below,
-which covered fewer late codes and had six stages and flops fewer.
+A finer sweep at ff (`delay_ps=-45 step_ps=16 points=21`, commit a8287d4) reads counts 0 to 38,
+a step of 8.02 ps, a span of 296.8 ps against 284.8 ps, and a monotonic code. The step stays
+under 15 ps at ss and the span holds one period and two steps at every corner.
 
-The figures below are from the first cut, a line of 32 stages of the same design:
+The offset fell by 67 to 135 ps from that of the master-slave flop (174.6, 244.9 and
+135.0 ps in the same sweep), because the TSPC flop samples sooner after its clock. The loop
+aligns the feedback edge to the offset, so only the lock phase moves.
 
-```
-benches/run.sh benches/tdc_tb.sp CORNER delay_ps=-50 step_ps=5 points=91
-```
+CPU time of the same sweep (user and system seconds of ngspice, one thread), with the
+master-slave flop on commit 51a601d and with the TSPC flop on commit a8287d4:
 
-| figure (32 stages, schematic) | tt | ss | ff |
+| run | tt | ss | ff |
 |---|---|---|---|
-| step (ps) | 9.72 | 13.24 | 7.90 |
-| offset at count 16 (ps) | 174 | 257 | 133 |
-| monotonic | yes | yes | yes |
-| largest DNL (LSB) | 0.54 | 0.24 | 0.90 |
-| power at 120 MHz (mW) | 0.78 | 0.76 | 0.81 |
+| master-slave flop, the six runs side by side (s) | 166.4 | 144.0 | 185.2 |
+| TSPC flop, the six runs side by side (s) | 86.7 | 72.7 | 85.5 |
+| master-slave flop, run alone per corner (s) | 213.4 | 198.8 | 232.9 |
+| TSPC flop, run alone per corner (s) | 52.9 | 51.3 | 55.8 |
 
-A sweep step of 5 ps measures every code width as 5, 10 or 15 ps, so the DNL figures carry a
-quantization of about 0.5 LSB at tt and 0.6 LSB at ff. The ff figure of 0.90 is one code
-that took three sweep points. At ss the sweep ends at a count of 26, because full scale is
-near 470 ps there, and the DNL covers codes 1 to 25 only.
-
-On the 32-stage line a run with `delay_ps=5500` put the stop edge inside the reset window and
-read 32 (full scale) at tt, and so did `delay_ps=4400`, which put it between the start falling
-edge and the reset. These two runs were not repeated on the 38-stage line.
-
-The bench drives start from `ref_buf` fed through 50 Ω with 200 ps edges, and stop from a
-1/2 µm inverter fed with 50 ps edges. Every output is loaded with a 1/2 µm inverter, which
-stands for one bridge gate. Mismatch and noise were not simulated.
+The machine is shared, so a run's CPU time moves with the load. The first two rows were run at
+the same time on the same pool of three slots and are the fair comparison, about half the CPU
+time at every corner. The last two rows come from runs at different times. The TSPC line has
+38 × 13 transistors of flops in place of 38 × 28, and with the lines and the reset about 850
+transistors in place of about 1400. The sweep's step and span on the master-slave flop were 9.53,
+12.42 and 7.84 ps and 352.8, 459.7 and 290.1 ps at tt, ss and ff.
 
 ### Dither
 
@@ -191,7 +236,7 @@ dead zone, and the widest such gap must stay under a quarter step at every corne
 times at which the start edge reaches every start tap and the stop edge every stop tap. Flop k
 samples start tap k+1 on stop tap k+1, so its threshold in stop delay is the difference of the
 two arrival times, up to a constant that the flop adds to every threshold alike. For every one
-of the 256 thresholds of the eight codes that lies between codes 1 and 30, the bench finds the
+of the 304 thresholds of the eight codes that lies between codes 1 and 36, the bench finds the
 next threshold above it, and it prints the widest such gap as a share of the mean step at
 d = 0. The span is the mean shift at d = 7
 times 8/7, so a span of 1.0 places the eight copies exactly an eighth of a step apart.
@@ -200,28 +245,27 @@ times 8/7, so a span of 1.0 places the eight copies exactly an eighth of a step 
 benches/run.sh benches/tdc_dither_tb.sp CORNER
 ```
 
+Schematic figures of the 38-stage line with the TSPC flop, on commit 4f79ac8 at tt and ff and
+on commit a8287d4 at ss (the same cells):
+
 | figure (schematic) | tt | ss | ff |
 |---|---|---|---|
-| mean step from the tap times (ps) | 10.19 | 13.73 | 8.09 |
-| `dither_gap_steps` | 0.169 | 0.143 | 0.189 |
-| `dither_span_steps` | 1.27 | 1.09 | 1.33 |
-| smallest and largest shift of one code (steps) | 0.157 and 0.161 | 0.134 and 0.138 | 0.159 and 0.173 |
+| mean step from the tap times (ps) | 9.57 | 12.99 | 7.65 |
+| `dither_gap_steps` | 0.174 | 0.147 | 0.192 |
+| `dither_span_steps` | 1.32 | 1.13 | 1.39 |
+| smallest and largest shift of one code (steps) | 0.161 and 0.168 | 0.139 and 0.142 | 0.167 and 0.183 |
+| CPU time (s) | 233 | 262 | 273 |
 
-The span is above one at every corner, so the copies of one threshold overlap the next
-threshold slightly instead of leaving a gap before it. The widest gap is then set by the code
-step of 0.13 to 0.17 step and by the TDC's own code widths, not by the span. The span moves from
-1.09 at ss to 1.33 at ff because Δ grows faster towards ss than the delay of a switched gate
-load. The gap would reach a quarter step at a span near
-0.86 or, on the other side, near 2.
+The widest gap stays under a quarter step at every corner. The span is above one at every corner,
+so the copies of one threshold overlap the next threshold slightly instead of leaving a gap
+before it. The widest gap is then set by the code step of 0.14 to 0.18 step and by the TDC's own
+code widths, not by the span. The span moves from 1.13 at ss to 1.39 at ff because Δ grows
+faster towards ss than the delay of a switched gate load. The gap would reach a quarter step at
+a span near 0.86 or, on the other side, near 2. With the master-slave flop the bench read a gap
+of 0.188 and a span of 1.33 at ff, and took 16 minutes there.
 
-The table is from the 32-stage line. On the 38-stage line the bench, whose gap now covers the
-thresholds between codes 1 and 36, was run at ff only (16 minutes). It reads a mean step of
-8.12 ps, `dither_gap_steps` 0.188, `dither_span_steps` 1.33 and one code's shift of 0.159 to
-0.173 step, so the widest gap stays under a quarter step there. The bench was not run again at
-tt and ss.
-
-The mean step from the tap times is 5% above the step of the count sweep at tt. The gap and
-the span are ratios of times from the same run, so they do not depend on which of the two
+The mean step from the tap times is 7% below the step of the count sweep at ff and within 1% of
+it at tt and ss. The gap and the span are ratios of times from the same run, so they do not depend on which of the two
 steps is used.
 
 ## Failures met
@@ -265,6 +309,47 @@ The first `tdc_dither_tb.sp` set the code and then called `reset` before each tr
 reset reloads the circuit and undoes the change, so every run had d = 0 and the bench printed a
 span of 0 and a gap of one step. The code is now set after the previous run with no reset.
 
+### Resistor model that ran away at tt
+
+The first timer used sky130_fd_pr__res_xhigh_po_0p69. In `tdc_tb.sp` at tt the operating point
+put `ramp` at −170 V and the TDC drew 4.6 mA, because the model's voltage term turns its
+resistance negative at large voltages and the solver found that state. The timer now uses
+sky130_fd_pr__res_high_po_0p69, whose model has no voltage term.
+
+### Reset too long for the window
+
+With three inverters of L = 0.5 µm for the width, the set was high for 0.51 to 0.87 ns, and at
+ss the margin before the next rising edge was 0.57 ns (`tdc_tb.sp` on the first timer). The
+width chain now has one inverter of L = 0.5 µm and two 1/2 µm inverters, and the set is high for
+0.21 to 0.34 ns.
+
+### Reset start under 2 ns at ff
+
+With a 22 kohm resistor (l = 42 µm) the reset began 1.92 ns after the start falling edge at ff.
+The resistor was lengthened to 51 µm, which moved every corner about 0.2 ns later and left
+1.22 ns of margin at ss.
+
+### Stop edge at the end of the reset read a partial code
+
+With the start line released by `later_b` itself, stop edges placed in the last part of the
+reset read 9, 15 and 8 ones at tt, ss and ff (`tdc_tb.sp` with `delay_ps` 6890, 7105 and 6400).
+`later_b` rises before the set is released at the flops, so the start line fell while a stop
+edge could still clock them. Two inverters of L = 0.5 µm now delay the release, and a stop edge
+20 ps before the set is released reads 38 at every corner.
+
+### Short span with the first TSPC sizing
+
+With a 0.84 µm PMOS at the data input, like the old buffer, the TSPC flop's four clock gates
+slowed the stop stages more than the data gates slowed the start stages. The model bench's sweep
+read a step of 7.14 ps at ff and a span of 264 ps against 284.8 ps. The PMOS was widened to
+0.96 µm (1.0, 1.2 and 1.4 µm gave 8.44, 9.81 and 10.73 ps at ff), which gives 8.20 ps at ff and
+12.90 ps at ss.
+
+### Dither bench that ended before the last taps
+
+With the TSPC flop the start edge reaches taps 37 and 38 at ss after 7.83 ns, where the dither
+bench's run ended, and the bench failed at ss. The run now lasts one period.
+
 ### Dither step larger than an eighth of a step (open)
 
 The dither loads of `ref_buf` were sized for the 32-stage line. With the 38-stage line the
@@ -273,4 +358,5 @@ TDC step (loop bench in the CI run of d470446, schematic), while the logic adds 
 step a code. A reading then carries up to 0.31 step of error that follows the dither sequence.
 The loop bench reads the phase at the reference pin and gives the model the measured step, so
 the agreement figure sees the same error. The fix is a dither stage sized for 1/8 of the
-38-stage step at every corner (design review E-5).
+38-stage step at every corner (design review E-5). With the TSPC flop the dither bench reads one
+code's shift as 0.14 to 0.18 step, so the error remains.
