@@ -350,6 +350,31 @@ read a step of 7.14 ps at ff and a span of 264 ps against 284.8 ps. The PMOS was
 With the TSPC flop the start edge reaches taps 37 and 38 at ss after 7.83 ns, where the dither
 bench's run ended, and the bench failed at ss. The run now lasts one period.
 
+### Crossings of the corners (open)
+
+The lock run was repeated at two crossings on commit f5f0d3d (`TEMP=-40` at ss, and
+`VDD=1.71 TEMP=125` at ff, `tdc_tb.sp` with `points=4 missing=2`). Both fail.
+
+| crossing | figure | limit |
+|---|---|---|
+| ss, 1.71 V, −40 °C | set released 0.06 ns after the next rising edge, every period reads 38 | 1.0 ns or more before it |
+| ff, 1.71 V, 125 °C | the word changes 1.36 ns after the falling edge and 0.55 ns before it | valid from settling to 2.0 ns after it |
+
+The timer's detector trips near vdd − |vtp|, and |vtp| grows at −40 °C and falls at 125 °C.
+At the three corners that follows the process and takes back the resistor's spread, but at the
+crossings it adds to it. A detector at vdd/2 (a 0.42/0.84 µm inverter, l = 44 µm) read a reset
+start of 2.65, 2.94 and 2.29 ns at tt, ss and ff with a margin of only 0.95 ns at ss, and 3.50 ns
+with a margin of 0.40 ns at ss and −40 °C, so it does not close the crossing either. A timer whose
+spread does not follow temperature, such as a ramp fed from the bias block's current, is the
+next step.
+
+At ff and 125 °C the TSPC flop's dynamic nodes also leak within the period, which is the change
+before the falling edge. A copy with two weak keepers on the precharged node and two on the
+output latch node (17 transistors, l = 1 µm keepers, not kept) held the word from 2.60 ns after
+the rising edge there, until the early reset began 1.59 ns after the falling edge. It read a step
+of 14.17 ps at ss and 8.06 ps at ff in the model bench's sweep and moved the count at the lock
+delays by five to six, so it needs its own trim before it replaces the 13-transistor flop.
+
 ### Dither step larger than an eighth of a step (open)
 
 The dither loads of `ref_buf` were sized for the 32-stage line. With the 38-stage line the
