@@ -85,8 +85,8 @@ The word has 32 stages, and stage i reads one when the feedback edge comes later
 TDC start by more than `tdc_offset_ps` + (i + 0.5) `tdc_step_ps`. The start is the reference
 edge delayed by d `tdc_dither_step_ps`, where d is the logic's `dither` output at that edge. The loop therefore settles
 with the feedback edge 16 steps (plus the offset) after the reference edge. The word is presented
-at the falling edge. The TDC is in reset from 0.5 ns after the falling edge until `tdc_rearm_ps`
-before the next rising edge. A feedback edge inside that window is lost, and a capture that finds
+at the falling edge. The TDC is in reset from about 2 ns after the falling edge until `tdc_rearm_ps`
+(1.2 ns, the TDC bench's smallest rearm margin, at ss) before the next rising edge. A feedback edge inside that window is lost, and a capture that finds
 no feedback edge since the end of the last reset reads 32 ones (full-scale late). A feedback edge
 after the end of reset and before the reference edge reads all zeros.
 
