@@ -1385,7 +1385,7 @@ on throwaway decks, the jitter estimate and the calibration under noise were rep
 jitter branch's model, and the controller was timed by synthesis and static timing of the RTL and
 of modified copies. The amended plan (the TDC's hold, the filter's two stages, the jitter budget
 and the vbp filter) was then read by a reviewer who had no part in it. H-2, H-3, H-7 to H-10 and
-H-12 belong to the controller's work through the stock flow and are open here.
+H-12 belong to the controller's work through the stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -1414,14 +1414,25 @@ H-12 belong to the controller's work through the stock flow and are open here.
      - serious
      - The filter in two stages in the direct form, with the slow products as multicycle
        paths, and the flow tried without the full-adder mapping.
-     - Open, listed as ``adpll:spec:flow_setup``.
+     - Built in the RTL: the two-stage filter, the count read from the thermometer's edge
+       (five-bit majority, one-hot octal digits) instead of a population count, the gains
+       and schedule refreshed every fourth period as declared multicycle paths, the platform's
+       full-adder mapping off (7.9 ns better at ss unplaced on the one-stage RTL, flow notes).
+       Setup at ss is not met yet; the flow's figures on the two-stage RTL are in
+       ``adpll:spec:flow_setup``. Open.
    * - H-3
      - Hold misses on every TDC bit by 1.27 ns: the word is valid for 0.82 ns after the
        capture edge while the clock tree arrives 0.66 to 1.71 ns late.
      - serious
      - The TDC's reset started 2 ns or more after the falling edge, re-arming 1 ns before the
        next rising edge.
-     - Open, listed as ``adpll:spec:flow_hold``.
+     - Built: the reset timed by a 27 kΩ poly resistor into the gate capacitance of an NMOS
+       from the start's falling edge, with a skewed detector; the TDC bench gives reset start
+       2.55, 2.68 and 2.13 ns after the falling edge and rearm margins 1.40, 1.22 and 1.85 ns
+       at tt, ss and ff (``benches/tdc_tb.sp points=4 missing=2`` on commit a8287d4,
+       schematic). The flow's ``tdc_q`` hold constraint takes 2.0 ns. At ss and −40 °C and at
+       ff with 1.71 V and 125 °C the timer misses (TDC notes), listed as
+       ``tdc_reset_crossings``.
    * - H-4
      - The jitter total was right and its parts were not: a source run alone moves the
        dither's settled pattern, so the alone runs credited the reference with 0.30 ps and the
@@ -1443,7 +1454,10 @@ H-12 belong to the controller's work through the stock flow and are open here.
        prints the total and the highest load.
      - ``benches/pool.sh`` (taken by ``benches/run.sh``, the logic's cosim and the model's
        runs); CI's closing line. Built; the CPU total against the plan's line is in the
-       loop notes and ``bench_time_lines``.
+       loop notes and ``bench_time_lines``. The TDC's flop is now a 13-transistor TSPC stage
+       with its set, which halves the TDC bench's CPU time (72.7 to 86.7 s against 144.0 to
+       185.2 s at the three corners, run side by side, TDC notes). The pool's waiters now
+       sleep on a lock instead of polling (30 waiters took about a third of a core).
    * - H-6
      - In the oscillator the fine bank's 16-cell carries read 1.27, 1.14 and 1.53 local steps
        at tt, ss and ff where small signal reads them at 0.90, and the average step over the
@@ -1459,27 +1473,36 @@ H-12 belong to the controller's work through the stock flow and are open here.
      - serious
      - The TDC's reset moved later instead; a holding register only with a reference-timed
        set that makes a missing stop read full-scale late.
-     - Open, the TDC bench's missing-stop case is not built.
+     - The TDC bench's case with one stop edge removed in lock reads 16, 38 and 16 ones at tt,
+       ss and ff, and stop edges 1 ns after the falling edge, 50 ps into the reset and 20 ps
+       before the set's release read 38 (commit a8287d4, schematic). Built.
    * - H-8
      - Two stages still miss at ss if the first is the popcount and the multiplies and the
        second a four-operand sum, a clamp and the decode.
      - serious
      - The direct form, each stage one add and one clamp, the products from tables refreshed
        by the slow path.
-     - Open, ``adpll:spec:flow_setup``.
+     - Built in the RTL (H-2); the flow's figure is ``adpll:spec:flow_setup``. Open.
    * - H-9
      - A code carried as its own accumulator forgets the proportional part at its clamp
        (gear ×4, e = 0, +8, 0 from code 128 leaves the code at 31).
      - serious
      - The integrator stays its own register.
-     - Open, the logic bench's saturation case is not built.
+     - Built: ``benches/logic/compare_tb.sv`` in the logic bench and ``make test`` drives the
+       two-stage filter and the one-stage filter as it was with the same seeded errors at each
+       gear, saturated errors at gear ×4 and e = 0, +8, 0: 12,540 periods, the codes equal one
+       period later in every period, 1,895 of them at an integrator clamp.
    * - H-10
      - At 2.5 periods of latency a gain spread of ±24% spreads the bandwidth over 1.69:1
        against the 1.67:1 that 0.75 to 1.25 MHz allows, and a gain fit one period out reads G
        9 to 17% low.
      - serious
      - The gain budget spent to ±22%; the gain measurement's fit realigned to the new latency.
-     - Open, with the two-stage filter.
+     - Kp and Ki scaled by 0.95 (54/8, 138/4096) and the model at 2.524 periods. The
+       measurement's code steps still act at the edge where the sequencer sets them, one
+       period after a reading, so its fit keeps its pairing; the logic bench's trims from
+       0.7 and 1.4 G* end 0.4% and 0.0% from the target (commit 4ee0620). Bandwidth and
+       peaking at every corner and both ends of the window are the model bench's rows in CI.
    * - H-11
      - A vbp filter that removes 15 dB at 1 MHz has τ ≥ 0.9 µs and settles to 1% in about
        4 µs, which would take the worst cold start past 20 µs; each retrim's I1 change would
