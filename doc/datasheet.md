@@ -213,7 +213,7 @@ run with `benches/run.sh BENCH CORNER` unless another run is named. The DCO rows
 settle after start-up (DCO notes), and were not run again.
 The iref and buf_cml rows were made before vbn took its own branch and the buffer's gate bias
 was lowered for the DCO's settling (DCO notes), and were not run again. The TDC rows are of the
-32-stage line except the dither gap at ff, which is of the 38-stage line of this release.
+38-stage line with the TSPC flop and the later reset, on commit a8287d4.
 
 | block | figure | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -227,10 +227,12 @@ was lowered for the DCO's settling (DCO notes), and were not run again. The TDC 
 | i1dac | I1 at code 0 and 63 (mA) | 1.36, 3.89 | 1.38, 3.90 | 1.35, 3.86 | `i1dac_tb.sp` |
 | buf_cml | single-ended swing into the sampling switch (V) | 0.89 | 0.85 | 0.85 | `buf_cml_tb.sp` |
 | buf_cml | power (mW) | 8.2 | 7.0 | 9.0 | `buf_cml_tb.sp` |
-| tdc | step (ps) | 9.72 | 13.24 | 7.90 | `tdc_tb.sp` sweep |
-| ref_buf and tdc | dither span (steps) and widest gap between dithered thresholds (step) | 1.27, 0.169 | 1.09, 0.143 | 1.33, 0.189 | `tdc_dither_tb.sp` |
+| tdc | step (ps) | 9.57 | 12.90 | 8.20 | `tdc_tb.sp` sweep |
+| tdc | reset start after the falling edge, rearm margin before the rising edge (ns) | 2.55, 1.40 | 2.68, 1.22 | 2.13, 1.85 | `tdc_tb.sp points=4 missing=2` |
+| tdc | ones before, at and after a missing stop edge in lock | 16, 38, 16 | 16, 38, 16 | 16, 38, 16 | `tdc_tb.sp points=4 missing=2` |
+| ref_buf and tdc | dither span (steps) and widest gap between dithered thresholds (step) | 1.32, 0.174 | 1.13, 0.147 | 1.39, 0.192 | `tdc_dither_tb.sp` |
 | ref_buf | delay at dither code 0 and 7 (ps) | 130, 141 | 158, 169 | 107, 115 | `ref_buf_tb.sp` |
-| tdc | stop delay at count 16 (ps) | 174 | 257 | 133 | `tdc_tb.sp` sweep |
+| tdc | stop delay at count 16 (ps) | 79.1 | 110.1 | 68.4 | `tdc_tb.sp` sweep |
 | divider | division at N = 31 and 32 | 31.00, 32.00 | 31.00, 32.00 | 31.00, 32.00 | `div_tb.sp` |
 | divider | input edge to feedback edge (ps) | 757 | 989 | 609 | `div_tb.sp` |
 | retime | setup and hold margin, N = 32 (% of period) | 40.6, 38.2 | 39.8, 33.5 | 42.9, 39.8 | `div_retime_tb.sp` |
