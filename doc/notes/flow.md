@@ -1,6 +1,6 @@
 # Flow
 
-`adpll_ctrl` is placed and routed by the stock OpenROAD flow for sky130hd (`$FLOW_HOME`), from the RTL in `rtl/` to a routed and extracted layout. `flow/run.sh` runs the flow's own Makefile with `flow/config.mk` into `build/flow/` with two threads, and holds two slots of the simulator pool (`benches/pool.sh`) for the whole run, so that the flow counts against the cores like two simulators. `benches/flow.sh` is the sign-off bench `flow` (`make flow`). It empties `build/flow/`, runs the flow from synthesis to the final report, and times the routed layout with `flow/report.tcl`. It prints `setup_slack_ns` and `hold_slack_ns` (the worst of the slow and fast corners), `route_violations` after detailed routing, the slack at each corner, the hold slack of the TDC word, power, cells and area, and its own CPU and wall time. A failed step, a missing report or an unread figure makes it exit non-zero. Under signoff the bench runs alone as `signoff sim signoff/adpll.toml flow --corner tt`, because `signoff run --only` selects whole groups, and `spec` runs every bench.
+`adpll_ctrl` is placed and routed by the stock OpenROAD flow for sky130hd (`$FLOW_HOME`), from the RTL in `rtl/` to a routed and extracted layout. `flow/run.sh` runs the flow's own Makefile with `flow/config.mk` into `build/flow/` with two threads, and holds two slots of the simulator pool (`benches/pool.sh`) for the whole run, so that the flow counts against the cores like two simulators. `benches/flow.sh` is the flow bench (`make flow`). It is not in the sign-off configuration, because a run takes over an hour against the 30 minutes that CI gives it, and the rows `flow_setup`, `flow_hold` and `flow_route` stand in `signoff/pending` with the figures of the runs below. It empties `build/flow/`, runs the flow from synthesis to the final report, and times the routed layout with `flow/report.tcl`. It prints `setup_slack_ns` and `hold_slack_ns` (the worst of the slow and fast corners), `route_violations` after detailed routing, the slack at each corner, the hold slack of the TDC word, power, cells and area, and its own CPU and wall time. A failed step, a missing report or an unread figure makes it exit non-zero.
 
 ## Settings
 
@@ -10,6 +10,7 @@
 | SYNTH_ARGS | `-noabc` | the generic ABC pass of Yosys `synth` did not finish on the 48-bit filter products |
 | ADDER_MAP_FILE | empty | the platform's full-adder mapping (`extract_fa` and `cells_adders_hd.v`) is left out, and ABC builds the adders |
 | CORE_UTILIZATION, CORE_ASPECT_RATIO | 40%, 1 | room for repair buffers and routing |
+| CORE_MARGIN | 4 µm | the edge pins kept clear of the power straps (see the routing failure below) |
 | PLACE_DENSITY | 0.60 | the platform's value |
 | CORNERS | slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) | the sign-off corners of sky130hd, with synthesis mapped at tt |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | repair aims past zero |
@@ -34,6 +35,7 @@ All figures are in ns. Every register of the reference domain is clocked on the 
 | `addr`, `wdata`, `we` | input delay 0.5 to 2.5 | register port |
 | `rdata`, `lock`, `lol`, `calfail` | output delay 2.5 | register port and status pins |
 | `rst_n` | at most 4.17 to the reset synchroniser, no hold check | asynchronous assertion, release through `adpll_reset_sync` |
+| from `loop_filter.kp_held`, `ki_held`, `curvature_held`, `distance` and `schedule` | multicycle, 4 periods for setup and 3 for hold | these change only at the filter's refresh, every fourth period, and every register that reads them through the gain products takes them only at the next refresh |
 | `clk_ref` to `fb` | at most 3.5 without clock latency, no hold check | `toggle` into `seen[1:0]`, `taken` into `taken_sync[1:0]`, and the reset release, which comes while `div_rst` holds the divider still |
 | `fb` to `clk_ref` | at most 8.333 without clock latency, no hold check | `starved` into `starved_sync[1:0]`, and the direct path of `starved` to `lol` and `lock` |
 | drive and load | `sky130_fd_sc_hd__inv_2` on every input, 20 fF on every output | the analog blocks sit beside the logic, and each input of a block is one inverter |
@@ -43,6 +45,23 @@ No false path covers a synchronous path, and `check_setup` finds no unconstraine
 The flow flattens the design, and a register keeps its RTL name with the module's instance name in front and the Yosys cell type behind. In the timer, bit 16 of the schedule register of `adpll_loop_filter` is `loop_filter.schedule[16]$_DFF_NN1_` (set at reset) and bit 3 is `loop_filter.schedule[3]$_DFF_NN0_`. The database itself stores the brackets escaped (`loop_filter.schedule\[16\]$_DFF_NN1_`). An SDC names them in braces, so that Tcl substitutes neither the brackets nor the dollar sign, for example `[get_pins {loop_filter.schedule[*]$_DFF_*/D}]`, which matches the 18 schedule bits. The clock pin of these negative-edge flops is `CLK_N`. The other registers of the filter are `loop_filter.integ[0]` to `[22]`, `loop_filter.fine[0]` to `[7]` and `loop_filter.fine_groups[4]` to `[18]`, each with its `$_DFF_` suffix (bits 0 to 3 of `fine_groups` are constant and removed).
 
 ## Results
+
+### Two-stage filter
+
+`bash benches/flow.sh` on commit 3e87036 (the two-stage filter, the count from the thermometer's edge, the multicycle paths and CORE_MARGIN 4) ran through global routing, and was stopped in the first iteration of detailed routing (9,572 violations at 80% of it, which the later iterations normally clear) to free the machine for a CI run. The table gives the database after global routing, timed with wires estimated from placement as below, and the flow's own metrics.
+
+| figure (3e87036, after global routing) | slow | fast |
+|---|---|---|
+| worst setup slack, placement-estimated wires (ns) | −14.67 | −0.80 |
+| worst hold slack, placement-estimated wires (ns) | 0.21 | 0.11 |
+| hold slack of the `tdc_q` bits (ns) | 0.92 | 1.55 |
+| the flow's worst setup slack over both corners after placement, clock tree and global routing (ns) | −16.22, −14.50, −16.04 | |
+| the flow's worst hold slack after the clock tree and global routing (ns) | −0.30, −0.17 | |
+| logic cells after synthesis, cell area (µm²) | 24,396, 176,871 | |
+
+The worst paths at slow start at the TDC capture register and end in both first-stage step registers (`loop_filter.proportional_step`, `integral_step`, −14.6 ns), in the fine groups, and in the gain measurement's sum and the sequencer's lock counter, which read the binary error. The first stage, from the five-bit majority through the one-hot digits, the table selection over 29 bits and the 36-bit add of three operands, is over 35 cells deep after buffering, against the 10 to 14 that it was estimated at. Setup at slow therefore needs the first stage's add moved behind the register (the partial products registered and summed in the second stage), and the gain measurement and sequencer to read a registered error.
+
+### One-stage filter
 
 `bash benches/flow.sh` on commit b1f3779 (NUM_CORES 2, full-adder mapping off) ran synthesis, placement, clock tree synthesis and global routing, and detailed routing did not converge. After 45.7 minutes and 11 iterations it still held 13 metal-spacing violations, and the run was stopped, so the bench exited 1 on the failed step and printed no figure. The routed figures are therefore missing. The table gives the last database of that run (`5_1_grt.odb`, after global routing and its repair) timed by `flow/report.tcl` with wires estimated from placement (`estimate_parasitics -placement` and the platform's `setRC.tcl` in place of the SPEF), and the routed run on commit f87261c, which has the same RTL with the full adders mapped and the older TDC hold constraint.
 
@@ -94,12 +113,12 @@ The first SDC bounded both directions of the watchdog crossing at 3.5 ns. The pa
 
 ### TDC word held too briefly
 
-The TDC word was first constrained as valid until 0.35 ns after the falling edge (the TDC reset at ff), while the clock tree's latency at the capture flops is 0.66 ns at fast and 1.71 ns at slow after routing. Hold failed on every bit of `tdc_q` by 1.265 ns at slow and 0.311 ns at fast (commit f87261c), and repair could not insert delay into a window of 0.82 ns. The TDC is being redesigned to start its reset 2.0 ns or more after the falling edge at every corner, and the SDC's minimum input delay is that start. With it the `tdc_q` hold slack is 0.997 ns at slow and 1.579 ns at fast after global routing (commit b1f3779). The constraint holds only once the redesigned TDC meets it on transistors.
+The TDC word was first constrained as valid until 0.35 ns after the falling edge (the TDC reset at ff), while the clock tree's latency at the capture flops is 0.66 ns at fast and 1.71 ns at slow after routing. Hold failed on every bit of `tdc_q` by 1.265 ns at slow and 0.311 ns at fast (commit f87261c), and repair could not insert delay into a window of 0.82 ns. The TDC now starts its reset 2.13 to 2.68 ns after the falling edge at tt, ss and ff (TDC notes), and the SDC's minimum input delay is 2.0 ns. With it the `tdc_q` hold slack is 0.997 ns at slow and 1.579 ns at fast after global routing (commit b1f3779), and 0.92 and 1.55 ns on the two-stage RTL (commit 3e87036). Hold is not yet judged on a routed database.
 
-### Filter path several periods long (open)
+### Filter path several periods long
 
-Every register of the reference domain is clocked on the falling edge, and the error captured at one falling edge reaches `fine` and `fine_groups` at the next, as the loop's latency of 1.5 periods assumes. The path runs from the TDC capture register through the population count, the error in eighths, the 48-bit products of the error with Ki or Kp and the gain schedule, the integrator sum and clamp, the proportional sum and clamp, and the group decode. With the full adders mapped it was 86 cells deep after routing and arrived 45.3 ns after the launching edge at slow (commit f87261c). Without the mapping the worst slack after global routing is −28.0 ns at slow and −3.1 ns at fast, still more than four periods. Sizing and buffering cannot close it. The filter is being rebuilt in two stages with the slow products as multicycle paths, and the flow's setup will be measured again on that RTL.
+Every register of the reference domain is clocked on the falling edge, and the error captured at one falling edge reaches `fine` and `fine_groups` at the next, as the loop's latency of 1.5 periods assumes. The path runs from the TDC capture register through the population count, the error in eighths, the 48-bit products of the error with Ki or Kp and the gain schedule, the integrator sum and clamp, the proportional sum and clamp, and the group decode. With the full adders mapped it was 86 cells deep after routing and arrived 45.3 ns after the launching edge at slow (commit f87261c). Without the mapping the worst slack after global routing is −28.0 ns at slow and −3.1 ns at fast, still more than four periods. Sizing and buffering cannot close it. The filter now has two stages with the slow products as multicycle paths (commit 4ee0620), which takes the worst setup slack at slow to −14.7 ns after global routing (commit 3e87036). The first stage is still two periods long, so the row stays open.
 
 ### Detailed routing did not converge
 
-On commit b1f3779 the detailed router ended every iteration from the seventh on with 13 met3 spacing violations, each between a port's route (`tdc_q` bits and `i1[3]`) and `VDD` at x = 624.8 to 626.4 µm, which is the right edge of the die. Without the full-adder mapping the design has 54% more cells, so the core grew from 593.6 µm to 623.5 µm a side at the same utilization, and the pins on that edge now meet the power grid's straps there. The flow with the mapping routed cleanly on the smaller die. The cause has not been tested by a rerun. A die size that keeps the edge pins clear of the last strap (a fixed DIE_AREA and CORE_AREA, or another utilization), or pins kept off that edge, is the next attempt.
+On commit b1f3779 the detailed router ended every iteration from the seventh on with 13 met3 spacing violations, each between a port's route (`tdc_q` bits and `i1[3]`) and `VDD` at x = 624.8 to 626.4 µm, which is the right edge of the die. Without the full-adder mapping the design has 54% more cells, so the core grew from 593.6 µm to 623.5 µm a side at the same utilization, and the pins on that edge now meet the power grid's straps there. The flow with the mapping routed cleanly on the smaller die. The cause has not been tested by a finished rerun. CORE_MARGIN is now 4 µm instead of 1 (commit 3e87036), whose detailed routing was stopped in its first iteration.
