@@ -1318,13 +1318,13 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
      - serious
      - The filter pipelined over its 1.5 periods of latency or made shallower, and the TDC
        word held in a register of the TDC's own clock.
-     - Open, listed as ``adpll:spec:flow_setup`` and ``adpll:spec:flow_hold``. On branch
-       flow (commit 0578ddd) the gain products are formed from the registers a period early
-       and the error product is cut to 36 bits, with the same outputs in 2,000,000 cycles of a
-       seeded comparison of the filters (no formal proof finished); the flow then reached
-       −25.99 ns of setup after clock tree synthesis and its routed run did not finish. The
-       path still needs a second period of latency at the slow corner, and the TDC's reset
-       must come 1.3 ns later or the TDC must hold its word for the hold check.
+     - Open, listed as ``adpll:spec:flow_setup``, ``flow_hold`` and ``flow_route``. The
+       flow bench is on main as ``make flow`` (outside CI, over an hour a run). With the
+       two-stage filter (H-2, H-8) and the TDC's later reset (H-3), the flow on commit 3e87036
+       gives −14.67 ns of setup at slow and −0.80 ns at fast, hold met, and 0.92 ns of hold
+       on the ``tdc_q`` bits, after global routing with placement-estimated wires; its
+       detailed routing was not finished (flow notes). The first stage is still over 35 cells
+       deep at slow.
    * - W-5
      - The DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz at tt, ss and ff
        against the stretch row's −113, because the flicker of the iref beta multiplier on vbp
