@@ -87,14 +87,24 @@ at 1 MHz was −114.14, −115.41 and −111.33 dBc/Hz at tt, ss and ff with the
 with a spread of 0.019 ps (model estimate, 0.616 ps by the linear loop), and the reference spur
 at ss −73.6 dBc (schematic). Every noisy cold start locked, and the six transistor loop runs
 held lock with model agreement of 8.9 to 13.2%. The datasheet's noise section gives the parts
-and the runs. Two of the four faults are not in this release, the flow bench (`make flow`) has not yet
-finished a routed run, and the model and loop benches do not yet simulate the extracted fine bank. Each miss and each missing part is
-listed in `signoff/pending`, and CI prints that list. The history of the first bank, the
+and the runs.
+
+The controller's loop filter has two stages, so the fine code acts 2.5 reference periods after a
+TDC reading, with the gains scaled by 0.95 for the added period. The TDC samples with a
+13-transistor TSPC flop and starts its reset 2.1 to 2.7 ns after the reference falling edge, so
+the logic can hold its word through the clock tree. The stock OpenROAD flow (`make flow`, over
+an hour a run, outside CI) still misses setup at the slow corner by 14.7 ns after global routing,
+and has not finished a routed run.
+
+Two of the four faults are not in this release, and the model and loop benches do not yet
+simulate the extracted fine bank. Each miss and each missing part is listed in
+`signoff/pending`, and CI prints that list. The history of the first bank, the
 reverted branches and the attempts at a linear bank is in the calibration and fine-bank notes.
 
 Every simulator a bench starts (ngspice, and the loop model's runs) takes a slot of one pool
 (`benches/pool.sh`) as large as the machine's cores, across both configurations and the faults'
-copies, so the load stays at the cores. The flow holds two slots for its two threads. CI prints its total CPU time and highest load average.
+copies, so the load stays at the cores. Waiters sleep on a lock, and the flow holds two slots
+for its two threads. CI prints its total CPU time and highest load average.
 
 ## Set-up
 
