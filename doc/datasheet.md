@@ -66,26 +66,26 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the CI run of this release (`.ci/run` on a clean clone of commit f62cb10). The
+Figures of the CI run of this release (`.ci/run` on a clean clone of commit 0d16518). The
 oscillator and TDC figures come from schematic runs at the corner in the model bench
 (`benches/model.sh`), and the loop figures from the C++ model fitted to them.
 
 | figure | tt | ss | ff | limit | kind |
 |---|---|---|---|---|---|
 | trim exponent k (R ∝ I1^k) | 0.70 | 0.60 | 0.98 | | schematic |
-| trimmed I1 code, N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 | 1 to 62 | model |
-| I1 margin of the worst cold start (codes) | 14 | 12 | 11 | | model |
-| band overlap at 3.72 and 3.84 GHz (% of R) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 | ≥ 30 | schematic |
-| average fine step at 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 | ≤ 50 | schematic |
-| TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | schematic |
-| 20-code gains of the fine table against the smooth law (%) | −4.50 to +5.31 | −1.49 to +1.63 | −3.62 to +3.74 | | schematic |
-| group-boundary steps of the fine table (local mean steps) | 0.98 to 1.21 | 0.98 to 1.13 | 0.98 to 1.44 | | schematic |
-| bandwidth after trim (MHz) | 0.91 to 1.05 | 0.98 to 1.07 | 0.92 to 1.09 | 0.75 to 1.25 | model |
-| peaking after trim (dB) | 0.76 | 0.72 | 0.76 | ≤ 1 | model |
-| worst of 512 cold starts to lock (µs) | 17.36 | 19.15 | 19.80 | ≤ 20 | model |
+| trimmed I1 code, N = 31 and 32 | 17, 28 | 25, 49 | 18, 21 | 1 to 62 | model |
+| I1 margin of the worst cold start (codes) | 14 | 6 | 13 | | model |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 73.3, 73.8 | 75.8, 76.1 | 74.8, 72.2 | ≥ 30 | schematic |
+| average fine step at 3.72 and 3.84 GHz (kHz) | 33.4, 36.3 | 41.1, 43.3 | 30.1, 30.3 | ≤ 50 | schematic |
+| TDC step (ps) | 9.57 | 12.90 | 8.20 | ≤ 15 | schematic |
+| 20-code gains of the fine table against the smooth law (%) | −4.38 to +5.19 | −1.52 to +1.65 | −3.68 to +3.82 | | schematic |
+| group-boundary steps of the fine table (local mean steps) | 0.98 to 1.22 | 0.98 to 1.13 | 0.98 to 1.44 | | schematic |
+| bandwidth after trim (MHz) | 0.89 to 1.10 | 0.91 to 1.04 | 0.91 to 1.07 | 0.75 to 1.25 | model |
+| peaking after trim (dB) | 0.82 | 0.81 | 0.81 | ≤ 1 | model |
+| worst of 512 cold starts and 16 noisy starts to lock (µs) | 17.79 | 19.04 | 19.18 | ≤ 20 | model |
 | retrims of the worst start | 3 | 3 | 3 | | model |
 | dead oscillator ends in calfail, 512 starts | yes | yes | yes | yes | model |
-| largest drift of a law or overlap run (MHz) | 0.018 | 0.076 | 0.071 | ≤ 0.1 | schematic |
+| largest drift of a law or overlap run (MHz) | 0.015 | 0.076 | 0.067 | ≤ 0.1 | schematic |
 | DCO at I1 code 63 from a small kick, differential amplitude (V) | 0.80 | 0.84 | 0.79 | ≥ 0.6 | schematic |
 
 The fine table is read at the N = 32 trim, and the bandwidth, peaking and cold starts run on it.
@@ -106,30 +106,30 @@ at the band and I1 code that the calibration ends on, and is compared with the m
 phase step of ten TDC steps after four periods. The lock code and the reference placement come
 from held runs of the same netlist, a second one released on the tank's crest. The phase is
 read against the reference pin, less the reference buffer's delay at dither code 0. The runs
-are noiseless, so their phase error is no measure of random jitter. CI run of commit f62cb10
+are noiseless, so their phase error is no measure of random jitter. CI run of commit 0d16518
 (schematic; model for the agreement):
 
 | figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit |
 |---|---|---|---|---|---|---|---|
-| band, I1 code, lock code | 240, 19, 151 | 305, 28, 151 | 362, 28, 166 | 419, 38, 135 | 71, 17, 123 | 155, 17, 113 | |
-| model's band, I1 code, fine code | 240, 19, 151 | 305, 28, 152 | 362, 28, 162 | 419, 38, 146 | 71, 17, 114 | 155, 17, 118 | |
+| band, I1 code, lock code | 241, 17, 146 | 305, 28, 151 | 363, 28, 107 | 418, 49, 135 | 69, 20, 140 | 152, 22, 146 | |
+| model's band, I1 code, fine code | 241, 17, 146 | 305, 28, 157 | 363, 28, 109 | 418, 49, 138 | 69, 20, 143 | 152, 22, 169 | |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| first held release, second (cycle) | 0.460, 0.250 | 0.468, 0.250 | 0.546, 0.250 | 0.560, 0.250 | 0.362, 0.250 | 0.368, 0.250 | |
-| drift before the step (TDC steps a period) | 0.008 | 0.010 | 0.006 | 0.000 | 0.003 | 0.003 | ≤ 0.1 |
-| first feedback edge from the setpoint (steps) | 0.122 | 0.132 | 0.069 | 0.081 | 0.144 | 0.152 | ≤ 1 |
-| largest gap to the model (% of the step) | 2.9 | 3.3 | 1.8 | 3.0 | 2.5 | 3.7 | |
-| loop-gain error against the model (%) | -10.8 | -11.7 | -8.9 | -13.2 | -8.0 | -12.5 | |
-| model agreement (%) | 10.8 | 11.7 | 8.9 | 13.2 | 8.0 | 12.5 | ≤ 20 |
-| self-test count for W = 8, error | 120, 0 | 128, 0 | 120, 0 | 128, 0 | 120, 0 | 128, 0 | ≤ 1 |
-| supply power, logic excluded (mW) | 25.4 | 26.3 | 25.1 | 26.0 | 26.3 | 26.5 | ≤ 90 |
-| CPU: pass, fits, held runs, transistor run (s) | 883, 148, 420, 880 | 883, 152, 430, 891 | 843, 157, 386, 890 | 844, 157, 397, 870 | 933, 148, 473, 948 | 945, 149, 476, 960 | |
-| CPU and wall time of the run (s) | 2338, 2771 | 2363, 2789 | 2283, 2743 | 2275, 2728 | 2510, 2923 | 2538, 2939 | |
+| first held release, second (cycle) | 0.460, 0.250 | 0.468, 0.250 | 0.546, 0.250 | 0.560, 0.250 | 0.362, 0.250 | 0.369, 0.250 | |
+| drift before the step (TDC steps a period) | 0.005 | 0.009 | 0.001 | −0.006 | 0.001 | 0.012 | ≤ 0.1 |
+| first feedback edge from the setpoint (steps) | 0.121 | 0.135 | 0.051 | 0.063 | 0.118 | 0.140 | ≤ 1 |
+| largest gap to the model (% of the step) | 1.2 | 1.0 | 2.8 | 2.1 | 0.5 | 0.9 | |
+| loop-gain error against the model (%) | 1.9 | −0.2 | −12.0 | −8.6 | 0.7 | −3.8 | |
+| model agreement (%) | 1.9 | 1.0 | 12.0 | 8.6 | 0.7 | 3.8 | ≤ 20 |
+| self-test count for W = 8, error | 120, 0 | 128, 0 | 121, 1 | 128, 0 | 120, 0 | 128, 0 | ≤ 1 |
+| supply power, logic excluded (mW) | 25.1 | 26.1 | 24.9 | 26.6 | 26.3 | 26.7 | ≤ 90 |
+| CPU: pass, fits, held runs, transistor run (s) | 1170, 331, 932, 1442 | 1198, 260, 911, 1549 | 1235, 381, 770, 1484 | 1106, 278, 746, 1572 | 1278, 384, 915, 1547 | 1420, 339, 882, 1513 | |
+| CPU and wall time of the run (s) | 3882, 4654 | 3928, 4374 | 3878, 4388 | 3713, 4261 | 4135, 4517 | 4162, 4761 | |
 
-The transistor loop is 8 to 13% slower than the model at every corner and N. Between the lock
-code and the codes after the step the bank's Kdco falls by about 6% (ss, N = 31, tank of the
-transistor run in the CI run of 478d83f: 34.4 kHz a code over 103 to 166 against 36.7 fitted
-over 130 to 194), and the model takes the bank as
-linear at the fitted Kdco.
+The transistor loop is 8.6 and 12.0% slower than the model at ss, and within 4% at tt and ff.
+The model takes the bank as linear at the fitted Kdco, and a replay with the fitted curvature
+did not remove the gap at ss without opening one at tt and ff (loop notes, design review H-12).
+The CPU times were measured with every core busy, so they do not show the lean TDC flop's saving
+that the TDC bench shows run beside the old flop.
 
 The reference buffer's dither step is 0.169, 0.150 and 0.172 of a TDC step at tt, ss and ff
 (1.61, 1.86 and 1.35 ps in the CI run of d470446), larger than the eighth of a step that the logic adds back a code,
@@ -148,24 +148,23 @@ bench with its divider running, a one-code toggle of the fine code and a 20 mV d
 3.2 pF to vdd and the gates, a corner of 44 to 68 kHz), and the filter is bypassed while lock
 is low, so start-up and every I1 change of the calibration settle as without it.
 
-Model bench in the CI run of commit 1639590 (a clean clone; schematic block runs at the
-calibrated codes of N = 32; model loop). The ss figures are the same as those of a run of the
-same bench on commit 13bd512 outside CI.
+Model bench in the CI run of commit 0d16518 (a clean clone; schematic block runs at the
+calibrated codes of N = 32; model loop with the two-stage filter).
 
 | figure | tt | ss | ff | limit | kind |
 |---|---|---|---|---|---|
-| DCO phase noise at 1 MHz, filter in (dBc/Hz) | −114.14 | −115.41 | −111.33 | ≤ −113 (stretch) | estimate from schematic runs |
-| edge noise of the TDC start and the feedback edge (ps rms) | 0.086, 0.170 | 0.134, 0.279 | 0.066, 0.128 | | estimate from schematic runs |
-| integrated jitter, 10 kHz to 60 MHz, mean of 8 seeds (ps rms) | 0.421 | 0.494 | 0.444 | ≤ 1.5 at ss, stretch 1.2 | model estimate |
-| spread of the 8 seeds (ps rms) | 0.011 | 0.019 | 0.013 | | model estimate |
-| the same jitter from the linear loop (ps rms) | 0.500 | 0.616 | 0.484 | | model estimate |
-| reference spur, worst of f_ref/2, f_ref and 2 f_ref (dBc) | | −73.6 (at f_ref) | | ≤ −45 | schematic |
+| DCO phase noise at 1 MHz, filter in (dBc/Hz) | −113.94 | −115.36 | −111.02 | ≤ −113 (stretch) | estimate from schematic runs |
+| edge noise of the TDC start and the feedback edge (ps rms) | 0.084, 0.169 | 0.132, 0.278 | 0.066, 0.128 | | estimate from schematic runs |
+| integrated jitter, 10 kHz to 60 MHz, mean of 8 seeds (ps rms) | 0.423 | 0.514 | 0.473 | ≤ 1.5 at ss, stretch 1.2 | model estimate |
+| spread of the 8 seeds (ps rms) | 0.008 | 0.036 | 0.009 | | model estimate |
+| the same jitter from the linear loop (ps rms) | 0.509 | 0.634 | 0.515 | | model estimate |
+| reference spur, worst of f_ref/2, f_ref and 2 f_ref (dBc) | | −73.2 | | ≤ −45 | schematic |
 | noisy cold starts locked | 16 of 16 | 16 of 16 | 16 of 16 | all | model |
-| worst cold start, 512 noiseless and 16 noisy (µs) | 15.44 | 19.15 | 19.72 | ≤ 20 | model |
+| worst cold start, 512 noiseless and 16 noisy (µs) | 17.79 | 19.04 | 19.18 | ≤ 20 | model |
 
 | jitter part, linear loop at ss (ps rms) | DCO white FM | DCO flicker FM | reference | TDC start | divider edge | TDC quantization | fine quantization |
 |---|---|---|---|---|---|---|---|
-| with the vbp filter | 0.119 | 0.108 | 0.104 | 0.022 | 0.045 | 0.577 | 0.082 |
+| with the vbp filter | 0.125 | 0.118 | 0.103 | 0.021 | 0.044 | 0.594 | 0.086 |
 
 The TDC's quantization, with the dither, is now most of the jitter. The time-domain mean lies
 below the linear total because the dither settles into a pattern that is not white. Without
@@ -173,7 +172,7 @@ the filter the same bench gave −98.79 dBc/Hz at 1 MHz and 1.372 ps (spread 0.0
 the DCO's flicker FM was 1.18 ps by the linear loop (commit 2bb4c75, edge terms then a bound of
 0.1 ps). The DCO noise bench at its default codes gave −100.86 and −92.92 dBc/Hz at tt and ff
 without the filter (`benches/dco_noise.sh` on commit 99b4136, schematic). The stretch row is
-missed at ff by 1.7 dB, where the I1 sinks lead.
+missed at ff by 2.0 dB, where the I1 sinks lead.
 
 ![Locked phase noise by source at ss, linear loop model](notes/phase_noise_ss.png)
 

@@ -575,3 +575,18 @@ time with 29 waiting, at a load average near 1.4. The pool took its size from `n
 follows OMP_NUM_THREADS, and signoff sets that to 1 for each bench it starts, so every bench
 saw a pool of one slot. The run was stopped after 16 minutes. The pool now counts the online
 processors (`getconf _NPROCESSORS_ONLN`), and the next run held eight simulators at once.
+
+### The agreement's model has a linear bank (open)
+
+The transistor loop was 8 to 13% slower than the model at every corner and N in the earlier
+release (design review H-12). In the CI run of commit 0d16518 the gap is left at ss alone
+(model_error_pct 11.96 and 8.58 at N = 31 and 32, against 0.74 to 3.80 at tt and ff). The bench
+gives the model the secant of its two fit runs (64 codes apart about the start code) and a fine
+range of 255 times it, so the model's bank is linear, while the step's proportional kick takes
+the code about 65 codes down a bank whose local gain follows 1/(1 − κu)². The bench's model and
+`measure agreement` were run again on that run's saved files (the simulator runs left out) with
+the pass's fitted curvature, Kdco at the lock code and the fine range formed so that the model's
+secant between the two fit codes equals the runs'. The gain error became −4.81 and −0.11% at ss,
+but +8.48 and +9.51% at tt and +6.73 and +6.77% at ff, where it had been 1.89, −0.16, 0.74 and
+−3.80%. The curvature therefore does not carry the offset alone, and the bench keeps the linear
+bank. The TDC step and the latency as the transistor run sees them are the fits still to make.
