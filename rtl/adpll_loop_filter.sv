@@ -144,17 +144,22 @@ module adpll_loop_filter #(
     end
   end
 
-  // First stage: the products of the error with both gains, rounded and shifted for the gear.
-  // The error in eighths is 64 high + 8 low + dither - 128, so each product is two table entries
-  // picked by the one-hot digits plus a term for the dither, formed a period ahead with the
-  // rounding. ki is in 2^-12 code a step and kp in 2^-3, and with the factor in 2^-16 the
-  // products are in 2^-31 and 2^-22 code, rounded to the integrator's 2^-15.
+  // First stage: the table entries that the error picks, and the dither's term. The error in
+  // eighths is 64 high + 8 low + dither - 128, so each product is two entries picked by the
+  // one-hot digits plus a term for the dither, formed a period ahead with the rounding. ki is in
+  // 2^-12 code a step and kp in 2^-3, and with the factor in 2^-16 the products are in 2^-31 and
+  // 2^-22 code, rounded to the integrator's 2^-15. The stage ends at the picked entries, so that
+  // no add follows the decode in this period.
   logic signed [35:0] integral_dither, proportional_dither;
-  logic signed [35:0] integral_product, proportional_product;
   logic [28:0]        integral_high, integral_low, proportional_high, proportional_low;
   logic [28:0]        integral_table_next [8];
   logic [28:0]        proportional_table_next [8];
-  logic signed [31:0] integral_step, proportional_step;
+  logic [28:0]        integral_high_q, integral_low_q, proportional_high_q, proportional_low_q;
+  logic signed [31:0] integral_dither_q, proportional_dither_q;
+  logic [15:0]        integral_dither_low;
+  logic [6:0]         proportional_dither_low;
+  logic [2:0]         shift_integral_q;
+  logic [1:0]         shift_q;
   logic               take;
 
   always_comb begin
@@ -202,24 +207,64 @@ module adpll_loop_filter #(
         integral_low     = integral_low | integral_table[j];
         proportional_low = proportional_low | proportional_table[j];
       end
-    integral_product     = (36'(integral_high) <<< 6) + (36'(integral_low) <<< 3) + integral_dither;
-    proportional_product = (36'(proportional_high) <<< 6) + (36'(proportional_low) <<< 3) + proportional_dither;
   end
 
+  // The dither's term is split at the rounding point: its part above is shifted for the gear
+  // here, from registers, and its part below joins the picked entries' low bits in the second
+  // stage. The gears are held with the entries, so the second stage shifts by the gear of the
+  // period in which the error was read.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      integral_step     <= '0;
-      proportional_step <= '0;
-      take              <= 1'b0;
+      integral_high_q         <= '0;
+      integral_low_q          <= '0;
+      proportional_high_q     <= '0;
+      proportional_low_q      <= '0;
+      integral_dither_q       <= '0;
+      proportional_dither_q   <= '0;
+      integral_dither_low     <= '0;
+      proportional_dither_low <= '0;
+      shift_integral_q        <= '0;
+      shift_q                 <= '0;
+      take                    <= 1'b0;
     end else begin
-      integral_step     <= 32'(integral_product >>> 16) <<< shift_integral;
-      proportional_step <= 32'(proportional_product >>> 7) <<< shift;
-      take              <= run;
+      integral_high_q         <= integral_high;
+      integral_low_q          <= integral_low;
+      proportional_high_q     <= proportional_high;
+      proportional_low_q      <= proportional_low;
+      integral_dither_q       <= 32'(integral_dither >>> 16) <<< shift_integral;
+      proportional_dither_q   <= 32'(proportional_dither >>> 7) <<< shift;
+      integral_dither_low     <= integral_dither[15:0];
+      proportional_dither_low <= proportional_dither[6:0];
+      shift_integral_q        <= shift_integral;
+      shift_q                 <= shift;
+      take                    <= run;
     end
 
-  // Second stage, one period later: the integrator and the code each one add and one clamp from
-  // registers. The code is the integrator before this step plus both steps, so the proportional
-  // part survives a clamp of the integrator.
+  // Second stage, one period later: the integrator and the code each one sum and one clamp from
+  // registers. A product rounded down at 2^-16 (integral) or 2^-7 (proportional) is the sum of
+  // the parts of its three terms above that point plus the carry out of their parts below it, so
+  // the carries are found beside the sum and the rounding is exact. The code is the integrator
+  // before this step plus both steps, so the proportional part survives a clamp of the
+  // integrator.
+  logic [1:0]         integral_carry, proportional_carry;
+  logic [17:0]        integral_below;
+  logic [8:0]         proportional_below;
+  logic signed [31:0] integral_step, proportional_step;
+
+  always_comb begin
+    integral_below     = 18'({integral_high_q[9:0], 6'd0}) + 18'({integral_low_q[12:0], 3'd0})
+                       + 18'(integral_dither_low);
+    integral_carry     = integral_below[17:16];
+    proportional_below = 9'({proportional_high_q[0], 6'd0}) + 9'({proportional_low_q[3:0], 3'd0})
+                       + 9'(proportional_dither_low);
+    proportional_carry = proportional_below[8:7];
+
+    integral_step     = ((32'(integral_high_q[28:10]) + 32'(integral_low_q[28:13])
+                        + 32'(integral_carry)) <<< shift_integral_q) + integral_dither_q;
+    proportional_step = ((32'(proportional_high_q[28:1]) + 32'(proportional_low_q[28:4])
+                        + 32'(proportional_carry)) <<< shift_q) + proportional_dither_q;
+  end
+
   always_comb begin
     integ_sum = $signed({9'd0, integ}) + integral_step;
     if (integ_sum < 0)              integ_next = '0;
@@ -248,11 +293,17 @@ module adpll_loop_filter #(
     fine_adjusted = clamp_code(fine_shifted);
   end
 
-  // next state of the integrator and the code
+  // next state of the integrator and the code; the step, which comes last, passes one mux
+  logic stepping;
+  assign stepping = take && !load && !adjust && !excite;
+
   always_comb begin
     integ_d = integ;
     fine_d  = fine;
-    if (load) begin
+    if (stepping) begin
+      integ_d = integ_next;
+      fine_d  = fine_next;
+    end else if (load) begin
       integ_d = {start_code, 15'd0};
       fine_d  = start_code;
     end else if (adjust) begin
@@ -261,10 +312,7 @@ module adpll_loop_filter #(
     end else if (excite) begin
       integ_d = corrected[22:0];
       fine_d  = fine_excited;
-    end else if (take) begin
-      integ_d = integ_next;
-      fine_d  = fine_next;
-    end else if (hold_code) begin
+    end else if (hold_code && !take) begin
       fine_d  = fine_crept;
     end
   end
