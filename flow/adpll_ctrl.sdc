@@ -1,9 +1,10 @@
 current_design adpll_ctrl
 
-set period 8.333
+# the stock flow reads the period for its synthesis from a variable of this name
+set clk_period 8.333
 
 # clocks
-create_clock -name clk_ref -period $period [get_ports clk_ref]
+create_clock -name clk_ref -period $clk_period [get_ports clk_ref]
 
 # the shortest feedback period is 16 cycles of the fastest dco (4.47 ghz at ff), an n = 31
 # release shortened by 15 cycles, and fb is high for one first-cell period of two cycles
@@ -19,7 +20,7 @@ set_timing_derate -late 1.05
 # lol and lock without a synchroniser, because the reference may be gone. The reset release
 # reaches the fb flops while div_rst holds the divider and fb is still.
 set_max_delay 3.5 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb]
-set_max_delay $period -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
+set_max_delay $clk_period -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
 
@@ -52,7 +53,7 @@ set_output_delay -clock clk_ref 2.5 [get_ports {rdata[*] lock lol calfail}]
 # reset
 # rst_n is asynchronous and released through adpll_reset_sync, so it keeps a bound and no hold
 set_input_delay -clock clk_ref 0 [get_ports rst_n]
-set_max_delay [expr {$period / 2}] -from [get_ports rst_n]
+set_max_delay [expr {$clk_period / 2}] -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # filter gains
