@@ -27,6 +27,7 @@ module adpll_gain_measure (
   logic signed [19:0]  sum;
   logic signed [19:0]  ramp, ramp_next;
   logic signed [19:0]  final_sum;
+  logic signed [13:0]  weighted, ramp_term;
   logic signed [26:0]  scaled;
   logic                spoiled;
   logic                mode, sweep_coarse, opening;
@@ -61,14 +62,17 @@ module adpll_gain_measure (
   // reading starts, and the slope of each 16 readings then moves it by 0.39 of the drift left at
   // G* as the next cycle starts. The weights of every cycle are orthogonal to a ramp, so a slope
   // that changes at a cycle boundary leaves the sum intact.
-  assign ramp_next  = ramp + 20'(5'(2 * int'(position) - 15)) * 20'(error);
+  // each product is 5 by 9 bits, sign-extended after it
+  assign ramp_term  = $signed(5'(2 * int'(position) - 15)) * error;
+  assign ramp_next  = ramp + 20'(ramp_term);
   // the first correction, as the reading starts, is the shift that the bank's curvature predicts
   assign opening    = start && !active && !coarse_mode;
   assign correct    = opening || (active && !mode && step >= 8'd2 && position == 4'd15 && step != 8'(READINGS + 1));
   assign correction = opening ? -$signed({1'b0, shift}) : 9'((20'sd3 * ramp_next + 20'sd128) >>> 8);
 
   // the narrow steps are 64/91 of the wide ones, so their sum is scaled back to the wide steps
-  assign final_sum = sum - 20'(weight) * 20'(error);
+  assign weighted  = weight * error;
+  assign final_sum = sum - 20'(weighted);
   assign scaled    = narrow ? (27'(final_sum) * 27'sd91 + 27'sd32) >>> 6 : 27'(final_sum);
 
   always_ff @(negedge clk or negedge rst_n)
@@ -98,7 +102,7 @@ module adpll_gain_measure (
 
         // readings of rising edges 1 to 128 are on the decode at edges 2 to 129
         if (step >= 8'd2) begin
-          sum  <= sum - 20'(weight) * 20'(error);
+          sum  <= final_sum;
           ramp <= (position == 4'd15) ? 20'sd0 : ramp_next;
           if (saturated) spoiled <= 1'b1;
         end
