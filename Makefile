@@ -1,6 +1,6 @@
 # fantail-adpll build, tests and sign-off
 
-.PHONY: all model layout layout-png tables rtl-check test signoff pending flow loop-full fine-window clean
+.PHONY: all model layout layout-png tables rtl-check test signoff pending flow flow-placed loop-full fine-window clean
 
 PYTHON_EXE ?= python3
 
@@ -38,6 +38,18 @@ pending:
 # stock OpenROAD flow on adpll_ctrl into build/flow, about half an hour a run
 flow:
 	bash benches/flow.sh
+
+# the flow to placement into build/flow-placed, and the setup slack of each failing register
+# family at the slow corner with placement-estimated wires, about ten minutes a run
+flow-placed:
+	rm -rf build/flow-placed
+	WORK_HOME=$(CURDIR)/build/flow-placed bash flow/run.sh place > build/flow-placed.log 2>&1
+	FLOW_RESULTS=$(CURDIR)/build/flow-placed/results/sky130hd/adpll_ctrl/base \
+	FLOW_SDC=$(CURDIR)/flow/adpll_ctrl.sdc FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} \
+	FLOW_SLOW_LIB=$${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+	openroad -no_init -no_splash -threads 1 -exit flow/placed.tcl > build/flow-placed/placed.log
+	awk '/^setup_slack/ {print} /^family/ {f = $$2 " " $$3} /^Startpoint/ && f != "" {print f, "from", $$2; f = ""}' \
+	  build/flow-placed/placed.log | sort -k2 -g
 
 # full transistor settle of the phase step, about an hour a run
 loop-full: model

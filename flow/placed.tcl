@@ -1,0 +1,35 @@
+# Setup timing of the placed database at the slow corner, with wires estimated from placement,
+# before the clock tree: the worst slack and the worst endpoint of each register family, for
+# the work on the logic's depth between runs of the whole flow. It judges nothing.
+#   FLOW_RESULTS=build/flow-placed/results/sky130hd/adpll_ctrl/base FLOW_SDC=flow/adpll_ctrl.sdc
+#   FLOW_SLOW_LIB=... openroad -exit flow/placed.tcl
+read_liberty $::env(FLOW_SLOW_LIB)
+read_db $::env(FLOW_RESULTS)/3_place.odb
+read_sdc $::env(FLOW_SDC)
+source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
+estimate_parasitics -placement
+
+set worst [lindex [find_timing_paths -path_delay max -sort_by_slack] 0]
+if {$worst eq ""} {
+  puts stderr "placed.tcl: no setup path"
+  exit 1
+}
+puts [format "setup_slack_slow_placed_ns = %.2f" [sta::time_sta_ui [$worst slack]]]
+
+# a family is a register's name without its bit and the flow's cell type
+set families {}
+foreach pin [get_pins -hierarchical */D] {
+  set name [get_full_name [get_cells -of_objects $pin]]
+  regsub {\$_.*} $name {} name
+  regsub {\\?\[[0-9]+\\?\]} $name {} name
+  dict lappend families $name $pin
+}
+foreach name [lsort [dict keys $families]] {
+  set path [lindex [find_timing_paths -to [dict get $families $name] -path_delay max \
+    -sort_by_slack] 0]
+  if {$path eq ""} continue
+  set slack [sta::time_sta_ui [$path slack]]
+  if {$slack >= 0} continue
+  puts [format "family %-40s %8.2f" $name $slack]
+  report_checks -to [dict get $families $name] -path_delay max -format short
+}
