@@ -43,6 +43,7 @@ flow:
 # family at the slow corner with placement-estimated wires, about ten minutes a run
 flow-placed:
 	rm -rf build/flow-placed
+	mkdir -p build
 	WORK_HOME=$(CURDIR)/build/flow-placed bash flow/run.sh place > build/flow-placed.log 2>&1
 	FLOW_RESULTS=$(CURDIR)/build/flow-placed/results/sky130hd/adpll_ctrl/base \
 	FLOW_SDC=$(CURDIR)/flow/adpll_ctrl.sdc FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} \
