@@ -30,6 +30,15 @@ foreach name [lsort [dict keys $families]] {
   if {$path eq ""} continue
   set slack [sta::time_sta_ui [$path slack]]
   if {$slack >= 0} continue
-  puts [format "family %-40s %8.2f" $name $slack]
-  report_checks -to [dict get $families $name] -path_delay max -format short
+  # the launching register's output or the input port, found from the path's start
+  set start ""
+  foreach pin [lreverse [[$path path] pins]] {
+    set pin_name [get_full_name $pin]
+    if {[regexp {/(Q|Q_N)$} $pin_name] || ([string first / $pin_name] < 0 &&
+        [lsearch -exact {clk_ref fb} $pin_name] < 0)} {
+      set start $pin_name
+      break
+    }
+  }
+  puts [format "family %-40s %8.2f from %s" $name $slack $start]
 }

@@ -78,8 +78,9 @@ catch it.
 
 | fault | row that must fail | state |
 |---|---|---|
-| `tests/faults/logic_dither_sign.patch`: the TDC decode subtracts the dither | `logic_bench` | planted |
+| `tests/faults/logic_dither_sign.patch`: the filter subtracts the dither's term | `logic_bench` | planted; the patched copy's six cold starts lock 0.83 to 0.84 step late |
 | `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
+| `tests/faults/layout_unit_via.patch`: the top-plate via of each plate's first MIM unit left out | `lvs` of the drawn bank | planted; LVS counts 79 MIM capacitors in the layout against 39 in the schematic |
 
 The noise rows come from the model bench. In the CI run of commit 1639590 the DCO's phase noise
 at 1 MHz was −114.14, −115.41 and −111.33 dBc/Hz at tt, ss and ff with the vbp filter
@@ -93,10 +94,13 @@ The controller's loop filter has two stages, so the fine code acts 2.5 reference
 TDC reading, with the gains scaled by 0.95 for the added period. The TDC samples with a
 13-transistor TSPC flop and starts its reset 2.1 to 2.7 ns after the reference falling edge, so
 the logic can hold its word through the clock tree. The stock OpenROAD flow (`make flow`, over
-an hour a run, outside CI) still misses setup at the slow corner by 14.7 ns after global routing,
-and has not finished a routed run.
+an hour a run, outside CI) still misses setup at the slow corner, and has not finished a routed
+run. The filter's first stage now ends at the picked table entries and meets the slow corner after
+placement, but the second stage and the calibration's paths miss it by up to about 16 ns
+(`make flow-placed`, the flow notes), and at the slow corner a period holds about 16 cells, one
+wide add fewer than the filter's update needs in its two periods.
 
-Two of the four faults are not in this release, and the model and loop benches do not yet
+One of the four faults (the second circuit fault) is not in this release, and the model and loop benches do not yet
 simulate the extracted fine bank. Each miss and each missing part is listed in
 `signoff/pending`, and CI prints that list. The history of the first bank, the
 reverted branches and the attempts at a linear bank is in the calibration and fine-bank notes.
@@ -118,7 +122,8 @@ On a fresh machine of the project's kind, two commands from the project's root d
 `bash .ci/run` does both on a clean clone and prints the pending list. `make tables` writes
 the sizing tables into `build/tables/`, `make loop-full` runs the full transistor settle,
 which takes longer than CI allows, and `make fine-window` measures the fine bank over the
-band-tracking window at tt, ss and ff. `make layout` draws the fine bank into
+band-tracking window at tt, ss and ff. `make flow-placed` takes the logic through the stock flow to placement and prints the setup
+slack of each failing register family at the slow corner. `make layout` draws the fine bank into
 `build/gds/`, and `make layout-png` redraws its picture in `doc/`.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
