@@ -247,17 +247,13 @@ module adpll_loop_filter #(
   // before this step plus both steps, so the proportional part survives a clamp of the
   // integrator.
   logic [1:0]         integral_carry, proportional_carry;
-  logic [17:0]        integral_below;
-  logic [8:0]         proportional_below;
   logic signed [31:0] integral_step, proportional_step;
 
   always_comb begin
-    integral_below     = 18'({integral_high_q[9:0], 6'd0}) + 18'({integral_low_q[12:0], 3'd0})
-                       + 18'(integral_dither_low);
-    integral_carry     = integral_below[17:16];
-    proportional_below = 9'({proportional_high_q[0], 6'd0}) + 9'({proportional_low_q[3:0], 3'd0})
-                       + 9'(proportional_dither_low);
-    proportional_carry = proportional_below[8:7];
+    integral_carry     = 2'((18'({integral_high_q[9:0], 6'd0}) + 18'({integral_low_q[12:0], 3'd0})
+                            + 18'(integral_dither_low)) >> 16);
+    proportional_carry = 2'((9'({proportional_high_q[0], 6'd0}) + 9'({proportional_low_q[3:0], 3'd0})
+                            + 9'(proportional_dither_low)) >> 7);
 
     integral_step     = ((32'(integral_high_q[28:10]) + 32'(integral_low_q[28:13])
                         + 32'(integral_carry)) <<< shift_integral_q) + integral_dither_q;
