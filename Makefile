@@ -49,7 +49,7 @@ flow-placed:
 	FLOW_SDC=$(CURDIR)/flow/adpll_ctrl.sdc FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} \
 	FLOW_SLOW_LIB=$${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
 	openroad -no_init -no_splash -threads 1 -exit flow/placed.tcl > build/flow-placed/placed.log
-	grep -E '^(setup_slack|family)' build/flow-placed/placed.log | sed 's/^family //' | sort -k2 -g
+	grep -E '^([a-z_]*slack|family)' build/flow-placed/placed.log | sed 's/^family //' | sort -k2 -g
 
 # full transistor settle of the phase step, about an hour a run
 loop-full: model

@@ -1323,8 +1323,9 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
        two-stage filter (H-2, H-8) and the TDC's later reset (H-3), the flow on commit 3e87036
        gives −14.67 ns of setup at slow and −0.80 ns at fast, hold met, and 0.92 ns of hold
        on the ``tdc_q`` bits, after global routing with placement-estimated wires; its
-       detailed routing was not finished (flow notes). The first stage is still over 35 cells
-       deep at slow.
+       detailed routing was not finished (flow notes). With the first stage ending at the
+       picked table entries it comes within 0.02 ns of the slow corner after placement, and
+       the second stage misses by 14.4 ns (Q-3).
    * - W-5
      - The DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz at tt, ss and ff
        against the stretch row's −113, because the flicker of the iref beta multiplier on vbp
@@ -1419,7 +1420,7 @@ H-12 belong to the controller's work through the stock flow.
        and schedule refreshed every fourth period as declared multicycle paths, the platform's
        full-adder mapping off (7.9 ns better at ss unplaced on the one-stage RTL, flow notes).
        Setup at ss is not met yet; the flow's figures on the two-stage RTL are in
-       ``adpll:spec:flow_setup``. Open.
+       ``adpll:spec:flow_setup``, and Q-3 shows why the two stages cannot both meet it. Open.
    * - H-3
      - Hold misses on every TDC bit by 1.27 ns: the word is valid for 0.82 ns after the
        capture edge while the clock tree arrives 0.66 to 1.71 ns late.
@@ -1544,3 +1545,52 @@ H-12 belong to the controller's work through the stock flow.
        the pass's fitted curvature in the model, the gain error became −4.8 and −0.1% at ss
        but +8.5, +9.5, +6.7 and +6.8% at tt and ff, so the curvature is not the one cause
        and the change was not kept (loop notes).
+   * - Q-2
+     - The flow's ABC ran without a delay target in every flow run: the flow's Makefile reads
+       it from ``set clk_period`` or a literal ``-period`` in the SDC, and the SDC held the
+       period in a variable named ``period``.
+     - minor
+     - The SDC names it ``clk_period``.
+     - ``make flow-placed`` on main's RTL with the new SDC: worst setup slack −16.44 ns after
+       placement at the slow corner, where the earlier runs' figures were taken without it
+       (flow notes). Closed.
+   * - Q-3
+     - At the slow corner (ss, 100 °C, 1.60 V, 5% derate) a reference period holds about 16
+       standard cells: the leanest second stage of the filter's direct form (one add of two
+       registered operands, both clamps, the rounding, the step mux and the group decode)
+       meets by 0.26 ns alone with ideal wires, and the first stage is full with the decode
+       and the entry selection. The filter's update needs one wide add more than its two
+       periods hold.
+     - serious
+     - None within the latency of 2.5 periods that the specification allows. With the first
+       stage ending at the picked table entries (commit 969b87b) the first stage misses by
+       0.02 ns and the second by 14.4 ns after placement; the calibration's paths, each two to four adds in one
+       period, miss by up to 16.4 ns and can be cut into periods.
+     - ``bash flow/budget/run.sh`` and ``make flow-placed`` (flow notes). Open, listed as
+       ``adpll:spec:flow_setup`` after three attempts.
+   * - Q-4
+     - The flow's swap of adder architectures (``SWAP_ARITH_OPERATORS`` with
+       ``OPENROAD_HIERARCHICAL``) stops in ``3_4_place_resized`` with ODB-0499: pins of a
+       wrapped adder lie on internal module nets with no flat net.
+     - minor
+     - Not used.
+     - ``flow/run.sh place`` with both variables on commit b6f6d32 (flow notes). Closed.
+   * - Q-5
+     - The logic fault's patch no longer applied once the two-stage filter read the dither
+       through its tables and not through the decode's error, so the CI run of commit 77f1fb6
+       failed in its faults check.
+     - serious
+     - The patch now puts the sign slip in the filter's dither term; the patched copy's six
+       cold starts of the logic bench lock 0.83 to 0.84 step late and fail.
+     - The faults check of the adpll configuration in CI.
+   * - Q-6
+     - A slip in the fine bank's drawing that the loop's benches would not see, since they
+       simulate the schematic: a MIM unit whose top plate is left unconnected changes a
+       group's weight.
+     - serious
+     - DRC (Magic and the kit's KLayout deck), LVS in netgen and extraction of the drawn
+       bank in the dco_fine configuration, and a planted layout fault
+       (``tests/faults/layout_unit_via.patch``: the via onto each plate's first unit left
+       out), which LVS must refuse.
+     - The dco_fine configuration's drc, lvs, pex and faults checks in CI; run alone, LVS of
+       the patched layout counts 79 MIM capacitors against the schematic's 39.

@@ -42,3 +42,22 @@ foreach name [lsort [dict keys $families]] {
   }
   puts [format "family %-40s %8.2f from %s" $name $slack $start]
 }
+
+# the filter's two stages apart: from the TDC capture to the first stage's registers, and from
+# those registers to the second stage's
+set first [get_cells -quiet {loop_filter.integral_high_q* loop_filter.integral_low_q*
+  loop_filter.proportional_high_q* loop_filter.proportional_low_q*}]
+set second [get_cells -quiet {loop_filter.fine* loop_filter.integ[*}]
+foreach {name from to} [list first_stage [get_cells {tdc_decode.captured*}] $first \
+    second_stage $first $second] {
+  if {[llength $from] == 0 || [llength $to] == 0} {
+    puts stderr "placed.tcl: no registers for the $name"
+    exit 1
+  }
+  set path [lindex [find_timing_paths -from $from -to $to -path_delay max -sort_by_slack] 0]
+  if {$path eq ""} {
+    puts stderr "placed.tcl: no path in the $name"
+    exit 1
+  }
+  puts [format "%s_slack_slow_placed_ns = %.2f" $name [sta::time_sta_ui [$path slack]]]
+}

@@ -95,8 +95,8 @@ TDC reading, with the gains scaled by 0.95 for the added period. The TDC samples
 13-transistor TSPC flop and starts its reset 2.1 to 2.7 ns after the reference falling edge, so
 the logic can hold its word through the clock tree. The stock OpenROAD flow (`make flow`, over
 an hour a run, outside CI) still misses setup at the slow corner, and has not finished a routed
-run. The filter's first stage now ends at the picked table entries and meets the slow corner after
-placement, but the second stage and the calibration's paths miss it by up to about 16 ns
+run. The filter's first stage now ends at the picked table entries and comes within 0.02 ns of the
+slow corner after placement, but the second stage and the calibration's paths miss it by up to about 16 ns
 (`make flow-placed`, the flow notes), and at the slow corner a period holds about 16 cells, one
 wide add fewer than the filter's update needs in its two periods.
 

@@ -8,6 +8,7 @@
 |---|---|---|
 | front end | `read_slang` of `rtl/adpll_*.sv` without the two cosim wrappers, top `adpll_ctrl` at its default parameters | the wrappers exist for ngspice's d_cosim |
 | SYNTH_ARGS | `-noabc` | the generic ABC pass of Yosys `synth` did not finish on the 48-bit filter products |
+| period in the SDC | `set clk_period 8.333` | the flow's Makefile reads ABC's delay target from a variable of this name or a literal `-period` (see the design failure below) |
 | ADDER_MAP_FILE | empty | the platform's full-adder mapping (`extract_fa` and `cells_adders_hd.v`) is left out, and ABC builds the adders |
 | CORE_UTILIZATION, CORE_ASPECT_RATIO | 40%, 1 | room for repair buffers and routing |
 | CORE_MARGIN | 4 µm | the edge pins kept clear of the power straps (see the routing failure below) |
@@ -45,6 +46,54 @@ No false path covers a synchronous path, and `check_setup` finds no unconstraine
 The flow flattens the design, and a register keeps its RTL name with the module's instance name in front and the Yosys cell type behind. In the timer, bit 16 of the schedule register of `adpll_loop_filter` is `loop_filter.schedule[16]$_DFF_NN1_` (set at reset) and bit 3 is `loop_filter.schedule[3]$_DFF_NN0_`. The database itself stores the brackets escaped (`loop_filter.schedule\[16\]$_DFF_NN1_`). An SDC names them in braces, so that Tcl substitutes neither the brackets nor the dollar sign, for example `[get_pins {loop_filter.schedule[*]$_DFF_*/D}]`, which matches the 18 schedule bits. The clock pin of these negative-edge flops is `CLK_N`. The other registers of the filter are `loop_filter.integ[0]` to `[22]`, `loop_filter.fine[0]` to `[7]` and `loop_filter.fine_groups[4]` to `[18]`, each with its `$_DFF_` suffix (bits 0 to 3 of `fine_groups` are constant and removed).
 
 ## Results
+
+### First stage ending at the picked table entries
+
+The first stage of the filter now ends at the table entries that the error's two one-hot digits
+pick, registered for both gains, with the dither's term split at the rounding point. The second
+stage finds each rounding's carry from the entries' low bits beside its sum, so the integrator
+and the code are the same as before one for one (the logic bench's comparison with the one-stage
+filter: 12,540 periods, none differing). The gain measurement forms each weight times the error
+as a 5 by 9 bit product instead of a 20 by 20 one, and the SDC holds the period in
+`clk_period`, so that the flow's ABC gets its delay target.
+
+`make flow-placed` runs the flow to placement (`flow/run.sh place`) and times `3_place.odb` at
+the slow corner with placement-estimated wires, no clock tree and ideal clocks
+(`flow/placed.tcl`). It prints the worst setup slack and the worst path into each register
+family that fails. The base is main's RTL of commit 77f1fb6 with the same SDC and target.
+
+| figure (after placement, slow corner) | main's RTL, same SDC | commit 969b87b |
+|---|---|---|
+| worst setup slack (ns) | −16.44 | −16.05 |
+| failing register families | 72 | 71 |
+| first stage, from the TDC capture to its registers | −15.80 (`integral_step`), −15.43 (`proportional_step`) | −0.02 (`proportional_low_q`) |
+| second stage alone, from the entry registers to `fine`, `fine_groups` and `integ` | | −14.43 |
+| `loop_filter.fine`, `fine_groups`, `integ` | −15.24, −15.75, −13.38 | −14.17, −14.43, −12.10 |
+| `gain_measure.measured` from the TDC capture | −16.44 | −13.92 |
+| sequencer state from `gain_measure.measured` through the referral | −15.60 | −15.23 |
+| `loop_filter.integral_dither`, `proportional_dither` from the dither source | −14.20, −14.13 | −13.51, −13.64 |
+| `trim.trial`, `sequencer.band_live` (division) | −14.70, −11.30 | −14.03, −10.60 |
+
+The worst paths into `fine` and `fine_groups` now start at the entry registers: the second
+stage's carries, sum, clamp, step mux and group decode take 14.4 ns more than a period. The
+path from the TDC capture through the gain measurement's ramp and the held code's correction,
+which acts in the period of its reading, ends in `integ` 12.1 ns late. The
+calibration's paths (the gain reading through the referral into the sequencer's state, the
+refine move, the trim's comparison and the band division) each hold two to four adds in one
+period, and they are the worst of the design. The first stage misses the slow corner by 0.02 ns,
+against 15.8 ns before. The flow's synthesis moves from one RTL to the next: on commit 8631442,
+which differs from 969b87b only in how two carries are written, the worst slack was −16.42 ns.
+
+At the slow corner a period holds about 16 standard cells. `bash flow/budget/run.sh` maps the
+leanest second stage that the filter's direct form allows (the integrator plus one operand, both
+registered, the two clamps, the rounding, the step mux and the group decode, in
+`flow/budget/lean_stage.sv`) as the flow's synthesis does, and times it alone at the slow corner
+with ideal wires: slack +0.26 ns over 16 cells. The filter's update needs one wide add more than
+that in its two periods, since the first stage is full with the decode and the entry selection
+(−0.02 ns after placement). The filter therefore cannot meet the
+slow corner in two stages in this architecture, whatever the calibration paths become. The
+calibration's paths can be cut into periods, since none of them acts on the loop in the period
+of its reading except the correction of the held code during a gain reading.
 
 ### Two-stage filter
 
@@ -115,9 +164,27 @@ The first SDC bounded both directions of the watchdog crossing at 3.5 ns. The pa
 
 The TDC word was first constrained as valid until 0.35 ns after the falling edge (the TDC reset at ff), while the clock tree's latency at the capture flops is 0.66 ns at fast and 1.71 ns at slow after routing. Hold failed on every bit of `tdc_q` by 1.265 ns at slow and 0.311 ns at fast (commit f87261c), and repair could not insert delay into a window of 0.82 ns. The TDC now starts its reset 2.13 to 2.68 ns after the falling edge at tt, ss and ff (TDC notes), and the SDC's minimum input delay is 2.0 ns. With it the `tdc_q` hold slack is 0.997 ns at slow and 1.579 ns at fast after global routing (commit b1f3779), and 0.92 and 1.55 ns on the two-stage RTL (commit 3e87036). Hold is not yet judged on a routed database.
 
+### ABC without a delay target
+
+The flow's Makefile reads ABC's delay target (`ABC_CLOCK_PERIOD_IN_PS`) from the SDC with a
+pattern that takes `set clk_period VALUE` or a literal `-period VALUE`. The SDC set
+`set period 8.333` and `create_clock -period $period`, so the pattern read `$period`, the
+shell expanded it to nothing, and ABC ran without `-D` in every earlier flow run. The SDC now
+names the variable `clk_period`. Alone it did not change the worst slack after placement
+(main's RTL, −16.44 ns), since ABC's speed script already maps for delay.
+
+### Wrapped arithmetic operators
+
+`SWAP_ARITH_OPERATORS = 1` makes the flow's synthesis keep each adder as a module in several
+architectures and lets the floorplan and resizing steps swap them for timing. It needs
+`OPENROAD_HIERARCHICAL = 1`. With both on commit b6f6d32, synthesis took 11.3 minutes on one
+thread and the floorplan's swap passed, but `3_4_place_resized` stopped with ODB-0499: the
+swap's sanity check found eight pins of `gain_measure.ramp_next`'s wrapped adder on internal
+module nets with no flat net. The option is not used.
+
 ### Filter path several periods long
 
-Every register of the reference domain is clocked on the falling edge, and the error captured at one falling edge reaches `fine` and `fine_groups` at the next, as the loop's latency of 1.5 periods assumes. The path runs from the TDC capture register through the population count, the error in eighths, the 48-bit products of the error with Ki or Kp and the gain schedule, the integrator sum and clamp, the proportional sum and clamp, and the group decode. With the full adders mapped it was 86 cells deep after routing and arrived 45.3 ns after the launching edge at slow (commit f87261c). Without the mapping the worst slack after global routing is −28.0 ns at slow and −3.1 ns at fast, still more than four periods. Sizing and buffering cannot close it. The filter now has two stages with the slow products as multicycle paths (commit 4ee0620), which takes the worst setup slack at slow to −14.7 ns after global routing (commit 3e87036). The first stage is still two periods long, so the row stays open.
+Every register of the reference domain is clocked on the falling edge, and the error captured at one falling edge reaches `fine` and `fine_groups` at the next, as the loop's latency of 1.5 periods assumes. The path runs from the TDC capture register through the population count, the error in eighths, the 48-bit products of the error with Ki or Kp and the gain schedule, the integrator sum and clamp, the proportional sum and clamp, and the group decode. With the full adders mapped it was 86 cells deep after routing and arrived 45.3 ns after the launching edge at slow (commit f87261c). Without the mapping the worst slack after global routing is −28.0 ns at slow and −3.1 ns at fast, still more than four periods. Sizing and buffering cannot close it. The filter now has two stages with the slow products as multicycle paths (commit 4ee0620), which takes the worst setup slack at slow to −14.7 ns after global routing (commit 3e87036). Its first stage was still two periods long. With the first stage ending at the picked entries it comes within 0.02 ns of the slow corner after placement, and the second stage misses by 14.4 ns; the analysis under "First stage ending at the picked table entries" shows that the two stages cannot both meet it, so the row stays open after three attempts (the one-stage filter, the two-stage filter of commit 3e87036, and the entries registered).
 
 ### Detailed routing did not converge
 
