@@ -27,6 +27,7 @@ rtl-check:
 test: model
 	$(MAKE) -C model test
 	bash benches/logic/run.sh
+	bash benches/i1dac.sh
 
 signoff: all
 	signoff run signoff/adpll.toml

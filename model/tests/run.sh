@@ -229,6 +229,22 @@ expect_failure "noise parts reject an unknown key" "${parts[@]}" --set colour=1
 expect_failure "noise parts reject an unstable loop" "${parts[@]}" --alpha 1.5
 expect_failure "noise parts reject a table they cannot write" "${parts[@]}" --table missing/parts.txt
 
+# the trim DAC's judge
+dac=$root/benches/i1dac.sh
+expect_ok "dac judge passes rising steps" bash "$dac" --log "$cases/i1dac_rising.log" tt
+expect_figure "dac judge prints the smallest step" tt_min_step_pct 1.04 1e-9
+expect_figure "dac judge prints the largest step" tt_max_step_pct 2.9 1e-9
+expect_failure "dac judge fails a falling step" bash "$dac" --log "$cases/i1dac_falling.log" ss
+expect_failure "dac judge fails a step over 3%" bash "$dac" --log "$cases/i1dac_coarse.log" ff
+expect_failure "dac judge fails a truncated output" bash "$dac" --log "$cases/i1dac_truncated.log" tt
+expect_failure "dac judge fails a missing output" bash "$dac" --log "$cases/i1dac_missing.log" tt
+said=$(bash "$dac" --log "$cases/i1dac_falling.log" ss 2> /dev/null)
+if grep -q '^i1dac: not monotonic at ss' <<< "$said"; then
+  record pass "dac judge says not monotonic"
+else
+  record fail "dac judge says not monotonic"
+fi
+
 passed=$(grep -c '^pass ' "$log")
 failed=$(grep -c '^fail ' "$log")
 echo "$passed passed, $failed failed"
