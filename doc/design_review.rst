@@ -1594,3 +1594,14 @@ H-12 belong to the controller's work through the stock flow.
        out), which LVS must refuse.
      - The dco_fine configuration's drc, lvs, pex and faults checks in CI; run alone, LVS of
        the patched layout counts 79 MIM capacitors against the schematic's 39.
+   * - Q-7
+     - A slip in the trim DAC's binary weights (bit 5 drawn as a copy of bit 4) makes I1 fall
+       by about 23% from code 31 to code 32, against the plan's DAC of rising steps of at most
+       3%, and no row catches it: the fitted law takes in the missing units (K-4).
+     - serious
+     - A DAC bench at tt, ss and ff (``benches/i1dac.sh``, in ``make test``) that fails a step
+       that does not rise or is over 3%, and the slip planted as the second circuit fault
+       (``tests/faults/i1dac_bit5_copy.patch``).
+     - ``make test``: smallest and largest steps 1.04 and 2.94% at tt, 1.02 and 2.93% at ss,
+       1.04 and 2.95% at ff (schematic, ideal reference); the patched copy's steps fall by
+       22.85, 22.73 and 22.90%. The faults check of the adpll configuration in CI.

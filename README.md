@@ -73,14 +73,15 @@ excluded. Sign-off took 2939 s for the rows and 494 s for the faults, the drawn 
 configuration ran beside it (its benches 1373 s), and the whole CI run took 59 minutes of its
 120.
 
-Sign-off applies each planted fault to a copy of the project and reruns the row that must
-catch it.
+Sign-off applies each planted fault to a copy of the project and reruns the row or the bench
+that must catch it.
 
 | fault | row that must fail | state |
 |---|---|---|
 | `tests/faults/logic_dither_sign.patch`: the filter subtracts the dither's term | `logic_bench` | planted; the patched copy's six cold starts lock 0.83 to 0.84 step late |
 | `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
 | `tests/faults/layout_unit_via.patch`: the top-plate via of each plate's first MIM unit left out | `lvs` of the drawn bank | planted; LVS counts 79 MIM capacitors in the layout against 39 in the schematic |
+| `tests/faults/i1dac_bit5_copy.patch`: the trim DAC's bit 5 drawn as a copy of bit 4 | the DAC bench, `benches/i1dac.sh` | planted; I1 falls by 22.7 to 22.9% from code 31 to 32 at tt, ss and ff |
 
 The noise rows come from the model bench. In the CI run of commit 1639590 the DCO's phase noise
 at 1 MHz was −114.14, −115.41 and −111.33 dBc/Hz at tt, ss and ff with the vbp filter
@@ -100,8 +101,8 @@ slow corner after placement, but the second stage and the calibration's paths mi
 (`make flow-placed`, the flow notes), and at the slow corner a period holds about 16 cells, one
 wide add fewer than the filter's update needs in its two periods.
 
-One of the four faults (the second circuit fault) is not in this release, and the model and loop benches do not yet
-simulate the extracted fine bank. Each miss and each missing part is listed in
+The four faults are planted. The model and loop benches do not yet simulate the extracted fine
+bank. Each miss and each missing part is listed in
 `signoff/pending`, and CI prints that list. The history of the first bank, the
 reverted branches and the attempts at a linear bank is in the calibration and fine-bank notes.
 
@@ -117,7 +118,7 @@ On a fresh machine of the project's kind, two commands from the project's root d
 | command | what it does |
 |---|---|
 | `make signoff` | builds the model, then runs the sign-off (the main job) |
-| `make test` | builds and runs the project's own tests (measurements, model, logic reset) |
+| `make test` | builds and runs the project's own tests (measurements, model, logic, the trim DAC) |
 
 `bash .ci/run` does both on a clean clone and prints the pending list. `make tables` writes
 the sizing tables into `build/tables/`, `make loop-full` runs the full transistor settle,
