@@ -47,6 +47,31 @@ The flow flattens the design, and a register keeps its RTL name with the module'
 
 ## Results
 
+### Routed run of commit 10a141e
+
+`make flow` (`bash benches/flow.sh`) on commit 10a141e ran the whole flow for the first time to
+a routed and extracted layout. It ran beside a CI run, both in the simulator pool. Detailed
+routing ended its first pass with no violation after 11 iterations (17,323 at the first), and
+its pass after the last repair went from 310 to none in 6 more.
+
+| figure (10a141e, routed, flow's SPEF) | slow | fast | typical, for reference |
+|---|---|---|---|
+| worst setup slack (ns) | −14.324 | −0.433 | −3.555 |
+| worst hold slack (ns) | 0.156 | 0.082 | 0.170 |
+| hold slack of the `tdc_q` bits (ns) | 0.156 | 1.245 | |
+| violations after detailed routing | 0 | | |
+| unconstrained endpoints | 0 | | |
+| logic cells (without taps, fill and decaps), cell area (µm²) | 32,676, 236,272 | | |
+| core area (µm²) | 471,062 | | |
+| power with OpenSTA's default activity (mW) | 417.5 | 598.1 | 523.1 |
+| bench CPU and wall time (s) | 6,150, 3,466 | | |
+
+Hold and routing are met: the TDC word's hold has 0.156 ns at slow, with the SDC's minimum
+input delay of 2.0 ns after the falling edge. Setup at slow stays 14.3 ns short, for the reasons
+below. Its steps took 1.7 minutes for synthesis, 3.6 for placement, 3.1 for clock tree
+synthesis, 8.4 for global routing and 38.5 for detailed routing. The power figures take
+OpenSTA's default activity on every input and are not figures of the part.
+
 ### First stage ending at the picked table entries
 
 The first stage of the filter now ends at the table entries that the error's two one-hot digits
