@@ -209,6 +209,33 @@ The steps are from `signoff run signoff/dco_fine.toml -j 1` on commit a101059 (e
 schematic), about 3.3% of the tank, which lowers the tank by about 1.7%. The extracted steps
 are 0.54 to 0.84 of the schematic's, lowest at I1 code 1.
 
+The layout fault `tests/faults/layout_unit_via.patch` leaves out the via onto the top plate of
+each plate's first MIM unit; LVS of the patched layout counts 79 MIM capacitors against the
+schematic's 39 and refuses it.
+
+## Logic
+
+`adpll_ctrl` (`rtl/`) goes through the stock OpenROAD flow for sky130hd (`make flow`,
+`flow/config.mk`, `flow/adpll_ctrl.sdc`), at 120 MHz with every register of the reference
+domain on the falling edge. The routed run of commit 10a141e (flow notes), timed on the flow's
+extraction at the slow corner (ss, 100 °C, 1.60 V) and the fast corner (ff, −40 °C, 1.95 V)
+with a 5% derate:
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup slack (ns) | −14.32 | −0.43 | ≥ 0 |
+| worst hold slack (ns) | 0.156 | 0.082 | ≥ 0 |
+| hold slack of the TDC word (ns) | 0.156 | 1.245 | |
+| routing violations | 0 | | 0 |
+| logic cells, cell area (µm²) | 32,676, 236,272 | | |
+| core area (µm²) | 471,062 | | |
+
+Setup misses at the slow corner: a period there holds about 16 standard cells, and the filter's
+update needs one wide add more than its two periods hold, while the calibration's paths hold two
+to four adds in a period (design review Q-3, flow notes). The logic's power is not given yet: the
+flow's report takes OpenSTA's default activity on every input (523 mW at tt), and no activity
+from a locked run is written, so the power row's 25.1 to 26.7 mW is the transistor part alone.
+
 ## Blocks
 
 Schematic figures of each block on its own bench, with the run that made them. Each bench is
