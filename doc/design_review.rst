@@ -1325,7 +1325,9 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
        on the ``tdc_q`` bits, after global routing with placement-estimated wires; its
        detailed routing was not finished (flow notes). With the first stage ending at the
        picked table entries it comes within 0.02 ns of the slow corner after placement, and
-       the second stage misses by 14.4 ns (Q-3).
+       the second stage misses by 14.4 ns (Q-3). The first routed run (``make flow`` on
+       commit 10a141e) has no routing violation, hold met at both corners (0.082 ns at
+       fast), and setup −14.32 ns at slow and −0.43 ns at fast.
    * - W-5
      - The DCO's phase noise at 1 MHz is −100.9, −97.9 and −92.9 dBc/Hz at tt, ss and ff
        against the stretch row's −113, because the flicker of the iref beta multiplier on vbp
@@ -1431,7 +1433,9 @@ H-12 belong to the controller's work through the stock flow.
        from the start's falling edge, with a skewed detector; the TDC bench gives reset start
        2.55, 2.68 and 2.13 ns after the falling edge and rearm margins 1.40, 1.22 and 1.85 ns
        at tt, ss and ff (``benches/tdc_tb.sp points=4 missing=2`` on commit a8287d4,
-       schematic). The flow's ``tdc_q`` hold constraint takes 2.0 ns. At ss and −40 °C and at
+       schematic). The flow's ``tdc_q`` hold constraint takes 2.0 ns, and the routed flow
+       (``make flow`` on commit 10a141e) gives the ``tdc_q`` bits 0.156 ns of hold at slow
+       and 1.245 ns at fast, and the whole design 0.082 ns at fast. At ss and −40 °C and at
        ff with 1.71 V and 125 °C the timer misses (TDC notes), listed as
        ``tdc_reset_crossings``.
    * - H-4
