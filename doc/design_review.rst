@@ -1541,7 +1541,7 @@ H-12 belong to the controller's work through the stock flow.
      - minor
      - Each gain of the loop fitted from the transistor run's own edges and set against the
        model's input, so that the one that carries the offset is named and mended.
-     - Open. In the CI run of commit 0d16518 (two-stage filter, lean TDC) the six runs gave
+     - Open. In the CI run of commit 13aa30c (two-stage filter, lean TDC) the six runs gave
        model_error_pct 1.89 and 0.99 at tt, 11.96 and 8.58 at ss and 0.74 and 3.80 at ff
        (N = 31, 32), so the offset is left at ss alone. The agreement's model has a linear
        bank (the fit runs' secant and a range of 255 times it), while the step's kick takes

@@ -66,7 +66,7 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the CI run of this release (`.ci/run` on a clean clone of commit 0d16518). The
+Figures of the CI run of this release (`.ci/run` on a clean clone of commit 13aa30c). The
 oscillator and TDC figures come from schematic runs at the corner in the model bench
 (`benches/model.sh`), and the loop figures from the C++ model fitted to them.
 
@@ -96,8 +96,8 @@ a start that does not lock counts as the whole run. The logic bench at tt gives 
 reference periods after the reference stops, and its 15 cases pass.
 
 The fine bench (signoff's bench `fine` at tt, 20 fixed-seed mismatch samples, schematic) gives
-a smallest fine step of 9.25 kHz (sample 4) over every code at I1 codes 1 and 62 in the same
-CI run, and 14.05 kHz in the best sample.
+a smallest fine step of 9.30 kHz (sample 4) over every code at I1 codes 1 and 62 in the same
+CI run, and 14.13 kHz in the best sample.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
 logic in Icarus through d_cosim) first repeat the model bench's law runs and TDC sweep for their
@@ -106,7 +106,7 @@ at the band and I1 code that the calibration ends on, and is compared with the m
 phase step of ten TDC steps after four periods. The lock code and the reference placement come
 from held runs of the same netlist, a second one released on the tank's crest. The phase is
 read against the reference pin, less the reference buffer's delay at dither code 0. The runs
-are noiseless, so their phase error is no measure of random jitter. CI run of commit 0d16518
+are noiseless, so their phase error is no measure of random jitter. CI run of commit 13aa30c
 (schematic; model for the agreement):
 
 | figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit |
@@ -122,14 +122,14 @@ are noiseless, so their phase error is no measure of random jitter. CI run of co
 | model agreement (%) | 1.9 | 1.0 | 12.0 | 8.6 | 0.7 | 3.8 | ≤ 20 |
 | self-test count for W = 8, error | 120, 0 | 128, 0 | 121, 1 | 128, 0 | 120, 0 | 128, 0 | ≤ 1 |
 | supply power, logic excluded (mW) | 25.1 | 26.1 | 24.9 | 26.6 | 26.3 | 26.7 | ≤ 90 |
-| CPU: pass, fits, held runs, transistor run (s) | 1170, 331, 932, 1442 | 1198, 260, 911, 1549 | 1235, 381, 770, 1484 | 1106, 278, 746, 1572 | 1278, 384, 915, 1547 | 1420, 339, 882, 1513 | |
-| CPU and wall time of the run (s) | 3882, 4654 | 3928, 4374 | 3878, 4388 | 3713, 4261 | 4135, 4517 | 4162, 4761 | |
+| CPU: block runs, fits, held runs, transistor run (s) | 639, 119, 391, 891 | 755, 110, 379, 880 | 551, 107, 335, 808 | 583, 123, 356, 850 | 801, 80, 378, 911 | 771, 86, 367, 927 | |
+| CPU and wall time of the run (s) | 2045, 2681 | 2131, 2707 | 1808, 2550 | 1917, 2601 | 2174, 2799 | 2157, 2810 | |
 
 The transistor loop is 8.6 and 12.0% slower than the model at ss, and within 4% at tt and ff.
 The model takes the bank as linear at the fitted Kdco, and a replay with the fitted curvature
 did not remove the gap at ss without opening one at tt and ff (loop notes, design review H-12).
-The CPU times were measured with every core busy, so they do not show the lean TDC flop's saving
-that the TDC bench shows run beside the old flop.
+The CPU times were measured with every core busy; a run takes about half the CPU of the runs
+before the lean TDC flop (3,259 to 3,653 s in the CI run of 1639590).
 
 The reference buffer's dither step is 0.169, 0.150 and 0.172 of a TDC step at tt, ss and ff
 (1.61, 1.86 and 1.35 ps in the CI run of d470446), larger than the eighth of a step that the logic adds back a code,
@@ -148,7 +148,7 @@ bench with its divider running, a one-code toggle of the fine code and a 20 mV d
 3.2 pF to vdd and the gates, a corner of 44 to 68 kHz), and the filter is bypassed while lock
 is low, so start-up and every I1 change of the calibration settle as without it.
 
-Model bench in the CI run of commit 0d16518 (a clean clone; schematic block runs at the
+Model bench in the CI run of commit 13aa30c (a clean clone; schematic block runs at the
 calibrated codes of N = 32; model loop with the two-stage filter).
 
 | figure | tt | ss | ff | limit | kind |

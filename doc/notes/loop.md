@@ -376,6 +376,25 @@ plan's CI budget:
 The loop runs cost 2,275 to 2,538 CPU s a run in the quiet CI run of f62cb10, and the cause of
 the growth to 3,259 to 3,653 s was not traced. The TDC (59% of a transistor run) is the lever left.
 
+CPU and wall time of each bench in the CI run of commit 13aa30c (a clean clone, the lean TDC
+flop, every simulator through the pool of eight slots, both configurations side by side). The
+flow bench ran beside it in the same pool for its first 58 minutes, and a second CI run started
+during its faults and was stopped, so its wall times are long against its CPU:
+
+| bench | CPU time | wall time | plan's line (CPU, wall minutes) |
+|---|---|---|---|
+| model bench at tt, ss and ff, with the noise and edge benches, and at ss the spur | 1372, 1885 and 1133 s (73 minutes) | 2950, 3195 and 655 s | 100, 35 |
+| loop bench, six runs | 1808 to 2174 s a run (205 minutes): block runs 551 to 801, fits 80 to 123, held runs 335 to 391, transistor runs 808 to 927 | 2550 to 2810 s | 186, 50 |
+| spec stage of the adpll configuration | | 3205 s | |
+| planted faults (the TDC fault reruns the model bench at every corner) | | 2695 s | 30, 10 |
+| the whole CI run | 398.7 minutes | 99.6 minutes | 400, 100 |
+
+The lean TDC flop halved a loop run's CPU time against the run of 1639590. The whole CI run is
+within the plan's 400 CPU minutes. The model bench's wall time and three of the six loop runs
+(1917 to 2174 s against 1860) are over their lines. The highest load average was 9.36, at the end,
+while the second CI run was stopped; over the spec stage it stayed between 8.1 and 8.8, the
+flow's own processes and the bench scripts being outside the eight simulator slots.
+
 ## Failures met
 
 ### The model started from its own presets
@@ -579,7 +598,7 @@ processors (`getconf _NPROCESSORS_ONLN`), and the next run held eight simulators
 ### The agreement's model has a linear bank (open)
 
 The transistor loop was 8 to 13% slower than the model at every corner and N in the earlier
-release (design review H-12). In the CI run of commit 0d16518 the gap is left at ss alone
+release (design review H-12). In the CI run of commit 13aa30c the gap is left at ss alone
 (model_error_pct 11.96 and 8.58 at N = 31 and 32, against 0.74 to 3.80 at tt and ff). The bench
 gives the model the secant of its two fit runs (64 codes apart about the start code) and a fine
 range of 255 times it, so the model's bank is linear, while the step's proportional kick takes
