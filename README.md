@@ -32,46 +32,58 @@ proves lock and frequency on silicon.
 
 ## Results
 
-Figures of this release, from its CI run (`.ci/run` on a clean clone of commit f62cb10).
-Schematic figures come from ngspice on the hand-written cells with estimated wire loads, and
-model figures from the C++ loop model fitted at the corner to block runs made in the same bench.
-The fine bank is the one drawn block, and its extracted figure comes from its own
+Figures of this release, from its CI run (`.ci/run` on a clean clone of commit 13aa30c), as in
+the datasheet. Schematic figures come from ngspice on the hand-written cells with estimated wire
+loads, and model figures from the C++ loop model fitted at the corner to block runs made in the
+same bench. The fine bank is the one drawn block, and its extracted figure comes from its own
 configuration (`signoff/dco_fine.toml`). The loop and model benches still simulate its
 schematic. The datasheet and the design notes give every corner and N.
 
 | figure | tt | ss | ff | limit | run | kind |
 |---|---|---|---|---|---|---|
-| band overlap at 3.72 and 3.84 GHz (% of R) | 73.6, 71.3 | 76.5, 76.1 | 66.3, 75.5 | ≥ 30 | model bench | schematic |
+| band overlap at 3.72 and 3.84 GHz (% of R) | 73.3, 73.8 | 75.8, 76.1 | 74.8, 72.2 | ≥ 30 | model bench | schematic |
 | transistor loop locked, N = 31 and 32 | 1, 1 | 1, 1 | 1, 1 | 1 | loop bench | schematic |
-| loop run's band and I1 code at N = 31 and 32, from its own calibration | 240, 19; 305, 28 | 362, 28; 419, 38 | 71, 17; 155, 17 | | loop bench | model |
-| model agreement, worst of N (%) | 11.7 | 13.2 | 12.5 | ≤ 20 | loop bench | both |
-| average fine step from the bank's admittance, 3.72 and 3.84 GHz (kHz) | 33.8, 34.6 | 42.3, 43.3 | 28.8, 29.9 | ≤ 50 | model bench | schematic |
+| loop run's band and I1 code at N = 31 and 32, from its own calibration | 241, 17; 305, 28 | 363, 28; 418, 49 | 69, 20; 152, 22 | | loop bench | model |
+| model agreement, worst of N (%) | 1.9 | 12.0 | 3.8 | ≤ 20 | loop bench | both |
+| self-test count error, worst of N | 0 | 1 | 0 | ≤ 1 | loop bench | schematic |
+| supply power, logic excluded (mW) | 25.1 to 26.1 | 24.9 to 26.6 | 26.3 to 26.7 | ≤ 90 | loop bench | schematic |
+| average fine step from the bank's admittance, 3.72 and 3.84 GHz (kHz) | 33.4, 36.3 | 41.1, 43.3 | 30.1, 30.3 | ≤ 50 | model bench | schematic |
 | largest average fine step of the drawn bank, I1 codes 1 to 63 (kHz) | 36.50 | 38.26 | 34.89 | ≤ 50 | admittance bench | extracted |
-| smallest fine step over 20 mismatch samples, I1 codes 1 and 62 (kHz) | 9.25 | | | > 0 | fine bench | schematic |
-| TDC step (ps) | 9.53 | 12.42 | 7.84 | ≤ 15 | model bench | schematic |
-| 20-code gains of the fine table against the law, at the N = 32 trim (%) | −4.5 to +5.3 | −1.5 to +1.6 | −3.6 to +3.7 | ±9 (plan) | model bench | schematic |
-| group-boundary steps of the fine table (local mean steps) | 0.98 to 1.21 | 0.98 to 1.13 | 0.98 to 1.44 | > 0 | model bench | schematic |
-| bandwidth after trim on the fine table, both N and the tracking window's ends (MHz) | 0.91 to 1.05 | 0.98 to 1.07 | 0.92 to 1.09 | 0.75 to 1.25 | model bench | model |
-| peaking after trim on the fine table (dB) | 0.76 | 0.72 | 0.76 | ≤ 1 | model bench | model |
-| worst of 512 cold starts to lock, all locked (µs) | 17.36 | 19.15 | 19.80 | ≤ 20 | model bench | model |
+| smallest fine step over 20 mismatch samples, I1 codes 1 and 62 (kHz) | 9.30 | | | > 0 | fine bench | schematic |
+| TDC step (ps) | 9.57 | 12.90 | 8.20 | ≤ 15 | model bench | schematic |
+| 20-code gains of the fine table against the law, at the N = 32 trim (%) | −4.38 to +5.19 | −1.52 to +1.65 | −3.68 to +3.82 | ±9 (plan) | model bench | schematic |
+| group-boundary steps of the fine table (local mean steps) | 0.98 to 1.22 | 0.98 to 1.13 | 0.98 to 1.44 | > 0 | model bench | schematic |
+| bandwidth after trim, both N and the tracking window's ends (MHz) | 0.89 to 1.10 | 0.91 to 1.04 | 0.91 to 1.07 | 0.75 to 1.25 | model bench | model |
+| peaking after trim (dB) | 0.82 | 0.81 | 0.81 | ≤ 1 | model bench | model |
+| worst of 512 cold starts and 16 noisy starts to lock, all locked (µs) | 17.79 | 19.04 | 19.18 | ≤ 20 | model bench | model |
 | dead oscillator ends in calfail, 512 starts | 1 | 1 | 1 | 1 | model bench | model |
-| trimmed I1 code at N = 31 and 32 | 18, 24 | 28, 46 | 15, 20 | 1 to 62 | model bench | model |
-| I1 margin of the worst cold start (codes) | 14 | 12 | 11 | ≥ 8 (plan) | model bench | model |
-| largest drift between repeated states of a law run (MHz) | 0.018 | 0.076 | 0.071 | ≤ 0.1 (plan) | model bench | schematic |
+| trimmed I1 code at N = 31 and 32 | 17, 28 | 25, 49 | 18, 21 | 1 to 62 | model bench | model |
+| I1 margin of the worst cold start (codes) | 14 | 6 | 13 | ≥ 8 (plan) | model bench | model |
+| largest drift of a law or overlap run (MHz) | 0.015 | 0.076 | 0.067 | ≤ 0.1 (plan) | model bench | schematic |
+| DCO phase noise at 1 MHz (dBc/Hz) | −113.94 | −115.36 | −111.02 | ≤ −113 (stretch) | model bench | estimate from schematic runs |
+| integrated jitter, 10 kHz to 60 MHz, mean of 8 seeds (ps rms) | 0.423 | 0.514 | 0.473 | ≤ 1.5 at ss, stretch 1.2 | model bench | model estimate |
+| reference spur, worst of f_ref/2, f_ref and 2 f_ref (dBc) | | −73.2 | | ≤ −45 | model bench | schematic |
 | lol after the reference stops (periods) | 51 | | | ≤ 64 | logic bench | model |
 | logic bench cases failed | 0 of 15 | | | 0 | logic bench | model |
 | outputs unknown after reset | 0 | | | 0 | logic bench, Icarus | RTL |
+| logic's worst setup slack at slow and fast, routed (ns) | | −14.32 | −0.43 | ≥ 0 | `make flow`, outside CI | routed layout |
+| logic's worst hold slack at slow and fast, routed (ns) | | 0.156 | 0.082 | ≥ 0 | `make flow`, outside CI | routed layout |
+| logic's routing violations | 0 | | | 0 | `make flow`, outside CI | routed layout |
+
+The I1 margin at ss misses the plan's 8 codes, and the DCO phase noise at ff misses the stretch
+row; both are listed in `signoff/pending`. The flow's figures come from `make flow` on commit
+10a141e, which is not in the sign-off configuration (the logic section of the datasheet).
 
 The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) first make the
 model bench's law runs and TDC sweep for their own output and run the calibration in the model
 fitted to them. Each run then starts in lock at the band and I1 code that the calibration ends
 on and takes a phase step of ten TDC steps. In the CI run the loop held lock at every corner and
-N, with a drift before the step of 0.000 to 0.010 step a period, the first edge 0.07 to 0.15
-step from the setpoint, model agreement of 8.0 to 13.2% (each a loop-gain error, the transistor
-loop slower than the model), count_error 0 and 25.1 to 26.5 mW of supply power, logic
-excluded. Sign-off took 2939 s for the rows and 494 s for the faults, the drawn bank's
-configuration ran beside it (its benches 1373 s), and the whole CI run took 59 minutes of its
-120.
+N, with a drift before the step of −0.006 to 0.012 step a period, the first edge 0.05 to 0.14
+step from the setpoint, model agreement of 0.7 to 12.0% (the transistor loop slower than the
+model by 8.6 and 12.0% at ss), count_error 0 or 1 and 24.9 to 26.7 mW of supply power, logic
+excluded. Sign-off took 3205 s for the rows and 2695 s for the faults, the drawn bank's
+configuration ran beside it, and the whole CI run took 398.7 CPU minutes and 99.6 minutes of
+wall time, with the flow bench beside it in the simulator pool (loop notes, "Run time").
 
 Sign-off applies each planted fault to a copy of the project and reruns the row or the bench
 that must catch it.
@@ -83,13 +95,12 @@ that must catch it.
 | `tests/faults/layout_unit_via.patch`: the top-plate via of each plate's first MIM unit left out | `lvs` of the drawn bank | planted; LVS counts 79 MIM capacitors in the layout against 39 in the schematic |
 | `tests/faults/i1dac_bit5_copy.patch`: the trim DAC's bit 5 drawn as a copy of bit 4 | the DAC bench, `benches/i1dac.sh` | planted; I1 falls by 22.7 to 22.9% from code 31 to 32 at tt, ss and ff |
 
-The noise rows come from the model bench. In the CI run of commit 1639590 the DCO's phase noise
-at 1 MHz was −114.14, −115.41 and −111.33 dBc/Hz at tt, ss and ff with the vbp filter
-(estimate from schematic runs), the integrated jitter at ss 0.494 ps as the mean of eight seeds
-with a spread of 0.019 ps (model estimate, 0.616 ps by the linear loop), and the reference spur
-at ss −73.6 dBc (schematic). Every noisy cold start locked, and the six transistor loop runs
-held lock with model agreement of 8.9 to 13.2%. The datasheet's noise section gives the parts
-and the runs.
+The noise rows come from the model bench. In the CI run of commit 13aa30c the DCO's phase noise
+at 1 MHz was −113.94, −115.36 and −111.02 dBc/Hz at tt, ss and ff with the vbp filter
+(estimate from schematic runs), the integrated jitter at ss 0.514 ps as the mean of eight seeds
+with a spread of 0.036 ps (model estimate, 0.634 ps by the linear loop), and the reference spur
+at ss −73.2 dBc (schematic). Every noisy cold start locked. The datasheet's noise section gives
+the parts and the runs.
 
 The controller's loop filter has two stages, so the fine code acts 2.5 reference periods after a
 TDC reading, with the gains scaled by 0.95 for the added period. The TDC samples with a
