@@ -207,6 +207,17 @@ thread and the floorplan's swap passed, but `3_4_place_resized` stopped with ODB
 swap's sanity check found eight pins of `gain_measure.ramp_next`'s wrapped adder on internal
 module nets with no flat net. The option is not used.
 
+### Flow bench in the sign-off configuration
+
+With hold and routing met by the routed run of commit 10a141e, the flow bench was added to the
+adpll configuration as the bench `flow` (no corners, 100 minutes) and a CI run was started on it
+during the faults of the run of 13aa30c. Signoff started the six loop runs and the three model
+benches first, and after 30 minutes the flow had not started, so it would have begun about 45
+minutes into the spec stage and, at its 58 minutes, ended the run past the CI limit of 120
+minutes. The run was stopped and the change not kept. The flow rows stay open until the bench
+can start with the others or the flow's own time falls; detailed routing is 38.5 of its 58
+minutes.
+
 ### Filter path several periods long
 
 Every register of the reference domain is clocked on the falling edge, and the error captured at one falling edge reaches `fine` and `fine_groups` at the next, as the loop's latency of 1.5 periods assumes. The path runs from the TDC capture register through the population count, the error in eighths, the 48-bit products of the error with Ki or Kp and the gain schedule, the integrator sum and clamp, the proportional sum and clamp, and the group decode. With the full adders mapped it was 86 cells deep after routing and arrived 45.3 ns after the launching edge at slow (commit f87261c). Without the mapping the worst slack after global routing is −28.0 ns at slow and −3.1 ns at fast, still more than four periods. Sizing and buffering cannot close it. The filter now has two stages with the slow products as multicycle paths (commit 4ee0620), which takes the worst setup slack at slow to −14.7 ns after global routing (commit 3e87036). Its first stage was still two periods long. With the first stage ending at the picked entries it comes within 0.02 ns of the slow corner after placement, and the second stage misses by 14.4 ns; the analysis under "First stage ending at the picked table entries" shows that the two stages cannot both meet it, so the row stays open after three attempts (the one-stage filter, the two-stage filter of commit 3e87036, and the entries registered).
