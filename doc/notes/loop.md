@@ -390,8 +390,10 @@ during its faults and was stopped, so its wall times are long against its CPU:
 | the whole CI run | 398.7 minutes | 99.6 minutes | 400, 100 |
 
 The lean TDC flop halved a loop run's CPU time against the run of 1639590. The whole CI run is
-within the plan's 400 CPU minutes. The model bench's wall time and three of the six loop runs
-(1917 to 2174 s against 1860) are over their lines. The highest load average was 9.36, at the end,
+within the plan's 400 CPU minutes and its 100 wall minutes. The model bench's wall time (53
+minutes at ss against 35), three of the six loop runs' CPU (1917 to 2174 s against 1860) and the
+faults' wall time (45 minutes against 10, the TDC fault's rerun of the model bench slowed by the
+second CI run) are over their lines. The loop runs' wall time (43 to 47 minutes) is within its 50. The highest load average was 9.36, at the end,
 while the second CI run was stopped; over the spec stage it stayed between 8.1 and 8.8, the
 flow's own processes and the bench scripts being outside the eight simulator slots.
 
