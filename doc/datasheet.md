@@ -211,7 +211,8 @@ are 0.54 to 0.84 of the schematic's, lowest at I1 code 1.
 
 The layout fault `tests/faults/layout_unit_via.patch` leaves out the via onto the top plate of
 each plate's first MIM unit; LVS of the patched layout counts 79 MIM capacitors against the
-schematic's 39 and refuses it.
+schematic's 39 and refuses it (`signoff run signoff/dco_fine.toml --only lvs` on a patched clone
+of commit 476f932, extracted), and the faults check of the CI run of 13aa30c catches it.
 
 ## Logic
 
