@@ -1609,3 +1609,9 @@ H-12 belong to the controller's work through the stock flow.
      - ``make test``: smallest and largest steps 1.04 and 2.94% at tt, 1.02 and 2.93% at ss,
        1.04 and 2.95% at ff (schematic, ideal reference); the patched copy's steps fall by
        22.85, 22.73 and 22.90%. The faults check of the adpll configuration in CI.
+   * - Q-8
+     - The drawn bank's fine gain at I1 code 62 is below the gain target at ss, so
+       calibration ends in calfail.
+     - serious
+     - None yet.
+     - Open: the loop benches run the schematic bank.

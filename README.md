@@ -52,7 +52,7 @@ schematic. The datasheet and the design notes give every corner and N.
 | smallest fine step over 20 mismatch samples, I1 codes 1 and 62 (kHz) | 9.30 | | | > 0 | fine bench | schematic |
 | TDC step (ps) | 9.57 | 12.90 | 8.20 | ≤ 15 | model bench | schematic |
 | 20-code gains of the fine table against the law, at the N = 32 trim (%) | −4.38 to +5.19 | −1.52 to +1.65 | −3.68 to +3.82 | ±9 (plan) | model bench | schematic |
-| group-boundary steps of the fine table (local mean steps) | 0.98 to 1.22 | 0.98 to 1.13 | 0.98 to 1.44 | > 0 | model bench | schematic |
+| group-boundary steps of the fine table (local mean steps) (schematic bank; larger on the drawn bank) | 0.98 to 1.22 | 0.98 to 1.13 | 0.98 to 1.44 | > 0 | model bench | schematic |
 | bandwidth after trim, both N and the tracking window's ends (MHz) | 0.89 to 1.10 | 0.91 to 1.04 | 0.91 to 1.07 | 0.75 to 1.25 | model bench | model |
 | peaking after trim (dB) | 0.82 | 0.81 | 0.81 | ≤ 1 | model bench | model |
 | worst of 512 cold starts and 16 noisy starts to lock, all locked (µs) | 17.79 | 19.04 | 19.18 | ≤ 20 | model bench | model |
@@ -113,7 +113,8 @@ slow corner after placement, but the second stage and the calibration's paths mi
 wide add fewer than the filter's update needs in its two periods.
 
 The four faults are planted. The model and loop benches do not yet simulate the extracted fine
-bank. Each miss and each missing part is listed in
+bank. With the drawn bank the I1 trim does not reach the gain target at ss, so calibration there
+ends in calfail. Each miss and each missing part is listed in
 `signoff/pending`, and CI prints that list. The history of the first bank, the
 reverted branches and the attempts at a linear bank is in the calibration and fine-bank notes.
 

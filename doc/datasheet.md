@@ -209,6 +209,10 @@ The steps are from `signoff run signoff/dco_fine.toml -j 1` on commit a101059 (e
 schematic), about 3.3% of the tank, which lowers the tank by about 1.7%. The extracted steps
 are 0.54 to 0.84 of the schematic's, lowest at I1 code 1.
 
+The drawn bank's binary groups are not binary-weighted, because each group's wiring stays on
+the bank when the group is off, so its steps at the 16-code boundaries are several mean steps.
+The group-boundary figures under Results are the schematic bank's.
+
 The layout fault `tests/faults/layout_unit_via.patch` leaves out the via onto the top plate of
 each plate's first MIM unit; LVS of the patched layout counts 79 MIM capacitors against the
 schematic's 39 and refuses it (`signoff run signoff/dco_fine.toml --only lvs` on a patched clone
@@ -283,8 +287,10 @@ Both codes raise the frequency at every point run, and the DCO's highest tank vo
 - The reference buffer's dither step is 0.169 of a TDC step at tt, against the 1/8 that the
   logic adds back a code (design review E-5).
 - The model and loop benches simulate the fine bank's schematic. The drawn bank adds about
-  40 fF across the tank and gives 0.54 to 0.84 of the schematic's step, so the bands must be
-  re-centred before it enters the loop.
+  40 fF across the tank and gives 0.54 to 0.84 of the schematic's step. With it the fine gain
+  at I1 code 62 is below the gain target at ss and only just reaches it at tt, so the I1 trim
+  runs out of range, calibration ends in calfail at ss (and in some tt starts at N = 32), and
+  the part as drawn does not lock at ss; re-centring the bands does not mend it.
 - The transistor runs of the loop are noiseless and ten periods long after a phase step; they
   check lock, the step response and the agreement with the model, not settling from a cold
   start, which only the model covers.
