@@ -8,7 +8,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 dir=${SIGNOFF_DIR:-$root/build/run/admittance-$corner}
-parallel=${ADMITTANCE_PARALLEL:-2}
+parallel=${ADMITTANCE_PARALLEL:-4}
 mkdir -p "$dir"
 start=$(date +%s.%N)
 

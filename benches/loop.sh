@@ -62,9 +62,10 @@ cpu_now
 cpu_start=$cpu
 wall_start=$(date +%s)
 
-# band, I1 and starting fine code: those that the calibration ends on, from the model bench's own
-# law runs and TDC sweep at this corner on this output's band and its calibration in the model
-# fitted to them (about 650 CPU seconds, the runs side by side)
+# band, I1 and starting fine code: those that the calibration ends on, from the model bench's pass
+# at this corner (its law runs and TDC sweep, and the calibration in the model fitted to them),
+# which the model bench and both loop runs at a corner share: the first to need it runs it, the
+# others wait for it and read it
 SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
   || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
 [ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
@@ -76,6 +77,7 @@ coarse_step_mhz=$(figure fit_coarse_step_mhz "$dir/model_bench.txt")
 echo "model_coarse = $coarse"
 echo "model_i1 = $i1_code"
 echo "model_fine = $model_fine"
+echo "pass_run_here = $(figure pass_run_here "$dir/model_bench.txt")"
 # fits stay 32 codes inside the bank
 fine_start=$(( model_fine < 32 ? 32 : model_fine > 223 ? 223 : model_fine ))
 
@@ -188,11 +190,14 @@ stimulus() {
 cpu_now
 cpu_fits=$(calc "print $cpu - $cpu_start - $cpu_blocks")
 
-# held run: the loop's own netlist with the fine code held, to just past the first feedback edge
+# held run: the loop's own netlist with the fine code held, to just past the first feedback edge;
+# as a probe, to 1.3 ns after the reference's falling edge 2, past the latest release it accepts
 held_run() {
   held=$1
+  local probe=${2:-0}
   build_logic "$held" "$fine_fit" "-Padpll_cosim_ivl.PRESET_KP=0 -Padpll_cosim_ivl.PRESET_KI=0"
   held_stop=$(calc "printf \"%.6e\", $release_guess + $shift_held + $period + 1e-9")
+  [ "$probe" = 0 ] || held_stop=$(calc "printf \"%.6e\", $release_edge + 1.3e-9")
   stimulus "$shift_held" 0 4 0 -1 > "$held/stimulus.spice"
   RUN_DIR=$held "$root/benches/run.sh" benches/loop_tb.sp "$corner" \
     periods="$(calc "print $held_stop / $period")" > /dev/null
@@ -206,6 +211,8 @@ held_run() {
   "$bin/measure" crossings --file "$held/tank.wrdata" --vector 0 --level 0 \
     --from "$(calc "print $release_held - 1e-9")" --to "$release_held" --out "$held/tank.edges" > /dev/null
   read -r edge_held <<< "$(tail -n 1 "$held/tank.edges")"
+  held_phase=$(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")
+  [ "$probe" = 0 ] || return 0
   "$bin/measure" frequency --file "$held/tank.wrdata" --vector 0 --level 0 \
     --from "$(calc "print $release_held + 1e-9")" > "$held/frequency.txt"
   f_held=$(calc "print $(figure freq_mhz "$held/frequency.txt") * 1e6")
@@ -215,21 +222,19 @@ held_run() {
   "$bin/measure" crossings --file "$held/edges.wrdata" --vector 0 --level "$half" \
     --from "$release_held" --out "$held/refb.edges" > /dev/null
   read -r refb_held <<< "$(head -n 1 "$held/refb.edges")"
-  held_phase=$(calc "x = ($release_held - $edge_held) / $dco_period; printf \"%.3f\", x - int(x)")
 }
 
-# the fit runs' tank phase can miss the loop deck's by a third of a cycle, and a release near a
-# zero crossing can count one DCO cycle more or fewer than one on the crest, so a held run that
-# released more than 0.1 cycle from the crest is run again at the corrected shift
-held_run "$dir/held"
-held_runs=1
+# the fit runs' tank phase can miss the loop deck's by a third of a cycle (0.11 to 0.31 cycle
+# late in the CI runs of this bench, at every corner and N), and a release near a zero crossing
+# can count one DCO cycle more or fewer than one on the crest, so a probe of the loop deck to
+# just past the release reads the phase, and the held run releases at the corrected shift when
+# the probe missed the crest by more than 0.1 cycle
+held_run "$dir/held_probe" 1
+echo "held_probe_release_phase = $held_phase"
 if calc "d = $held_phase - 0.25; if (d < 0) d = -d; exit !(d > 0.1)"; then
-  echo "held_first_release_phase = $held_phase"
   shift_held=$(calc "printf \"%.6e\", $shift_held + $(crest_shift "$edge_held" "$dco_period" "$release_held")")
-  held_run "$dir/held_crest"
-  held_runs=2
 fi
-echo "held_runs = $held_runs"
+held_run "$dir/held"
 # the reference buffer delays each rising edge by the dither code that the logic set at the
 # falling edge before it, and the logic adds the code back in eighths of a step; the code of
 # the first edge after the release is the same in both runs, which share the reference's edges

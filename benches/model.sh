@@ -40,18 +40,14 @@ calc() {
 
 # supply and the codes of the 3.84 and 3.72 GHz bands at each corner, from the DCO notes; the fit
 # takes its reference from the measured frequency, so a guess needs only to lie within a few bands
-read -r vdd guess guess_31 <<< "$(awk -v c="$corner" '$1 == c { print $2, $3, $4 }' <<< "tt 1.8 305 236
-ss 1.71 419 360
-ff 1.89 151 65")"
+read -r vdd guess <<< "$(awk -v c="$corner" '$1 == c { print $2, $3 }' <<< "tt 1.8 305
+ss 1.71 419
+ff 1.89 151")"
 [ -n "$guess" ] || { echo "model.sh: unknown corner $corner" >&2; exit 2; }
 
-# the loop bench runs this script first for its own output alone: law runs on that output's
-# band and the calibration, then it stops
+# the loop bench runs this script first with LOOP_NDIV set: the pass alone (law runs, TDC sweep,
+# fit and the calibration of both outputs), then it stops
 outputs="31 32"
-if [ -n "${LOOP_NDIV:-}" ]; then
-  outputs=$LOOP_NDIV
-  [ "$LOOP_NDIV" = 31 ] && guess=$guess_31
-fi
 vdd=${SIGNOFF_VDD:-$vdd}
 key() { sed -n "s/^$1 *= *\([^ #]*\).*/\1/p" "$params"; }
 ref_hz=$(key ref_freq_hz)
@@ -171,23 +167,56 @@ dco_points() {
 
 start=$(date +%s)
 
+# The pass: law runs, the TDC sweep, the fit and the calibration of both outputs in the model
+# fitted to them. The model bench and both loop runs at a corner take the same pass, so it runs
+# once a corner in a folder of its own, named by the corner and a digest of every input that
+# can change it: the header and netlist less their comment lines (signoff names the bench there,
+# and the loop's header adds its N, which no deck of the pass reads, so the pass runs on a copy
+# without that line), and this script, run.sh, the decks, cells, model and logic. The first bench
+# to need it runs it under a lock; the others wait on the lock and read what it wrote. A pass
+# that stopped part-way leaves no mark, and the next bench runs it anew.
+declare -A trimmed band_code
+model_outer_dir=$dir
+pass_key=$( {
+  echo "$corner $vdd"
+  [ -z "${SIGNOFF_HEADER:-}" ] || grep -v -e '^\*' -e '^\.param ndiv=' "$SIGNOFF_HEADER"
+  [ -z "${SIGNOFF_NETLIST:-}" ] || grep -v '^\*' "$SIGNOFF_NETLIST"
+  cat "$root"/benches/model.sh "$root"/benches/run.sh "$root"/benches/*.sp "$root"/benches/*.spice \
+    "$root"/cells/*.sp "$root"/top/*.sp "$root"/rtl/*.sv "$root"/model/*.cpp "$root"/model/*.hpp \
+    "$root"/model/typical.params
+} | sha1sum | cut -c 1-16)
+pass=$root/build/pass/$corner-$pass_key
+mkdir -p "$root/build/pass"
+exec {pass_lock}> "$pass.lock"
+flock "$pass_lock"
+pass_run_here=0
+if [ ! -f "$pass/done" ]; then
+  pass_run_here=1
+  rm -rf "$pass"
+  mkdir -p "$pass"
+  outer_header=${SIGNOFF_HEADER:-}
+  if [ -n "$outer_header" ]; then
+    grep -v '^\.param ndiv=' "$outer_header" > "$pass/pass_header.spice"
+    export SIGNOFF_HEADER=$pass/pass_header.spice
+  fi
+  dir=$pass
+  failed=0
+  # a pass that stops part-way still shows what it printed in this bench's own output
+  exec {outer_out}>&1 {outer_err}>&2
+  trap 'cat "$pass/figures.txt" >&$outer_out; cat "$pass/errors.txt" >&$outer_err' EXIT
+  # ---- the pass, with its output into its folder ----
+  {
 # law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1 in
 # a run of its own: a jump of 70 coarse codes leaves the plates settling for longer than a state
 low_band=$(( guess >= 140 ? guess - 70 : guess + 70 ))
-# the loop bench's pass reads the I1 law from fine codes 0, 128 and 255 alone away from the
-# reference I1, which is all the fit takes there
 for i1 in $i1_codes; do
   states="$guess:128 $guess:0 $guess:64 $guess:192 $guess:255 $guess:128"
-  [ -n "${LOOP_NDIV:-}" ] && [ "$i1" != "$i1_ref" ] && states="$guess:128 $guess:0 $guess:255 $guess:128"
   dco_run "law_i1_$i1" "$i1" 32 "$states" "$(( i1 == i1_ref ))"
 done
 dco_run law_band "$i1_ref" 32 "$low_band:128 $low_band:0 $low_band:255 $low_band:128"
 # tdc step and offset from a sweep of seven stop delays, 41 ps apart so that every count is
 # met at a different phase of the step
 launch tdc benches/tdc_tb.sp delay_ps=20 step_ps=41 points=7
-# the dco at the largest i1 code, started from a small kick with the buffer and its load; the
-# loop bench needs only the law and the tdc
-[ -n "${LOOP_NDIV:-}" ] || launch dco63 benches/dco_start_tb.sp coarse="$guess" i1code=63
 settle_all
 echo "dco_max_step_ps = $(figure max_step_ps "$dir/law_i1_$i1_ref/figures.txt")"
 
@@ -208,19 +237,6 @@ law=()
 while read -r name _ value; do law+=(--set "$name=$value"); done < "$dir/law.params"
 divider_ps=$(figure input_to_fb_ps "$dir/law_i1_$i1_ref/figures.txt")
 echo "div_delay_ps = $divider_ps"
-
-# the architecture asks for a start within 10 ns and 0.6 V of differential amplitude
-if [ -z "${LOOP_NDIV:-}" ]; then
-  amplitude63=$(figure amplitude_v "$dir/dco63/figures.txt")
-  start63=$(figure start_ns "$dir/dco63/figures.txt")
-  report dco63_amplitude_v "$amplitude63"
-  report dco63_start_ns "$start63"
-  echo "dco63_cpu_s = $(awk '{ print $1 + $2 }' "$dir/dco63/cpu.txt")"
-  if ! awk -v a="$amplitude63" -v t="$start63" 'BEGIN { exit !(a >= 0.6 && t > 0 && t <= 10) }'; then
-    echo "model.sh: the dco at i1 code 63 did not start within 10 ns to 0.6 V ($start63 ns, $amplitude63 V)" >&2
-    failed=1
-  fi
-fi
 
 tdc_step=$(figure step_ps "$dir/tdc/figures.txt")
 tdc_offset=$(figure offset_ps "$dir/tdc/figures.txt")
@@ -284,7 +300,6 @@ cold_start() {
 }
 
 # calibration from the band nearest each output
-declare -A trimmed band_code
 for ndiv in $outputs; do
   target=$(calc "$ndiv * $ref_hz")
   "$bin/dco_fit" law "$dir/law.params" --i1 "$i1_ref" --target "$target" > "$dir/band_$ndiv.txt"
@@ -298,6 +313,39 @@ for ndiv in $outputs; do
   echo "final_fine_$ndiv = $(figure final_fine "$dir/calibration_$ndiv.txt")"
 done
 
+  # ---- end of the pass ----
+  } > "$pass/figures.txt" 2> "$pass/errors.txt"
+  trap - EXIT
+  exec {outer_out}>&- {outer_err}>&-
+  echo "$failed" > "$pass/failed"
+  [ -z "$outer_header" ] || export SIGNOFF_HEADER=$outer_header
+  dir=$model_outer_dir
+  touch "$pass/done"
+fi
+flock -u "$pass_lock"
+exec {pass_lock}>&-
+
+# the pass's figures and files, as if run here, and its values again from its files
+cat "$pass/figures.txt"
+cat "$pass/errors.txt" >&2
+failed=$(cat "$pass/failed")
+echo "pass_dir = build/pass/$corner-$pass_key"
+echo "pass_run_here = $pass_run_here"
+# its small files, not the waveforms
+tar -C "$pass" --exclude='*.wrdata' --exclude=./done --exclude=./failed --exclude=./figures.txt \
+  --exclude=./errors.txt -cf - . | tar -C "$dir" -xf -
+law=()
+while read -r name _ value; do law+=(--set "$name=$value"); done < "$dir/law.params"
+divider_ps=$(figure input_to_fb_ps "$dir/law_i1_$i1_ref/figures.txt")
+tdc_step=$(figure step_ps "$dir/tdc/figures.txt")
+tdc_offset=$(figure offset_ps "$dir/tdc/figures.txt")
+trim_exponent=$(figure trim_exponent_64 "$pass/figures.txt")
+curvature=$(figure curvature_16384 "$pass/figures.txt")
+for ndiv in $outputs; do
+  band_code[$ndiv]=$(figure band "$dir/band_$ndiv.txt")
+  trimmed[$ndiv]=$(figure final_i1 "$dir/calibration_$ndiv.txt")
+done
+
 cpu_wall() {
   read -r -a stat < /proc/$$/stat
   echo "cpu_s = $(calc "(${stat[13]} + ${stat[14]} + ${stat[15]} + ${stat[16]}) / $(getconf CLK_TCK)")"
@@ -306,6 +354,20 @@ cpu_wall() {
 if [ -n "${LOOP_NDIV:-}" ]; then
   cpu_wall
   exit "$failed"
+fi
+
+# the dco at the largest i1 code, started from a small kick with the buffer and its load: the
+# architecture asks for a start within 10 ns and 0.6 V of differential amplitude
+launch dco63 benches/dco_start_tb.sp coarse="$guess" i1code=63
+settle_all
+amplitude63=$(figure amplitude_v "$dir/dco63/figures.txt")
+start63=$(figure start_ns "$dir/dco63/figures.txt")
+report dco63_amplitude_v "$amplitude63"
+report dco63_start_ns "$start63"
+echo "dco63_cpu_s = $(awk '{ print $1 + $2 }' "$dir/dco63/cpu.txt")"
+if ! awk -v a="$amplitude63" -v t="$start63" 'BEGIN { exit !(a >= 0.6 && t > 0 && t <= 10) }'; then
+  echo "model.sh: the dco at i1 code 63 did not start within 10 ns to 0.6 V ($start63 ns, $amplitude63 V)" >&2
+  failed=1
 fi
 
 # fine bank as a code table at the trimmed I1 of N = 32, in ascending order in forced-swing

@@ -245,6 +245,22 @@ else
   record fail "dac judge says not monotonic"
 fi
 
+# the TDC bench's judge
+tdc=$root/benches/tdc.sh
+expect_ok "tdc judge passes a step of 12.9 ps" bash "$tdc" --log "$cases/tdc_good.log" ss
+expect_figure "tdc judge prints the step" ss_step_ps 12.8989 1e-9
+expect_figure "tdc judge prints the offset" ss_offset_ps 110.145 1e-9
+expect_failure "tdc judge fails a step over 15 ps" bash "$tdc" --log "$cases/tdc_wide.log" ss
+expect_failure "tdc judge fails a sweep out of order" bash "$tdc" --log "$cases/tdc_unordered.log" tt
+expect_failure "tdc judge fails a truncated output" bash "$tdc" --log "$cases/tdc_truncated.log" ff
+expect_failure "tdc judge fails a missing output" bash "$tdc" --log "$cases/tdc_missing.log" ff
+said=$(bash "$tdc" --log "$cases/tdc_wide.log" ss 2> /dev/null)
+if grep -q '^tdc: step of 52.1818 ps at ss' <<< "$said"; then
+  record pass "tdc judge says the step"
+else
+  record fail "tdc judge says the step"
+fi
+
 passed=$(grep -c '^pass ' "$log")
 failed=$(grep -c '^fail ' "$log")
 echo "$passed passed, $failed failed"
