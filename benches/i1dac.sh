@@ -9,12 +9,13 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/printed.sh"
 
 judge() {
-  local file=$1 corner=$2 monotonic low high number='-\{0,1\}[0-9][0-9.]*\([eE][-+]\{0,1\}[0-9]*\)\{0,1\}'
-  monotonic=$(sed -n 's/^monotonic = \([01]\)$/\1/p' "$file" | tail -n 1)
-  low=$(sed -n "s/^min_step_pct = \($number\)\$/\1/p" "$file" | tail -n 1)
-  high=$(sed -n "s/^max_step_pct = \($number\)\$/\1/p" "$file" | tail -n 1)
+  local file=$1 corner=$2 monotonic low high
+  monotonic=$(printed_flag monotonic "$file")
+  low=$(printed_number min_step_pct "$file")
+  high=$(printed_number max_step_pct "$file")
   if [ -z "$monotonic" ] || [ -z "$low" ] || [ -z "$high" ]; then
     echo "i1dac.sh: no DAC figures for $corner in $file" >&2
     return 1

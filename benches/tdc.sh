@@ -10,13 +10,14 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/benches/printed.sh"
 limit_ps=15
 
 judge() {
-  local file=$1 corner=$2 monotonic step offset number='-\{0,1\}[0-9][0-9.]*\([eE][-+]\{0,1\}[0-9]*\)\{0,1\}'
-  monotonic=$(sed -n 's/^monotonic = \([01]\)$/\1/p' "$file" | tail -n 1)
-  step=$(sed -n "s/^step_ps = \($number\)\$/\1/p" "$file" | tail -n 1)
-  offset=$(sed -n "s/^offset_ps = \($number\)\$/\1/p" "$file" | tail -n 1)
+  local file=$1 corner=$2 monotonic step offset
+  monotonic=$(printed_flag monotonic "$file")
+  step=$(printed_number step_ps "$file")
+  offset=$(printed_number offset_ps "$file")
   if [ -z "$monotonic" ] || [ -z "$step" ] || [ -z "$offset" ]; then
     echo "tdc.sh: no TDC figures for $corner in $file" >&2
     return 1
