@@ -1615,3 +1615,22 @@ H-12 belong to the controller's work through the stock flow.
      - serious
      - None yet.
      - Open: the loop benches run the schematic bank.
+   * - Q-9
+     - On the machine of 2026-12-24 (8 cores of a 2.0 GHz AMD EPYC under KVM) CI did not finish
+       within 120 minutes: the benches took 1.8 to 2.6 times the CPU of the machine of the CI
+       run of bdfc81e, the TDC fault reran the whole model bench at every corner (about 5,700
+       CPU s a corner there), the model bench's pass ran three times a corner (once in the
+       model bench and once in each loop run, about 1,850 CPU s each), and signoff started at
+       most eight of the adpll configuration's 30 bench runs at once, so the model run at ff
+       waited 90 minutes for a slot while the runs at tt and ss reached their 90-minute
+       time-out.
+     - serious
+     - The TDC fault is aimed at a TDC bench of about two minutes (``benches/tdc.sh``: the
+       model bench's sweep of stop delays at tt, ss and ff, failing a step over 15 ps); the
+       pass runs once a corner in a folder named by a digest of its inputs, which the model
+       bench and both loop runs read; the loop's first held run is a probe to just past the
+       release; CI gives signoff ``-j 32`` for the adpll configuration, whose simulators the
+       pool holds at the cores; the admittance bench runs four points side by side.
+     - ``benches/tdc.sh`` on a clean and a patched copy of the working tree committed as
+       f950b17 (steps of 9.57, 12.90 and 8.20 ps, and 33.8, 52.2 and 23.0 ps). Open, listed as
+       ``bench_time_lines`` until a CI run on this machine passes.

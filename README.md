@@ -91,7 +91,7 @@ that must catch it.
 | fault | row that must fail | state |
 |---|---|---|
 | `tests/faults/logic_dither_sign.patch`: the filter subtracts the dither's term | `logic_bench` | planted; the patched copy's six cold starts lock 0.83 to 0.84 step late (`benches/logic/bench.sh` on a patched clone of commit d794ea4, model) |
-| `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | `tdc_step` | planted; the patched copy's TDC sweep at ss reads a step of 41 ps |
+| `tests/faults/tdc_start_pullup.patch`: a start-stage pull-up drawn at the NMOS's width | the TDC bench, `benches/tdc.sh`, which fails a step over 15 ps at any corner (the model bench's `tdc_step` row reads the same sweep) | planted; the patched copy's sweep reads steps of 33.8, 52.2 and 23.0 ps at tt, ss and ff, against 9.57, 12.90 and 8.20 ps unpatched (`benches/tdc.sh` on a patched copy of the working tree committed as f950b17, schematic) |
 | `tests/faults/layout_unit_via.patch`: the top-plate via of each plate's first MIM unit left out | `lvs` of the drawn bank | planted; LVS counts 79 MIM capacitors in the layout against 39 in the schematic (patched clone of commit 476f932, extracted) |
 | `tests/faults/i1dac_bit5_copy.patch`: the trim DAC's bit 5 drawn as a copy of bit 4 | the DAC bench, `benches/i1dac.sh` | planted; I1 falls by 22.7 to 22.9% from code 31 to 32 at tt, ss and ff (faults check of the CI run of 13aa30c, schematic) |
 

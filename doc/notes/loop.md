@@ -16,18 +16,33 @@ so every transistor block entered the loop in the same run.
 
 ## Calibration
 
-Every run starts with the calibration pass: `benches/model.sh` with `LOOP_NDIV` set makes its
-law runs on the band of that output alone (coarse 305 and 236 at tt, 419 and 360 at ss, 151 and
-65 at ff, for 3.84 and 3.72 GHz), at I1 codes 8, 28 and 48 with fine codes 128, 0, 64, 192, 255
-and 128 again, a second band 70 codes away in a run of its own, and its TDC sweep of seven stop
-delays, three runs side by side. It fits the DCO law, runs one cold start from the band nearest
-the output in the model, prints `final_coarse_N`, `trimmed_i1_N` and `final_fine_N`, and
-stops. The loop bench runs at those codes, with the fitted coarse step for a band move and the
-sweep's TDC step and setpoint, and prints them as `model_coarse`, `model_i1` and `model_fine`
-beside the codes it ran (`run_coarse`, `run_i1`, `fine_lock`). The pass's CPU time is
-`cpu_block_runs_s`. There is no presets file: the first bank's pass cost 1952 to 2185 CPU
-seconds a run (design review K-1), and until its law runs grew cheaper on the bank of identical
-cells (about 140 CPU seconds each, E-1) the bench ran codes from a file.
+Every run starts with the calibration pass: `benches/model.sh` with `LOOP_NDIV` set takes the
+model bench's pass at its corner and stops. The pass makes law runs on the 3.84 GHz band (coarse
+305 at tt, 419 at ss, 151 at ff) at I1 codes 8, 28 and 48 with fine codes 128, 0, 64, 192, 255
+and 128 again, a second band 70 codes away in a run of its own (235, 349 and 81, within 6, 14
+and 11 codes of the 3.72 GHz band), and its TDC sweep of seven stop delays, three runs side by
+side. It fits the DCO law and runs one cold start from the band nearest each output in the
+model, and prints `final_coarse_N`, `trimmed_i1_N` and `final_fine_N` for both outputs. The loop
+bench runs at the codes of its N, with the fitted coarse step for a band move and the sweep's
+TDC step and setpoint, and prints them as `model_coarse`, `model_i1` and `model_fine` beside the
+codes it ran (`run_coarse`, `run_i1`, `fine_lock`).
+
+The pass runs once a corner: in `build/pass/CORNER-DIGEST`, where the digest covers the header
+and netlist less their comment lines (the loop's header adds `.param ndiv`, which no deck of the
+pass reads, and the pass runs on a copy without it), `benches/model.sh`, `benches/run.sh`, the
+decks, cells, model sources and RTL. The first of the model bench and the two loop runs at a
+corner to need it runs it under a lock, and the others wait for it and read its files;
+`pass_run_here` says which. `cpu_block_runs_s` is the pass's CPU time where it ran, and near
+zero where it was read. Until commit f950b17 each loop run made its own pass on its output's
+band, at I1 codes 8 and 48 with fine codes 0, 128 and 255 only, so a corner ran three passes
+(3 × about 1,850 CPU s on the machine of 2026-12-24), and at N = 31 the band and I1 code could
+differ from the model bench's own calibration of the same output: in the second CI run of
+6838847 the loop's pass gave band, I1 and fine codes of 241, 17, 146 at tt, 363, 28, 109 at ss
+and 69, 20, 143 at ff for N = 31, and the model bench's calibration 241, 17, 126, 363, 25, 153
+and 70, 18, 129; for N = 32 the two agreed at tt and ss and gave 152, 22, 169 against
+153, 21, 134 at ff. The loop now runs at the model bench's codes. The first bank's own pass cost
+1952 to 2185 CPU seconds a run (design review K-1), and until its law runs grew cheaper on the
+bank of identical cells (about 140 CPU seconds each, E-1) the bench ran codes from a file.
 
 ## Fits
 
@@ -50,9 +65,14 @@ div_rst falls 254 ps after the third falling edge of the reference at tt (50 Ω 
 and the logic bridges). The reference before the release is shifted so that the release lands
 on the crest of the tank swing, a quarter cycle from either zero crossing, because the first
 divider cell's latches are clocked by both. The tank phase at the release is interpolated from
-the two fit runs, which hold the divider until the same time. The held run gives the tank
-frequency with the divider running, the release phase it actually met, the first feedback
-edge and the delay of the buffered reference.
+the two fit runs, which hold the divider until the same time, but the fit deck's tank runs 0.11
+to 0.31 cycle ahead of the loop deck's at the release (every corner and N in the second CI run of
+6838847, where every loop run needed a second held run). So a probe of the loop deck, the held
+run stopped 1.3 ns after the reference's falling edge 2, reads the release phase first, and the
+held run releases at the shift corrected by it when the probe missed the crest by more than 0.1
+cycle (`held_probe_release_phase`). The held run gives the tank frequency with the divider
+running, the release phase it actually met, the first feedback edge and the delay of the
+buffered reference.
 
 The transistor run then uses:
 
