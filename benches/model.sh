@@ -167,16 +167,39 @@ dco_points() {
 
 start=$(date +%s)
 
-# a run of the model on the pass's law, TDC and divider figures; the bench's offset is the pin
-# delay that reads 16, the model's the delay before the first stage
+# a run of the model on the pass's law, TDC and divider figures, in a slot of its own unless its
+# batch holds slots for it; the bench's offset is the pin delay that reads 16, the model's the
+# delay before the first stage
 model() {
-  pool_run "$bin/adpll_model" "$params" "${law[@]}" --set tdc_step_ps="$tdc_step" \
+  local runner=(pool_run)
+  [ "${pool_held:-0}" = 0 ] || runner=()
+  "${runner[@]}" "$bin/adpll_model" "$params" "${law[@]}" --set tdc_step_ps="$tdc_step" \
     --set tdc_dither_step_ps="$(calc "$tdc_step / 8")" \
     --set tdc_offset_ps="$(calc "$tdc_offset - 16 * $tdc_step")" \
     --set div_delay_ps="$divider_ps" --set ref_step_ps=0 --set writes_after_lock=none "$@"
 }
 
 run_periods=4000
+
+# Batches of model runs hold their slots of the pool together. Taken one at a time, each run of
+# about a second waited for a slot like a transistor run, and in the CI run of commit c4a8f19 the
+# 1,024-start sweep at ss took 40 minutes of wall time behind the loop's transistor runs.
+# batch WIDTH JOB ENTRY...: JOB ENTRY for every entry (split into words), WIDTH at a time, in a
+# subshell that holds WIDTH slots; it fails if any job failed.
+side_by_side() {
+  local width=$1 job=$2 entry failed_jobs=0
+  shift 2
+  for entry in "$@"; do
+    while [ "$(jobs -rp | wc -l)" -ge "$width" ]; do wait -n || failed_jobs=1; done
+    $job $entry &
+  done
+  while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || failed_jobs=1; done
+  return "$failed_jobs"
+}
+batch() (
+  pool_held=1
+  pool_run_wide "$1" side_by_side "$@"
+)
 
 # Jitter runs of 60000 periods hold three 16384-period segments after lock and a margin. The
 # reference noise is an assumption about the reference (-150 dBc/Hz floor, -135 dBc/Hz at 10 kHz),
@@ -560,15 +583,10 @@ for ndiv in 31 32; do
     done
   done
 done
-jobs_failed=0
-for entry in "${starts[@]}"; do
-  limit=$parallel
-  kill -0 "$noise_pid" 2> /dev/null && limit=$((parallel - 1))
-  while [ "$(jobs -rp | wc -l)" -ge "$limit" ]; do wait -n || jobs_failed=1; done
-  sweep_job $entry &
-done
-while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
-[ "$jobs_failed" = 0 ] || { echo "model.sh: a cold start run failed" >&2; exit 1; }
+# one slot fewer while the noise bench runs beside the sweep
+width=$parallel
+kill -0 "$noise_pid" 2> /dev/null && width=$((parallel - 1))
+batch "$width" sweep_job "${starts[@]}" || { echo "model.sh: a cold start run failed" >&2; exit 1; }
 
 # a start that never locks counts as the whole run, which fails the row and keeps the other
 # figures of the corner readable
@@ -670,9 +688,10 @@ lock_schedule=$(calc "(1 - $curvature / 16384 * ($lock_fine - $fine_ref)) ^ 2")
 lock_scale=$(calc "$lock_kdco * $lock_schedule / ($tdc_step * 1e-12) / (32 * $ref_hz * $ref_hz)")
 echo "lock_kdco_khz = $(calc "$lock_kdco / 1e3")"
 
-# reference spur at the slow corner, the worst tone at half, one and two times the reference
+# reference spur at the slow corner, the worst tone at half, one and two times the reference; its
+# four runs side by side, since it comes last and at 2 a time it took two rounds of the pool
 if [ "$corner" = ss ]; then
-  SPUR_DIR=$dir/spur SPUR_PARALLEL=$(( parallel < 2 ? parallel : 2 )) bash "$root/benches/spur.sh" "$corner" \
+  SPUR_DIR=$dir/spur SPUR_PARALLEL=4 bash "$root/benches/spur.sh" "$corner" \
     "$lock_coarse" "${trimmed[32]}" "$lock_fine" "$lock_kdco" > "$dir/spur.txt" ||
     { echo "model.sh: spur bench failed" >&2; exit 1; }
   grep -v '^spur_dbc = ' "$dir/spur.txt"
@@ -734,15 +753,12 @@ for ndiv in 31 32; do
     index=$((index + 1))
   done
 done
-jobs_failed=0
-for entry in "${noisy[@]}"; do
-  read -r ndiv start_code release offset seed <<< "$entry"
-  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || jobs_failed=1; done
+noisy_job() {
+  local ndiv=$1 start_code=$2 release=$3 offset=$4 seed=$5
   cold_start "$ndiv" "$start_code" "$offset" "$noisy_dir/cold_$seed.txt" --no-small-signal \
-    --set div_release_cycles="$release" --set noise_seed="$seed" --set noise_start_period=0 "${noise_sets[@]}" &
-done
-while [ "$(jobs -rp | wc -l)" -gt 0 ]; do wait -n || jobs_failed=1; done
-[ "$jobs_failed" = 0 ] || { echo "model.sh: a noisy cold start run failed" >&2; exit 1; }
+    --set div_release_cycles="$release" --set noise_seed="$seed" --set noise_start_period=0 "${noise_sets[@]}"
+}
+batch "$parallel" noisy_job "${noisy[@]}" || { echo "model.sh: a noisy cold start run failed" >&2; exit 1; }
 noiseless_unlocked=$unlocked
 for entry in "${noisy[@]}"; do
   read -r ndiv start_code release offset seed <<< "$entry"
@@ -758,12 +774,13 @@ report lock_us "$worst_us"
 # Integrated jitter at the N = 32 trim, every source on from the first period, as the mean of
 # seeded runs with its spread
 jitter_values=()
-for seed in $jitter_seeds; do
-  while [ "$(jobs -rp | wc -l)" -ge "$parallel" ]; do wait -n || true; done
-  cold_start 32 "${band_code[32]}" 0 "$dir/jitter_$seed.txt" --no-small-signal --set run_periods=$jitter_periods \
-    --set noise_seed="$seed" --set noise_start_period=0 "${noise_sets[@]}" --jitter 2> "$dir/jitter_$seed.err" &
-done
-wait
+jitter_job() {
+  cold_start 32 "${band_code[32]}" 0 "$dir/jitter_$1.txt" --no-small-signal --set run_periods=$jitter_periods \
+    --set noise_seed="$1" --set noise_start_period=0 "${noise_sets[@]}" --jitter 2> "$dir/jitter_$1.err"
+}
+# a seed's failure is read from its files below
+read -r -a seeds <<< "$jitter_seeds"
+batch "$parallel" jitter_job "${seeds[@]}" || true
 # a seed that never locks has no record, so it counts as 1000 ps, which fails the row and keeps
 # the other figures of the corner readable
 for seed in $jitter_seeds; do

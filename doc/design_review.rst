@@ -1305,10 +1305,16 @@ run of the calibrated loop with the drawn bank (commit 09de6fb) did not pass.
        the model bench and the drawn bank's configuration (CI run of 09de6fb).
      - serious
      - Fewer law-run states or I1 codes in the pass, or a shared pass for both N at a corner.
-       The pass's law runs away from the reference I1 now take fine codes 0, 128 and 255
-       only, which is all the fit reads there (commit 14050c5).
+       The pass's law runs away from the reference I1 took fine codes 0, 128 and 255 only
+       (commit 14050c5). Since commit f950b17 the model bench's pass runs once a corner and
+       both loop runs read it (Q-9), so a loop run spends no CPU on law runs where the pass
+       ran before it.
      - ``benches/loop.sh ss 32`` on commit 1cd857a, before that change: the pass cost 608
-       CPU s on a machine with three other runs. Open, listed as ``bench_time_lines``.
+       CPU s on a machine with three other runs. ``benches/loop.sh ss 31`` on a copy of the working tree
+       before commit f950b17 (the shared pass, two held runs), with the model bench at ss
+       beside it reading the same pass (``pass_run_here = 0``): the loop locked at the model bench's codes (band 363, I1 25,
+       lock code 151), drift 0.0023 step a period, model agreement 0.25%, count error 1
+       (schematic). Open, listed as ``bench_time_lines``.
    * - W-4
      - Through the stock flow the controller misses setup by 35.9 ns at the slow corner and
        5.4 ns at the fast one: the filter path from the TDC capture register through the gain
