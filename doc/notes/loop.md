@@ -417,6 +417,52 @@ second CI run) are over their lines. The loop runs' wall time (43 to 47 minutes)
 while the second CI run was stopped; over the spec stage it stayed between 8.1 and 8.8, the
 flow's own processes and the bench scripts being outside the eight simulator slots.
 
+On the machine of 2026-12-24 and 25 (8 cores of a 2.0 GHz AMD EPYC under KVM) the same benches
+take 1.8 to 2.6 times the CPU, and the CI runs of 7832b3f and 6838847 did not finish within 120
+minutes (design review Q-9). With the TDC fault on its own bench, one pass a corner, the held
+probe and every bench run started at once (`signoff run -j 32`), the CI run of commit c4a8f19
+(a clean clone, `env -i`, an empty HOME, CI=true, nothing else on the machine) gave:
+
+| bench | CPU time | wall time | plan's line (CPU, wall minutes) |
+|---|---|---|---|
+| model bench at tt and ff, each with its corner's pass | 5019 and 5404 s | 4905 and 4958 s | 100 for three, 35 |
+| model bench at ss | not read: stopped by its 90-minute time-out in the spur bench, its last step but the noisy starts and jitter | 5400 s | |
+| loop bench, six runs | 2631 to 2900 s a run: pass 0.2 to 0.3 (read), fits 369 to 464, probe and held run 632 to 819, transistor runs 1519 to 1689 | 4257 to 4954 s | 186, 50 |
+| drawn bank's admittance at tt, ss and ff | 1993, 1970 and 1879 s | 2106, 2170 and 2242 s | 40, 15 |
+| planted faults (the TDC fault on `benches/tdc.sh`) | | 256 s | 30, 10 |
+| the whole CI run | 668.2 minutes | 96.2 minutes | 400, 100 |
+
+All six loop runs locked (model agreement 0.25 to 10.6%, count error 0 or 1, 24.7 to 26.6 mW),
+the model bench at tt and ff met its rows, the faults were 3 of 3 and the drawn bank's
+configuration signed off, but the model bench at ss stopped at its time-out, so the adpll
+configuration failed. Its files show why: each of the cold-start sweep's 1,024 model runs (about
+0.1 s each) took a pool slot of its own through the queue, behind the six transistor runs that
+held six slots from minute 47, so the sweep ran from minute 28 to minute 68, where it takes 46 s
+on free slots (the model bench at ss outside CI with the script of commit b04803c, beside one loop run).
+Since commit d9b7e6a the sweep, the noisy starts and the jitter runs each hold their slots
+together for the whole batch, and the spur's four runs go side by side.
+
+The CI run of commit d9b7e6a (the same recipe, on the machine of 2026-12-25 of the same kind)
+passed in 60.0 minutes of wall time and 371.2 CPU minutes, at a highest load average of 9.73:
+
+| bench | CPU time | wall time | plan's line (CPU, wall minutes) |
+|---|---|---|---|
+| model bench at tt, ss and ff, each with its corner's pass | 2207, 3153 and 2344 s (128 minutes) | 2473, 2467 and 2516 s | 100 for three, 35 |
+| loop bench, six runs | 1682 to 1922 s a run: pass 0.2 (read), fits 224 at most, held runs 512 at most, transistor runs 1174 at most | 2478 to 3319 s | 186, 50 |
+| drawn bank's admittance at tt, ss and ff | 930, 911 and 932 s | 1046 to 1047 s | 40, 15 |
+| planted faults | | 183 s | 30, 10 |
+| the whole CI run | 371.2 minutes | 60.0 minutes | 400, 100 |
+
+The admittance bench, unchanged since the run of c4a8f19, took 930 CPU s at tt against 1993
+there, so this machine ran the benches about 2.1 times as fast, and the shorter CI run is partly
+the machine's. Every loop run locked (model agreement 0.25 to 10.6%, count error 0 or 1, 24.7 to
+26.6 mW). The model bench's CPU now carries the pass that the plan gives the loop runs (six
+times 10 CPU minutes), so the model bench (128 minutes against 100) and its wall time (41 minutes
+against 35), the loop runs at ff (1886 and 1922 s against 1860, and 54 and 55 minutes of wall
+time against 50; the pass at ff ended 4 minutes after those at tt and ss) and the admittance bench (46 CPU minutes and
+17 of wall time against 40 and 15, with the fine bench's line) are over their lines. The whole
+run is within its 400 CPU minutes and 100 wall minutes.
+
 ## Failures met
 
 ### The model started from its own presets
