@@ -64,9 +64,8 @@ wall_start=$(date +%s)
 
 # band, I1 and starting fine code: those that the calibration ends on, from the model bench's pass
 # at this corner (its law runs and TDC sweep, and the calibration in the model fitted to them),
-# which the model bench and both loop runs at a corner share: the first to need it runs it, the
-# others wait for it and read it
-SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
+# which the model bench and both loop runs at a corner share within one sign-off run
+BENCH_DIR=$dir SIGNOFF_DIR=$dir/model LOOP_NDIV=$ndiv bash "$root/benches/model.sh" "$corner" > "$dir/model_bench.txt" \
   || { tail -n 20 "$dir/model_bench.txt" >&2; echo "loop.sh: the model bench's calibration failed" >&2; exit 1; }
 [ "$(figure "calibration_${ndiv}_locked" "$dir/model_bench.txt")" = 1 ] \
   || { echo "loop.sh: the calibration in the model did not lock at $corner N = $ndiv" >&2; exit 1; }
@@ -77,6 +76,7 @@ coarse_step_mhz=$(figure fit_coarse_step_mhz "$dir/model_bench.txt")
 echo "model_coarse = $coarse"
 echo "model_i1 = $i1_code"
 echo "model_fine = $model_fine"
+echo "pass_dir = $(figure pass_dir "$dir/model_bench.txt")"
 echo "pass_run_here = $(figure pass_run_here "$dir/model_bench.txt")"
 # fits stay 32 codes inside the bank
 fine_start=$(( model_fine < 32 ? 32 : model_fine > 223 ? 223 : model_fine ))

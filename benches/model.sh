@@ -224,15 +224,23 @@ cold_start() {
 }
 
 # The pass: law runs, the TDC sweep, the fit and the calibration of both outputs in the model
-# fitted to them. The model bench and both loop runs at a corner take the same pass, so it runs
-# once a corner in a folder of its own, named by the corner and a digest of every input that
-# can change it: the header and netlist less their comment lines (signoff names the bench there,
-# and the loop's header adds its N, which no deck of the pass reads, so the pass runs on a copy
-# without that line), and this script, run.sh, the decks, cells, model and logic. The first bench
-# to need it runs it under a lock; the others wait on the lock and read what it wrote. A pass
-# that stopped part-way leaves no mark, and the next bench runs it anew.
+# fitted to them. Within one sign-off run the model bench and both loop runs at a corner take the
+# same pass, kept in the run's spec folder, which signoff empties at every run; a bench run by
+# hand makes its own. The folder is named by the corner and a digest of the header and netlist
+# less their comment lines (signoff names the bench there, and the loop's header adds its N,
+# which no deck of the pass reads, so the pass runs on a copy without that line), and of this
+# script, run.sh, the decks, cells, model and logic. The first bench to need it runs it under a
+# lock into a folder of its own and renames that at the end; the others wait on the lock and read
+# the renamed folder, so a pass that stopped part-way is never read.
 declare -A trimmed band_code
 model_outer_dir=$dir
+spec_dir=$(dirname "$(dirname "$(cd "${BENCH_DIR:-$dir}" && pwd)")")
+if [ -n "${SIGNOFF_CORNER:-}" ] && [ "$(basename "$spec_dir")" = spec ]; then
+  pass_home=$spec_dir/pass
+else
+  pass_home=$dir/pass
+  rm -rf "$pass_home"
+fi
 pass_key=$( {
   echo "$corner $vdd"
   [ -z "${SIGNOFF_HEADER:-}" ] || grep -v -e '^\*' -e '^\.param ndiv=' "$SIGNOFF_HEADER"
@@ -241,25 +249,26 @@ pass_key=$( {
     "$root"/cells/*.sp "$root"/top/*.sp "$root"/rtl/*.sv "$root"/model/*.cpp "$root"/model/*.hpp \
     "$root"/model/typical.params
 } | sha1sum | cut -c 1-16)
-pass=$root/build/pass/$corner-$pass_key
-mkdir -p "$root/build/pass"
+pass=$pass_home/$corner-$pass_key
+mkdir -p "$pass_home"
 exec {pass_lock}> "$pass.lock"
 flock "$pass_lock"
 pass_run_here=0
-if [ ! -f "$pass/done" ]; then
+if [ ! -d "$pass" ]; then
   pass_run_here=1
-  rm -rf "$pass"
-  mkdir -p "$pass"
+  work=$pass.part.$$
+  rm -rf "$work"
+  mkdir -p "$work"
   outer_header=${SIGNOFF_HEADER:-}
   if [ -n "$outer_header" ]; then
-    grep -v '^\.param ndiv=' "$outer_header" > "$pass/pass_header.spice"
-    export SIGNOFF_HEADER=$pass/pass_header.spice
+    grep -v '^\.param ndiv=' "$outer_header" > "$work/pass_header.spice"
+    export SIGNOFF_HEADER=$work/pass_header.spice
   fi
-  dir=$pass
+  dir=$work
   failed=0
   # a pass that stops part-way still shows what it printed in this bench's own output
   exec {outer_out}>&1 {outer_err}>&2
-  trap 'cat "$pass/figures.txt" >&$outer_out; cat "$pass/errors.txt" >&$outer_err' EXIT
+  trap 'cat "$work/figures.txt" >&$outer_out; cat "$work/errors.txt" >&$outer_err' EXIT
   # ---- the pass, with its output into its folder ----
   {
 # law runs at three i1 codes on one coarse code, and a second coarse code at the reference i1 in
@@ -339,13 +348,14 @@ for ndiv in $outputs; do
 done
 
   # ---- end of the pass ----
-  } > "$pass/figures.txt" 2> "$pass/errors.txt"
+  # the lock is closed for the simulators, so that one left running by a killed pass never holds it
+  } > "$work/figures.txt" 2> "$work/errors.txt" {pass_lock}>&-
   trap - EXIT
   exec {outer_out}>&- {outer_err}>&-
-  echo "$failed" > "$pass/failed"
+  echo "$failed" > "$work/failed"
   [ -z "$outer_header" ] || export SIGNOFF_HEADER=$outer_header
   dir=$model_outer_dir
-  touch "$pass/done"
+  mv "$work" "$pass"
 fi
 flock -u "$pass_lock"
 exec {pass_lock}>&-
@@ -354,10 +364,10 @@ exec {pass_lock}>&-
 cat "$pass/figures.txt"
 cat "$pass/errors.txt" >&2
 failed=$(cat "$pass/failed")
-echo "pass_dir = build/pass/$corner-$pass_key"
+echo "pass_dir = ${pass#"$root"/}"
 echo "pass_run_here = $pass_run_here"
 # its small files, not the waveforms
-tar -C "$pass" --exclude='*.wrdata' --exclude=./done --exclude=./failed --exclude=./figures.txt \
+tar -C "$pass" --exclude='*.wrdata' --exclude=./failed --exclude=./figures.txt \
   --exclude=./errors.txt -cf - . | tar -C "$dir" -xf -
 law=()
 while read -r name _ value; do law+=(--set "$name=$value"); done < "$dir/law.params"

@@ -1646,3 +1646,28 @@ H-12 belong to the controller's work through the stock flow.
        admittance bench 2.1 times as fast. Closed for the 120-minute cut; no CI run of
        d9b7e6a on the slower machine was made, and the benches still over their lines are
        listed as ``bench_time_lines``.
+   * - Q-10
+     - The shared pass of Q-9 was kept in ``build/pass`` and read again by any later run with
+       the same digest. The digest does not cover the kit's model files that the header
+       includes, the simulator's version or the compiled model, so outside CI an update of
+       either would hand the loop bench codes and a fit made on the old ones, with checks
+       shown as passed that never ran on the new; a failed pass also stayed failed until
+       ``make clean``. Found by a review of the change against the specification and the plan,
+       made after it was committed; sharing within one run loses no independence, because the
+       plan's loop run already takes the model's and the transistor run's codes from one fit.
+     - serious
+     - The pass is kept in the sign-off run's own spec folder, which signoff empties at every
+       run, so benches share it only within one run and no pass outlives its run; a bench run
+       by hand makes its own in its own folder and removes any earlier one.
+     - The CI run of the commit that follows 4915484 (loop notes, Run time), which prints
+       ``pass_dir`` from the model bench and from every loop run.
+   * - Q-11
+     - A pass stopped part-way (a time-out) left its folder, which the next bench removed and
+       ran again while the simulators of the stopped pass, holding the lock's descriptor, could
+       still write into it. Found by the same review.
+     - moderate
+     - The pass runs into a folder named by its bench's process and is renamed when it ends,
+       so only a whole pass is read, and the simulators are started with the lock closed, so
+       none of them holds it once the bench and its shells have stopped. A bench takes no pool slot before it holds the lock
+       (read in ``benches/model.sh`` and ``benches/loop.sh``), so waiting benches hold no slot.
+     - As Q-10. A killed pass was not planted.

@@ -27,12 +27,17 @@ bench runs at the codes of its N, with the fitted coarse step for a band move an
 TDC step and setpoint, and prints them as `model_coarse`, `model_i1` and `model_fine` beside the
 codes it ran (`run_coarse`, `run_i1`, `fine_lock`).
 
-The pass runs once a corner: in `build/pass/CORNER-DIGEST`, where the digest covers the header
+Within one sign-off run the pass runs once a corner, in `build/signoff/adpll/spec/pass/CORNER-DIGEST`,
+which signoff empties at every run, so no pass outlives its run. The digest covers the header
 and netlist less their comment lines (the loop's header adds `.param ndiv`, which no deck of the
 pass reads, and the pass runs on a copy without it), `benches/model.sh`, `benches/run.sh`, the
 decks, cells, model sources and RTL. The first of the model bench and the two loop runs at a
-corner to need it runs it under a lock, and the others wait for it and read its files;
-`pass_run_here` says which. `cpu_block_runs_s` is the pass's CPU time where it ran, and near
+corner to need it runs it under a lock into a folder of its own, renamed when the pass ends, and
+the others wait for it and read its files; `pass_dir` and `pass_run_here` say where and which.
+A bench run by hand makes a pass of its own in its own folder. From commit f950b17 to 4915484 the
+pass was kept in `build/pass` and read again by later runs of unchanged inputs outside CI, which
+the review of that change found could hand a later run a pass made on other model files or
+tools (design review Q-10). `cpu_block_runs_s` is the pass's CPU time where it ran, and near
 zero where it was read. Until commit f950b17 each loop run made its own pass on its output's
 band, at I1 codes 8 and 48 with fine codes 0, 128 and 255 only, so a corner ran three passes
 (3 × about 1,850 CPU s on the machine of 2026-12-24), and at N = 31 the band and I1 code could
