@@ -1644,7 +1644,8 @@ H-12 belong to the controller's work through the stock flow.
        batch of model runs holds its slots together. The CI run of d9b7e6a passed in 60.0
        minutes and 371.2 CPU minutes on a machine of the same kind that ran the unchanged
        admittance bench 2.1 times as fast. Closed for the 120-minute cut; no CI run of
-       d9b7e6a on the slower machine was made, and the benches still over their lines are
+       d9b7e6a on the slower machine was made. The CI run of fd5de29 on the later machine
+       passed in 61.4 minutes and 429.1 CPU minutes, and the benches over their lines are
        listed as ``bench_time_lines``.
    * - Q-10
      - The shared pass of Q-9 was kept in ``build/pass`` and read again by any later run with
@@ -1659,8 +1660,9 @@ H-12 belong to the controller's work through the stock flow.
      - The pass is kept in the sign-off run's own spec folder, which signoff empties at every
        run, so benches share it only within one run and no pass outlives its run; a bench run
        by hand makes its own in its own folder and removes any earlier one.
-     - The CI run of the commit that follows 4915484 (loop notes, Run time), which prints
-       ``pass_dir`` from the model bench and from every loop run.
+     - The CI run of fd5de29 (loop notes, Run time): at every corner the model bench ran the
+       pass in ``build/signoff/adpll/spec/pass`` and both loop runs read it, and every figure
+       of the model and loop benches equals that of the CI run of d9b7e6a.
    * - Q-11
      - A pass stopped part-way (a time-out) left its folder, which the next bench removed and
        ran again while the simulators of the stopped pass, holding the lock's descriptor, could

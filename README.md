@@ -32,7 +32,7 @@ proves lock and frequency on silicon.
 
 ## Results
 
-Figures of this release, from its CI run (`.ci/run` on a clean clone of commit 13aa30c), as in
+Figures of this release, from its CI run (`.ci/run` on a clean clone of commit fd5de29), as in
 the datasheet. Schematic figures come from ngspice on the hand-written cells with estimated wire
 loads, and model figures from the C++ loop model fitted at the corner to block runs made in the
 same bench. The fine bank is the one drawn block, and its extracted figure comes from its own
@@ -43,10 +43,10 @@ schematic. The datasheet and the design notes give every corner and N.
 |---|---|---|---|---|---|---|
 | band overlap at 3.72 and 3.84 GHz (% of R) | 73.3, 73.8 | 75.8, 76.1 | 74.8, 72.2 | ≥ 30 | model bench | schematic |
 | transistor loop locked, N = 31 and 32 | 1, 1 | 1, 1 | 1, 1 | 1 | loop bench | schematic |
-| loop run's band and I1 code at N = 31 and 32, from its own calibration | 241, 17; 305, 28 | 363, 28; 418, 49 | 69, 20; 152, 22 | | loop bench | model |
-| model agreement, worst of N (%) | 1.9 | 12.0 | 3.8 | ≤ 20 | loop bench | both |
+| loop run's band and I1 code at N = 31 and 32, from the model bench's calibration | 241, 17; 305, 28 | 363, 25; 418, 49 | 70, 18; 153, 21 | | loop bench | model |
+| model agreement, worst of N (%) | 6.4 | 8.6 | 10.6 | ≤ 20 | loop bench | both |
 | self-test count error, worst of N | 0 | 1 | 0 | ≤ 1 | loop bench | schematic |
-| supply power, logic excluded (mW) | 25.1 to 26.1 | 24.9 to 26.6 | 26.3 to 26.7 | ≤ 90 | loop bench | schematic |
+| supply power, logic excluded (mW) | 25.1 to 26.1 | 24.7 to 26.6 | 26.2 to 26.6 | ≤ 90 | loop bench | schematic |
 | average fine step from the bank's admittance, 3.72 and 3.84 GHz (kHz) | 33.4, 36.3 | 41.1, 43.3 | 30.1, 30.3 | ≤ 50 | model bench | schematic |
 | largest average fine step of the drawn bank, I1 codes 1 to 63 (kHz) | 36.50 | 38.26 | 34.89 | ≤ 50 | admittance bench | extracted |
 | smallest fine step over 20 mismatch samples, I1 codes 1 and 62 (kHz) | 9.30 | | | > 0 | fine bench | schematic |
@@ -74,16 +74,16 @@ The I1 margin at ss misses the plan's 8 codes, and the DCO phase noise at ff mis
 row; both are listed in `signoff/pending`. The flow's figures come from `make flow` on commit
 10a141e, which is not in the sign-off configuration (the logic section of the datasheet).
 
-The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) first make the
-model bench's law runs and TDC sweep for their own output and run the calibration in the model
-fitted to them. Each run then starts in lock at the band and I1 code that the calibration ends
-on and takes a phase step of ten TDC steps. In the CI run the loop held lock at every corner and
-N, with a drift before the step of −0.006 to 0.012 step a period, the first edge 0.05 to 0.14
-step from the setpoint, model agreement of 0.7 to 12.0% (the transistor loop slower than the
-model by 8.6 and 12.0% at ss), count_error 0 or 1 and 24.9 to 26.7 mW of supply power, logic
-excluded. Sign-off took 3205 s for the rows and 2695 s for the faults, the drawn bank's
-configuration ran beside it, and the whole CI run took 398.7 CPU minutes and 99.6 minutes of
-wall time, with the flow bench beside it in the simulator pool (loop notes, "Run time").
+The transistor loop runs (`benches/loop.sh`, schematic, the logic in Icarus) take the model
+bench's pass at their corner (its law runs, TDC sweep and the calibration in the model fitted to
+them), which runs once a corner within a sign-off run. Each run then starts in lock at the band
+and I1 code that the calibration ends on and takes a phase step of ten TDC steps. In the CI run
+the loop held lock at every corner and N, with a drift before the step of −0.006 to 0.009 step a
+period, the first edge 0.05 to 0.14 step from the setpoint, model agreement of 0.3 to 10.6%
+(loop-gain error −10.6 to +6.4%), count_error 0 or 1 and 24.7 to 26.6 mW of supply power, logic
+excluded. Sign-off took 3396 s for the rows and 182 s for the faults, the drawn bank's
+configuration ran beside it, and the whole CI run took 429.1 CPU minutes and 61.4 minutes of
+wall time (loop notes, "Run time").
 
 Sign-off applies each planted fault to a copy of the project and reruns the row or the bench
 that must catch it.
@@ -95,7 +95,7 @@ that must catch it.
 | `tests/faults/layout_unit_via.patch`: the top-plate via of each plate's first MIM unit left out | `lvs` of the drawn bank | planted; LVS counts 79 MIM capacitors in the layout against 39 in the schematic (patched clone of commit 476f932, extracted) |
 | `tests/faults/i1dac_bit5_copy.patch`: the trim DAC's bit 5 drawn as a copy of bit 4 | the DAC bench, `benches/i1dac.sh` | planted; I1 falls by 22.7 to 22.9% from code 31 to 32 at tt, ss and ff (faults check of the CI run of 13aa30c, schematic) |
 
-The noise rows come from the model bench. In the CI run of commit 13aa30c the DCO's phase noise
+The noise rows come from the model bench. In the CI run of commit fd5de29 the DCO's phase noise
 at 1 MHz was −113.94, −115.36 and −111.02 dBc/Hz at tt, ss and ff with the vbp filter
 (estimate from schematic runs), the integrated jitter at ss 0.514 ps as the mean of eight seeds
 with a spread of 0.036 ps (model estimate, 0.634 ps by the linear loop), and the reference spur

@@ -66,7 +66,7 @@ The self-test gates the ripple counter on the first divider cell for W reference
 
 ## Results
 
-Figures of the CI run of this release (`.ci/run` on a clean clone of commit 13aa30c). The
+Figures of the CI run of this release (`.ci/run` on a clean clone of commit fd5de29). The
 oscillator and TDC figures come from schematic runs at the corner in the model bench
 (`benches/model.sh`), and the loop figures from the C++ model fitted to them.
 
@@ -100,36 +100,37 @@ a smallest fine step of 9.30 kHz (sample 4) over every code at I1 codes 1 and 62
 CI run, and 14.13 kHz in the best sample.
 
 The transistor runs of the loop (`benches/loop.sh`, the whole IP on the schematic with the
-logic in Icarus through d_cosim) first repeat the model bench's law runs and TDC sweep for their
-own output and run the calibration in the model fitted to them. Each run then starts in lock
-at the band and I1 code that the calibration ends on, and is compared with the model on a
-phase step of ten TDC steps after four periods. The lock code and the reference placement come
-from held runs of the same netlist, a second one released on the tank's crest. The phase is
+logic in Icarus through d_cosim) take the model bench's pass at their corner: its law runs and
+TDC sweep and the calibration of both outputs in the model fitted to them, run once a corner
+within a sign-off run. Each run then starts in lock at the band and I1 code that the
+calibration ends on, and is compared with the model on a phase step of ten TDC steps after four
+periods. The lock code and the reference placement come from held runs of the same netlist: a
+probe that stops just past the release, and a held run released on the tank's crest. The phase is
 read against the reference pin, less the reference buffer's delay at dither code 0. The runs
-are noiseless, so their phase error is no measure of random jitter. CI run of commit 13aa30c
+are noiseless, so their phase error is no measure of random jitter. CI run of commit fd5de29
 (schematic; model for the agreement):
 
 | figure | tt 31 | tt 32 | ss 31 | ss 32 | ff 31 | ff 32 | limit |
 |---|---|---|---|---|---|---|---|
-| band, I1 code, lock code | 241, 17, 146 | 305, 28, 151 | 363, 28, 107 | 418, 49, 135 | 69, 20, 140 | 152, 22, 146 | |
-| model's band, I1 code, fine code | 241, 17, 146 | 305, 28, 157 | 363, 28, 109 | 418, 49, 138 | 69, 20, 143 | 152, 22, 169 | |
+| band, I1 code, lock code | 241, 17, 146 | 305, 28, 151 | 363, 25, 151 | 418, 49, 135 | 70, 18, 142 | 153, 21, 118 | |
+| model's band, I1 code, fine code | 241, 17, 126 | 305, 28, 157 | 363, 25, 153 | 418, 49, 138 | 70, 18, 129 | 153, 21, 134 | |
 | locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| first held release, second (cycle) | 0.460, 0.250 | 0.468, 0.250 | 0.546, 0.250 | 0.560, 0.250 | 0.362, 0.250 | 0.369, 0.250 | |
-| drift before the step (TDC steps a period) | 0.005 | 0.009 | 0.001 | −0.006 | 0.001 | 0.012 | ≤ 0.1 |
-| first feedback edge from the setpoint (steps) | 0.121 | 0.135 | 0.051 | 0.063 | 0.118 | 0.140 | ≤ 1 |
-| largest gap to the model (% of the step) | 1.2 | 1.0 | 2.8 | 2.1 | 0.5 | 0.9 | |
-| loop-gain error against the model (%) | 1.9 | −0.2 | −12.0 | −8.6 | 0.7 | −3.8 | |
-| model agreement (%) | 1.9 | 1.0 | 12.0 | 8.6 | 0.7 | 3.8 | ≤ 20 |
+| probe's release, held run's release (cycle) | 0.460, 0.250 | 0.468, 0.250 | 0.546, 0.250 | 0.560, 0.250 | 0.362, 0.250 | 0.369, 0.250 | |
+| drift before the step (TDC steps a period) | 0.005 | 0.009 | 0.002 | −0.006 | 0.006 | 0.008 | ≤ 0.1 |
+| first feedback edge from the setpoint (steps) | 0.121 | 0.135 | 0.050 | 0.063 | 0.119 | 0.144 | ≤ 1 |
+| largest gap to the model (% of the step) | 2.0 | 1.0 | 0.2 | 2.1 | 1.1 | 2.6 | |
+| loop-gain error against the model (%) | 6.4 | −0.2 | 0.3 | −8.6 | 4.1 | −10.6 | |
+| model agreement (%) | 6.4 | 1.0 | 0.3 | 8.6 | 4.1 | 10.6 | ≤ 20 |
 | self-test count for W = 8, error | 120, 0 | 128, 0 | 121, 1 | 128, 0 | 120, 0 | 128, 0 | ≤ 1 |
-| supply power, logic excluded (mW) | 25.1 | 26.1 | 24.9 | 26.6 | 26.3 | 26.7 | ≤ 90 |
-| CPU: block runs, fits, held runs, transistor run (s) | 639, 119, 391, 891 | 755, 110, 379, 880 | 551, 107, 335, 808 | 583, 123, 356, 850 | 801, 80, 378, 911 | 771, 86, 367, 927 | |
-| CPU and wall time of the run (s) | 2045, 2681 | 2131, 2707 | 1808, 2550 | 1917, 2601 | 2174, 2799 | 2157, 2810 | |
+| supply power, logic excluded (mW) | 25.1 | 26.1 | 24.7 | 26.6 | 26.2 | 26.6 | ≤ 90 |
+| CPU: pass (read), fits, held runs, transistor run (s) | 0.2, 230, 545, 1284 | 0.2, 231, 561, 1324 | 0.2, 272, 477, 1250 | 0.2, 203, 486, 1271 | 0.2, 258, 562, 1285 | 0.2, 263, 609, 1289 | |
+| CPU and wall time of the run (s) | 2068, 3198 | 2130, 3079 | 2009, 3219 | 1971, 3047 | 2119, 3332 | 2175, 3396 | |
 
-The transistor loop is 8.6 and 12.0% slower than the model at ss, and within 4% at tt and ff.
-The model takes the bank as linear at the fitted Kdco, and a replay with the fitted curvature
-did not remove the gap at ss without opening one at tt and ff (loop notes, design review H-12).
-The CPU times were measured with every core busy; a run takes about half the CPU of the runs
-before the lean TDC flop (3,259 to 3,653 s in the CI run of 1639590).
+At N = 32 the transistor loop is 8.6 and 10.6% slower than the model at ss and ff, and at
+N = 31 6.4 and 4.1% faster at tt and ff. The model takes the bank as linear at the fitted Kdco,
+and a replay with the fitted curvature did not remove the gap at ss without opening one at tt
+and ff (loop notes, design review H-12). The pass's CPU is counted in the model bench at each
+corner. The CPU times were measured with every core busy.
 
 The reference buffer's dither step is 0.169, 0.150 and 0.172 of a TDC step at tt, ss and ff
 (1.61, 1.86 and 1.35 ps in the CI run of d470446), larger than the eighth of a step that the logic adds back a code,
@@ -148,7 +149,7 @@ bench with its divider running, a one-code toggle of the fine code and a 20 mV d
 3.2 pF to vdd and the gates, a corner of 44 to 68 kHz), and the filter is bypassed while lock
 is low, so start-up and every I1 change of the calibration settle as without it.
 
-Model bench in the CI run of commit 13aa30c (a clean clone; schematic block runs at the
+Model bench in the CI run of commit fd5de29 (a clean clone; schematic block runs at the
 calibrated codes of N = 32; model loop with the two-stage filter).
 
 | figure | tt | ss | ff | limit | kind |

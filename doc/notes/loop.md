@@ -468,6 +468,14 @@ time against 50; the pass at ff ended 4 minutes after those at tt and ss) and th
 17 of wall time against 40 and 15, with the fine bench's line) are over their lines. The whole
 run is within its 400 CPU minutes and 100 wall minutes.
 
+The CI run of commit fd5de29, which only moves the pass into the sign-off run's folder (design
+review Q-10), passed on the same machine in 61.4 minutes of wall time and 429.1 CPU minutes, at
+a highest load average of 9.13, with every figure of the model and loop benches equal to those
+above. Its benches took 10 to 26% more CPU than the same benches in the run of d9b7e6a (the
+admittance bench 1074 to 1136 CPU s a corner, the model bench 2441, 3966 and 2693 s, the loop
+runs 1971 to 2175 s and 51 to 57 minutes of wall time), so the run is over the plan's 400 CPU
+minutes, and the spread between two runs on one machine is of that size.
+
 ## Failures met
 
 ### The model started from its own presets
