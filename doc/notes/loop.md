@@ -474,7 +474,10 @@ a highest load average of 9.13, with every figure of the model and loop benches 
 above. Its benches took 10 to 26% more CPU than the same benches in the run of d9b7e6a (the
 admittance bench 1074 to 1136 CPU s a corner, the model bench 2441, 3966 and 2693 s, the loop
 runs 1971 to 2175 s and 51 to 57 minutes of wall time), so the run is over the plan's 400 CPU
-minutes, and the spread between two runs on one machine is of that size.
+minutes, and the spread between two runs on one machine is of that size. A third run, of
+commit c88bd96 (documents only after fd5de29, every figure equal), passed in 46.1 minutes and
+326.0 CPU minutes, with the loop runs at 1415 to 1552 CPU s and 40 to 42 minutes, within their
+lines, and the model bench at 2142, 2752 and 2175 CPU s and about 40 minutes, still over its.
 
 ## Failures met
 
