@@ -54,6 +54,7 @@ def cuts(layer, x0, y0, x1, y1, enclosure=None):
     for x in xs:
         for y in ys:
             box(layer, x, y, x + size, y + size)
+    return xs[0], ys[0], xs[-1] + size, ys[-1] + size
 
 
 def stack(x0, y0, x1, y1, low, high):
@@ -149,8 +150,9 @@ def device(x0, y0, fingers, width, length, sd, bar, reach, up, down, lvt=False, 
         bar_y = (y0 - 0.58, y0 - 0.25)
     first, last = strips[0][1], strips[-1][0]
     box(POLY, first, *bar_y[:1], last, bar_y[1])
-    cuts(LICON, first, bar_y[0], last, bar_y[1], enclosure=(0.05, 0.08))
-    box(NPC, first - 0.02, bar_y[0] - 0.02, last + 0.02, bar_y[1] + 0.02)
+    # npc encloses each poly licon by 0.1 (licon.15), wider than the bar at its ends
+    cx0, cy0, cx1, cy1 = cuts(LICON, first, bar_y[0], last, bar_y[1], enclosure=(0.05, 0.08))
+    box(NPC, min(first - 0.02, cx0 - 0.1), cy0 - 0.1, max(last + 0.02, cx1 + 0.1), cy1 + 0.1)
     box(LI, min(first, reach), bar_y[0], max(last, reach), bar_y[1])
     pitch = sd + length
     for index, (left, right) in enumerate(strips):
