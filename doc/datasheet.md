@@ -187,12 +187,12 @@ away from the pair behind its own guard ring. The coil stays a pi model outside 
 
 ![Layout of dco_fine](dco_fine_layout.png)
 
-The configuration `signoff/dco_fine.toml` (kind analog) checks it with Magic's and the kit's
-KLayout DRC decks, LVS in netgen (611 devices and 24 ports) and extraction (capacitance only,
-1290 fF of wiring). Its row fine_step_drawn (at most 50 kHz) comes from the `admittance` bench,
-which forces ta and tb with the oscillator's swing and common mode at fine codes 0 and 255 at
-both tank frequencies over the I1 DAC's range and converts the change of capacitance to an
-average step with the coil's tank capacitance.
+The configuration `signoff/dco_fine.toml` (kind analog) checks it with Magic's full DRC rules
+and the kit's KLayout deck sky130A_mr.drc, LVS in netgen (611 devices and 24 ports) and
+extraction (capacitance only, 1290 fF of wiring). Its row fine_step_drawn (at most 50 kHz) comes
+from the `admittance` bench, which forces ta and tb with the oscillator's swing and common mode
+at fine codes 0 and 255 at both tank frequencies over the I1 DAC's range and converts the change
+of capacitance to an average step with the coil's tank capacitance.
 
 | figure | tt | ss | ff | kind |
 |---|---|---|---|---|

@@ -156,9 +156,19 @@ vss bus and the outer ring.
 
 | check | result |
 |---|---|
-| drc | no violation in the kit's KLayout deck (front end, back end, grid) or in Magic's full rules |
+| drc | no violation in the kit's KLayout deck sky130A_mr.drc (front end, back end, grid) or in Magic's full rules |
 | lvs | 611 devices and 24 ports match |
 | pex | 1290 fF of wiring capacitance, no resistors (parasitics "c") |
+
+sky130A_mr.drc has no rule for the npc's enclosure of a poly licon outside the core (licon.15,
+0.1 µm). The kit's other KLayout deck, sky130A.lydrc, has it. Run by hand with its front-end
+rules on (`klayout -b -r` on a copy with FEOL = true, on the GDS of commit 6fb0d79, outside CI),
+it prints no licon.15 item. It prints licon.1 (1024), licon.7 (256), licon.12 (3), m3.3ab (79)
+and m4.5ab (52), the same counts as on the GDS before that commit. From the deck's rule text, not
+tested further: licon.1 and licon.7 hit the 0.19 × 2.0 µm head licons of the xhigh holds, since
+the deck exempts resistor licons only under rpm (86/20) and these carry urpm (79/20). licon.12
+hits every diffusion wider than 5.7 µm, with licons or not. m3.3ab and m4.5ab are coincident edges
+where the deck splits one shape into its wide and narrow parts. No check in CI runs this deck.
 
 Wiring capacitance of the extracted netlist (`signoff extract signoff/dco_fine.toml dco_fine`,
 same commit), in fF, device capacitances not included:
@@ -267,6 +277,9 @@ netlist was emptied before it was read. The bench's cells go to bench_cells.spic
 - The vss bus was first 1.8 µm (5.4 mA) for up to 6 mA a half. It is 3.8 µm.
 - The fixed Cs's tongues to the source buses were wider than 3 µm and made Magic's wide-metal
   spacing apply to the pair's strips above them. They are 2.8 µm.
+- The npc over the pair's gate bar enclosed the bar's end licons by 0.085 µm, against licon.15's
+  0.1 µm, because it was drawn from the poly bar's outline and not from the licons'. It is drawn
+  from the licons' extent plus 0.1 µm.
 
 Still open in the drawing: the spine sits beyond the holds, so every row's two met4 strips cross
 the hold column, and those strips and the spine give most of the 132 to 137 fF from each source
